@@ -1,0 +1,62 @@
+# HESPER build: measurement programs (C++17), the logic's Verilator bench and its co-simulation library.
+# `make` builds what the benches need; `make loop` runs the main job; `make test` runs the tests.
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+BUILD    := build
+MEAS_SRC := $(wildcard meas/*.cpp)
+MEAS_BIN := $(patsubst meas/%.cpp,$(BUILD)/meas/%,$(MEAS_SRC))
+
+.PHONY: all meas test loop clean
+all: meas tb cosim
+
+meas: $(MEAS_BIN)
+
+$(BUILD)/meas/%: meas/%.cpp meas/wave.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+clean:
+	rm -rf $(BUILD)
+
+# The main job: deck A of the whole transistor DLL at the typical corner (about an hour on one core), then the
+# lock-transient plot from that run's waveforms.
+LOOP_RUN := $(BUILD)/signoff/hesper.sim.loop/spec/loop/tt
+loop: all
+	signoff sim signoff/hesper.toml loop --corner tt
+	python3 tools/plot_lock.py $(LOOP_RUN) docs/img/lock_transient.png
+
+# The tests: the project's copies of the locked files, the logic bench alone (its cases, quickly), then the
+# whole sign-off, whose last line is its verdict (only SIGNOFF PASS is signed off), and the pending list.
+test: all
+	signoff lock
+	./build/tb/hesper_tb | tail -n 3
+	signoff run signoff/hesper.toml; status=$$?; \
+	    echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
+
+# ---- The logic: its Verilator bench (tb/) and its d_cosim library for ngspice (build/cosim/hesper_cosim.so).
+VERILATOR ?= verilator
+RTL       := rtl/hesper_logic.sv
+VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
+.PHONY: tb cosim
+tb: $(BUILD)/tb/hesper_tb
+
+$(BUILD)/tb/hesper_tb: $(RTL) tb/hesper_tb.cpp
+	@mkdir -p $(BUILD)/tb
+	$(VERILATOR) --cc --exe --build -j 2 -Wall -Wno-fatal --public-flat-rw --top-module hesper_logic --prefix Vhesper_logic \
+	    --Mdir $(BUILD)/tb/obj -CFLAGS -std=c++17 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" -o ../hesper_tb $(RTL) tb/hesper_tb.cpp > $(BUILD)/tb/build.log 2>&1 \
+	    || { tail -30 $(BUILD)/tb/build.log; exit 1; }
+
+# vlnggen (ngspice's script) runs Verilator and links the shared library that d_cosim loads; it names the
+# library after the first *.v argument, here none, so the result is renamed. The port order is checked.
+cosim: $(BUILD)/cosim/hesper_cosim.so
+
+$(BUILD)/cosim/hesper_cosim.so: rtl/hesper_cosim.sv $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice -b $(VLNGGEN) -- --top-module hesper_cosim -CFLAGS -O2 \
+	    $(abspath rtl/hesper_cosim.sv) $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,rdata,15,0)' 'VL_DATA(,dout,25,0)' \
+	    | cmp -s - $(BUILD)/cosim/_obj_dir/outputs.h || { echo "d_cosim output order changed"; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,din,25,0)' \
+	    | cmp -s - $(BUILD)/cosim/_obj_dir/inputs.h || { echo "d_cosim input order changed"; exit 1; }
+	mv $(BUILD)/cosim/.so $@

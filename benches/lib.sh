@@ -1,0 +1,57 @@
+# Shared by the HESPER benches (sourced, not run). A bench starts in the project's root, with signoff's
+# SIGNOFF_* variables set; it writes only inside $SIGNOFF_DIR and reads no other run's results.
+set -euo pipefail
+ROOT=$(pwd)
+export ROOT
+: "${SIGNOFF_DIR:?a bench runs under signoff, which sets SIGNOFF_DIR}"
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+MEAS="$ROOT/build/meas"
+
+die() { echo "bench error: $*" >&2; exit 1; }
+
+# One run folder a worker: ngspice reads .spiceinit from the folder it runs in.
+hesper_init() {
+    mkdir -p "$SIGNOFF_DIR"
+    cat > "$SIGNOFF_DIR/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+INIT
+    [ -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ] || die "no BSIM-CMG OSDI model under \$PDK_ROOT"
+}
+
+# hesper_deck OUT BODY [EXTRA_INCLUDES...]: a deck = title, this corner's header (models, .temp, vdd, rscale,
+# cscale), the wire-load parameters, the leaf cells as signoff netlists them, any parent blocks, then BODY.
+hesper_deck() {
+    local out=$1 body=$2; shift 2
+    {
+        echo "* HESPER bench deck $(basename "$out") at corner ${SIGNOFF_CORNER:-?}"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $ROOT/spice/hesper_wires.inc"
+        echo ".include $SIGNOFF_NETLIST"
+        for inc in "$@"; do echo ".include $ROOT/$inc"; done
+        cat "$body"
+    } > "$out"
+}
+
+# hesper_run DECK: one ngspice, one thread, in the run folder. An ASAP7 run can abort and still exit 0, so the
+# log is read for errors (a "Warning: singular matrix" that gmin stepping recovers from is not one), and a deck
+# must print the marker 'hesper_done' from its control block at the end.
+hesper_run() {
+    local deck=$1 log=${1%.sp}.log
+    (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || die "ngspice exited non-zero on $deck (see $log)"
+    if grep -qiE "^error|error:|fatal|aborted|timestep too small|no such vector|simulation interrupted|could not find|unknown subckt|unable to find" "$log"; then
+        grep -iE "^error|error:|fatal|aborted|timestep too small|no such vector|simulation interrupted|could not find|unknown subckt|unable to find" "$log" | head -5 >&2
+        die "ngspice reported an error in $deck (see $log)"
+    fi
+    grep -q "hesper_done" "$log" || die "$deck did not reach its end (no hesper_done in $log)"
+}
+
+# hesper_tool NAME: a measurement program built by make from meas/NAME.cpp.
+hesper_tool() {
+    [ -x "$MEAS/$1" ] || die "measurement $1 is not built: run make"
+    echo "$MEAS/$1"
+}

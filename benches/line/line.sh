@@ -1,0 +1,76 @@
+# HESPER line bench, shared part (sourced after benches/lib.sh and hesper_init): the stepped-code transient of
+# the eight-cell line and its measurement. Used by run.sh (all 128 codes) and sweep.sh (a few codes, for the
+# loop bench's preset).
+#
+# The deck: an ideal 3.2 GHz source with 20 ps edges (50% duty) drives ph0 through one hesper_dcell at the same
+# code, so ph0's edges have the shape of the line's own (an ideal edge into the first cell made it 6 ps slower on
+# rising than on falling edges at the longest code, against 0.1 ps in each following cell); hesper_dline with every
+# tap ph0..ph8 loaded by one nfin=2 n + nfin=2 p gate pair, the load a phase-selector input or a sampler input
+# presents, and ph0 by its wire; the
+# code held LINE_HOLD periods each, changed a quarter period before a ph0 rise, the first edge after it measured.
+# The transient starts with uic: a MOS capacitor (source, drain and bulk on one net) leaves its internal nodes
+# floating in the first operating-point iteration, and ngspice reports a singular matrix there (before its gmin
+# stepping recovers); from uic the line settles in well under the 100 ps before ph0's first edge.
+
+LINE_T_PS=312.5          # reference period
+LINE_HOLD=3              # periods a code is held: the longest line delay (< 2 T) lands before the next change
+LINE_TD_PS=100           # delay of ph0's first edge
+
+# line_deck NAME CODEFILE: writes $SIGNOFF_DIR/NAME.sp, which writes NAME.dat (v(ph0) .. v(ph8)).
+line_deck() {
+    local name=$1 codes=$2 body="$SIGNOFF_DIR/$1.body"
+    local n; n=$(grep -c . "$codes") || die "no codes in $codes"
+    awk -v T="$LINE_T_PS" -v H="$LINE_HOLD" -v TD="$LINE_TD_PS" -v name="$name" -v n="$n" '
+    { c[NR-1] = $1; f[NR-1] = $2
+      if ($1 !~ /^[0-7]$/ || $2 !~ /^([0-9]|1[0-5])$/) { print "bad code line: " $0 > "/dev/stderr"; exit 1 } }
+    END {
+        printf "* eight-cell line, %d codes held %d periods each\n", n, H
+        printf ".option klu\n"
+        printf "Vdd vdd 0 {vdd}\n"
+        printf "Vref ref 0 pulse(0 {vdd} %gp 20p 20p %gp %gp)\n", TD, T/2 - 20, T
+        printf "Xdrv ref ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell\n"
+        printf "Cw0 ph0 0 {wline*cscale}\n"
+        split("c0 c1 c2 f0 f1 f2 f3", bn, " ")
+        for (b = 1; b <= 7; b++) {
+            s = ""
+            for (k = 0; k < n; k++) {
+                v = (b <= 3) ? int(c[k] / 2^(b-1)) % 2 : int(f[k] / 2^(b-4)) % 2
+                if (k == 0) { s = sprintf("0 %s", v ? "{vdd}" : "0"); prev = v; continue }
+                t = k * H * T + TD - T / 4
+                s = s sprintf(" %gp %s %gp %s", t, prev ? "{vdd}" : "0", t + 5, v ? "{vdd}" : "0")
+                prev = v
+            }
+            printf "V%s %s 0 pwl(%s)\n", bn[b], bn[b], s
+        }
+        printf "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dline\n"
+        for (j = 0; j <= 8; j++) {
+            printf "Nldn%d 0 ph%d 0 0 nmos_lvt nfin=2 l=21n\n", j, j
+            printf "Nldp%d vdd ph%d vdd vdd pmos_lvt nfin=2 l=21n\n", j, j
+        }
+        printf ".tran 1p %gp uic\n", n * H * T + TD
+        printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+        printf "wrdata %s.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)\n", name
+        printf "echo hesper_done\n.endc\n.end\n"
+    }' "$codes" > "$body" || die "could not write the line deck"
+    hesper_deck "$SIGNOFF_DIR/$name.sp" "$body" spice/hesper_dline.sp
+}
+
+# line_check_cells: the cell must be transistors (BSIM-CMG N devices), not a behavioural stand-in.
+line_check_cells() {
+    local cell
+    cell=$(awk 'tolower($1)==".subckt" && tolower($2)=="hesper_dcell" {p=1} p {print} p && tolower($1)==".ends" {exit}' "$SIGNOFF_NETLIST")
+    [ -n "$cell" ] || die "hesper_dcell is not in the netlist $SIGNOFF_NETLIST"
+    local ndev; ndev=$(printf '%s\n' "$cell" | grep -ciE '^n[a-z0-9_]* ' || true)
+    [ "$ndev" -ge 4 ] || die "hesper_dcell has $ndev transistors: not a transistor-level cell"
+    if printf '%s\n' "$cell" | grep -qiE '^[ab][a-z0-9_]* '; then die "hesper_dcell holds a behavioural source or XSPICE model"; fi
+    echo "$ndev"
+}
+
+# line_measure NAME CODEFILE TABLE [--figures]: runs the deck and measures it.
+line_measure() {
+    local name=$1 codes=$2 table=$3; shift 3
+    hesper_run "$SIGNOFF_DIR/$name.sp"
+    [ -s "$SIGNOFF_DIR/$name.dat" ] || die "no waveforms from $name"
+    "$(hesper_tool line)" "$SIGNOFF_DIR/$name.dat" "$codes" "$LINE_T_PS" "$LINE_HOLD" "$LINE_TD_PS" \
+        "${SIGNOFF_VDD:?}" "$table" "$@" || die "line measurement failed on $name"
+}

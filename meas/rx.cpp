@@ -1,0 +1,87 @@
+// rx bench measurement: duty, delay, edges, power, the lost-reference and en-off states, and the built-in offset.
+// Usage: rx TRAN.txt DC.txt VDD
+// TRAN columns: v(refp) v(refn) v(out) v(en) idd; DC columns (scale = differential input): v(out).
+#include "wave.hpp"
+#include <iostream>
+
+using namespace hesper;
+
+int main(int argc, char** argv) try {
+    if (argc != 4) throw std::runtime_error("usage: rx TRAN.txt DC.txt VDD");
+    const double vdd = std::stod(argv[3]);
+    const Waves w = read_wrdata(argv[1]);
+    const auto& vp = w["v(refp)"];
+    const auto& vn = w["v(refn)"];
+    std::vector<double> diff(vp.size());
+    for (size_t i = 0; i < vp.size(); ++i) diff[i] = vp[i] - vn[i];
+
+    const double T = 312.5e-12, t_lost = 3.135e-9, t_back = 4.5e-9, t_off = 5.62e-9;
+    // The reference's own crossings (differential zero) while it runs, and out's 50% crossings.
+    const auto ref_up = crossings(w.t, diff, 0.0, +1, 0, t_lost);
+    const auto ref_dn = crossings(w.t, diff, 0.0, -1, 0, t_lost);
+    const auto out_up = crossings(w, "v(out)", vdd / 2, +1);
+    const auto out_dn = crossings(w, "v(out)", vdd / 2, -1);
+    if (ref_up.size() != 10 || ref_dn.size() != 10) throw std::runtime_error("reference edges not found");
+
+    // Cycles 2..8 (the first two settle the self-biased stage): high time, period, delays.
+    double hi = 0, per = 0, d_up = 0, d_dn = 0;
+    int n = 0;
+    for (int k = 2; k <= 8; ++k, ++n) {
+        const double r = next_crossing(out_up, ref_up[k], "out rise");
+        const double f = next_crossing(out_dn, ref_dn[k], "out fall");
+        const double r2 = next_crossing(out_up, ref_up[k + 1], "out rise");
+        if (r - ref_up[k] > T / 2 || f - ref_dn[k] > T / 2) throw std::runtime_error("out edge missing in a cycle");
+        hi += f - r;
+        per += r2 - r;
+        d_up += r - ref_up[k];
+        d_dn += f - ref_dn[k];
+    }
+    const double duty = hi / per * 100.0;
+
+    // 20-80% edges of out in cycle 5.
+    const auto& t = w.t;
+    const double r20 = next_crossing(crossings(w, "v(out)", 0.2 * vdd, +1), ref_up[5], "out 20% rise");
+    const double r80 = next_crossing(crossings(w, "v(out)", 0.8 * vdd, +1), ref_up[5], "out 80% rise");
+    const double f80 = next_crossing(crossings(w, "v(out)", 0.8 * vdd, -1), ref_dn[5], "out 80% fall");
+    const double f20 = next_crossing(crossings(w, "v(out)", 0.2 * vdd, -1), ref_dn[5], "out 20% fall");
+
+    // Power over cycles 2..8 (whole periods of the reference).
+    const double p_uw = mean(t, w["idd"], ref_up[2], ref_up[9]) * vdd * 1e6;
+
+    // Reference lost: out must stay low with no edge from 0.5 ns after the loss to the return.
+    double idle = 0;
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] > t_lost + 0.5e-9 && t[i] < t_back) idle = std::max(idle, std::fabs(w["v(out)"][i]));
+    const int lost_edges = int(crossings(w, "v(out)", vdd / 2, 0, t_lost + 0.5e-9, t_back).size());
+    // Back: out rises within a half period of the return, whole cycles follow.
+    const int back_rises = int(crossings(w, "v(out)", vdd / 2, +1, t_back, t_back + T / 2).size());
+
+    // en low: out low, supply current near leakage.
+    double off_v = 0;
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] > t_off + 0.2e-9) off_v = std::max(off_v, std::fabs(w["v(out)"][i]));
+    const double off_uw = mean(t, w["idd"], t_off + 0.2e-9, t_off + 0.2e-9 + 2 * T) * vdd * 1e6;
+
+    // Built-in offset: the differential input at which out crosses vdd/2 (positive: equal inputs read low).
+    const Waves dc = read_wrdata(argv[2]);
+    const auto sw = crossings(dc.t, dc["v(out)"], vdd / 2, 0);
+    if (sw.size() != 1) throw std::runtime_error("DC sweep: out does not cross vdd/2 exactly once");
+
+    print_figure("duty_err_pct", std::fabs(duty - 50.0));
+    print_figure("duty_pct", duty);
+    print_figure("delay_ps", d_up / n * 1e12);
+    print_figure("delay_fall_ps", d_dn / n * 1e12);
+    print_figure("rise_ps", (r80 - r20) * 1e12);
+    print_figure("fall_ps", (f20 - f80) * 1e12);
+    print_figure("power_uw", p_uw);
+    print_figure("idle_out_v", idle);
+    print_figure("idle_edges", lost_edges);
+    print_figure("resume_ok", back_rises == 1 ? 1 : 0);
+    print_figure("off_out_v", off_v);
+    print_figure("off_power_uw", off_uw);
+    print_figure("offset_mv", sw[0] * 1e3);
+    return 0;
+} catch (const std::exception& e) {
+    std::cerr << "rx: " << e.what() << "\n";
+    return 1;
+}

@@ -1,0 +1,92 @@
+* hesper_ogate: output gate. out = in AND en2, where en2 is en retimed by two static flops on the falling edge
+* of in: en2 changes only just after in falls, so out starts and stops with whole high phases of in. clr (the
+* watchdog's, active high) clears both flops asynchronously and forces out low at once, also with in stopped
+* high. The flops are static (transmission-gate latches with NOR feedback), so a stopped input holds them.
+*
+* Flop (D -> Q on the falling edge of in, Q = 0 under clr):
+*   master: m = D while in is high; mb = not m; in hold, m <- NOR(mb, clr), so clr writes m = 0
+*   slave:  s = mb while in is low; Q = NOR(s, clr), so clr forces Q = 0 at once; in hold, s <- not Q
+.subckt hesper_ogate in en clr out vdd vss
+* local clock: ckb = not in, ck = in, so that in itself sees one small gate (plus the NAND below)
+Nckbp ckb in vdd vdd pmos_lvt nfin=2 l=21n
+Nckbn ckb in vss vss nmos_lvt nfin=2 l=21n
+Nckp ck ckb vdd vdd pmos_lvt nfin=2 l=21n
+Nckn ck ckb vss vss nmos_lvt nfin=2 l=21n
+* ---- flop 1 (en -> e1), minimum size: it only retimes a slow level
+* master input gate, on while in is high
+Na1n en ck m1 vss nmos_lvt nfin=1 l=21n
+Na1p en ckb m1 vdd pmos_lvt nfin=1 l=21n
+Na2p mb1 m1 vdd vdd pmos_lvt nfin=1 l=21n
+Na2n mb1 m1 vss vss nmos_lvt nfin=1 l=21n
+* master feedback NOR(mb1, clr), through a gate on while in is low
+Na3p1 na1 mb1 vdd vdd pmos_lvt nfin=1 l=21n
+Na3p2 mf1 clr na1 vdd pmos_lvt nfin=1 l=21n
+Na3n1 mf1 mb1 vss vss nmos_lvt nfin=1 l=21n
+Na3n2 mf1 clr vss vss nmos_lvt nfin=1 l=21n
+Na4n mf1 ckb m1 vss nmos_lvt nfin=1 l=21n
+Na4p mf1 ck m1 vdd pmos_lvt nfin=1 l=21n
+* slave input gate, on while in is low
+Na5n mb1 ckb s1 vss nmos_lvt nfin=1 l=21n
+Na5p mb1 ck s1 vdd pmos_lvt nfin=1 l=21n
+* slave output NOR(s1, clr) = e1
+Na6p1 na2 s1 vdd vdd pmos_lvt nfin=1 l=21n
+Na6p2 e1 clr na2 vdd pmos_lvt nfin=1 l=21n
+Na6n1 e1 s1 vss vss nmos_lvt nfin=1 l=21n
+Na6n2 e1 clr vss vss nmos_lvt nfin=1 l=21n
+* slave feedback not(e1), through a gate on while in is high
+Na7p sf1 e1 vdd vdd pmos_lvt nfin=1 l=21n
+Na7n sf1 e1 vss vss nmos_lvt nfin=1 l=21n
+Na8n sf1 ck s1 vss nmos_lvt nfin=1 l=21n
+Na8p sf1 ckb s1 vdd pmos_lvt nfin=1 l=21n
+* ---- flop 2 (e1 -> e2): the same; it gives flop 1 a whole period to resolve a metastable sample
+Nb1n e1 ck m2 vss nmos_lvt nfin=1 l=21n
+Nb1p e1 ckb m2 vdd pmos_lvt nfin=1 l=21n
+Nb2p mb2 m2 vdd vdd pmos_lvt nfin=1 l=21n
+Nb2n mb2 m2 vss vss nmos_lvt nfin=1 l=21n
+Nb3p1 nb1 mb2 vdd vdd pmos_lvt nfin=1 l=21n
+Nb3p2 mf2 clr nb1 vdd pmos_lvt nfin=1 l=21n
+Nb3n1 mf2 mb2 vss vss nmos_lvt nfin=1 l=21n
+Nb3n2 mf2 clr vss vss nmos_lvt nfin=1 l=21n
+Nb4n mf2 ckb m2 vss nmos_lvt nfin=1 l=21n
+Nb4p mf2 ck m2 vdd pmos_lvt nfin=1 l=21n
+Nb5n mb2 ckb s2 vss nmos_lvt nfin=1 l=21n
+Nb5p mb2 ck s2 vdd pmos_lvt nfin=1 l=21n
+Nb6p1 nb2 s2 vdd vdd pmos_lvt nfin=1 l=21n
+Nb6p2 e2 clr nb2 vdd pmos_lvt nfin=1 l=21n
+Nb6n1 e2 s2 vss vss nmos_lvt nfin=1 l=21n
+Nb6n2 e2 clr vss vss nmos_lvt nfin=1 l=21n
+Nb7p sf2 e2 vdd vdd pmos_lvt nfin=1 l=21n
+Nb7n sf2 e2 vss vss nmos_lvt nfin=1 l=21n
+Nb8n sf2 ck s2 vss nmos_lvt nfin=1 l=21n
+Nb8p sf2 ckb s2 vdd pmos_lvt nfin=1 l=21n
+* ---- the gate: out = in AND e2 (NAND then inverter). in drives the NAND's n device at the output side of the
+* stack, so its fall starts at once; the n stack is 4 fins against 3 p fins and the inverter is 3:2, which keeps
+* the gate's duty error at 0.22-0.37% over the corners (ogate bench; share with psel 0.8%).
+Ng1p gb in vdd vdd pmos_lvt nfin=3 l=21n
+Ng2p gb e2 vdd vdd pmos_lvt nfin=3 l=21n
+Ng1n gb in gs vss nmos_lvt nfin=4 l=21n
+Ng2n gs e2 vss vss nmos_lvt nfin=4 l=21n
+Ng3p out gb vdd vdd pmos_lvt nfin=3 l=21n
+Ng3n out gb vss vss nmos_lvt nfin=2 l=21n
+* wire loads of the local nets
+Cw1 ck vss {wire*cscale}
+Cw2 ckb vss {wire*cscale}
+Cw3 m1 vss {wire*cscale}
+Cw4 mb1 vss {wire*cscale}
+Cw5 mf1 vss {wire*cscale}
+Cw6 na1 vss {wire*cscale}
+Cw7 s1 vss {wire*cscale}
+Cw8 na2 vss {wire*cscale}
+Cw9 e1 vss {wire*cscale}
+Cw10 sf1 vss {wire*cscale}
+Cw11 m2 vss {wire*cscale}
+Cw12 mb2 vss {wire*cscale}
+Cw13 mf2 vss {wire*cscale}
+Cw14 nb1 vss {wire*cscale}
+Cw15 s2 vss {wire*cscale}
+Cw16 nb2 vss {wire*cscale}
+Cw17 e2 vss {wire*cscale}
+Cw18 sf2 vss {wire*cscale}
+Cw19 gb vss {wire*cscale}
+Cw20 gs vss {wire*cscale}
+.ends hesper_ogate

@@ -1,0 +1,42 @@
+* hesper_top: the HESPER clock path, analog blocks from the reference receiver to the 15 fF sampling load.
+* A parent: instances and the wire loads of the nets between blocks only. The self-test blocks (hesper_stcmp,
+* hesper_ladder, hesper_rcavg) hang on clk_smp beside this and are left out of the loop decks (architecture,
+* section 4). The receiver's output stage drives ph0 directly (no separate input buffer).
+*
+* Logic-side ports: codes c[2:0] f[3:0], deskew d[4:0], step_req, out_en, gate_clr, rstb_ring (active-low ring
+* and toggle-flop reset), rx_en; early and clk_dll back to the logic.
+.subckt hesper_top refp refn rx_en clk_smp early clk_dll rstb_div
++ c0 c1 c2 f0 f1 f2 f3 step_req rstb_ring out_en gate_clr d0 d1 d2 d3 d4 vdd vss
+Xrx    refp refn rx_en ph0 vdd vss hesper_rx
+Xline  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dline
+Xsamp  ph0 ph8 early vdd vss hesper_sampler
+Xdiv   ph0 rstb_div clk_dll vdd vss hesper_div8
+Xsel   ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 q qb pa pb vdd vss hesper_psel
+Xtfl   pa pb step_req rstb_ring q qb vdd vss hesper_tflop
+Xring  q rstb_ring s0 s1 s2 s3 s4 s5 s6 s7 vdd vss hesper_ring
+Xgate  pa out_en gate_clr pg vdd vss hesper_ogate
+Xdsk   pg pd d0 d1 d2 d3 d4 vdd vss hesper_dskew
+Xobuf  pd clk_smp vdd vss hesper_obuf
+* Tap loads: ph1..ph7 each see one selector input and ph8 the sampler's d input, each about one nfin=2 n+p gate
+* pair, so every cell of the line drives the same load.
+* Wire loads of the nets between blocks (ph1..ph8 are loaded inside hesper_dline).
+Cw_ph0 ph0 vss {wline*cscale}
+Cw_ear early vss {wire*cscale}
+Cw_clk clk_dll vss {wire*cscale}
+Cw_q   q vss {wsel*cscale}
+Cw_qb  qb vss {wsel*cscale}
+Cw_pa  pa vss {wsel*cscale}
+Cw_pb  pb vss {wsel*cscale}
+Cw_s0  s0 vss {wsel*cscale}
+Cw_s1  s1 vss {wsel*cscale}
+Cw_s2  s2 vss {wsel*cscale}
+Cw_s3  s3 vss {wsel*cscale}
+Cw_s4  s4 vss {wsel*cscale}
+Cw_s5  s5 vss {wsel*cscale}
+Cw_s6  s6 vss {wsel*cscale}
+Cw_s7  s7 vss {wsel*cscale}
+Cw_pg  pg vss {wire*cscale}
+Cw_pd  pd vss {wire*cscale}
+* The converter's sampling switch: 15 fF at clk_smp (a load of the product, not a passive of HESPER).
+Cload  clk_smp vss 15f
+.ends hesper_top
