@@ -5,9 +5,10 @@
 *   other half. A step is only the tflop and a 2:1, and it lands while both halves are low.
 *   Each phase input sees one input gate: one nfin=2 n and one nfin=2 p gate, the same on all eight (equal load).
 *   Every phase reaches pa (or pb) through the same gates. The NAND4 of each half is two mirrored stacks
-*   (orders 0-2-4-6 and 6-4-2-0 from the output), so every input drives the same devices and its edge charges the
-*   same three internal nodes: a single stack makes the delay grow with the stack position (6 ps over the eight
-*   states at tt, see the design notes).
+*   (orders 0-2-4-6 and 6-4-2-0 from the output), so every input drives the same devices and its edge charges
+*   three internal nodes: a single stack makes the delay grow with the stack position (5.8 ps over the eight
+*   states at tt). The middle inputs (ph2 ph3 ph4 ph5), whose nodes sit nearer the output, stay slower: the
+*   select bench measures 1.2 ps over the states at tt, 1.8 ps at ss, 4.4 ps at ss with the wire loads doubled.
 * Instances: 8 x 6 (input gates) + 2 x 12 (NAND4) + 2 x 8 (2:1 and buffer) = 88 (the plan's budget is 80: the
 *   mirrored stacks cost 8; see the report).
 .subckt hesper_psel ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 q qb pa pb vdd vss

@@ -46,9 +46,9 @@ TREG = 10.0                      # ns
 writes = {                       # clk_reg rising edge index -> (addr, data)
     2: (0x1, (c << 4) | f),      # PRELOAD = preset code
     3: (0x0, 0x7),               # CTRL = RX_EN | LOAD | RUN: the filter starts from the preset code
-    23: (0x4, 2),                # SHIFT = 2 at 232 ns: lock comes near 205 ns, the window starts 20 ns later
+    27: (0x4, 2),                # SHIFT = 2 at 272 ns: lock came at 239 ns at tt, the window starts 20 ns later
 }
-STOP_EDGE = 36
+STOP_EDGE = 40
 def row(t, clk, rst, we, addr, data):
     bits = [clk, rst, we] + [(addr >> i) & 1 for i in (3, 2, 1, 0)] + [(data >> i) & 1 for i in range(15, -1, -1)]
     return f"{t:.3f}ns " + " ".join(f"{b}s" for b in bits)
@@ -66,7 +66,7 @@ with open(out, "w") as fh:
     for l in lines[1:]:
         fh.write(l + "\n")
 PY
-TSTOP=${HESPER_LOOP_TSTOP:-360n}    # HESPER_LOOP_TSTOP: only for timing a slice of the deck
+TSTOP=${HESPER_LOOP_TSTOP:-395n}    # HESPER_LOOP_TSTOP: only for timing a slice of the deck
 
 # 4. Deck A.
 cat > "$SIGNOFF_DIR/deckA.body" <<DECK

@@ -21,3 +21,120 @@ sparse solver; the step is pinned at the .tran step (the BSIM-CMG OSDI devices g
 nothing to slow it at edges), so a larger step gives a systematic delay error (2.2% at 5 ps, 10% at 10 ps) and
 trtol does not help. Consequences: every deck uses `.option klu` and a step of 1 to 2 ps, and device count is the
 cost of the whole-DLL decks, so each block was given an instance budget.
+
+## Timed slice of the whole transistor deck (design review R5)
+
+Run: `HESPER_LOOP_TSTOP=20n signoff sim signoff/hesper.toml loop --corner tt` on a copy of the tree of 19:45,
+first cuts of every block: deck A of the loop bench (hesper_top: 548 BSIM-CMG instances, the logic in d_cosim),
+`.option klu`, step 2 ps. 20 ns of simulated time took 169 s: 8.5 s per ns, or about 15 ms per time point.
+
+Consequences set in the loop bench: deck A needs about 360 ns (the register bank loads the preset near 50 ns,
+lock near 205 ns, then 8 + 48 clk_dll cycles of window), which at 2 ps is about 50 minutes; the step was set to
+2.5 ps (about 40 minutes at tt) and the bench's time-out to 60 minutes. The first-cut instance budgets given to
+each block came from this cost.
+
+## The logic
+
+- **The 42-bit d_cosim output vector could not work.** Both of ngspice's d_cosim shims (Verilator's and
+  Icarus's) carry a port in one 32-bit word. Fix: the wrapper has two output vectors, rdata[15:0] and
+  dout[25:0], declared in Verilator's own header order, which `make cosim` checks.
+- **Lock never rose.** The 3-bit sign-change counter wrapped from 7 to 0 at the check. Fix: 5 bits.
+- **Writes just after reset were lost.** The register block leaves reset two clk_reg edges after rst_n rises.
+  Fix: the decks write from the third clk_reg edge on.
+- **Starting from a preload was slow** (about 45 ns from the PRELOAD write to the load): the registers crossed
+  to clk_dll one at a time. Fix: the whole register bank crosses at once, at the first clk_reg edge with no write.
+- **Plain gearing could not lock within 64 cycles** (found on paper): walking back the 2-LSB overshoot at a
+  quarter LSB every 3 cycles takes about 30 cycles, before the 48-cycle lock window. Fix: at the first reversal
+  X jumps to the midpoint between the last code judged on each side, then settles.
+- **Open: the locked mean cannot come within LSB/4 of the sampler's threshold.** A noiseless bang-bang sampler
+  that judges whole codes only tells the filter which two codes straddle the threshold, so the modulated dither
+  settles at their midpoint: an error of up to LSB/2, not the LSB/4 that the plan's fix for R10 states. The logic
+  bench keeps the five `mean_*` cases that show it (0.31 to 0.44 LSB against 0.25) as listed misses, so the row
+  logic_failures is on the pending list. A scratch run with sampler noise of 0.1, 0.3 and 0.5 LSB sigma gave 5, 2
+  and 8 failures (not committed). On paper LSB/2 still fits the 4 ps locked-error row: sampler 1.0 ps plus 1.5 ps
+  at tt, 2.25 ps at the worst corner.
+
+## Delay line (hesper_dcell, hesper_dline)
+
+- **The first cut was far too slow** (509 to 952 ps at tt): the per-fin delay was underestimated, with 99 fins of
+  fixed overlap on each node (21 nm units; coarse banks of 12/24/48 fins at 21 nm). Fix: resized from the measured
+  per-fin sensitivity, with longer and fewer coarse fins.
+- **No sizing of lvt 42 nm inverters met the range budgets:** delay at (0,0) at ss/125 C was 1.96 times that at
+  ff/-40 C, and no flavour showed temperature inversion at 0.7 V, so <= 250 ps, >= 390 ps and LSB <= 3 ps could not
+  hold together. Fix: slvt 30 nm inverters and MOS-gate loads, whose oxide capacitance moves against the drive
+  over process, with a 39 nm fine unit.
+- **The coarse/fine ratio drifted from 11.6 (ss) to 13.15 (ff)** with 21 nm fine and 270-530 nm coarse devices:
+  the corner models shift the drawn length (xl) and the oxide. Fix: close lengths, 39 and 63 nm (12.61 to 12.99).
+- **An ideal 20 ps edge into the first cell skewed the measure:** cell 1's rise delay was 6.45 ps longer than its
+  fall at (7,15), tt -40 C, and the first spacing 1.3 to 3.3 ps short. Fix: the line bench drives ph0 through a
+  driver cell at the same code.
+- **False LSB steps** in a scratch harness: codes changed while edges were in the line. Fix: the code changes a
+  quarter period before the edge is launched, and the measure checks the edge lands before the next change.
+- **"Warning: singular matrix" in every operating point with the line:** the MOS capacitors (source, drain and
+  bulk on one net) make gmin stepping report it, and recover. Fix: decks start with `uic`; the benches' shared
+  error check does not count this recovered warning as a failure.
+
+## Phase selector (hesper_psel, hesper_tflop, hesper_ring)
+
+- **A single-stack NAND4 made the selector's delay depend on the phase** (27.5 to 33.3 ps over the states at tt,
+  spacing error 4.4 ps, one stepped period 345.9 ps instead of 351.6 ps). Fix: two mirrored n-stacks; the spread
+  is 1.16 ps at tt. This costs 8 instances over the psel's budget (88 against 80).
+- **The toggle flop's second latch never loaded** (node stuck at 0.40 V): the first latch's NAND (nfin=1) driving
+  through two transmission gates lost to an lvt keeper. Fix: keepers rvt, nfin=1, l=42 nm; the NAND at nfin=2.
+- **Dynamic selector input gates drooped** when the ring disabled an idle half after its phase rose, and pb came 2
+  to 3 ps early after steps at 3.6 GHz. Fix: static gates.
+- **The ring broke before it made** (-11.8 ps overlap at tt) with symmetric forward gates. Fix: one reset device
+  per storage node, skewed inverters and a stronger decode p-stack (+10.5 ps).
+- **The ring settled too slowly at ss** (111 ps against the 120 ps budget's margin). Fix: decode NOR n at nfin=2,
+  q buffer 2/4, decode p 3 (92.8 ps).
+- **A stray pb pulse after a step at ss** (the idle half's old phase rises before the ring settles) broke the
+  select bench's pb measure. The toggle flop reloads the same value, so it is harmless while req changes at most
+  once in two periods (written in the flop's header; the pacer steps at most once a clk_dll cycle). Fix in the
+  bench: spacings are taken on settled edges.
+- **Operating point with KLU** reported a singular matrix at a latch's internal node. Fix: the select bench starts
+  with `uic`, a 50 ps supply ramp and the reset held.
+
+## Front end (hesper_rx, hesper_sampler, hesper_div8)
+
+- **The receiver's built-in offset was too small:** 2:1 ratios gave 25.7 mV at tt and 21.7 mV at ff, under the
+  3-sigma input offset (22.5 mV), because the input devices work near weak inversion, where the offset grows only
+  with the log of the ratio. Fix: 3:1 and 2:1 ratios with nfin=4 tails; under mismatch (20 seeds at ff) that left
+  mean - 3 sigma = -1.6 mV, so the ratios went to 4:1 (n pair) and 3:1 (p pair): +8.9 mV.
+- **Receiver duty 48.0% at ss:** its first stage rose more slowly than it fell. Fix: a skewed NAND after it
+  (49.75 to 50.79% over the corners).
+- **The sampler had memory:** sweeps approached from early and from late flipped at -0.07 and -0.48 ps, because
+  the NAND SR latch loaded the StrongARM outputs by its state. Fix: buffer inverters and a NOR latch (-0.31 /
+  -0.30 ps). The stcmp of the self-test had the same fault and the same fix.
+- **The sampler's systematic offset** was -0.3 ps with a gate-for-gate dummy on d. Fix: a dummy of nfin 1 n / 3 p
+  (+0.04 to +0.09 ps).
+- **The sampler's latch pair carried 70% of its mismatch** (one nfin=2 device a side). Fix: 4 instances of nfin=1
+  a side (0.21 ps sigma at tt over 20 seeds).
+- **The divider never toggled:** a keeper to vss fought the precharge device and held a node at 0.35 V. Fix: the
+  keeper's source moved to the stage's stack node, rvt 42 nm keepers, nfin=2 n stacks.
+- **Bench failures:** PWL times printed with `%.6e` lost the edges at 10 us (fix: `%.12e`); an ideal PWL clock on
+  the divider's pin stopped ngspice (fix: a two-inverter driver); operating points failed at ff (fix: `uic` and a
+  supply ramp).
+
+## Output path (hesper_ogate, hesper_dskew, hesper_obuf)
+
+- **Deskew loads of one type** (pmos gate caps on the code line) load only the lower part of the swing: duty error
+  at code 31 was +6.3 / -21.7 / +10.3 ps at tt / ss / ff. Fix: bits 2-4 carry pmos and nmos loads.
+- **Deskew driver ratio:** even ideal 4 fF loads with 1:1 drivers gave -19 ps at ss. Fix: P:N 4:3.
+- **Deskew at -40 C** the error grew with the code (+8 ps at the output). Fix: slvt 4:3 drivers, slvt loads, a
+  19/13 split of the upper bits. 0.45% remains at ss 125 C against the 0.4% share: on the pending list.
+- **Deskew not monotonic** from 15 to 16 at ss (a fin on the inner node weighs more). Fix: 3 and 7 fins.
+- **Deskew span 45.7 ps at tt -40 C** with 84 nm loads, no margin. Fix: 112 nm.
+- **Output buffer's first cut** gave a 17.4 ps edge at ss and -3.6 ps of duty error. Fix: 3:2 stages.
+- **Operating points** failed for the gate's latches at ff. Fix: `.nodeset` in the benches.
+
+## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
+
+- **Ladder taps off by 0.18% of vdd:** the pmos header's on-resistance (1.85 kOhm) against the nmos footer's
+  (1.35 kOhm) compressed the taps. Fix: footer nfin=8, header nfin=11 (0.044%).
+- **Comparator kickback** left the ladder-side input 2 mV high with a 2 ns precharge (150 kOhm source, 10 fF hold
+  capacitors). Fix: 5 fF, and a timing rule for the self-test controller: st_clk low at least 6 ns after a ladder
+  or swap change.
+- **"Timestep too small"** in the StrongARM's regeneration with KLU (and with the default solver above a 2 ps
+  step). Fix: the comparator deck uses the default solver at 2 ps. Cause not found.
+- **A single R-C average** of 20 ns gives 0.39% (tt) and 0.61% (ff) of vdd ripple against the 0.2% share. Fix:
+  rcavg is two R-C sections (100 kOhm into 40 fF, 100 kOhm into 100 fF), still a plain R-C with no inverter.
