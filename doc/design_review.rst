@@ -35,9 +35,19 @@ the deskew code under skew, are not built yet).
 
 3. Mismatch can cancel the receiver offset that keeps a lost reference quiet
 ----------------------------------------------------------------------------
-See the receiver's entry in the project's review table for what the receiver bench measured; the rule stands as
-written there: the built-in offset must exceed the receiver's 3-sigma input offset plus a noise margin at every
-corner, within the duty budget, checked with mismatch samples at equal inputs.
+Holds for the plan. With 15 mV sigma per device instance, a single-instance input pair has about 21 mV of input
+offset sigma, so a 20-40 mV built-in offset is only one or two sigma: some parts would rest high or near the trip
+point, and noise would make the output chatter while the reference is lost.
+
+What was built and run: the receiver draws each input device as four parallel instances and sets its built-in
+offset by fin ratios (4:1 on the n pair, 3:1 on the p pair). Its bench measures the offset at every corner (41.5
+mV at ff, the least; 49.1 mV at tt; 63.3 mV at ss), and a seeded mismatch script (every device instance of the
+receiver given a DELVTRAND from N(0, 15 mV), seeds 1 to 20) gave at ff a mean of 44.0 mV, a sigma of 11.7 mV and
+mean - 3 sigma = 8.9 mV, the least seed 21.3 mV: every seed rests low, but the noise margin is thin, and the
+offset now lies above the plan's 20-40 mV. The duty error stays within the receiver's 1.0% share (0.25 to 0.79%).
+
+Status: still open, and listed: the margin is thin, the check is a script and not yet a signoff bench, and it
+ran at ff only.
 
 4. A second shift written before the first has finished has no defined result
 ------------------------------------------------------------------------------

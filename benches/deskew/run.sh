@@ -30,10 +30,6 @@ TSTOP=$(awk -v t0=$T0 -v n=$N -v h=$HOLD -v T=$T 'BEGIN{printf "%.4e", t0+n*h*T+
 BODY=$SIGNOFF_DIR/deskew_body.sp
 cat > "$BODY" <<DECK
 * drivers and loads of the bench (not part of the block)
-.subckt bench_inv a y vdd vss n=2 p=3
-Np y a vdd vdd pmos_lvt nfin={p} l=21n
-Nn y a vss vss nmos_lvt nfin={n} l=21n
-.ends bench_inv
 Vdd vdd 0 {vdd}
 Vdsk vdsk 0 {vdd}
 Vss vss 0 0
@@ -69,6 +65,6 @@ echo hesper_done
 .endc
 .end
 DECK
-hesper_deck "$SIGNOFF_DIR/deskew.sp" "$BODY"
+hesper_deck "$SIGNOFF_DIR/deskew.sp" "$BODY" benches/bench_inv.inc
 hesper_run "$SIGNOFF_DIR/deskew.sp"
 "$TOOL" "$SIGNOFF_DIR/deskew.dat" "$VDD" "$T" "$T0" "$HOLD" "$N"

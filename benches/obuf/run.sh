@@ -12,10 +12,6 @@ T=312.5e-12
 BODY=$SIGNOFF_DIR/obuf_body.sp
 cat > "$BODY" <<DECK
 * drivers and load of the bench (not part of the block)
-.subckt bench_inv a y vdd vss n=2 p=3
-Np y a vdd vdd pmos_lvt nfin={p} l=21n
-Nn y a vss vss nmos_lvt nfin={n} l=21n
-.ends bench_inv
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 Vss vss 0 0
@@ -37,6 +33,6 @@ echo hesper_done
 .endc
 .end
 DECK
-hesper_deck "$SIGNOFF_DIR/obuf.sp" "$BODY"
+hesper_deck "$SIGNOFF_DIR/obuf.sp" "$BODY" benches/bench_inv.inc
 hesper_run "$SIGNOFF_DIR/obuf.sp"
 "$TOOL" "$SIGNOFF_DIR/obuf.dat" "$VDD" "$T" 1.35e-9 4

@@ -33,10 +33,6 @@ CLR=$(awk -v v=$VDD -v a=$TC1 -v b=$TC2 'BEGIN{e=10e-12;
 BODY=$SIGNOFF_DIR/ogate_body.sp
 cat > "$BODY" <<DECK
 * drivers and loads of the bench (not part of the block)
-.subckt bench_inv a y vdd vss n=2 p=3
-Np y a vdd vdd pmos_lvt nfin={p} l=21n
-Nn y a vss vss nmos_lvt nfin={n} l=21n
-.ends bench_inv
 Vdd vdd 0 {vdd}
 Vgt vgt 0 {vdd}
 Vss vss 0 0
@@ -66,6 +62,6 @@ echo hesper_done
 .endc
 .end
 DECK
-hesper_deck "$SIGNOFF_DIR/ogate.sp" "$BODY"
+hesper_deck "$SIGNOFF_DIR/ogate.sp" "$BODY" benches/bench_inv.inc
 hesper_run "$SIGNOFF_DIR/ogate.sp"
 "$TOOL" "$SIGNOFF_DIR/ogate.dat" "$VDD" "$T" "$TC1" "$TC2" "$TR" "$TEND"

@@ -22,5 +22,5 @@ added four cases (see doc/design_review.rst). For each, the test or run in this 
 | R14 | self-test accuracy | selftest bench at ss and ff with 46, 48, 50, 53, 54% | pending: the self-test bench and controller are not built; the blocks have a smoke bench (`stblocks`) |
 | 2nd-1 | watchdog clear can cut a returned clock | events deck with outages of 20-80 ns | pending: watchdog and events deck not built (rule recorded) |
 | 2nd-2 | code-bit skew can shorten a period | deck moving deskew 15 -> 16 and band 3 -> 4 at the flow's skew | pending: still open |
-| 2nd-3 | mismatch can cancel the receiver's built-in offset | rx bench | see the receiver entry below |
+| 2nd-3 | mismatch can cancel the receiver's built-in offset | rx bench (row rx_offset, every corner); seeded mismatch script `benches/mismatch_seeds.sh hesper_rx rx offset_mv` (20 seeds at ff: mean - 3 sigma = 8.9 mV) | still open, listed: thin margin, not yet a signoff bench |
 | 2nd-4 | a second shift before the first has finished | logic bench `shift_while_busy_ignored` | fixed |
