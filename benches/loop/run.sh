@@ -72,7 +72,9 @@ TSTOP=${HESPER_LOOP_TSTOP:-395n}    # HESPER_LOOP_TSTOP: only for timing a slice
 cat > "$SIGNOFF_DIR/deckA.body" <<DECK
 .option klu
 .param T=$T
-Vdd vdd 0 {vdd}
+* The supply ramps up in 200 ps and the run starts from zero state (uic): the operating point of the whole DLL
+* does not converge at ff (latches, MOS-capacitor loads), and the resets, held from t = 0, set every state.
+Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0
 * Reference: differential 3.2 GHz, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges.
 Vrp refp 0 pulse({vdd/2-0.25} {vdd/2+0.25} 0 20p 20p {T/2-20p} {T})
@@ -102,7 +104,7 @@ Rlock lock 0 1meg
 set wr_singlescale
 set wr_vecnames
 save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3)
-tran $STEP $TSTOP 0 $STEP
+tran $STEP $TSTOP 0 $STEP uic
 wrdata $SIGNOFF_DIR/loopA.txt v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd)
 wrdata $SIGNOFF_DIR/loopA_codes.txt v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(lock)
 rusage totiter

@@ -25,7 +25,32 @@ Every figure names the run that made it. "CI" is the sign-off run of `.ci/run` o
 `build/signoff/hesper/spec/table.md` after the run. Rows not met, or not built yet, are on `signoff/pending`,
 which CI prints.
 
-RESULTS_TABLE
+Run **CI-1**: `.ci/run` on a clean clone of commit 5499c10 with an empty HOME, 2026-12-21, 8 cores: 70 minutes
+(spec 64 min, faults 4 min), last line `SIGNOFF OPEN` (all that failed is on the pending list), exit 0. The block
+figures of `docs/datasheet.md` come from the same run. A later commit changed the loop deck's start (zero state
+and a supply ramp, for ff); the closing run of that commit is reported in the issue's closing note.
+
+| row | limit | measured (worst corner) | status |
+|---|---|---|---|
+| range_short | <= 277.8 ps | 214.4 ps (ss, 125 C) | met |
+| range_long | >= 357.1 ps | 400.2 ps (ff, -40 C) | met |
+| band_overlap | >= 10% | 13.41% (ff) | met |
+| lock_tt | <= 4 ps | 2.39 ps (tt; lock at 236.7 ns, two stepped periods in the window) | met |
+| lock_error | <= 4 ps, every corner | tt 2.39 ps, ss 2.39 ps (CI-1); ff: deck A did not start in CI-1 (operating point); with the zero-state start, ff 3.10 ps and tt 2.39 ps again (`signoff sim ... loop`, scratch copies of commit 09641f5 plus that change) | met at tt and ss in CI-1; ff in the closing run |
+| power | <= 600 uW at tt | 208.5 uW (tt, locked window; ss 152.2 uW, ff 301.7 uW) | met |
+| deskew_span | >= 45 ps | 49.07 ps (ss, -40 C) | met |
+| logic_cases | >= 10 | 54 | met |
+| logic_failures | 0 | 5 (the mean_* cases: LSB/4 is not reachable with a noiseless sampler) | pending |
+| spacing, min_pulse, min_period, duty_low, duty_high, ripple_jitter, relock, model_step, selftest_read, flow_setup, flow_hold, flow_violations | | not built yet | pending |
+| random_jitter, cold_lock (stretch) | | not built yet | not measured |
+
+The project's own rows (block budgets and design-review tests, `signoff/hesper.toml`) all met in CI-1 except
+deskew_duty (0.45% against 0.4% at ss 125 C) and line_duty (0.59% against 0.5% at ss 125 C), both pending. The
+planted faults `pb_two_ahead` (caught by select_spacing) and `no_gearing` (caught by logic_lock) were both caught.
+
+![lock transient](docs/img/lock_transient.png)
+
+![line tuning](docs/img/line_tuning.png)
 
 ## Tools the project needs
 

@@ -138,3 +138,29 @@ each block came from this cost.
   step). Fix: the comparator deck uses the default solver at 2 ps. Cause not found.
 - **A single R-C average** of 20 ns gives 0.39% (tt) and 0.61% (ff) of vdd ripple against the 0.2% share. Fix:
   rcavg is two R-C sections (100 kOhm into 40 fF, 100 kOhm into 100 fF), still a plain R-C with no inverter.
+
+## The closed loop in transistors (deck A)
+
+- **The first transistor lock came later than the logic bench's 64 cycles suggested.** Run: deck A at tt on a
+  copy of the tree of 19:45 (360 ns at 2.5 ps, 2995 s): the preset code (4,7), 15.6 ps long, loaded at 49 ns, the
+  filter slewed 8 LSB to its first reversal at 79 ns, settled by 109 ns, and lock rose at 239 ns, so the locked
+  window did not fit in the run and the shift, written at 232 ns, would have waited for lock and fallen before the
+  window. Cause: the deck's length and the shift's time were set from the logic bench's lock time from a 3-4 LSB
+  start, and the settling (quarter-LSB steps every 3 cycles) restarts the 48-cycle lock count. Fix: the deck runs
+  395 ns and writes the shift at 272 ns. In CI-1 lock rose at 236.7 ns (tt) and 234.3 ns (ss), and both stepped
+  periods fell inside the window.
+- **At ff the whole DLL's operating point did not converge** (CI-1: "Timestep too small; initial timepoint", no
+  transient). Cause: the latches of the gate, ring and toggle flop and the MOS-capacitor loads of the line, as in
+  the block benches. Fix: deck A starts from zero state (`uic`) with the supply ramped in 200 ps, the resets held
+  from t = 0. Runs of that deck (`signoff sim signoff/hesper.toml loop`, scratch copies of the tree): ff locked
+  at 204.2 ns with a locked error of 3.10 ps and 301.7 uW (4019 s); tt gave the same figures as CI-1 (2.39 ps,
+  208.5 uW, lock at 236.7 ns; 3728 s).
+- **The sampler's offset inside the loop is larger than in its own bench.** CI-1 at tt: the filter dithers
+  between (3,13) and (3,14), whose line-end errors are -3.9 and -0.85 ps, so the sampler reads "late" with ph8
+  still at least 0.85 ps ahead of ph0; the locked mean is -2.39 ps (ss: -2.39 ps). The sampler bench, with equal
+  drivers on clk and d, gives 0.05 ps. Likely cause: ph0 comes from the receiver with a faster edge than ph8 from
+  a loaded cell, and the StrongARM's crossing depends on the edge rates (the front-end notes warned of this). Not
+  fixed yet: the row is met with 1.6 ps of margin at tt and ss; a sampler bench with the two real drivers is the
+  next step.
+- **Deck cost:** deck A of 395 ns at 2.5 ps took 3533 s at tt and 3672 s at ss in CI-1, with the other benches
+  running beside it, against the 30 minutes that the plan gives a loop bench.
