@@ -62,7 +62,7 @@ planted faults `pb_two_ahead` (caught by select_spacing) and `no_gearing` (caugh
 
 ## Commands
 
-- Main job: `make loop` runs deck A of the whole transistor DLL at the typical corner (about 45 minutes on one
+- Main job: `make loop` runs deck A of the whole transistor DLL at the typical corner (about an hour on one
   core) and writes the lock-transient plot `docs/img/lock_transient.png`.
 - Tests: `make test` builds, checks the locked files, runs the logic bench, then `signoff run
   signoff/hesper.toml` whole, and prints `signoff/pending`. `.ci/run` installs what it needs and calls it.
