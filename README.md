@@ -27,8 +27,9 @@ which CI prints.
 
 Run **CI-1**: `.ci/run` on a clean clone of commit 5499c10 with an empty HOME, 2026-12-21, 8 cores: 70 minutes
 (spec 64 min, faults 4 min), last line `SIGNOFF OPEN` (all that failed is on the pending list), exit 0. The block
-figures of `docs/datasheet.md` come from the same run. A later commit changed the loop deck's start (zero state
-and a supply ramp, for ff); the closing run of that commit is reported in the issue's closing note.
+figures of `docs/datasheet.md` come from the same run. Run **CI-2**: the same on commit f9754b1, whose loop deck
+starts from zero state with a supply ramp (for ff): 75 minutes (spec 70 min, faults 3 min), `SIGNOFF OPEN`, exit
+0, 42 of 57 spec items met; every CI-1 figure below came out the same in CI-2, and lock_error was met at ff too.
 
 | row | limit | measured (worst corner) | status |
 |---|---|---|---|
@@ -36,8 +37,8 @@ and a supply ramp, for ff); the closing run of that commit is reported in the is
 | range_long | >= 357.1 ps | 400.2 ps (ff, -40 C) | met |
 | band_overlap | >= 10% | 13.41% (ff) | met |
 | lock_tt | <= 4 ps | 2.39 ps (tt; lock at 236.7 ns, two stepped periods in the window) | met |
-| lock_error | <= 4 ps, every corner | tt 2.39 ps, ss 2.39 ps (CI-1); ff: deck A did not start in CI-1 (operating point); with the zero-state start, ff 3.10 ps and tt 2.39 ps again (`signoff sim ... loop`, scratch copies of commit 09641f5 plus that change) | met at tt and ss in CI-1; ff in the closing run |
-| power | <= 600 uW at tt | 208.5 uW (tt, locked window; ss 152.2 uW, ff 301.7 uW) | met |
+| lock_error | <= 4 ps, every corner | CI-2: tt 2.39 ps, ss 2.39 ps, ff 3.10 ps (CI-1: ff did not start, operating point) | met |
+| power | <= 600 uW at tt | 208.5 uW (tt, locked window; ss 152.2 uW, ff 301.7 uW; CI-2) | met |
 | deskew_span | >= 45 ps | 49.07 ps (ss, -40 C) | met |
 | logic_cases | >= 10 | 54 | met |
 | logic_failures | 0 | 5 (the mean_* cases: LSB/4 is not reachable with a noiseless sampler) | pending |

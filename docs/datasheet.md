@@ -32,8 +32,8 @@ Closed loop, deck A (whole transistor DLL, logic in d_cosim; 15 ps long start, l
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| locked error of the line end, abs(mean) over 48 clk_dll cycles (ps; limit 4) | 2.39 | 2.39 | 3.10 | CI; ff: scratch run of the zero-state deck |
-| analog power over the locked window (uW; limit 600 at tt) | 208.5 | 152.2 | 301.7 | CI; ff as above |
+| locked error of the line end, abs(mean) over 48 clk_dll cycles (ps; limit 4) | 2.39 | 2.39 | 3.10 | CI-2 (.ci/run on commit f9754b1) |
+| analog power over the locked window (uW; limit 600 at tt) | 208.5 | 152.2 | 301.7 | CI-2 |
 | lock from the register write that starts the filter (ns after t = 0; load near 49 ns) | 236.7 | 234.3 | 204.2 | as above |
 | stepped periods of T + T/8 in the window (two-step shift) | 2 | 2 | 2 | as above |
 

@@ -15,7 +15,7 @@ added four cases (see doc/design_review.rst). For each, the test or run in this 
 | R7 | a reference cut mid-high passes a short pulse | deck B as defined; model sweep of the stop phase | pending: deck B and the model are not built |
 | R8 | below T/2 the filter has no way out | logic bench: loss at each sequencer band, late after handover, late at the bottom, early at the top; model cold start 2.8-3.6 GHz | partly: saturation at both ends is a logic-bench case (`saturate_top`, `saturate_bottom`); the sequencer and its restart are not built |
 | R9 | divider, toggle flop and ring after a stop | div8 bench with ph0 stopped 100 ns and 10 us, held low and high, every corner and both temperature ends; deck B phase check | div8: CI-1, no output edge in any stop and whole cycles after, at every corner and temperature end; deck B pending |
-| R10 | fine LSB and sampler offset barely fit 4 ps | loop deck A at every corner (lock_error); the sampler bench's aperture offset | CI-1: 2.39 ps at tt and at ss; ff 3.10 ps in a scratch run of the zero-state deck; sampler bench 0.04-0.09 ps; the filter reaches LSB/2, not LSB/4 (logic_failures pending), and the sampler's in-loop offset is larger than its bench's (design notes) |
+| R10 | fine LSB and sampler offset barely fit 4 ps | loop deck A at every corner (lock_error); the sampler bench's aperture offset | CI-2 (commit f9754b1): 2.39 ps at tt and at ss, 3.10 ps at ff; sampler bench 0.04-0.09 ps; the filter reaches LSB/2, not LSB/4 (logic_failures pending), and the sampler's in-loop offset is larger than its bench's (design notes) |
 | R11 | select change after a step too slow at ss | select bench: pb-fall to pa-switch delay, shortest pa pulse over 8 steps at 3.2 and 3.6 GHz; deck B | select bench, CI-1: 43.7 ps at ss against 70, shortest pa pulse 137.8 ps; the -40 C end of ss was run only as a scratch run (38.1 ps); deck B pending |
 | R12 | supply-ripple jitter margin | DC sensitivity deck; ripple bench at ss, ph7, deskew 31 | pending: not built |
 | R13 | duty budget one lump, deskew never moved | duty bench at ss and ff, deskew 0 and 31, pulse width at each block boundary | pending: the duty bench is not built |
