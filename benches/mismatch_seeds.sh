@@ -36,7 +36,7 @@ for seed in $(seq 1 "$N"); do
     vals+=("$v")
 done
 [ ${#vals[@]} -ge 2 ] || die "fewer than two seeds gave a figure"
-printf '%s\n' "${vals[@]}" | awk -v f="$FIG" '{ s += $1; q += $1 * $1; n++ }
+printf '%s\n' "${vals[@]}" | awk '{ s += $1; q += $1 * $1; n++ }
     END { m = s / n; sd = sqrt((q - n * m * m) / (n - 1)); am = m < 0 ? -m : m;
           printf "mismatch_mean = %.4f\nmismatch_sigma = %.4f\nmismatch_mean_minus_3sigma = %.4f\n", m, sd, m - 3 * sd;
           printf "mismatch_abs_mean_plus_3sigma = %.4f\n", am + 3 * sd }'
