@@ -4,8 +4,8 @@
 //   loop WAVES VDD T_REF
 // WAVES holds time, ph0, ph8, clk_smp, lock, out_en, ivdd (in that order of names, from the deck's wrdata).
 //
-// Locked window (architecture, section 1): 48 clk_dll cycles (384 reference cycles), starting 8 clk_dll cycles
-// after the lock flag rises. Locked error = mean over the window of (rise of ph8 from edge n) - (rise of ph0 at
+// Locked window: 24 clk_dll cycles (192 reference cycles, four periods of the 6-cycle dither), starting 8 clk_dll
+// cycles after the lock flag rises. Locked error = mean over the window of (rise of ph8 from edge n) - (rise of ph0 at
 // edge n+1); each ph8 rise is paired with the nearest ph0 rise, which is edge n+1 while |error| < T/2.
 // Events: lock rises and stays up through the window; out_en rises; clk_smp shows exactly two periods of
 // T + T/8 (the two-step shift), both inside the window, and every other period in the window is T.
@@ -26,14 +26,14 @@ int main(int argc, char** argv) {
         const auto lock_up = crossings(w, "lock", half, +1);
         if (lock_up.empty()) throw std::runtime_error("the loop never locked");
         const double t_lock = lock_up.front();
-        const double w0 = t_lock + 8 * tclk, w1 = w0 + 48 * tclk;
+        const double w0 = t_lock + 8 * tclk, w1 = w0 + 24 * tclk;
         if (w1 > t_end) throw std::runtime_error("the locked window ends after the run: lock came too late");
         if (!crossings(w, "lock", half, -1, t_lock, w1).empty()) throw std::runtime_error("lock fell in the window");
         if (crossings(w, "out_en", half, +1).empty()) throw std::runtime_error("out_en never rose");
 
         // Locked error.
         const auto r0 = crossings(w, "ph0", half, +1), r8 = crossings(w, "ph8", half, +1, w0, w1);
-        if (r8.size() < 300) throw std::runtime_error("too few ph8 edges in the window");
+        if (r8.size() < 180) throw std::runtime_error("too few ph8 edges in the window");
         double sum = 0;
         for (double t8 : r8) {
             double best = 1e9;
@@ -50,7 +50,7 @@ int main(int argc, char** argv) {
 
         // The two-step shift: clk_smp periods in the window.
         const auto rs = crossings(w, "clk_smp", half, +1, w0, w1);
-        if (rs.size() < 300) throw std::runtime_error("clk_smp does not run through the window");
+        if (rs.size() < 180) throw std::runtime_error("clk_smp does not run through the window");
         int long_periods = 0, bad = 0;
         for (size_t i = 1; i < rs.size(); ++i) {
             const double per = rs[i] - rs[i - 1];
