@@ -30,6 +30,7 @@ loop: all
 test: all
 	signoff lock
 	./build/tb/hesper_tb | tail -n 3
+	$(MAKE) --no-print-directory meastest
 	signoff run signoff/hesper.toml; status=$$?; \
 	    echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 
@@ -60,3 +61,12 @@ $(BUILD)/cosim/hesper_cosim.so: rtl/hesper_cosim.sv $(RTL)
 	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,din,25,0)' \
 	    | cmp -s - $(BUILD)/cosim/_obj_dir/inputs.h || { echo "d_cosim input order changed"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# ---- The measurement programs' tests: synthetic inputs with known answers, one line a case and a count.
+.PHONY: meastest
+meastest: meas $(BUILD)/tests/meas/wave_test
+	bash tests/meas/run.sh
+
+$(BUILD)/tests/meas/wave_test: tests/meas/wave_test.cpp meas/wave.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $<
