@@ -1,11 +1,13 @@
 * hesper_ogate: output gate. out = in AND en2, where en2 is en retimed by two static flops on the falling edge
 * of in: en2 changes only just after in falls, so out starts and stops with whole high phases of in. clr (the
-* watchdog's, active high) clears both flops asynchronously and forces out low at once, also with in stopped
-* high. The flops are static (transmission-gate latches with NOR feedback), so a stopped input holds them.
+* watchdog's, active high) acts only while in is low: it writes 0 into each flop's master, which holds while in
+* is low, and the slave, transparent then, passes it on. A clr that arrives in a high phase waits for the fall
+* (the pulse in flight stays whole); with in stopped (low) it clears both flops at once. The flops are static
+* (transmission-gate latches, NOR feedback in the master), so a stopped input holds them.
 *
-* Flop (D -> Q on the falling edge of in, Q = 0 under clr):
-*   master: m = D while in is high; mb = not m; in hold, m <- NOR(mb, clr), so clr writes m = 0
-*   slave:  s = mb while in is low; Q = NOR(s, clr), so clr forces Q = 0 at once; in hold, s <- not Q
+* Flop (D -> Q on the falling edge of in, Q = 0 after a low phase under clr):
+*   master: m = D while in is high; mb = not m; in hold (in low), m <- NOR(mb, clr), so clr writes m = 0
+*   slave:  s = mb while in is low; Q = not s; in hold (in high), s <- not Q, so clr cannot reach Q then
 .subckt hesper_ogate in en clr out vdd vss
 * local clock: ckb = not in, ck = in, so that in itself sees one small gate (plus the NAND below)
 Nckbp ckb in vdd vdd pmos_lvt nfin=2 l=21n
@@ -28,11 +30,9 @@ Na4p mf1 ck m1 vdd pmos_lvt nfin=1 l=21n
 * slave input gate, on while in is low
 Na5n mb1 ckb s1 vss nmos_lvt nfin=1 l=21n
 Na5p mb1 ck s1 vdd pmos_lvt nfin=1 l=21n
-* slave output NOR(s1, clr) = e1
-Na6p1 na2 s1 vdd vdd pmos_lvt nfin=1 l=21n
-Na6p2 e1 clr na2 vdd pmos_lvt nfin=1 l=21n
-Na6n1 e1 s1 vss vss nmos_lvt nfin=1 l=21n
-Na6n2 e1 clr vss vss nmos_lvt nfin=1 l=21n
+* slave output e1 = not s1 (no clr here: a clear applied at the output would cut a high phase in flight)
+Na6p e1 s1 vdd vdd pmos_lvt nfin=1 l=21n
+Na6n e1 s1 vss vss nmos_lvt nfin=1 l=21n
 * slave feedback not(e1), through a gate on while in is high
 Na7p sf1 e1 vdd vdd pmos_lvt nfin=1 l=21n
 Na7n sf1 e1 vss vss nmos_lvt nfin=1 l=21n
@@ -51,10 +51,8 @@ Nb4n mf2 ckb m2 vss nmos_lvt nfin=1 l=21n
 Nb4p mf2 ck m2 vdd pmos_lvt nfin=1 l=21n
 Nb5n mb2 ckb s2 vss nmos_lvt nfin=1 l=21n
 Nb5p mb2 ck s2 vdd pmos_lvt nfin=1 l=21n
-Nb6p1 nb2 s2 vdd vdd pmos_lvt nfin=1 l=21n
-Nb6p2 e2 clr nb2 vdd pmos_lvt nfin=1 l=21n
-Nb6n1 e2 s2 vss vss nmos_lvt nfin=1 l=21n
-Nb6n2 e2 clr vss vss nmos_lvt nfin=1 l=21n
+Nb6p e2 s2 vdd vdd pmos_lvt nfin=1 l=21n
+Nb6n e2 s2 vss vss nmos_lvt nfin=1 l=21n
 Nb7p sf2 e2 vdd vdd pmos_lvt nfin=1 l=21n
 Nb7n sf2 e2 vss vss nmos_lvt nfin=1 l=21n
 Nb8n sf2 ck s2 vss nmos_lvt nfin=1 l=21n
@@ -76,7 +74,6 @@ Cw4 mb1 vss {wire*cscale}
 Cw5 mf1 vss {wire*cscale}
 Cw6 na1 vss {wire*cscale}
 Cw7 s1 vss {wire*cscale}
-Cw8 na2 vss {wire*cscale}
 Cw9 e1 vss {wire*cscale}
 Cw10 sf1 vss {wire*cscale}
 Cw11 m2 vss {wire*cscale}
@@ -84,7 +81,6 @@ Cw12 mb2 vss {wire*cscale}
 Cw13 mf2 vss {wire*cscale}
 Cw14 nb1 vss {wire*cscale}
 Cw15 s2 vss {wire*cscale}
-Cw16 nb2 vss {wire*cscale}
 Cw17 e2 vss {wire*cscale}
 Cw18 sf2 vss {wire*cscale}
 Cw19 gb vss {wire*cscale}

@@ -1,35 +1,39 @@
 #!/usr/bin/env bash
 # ogate bench: hesper_ogate on a 3.2 GHz clock with realistic edges (an ideal 20 ps clock through an inverter
 # pair), out loaded by hesper_dskew's input. en rises and falls 8 times each, at phases that move by 0.29 T and
-# 0.41 T from event to event (arbitrary against the clock). Then, enabled, the clock stops high; clr rises
-# while it is stopped (the watchdog's case) and must force out low; clr falls, the clock returns with a falling
-# edge and runs on, and out must come back with whole pulses. Prints min_pulse_ps (shortest high pulse of out
-# over the run), gate_errors (input periods where out pulsed, or not, against en as sampled two falls earlier),
-# in_high_ps (shortest high phase of the gate's input), out_pulses, clr_ok, clr_delay_ps, delay_ps,
-# duty_err_pct and power_uw (enabled, running).
+# 0.41 T from event to event (arbitrary against the clock). Then, enabled: clr rises 90 ps into a high phase of
+# the running clock (the pulse in flight must stay whole, and out stay low while clr is high) and falls 6.3 T
+# later; later the clock stops low, clr rises while it is stopped (the watchdog's case: the flops must clear at
+# once), the clock returns under clr (no pulse may pass), clr falls and out must come back with whole pulses.
+# Prints min_pulse_ps (shortest high pulse of out over the run), gate_errors (input periods where out pulsed, or
+# not, against en as sampled two falls earlier), in_high_ps, out_pulses, clr_in_high_ok, clr_ok, clr_delay_ps
+# (clr rise to en2 fall, input stopped), delay_ps, duty_err_pct and power_uw (enabled, running).
 source benches/lib.sh
 hesper_init
 make -s build/meas/ogate >&2
 TOOL=$(hesper_tool ogate)
 VDD=${SIGNOFF_VDD:?}
 T=312.5e-12
-# timeline (s): clock from 0.1 ns; 8 enable events from 1 ns, every 2.5 ns; en held high from 21.2 ns; the
-# clock stops high after its rise at TS; clr at TS+0.6 ns to TS+2 ns; the clock falls at TS+3 ns and runs 8 T.
-read -r TS TC1 TC2 TR TEND <<< "$(awk -v T=$T 'BEGIN{n=int((22.5e-9-0.1e-9)/T); ts=0.1e-9+n*T;
-    printf "%.5e %.5e %.5e %.5e %.5e", ts, ts+0.6e-9, ts+2e-9, ts+3e-9, ts+3e-9+8*T}')"
+# timeline (s): clock from 0.1 ns; 8 enable events from 1 ns, every 2.5 ns; en held high from 21.2 ns.
+# TA/TB: clr in a high phase (rise 90 ps after a clock rise near 23 ns, fall 6.3 T later). TS: the clock stops
+# low after a fall near TB + 8 T; clr rises at TC1 = TS + 0.6 ns; the clock returns with a rise at TR = TS + 1.5
+# ns and runs; clr falls at TC2 = TR + 3.3 T; the run ends 10 T later.
+read -r TA TB TS TC1 TR TC2 TEND <<< "$(awk -v T=$T 'BEGIN{k=int((23e-9-0.1e-9)/T)+1; ta=0.1e-9+k*T+90e-12;
+    tb=ta+6.3*T; n=int((tb+8*T-0.1e-9)/T); ts=0.1e-9+n*T+T/2; tr=ts+1.5e-9; tc2=tr+3.3*T;
+    printf "%.5e %.5e %.5e %.5e %.5e %.5e %.5e", ta, tb, ts, ts+0.6e-9, tr, tc2, tc2+10*T}')"
 CK=$(awk -v T=$T -v v=$VDD -v ts=$TS -v tr=$TR -v te=$TEND 'BEGIN{e=20e-12; s="0 0"; t=0.1e-9;
-    while (t <= ts + 1e-15) { s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+T/2, v, t+T/2+e); t+=T }
-    # the last rise before the stop (its fall is suppressed: the clock stays high)
-    sub(/ [^ ]+ [^ ]+ [^ ]+ [^ ]+$/, "", s);
-    t=tr; while (t <= te) { s=s sprintf(" %.5e %g %.5e 0 %.5e 0 %.5e %g", t, v, t+e, t+T/2, t+T/2+e, v); t+=T }
+    while (t + T/2 <= ts + 1e-15) { s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+T/2, v, t+T/2+e); t+=T }
+    t=tr; while (t <= te) { s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+T/2, v, t+T/2+e); t+=T }
     print s}')
 EN=$(awk -v T=$T -v v=$VDD 'BEGIN{e=10e-12; s="0 0";
     for (k=0; k<8; k++) { a=0.29*k+0.05; a-=int(a); b=0.41*k+0.2; b-=int(b);
         r=1e-9+k*2.5e-9+a*T; f=r+1.2e-9+b*T;
         s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", r, r+e, v, f, v, f+e) }
     s=s sprintf(" %.5e 0 %.5e %g", 21.2e-9, 21.2e-9+e, v); print s}')
-CLR=$(awk -v v=$VDD -v a=$TC1 -v b=$TC2 'BEGIN{e=10e-12;
-    printf "0 %g 0.5e-9 %g %.5e 0 %.5e 0 %.5e %g %.5e %g %.5e 0", v, v, 0.5e-9+e, a, a+e, v, b, v, b+e}')
+CLR=$(awk -v v=$VDD -v a=$TA -v b=$TB -v c=$TC1 -v d=$TC2 'BEGIN{e=10e-12;
+    printf "0 %g 0.5e-9 %g %.5e 0", v, v, 0.5e-9+e;
+    printf " %.5e 0 %.5e %g %.5e %g %.5e 0", a, a+e, v, b, v, b+e;
+    printf " %.5e 0 %.5e %g %.5e %g %.5e 0", c, c+e, v, d, v, d+e}')
 BODY=$SIGNOFF_DIR/ogate_body.sp
 cat > "$BODY" <<DECK
 * drivers and loads of the bench (not part of the block)
@@ -57,11 +61,11 @@ Cwo out vss {wire*cscale}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ogate.dat v(in) v(out) v(en) v(clr) i(vgt)
+wrdata ogate.dat v(in) v(out) v(en) v(clr) v(xdut.e2) i(vgt)
 echo hesper_done
 .endc
 .end
 DECK
 hesper_deck "$SIGNOFF_DIR/ogate.sp" "$BODY" benches/bench_inv.inc
 hesper_run "$SIGNOFF_DIR/ogate.sp"
-"$TOOL" "$SIGNOFF_DIR/ogate.dat" "$VDD" "$T" "$TC1" "$TC2" "$TR" "$TEND"
+"$TOOL" "$SIGNOFF_DIR/ogate.dat" "$VDD" "$T" "$TA" "$TB" "$TS" "$TC1" "$TR" "$TC2" "$TEND"

@@ -126,6 +126,14 @@ each block came from this cost.
 - **Deskew span 45.7 ps at tt -40 C** with 84 nm loads, no margin. Fix: 112 nm.
 - **Output buffer's first cut** gave a 17.4 ps edge at ss and -3.6 ps of duty error. Fix: 3:2 stages.
 - **Operating points** failed for the gate's latches at ff. Fix: `.nodeset` in the benches.
+- **The gate's clear cut a pulse in flight (R20):** clr acted on the flops' outputs (NOR(s, clr)) at once, so a
+  clear landing 90 ps into a high phase ended that pulse early: 87.9 ps at clk out of a 156 ps high phase
+  (ogate bench, tt, the block before the fix run in the new bench's deck). Fix: clr writes only the masters,
+  which hold while in is low, and reaches the outputs through the slaves, transparent while in is low; the
+  slaves' outputs are plain inverters (4 devices fewer, 46). A clear in a high phase now waits for the fall:
+  the pulse stays whole (157.7 ps, its fall 8.8 ps after the input's), and with the input stopped low en2
+  falls 32.5 ps after clr (ogate bench, tt). A clear can no longer act on an input stopped high; the clock
+  path stops low.
 
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
