@@ -209,6 +209,184 @@ def gen_loops(d):
     garble(os.path.join(d, "loop_pos.txt"), os.path.join(d, "loop"))
 
 
+# ---- sampler.cpp ----------------------------------------------------------------------------------------------
+
+def sampler_schedule():
+    coarse = [-12.0 + k for k in range(25)]                 # ascending, ps
+    resolve = [-1.0, 1.0, -1.0, 1.0]
+    fine = [round(0.6 - 0.05 * k, 4) for k in range(25)]   # descending
+    return [0.0, 0.0] + coarse + resolve + fine
+
+
+def gen_sampler(d, name, flip=0.3e-12, flip_fine=None, res=(25e-12, 32e-12, 28e-12, 30e-12), sched=None,
+                reverse=False, i_in=50e-6, i_out=100e-6, write_sched=True, sched_len=None):
+    """clk rises at 0.2 ns + k T; d rises skew_k after it; early, decided early = (skew < flip) (or the reverse),
+    settles res after clk (res[i] in the resolve cycles, 20 ps elsewhere). idd: i_in over cycles 2..27."""
+    sk = sched if sched is not None else sampler_schedule()
+    flip_fine = flip if flip_fine is None else flip_fine
+    ck = [0.2e-9 + k * T for k in range(len(sk) + 2)]
+    dr = [ck[k] + (sk[k] * 1e-12 if k < len(sk) else 0) for k in range(len(ck))]
+    early, prev = Sig(0.0), 0
+    for k in range(len(sk)):
+        f = flip_fine if k >= 31 else flip
+        e = (sk[k] * 1e-12 > f) if reverse else (sk[k] * 1e-12 < f)
+        e = 1 if e else 0
+        if e != prev:
+            r = res[k - 27] if 27 <= k <= 30 else 20e-12
+            early.ramp(ck[k] + r, e * VDD)
+            prev = e
+    idd = steps(i_out, [(ck[2] - 30e-12, i_in), (ck[27] + 30e-12, i_out)])
+    write(os.path.join(d, name + ".txt"), ck[-1] + T / 2,
+          [("v(clk)", clock(ck, T / 2)), ("v(d)", clock(dr, T / 2)), ("v(early)", early), ("v(idd)".replace("v(", "").replace(")", ""), idd)])
+    if write_sched:
+        n = len(sk) if sched_len is None else sched_len
+        with open(os.path.join(d, name + "_skews.txt"), "w") as f:
+            f.writelines("%g\n" % x for x in (list(sk) + [0.0] * n)[:n])
+
+
+def gen_samplers(d):
+    gen_sampler(d, "smp_pos")
+    gen_sampler(d, "smp_neg", flip=-0.4e-12, res=(40e-12, 25e-12, 28e-12, 30e-12))
+    s = sampler_schedule()
+    s[27:31] = [-3.0, 3.0, -3.0, 3.0]
+    gen_sampler(d, "smp_coarse_only", flip=2.3e-12, res=(25e-12, 28e-12, 30e-12, 44e-12), sched=s)
+    gen_sampler(d, "smp_memory", flip=0.3e-12, flip_fine=-0.2e-12)
+    gen_sampler(d, "smp_reversed", reverse=True)
+    s = sampler_schedule()
+    s[10], s[12] = s[12], s[10]      # a coarse sweep that crosses the flip twice
+    s[12], s[13] = 1.5, -1.5
+    gen_sampler(d, "smp_two_flips", sched=s)
+    gen_sampler(d, "smp_unresolved", res=(25e-12, 0.8 * T, 28e-12, 30e-12))
+    s = sampler_schedule()
+    s[27:31] = [-1.0, -1.0, 1.0, 1.0]
+    gen_sampler(d, "smp_stuck_resolve", sched=s)
+    gen_sampler(d, "smp_short_sched", sched_len=55)
+    garble(os.path.join(d, "smp_pos.txt"), os.path.join(d, "smp"))
+
+
+# ---- rx.cpp ---------------------------------------------------------------------------------------------------
+
+def gen_rx(d, name, d_up=20e-12, d_dn=25e-12, tr_up=20e-12, tr_dn=30e-12, i_on=40e-6, i_off=1e-6, idle_bump=0.0,
+           lost_edge=False, late_resume=False, off_v=0.0, offset=45e-3, dc_double=False, ref_cycles=10):
+    t_lost, t_back, t_off = 3.135e-9, 4.5e-9, 5.62e-9
+    up = [0.1e-9 + k * T for k in range(ref_cycles)]
+    up += [t_back + 0.1e-9 + k * T for k in range(3)]          # the return: 4.6, 4.9125, 5.225 ns
+    dn = [u + T / 2 for u in up]
+    refp, refn = Sig(0.25), Sig(0.45)
+    for u, f in zip(up, dn):
+        refp.ramp(u, 0.45).ramp(f, 0.25)
+        refn.ramp(u, 0.25).ramp(f, 0.45)
+    out = Sig(0.0)
+    for u, f in zip(up, dn):
+        if late_resume and u == up[ref_cycles]:
+            continue   # out misses the first returned cycle
+        out.ramp(u + d_up, VDD, tr_up)
+        out.ramp(f + d_dn, 0.0, tr_dn)
+        if u == up[ref_cycles - 1]:
+            if idle_bump:
+                out.ramp(3.8e-9, idle_bump).ramp(3.9e-9, 0.0)
+            if lost_edge:
+                out.ramp(3.9e-9, VDD).ramp(4.0e-9, 0.0)
+    if off_v:
+        out.ramp(6.0e-9, off_v)
+    en = steps(VDD, [(t_off, 0.0)])
+    idd = steps(i_on, [(t_off + 0.1e-9, i_off)])
+    write(os.path.join(d, name + ".txt"), 6.5e-9,
+          [("v(refp)", refp), ("v(refn)", refn), ("v(out)", out), ("v(en)", en), ("idd", idd)])
+    with open(os.path.join(d, name + "_dc.txt"), "w") as f:
+        f.write("v-sweep v(out)\n")
+        for k in range(81):
+            x = -0.1 + 0.0025 * k
+            y = min(1.0, max(0.0, (x - offset) / 0.01 + 0.5))
+            if dc_double and x > 0.08:
+                y = 0.0
+            f.write("%.6e %.6e\n" % (x, VDD * y))
+
+
+def gen_rxs(d):
+    gen_rx(d, "rx_a")
+    gen_rx(d, "rx_b", d_up=30e-12, d_dn=22e-12, tr_up=35e-12, tr_dn=15e-12, offset=-30e-3, idle_bump=0.02,
+           off_v=0.01, i_on=60e-6, i_off=2e-6)
+    gen_rx(d, "rx_lost_edge", lost_edge=True)
+    gen_rx(d, "rx_late_resume", late_resume=True)
+    gen_rx(d, "rx_dc_twice", dc_double=True)
+    gen_rx(d, "rx_short_ref", ref_cycles=9)
+    garble(os.path.join(d, "rx_a.txt"), os.path.join(d, "rx"))
+
+
+# ---- div8.cpp -------------------------------------------------------------------------------------------------
+
+def gen_div8(d, name, ratio=8, stop_pulse=None, droops=(0.0, 0.0, 0.0, 0.0), reset_high=True, i_in=20e-6):
+    """ph0 runs at T from 0.2 ns in five runs (40, 12, 12, 12, 70 cycles) parted by four stops of 2 ns, held low,
+    high, low, high. out toggles 30 ps after every (ratio/2)-th rise after the reset's release (0.5 ns)."""
+    runs, stop_len, kinds = [40, 12, 12, 12, 70], 2e-9, "LHLH"
+    rises, falls, sched, t = [], [], [], 0.2e-9
+    for i, n in enumerate(runs):
+        for k in range(n):
+            rises.append(t)
+            if i < 4 and k == n - 1 and kinds[i] == "H":
+                t_f = t + T / 2 + stop_len
+                falls.append(t_f)
+                sched.append(("H", t + 0.3e-9, t_f))
+                t = t_f + T / 2
+            elif i < 4 and k == n - 1:
+                falls.append(t + T / 2)
+                t_next = t + T + stop_len
+                sched.append(("L", t + 0.3e-9, t_next))
+                t = t_next
+            else:
+                falls.append(t + T / 2)
+                t += T
+        if i == 0:
+            seg0_end = t - 0.01e-9
+    ph0 = Sig(0.0)
+    for r, f in zip(rises, falls):
+        ph0.ramp(r, VDD).ramp(f, 0.0)
+    out = Sig(VDD if reset_high else 0.0)
+    level, count = out.last(), 0
+    toggles = []
+    for r in rises:
+        if r < 0.5e-9:
+            continue
+        count += 1
+        if count % (ratio // 2) == 0:
+            toggles.append(r + 30e-12)
+    stops_i = 0
+    for x in toggles:
+        level = 0.0 if level > 0 else VDD
+        out.ramp(x, level)
+        # after the last toggle before a stop: the stop's glitch or droop
+        while stops_i < 4 and sched[stops_i][1] < x:
+            stops_i += 1
+        if stops_i < 4 and (next((y for y in toggles if y > x), 1e9) > sched[stops_i][1]):
+            _, a, b = sched[stops_i]
+            if stop_pulse == stops_i:
+                out.ramp(a + 0.5e-9, VDD - level).ramp(a + 0.7e-9, level)
+            dv = droops[stops_i]
+            if dv:
+                v = level - dv if level > 0 else level + dv
+                out.ramp(a + 0.5e-9, v, 0.2e-9).ramp(a + 1.0e-9, level, 0.2e-9)
+            stops_i += 1
+    rstb = steps(0.0, [(0.5e-9, VDD)])
+    tend = t + T
+    idd = steps(i_in, [])
+    write(os.path.join(d, name + ".txt"), tend, [("v(ph0)", ph0), ("v(out)", out), ("v(rstb)", rstb), ("idd", idd)])
+    with open(os.path.join(d, name + "_sched.txt"), "w") as f:
+        for kind, a, b in sched:
+            f.write("stop %s %.6e %.6e\n" % (kind, a, b))
+        f.write("seg 0 %.6e\nseg 1 %.6e\ntstop %.6e\n" % (seg0_end, tend - T, tend))
+
+
+def gen_div8s(d):
+    gen_div8(d, "div8_ok")
+    gen_div8(d, "div8_ratio6", ratio=6)
+    gen_div8(d, "div8_glitch", stop_pulse=1)
+    gen_div8(d, "div8_droop_a", droops=(0.05, 0.0, 0.12, 0.0))
+    gen_div8(d, "div8_droop_b", droops=(0.12, 0.0, 0.05, 0.0))
+    gen_div8(d, "div8_reset_low", reset_high=False)
+    garble(os.path.join(d, "div8_ok.txt"), os.path.join(d, "div8"))
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -216,6 +394,9 @@ def main():
     os.makedirs(d, exist_ok=True)
     gen_wave(d)
     gen_loops(d)
+    gen_samplers(d)
+    gen_rxs(d)
+    gen_div8s(d)
 
 
 if __name__ == "__main__":

@@ -107,5 +107,69 @@ t loop_missing_column fail "$L" "$C/loop_nocol.txt" 0.7 312.5e-12
 t loop_bad_vdd fail "$L" "$C/loop_pos.txt" abc 312.5e-12
 t loop_usage fail "$L" "$C/loop_pos.txt" 0.7
 
+# ---- meas/sampler.cpp: sampler TRAN SKEWS VDD ----
+# early = (skew < flip); coarse sweep -12..12 ps, fine 0.6..-0.6 ps; idd 50 uA over cycles 2..27, 100 uA elsewhere.
+S=$BIN/sampler
+t sampler_pos "aperture_offset_ps=0.275~1e-4 aperture_signed_ps=0.275~1e-4 aperture_coarse_ps=0.5~1e-4 fine_sweep_used=1~0 resolve_ps=32~1e-3 power_uw=35~1e-3" \
+    "$S" "$C/smp_pos.txt" "$C/smp_pos_skews.txt" 0.7
+t sampler_neg_worst_first "aperture_offset_ps=0.425~1e-4 aperture_signed_ps=-0.425~1e-4 aperture_coarse_ps=-0.5~1e-4 resolve_ps=40~1e-3" \
+    "$S" "$C/smp_neg.txt" "$C/smp_neg_skews.txt" 0.7
+t sampler_coarse_only_worst_last "aperture_offset_ps=2.5~1e-4 aperture_signed_ps=2.5~1e-4 fine_sweep_used=0~0 resolve_ps=44~1e-3" \
+    "$S" "$C/smp_coarse_only.txt" "$C/smp_coarse_only_skews.txt" 0.7
+t sampler_memory fail:disagree "$S" "$C/smp_memory.txt" "$C/smp_memory_skews.txt" 0.7
+t sampler_reversed_decision fail:"early side" "$S" "$C/smp_reversed.txt" "$C/smp_reversed_skews.txt" 0.7
+t sampler_two_flips fail:"changes of decision" "$S" "$C/smp_two_flips.txt" "$C/smp_two_flips_skews.txt" 0.7
+t sampler_unresolved fail:"not resolved" "$S" "$C/smp_unresolved.txt" "$C/smp_unresolved_skews.txt" 0.7
+t sampler_resolve_stuck fail:"did not change" "$S" "$C/smp_stuck_resolve.txt" "$C/smp_stuck_resolve_skews.txt" 0.7
+t sampler_short_schedule fail:"56" "$S" "$C/smp_short_sched.txt" "$C/smp_short_sched_skews.txt" 0.7
+t sampler_no_schedule fail "$S" "$C/smp_pos.txt" "$C/no_such_file.txt" 0.7
+t sampler_no_file fail "$S" "$C/no_such_file.txt" "$C/smp_pos_skews.txt" 0.7
+t sampler_empty fail "$S" "$C/smp_empty.txt" "$C/smp_pos_skews.txt" 0.7
+t sampler_header_only fail "$S" "$C/smp_header.txt" "$C/smp_pos_skews.txt" 0.7
+t sampler_nonnumeric fail "$S" "$C/smp_nonnum.txt" "$C/smp_pos_skews.txt" 0.7
+t sampler_missing_column fail "$S" "$C/smp_nocol.txt" "$C/smp_pos_skews.txt" 0.7
+t sampler_bad_vdd fail "$S" "$C/smp_pos.txt" "$C/smp_pos_skews.txt" abc
+t sampler_usage fail "$S" "$C/smp_pos.txt" "$C/smp_pos_skews.txt"
+
+# ---- meas/rx.cpp: rx TRAN DC VDD ----
+# rx_a: out rises 20 ps and falls 25 ps after the reference (20-80% in 12 and 18 ps), idd 40 uA on, 1 uA off,
+# DC crossing at +45 mV; rx_b: 30/22 ps, 21/9 ps, 60/2 uA, -30 mV, 20 mV idle bump, 10 mV with en low.
+R=$BIN/rx
+t rx_a "duty_err_pct=1.6~1e-4 duty_pct=51.6~1e-4 delay_ps=20~1e-3 delay_fall_ps=25~1e-3 rise_ps=12~1e-3 fall_ps=18~1e-3 power_uw=28~1e-3 idle_out_v=0~1e-9 idle_edges=0~0 resume_ok=1~0 off_out_v=0~1e-9 off_power_uw=0.7~1e-4 offset_mv=45~1e-3" \
+    "$R" "$C/rx_a.txt" "$C/rx_a_dc.txt" 0.7
+t rx_b "duty_err_pct=2.56~1e-4 duty_pct=47.44~1e-4 delay_ps=30~1e-3 delay_fall_ps=22~1e-3 rise_ps=21~1e-3 fall_ps=9~1e-3 power_uw=42~1e-3 idle_out_v=0.02~1e-9 idle_edges=0~0 resume_ok=1~0 off_out_v=0.01~1e-9 off_power_uw=1.4~1e-4 offset_mv=-30~1e-3" \
+    "$R" "$C/rx_b.txt" "$C/rx_b_dc.txt" 0.7
+t rx_pulse_while_lost "idle_out_v=0.7~1e-9 idle_edges=2~0 resume_ok=1~0" "$R" "$C/rx_lost_edge.txt" "$C/rx_lost_edge_dc.txt" 0.7
+t rx_late_resume "resume_ok=0~0" "$R" "$C/rx_late_resume.txt" "$C/rx_late_resume_dc.txt" 0.7
+t rx_dc_two_crossings fail:"exactly once" "$R" "$C/rx_dc_twice.txt" "$C/rx_dc_twice_dc.txt" 0.7
+t rx_nine_reference_cycles fail:"reference edges" "$R" "$C/rx_short_ref.txt" "$C/rx_short_ref_dc.txt" 0.7
+t rx_no_dc fail "$R" "$C/rx_a.txt" "$C/no_such_file.txt" 0.7
+t rx_no_file fail "$R" "$C/no_such_file.txt" "$C/rx_a_dc.txt" 0.7
+t rx_empty fail "$R" "$C/rx_empty.txt" "$C/rx_a_dc.txt" 0.7
+t rx_header_only fail "$R" "$C/rx_header.txt" "$C/rx_a_dc.txt" 0.7
+t rx_nonnumeric fail "$R" "$C/rx_nonnum.txt" "$C/rx_a_dc.txt" 0.7
+t rx_missing_column fail "$R" "$C/rx_nocol.txt" "$C/rx_a_dc.txt" 0.7
+t rx_dc_header_only fail "$R" "$C/rx_a.txt" "$C/rx_header.txt" 0.7
+t rx_usage fail "$R" "$C/rx_a.txt" "$C/rx_a_dc.txt"
+
+# ---- meas/div8.cpp: div8 TRAN SCHED VDD ----
+# out toggles 30 ps after every 4th ph0 rise; four 2 ns stops (low, high, low, high); idd 20 uA.
+D8=$BIN/div8
+t div8_ok "ratio_ok=1~0 out_period_ps=2500~1e-3 stop_glitches=0~0 stop_droop_v=0~1e-9 resume_ok=1~0 edges_counted=36~0 reset_ok=1~0 power_uw=14~1e-3" \
+    "$D8" "$C/div8_ok.txt" "$C/div8_ok_sched.txt" 0.7
+t div8_divides_by_6 "ratio_ok=0~0 out_period_ps=1875~1e-3 resume_ok=0~0" "$D8" "$C/div8_ratio6.txt" "$C/div8_ratio6_sched.txt" 0.7
+t div8_glitch_in_stop "stop_glitches=2~0 stop_droop_v=0.7~1e-9" "$D8" "$C/div8_glitch.txt" "$C/div8_glitch_sched.txt" 0.7
+t div8_droop_worst_last "stop_droop_v=0.12~1e-9 stop_glitches=0~0 ratio_ok=1~0" "$D8" "$C/div8_droop_a.txt" "$C/div8_droop_a_sched.txt" 0.7
+t div8_droop_worst_first "stop_droop_v=0.12~1e-9 stop_glitches=0~0" "$D8" "$C/div8_droop_b.txt" "$C/div8_droop_b_sched.txt" 0.7
+t div8_reset_low "reset_ok=0~0" "$D8" "$C/div8_reset_low.txt" "$C/div8_reset_low_sched.txt" 0.7
+t div8_three_stops fail:"schedule" "$D8" "$C/div8_ok.txt" "$HAND/div8_three_stops.txt" 0.7
+t div8_no_schedule fail "$D8" "$C/div8_ok.txt" "$C/no_such_file.txt" 0.7
+t div8_no_file fail "$D8" "$C/no_such_file.txt" "$C/div8_ok_sched.txt" 0.7
+t div8_empty fail "$D8" "$C/div8_empty.txt" "$C/div8_ok_sched.txt" 0.7
+t div8_header_only fail "$D8" "$C/div8_header.txt" "$C/div8_ok_sched.txt" 0.7
+t div8_nonnumeric fail "$D8" "$C/div8_nonnum.txt" "$C/div8_ok_sched.txt" 0.7
+t div8_missing_column fail "$D8" "$C/div8_nocol.txt" "$C/div8_ok_sched.txt" 0.7
+t div8_usage fail "$D8" "$C/div8_ok.txt" "$C/div8_ok_sched.txt"
+
 echo "$passed passed, $failed failed"
 ((failed == 0))
