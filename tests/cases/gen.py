@@ -387,6 +387,59 @@ def gen_div8s(d):
     garble(os.path.join(d, "div8_ok.txt"), os.path.join(d, "div8"))
 
 
+# ---- line.cpp -------------------------------------------------------------------------------------------------
+
+def line_delay(c, f):
+    return 200e-12 + c * 25e-12 + f * 2e-12   # bands of 30 ps, 25 ps apart: overlap 5/30, ratio 12.5
+
+
+def gen_line(d, name, codes=None, hold=4, delay=line_delay, fall_extra=None, tap_skew=None, drop=()):
+    """ph0 rises at 0.1 ns + n T; an edge launched under code k (held from k*hold*T) reaches ph j at j/8 of the
+    code's delay, rising and (T/2 later) falling; fall_extra(c, f) adds to the fall's line delay, spread evenly
+    over the taps; tap_skew(c, f) gives extra seconds for each of ph1..ph7; drop: (edge, tap) pairs left out."""
+    codes = codes if codes is not None else [(c, f) for c in range(8) for f in range(16)]
+    n = len(codes) * hold + 3
+    sig = [Sig(0.0) for _ in range(9)]
+    for e in range(n):
+        t0 = 0.1e-9 + e * T
+        k = min(int(t0 / (hold * T)), len(codes) - 1)
+        c, f = codes[k]
+        dl = delay(c, f)
+        dx = fall_extra(c, f) if fall_extra else 0.0
+        sk = tap_skew(c, f) if tap_skew else [0.0] * 7
+        for j in range(9):
+            if (e, j) in drop:
+                continue
+            x = sk[j - 1] if 1 <= j <= 7 else 0.0
+            sig[j].ramp(t0 + j * dl / 8 + x, VDD).ramp(t0 + T / 2 + j * (dl + dx) / 8 + x, 0.0)
+    tend = 0.1e-9 + n * T
+    write(os.path.join(d, name + ".txt"), tend, [("v(ph%d)" % j, sig[j]) for j in range(9)])
+    with open(os.path.join(d, name + "_codes.txt"), "w") as fc:
+        fc.writelines("%d %d\n" % cf for cf in codes)
+
+
+def gen_lines(d):
+    gen_line(d, "line_ok")
+    # the fall's delay: +1 ps at (2, 3), -2 ps at (6, 9); ph3 1 ps late at the lock code (4, 6)
+    gen_line(d, "line_uneven", fall_extra=lambda c, f: {(2, 3): 1e-12, (6, 9): -2e-12}.get((c, f), 0.0),
+             tap_skew=lambda c, f: [0, 0, 1e-12, 0, 0, 0, 0] if (c, f) == (4, 6) else [0.0] * 7)
+    # a fine step of 0 at (3, 7) -> (3, 8) (not monotonic), and a step of 5 ps at (5, 10) -> (5, 11)
+    def bumpy(c, f):
+        x = line_delay(c, f)
+        if c == 3 and f >= 8:
+            x -= 2e-12
+        if c == 5 and f >= 11:
+            x += 3e-12
+        return x
+    gen_line(d, "line_bumpy", delay=bumpy)
+    gen_line(d, "line_short", codes=[(0, 0), (3, 5), (7, 15)])
+    gen_line(d, "line_missing_code", codes=[(c, f) for c in range(8) for f in range(16) if (c, f) != (5, 5)])
+    # ph8 loses the edges launched under code 1 (edges 4..6), or every edge from code 2's on (edge 8)
+    gen_line(d, "line_in_flight", codes=[(0, 0), (3, 5), (7, 15)], drop={(4, 8), (5, 8), (6, 8)})
+    gen_line(d, "line_no_edge", codes=[(0, 0), (3, 5), (7, 15)], drop={(e, 8) for e in range(8, 16)})
+    garble(os.path.join(d, "line_short.txt"), os.path.join(d, "line"))
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -397,6 +450,7 @@ def main():
     gen_samplers(d)
     gen_rxs(d)
     gen_div8s(d)
+    gen_lines(d)
 
 
 if __name__ == "__main__":

@@ -171,5 +171,48 @@ t div8_nonnumeric fail "$D8" "$C/div8_nonnum.txt" "$C/div8_ok_sched.txt" 0.7
 t div8_missing_column fail "$D8" "$C/div8_nocol.txt" "$C/div8_ok_sched.txt" 0.7
 t div8_usage fail "$D8" "$C/div8_ok.txt" "$C/div8_ok_sched.txt"
 
+# ---- meas/line.cpp: line WAVES CODES T_PS HOLD TD_PS VDD TABLE [--figures] ----
+# delay(c, f) = 200 + 25 c + 2 f ps, taps evenly spaced; code k held from 4 k T, measured edge 0.1 ns after.
+LN=$BIN/line
+# line_row TABLE C F RISE FALL TAP3: the table's row for code (C, F) holds these (ps, to 1e-3)
+line_row() {
+    awk -v c="$2" -v f="$3" -v r="$4" -v fl="$5" -v t3="$6" '
+        function off(a, b) { return a - b > 1e-3 || b - a > 1e-3 }
+        $1 == c && $2 == f { n++; if (off($3, r) || off($4, fl) || off($7, t3)) bad = 1 }
+        END { exit !(n == 1 && !bad) }' "$1" || { echo "table row ($2, $3) is not $4 $5 ... $6" >&2; return 1; }
+}
+line_table() {
+    "$LN" "$C/line_uneven.txt" "$C/line_uneven_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_uneven.table" &&
+        line_row "$OUT/log/line_uneven.table" 0 0 200 200 75 &&
+        line_row "$OUT/log/line_uneven.table" 2 3 256 257 96 &&
+        line_row "$OUT/log/line_uneven.table" 4 6 312 312 118 &&
+        line_row "$OUT/log/line_uneven.table" 7 15 405 405 151.875 &&
+        [[ $(grep -vc '^#' "$OUT/log/line_uneven.table") == 128 ]]
+}
+t line_table ok line_table
+t line_ok "delay_min_ps=200~1e-3 delay_max_ps=405~1e-3 overlap_min_pct=16.6667~1e-3 lsb_max_ps=2~1e-3 lsb_mean_ps=2~1e-3 coarse_ratio_min=12.5~1e-3 coarse_ratio_max=12.5~1e-3 monotonic=1~0 lock_coarse=4~0 lock_fine=6~0 lock_delay_ps=312~1e-3 spacing_max_err_ps=0.0625~1e-3 duty_shift_max_pct=0~1e-6" \
+    "$LN" "$C/line_ok.txt" "$C/line_ok_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_ok.table" --figures
+# fall delay +1 ps at (2, 3) and -2 ps at (6, 9); ph3 1 ps late at the lock code
+t line_uneven "duty_shift_max_pct=0.64~1e-4 spacing_max_err_ps=1.0625~1e-3 monotonic=1~0 lock_coarse=4~0 lock_fine=6~0" \
+    "$LN" "$C/line_uneven.txt" "$C/line_uneven_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_uneven2.table" --figures
+# band 3 has a zero fine step (f 7 -> 8) and 2 ps less at its top; band 5 a 5 ps step (f 10 -> 11)
+t line_bumpy "monotonic=0~0 lsb_max_ps=5~1e-3 overlap_min_pct=10.7143~1e-3 coarse_ratio_min=11.3636~1e-3 coarse_ratio_max=13.3929~1e-3 lsb_mean_ps=2~1e-3" \
+    "$LN" "$C/line_bumpy.txt" "$C/line_bumpy_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_bumpy.table" --figures
+t line_three_codes ok "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_short.table"
+t line_figures_need_every_code fail:"not measured" "$LN" "$C/line_missing_code.txt" "$C/line_missing_code_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_mc.table" --figures
+t line_edge_in_flight fail:"in flight" "$LN" "$C/line_in_flight.txt" "$C/line_in_flight_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_if.table"
+t line_no_ph8_edge fail:"ph8 rise" "$LN" "$C/line_no_edge.txt" "$C/line_no_edge_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_ne.table"
+t line_no_codes fail "$LN" "$C/line_short.txt" "$C/no_such_file.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_empty_codes fail "$LN" "$C/line_short.txt" "$C/line_empty.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_no_file fail "$LN" "$C/no_such_file.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_empty fail "$LN" "$C/line_empty.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_header_only fail "$LN" "$C/line_header.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_nonnumeric fail "$LN" "$C/line_nonnum.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_missing_column fail "$LN" "$C/line_nocol.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_bad_period fail "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" abc 4 50 0.7 "$OUT/log/line_x.table"
+t line_bad_hold fail "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 1 50 0.7 "$OUT/log/line_x.table"
+t line_unwritable_table fail "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$C/no_such_dir/x.table"
+t line_usage fail "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7
+
 echo "$passed passed, $failed failed"
 ((failed == 0))
