@@ -440,6 +440,87 @@ def gen_lines(d):
     garble(os.path.join(d, "line_short.txt"), os.path.join(d, "line"))
 
 
+# ---- select.cpp -----------------------------------------------------------------------------------------------
+
+def gen_select(d, name, Tf=T, dp=15e-12, dpb=16e-12, extra_pa=None, duty_pa=0.5, tq=20e-12, tqb=22e-12,
+               s_up=45e-12, s_dn=55e-12, pdd=20e-6, pb_ahead=1, skip_step=None, first_state=0,
+               tend_extra=0.0):
+    """Eight ideal phases ph j (rise 0.1 ns + j Tf/8 + n Tf, high Tf/2). In state k pa carries ph k (delay dp, plus
+    extra_pa[k]) and pb ph k+pb_ahead (delay dpb); the halves he/ho carry the even/odd one of them 5 ps earlier.
+    The run ends tend_extra after 30 periods. Step k (k = 0..7) comes at pb's fall in period 3 + 3k: q toggles tq after it, qb tqb after it, pa takes the next
+    phase, the idle half the one after; s[k+1] rises s_up and s[k] falls s_dn after the fall. pdd: supply power."""
+    extra_pa = extra_pa or {}
+    t0, trel, nper = 0.1e-9, 0.5e-9, 30
+    R = lambda j, n: t0 + (j % 8) * Tf / 8 + (n + j // 8) * Tf
+    pa_src, pb_src, steps_t = [(0.0, first_state)], [(0.0, first_state + pb_ahead)], []
+    k = first_state
+    for i in range(8):
+        n = 3 + 3 * i
+        pbf = R(k + pb_ahead, n) + Tf / 2 + dpb
+        if i != skip_step:
+            steps_t.append((pbf, k))
+            k = (k + 1) % 8
+            pa_src.append((pbf + tq, k))
+            pb_src.append((pbf + tq, k + pb_ahead))
+    src_at = lambda lst, x: [v for t, v in lst if t <= x][-1]
+
+    def half(lst, delay, high, parity=None, early=0.0):
+        out = Sig(0.0)
+        pulses = []
+        for n in range(-1, nper + 2):
+            for j in range(8):
+                x = R(j, n)
+                if x < 0 or src_at(lst, x) % 8 != j:
+                    continue
+                if parity is not None and j % 2 != parity:
+                    continue
+                dl = delay + (extra_pa.get(j, 0.0) if lst is pa_src else 0.0) - early
+                pulses.append((x + dl, high))
+        for r, h in sorted(pulses):
+            out.ramp(r, VDD).ramp(r + h, 0.0)
+        return out
+
+    pa = half(pa_src, dp, duty_pa * Tf)
+    pb = half(pb_src, dpb, Tf / 2)
+    # the halves: pa's even and odd phases, 5 ps before pa (the idle half is not needed: nothing reads it)
+    he, ho = Sig(0.0), Sig(0.0)
+    hp = []
+    for lst, dl, h in ((pa_src, dp, duty_pa * Tf),):
+        for n in range(-1, nper + 2):
+            for j in range(8):
+                x = R(j, n)
+                if x >= 0 and src_at(lst, x) % 8 == j:
+                    hp.append((j % 2, x + dl + (extra_pa.get(j, 0.0) if lst is pa_src else 0.0) - 5e-12, h))
+    for par, sig in ((0, he), (1, ho)):
+        for _, r, h in sorted(p for p in hp if p[0] == par):
+            sig.ramp(r, VDD).ramp(r + h, 0.0)
+    q = steps(VDD * (first_state % 2), [(pbf + tq, VDD * ((kk + 1) % 2)) for pbf, kk in steps_t])
+    qb = steps(VDD * (1 - first_state % 2), [(pbf + tqb, VDD * (kk % 2)) for pbf, kk in steps_t])
+    sel = [Sig(VDD if j == first_state else 0.0) for j in range(8)]
+    for pbf, kk in steps_t:
+        sel[(kk + 1) % 8].ramp(pbf + s_up, VDD)
+        sel[kk].ramp(pbf + s_dn, 0.0)
+    req = steps(0.0, [x for pbf, _ in steps_t for x in ((pbf - Tf, VDD), (pbf - Tf + 0.1e-9, 0.0))])
+    ph = [clock([R(j, n) for n in range(nper + 2) if R(j, n) > 0], Tf / 2) for j in range(8)]
+    tend = t0 + nper * Tf + tend_extra
+    sigs = [("v(ph%d)" % j, ph[j]) for j in range(8)] + [("v(pa)", pa), ("v(pb)", pb), ("v(q)", q), ("v(qb)", qb),
+            ("v(req)", req), ("v(rstb)", steps(0.0, [(trel, VDD)]))] + \
+           [("v(s%d)" % j, sel[j]) for j in range(8)] + [("v(xsel.he)", he), ("v(xsel.ho)", ho),
+                                                          ("pdd", steps(pdd, []))]
+    write(os.path.join(d, name + ".txt"), tend, sigs)
+
+
+def gen_selects(d):
+    gen_select(d, "sel_a", extra_pa={3: 1.2e-12}, duty_pa=0.48)
+    gen_select(d, "sel_b", Tf=300e-12, dpb=17e-12, tqb=26e-12, s_up=44e-12, s_dn=50e-12, pdd=30e-6)
+    gen_select(d, "sel_two_ahead", pb_ahead=2)
+    gen_select(d, "sel_missed_step", skip_step=5, tend_extra=-40e-12)   # ends with pa low
+    # the same as sel_a, but the run ends 50 ps into a high phase of pa (a rise with no fall yet)
+    gen_select(d, "sel_ends_high", extra_pa={3: 1.2e-12}, duty_pa=0.48, tend_extra=50e-12)
+    gen_select(d, "sel_not_state0", first_state=1)
+    garble(os.path.join(d, "sel_b.txt"), os.path.join(d, "sel"), drop="v(xsel.he)")
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -451,6 +532,7 @@ def main():
     gen_rxs(d)
     gen_div8s(d)
     gen_lines(d)
+    gen_selects(d)
 
 
 if __name__ == "__main__":

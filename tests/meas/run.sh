@@ -214,5 +214,27 @@ t line_bad_hold fail "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 1
 t line_unwritable_table fail "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$C/no_such_dir/x.table"
 t line_usage fail "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7
 
+# ---- meas/select.cpp: select VDD WAVES_1 T_1_PS [WAVES_2 T_2_PS ...] ----
+# sel_a (3.2 GHz): pa 15 ps after ph k (16.2 ps in state 3), high 48% of T, pb 16 ps after ph k+1, halves 5 ps
+# before pa; at each step q 20 ps and qb 22 ps after pb's fall, s[k+1] up at 45 ps, s[k] down at 55 ps; 20 uW.
+# sel_b (3.33 GHz): pb 17 ps, qb 26 ps, selects 44 / 50 ps, pa high T/2, 30 uW. Worst of both, in either order.
+SE=$BIN/select
+SEL_AB="spacing_err_ps=2~1e-3 switch_delay_ps=31~1e-3 phase_spread_ps=1.2~1e-3 ring_settle_ps=55~1e-3 mbb_overlap_ps=6~1e-3 min_pulse_ps=150~1e-3 min_period_ps=300~1e-3 period_short_ps=0~1e-3 step_err_ps=1.2~1e-3 steps_ok=1~0"
+t select_a "spacing_err_ps=1~1e-3 switch_delay_ps=27~1e-3 phase_spread_ps=1.2~1e-3 ring_settle_ps=55~1e-3 mbb_overlap_ps=10~1e-3 min_pulse_ps=150~1e-3 min_period_ps=312.5~1e-3 period_short_ps=0~1e-3 step_err_ps=1.2~1e-3 steps_ok=1~0 power_uw=20~1e-3" \
+    "$SE" 0.7 "$C/sel_a.txt" 312.5
+t select_a_then_b "$SEL_AB power_uw=20~1e-3" "$SE" 0.7 "$C/sel_a.txt" 312.5 "$C/sel_b.txt" 300
+t select_b_then_a "$SEL_AB power_uw=30~1e-3" "$SE" 0.7 "$C/sel_b.txt" 300 "$C/sel_a.txt" 312.5
+t select_pb_two_ahead "spacing_err_ps=40.0625~1e-3 steps_ok=0~0" "$SE" 0.7 "$C/sel_two_ahead.txt" 312.5
+t select_run_ends_in_pa_high "spacing_err_ps=1~1e-3 min_pulse_ps=150~1e-3 steps_ok=1~0" "$SE" 0.7 "$C/sel_ends_high.txt" 312.5
+t select_missed_step fail:"7 edges" "$SE" 0.7 "$C/sel_missed_step.txt" 312.5
+t select_not_state0 fail:"state 0" "$SE" 0.7 "$C/sel_not_state0.txt" 312.5
+t select_no_file fail "$SE" 0.7 "$C/no_such_file.txt" 312.5
+t select_empty fail "$SE" 0.7 "$C/sel_empty.txt" 312.5
+t select_header_only fail "$SE" 0.7 "$C/sel_header.txt" 312.5
+t select_nonnumeric fail "$SE" 0.7 "$C/sel_nonnum.txt" 312.5
+t select_missing_column fail "$SE" 0.7 "$C/sel_nocol.txt" 300
+t select_bad_period fail "$SE" 0.7 "$C/sel_a.txt" abc
+t select_usage fail "$SE" 0.7 "$C/sel_a.txt" 312.5 "$C/sel_b.txt"
+
 echo "$passed passed, $failed failed"
 ((failed == 0))
