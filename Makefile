@@ -70,3 +70,26 @@ meastest: meas $(BUILD)/tests/meas/wave_test
 $(BUILD)/tests/meas/wave_test: tests/meas/wave_test.cpp meas/wave.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $<
+
+# ---- The self-test controller and the frequency counter (submodules of the logic: every build of the logic
+# takes their files), their Verilator unit benches, and the logic's reset test in Icarus (`make reset-test`).
+RTL_SUB := rtl/hesper_selftest.sv rtl/hesper_freq.sv
+RTL     += $(RTL_SUB)
+$(BUILD)/tb/hesper_tb $(BUILD)/cosim/hesper_cosim.so $(BUILD)/model/hesper_model: $(RTL_SUB)
+.PHONY: unit reset-test
+unit: $(BUILD)/tb/hesper_st_tb $(BUILD)/tb/hesper_freq_tb
+
+$(BUILD)/tb/hesper_st_tb: rtl/hesper_selftest.sv tb/hesper_st_tb.cpp
+	@mkdir -p $(BUILD)/tb
+	$(VERILATOR) --cc --exe --build -j 2 -Wall -Wno-fatal --top-module hesper_selftest --prefix Vhesper_selftest \
+	    --Mdir $(BUILD)/tb/st_obj -CFLAGS -std=c++17 -o ../hesper_st_tb $^ > $(BUILD)/tb/st_build.log 2>&1 \
+	    || { tail -30 $(BUILD)/tb/st_build.log; exit 1; }
+
+$(BUILD)/tb/hesper_freq_tb: rtl/hesper_freq.sv tb/hesper_freq_tb.cpp
+	@mkdir -p $(BUILD)/tb
+	$(VERILATOR) --cc --exe --build -j 2 -Wall -Wno-fatal --public-flat-rw --top-module hesper_freq --prefix Vhesper_freq \
+	    --Mdir $(BUILD)/tb/freq_obj -CFLAGS -std=c++17 -o ../hesper_freq_tb $^ > $(BUILD)/tb/freq_build.log 2>&1 \
+	    || { tail -30 $(BUILD)/tb/freq_build.log; exit 1; }
+
+reset-test:
+	bash tests/reset/run.sh $(BUILD)/tests/reset $(RTL)
