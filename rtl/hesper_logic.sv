@@ -1,59 +1,73 @@
 // hesper_logic: the HESPER DLL's control logic (architecture, section 2 "Logic").
 //
+// It closes the DLL: a sequencer finds a start band on a cold start, a bang-bang filter with a lock detector
+// drives the line's codes from the sampler's early decision, a pacer steps the phase selector, and a
+// watchdog on the chip's clock holds the loop and clears the output gate while the reference is away.
+// Registers on clk_reg cross to clk_dll by a toggle handshake.
+//
 // Two clock domains:
-//   clk_dll  ref/8 (400 MHz at 3.2 GHz), from the divide-by-8 of ph0: synchroniser, bang-bang filter, lock
+//   clk_dll  ref/8 (400 MHz at 3.2 GHz), from the divide-by-8 of ph0: synchroniser, sequencer, filter, lock
 //            detector, pacer, deskew walk, the codes. It stops when the reference stops.
-//   clk_reg  the chip's 100 MHz: the register block. Writes cross to clk_dll by a toggle handshake; nothing
-//            crosses while clk_dll is stopped (the write waits, flagged in STATUS.wpend).
+//   clk_reg  the chip's 100 MHz: the register block and the watchdog. Nothing crosses to clk_dll while it is
+//            stopped (a write waits, flagged in STATUS.wpend).
 // Resets: rst_n asserts every flop asynchronously and is released synchronously, separately in each domain.
-//
-// Built in this issue: early synchroniser, filter (slew, settle, fine with first-order modulator), carry and
-// borrow, saturation, lock and loss of lock, out_en, pacer with shift-busy, deskew walk, code preload, the
-// registers and their crossing. NOT built yet (outputs held at safe constants): the sequencer (cold start), the
-// watchdog (gate_clr = 0; rst_ring is the reset, released on clk_dll), the self-test controller (st_en =
-// st_swap = st_clk = 0, ladder = 0), the frequency counter (FREQ reads 0). STATUS.ref_lost and
-// STATUS.range_fail read 0 until the watchdog and the sequencer exist.
-//
 // Output polarity: rst_ring is ACTIVE LOW (0 = ring and toggle flop held in reset); it drives the top's
-// rstb_ring directly. gate_clr is active high (the gate's clr).
+// rstb_ring directly and is released on clk_dll after reset, never re-asserted by a loss of the reference
+// (the ring keeps its phase through a stop). gate_clr is active high (the gate's clr).
 //
 // ---- Register map (reg_addr[3:0], 16-bit data; unlisted bits read 0, writes to read-only addresses are ignored)
-//  0x0 CTRL    rw  [0] RUN      1: the filter runs from the code it holds (preloaded or held); 0: codes held,
-//                               lock and out_en cleared. Reset 0.
+//  0x0 CTRL    rw  [0] RUN      1: the loop runs; 0: codes held, lock and out_en cleared. Reset 0.
 //                  [1] LOAD     write 1 (reads 0): copy PRELOAD into the codes and X. Acts only if the filter
 //                               was stopped before this write (RUN was 0); RUN in the same word then starts it.
 //                  [2] RX_EN    the receiver's enable (rx_en), applied on clk_reg (clk_dll needs it). Reset 1.
 //                  [3] CLR_LOSS write 1 (reads 0): clear STATUS.loss.
+//                  [4] COLD     when RUN goes 0 -> 1 with COLD = 1: a cold start, through the sequencer from
+//                               (0,0); with COLD = 0 the filter starts from the held (or just LOADed) code.
+//                  [5] ST_GO    write 1 (reads 0): start a self-test sweep of the 8 phases (it waits for lock).
 //  0x1 PRELOAD rw  [3:0] fine, [6:4] coarse: the code that LOAD puts in. Reset 0.
 //  0x2 CODE    ro  [3:0] fine, [6:4] coarse, [12:8] deskew code: a snapshot taken every 16 clk_dll cycles.
 //  0x3 XPOS    ro  [8:0] X in quarter LSB (X = 4*(C*coarse + fine) + fraction), same snapshot.
 //  0x4 SHIFT   rw  [2:0] N: a write requests a shift of N steps (0..7) of the phase selector. Ignored while
-//                  STATUS.busy is 1. A shift written while unlocked waits for lock (busy stays 1).
+//                  STATUS.busy is 1. A shift written while unlocked (or with the reference lost) waits for lock.
 //  0x5 DESKEW  rw  [4:0] target of the deskew code; the code walks 1 LSB a clk_dll cycle toward it. Reset 0.
 //  0x6 CUNIT   rw  [3:0] C, the coarse unit in fine LSBs (1..15). Reset 12.
 //  0x7 STATUS  ro  [0] lock  [1] loss (sticky loss of lock)  [2] busy (shift from its write to the end of its
-//                  last step)  [5:3] phase = ring state = steps mod 8  [6] ref_lost (0, reserved)
-//                  [7] range_fail (0, reserved)  [8] wpend (a write is waiting to cross)  [9] out_en
-//                  [11:10] filter mode (0 stopped or start wait, 1 slew, 2 settle, 3 fine)
-//  0x8 SELFTEST ro 0 (reserved)        0x9 FREQ ro 0 (reserved)
+//                  last step)  [5:3] phase = ring state = steps mod 8  [6] ref_lost (the watchdog's "lost",
+//                  live)  [7] range_fail (the sequencer found no early band; cleared by the next start)
+//                  [8] wpend (a write is waiting to cross)  [9] out_en
+//                  [11:10] filter mode (0 stopped, start wait or sequencer, 1 slew, 2 settle, 3 fine)
+//                  [12] seq (the sequencer is running)  [13] st_busy (a self-test sweep is running)
+//  0x8 STPASS  ro  [7:0] pass bit of each phase (reading within 46..54%), [8] done (a sweep finished), [9] busy
+//  0x9 FREQ    ro  [10:0] clk_dll edges over the last 256 clk_reg cycles (1024 at 3.2 GHz, 0 when clk_dll is
+//                  stopped), [15] pass (892 <= count <= 1156)
+//  0xA STPH    rw  [2:0] the phase whose reading STREAD shows
+//  0xB STREAD  ro  [5:0] that phase's reading in half ladder steps: duty = 40% + STREAD/2 * (20%/31)
 // Crossing: the whole register bank crosses at once, with a mask of the registers written since the last
 // crossing, at the first clk_reg edge with no write (writes on consecutive clk_reg cycles cross together);
 // CUNIT and PRELOAD crossing with a CTRL LOAD are used by it. Of repeated writes to one register before it
 // crosses, the newest crosses. The data act 2-3 clk_dll cycles after the crossing starts; the next crossing
 // starts when the acknowledgement is back, 2-3 clk_reg cycles later (about 30 ns a crossing).
 //
-// ---- Starting the loop from a preloaded code
-//   1. write CUNIT = C (if not 12)          2. write PRELOAD = {coarse, fine}
-//   3. write CTRL = RX_EN | LOAD | RUN (0x7): the codes take PRELOAD at once and the filter starts from it.
-//   (To restart from the held code instead: CTRL = RX_EN (stop), then CTRL = RX_EN | RUN.)
-//   4. poll STATUS until lock (and out_en); then SHIFT and DESKEW as needed.
+// ---- Starting the loop
+//   The watchdog leaves reset in "lost": the loop starts once it has seen the reference (3 heartbeat changes,
+//   about 80 ns). Writes made before that cross as soon as clk_dll runs; the start waits for "back".
+//   From a preloaded code: write CUNIT = C (if not 12), PRELOAD = {coarse, fine}, then CTRL = RX_EN | LOAD | RUN
+//   (0x7). Cold start: CTRL = RX_EN | COLD | RUN (0x15). Then poll STATUS until lock and out_en.
 //
 // ---- Loop timing (architecture, conventions): a code launched at clk_dll edge n is judged by the sampler
 // within 2T, reaches the filter through the 2-flop synchroniser at n+2, and the code of n+3 answers it:
 // the loop delay is d = 2 decisions. The counts below are derived from d and stated beside them.
 //
+// ---- Sequencer (cold start). Coarse 0 -> 7 at fine 0, one band each 8 clk_dll cycles: 4 to settle (the
+// first decision about a band's code comes d+1 = 3 edges after its launch), then a 3-of-4 vote of early. Bands
+// below T/2 read late. At the first early band k it hands the loop to the filter at band k+1 fine 0 (band 7
+// fine C when k = 7), one band above T/2 and below T. If band 7 never reads early: STATUS.range_fail and
+// again from band 0. 16 one-sign decisions at a saturated end of the filter ((0,0) late or (7,15) early)
+// restart the sequencer.
+//
 // ---- Filter. Position X = C*coarse + fine in quarter LSB (2 fractional bits). Early raises the delay.
-//   start   after RUN, wait d+1 edges so that the first decision used is about the held code.
+//   start   after RUN (or a handover, or a return of the reference), wait d+1 edges so that the first
+//           decision used is about the held code.
 //   slew    1 LSB a cycle, one encoder step a cycle, until the first reversal.
 //   reversal the judged code v2 (launched d+1 edges before) is the first one on the new side, so the threshold
 //           lies between v2 and its neighbour: X is set to their midpoint; the d codes in flight are overshoot.
@@ -63,13 +77,19 @@
 //   Encoder: every cycle the code moves at most one step toward its target: a fine LSB, or a carry (band k
 //   fine 15 -> band k+1 fine 15-C) or borrow (band k fine 0 -> band k-1 fine C) alone, both at the same
 //   nominal X, so any single update moves the delay by at most one fine LSB. Saturates at (0,0) and (7,15).
-//   Lock: X within +-1 LSB of the window's first X for 16 updates with >= 4 sign changes. Loss of lock: 16
-//   one-sign updates; STATUS.loss is set and the filter returns to slew. out_en rises with lock while RUN is
-//   1 and falls only with RUN = 0 or reset (the watchdog, not built, will clear it on a reference loss).
-//   Limit (found by the logic bench): the sampler's decisions are binary on integer codes, so the loop only
-//   learns which two codes straddle the threshold; the dither settles at their midpoint, and the mean delay
-//   sits within LSB/2 of the threshold, not LSB/4 (the bench's mean case fails where the threshold is
-//   within LSB/4 of a code).
+//   Lock: X within +-1 LSB of the window's first X for 8 updates with >= 3 sign changes. Loss of lock: 16
+//   one-sign updates; STATUS.loss is set and the filter returns to slew. out_en rises the cycle after lock
+//   while RUN is 1; it falls with RUN = 0, a sequencer restart, the watchdog's "lost", or reset.
+//   A noiseless sampler judging whole codes only tells the filter which two codes straddle its threshold: the
+//   dither settles at their midpoint, so the locked mean lies within LSB/2 of the threshold.
+//
+// ---- Watchdog (clk_reg). Heartbeat: bit 3 of a clk_dll counter, toggling every 8 clk_dll cycles (17.8 to
+// 22.9 ns from 3.6 to 2.8 GHz), through two clk_reg flops. Lost: 4 clk_reg cycles with no change, flagged 6
+// to 7 clk_reg cycles (60-70 ns) after the last toggle. On lost, out_en, lock and the lock counters clear at
+// once in the clk_dll domain (asynchronous assert, release on clk_dll through two flops); the gate's enable
+// thus falls first and gate_clr rises 2 clk_reg cycles later; codes and X are held. Back: 3 changes, each
+// within 3 clk_reg cycles of the one before: gate_clr falls, the interrupted mode resumes (the sequencer from
+// band 0, the filter after a wait of d+1 edges from its held X), lock requalifies, then out_en rises.
 module hesper_logic (
     input  logic        clk_dll,
     input  logic        clk_reg,
@@ -101,18 +121,31 @@ module hesper_logic (
                                        // on the code its predecessor set (no decision in flight is counted twice)
     localparam int WAITC    = D;       // start and settle: the decision at the (d+1)-th edge after a code is
                                        // launched is the first about it; count 0..d = d+1 edges
-    localparam int LOCK_N   = 16;      // lock window: 16 updates = 16*(d+1) = 48 cycles = 384 reference cycles
-    localparam int LOCK_SC  = 4;       // sign changes needed in the window (a settled dither changes sign at
-                                       // least every 2 updates, about 8 in a window; a slew has none)
+    localparam int LOCK_N   = 8;       // lock window: 8 updates = 8*(d+1) = 24 cycles, four whole periods of
+                                       // the settled 1-LSB dither (period 2*(d+1) = 6 cycles)
+    localparam int LOCK_SC  = 3;       // sign changes needed in the window (the settled dither changes sign
+                                       // about every 2 updates, 4 in a window; a slew has none)
     localparam int LOCK_WIN = 4;       // X within +-1 LSB = +-4 quarter LSB of the window's first X
     localparam int LOSS_N   = 16;      // loss of lock: 16 one-sign updates = 48 cycles, a drift of 4 LSB
+    localparam int SAT_N    = 16;      // one-sign decisions at a saturated end before the sequencer restarts
+                                       // (over 5 loop delays: no decision in flight is still about another code)
+    localparam int SEQ_SET  = 4;       // sequencer: cycles a band settles, >= d+1 = 3 edges to its first decision
+    localparam int SEQ_VOTE = 3;       // early votes of 4 (cycles 4..7 of a band) that make a band early
     localparam int SNAP_P   = 16;      // readback snapshot every 16 clk_dll cycles (40 ns at 3.2 GHz): the data
                                        // hold for 40 ns, longer than the 2-flop crossing into clk_reg (<= 30 ns)
+    // Watchdog, on clk_reg (10 ns) against a heartbeat toggling every 8 clk_dll cycles (17.8-22.9 ns): a change
+    // reaches the compare 2-3 clk_reg cycles after its toggle, and changes come 1-3 clk_reg cycles apart.
+    localparam int LOST_N   = 4;       // clk_reg cycles with no change = lost (changes are at most 2 quiet
+                                       // cycles apart at 2.8 GHz and -100 ppm; flagged <= 7 cycles after a toggle)
+    localparam int BACK_N   = 3;       // changes needed for "back"
+    localparam int BACK_GAP = 3;       // each within 3 clk_reg cycles of the one before (2.29 at 2.8 GHz)
+    localparam int CLR_DLY  = 2;       // gate_clr follows lost by 2 clk_reg cycles: the enable falls first
 
-    localparam logic [2:0] M_STOP = 3'd0, M_WAIT = 3'd4, M_SLEW = 3'd1, M_SETTLE = 3'd2, M_FINE = 3'd3;
+    localparam logic [2:0] M_STOP = 3'd0, M_SLEW = 3'd1, M_SETTLE = 3'd2, M_FINE = 3'd3, M_WAIT = 3'd4,
+                           M_SEQ = 3'd5;
 
     localparam logic [3:0] A_CTRL = 4'h0, A_PRE = 4'h1, A_CODE = 4'h2, A_XPOS = 4'h3, A_SHIFT = 4'h4,
-                           A_DSK = 4'h5, A_CUNIT = 4'h6, A_STATUS = 4'h7, A_ST = 4'h8, A_FREQ = 4'h9;
+                           A_DSK = 4'h5, A_CUNIT = 4'h6, A_STATUS = 4'h7;
 
     // =========================================================================================================
     // Resets: asynchronous assertion, release through two flops of each clock.
@@ -127,8 +160,8 @@ module hesper_logic (
     // clk_dll-domain state, declared here because the register side reads it.
     logic [2:0]  req_s;                 // handshake: two flops and one for the edge
     logic        ack_t;
-    logic [2:0] mode;
-    logic       d_run, d_loss;
+    logic [2:0] mode, rmode;            // filter mode; the mode a start wait leads to
+    logic       d_run, d_loss, d_rfail;
     logic [3:0] d_c;                    // C
     logic [6:0] d_pre;
     logic [4:0] d_dskt;
@@ -139,22 +172,64 @@ module hesper_logic (
     logic [6:0] v1, v2;                 // codes launched one and two edges before the current one
     logic [8:0] xref;                   // lock window
     logic [4:0] wn;
-    logic [4:0] sc;                     // sign changes in the window, up to LOCK_N
+    logic [4:0] sc;                     // sign changes in the window
     logic [4:0] run1;
     logic       last_e;
+    logic [4:0] satc;                   // one-sign decisions at a saturated end
+    logic [2:0] sq_band, sq_cyc, sq_vote;   // sequencer: band, cycle in the band, early votes
+    logic       hold_q;
     // pacer
     logic       sh_pend, sh_busy, done_t;
     logic [2:0] sh_n, sh_cnt, steps, ph_gray;
-    // snapshot
+    // snapshot and heartbeat
     logic [3:0] hb;
     logic       snap_t;
     logic [11:0] snap_a;                // {deskew, coarse, fine}
     logic [8:0]  snap_x;
+    logic [1:0]  smode;                 // mode as STATUS shows it
 
+    // =========================================================================================================
+    // clk_reg domain: watchdog.
+    logic [1:0] w_s;                    // heartbeat through two flops
+    logic       w_q;                    // its previous value
+    logic [2:0] w_quiet;                // clk_reg cycles since the last change, saturating at 7
+    logic [1:0] w_n;                    // changes seen while lost, each within BACK_GAP of the one before
+    logic       wd_lost;                // the reference is lost (1 from reset)
+    logic [CLR_DLY-1:0] w_gd;           // lost, delayed
+    wire        w_chg = w_s[1] != w_q;
+
+    always_ff @(posedge clk_reg or negedge rstr_n) begin
+        if (!rstr_n) begin
+            w_s <= '0; w_q <= 1'b0; w_quiet <= 3'd7; w_n <= '0; wd_lost <= 1'b1; w_gd <= '1; gate_clr <= 1'b1;
+        end else begin
+            w_s <= {w_s[0], hb[3]};
+            w_q <= w_s[1];
+            w_quiet <= w_chg ? 3'd0 : (w_quiet == 3'd7 ? 3'd7 : w_quiet + 3'd1);
+            if (!wd_lost) begin
+                w_n <= '0;
+                if (!w_chg && w_quiet == 3'(LOST_N - 1)) wd_lost <= 1'b1;   // the 4th quiet cycle
+            end else if (w_chg) begin
+                if (w_n != 2'd0 && w_quiet <= 3'(BACK_GAP - 1)) begin      // within 3 cycles of the last
+                    if (w_n == 2'(BACK_N - 1)) begin wd_lost <= 1'b0; w_n <= '0; end
+                    else w_n <= w_n + 2'd1;
+                end else w_n <= 2'd1;                                      // a first change
+            end
+            w_gd <= {w_gd[CLR_DLY-2:0], wd_lost};
+            gate_clr <= wd_lost && w_gd[CLR_DLY-2];                         // rises 2 cycles after lost
+        end
+    end
+
+    // clk_dll side of the watchdog: lost clears at once (asynchronously), the release passes two clk_dll flops.
+    logic [1:0] wds;
+    wire        wd_arst_n = rst_n && !wd_lost;
+    always_ff @(posedge clk_dll or negedge wd_arst_n)
+        if (!wd_arst_n) wds <= 2'b00; else wds <= {wds[0], 1'b1};
+    wire        lk_rst_n = wds[1];      // 0: lock, its counters and out_en held clear
+    wire        hold     = !wds[1];     // the loop is held: codes, X and the mode frozen
 
     // =========================================================================================================
     // clk_reg domain: registers and the write side of the handshake.
-    logic        r_run, r_rxen;
+    logic        r_run, r_rxen, r_cold;
     logic [6:0]  r_pre;
     logic [2:0]  r_shift;
     logic [4:0]  r_dsk;
@@ -163,10 +238,12 @@ module hesper_logic (
     logic        r_busy;                // shift busy, from the accepted SHIFT write to the end of its last step
     // Registers written since the last crossing, one bit each.
     localparam int W_CUNIT = 0, W_PRE = 1, W_DSK = 2, W_SHIFT = 3, W_CTRL = 4;
+    localparam int HB_W = 23;
     logic [4:0]  dirty;
     logic        req_t;                 // toggles once a crossing
     logic [4:0]  h_mask;                // registers written since the last crossing (W_* bits), and the whole
-    logic [21:0] h_bank;                // bank {cunit, pre, dsk, shift, clrloss, load, run}: stable while pending
+    logic [HB_W-1:0] h_bank;            // bank {cunit, pre, dsk, shift, cold, clrloss, load, run}: stable while
+                                        // pending
     logic [1:0]  ack_s;                 // clk_dll's acknowledge toggle, two flops into clk_reg
     wire         pend = req_t ^ ack_s[1];
 
@@ -183,7 +260,7 @@ module hesper_logic (
     assign wr_vec[W_CTRL]  = wr_ctrl;
 
     // Status from clk_dll, each through two flops (quasi-static bits, a gray-coded phase, toggles).
-    logic [1:0] s_lock, s_loss, s_oen, s_done;
+    logic [1:0] s_lock, s_loss, s_oen, s_done, s_rfail, s_seq;
     logic [1:0] s_mode0, s_mode1;
     logic [2:0] s_ph1, s_ph2;
     logic [1:0] s_snap;
@@ -192,19 +269,20 @@ module hesper_logic (
     logic [8:0]  r_xsnap;
 
     wire any_dirty = |dirty;
-    wire [21:0] bank = {r_cunit, r_pre, r_dsk, r_shift, r_clrloss, r_load, r_run};
+    wire [HB_W-1:0] bank = {r_cunit, r_pre, r_dsk, r_shift, r_cold, r_clrloss, r_load, r_run};
 
     always_ff @(posedge clk_reg or negedge rstr_n) begin
         if (!rstr_n) begin
-            r_run <= 1'b0; r_rxen <= 1'b1; r_pre <= '0; r_shift <= '0; r_dsk <= '0; r_cunit <= 4'd12;
-            r_load <= 1'b0; r_clrloss <= 1'b0; r_busy <= 1'b0;
+            r_run <= 1'b0; r_rxen <= 1'b1; r_cold <= 1'b0; r_pre <= '0; r_shift <= '0; r_dsk <= '0;
+            r_cunit <= 4'd12; r_load <= 1'b0; r_clrloss <= 1'b0; r_busy <= 1'b0;
             dirty <= '0; req_t <= 1'b0; h_mask <= '0; h_bank <= '0; ack_s <= '0;
             s_lock <= '0; s_loss <= '0; s_oen <= '0; s_done <= '0; s_mode0 <= '0; s_mode1 <= '0;
+            s_rfail <= '0; s_seq <= '0;
             s_ph1 <= '0; s_ph2 <= '0; s_snap <= '0; s_snap_q <= 1'b0; s_done_q <= 1'b0;
             r_snap <= '0; r_xsnap <= '0;
         end else begin
             if (wr_ctrl)  begin r_run <= reg_wdata[0]; r_load <= reg_wdata[1]; r_rxen <= reg_wdata[2];
-                                r_clrloss <= reg_wdata[3]; end
+                                r_clrloss <= reg_wdata[3]; r_cold <= reg_wdata[4]; end
             if (wr_pre)   r_pre   <= reg_wdata[6:0];
             if (wr_shift) r_shift <= reg_wdata[2:0];
             if (wr_dsk)   r_dsk   <= reg_wdata[4:0];
@@ -224,8 +302,10 @@ module hesper_logic (
             s_lock  <= {s_lock[0], lock};
             s_loss  <= {s_loss[0], d_loss};
             s_oen   <= {s_oen[0], out_en};
-            s_mode0 <= {s_mode0[0], mode[0]};
-            s_mode1 <= {s_mode1[0], mode[1]};
+            s_rfail <= {s_rfail[0], d_rfail};
+            s_seq   <= {s_seq[0], mode == M_SEQ};
+            s_mode0 <= {s_mode0[0], smode[0]};
+            s_mode1 <= {s_mode1[0], smode[1]};
             s_ph1   <= ph_gray;
             s_ph2   <= s_ph1;
             s_done  <= {s_done[0], done_t};
@@ -244,17 +324,16 @@ module hesper_logic (
 
     always_comb begin
         case (reg_addr)
-            A_CTRL:   reg_rdata = {13'd0, r_rxen, 1'b0, r_run};
+            A_CTRL:   reg_rdata = {11'd0, r_cold, 1'b0, r_rxen, 1'b0, r_run};
             A_PRE:    reg_rdata = {9'd0, r_pre};
             A_CODE:   reg_rdata = {3'd0, r_snap[11:7], 1'b0, r_snap[6:0]};
             A_XPOS:   reg_rdata = {7'd0, r_xsnap};
             A_SHIFT:  reg_rdata = {13'd0, r_shift};
             A_DSK:    reg_rdata = {11'd0, r_dsk};
             A_CUNIT:  reg_rdata = {12'd0, r_cunit};
-            A_STATUS: reg_rdata = {4'd0, s_mode1[1], s_mode0[1], s_oen[1], (pend | any_dirty), 1'b0, 1'b0,
-                                   ph_bin, r_busy, s_loss[1], s_lock[1]};
-            A_ST, A_FREQ: reg_rdata = 16'd0;   // self-test results, frequency count: reserved, read 0
-            default:  reg_rdata = 16'd0;
+            A_STATUS: reg_rdata = {2'd0, 1'b0, s_seq[1], s_mode1[1], s_mode0[1], s_oen[1], (pend | any_dirty),
+                                   s_rfail[1], wd_lost, ph_bin, r_busy, s_loss[1], s_lock[1]};
+            default:  reg_rdata = 16'd0;   // 0x8-0xB: self-test and frequency count, read 0 until built
         endcase
     end
 
@@ -267,10 +346,11 @@ module hesper_logic (
     wire       xfer   = req_s[2] != req_s[1];   // h_mask/h_bank have been stable for >= 2 clk_dll cycles
     wire       x_ctrl = xfer && h_mask[W_CTRL];
     // The crossing bank's fields; CUNIT and PRELOAD crossing with CTRL act before its LOAD.
-    wire [3:0] hb_cunit = h_bank[21:18];
-    wire [6:0] hb_pre   = h_bank[17:11];
-    wire [4:0] hb_dsk   = h_bank[10:6];
-    wire [2:0] hb_shift = h_bank[5:3];
+    wire [3:0] hb_cunit = h_bank[22:19];
+    wire [6:0] hb_pre   = h_bank[18:12];
+    wire [4:0] hb_dsk   = h_bank[11:7];
+    wire [2:0] hb_shift = h_bank[6:4];
+    wire       hb_cold  = h_bank[3];
     wire       hb_clr   = h_bank[2];
     wire       hb_load  = h_bank[1];
     wire       hb_run   = h_bank[0];
@@ -287,6 +367,10 @@ module hesper_logic (
     // Linear code V = C*coarse + fine and its top, 7C + 15.
     wire [6:0] v_cur = {3'd0, d_c} * {4'd0, coarse} + {3'd0, fine};
     wire [6:0] v_max = {3'd0, d_c} * 7'd7 + 7'd15;
+
+    // The loop is frozen while the watchdog holds it and at the edge it lets go (that edge resumes the mode).
+    wire frozen = hold || hold_q;
+    wire resume = hold_q && !hold;
 
     // --- next state of the filter (combinational)
     logic [8:0] xn;
@@ -305,9 +389,10 @@ module hesper_logic (
         upd = 1'b0; cy = 1'b0; tgt = v_cur; go_up = 1'b0; go_dn = 1'b0;
         // The threshold lies between the judged code v2 and its neighbour: X at the midpoint.
         x_rev = e ? {v2, 2'b10} : ({v2, 2'b00} - 9'd2);
-        case (mode)
+        if (!frozen) begin
+            case (mode)
             M_WAIT: begin                            // wait until the decision is about the held code
-                if (cnt == 2'(WAITC)) begin moden = M_SLEW; cntn = '0; end
+                if (cnt == 2'(WAITC)) begin moden = rmode; cntn = '0; end
                 else cntn = cnt + 2'd1;
             end
             M_SLEW: begin                            // 1 LSB a cycle until the first reversal
@@ -333,41 +418,96 @@ module hesper_logic (
                 if (cnt == 2'(UPD - 1)) begin upd = 1'b1; cntn = '0; end
                 else cntn = cnt + 2'd1;
             end
-            default: ;
-        endcase
-        if (upd) begin
-            if (e) xn = (xq >= {v_max, 2'b00}) ? {v_max, 2'b00} : xq + 9'd1;
-            else   xn = (xq == 9'd0) ? 9'd0 : xq - 9'd1;
+            default: ;                               // stopped, sequencer: no filter step
+            endcase
+            if (upd) begin
+                if (e) xn = (xq >= {v_max, 2'b00}) ? {v_max, 2'b00} : xq + 9'd1;
+                else   xn = (xq == 9'd0) ? 9'd0 : xq - 9'd1;
+            end
+            if (moden == M_FINE) begin               // first-order modulator of the 2 fractional bits
+                {cy, accn} = {1'b0, acc} + {1'b0, xn[1:0]};
+                tgt = xn[8:2] + {6'd0, cy};
+                if (tgt > v_max) tgt = v_max;
+            end
+            go_up = (mode == M_SLEW || mode == M_SETTLE || mode == M_FINE) && tgt > v_cur;
+            go_dn = (mode == M_SLEW || mode == M_SETTLE || mode == M_FINE) && tgt < v_cur;
         end
-        if (moden == M_FINE) begin                   // first-order modulator of the 2 fractional bits
-            {cy, accn} = {1'b0, acc} + {1'b0, xn[1:0]};
-            tgt = xn[8:2] + {6'd0, cy};
-            if (tgt > v_max) tgt = v_max;
-        end
-        go_up = mode != M_STOP && mode != M_WAIT && tgt > v_cur;
-        go_dn = mode != M_STOP && mode != M_WAIT && tgt < v_cur;
     end
 
-    // --- lock detector on the fine updates
+    // --- saturation: one-sign decisions pushing outward at (0,0) or (7,15) while the filter runs
+    wire in_filter = mode == M_SLEW || mode == M_SETTLE || mode == M_FINE;
+    wire sat_hit   = !frozen && in_filter && ((v_cur == 7'd0 && !e) || (v_cur == v_max && e));
+    wire sat_rst   = sat_hit && satc == 5'(SAT_N - 1);   // the 16th: restart the sequencer
+
+    // --- sequencer step (band decision at the last cycle of a band)
+    wire       sq_last  = sq_cyc == 3'd7;
+    wire       sq_votes = sq_cyc >= 3'(SEQ_SET);
+    wire [2:0] sq_vn    = sq_vote + {2'd0, sq_votes && e};
+    wire       sq_early = sq_vn >= 3'(SEQ_VOTE);
+
+    // Start, stop and restarts from the register crossing.
+    wire ev_start = x_ctrl && hb_run && !d_run;
+    wire ev_stop  = !d_run || (x_ctrl && !hb_run);
+    wire ev_cold  = ev_start && hb_cold;
+
+    // --- lock detector on the fine updates (its flops are cleared by the watchdog)
     wire [8:0] xdiff  = (xn > xref) ? xn - xref : xref - xn;
     wire       in_win = xdiff <= 9'(LOCK_WIN);
     wire       chg    = e != last_e;
     wire [4:0] run1n  = chg ? 5'd1 : run1 + 5'd1;
     wire       lost   = upd && run1n >= 5'(LOSS_N);
 
+    logic       lock_d, oen_d, last_e_d;
+    logic [8:0] xref_d;
+    logic [4:0] wn_d, sc_d, run1_d;
+    always_comb begin
+        lock_d = lock; oen_d = out_en; xref_d = xref; wn_d = wn; sc_d = sc; run1_d = run1; last_e_d = last_e;
+        if (upd) begin
+            last_e_d = e;
+            run1_d   = run1n;
+            if (!in_win) begin xref_d = xn; wn_d = '0; sc_d = '0; end
+            else if (wn == 5'(LOCK_N - 1)) begin
+                if (sc + 5'(chg) >= 5'(LOCK_SC)) lock_d = 1'b1;
+                xref_d = xn; wn_d = '0; sc_d = '0;
+            end else begin
+                wn_d = wn + 5'd1;
+                if (chg) sc_d = sc + 5'd1;
+            end
+            if (lost) begin lock_d = 1'b0; run1_d = '0; wn_d = '0; sc_d = '0; xref_d = xn; end
+        end
+        if (!frozen && moden == M_SETTLE && mode == M_SLEW) begin xref_d = xn; wn_d = '0; sc_d = '0; run1_d = '0; end
+        if (lock && d_run) oen_d = 1'b1;
+        if (ev_start || ev_stop || sat_rst) begin
+            lock_d = 1'b0; oen_d = 1'b0; wn_d = '0; sc_d = '0; run1_d = '0;
+        end
+    end
+    always_ff @(posedge clk_dll or negedge lk_rst_n) begin
+        if (!lk_rst_n) begin
+            lock <= 1'b0; out_en <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
+        end else begin
+            lock <= lock_d; out_en <= oen_d; xref <= xref_d; wn <= wn_d; sc <= sc_d; run1 <= run1_d;
+            last_e <= last_e_d;
+        end
+    end
+
     always_ff @(posedge clk_dll or negedge rstd_n) begin
         if (!rstd_n) begin
-            mode <= M_STOP; d_run <= 1'b0; d_loss <= 1'b0; d_c <= 4'd12; d_pre <= '0; d_dskt <= '0;
+            mode <= M_STOP; rmode <= M_SLEW; d_run <= 1'b0; d_loss <= 1'b0; d_rfail <= 1'b0; d_c <= 4'd12;
+            d_pre <= '0; d_dskt <= '0;
             coarse <= '0; fine <= '0; xq <= '0; acc <= '0; cnt <= '0; dir_q <= 1'b0; dir_v <= 1'b0;
-            v1 <= '0; v2 <= '0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
-            lock <= 1'b0; out_en <= 1'b0; deskew <= '0;
+            v1 <= '0; v2 <= '0; satc <= '0; sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; hold_q <= 1'b1;
+            deskew <= '0;
             sh_pend <= 1'b0; sh_busy <= 1'b0; done_t <= 1'b0; sh_n <= '0; sh_cnt <= '0; steps <= '0;
             ph_gray <= '0; step_req <= 1'b0;
-            hb <= '0; snap_t <= 1'b0; snap_a <= '0; snap_x <= '0;
+            hb <= '0; snap_t <= 1'b0; snap_a <= '0; snap_x <= '0; smode <= '0;
         end else begin
             v1 <= v_cur; v2 <= v1;
+            hold_q <= hold;
             // ---- filter
-            mode <= moden; xq <= xn; acc <= accn; cnt <= cntn; dir_q <= dirn; dir_v <= dirvn;
+            if (!frozen) begin
+                mode <= moden; xq <= xn; acc <= accn; cnt <= cntn; dir_q <= dirn; dir_v <= dirvn;
+                satc <= sat_hit ? satc + 5'd1 : '0;
+            end
             // One encoder step: a fine LSB, or a carry/borrow alone (same nominal X, so any single update moves
             // the delay by at most one fine LSB: carry band k fine 15 -> k+1 fine 15-C, borrow k fine 0 -> k-1 fine C).
             if (go_up) begin
@@ -377,25 +517,47 @@ module hesper_logic (
                 if (fine != 4'd0) fine <= fine - 4'd1;
                 else if (coarse != 3'd0) begin coarse <= coarse - 3'd1; fine <= d_c; end
             end
-            // ---- lock and loss of lock
-            if (upd) begin
-                last_e <= e;
-                run1   <= run1n;
-                if (!in_win) begin xref <= xn; wn <= '0; sc <= '0; end
-                else if (wn == 5'(LOCK_N - 1)) begin
-                    if (sc + 5'(chg) >= 5'(LOCK_SC)) lock <= 1'b1;
-                    xref <= xn; wn <= '0; sc <= '0;
-                end else begin
-                    wn <= wn + 5'd1;
-                    if (chg) sc <= sc + 5'd1;
-                end
-                if (lost) begin                      // 16 one-sign updates: back to slew
-                    if (lock) d_loss <= 1'b1;
-                    lock <= 1'b0; mode <= M_SLEW; dir_v <= 1'b0; run1 <= '0; wn <= '0; sc <= '0; xref <= xn;
+            if (lost) begin                          // 16 one-sign updates: back to slew
+                if (lock) d_loss <= 1'b1;
+                mode <= M_SLEW; dir_v <= 1'b0;
+            end
+            // ---- sequencer: one band each 8 cycles, 4 to settle then a 3-of-4 vote of early
+            if (!frozen && mode == M_SEQ) begin
+                sq_cyc  <= sq_cyc + 3'd1;
+                sq_vote <= sq_last ? 3'd0 : sq_vn;
+                if (sq_last) begin
+                    if (sq_early) begin              // hand over one band above the first early band
+                        if (sq_band == 3'd7) begin
+                            coarse <= 3'd7; fine <= d_c;
+                            xq <= {{3'd0, d_c} * 7'd7 + {3'd0, d_c}, 2'b00};
+                        end else begin
+                            coarse <= sq_band + 3'd1; fine <= 4'd0;
+                            xq <= {{3'd0, d_c} * {4'd0, sq_band + 3'd1}, 2'b00};
+                        end
+                        mode <= M_WAIT; rmode <= M_SLEW; cnt <= '0; dir_v <= 1'b0; acc <= '0;
+                    end else if (sq_band == 3'd7) begin  // no early band in the range: flag it, start again
+                        d_rfail <= 1'b1;
+                        sq_band <= '0; coarse <= '0; fine <= '0;
+                    end else begin
+                        sq_band <= sq_band + 3'd1; coarse <= sq_band + 3'd1; fine <= 4'd0;
+                    end
                 end
             end
-            if (moden == M_SETTLE && mode == M_SLEW) begin xref <= xn; wn <= '0; sc <= '0; run1 <= '0; end
-            if (lock && d_run) out_en <= 1'b1;
+            if (sat_rst) begin                       // stuck at a saturated end: cold start again
+                if (lock) d_loss <= 1'b1;
+                mode <= M_SEQ; sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; coarse <= '0; fine <= '0;
+                xq <= '0; acc <= '0; satc <= '0;
+            end
+            // ---- the reference is back: resume the interrupted mode
+            if (resume) begin
+                satc <= '0;
+                if (mode == M_SEQ) begin             // the sequencer starts again from band 0
+                    sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; coarse <= '0; fine <= '0; xq <= '0;
+                end else if (mode != M_STOP) begin   // the filter waits d+1 edges, then goes on from held X
+                    mode <= M_WAIT; cnt <= '0; dir_v <= 1'b0;
+                    if (mode != M_WAIT) rmode <= mode;
+                end
+            end
             // ---- register crossings (last: they override the filter)
             if (xfer) begin
                 if (h_mask[W_CUNIT]) d_c <= hb_cunit;
@@ -411,18 +573,22 @@ module hesper_logic (
                 end
                 d_run <= hb_run;
             end
-            if (x_ctrl && hb_run && !d_run) begin  // start: wait d+1 edges, then slew
-                mode <= M_WAIT; cnt <= '0; dir_v <= 1'b0; acc <= '0;
-                lock <= 1'b0; out_en <= 1'b0; wn <= '0; sc <= '0; run1 <= '0;
-            end else if (!d_run || (x_ctrl && !hb_run)) begin   // stopped: codes held
-                mode <= M_STOP; cnt <= '0; acc <= '0;
-                lock <= 1'b0; out_en <= 1'b0; wn <= '0; sc <= '0; run1 <= '0;
+            if (ev_cold) begin                       // cold start: the sequencer from (0,0)
+                mode <= M_SEQ; sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; coarse <= '0; fine <= '0;
+                xq <= '0; acc <= '0; satc <= '0; d_rfail <= 1'b0;
+            end else if (ev_start) begin             // start from the held code: wait d+1 edges, then slew
+                mode <= M_WAIT; rmode <= M_SLEW; cnt <= '0; dir_v <= 1'b0; acc <= '0; satc <= '0;
+                d_rfail <= 1'b0;
+            end else if (ev_stop) begin              // stopped: codes held
+                mode <= M_STOP; cnt <= '0; acc <= '0; satc <= '0;
             end
+            smode <= in_filter ? mode[1:0] : 2'd0;   // for STATUS, a cycle late
             // ---- deskew: 1 LSB a cycle toward the target
             if (deskew < d_dskt) deskew <= deskew + 5'd1;
             else if (deskew > d_dskt) deskew <= deskew - 5'd1;
-            // ---- pacer: a 3-bit binary rate multiplier over 8 cycles; each pulse toggles step_req once
-            if (sh_busy) begin
+            // ---- pacer: a 3-bit binary rate multiplier over 8 cycles; each pulse toggles step_req once.
+            // It pauses while the watchdog holds the loop.
+            if (sh_busy && !hold) begin
                 if ((sh_n[2] && sh_cnt[0]) || (sh_n[1] && sh_cnt[1:0] == 2'b10) || (sh_n[0] && sh_cnt == 3'b100)) begin
                     step_req <= ~step_req;
                     steps    <= steps + 3'd1;
@@ -433,7 +599,7 @@ module hesper_logic (
             end else if (sh_pend && lock) begin      // a shift written while unlocked waits here
                 sh_pend <= 1'b0; sh_busy <= 1'b1; sh_cnt <= '0;
             end
-            // ---- readback snapshot
+            // ---- heartbeat (bit 3 toggles every 8 cycles) and readback snapshot
             hb <= hb + 4'd1;
             if (hb == 4'(SNAP_P - 1)) begin
                 snap_t <= ~snap_t; snap_a <= {deskew, coarse, fine}; snap_x <= xq;
@@ -441,12 +607,11 @@ module hesper_logic (
         end
     end
 
-    // Not built in this issue: safe constants.
-    assign gate_clr = 1'b0;             // watchdog: never clears the gate
-    assign rst_ring = rstd_n;           // active low: ring and tflop in reset until released on clk_dll
+    assign rst_ring = rstd_n;           // active low: released on clk_dll after reset; a loss never asserts it
+    // Self-test: outputs at safe constants until the self-test controller is in.
     assign st_en    = 1'b0;
     assign st_swap  = 1'b0;
     assign st_clk   = 1'b0;
     assign ladder   = 5'd0;
-    wire unused_ok = &{1'b0, stcmp, reg_wdata[15:7]};   // stcmp: self-test, not built
+    wire unused_ok = &{1'b0, stcmp, reg_wdata[15:7]};
 endmodule

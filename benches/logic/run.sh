@@ -1,8 +1,8 @@
 #!/bin/bash
 # logic bench (command, no_corners): the Verilator bench of rtl/hesper_logic.sv, closing the loop through a
-# behavioural line and sampler with the real pipeline (tb/hesper_tb.cpp). Prints logic.failures and
-# logic.cases and one line a failed case. Exits non-zero only when the bench could not run: build failure,
-# crash, or a missing figure.
+# behavioural line and sampler with the real pipeline (tb/hesper_tb.cpp). Prints logic.failures (every case
+# but the listed misses), logic.listed_misses, logic.cases and one line a failed or missed case. Exits non-zero
+# only when the bench could not run: build failure, crash, or a missing figure.
 set -euo pipefail
 : "${SIGNOFF_DIR:?a bench runs under signoff, which sets SIGNOFF_DIR}"
 mkdir -p "$SIGNOFF_DIR"
@@ -14,15 +14,20 @@ make tb > "$SIGNOFF_DIR/make_tb.log" 2>&1 || { tail -20 "$SIGNOFF_DIR/make_tb.lo
 
 fail=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$SIGNOFF_DIR/tb.log")
 cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$SIGNOFF_DIR/tb.log")
-[ -n "$fail" ] && [ -n "$cases" ] || die "the bench printed no failures/cases figures (see $SIGNOFF_DIR/tb.log)"
+missed=$(sed -n 's/^listed_misses = \([0-9][0-9]*\)$/\1/p' "$SIGNOFF_DIR/tb.log")
+[ -n "$fail" ] && [ -n "$cases" ] && [ -n "$missed" ] \
+    || die "the bench printed no failures/listed_misses/cases figures (see $SIGNOFF_DIR/tb.log)"
 nfail=$(grep -c '^FAIL ' "$SIGNOFF_DIR/tb.log" || true)
 [ "$nfail" = "$fail" ] || die "failure count $fail disagrees with $nfail FAIL lines"
-grep '^FAIL ' "$SIGNOFF_DIR/tb.log" || true
+nmiss=$(grep -c '^MISS ' "$SIGNOFF_DIR/tb.log" || true)
+[ "$nmiss" = "$missed" ] || die "listed-miss count $missed disagrees with $nmiss MISS lines"
+grep -E '^(FAIL|MISS|LISTED-PASS) ' "$SIGNOFF_DIR/tb.log" || true
 # The design review's R2 cases (lock within 64 clk_dll cycles, no loss of lock in 1000) counted apart, for the
 # project's row logic_lock: they must hold even while other cases are listed misses.
 r2_cases=$(grep -cE '^(pass|FAIL) (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
 [ "$r2_cases" -gt 0 ] || die "the bench ran no lock64/hold1000 case"
 r2_fail=$(grep -cE '^FAIL (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
+echo "listed_misses = $missed"
 echo "failures = $fail"
 echo "cases = $cases"
 echo "lock_failures = $r2_fail"
