@@ -1,57 +1,291 @@
-Second review of the plan: cases
-================================
+HESPER review table
+===================
+
+Every finding of the design reviews of the plan ("HESPER design review of the plan": R1 to R14 from the review of
+the plan, R15 to R18 from the review of the first landing, R19 to R23 from the reading of the updated plan) and the
+four cases of the second review of the plan (2nd-1 to 2nd-4, restated below the table), with its severity, its fix,
+the test or run that covers it and its status.
+
+Severity is judged from the failing case: **high** when the product fails a requirement or stops working in use
+(no lock, a runt or short period at clk_smp, a wrong phase, a failed duty budget); **medium** when a margin is thin,
+a figure could pass or fail by luck, or the verification cannot show the case in the time CI has; **low** when only
+a figure's resolution or a document is at stake.
+
+Runs: **CI-1** is `.ci/run` on a clean clone of commit 5499c10 (2026-12-21); **CI-2** the same on commit f9754b1,
+whose loop deck starts from zero state with a supply ramp. "Not run yet" means that no run of the test has been
+made. The measurement programs behind the benches' figures have their own tests on synthetic waveforms with known
+answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or CI-2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 24 24 19
+
+   * -
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R1
+     - The watchdog's heartbeat aliases; the frequency counter's expected count was wrong (8192 reference cycles
+       where clk_dll gives 1024).
+     - high: at exactly 3.2 GHz the reference is declared lost 20 ns after start, the gate is cleared mid-pulse
+       and "back" never comes.
+     - Heartbeat = a clk_dll counter bit toggling every 8 cycles; lost after no change for 4 clk_reg cycles (7
+       since R21), back after 3 changes; counter pass band 896-1152 (892-1156 since R22), reading 0 when clk_dll
+       stops.
+     - Logic bench: reference at 2.8, 3.2 and 3.6 GHz with clk_reg at the exact ratio and at ±100 ppm, no false
+       loss; a stop detected in time.
+     - Not run yet: the watchdog and the frequency counter were not built at CI-2 (pending list: watchdog,
+       freq_counter).
+   * - R2
+     - The lock test cannot fire at the loop's own delay.
+     - high: a 10-cycle, 5-LSB limit cycle; lock and out_en never rise and no loop row has a figure.
+     - Loop delay d = 2 stated; after the first reversal one update every d + 1 cycles (a 1-LSB dither of
+       period 6); lock judged on X = C·coarse + fine; a locked window of whole dither periods (24 cycles since
+       R19).
+     - Logic bench cases ``lock64_*`` (lock within 64 clk_dll cycles, lock point at 8 places over an LSB and at
+       a carry) and ``hold1000_*`` (no loss in 1000 cycles), row logic_lock, planted fault ``no_gearing``; deck A
+       of the loop bench.
+     - CI-1: 22 of 22 cases pass and the fault is caught. CI-2: deck A locks at tt, ss and ff.
+   * - R3
+     - Selector B was written two phases ahead.
+     - high: on a step pa gives a ~12 ps pulse and a 39 ps period.
+     - B's input ph j is selected by s[j-1]: in state k, pa = ph k and pb = ph k+1.
+     - Select bench, pb - pa = T/8 in all 8 states and across the 7→0 wrap at 3.2 and 3.6 GHz (row
+       select_spacing); planted fault ``pb_two_ahead``; measurement test ``select_pb_two_ahead`` (the measure
+       reads pb two phases ahead as a 40 ps spacing error and steps_ok = 0).
+     - CI-1: worst 3.28 ps (ss) against 6; the fault is caught. The measurement test: not run in CI yet.
+   * - R4
+     - Lock and out_en live in the stopped clock domain.
+     - high: at the reference's return the stale out_en re-enables the output before any relock.
+     - "Lost" clears lock, its counters and out_en in the clk_dll domain (asynchronous assert, synchronous
+       release), keeping the codes; out_en rises only after lock requalifies; relock is timed from the return.
+     - Logic bench with a stop (100 ns since R21): lock low until requalified, out_en after lock; deck B the same
+       in transistors.
+     - Not run yet: the watchdog and deck B were not built at CI-2 (pending: watchdog, events_deck).
+   * - R5
+     - The transistor loop run cannot fit CI.
+     - medium: the whole-DLL deck cannot be signed off in CI's time.
+     - Two decks side by side (A: start, lock, window; B: shift, loss, return, relock); self-test blocks left
+       out; the whole deck timed on a 20 ns slice first, which sets lengths and step.
+     - The timed slice (design notes); signoff's per-bench times in CI.
+     - Slice: 8.5 s a simulated ns at a 2 ps step. CI-1: 70 minutes in all, deck A about 60 minutes a corner
+       against the plan's 30 (pending: loop_bench_cost). CI-2: 75 minutes.
+   * - R6
+     - The model comparison measured the dither's phase.
+     - medium: step_diff_pct could reach 20-30% by luck.
+     - Compare on the slew, the dither's period and amplitude reported apart (refined by R23).
+     - The comparison rerun with the model's start moved by ±0.3 LSB.
+     - Not run yet: the model was not built at CI-2 (pending: model).
+   * - R7
+     - A reference cut off mid-high passes a short pulse.
+     - high: a 70-80 ps pulse reaches clk_smp before the watchdog clears the gate (min_pulse).
+     - The loop run's reference stops after a falling crossing and returns with a whole high phase; the
+       datasheet states the mid-high case from a model sweep of the stop phase.
+     - Deck B as defined; the model's sweep of the stop phase over a period.
+     - Not run yet: deck B and the model were not built at CI-2.
+   * - R8
+     - Below T/2 the filter has no way out.
+     - high: a loss during the sequencer, a handover near T/2 or a borrow past band 0 reads late for ever: no
+       lock, no output.
+     - "Back" resumes the interrupted mode; handover one band above the first early band; saturation at (0,0)
+       and (7,15); 16 one-sign decisions at a saturated end restart the sequencer; the watchdog leaves reset in
+       "lost".
+     - Logic bench: a loss at each sequencer band, late forced after handover, late at the bottom, early at the
+       top; the model's cold start at every corner from 2.8 to 3.6 GHz.
+     - Partly: ``saturate_top`` and ``saturate_bottom`` pass in CI-1; the sequencer and its restart were not
+       built at CI-2 (pending: sequencer).
+   * - R9
+     - Divider, toggle flop and ring come back wrong after a stop.
+     - high: clk_dll may edge during a stop, or the output returns 39 ps late after an unrequested step.
+     - div8 with keepers; tflop and ring static, with a shared reset released while the reference runs.
+     - div8 bench with ph0 stopped 100 ns and 10 µs, held low and high, at every corner and both temperature
+       ends (rows div8_stop, div8_resume); deck B's phase check after re-enable; measurement tests ``div8_*``
+       (a pulse or a droop inside a stop, a divide by 6, the worst droop in either order).
+     - CI-1: no output edge in any stop and whole cycles after, at every corner and temperature end. Deck B: not
+       run yet. The measurement tests: not run in CI yet.
+   * - R10
+     - The fine LSB and the sampler's offset barely fit 4 ps.
+     - medium: the locked-error budget adds up to 4.0 ps against 4.
+     - The filter keeps 2 fractional bits and a first-order modulator dithers the fine LSB; sampler aperture
+       budget 1.0 ps.
+     - Deck A at every corner (lock_error); the sampler bench's aperture offset.
+     - CI-2: 2.39 ps at tt and ss, 3.10 ps at ff; sampler bench 0.04-0.09 ps. The filter reaches LSB/2, not LSB/4
+       (R16), and the sampler's offset in the loop is larger than in its bench (R15).
+   * - R11
+     - The select change after a step is too slow at ss.
+     - high: a switch after ph k rises gives a ~33 ps pulse on a step.
+     - Two 4:1 halves and two 2:1s driven by q and qb; the ring re-points the idle half afterwards; the tflop is
+       a D flop loading the retimed request.
+     - Select bench: pb's fall to pa's switch (row select_switch, ≤ 70 ps) and the shortest pa pulse over 8 steps
+       at 3.2 and 3.6 GHz (row select_pulse); deck B at every corner.
+     - CI-1: 43.7 ps at ss against 70, shortest pa pulse 137.8 ps. The -40 °C end of ss only in a scratch run
+       (38.1 ps). Deck B: not run yet.
+   * - R12
+     - Supply-ripple jitter has little margin.
+     - medium: 8.6-10.7 ps peak to peak against 12.
+     - A per-block sensitivity budget summing to ≤ 0.8 ps/mV at ss; an RC supply filter where needed; the ripple
+       bench at the longest deskew code.
+     - A DC sensitivity deck; the ripple bench at ss, ph7, deskew 31.
+     - Not run yet: neither is built (pending: ripple_bench, row ripple_jitter).
+   * - R13
+     - The duty budget was one lump and the bench never moved the deskew.
+     - high: the blocks' systematic skews add to 3-7.6% against 4%.
+     - Per-block shares (rx 1.0, line 0.5, psel and gate 0.8, dskew 0.4, obuf 0.3%); tap-load dummies on each
+       cell's inner node; dskew loads on paired nodes.
+     - Duty bench at ss and ff, deskew 0 and 31; the block rows rx_duty, line_duty, deskew_duty, obuf_duty.
+     - CI-1: the block rows met except deskew_duty (0.45% at ss 125 °C against 0.4%) and line_duty (0.59%
+       against 0.5%), both pending. The duty bench: not run yet (not built).
+   * - R14
+     - Self-test accuracy had no budget and the parts exceeded 1.5%.
+     - medium: about 2.3% of error, and a swapped pass clips near 54%: the self-test misjudges parts.
+     - Budget ≤ 1%: the mid-step is reported, rcavg is a plain R-C from clk_smp, stcmp's input pair split into 4
+       or more instances each.
+     - Self-test bench at ss and ff with 46, 48, 50, 53 and 54% duty; the blocks' smoke bench ``stblocks``
+       (rows st_*).
+     - stblocks rows met in CI-1. The self-test bench and controller: not run yet (not built).
+   * - R15
+     - The sampler's offset in the loop is 2.4-3.1 ps, not the 0.05-0.09 ps of its own bench.
+     - high: ff's locked error is 3.10 ps against 4 before mismatch and doubled wires.
+     - ph0 and ph8 reach the sampler with the same edge rate and load at every corner; the sampler bench uses
+       the real drivers.
+     - Loop deck at every corner (locked error ≤ 2.0 ps aimed, row 4 ps); the sampler bench with the real
+       drivers at every corner.
+     - CI-2 (before the fix): 2.39 / 2.39 / 3.10 ps at tt / ss / ff. With the fix: not run yet.
+   * - R16
+     - R10's quarter-LSB claim cannot hold.
+     - medium: a budget claim; five logic-bench cases fail at 0.31-0.44 LSB against 0.25.
+     - The budget is LSB/2 plus the sampler; the ``mean_*`` cases stay in the logic bench as listed misses that
+       don't fail CI, and logic.failures counts the others.
+     - Logic bench: the ``mean_*`` cases printed as listed misses; deck A's locked error.
+     - CI-1 and CI-2: the five cases fail and are counted in logic_failures (pending). The listed-miss form: not
+       run yet.
+   * - R17
+     - The loop decks cost more than CI can carry.
+     - medium: CI would take 90 minutes on 8 cores against a 120-minute wall, with deck B still to come.
+     - Deck A loads its preset at the first accepted clk_reg edges and carries no shift (deck B does); each deck
+       under 40 minutes a corner; CI under 90 minutes.
+     - signoff's per-bench times; the whole ``.ci/run`` time.
+     - CI-1: 3533 s at tt and 3672 s at ss for deck A, 70 minutes in all. CI-2: 75 minutes in all. Pending:
+       loop_bench_cost.
+   * - R18
+     - Code changes are simulated with all bits switching at once.
+     - high: a carry or deskew 15→16 passes through far codes, and a period can shrink by up to 22 ps.
+     - Codes retimed beside their loads, or changed only while no edge is in flight; a stated bit skew in the
+       decks.
+     - A bench moving deskew 15→16 and the band 3→4 carry at that skew (the ``codestep`` bench): no period under
+       T - 1 LSB, no pulse under 125 ps.
+     - Not run yet.
+   * - R19
+     - The loop decks still cannot fit a 40-minute corner.
+     - medium: deck A about 410 ns and deck B 515-540 ns; CI would take 100 minutes.
+     - Lock on 8 updates (24 cycles) with 3 sign changes; a 24-cycle locked window; deck B may split at the
+       return; each deck under 50 minutes a corner, CI under 85.
+     - signoff's per-bench times; the whole ``.ci/run`` time; measurement tests ``loop_*`` (the loop measure's
+       window: 24 clk_dll cycles from 8 after lock, with other errors, currents and steps placed just outside
+       it).
+     - The loop measure's window is 24 cycles and its measurement tests pass; not run in CI yet. The decks' times:
+       not run yet.
+   * - R20
+     - A delayed clear still cuts a clock that returns just before it.
+     - high: a 42 ps pulse at clk_smp.
+     - The gate applies the clear only while its input is low (a latch transparent while the input is low).
+     - The model's sweep of the return time in 25 ps steps over the ns before gate_clr; the ogate bench at the
+       worst point (rows ogate_clr, ogate_clr_in_high).
+     - Not run yet: the gate and its bench were changed after CI-2; the model sweep needs the model.
+   * - R21
+     - A 60 ns outage is shorter than the watchdog's detection.
+     - medium: lock may drop after the reference is back; deck B's check fails and the corner has no event
+       figures.
+     - Lost bounded at 7 clk_reg cycles after the last toggle (≤ 70 ns); deck B stops the reference for at least
+       100 ns and checks that lock fell; shorter stops are ridden through.
+     - Logic bench: 60 ns stops at 8 phases of the heartbeat at 2.8, 3.2 and 3.6 GHz, printing the latency;
+       the model's outages of 20-120 ns.
+     - Not run yet (the watchdog was not built at CI-2).
+   * - R22
+     - The frequency counter fails at the ends of the range.
+     - medium: at 2.8 GHz with clk_reg 100 ppm fast the count reads 895 in about 9% of windows: a legal reference
+       fails.
+     - Pass band 892 to 1156.
+     - Logic bench at 2.8 GHz with clk_reg +100 ppm and 3.6 GHz with -100 ppm, 50 windows each at random start
+       phase.
+     - Not run yet (the counter was not built at CI-2).
+   * - R23
+     - model_step counted in whole decisions.
+     - medium: one decision moves the figure by 14% at ss (11% at ff), so the row passes or fails by luck.
+     - Compare continuous trajectories in ps (time to half the step, rms over the slew), each against its own
+       settled mean; the threshold difference printed apart.
+     - R6's rerun with the start moved ±0.3 LSB, at ss and ff.
+     - Not run yet.
+   * - 2nd-1
+     - The watchdog's asynchronous clear can cut a clock that has already returned.
+     - high: a pulse far under 125 ps at clk_smp after a short outage.
+     - On loss, drop the enable through the gate's own retiming first; assert the asynchronous clear only some
+       clk_reg cycles later (and the gate's clear acts only while its input is low, R20).
+     - Events deck with outages of 20 to 80 ns; the ogate bench's clear in a high phase (row
+       ogate_clr_in_high).
+     - Not run yet: the watchdog and the events deck are not built (the rule is on the pending list); the gate's
+       part was changed after CI-2.
+   * - 2nd-2
+     - Skew between binary code bits can shorten an output period.
+     - high: one period can shrink by many LSBs (below 297 ps).
+     - Retime the codes in matched flops beside their loads, the deskew code changing only between output edges;
+       a bit-to-bit skew limit for the routed logic.
+     - Deskew 15→16 and band 3→4 simulated at that skew (the ``codestep`` bench, as R18).
+     - Still open; not run yet (pending: review2_case2).
+   * - 2nd-3
+     - Mismatch can cancel the receiver offset that keeps a lost reference quiet.
+     - high: some parts would rest near the trip point and chatter while the reference is lost.
+     - Each input device drawn as four parallel instances; the built-in offset set by fin ratios (4:1 on the n
+       pair, 3:1 on the p pair).
+     - rx bench, row rx_offset at every corner; the seeded mismatch script (``benches/mismatch_seeds.sh hesper_rx
+       rx offset_mv``, 20 seeds a corner); measurement tests ``rx_*`` (the offset's sign, edges while lost).
+     - CI-1: offset 41.5 mV (ff) to 63.3 mV (ss). The script (run outside CI): mean - 3 sigma 16.4 mV (tt),
+       30.5 mV (ss), 8.9 mV (ff). Still open: thin margin at ff, not yet a signoff bench (pending:
+       review2_case3).
+   * - 2nd-4
+     - A second shift written before the first has finished has no defined result.
+     - medium: software that writes twice gets an undefined phase.
+     - A shift-busy status bit from the write to the last step; a shift written while busy is ignored; the
+       status register reports the selected phase.
+     - Logic bench ``shift_while_busy_ignored``.
+     - Fixed; the case passes in CI-1.
+
+The second review's cases
+-------------------------
 
 These cases came from a second reading of the HESPER plan and specification ("Cases from a second review of the
-plan"). Each is restated briefly here, with what the project did about it. "Holds" means that reading the plan
-again confirmed the failing case; the status line says what was built or run.
+plan"). Reading the plan again confirmed each failing case.
 
-1. The watchdog's asynchronous clear can cut a clock that has already returned
--------------------------------------------------------------------------------
-Holds for the plan. The watchdog declares the reference lost after four clk_reg cycles with no heartbeat change
-and clears the output gate asynchronously. If the reference comes back before that clear (an outage shorter than
-the detection time), clk_smp is already running again through the still-open gate, and the clear can land inside
-a high phase, giving a pulse far under the 125 ps minimum. The loop run's 60 ns outage always clears before the
-return, so it cannot show this.
+**2nd-1. The watchdog's asynchronous clear can cut a clock that has already returned.** The watchdog declares the
+reference lost after four clk_reg cycles with no heartbeat change and clears the output gate asynchronously. If
+the reference comes back before that clear (an outage shorter than the detection time), clk_smp is already running
+again through the still-open gate, and the clear can land inside a high phase, giving a pulse far under the 125 ps
+minimum. The loop run's 60 ns outage always clears before the return, so it cannot show this. Rule for the
+watchdog: on loss, first drop the enable through the gate's own retiming, which only acts while the gate's input
+is low; assert the asynchronous clear only some clk_reg cycles later, so it can only act on an output that has
+already stopped low. The events deck sweeps outages of 20 to 80 ns.
 
-Rule for the watchdog (not built yet): on loss, first drop the enable through the gate's own retiming, which only
-acts while the gate's input is low; assert the asynchronous clear only some clk_reg cycles later, so it can only
-act on an output that has already stopped low. The events deck sweeps outages of 20 to 80 ns.
+**2nd-2. Skew between binary code bits can shorten an output period.** A multi-bit binary change of the deskew
+code (15 to 16) or of the line code at a carry (band 3 to band 4) passes through intermediate codes when the bits
+arrive at different times; an output edge crossing the deskew line in that gap sees a code far from both ends
+(code 0 instead of 15 or 16), so one output period can shrink by many LSBs (below 297 ps), not by the one LSB that
+a single update promises. The co-simulation bridges switch every bit together and no deck moved the deskew code,
+so nothing showed it. Rule: retime the codes in matched flops beside their loads, with the deskew code changing
+only between output edges; set a bit-to-bit skew limit for the routed logic, and simulate deskew 15 to 16 and band
+3 to 4 at that skew.
 
-Status: not built yet (the watchdog and the events deck are on the pending list with this rule).
+**2nd-3. Mismatch can cancel the receiver offset that keeps a lost reference quiet.** With 15 mV sigma per device
+instance, a single-instance input pair has about 21 mV of input offset sigma, so a 20-40 mV built-in offset is
+only one or two sigma: some parts would rest high or near the trip point, and noise would make the output chatter
+while the reference is lost. The receiver now draws each input device as four parallel instances and sets its
+built-in offset by fin ratios. Its bench measures the offset at every corner (41.5 mV at ff, the least; 49.1 mV
+at tt; 63.3 mV at ss, CI-1), and the seeded mismatch script (every device instance given a DELVTRAND from
+N(0, 15 mV), seeds 1 to 20) gave at ff a mean of 44.0 mV, a sigma of 11.7 mV and mean - 3 sigma = 8.9 mV, the
+least seed 21.3 mV: every seed rests low, but the noise margin is thin, and the offset lies above the plan's 20-40
+mV. The duty error stays within the receiver's 1.0% share (0.25 to 0.79%).
 
-2. Skew between binary code bits can shorten an output period
---------------------------------------------------------------
-Holds for the plan. A multi-bit binary change of the deskew code (15 to 16) or of the line code at a carry (band 3
-to band 4) passes through intermediate codes when the bits arrive at different times; an output edge crossing the
-deskew line in that gap sees a code far from both ends (code 0 instead of 15 or 16), so one output period can
-shrink by many LSBs (below 297 ps), not by the one LSB that a single update promises. The co-simulation bridges
-switch every bit together and no deck moves the deskew code, so nothing showed it.
-
-Rule: retime the codes in matched flops beside their loads, with the deskew code changing only between output
-edges; set a bit-to-bit skew limit for the routed logic, and simulate deskew 15 to 16 and band 3 to 4 at that skew.
-
-Status: still open, and listed on the pending list (the flow that would give the skew, and the deck that moves
-the deskew code under skew, are not built yet).
-
-3. Mismatch can cancel the receiver offset that keeps a lost reference quiet
-----------------------------------------------------------------------------
-Holds for the plan. With 15 mV sigma per device instance, a single-instance input pair has about 21 mV of input
-offset sigma, so a 20-40 mV built-in offset is only one or two sigma: some parts would rest high or near the trip
-point, and noise would make the output chatter while the reference is lost.
-
-What was built and run: the receiver draws each input device as four parallel instances and sets its built-in
-offset by fin ratios (4:1 on the n pair, 3:1 on the p pair). Its bench measures the offset at every corner (41.5
-mV at ff, the least; 49.1 mV at tt; 63.3 mV at ss), and a seeded mismatch script (every device instance of the
-receiver given a DELVTRAND from N(0, 15 mV), seeds 1 to 20) gave at ff a mean of 44.0 mV, a sigma of 11.7 mV and
-mean - 3 sigma = 8.9 mV, the least seed 21.3 mV: every seed rests low, but the noise margin is thin, and the
-offset now lies above the plan's 20-40 mV. The duty error stays within the receiver's 1.0% share (0.25 to 0.79%).
-
-Status: still open, and listed: the margin is thin, the check is a script and not yet a signoff bench, and it
-ran at ff only.
-
-4. A second shift written before the first has finished has no defined result
-------------------------------------------------------------------------------
-Holds for the plan: the register map had no busy bit and did not say what a second write does.
-
-Fixed in the logic: a shift-busy status bit is set from the write until the last step is done, a shift written
-while busy is ignored, and the status register reports the selected phase. The logic bench has a case for it.
+**2nd-4. A second shift written before the first has finished has no defined result.** The register map had no
+busy bit and did not say what a second write does. The logic now sets a shift-busy status bit from the write until
+the last step is done, ignores a shift written while busy, and reports the selected phase in its status register.
