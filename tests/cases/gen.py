@@ -432,6 +432,16 @@ def gen_lines(d):
             x += 3e-12
         return x
     gen_line(d, "line_bumpy", delay=bumpy)
+    # the same faults in the other order: the 5 ps step in band 1, the zero step in band 5; fall -2 ps before +1 ps
+    def bumpy_rev(c, f):
+        x = line_delay(c, f)
+        if c == 5 and f >= 8:
+            x -= 2e-12
+        if c == 1 and f >= 11:
+            x += 3e-12
+        return x
+    gen_line(d, "line_bumpy_rev", delay=bumpy_rev,
+             fall_extra=lambda c, f: {(1, 4): -2e-12, (6, 9): 1e-12}.get((c, f), 0.0))
     gen_line(d, "line_short", codes=[(0, 0), (3, 5), (7, 15)])
     gen_line(d, "line_missing_code", codes=[(c, f) for c in range(8) for f in range(16) if (c, f) != (5, 5)])
     # ph8 loses the edges launched under code 1 (edges 4..6), or every edge from code 2's on (edge 8)

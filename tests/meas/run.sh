@@ -198,11 +198,14 @@ t line_uneven "duty_shift_max_pct=0.64~1e-4 spacing_max_err_ps=1.0625~1e-3 monot
 # band 3 has a zero fine step (f 7 -> 8) and 2 ps less at its top; band 5 a 5 ps step (f 10 -> 11)
 t line_bumpy "monotonic=0~0 lsb_max_ps=5~1e-3 overlap_min_pct=10.7143~1e-3 coarse_ratio_min=11.3636~1e-3 coarse_ratio_max=13.3929~1e-3 lsb_mean_ps=2~1e-3" \
     "$LN" "$C/line_bumpy.txt" "$C/line_bumpy_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_bumpy.table" --figures
+t line_bumpy_reversed "monotonic=0~0 lsb_max_ps=5~1e-3 overlap_min_pct=10.7143~1e-3 coarse_ratio_min=11.3636~1e-3 coarse_ratio_max=13.3929~1e-3 duty_shift_max_pct=0.64~1e-4" \
+    "$LN" "$C/line_bumpy_rev.txt" "$C/line_bumpy_rev_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_bumpy_rev.table" --figures
 t line_three_codes ok "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_short.table"
 t line_figures_need_every_code fail:"not measured" "$LN" "$C/line_missing_code.txt" "$C/line_missing_code_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_mc.table" --figures
 t line_edge_in_flight fail:"in flight" "$LN" "$C/line_in_flight.txt" "$C/line_in_flight_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_if.table"
 t line_no_ph8_edge fail:"ph8 rise" "$LN" "$C/line_no_edge.txt" "$C/line_no_edge_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_ne.table"
 t line_no_codes fail "$LN" "$C/line_short.txt" "$C/no_such_file.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_codes_nonnumeric fail "$LN" "$C/line_short.txt" "$HAND/line_codes_garbled.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
 t line_empty_codes fail "$LN" "$C/line_short.txt" "$C/line_empty.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
 t line_no_file fail "$LN" "$C/no_such_file.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
 t line_empty fail "$LN" "$C/line_empty.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
