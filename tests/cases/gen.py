@@ -134,6 +134,12 @@ def gen_wave(d):
     with open(os.path.join(d, "wave_tri_extra.txt"), "w") as f:
         f.write("time v(a)\n")
         f.writelines(l + "\n" for l in lines[1:])
+    # two rows swapped: time runs backwards once
+    rows = [l for l in lines[1:] if l.strip()]
+    rows[3], rows[4] = rows[4], rows[3]
+    with open(os.path.join(d, "wave_tri_backwards.txt"), "w") as f:
+        f.write(lines[0] + "\n")
+        f.writelines(r + "\n" for r in rows)
     with open(os.path.join(d, "wave_one_name.txt"), "w") as f:
         f.write("time\n0 \n1e-9\n")
     with open(os.path.join(d, "wave_one_point.txt"), "w") as f:
@@ -267,7 +273,7 @@ def gen_samplers(d):
 # ---- rx.cpp ---------------------------------------------------------------------------------------------------
 
 def gen_rx(d, name, d_up=20e-12, d_dn=25e-12, tr_up=20e-12, tr_dn=30e-12, i_on=40e-6, i_off=1e-6, idle_bump=0.0,
-           lost_edge=False, late_resume=False, off_v=0.0, offset=45e-3, dc_double=False, ref_cycles=10):
+           lost_edge=False, late_resume=False, invert=False, off_v=0.0, offset=45e-3, dc_double=False, ref_cycles=10):
     t_lost, t_back, t_off = 3.135e-9, 4.5e-9, 5.62e-9
     up = [0.1e-9 + k * T for k in range(ref_cycles)]
     up += [t_back + 0.1e-9 + k * T for k in range(3)]          # the return: 4.6, 4.9125, 5.225 ns
@@ -277,6 +283,8 @@ def gen_rx(d, name, d_up=20e-12, d_dn=25e-12, tr_up=20e-12, tr_dn=30e-12, i_on=4
         refp.ramp(u, 0.45).ramp(f, 0.25)
         refn.ramp(u, 0.25).ramp(f, 0.45)
     out = Sig(0.0)
+    if invert:   # out follows the reference upside down
+        up, dn = dn, [u + T for u in up]
     for u, f in zip(up, dn):
         if late_resume and u == up[ref_cycles]:
             continue   # out misses the first returned cycle
@@ -310,6 +318,7 @@ def gen_rxs(d):
     gen_rx(d, "rx_lost_edge", lost_edge=True)
     gen_rx(d, "rx_late_resume", late_resume=True)
     gen_rx(d, "rx_dc_twice", dc_double=True)
+    gen_rx(d, "rx_inverted", invert=True)
     gen_rx(d, "rx_short_ref", ref_cycles=9)
     garble(os.path.join(d, "rx_a.txt"), os.path.join(d, "rx"))
 

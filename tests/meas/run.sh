@@ -69,7 +69,7 @@ t() {
 
 # ---- meas/wave.hpp ----
 for c in read_ok read_unknown_name read_nofile read_empty read_header_only read_one_name read_one_point \
-    read_nonnumeric read_missing_column read_trailing_letters read_extra_field crossings_rise_fall \
+    read_nonnumeric read_missing_column read_trailing_letters read_extra_field read_time_backwards crossings_rise_fall \
     crossings_on_sample crossings_window next_crossing mean mean_outside figure_not_finite; do
     t "wave_$c" ok "$WT" "$c" "$C"
 done
@@ -141,6 +141,7 @@ t rx_b "duty_err_pct=2.56~1e-4 duty_pct=47.44~1e-4 delay_ps=30~1e-3 delay_fall_p
     "$R" "$C/rx_b.txt" "$C/rx_b_dc.txt" 0.7
 t rx_pulse_while_lost "idle_out_v=0.7~1e-9 idle_edges=2~0 resume_ok=1~0" "$R" "$C/rx_lost_edge.txt" "$C/rx_lost_edge_dc.txt" 0.7
 t rx_late_resume "resume_ok=0~0" "$R" "$C/rx_late_resume.txt" "$C/rx_late_resume_dc.txt" 0.7
+t rx_inverted_output fail "$R" "$C/rx_inverted.txt" "$C/rx_inverted_dc.txt" 0.7
 t rx_dc_two_crossings fail:"exactly once" "$R" "$C/rx_dc_twice.txt" "$C/rx_dc_twice_dc.txt" 0.7
 t rx_nine_reference_cycles fail:"reference edges" "$R" "$C/rx_short_ref.txt" "$C/rx_short_ref_dc.txt" 0.7
 t rx_no_dc fail "$R" "$C/rx_a.txt" "$C/no_such_file.txt" 0.7

@@ -67,6 +67,8 @@ const std::map<std::string, std::function<void()>> cases = {
     // a field with letters after its number, and rows with more fields than the header names: both garbled
     {"read_trailing_letters", [] { throws([] { read_wrdata(file("wave_tri_trail.txt")); }, "a field 0.25x"); }},
     {"read_extra_field", [] { throws([] { read_wrdata(file("wave_tri_extra.txt")); }, "rows longer than the header"); }},
+    {"read_time_backwards",
+     [] { throws([] { read_wrdata(file("wave_tri_backwards.txt")); }, "a time column that runs backwards"); }},
     {"crossings_rise_fall",
      [] {
          const Waves w = read_wrdata(file("wave_tri.txt"));
