@@ -11,7 +11,8 @@ C=$OUT/cases
 PATTERN=${1:-*}
 export TMPDIR=/tmp LC_ALL=C
 
-make -s -C "$ROOT" meas "build/tests/meas/wave_test" >&2 || { echo "cannot build the measurement programs"; exit 1; }
+# A program that does not build fails its own cases (below); the others still run.
+make -s -k -C "$ROOT" meas "build/tests/meas/wave_test" >&2 || echo "make meas failed: the cases of what did not build fail" >&2
 rm -rf "$C" && mkdir -p "$C" "$OUT/log"
 python3 "$HAND/gen.py" "$C" || { echo "the case generator failed"; exit 1; }
 
@@ -28,14 +29,18 @@ t() {
     shift 2
     [[ $name == $PATTERN ]] || return 0
     local log=$OUT/log/$name rc
+    if [[ $1 == */* && ! -x $1 ]]; then
+        fail "$name" "no program $1"
+        return 0
+    fi
     "$@" >"$log.out" 2>"$log.err"
     rc=$?
     case $expect in
     fail | fail:*)
         if ((rc == 0)); then
             fail "$name" "exit 0; a non-zero exit was due"
-        elif ((rc > 128)); then
-            fail "$name" "killed by signal $((rc - 128))"
+        elif ((rc > 125)); then
+            fail "$name" "exit $rc (not run, or killed by a signal)"
         elif [[ $expect == fail:* ]] && ! grep -qF -- "${expect#fail:}" "$log.err"; then
             fail "$name" "exit $rc, but not for '${expect#fail:}': $(tail -n 1 "$log.err")"
         else
