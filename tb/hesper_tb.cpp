@@ -1,16 +1,18 @@
 // HESPER logic bench (Verilator): closes the loop through a behavioural delay line and sampler with the real
-// pipeline, and drives the register block from a 100 MHz clk_reg against the 400 MHz clk_dll.
+// pipeline, and drives the register block from a 100 MHz clk_reg against the clk_dll of a 2.8-3.6 GHz reference.
 //
 // Behavioural line: D = D0 + LSB * (C*coarse + err[coarse] + fine), C = 12 fine LSBs a coarse unit, with a
 // mismatch err[k] between bands (under 0.5 LSB each, so a carry moves D by under 1 LSB, as the coarse-unit
 // budget of 12 +- 1 allows). The lock point L (in LSB, a real number) is where D equals the period T, so the
-// bench works in LSB: v = C*coarse + err[coarse] + fine. Sampler: early = 1 when v < L (D < T: ph8 already
-// high at ph0's edge), noiseless. It judges a code 2T after its launch at a clk_dll edge; the logic's own
-// 2-flop synchroniser takes early to the filter, so the pipeline is the real one (d = 2 decisions).
+// bench works in LSB: v = C*coarse + err[coarse] + fine. Sampler: early = 1 when half_point < v < L (T/2 < D
+// < T: ph8 already high at ph0's edge), noiseless; half_point is out of reach unless a case places it. It
+// judges a code 2T after its launch at a clk_dll edge; the logic's own 2-flop synchroniser takes early to the
+// filter, so the pipeline is the real one (d = 2 decisions). A stopped reference stops clk_dll.
 //
-// Time is in ps: clk_dll period 2500 (3.2 GHz / 8), clk_reg period 10000 (+- 100 ppm in some cases).
-// Prints one line a case (pass, or FAIL with its figures), then `failures = N` and `cases = N` (cases run to
-// their end). Exits non-zero only when it could not run.
+// Time is in ps: clk_dll period 2500 (3.2 GHz / 8; 2857 and 2222 at 2.8 and 3.6 GHz), clk_reg period 10000
+// (+- 100 ppm in some cases). Prints one line a case (pass, FAIL, or for a listed miss MISS or LISTED-PASS,
+// with its figures), then `listed_misses = N`, `failures = N` (every case but the listed ones) and `cases = N`
+// (cases run to their end). Exits non-zero only when it could not run.
 #include "Vhesper_logic.h"
 #include "Vhesper_logic___024root.h"
 #include "verilated.h"
@@ -64,6 +66,7 @@ public:
         // The watchdog leaves reset in "lost": wait for "back" (3 heartbeat changes) and the hold's release.
         for (int i = 0; i < 400 && (read(A_STATUS) >> 6 & 1); ++i) run_cycles(1);
         run_cycles(4);
+        back_after_reset = when('w', 0, 20000) < 0 ? -1 : when('w', 0, 20000) - 20000;
         log.clear(); ev.clear();
     }
     ~Bench() { m_->final(); }
@@ -74,6 +77,7 @@ public:
     std::vector<Cycle> log;
     std::vector<Event> ev;
     int64_t last_toggle = 0;     // time of the heartbeat's last toggle (clk_dll edge), ps
+    int64_t back_after_reset;    // the watchdog's first "back", from the release of rst_n, ps (-1: none)
 
     static double vtrue(int c, int f) { return C_UNIT * c + ERR[c] + f; }
     bool early_of(int c, int f) const { return vtrue(c, f) < lock_point && vtrue(c, f) > half_point; }
@@ -636,6 +640,14 @@ int main(int argc, char** argv) {
         m.final();
     }
 
+
+    // The watchdog leaves reset in "lost": its first "back" from the release of rst_n (clk_dll running).
+    for (double ghz : GHZ) {
+        Bench b(10000, 3370, tdll_of(ghz));
+        const double ns = b.back_after_reset / 1000.0;
+        report("back_after_reset_" + ghz_tag(ghz), b.back_after_reset > 0 && ns <= 100.0,
+               fmt("back %.1f ns after rst_n rises (limit 100)", ns));
+    }
 
     // ---- Watchdog. R1: the heartbeat at 2.8, 3.2 and 3.6 GHz, clk_reg at the exact ratio and at +-100 ppm,
     // 20 us each: no false loss.
