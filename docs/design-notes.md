@@ -49,10 +49,27 @@ each block came from this cost.
 - **Open: the locked mean cannot come within LSB/4 of the sampler's threshold.** A noiseless bang-bang sampler
   that judges whole codes only tells the filter which two codes straddle the threshold, so the modulated dither
   settles at their midpoint: an error of up to LSB/2, not the LSB/4 that the plan's fix for R10 states. The logic
-  bench keeps the five `mean_*` cases that show it (0.31 to 0.44 LSB against 0.25) as listed misses, so the row
-  logic_failures is on the pending list. A scratch run with sampler noise of 0.1, 0.3 and 0.5 LSB sigma gave 5, 2
+  bench keeps the five `mean_*` cases that show it (0.31 to 0.44 LSB against 0.25, over the 24-cycle locked window
+  too) as listed misses, printed apart and each on the pending list under its own key; logic_failures counts
+  the other cases. A scratch run with sampler noise of 0.1, 0.3 and 0.5 LSB sigma gave 5, 2
   and 8 failures (not committed). On paper LSB/2 still fits the 4 ps locked-error row: sampler 1.0 ps plus 1.5 ps
   at tt, 2.25 ps at the worst corner.
+- **A 30 ns stop of the reference can be a loss** (logic bench, case outage_30ns, 3.2 GHz). A stop s long is
+  ridden through only if the heartbeat's next change, P + s after its last toggle (P = 20 ns at 3.2 GHz), reaches
+  the compare (2-3 clk_reg cycles) by the 6th clk_reg cycle, so only stops up to 20 ns always ride through; at
+  30 ns, 3 of 8 stop phases rode through in the first sweep and none once clk_reg's phase was swept too. Not a
+  fault: every stop is either ridden through cleanly or a whole loss (enable first, clear 2 clk_reg cycles later,
+  relock, re-enable). The bench asserts ride-through up to 20 ns and a loss from 70 ns on.
+- **A quicker first heartbeat missed "back" at 3.6 GHz** (logic bench, back_after_reset, scratch edit). Starting
+  the heartbeat counter one cycle before its toggle cut the first "back" from 93 to 73 ns at 2.8 and 3.2 GHz
+  but made it 103 ns at 3.6 GHz: the first toggles came before the clk_reg side left reset (2 clk_reg edges after
+  rst_n) and were not seen. Fix: the counter starts at 0 (first toggle 8 clk_dll cycles after reset): 83-93 ns.
+- **The saturation cases failed under the restart rule.** They held the code at (7,15) or (0,0) for 200 cycles;
+  with 16 one-sign decisions at a saturated end restarting the sequencer, the code leaves the end by design.
+  Fix: the cases check the restart after 16 cycles at the end.
+- **Verilator applies no asynchronous reset at time zero.** A bench that holds rst_n low from the start with no
+  clock edge never runs the reset branch, so the flops start at 0 and the watchdog reads "back", not "lost".
+  Fix: the reset case gives rst_n a falling edge; the bench class clocks both domains during reset.
 
 ## Delay line (hesper_dcell, hesper_dline)
 
