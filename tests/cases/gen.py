@@ -540,6 +540,101 @@ def gen_selects(d):
     garble(os.path.join(d, "sel_b.txt"), os.path.join(d, "sel"), drop="v(xsel.he)")
 
 
+# ---- ogate.cpp ------------------------------------------------------------------------------------------------
+
+def ogate_times():
+    """The ogate bench's timeline: TA TB TS TC1 TR TC2 TEND."""
+    k = int((23e-9 - 0.1e-9) / T) + 1
+    ta = 0.1e-9 + k * T + 90e-12
+    tb = ta + 6.3 * T
+    n = int((tb + 8 * T - 0.1e-9) / T)
+    ts = 0.1e-9 + n * T + T / 2
+    tr = ts + 1.5e-9
+    tc2 = tr + 3.3 * T
+    return ta, tb, ts, ts + 0.6e-9, tr, tc2, tc2 + 10 * T
+
+
+def gen_ogate(d, name, dr=20e-12, df=18e-12, clr_delay=30e-12, i_gt=30e-6, runt_at=None, wrong_at=(),
+              cut_in_flight=False, leak_under_clr=False, no_return=False, ta_shift=0.0):
+    """in: 3.2 GHz from 0.1 ns, stopped low over (TS, TR); en: the bench's 8 events, high from 21.2 ns; clr: high
+    to 0.5 ns, over [TA, TB] and [TC1, TC2]. out passes the input's pulse at rise r (rise dr after it, fall df
+    after the input's) when en was high at the fall two falls before r and no clr was high from then to r.
+    e2 takes each fall's new state 20 ps after it, and falls clr_delay after a clr that comes with the input low.
+    runt_at: index of a passed pulse cut to 40 ps; wrong_at: indices of input rises where the gate errs (a pulse
+    that should not pass passes, or one that should is missing), both counted among judged rises."""
+    ta, tb, ts, tc1, tr, tc2, tend = ogate_times()
+    rises, t = [], 0.1e-9
+    while t + T / 2 <= ts + 1e-15:
+        rises.append(t)
+        t += T
+    t = tr
+    while t <= tend:
+        rises.append(t)
+        t += T
+    falls = [r + T / 2 for r in rises]
+    en_ch = []
+    for k in range(8):
+        a = (0.29 * k + 0.05) % 1.0
+        b = (0.41 * k + 0.2) % 1.0
+        r = 1e-9 + k * 2.5e-9 + a * T
+        en_ch += [(r + 5e-12, VDD), (r + 1.2e-9 + b * T + 5e-12, 0.0)]
+    en_ch.append((21.2e-9 + 5e-12, VDD))
+    en = steps(0.0, en_ch)
+    clr_iv = [(0.0, 0.5e-9), (ta + ta_shift, tb), (tc1, tc2)]
+    clr = steps(VDD, [(0.5e-9, 0.0), (ta + ta_shift, VDD), (tb, 0.0), (tc1, VDD), (tc2, 0.0)])
+    clr_any = lambda a, b: any(x0 <= b and x1 >= a for x0, x1 in clr_iv)
+    out, e2 = Sig(0.0), Sig(0.0)
+    passed = 0
+    for i, r in enumerate(rises):
+        fb = [f for f in falls if f < r]
+        ok = len(fb) >= 2 and en.at(fb[-2]) > VDD / 2 and not clr_any(fb[-2], r)
+        if leak_under_clr and tr < r < tc2 and not ok:
+            ok = True
+        if no_return and r > tc2:
+            ok = False
+        if i in wrong_at:
+            ok = not ok
+        if not ok:
+            continue
+        fall = falls[i] + df
+        if cut_in_flight and r < ta < falls[i]:
+            fall = ta + 10e-12
+        if runt_at is not None and passed == runt_at:
+            fall = r + dr + 40e-12
+        out.ramp(r + dr, VDD).ramp(fall, 0.0)
+        passed += 1
+    level = 0.0
+    for i, f in enumerate(falls):
+        if i == 0:
+            continue
+        v = VDD if (en.at(falls[i - 1]) > VDD / 2 and not clr_any(falls[i - 1], f)) else 0.0
+        if ts < tc1 < f and falls[i - 1] < tc1 and level > 0:
+            e2.ramp(tc1 + clr_delay, 0.0)
+            level = 0.0
+        if v != level:
+            e2.ramp(f + 20e-12, v)
+            level = v
+    ivgt = steps(-i_gt, [])
+    write(os.path.join(d, name + ".txt"), tend,
+          [("v(in)", clock(rises, T / 2)), ("v(out)", out), ("v(en)", en), ("v(clr)", clr), ("v(xdut.e2)", e2),
+           ("i(vgt)", ivgt)])
+
+
+def gen_ogates(d):
+    with open(os.path.join(d, "ogate_args.txt"), "w") as f:
+        f.write(" ".join("%.6e" % x for x in ogate_times()) + "\n")
+    gen_ogate(d, "og_ok")
+    gen_ogate(d, "og_b", dr=15e-12, df=24e-12, clr_delay=12e-12, i_gt=50e-6)
+    gen_ogate(d, "og_runt", runt_at=30)
+    gen_ogate(d, "og_wrong", wrong_at=(20, 41))
+    gen_ogate(d, "og_cut", cut_in_flight=True)
+    gen_ogate(d, "og_leak", leak_under_clr=True)
+    gen_ogate(d, "og_slow_clr", clr_delay=80e-12)
+    gen_ogate(d, "og_no_return", no_return=True)
+    gen_ogate(d, "og_clr_late", ta_shift=100e-12)
+    garble(os.path.join(d, "og_ok.txt"), os.path.join(d, "og"), drop="v(xdut.e2)")
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -552,6 +647,7 @@ def main():
     gen_div8s(d)
     gen_lines(d)
     gen_selects(d)
+    gen_ogates(d)
 
 
 if __name__ == "__main__":

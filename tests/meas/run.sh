@@ -245,5 +245,27 @@ t select_missing_column fail "$SE" 0.7 "$C/sel_nocol.txt" 300
 t select_bad_period fail "$SE" 0.7 "$C/sel_a.txt" abc
 t select_usage fail "$SE" 0.7 "$C/sel_a.txt" 312.5 "$C/sel_b.txt"
 
+# ---- meas/ogate.cpp: ogate WAVES VDD T TA TB TS TCLR_ON TRESTART TCLR_OFF TEND ----
+# The ogate bench's timeline (gen.py writes its times); og_ok: out rises 20 ps after in and falls 18 ps after it,
+# e2 falls 30 ps after a clr with the input stopped, i(vgt) = -30 uA; og_b: 15 / 24 ps, 12 ps, -50 uA.
+OG=$BIN/ogate
+read -r OTA OTB OTS OTC1 OTR OTC2 OTEND < "$C/ogate_args.txt"
+og() { local n=$1 e=$2 f=$3; t "$n" "$e" "$OG" "$f" 0.7 312.5e-12 "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2" "$OTEND"; }
+og ogate_ok "min_pulse_ps=154.25~1e-3 in_high_ps=156.25~1e-3 gate_errors=0~0 clr_in_high_ok=1~0 clr_in_high_fall_ps=18~1e-3 clr_ok=1~0 clr_delay_ps=30~1e-3 delay_ps=19~1e-3 duty_err_pct=0.64~1e-4 power_uw=21~1e-3" "$C/og_ok.txt"
+og ogate_b "min_pulse_ps=165.25~1e-3 clr_in_high_fall_ps=24~1e-3 clr_delay_ps=12~1e-3 delay_ps=19.5~1e-3 duty_err_pct=2.88~1e-4 power_uw=35~1e-3 clr_ok=1~0 clr_in_high_ok=1~0" "$C/og_b.txt"
+og ogate_runt "min_pulse_ps=40~1e-3 gate_errors=0~0" "$C/og_runt.txt"
+og ogate_gate_errors "gate_errors=2~0 min_pulse_ps=154.25~1e-3" "$C/og_wrong.txt"
+og ogate_clr_cuts_pulse_in_flight "clr_in_high_ok=0~0 min_pulse_ps=80~1e-3 clr_ok=1~0" "$C/og_cut.txt"
+og ogate_pulses_under_clr "clr_ok=0~0 clr_in_high_ok=1~0" "$C/og_leak.txt"
+og ogate_slow_clear "clr_ok=0~0 clr_delay_ps=80~1e-3" "$C/og_slow_clr.txt"
+og ogate_no_return fail "$C/og_no_return.txt"
+og ogate_clr_misplaced fail:"where the bench" "$C/og_clr_late.txt"
+og ogate_no_file fail "$C/no_such_file.txt"
+og ogate_empty fail "$C/og_empty.txt"
+og ogate_header_only fail "$C/og_header.txt"
+og ogate_nonnumeric fail "$C/og_nonnum.txt"
+og ogate_missing_column fail "$C/og_nocol.txt"
+t ogate_usage fail "$OG" "$C/og_ok.txt" 0.7 312.5e-12 "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2"
+
 echo "$passed passed, $failed failed"
 ((failed == 0))
