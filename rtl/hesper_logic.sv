@@ -145,7 +145,8 @@ module hesper_logic (
                            M_SEQ = 3'd5;
 
     localparam logic [3:0] A_CTRL = 4'h0, A_PRE = 4'h1, A_CODE = 4'h2, A_XPOS = 4'h3, A_SHIFT = 4'h4,
-                           A_DSK = 4'h5, A_CUNIT = 4'h6, A_STATUS = 4'h7;
+                           A_DSK = 4'h5, A_CUNIT = 4'h6, A_STATUS = 4'h7, A_STPASS = 4'h8, A_FREQ = 4'h9,
+                           A_STPH = 4'hA, A_STREAD = 4'hB;
 
     // =========================================================================================================
     // Resets: asynchronous assertion, release through two flops of each clock.
@@ -249,7 +250,14 @@ module hesper_logic (
 
     wire wr_ctrl  = reg_we && reg_addr == A_CTRL;
     wire wr_pre   = reg_we && reg_addr == A_PRE;
-    wire wr_shift = reg_we && reg_addr == A_SHIFT && !r_busy;   // a shift written while busy is ignored
+    // A shift written while busy, or during a self-test sweep, is ignored; the sweep requests its own steps
+    // of one through the same path.
+    logic        st_step, st_busy, st_done, f_pass;
+    logic [7:0]  st_pass;               // self-test results and frequency count (instances at the end)
+    logic [2:0]  st_ph;
+    logic [5:0]  st_read;
+    logic [10:0] f_count;
+    wire wr_shift = (reg_we && reg_addr == A_SHIFT && !r_busy && !st_busy) || st_step;
     wire wr_dsk   = reg_we && reg_addr == A_DSK;
     wire wr_cunit = reg_we && reg_addr == A_CUNIT;
     wire [4:0] wr_vec;
@@ -284,12 +292,13 @@ module hesper_logic (
             if (wr_ctrl)  begin r_run <= reg_wdata[0]; r_load <= reg_wdata[1]; r_rxen <= reg_wdata[2];
                                 r_clrloss <= reg_wdata[3]; r_cold <= reg_wdata[4]; end
             if (wr_pre)   r_pre   <= reg_wdata[6:0];
-            if (wr_shift) r_shift <= reg_wdata[2:0];
+            if (wr_shift) r_shift <= st_step ? 3'd1 : reg_wdata[2:0];
             if (wr_dsk)   r_dsk   <= reg_wdata[4:0];
             if (wr_cunit) r_cunit <= reg_wdata[3:0];
             // Handshake: when none is pending and the bus is quiet this cycle, the whole bank crosses with the
             // mask of the registers written since the last crossing (writes on consecutive cycles go together).
-            if (!pend && any_dirty && !reg_we) begin
+            // A self-test step counts as a write.
+            if (!pend && any_dirty && !reg_we && !st_step) begin
                 h_mask <= dirty;
                 h_bank <= bank;
                 req_t  <= ~req_t;
@@ -331,9 +340,13 @@ module hesper_logic (
             A_SHIFT:  reg_rdata = {13'd0, r_shift};
             A_DSK:    reg_rdata = {11'd0, r_dsk};
             A_CUNIT:  reg_rdata = {12'd0, r_cunit};
-            A_STATUS: reg_rdata = {2'd0, 1'b0, s_seq[1], s_mode1[1], s_mode0[1], s_oen[1], (pend | any_dirty),
+            A_STATUS: reg_rdata = {2'd0, st_busy, s_seq[1], s_mode1[1], s_mode0[1], s_oen[1], (pend | any_dirty),
                                    s_rfail[1], wd_lost, ph_bin, r_busy, s_loss[1], s_lock[1]};
-            default:  reg_rdata = 16'd0;   // 0x8-0xB: self-test and frequency count, read 0 until built
+            A_STPASS: reg_rdata = {6'd0, st_busy, st_done, st_pass};
+            A_FREQ:   reg_rdata = {f_pass, 4'd0, f_count};
+            A_STPH:   reg_rdata = {13'd0, st_ph};
+            A_STREAD: reg_rdata = {10'd0, st_read};
+            default:  reg_rdata = 16'd0;
         endcase
     end
 
@@ -608,10 +621,18 @@ module hesper_logic (
     end
 
     assign rst_ring = rstd_n;           // active low: released on clk_dll after reset; a loss never asserts it
-    // Self-test: outputs at safe constants until the self-test controller is in.
-    assign st_en    = 1'b0;
-    assign st_swap  = 1'b0;
-    assign st_clk   = 1'b0;
-    assign ladder   = 5'd0;
-    wire unused_ok = &{1'b0, stcmp, reg_wdata[15:7]};
+
+    // =========================================================================================================
+    // Self-test sweep and frequency counter (clk_reg side). The sweep reads only with the loop locked and the
+    // output enabled, and ends at once when RUN is cleared.
+    hesper_selftest u_st (
+        .clk(clk_reg), .rst_n(rstr_n), .go(wr_ctrl && reg_wdata[5]), .run(r_run), .ready(s_lock[1] && s_oen[1]),
+        .step_busy(r_busy), .phase(ph_bin), .stcmp(stcmp), .stph_we(reg_we && reg_addr == A_STPH),
+        .stph_d(reg_wdata[2:0]), .step(st_step), .st_en(st_en), .st_swap(st_swap), .st_clk(st_clk),
+        .ladder(ladder), .pass_bits(st_pass), .done(st_done), .busy(st_busy), .stph(st_ph), .stread(st_read)
+    );
+    hesper_freq u_freq (
+        .clk_dll(clk_dll), .rstd_n(rstd_n), .clk_reg(clk_reg), .rstr_n(rstr_n), .count(f_count), .pass(f_pass)
+    );
+    wire unused_ok = &{1'b0, reg_wdata[15:7]};
 endmodule

@@ -3,12 +3,15 @@
 // rst_n goes from X to 0 at 1 ns. Checked on every output, and reg_rdata at all 16 addresses: during reset,
 // a few clk_reg cycles after its release, and over the microseconds after; then for u_run a second reset in
 // mid-run, and for u_stop the start of clk_dll after the release and a reset with clk_dll stopped in mid-run.
+// u_run closes its loop through a behavioural line and sampler (lock at 60.5 LSB) and runs a self-test sweep
+// against a behavioural comparator (a duty for each phase, 2 mV of offset), so the outputs are also watched
+// while the sweep and the frequency counter work; the sweep's results and FREQ are checked as well.
 // Prints one line a check and a closing `N passed, N failed`.
 `timescale 1ps/1ps
 module hesper_reset_tb;
     localparam time T_DLL = 2500;      // clk_dll at 400 MHz (3.2 GHz / 8)
     localparam time T_REG = 10000;     // clk_reg at 100 MHz
-    localparam int N_CHECKS = 18;      // the checks the two sequences below make
+    localparam int N_CHECKS = 23;      // the checks the two sequences below make
 
     // ---- stimulus of each instance
     logic clk_reg = 1'b0;
@@ -16,7 +19,7 @@ module hesper_reset_tb;
     logic dll_b_en = 1'b0;             // u_stop's clk_dll runs only while this is 1
     logic clk_dll_b = 1'b0;
     logic rst_a, rst_b;                // X until 1 ns
-    logic early_a = 1'b0, early_b = 1'b0;
+    logic early_a = 1'b0, early_b = 1'b0, stcmp_a = 1'b0;
     logic [3:0]  addr_a = 4'h0, addr_b = 4'h0;
     logic [15:0] wdata_a = 16'h0, wdata_b = 16'h0;
     logic        we_a = 1'b0, we_b = 1'b0;
@@ -30,7 +33,7 @@ module hesper_reset_tb;
     wire [NB-1:0] out_a, out_b;
 
     hesper_logic u_run (
-        .clk_dll(clk_dll), .clk_reg(clk_reg), .rst_n(rst_a), .early(early_a), .stcmp(1'b0),
+        .clk_dll(clk_dll), .clk_reg(clk_reg), .rst_n(rst_a), .early(early_a), .stcmp(stcmp_a),
         .reg_addr(addr_a), .reg_wdata(wdata_a), .reg_we(we_a),
         .coarse(out_a[41:39]), .fine(out_a[38:35]), .step_req(out_a[34]), .out_en(out_a[33]),
         .gate_clr(out_a[32]), .rst_ring(out_a[31]), .deskew(out_a[30:26]), .rx_en(out_a[25]), .st_en(out_a[24]),
@@ -67,7 +70,7 @@ module hesper_reset_tb;
     int passed = 0, failed = 0;
     task automatic verdict(input string name, input string bad, input string note);
         if (bad == "") begin passed++; $display("pass %s %s", name, note); end
-        else begin failed++; $display("FAIL %s unknown:%s %s", name, bad, note); end
+        else begin failed++; $display("FAIL %s:%s %s", name, bad, note); end
     endtask
 
     // One check of an instance: every output now, and reg_rdata at each of the 16 addresses (1 ps apart; the
@@ -76,10 +79,11 @@ module hesper_reset_tb;
         string bad = "";
         logic [3:0] keep = which ? addr_b : addr_a;
         bad = unknown_names(which ? out_b : out_a);
+        if (bad != "") bad = {" unknown", bad};
         for (int a = 0; a < 16; a++) begin
             if (which) addr_b = 4'(a); else addr_a = 4'(a);
             #1;
-            if ($isunknown(which ? out_b[16:1] : out_a[16:1])) bad = {bad, $sformatf(" reg_rdata@0x%h", 4'(a))};
+            if ($isunknown(which ? out_b[16:1] : out_a[16:1])) bad = {bad, $sformatf(" unknown reg_rdata@0x%h", 4'(a))};
         end
         if (which) addr_b = keep; else addr_a = keep;
         #1;
@@ -94,7 +98,7 @@ module hesper_reset_tb;
             @(negedge clk_reg);
             #1;
             if ($isunknown(which ? out_b : out_a)) begin
-                if (nbad == 0) first = unknown_names(which ? out_b : out_a);
+                if (nbad == 0) first = {" unknown", unknown_names(which ? out_b : out_a)};
                 nbad++;
             end
         end
@@ -111,8 +115,64 @@ module hesper_reset_tb;
         if (which) we_b = 1'b0; else we_a = 1'b0;
     endtask
 
-    // Early toggles every 5 clk_dll cycles on u_run so that its filter moves while it runs.
-    always @(posedge clk_dll) if ($time > 200000 && ($time / T_DLL) % 5 == 0) early_a <= ~early_a;
+    // u_run's behavioural line and sampler: early when the code C*coarse + fine (C = 12) is under 60.5 LSB,
+    // judged 625 ps (2T) after the code's launch at a clk_dll edge.
+    always @(posedge clk_dll) begin
+        #1;
+        early_a <= #624 (12 * out_a[41:39] + out_a[38:35] <= 60);
+    end
+    // u_run's selector phase (step_req toggles mod 8), clk_smp's duty at each phase, and the comparator: on
+    // st_clk's rise, 1 when the duty is above ladder tap k = 40% + k * 20%/31, with 2 mV (0.286%) of offset that
+    // the swap turns over.
+    real duty [8] = '{50.0, 48.0, 53.0, 46.4, 50.0, 45.0, 55.0, 52.0};
+    localparam logic [7:0] WANT_PASS = 8'b1001_1111;   // duties within 46.32..53.68% pass, outside 45.68..54.32 fail
+    int toggles_a = 0;
+    logic req_q = 1'bx;
+    always @(out_a[34]) begin                           // changes between known levels only (not reset's X to 0)
+        if (!$isunknown(req_q) && !$isunknown(out_a[34])) toggles_a++;
+        req_q = out_a[34];
+    end
+    always @(posedge out_a[22]) begin
+        #100;
+        stcmp_a = duty[toggles_a % 8] - (40.0 + out_a[21:17] * 20.0 / 31.0) + (out_a[23] ? -0.286 : 0.286) > 0.0;
+    end
+
+    // A register read: the address set, 1 ps for the combinational read.
+    task automatic read(input int which, input logic [3:0] a, output logic [15:0] d);
+        if (which) addr_b = a; else addr_a = a;
+        #1 d = which ? out_b[16:1] : out_a[16:1];
+    endtask
+
+    // The self-test sweep's results on u_run: done, not busy, pass bits, each phase's reading within half a
+    // ladder step of its duty, eight steps that bring the phase back.
+    task automatic check_sweep(input int toggles_before);
+        logic [15:0] stp, st, r;
+        string bad = "";
+        read(0, 4'h8, stp);
+        read(0, 4'h7, st);
+        if (stp[8] !== 1'b1 || stp[9] !== 1'b0) bad = {bad, $sformatf(" STPASS=0x%h (done/busy)", stp)};
+        if (stp[7:0] !== WANT_PASS) bad = {bad, $sformatf(" pass=0x%h want 0x%h", stp[7:0], WANT_PASS)};
+        if (st[13] !== 1'b0) bad = {bad, " STATUS.st_busy"};
+        if (toggles_a - toggles_before != 8 + 3)        // the SHIFT of 3, then the sweep's 8
+            bad = {bad, $sformatf(" steps=%0d want 11", toggles_a - toggles_before)};
+        if (st[5:3] !== 3'd3) bad = {bad, $sformatf(" phase=%0d want 3", st[5:3])};
+        for (int p = 0; p < 8; p++) begin
+            write(0, 4'hA, 16'(p));
+            read(0, 4'hB, r);
+            if ($isunknown(r) || (40.0 + r[5:0] * 10.0 / 31.0 - duty[p]) > 10.0 / 31.0 + 1e-6 ||
+                (duty[p] - (40.0 + r[5:0] * 10.0 / 31.0)) > 10.0 / 31.0 + 1e-6)
+                bad = {bad, $sformatf(" phase%0d reads %0d", p, r[5:0])};
+        end
+        verdict("run_selftest_sweep", bad, $sformatf("STPASS=0x%h", stp));
+    endtask
+    // FREQ: want the count and pass flag.
+    task automatic check_freq(input int which, input string name, input int want, input logic want_pass);
+        logic [15:0] f;
+        string bad = "";
+        read(which, 4'h9, f);
+        if ($isunknown(f) || f[10:0] != want || f[15] != want_pass) bad = $sformatf(" FREQ=0x%h", f);
+        verdict(name, bad, $sformatf("count=%0d pass=%0d", f[10:0], f[15]));
+    endtask
 
     // ---- u_run: both clocks running
     initial begin
@@ -125,10 +185,20 @@ module hesper_reset_tb;
         write(0, 4'h1, 16'h0034);                       // PRELOAD = (3, 4)
         write(0, 4'h0, 16'h0007);                       // CTRL = RX_EN | LOAD | RUN
         watch(0, 300, "run_running_3us");
-        write(0, 4'h4, 16'h0003);                       // SHIFT 3
-        write(0, 4'h5, 16'h0011);                       // DESKEW 17
-        write(0, 4'h0, 16'h0025);                       // CTRL = RX_EN | RUN | ST_GO
-        watch(0, 300, "run_after_writes_3us");
+        begin : sweep
+            int t0;
+            logic [15:0] st;
+            read(0, 4'h7, st);
+            verdict("run_locked_before_sweep", (st[0] === 1'b1 && st[9] === 1'b1) ? "" : " not locked",
+                    $sformatf("STATUS=0x%h", st));
+            t0 = toggles_a;
+            write(0, 4'h4, 16'h0003);                   // SHIFT 3
+            write(0, 4'h5, 16'h0011);                   // DESKEW 17
+            write(0, 4'h0, 16'h0025);                   // CTRL = RX_EN | RUN | ST_GO: waits for the shift
+            watch(0, 1000, "run_during_sweep_10us");
+            check_sweep(t0);
+            check_freq(0, "run_freq", 1024, 1'b1);
+        end
         check(0, "run_before_second_reset");
         #3333 rst_a = 1'b0;                             // a reset in mid-run, off the clock edges
         #5000 check(0, "run_during_second_reset");
@@ -150,8 +220,10 @@ module hesper_reset_tb;
         write(1, 4'h0, 16'h0015);                       // CTRL = RX_EN | COLD | RUN: waits for clk_dll
         watch(1, 300, "stop_stopped_3us");
         check(1, "stop_stopped_after_3us");
+        check_freq(1, "stop_freq_stopped", 0, 1'b0);
         dll_b_en = 1'b1;                                // the reference arrives
-        watch(1, 300, "stop_dll_started_3us");
+        watch(1, 600, "stop_dll_started_6us");          // two whole counter windows
+        check_freq(1, "stop_freq_started", 1024, 1'b1);
         dll_b_en = 1'b0;                                // and stops again
         #7777 rst_b = 1'b0;                             // reset while clk_dll is stopped
         #5000 check(1, "stop_during_reset_dll_stopped");
@@ -163,7 +235,7 @@ module hesper_reset_tb;
     end
 
     initial begin
-        #20_000_000;
+        #40_000_000;
         if (passed + failed != N_CHECKS) begin    // a sequence that stalled is a failure, not a pass
             $display("FAIL checks_run %0d of %0d checks ran", passed + failed, N_CHECKS);
             failed++;
