@@ -71,6 +71,25 @@ each block came from this cost.
   clock edge never runs the reset branch, so the flops start at 0 and the watchdog reads "back", not "lost".
   Fix: the reset case gives rst_n a falling edge; the bench class clocks both domains during reset.
 
+## Self-test controller and frequency counter (hesper_selftest, hesper_freq)
+
+- **A self-test step could be lost in the register crossing** (found on reading the wiring, before any run). The
+  bank crosses at the first clk_reg edge with no bus write and clears its mask of written registers at that edge;
+  a self-test step is not a bus write, so a step at that edge would have lost its SHIFT bit while STATUS.busy
+  rose, and the sweep would have waited for ever. Fix: a step counts as a write (no crossing at its edge).
+- **The first self-test unit bench could not see a short settling wait.** Neighbouring phases had duties
+  0.5-1% apart, so with the wait cut from 32 to 4 clk_reg cycles (a scratch edit) every reading still passed.
+  Fix: neighbouring phases are 2.5-5.5% apart, and the bench fails any compare within 160 ns (8 RC of 20 ns) of
+  a step's end; the same scratch edit then fails 1056 compares (`./build/tb/hesper_st_tb`).
+- **The band ends read on either side.** The reading, the mean of the two searches' mid-steps, lies within half
+  a ladder step (0.32%) of the duty, and pass is decided on the reading (46% to 54% inclusive: readings 19 to
+  43). A duty of exactly 46.0% reads 46.13% (pass) with no comparator offset and 45.81% (fail) with +-3 mV;
+  54.0% reads 53.87% and 54.19% likewise (unit bench, cases read_46.0_* and read_54.0_*). Duties from 46.32% to
+  53.68% always pass; below 45.68% or above 54.32% always fail.
+- **Comparator polarity.** hesper_stcmp restores its output's sense on the swapped pass (out = 1 when inp > inn
+  for either swap), so the controller reads stcmp = 1 as "average of clk_smp above the tap" on both passes; a
+  comparator whose output inverted with the swap would need the controller to invert on swap 1.
+
 ## Delay line (hesper_dcell, hesper_dline)
 
 - **The first cut was far too slow** (509 to 952 ps at tt): the per-fin delay was underestimated, with 99 fins of
