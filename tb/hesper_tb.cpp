@@ -78,6 +78,8 @@ public:
     std::vector<Event> ev;
     int64_t last_toggle = 0;     // time of the heartbeat's last toggle (clk_dll edge), ps
     int64_t back_after_reset;    // the watchdog's first "back", from the release of rst_n, ps (-1: none)
+    // When set: the sampler's verdict on code (c, f), given the noiseless one (a flickering sampler).
+    std::function<bool(int, int, bool)> verdict_hook;
 
     static double vtrue(int c, int f) { return C_UNIT * c + ERR[c] + f; }
     bool early_of(int c, int f) const { return vtrue(c, f) < lock_point && vtrue(c, f) > half_point; }
@@ -196,6 +198,7 @@ private:
     }
     void schedule_early() {
         pend_v_ = early_of(m_->coarse, m_->fine);
+        if (verdict_hook) pend_v_ = verdict_hook(m_->coarse, m_->fine, pend_v_);
         pend_t_ = t_ + int64_t(std::llround(tdll_ / 4));   // 2T after the launch
         pending_ = true;
     }
@@ -758,11 +761,39 @@ int main(int argc, char** argv) {
         for (long i = lock_at + 8; i < lock_at + 32 && i < long(b.log.size()); ++i) sum += b.log[i].vtrue;
         const double err = sum / 24 - b.lock_point;
         const bool hand_ok = first_early_band(b) == k && hc == (k == 7 ? 7 : k + 1) && hf == (k == 7 ? C_UNIT : 0);
-        const bool ok = n > 0 && hand_ok && std::fabs(err) <= 0.5 && !oe_before && b.m().out_en;
+        // one band each 8 cycles: every band change of the sweep 8 cycles after the one before
+        bool every8 = true;
+        long last = s;
+        for (long i = std::max(s, 1L); i < lock_at; ++i) {
+            if (b.log[i].mode != M_SEQ) break;
+            if (b.log[i].band != b.log[i - 1].band) { every8 &= i - last == 8; last = i; }
+        }
+        const bool ok = n > 0 && hand_ok && every8 && std::fabs(err) <= 0.5 && !oe_before && b.m().out_en;
         report("cold_band" + std::to_string(k), ok,
-               fmt("first early band %.0f, handover at (%.0f,", k, hc) + fmt("%.0f), lock %.0f cycles after the start", hf,
-                   n < 0 ? -1 : double(lock_at - s)) + fmt(", mean %.2f LSB from the threshold, out_en after lock %.0f", err,
+               fmt("first early band %.0f, handover at (%.0f,", k, hc) + fmt("%.0f), a band each 8 cycles %.0f", hf, every8) +
+                   fmt(", lock %.0f cycles after the start", n < 0 ? -1 : double(lock_at - s)) + fmt(", mean %.2f LSB from the threshold, out_en after lock %.0f", err,
                    !oe_before && b.m().out_en));
+    }
+
+    // The 3-of-4 vote: band 3 reads early on 3 of every 4 verdicts (then it is the first early band: handover at
+    // band 4), or on 2 of every 4 (then band 4 is: handover at band 5). Bands below 3 read late, above it early.
+    for (int ones = 3; ones >= 2; --ones) {
+        Bench b;
+        b.half_point = 0.5 * (Bench::vtrue(2, 0) + Bench::vtrue(3, 0));
+        b.lock_point = 80.4;
+        auto count = std::make_shared<int>(0);
+        b.verdict_hook = [count, ones](int c, int f, bool v) {
+            if (c != 3 || f != 0) return v;
+            return (*count)++ % 4 < ones;
+        };
+        const long s = cold_start(b);
+        const int h = s < 0 ? -1 : b.wait_for([&] { return b.mode() != M_SEQ; }, 200);
+        const int hc = b.m().coarse, hf = b.m().fine;
+        const int want = ones == 3 ? 4 : 5;
+        const int n = b.wait_for([&] { return b.m().lock != 0; }, 300);
+        report("seq_vote_" + std::to_string(ones) + "of4", h > 0 && hc == want && hf == 0 && n > 0,
+               fmt("band 3 early on %.0f of 4 verdicts: handover at (%.0f,", ones, hc) +
+                   fmt("%.0f) (want band %.0f fine 0), lock %.0f", hf, want, n > 0));
     }
 
     // A loss at each sequencer band (R8): the sequencer starts again from band 0 and then locks.
