@@ -5,7 +5,8 @@
 // mid-run, and for u_stop the start of clk_dll after the release and a reset with clk_dll stopped in mid-run.
 // u_run closes its loop through a behavioural line and sampler (lock at 60.5 LSB) and runs a self-test sweep
 // against a behavioural comparator (a duty for each phase, 2 mV of offset), so the outputs are also watched
-// while the sweep and the frequency counter work; the sweep's results and FREQ are checked as well.
+// while the sweep and the frequency counter work; the sweep's results and FREQ are checked as well, with a
+// DESKEW write at the clk_reg edge before each of the sweep's steps (a register crossing due at the step).
 // Prints one line a check and a closing `N passed, N failed`.
 `timescale 1ps/1ps
 module hesper_reset_tb;
@@ -137,6 +138,17 @@ module hesper_reset_tb;
         stcmp_a = duty[toggles_a % 8] - (40.0 + out_a[21:17] * 20.0 / 31.0) + (out_a[23] ? -0.286 : 0.286) > 0.0;
     end
 
+    // During u_run's sweep, a DESKEW write lands at the clk_reg edge just before each self-test step, so that a
+    // register crossing is due at the step's own edge (the step must not be lost in it).
+    logic collide = 1'b0;
+    int   collisions = 0;
+    always @(negedge clk_reg)
+        if (collide && u_run.u_st.st == 1 && u_run.u_st.ready && !u_run.u_st.step_busy && !we_a) begin
+            addr_a = 4'h5; wdata_a = 16'(collisions % 32); we_a = 1'b1;   // the step's request is next
+            collisions++;
+            @(negedge clk_reg) we_a = 1'b0;
+        end
+
     // A register read: the address set, 1 ps for the combinational read.
     task automatic read(input int which, input logic [3:0] a, output logic [15:0] d);
         if (which) addr_b = a; else addr_a = a;
@@ -153,6 +165,7 @@ module hesper_reset_tb;
         if (stp[8] !== 1'b1 || stp[9] !== 1'b0) bad = {bad, $sformatf(" STPASS=0x%h (done/busy)", stp)};
         if (stp[7:0] !== WANT_PASS) bad = {bad, $sformatf(" pass=0x%h want 0x%h", stp[7:0], WANT_PASS)};
         if (st[13] !== 1'b0) bad = {bad, " STATUS.st_busy"};
+        if (collisions != 8) bad = {bad, $sformatf(" writes_at_steps=%0d want 8", collisions)};
         if (toggles_a - toggles_before != 8 + 3)        // the SHIFT of 3, then the sweep's 8
             bad = {bad, $sformatf(" steps=%0d want 11", toggles_a - toggles_before)};
         if (st[5:3] !== 3'd3) bad = {bad, $sformatf(" phase=%0d want 3", st[5:3])};
@@ -195,7 +208,9 @@ module hesper_reset_tb;
             write(0, 4'h4, 16'h0003);                   // SHIFT 3
             write(0, 4'h5, 16'h0011);                   // DESKEW 17
             write(0, 4'h0, 16'h0025);                   // CTRL = RX_EN | RUN | ST_GO: waits for the shift
+            collide = 1'b1;
             watch(0, 1000, "run_during_sweep_10us");
+            collide = 1'b0;
             check_sweep(t0);
             check_freq(0, "run_freq", 1024, 1'b1);
         end

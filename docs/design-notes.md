@@ -76,7 +76,9 @@ each block came from this cost.
 - **A self-test step could be lost in the register crossing** (found on reading the wiring, before any run). The
   bank crosses at the first clk_reg edge with no bus write and clears its mask of written registers at that edge;
   a self-test step is not a bus write, so a step at that edge would have lost its SHIFT bit while STATUS.busy
-  rose, and the sweep would have waited for ever. Fix: a step counts as a write (no crossing at its edge).
+  rose, and the sweep would have waited for ever. Fix: a step counts as a write (no crossing at its edge). The
+  reset test's sweep writes DESKEW at the edge before each step; with the fix undone (scratch edit) it stops
+  after the first step (`make reset-test`, case run_selftest_sweep).
 - **The first self-test unit bench could not see a short settling wait.** Neighbouring phases had duties
   0.5-1% apart, so with the wait cut from 32 to 4 clk_reg cycles (a scratch edit) every reading still passed.
   Fix: neighbouring phases are 2.5-5.5% apart, and the bench fails any compare within 160 ns (8 RC of 20 ns) of
