@@ -228,6 +228,7 @@ private:
 const std::set<std::string> LISTED = {"mean_frac0_up", "mean_frac1_dn", "mean_frac6_up", "mean_frac7_dn",
                                       "mean_carry_up"};
 int g_cases = 0, g_failures = 0, g_listed = 0;
+double g_wd_latency_ns = -1, g_relock_ns = -1;   // worst detection latency after the last toggle; worst relock
 void report(const std::string& name, bool ok, const std::string& why) {
     ++g_cases;
     if (LISTED.count(name)) {
@@ -681,6 +682,8 @@ int main(int argc, char** argv) {
             if (o.detected) { lo = std::min(lo, o.latency_ns); hi = std::max(hi, o.latency_ns); }
             if (!(o.ran && o.ok && o.detected)) bad += fmt(" phase %.0f:", k) + o.why;
         }
+        if (all) g_wd_latency_ns = std::max(g_wd_latency_ns, hi);
+        else g_wd_latency_ns = 1e9;                    // a stop not detected: no figure can stand
         report("detect_" + ghz_tag(ghz), all && hi <= 70.0,
                fmt("150 ns stops at 8 heartbeat phases: lost %.1f to %.1f ns after the last toggle (limit 70)", lo, hi) +
                    bad);
@@ -727,6 +730,7 @@ int main(int argc, char** argv) {
                    fmt("%.0f of 8 ridden through, %.0f detected", ridden, det) +
                        (must_ride ? " (want all ridden)" : must_detect ? " (want all detected)" : "") + bad);
         }
+        g_relock_ns = rl_hi;
         report("relock_time", rl_hi > 0,
                fmt("relock from the return %.1f to %.1f ns (%.0f", rl_lo, rl_hi, rl_lo * 1000 / T_DLL) +
                    fmt(" to %.0f clk_dll cycles), out_en by %.1f ns", rl_hi * 1000 / T_DLL, re_hi));
@@ -874,6 +878,8 @@ int main(int argc, char** argv) {
                    fmt(", no lock or out_en %.0f, cleared by the next start %.0f, which locks %.0f", never, cleared, n > 0));
     }
 
+    if (g_wd_latency_ns > 0 && g_wd_latency_ns < 1e9) std::printf("wd_latency_ns = %.1f\n", g_wd_latency_ns);
+    if (g_relock_ns > 0) std::printf("relock_ns = %.1f\n", g_relock_ns);
     std::printf("listed_misses = %d\nfailures = %d\ncases = %d\n", g_listed, g_failures, g_cases);
     return 0;
 }
