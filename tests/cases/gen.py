@@ -635,6 +635,127 @@ def gen_ogates(d):
     garble(os.path.join(d, "og_ok.txt"), os.path.join(d, "og"), drop="v(xdut.e2)")
 
 
+# ---- obuf.cpp -------------------------------------------------------------------------------------------------
+
+def gen_obuf(d, name, slow_rise=(2, 25e-12), slow_fall=(8, 30e-12), late_fall=(5, 20e-12), i_in=40e-6, i_out=80e-6):
+    """in: 3.2 GHz from 0.2 ns. From the first rise after T0 = 1 ns, period p (0..9) of out rises 15 ps after the
+    input with a 20 ps ramp (12 ps 20-80%) and falls 17 ps after it with a 20 ps ramp; slow_rise = (p, ramp),
+    slow_fall likewise, late_fall = (p, fall delay). i(vbuf) = -i_in over the 10 periods, -i_out outside."""
+    rises = [0.2e-9 + k * T for k in range(16)]
+    out = Sig(0.0)
+    for k, r in enumerate(rises):
+        p = k - 3
+        tr_r = slow_rise[1] if p == slow_rise[0] else 20e-12
+        tr_f = slow_fall[1] if p == slow_fall[0] else 20e-12
+        df = late_fall[1] if p == late_fall[0] else 17e-12
+        out.ramp(r + 15e-12, VDD, tr_r).ramp(r + T / 2 + df, 0.0, tr_f)
+    start = rises[3]
+    iv = steps(-i_out, [(start - 30e-12, -i_in), (start + 10 * T + 30e-12, -i_out)])
+    write(os.path.join(d, name + ".txt"), rises[-1] + T,
+          [("v(in)", clock(rises, T / 2)), ("v(out)", out), ("i(vbuf)", iv)])
+
+
+def gen_obufs(d):
+    gen_obuf(d, "ob_a")
+    gen_obuf(d, "ob_b", slow_rise=(8, 25e-12), slow_fall=(2, 30e-12), late_fall=(1, 20e-12), i_in=60e-6)
+    garble(os.path.join(d, "ob_a.txt"), os.path.join(d, "ob"))
+
+
+# ---- stblocks.cpp ---------------------------------------------------------------------------------------------
+
+def gen_ladder(d, name, errs=None, slot=2e-9, i_on=10e-6, i_off=0.05e-6):
+    """Code k held over [k, k+1) slots: tap = vdd (0.40 + 0.20 k/31) + errs[k] (V); en falls at 32 slots."""
+    errs = errs or {}
+    tap = Sig(VDD * 0.40 + errs.get(0, 0.0))
+    for k in range(1, 32):
+        tap.ramp(k * slot + 50e-12, VDD * (0.40 + 0.20 * k / 31) + errs.get(k, 0.0), 40e-12)
+    tap.ramp(32 * slot + 50e-12, 0.0, 40e-12)
+    iv = steps(-i_on, [(32 * slot + 50e-12, -i_off)], tr=40e-12)
+    write(os.path.join(d, name + ".txt"), 34 * slot, [("v(tap)", tap), ("v(vdd)", steps(VDD, [])), ("ivdd", iv)])
+
+
+def gen_rcavg(d, name, err46=1e-3, rip46=1e-3, err54=0.5e-3, rip54=2e-3):
+    """Inputs of duty 46% and 54% at 3.2 GHz for 110 periods; each output = duty * vdd + err plus a triangle of
+    peak-to-peak rip, one period of T."""
+    n = 110
+    sigs = []
+    for duty, err, rip in ((0.46, err46, rip46), (0.54, err54, rip54)):
+        rises = [0.1e-9 + k * T for k in range(n)]
+        out = Sig(duty * VDD + err - rip / 2)
+        for k in range(n):
+            t0 = 0.1e-9 + k * T
+            out.pts.append((t0 + T / 2, duty * VDD + err + rip / 2))
+            out.pts.append((t0 + T, duty * VDD + err - rip / 2))
+        tag = "%d" % round(duty * 100)
+        sigs += [("v(in%s)" % tag, clock(rises, duty * T)), ("v(out%s)" % tag, out)]
+    write(os.path.join(d, name + ".txt"), 0.1e-9 + n * T, sigs + [("v(vdd)", steps(VDD, []))])
+
+
+def stcmp_plan():
+    rows = [("dummy", 0.35, 0.0, 0), ("dummy", 0.35, 0.0, 0)]
+    for sw in (0, 1):
+        for cm in (0.30, 0.35, 0.40):
+            rows += [("check", cm, 2e-3, sw), ("check", cm, -2e-3, sw)]
+    for sw in (0, 1):
+        rows.append(("dummy", 0.35, -1e-3, sw))
+        rows += [("sweep%d" % sw, 0.35, round(-1e-3 + 1e-4 * k, 7), sw) for k in range(21)]
+    return rows
+
+
+def gen_stcmp(d, name, th=(0.35e-3, -0.15e-3), tc=1e-9, thigh=0.4e-9, wrong_row=None, bump_row=None,
+              drop_row=None, plan=None):
+    """Compare n: inputs set at n tc + 50 ps to cm +- dv/2; clk rises at n tc + tc - thigh; out = (dv > th[swap]),
+    settling 30 ps after the rise and held to the next decision. wrong_row: a row decided the other way;
+    bump_row: a sweep row read as 1 amid 0s; drop_row: a row whose decision sags to 0 during the precharge."""
+    rows = plan or stcmp_plan()
+    inp, inn, out, clk = Sig(rows[0][1]), Sig(rows[0][1]), Sig(0.0), Sig(0.0)
+    level = 0.0
+    for n, (kind, cm, dv, sw) in enumerate(rows):
+        ts = n * tc + 50e-12
+        inp.ramp(ts, cm + dv / 2, 20e-12)
+        inn.ramp(ts, cm - dv / 2, 20e-12)
+        tr = n * tc + tc - thigh
+        clk.ramp(tr, VDD).ramp(tr + thigh, 0.0)
+        dec = dv > th[sw]
+        if n == wrong_row or n == bump_row:
+            dec = not dec
+        v = VDD if dec else 0.0
+        if v != level:
+            out.ramp(tr + 30e-12, v)
+            level = v
+        if n == drop_row and level > 0:
+            out.ramp(tr + thigh + 100e-12, 0.0).ramp(tr + tc - 10e-12, VDD)
+    write(os.path.join(d, name + ".txt"), len(rows) * tc + 0.5e-9,
+          [("v(inp)", inp), ("v(inn)", inn), ("v(clk)", clk), ("v(out)", out), ("v(vdd)", steps(VDD, []))])
+    with open(os.path.join(d, name + "_plan.txt"), "w") as f:
+        f.writelines("%s %.3f %.7f %d\n" % r for r in rows)
+
+
+def gen_stblocks(d):
+    gen_ladder(d, "st_ladder_a", errs={5: 1e-3, 20: -2e-3})
+    gen_ladder(d, "st_ladder_b", errs={5: -2e-3, 20: 1e-3}, i_on=20e-6, i_off=0.2e-6)
+    gen_rcavg(d, "st_rcavg_a")
+    gen_rcavg(d, "st_rcavg_b", err46=-0.5e-3, rip46=2e-3, err54=-1e-3, rip54=1e-3)
+    gen_stcmp(d, "st_cmp_a")
+    gen_stcmp(d, "st_cmp_b", th=(0.15e-3, -0.45e-3))
+    plan = stcmp_plan()
+    gen_stcmp(d, "st_cmp_wrong", wrong_row=5)
+    i0 = [i for i, r in enumerate(plan) if r[0] == "sweep0"][3]
+    gen_stcmp(d, "st_cmp_bump", bump_row=i0)
+    gen_stcmp(d, "st_cmp_drop", drop_row=2)
+    gen_stcmp(d, "st_cmp_never", th=(5e-3, -0.15e-3))
+    gen_stcmp(d, "st_cmp_kind", plan=plan[:4] + [("sweep2", 0.35, 0.0, 0)] + plan[4:])
+    with open(os.path.join(d, "st_cmp_a_plan.txt")) as f:
+        lines = f.readlines()
+    f = lines[7].split()
+    f[2] = f[2][:4] + "x" + f[2][4:]   # a dv field with a letter inside
+    lines[7] = " ".join(f) + "\n"
+    with open(os.path.join(d, "st_cmp_garbled_plan.txt"), "w") as f:
+        f.writelines(lines)
+    for k in ("st_ladder_a", "st_rcavg_a", "st_cmp_a"):
+        garble(os.path.join(d, k + ".txt"), os.path.join(d, k))
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -648,6 +769,8 @@ def main():
     gen_lines(d)
     gen_selects(d)
     gen_ogates(d)
+    gen_obufs(d)
+    gen_stblocks(d)
 
 
 if __name__ == "__main__":

@@ -267,5 +267,50 @@ og ogate_nonnumeric fail "$C/og_nonnum.txt"
 og ogate_missing_column fail "$C/og_nocol.txt"
 t ogate_usage fail "$OG" "$C/og_ok.txt" 0.7 312.5e-12 "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2"
 
+# ---- meas/obuf.cpp: obuf WAVES VDD T T0 N ----
+# 10 periods from the first input rise after 1 ns: out 15 ps after the rise, 17 ps after the fall, 12 ps 20-80%
+# edges; one rise of 15 ps and one fall of 18 ps (20-80%), one fall 20 ps late; -40 uA in the window, -80 outside.
+OB=$BIN/obuf
+t obuf_a "edge_ps=18~1e-3 duty_err_pct=1.6~1e-4 delay_ps=16.15~1e-3 power_uw=28~1e-3" "$OB" "$C/ob_a.txt" 0.7 312.5e-12 1e-9 10
+t obuf_b_other_order "edge_ps=18~1e-3 duty_err_pct=1.6~1e-4 delay_ps=16.15~1e-3 power_uw=42~1e-3" "$OB" "$C/ob_b.txt" 0.7 312.5e-12 1e-9 10
+t obuf_past_the_run fail "$OB" "$C/ob_a.txt" 0.7 312.5e-12 1e-9 40
+t obuf_no_file fail "$OB" "$C/no_such_file.txt" 0.7 312.5e-12 1e-9 10
+t obuf_empty fail "$OB" "$C/ob_empty.txt" 0.7 312.5e-12 1e-9 10
+t obuf_header_only fail "$OB" "$C/ob_header.txt" 0.7 312.5e-12 1e-9 10
+t obuf_nonnumeric fail "$OB" "$C/ob_nonnum.txt" 0.7 312.5e-12 1e-9 10
+t obuf_missing_column fail "$OB" "$C/ob_nocol.txt" 0.7 312.5e-12 1e-9 10
+t obuf_usage fail "$OB" "$C/ob_a.txt" 0.7 312.5e-12 1e-9
+
+# ---- meas/stblocks.cpp: stblocks LADDER SLOT RCAVG STCMP STCMP_PLAN TC THIGH ----
+# ladder: 2 ns slots, tap off by +1 mV at code 5 and -2 mV at code 20 (b: the other way), 10 / 0.05 uA (b: 20 /
+# 0.2); rcavg: output off by 1 / 0.5 mV with 1 / 2 mV of ripple at 46 / 54% (b: 0.5 / 1 mV, 2 / 1 mV);
+# stcmp: thresholds +0.35 / -0.15 mV with swap 0 / 1 (b: +0.15 / -0.45), 1 ns compares, clk high 0.4 ns.
+SB=$BIN/stblocks
+sb() { local n=$1 e=$2 l=$3 r=$4 c=$5 p=$6; t "$n" "$e" "$SB" "$C/$l.txt" 2e-9 "$C/$r.txt" "$C/$c.txt" "$p" 1e-9 0.4e-9; }
+sb stblocks_a "ladder_err_pct=0.285714~1e-5 ladder_on_ua=10~1e-4 ladder_off_ua=0.05~1e-5 rcavg_err_pct=0.142857~1e-5 ripple_pct=0.285714~1e-5 stcmp_ok=1~0 stcmp_offset_mv=0.35~1e-5 stcmp_offset_swapped_mv=0.1~1e-5" \
+    st_ladder_a st_rcavg_a st_cmp_a "$C/st_cmp_a_plan.txt"
+sb stblocks_b_other_order "ladder_err_pct=0.285714~1e-5 ladder_on_ua=20~1e-4 ladder_off_ua=0.2~1e-5 rcavg_err_pct=0.142857~1e-5 ripple_pct=0.285714~1e-5 stcmp_ok=1~0 stcmp_offset_mv=0.45~1e-5 stcmp_offset_swapped_mv=0.15~1e-5" \
+    st_ladder_b st_rcavg_b st_cmp_b "$C/st_cmp_b_plan.txt"
+sb stblocks_wrong_decision "stcmp_ok=0~0 stcmp_offset_mv=0.35~1e-5" st_ladder_a st_rcavg_a st_cmp_wrong "$C/st_cmp_wrong_plan.txt"
+sb stblocks_sweep_not_monotonic "stcmp_ok=0~0" st_ladder_a st_rcavg_a st_cmp_bump "$C/st_cmp_bump_plan.txt"
+sb stblocks_decision_not_held "stcmp_ok=0~0 stcmp_offset_mv=0.35~1e-5" st_ladder_a st_rcavg_a st_cmp_drop "$C/st_cmp_drop_plan.txt"
+sb stblocks_sweep_never_switches fail:"never switched" st_ladder_a st_rcavg_a st_cmp_never "$C/st_cmp_never_plan.txt"
+sb stblocks_unknown_kind fail:"unknown kind" st_ladder_a st_rcavg_a st_cmp_kind "$C/st_cmp_kind_plan.txt"
+sb stblocks_plan_nonnumeric fail:"unparsed" st_ladder_a st_rcavg_a st_cmp_a "$C/st_cmp_garbled_plan.txt"
+sb stblocks_no_plan fail st_ladder_a st_rcavg_a st_cmp_a "$C/no_such_file.txt"
+sb stblocks_plan_empty fail st_ladder_a st_rcavg_a st_cmp_a "$C/st_cmp_a_empty.txt"
+for part in ladder rcavg cmp; do
+    for g in empty header nonnum nocol; do
+        case $part in
+        ladder) sb "stblocks_ladder_$g" fail "st_ladder_a_$g" st_rcavg_a st_cmp_a "$C/st_cmp_a_plan.txt" ;;
+        rcavg) sb "stblocks_rcavg_$g" fail st_ladder_a "st_rcavg_a_$g" st_cmp_a "$C/st_cmp_a_plan.txt" ;;
+        cmp) sb "stblocks_stcmp_$g" fail st_ladder_a st_rcavg_a "st_cmp_a_$g" "$C/st_cmp_a_plan.txt" ;;
+        esac
+    done
+done
+sb stblocks_no_file fail no_such_file st_rcavg_a st_cmp_a "$C/st_cmp_a_plan.txt"
+t stblocks_bad_slot fail "$SB" "$C/st_ladder_a.txt" abc "$C/st_rcavg_a.txt" "$C/st_cmp_a.txt" "$C/st_cmp_a_plan.txt" 1e-9 0.4e-9
+t stblocks_usage fail "$SB" "$C/st_ladder_a.txt" 2e-9 "$C/st_rcavg_a.txt" "$C/st_cmp_a.txt" "$C/st_cmp_a_plan.txt" 1e-9
+
 echo "$passed passed, $failed failed"
 ((failed == 0))
