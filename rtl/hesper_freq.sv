@@ -20,10 +20,7 @@ module hesper_freq (
     localparam int P_HI  = 1156;
 
     function automatic logic [W-1:0] gray2bin(input logic [W-1:0] g);
-        logic [W-1:0] b;
-        b[W-1] = g[W-1];
-        for (int i = W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
-        return b;
+        for (int i = 0; i < W; i = i + 1) gray2bin[i] = ^(g >> i);   // bit i: XOR of gray bits i and above
     endfunction
 
     // ---- clk_dll: binary counter and its gray code, both flops (one gray bit changes an edge)

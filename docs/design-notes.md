@@ -88,6 +88,10 @@ each block came from this cost.
   43). A duty of exactly 46.0% reads 46.13% (pass) with no comparator offset and 45.81% (fail) with +-3 mV;
   54.0% reads 53.87% and 54.19% likewise (unit bench, cases read_46.0_* and read_54.0_*). Duties from 46.32% to
   53.68% always pass; below 45.68% or above 54.32% always fail.
+- **Yosys 0.69 could not parse the frequency counter's gray decoder** (a `for` loop counting down with `i--`:
+  syntax error in `read_verilog -sv`). Fix: each binary bit is the XOR reduction of the gray bits at and above
+  it; the logic with both modules then synthesises in yosys (`synth`, generic cells), every flop with its
+  asynchronous reset.
 - **Comparator polarity.** hesper_stcmp restores its output's sense on the swapped pass (out = 1 when inp > inn
   for either swap), so the controller reads stcmp = 1 as "average of clk_smp above the tap" on both passes; a
   comparator whose output inverted with the swap would need the controller to invert on swap 1.
