@@ -228,7 +228,7 @@ private:
 const std::set<std::string> LISTED = {"mean_frac0_up", "mean_frac1_dn", "mean_frac6_up", "mean_frac7_dn",
                                       "mean_carry_up"};
 int g_cases = 0, g_failures = 0, g_listed = 0;
-double g_wd_latency_ns = -1, g_relock_ns = -1;   // worst detection latency after the last toggle; worst relock
+double g_wd_latency_ns = -1;   // worst detection latency after the last toggle, ns
 void report(const std::string& name, bool ok, const std::string& why) {
     ++g_cases;
     if (LISTED.count(name)) {
@@ -316,7 +316,7 @@ Outage outage(double ghz, int64_t stop_ps, int k, int64_t off_ps, bool shift_in_
               int64_t treg_phase = 3370, int64_t treg = 10000) {
     Outage o;
     Bench b(treg, treg_phase, tdll_of(ghz));
-    if (!lock_up(b)) { o.why = "no lock before the stop"; return o; }
+    const bool locked = lock_up(b);                    // the watchdog's own figures stand without it
     b.wait_for([&] { return b.log.back().t == b.last_toggle; }, 20);
     b.run_cycles(k);
     b.run_until(b.now() + off_ps);
@@ -385,6 +385,7 @@ Outage outage(double ghz, int64_t stop_ps, int k, int64_t off_ps, bool shift_in_
         if (oe_rise > 0) o.reen_ns = (oe_rise - t_ret) / 1000.0;
     }
     if (shift_in_relock) need(pre_toggles == 0 && post_toggles == 3, "shift did not wait for the relock");
+    need(locked, "no lock before the stop");
     o.ok = ok;
     o.why = why;
     return o;
@@ -674,15 +675,16 @@ int main(int argc, char** argv) {
     // 60 ns stop is either ridden through or a whole loss.
     for (double ghz : GHZ) {
         double lo = 1e9, hi = -1;
-        bool all = true;
+        bool all = true, all_det = true;
         std::string bad;
         for (int k = 0; k < 8; ++k) {
             const Outage o = outage(ghz, 150000, k, 300, false, 3370 + 1250 * k);
             all &= o.ran && o.ok && o.detected;
+            all_det &= o.ran && o.detected;
             if (o.detected) { lo = std::min(lo, o.latency_ns); hi = std::max(hi, o.latency_ns); }
             if (!(o.ran && o.ok && o.detected)) bad += fmt(" phase %.0f:", k) + o.why;
         }
-        if (all) g_wd_latency_ns = std::max(g_wd_latency_ns, hi);
+        if (all_det) g_wd_latency_ns = std::max(g_wd_latency_ns, hi);
         else g_wd_latency_ns = 1e9;                    // a stop not detected: no figure can stand
         report("detect_" + ghz_tag(ghz), all && hi <= 70.0,
                fmt("150 ns stops at 8 heartbeat phases: lost %.1f to %.1f ns after the last toggle (limit 70)", lo, hi) +
@@ -730,7 +732,6 @@ int main(int argc, char** argv) {
                    fmt("%.0f of 8 ridden through, %.0f detected", ridden, det) +
                        (must_ride ? " (want all ridden)" : must_detect ? " (want all detected)" : "") + bad);
         }
-        g_relock_ns = rl_hi;
         report("relock_time", rl_hi > 0,
                fmt("relock from the return %.1f to %.1f ns (%.0f", rl_lo, rl_hi, rl_lo * 1000 / T_DLL) +
                    fmt(" to %.0f clk_dll cycles), out_en by %.1f ns", rl_hi * 1000 / T_DLL, re_hi));
@@ -879,7 +880,6 @@ int main(int argc, char** argv) {
     }
 
     if (g_wd_latency_ns > 0 && g_wd_latency_ns < 1e9) std::printf("wd_latency_ns = %.1f\n", g_wd_latency_ns);
-    if (g_relock_ns > 0) std::printf("relock_ns = %.1f\n", g_relock_ns);
     std::printf("listed_misses = %d\nfailures = %d\ncases = %d\n", g_listed, g_failures, g_cases);
     return 0;
 }

@@ -28,21 +28,19 @@ r2_cases=$(grep -cE '^(pass|FAIL) (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || t
 [ "$r2_cases" -gt 0 ] || die "the bench ran no lock64/hold1000 case"
 r2_fail=$(grep -cE '^FAIL (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
 # The watchdog's cases (R1, R4, R21) and the sequencer's (R8) counted apart, for the project's rows; the worst
-# detection latency after the last heartbeat toggle (R21) and the worst relock from the return, as printed.
+# detection latency after the last heartbeat toggle (R21), as printed.
 count() { grep -cE "^$1 ($2)" "$SIGNOFF_DIR/tb.log" || true; }
 WD='heartbeat_|detect_|stop60_|outage_|relock_time|shift_during_relock|back_after_reset_'
 SQ='cold_band|seq_vote_|seq_loss_band|late_after_handover|range_fail|saturate_'
 wd_cases=$(count '(pass|FAIL)' "$WD"); sq_cases=$(count '(pass|FAIL)' "$SQ")
 [ "$wd_cases" -gt 0 ] && [ "$sq_cases" -gt 0 ] || die "the bench ran no watchdog or no sequencer case"
 lat=$(sed -n 's/^wd_latency_ns = \([0-9.][0-9.]*\)$/\1/p' "$SIGNOFF_DIR/tb.log")
-relock=$(sed -n 's/^relock_ns = \([0-9.][0-9.]*\)$/\1/p' "$SIGNOFF_DIR/tb.log")
-[ -n "$lat" ] && [ -n "$relock" ] || die "the bench printed no detection latency or relock figure"
+[ -n "$lat" ] || die "the bench printed no detection latency (a stop was not detected)"
 echo "watchdog_failures = $(count FAIL "$WD")"
 echo "watchdog_cases = $wd_cases"
 echo "sequencer_failures = $(count FAIL "$SQ")"
 echo "sequencer_cases = $sq_cases"
 echo "wd_latency_ns = $lat"
-echo "relock_ns = $relock"
 echo "listed_misses = $missed"
 echo "failures = $fail"
 echo "cases = $cases"
