@@ -23,12 +23,14 @@
 //                  [3] CLR_LOSS write 1 (reads 0): clear STATUS.loss.
 //                  [4] COLD     when RUN goes 0 -> 1 with COLD = 1: a cold start, through the sequencer from
 //                               (0,0); with COLD = 0 the filter starts from the held (or just LOADed) code.
-//                  [5] ST_GO    write 1 (reads 0): start a self-test sweep of the 8 phases (it waits for lock).
+//                  [5] ST_GO    write 1 (reads 0): start a self-test sweep of the 8 phases (it waits for lock
+//                               and out_en; ignored while a sweep runs). A write with RUN = 0 ends a sweep.
 //  0x1 PRELOAD rw  [3:0] fine, [6:4] coarse: the code that LOAD puts in. Reset 0.
 //  0x2 CODE    ro  [3:0] fine, [6:4] coarse, [12:8] deskew code: a snapshot taken every 16 clk_dll cycles.
 //  0x3 XPOS    ro  [8:0] X in quarter LSB (X = 4*(C*coarse + fine) + fraction), same snapshot.
 //  0x4 SHIFT   rw  [2:0] N: a write requests a shift of N steps (0..7) of the phase selector. Ignored while
-//                  STATUS.busy is 1. A shift written while unlocked (or with the reference lost) waits for lock.
+//                  STATUS.busy is 1 or a self-test sweep runs (the sweep makes its own shifts of 1, and SHIFT
+//                  then reads 1). A shift written while unlocked (or with the reference lost) waits for lock.
 //  0x5 DESKEW  rw  [4:0] target of the deskew code; the code walks 1 LSB a clk_dll cycle toward it. Reset 0.
 //  0x6 CUNIT   rw  [3:0] C, the coarse unit in fine LSBs (1..15). Reset 12.
 //  0x7 STATUS  ro  [0] lock  [1] loss (sticky loss of lock)  [2] busy (shift from its write to the end of its
@@ -37,7 +39,8 @@
 //                  [8] wpend (a write is waiting to cross)  [9] out_en
 //                  [11:10] filter mode (0 stopped, start wait or sequencer, 1 slew, 2 settle, 3 fine)
 //                  [12] seq (the sequencer is running)  [13] st_busy (a self-test sweep is running)
-//  0x8 STPASS  ro  [7:0] pass bit of each phase (reading within 46..54%), [8] done (a sweep finished), [9] busy
+//  0x8 STPASS  ro  [7:0] pass bit of each phase (reading within 46..54%), [8] done (a sweep finished), [9] busy;
+//                  pass bits and done clear when a sweep starts
 //  0x9 FREQ    ro  [10:0] clk_dll edges over the last 256 clk_reg cycles (1024 at 3.2 GHz, 0 when clk_dll is
 //                  stopped), [15] pass (892 <= count <= 1156)
 //  0xA STPH    rw  [2:0] the phase whose reading STREAD shows
