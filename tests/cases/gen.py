@@ -756,6 +756,55 @@ def gen_stblocks(d):
         garble(os.path.join(d, k + ".txt"), os.path.join(d, k))
 
 
+# ---- deskew.cpp -----------------------------------------------------------------------------------------------
+
+def gen_deskew(d, name, out_extra=(10, 1e-12), load_extra=(25, 2e-12), dip=None, drop_period=None, i_last=25e-6,
+               i_rest=50e-6):
+    """The deskew bench's schedule (T0 = 1 ns, HOLD = 3, N = 32): code k from T0 + (3k + frac(0.37 k)) T. in runs
+    at 3.2 GHz from 0.1 ns. out rises 30 + 1.5 k ps after the input's rise and falls 0.5 ps later than that after
+    its fall (out_extra = (code, more fall delay)); the load output v(xobuf.x2), also written as v(o2), follows
+    10 ps after out's rise and 11 ps after its fall (load_extra adds to a code's fall). dip = (code, ps): that
+    code's delay moves by ps. drop_period: an input period whose output pulse is lost. i(vdsk): -i_last from
+    the middle of the last code's first period, -i_rest before."""
+    t0, hold, n = 1e-9, 3, 32
+    starts = [t0 + (hold * k + (0.37 * k) % 1.0) * T for k in range(n)]
+    code = lambda x: max([0] + [k for k in range(n) if starts[k] <= x])
+    def dly(k):
+        x = 30e-12 + 1.5e-12 * k
+        if dip and k == dip[0]:
+            x += dip[1]
+        return x
+    tend = t0 + n * hold * T + 50e-12
+    rises = []
+    t = 0.1e-9
+    while t + T / 2 < tend - 0.1e-9:
+        rises.append(t)
+        t += T
+    out, o2 = Sig(0.0), Sig(0.0)
+    for m, r in enumerate(rises):
+        if drop_period is not None and m == drop_period:
+            continue
+        f = r + T / 2
+        kr, kf = code(r), code(f)
+        dr = dly(kr)
+        df = dly(kf) + 0.5e-12 + (out_extra[1] if kf == out_extra[0] else 0.0)
+        lx = load_extra[1] if kf == load_extra[0] else 0.0
+        out.ramp(r + dr, VDD).ramp(f + df, 0.0)
+        o2.ramp(r + dr + 10e-12, VDD).ramp(f + df + 11e-12 + lx, 0.0)
+    iv = steps(-i_rest, [(t0 + ((n - 1) * hold + 0.5) * T, -i_last)])
+    write(os.path.join(d, name + ".txt"), tend,
+          [("v(in)", clock(rises, T / 2)), ("v(out)", out), ("v(xobuf.x2)", o2), ("v(o2)", o2), ("i(vdsk)", iv)])
+
+
+def gen_deskews(d):
+    gen_deskew(d, "dsk_a")
+    gen_deskew(d, "dsk_b", out_extra=(25, 1e-12), load_extra=(10, 2e-12), i_last=40e-6)
+    gen_deskew(d, "dsk_dip", dip=(12, -2e-12))
+    # period 3 k + 1 of code 20 (not its measured period)
+    gen_deskew(d, "dsk_lost_pulse", drop_period=int((1e-9 - 0.1e-9) / T) + 1 + 3 * 20 + 1)
+    garble(os.path.join(d, "dsk_a.txt"), os.path.join(d, "dsk"))
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -771,6 +820,7 @@ def main():
     gen_ogates(d)
     gen_obufs(d)
     gen_stblocks(d)
+    gen_deskews(d)
 
 
 if __name__ == "__main__":

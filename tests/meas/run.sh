@@ -265,6 +265,7 @@ og ogate_empty fail "$C/og_empty.txt"
 og ogate_header_only fail "$C/og_header.txt"
 og ogate_nonnumeric fail "$C/og_nonnum.txt"
 og ogate_missing_column fail "$C/og_nocol.txt"
+t ogate_bad_period fail "$OG" "$C/og_ok.txt" 0.7 abc "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2" "$OTEND"
 t ogate_usage fail "$OG" "$C/og_ok.txt" 0.7 312.5e-12 "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2"
 
 # ---- meas/obuf.cpp: obuf WAVES VDD T T0 N ----
@@ -279,6 +280,8 @@ t obuf_empty fail "$OB" "$C/ob_empty.txt" 0.7 312.5e-12 1e-9 10
 t obuf_header_only fail "$OB" "$C/ob_header.txt" 0.7 312.5e-12 1e-9 10
 t obuf_nonnumeric fail "$OB" "$C/ob_nonnum.txt" 0.7 312.5e-12 1e-9 10
 t obuf_missing_column fail "$OB" "$C/ob_nocol.txt" 0.7 312.5e-12 1e-9 10
+t obuf_bad_count fail "$OB" "$C/ob_a.txt" 0.7 312.5e-12 1e-9 abc
+t obuf_bad_vdd fail "$OB" "$C/ob_a.txt" abc 312.5e-12 1e-9 10
 t obuf_usage fail "$OB" "$C/ob_a.txt" 0.7 312.5e-12 1e-9
 
 # ---- meas/stblocks.cpp: stblocks LADDER SLOT RCAVG STCMP STCMP_PLAN TC THIGH ----
@@ -311,6 +314,26 @@ done
 sb stblocks_no_file fail no_such_file st_rcavg_a st_cmp_a "$C/st_cmp_a_plan.txt"
 t stblocks_bad_slot fail "$SB" "$C/st_ladder_a.txt" abc "$C/st_rcavg_a.txt" "$C/st_cmp_a.txt" "$C/st_cmp_a_plan.txt" 1e-9 0.4e-9
 t stblocks_usage fail "$SB" "$C/st_ladder_a.txt" 2e-9 "$C/st_rcavg_a.txt" "$C/st_cmp_a.txt" "$C/st_cmp_a_plan.txt" 1e-9
+
+# ---- meas/deskew.cpp: deskew WAVES VDD T T0 HOLD N ----
+# The bench's schedule (T0 = 1 ns, HOLD = 3, N = 32); delay 30 + 1.5 k ps, the fall 0.5 ps later (1.5 ps at code
+# 10), the load 10 / 11 ps after out (2 ps more at code 25); b: the two extras at the other codes; -25 uA at code 31.
+DS=$BIN/deskew
+DSK_A="span_ps=46.5~1e-3 lsb_max_ps=2~1e-3 monotonic=1~0 duty_err_pct=1.12~1e-4 duty_err_out_pct=0.48~1e-4 delay_min_ps=30.25~1e-3 delay_max_ps=76.75~1e-3 min_pulse_ps=154.75~1e-3 output_edges_missing=0~0"
+t deskew_a "$DSK_A power_uw=17.5~1e-3" "$DS" "$C/dsk_a.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_b_other_order "$DSK_A power_uw=28~1e-3" "$DS" "$C/dsk_b.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_step_back "monotonic=0~0 lsb_max_ps=3.5~1e-3 span_ps=46.5~1e-3" "$DS" "$C/dsk_dip.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_lost_pulse "output_edges_missing=1~0 lsb_max_ps=2~1e-3" "$DS" "$C/dsk_lost_pulse.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_past_the_run fail "$DS" "$C/dsk_a.txt" 0.7 312.5e-12 1e-9 3 40
+t deskew_no_file fail "$DS" "$C/no_such_file.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_empty fail "$DS" "$C/dsk_empty.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_header_only fail "$DS" "$C/dsk_header.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_nonnumeric fail "$DS" "$C/dsk_nonnum.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_missing_column fail "$DS" "$C/dsk_nocol.txt" 0.7 312.5e-12 1e-9 3 32
+t deskew_bad_hold fail "$DS" "$C/dsk_a.txt" 0.7 312.5e-12 1e-9 abc 32
+t deskew_bad_count fail "$DS" "$C/dsk_a.txt" 0.7 312.5e-12 1e-9 3 abc
+t deskew_bad_vdd fail "$DS" "$C/dsk_a.txt" abc 312.5e-12 1e-9 3 32
+t deskew_usage fail "$DS" "$C/dsk_a.txt" 0.7 312.5e-12 1e-9 3
 
 echo "$passed passed, $failed failed"
 ((failed == 0))
