@@ -2,14 +2,15 @@
 //
 // It closes the DLL: a sequencer finds a start band on a cold start, a bang-bang filter with a lock detector
 // drives the line's codes from the sampler's early decision, a pacer steps the phase selector, and a
-// watchdog on the chip's clock holds the loop and clears the output gate while the reference is away.
-// Registers on clk_reg cross to clk_dll by a toggle handshake.
+// watchdog on the chip's clock holds the loop and clears the output gate while the reference is away. On the
+// chip's clock too: the registers (crossing to clk_dll by a toggle handshake), a self-test sweep of the output's
+// duty at each phase, and a frequency counter of clk_dll.
 //
 // Two clock domains:
 //   clk_dll  ref/8 (400 MHz at 3.2 GHz), from the divide-by-8 of ph0: synchroniser, sequencer, filter, lock
 //            detector, pacer, deskew walk, the codes. It stops when the reference stops.
-//   clk_reg  the chip's 100 MHz: the register block and the watchdog. Nothing crosses to clk_dll while it is
-//            stopped (a write waits, flagged in STATUS.wpend).
+//   clk_reg  the chip's 100 MHz: the register block, the watchdog, the self-test sweep, the frequency counter.
+//            Nothing crosses to clk_dll while it is stopped (a write waits, flagged in STATUS.wpend).
 // Resets: rst_n asserts every flop asynchronously and is released synchronously, separately in each domain.
 // Output polarity: rst_ring is ACTIVE LOW (0 = ring and toggle flop held in reset); it drives the top's
 // rstb_ring directly and is released on clk_dll after reset, never re-asserted by a loss of the reference
