@@ -33,7 +33,7 @@ t() {
         fail "$name" "no program $1"
         return 0
     fi
-    ("$@" >"$log.out" 2>"$log.err") 2>>"$log.err"   # a crash's notice goes to the case's log too
+    ("$@" >"$log.out" 2>"$log.err"; exit $?) 2>>"$log.err"   # a crash's notice goes to the case's log too
     rc=$?
     case $expect in
     fail | fail:*)
