@@ -321,7 +321,7 @@ Outage outage(double ghz, int64_t stop_ps, int k, int64_t off_ps, bool shift_in_
     b.run_cycles(k);
     b.run_until(b.now() + off_ps);
     const int64_t toggle = b.last_toggle;
-    const int c0 = b.m().coarse, f0 = b.m().fine, x0 = b.xq();
+    const int c0 = b.m().coarse, f0 = b.m().fine, x0 = b.xq(), m0 = b.mode();
     const size_t i_stop = b.log.size();
     const int64_t t_stop = b.now();
     b.stop_dll();
@@ -371,16 +371,22 @@ Outage outage(double ghz, int64_t stop_ps, int k, int64_t off_ps, bool shift_in_
         need(oe_rise > l_rise, "out_en before lock");
         // the codes and X at the loss (the stop's, unless the clock came back before the loss was flagged) stay
         // through the hold and its release edge
-        int cc = c0, fc = f0, xc = x0;
+        int cc = c0, fc = f0, xc = x0, mc = m0;
         bool held = true, in_hold = false;
+        size_t i_rel = b.log.size();
         for (size_t i = i_stop; i < b.log.size(); ++i) {
             const Cycle& y = b.log[i];
-            if (y.t < t_lost) { cc = y.coarse; fc = y.fine; xc = y.x; continue; }
+            if (y.t < t_lost) { cc = y.coarse; fc = y.fine; xc = y.x; mc = y.mode; continue; }
             if (y.hold || in_hold) held &= y.coarse == cc && y.fine == fc && y.x == xc;
-            if (in_hold && !y.hold) break;
+            if (in_hold && !y.hold) { i_rel = i; break; }
             in_hold = y.hold;
         }
         need(held, "codes or X moved while held");
+        // the interrupted mode resumes after a wait of d+1 edges
+        int mres = -1;
+        for (size_t i = i_rel + 1; i < b.log.size(); ++i)
+            if (b.log[i].mode != M_WAIT) { mres = b.log[i].mode; break; }
+        need(mres == mc, "the interrupted mode did not resume");
         if (l_rise > 0) { o.relock_ns = (l_rise - t_ret) / 1000.0; o.relock_cyc = (l_rise - t_ret) / b.tdll(); }
         if (oe_rise > 0) o.reen_ns = (oe_rise - t_ret) / 1000.0;
     }
@@ -705,7 +711,8 @@ int main(int argc, char** argv) {
 
     // Outages of 20 to 120 ns, returning at 8 phases (stop 0..7 cycles plus 0.7 ns steps after a toggle), at
     // 3.2 GHz: short ones ridden through, long ones a whole loss (out_en first, gate_clr 2 clk_reg cycles
-    // later, lock low until requalified, out_en after lock, codes and X held); relock timed from the return.
+    // later, lock low until requalified, out_en after lock, codes and X held, the interrupted mode resumed);
+    // relock timed from the return.
     {
         double rl_lo = 1e9, rl_hi = -1, re_hi = -1;
         for (int ns = 20; ns <= 120; ns += 10) {
