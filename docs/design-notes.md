@@ -214,3 +214,25 @@ each block came from this cost.
   next step.
 - **Deck cost:** deck A of 395 ns at 2.5 ps took 3533 s at tt and 3672 s at ss in CI-1, with the other benches
   running beside it, against the 30 minutes that the plan gives a loop bench.
+
+## Tests of the measurement programs (tests/meas)
+
+`make meastest` (`tests/meas/run.sh`) runs every program of `meas/` and the helpers of `meas/wave.hpp` on
+synthetic waveforms whose crossings, periods and means are known exactly (`tests/cases/gen.py` writes them into
+`build/tests/meas/cases`), and on missing and garbled inputs. A case that shows a fault in a program stays in and
+fails until the program is fixed. Open at the time of writing (runs of `tests/meas/run.sh` on the work tree):
+
+- **`read_wrdata` accepts three kinds of garbled file**: a field with letters after its number (`0.25x` reads as
+  0.25), rows with more fields than the header names (a header that lost a name silently shifts the columns after
+  it), and a time column that runs backwards. Cases `wave_read_trailing_letters`, `wave_read_extra_field`,
+  `wave_read_time_backwards`.
+- **line: a non-numeric field in the code list ends the list** without an error, so the table silently holds
+  fewer codes (`line_codes_nonnumeric`).
+- **select: a run that ends while pa is high makes the program exit non-zero** ("no pa fall"): the pulse loop does
+  not skip a last rise with no fall, as the other loops do (`select_run_ends_in_pa_high`).
+- **deskew: a garbled HOLD argument reads as 0 and measures every code in the same period, and a garbled or zero N
+  crashes** (`deskew_bad_hold`, `deskew_bad_count`).
+
+A test's own failure, fixed: the mean to the run's end was first asked over [t, 3 * 1e-9], which is one ulp past
+the last time point (3e-9 as read), and `mean` rightly refused a span outside the run; the cases take the end from
+the file.
