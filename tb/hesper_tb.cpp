@@ -744,6 +744,36 @@ int main(int argc, char** argv) {
                    fmt(" to %.0f clk_dll cycles), out_en by %.1f ns", rl_hi * 1000 / T_DLL, re_hi));
     }
 
+    // A stop during the slew: the codes and X hold, the slew resumes from the held code after the return, and
+    // the loop locks.
+    {
+        Bench b;
+        b.lock_point = L_WD;
+        b.start_from(4, 2);
+        b.wait_for([&] { return b.mode() == M_SLEW; }, 20);
+        b.run_cycles(6);
+        const int c0 = b.m().coarse, f0 = b.m().fine;
+        const int64_t t_stop = b.now();
+        b.stop_dll();
+        b.run_until(t_stop + 150000);
+        b.start_dll();
+        const size_t i_ret = b.log.size();
+        const int n = b.wait_for([&] { return b.m().lock != 0; }, 300);
+        bool held = true;
+        size_t i_rel = b.log.size();
+        for (size_t i = i_ret; i < b.log.size(); ++i) {
+            if (!b.log[i].hold) { i_rel = i; break; }
+            held &= b.log[i].coarse == c0 && b.log[i].fine == f0;
+        }
+        int mres = -1;
+        for (size_t i = i_rel + 1; i < b.log.size(); ++i)
+            if (b.log[i].mode != M_WAIT) { mres = b.log[i].mode; break; }
+        const bool lost = b.when('w', 1, t_stop) >= 0;
+        report("stop_in_slew", lost && held && mres == M_SLEW && n > 0,
+               fmt("lost %.0f, codes held %.0f, slew resumed %.0f", lost, held, mres == M_SLEW) +
+                   fmt(", lock %.0f cycles after the return", n));
+    }
+
     // A shift written during a relock waits for the lock.
     {
         const Outage o = outage(3.2, 150000, 3, 0, true);

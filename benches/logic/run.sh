@@ -30,7 +30,7 @@ r2_fail=$(grep -cE '^FAIL (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
 # The watchdog's cases (R1, R4, R21) and the sequencer's (R8) counted apart, for the project's rows; the worst
 # detection latency after the last heartbeat toggle (R21), as printed.
 count() { grep -cE "^$1 ($2)" "$SIGNOFF_DIR/tb.log" || true; }
-WD='heartbeat_|detect_|stop60_|outage_|relock_time|shift_during_relock|back_after_reset_'
+WD='heartbeat_|detect_|stop60_|outage_|relock_time|shift_during_relock|back_after_reset_|stop_in_slew'
 SQ='cold_band|seq_vote_|seq_loss_band|late_after_handover|range_fail|saturate_'
 wd_cases=$(count '(pass|FAIL)' "$WD"); sq_cases=$(count '(pass|FAIL)' "$SQ")
 [ "$wd_cases" -gt 0 ] && [ "$sq_cases" -gt 0 ] || die "the bench ran no watchdog or no sequencer case"
