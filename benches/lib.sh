@@ -37,14 +37,22 @@ hesper_deck() {
     } > "$out"
 }
 
-# hesper_run DECK: one ngspice, one thread, in the run folder. An ASAP7 run can abort and still exit 0, so the
-# log is read for errors (a "Warning: singular matrix" that gmin stepping recovers from is not one), and a deck
-# must print the marker 'hesper_done' from its control block at the end.
+# hesper_run DECK [stop-ok]: one ngspice, one thread, in the run folder. An ASAP7 run can abort and still exit 0,
+# so the log is read for errors (a "Warning: singular matrix" that gmin stepping recovers from is not one), and a
+# deck must print the marker 'hesper_done' from its control block at the end. With stop-ok, a transient that
+# ends at the deck's own `stop when` breakpoint is not an error: exactly one "condition met" line must precede the
+# one "tran simulation interrupted" line.
 hesper_run() {
-    local deck=$1 log=${1%.sp}.log
+    local deck=$1 log=${1%.sp}.log stop_ok=${2:-}
+    local errs="^error|error:|fatal|aborted|timestep too small|no such vector|simulation interrupted|could not find|unknown subckt|unable to find"
     (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || die "ngspice exited non-zero on $deck (see $log)"
-    if grep -qiE "^error|error:|fatal|aborted|timestep too small|no such vector|simulation interrupted|could not find|unknown subckt|unable to find" "$log"; then
-        grep -iE "^error|error:|fatal|aborted|timestep too small|no such vector|simulation interrupted|could not find|unknown subckt|unable to find" "$log" | head -5 >&2
+    local found; found=$(grep -iE "$errs" "$log" || true)
+    if [ "$stop_ok" = stop-ok ] && [ "$(grep -c 'condition met: stop' "$log")" = 1 ] \
+        && [ "$(grep -ic 'tran simulation interrupted' "$log")" = 1 ]; then
+        found=$(printf '%s\n' "$found" | grep -iv '^tran simulation interrupted$' || true)
+    fi
+    if [ -n "$found" ]; then
+        printf '%s\n' "$found" | head -5 >&2
         die "ngspice reported an error in $deck (see $log)"
     fi
     grep -q "hesper_done" "$log" || die "$deck did not reach its end (no hesper_done in $log)"
