@@ -35,9 +35,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        since R21), back after 3 changes; counter pass band 896-1152 (892-1156 since R22), reading 0 when clk_dll
        stops.
      - Logic bench: reference at 2.8, 3.2 and 3.6 GHz with clk_reg at the exact ratio and at ±100 ppm, no false
-       loss; a stop detected in time.
-     - Not run yet: the watchdog and the frequency counter were not built at CI-2 (pending list: watchdog,
-       freq_counter).
+       loss (``heartbeat_*``); a stop detected in time (``detect_*``); the first "back" after reset
+       (``back_after_reset_*``); the frequency counter's own bench (``tb/hesper_freq_tb.cpp``).
+     - Not run in CI yet: the watchdog and the frequency counter were built after CI-2.
    * - R2
      - The lock test cannot fire at the loop's own delay.
      - high: a 10-cycle, 5-LSB limit cycle; lock and out_en never rise and no loop row has a figure.
@@ -61,9 +61,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - high: at the reference's return the stale out_en re-enables the output before any relock.
      - "Lost" clears lock, its counters and out_en in the clk_dll domain (asynchronous assert, synchronous
        release), keeping the codes; out_en rises only after lock requalifies; relock is timed from the return.
-     - Logic bench with a stop (100 ns since R21): lock low until requalified, out_en after lock; deck B the same
-       in transistors.
-     - Not run yet: the watchdog and deck B were not built at CI-2 (pending: watchdog, events_deck).
+     - Logic bench with a stop (100 ns since R21): lock low until requalified, out_en after lock
+       (``loss_and_relock``, ``relock_time``, ``write_waits_while_stopped``); deck B the same in transistors.
+     - Logic bench: not run in CI yet (the watchdog was built after CI-2). Deck B: not run yet (not built;
+       pending: events_deck).
    * - R5
      - The transistor loop run cannot fit CI.
      - medium: the whole-DLL deck cannot be signed off in CI's time.
@@ -94,8 +95,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        "lost".
      - Logic bench: a loss at each sequencer band, late forced after handover, late at the bottom, early at the
        top; the model's cold start at every corner from 2.8 to 3.6 GHz.
-     - Partly: ``saturate_top`` and ``saturate_bottom`` pass in CI-1; the sequencer and its restart were not
-       built at CI-2 (pending: sequencer).
+     - ``saturate_top`` and ``saturate_bottom`` pass in CI-1. The sequencer and its restart were built after
+       CI-2, with logic-bench cases ``cold_band*``, ``seq_loss_band*``, ``late_after_handover``, ``range_fail``,
+       ``stop_in_slew``: not run in CI yet. The model's cold start: not run yet (the model is not built).
    * - R9
      - Divider, toggle flop and ring come back wrong after a stop.
      - high: clk_dll may edge during a stop, or the output returns 39 ps late after an unrequested step.
@@ -144,7 +146,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        or more instances each.
      - Self-test bench at ss and ff with 46, 48, 50, 53 and 54% duty; the blocks' smoke bench ``stblocks``
        (rows st_*).
-     - stblocks rows met in CI-1. The self-test bench and controller: not run yet (not built).
+     - stblocks rows met in CI-1. The self-test controller was built in the logic after CI-2 (its bench
+       ``tb/hesper_st_tb.cpp``): not run in CI yet. The self-test bench: not run yet (not built).
    * - R15
      - The sampler's offset in the loop is 2.4-3.1 ps, not the 0.05-0.09 ps of its own bench.
      - high: ff's locked error is 3.10 ps against 4 before mismatch and doubled wires.
@@ -159,8 +162,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - The budget is LSB/2 plus the sampler; the ``mean_*`` cases stay in the logic bench as listed misses that
        don't fail CI, and logic.failures counts the others.
      - Logic bench: the ``mean_*`` cases printed as listed misses; deck A's locked error.
-     - CI-1 and CI-2: the five cases fail and are counted in logic_failures (pending). The listed-miss form: not
-       run yet.
+     - CI-1 and CI-2: the five cases fail and were counted in logic_failures. Since then the bench prints them as
+       listed misses, each on the pending list under its own key: not run in CI yet.
    * - R17
      - The loop decks cost more than CI can carry.
      - medium: CI would take 90 minutes on 8 cores against a 120-minute wall, with deck B still to come.
@@ -200,17 +203,17 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        figures.
      - Lost bounded at 7 clk_reg cycles after the last toggle (≤ 70 ns); deck B stops the reference for at least
        100 ns and checks that lock fell; shorter stops are ridden through.
-     - Logic bench: 60 ns stops at 8 phases of the heartbeat at 2.8, 3.2 and 3.6 GHz, printing the latency;
-       the model's outages of 20-120 ns.
-     - Not run yet (the watchdog was not built at CI-2).
+     - Logic bench: 60 ns stops at 8 phases of the heartbeat at 2.8, 3.2 and 3.6 GHz, printing the latency
+       (``stop60_*``, ``detect_*``, ``outage_*``); the model's outages of 20-120 ns.
+     - Logic bench: not run in CI yet (the watchdog was built after CI-2). The model: not run yet.
    * - R22
      - The frequency counter fails at the ends of the range.
      - medium: at 2.8 GHz with clk_reg 100 ppm fast the count reads 895 in about 9% of windows: a legal reference
        fails.
      - Pass band 892 to 1156.
-     - Logic bench at 2.8 GHz with clk_reg +100 ppm and 3.6 GHz with -100 ppm, 50 windows each at random start
-       phase.
-     - Not run yet (the counter was not built at CI-2).
+     - The frequency counter's bench (``tb/hesper_freq_tb.cpp``): 2.8 GHz with clk_reg +100 ppm and 3.6 GHz
+       with -100 ppm, 50 windows each at random start phase; 2.7 and 3.7 GHz must fail.
+     - Not run in CI yet (the counter was built after CI-2).
    * - R23
      - model_step counted in whole decisions.
      - medium: one decision moves the figure by 14% at ss (11% at ff), so the row passes or fails by luck.
@@ -225,8 +228,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        clk_reg cycles later (and the gate's clear acts only while its input is low, R20).
      - Events deck with outages of 20 to 80 ns; the ogate bench's clear in a high phase (row
        ogate_clr_in_high).
-     - Not run yet: the watchdog and the events deck are not built (the rule is on the pending list); the gate's
-       part was changed after CI-2.
+     - Not run yet: the events deck is not built; the watchdog and the gate's part were built after CI-2 and
+       have not been run in CI.
    * - 2nd-2
      - Skew between binary code bits can shorten an output period.
      - high: one period can shrink by many LSBs (below 297 ps).
