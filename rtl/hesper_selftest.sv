@@ -3,7 +3,8 @@
 // average to settle, then reads the average against the 5-bit ladder by a binary search with the comparator's
 // inputs straight (swap 0) and again swapped (swap 1). The reading, in half ladder steps, is the sum of the two
 // codes plus one (the mean of the two mid-steps, which cancels the comparator's offset to first order), and a
-// phase passes when its reading lies within 46% to 54% of vdd.
+// phase passes when its reading lies within 46% to 54% of vdd. If the loop drops lock or its output while a
+// phase is being read, that phase is read again from a new settling wait once it is back (no step).
 //
 // Comparator convention: stcmp = 1 when the average of clk_smp (its inp) is above the ladder's tap (its inn), for
 // either swap (the comparator restores its output's sense on the swapped pass).
@@ -38,8 +39,8 @@ module hesper_selftest (
     localparam int GUARD_N  = 3;        // cycles after a step request before step_busy is trusted
     localparam logic [5:0] R_LO = 6'd19, R_HI = 6'd43;   // 46.13% and 53.87%: the readings inside 46..54%
 
-    typedef enum logic [2:0] {
-        S_IDLE, S_READY, S_STEP, S_STEPW, S_SETTLE, S_RAISE, S_READ, S_SET
+    typedef enum logic [3:0] {
+        S_IDLE, S_READY, S_STEP, S_STEPW, S_SETTLE, S_RAISE, S_READ, S_SET, S_HOLD
     } state_t;
     state_t st;
 
@@ -52,6 +53,7 @@ module hesper_selftest (
     logic [7:0][5:0] rd;                 // readings by phase
 
     wire [4:0] res = cmp_q ? ladder : (ladder & ~mask);   // keep the bit when the average is above the tap
+    wire       reading = st == S_SETTLE || st == S_RAISE || st == S_READ || st == S_SET;
     wire [5:0] rsum = {1'b0, c0} + {1'b0, res} + 6'd1;
 
     assign step   = st == S_STEP;
@@ -65,7 +67,9 @@ module hesper_selftest (
             pass_bits <= '0; done <= 1'b0; stph <= '0;
         end else begin
             if (stph_we) stph <= stph_d;
-            case (st)
+            if (reading && !ready) begin           // lock or the output went away: read this phase again
+                st <= S_HOLD; st_clk <= 1'b0;
+            end else case (st)
                 S_IDLE:
                     if (go) begin
                         st <= S_READY; nph <= '0; pass_bits <= '0; done <= 1'b0; st_en <= 1'b1;
@@ -83,6 +87,8 @@ module hesper_selftest (
                     end
                 S_RAISE: begin st <= S_READ; st_clk <= 1'b1; end
                 S_READ:  begin st <= S_SET; st_clk <= 1'b0; cmp_q <= stcmp; end
+                S_HOLD:
+                    if (ready) begin st <= S_SETTLE; cnt <= '0; end
                 S_SET:
                     if (mask != 5'b00001) begin     // next bit
                         st <= S_RAISE; mask <= mask >> 1; ladder <= res | (mask >> 1);

@@ -15,8 +15,8 @@
 // follow the reading (pass when the reading is within 46..54%). Also: every sweep makes 8 steps and returns to its
 // start phase, readings land under their phase number, no compare within 160 ns (8 RC of 20 ns) of a step's
 // end, st_clk stays low >= 6 ns after each ladder or swap change, no ladder or swap change while st_clk is high,
-// st_en high at every compare, no step request while busy; a sweep waits for lock; RUN = 0 ends a sweep; ST_GO
-// during a sweep is ignored.
+// st_en high at every compare, no step request while busy; a sweep waits for lock; a phase whose reading lock
+// and the output leave is read again once they are back; RUN = 0 ends a sweep; ST_GO during a sweep is ignored.
 // Prints one line a case, then `failures = N` and `cases = N`.
 #include "Vhesper_selftest.h"
 #include "verilated.h"
@@ -71,6 +71,7 @@ public:
     ~World() { m_->final(); }
 
     double duty[8] = {50, 50, 50, 50, 50, 50, 50, 50};   // clk_smp's duty at each selector phase, %
+    bool output_on = true;    // false: clk_smp stopped low (lock and out_en lost), the average decays to 0
     int phase_true = 0;       // the selector's state
     int steps = 0;
     int compares = 0;
@@ -110,7 +111,8 @@ public:
         m.clk = 0; m.eval();
         t_ += T_REG / 2;
         // the RC average over this cycle
-        vavg_ += (duty[phase_true] - vavg_) * (1.0 - std::exp(-double(T_REG) / TAU));
+        const double target = output_on ? duty[phase_true] : 0.0;
+        vavg_ += (target - vavg_) * (1.0 - std::exp(-double(T_REG) / TAU));
     }
     void cycles(int n) { for (int i = 0; i < n; ++i) cycle(); }
     void settle_avg() { vavg_ = duty[phase_true]; }
@@ -254,6 +256,37 @@ int main(int argc, char** argv) {
         char figs[120];
         std::snprintf(figs, sizeof figs, "busy_before=%d ended=%d rerun_done=%d", int(mid), int(ended), int(again));
         report("run_low_ends_sweep", mid && ended && again, figs);
+    }
+    // Lock and the output drop for 500 ns in the middle of each phase's searches (clk_smp stopped, the average
+    // decaying): each phase is read again after a new settling wait, with no extra step.
+    {
+        World w(3.0);
+        for (int p = 0; p < 8; ++p) w.duty[p] = (p & 1) ? 47.0 : 52.5;
+        w.pulse_go();
+        int drops = 0, guard = 0, seen_step = -1, c_at_step = 0;
+        bool dropped = false;
+        while (w.m().busy && guard++ < 20000) {
+            if (w.steps != seen_step) { seen_step = w.steps; c_at_step = w.compares; dropped = false; }
+            // during the 5th compare after a step (the last of the swap-0 search): the output goes away
+            if (!dropped && w.m().st_clk && w.compares - c_at_step == 5) {
+                w.output_on = false; w.m().ready = 0; w.m().eval();
+                w.cycles(50);
+                w.output_on = true; w.m().ready = 1; w.m().eval();
+                ++drops; dropped = true;
+            }
+            w.cycle();
+        }
+        bool ok = !w.m().busy && w.m().done && w.steps == 8 && drops == 8 && w.m().pass_bits == 0xff;
+        int worst = 0;
+        for (int p = 0; p < 8; ++p) {
+            const int r = w.read_phase(p);
+            const double err = reading_pct(r) - w.duty[p];
+            if (std::fabs(err) > HALF_STEP + 1e-9) { ok = false; worst = r; }
+        }
+        char figs[160];
+        std::snprintf(figs, sizeof figs, "drops=%d steps=%d pass_bits=0x%02x compares=%d bad_reading=%d", drops,
+                      w.steps, unsigned(w.m().pass_bits), w.compares, worst);
+        report("lock_drop_rereads_phase", ok && w.v.total() == 0, figs);
     }
     // ST_GO during a sweep is ignored: the sweep keeps its count and makes 8 steps in all.
     {
