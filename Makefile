@@ -93,3 +93,32 @@ $(BUILD)/tb/hesper_freq_tb: rtl/hesper_freq.sv tb/hesper_freq_tb.cpp
 
 reset-test:
 	bash tests/reset/run.sh $(BUILD)/tests/reset $(RTL)
+
+# ---- The model (model/): the event-driven DLL around its own Verilated build of the logic (build/model/), the
+# comparison with the transistor loop deck and its tests. `make model-run` runs it at tt from model/fits/tt.txt.
+MODEL_SRC := model/hesper_model.cpp model/sim.hpp model/blocks.hpp
+.PHONY: model model-test model-run
+model: $(BUILD)/model/hesper_model $(BUILD)/model/model_compare
+
+$(BUILD)/model/hesper_model: $(MODEL_SRC) $(RTL) $(RTL_SUB)
+	@mkdir -p $(BUILD)/model
+	$(VERILATOR) --cc --exe --build -j 2 -Wno-fatal --top-module hesper_logic --prefix Vhesper_logic \
+	    --Mdir $(BUILD)/model/obj -CFLAGS "-std=c++17 -I$(abspath model)" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	    -o ../hesper_model $(RTL) $(RTL_SUB) $(abspath model/hesper_model.cpp) > $(BUILD)/model/build.log 2>&1 \
+	    || { tail -30 $(BUILD)/model/build.log; exit 1; }
+	@touch $@
+
+$(BUILD)/model/model_compare: model/model_compare.cpp model/compare.hpp model/blocks.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+$(BUILD)/model/compare_test: model/compare_test.cpp model/compare.hpp model/blocks.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+model-test: $(BUILD)/model/compare_test
+	$(BUILD)/model/compare_test
+
+model-run: model
+	$(BUILD)/model/hesper_model demo model/fits/tt.txt $(BUILD)/model/demo_tt.txt
+	python3 tools/plot_model.py $(BUILD)/model/demo_tt.txt doc/img/model_lock.png

@@ -1,0 +1,197 @@
+// HESPER model against transistors on the loop's answer to a phase step. Each run's trajectory is the line-end
+// error in ps (its codes through its own fitted code delays, less the period) at each code change, taken
+// relative to its own settled mean (the mean over its locked window). Time runs from each run's first code
+// change (the filter's start). Between change points the trajectory is linear.
+//   half time : when the trajectory first reaches half its step (the preset error less the settled mean)
+//   slew      : from the start to the later of the two first reversals
+//   step_diff_pct = max(|half-time difference| x the transistor's mean slew rate to its half point,
+//                       rms difference over the slew) / 15 ps x 100
+// Printed apart: the settled means (threshold) and the dither's period and peak-to-peak amplitude.
+#pragma once
+
+#include "blocks.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace hesper {
+
+constexpr double STEP_REF_PS = 15.0;     // the preset step of the loop deck
+
+struct Traj {
+    double e0 = 0;                       // error at the preset code, before the first change
+    std::vector<double> t, e;            // code changes: time (ns, from the first change) and the new error (ps)
+    double t_lock = -1;                  // lock rise (ns, same origin)
+    double t_end = 0;                    // end of the record (ns, same origin)
+};
+
+// From a per-cycle list (absolute time ns, error ps, lock): keeps the changes.
+inline Traj traj_from_samples(const std::vector<double>& t, const std::vector<double>& e, const std::vector<int>& lock) {
+    if (t.size() < 4) throw std::runtime_error("trajectory too short");
+    Traj r;
+    r.e0 = e[0];
+    double t1 = -1;
+    for (size_t i = 1; i < t.size(); ++i) {
+        if (e[i] != e[i - 1]) {
+            if (t1 < 0) t1 = t[i];
+            r.t.push_back(t[i] - t1);
+            r.e.push_back(e[i]);
+        }
+        if (t1 >= 0 && r.t_lock < 0 && lock[i] && !lock[i - 1]) r.t_lock = t[i] - t1;
+    }
+    if (t1 < 0) throw std::runtime_error("the trajectory never moves");
+    if (r.t_lock < 0) throw std::runtime_error("no lock in the trajectory");
+    r.t_end = t.back() - t1;
+    return r;
+}
+
+// The model's step file: "t_ns coarse fine err_ps lock" lines ('#' comments).
+inline Traj read_model(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open " + path);
+    std::vector<double> t, e; std::vector<int> l;
+    for (std::string line; std::getline(in, line);) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream s(line);
+        double tt, ee; int c, f, lk;
+        if (!(s >> tt >> c >> f >> ee >> lk)) throw std::runtime_error("bad line in " + path + ": " + line);
+        t.push_back(tt); e.push_back(ee); l.push_back(lk);
+    }
+    return traj_from_samples(t, e, l);
+}
+
+// The transistor deck's codes (wrdata: time c0 c1 c2 f0 f1 f2 f3 lock, volts, one header line). A code is taken
+// once all its bits have held for 200 ps (the bits' own slews and skews make passing codes).
+inline Traj read_transistor(const std::string& path, const Line& line, double T_ps, double vdd) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open " + path);
+    std::vector<double> t, e; std::vector<int> l;
+    int cur = -1, cand = -1; double cand_t = 0; int lock = 0;
+    for (std::string s; std::getline(in, s);) {
+        std::istringstream ss(s);
+        double v[9];
+        bool ok = true;
+        for (double& x : v) if (!(ss >> x)) { ok = false; break; }
+        if (!ok) continue;               // the header
+        const double h = vdd / 2;
+        const int c = (v[1] > h) | (v[2] > h) << 1 | (v[3] > h) << 2;
+        const int f = (v[4] > h) | (v[5] > h) << 1 | (v[6] > h) << 2 | (v[7] > h) << 3;
+        const int code = c << 4 | f;
+        const int lk = v[8] > h;
+        const double tn = v[0] * 1e9;
+        if (code != cand) { cand = code; cand_t = tn; }
+        if (lk != lock) { lock = lk; if (cur >= 0) { t.push_back(tn); e.push_back(e.back()); l.push_back(lock); } }
+        if (cand != cur && tn - cand_t >= 0.2) {
+            cur = cand;
+            t.push_back(cand_t); e.push_back(line.delay(true, cur >> 4, cur & 15) - T_ps); l.push_back(lock);
+        }
+    }
+    if (t.empty()) throw std::runtime_error("no codes in " + path);
+    if (!t.empty()) { t.push_back(t.back() + 1e-6); e.push_back(e.back()); l.push_back(lock); }
+    return traj_from_samples(t, e, l);
+}
+
+// Value at time x (linear between change points; the preset before 0).
+inline double at(const Traj& r, double x) {
+    if (x < 0 || r.t.empty()) return r.e0;
+    if (x <= r.t[0]) return r.e.empty() ? r.e0 : r.e[0];
+    for (size_t i = 1; i < r.t.size(); ++i)
+        if (x <= r.t[i]) {
+            const double a = r.t[i] - r.t[i - 1];
+            return a > 0 ? r.e[i - 1] + (r.e[i] - r.e[i - 1]) * (x - r.t[i - 1]) / a : r.e[i];
+        }
+    return r.e.back();
+}
+
+struct Settled { double mean = 0, pp = 0, period = 0; };
+// Over the locked window (from 20 ns after lock to the end): the time-weighted mean of the piecewise-constant
+// error, its peak-to-peak, and the mean time between upward crossings of the mean (0 when fewer than two).
+inline Settled settled(const Traj& r) {
+    const double a = r.t_lock + 20, b = r.t_end;
+    if (b - a < 20) throw std::runtime_error("locked window under 20 ns");
+    auto val = [&](double x) {           // piecewise constant
+        double v = r.e0;
+        for (size_t i = 0; i < r.t.size() && r.t[i] <= x; ++i) v = r.e[i];
+        return v;
+    };
+    Settled s;
+    double sum = 0, lo = val(a), hi = val(a), x0 = a, v0 = val(a);
+    for (size_t i = 0; i < r.t.size(); ++i) {
+        if (r.t[i] <= a || r.t[i] >= b) continue;
+        sum += v0 * (r.t[i] - x0);
+        x0 = r.t[i]; v0 = r.e[i];
+        lo = std::min(lo, v0); hi = std::max(hi, v0);
+    }
+    sum += v0 * (b - x0);
+    s.mean = sum / (b - a);
+    s.pp = hi - lo;
+    std::vector<double> up;
+    double prev = val(a);
+    for (size_t i = 0; i < r.t.size(); ++i) {
+        if (r.t[i] <= a || r.t[i] > b) continue;
+        if (prev <= s.mean && r.e[i] > s.mean) up.push_back(r.t[i]);
+        prev = r.e[i];
+    }
+    if (up.size() >= 2) s.period = (up.back() - up.front()) / double(up.size() - 1);
+    return s;
+}
+
+struct Compare {
+    double step_m = 0, step_t = 0;           // each run's step (ps)
+    double half_m = 0, half_t = 0;           // time to half the step (ns)
+    double half_diff_ps = 0, rms_ps = 0, slew_ns = 0;
+    double step_diff_pct = 0;
+    Settled set_m, set_t;
+};
+
+// Time (ns) of the first reversal: the first change that moves in the step's direction (dir = its sign).
+inline double first_reversal(const Traj& r, double sign) {
+    double prev = r.e0;
+    for (size_t i = 0; i < r.t.size(); ++i) {
+        if ((r.e[i] - prev) * sign > 0) return r.t[i];
+        prev = r.e[i];
+    }
+    return r.t_end;
+}
+inline double half_time(const Traj& r, double mean, double step) {
+    const double lv = mean + step / 2;
+    double px = 0, pv = r.e0;
+    for (size_t i = 0; i < r.t.size(); ++i) {
+        const double v = r.e[i];
+        if ((v - lv) * step <= 0) {
+            if (r.t[i] == px || pv == v) return r.t[i];
+            return px + (r.t[i] - px) * (pv - lv) / (pv - v);
+        }
+        px = r.t[i]; pv = v;
+    }
+    throw std::runtime_error("the trajectory never reaches half its step");
+}
+
+inline Compare compare(const Traj& m, const Traj& tr) {
+    Compare c;
+    c.set_m = settled(m);
+    c.set_t = settled(tr);
+    c.step_m = m.e0 - c.set_m.mean;
+    c.step_t = tr.e0 - c.set_t.mean;
+    if (std::fabs(c.step_t) < 1 || std::fabs(c.step_m) < 1) throw std::runtime_error("no step to compare");
+    c.half_m = half_time(m, c.set_m.mean, c.step_m);
+    c.half_t = half_time(tr, c.set_t.mean, c.step_t);
+    const double rate = std::fabs(c.step_t) / 2 / std::max(c.half_t, 1e-3);     // ps/ns to the half point
+    c.half_diff_ps = std::fabs(c.half_m - c.half_t) * rate;
+    const double dir = c.step_t > 0 ? 1 : -1;    // the slew moves against the step; a reversal along it
+    c.slew_ns = std::max(first_reversal(m, dir), first_reversal(tr, dir));
+    double acc = 0; int n = 0;
+    for (double x = 0; x <= c.slew_ns; x += 0.01, ++n) {
+        const double d = (at(m, x) - c.set_m.mean) - (at(tr, x) - c.set_t.mean);
+        acc += d * d;
+    }
+    c.rms_ps = std::sqrt(acc / std::max(n, 1));
+    c.step_diff_pct = std::max(c.half_diff_ps, c.rms_ps) / STEP_REF_PS * 100;
+    return c;
+}
+
+}  // namespace hesper
