@@ -31,19 +31,21 @@ def main():
         sys.exit("no cycles in " + sys.argv[1])
     m = re.search(r"stop ([0-9.]+) return ([0-9.]+)", head)
     corner = re.search(r"fit corner (\w+)", head)
-    fig, ax = plt.subplots(figsize=(8, 3.6))
-    ax.step(t, err, where="post", lw=0.8, color="C0", label="line delay - T at the code put out")
-    lo, hi = min(err), max(err)
-    ax.fill_between(t, lo, hi, where=[x == 1 for x in lock], step="post", color="C2", alpha=0.15, label="lock")
-    if m:
-        ax.axvspan(float(m.group(1)), float(m.group(2)), color="C3", alpha=0.15, label="reference stopped")
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("line-end error (ps)")
-    ax.set_ylim(max(lo, -40), min(hi, 40) + 5)
-    ax.set_title("HESPER model, cold start, two-step shift, loss and return (fit %s)"
-                 % (corner.group(1) if corner else "?"), fontsize=9)
-    ax.legend(fontsize=7, loc="lower right")
-    ax.grid(alpha=0.3)
+    fig, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True, gridspec_kw={"height_ratios": [1, 1]})
+    title = ("HESPER model, cold start, two-step shift, loss and return (fit %s)"
+             % (corner.group(1) if corner else "?"))
+    for ax, (lo, hi) in zip(axes, [(min(err) - 5, max(err) + 5), (-6, 6)]):
+        ax.step(t, err, where="post", lw=0.8, color="C0", label="line delay - T at the code put out")
+        ax.fill_between(t, lo, hi, where=[x == 1 for x in lock], step="post", color="C2", alpha=0.15,
+                        label="lock")
+        if m:
+            ax.axvspan(float(m.group(1)), float(m.group(2)), color="C3", alpha=0.15, label="reference stopped")
+        ax.set_ylim(lo, hi)
+        ax.set_ylabel("line-end error (ps)")
+        ax.grid(alpha=0.3)
+    axes[0].set_title(title, fontsize=9)
+    axes[0].legend(fontsize=7, loc="lower right")
+    axes[1].set_xlabel("time (ns)")
     fig.tight_layout()
     fig.savefig(sys.argv[2], dpi=110)
 

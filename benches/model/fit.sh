@@ -50,7 +50,8 @@ codes="$TOP/fit_line/codes.txt"
 ) || die "the line run of the fit failed"
 
 # ---- line pulse: isolated pulses of 15 to 100 ps (10 ps edges) through an inverter pair into ph0, the line at
-# the code nearest one period; each pulse's width at ph0 and at ph8 (0 when the line swallowed it)
+# the code nearest one period; each pulse's width at ph0 and at ph8 (0 when the line swallowed it). The code bits
+# come through 1 kOhm, about a logic driver's output (ideal sources on the banks stopped the solver at ss).
 read -r LC LF < <(awk '!/^#/ && NF >= 4 { d = $3 - 312.5; if (d < 0) d = -d; if (!n || d < b) { b = d; c = $1; f = $2 }; n++ }
     END { if (!n) exit 1; print c, f }' "$TOP/fit_line/table.txt") || die "no line table"
 mkdir -p "$TOP/fit_pulse"
@@ -69,7 +70,7 @@ awk -v lc="$LC" -v lf="$LF" 'BEGIN {
     split("c0 c1 c2 f0 f1 f2 f3", bn, " ")
     for (b = 1; b <= 7; b++) {
         v = (b <= 3) ? int(lc / 2^(b-1)) % 2 : int(lf / 2^(b-4)) % 2
-        printf "V%s %s 0 %s\n", bn[b], bn[b], v ? "pwl(0 0 200p {vdd})" : "0"
+        printf "V%s %ss 0 %s\nR%s %ss %s 1k\n", bn[b], bn[b], v ? "pwl(0 0 200p {vdd})" : "0", bn[b], bn[b], bn[b]
     }
     printf "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dline\n"
     for (j = 0; j <= 8; j++) {
@@ -102,8 +103,9 @@ awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" '
 # ---- sampler: clk = ph0 and d = ph8, each from a delay cell at the code nearest a period (the cells that drive
 # them in the DLL), each also into a next cell (cell 1; a dummy on ph8), each net with a selector input's load and
 # its wire. The ideal ramps into the two cells move d against clk, one cycle each: 2 cycles with d 30 ps late,
-# then -4 to +4 ps in 0.1 ps steps (ascending). Skews are taken at the pins (50% rises); the flip is the midpoint between the
-# largest skew read early and the smallest read late; the resolve time is clk's crossing to early's crossing.
+# then -4 to +4 ps in 0.1 ps steps (ascending); code bits through 1 kOhm as above. Skews are taken at the pins
+# (50% rises); the flip is the midpoint between the largest skew read early and the smallest read late; the
+# resolve time is clk's crossing to early's crossing.
 mkdir -p "$TOP/fit_sampler"
 awk -v lc="$LC" -v lf="$LF" 'BEGIN {
     T = 312.5; e = 20; t0 = 400; n = 83
@@ -113,7 +115,7 @@ awk -v lc="$LC" -v lf="$LF" 'BEGIN {
     split("c0 c1 c2 f0 f1 f2 f3", bn, " ")
     for (b = 1; b <= 7; b++) {
         v = (b <= 3) ? int(lc / 2^(b-1)) % 2 : int(lf / 2^(b-4)) % 2
-        printf "V%s %s 0 %s\n", bn[b], bn[b], v ? "pwl(0 0 200p {vdd})" : "0"
+        printf "V%s %ss 0 %s\nR%s %ss %s 1k\n", bn[b], bn[b], v ? "pwl(0 0 200p {vdd})" : "0", bn[b], bn[b], bn[b]
     }
     printf "Vci ci 0 pwl(0 0"
     for (k = 0; k < n; k++) { r = t0 + k * T; printf " %.4fp 0 %.4fp {vdd} %.4fp {vdd} %.4fp 0", r, r + e, r + T/2, r + T/2 + e }
