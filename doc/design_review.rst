@@ -78,14 +78,15 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - medium: step_diff_pct could reach 20-30% by luck.
      - Compare on the slew, the dither's period and amplitude reported apart (refined by R23).
      - The comparison rerun with the model's start moved by ±0.3 LSB.
-     - Not run yet: the model was not built at CI-2 (pending: model).
+     - Not run yet (the model and its comparison were built after CI-2).
    * - R7
      - A reference cut off mid-high passes a short pulse.
      - high: a 70-80 ps pulse reaches clk_smp before the watchdog clears the gate (min_pulse).
      - The loop run's reference stops after a falling crossing and returns with a whole high phase; the
        datasheet states the mid-high case from a model sweep of the stop phase.
-     - Deck B as defined; the model's sweep of the stop phase over a period.
-     - Not run yet: deck B and the model were not built at CI-2.
+     - Deck B as defined; the model's sweep of the stop phase over a period (model bench, figure
+       min_pulse_stop_ps).
+     - Not run yet: deck B is not built; the model bench was built after CI-2 and has not been run in CI.
    * - R8
      - Below T/2 the filter has no way out.
      - high: a loss during the sequencer, a handover near T/2 or a borrow past band 0 reads late for ever: no
@@ -97,7 +98,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        top; the model's cold start at every corner from 2.8 to 3.6 GHz.
      - ``saturate_top`` and ``saturate_bottom`` pass in CI-1. The sequencer and its restart were built after
        CI-2, with logic-bench cases ``cold_band*``, ``seq_loss_band*``, ``late_after_handover``, ``range_fail``,
-       ``stop_in_slew``: not run in CI yet. The model's cold start: not run yet (the model is not built).
+       ``stop_in_slew``: not run in CI yet. The model's cold start (model bench, cold_lock_ns): not run in CI
+       yet.
    * - R9
      - Divider, toggle flop and ring come back wrong after a stop.
      - high: clk_dll may edge during a stop, or the output returns 39 ps late after an unrequested step.
@@ -196,7 +198,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - The gate applies the clear only while its input is low (a latch transparent while the input is low).
      - The model's sweep of the return time in 25 ps steps over the ns before gate_clr; the ogate bench at the
        worst point (rows ogate_clr, ogate_clr_in_high).
-     - Not run yet: the gate and its bench were changed after CI-2; the model sweep needs the model.
+     - Not run yet: the gate, its bench and the model's return-time sweep (model bench, figure
+       min_pulse_return_ps) came after CI-2.
    * - R21
      - A 60 ns outage is shorter than the watchdog's detection.
      - medium: lock may drop after the reference is back; deck B's check fails and the corner has no event
