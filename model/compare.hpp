@@ -1,7 +1,8 @@
 // HESPER model against transistors on the loop's answer to a phase step. Each run's trajectory is the line-end
 // error in ps (its codes through its own fitted code delays, less the period) at each code change, taken
-// relative to its own settled mean (the mean over its locked window). Time runs from each run's first code
-// change (the filter's start). Between change points the trajectory is linear.
+// relative to its own settled mean (the mean over its locked window). Time runs from one update interval before
+// each run's first code change after the preset was loaded (the filter's start); the trajectory is linear from
+// the preset at that time through the error at each code change.
 //   half time : when the trajectory first reaches half its step (the preset error less the settled mean)
 //   slew      : from the start to the later of the two first reversals
 //   step_diff_pct = max(|half-time difference| x the transistor's mean slew rate to its half point,
@@ -29,13 +30,20 @@ struct Traj {
     double t_end = 0;                    // end of the record (ns, same origin)
 };
 
-// From a per-cycle list (absolute time ns, error ps, lock): keeps the changes.
+// A jump larger than any single update of the filter (one fine LSB, a carry or a borrow: under 5 ps) is the
+// preset being loaded; the trajectory starts from the last such jump before lock.
+constexpr double PRESET_JUMP_PS = 8.0;
+
+// From a per-cycle list (absolute time ns, error ps, lock): keeps the changes after the preset.
 inline Traj traj_from_samples(const std::vector<double>& t, const std::vector<double>& e, const std::vector<int>& lock) {
     if (t.size() < 4) throw std::runtime_error("trajectory too short");
     Traj r;
-    r.e0 = e[0];
+    size_t p = 0;
+    for (size_t i = 1; i < t.size() && !lock[i]; ++i)
+        if (std::fabs(e[i] - e[i - 1]) > PRESET_JUMP_PS) p = i;
+    r.e0 = e[p];
     double t1 = -1;
-    for (size_t i = 1; i < t.size(); ++i) {
+    for (size_t i = p + 1; i < t.size(); ++i) {
         if (e[i] != e[i - 1]) {
             if (t1 < 0) t1 = t[i];
             r.t.push_back(t[i] - t1);
@@ -43,9 +51,15 @@ inline Traj traj_from_samples(const std::vector<double>& t, const std::vector<do
         }
         if (t1 >= 0 && r.t_lock < 0 && lock[i] && !lock[i - 1]) r.t_lock = t[i] - t1;
     }
-    if (t1 < 0) throw std::runtime_error("the trajectory never moves");
+    if (t1 < 0 || r.t.size() < 2) throw std::runtime_error("the trajectory never moves");
     if (r.t_lock < 0) throw std::runtime_error("no lock in the trajectory");
     r.t_end = t.back() - t1;
+    // The preset holds until one update interval before the first change (the filter's first decision), so that
+    // a slew of one step an interval is one straight line from the preset on.
+    const double lead = r.t[1] - r.t[0];
+    for (double& x : r.t) x += lead;
+    r.t_lock += lead;
+    r.t_end += lead;
     return r;
 }
 
@@ -97,8 +111,8 @@ inline Traj read_transistor(const std::string& path, const Line& line, double T_
 
 // Value at time x (linear between change points; the preset before 0).
 inline double at(const Traj& r, double x) {
-    if (x < 0 || r.t.empty()) return r.e0;
-    if (x <= r.t[0]) return r.e.empty() ? r.e0 : r.e[0];
+    if (x <= 0 || r.t.empty()) return r.e0;
+    if (x <= r.t[0]) return r.e0 + (r.e[0] - r.e0) * x / r.t[0];
     for (size_t i = 1; i < r.t.size(); ++i)
         if (x <= r.t[i]) {
             const double a = r.t[i] - r.t[i - 1];

@@ -36,9 +36,10 @@ int main() {
         auto f = [](int k) { return k < 15 ? slew(k, 1) : (k % 3 == 0 ? 1.0 : 0.0); };
         const Compare c = compare(make(f), make(f));
         near("identical: step_diff_pct", c.step_diff_pct, 0, 1e-12);
-        // half level L = mean + (15 - mean) / 2, met between the changes to 8 ps (15 ns) and 7 ps (17.5 ns)
+        // half level L = mean + (15 - mean) / 2, met between the changes to 8 ps (17.5 ns) and 7 ps (20 ns): time
+        // runs from the preset one interval (2.5 ns) before the first change
         const double L = c.set_m.mean + (15 - c.set_m.mean) / 2;
-        near("identical: half time (ns)", c.half_m, 15 + 2.5 * (8 - L), 1e-9);
+        near("identical: half time (ns)", c.half_m, 17.5 + 2.5 * (8 - L), 1e-9);
     }
     // 2. a constant 0.7 ps offset: the trajectories relative to their own means agree; the threshold moves
     {
@@ -48,14 +49,14 @@ int main() {
         near("offset: step_diff_pct", c.step_diff_pct, 0, 1e-9);
         near("offset: threshold difference (ps)", c.set_m.mean - c.set_t.mean, 0.7, 1e-9);
     }
-    // 3. the transistor run slews at half the rate: half times 16.25 and 32.5 ns; the difference at the
-    //    transistor's mean rate to its half point (7.5 ps in 32.5 ns) is 16.25 * 7.5 / 32.5 = 3.75 ps, 25% of 15 ps
+    // 3. the transistor run slews at half the rate: half times 18.75 and 37.5 ns; the difference at the
+    //    transistor's mean rate to its half point (7.5 ps in 37.5 ns) is 18.75 * 7.5 / 37.5 = 3.75 ps, 25% of 15 ps
     {
         auto fm = [](int k) { return slew(k, 1); };
         auto ft = [](int k) { return slew(k, 2); };
         const Compare c = compare(make(fm), make(ft));
-        near("slow slew: model half time (ns)", c.half_m, 16.25, 1e-9);
-        near("slow slew: transistor half time (ns)", c.half_t, 32.5, 1e-9);
+        near("slow slew: model half time (ns)", c.half_m, 18.75, 1e-9);
+        near("slow slew: transistor half time (ns)", c.half_t, 37.5, 1e-9);
         near("slow slew: half-time difference (ps)", c.half_diff_ps, 3.75, 1e-9);
         check(c.step_diff_pct >= 25 - 1e-9, "slow slew: step_diff_pct >= 25", c.step_diff_pct, 25);
     }
@@ -69,7 +70,20 @@ int main() {
         near("dither: model p-p (ps)", c.set_m.pp, 1.0, 1e-12);
         near("dither: transistor p-p (ps)", c.set_t.pp, 2.0, 1e-12);
     }
-    // 5. the transistor codes file: bits in volts, a passing code shorter than 200 ps ignored, converted through
+    // 5. a run that holds code (0,0) before the preset is loaded: the trajectory starts at the preset
+    {
+        auto f = [](int k) { return k < 15 ? slew(k, 1) : (k % 3 == 0 ? 1.0 : 0.0); };
+        std::vector<double> t, v; std::vector<int> l;
+        for (int i = 0; i < 170; ++i) {
+            t.push_back(2.5 * i);
+            v.push_back(i < 10 ? -140.0 : i < 14 ? 15.0 : f(i - 13));
+            l.push_back(i >= 70);
+        }
+        const Traj a = traj_from_samples(t, v, l), b = make(f);
+        near("preset jump: start error (ps)", a.e0, 15, 1e-12);
+        near("preset jump: against the same run without it", compare(a, b).step_diff_pct, 0, 1e-9);
+    }
+    // 6. the transistor codes file: bits in volts, a passing code shorter than 200 ps ignored, converted through
     //    the fit's line delays
     {
         Fit fit;
@@ -101,8 +115,8 @@ int main() {
         near("codes file: preset error (ps)", t.e0, line.delay(true, 3, 10) - 312.5, 1e-9);
         check(t.e.size() == 10, "codes file: ten changes (the glitch ignored)", double(t.e.size()), 10);
         near("codes file: last error (ps)", t.e.back(), line.delay(true, 3, 0) - 312.5, 1e-9);
-        near("codes file: first change at 0 ns", t.t.front(), 0, 1e-9);
-        near("codes file: lock (ns after the first change)", t.t_lock, 60 - 10, 0.06);
+        near("codes file: first change one interval (2.5 ns) after the start", t.t.front(), 2.5, 1e-9);
+        near("codes file: lock (ns after the start)", t.t_lock, 60 - 10 + 2.5, 0.06);
     }
     std::printf("failures = %d\n", failures);
     return failures ? 1 : 0;
