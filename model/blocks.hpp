@@ -33,8 +33,8 @@ struct Fit {
     double sampler_offset = 0;      // skew (d - clk) at which early flips; early = ph8 high at clk + offset
     double sampler_meta = 0.05;     // metastable window: a ph8 edge this close to the instant decides at random
     double sampler_resolve = 30;    // clk crossing to early crossing
-    double rx_rise = 0, rx_fall = 0;        // reference crossing to ph0
-    double div8_rise = 0, div8_fall = 0;    // ph0 rising crossing to clk_dll's edges
+    double rx_rise = 0, rx_fall = 0;        // reference crossing to ck (ibuf, a cell, takes ck to ph0)
+    double div8_rise = 0, div8_fall = 0;    // ck's rising crossing to clk_dll's edges
     double sel_switch = 0;          // pb's fall to pa switching to the new half (tflop + 2:1)
     double sel_ring = 0;            // pb's fall to the ring's last select settling
     double sel_path = 0;            // ph k to pa
@@ -170,8 +170,8 @@ struct Sampler {
     }
 };
 
-// ---- The divide-by-8 (ripple of three toggle stages on ph0's rising edges): clk_dll toggles on every fourth
-// rising edge of ph0, with the fitted delay; the reset restarts the count from all ones; a stopped ph0 holds it.
+// ---- The divide-by-8 (ripple of three toggle stages on ck's rising edges): clk_dll toggles on every fourth
+// rising edge of ck, with the fitted delay; the reset restarts the count from all ones; a stopped ck holds it.
 struct Div8 {
     int count = 7;
     // A rising ph0 edge: returns +1 or -1 for a clk_dll edge to schedule (rise or fall), 0 for none.

@@ -1,5 +1,5 @@
-// HESPER event-driven model: a queue of edges (reference, ph0..ph8, sampler decisions, clk_dll, clk_reg, code and
-// selector changes) around the Verilated hesper_logic, with the blocks of blocks.hpp fitted at one corner.
+// HESPER event-driven model: a queue of edges (reference, ck, ph0..ph8, sampler decisions, clk_dll, clk_reg, code
+// and selector changes) around the Verilated hesper_logic, with the blocks of blocks.hpp fitted at one corner.
 // Times are in ps.
 #pragma once
 
@@ -30,7 +30,7 @@ struct Pulse { double rise, fall; };
 
 class Sim {
 public:
-    enum Kind { REF, PH, DECIDE, EARLY, DLL, REG, CODE, SEL, RESET };
+    enum Kind { REF, CK, PH, DECIDE, EARLY, DLL, REG, CODE, SEL, RESET };
     struct Ev { double t; uint64_t seq; int kind, a, b; double x; };
     struct Later { bool operator()(const Ev& x, const Ev& y) const { return x.t != y.t ? x.t > y.t : x.seq > y.seq; } };
 
@@ -98,6 +98,7 @@ private:
     void handle(const Ev& e) {
         switch (e.kind) {
         case REF: on_ref(e); break;
+        case CK: on_ck(e); break;
         case PH: on_ph(e); break;
         case DECIDE: push(std::max(t_, e.x + fit_.sampler_resolve), EARLY, smp_.decide(e.x, ph8_edges_, ph8_level0_), 0); break;
         case EARLY: m_->early = e.a; eval(); break;
@@ -113,46 +114,52 @@ private:
     void on_ref(const Ev& e) {
         if (e.a == 2) {                        // stop: legs settle to the common mode; the receiver rests low
             ref_on_ = false; ++ref_gen_;
-            if (ref_level_) { ref_level_ = 0; push(t_ + fit_.rx_fall, PH, 0, 0); }
+            if (ref_level_) { ref_level_ = 0; push(t_ + fit_.rx_fall, CK, 0, 0); }
             return;
         }
         if (e.a == 3) { ref_on_ = true; ++ref_gen_; push(t_, REF, 1, ref_gen_); return; }
         if (e.b != ref_gen_ || !ref_on_) return;
         ref_level_ = e.a;
-        push(t_ + (e.a ? fit_.rx_rise : fit_.rx_fall), PH, 0, e.a);
+        push(t_ + (e.a ? fit_.rx_rise : fit_.rx_fall), CK, e.a, 0);
         push(t_ + T_ / 2, REF, !e.a, ref_gen_);
     }
 
-    // ---- the line: each cell passes an edge with its delay at the code it holds when the edge enters; an edge
-    // that would overtake the one before it on the same tap cancels both (the pulse is swallowed).
+    // ---- ck (the receiver's output): the divider's clock and ibuf's input; ibuf is a cell like the line's.
+    void on_ck(const Ev& e) {
+        if (ck_ == e.a) return;
+        ck_ = e.a;
+        if (ck_ && !div_reset_) {
+            const int d = div_.clock();
+            if (d) push(t_ + (d > 0 ? fit_.div8_rise : fit_.div8_fall), DLL, d > 0 ? 1 : 0, 0);
+        }
+        pass_cell(0, ck_);
+    }
+    // A cell passes an edge to tap j with its delay at the code it holds when the edge enters. Inertial: an input
+    // pulse that ends before the cell has passed its leading edge (shorter than the cell's delay) is swallowed.
+    void pass_cell(int j, int v) {
+        if (last_seq_[j] != 0) {
+            cancelled_.insert(last_seq_[j]);
+            last_seq_[j] = 0;
+            ++swallowed;
+        } else {
+            last_seq_[j] = push(t_ + line_.cell(v, c_line_, f_line_), PH, j, v);
+        }
+    }
+
+    // ---- the line: ph0 (ibuf's output) .. ph8
     void on_ph(const Ev& e) {
         const int j = e.a, v = e.b;
         if (cancelled_.erase(e.seq)) return;
         if (e.seq == last_seq_[j]) last_seq_[j] = 0;   // delivered
         if (ph_[j] == v) return;
         ph_[j] = v;
-        if (j < 8) {
-            // Inertial: an input pulse that ends before the cell has passed its leading edge (shorter than the
-            // cell's delay) is swallowed with it.
-            if (last_seq_[j + 1] != 0) {
-                cancelled_.insert(last_seq_[j + 1]);
-                last_seq_[j + 1] = 0;
-                ++swallowed;
-            } else {
-                last_seq_[j + 1] = push(t_ + line_.cell(v, c_line_, f_line_), PH, j + 1, v);
-            }
-        }
+        if (j < 8) pass_cell(j + 1, v);
         if (j == 8) {
             ph8_edges_.push_back({t_, v});
             if (ph8_edges_.size() > 8) { ph8_level0_ = ph8_edges_.front().second; ph8_edges_.erase(ph8_edges_.begin()); }
         }
-        if (j == 0 && v) {                     // sampler clock and divider clock
+        if (j == 0 && v)                       // the sampler's clock
             push(t_ + std::max(0.0, fit_.sampler_offset) + fit_.sampler_meta + 0.001, DECIDE, 0, 0, t_);
-            if (!div_reset_) {
-                const int d = div_.clock();
-                if (d) push(t_ + (d > 0 ? fit_.div8_rise : fit_.div8_fall), DLL, d > 0 ? 1 : 0, 0);
-            }
-        }
         if (j == sel_k_ || j == ((sel_k_ + 1) & 7)) update_pa();
     }
 
@@ -233,6 +240,7 @@ private:
     double t_ = 0;
     int ref_gen_ = 0, ref_level_ = 0;
     bool ref_on_ = true, div_reset_ = true;
+    int ck_ = 0;
     int ph_[9] = {};
     uint64_t last_seq_[9];
     std::set<uint64_t> cancelled_;

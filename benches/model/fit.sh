@@ -7,8 +7,8 @@
 #            (every band at fine 0 and 8, and a few others): delays per code, rise and fall
 #   pulse    the line at the code nearest one period passing isolated pulses of 15 to 100 ps (width at ph0, ph8)
 #   sampler  the sampler between two delay cells at that code (aperture offset, resolve time)
-#   rx       the receiver bench (delays, rise and fall)
-#   div8     a short deck: ph0-like clock into hesper_div8, rising clock edge to clk_dll edges
+#   fe       the receiver on the reference driving ck into hesper_div8 and ibuf (a cell): its delays, rise and
+#            fall, and the divider's, ck's rising edge to clk_dll's edges
 #   select   the select bench (pb's fall to pa switching, ring settling, path delay)
 #   deskew   the deskew bench (delay at codes 0 and 31)
 source benches/lib.sh
@@ -167,45 +167,50 @@ read -r SMP_OFF SMP_RES SMP_BAD < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{p
 [ "$SMP_RES" != "0.00" ] || die "the sampler run never changed its decision"
 echo "fit: sampler flip $SMP_OFF ps, resolve $SMP_RES ps, non-monotonic $SMP_BAD" >&2
 
-# ---- rx, select, deskew: the blocks' own benches, each in its folder
-sub_bench rx benches/rx/run.sh
-sub_bench select benches/select/run.sh
-sub_bench deskew benches/deskew/run.sh
-
-# ---- div8: a clock with a delay cell's edges (two inverters from a 20 ps ramp), reset released after 1 ns
-mkdir -p "$TOP/fit_div8"
-cat > "$TOP/fit_div8/div8.body" <<'DECK'
-* div8 delay: rising clock crossing to each output crossing
-Vdd vdd 0 {vdd}
-Vci ci 0 pulse(0 {vdd} 100p 20p 20p 136.25p 312.5p)
-Vrb rstb 0 pwl(0 0 1n 0 1.02n {vdd})
-NC1n cm ci 0 0 nmos_lvt nfin=2
-NC1p cm ci vdd vdd pmos_lvt nfin=2
-NC2n clk cm 0 0 nmos_lvt nfin=4
-NC2p clk cm vdd vdd pmos_lvt nfin=4
-Cw1 cm 0 {wire*cscale}
-Cw2 clk 0 {wire*cscale}
-XD clk rstb out vdd 0 hesper_div8
-* the logic's clock input and its wire
-Nlo 0 out 0 0 nmos_lvt nfin=2 l=21n
-Nlp vdd out vdd vdd pmos_lvt nfin=2 l=21n
-Cw3 out 0 {wire*cscale}
-.option klu
-.control
-tran 1p 12n uic
-set wr_singlescale
-set wr_vecnames
-wrdata div8_fit.dat v(clk) v(out)
-echo hesper_done
-.endc
-.end
-DECK
+# ---- front end: the receiver on the reference (differential, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges,
+# 50 Ohm and 2 fF a leg) driving ck, which clocks hesper_div8 and drives ibuf (a delay cell at the code nearest a
+# period) into ph0 with a tap's load; the divider's reset is released after 1 ns. Delays: the reference's
+# crossing to ck's, rise and fall; ck's rise to clk_dll's edges.
+mkdir -p "$TOP/fit_fe"
+awk -v lc="$LC" -v lf="$LF" 'BEGIN {
+    printf "* front end at code (%d,%d); supply and code bits ramp up in 200 ps (uic)\n", lc, lf
+    printf ".option klu\nVdd vdd 0 pwl(0 0 200p {vdd})\n"
+    split("c0 c1 c2 f0 f1 f2 f3", bn, " ")
+    for (b = 1; b <= 7; b++) {
+        v = (b <= 3) ? int(lc / 2^(b-1)) % 2 : int(lf / 2^(b-4)) % 2
+        printf "V%s %ss 0 %s\nR%s %ss %s 1k\n", bn[b], bn[b], v ? "pwl(0 0 200p {vdd})" : "0", bn[b], bn[b], bn[b]
+    }
+    printf "Vsp sp 0 pulse({vdd/2-0.25} {vdd/2+0.25} 500p 20p 20p 136.25p 312.5p)\n"
+    printf "Vsn sn 0 pulse({vdd/2+0.25} {vdd/2-0.25} 500p 20p 20p 136.25p 312.5p)\n"
+    printf "Rsp sp refp 50\nRsn sn refn 50\nCpp refp 0 2f\nCpn refn 0 2f\n"
+    printf "Vrb rstb 0 pwl(0 0 1n 0 1.02n {vdd})\n"
+    printf "XRX refp refn vdd ck vdd 0 hesper_rx\nCwck ck 0 {wline*cscale}\n"
+    printf "XDIV ck rstb dll vdd 0 hesper_div8\nCwdl dll 0 {wire*cscale}\n"
+    printf "Nlo 0 dll 0 0 nmos_lvt nfin=2 l=21n\nNlp vdd dll vdd vdd pmos_lvt nfin=2 l=21n\n"
+    printf "XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell\nCw0 ph0 0 {wline*cscale}\n"
+    printf "XN ph0 ph1 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell\nCw1 ph1 0 {wline*cscale}\n"
+    printf "Nl0n 0 ph0 0 0 nmos_lvt nfin=2 l=21n\nNl0p vdd ph0 vdd vdd pmos_lvt nfin=2 l=21n\n"
+    printf "Nl1n 0 ph1 0 0 nmos_lvt nfin=2 l=21n\nNl1p vdd ph1 vdd vdd pmos_lvt nfin=2 l=21n\n"
+    printf ".tran 1p 12n uic\n"
+    printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fe_fit.dat v(ck) v(dll)\necho hesper_done\n.endc\n.end\n"
+}' > "$TOP/fit_fe/fe.body"
 (
-    SIGNOFF_DIR="$TOP/fit_div8"; hesper_init
-    hesper_deck "$TOP/fit_div8/div8_fit.sp" "$TOP/fit_div8/div8.body"
-    hesper_run "$TOP/fit_div8/div8_fit.sp"
-) || die "the div8 run of the fit failed"
-# delay from the last clk rise before each out edge (after the reset release), rise and fall averaged apart
+    SIGNOFF_DIR="$TOP/fit_fe"; hesper_init
+    hesper_deck "$TOP/fit_fe/fe.sp" "$TOP/fit_fe/fe.body"
+    hesper_run "$TOP/fit_fe/fe.sp"
+) || die "the front-end run of the fit failed"
+# receiver: the reference's crossings are at 510 ps + k T (rising) and + T/2 (falling); from the fourth cycle on
+read -r RX_R RX_F < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" '
+    NR == 1 { next }
+    { t = $1 * 1e12
+      if (NR > 2) {
+          if (p < h && $2 >= h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 510) / 312.5); if (k >= 3) { sr += x - (510 + 312.5 * k); nr++ } }
+          if (p >= h && $2 < h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 666.25) / 312.5); if (k >= 3) { sf += x - (666.25 + 312.5 * k); nf++ } }
+      }
+      p = $2; pt = t }
+    END { if (nr < 10 || nf < 10) exit 1; printf "%.4f %.4f\n", sr / nr, sf / nf }' "$TOP/fit_fe/fe_fit.dat") \
+    || die "the front-end run gave too few ck edges"
+# divider: from the last ck rise before each clk_dll edge (after the reset release)
 read -r DIV_R DIV_F NDIV < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" '
     NR == 1 { next }
     { t = $1; c = $2; o = $3
@@ -218,7 +223,12 @@ read -r DIV_R DIV_F NDIV < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/
       }
       pt = t; pc = c; po = o; n++ }
     END { if (nr < 2 || nf < 2) exit 1; printf "%.4f %.4f %d\n", sr / nr * 1e12, sf / nf * 1e12, nr + nf }' \
-    "$TOP/fit_div8/div8_fit.dat") || die "the div8 run gave no output edges"
+    "$TOP/fit_fe/fe_fit.dat") || die "the front-end run gave no clk_dll edges"
+echo "fit: receiver $RX_R / $RX_F ps, divider $DIV_R / $DIV_F ps" >&2
+
+# ---- select, deskew: the blocks' own benches, each in its folder
+sub_bench select benches/select/run.sh
+sub_bench deskew benches/deskew/run.sh
 
 # ---- the fit file
 tbl="$TOP/fit_line/table.txt"
@@ -251,8 +261,8 @@ read -r D0R D0F < <(row 0 0)
     echo "sampler_resolve_ps = $SMP_RES"
     # the metastable window is bounded by the sweep's skew step; a non-monotonic sweep widens it to 0.3 ps
     echo "sampler_meta_ps = $([ "$SMP_BAD" = 0 ] && echo 0.1 || echo 0.3)"
-    echo "rx_delay_rise_ps = $(fig rx delay_ps)"
-    echo "rx_delay_fall_ps = $(fig rx delay_fall_ps)"
+    echo "rx_delay_rise_ps = $RX_R"
+    echo "rx_delay_fall_ps = $RX_F"
     echo "div8_delay_rise_ps = $DIV_R"
     echo "div8_delay_fall_ps = $DIV_F"
     echo "sel_switch_ps = $(fig select switch_delay_ps)"
