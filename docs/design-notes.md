@@ -157,6 +157,25 @@ each block came from this cost.
   the divider's pin stopped ngspice (fix: a two-inverter driver); operating points failed at ff (fix: `uic` and a
   supply ramp).
 
+- **The sampler read 2.4 to 3.1 ps early inside the loop (R15)** while its own bench, with equal drivers, gave
+  0.05 ps. Cause: ph0 came from the receiver's output inverter with four loads and ph8 from a cell with one, so
+  their edges differed, and ph8's edge also moves with the code (the banks sit on the cell's output node). Fix:
+  the receiver drives ck, and ibuf, a replica of the delay cell at the same codes, drives ph0, so that ph0 and ph8
+  come from the same stage with the same banks at every code; hesper_dline gives every tap the same load as ph0
+  (cell input, selector input, sampler input: a dummy of the sampler's d pin, n6/p2, on ph1..ph7 and dummies of a
+  cell and a selector input on ph8), and the divider moves to ck. With the real drivers the sampler's own
+  asymmetry then showed: flip at -0.45 ps at (0,0), tt (d had to lead), from d's dummy alone; a clk dummy of
+  nfin 2/2 moves it to 0.00 ps (scan at (0,0), tt: d 1/1 alone -0.33, d 1/1 + clk 1/1 -0.20). 36 transistors
+  added to the DLL (ibuf 18, tap dummies 16, clk dummy 2). Runs: `signoff sim signoff/hesper.toml sampler`, worst
+  |flip| over (0,0), (7,15) and the code nearest a period: SAMPLER_RESULTS.
+- **The sampler bench's first cut missed its flips at the longest code:** the line's first three edges come up
+  to 3.7 ps off its steady delay, so a calibration over cycles 1..3 and sweeps with 2 or 3 settling cycles put
+  the fine sweep 1.2 ps off its window. Fix: calibration over cycles 4..7, 5 settling cycles, and the fine sweep
+  centred on the coarse flip in the schedule's own terms.
+- **KLU stopped the sampler bench at start-up** ("timestep too small" on the ideal source of a driver cell's
+  input, or of a code bit, at 165 to 190 ps) at (3,9), tt. Fix: the d ramp through 100 ohm and the code bits
+  through 1 kohm, as real drivers have.
+
 ## Output path (hesper_ogate, hesper_dskew, hesper_obuf)
 
 - **Deskew loads of one type** (pmos gate caps on the code line) load only the lower part of the swing: duty error
@@ -176,6 +195,32 @@ each block came from this cost.
   the pulse stays whole (157.7 ps, its fall 8.8 ps after the input's), and with the input stopped low en2
   falls 32.5 ps after clr (ogate bench, tt). A clear can no longer act on an input stopped high; the clock
   path stops low.
+
+## Code drivers (hesper_cdrv) and code changes under a running clock (codestep bench)
+
+hesper_cdrv drives the line's c[2:0] f[3:0] and the deskew's d[4:0]: a static latch a bit, transparent while
+clk_dll is low, then an output inverter sized to the bit's load (100 devices). The codestep bench moves the
+line's carry (band 3 fine 15 <-> band 4 fine 3) and deskew 15 <-> 16 with a 40 ps logic skew, both orders, the
+release swept over 8 instants of the period for each kind, and reads clk_smp after psel, gate, deskew and obuf.
+
+- **Skewed bits without retiming:** with the latches held transparent (the bench's deck with clk_dll tied low,
+  scratch run at tt), the shortest period was 295.4 ps and the shortest pulse 134.5 ps: a carry passing
+  coarse 7 or 0 for 40 ps moves the edge in flight by up to 17 ps. Fix: the latches release every bit at
+  clk_dll's fall.
+- **Latch stages scaled with the load** (TG and latch inverter a fixed fraction of the output inverter): the
+  1-fin stages of the small bits fought their keepers, and the bits reached the loads 47 to 77 ps after the
+  release; deskew 16 -> 15 with d4 15 ps ahead gave a 300.9 ps period (codestep, tt, first cut). Fix: one latch
+  stage for every bit (3-fin TG, 6-fin inverter; c1 and c2 larger), output inverters tuned to the load.
+- **Which edge leads:** with the bits within 2-5 ps of each other, a falling lead still gave 303.9 ps and a
+  rising lead 309.4 ps (scratch, tt, 4 events): a pmos load on a code line conducts only when the line is
+  |Vtp| above the node, so rising bits switch their loads late and falling bits early. Fix: p-strong output
+  inverters, so the rising bits lead by 3-5 ps.
+- **The deskew line's complement inverters** (1 fin) put b4 up to 40 ps behind d4 (b4 drives 26 fins of
+  112 nm). Fix: 1/2, 2/3, 3/5 fins for b2, b3, b4 (hesper_dskew), which switch within 5-8 ps of each other.
+- **Not met yet:** the full codestep run at tt gives 304.9 ps against 309.5 ps (T minus a 3 ps fine LSB); the
+  shortest pulse is 143.3 ps (at least 125 ps). The remaining error is charge: the switched loads' channel charge
+  moves into the nodes an edge is crossing, and a 0.7 V swing on a coarse bank (up to 60% of a node's load) is
+  not cancelled by a few ps of difference between the bits. On the pending list.
 
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
