@@ -39,6 +39,7 @@ struct Fit {
     double sel_ring = 0;            // pb's fall to the ring's last select settling
     double sel_path = 0;            // ph k to pa
     double dskew_min = 0, dskew_max = 0;    // deskew delay at codes 0 and 31
+    bool code_latch = false;        // code drivers latch the codes and release them at clk_dll's fall
 
     // L and L^2 - sum w^2 of a code, per edge.
     void load_terms(bool rise, int c, int fc, double& L, double& X) const {
@@ -119,6 +120,7 @@ struct Fit {
         f.sel_path = num("sel_path_ps");
         f.dskew_min = num("deskew_min_ps");
         f.dskew_max = num("deskew_max_ps");
+        f.code_latch = kv.count("code_latch") && num("code_latch") != 0;
         if (!(f.d0_rise > 0 && f.d0_fall > 0)) throw std::runtime_error("fit " + path + ": no line delay");
         if (f.pulses.empty()) throw std::runtime_error("fit " + path + ": no line pulse widths");
         f.fit_interaction();

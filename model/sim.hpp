@@ -22,8 +22,9 @@ enum : int { A_CTRL = 0x0, A_PRE = 0x1, A_SHIFT = 0x4, A_STATUS = 0x7 };
 enum : int { RUN = 1, LOAD = 2, RX_EN = 4, COLD = 16 };
 enum : int { ST_LOCK = 1 << 0, ST_REF_LOST = 1 << 6, ST_RANGE_FAIL = 1 << 7, ST_SEQ = 1 << 12 };
 
-// Code bridge: a clk_dll edge to the line's code bits, the transistor loop deck's bridges (10 ps into the
-// logic, 15 ps ramps out, taken at their middle).
+// Code path: a clk_dll edge to the line's code bits, the transistor loop deck's bridges (10 ps into the logic,
+// 15 ps ramps out, taken at their middle). With code drivers that latch the codes (fit: code_latch = 1), the codes
+// the logic moved after clk_dll's rise reach the line this long after its fall.
 constexpr double CODE_DELAY = 10 + 1 + 7.5;
 
 struct Pulse { double rise, fall; };
@@ -102,7 +103,11 @@ private:
         case PH: on_ph(e); break;
         case DECIDE: push(std::max(t_, e.x + fit_.sampler_resolve), EARLY, smp_.decide(e.x, ph8_edges_, ph8_level0_), 0); break;
         case EARLY: m_->early = e.a; eval(); break;
-        case DLL: m_->clk_dll = e.a; eval(); if (e.a) on_dll_rise(); break;
+        case DLL:
+            m_->clk_dll = e.a; eval();
+            if (e.a) on_dll_rise();
+            else if (fit_.code_latch && (c_out_ != c_line_ || f_out_ != f_line_)) push(t_ + CODE_DELAY, CODE, c_out_, f_out_);
+            break;
         case REG: on_reg(e.a); break;
         case CODE: c_line_ = e.a; f_line_ = e.b; break;
         case SEL: sel_k_ = (sel_k_ + 1) & 7; ++steps; update_pa(); break;
@@ -190,7 +195,7 @@ private:
     void outputs() {
         if (m_->coarse != c_out_ || m_->fine != f_out_) {
             c_out_ = m_->coarse; f_out_ = m_->fine;
-            push(t_ + CODE_DELAY, CODE, c_out_, f_out_);
+            if (!fit_.code_latch) push(t_ + CODE_DELAY, CODE, c_out_, f_out_);
         }
         const bool rr = !m_->rst_ring;
         if (rr != sel_.reset) { sel_.set_reset(rr); if (rr) { sel_k_ = 0; } update_pa(); }

@@ -271,5 +271,7 @@ read -r D0R D0F < <(row 0 0)
         "$TOP/fit_select/stderr.txt" || die "the select run printed no path delay")"
     echo "deskew_min_ps = $(fig deskew delay_min_ps)"
     echo "deskew_max_ps = $(fig deskew delay_max_ps)"
+    # the codes reach the line through latching code drivers when the parent holds them
+    echo "code_latch = $(grep -qiE '^X[^*]* hesper_cdrv\b' spice/hesper_top.sp && echo 1 || echo 0)"
 } > "$FIT"
 echo "fit: $FIT written" >&2
