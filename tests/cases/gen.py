@@ -326,7 +326,7 @@ def gen_rxs(d):
 # ---- div8.cpp -------------------------------------------------------------------------------------------------
 
 def gen_div8(d, name, ratio=8, stop_pulse=None, droops=(0.0, 0.0, 0.0, 0.0), reset_high=True, i_in=20e-6):
-    """ph0 runs at T from 0.2 ns in five runs (40, 12, 12, 12, 70 cycles) parted by four stops of 2 ns, held low,
+    """The divider's clock (written as v(ph0) and as v(ck)) runs at T from 0.2 ns in five runs (40, 12, 12, 12, 70 cycles) parted by four stops of 2 ns, held low,
     high, low, high. out toggles 30 ps after every (ratio/2)-th rise after the reset's release (0.5 ns)."""
     runs, stop_len, kinds = [40, 12, 12, 12, 70], 2e-9, "LHLH"
     rises, falls, sched, t = [], [], [], 0.2e-9
@@ -379,7 +379,8 @@ def gen_div8(d, name, ratio=8, stop_pulse=None, droops=(0.0, 0.0, 0.0, 0.0), res
     rstb = steps(0.0, [(0.5e-9, VDD)])
     tend = t + T
     idd = steps(i_in, [])
-    write(os.path.join(d, name + ".txt"), tend, [("v(ph0)", ph0), ("v(out)", out), ("v(rstb)", rstb), ("idd", idd)])
+    write(os.path.join(d, name + ".txt"), tend,
+          [("v(ph0)", ph0), ("v(ck)", ph0), ("v(out)", out), ("v(rstb)", rstb), ("idd", idd)])
     with open(os.path.join(d, name + "_sched.txt"), "w") as f:
         for kind, a, b in sched:
             f.write("stop %s %.6e %.6e\n" % (kind, a, b))
@@ -805,6 +806,75 @@ def gen_deskews(d):
     garble(os.path.join(d, "dsk_a.txt"), os.path.join(d, "dsk"))
 
 
+# ---- codestep.cpp ---------------------------------------------------------------------------------------------
+
+CS_LBITS = ["c2", "c1", "c0", "f3", "f2", "f1", "f0"]
+CS_DBITS = ["d4", "d3", "d2", "d1", "d0"]
+CS_DELAY = {"c2": 20e-12, "c1": 25e-12, "c0": 22e-12, "f3": 30e-12, "f2": 21e-12, "f1": 28e-12, "f0": 26e-12,
+            "d4": 20e-12, "d3": 35e-12, "d2": 22e-12, "d1": 24e-12, "d0": 21e-12}
+CS_RAMP = {"f1": 30e-12, "d3": 25e-12}
+
+
+def gen_codestep(d, name, nev=8, early_bit=None, stuck_bit=None, delay=None):
+    """The codestep bench's events (T, P = 8.2825 T, TK0 = 1.5 ns + P): event j's new code is released 4 T after
+    TK0 + j P (both words from 0 to A at event -1; then line A -> B, deskew A -> B, line B -> A, deskew B -> A).
+    Each changing bit crosses mid-swing CS_DELAY after the release with a 20 ps ramp (CS_RAMP where given).
+    clk_smp runs at T from 0.2 ns; its rises move 6 ps earlier from the first rise after event 3's release and
+    4 ps later from event 6's; the high phase after event 5's release is 3 ps short.
+    early_bit: (event, bit) moving 100 ps before its release; stuck_bit: (event, bit) that never moves there;
+    delay: bits whose delay differs from CS_DELAY."""
+    dl = dict(CS_DELAY, **(delay or {}))
+    P = 8.2825 * T
+    tk0 = 1.5e-9 + P
+    tend = tk0 + nev * P + 0.5e-9
+    la, lb, da, db = "0111111", "1000011", "01111", "10000"
+    words = {b: "0" for b in CS_LBITS + CS_DBITS}
+    changes = {b: [] for b in CS_LBITS + CS_DBITS}
+    evs = [(-1, 0, "0" * 7, la), (-1, 1, "0" * 5, da)]
+    for j in range(nev):
+        k = j % 4
+        evs.append((j, k, (la, da, lb, db)[k], (lb, db, la, da)[k]))
+    for j, k, frm, to in evs:
+        bits = CS_LBITS if k in (0, 2) else CS_DBITS
+        rel = tk0 + j * P + 4 * T
+        for b, x, y in zip(bits, frm, to):
+            if x == y or (j, b) == stuck_bit:
+                continue
+            t = rel + dl[b] - (100e-12 if (j, b) == early_bit else 0.0)
+            changes[b].append((t, VDD if y == "1" else 0.0))
+    sigs = []
+    for b in CS_LBITS + CS_DBITS:
+        sg = Sig(0.0)
+        for t, v in changes[b]:
+            sg.ramp(t, v, CS_RAMP.get(b, 20e-12))
+        sigs.append(("v(%s)" % b, sg))
+    rel = lambda j: tk0 + j * P + 4 * T
+    rises, falls, m, shift = [], [], 0, 0.0
+    while True:
+        r = 0.2e-9 + m * T
+        if r > rel(3) and shift == 0.0:
+            shift = -6e-12
+        if r > rel(6) and shift == -6e-12:
+            shift = -2e-12
+        r += shift
+        if r + T / 2 > tend - 20e-12:
+            break
+        h = T / 2 - (3e-12 if rel(5) < r < rel(5) + T else 0.0)
+        rises.append(r)
+        falls.append(h)
+        m += 1
+    clkdll = clock([tk0 + j * P for j in range(-1, nev)], P / 2)
+    write(os.path.join(d, name + ".txt"), tend, [("v(clk_smp)", clock(rises, falls)), ("v(clkdll)", clkdll)] + sigs)
+
+
+def gen_codesteps(d):
+    gen_codestep(d, "cs_ok")
+    gen_codestep(d, "cs_b", delay={"f3": 40e-12})
+    gen_codestep(d, "cs_early", early_bit=(2, "c2"))
+    gen_codestep(d, "cs_stuck", stuck_bit=(5, "d0"))
+    garble(os.path.join(d, "cs_ok.txt"), os.path.join(d, "cs"))
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -821,6 +891,7 @@ def main():
     gen_obufs(d)
     gen_stblocks(d)
     gen_deskews(d)
+    gen_codesteps(d)
 
 
 if __name__ == "__main__":
