@@ -178,10 +178,13 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Code changes are simulated with all bits switching at once.
      - high: a carry or deskew 15→16 passes through far codes, and a period can shrink by up to 22 ps.
      - Codes retimed beside their loads, or changed only while no edge is in flight; a stated bit skew in the
-       decks.
-     - A bench moving deskew 15→16 and the band 3→4 carry at that skew (the ``codestep`` bench): no period under
-       T - 1 LSB, no pulse under 125 ps.
-     - Not run yet.
+       decks. Built after CI-2: code drivers (``hesper_cdrv``, a latch a bit released at clk_dll's fall), not yet
+       in ``hesper_top``.
+     - A bench moving deskew 15→16 and the band 3→4 carry at that skew (the ``codestep`` bench, 40 ps of logic
+       skew, rows codestep_*): no period under T - 1 LSB, no pulse under 125 ps; measurement tests
+       ``codestep_*``.
+     - Not run in CI yet. A design run of the codestep bench at tt, outside CI: shortest period 304.9 ps against
+       309.5 (pending: codestep_period).
    * - R19
      - The loop decks still cannot fit a 40-minute corner.
      - medium: deck A about 410 ns and deck B 515-540 ns; CI would take 100 minutes.
@@ -239,7 +242,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Retime the codes in matched flops beside their loads, the deskew code changing only between output edges;
        a bit-to-bit skew limit for the routed logic.
      - Deskew 15→16 and band 3→4 simulated at that skew (the ``codestep`` bench, as R18).
-     - Still open; not run yet (pending: review2_case2).
+     - Still open: not run in CI yet; the design run of R18 still finds a 304.9 ps period (pending:
+       review2_case2).
    * - 2nd-3
      - Mismatch can cancel the receiver offset that keeps a lost reference quiet.
      - high: some parts would rest near the trip point and chatter while the reference is lost.
