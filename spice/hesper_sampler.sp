@@ -1,4 +1,4 @@
-* hesper_sampler: StrongARM bang-bang sampler of ph8 (d) at ph0's rising edge (clk), then an SR latch (41 instances,
+* hesper_sampler: StrongARM bang-bang sampler of ph8 (d) at ph0's rising edge (clk), then an SR latch (43 instances,
 * against a budget of 30: the matching of the input pair and of the latch's N pair needs the parallel instances).
 * The pair compares d against clk itself (a matched complement): the clock that fires the tail also drives the
 * other input device, so when d and clk rise together the two sides see the same waveform and the decision is
@@ -41,12 +41,16 @@ NPr1 od clk vdd vdd pmos_lvt nfin=1 l=21n
 NPr2 oc clk vdd vdd pmos_lvt nfin=1 l=21n
 NPr3 a clk vdd vdd pmos_lvt nfin=1 l=21n
 NPr4 b clk vdd vdd pmos_lvt nfin=1 l=21n
-* dummy load on d: an idle inverter. Sized in the sampler bench so that, with clk and d driven alike, the flip
-* sits at zero skew at the pins (nfin 2/4, the plain gate-for-gate match, left -0.3 ps: the tail and the
-* precharge gates load clk less than their size says). Drawn as an inverter: a gate with source and drain tied
-* leaves BSIM-CMG's internal drain node singular in ngspice.
+* dummy load on d: an idle inverter, nfin 1 n / 3 p, sized with clk's dummy below. Drawn as inverters: a gate with
+* source and drain tied leaves BSIM-CMG's internal drain node singular in ngspice.
 NDn xd d vss vss nmos_lvt nfin=1 l=21n
 NDp xd d vdd vdd pmos_lvt nfin=3 l=21n
+* dummy load on clk: an idle inverter, nfin 2 / 2. Set in the sampler bench, with ph0 and ph8 from their real
+* drivers (a replica cell and cell 8), tt: with the d dummy alone the flip sat at -0.5 ps at (0,0) and (7,15) (d had
+* to lead); d 1/3 with clk 2/2 puts it at 0.00 ps at (0,0) (d 1/1 with clk 1/1: -0.20 ps; d 1/1 alone: -0.33 ps),
+* and within 0.1 ps at every code and corner. The tail, firing on clk, likely speeds the clk side's discharge.
+NCn xc clk vss vss nmos_lvt nfin=2 l=21n
+NCp xc clk vdd vdd pmos_lvt nfin=2 l=21n
 * buffers: the SR latch's input load depends on its state, which gave the sampler a 0.4 ps memory of its last
 * decision; minimum inverters isolate od and oc from it
 NBd odb od vdd vdd pmos_lvt nfin=1 l=21n
@@ -73,6 +77,7 @@ Cw6 eb vss {wire*cscale}
 Cw7 s1 vss {wire*cscale}
 Cw8 s2 vss {wire*cscale}
 Cw9 xd vss {wire*cscale}
+Cw12 xc vss {wire*cscale}
 Cw10 odb vss {wire*cscale}
 Cw11 ocb vss {wire*cscale}
 .ends hesper_sampler

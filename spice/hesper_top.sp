@@ -1,25 +1,31 @@
 * hesper_top: the HESPER clock path, analog blocks from the reference receiver to the 15 fF sampling load.
 * A parent: instances and the wire loads of the nets between blocks only. The self-test blocks (hesper_stcmp,
 * hesper_ladder, hesper_rcavg) hang on clk_smp beside this and are left out of the loop decks (architecture,
-* section 4). The receiver's output stage drives ph0 directly (no separate input buffer).
+* section 4).
+* ph0 and ph8 meet at the sampler with the same edge: ph0 comes from ibuf, a replica of the delay cell at the same
+* codes, and ph8 from cell 8, both with the same banks on their output node and the same load (hesper_dline
+* carries the dummies), so the two edges stay alike at every code and corner. The receiver drives ck: ibuf and
+* the divider's clock.
 *
 * Logic-side ports: codes c[2:0] f[3:0], deskew d[4:0], step_req, out_en, gate_clr, rstb_ring (active-low ring
 * and toggle-flop reset), rx_en; early and clk_dll back to the logic.
 .subckt hesper_top refp refn rx_en clk_smp early clk_dll rstb_div
 + c0 c1 c2 f0 f1 f2 f3 step_req rstb_ring out_en gate_clr d0 d1 d2 d3 d4 vdd vss
-Xrx    refp refn rx_en ph0 vdd vss hesper_rx
+Xrx    refp refn rx_en ck vdd vss hesper_rx
+Xibuf  ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 Xline  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dline
 Xsamp  ph0 ph8 early vdd vss hesper_sampler
-Xdiv   ph0 rstb_div clk_dll vdd vss hesper_div8
+Xdiv   ck rstb_div clk_dll vdd vss hesper_div8
 Xsel   ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 q qb pa pb vdd vss hesper_psel
 Xtfl   pa pb step_req rstb_ring q qb vdd vss hesper_tflop
 Xring  q rstb_ring s0 s1 s2 s3 s4 s5 s6 s7 vdd vss hesper_ring
 Xgate  pa out_en gate_clr pg vdd vss hesper_ogate
 Xdsk   pg pd d0 d1 d2 d3 d4 vdd vss hesper_dskew
 Xobuf  pd clk_smp vdd vss hesper_obuf
-* Tap loads: ph1..ph7 each see one selector input and ph8 the sampler's d input, each about one nfin=2 n+p gate
-* pair, so every cell of the line drives the same load.
+* Tap loads: ph0 sees cell 1, the selector's ph0 and the sampler's clk; ph1..ph7 a cell and a selector input and
+* ph8 the sampler's d, each with hesper_dline's dummies for the rest, so ibuf and every cell drive the same load.
 * Wire loads of the nets between blocks (ph1..ph8 are loaded inside hesper_dline).
+Cw_ck  ck vss {wline*cscale}
 Cw_ph0 ph0 vss {wline*cscale}
 Cw_ear early vss {wire*cscale}
 Cw_clk clk_dll vss {wire*cscale}

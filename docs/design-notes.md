@@ -164,10 +164,12 @@ each block came from this cost.
   come from the same stage with the same banks at every code; hesper_dline gives every tap the same load as ph0
   (cell input, selector input, sampler input: a dummy of the sampler's d pin, n6/p2, on ph1..ph7 and dummies of a
   cell and a selector input on ph8), and the divider moves to ck. With the real drivers the sampler's own
-  asymmetry then showed: flip at -0.45 ps at (0,0), tt (d had to lead), from d's dummy alone; a clk dummy of
-  nfin 2/2 moves it to 0.00 ps (scan at (0,0), tt: d 1/1 alone -0.33, d 1/1 + clk 1/1 -0.20). 36 transistors
-  added to the DLL (ibuf 18, tap dummies 16, clk dummy 2). Runs: `signoff sim signoff/hesper.toml sampler`, worst
-  |flip| over (0,0), (7,15) and the code nearest a period: SAMPLER_RESULTS.
+  asymmetry then showed: the sampler bench at tt flipped at -0.51 ps at (0,0) and -0.5 ps at (7,15) (d had to
+  lead) with d's dummy alone; a clk dummy of nfin 2/2 moves it to 0.00 ps (scratch scan at (0,0), tt: d 1/1
+  alone -0.33, d 1/1 + clk 1/1 -0.20). 36 transistors added to the DLL (ibuf 18, tap dummies 16, clk dummy 2).
+  Runs `signoff sim signoff/hesper.toml sampler --corner C`, flips at (0,0) / (7,15) / the code nearest a period:
+  tt -0.03 / -0.05 / -0.05 ps at (3,9); ss -0.03 / -0.07 / +0.08 ps at (1,8); ff +0.00 / -0.07 / -0.09 ps at
+  (5,5): aperture_offset_ps 0.05, 0.08 and 0.09 ps. Not yet run: the loop deck with this front end.
 - **The sampler bench's first cut missed its flips at the longest code:** the line's first three edges come up
   to 3.7 ps off its steady delay, so a calibration over cycles 1..3 and sweeps with 2 or 3 settling cycles put
   the fine sweep 1.2 ps off its window. Fix: calibration over cycles 4..7, 5 settling cycles, and the fine sweep
