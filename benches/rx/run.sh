@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# rx bench: hesper_rx on the 3.2 GHz reference (20 ps edges, common mode vdd/2, 0.5 V p-p a leg), loaded as ph0
-# is loaded in the DLL. Prints duty_err_pct, delay_ps (reference crossing to out), idle_out_v (out with the
+# rx bench: hesper_rx on the 3.2 GHz reference (20 ps edges, common mode vdd/2, 0.5 V p-p a leg, 50 ohm and 2 fF
+# a leg), loaded as ck is in hesper_top (the input buffer cell and the divider). Prints duty_err_pct, delay_ps (reference crossing to out), idle_out_v (out with the
 # reference lost, both legs at vdd/2), power_uw, the edges, en-off figures and the built-in offset from a DC sweep.
 source benches/lib.sh
 hesper_init
@@ -31,26 +31,59 @@ awk 'BEGIN {
     printf ")\n";
 }' > "$D/rx_wave.inc"
 
-LOAD='* ph0 load as drawn: first delay cell input (nfin 4+4); sampler clk (tail 2 + six input fins N, four precharge
-* fins P), div8 clk (4 N, 3 P), a psel input (2+2): together nfin 14 N + 9 P; and wire
-NLn1 l1 out 0 0 nmos_lvt nfin=4
-NLp1 l1 out vdd vdd pmos_lvt nfin=4
-NLn2 l2 out 0 0 nmos_lvt nfin=14
-NLp2 l2 out vdd vdd pmos_lvt nfin=9
-Cl1 l1 0 {1f*cscale}
-Cl2 l2 0 {1f*cscale}
-Cwo out 0 {0.6f*cscale}'
+# ck's load as drawn in hesper_top: the input buffer (a delay cell at the code nearest a period at tt, (3,9); its
+# output ph0 with a next-cell input, a selector input and the sampler's clk, 10 n + 6 p fins, as dummies) and the
+# divider's clock, all on their own supply vdl so that power_uw stays the receiver's; code bits through 1 kohm
+LOAD='Vc0 c0s 0 {vdd}
+Vc1 c1s 0 {vdd}
+Vc2 c2s 0 0
+Vf0 f0s 0 {vdd}
+Vf1 f1s 0 0
+Vf2 f2s 0 0
+Vf3 f3s 0 {vdd}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rf0 f0s f0 1k
+Rf1 f1s f1 1k
+Rf2 f2s f2 1k
+Rf3 f3s f3 1k
+XIB out ph0 c0 c1 c2 f0 f1 f2 f3 vdl 0 hesper_dcell
+Cwck out 0 {wline*cscale}
+Cwp0 ph0 0 {wline*cscale}
+NLcn l1 ph0 0 0 nmos_slvt nfin=4 l=30n
+NLcp l1 ph0 vdl vdl pmos_slvt nfin=4 l=30n
+NLsn l1 ph0 0 0 nmos_lvt nfin=10 l=21n
+NLsp l1 ph0 vdl vdl pmos_lvt nfin=6 l=21n
+Cwl1 l1 0 {wline*cscale}
+XPL ph0 vdl 0 hesper_pleg'
+DIV='XDIV out vdl dll vdl 0 hesper_div8
+Cwdl dll 0 {wire*cscale}'
+# the DC sweep's load: the input buffer's first inverter alone (a load draws no current at DC; the buffer's MOS
+# capacitors stopped the sweep with "timestep too small" where out crosses)
+DCLOAD='NLin l0 out 0 0 nmos_slvt nfin=4 l=30n
+NLip l0 out vdd vdd pmos_slvt nfin=4 l=30n
+Cwl0 l0 0 {wline*cscale}
+Cwck out 0 {wline*cscale}'
+# each reference leg reaches its pin through 50 ohm (a terminated line) and 2 fF of pin and wire
+SRC='Rsp sp refp {50*rscale}
+Rsn sn refn {50*rscale}
+Cpp refp 0 {2f*cscale}
+Cpn refn 0 {2f*cscale}'
 
 cat > "$D/rx_tran.body" <<BODY
 * rx transient: running, lost (legs at vdd/2), back, then en low
 Vdd vdd 0 {vdd}
+Vdl vdl 0 {vdd}
 Ven en 0 PWL(0 {vdd} 5.6n {vdd} 5.62n 0)
 .include $D/rx_wave.inc
 Vcm cm 0 {vdd/2}
-Ep refp cm wav 0 0.25
-En refn cm wav 0 -0.25
+Ep sp cm wav 0 0.25
+En sn cm wav 0 -0.25
+$SRC
 XRX refp refn en out vdd 0 hesper_rx
 $LOAD
+$DIV
 * (no KLU: with KLU, and with KLU and rshunt, this small deck met "timestep too small" at some sizes)
 .control
 tran 1p 6.5n
@@ -66,13 +99,15 @@ BODY
 cat > "$D/rx_dc.body" <<BODY
 * rx DC: differential input swept about the common mode vdd/2; out crosses vdd/2 at the built-in offset
 Vdd vdd 0 {vdd}
+Vdl vdl 0 {vdd}
 Ven en 0 {vdd}
 Vd dd 0 0
 Vcm cm 0 {vdd/2}
-Ep refp cm dd 0 0.5
-En refn cm dd 0 -0.5
+Ep sp cm dd 0 0.5
+En sn cm dd 0 -0.5
+$SRC
 XRX refp refn en out vdd 0 hesper_rx
-$LOAD
+$DCLOAD
 * a start point near the op and a 1 Tohm shunt on every node (0.7 pA at most): without them, gmin stepping
 * passes through a singular matrix (o1 floats at first) and the run's log reports it
 .nodeset v(xrx.o1)=0 v(xrx.nb)=0.55 v(xrx.sn)=0.05 v(xrx.sp)=0.6
@@ -87,8 +122,8 @@ echo hesper_done
 .end
 BODY
 
-hesper_deck "$D/rx_tran.sp" "$D/rx_tran.body"
-hesper_deck "$D/rx_dc.sp" "$D/rx_dc.body"
+hesper_deck "$D/rx_tran.sp" "$D/rx_tran.body" benches/line/taps.inc
+hesper_deck "$D/rx_dc.sp" "$D/rx_dc.body" benches/line/taps.inc
 hesper_run "$D/rx_tran.sp"
 hesper_run "$D/rx_dc.sp"
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
