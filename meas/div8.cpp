@@ -1,5 +1,5 @@
 // div8 bench measurement. Usage: div8 TRAN.txt SCHED.txt VDD
-// TRAN columns: v(ph0) v(out) v(rstb) idd. SCHED lines: "stop L|H t0 t1" (a stop's window: from 0.3 ns after the
+// TRAN columns: v(ck) v(out) v(rstb) idd. SCHED lines: "stop L|H t0 t1" (a stop's window: from 0.3 ns after the
 // last clock rise that can move out, to the clock's next edge), "seg k t_end", "tstop t".
 // Every out edge (50% crossing) is tied to the last clock rise before it; a divide-by-8 puts exactly 4 clock rises
 // between consecutive out edges, whatever stops lie between them.
@@ -28,7 +28,7 @@ int main(int argc, char** argv) try {
 
     const auto& t = w.t;
     const auto& out = w["v(out)"];
-    const auto ck = crossings(w, "v(ph0)", vdd / 2, +1);
+    const auto ck = crossings(w, "v(ck)", vdd / 2, +1);
     const auto oe = crossings(w, "v(out)", vdd / 2, 0, 0.6e-9);
     const auto ou = crossings(w, "v(out)", vdd / 2, +1, 0.6e-9);
     if (ck.size() < 100 || oe.size() < 30) throw std::runtime_error("too few clock or out edges");

@@ -4,8 +4,9 @@
 # 10 us each, 24 cycles after each. Prints ratio_ok and out_period_ps (the first run), stop_glitches (out edges
 # inside the stops), stop_droop_v (out's largest move inside a stop), resume_ok (every out edge, across the stops
 # too, comes exactly 4 clock rises after the last), reset_ok, power_uw.
-# The clock reaches the divider through two inverters, as ph0 comes from the receiver's output stage (an ideal PWL
-# corner on the clock pin made ngspice-45 stop with "timestep too small" on the first stage's P-stack node).
+# The clock reaches the divider through two inverters sized as the receiver's last two stages, loaded as ck is in
+# hesper_top (an ideal PWL corner on the clock pin made ngspice-45 stop with "timestep too small" on the first
+# stage's P-stack node).
 # Time step: while the clock runs, its PWL has a point every 10 ps, and each point is a breakpoint, so the step
 # stays at 10 ps or less there; into and out of each stop the points are 20, 40 .. 1280 ps apart, and inside a stop
 # the step may grow to 0.5 ns (a jump from 0.5 ns steps straight onto a clock edge also stopped ngspice).
@@ -63,15 +64,21 @@ cat > "$D/div8.body" <<BODY
 Vdd vdd 0 PWL(0 0 200p {vdd})
 .include $D/div8_clk.inc
 Vrst rstb 0 PWL(0 0 0.5n 0 0.52n {vdd})
-* ph0's driver (the receiver's output inverter, nfin 3/3) from the ideal clock, on its own supply
+* ck's driver, the receiver's gain stage and output inverter (nfin 2/2, then 3/3), from the ideal clock on their own
+* supply; ck also drives the input buffer cell as in hesper_top, here its first inverter (slvt 4 + 4 fins, 30 nm)
+* with the cell's inner node as a fixed 1.5 fF. (hesper_rx itself, its self-biased node nb, stopped ngspice with
+* "timestep too small" on the clock's first edge after a 100 ns stop held high, at tt.)
 Vdr vdr 0 PWL(0 0 200p {vdd})
 NB1n ckm clk 0 0 nmos_lvt nfin=2
 NB1p ckm clk vdr vdr pmos_lvt nfin=2
-NB2n ph0 ckm 0 0 nmos_lvt nfin=3
-NB2p ph0 ckm vdr vdr pmos_lvt nfin=3
+NB2n ck ckm 0 0 nmos_lvt nfin=3
+NB2p ck ckm vdr vdr pmos_lvt nfin=3
 Cwb1 ckm 0 {wire*cscale}
-Cwb2 ph0 0 {0.5f*cscale}
-XD ph0 rstb out vdd 0 hesper_div8
+Cwck ck 0 {wline*cscale}
+NIBn ibx ck 0 0 nmos_slvt nfin=4 l=30n
+NIBp ibx ck vdr vdr pmos_slvt nfin=4 l=30n
+Cibx ibx 0 {1.5f*cscale}
+XD ck rstb out vdd 0 hesper_div8
 * clk_dll's load: the logic's clock input and wire
 Cout out 0 {1f*cscale}
 * rshunt: 1 Tohm from every node to ground (0.7 pA at most, far under the devices' own leakage); without it the
@@ -82,7 +89,7 @@ tran 1p $TSTOP 0 0.5n uic
 let idd = -i(Vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata div8_tran.txt v(ph0) v(out) v(rstb) idd
+wrdata div8_tran.txt v(ck) v(out) v(rstb) idd
 echo hesper_done
 .endc
 .end
