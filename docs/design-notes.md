@@ -262,6 +262,44 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
 - **Deck cost:** deck A of 395 ns at 2.5 ps took 3533 s at tt and 3672 s at ss in CI-1, with the other benches
   running beside it, against the 30 minutes that the plan gives a loop bench.
 
+## The model (model/, benches/model/)
+
+`build/model/hesper_model` is an event queue of edges (reference, ck, ph0..ph8, sampler decisions, clk_dll,
+clk_reg, code and selector changes) around its own Verilator build of the logic; the blocks' equations are in
+`model/blocks.hpp`. `benches/model/fit.sh` fits them at one corner in the same run (line at code (0,0), each single
+bit and 23 check codes; isolated pulses through the line; the sampler between two cells; the receiver, divider
+and ibuf in one front-end deck; the select and deskew benches). The model bench (`signoff sim ... model`) takes
+about 4 minutes a corner at tt, nearly all of it ngspice.
+
+- **The fit first borrowed the sampler and receiver benches**, which were being rebuilt in the same tree: run
+  `model --corner tt` at 02:37 stopped in the sampler bench ("fine sweep at (7,15) failed"), the run at 02:55 in
+  the receiver bench's DC operating point, and the sampler bench at its three codes costs about 8 minutes alone.
+  Fix: the fit measures the sampler (clk and d each from a delay cell at the code nearest a period, as ibuf and
+  cell 8 drive them) and the front end (receiver into ck, which clocks the divider and feeds ibuf) in decks of
+  its own; only the select and deskew benches are still called.
+- **The pulse deck stopped at ss** ("Timestep too small ... trouble with node vf3#branch" at 0.32 ns, run `model
+  --corner ss` at 02:52): ideal voltage sources straight on the load banks from a zero state. Fix: supply and code
+  bits ramp up in 200 ps, and every code bit comes through 1 kOhm, as a logic driver's output would.
+- **The sampler sweep missed its flip** at tt (run of 02:44, "the sampler run gave no flip"): ph0 drove the next
+  cell and ph8 nothing, so the skew at the pins sat outside the -3..+3 ps swept at the sources. Fix: a dummy cell on
+  ph8 (both nets load alike, as in the DLL) and a sweep of -4..+4 ps in 0.1 ps steps.
+- **Bit weights alone missed the line by 1.7 ps** at (7,15) and 1.4 ps at (7,8) (tt, run of 02:47): two banks
+  together add less than their sum. Fix: D = D0 + L - q (L^2 - sum of w^2), L the sum of the set bits' weights,
+  q fitted on the check codes off the coarse pass; on the coarse pass (every band at fine 0 and 8) the fit is
+  within 0.19 ps at tt on that line, and within 0.86 ps (falling edges; 0.51 ps rising) on the line of the run of
+  02:58, whose banks add less regularly.
+- **Open: the model passes pulses that the line swallows.** A cell of the model drops a pulse shorter than its
+  own delay (39 ps at the lock code at tt); the line passes nothing under 55.5 ps at tt and 55.9 ps at ss (fit's
+  pulse deck). The stop-phase sweep's shortest pulse (39.6 ps at tt, model run of 02:58) is therefore one that
+  the transistors would most likely not deliver; the sweep's statement for the datasheet is the pulse width
+  against the stop time, not that figure.
+- **Open: step_diff_pct jumps with the threshold's place between codes.** Model against model (tt fit of the run of 02:58,
+  preset (3,13), the line moved by -1.6 to +1.6 ps): 0.11% from -1.6 to +0.8 ps, 15.6% at +1.2 ps and 19.5% at
+  +1.6 ps. Each trajectory is taken relative to its own settled mean, and a noiseless bang-bang loop settles at
+  the midpoint of the two codes that straddle its threshold, so a threshold that crosses a code moves that mean by
+  one LSB (3.3 ps, 22% of 15 ps at tt), and the rms over the slew with it. R6's ±0.3 LSB rerun at this tt fit moves
+  the figure by under 0.01 point; at a threshold near a code it would move it by up to about 20 points.
+
 ## Tests of the measurement programs (tests/meas)
 
 `make meastest` (`tests/meas/run.sh`) runs every program of `meas/` and the helpers of `meas/wave.hpp` on
