@@ -36,6 +36,32 @@ wd_cases=$(count '(pass|FAIL)' "$WD"); sq_cases=$(count '(pass|FAIL)' "$SQ")
 [ "$wd_cases" -gt 0 ] && [ "$sq_cases" -gt 0 ] || die "the bench ran no watchdog or no sequencer case"
 lat=$(sed -n 's/^wd_latency_ns = \([0-9.][0-9.]*\)$/\1/p' "$SIGNOFF_DIR/tb.log")
 [ -n "$lat" ] || die "the bench printed no detection latency (a stop was not detected)"
+# The self-test controller's and the frequency counter's unit benches (tb/hesper_st_tb.cpp, tb/hesper_freq_tb.cpp)
+# and the logic's reset test in Icarus (tests/reset/), each counted into failures and cases and printed apart.
+make unit > "$SIGNOFF_DIR/make_unit.log" 2>&1 || { tail -20 "$SIGNOFF_DIR/make_unit.log" >&2; die "make unit failed"; }
+for u in st freq; do
+    ulog="$SIGNOFF_DIR/${u}_tb.log"
+    [ -x "build/tb/hesper_${u}_tb" ] || die "build/tb/hesper_${u}_tb was not built"
+    "./build/tb/hesper_${u}_tb" > "$ulog" 2>&1 || { tail -20 "$ulog" >&2; die "the $u unit bench crashed"; }
+    uf=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$ulog")
+    uc=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$ulog")
+    [ -n "$uf" ] && [ -n "$uc" ] && [ "$uc" -gt 0 ] || die "the $u unit bench printed no failures/cases figures"
+    [ "$(grep -c '^FAIL ' "$ulog" || true)" = "$uf" ] || die "the $u unit bench's failures disagree with its FAIL lines"
+    grep '^FAIL ' "$ulog" || true
+    echo "${u}_failures = $uf"
+    echo "${u}_cases = $uc"
+    fail=$((fail + uf)); cases=$((cases + uc))
+done
+rlog="$SIGNOFF_DIR/reset_test.log"
+make reset-test > "$rlog" 2>&1 || true          # a failed check exits non-zero; its count is read below
+rsum=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$rlog" | tail -n 1)
+[ -n "$rsum" ] || { tail -20 "$rlog" >&2; die "the reset test printed no summary"; }
+rp=${rsum%% passed*}; rf=${rsum#*, }; rf=${rf%% failed}
+[ "$((rp + rf))" -gt 0 ] && [ "$(grep -c '^FAIL ' "$rlog" || true)" = "$rf" ] || die "the reset test's counts disagree"
+grep '^FAIL ' "$rlog" || true
+echo "reset_failures = $rf"
+echo "reset_cases = $((rp + rf))"
+fail=$((fail + rf)); cases=$((cases + rp + rf))
 echo "watchdog_failures = $(count FAIL "$WD")"
 echo "watchdog_cases = $wd_cases"
 echo "sequencer_failures = $(count FAIL "$SQ")"
