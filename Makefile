@@ -99,6 +99,9 @@ reset-test:
 MODEL_SRC := model/hesper_model.cpp model/sim.hpp model/blocks.hpp
 .PHONY: model model-test model-run
 model: $(BUILD)/model/hesper_model $(BUILD)/model/model_compare
+# `make` builds the model (its bench builds nothing), and `make test` runs its comparison's tests.
+all: model
+test: model-test
 
 $(BUILD)/model/hesper_model: $(MODEL_SRC) $(RTL) $(RTL_SUB)
 	@mkdir -p $(BUILD)/model
