@@ -272,6 +272,6 @@ read -r D0R D0F < <(row 0 0)
     echo "deskew_min_ps = $(fig deskew delay_min_ps)"
     echo "deskew_max_ps = $(fig deskew delay_max_ps)"
     # the codes reach the line through latching code drivers when the parent holds them
-    echo "code_latch = $(grep -qiE '^X[^*]* hesper_cdrv\b' spice/hesper_top.sp && echo 1 || echo 0)"
+    echo "code_latch = $(grep -v '^\*' spice/hesper_top.sp | grep -qiw hesper_cdrv && echo 1 || echo 0)"
 } > "$FIT"
 echo "fit: $FIT written" >&2
