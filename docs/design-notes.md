@@ -174,6 +174,14 @@ each block came from this cost.
   to 3.7 ps off its steady delay, so a calibration over cycles 1..3 and sweeps with 2 or 3 settling cycles put
   the fine sweep 1.2 ps off its window. Fix: calibration over cycles 4..7, 5 settling cycles, and the fine sweep
   centred on the coarse flip in the schedule's own terms.
+- **ph0's selector input changes its load with the selection:** a selected input has its n device's source held
+  at vss through the select, an idle one floats. The sampler bench draws ph0's as selected; with it idle (ff,
+  (5,5), scratch copy of the bench's deck) the flip moved from -0.09 to -0.15 ps.
+- **Bench failures with the real loads:** the receiver's DC sweep with the input buffer cell on its output stopped
+  with "timestep too small" where out crosses (tt); fix: the DC sweep carries the buffer's first inverter alone (a
+  load draws no current at DC). The divider bench with hesper_rx as its clock driver stopped on the first edge
+  after the 100 ns stop held high (node nb, tt, -40 C); fix: the two inverters sized as the receiver's last stages
+  stay its driver, now loaded by the input buffer's first inverter as ck is.
 - **KLU stopped the sampler bench at start-up** ("timestep too small" on the ideal source of a driver cell's
   input, or of a code bit, at 165 to 190 ps) at (3,9), tt. Fix: the d ramp through 100 ohm and the code bits
   through 1 kohm, as real drivers have.
