@@ -73,7 +73,7 @@ int main(int argc, char** argv) {
         // clr rising in a high phase of the running clock: the pulse in flight ends with the input's fall (whole),
         // out stays low while clr is high, and comes back after clr falls
         const double tca = next_crossing(crossings(w, "v(clr)", mid, +1, t0), t0, "clr rise");
-        if (std::fabs(tca - ta) > 20e-12) throw std::runtime_error("first clr rise is not where the bench put it");
+        if (std::fabs(tca - ta) > 40e-12) throw std::runtime_error("first clr rise is not where the bench put it");
         const double ir_a = *(std::upper_bound(in_r.begin(), in_r.end(), tca) - 1);
         const double if_a = next_crossing(in_f, tca, "input fall after clr");
         const bool in_high_at_clr = if_a - ir_a < T && ir_a < tca;

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # ogate bench: hesper_ogate on a 3.2 GHz clock with realistic edges (an ideal 20 ps clock through an inverter
-# pair), out loaded by hesper_dskew's input. en rises and falls 8 times each, at phases that move by 0.29 T and
-# 0.41 T from event to event (arbitrary against the clock). Then, enabled: clr rises 90 ps into a high phase of
+# pair), en and clr from inverter pairs, out loaded by hesper_dskew (code 15) and the first stage of hesper_obuf.
+# en rises and falls 8 times each, at phases that move by 0.29 T and 0.41 T from event to event (arbitrary
+# against the clock). Then, enabled: clr rises 90 ps into a high phase of
 # the running clock (the pulse in flight must stay whole, and out stay low while clr is high) and falls 6.3 T
 # later; later the clock stops low, clr rises while it is stopped (the watchdog's case: the flops must clear at
 # once), the clock returns under clr (no pulse may pass), clr falls and out must come back with whole pulses.
@@ -43,19 +44,29 @@ Vss vss 0 0
 Vck ck 0 pwl($CK)
 Xi1 ck ckb vdd vss bench_inv n=2 p=3
 Xi2 ckb in vdd vss bench_inv n=2 p=3
-Ven en 0 pwl($EN)
-Vclr clr 0 pwl($CLR)
+* en and clr from logic cells (an inverter pair each)
+Ven ens 0 pwl($EN)
+Xe1 ens ensb vdd vss bench_inv n=1 p=2
+Xe2 ensb en vdd vss bench_inv n=1 p=2
+Vclr clrs 0 pwl($CLR)
+Xc1 clrs clrsb vdd vss bench_inv n=1 p=2
+Xc2 clrsb clr vdd vss bench_inv n=1 p=2
+Cwen en vss {wire*cscale}
+Cwclr clr vss {wire*cscale}
 Xdut in en clr out vgt vss hesper_ogate
-* hesper_dskew's input
-Xl out ol vdd vss bench_inv n=3 p=4
-Col ol vss 2f
+* the next stage: hesper_dskew at code 15, then hesper_obuf's first stage (3:2) and the rest of its gate load
+Xl out ol vdd vdd vdd vdd vss vdd vss hesper_dskew
+Xl2 ol ol2 vdd vss bench_inv n=2 p=3
+Col2 ol2 vss 1f
+Cwol ol vss {wire*cscale}
 Cwi in vss {wire*cscale}
 Cwo out vss {wire*cscale}
 .option klu
 * a start point for the operating point: clock low, clr high, both flops cleared (the latches are bistable)
 .nodeset v(ckb)={vdd} v(in)=0 v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.m1)=0 v(xdut.mb1)={vdd} v(xdut.mf1)=0
 + v(xdut.s1)={vdd} v(xdut.e1)=0 v(xdut.sf1)={vdd} v(xdut.m2)=0 v(xdut.mb2)={vdd} v(xdut.mf2)=0
-+ v(xdut.s2)={vdd} v(xdut.e2)=0 v(xdut.sf2)={vdd} v(xdut.gb)={vdd} v(out)=0 v(ol)={vdd}
++ v(xdut.s2)={vdd} v(xdut.e2)=0 v(xdut.sf2)={vdd} v(xdut.gb)={vdd} v(out)=0 v(ol)=0 v(ol2)={vdd} v(en)=0 v(clr)={vdd}
++ v(xl.a)={vdd} v(xl.b2)=0 v(xl.b3)=0 v(xl.b4)={vdd}
 .tran 1p $TEND
 .control
 run
