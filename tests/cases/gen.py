@@ -217,57 +217,86 @@ def gen_loops(d):
 
 # ---- sampler.cpp ----------------------------------------------------------------------------------------------
 
-def sampler_schedule():
-    coarse = [-12.0 + k for k in range(25)]                 # ascending, ps
-    resolve = [-1.0, 1.0, -1.0, 1.0]
-    fine = [round(0.6 - 0.05 * k, 4) for k in range(25)]   # descending
-    return [0.0, 0.0] + coarse + resolve + fine
+SMP_T0 = 1.0e-9
 
 
-def gen_sampler(d, name, flip=0.3e-12, flip_fine=None, res=(25e-12, 32e-12, 28e-12, 30e-12), sched=None,
-                reverse=False, i_in=50e-6, i_out=100e-6, write_sched=True, sched_len=None):
-    """clk rises at 0.2 ns + k T; d rises skew_k after it; early, decided early = (skew < flip) (or the reverse),
-    settles res after clk (res[i] in the resolve cycles, 20 ps elsewhere). idd: i_in over cycles 2..27."""
-    sk = sched if sched is not None else sampler_schedule()
-    flip_fine = flip if flip_fine is None else flip_fine
-    ck = [0.2e-9 + k * T for k in range(len(sk) + 2)]
-    dr = [ck[k] + (sk[k] * 1e-12 if k < len(sk) else 0) for k in range(len(ck))]
+def smp_coarse():
+    """The bench's coarse schedule: 5 settling cycles at -5 ps, then -4 to 4 ps in 0.5 ps steps."""
+    return [-5.0] * 5 + [-4.0 + 0.5 * i for i in range(17)]
+
+
+def smp_fine(m):
+    """The bench's fine schedule around the coarse flip m (schedule terms): 5 at m + 0.8, 13 from m + 0.6 down in
+    0.1 ps steps, then 4 resolve cycles m + 1, m - 1, m + 1, m - 1."""
+    return ([round(m + 0.8, 3)] * 5 + [round(m + 0.6 - 0.1 * i, 3) for i in range(13)] +
+            [round(m + 1, 3), round(m - 1, 3), round(m + 1, 3), round(m - 1, 3)])
+
+
+def gen_sampler_cal(d, name, l_win=(300e-12, 301e-12, 302e-12, 303e-12), l_else=320e-12):
+    """cal: ph0 rises 30 ps after T0 + k T, ph0d 5 ps after ph0, ph8 L_k after ph0d (l_win over cycles 4..7)."""
+    n = 12
+    ck = [SMP_T0 + 30e-12 + k * T for k in range(n)]
+    dd = [c + 5e-12 for c in ck]
+    l8 = [l_win[k - 4] if 4 <= k <= 7 else l_else for k in range(n)]
+    r8 = [x + l for x, l in zip(dd, l8)]
+    write(os.path.join(d, name + ".txt"), r8[-1] + T,
+          [("v(ph0)", clock(ck, T / 2)), ("v(ph0d)", clock(dd, T / 2)), ("v(ph8)", clock(r8, T / 2)),
+           ("v(early)", steps(0.0, [])), ("idd", steps(20e-6, []))])
+
+
+def gen_sampler(d, name, sched, nres, th=0.3e-12, pin=0.7e-12, res=(25e-12, 38e-12, 30e-12, 27e-12),
+                reverse=False, flip_twice=None, unresolved=None, lost_ph8=None, write_len=None, i_in=20e-6,
+                i_out=40e-6):
+    """sweep: cycle k's clock ph0 rises 30 ps after T0 + k T; ph8 rises sched[k] + pin after it (the pin skew);
+    early = (pin skew < th) (the reverse if reverse), crossing 20 ps after the clock (res[i] in resolve cycle
+    i). flip_twice: a sweep cycle decided the other way; unresolved: a cycle whose early is mid-swing 0.8 T after
+    its clock; lost_ph8: a cycle with no ph8 edge. idd: i_in from the first sweep cycle's clock to the last's."""
+    n = len(sched)
+    ck = [SMP_T0 + 30e-12 + k * T for k in range(n + 1)]
+    r8 = [ck[k] + sched[k] * 1e-12 + pin for k in range(n) if k != lost_ph8]
     early, prev = Sig(0.0), 0
-    for k in range(len(sk)):
-        f = flip_fine if k >= 31 else flip
-        e = (sk[k] * 1e-12 > f) if reverse else (sk[k] * 1e-12 < f)
-        e = 1 if e else 0
+    for k in range(n):
+        x = sched[k] * 1e-12 + pin
+        e = 1 if ((x > th) if reverse else (x < th)) else 0
+        if k == flip_twice:
+            e = 1 - e
+        r = res[k - (n - nres)] if k >= n - nres else 20e-12
+        if k == unresolved:
+            early.ramp(ck[k] + 0.8 * T, (1 - prev) * VDD, 40e-12)
+            prev = 1 - prev
+            continue
         if e != prev:
-            r = res[k - 27] if 27 <= k <= 30 else 20e-12
             early.ramp(ck[k] + r, e * VDD)
             prev = e
-    idd = steps(i_out, [(ck[2] - 30e-12, i_in), (ck[27] + 30e-12, i_out)])
+    last = n - nres - 1
+    idd = steps(i_out, [(ck[5] - 30e-12, i_in), (ck[last] + 30e-12, i_out)])
     write(os.path.join(d, name + ".txt"), ck[-1] + T / 2,
-          [("v(clk)", clock(ck, T / 2)), ("v(d)", clock(dr, T / 2)), ("v(early)", early), ("v(idd)".replace("v(", "").replace(")", ""), idd)])
-    if write_sched:
-        n = len(sk) if sched_len is None else sched_len
-        with open(os.path.join(d, name + "_skews.txt"), "w") as f:
-            f.writelines("%g\n" % x for x in (list(sk) + [0.0] * n)[:n])
+          [("v(ph0)", clock(ck, T / 2)), ("v(ph0d)", clock([c - 0.1e-9 for c in ck], T / 2)),
+           ("v(ph8)", clock(r8, T / 2)), ("v(early)", early), ("idd", idd)])
+    with open(os.path.join(d, name + ".skw"), "w") as f:
+        f.writelines("%.3f\n" % x for x in sched[:write_len])
 
 
 def gen_samplers(d):
-    gen_sampler(d, "smp_pos")
-    gen_sampler(d, "smp_neg", flip=-0.4e-12, res=(40e-12, 25e-12, 28e-12, 30e-12))
-    s = sampler_schedule()
-    s[27:31] = [-3.0, 3.0, -3.0, 3.0]
-    gen_sampler(d, "smp_coarse_only", flip=2.3e-12, res=(25e-12, 28e-12, 30e-12, 44e-12), sched=s)
-    gen_sampler(d, "smp_memory", flip=0.3e-12, flip_fine=-0.2e-12)
-    gen_sampler(d, "smp_reversed", reverse=True)
-    s = sampler_schedule()
-    s[10], s[12] = s[12], s[10]      # a coarse sweep that crosses the flip twice
-    s[12], s[13] = 1.5, -1.5
-    gen_sampler(d, "smp_two_flips", sched=s)
-    gen_sampler(d, "smp_unresolved", res=(25e-12, 0.8 * T, 28e-12, 30e-12))
-    s = sampler_schedule()
-    s[27:31] = [-1.0, -1.0, 1.0, 1.0]
-    gen_sampler(d, "smp_stuck_resolve", sched=s)
-    gen_sampler(d, "smp_short_sched", sched_len=55)
-    garble(os.path.join(d, "smp_pos.txt"), os.path.join(d, "smp"))
+    gen_sampler_cal(d, "smp_cal")
+    gen_sampler(d, "smp_coarse", smp_coarse(), 0)
+    gen_sampler(d, "smp_fine", smp_fine(-0.25), 4)
+    gen_sampler(d, "smp_fine_worst_first", smp_fine(-0.25), 4, res=(38e-12, 25e-12, 30e-12, 27e-12), i_in=30e-6)
+    gen_sampler(d, "smp_coarse_neg", smp_coarse(), 0, th=-0.6e-12)
+    gen_sampler(d, "smp_reversed", smp_coarse(), 0, reverse=True)
+    gen_sampler(d, "smp_two_flips", smp_coarse(), 0, flip_twice=8)
+    gen_sampler(d, "smp_unresolved", smp_coarse(), 0, unresolved=12)
+    gen_sampler(d, "smp_lost_ph8", smp_coarse(), 0, lost_ph8=9)
+    stuck = smp_fine(-0.25)
+    stuck[-3] = stuck[-4]            # a resolve cycle on the same side as the one before
+    gen_sampler(d, "smp_stuck", stuck, 4)
+    gen_sampler(d, "smp_short_sched", smp_coarse(), 0, write_len=4)
+    with open(os.path.join(d, "smp_coarse.skw")) as f:
+        lines = f.readlines()
+    lines[-1] = "4.0x\n"             # the last sweep point garbled
+    with open(os.path.join(d, "smp_coarse_garbled.skw"), "w") as f:
+        f.writelines(lines)
+    garble(os.path.join(d, "smp_coarse.txt"), os.path.join(d, "smp"))
 
 
 # ---- rx.cpp ---------------------------------------------------------------------------------------------------

@@ -22,8 +22,9 @@ pass() { passed=$((passed + 1)); printf 'PASS %s\n' "$1"; }
 fail() { failed=$((failed + 1)); printf 'FAIL %s: %s\n' "$1" "$2"; }
 
 # t NAME EXPECT CMD...
-# EXPECT is "fail" (the command must exit non-zero), "fail:TEXT" (and say TEXT on stderr), "ok" (exit 0), or a
-# list of figure checks "name=value~tol" (exit 0 and each figure "name = x" printed with |x - value| <= tol).
+# EXPECT is "fail" (the command must exit non-zero), "fail:TEXT" (and say TEXT on stderr), "ok" (exit 0), a
+# list of figure checks "name=value~tol" (exit 0 and each figure "name = x" printed with |x - value| <= tol), or
+# "cols:value~tol ..." (exit 0 and the first output line holds exactly these numbers, in order).
 t() {
     local name=$1 expect=$2
     shift 2
@@ -54,6 +55,23 @@ t() {
         return 0
     fi
     [[ $expect == ok ]] && { pass "$name"; return 0; }
+    if [[ $expect == cols:* ]]; then
+        local why
+        why=$(awk -v want="${expect#cols:}" 'NR == 1 {
+                n = split(want, w, " ")
+                if (NF != n) { printf "%d numbers, not %d: %s", NF, n, $0; exit }
+                for (i = 1; i <= n; i++) {
+                    split(w[i], p, "~")
+                    if (!($i ~ /^[-+0-9.eE]+$/) || $i - p[1] > p[2] || p[1] - $i > p[2]) {
+                        printf "number %d is %s, not %s +- %s", i, $i, p[1], p[2]; exit
+                    }
+                }
+                ok = 1
+            }
+            END { if (!ok && NR == 0) printf "no output" }' "$log.out")
+        if [[ -z $why ]]; then pass "$name"; else fail "$name" "$why"; fi
+        return 0
+    fi
     local item fig want tol got why=""
     for item in $expect; do
         fig=${item%%=*}
@@ -112,29 +130,36 @@ t loop_missing_column fail "$L" "$C/loop_nocol.txt" 0.7 312.5e-12
 t loop_bad_vdd fail "$L" "$C/loop_pos.txt" abc 312.5e-12
 t loop_usage fail "$L" "$C/loop_pos.txt" 0.7
 
-# ---- meas/sampler.cpp: sampler TRAN SKEWS VDD ----
-# early = (skew < flip); coarse sweep -12..12 ps, fine 0.6..-0.6 ps; idd 50 uA over cycles 2..27, 100 uA elsewhere.
+# ---- meas/sampler.cpp: sampler cal TRAN T0 VDD | sampler sweep TRAN SKEWS T0 VDD NRES ----
+# cal: ph0 30 ps after T0 + k T, ph0d 5 ps after it, ph8 300..303 ps after ph0d in cycles 4..7 (320 elsewhere):
+# "D L" = 306.5 301.5. sweep: ph8 0.7 ps later at the pins than the schedule says; early = (pin skew < 0.3 ps)
+# (-0.6 ps for _neg), 20 ps after the clock, the resolve cycles 25/38/30/27 ps (38 first in _worst_first); idd
+# 20 uA over the sweep (30 in _worst_first), 40 outside: "flip flip_sched resolve power".
 S=$BIN/sampler
-t sampler_pos "aperture_offset_ps=0.275~1e-4 aperture_signed_ps=0.275~1e-4 aperture_coarse_ps=0.5~1e-4 fine_sweep_used=1~0 resolve_ps=32~1e-3 power_uw=35~1e-3" \
-    "$S" "$C/smp_pos.txt" "$C/smp_pos_skews.txt" 0.7
-t sampler_neg_worst_first "aperture_offset_ps=0.425~1e-4 aperture_signed_ps=-0.425~1e-4 aperture_coarse_ps=-0.5~1e-4 resolve_ps=40~1e-3" \
-    "$S" "$C/smp_neg.txt" "$C/smp_neg_skews.txt" 0.7
-t sampler_coarse_only_worst_last "aperture_offset_ps=2.5~1e-4 aperture_signed_ps=2.5~1e-4 fine_sweep_used=0~0 resolve_ps=44~1e-3" \
-    "$S" "$C/smp_coarse_only.txt" "$C/smp_coarse_only_skews.txt" 0.7
-t sampler_memory fail:disagree "$S" "$C/smp_memory.txt" "$C/smp_memory_skews.txt" 0.7
-t sampler_reversed_decision fail:"early side" "$S" "$C/smp_reversed.txt" "$C/smp_reversed_skews.txt" 0.7
-t sampler_two_flips fail:"changes of decision" "$S" "$C/smp_two_flips.txt" "$C/smp_two_flips_skews.txt" 0.7
-t sampler_unresolved fail:"not resolved" "$S" "$C/smp_unresolved.txt" "$C/smp_unresolved_skews.txt" 0.7
-t sampler_resolve_stuck fail:"did not change" "$S" "$C/smp_stuck_resolve.txt" "$C/smp_stuck_resolve_skews.txt" 0.7
-t sampler_short_schedule fail:"56" "$S" "$C/smp_short_sched.txt" "$C/smp_short_sched_skews.txt" 0.7
-t sampler_no_schedule fail "$S" "$C/smp_pos.txt" "$C/no_such_file.txt" 0.7
-t sampler_no_file fail "$S" "$C/no_such_file.txt" "$C/smp_pos_skews.txt" 0.7
-t sampler_empty fail "$S" "$C/smp_empty.txt" "$C/smp_pos_skews.txt" 0.7
-t sampler_header_only fail "$S" "$C/smp_header.txt" "$C/smp_pos_skews.txt" 0.7
-t sampler_nonnumeric fail "$S" "$C/smp_nonnum.txt" "$C/smp_pos_skews.txt" 0.7
-t sampler_missing_column fail "$S" "$C/smp_nocol.txt" "$C/smp_pos_skews.txt" 0.7
-t sampler_bad_vdd fail "$S" "$C/smp_pos.txt" "$C/smp_pos_skews.txt" abc
-t sampler_usage fail "$S" "$C/smp_pos.txt" "$C/smp_pos_skews.txt"
+t sampler_cal "cols:306.5~1e-3 301.5~1e-3" "$S" cal "$C/smp_cal.txt" 1e-9 0.7
+t sampler_coarse "cols:0.45~1e-3 -0.25~1e-3 0~1e-3 14~1e-3" "$S" sweep "$C/smp_coarse.txt" "$C/smp_coarse.skw" 1e-9 0.7 0
+t sampler_fine "cols:0.3~1e-3 -0.4~1e-3 38~1e-3 14~1e-3" "$S" sweep "$C/smp_fine.txt" "$C/smp_fine.skw" 1e-9 0.7 4
+t sampler_fine_worst_first "cols:0.3~1e-3 -0.4~1e-3 38~1e-3 21~1e-3" "$S" sweep "$C/smp_fine_worst_first.txt" "$C/smp_fine_worst_first.skw" 1e-9 0.7 4
+t sampler_negative_flip "cols:-0.55~1e-3 -1.25~1e-3 0~1e-3 14~1e-3" "$S" sweep "$C/smp_coarse_neg.txt" "$C/smp_coarse_neg.skw" 1e-9 0.7 0
+t sampler_reversed_decision fail:"early side" "$S" sweep "$C/smp_reversed.txt" "$C/smp_reversed.skw" 1e-9 0.7 0
+t sampler_two_flips fail "$S" sweep "$C/smp_two_flips.txt" "$C/smp_two_flips.skw" 1e-9 0.7 0
+t sampler_unresolved fail:"not resolved" "$S" sweep "$C/smp_unresolved.txt" "$C/smp_unresolved.skw" 1e-9 0.7 0
+t sampler_no_ph8_edge fail:"ph8 edge" "$S" sweep "$C/smp_lost_ph8.txt" "$C/smp_lost_ph8.skw" 1e-9 0.7 0
+t sampler_resolve_stuck fail:"did not change" "$S" sweep "$C/smp_stuck.txt" "$C/smp_stuck.skw" 1e-9 0.7 4
+t sampler_short_schedule fail:"too short" "$S" sweep "$C/smp_short_sched.txt" "$C/smp_short_sched.skw" 1e-9 0.7 0
+t sampler_too_many_resolve fail:"too short" "$S" sweep "$C/smp_coarse.txt" "$C/smp_coarse.skw" 1e-9 0.7 20
+t sampler_schedule_nonnumeric fail "$S" sweep "$C/smp_coarse.txt" "$C/smp_coarse_garbled.skw" 1e-9 0.7 0
+t sampler_no_schedule fail "$S" sweep "$C/smp_coarse.txt" "$C/no_such_file.txt" 1e-9 0.7 0
+t sampler_no_file fail "$S" sweep "$C/no_such_file.txt" "$C/smp_coarse.skw" 1e-9 0.7 0
+t sampler_cal_no_file fail "$S" cal "$C/no_such_file.txt" 1e-9 0.7
+t sampler_empty fail "$S" sweep "$C/smp_empty.txt" "$C/smp_coarse.skw" 1e-9 0.7 0
+t sampler_header_only fail "$S" sweep "$C/smp_header.txt" "$C/smp_coarse.skw" 1e-9 0.7 0
+t sampler_cal_header_only fail "$S" cal "$C/smp_header.txt" 1e-9 0.7
+t sampler_nonnumeric fail "$S" sweep "$C/smp_nonnum.txt" "$C/smp_coarse.skw" 1e-9 0.7 0
+t sampler_missing_column fail "$S" sweep "$C/smp_nocol.txt" "$C/smp_coarse.skw" 1e-9 0.7 0
+t sampler_bad_vdd fail "$S" sweep "$C/smp_coarse.txt" "$C/smp_coarse.skw" 1e-9 abc 0
+t sampler_bad_mode fail "$S" scan "$C/smp_coarse.txt" 1e-9 0.7
+t sampler_usage fail "$S" sweep "$C/smp_coarse.txt" "$C/smp_coarse.skw" 1e-9 0.7
 
 # ---- meas/rx.cpp: rx TRAN DC VDD ----
 # rx_a: out rises 20 ps and falls 25 ps after the reference (20-80% in 12 and 18 ps), idd 40 uA on, 1 uA off,
