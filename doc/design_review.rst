@@ -157,7 +157,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        the real drivers.
      - Loop deck at every corner (locked error ≤ 2.0 ps aimed, row 4 ps); the sampler bench with the real
        drivers at every corner.
-     - CI-2 (before the fix): 2.39 / 2.39 / 3.10 ps at tt / ss / ff. With the fix: not run yet.
+     - CI-2 (before the fix): 2.39 / 2.39 / 3.10 ps at tt / ss / ff. The fix (a replica cell ``ibuf`` driving
+       ph0, equal tap loads, the sampler bench through the real drivers at three codes) came after CI-2: not run
+       in CI yet.
    * - R16
      - R10's quarter-LSB claim cannot hold.
      - medium: a budget claim; five logic-bench cases fail at 0.31-0.44 LSB against 0.25.
