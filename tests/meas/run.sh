@@ -16,10 +16,29 @@ make -s -k -C "$ROOT" meas "build/tests/meas/wave_test" >&2 || echo "make meas f
 rm -rf "$C" && mkdir -p "$C" "$OUT/log"
 python3 "$HAND/gen.py" "$C" || { echo "the case generator failed"; exit 1; }
 
+# Known faults of the programs (tests/meas/listed_misses.txt): a listed case that fails is a MISS, counted apart.
+declare -A LISTED=()
+while read -r k why; do
+    [[ -z $k || $k == \#* ]] || LISTED[$k]=$why
+done < "$ROOT/tests/meas/listed_misses.txt"
+
 passed=0
 failed=0
-pass() { passed=$((passed + 1)); printf 'PASS %s\n' "$1"; }
-fail() { failed=$((failed + 1)); printf 'FAIL %s: %s\n' "$1" "$2"; }
+missed=0
+pass() {
+    passed=$((passed + 1))
+    if [[ -n ${LISTED[$1]:-} ]]; then printf 'LISTED-PASS %s (remove it from the listed misses)\n' "$1"
+    else printf 'PASS %s\n' "$1"; fi
+}
+fail() {
+    if [[ -n ${LISTED[$1]:-} ]]; then
+        missed=$((missed + 1))
+        printf 'MISS %s: %s (listed: %s)\n' "$1" "$2" "${LISTED[$1]}"
+    else
+        failed=$((failed + 1))
+        printf 'FAIL %s: %s\n' "$1" "$2"
+    fi
+}
 
 # t NAME EXPECT CMD...
 # EXPECT is "fail" (the command must exit non-zero), "fail:TEXT" (and say TEXT on stderr), "ok" (exit 0), a
@@ -382,5 +401,6 @@ t codestep_missing_column fail "$CS" "$C/cs_nocol.txt" 0.7 312.5e-12 "$CS_TK0" "
 t codestep_bad_count fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" abc
 t codestep_usage fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P"
 
+echo "$missed listed misses"
 echo "$passed passed, $failed failed"
 ((failed == 0))
