@@ -9,7 +9,8 @@
 # descending: a memory of the last decision would show as a disagreement) with 4 resolve cycles at the flip +-1 ps.
 # Each sweep starts with 5 settling cycles: the line's first edges come a few ps off its steady delay.
 # Skews are measured at the nets ph0 and ph8 (50% rises). Prints aperture_offset_ps (worst |flip| over the codes),
-# each code's signed flip, the lock code and line delays, resolve_ps and power_uw (at the lock code).
+# each code's signed flip (aperture_signed_ps: the lock code's, for benches/mismatch_seeds.sh), the lock code and
+# line delays, resolve_ps and power_uw (at the lock code).
 source benches/lib.sh
 hesper_init
 cd "$ROOT"
@@ -160,7 +161,7 @@ for tag in short long lock; do
     echo "aperture_${tag}_ps = $ff"
     worst=$(awk -v w="$worst" -v x="$ff" 'BEGIN { x = x < 0 ? -x : x; print (x > w ? x : w) }')
     resolve=$(awk -v w="$resolve" -v x="$rs" 'BEGIN { print (x > w ? x : w) }')
-    [ "$tag" = lock ] && power=$pw
+    if [ "$tag" = lock ]; then power=$pw; echo "aperture_signed_ps = $ff"; fi
 done
 echo "aperture_offset_ps = $worst"
 echo "lock_coarse = $C_lock"
