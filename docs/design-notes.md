@@ -296,14 +296,14 @@ about 4 minutes a corner at tt, nearly all of it ngspice.
   q fitted on the check codes off the coarse pass; on the coarse pass (every band at fine 0 and 8) the fit is
   within 0.19 ps at tt on that line, and within 0.86 ps (falling edges; 0.51 ps rising) on the line of the run of
   02:58, whose banks add less regularly.
-- **Open: the model passes pulses that the line swallows.** A cell of the model drops a pulse shorter than its
-  own delay (39 ps at the lock code at tt); the line passes nothing under 55.5 ps at tt and 55.9 ps at ss (fit's
-  pulse deck). The stop-phase sweep's shortest pulse (39.6 ps at tt, model run of 02:58) is therefore one that
-  the transistors would most likely not deliver; the sweep's statement for the datasheet is the pulse width
+- **Open: the model passes pulses that the line swallows.** A cell of the model drops a pulse shorter than its own
+  delay (39 ps at the lock code at tt); the line passes nothing under 55.5 ps at tt and 55.9 ps at ss (fit's pulse
+  deck). The stop-phase sweep's shortest pulse (39.5 ps at tt, 38.6 ps at ss, model runs of 03:11) is therefore one
+  that the transistors would most likely not deliver; the sweep's statement for the datasheet is the pulse width
   against the stop time, not that figure.
-- **Open: step_diff_pct jumps with the threshold's place between codes.** Model against model (tt fit of the run of 02:58,
-  preset (3,13), the line moved by -1.6 to +1.6 ps): 0.11% from -1.6 to +0.8 ps, 15.6% at +1.2 ps and 19.5% at
-  +1.6 ps. Each trajectory is taken relative to its own settled mean, and a noiseless bang-bang loop settles at
+- **Open: step_diff_pct jumps with the threshold's place between codes.** Model against model (tt fit of the run of
+  02:58, preset (3,13), the line moved by -1.6 to +1.6 ps): 0.11% from -1.6 to +0.8 ps, 15.6% at +1.2 ps and 19.5%
+  at +1.6 ps. Each trajectory is taken relative to its own settled mean, and a noiseless bang-bang loop settles at
   the midpoint of the two codes that straddle its threshold, so a threshold that crosses a code moves that mean by
   one LSB (3.3 ps, 22% of 15 ps at tt), and the rms over the slew with it. R6's ±0.3 LSB rerun at this tt fit moves
   the figure by under 0.01 point; at a threshold near a code it would move it by up to about 20 points.
