@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # stblocks: smoke bench of the self-test's analog blocks at one corner (hesper_ladder, hesper_rcavg, hesper_stcmp).
 #   ladder: all 32 codes with en=1, 10 ns each, then en=0  -> ladder_err_pct, ladder_on_ua, ladder_off_ua
-#   rcavg:  3.2 GHz rail-to-rail square waves of 46% and 54% duty (15 ps edges), 260 ns from a 0.5*vdd start,
+#   rcavg:  3.2 GHz square waves of 46% and 54% duty from an inverter pair of hesper_obuf's last-stage size into
+#           15 fF (the duty is measured at the rcavg input), 260 ns from a 0.5*vdd start,
 #           averaged over the last 32 ns                 -> rcavg_err_pct, ripple_pct
 #   stcmp:  +-2 mV decisions at 0.4, 0.5 and 0.6 vdd with swap 0 and 1, then a 0.25 mV sweep over +-2 mV about
 #           0.5*vdd with each swap                        -> stcmp_ok, stcmp_offset_mv, stcmp_offset_swapped_mv
@@ -16,12 +17,20 @@ TOOL=$(hesper_tool stblocks)
 # (default solver: with KLU the operating point met a singular matrix before gmin stepping; the deck is cheap)
 cat > "$D/ladder_body.sp" <<'DECK'
 vdl vdd 0 {vdd}
-ven en 0 pwl(0 {vdd} 320n {vdd} 320.02n 0)
-vt0 t0 0 pulse(0 {vdd} 10n 10p 10p 9.99n 20n)
-vt1 t1 0 pulse(0 {vdd} 20n 10p 10p 19.99n 40n)
-vt2 t2 0 pulse(0 {vdd} 40n 10p 10p 39.99n 80n)
-vt3 t3 0 pulse(0 {vdd} 80n 10p 10p 79.99n 160n)
-vt4 t4 0 pulse(0 {vdd} 160n 10p 10p 159.99n 320n)
+vdc vdc 0 {vdd}
+* en and the code from logic cells: each source is the complement, through an inverter on the cells' supply
+ven enn 0 pwl(0 0 320n 0 320.02n {vdd})
+vt0 t0n 0 pulse({vdd} 0 10n 10p 10p 9.99n 20n)
+vt1 t1n 0 pulse({vdd} 0 20n 10p 10p 19.99n 40n)
+vt2 t2n 0 pulse({vdd} 0 40n 10p 10p 39.99n 80n)
+vt3 t3n 0 pulse({vdd} 0 80n 10p 10p 79.99n 160n)
+vt4 t4n 0 pulse({vdd} 0 160n 10p 10p 159.99n 320n)
+xien enn en vdc 0 bench_inv n=1 p=2
+xit0 t0n t0 vdc 0 bench_inv n=1 p=2
+xit1 t1n t1 vdc 0 bench_inv n=1 p=2
+xit2 t2n t2 vdc 0 bench_inv n=1 p=2
+xit3 t3n t3 vdc 0 bench_inv n=1 p=2
+xit4 t4n t4 vdc 0 bench_inv n=1 p=2
 xl en t0 t1 t2 t3 t4 tap vdd 0 hesper_ladder
 cload tap 0 {2f*cscale}   $ the comparator's swap switch, hold cap side and a wire
 .control
@@ -38,8 +47,16 @@ DECK
 # ---- rcavg: two instances, 46% and 54% duty (width at the 50% crossing = D*T) ----
 cat > "$D/rcavg_body.sp" <<'DECK'
 vdr vdd 0 {vdd}
-vin46 in46 0 pulse(0 {vdd} 0 15p 15p {0.46*312.5p-15p} 312.5p)
-vin54 in54 0 pulse(0 {vdd} 0 15p 15p {0.54*312.5p-15p} 312.5p)
+vdb vdb 0 {vdd}
+* clk_smp as hesper_obuf's last stage drives it (32 p and 22 n fins into 15 fF), from an inverter pair
+vin46 s46 0 pulse(0 {vdd} 0 15p 15p {0.46*312.5p-15p} 312.5p)
+vin54 s54 0 pulse(0 {vdd} 0 15p 15p {0.54*312.5p-15p} 312.5p)
+xd46a s46 m46 vdb 0 bench_inv n=8 p=12
+xd46b m46 in46 vdb 0 bench_inv n=22 p=32
+xd54a s54 m54 vdb 0 bench_inv n=8 p=12
+xd54b m54 in54 vdb 0 bench_inv n=22 p=32
+c46 in46 0 15f
+c54 in54 0 15f
 xa in46 out46 vdd 0 hesper_rcavg
 xb in54 out54 vdd 0 hesper_rcavg
 .ic v(out46)={0.5*vdd} v(xa.mid)={0.5*vdd} v(out54)={0.5*vdd} v(xb.mid)={0.5*vdd}
@@ -59,7 +76,7 @@ DECK
 # (see the design notes). ----
 # One line a compare: kind (dummy after a common-mode or swap change, check, sweep0, sweep1), cm (fraction of
 # vdd), dv (V, inp - inn), swap. inp is driven stiffly (as rcavg's 100 fF end); inn through 150 kOhm and 2 fF
-# (as the ladder's tap seen through the tree).
+# (as the ladder's tap seen through the tree). The digital inputs (en, code, swap, clk) come from inverters.
 TC=7e-9
 THIGH=1e-9
 {
@@ -88,8 +105,12 @@ vinp inp 0 $(pwl '"{" $2 "*vdd+" $3 "}"')
 vinn innsrc 0 $(pwl '"{" $2 "*vdd}"')
 rinn innsrc inn {150k*rscale}   $ the ladder's output impedance, about
 cinn inn 0 {2f*cscale}
-vsw swap 0 $(pwl '"{" $4 "*vdd}"')
-vclk clk 0 pulse(0 {vdd} 6n 20p 20p 0.98n 7n)
+* swap and clk from logic cells (the source is the complement, an inverter follows)
+vdg vdg 0 {vdd}
+vsw swapn 0 $(pwl '"{(1-" $4 ")*vdd}"')
+vclk clkn 0 pulse({vdd} 0 6n 20p 20p 0.98n 7n)
+xisw swapn swap vdg 0 bench_inv n=1 p=2
+xick clkn clk vdg 0 bench_inv n=1 p=2
 xc inp inn swap clk out vdd 0 hesper_stcmp
 cout out 0 {1f*cscale}         $ a logic input and its wire
 .control
@@ -103,7 +124,7 @@ echo hesper_done
 DECK
 
 for deck in ladder rcavg stcmp; do
-    hesper_deck "$D/$deck.sp" "$D/${deck}_body.sp"
+    hesper_deck "$D/$deck.sp" "$D/${deck}_body.sp" benches/bench_inv.inc
     hesper_run "$D/$deck.sp"
 done
 
