@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # loop bench: deck A, the whole transistor DLL with the logic in d_cosim, from codes preset 15 ps long to the end of
 # the locked window, with a two-step shift inside it. Prints lock_error_ps and analog_power_uw only if every event
-# happened.
+# happened, then step_diff_pct: the model at this run's own fit (benches/model/fit.sh, run beside deck A) against
+# the deck on the answer to the 15 ps start.
 source benches/lib.sh
 hesper_init
 cd "$ROOT"
@@ -30,11 +31,24 @@ read -r PRE_C PRE_F PRE_D < <(awk -v target=327.5 '
     END { if (!n) exit 1; print c, f, del }' "$SIGNOFF_DIR/loop_line_fit.txt") || die "no line fit"
 echo "loop: preset code coarse $PRE_C fine $PRE_F, line delay $PRE_D ps (target T + 15 ps = 327.5 ps)" >&2
 
+# 1b. The model's fit at this corner, beside deck A (one more ngspice at a time, in its own folders).
+bash benches/model/fit.sh "$SIGNOFF_DIR/model_fit.txt" > "$SIGNOFF_DIR/model_fit.log" 2>&1 &
+FIT_PID=$!
+
 # 2. The logic for d_cosim, built by `make` before signoff runs (the corners run side by side, so the bench does
 #    not build it); it must be newer than every RTL source.
 COSIM="$ROOT/build/cosim/hesper_cosim.so"
 [ -f "$COSIM" ] || die "no $COSIM: run make"
 for f in rtl/*.sv; do [ "$COSIM" -nt "$f" ] || die "$COSIM is older than $f: run make"; done
+MODEL="$ROOT/build/model/hesper_model"
+COMPARE="$ROOT/build/model/model_compare"
+[ -x "$MODEL" ] && [ -x "$COMPARE" ] || die "the model is not built: run make"
+for f in model/hesper_model.cpp model/sim.hpp model/blocks.hpp $(ls rtl/*.sv | grep -v hesper_cosim); do
+    [ "$MODEL" -nt "$f" ] || die "$MODEL is older than $f: run make"
+done
+for f in model/model_compare.cpp model/compare.hpp model/blocks.hpp; do
+    [ "$COMPARE" -nt "$f" ] || die "$COMPARE is older than $f: run make"
+done
 
 # 3. Register writes on clk_reg (100 MHz, the chip's): a d_source vector file. Columns: clk_reg rst_n reg_we
 #    reg_addr[3:0] reg_wdata[15:0]. The bus changes half a clk_reg period away from the rising edge. The register
@@ -126,11 +140,12 @@ Rdone done 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(done)
+save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(done)
 stop when v(done) > 0.3
 tran $STEP $TMAX 0 $STEP uic
 wrdata $SIGNOFF_DIR/loopA.txt v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd)
-wrdata $SIGNOFF_DIR/loopA_codes.txt v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(lock)
+* the codes at the line's loads, after the code drivers
+wrdata $SIGNOFF_DIR/loopA_codes.txt v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(lock)
 print time[length(time)-1]
 rusage totiter
 echo hesper_done
@@ -145,3 +160,11 @@ echo "loop: deck A ran to its stop (at most $TMAX) in $(( $(date +%s) - START ))
 # 5. Figures. The wrdata header names the columns; the measure reads them by these names.
 sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd/' "$SIGNOFF_DIR/loopA.txt"
 "$(hesper_tool loop)" "$SIGNOFF_DIR/loopA.txt" "$SIGNOFF_VDD" "$T"
+
+# 6. The model against the transistors on the 15 ps start (R23: each trajectory in ps from its own fit, relative to
+#    its own settled mean). The model starts from the same preset code at this run's fit.
+wait $FIT_PID || { tail -20 "$SIGNOFF_DIR/model_fit.log" >&2; die "the model fit failed (see model_fit.log)"; }
+"$MODEL" step "$SIGNOFF_DIR/model_fit.txt" "$PRE_C" "$PRE_F" > "$SIGNOFF_DIR/model_step.txt" \
+    || die "the model's step run failed"
+"$COMPARE" "$SIGNOFF_DIR/model_step.txt" "$SIGNOFF_DIR/loopA_codes.txt" "$SIGNOFF_DIR/model_fit.txt" "$SIGNOFF_VDD" \
+    || die "the model comparison failed"
