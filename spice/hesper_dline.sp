@@ -13,23 +13,19 @@ X5 ph4 ph5 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 X6 ph5 ph6 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 X7 ph6 ph7 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 X8 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
-* ph1..ph7: dummy of the sampler's d input. The pin is six nfin=1 pair devices and a 1n/3p dummy inverter; as a
-* load on a cell output at (3,13), tt, it adds 0.94 ps to the rise and 1.15 ps to the fall. Inverter n6/p2 adds
-* 1.09 / 1.01 ps (n4/p4 1.16 / 0.89, n6/p3 1.25 / 1.10): within 0.15 ps on both edges, with two devices.
-Nsd1n xs1 ph1 vss vss nmos_lvt nfin=6 l=21n
-Nsd1p xs1 ph1 vdd vdd pmos_lvt nfin=2 l=21n
-Nsd2n xs2 ph2 vss vss nmos_lvt nfin=6 l=21n
-Nsd2p xs2 ph2 vdd vdd pmos_lvt nfin=2 l=21n
-Nsd3n xs3 ph3 vss vss nmos_lvt nfin=6 l=21n
-Nsd3p xs3 ph3 vdd vdd pmos_lvt nfin=2 l=21n
-Nsd4n xs4 ph4 vss vss nmos_lvt nfin=6 l=21n
-Nsd4p xs4 ph4 vdd vdd pmos_lvt nfin=2 l=21n
-Nsd5n xs5 ph5 vss vss nmos_lvt nfin=6 l=21n
-Nsd5p xs5 ph5 vdd vdd pmos_lvt nfin=2 l=21n
-Nsd6n xs6 ph6 vss vss nmos_lvt nfin=6 l=21n
-Nsd6p xs6 ph6 vdd vdd pmos_lvt nfin=2 l=21n
-Nsd7n xs7 ph7 vss vss nmos_lvt nfin=6 l=21n
-Nsd7p xs7 ph7 vdd vdd pmos_lvt nfin=2 l=21n
+* ph1..ph7: dummy of the sampler's d input, an n MOS capacitor (gate on the tap; source, drain and bulk on vss),
+* 12 fins. The pin is six nfin=1 pair devices and a 1n/3p dummy inverter. Line deck at tt, 125 C, codes (0,0),
+* (2,9), (5,12), (7,15): cell 8 against cells 2..7 within +0.00 / +0.06 / +0.60 / +0.04 ps, and ph8's fall delay
+* minus its rise +1.4 / -0.2 / -2.8 / -3.0 ps. An inverter n6/p2 matched cell 8 as well (+0.01 / +0.42 / -0.22)
+* but cost 2.4 to 2.8 ps more duty shift: its fast-falling output adds Miller charge to rising taps only; any p
+* gate on the tap slowed the rises too (tied n5/p1: -1.3 ps at (2,9); inverters 4/4 and 2/6: -3.7 and -4.4 ps).
+Nsd1 vss ph1 vss vss nmos_lvt nfin=12 l=21n
+Nsd2 vss ph2 vss vss nmos_lvt nfin=12 l=21n
+Nsd3 vss ph3 vss vss nmos_lvt nfin=12 l=21n
+Nsd4 vss ph4 vss vss nmos_lvt nfin=12 l=21n
+Nsd5 vss ph5 vss vss nmos_lvt nfin=12 l=21n
+Nsd6 vss ph6 vss vss nmos_lvt nfin=12 l=21n
+Nsd7 vss ph7 vss vss nmos_lvt nfin=12 l=21n
 * ph8: dummy next-cell input (a cell's first inverter, 4+4 fins slvt, 30 nm), drawn as an inverter with its own
 * output so that its gate sees the same Miller charge as a real cell's (a gate with source and drain tied does not)
 Nd8n xc8 ph8 vss vss nmos_slvt nfin=4 l=30n
@@ -46,13 +42,6 @@ Cw6 ph6 vss {wline*cscale}
 Cw7 ph7 vss {wline*cscale}
 Cw8 ph8 vss {wline*cscale}
 * the dummies' own outputs
-Cws1 xs1 vss {wline*cscale}
-Cws2 xs2 vss {wline*cscale}
-Cws3 xs3 vss {wline*cscale}
-Cws4 xs4 vss {wline*cscale}
-Cws5 xs5 vss {wline*cscale}
-Cws6 xs6 vss {wline*cscale}
-Cws7 xs7 vss {wline*cscale}
 Cwc8 xc8 vss {wline*cscale}
 Cwp8 xp8 vss {wline*cscale}
 .ends hesper_dline
