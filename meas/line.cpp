@@ -36,6 +36,7 @@ int main(int argc, char** argv) {
             std::ifstream in(argv[2]);
             if (!in) throw std::runtime_error(std::string("cannot open ") + argv[2]);
             for (int c, f; in >> c >> f;) codes.emplace_back(c, f);
+            if (!in.eof()) throw std::runtime_error("a non-numeric field in the code list " + std::string(argv[2]));
             if (codes.empty()) throw std::runtime_error("no codes in " + std::string(argv[2]));
         }
 

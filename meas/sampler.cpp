@@ -73,7 +73,9 @@ int main(int argc, char** argv) try {
     std::vector<double> sched;
     {
         std::ifstream in(argv[3]);
+        if (!in) throw std::runtime_error(std::string("cannot open ") + argv[3]);
         for (double x; in >> x;) sched.push_back(x);
+        if (!in.eof()) throw std::runtime_error("a non-numeric field in the schedule");
     }
     if (sched.size() < 5) throw std::runtime_error("schedule too short");
     const auto ck = after(crossings(w, "v(ph0)", vdd / 2, +1), t0);
