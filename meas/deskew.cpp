@@ -1,5 +1,5 @@
 // deskew bench measurement: delay of hesper_dskew at each code, span, largest step, monotonicity, the duty
-// error the block adds (at its output and after the obuf-like load), the shortest output pulse of the run and
+// error the block adds (at its output and at hesper_obuf's second stage), the shortest output pulse of the run and
 // the block's power at the longest code.
 // usage: deskew WAVES VDD T T0 HOLD N
 //   code k is held over [T0 + k*HOLD*T, T0 + (k+1)*HOLD*T) and measured in its last period.
@@ -18,7 +18,7 @@ int main(int argc, char** argv) {
         const double mid = vdd / 2;
         const auto in_r = crossings(w, "v(in)", mid, +1), in_f = crossings(w, "v(in)", mid, -1);
         const auto out_r = crossings(w, "v(out)", mid, +1), out_f = crossings(w, "v(out)", mid, -1);
-        const auto o2_r = crossings(w, "v(o2)", mid, +1), o2_f = crossings(w, "v(o2)", mid, -1);
+        const auto o2_r = crossings(w, "v(xobuf.x2)", mid, +1), o2_f = crossings(w, "v(xobuf.x2)", mid, -1);
 
         std::vector<double> delay(n);
         double duty_out = 0, duty_load = 0;

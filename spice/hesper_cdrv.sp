@@ -117,15 +117,15 @@ Nd3kn d3x d3b vss vss nmos_lvt nfin=1 l=63n
 Nd3kp d3x d3b vdd vdd pmos_lvt nfin=1 l=63n
 Nd3on d3 d3b vss vss nmos_lvt nfin=8 l=21n
 Nd3op d3 d3b vdd vdd pmos_lvt nfin=9 l=21n
-* d4: 38 pmos fins x 112 nm (109) and its complement inverter: TG 3, latch 3+3, output n 9 p 22
+* d4: 38 pmos fins x 112 nm (109) and its complement inverter: TG 3, latch 6+6, output n 9 p 24
 Nd4tn d4i ckn d4x vss nmos_lvt nfin=3 l=21n
 Nd4tp d4i ckp d4x vdd pmos_lvt nfin=3 l=21n
-Nd4fn d4b d4x vss vss nmos_lvt nfin=3 l=21n
-Nd4fp d4b d4x vdd vdd pmos_lvt nfin=3 l=21n
+Nd4fn d4b d4x vss vss nmos_lvt nfin=6 l=21n
+Nd4fp d4b d4x vdd vdd pmos_lvt nfin=6 l=21n
 Nd4kn d4x d4b vss vss nmos_lvt nfin=1 l=63n
 Nd4kp d4x d4b vdd vdd pmos_lvt nfin=1 l=63n
 Nd4on d4 d4b vss vss nmos_lvt nfin=9 l=21n
-Nd4op d4 d4b vdd vdd pmos_lvt nfin=22 l=21n
+Nd4op d4 d4b vdd vdd pmos_lvt nfin=24 l=21n
 * wire loads of the local nets
 Cw1 ckp vss {wire*cscale}
 Cw2 ckn vss {wire*cscale}

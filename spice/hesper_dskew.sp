@@ -15,8 +15,8 @@
 * 8 (with 4 and 8 the step from code 15 to 16 went negative by 0.05 ps at ss).
 * Gate capacitance does not follow the passives' cscale, so the span tracks only the devices over corners
 * (span >= 45 ps at the fast corner and LSB <= 3 ps at the slow one need a ratio under 2.07).
-* A code change moves channel charge of the loads into the nodes: its bits come from hesper_cdrv, which changes
-* them together (codestep bench).
+* A code change only moves channel charge of a load; the driver holds the node (the deskew bench changes the
+* code at 32 phases of the period and finds no short pulse).
 .subckt hesper_dskew in out d0 d1 d2 d3 d4 vdd vss
 * drivers, equal so that the pair cancels their P/N skew: P:N = 4:3, slvt. Stronger drivers with more load fins
 * give the same span with less duty error (scratch, ff, -40 C, code 31, lvt loads: 3:2 gave 5.4 ps after the
@@ -26,15 +26,13 @@ Np1 a in vdd vdd pmos_slvt nfin=4 l=21n
 Nn1 a in vss vss nmos_slvt nfin=3 l=21n
 Np2 out a vdd vdd pmos_slvt nfin=4 l=21n
 Nn2 out a vss vss nmos_slvt nfin=3 l=21n
-* complements of the three upper bits, for the nmos loads, sized to their loads (8, 14, 26 fins) so that the
-* three switch together when the code changes under a running clock (1-fin inverters put b4 up to 40 ps behind
-* b2 and b3: codestep bench)
-Ni2p b2 d2 vdd vdd pmos_lvt nfin=2 l=21n
+* complements of the three upper bits, for the nmos loads (minimum size: they drive only channel charge)
+Ni2p b2 d2 vdd vdd pmos_lvt nfin=1 l=21n
 Ni2n b2 d2 vss vss nmos_lvt nfin=1 l=21n
-Ni3p b3 d3 vdd vdd pmos_lvt nfin=3 l=21n
-Ni3n b3 d3 vss vss nmos_lvt nfin=2 l=21n
-Ni4p b4 d4 vdd vdd pmos_lvt nfin=5 l=21n
-Ni4n b4 d4 vss vss nmos_lvt nfin=3 l=21n
+Ni3p b3 d3 vdd vdd pmos_lvt nfin=1 l=21n
+Ni3n b3 d3 vss vss nmos_lvt nfin=1 l=21n
+Ni4p b4 d4 vdd vdd pmos_lvt nfin=1 l=21n
+Ni4n b4 d4 vss vss nmos_lvt nfin=1 l=21n
 * loads on node a. l = 112n (5.3x minimum): gate capacitance grows with l, the always-on overlap and fringe do
 * not, so the on/off ratio of a load is high and the code-0 delay stays low; 112n keeps the span near 49 ps at
 * the weakest end (tt and ss, -40 C) with the slvt drivers. slvt loads: the lowest thresholds put the C(V) steps

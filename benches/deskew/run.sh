@@ -1,26 +1,26 @@
 #!/usr/bin/env bash
 # deskew bench: hesper_dskew at all 32 codes in one transient. A 3.2 GHz clock with realistic edges (an ideal
-# 20 ps pulse through an inverter pair) drives the block; its output drives an obuf-like input (the first three
-# stages of hesper_obuf). Each code is held for 3 periods: the code changes inside the first period, at a phase
+# 20 ps pulse through an inverter pair) drives the block; its output drives hesper_obuf into the 15 fF sampling
+# load. Each code bit comes from an inverter sized as its output inverter in hesper_cdrv. Each code is held for 3 periods: the code changes inside the first period, at a phase
 # that moves by 0.37 T from code to code (so changes land at arbitrary moments, also during edges), and the
 # third period is measured. Prints span_ps (delay at 31 minus at 0), lsb_max_ps, monotonic, duty_err_pct (worst
 # over codes) and, beside them, the shortest output pulse over the whole run (code changes included), the delay
 # at codes 0 and 31 and the block's power at code 31. duty_err_pct is taken after two load stages (o2, where
-# the next gates switch); duty_err_out_pct at the block's own output node, at vdd/2.
+# the next gates switch: hesper_obuf's x2); duty_err_out_pct at the block's own output node, at vdd/2.
 source benches/lib.sh
 hesper_init
 make -s build/meas/deskew >&2
 TOOL=$(hesper_tool deskew)
 VDD=${SIGNOFF_VDD:?}
 T=312.5e-12; T0=1e-9; HOLD=3; N=32; TR=10e-12
-# PWL of each code bit: code k applies from T0 + (k*HOLD + frac(0.37 k)) T, with TR edges.
+# PWL of each code bit's complement (an inverter follows): code k applies from T0 + (k*HOLD + frac(0.37 k)) T, with TR edges.
 pwl() {
-    local bit=$1 k prev=0 v tc s="0 0"
+    local bit=$1 k prev=0 v tc s="0 $VDD"
     for ((k = 0; k < N; k++)); do
         v=$(( (k >> bit) & 1 ))
         tc=$(awk -v k=$k -v h=$HOLD -v T=$T -v t0=$T0 'BEGIN{f=0.37*k; f-=int(f); printf "%.4e", t0+(k*h+f)*T}')
         if [ "$v" != "$prev" ]; then
-            s="$s $tc $(awk -v p=$prev -v d=$VDD 'BEGIN{print p*d}') $(awk -v a=$tc -v r=$TR 'BEGIN{printf "%.4e", a+r}') $(awk -v p=$v -v d=$VDD 'BEGIN{print p*d}')"
+            s="$s $tc $(awk -v p=$prev -v d=$VDD 'BEGIN{print (1-p)*d}') $(awk -v a=$tc -v r=$TR 'BEGIN{printf "%.4e", a+r}') $(awk -v p=$v -v d=$VDD 'BEGIN{print (1-p)*d}')"
             prev=$v
         fi
     done
@@ -36,31 +36,38 @@ Vss vss 0 0
 Vck ck 0 pulse(0 {vdd} 100p 20p 20p 136.25p 312.5p)
 Xi1 ck ckb vdd vss bench_inv n=2 p=3
 Xi2 ckb in vdd vss bench_inv n=2 p=3
-Vd0 d0 0 pwl($(pwl 0))
-Vd1 d1 0 pwl($(pwl 1))
-Vd2 d2 0 pwl($(pwl 2))
-Vd3 d3 0 pwl($(pwl 3))
-Vd4 d4 0 pwl($(pwl 4))
+* the code bits, each from an inverter of hesper_cdrv's output size
+Vd0 d0n 0 pwl($(pwl 0))
+Vd1 d1n 0 pwl($(pwl 1))
+Vd2 d2n 0 pwl($(pwl 2))
+Vd3 d3n 0 pwl($(pwl 3))
+Vd4 d4n 0 pwl($(pwl 4))
+Xd0 d0n d0 vdd vss bench_inv n=2 p=1
+Xd1 d1n d1 vdd vss bench_inv n=3 p=3
+Xd2 d2n d2 vdd vss bench_inv n=4 p=5
+Xd3 d3n d3 vdd vss bench_inv n=8 p=9
+Xd4 d4n d4 vdd vss bench_inv n=9 p=24
 Xdut in out d0 d1 d2 d3 d4 vdsk vss hesper_dskew
-* obuf-like input: stages 1 to 3 of hesper_obuf (stage 4's gate as a lumped load)
-Xo1 out o1 vdd vss bench_inv n=2 p=3
-Xo2 o1 o2 vdd vss bench_inv n=4 p=6
-Xo3 o2 o3 vdd vss bench_inv n=8 p=12
-Co3 o3 vss 4f
+* the next stage: hesper_obuf into the converter's 15 fF
+Xobuf out clk_smp vdd vss hesper_obuf
+Cload clk_smp vss 15f
 * wire loads of the interface nets, as the parent would put them
 Cwi in vss {wire*cscale}
 Cwo out vss {wire*cscale}
-Cw1 o1 vss {wire*cscale}
-Cw2 o2 vss {wire*cscale}
+Cwd0 d0 vss {wire*cscale}
+Cwd1 d1 vss {wire*cscale}
+Cwd2 d2 vss {wire*cscale}
+Cwd3 d3 vss {wire*cscale}
+Cwd4 d4 vss {wire*cscale}
 .option klu
 * a start point for the operating point (the long-channel loads have no DC path of their own)
-.nodeset v(ckb)={vdd} v(xdut.a)={vdd} v(xdut.b2)={vdd} v(xdut.b3)={vdd} v(xdut.b4)={vdd} v(o1)={vdd} v(o3)={vdd}
+.nodeset v(ckb)={vdd} v(xdut.a)={vdd} v(xdut.b2)={vdd} v(xdut.b3)={vdd} v(xdut.b4)={vdd} v(xobuf.x1)={vdd} v(xobuf.x3)={vdd}
 .tran 1p $TSTOP
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata deskew.dat v(in) v(out) v(o2) i(vdsk)
+wrdata deskew.dat v(in) v(out) v(xobuf.x2) i(vdsk)
 echo hesper_done
 .endc
 .end

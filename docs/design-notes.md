@@ -162,18 +162,29 @@ each block came from this cost.
   their edges differed, and ph8's edge also moves with the code (the banks sit on the cell's output node). Fix:
   the receiver drives ck, and ibuf, a replica of the delay cell at the same codes, drives ph0, so that ph0 and ph8
   come from the same stage with the same banks at every code; hesper_dline gives every tap the same load as ph0
-  (cell input, selector input, sampler input: a dummy of the sampler's d pin, n6/p2, on ph1..ph7 and dummies of a
+  (cell input, selector input, sampler input: a dummy of the sampler's d pin, an n MOS capacitor of 12 fins, on
+  ph1..ph7, and dummies of a
   cell and a selector input on ph8), and the divider moves to ck. With the real drivers the sampler's own
   asymmetry then showed: the sampler bench at tt flipped at -0.51 ps at (0,0) and -0.5 ps at (7,15) (d had to
   lead) with d's dummy alone; a clk dummy of nfin 2/2 moves it to 0.00 ps (scratch scan at (0,0), tt: d 1/1
-  alone -0.33, d 1/1 + clk 1/1 -0.20). 36 transistors added to the DLL (ibuf 18, tap dummies 16, clk dummy 2).
+  alone -0.33, d 1/1 + clk 1/1 -0.20). 29 transistors added to the DLL (ibuf 18, tap dummies 9, clk dummy 2).
   Runs `signoff sim signoff/hesper.toml sampler --corner C`, flips at (0,0) / (7,15) / the code nearest a period:
   tt -0.03 / -0.05 / -0.05 ps at (3,9); ss -0.03 / -0.07 / +0.08 ps at (1,8); ff +0.00 / -0.07 / -0.09 ps at
-  (5,5): aperture_offset_ps 0.05, 0.08 and 0.09 ps. Not yet run: the loop deck with this front end.
+  (5,5): aperture_offset_ps 0.05, 0.08 and 0.09 ps, with the first tap dummies (inverters n6/p2, below); with
+  the 12-fin n MOS capacitors, tt: -0.04 / -0.07 / -0.07 ps (0.07 ps); ss and ff not rerun. Not yet run: the loop
+  deck with this front end.
 - **The sampler bench's first cut missed its flips at the longest code:** the line's first three edges come up
   to 3.7 ps off its steady delay, so a calibration over cycles 1..3 and sweeps with 2 or 3 settling cycles put
   the fine sweep 1.2 ps off its window. Fix: calibration over cycles 4..7, 5 settling cycles, and the fine sweep
   centred on the coarse flip in the schedule's own terms.
+- **The first tap dummies cost duty:** an inverter n6/p2 on ph1..ph7 (it matched the sampler's d pin: cell 8
+  within 0.42 ps of cells 2..7) made ph8's falls 2.4 to 5.8 ps faster than its rises against ph0 (line bench at tt,
+  125 C: duty_shift_max_pct 1.87%; -40 C: 0.88%; the line bench before this front end gave 0.54% at 125 C in the
+  same scratch deck): the dummy's fast-falling output adds Miller charge to rising taps only, and its p gate
+  loads the low part of the swing, which rising taps cross first. Fix: an n MOS capacitor of 12 fins, which
+  matches cell 8 as well (scratch line deck, tt, 125 C) and leaves -0.2 ps at (2,9) and -3.0 ps at (7,15); the
+  rest at the long codes comes from the real loads that the line bench now carries (selector inputs, sampler).
+  Run after the fix: LINE_RESULTS.
 - **ph0's selector input changes its load with the selection:** a selected input has its n device's source held
   at vss through the select, an idle one floats. The sampler bench draws ph0's as selected; with it idle (ff,
   (5,5), scratch copy of the bench's deck) the flip moved from -0.09 to -0.15 ps.
@@ -226,11 +237,21 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
   |Vtp| above the node, so rising bits switch their loads late and falling bits early. Fix: p-strong output
   inverters, so the rising bits lead by 3-5 ps.
 - **The deskew line's complement inverters** (1 fin) put b4 up to 40 ps behind d4 (b4 drives 26 fins of
-  112 nm). Fix: 1/2, 2/3, 3/5 fins for b2, b3, b4 (hesper_dskew), which switch within 5-8 ps of each other.
-- **Not met yet:** the full codestep run at tt gives 304.9 ps against 309.5 ps (T minus a 3 ps fine LSB); the
-  shortest pulse is 143.3 ps (at least 125 ps). The remaining error is charge: the switched loads' channel charge
-  moves into the nodes an edge is crossing, and a 0.7 V swing on a coarse bank (up to 60% of a node's load) is
-  not cancelled by a few ps of difference between the bits. On the pending list.
+  112 nm). Sizing them to their loads (1/2, 2/3, 3/5 fins) brought b2-b4 within 5-8 ps of each other and the
+  worst deskew step from 305.8 to 307.8 ps (scratch, tt, 16 events), but raised the block's duty error from
+  0.25% to 0.62% (tt, -40 C, the deskew bench's deck with ideal code sources, scratch): a weak complement
+  lets its line follow the node's kick. Kept at 1 fin; the duty row outweighs a step that fails either way.
+- **Not met yet (deskew steps):** the full codestep run gives 305.8 ps at tt and 306.3 ps at ss against 309.5 ps
+  (T minus a 3 ps fine LSB), both at deskew 15 -> 16 (16 -> 15: 308.3 / 307.1 ps). The line's carry meets it
+  (309.6 ps at tt, 310.0 ps at ss, worst over 16 carries). The shortest pulse is 144.7 ps (tt) and 142.5 ps
+  (ss). Bit edges (20-80%, slowest transition) 5.7-12.1 ps at tt and 7.0-16.3 ps at ss (d0 the slowest).
+  The remaining error is the loads' channel charge landing in a deskew node while an edge crosses it; the n
+  loads switch through the block's own 1-fin complements, up to 40 ps after the p loads. Next: complements
+  from hesper_cdrv, or a deskew retiming clocked from its own output so the code lands while no edge is in
+  the deskew line. Figure: docs/img/codestep_periods.png (codestep bench, tt and ss).
+- **Real drivers on the deskew bench** (code bits from inverters of hesper_cdrv's output size, hesper_obuf and
+  15 fF as its load): duty error 0.34% at tt, -40 C (0.25% with ideal code sources, scratch): the code lines
+  take the nodes' kicks through a finite impedance. Met at tt; ss not rerun.
 
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
