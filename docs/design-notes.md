@@ -341,9 +341,9 @@ apart until the program is fixed. Open at the time of writing (runs of `tests/me
   0.25), rows with more fields than the header names (a header that lost a name silently shifts the columns after
   it), and a time column that runs backwards. Cases `wave_read_trailing_letters`, `wave_read_extra_field`,
   `wave_read_time_backwards`.
-- **line and sampler: a non-numeric field in the code list or the skew schedule ends the list** without an error,
-  so the table silently holds fewer codes, or the sweep loses its last points (`line_codes_nonnumeric`,
-  `sampler_schedule_nonnumeric`).
+- **line and sampler: a non-numeric field in the code list or the skew schedule ended the list** without an
+  error, so the table silently held fewer codes, or the sweep lost its last points (`line_codes_nonnumeric`,
+  `sampler_schedule_nonnumeric`). Fixed: both programs now fail on it, and the two cases pass.
 - **select: a run that ends while pa is high makes the program exit non-zero** ("no pa fall"): the pulse loop does
   not skip a last rise with no fall, as the other loops do (`select_run_ends_in_pa_high`).
 - **deskew: a garbled HOLD argument reads as 0 and measures every code in the same period, and a garbled or zero N
