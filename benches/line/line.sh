@@ -3,11 +3,11 @@
 # loop bench's preset).
 #
 # The deck: an ideal 3.2 GHz source with 20 ps edges (50% duty) drives ph0 through one hesper_dcell at the same
-# code, so ph0's edges have the shape of the line's own (an ideal edge into the first cell made it 6 ps slower on
-# rising than on falling edges at the longest code, against 0.1 ps in each following cell); hesper_dline with every
-# tap ph0..ph8 loaded by one nfin=2 n + nfin=2 p gate pair, the load a phase-selector input or a sampler input
-# presents, and ph0 by its wire; the
-# code held LINE_HOLD periods each, changed a quarter period before a ph0 rise, the first edge after it measured.
+# code, as the input buffer does in hesper_top (an ideal edge into the first cell made it 6 ps slower on rising
+# than on falling edges at the longest code, against 0.1 ps in each following cell); hesper_dline with the loads
+# of hesper_top on its taps: a selector input (benches/line/taps.inc) on ph0..ph7, the sampler (hesper_sampler)
+# with clk on ph0 and d on ph8; the code held LINE_HOLD periods each, changed a quarter period before a ph0 rise,
+# the first edge after it measured.
 # The transient starts with uic: a MOS capacitor (source, drain and bulk on one net) leaves its internal nodes
 # floating in the first operating-point iteration, and ngspice reports a singular matrix there (before its gmin
 # stepping recovers); from uic the line settles in well under the 100 ps before ph0's first edge.
@@ -43,16 +43,14 @@ line_deck() {
             printf "V%s %s 0 pwl(%s)\n", bn[b], bn[b], s
         }
         printf "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dline\n"
-        for (j = 0; j <= 8; j++) {
-            printf "Nldn%d 0 ph%d 0 0 nmos_lvt nfin=2 l=21n\n", j, j
-            printf "Nldp%d vdd ph%d vdd vdd pmos_lvt nfin=2 l=21n\n", j, j
-        }
+        for (j = 0; j <= 7; j++) printf "Xpl%d ph%d vdd 0 hesper_pleg\n", j, j
+        printf "XS ph0 ph8 early vdd 0 hesper_sampler\nCwe early 0 {0.5f*cscale}\n"
         printf ".tran 1p %gp uic\n", n * H * T + TD
         printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
         printf "wrdata %s.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)\n", name
         printf "echo hesper_done\n.endc\n.end\n"
     }' "$codes" > "$body" || die "could not write the line deck"
-    hesper_deck "$SIGNOFF_DIR/$name.sp" "$body" spice/hesper_dline.sp
+    hesper_deck "$SIGNOFF_DIR/$name.sp" "$body" benches/line/taps.inc spice/hesper_dline.sp
 }
 
 # line_check_cells: the cell must be transistors (BSIM-CMG N devices), not a behavioural stand-in.

@@ -184,7 +184,10 @@ each block came from this cost.
   loads the low part of the swing, which rising taps cross first. Fix: an n MOS capacitor of 12 fins, which
   matches cell 8 as well (scratch line deck, tt, 125 C) and leaves -0.2 ps at (2,9) and -3.0 ps at (7,15); the
   rest at the long codes comes from the real loads that the line bench now carries (selector inputs, sampler).
-  Run after the fix: LINE_RESULTS.
+  Run after the fix, `signoff sim -j 1 signoff/hesper.toml line --corner tt`: duty_shift_max_pct 0.97% (-40 C)
+  and 0.93% (125 C), over all 128 codes, against the 0.5% share (row line_duty, still missed); spacing_max_err_ps
+  0.17 and 0.42 ps; every other line row met. The next step is a dummy that loads the tap alike on both edges
+  and the cells' inner node (the line's own rise/fall balance).
 - **ph0's selector input changes its load with the selection:** a selected input has its n device's source held
   at vss through the select, an idle one floats. The sampler bench draws ph0's as selected; with it idle (ff,
   (5,5), scratch copy of the bench's deck) the flip moved from -0.09 to -0.15 ps.
