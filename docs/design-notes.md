@@ -338,7 +338,8 @@ about 4 minutes a corner at tt, nearly all of it ngspice.
 synthetic waveforms whose crossings, periods and means are known exactly (`tests/cases/gen.py` writes them into
 `build/tests/meas/cases`), and on missing and garbled inputs. A case that shows a fault in a program stays in, as a
 listed miss (`tests/meas/listed_misses.txt`, and on the pending list): the runner prints it as MISS and counts it
-apart until the program is fixed. Open at the time of writing (runs of `tests/meas/run.sh` on the work tree):
+apart until the program is fixed. Open in the last run (`tests/meas/run.sh` on a clean export of commit
+875e978: 203 passed, 0 failed, 6 listed misses):
 
 - **`read_wrdata` accepts three kinds of garbled file**: a field with letters after its number (`0.25x` reads as
   0.25), rows with more fields than the header names (a header that lost a name silently shifts the columns after
