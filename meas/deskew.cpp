@@ -14,7 +14,15 @@ int main(int argc, char** argv) {
         if (argc != 7) throw std::runtime_error("usage: deskew WAVES VDD T T0 HOLD N");
         const Waves w = read_wrdata(argv[1]);
         const double vdd = std::atof(argv[2]), T = std::atof(argv[3]), t0 = std::atof(argv[4]);
-        const int hold = std::atoi(argv[5]), n = std::atoi(argv[6]);
+        // HOLD and N are whole counts: a garbled or non-positive one is an error, never a zero.
+        auto count = [](const char* a, const char* what) {
+            char* end = nullptr;
+            const long v = std::strtol(a, &end, 10);
+            if (end == a || *end != '\0' || v < 1 || v > 1000) throw std::runtime_error(std::string("bad ") + what + ": " + a);
+            return int(v);
+        };
+        const int hold = count(argv[5], "HOLD"), n = count(argv[6], "N");
+        if (n < 2) throw std::runtime_error("N must be at least 2 codes");
         const double mid = vdd / 2;
         const auto in_r = crossings(w, "v(in)", mid, +1), in_f = crossings(w, "v(in)", mid, -1);
         const auto out_r = crossings(w, "v(out)", mid, +1), out_f = crossings(w, "v(out)", mid, -1);

@@ -43,17 +43,31 @@ inline Waves read_wrdata(const std::string& path) {
     std::vector<std::vector<double>*> cols;
     for (size_t i = 1; i < names.size(); ++i) cols.push_back(&w.v[names[i]]);
     size_t row = 1;
+    // One number a field, each field whole ("0.25x" is not a number), no field past the header's names, and time
+    // that never runs backwards.
+    auto number = [&](const std::string& f, size_t r) {
+        size_t used = 0;
+        double x = 0;
+        try { x = std::stod(f, &used); } catch (const std::exception&) { used = 0; }
+        if (used == 0 || used != f.size()) throw std::runtime_error(path + ": unparsed field '" + f + "' in line " +
+                                                                   std::to_string(r));
+        return x;
+    };
     while (std::getline(in, line)) {
         ++row;
         if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
         std::istringstream ls(line);
-        double x;
-        if (!(ls >> x)) throw std::runtime_error(path + ": unparsed line " + std::to_string(row));
-        w.t.push_back(x);
+        std::string f;
+        if (!(ls >> f)) throw std::runtime_error(path + ": unparsed line " + std::to_string(row));
+        const double t = number(f, row);
+        if (!w.t.empty() && t < w.t.back()) throw std::runtime_error(path + ": time runs backwards in line " +
+                                                                     std::to_string(row));
+        w.t.push_back(t);
         for (auto* c : cols) {
-            if (!(ls >> x)) throw std::runtime_error(path + ": short line " + std::to_string(row));
-            c->push_back(x);
+            if (!(ls >> f)) throw std::runtime_error(path + ": short line " + std::to_string(row));
+            c->push_back(number(f, row));
         }
+        if (ls >> f) throw std::runtime_error(path + ": line " + std::to_string(row) + " has more fields than the header names");
     }
     if (w.t.size() < 2) throw std::runtime_error(path + ": fewer than two time points");
     return w;
