@@ -49,7 +49,7 @@ NDp xd d vdd vdd pmos_lvt nfin=3 l=21n
 * dummy load on clk: an idle inverter, nfin 2 / 2. Set in the sampler bench, with ph0 and ph8 from their real
 * drivers (a replica cell and cell 8), tt: with the d dummy alone the flip sat at -0.5 ps at (0,0) and (7,15) (d had
 * to lead); d 1/3 with clk 2/2 puts it at 0.00 ps at (0,0) (d 1/1 with clk 1/1: -0.20 ps; d 1/1 alone: -0.33 ps),
-* and within 0.1 ps at every code and corner. The tail, firing on clk, likely speeds the clk side's discharge.
+* and within 0.07 ps at (0,0), (7,15) and the lock code at tt, ss and ff. The tail, firing on clk, likely speeds the clk side's discharge.
 NCn xc clk vss vss nmos_lvt nfin=2 l=21n
 NCp xc clk vdd vdd pmos_lvt nfin=2 l=21n
 * buffers: the SR latch's input load depends on its state, which gave the sampler a 0.4 ps memory of its last

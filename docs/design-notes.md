@@ -171,8 +171,9 @@ each block came from this cost.
   Runs `signoff sim signoff/hesper.toml sampler --corner C`, flips at (0,0) / (7,15) / the code nearest a period:
   tt -0.03 / -0.05 / -0.05 ps at (3,9); ss -0.03 / -0.07 / +0.08 ps at (1,8); ff +0.00 / -0.07 / -0.09 ps at
   (5,5): aperture_offset_ps 0.05, 0.08 and 0.09 ps, with the first tap dummies (inverters n6/p2, below); with
-  the 12-fin n MOS capacitors, tt: -0.04 / -0.07 / -0.07 ps (0.07 ps); ss and ff not rerun. Not yet run: the loop
-  deck with this front end.
+  the 12-fin n MOS capacitors: tt -0.04 / -0.07 / -0.07 ps, ss -0.02 / +0.05 / +0.02 ps, ff -0.01 / -0.07 /
+  -0.01 ps (aperture_offset_ps 0.07, 0.05 and 0.07 ps; ff run with --out build/signoff/h3.sampler.ff). Not yet
+  run: the loop deck with this front end.
 - **The sampler bench's first cut missed its flips at the longest code:** the line's first three edges come up
   to 3.7 ps off its steady delay, so a calibration over cycles 1..3 and sweeps with 2 or 3 settling cycles put
   the fine sweep 1.2 ps off its window. Fix: calibration over cycles 4..7, 5 settling cycles, and the fine sweep
