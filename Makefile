@@ -1,5 +1,6 @@
-# HESPER build: measurement programs (C++17), the logic's Verilator bench and its co-simulation library.
-# `make` builds what the benches need; `make loop` runs the main job; `make test` runs the tests.
+# HESPER build: measurement programs (C++17), the logic's Verilator benches, its co-simulation library and the model.
+# `make` builds what the benches need; `make model-run` runs the main job (the model at tt, in seconds);
+# `make loop` runs the transistor loop deck at tt; `make test` runs the tests.
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
@@ -18,12 +19,12 @@ $(BUILD)/meas/%: meas/%.cpp meas/wave.hpp
 clean:
 	rm -rf $(BUILD)
 
-# The main job: deck A of the whole transistor DLL at the typical corner (about an hour on one core), then the
-# lock-transient plot from that run's waveforms.
+# Deck A of the whole transistor DLL at the typical corner (26 minutes on one core of this machine, twice that on a
+# slower one), then the lock-transient plot from that run's waveforms.
 LOOP_RUN := $(BUILD)/signoff/hesper.sim.loop/spec/loop/tt
 loop: all
 	signoff sim signoff/hesper.toml loop --corner tt
-	python3 tools/plot_lock.py $(LOOP_RUN) docs/img/lock_transient.png
+	python3 tools/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png
 
 # The tests: the project's copies of the locked files, the logic bench alone (its cases, quickly), then the
 # whole sign-off, whose last line is its verdict (only SIGNOFF PASS is signed off), and the pending list.
@@ -103,11 +104,11 @@ model: $(BUILD)/model/hesper_model $(BUILD)/model/model_compare
 all: model
 test: model-test
 
-$(BUILD)/model/hesper_model: $(MODEL_SRC) $(RTL) $(RTL_SUB)
+$(BUILD)/model/hesper_model: $(MODEL_SRC) $(RTL)
 	@mkdir -p $(BUILD)/model
 	$(VERILATOR) --cc --exe --build -j 2 -Wno-fatal --top-module hesper_logic --prefix Vhesper_logic \
 	    --Mdir $(BUILD)/model/obj -CFLAGS "-std=c++17 -I$(abspath model)" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
-	    -o ../hesper_model $(RTL) $(RTL_SUB) $(abspath model/hesper_model.cpp) > $(BUILD)/model/build.log 2>&1 \
+	    -o ../hesper_model $(RTL) $(abspath model/hesper_model.cpp) > $(BUILD)/model/build.log 2>&1 \
 	    || { tail -30 $(BUILD)/model/build.log; exit 1; }
 	@touch $@
 

@@ -1,9 +1,9 @@
 HESPER review table
 ===================
 
-Every finding of the design reviews ("HESPER design review of the plan": R1 to R14 from the review held on the
-architecture before any circuit existed, R15 to R18 from the review of the first landing, R19 to R23 from a reading
-of the updated architecture) and the four cases of a second review ("Cases from a second review of the plan"; 2nd-1
+Every finding of the design reviews ("HESPER design review": R1 to R14 from the review held on the design
+before any circuit existed, R15 to R18 from the review of the first landing, R19 to R23 from a reading of the
+updated design) and the four cases of a second review ("Cases from a second review"; 2nd-1
 to 2nd-4, restated below the table), with its severity, its fix, the test or run that covers it and its status.
 
 Severity is judged from the failing case: **high** when the product fails a requirement or stops working in use
@@ -72,7 +72,7 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        out; the whole deck timed on a 20 ns slice first, which sets lengths and step.
      - The timed slice (design notes); signoff's per-bench times in CI.
      - Slice: 8.5 s a simulated ns at a 2 ps step. CI-1: 70 minutes in all, deck A about 60 minutes a corner
-       against the architecture's 30 (pending: loop_bench_cost). CI-2: 75 minutes.
+       against the budget's 30 (pending: loop_bench_cost). CI-2: 75 minutes.
    * - R6
      - The model comparison measured the dither's phase.
      - medium: step_diff_pct could reach 20-30% by luck.
@@ -267,8 +267,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
 The second review's cases
 -------------------------
 
-These cases came from a second reading of the HESPER architecture and specification ("Cases from a second review of
-the plan"). Reading the architecture again confirmed each failing case.
+These cases came from a second reading of the HESPER design and its requirements ("Cases from a second review").
+Reading the design again confirmed each failing case.
 
 **2nd-1. The watchdog's asynchronous clear can cut a clock that has already returned.** The watchdog declares the
 reference lost after four clk_reg cycles with no heartbeat change and clears the output gate asynchronously. If
@@ -295,7 +295,7 @@ while the reference is lost. The receiver now draws each input device as four pa
 built-in offset by fin ratios. Its bench measures the offset at every corner (41.5 mV at ff, the least; 49.1 mV
 at tt; 63.3 mV at ss, CI-1), and the seeded mismatch script (every device instance given a DELVTRAND from
 N(0, 15 mV), seeds 1 to 20) gave at ff a mean of 44.0 mV, a sigma of 11.7 mV and mean - 3 sigma = 8.9 mV, the
-least seed 21.3 mV: every seed rests low, but the noise margin is thin, and the offset lies above the architecture's
+least seed 21.3 mV: every seed rests low, but the noise margin is thin, and the offset lies above the first aim of
 20-40 mV. The duty error stays within the receiver's 1.0% share (0.25 to 0.79%).
 
 **2nd-4. A second shift written before the first has finished has no defined result.** The register map had no

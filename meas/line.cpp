@@ -7,7 +7,7 @@
 // vdd/2 after k*HOLD*T + TD - T/4, i.e. the first edge launched after the code settled; its ph1..ph8 crossings are
 // the next rising crossings tap by tap, and the falling edge half a period later likewise.
 // TABLE gets one row a code: coarse fine delay_rise_ps delay_fall_ps t(ph1..ph8) - t(ph0) in ps.
-// With --figures it prints the line bench's figures (see architecture.md section 3 for the budgets).
+// With --figures it prints the line bench's figures (the budgets are the datasheet's design budgets).
 #include "wave.hpp"
 
 #include <array>

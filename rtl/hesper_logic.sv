@@ -1,4 +1,4 @@
-// hesper_logic: the HESPER DLL's control logic (architecture, section 2 "Logic").
+// hesper_logic: the HESPER DLL's control logic.
 //
 // It closes the DLL: a sequencer finds a start band on a cold start, a bang-bang filter with a lock detector
 // drives the line's codes from the sampler's early decision, a pacer steps the phase selector, and a
@@ -58,7 +58,7 @@
 //   From a preloaded code: write CUNIT = C (if not 12), PRELOAD = {coarse, fine}, then CTRL = RX_EN | LOAD | RUN
 //   (0x7). Cold start: CTRL = RX_EN | COLD | RUN (0x15). Then poll STATUS until lock and out_en.
 //
-// ---- Loop timing (architecture, conventions): a code launched at clk_dll edge n is judged by the sampler
+// ---- Loop timing: a code launched at clk_dll edge n is judged by the sampler
 // within 2T, reaches the filter through the 2-flop synchroniser at n+2, and the code of n+3 answers it:
 // the loop delay is d = 2 decisions. The counts below are derived from d and stated beside them.
 //

@@ -9,8 +9,8 @@
 *   three internal nodes: a single stack makes the delay grow with the stack position (5.8 ps over the eight
 *   states at tt). The middle inputs (ph2 ph3 ph4 ph5), whose nodes sit nearer the output, stay slower: the
 *   select bench measures 1.2 ps over the states at tt, 1.8 ps at ss, 4.4 ps at ss with the wire loads doubled.
-* Instances: 8 x 6 (input gates) + 2 x 12 (NAND4) + 2 x 8 (2:1 and buffer) = 88 (the plan's budget is 80: the
-*   mirrored stacks cost 8; see the report).
+* Instances: 8 x 6 (input gates) + 2 x 12 (NAND4) + 2 x 8 (2:1 and buffer) = 88 (against a budget of 80: the
+*   mirrored stacks cost 8; design notes).
 .subckt hesper_psel ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 q qb pa pb vdd vss
 *
 * Input gates xj = NOT(ph j AND (s[j] OR s[j-1])), static: n: ph j over the two selects in parallel; p: ph j

@@ -3,7 +3,7 @@
 *   q = 0 and the odd ones while q = 1. Each edge opens the latches of one parity, which copy their neighbour, so
 *   the ring holds a pair of ones: in state k, latches k-1 and k are set (L[k-1] = L[k] = 1). One q edge moves
 *   the pair by one latch, and s[k] = L[k] AND L[k-1] is the one-hot state. (L[j-1] is the selector's own
-*   "s[j] or s[j-1]"; the ports carry the one-hot s as the plan defines.)
+*   "s[j] or s[j-1]"; the ports carry the one-hot s.)
 *   Latch i: transmission gate (nfin=2) into x_i, inverter to y_i, weak keeper (rvt, nfin=1, 2x length) from y_i
 *   back to x_i, which the TG overwrites; with q stopped the keeper holds the state (static, R9). The chain
 *   inverts at each latch: for even i, x_i = NOT L[i]; for odd i, x_i = L[i].

@@ -8,7 +8,7 @@
 * mismatch needs it: with ratios 3 and 2 (36.5 / 46.9 / 31.1 mV) the seeded check at ff gave mean - 3 sigma < 0.
 * Mismatch (15 mV sigma per instance): each input device is four parallel instances. benches/rx/mismatch.sh
 * (DELVTRAND on every instance, seeds 1..20) at ff, the corner of least offset: mean 44.0 mV, sigma 11.7 mV,
-* mean - 3 sigma 8.9 mV, least seed 21.3 mV (Issue 4, case 3 of the second review). The parallel instances are why
+* mean - 3 sigma 8.9 mV, least seed 21.3 mV (second review, case 3). The parallel instances are why
 * the block has 26 instances against a budget of 16.
 * en = 0 opens the N tail and lifts nb to vdd (P tail off): no bias current, and the NAND holds out low.
 .subckt hesper_rx refp refn en out vdd vss

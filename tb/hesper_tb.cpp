@@ -516,7 +516,7 @@ int main(int argc, char** argv) {
                    fmt(", busy at end %.0f", busy_end));
     }
 
-    // Issue 4 case 4: a shift written while busy is ignored; busy clears after the last step; a later one runs.
+    // Second review, case 4: a shift written while busy is ignored; busy clears after the last step; a later one runs.
     {
         Bench b;
         b.lock_point = base + 0.2;

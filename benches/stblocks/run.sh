@@ -93,9 +93,9 @@ THIGH=1e-9
     done
 } > "$D/stcmp_plan.txt"
 N=$(wc -l < "$D/stcmp_plan.txt")
-# PWL sources from the plan: the value of compare n holds from n*TC+20p to (n+1)*TC. Values are expressions
+# PWL sources from the schedule: the value of compare n holds from n*TC+20p to (n+1)*TC. Values are expressions
 # of the corner's {vdd}, so no behavioural source sits in the deck.
-pwl() {  # awk expression of the plan's columns (cm = $2, dv = $3, swap = $4) -> pwl(...)
+pwl() {  # awk expression of the schedule's columns (cm = $2, dv = $3, swap = $4) -> pwl(...)
     awk -v tc=$TC "BEGIN{s=\"\"} {t=(NR-1)*tc; v=$1; if (NR==1) s=sprintf(\"0 %s\", v); else s=s sprintf(\" %.6g %s %.6g %s\", t, prev, t+20e-12, v); prev=v} END{print \"pwl(\" s \")\"}" "$D/stcmp_plan.txt"
 }
 TSTOP=$(awk -v n=$N -v tc=$TC 'BEGIN{printf "%.6g", (n+1)*tc}')

@@ -48,7 +48,7 @@ each block came from this cost.
   X jumps to the midpoint between the last code judged on each side, then settles.
 - **Open: the locked mean cannot come within LSB/4 of the sampler's threshold.** A noiseless bang-bang sampler
   that judges whole codes only tells the filter which two codes straddle the threshold, so the modulated dither
-  settles at their midpoint: an error of up to LSB/2, not the LSB/4 that the plan's fix for R10 states. The logic
+  settles at their midpoint: an error of up to LSB/2, not the LSB/4 that the fix for R10 first claimed. The logic
   bench keeps the five `mean_*` cases that show it (0.31 to 0.44 LSB against 0.25, over the 24-cycle locked window
   too) as listed misses, printed apart and each on the pending list under its own key; logic_failures counts
   the other cases. A scratch run with sampler noise of 0.1, 0.3 and 0.5 LSB sigma gave 5, 2
@@ -252,7 +252,7 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
   The remaining error is the loads' channel charge landing in a deskew node while an edge crosses it; the n
   loads switch through the block's own 1-fin complements, up to 40 ps after the p loads. Next: complements
   from hesper_cdrv, or a deskew retiming clocked from its own output so the code lands while no edge is in
-  the deskew line. Figure: docs/img/codestep_periods.png (codestep bench, tt and ss).
+  the deskew line. Figure: doc/img/codestep_periods.png (codestep bench, tt and ss).
 - **Real drivers on the deskew bench** (code bits from inverters of hesper_cdrv's output size, hesper_obuf and
   15 fF as its load): duty error 0.34% at tt, -40 C (0.25% with ideal code sources, scratch): the code lines
   take the nodes' kicks through a finite impedance. Met at tt; ss not rerun.

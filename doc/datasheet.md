@@ -1,0 +1,125 @@
+# HESPER datasheet (pre-layout)
+
+HESPER is a deskew DLL for the sampling clock of a 3.2 GS/s converter on ASAP7 predictive models, 0.7 V ±5%,
+-40 to 125 C. It locks an eight-cell delay line to one period of the converter's 3.2 GHz reference (T =
+312.5 ps) and delivers the sampling clock at any of eight phases, T/8 = 39.06 ps apart, plus a fine deskew
+offset of 32 steps. The chip moves the sampling instant by whole phase steps while the converter runs: a step
+lengthens one output period by T/8 and never shortens one. References of 2.8 to 3.6 GHz lock.
+
+Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20%), ff (0.735 V, -40 C, R and C -20%); rows with both
+temperature ends run each corner at -40 C and 125 C. Every local net carries 0.15 fF (times the corner's C scale).
+
+## Block diagram
+
+```
+ refp/refn ─[rx]─ ck ─[ibuf]─ ph0 ─[dcell]─ ph1 ─ … ─[dcell]─ ph8     (ibuf and 8 cells on the codes c[2:0] f[3:0])
+                  │             ├── clk ─────────[sampler]◄── d ──────────────┘
+                  │             │                   └── early ──► logic
+                  └─[div8]── clk_dll (ref/8) ──► logic, and the code drivers [cdrv] (codes released at its fall)
+ ph0..ph7 ─[psel]─ pa ─[ogate]─[dskew]─[obuf]─ clk_smp (15 fF)        pb ─┐
+ logic step_req ─[tflop: retime on pa rise, load on pb fall]─ q, qb ─[ring]─ s[7:0] ─► psel
+ self-test: clk_smp ─[rcavg]─[stcmp]◄─[ladder]        clk_reg (100 MHz, the chip's) ─► logic registers, watchdog
+```
+
+ibuf is a replica of the delay cell at the same codes, so that ph0 and ph8 reach the sampler with the same edge
+at every code and corner; every tap ph0..ph8 carries the same load (the line carries dummies for the loads a tap
+lacks).
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| refp, refn | in | differential reference, 2.8 to 3.6 GHz, common mode vdd/2, 0.5 V p-p a leg |
+| clk_smp | out | the sampling clock into the converter's 15 fF sampling switch |
+| clk_reg | in | the chip's 100 MHz register clock (registers, watchdog, self-test, frequency counter) |
+| rst_n | in | chip reset, active low (asynchronous assert, synchronous release in each clock domain) |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | register bus, sampled on clk_reg's rising edge |
+| reg_rdata[15:0] | out | register read data (combinational from reg_addr) |
+| vdd, vss | supply | 0.7 V |
+
+## Registers
+
+16-bit registers on clk_reg; unlisted bits read 0; writes to read-only registers are ignored. Writes cross to the
+400 MHz clk_dll domain by a toggle handshake (the whole bank at once, about 30 ns a crossing); nothing crosses
+while the reference is stopped, and a write waits (STATUS.wpend).
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x0 | CTRL | rw | [0] RUN (1: the loop runs; 0: codes held, lock and out_en cleared) · [1] LOAD (write 1: PRELOAD into the codes; acts only if RUN was 0) · [2] RX_EN (receiver enable, reset 1) · [3] CLR_LOSS (write 1: clear STATUS.loss) · [4] COLD (with RUN 0→1: cold start through the sequencer) · [5] ST_GO (write 1: a self-test sweep, after lock and out_en) |
+| 0x1 | PRELOAD | rw | [3:0] fine, [6:4] coarse |
+| 0x2 | CODE | ro | [3:0] fine, [6:4] coarse, [12:8] deskew code (snapshot every 16 clk_dll cycles) |
+| 0x3 | XPOS | ro | [8:0] the filter's position X in quarter LSB, X = 4(C·coarse + fine) + fraction |
+| 0x4 | SHIFT | rw | [2:0] N: a write asks for N phase steps (0..7), paced over 8 clk_dll cycles; ignored while busy or during a self-test sweep; waits for lock |
+| 0x5 | DESKEW | rw | [4:0] target of the deskew code, walked 1 LSB a clk_dll cycle |
+| 0x6 | CUNIT | rw | [3:0] C, the coarse unit in fine LSBs (reset 12) |
+| 0x7 | STATUS | ro | [0] lock · [1] loss (sticky loss of lock) · [2] busy (shift) · [5:3] phase · [6] ref_lost (live) · [7] range_fail · [8] wpend · [9] out_en · [11:10] filter mode (0 stopped/start/sequencer, 1 slew, 2 settle, 3 fine) · [12] seq · [13] st_busy |
+| 0x8 | STPASS | ro | [7:0] pass bit of each phase (reading within 46..54%) · [8] done · [9] busy |
+| 0x9 | FREQ | ro | [10:0] clk_dll edges in 256 clk_reg cycles (1024 at 3.2 GHz; 0 with the reference stopped) · [15] pass (892..1156) |
+| 0xA | STPH | rw | [2:0] the phase whose reading STREAD shows |
+| 0xB | STREAD | ro | [5:0] that phase's duty reading in half ladder steps: duty = 40% + STREAD/2 · 20%/31 |
+
+## Operation
+
+- **Start from a preload.** Write PRELOAD = {coarse, fine}, then CTRL = 0x7 (RX_EN, LOAD, RUN). The watchdog
+  leaves reset in "lost" and lets the loop start once it has seen three heartbeat changes (about 80-95 ns after
+  reset); writes made before that cross as soon as clk_dll runs.
+- **Cold start.** CTRL = 0x15 (RX_EN, COLD, RUN): the sequencer raises the coarse band from (0,0), one band every
+  8 clk_dll cycles with a 3-of-4 vote of the sampler, and hands over one band above the first early band (band 7
+  fine C if that is band 7). If band 7 never reads early it sets range_fail and starts again; 16 one-sign
+  decisions at a saturated end of the filter restart it too.
+- **Lock.** The bang-bang filter slews 1 LSB a cycle to its first reversal, settles at the midpoint, then moves a
+  quarter LSB every 3 cycles with a first-order modulator dithering the fine LSB. Lock: X within ±1 LSB for 8
+  updates (24 clk_dll cycles) with at least 3 sign changes; out_en follows, and the output gate applies it at a
+  falling edge. Loss of lock: 16 one-sign updates. A noiseless bang-bang detector only learns which two codes
+  straddle its threshold, so the locked mean lies within LSB/2 of the sampler's threshold.
+- **Shift.** SHIFT = N moves the sampling instant later by N·T/8: each step lengthens one output period by T/8.
+  Moving it earlier by m steps is 8 - m steps. STATUS.busy is set from the write to the last step.
+- **Deskew.** DESKEW sets a target; the code walks 1 LSB a clk_dll cycle; the code drivers release every code
+  bit at clk_dll's falling edge, so a carry's or a deskew step's bits reach their loads together.
+- **Self-test.** CTRL.ST_GO: for each of the 8 phases in turn, one phase step, a wait of 320 ns for the R-C
+  average of clk_smp to settle, a 5-compare binary search of the ladder with the comparator's inputs straight and
+  again swapped; the reading is the mean of the two, reported at mid-step; pass = 46% to 54%. A sweep takes about
+  5.8 µs. FREQ reads the clk_dll count over 256 clk_reg cycles.
+- **Reference loss.** The watchdog (on clk_reg) watches a clk_dll counter bit that toggles every 8 cycles. Lost =
+  4 clk_reg cycles with no change, flagged 60-70 ns after the stop. Then out_en falls (the gate stops the output
+  after a whole pulse at its next falling edge), gate_clr follows 2 clk_reg cycles later and applies only while
+  the gate's input is low; lock and its counters clear; codes and X are held. Back = 3 heartbeat changes: the
+  interrupted mode resumes (the filter from its held X; the sequencer from band 0), lock requalifies, then out_en
+  rises and the gate re-enables at a falling edge. A stop of 20 ns or less at 3.2 GHz is ridden through.
+- **A reference cut off in mid-high** passes one short pulse to clk_smp, about as wide as the time from the last
+  rising edge to the cut plus 1.7 ps (model sweep of the stop phase, tt fit). The product's reference should stop
+  after a falling crossing.
+
+## Design budgets
+
+The block budgets that the project's own rows (`signoff/hesper.toml`) check, schematic with wire loads, every
+corner unless said.
+
+| quantity | budget | row it protects |
+|---|---|---|
+| line delay at code (0,0) / (7,15) | <= 250 ps / >= 390 ps, every corner and both temperature ends | range_short, range_long |
+| fine LSB of the whole line | <= 3 ps at tt, <= 4.5 ps at every corner, monotonic | lock_error |
+| coarse unit / fine LSB | 12 ± 1 | band_overlap |
+| sampler aperture offset, systematic, with the real drivers and loads | <= 1.0 ps (systematic + 3 sigma of mismatch <= 1.0 ps aimed) | lock_error |
+| pb fall to pa on the new half (tflop + 2:1) | <= 70 ps at ss | min_pulse, min_period |
+| ring advance and select decode after pb falls | settled within 120 ps at ss | min_pulse |
+| duty error shares: rx / line / psel + gate / dskew / obuf | 1.0 / 0.5 / 0.8 / 0.4 / 0.3% | duty_low, duty_high |
+| self-test reading: half ladder step / R-C ripple / comparator after swap | 0.32 / 0.2 / 0.3% | selftest_read |
+| clk_smp 20-80% edge into 15 fF | <= 15 ps | ripple_jitter |
+| relock from held codes / cold start (model) | <= 250 ns / <= 600 ns aimed | relock, cold_lock |
+| locked error: sampler in the loop + LSB/2 + 3 sigma sampler mismatch | <= 0.5 + 2.25 + 0.7 ps; <= 2.0 ps aimed | lock_error |
+| any single code update (filter step, dither, carry, deskew step) | moves a period by at most one fine LSB | min_period |
+
+## Measured
+
+MEASURED_TABLES
+
+## Known limits
+
+- The locked mean lies within LSB/2 of the sampler's threshold, not LSB/4: five logic-bench cases that ask for
+  LSB/4 stay listed misses.
+- A reference cut off in mid-high passes one short pulse (above).
+- The whole transistor loop deck costs about 26 minutes a corner on this machine and twice that on a slower one;
+  the 30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
+- Not built yet (see `signoff/pending`): the events deck (min_pulse, min_period), the mismatch, duty, ripple,
+  noise and self-test benches, the doubled-wire report, and the logic's flow.
