@@ -157,6 +157,8 @@ void analyse(const std::string& file, double T, double vdd, bool first, Figures&
         F.steps_ok = false;
     }
     for (double r : pa_r) {
+        // a run may end in a high phase: the last rise with no fall after it has no pulse to measure
+        if (r == pa_r.back() && (pa_f.empty() || pa_f.back() <= r)) break;
         const double f = next_crossing(pa_f, r, "pa fall");
         F.min_pulse = std::min(F.min_pulse, f - r);
         for (double r2 : pa_r)
