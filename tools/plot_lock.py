@@ -41,6 +41,15 @@ def main():
     coarse = bits[:, 0] * 1 + bits[:, 1] * 2 + bits[:, 2] * 4
     fine = bits[:, 3] * 1 + bits[:, 4] * 2 + bits[:, 5] * 4 + bits[:, 6] * 8
     lock = codes[:, 8] > vdd / 2
+    # A code counts once all its bits have held for 200 ps: the bits' own edges, a few ps apart, pass through
+    # other codes for an instant while they change together.
+    x = C * coarse + fine
+    held = x.copy()
+    start = 0
+    for i in range(1, len(x)):
+        if x[i] != x[i - 1]:
+            start = i
+        held[i] = x[i] if t[i] - t[start] >= 200e-12 else held[i - 1]
 
     tw = waves[:, 0]
     r0 = crossings(tw, waves[:, 1], vdd / 2)
@@ -48,7 +57,7 @@ def main():
     err = np.array([t8 - r0[np.argmin(np.abs(r0 - t8))] for t8 in r8])
 
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    a1.step(t * 1e9, C * coarse + fine, where="post", label="X = C*coarse + fine")
+    a1.step(t * 1e9, held, where="post", label="X = C*coarse + fine")
     a1.set_ylabel("line code (LSB)")
     ax = a1.twinx()
     ax.plot(t * 1e9, lock, color="tab:red", lw=0.8, label="lock")

@@ -116,6 +116,10 @@ each block came from this cost.
   bulk on one net) make gmin stepping report it, and recover. Fix: decks start with `uic`; the benches' shared
   error check does not count this recovered warning as a failure.
 
+- **The coarse/fine ratio passed 13 at ff/-40 C** (13.004, run CI-3) once the line bench carried the taps' real
+  loads. Fix: coarse devices 62.5 nm instead of 63 nm. Line bench, `signoff sim` at ff and ss on a clean clone
+  of commit 075c5f0 with the change: 12.89-12.90 at ff, 12.47-12.59 at ss; range, overlap and LSB rows met.
+
 ## Phase selector (hesper_psel, hesper_tflop, hesper_ring)
 
 - **A single-stack NAND4 made the selector's delay depend on the phase** (27.5 to 33.3 ps over the states at tt,
@@ -268,6 +272,11 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
   step). Fix: the comparator deck uses the default solver at 2 ps. Cause not found.
 - **A single R-C average** of 20 ns gives 0.39% (tt) and 0.61% (ff) of vdd ripple against the 0.2% share. Fix:
   rcavg is two R-C sections (100 kOhm into 40 fF, 100 kOhm into 100 fF), still a plain R-C with no inverter.
+- **rcavg's average missed its 0.05% share at ss** (0.060%, run CI-3; tt 0.003%, ff 0.029%) once the stblocks
+  bench drove it from an inverter pair of hesper_obuf's last stage into 15 fF instead of an ideal source. Cause:
+  the average of a waveform with unequal rise and fall shapes differs from its mid-crossing duty; rcavg itself
+  adds nothing. Not fixed: the cure lies in the output buffer's edges (listed, st_rcavg); the self-test's
+  reading row has its own 1.5% and the reading's budget its 1%.
 
 ## The closed loop in transistors (deck A)
 
@@ -292,8 +301,39 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
   a loaded cell, and the StrongARM's crossing depends on the edge rates (the front-end notes warned of this). Not
   fixed yet: the row is met with 1.6 ps of margin at tt and ss; a sampler bench with the two real drivers is the
   next step.
-- **Deck cost:** deck A of 395 ns at 2.5 ps took 3533 s at tt and 3672 s at ss in CI-1, with the other benches
-  running beside it, against the 30 minutes that the plan gives a loop bench.
+- **Deck cost (first landing):** deck A of 395 ns at 2.5 ps took 3533 s at tt and 3672 s at ss in CI-1, with
+  the other benches running beside it, against the 30 minutes a loop bench was given. Fix: lock qualifies on 8
+  updates (24 clk_dll cycles) with 3 sign changes, the locked window is 24 cycles, the preset loads at the first
+  clk_reg edges that the register block accepts, and the deck stops itself (`stop when`) 90 ns after lock rises,
+  past the window's end; the shift is written by a one-shot of the bench's own (lock retimed by clk_reg flops),
+  two clk_reg cycles after lock, so both steps land inside the window at every corner whatever the lock time.
+- **With the watchdog, the start waits for "back"** (three heartbeat changes, about 93 ns after reset): scratch
+  run of deck A at tt on commit 0fd85c6 (old front end): lock at 226.7 ns, stop at 312 ns, 1356 s, locked error
+  2.40 ps, as before R15.
+- **R15, the sampler's offset in the loop, fixed.** The cause was as suspected: ph0 came from the receiver's
+  inverter with four loads and ph8 from a cell with one. ibuf, a replica cell at the same codes, now drives ph0,
+  and every tap carries the same load (front-end notes). Run L-3 (`signoff sim signoff/hesper.toml loop --corner
+  C` for tt, ss and ff side by side, clean clone of commit d831918): locked error -0.61 / +0.11 / -0.31 ps at tt /
+  ss / ff (was -2.40 / -2.39 / -3.10 ps), power 229.0 / 168.2 / 335.9 uW, lock at 189.2 / 186.8 / 191.7 ns. The
+  rest of the error is the filter's LSB/2.
+- **The code drivers' latches and the bridges.** The logic's codes (d_cosim, 15 ps bridge edges) change about
+  20 ps after clk_dll rises, and hesper_cdrv's latches close about 15 ps after it: close to a race. In deck A all
+  bits move together, so a code passing early would move half a cycle sooner, not split; run L-3 shows codes
+  changing at clk_dll's fall only. The flow's hold bound on the code outputs must keep them 25 ps or more after
+  clk_dll's rise (code-driver notes).
+- **Deck cost now:** 679 BSIM-CMG instances (548 + ibuf 18 + tap dummies 11 + code drivers 100 + sampler 2, less
+  4 in the gate); deck A of 272 ns at 2.5 ps took 1405 / 1390 / 1488 s at tt / ss / ff in run L-3, three corners
+  side by side on 8 cores: about 5.3 s a simulated ns, against 8.3 s in CI-2 with 548 instances on the same kind
+  of machine, so this machine ran faster than in CI-2 (budget twice these times on a slower machine).
+- **model_step, measured.** Run L-3: step_diff_pct 0.12 / 0.10 / 0.07% at tt / ss / ff, threshold difference
+  0.01 to 0.03 ps, dither period 5.96-5.99 ns in the model and 6.0-6.1 ns in the transistors (as printed by the
+  comparison), dither amplitude equal within 0.01 ps. Rerun of the comparison with the model's line moved by ±0.3 LSB (the model
+  from the run's own fit, the transistor trajectory of run L-3; LSB taken as the dither's amplitude, 3.91 ps at
+  ss and 2.73 ps at ff): ss -0.3 LSB 0.10%, +0.3 LSB 24.2%; ff 0.07% both ways. The jump at ss is the comparison
+  rule's, not the model's: each trajectory is taken from its own settled mean, and a noiseless loop settles at the
+  midpoint of the two codes around its threshold, so that mean moves by one LSB (about 25% of 15 ps) when a shift
+  of the threshold crosses a code. An earlier scratch comparison at tt (deck A of commit da236bd, before the tap
+  dummies became MOS capacitors) gave 19.3%: there the model's threshold sat one code from the deck's (3.0 ps).
 
 ## The model (model/, benches/model/)
 
