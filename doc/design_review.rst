@@ -12,7 +12,11 @@ a figure could pass or fail by luck, or the verification cannot show the case in
 a figure's resolution or a document is at stake.
 
 Runs: **CI-1** is `.ci/run` on a clean clone of commit 5499c10 (2026-12-21); **CI-2** the same on commit f9754b1,
-whose loop deck starts from zero state with a supply ramp. "Not run yet" means that no run of the test has been
+whose loop deck starts from zero state with a supply ramp; **L-3** the loop bench at tt, ss and ff side by side
+(``signoff sim``) on a clean clone of commit d831918 (2026-12-22); **CI-3** ``.ci/run`` on a clean clone of commit
+075c5f0 (2026-12-22; its verdict FAIL came from two project rows not yet listed, now on the pending list; every
+figure quoted from it stands for the tree as it is); **CI-4** the same on commit 1615599, with coarse devices at
+62.5 nm, which failed in the sampler bench and was taken back. "Not run yet" means that no run of the test has been
 made. The measurement programs behind the benches' figures have their own tests on synthetic waveforms with known
 answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or CI-2.
 
@@ -37,7 +41,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Logic bench: reference at 2.8, 3.2 and 3.6 GHz with clk_reg at the exact ratio and at ±100 ppm, no false
        loss (``heartbeat_*``); a stop detected in time (``detect_*``); the first "back" after reset
        (``back_after_reset_*``); the frequency counter's own bench (``tb/hesper_freq_tb.cpp``).
-     - Not run in CI yet: the watchdog and the frequency counter were built after CI-2.
+     - CI-3: every heartbeat case (2.8, 3.2, 3.6 GHz, exact ratio and ±100 ppm) without a false loss; the
+       frequency counter's 15 cases pass (row logic_watchdog met).
    * - R2
      - The lock test cannot fire at the loop's own delay.
      - high: a 10-cycle, 5-LSB limit cycle; lock and out_en never rise and no loop row has a figure.
@@ -47,7 +52,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Logic bench cases ``lock64_*`` (lock within 64 clk_dll cycles, lock point at 8 places over an LSB and at
        a carry) and ``hold1000_*`` (no loss in 1000 cycles), row logic_lock, planted fault ``no_gearing``; deck A
        of the loop bench.
-     - CI-1: 22 of 22 cases pass and the fault is caught. CI-2: deck A locks at tt, ss and ff.
+     - CI-1: 22 of 22 cases pass and the fault is caught. CI-3: 22 of 22 with lock on 8 updates; deck A locks at
+       tt, ss and ff; the fault no_gearing is caught.
    * - R3
      - Selector B was written two phases ahead.
      - high: on a step pa gives a ~12 ps pulse and a 39 ps period.
@@ -55,7 +61,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Select bench, pb - pa = T/8 in all 8 states and across the 7→0 wrap at 3.2 and 3.6 GHz (row
        select_spacing); planted fault ``pb_two_ahead``; measurement test ``select_pb_two_ahead`` (the measure
        reads pb two phases ahead as a 40 ps spacing error and steps_ok = 0).
-     - CI-1: worst 3.28 ps (ss) against 6; the fault is caught. The measurement test: not run in CI yet.
+     - CI-1: worst 3.28 ps (ss) against 6. CI-3, phases through cell-sized drivers: worst 5.12 ps (ss); the fault
+       pb_two_ahead is caught; the measurement test passes.
    * - R4
      - Lock and out_en live in the stopped clock domain.
      - high: at the reference's return the stale out_en re-enables the output before any relock.
@@ -63,22 +70,23 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        release), keeping the codes; out_en rises only after lock requalifies; relock is timed from the return.
      - Logic bench with a stop (100 ns since R21): lock low until requalified, out_en after lock
        (``loss_and_relock``, ``relock_time``, ``write_waits_while_stopped``); deck B the same in transistors.
-     - Logic bench: not run in CI yet (the watchdog was built after CI-2). Deck B: not run yet (not built;
-       pending: events_deck).
+     - Logic bench, CI-3: the outage cases (out_en before gate_clr, lock low until requalified, out_en after
+       lock, codes and X held) pass. Deck B: not run yet (not built; pending: events_deck).
    * - R5
      - The transistor loop run cannot fit CI.
      - medium: the whole-DLL deck cannot be signed off in CI's time.
      - Two decks side by side (A: start, lock, window; B: shift, loss, return, relock); self-test blocks left
        out; the whole deck timed on a 20 ns slice first, which sets lengths and step.
      - The timed slice (design notes); signoff's per-bench times in CI.
-     - Slice: 8.5 s a simulated ns at a 2 ps step. CI-1: 70 minutes in all, deck A about 60 minutes a corner
-       against the budget's 30 (pending: loop_bench_cost). CI-2: 75 minutes.
+     - Slice: 8.5 s a simulated ns at a 2 ps step (548 instances). Run L-3: deck A of 272 ns with 679 instances
+       in 1390-1488 s a corner. CI-3: 39 minutes in all (pending: loop_bench_cost).
    * - R6
      - The model comparison measured the dither's phase.
      - medium: step_diff_pct could reach 20-30% by luck.
      - Compare on the slew, the dither's period and amplitude reported apart (refined by R23).
      - The comparison rerun with the model's start moved by ±0.3 LSB.
-     - Not run yet (the model and its comparison were built after CI-2).
+     - Run L-3 at ss and ff, the model's line moved by ±0.3 LSB against the same transistor run: ff 0.07% both
+       ways; ss 0.10% and 24.2% (the threshold crossed a code, R23). Listed on the pending line `model`.
    * - R7
      - A reference cut off mid-high passes a short pulse.
      - high: a 70-80 ps pulse reaches clk_smp before the watchdog clears the gate (min_pulse).
@@ -86,7 +94,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        datasheet states the mid-high case from a model sweep of the stop phase.
      - Deck B as defined; the model's sweep of the stop phase over a period (model bench, figure
        min_pulse_stop_ps).
-     - Not run yet: deck B is not built; the model bench was built after CI-2 and has not been run in CI.
+     - Model bench, CI-3: a cut 39 to 137 ps after a rise passes one pulse about as wide as the cut time
+       (shortest 39.1 ps, the datasheet states it). Deck B: not run yet.
    * - R8
      - Below T/2 the filter has no way out.
      - high: a loss during the sequencer, a handover near T/2 or a borrow past band 0 reads late for ever: no
@@ -96,10 +105,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        "lost".
      - Logic bench: a loss at each sequencer band, late forced after handover, late at the bottom, early at the
        top; the model's cold start at every corner from 2.8 to 3.6 GHz.
-     - ``saturate_top`` and ``saturate_bottom`` pass in CI-1. The sequencer and its restart were built after
-       CI-2, with logic-bench cases ``cold_band*``, ``seq_loss_band*``, ``late_after_handover``, ``range_fail``,
-       ``stop_in_slew``: not run in CI yet. The model's cold start (model bench, cold_lock_ns): not run in CI
-       yet.
+     - CI-3: the sequencer cases (a loss at each band, late after handover, the saturation restarts, range_fail,
+       the 3-of-4 vote) pass (row logic_sequencer); the model's cold start at 2.8, 3.2 and 3.6 GHz locks with no
+       false lock at every corner (cold_lock 377.7 ns worst).
    * - R9
      - Divider, toggle flop and ring come back wrong after a stop.
      - high: clk_dll may edge during a stop, or the output returns 39 ps late after an unrequested step.
@@ -107,16 +115,16 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - div8 bench with ph0 stopped 100 ns and 10 µs, held low and high, at every corner and both temperature
        ends (rows div8_stop, div8_resume); deck B's phase check after re-enable; measurement tests ``div8_*``
        (a pulse or a droop inside a stop, a divide by 6, the worst droop in either order).
-     - CI-1: no output edge in any stop and whole cycles after, at every corner and temperature end. Deck B: not
-       run yet. The measurement tests: not run in CI yet.
+     - CI-1 and CI-3: no output edge in any stop and whole cycles after, at every corner and temperature end; the
+       measurement tests pass. Deck B: not run yet.
    * - R10
      - The fine LSB and the sampler's offset barely fit 4 ps.
      - medium: the locked-error budget adds up to 4.0 ps against 4.
      - The filter keeps 2 fractional bits and a first-order modulator dithers the fine LSB; sampler aperture
        budget 1.0 ps.
      - Deck A at every corner (lock_error); the sampler bench's aperture offset.
-     - CI-2: 2.39 ps at tt and ss, 3.10 ps at ff; sampler bench 0.04-0.09 ps. The filter reaches LSB/2, not LSB/4
-       (R16), and the sampler's offset in the loop is larger than in its bench (R15).
+     - CI-2: 2.39 ps at tt and ss, 3.10 ps at ff. CI-3 (after R15's fix): 0.61 / 0.11 / 0.31 ps at tt / ss / ff;
+       the filter reaches LSB/2, not LSB/4 (R16).
    * - R11
      - The select change after a step is too slow at ss.
      - high: a switch after ph k rises gives a ~33 ps pulse on a step.
@@ -124,8 +132,7 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        a D flop loading the retimed request.
      - Select bench: pb's fall to pa's switch (row select_switch, ≤ 70 ps) and the shortest pa pulse over 8 steps
        at 3.2 and 3.6 GHz (row select_pulse); deck B at every corner.
-     - CI-1: 43.7 ps at ss against 70, shortest pa pulse 137.8 ps. The -40 °C end of ss only in a scratch run
-       (38.1 ps). Deck B: not run yet.
+     - CI-3: 43.7 ps at ss against 70, shortest pa pulse 136.1 ps. Deck B: not run yet.
    * - R12
      - Supply-ripple jitter has little margin.
      - medium: 8.6-10.7 ps peak to peak against 12.
@@ -139,8 +146,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Per-block shares (rx 1.0, line 0.5, psel and gate 0.8, dskew 0.4, obuf 0.3%); tap-load dummies on each
        cell's inner node; dskew loads on paired nodes.
      - Duty bench at ss and ff, deskew 0 and 31; the block rows rx_duty, line_duty, deskew_duty, obuf_duty.
-     - CI-1: the block rows met except deskew_duty (0.45% at ss 125 °C against 0.4%) and line_duty (0.59%
-       against 0.5%), both pending. The duty bench: not run yet (not built).
+     - CI-3: deskew_duty 0.49% (ff 125 °C) and line_duty 1.45% (ss 125 °C) against 0.4 and 0.5%, both pending,
+       now that the benches carry the real loads. The duty bench: not run yet (not built).
    * - R14
      - Self-test accuracy had no budget and the parts exceeded 1.5%.
      - medium: about 2.3% of error, and a swapped pass clips near 54%: the self-test misjudges parts.
@@ -148,8 +155,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        or more instances each.
      - Self-test bench at ss and ff with 46, 48, 50, 53 and 54% duty; the blocks' smoke bench ``stblocks``
        (rows st_*).
-     - stblocks rows met in CI-1. The self-test controller was built in the logic after CI-2 (its bench
-       ``tb/hesper_st_tb.cpp``): not run in CI yet. The self-test bench: not run yet (not built).
+     - CI-3: the self-test controller's 41 cases pass (reading error 0.271% against a half step of 0.323%);
+       stblocks rows met except st_rcavg (0.060% at ss with real edges, pending). The self-test bench: not run
+       yet (not built).
    * - R15
      - The sampler's offset in the loop is 2.4-3.1 ps, not the 0.05-0.09 ps of its own bench.
      - high: ff's locked error is 3.10 ps against 4 before mismatch and doubled wires.
@@ -157,25 +165,24 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        the real drivers.
      - Loop deck at every corner (locked error ≤ 2.0 ps aimed, row 4 ps); the sampler bench with the real
        drivers at every corner.
-     - CI-2 (before the fix): 2.39 / 2.39 / 3.10 ps at tt / ss / ff. The fix (a replica cell ``ibuf`` driving
-       ph0, equal tap loads, the sampler bench through the real drivers at three codes) came after CI-2: not run
-       in CI yet.
+     - CI-2 (before the fix): 2.39 / 2.39 / 3.10 ps. Run L-3: 0.61 / 0.11 / 0.31 ps. CI-3: 0.61 / 0.11 / 0.31 ps
+       at tt / ss / ff; sampler bench with the real drivers 0.070 ps worst. Fixed.
    * - R16
      - R10's quarter-LSB claim cannot hold.
      - medium: a budget claim; five logic-bench cases fail at 0.31-0.44 LSB against 0.25.
      - The budget is LSB/2 plus the sampler; the ``mean_*`` cases stay in the logic bench as listed misses that
        don't fail CI, and logic.failures counts the others.
      - Logic bench: the ``mean_*`` cases printed as listed misses; deck A's locked error.
-     - CI-1 and CI-2: the five cases fail and were counted in logic_failures. Since then the bench prints them as
-       listed misses, each on the pending list under its own key: not run in CI yet.
+     - CI-3: the five mean_* cases are printed as listed misses (each on the pending list), logic.failures counts
+       the other 180 cases: 0 failures.
    * - R17
      - The loop decks cost more than CI can carry.
      - medium: CI would take 90 minutes on 8 cores against a 120-minute wall, with deck B still to come.
      - Deck A loads its preset at the first accepted clk_reg edges and carries no shift (deck B does); each deck
        under 40 minutes a corner; CI under 90 minutes.
      - signoff's per-bench times; the whole ``.ci/run`` time.
-     - CI-1: 3533 s at tt and 3672 s at ss for deck A, 70 minutes in all. CI-2: 75 minutes in all. Pending:
-       loop_bench_cost.
+     - Run L-3: deck A 1405 / 1390 / 1488 s at tt / ss / ff. CI-3: 39 minutes in all on 8 cores. Deck B is not
+       built yet; pending: loop_bench_cost.
    * - R18
      - Code changes are simulated with all bits switching at once.
      - high: a carry or deskew 15→16 passes through far codes, and a period can shrink by up to 22 ps.
@@ -185,8 +192,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - A bench moving deskew 15→16 and the band 3→4 carry at that skew (the ``codestep`` bench, 40 ps of logic
        skew, rows codestep_*): no period under T - 1 LSB, no pulse under 125 ps; measurement tests
        ``codestep_*``.
-     - Not run in CI yet. A design run of the codestep bench at tt, outside CI: shortest period 304.9 ps against
-       309.5 (pending: codestep_period).
+     - CI-3: the code drivers are in hesper_top; codestep: the line's carry meets T - 1 LSB; deskew 15→16 gives
+       306.3 ps against 309.5 (pending: codestep_period); shortest pulse 147.3 ps.
    * - R19
      - The loop decks still cannot fit a 40-minute corner.
      - medium: deck A about 410 ns and deck B 515-540 ns; CI would take 100 minutes.
@@ -195,16 +202,16 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - signoff's per-bench times; the whole ``.ci/run`` time; measurement tests ``loop_*`` (the loop measure's
        window: 24 clk_dll cycles from 8 after lock, with other errors, currents and steps placed just outside
        it).
-     - The loop measure's window is 24 cycles and its measurement tests pass; not run in CI yet. The decks' times:
-       not run yet.
+     - Lock on 8 updates, a 24-cycle window, deck A stops itself 90 ns after lock. Run L-3: 272 ns, 1390-1488 s a
+       corner. CI-3: 39 minutes in all.
    * - R20
      - A delayed clear still cuts a clock that returns just before it.
      - high: a 42 ps pulse at clk_smp.
      - The gate applies the clear only while its input is low (a latch transparent while the input is low).
      - The model's sweep of the return time in 25 ps steps over the ns before gate_clr; the ogate bench at the
        worst point (rows ogate_clr, ogate_clr_in_high).
-     - Not run yet: the gate, its bench and the model's return-time sweep (model bench, figure
-       min_pulse_return_ps) came after CI-2.
+     - CI-3: ogate_clr_in_high met at every corner (the pulse in flight ends whole); the model's return-time
+       sweep: shortest pulse 155.8 ps at every corner (≥ 125).
    * - R21
      - A 60 ns outage is shorter than the watchdog's detection.
      - medium: lock may drop after the reference is back; deck B's check fails and the corner has no event
@@ -213,7 +220,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        100 ns and checks that lock fell; shorter stops are ridden through.
      - Logic bench: 60 ns stops at 8 phases of the heartbeat at 2.8, 3.2 and 3.6 GHz, printing the latency
        (``stop60_*``, ``detect_*``, ``outage_*``); the model's outages of 20-120 ns.
-     - Logic bench: not run in CI yet (the watchdog was built after CI-2). The model: not run yet.
+     - CI-3: detection 69.6 ns worst after the last toggle (row logic_detect, ≤ 70); 60 ns stops at 8 phases at
+       2.8, 3.2 and 3.6 GHz all detected. The model's outages: the model bench's relock after a 100 ns loss.
    * - R22
      - The frequency counter fails at the ends of the range.
      - medium: at 2.8 GHz with clk_reg 100 ppm fast the count reads 895 in about 9% of windows: a legal reference
@@ -221,14 +229,16 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Pass band 892 to 1156.
      - The frequency counter's bench (``tb/hesper_freq_tb.cpp``): 2.8 GHz with clk_reg +100 ppm and 3.6 GHz
        with -100 ppm, 50 windows each at random start phase; 2.7 and 3.7 GHz must fail.
-     - Not run in CI yet (the counter was built after CI-2).
+     - CI-3: 50 windows at 2.8 GHz +100 ppm (895-896) and at 3.6 GHz -100 ppm (1152-1153) all pass; 2.7 and 3.7
+       GHz fail.
    * - R23
      - model_step counted in whole decisions.
      - medium: one decision moves the figure by 14% at ss (11% at ff), so the row passes or fails by luck.
      - Compare continuous trajectories in ps (time to half the step, rms over the slew), each against its own
        settled mean; the threshold difference printed apart.
      - R6's rerun with the start moved ±0.3 LSB, at ss and ff.
-     - Not run yet.
+     - CI-3: step_diff_pct 0.12 / 0.10 / 0.07% at tt / ss / ff (row model_step met). The ±0.3 LSB rerun (run
+       L-3): see R6; the figure jumps by about one LSB's share when the threshold crosses a code.
    * - 2nd-1
      - The watchdog's asynchronous clear can cut a clock that has already returned.
      - high: a pulse far under 125 ps at clk_smp after a short outage.
@@ -236,16 +246,16 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        clk_reg cycles later (and the gate's clear acts only while its input is low, R20).
      - Events deck with outages of 20 to 80 ns; the ogate bench's clear in a high phase (row
        ogate_clr_in_high).
-     - Not run yet: the events deck is not built; the watchdog and the gate's part were built after CI-2 and
-       have not been run in CI.
+     - The watchdog drops out_en first and gate_clr 2 clk_reg cycles later (logic bench, CI-3); the gate's clear
+       acts only while its input is low (ogate bench, CI-3). The events deck: not run yet (not built).
    * - 2nd-2
      - Skew between binary code bits can shorten an output period.
      - high: one period can shrink by many LSBs (below 297 ps).
      - Retime the codes in matched flops beside their loads, the deskew code changing only between output edges;
        a bit-to-bit skew limit for the routed logic.
      - Deskew 15→16 and band 3→4 simulated at that skew (the ``codestep`` bench, as R18).
-     - Still open: not run in CI yet; the design run of R18 still finds a 304.9 ps period (pending:
-       review2_case2).
+     - Still open: CI-3, deskew 15→16 gives 306.3 ps against 309.5 (pending: review2_case2, codestep_period); the
+       line's carry meets it.
    * - 2nd-3
      - Mismatch can cancel the receiver offset that keeps a lost reference quiet.
      - high: some parts would rest near the trip point and chatter while the reference is lost.

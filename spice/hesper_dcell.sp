@@ -34,17 +34,16 @@ Nfb0 f0  out f0 vdd pmos_lvt nfin=1 l=39n
 Nfb1 f1  out f1 vdd pmos_lvt nfin=2 l=39n
 Nfb2 f2  out f2 vdd pmos_lvt nfin=4 l=39n
 Nfb3 f3  out f3 vdd pmos_lvt nfin=8 l=39n
-* Coarse bank: 8-16-32 fins at 62.5 nm. One unit = 8 fins x 62.5 nm of gate against the LSB's 1 x 39 nm, 12.5 to
-* 12.9 LSB over the corners once the overlap (which does not switch) is counted; 63 nm gave 13.004 at ff/-40 C with
-* the taps' real loads, over the 12 +- 1 budget. 8 fins a unit rather than fewer, longer ones: their
+* Coarse bank: 8-16-32 fins at 63 nm. One unit = 8 fins x 63 nm of gate against the LSB's 1 x 39 nm, about 12.8
+* LSB once the overlap (which does not switch) is counted. 8 fins a unit rather than fewer, longer ones: their
 * overlap is the fixed load that lifts the shortest code at ff/-40 C, so that the longest code reaches 390 ps there
 * while the shortest stays under 250 ps at ss/125 C.
-Nca0 c0  a  c0  vdd pmos_lvt nfin=8  l=62.5n
-Nca1 c1  a  c1  vdd pmos_lvt nfin=16 l=62.5n
-Nca2 c2  a  c2  vdd pmos_lvt nfin=32 l=62.5n
-Ncb0 c0  out c0 vdd pmos_lvt nfin=8  l=62.5n
-Ncb1 c1  out c1 vdd pmos_lvt nfin=16 l=62.5n
-Ncb2 c2  out c2 vdd pmos_lvt nfin=32 l=62.5n
+Nca0 c0  a  c0  vdd pmos_lvt nfin=8  l=63n
+Nca1 c1  a  c1  vdd pmos_lvt nfin=16 l=63n
+Nca2 c2  a  c2  vdd pmos_lvt nfin=32 l=63n
+Ncb0 c0  out c0 vdd pmos_lvt nfin=8  l=63n
+Ncb1 c1  out c1 vdd pmos_lvt nfin=16 l=63n
+Ncb2 c2  out c2 vdd pmos_lvt nfin=32 l=63n
 * the inner node's wire
 Cwa  a   vss {wline*cscale}
 .ends hesper_dcell

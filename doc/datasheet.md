@@ -112,7 +112,38 @@ corner unless said.
 
 ## Measured
 
-MEASURED_TABLES
+Every figure below is from run **CI-3** (`.ci/run` on a clean clone of commit 075c5f0, 2026-12-22, whose table is
+`build/signoff/hesper/spec/table.md` in that clone) unless it names another run. Deck A is the whole transistor
+DLL (679 BSIM-CMG instances) with the logic in d_cosim, from codes preset about 15 ps long to the end of the
+locked window, with a two-step shift inside it.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| locked error of the line end, abs(mean) over 24 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.61 | 0.11 | 0.31 |
+| analog power over the locked window (uW) | <= 600 at tt | 229.0 | 168.2 | 335.9 |
+| lock, ns after reset (the start waits about 93 ns for the watchdog's "back") | | 189.2 | 186.8 | 191.7 |
+| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 0.12 | 0.10 | 0.07 |
+| relock from held codes after a 100 ns loss, model (ns) | <= 400 | 162.3 | 164.8 | 162.0 |
+| cold start to lock, worst of 2.8 / 3.2 / 3.6 GHz, model (ns) | <= 1500 | 329.2 | 260.7 | 377.7 |
+| shortest clk_smp pulse over the return-time sweep before gate_clr, model (ps) | >= 125 | 158.1 | 155.8 | 158.5 |
+| line delay at (0,0), -40 / 125 C (ps) | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.4 | 128.7 / 155.7 |
+| line delay at (7,15), -40 / 125 C (ps) | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.6 | 413.8 / 533.7 |
+| least band overlap (%) | >= 10 | 14.12 | 15.49 | 13.30 |
+| largest fine step, whole line (ps) | <= 4.5 | 2.67 / 3.68 | 2.72 / 3.86 | 2.78 / 3.67 |
+| coarse unit / fine LSB | 11 to 13 | 12.74-12.88 | 12.57-12.68 | 12.97-13.00 |
+| receiver duty error (%) / built-in offset (mV) | <= 1.0 / >= 27.5 | 0.65 / 49.1 | 0.05 / 63.3 | 0.77 / 41.5 |
+| sampler aperture offset with the real drivers, worst of three codes (ps) | <= 1.0 | 0.070 | 0.047 | 0.070 |
+| selector: worst abs(pb - pa - T/8) (ps) | <= 6 | 3.59 | 5.12 | 2.66 |
+| selector: pb fall to pa switch / ring settled (ps) | <= 70 / 120 | 30.5 / 71.5 | 43.7 / 92.8 | 22.7 / 56.2 |
+| deskew span, -40 / 125 C (ps) | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 |
+| deskew duty error, -40 / 125 C (%) | <= 0.4 | 0.34 / 0.21 | 0.26 / 0.41 | 0.48 / 0.49 |
+| line duty shift, -40 / 125 C (%) | <= 0.5 | 0.97 / 0.93 | 0.73 / 1.45 | 1.40 / 0.87 |
+| gate: shortest pulse (ps) / clear in a high phase leaves the pulse whole | >= 125 / 1 | 157.8 / 1 | 157.8 / 1 | 157.7 / 1 |
+| clk_smp 20-80% edge into 15 fF (ps) | <= 15 | 9.17 | 12.88 | 6.69 |
+| code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.3 / 148.5 | 306.3 / 147.3 | 306.7 / 150.6 |
+
+The logic bench (Verilator, one run): 185 cases, 0 failures, 5 listed misses (the locked mean within
+LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the heartbeat's last toggle.
 
 ## Known limits
 

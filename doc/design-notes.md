@@ -117,8 +117,12 @@ each block came from this cost.
   error check does not count this recovered warning as a failure.
 
 - **The coarse/fine ratio passed 13 at ff/-40 C** (13.004, run CI-3) once the line bench carried the taps' real
-  loads. Fix: coarse devices 62.5 nm instead of 63 nm. Line bench, `signoff sim` at ff and ss on a clean clone
-  of commit 075c5f0 with the change: 12.89-12.90 at ff, 12.47-12.59 at ss; range, overlap and LSB rows met.
+  loads. Attempt 1: coarse devices 62.5 nm instead of 63 nm. Line bench (`signoff sim` at ff and ss, clean clone
+  of commit 075c5f0 with the change): 12.89-12.90 at ff, 12.47-12.59 at ss, range, overlap and LSB rows met. But
+  in run CI-4 (`.ci/run` on commit 1615599, with that change) the sampler bench failed at tt: at code (7,15) its
+  coarse sweep put the flip 1.75 ps from the calibrated skew (0.17 ps at the nets), and the fine sweep's resolve
+  cycles, set 1 ps either side of that, did not change early. Cause not found; the change was taken back, and the
+  row stays listed (line_ratio_high) with its CI-3 figure.
 
 ## Phase selector (hesper_psel, hesper_tflop, hesper_ring)
 
@@ -375,7 +379,7 @@ about 4 minutes a corner at tt, nearly all of it ngspice.
 
 ## Tests of the measurement programs (tests/meas)
 
-`make meastest` (`tests/meas/run.sh`) runs every program of `meas/` and the helpers of `meas/wave.hpp` on
+`make meastest` (`tests/meas/run.sh`) runs every program of `meas/` and the functions of `meas/wave.hpp` on
 synthetic waveforms whose crossings, periods and means are known exactly (`tests/cases/gen.py` writes them into
 `build/tests/meas/cases`), and on missing and garbled inputs. A case that shows a fault in a program stays in, as a
 listed miss (`tests/meas/listed_misses.txt`, and on the pending list): the runner prints it as MISS and counts it
