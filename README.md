@@ -26,8 +26,10 @@ empty HOME, 2026-12-22, 39 minutes on 8 cores (deck A 1497 / 1399 / 1463 s at tt
 planted faults caught; its last line was `SIGNOFF FAIL`, because two project rows missed that were not yet on the
 pending list: the coarse/fine ratio (13.004 against 13 at ff -40 C) and rcavg's average with real edges. Both are
 now listed; the tree's circuits, benches and logic are those of CI-3. Run **CI-4** (commit 1615599, coarse devices
-at 62.5 nm to mend the ratio) failed in the sampler bench and that change was taken back (design notes). The table
-of CI-3 is `build/signoff/hesper/spec/table.md` in its clone.
+at 62.5 nm to mend the ratio) failed in the sampler bench and that change was taken back (design notes). Run **CI-5**: `.ci/run` on a clean clone of commit 04ebb01 (this tree, empty HOME, 8
+cores): 41 minutes, last line `SIGNOFF OPEN`, exit 0, 48 of 63 spec items met with the same figures as CI-3, both
+planted faults caught, the measurement tests 209 passed, 0 failed. The table of CI-3 is
+`build/signoff/hesper/spec/table.md` in its clone.
 
 | row | limit | tt | ss | ff | status (CI-3) |
 |---|---|---|---|---|---|
