@@ -13,6 +13,27 @@ make -s build/meas/select >&2 || die "cannot build meas/select"
 MEAS_SELECT=$(hesper_tool select)
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
 
+# ph1..ph7: the same driver and tap loads each (a delay cell's output stage, a next-cell input, hesper_dline's
+# 12-fin n MOS capacitor standing for the sampler input) and their wires
+inner_phases() {
+    local j
+    for j in 1 2 3 4 5 6 7; do
+        cat <<PH
+Vph$j ph${j}i 0 PULSE(0 {vdd} {$j*tsp} 20p 20p {T/2-20p} {T})
+NA${j}n ph${j}m ph${j}i 0 0 nmos_slvt nfin=4 l=30n
+NA${j}p ph${j}m ph${j}i vdr vdr pmos_slvt nfin=4 l=30n
+NB${j}n ph$j ph${j}m 0 0 nmos_slvt nfin=4 l=30n
+NB${j}p ph$j ph${j}m vdr vdr pmos_slvt nfin=4 l=30n
+NT${j}n xt$j ph$j 0 0 nmos_slvt nfin=4 l=30n
+NT${j}p xt$j ph$j vdr vdr pmos_slvt nfin=4 l=30n
+NS$j 0 ph$j 0 0 nmos_lvt nfin=12 l=21n
+Cwm$j ph${j}m 0 {wline*cscale}
+Cwp$j ph$j 0 {wline*cscale}
+Cwt$j xt$j 0 {wline*cscale}
+PH
+    done
+}
+
 args=()
 for f in 3.2 3.6; do
     tag=f${f/./}
@@ -50,83 +71,7 @@ Cwm0 ph0m 0 {wline*cscale}
 Cwp0 ph0 0 {wline*cscale}
 Cwt0 xt0 0 {wline*cscale}
 Cwx0 xs0 0 {wline*cscale}
-Vph1 ph1i 0 PULSE(0 {vdd} {1*tsp} 20p 20p {T/2-20p} {T})
-NA1n ph1m ph1i 0 0 nmos_slvt nfin=4 l=30n
-NA1p ph1m ph1i vdr vdr pmos_slvt nfin=4 l=30n
-NB1n ph1 ph1m 0 0 nmos_slvt nfin=4 l=30n
-NB1p ph1 ph1m vdr vdr pmos_slvt nfin=4 l=30n
-NT1n xt1 ph1 0 0 nmos_slvt nfin=4 l=30n
-NT1p xt1 ph1 vdr vdr pmos_slvt nfin=4 l=30n
-NS1 0 ph1 0 0 nmos_lvt nfin=12 l=21n
-Cwm1 ph1m 0 {wline*cscale}
-Cwp1 ph1 0 {wline*cscale}
-Cwt1 xt1 0 {wline*cscale}
-Vph2 ph2i 0 PULSE(0 {vdd} {2*tsp} 20p 20p {T/2-20p} {T})
-NA2n ph2m ph2i 0 0 nmos_slvt nfin=4 l=30n
-NA2p ph2m ph2i vdr vdr pmos_slvt nfin=4 l=30n
-NB2n ph2 ph2m 0 0 nmos_slvt nfin=4 l=30n
-NB2p ph2 ph2m vdr vdr pmos_slvt nfin=4 l=30n
-NT2n xt2 ph2 0 0 nmos_slvt nfin=4 l=30n
-NT2p xt2 ph2 vdr vdr pmos_slvt nfin=4 l=30n
-NS2 0 ph2 0 0 nmos_lvt nfin=12 l=21n
-Cwm2 ph2m 0 {wline*cscale}
-Cwp2 ph2 0 {wline*cscale}
-Cwt2 xt2 0 {wline*cscale}
-Vph3 ph3i 0 PULSE(0 {vdd} {3*tsp} 20p 20p {T/2-20p} {T})
-NA3n ph3m ph3i 0 0 nmos_slvt nfin=4 l=30n
-NA3p ph3m ph3i vdr vdr pmos_slvt nfin=4 l=30n
-NB3n ph3 ph3m 0 0 nmos_slvt nfin=4 l=30n
-NB3p ph3 ph3m vdr vdr pmos_slvt nfin=4 l=30n
-NT3n xt3 ph3 0 0 nmos_slvt nfin=4 l=30n
-NT3p xt3 ph3 vdr vdr pmos_slvt nfin=4 l=30n
-NS3 0 ph3 0 0 nmos_lvt nfin=12 l=21n
-Cwm3 ph3m 0 {wline*cscale}
-Cwp3 ph3 0 {wline*cscale}
-Cwt3 xt3 0 {wline*cscale}
-Vph4 ph4i 0 PULSE(0 {vdd} {4*tsp} 20p 20p {T/2-20p} {T})
-NA4n ph4m ph4i 0 0 nmos_slvt nfin=4 l=30n
-NA4p ph4m ph4i vdr vdr pmos_slvt nfin=4 l=30n
-NB4n ph4 ph4m 0 0 nmos_slvt nfin=4 l=30n
-NB4p ph4 ph4m vdr vdr pmos_slvt nfin=4 l=30n
-NT4n xt4 ph4 0 0 nmos_slvt nfin=4 l=30n
-NT4p xt4 ph4 vdr vdr pmos_slvt nfin=4 l=30n
-NS4 0 ph4 0 0 nmos_lvt nfin=12 l=21n
-Cwm4 ph4m 0 {wline*cscale}
-Cwp4 ph4 0 {wline*cscale}
-Cwt4 xt4 0 {wline*cscale}
-Vph5 ph5i 0 PULSE(0 {vdd} {5*tsp} 20p 20p {T/2-20p} {T})
-NA5n ph5m ph5i 0 0 nmos_slvt nfin=4 l=30n
-NA5p ph5m ph5i vdr vdr pmos_slvt nfin=4 l=30n
-NB5n ph5 ph5m 0 0 nmos_slvt nfin=4 l=30n
-NB5p ph5 ph5m vdr vdr pmos_slvt nfin=4 l=30n
-NT5n xt5 ph5 0 0 nmos_slvt nfin=4 l=30n
-NT5p xt5 ph5 vdr vdr pmos_slvt nfin=4 l=30n
-NS5 0 ph5 0 0 nmos_lvt nfin=12 l=21n
-Cwm5 ph5m 0 {wline*cscale}
-Cwp5 ph5 0 {wline*cscale}
-Cwt5 xt5 0 {wline*cscale}
-Vph6 ph6i 0 PULSE(0 {vdd} {6*tsp} 20p 20p {T/2-20p} {T})
-NA6n ph6m ph6i 0 0 nmos_slvt nfin=4 l=30n
-NA6p ph6m ph6i vdr vdr pmos_slvt nfin=4 l=30n
-NB6n ph6 ph6m 0 0 nmos_slvt nfin=4 l=30n
-NB6p ph6 ph6m vdr vdr pmos_slvt nfin=4 l=30n
-NT6n xt6 ph6 0 0 nmos_slvt nfin=4 l=30n
-NT6p xt6 ph6 vdr vdr pmos_slvt nfin=4 l=30n
-NS6 0 ph6 0 0 nmos_lvt nfin=12 l=21n
-Cwm6 ph6m 0 {wline*cscale}
-Cwp6 ph6 0 {wline*cscale}
-Cwt6 xt6 0 {wline*cscale}
-Vph7 ph7i 0 PULSE(0 {vdd} {7*tsp} 20p 20p {T/2-20p} {T})
-NA7n ph7m ph7i 0 0 nmos_slvt nfin=4 l=30n
-NA7p ph7m ph7i vdr vdr pmos_slvt nfin=4 l=30n
-NB7n ph7 ph7m 0 0 nmos_slvt nfin=4 l=30n
-NB7p ph7 ph7m vdr vdr pmos_slvt nfin=4 l=30n
-NT7n xt7 ph7 0 0 nmos_slvt nfin=4 l=30n
-NT7p xt7 ph7 vdr vdr pmos_slvt nfin=4 l=30n
-NS7 0 ph7 0 0 nmos_lvt nfin=12 l=21n
-Cwm7 ph7m 0 {wline*cscale}
-Cwp7 ph7 0 {wline*cscale}
-Cwt7 xt7 0 {wline*cscale}
+$(inner_phases)
 * reset released while running; req toggles once every three periods (eight steps), 20 ps edges
 Vrst rstb 0 PWL(0 0 {trel} 0 {trel+20p} {vdd})
 Vreq req 0 PWL(0 0
