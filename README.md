@@ -29,7 +29,7 @@ now listed; the tree's circuits, benches and logic are those of CI-3. Run **CI-4
 at 62.5 nm to mend the ratio) failed in the sampler bench and that change was taken back (design notes). Run **CI-5**: `.ci/run` on a clean clone of commit 04ebb01 (this tree, empty HOME, 8
 cores): 41 minutes, last line `SIGNOFF OPEN`, exit 0, 48 of 63 spec items met with the same figures as CI-3, both
 planted faults caught, the measurement tests 209 passed, 0 failed. The table of CI-3 is
-`build/signoff/hesper/spec/table.md` in its clone.
+`build/signoff/hesper-base/spec/table.md` in its clone.
 
 | row | limit | tt | ss | ff | status (CI-3) |
 |---|---|---|---|---|---|

@@ -113,7 +113,7 @@ corner unless said.
 ## Measured
 
 Every figure below is from run **CI-3** (`.ci/run` on a clean clone of commit 075c5f0, 2026-12-22, whose table is
-`build/signoff/hesper/spec/table.md` in that clone) unless it names another run. Deck A is the whole transistor
+`build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run. Deck A is the whole transistor
 DLL (679 BSIM-CMG instances) with the logic in d_cosim, from codes preset about 15 ps long to the end of the
 locked window, with a two-step shift inside it.
 
