@@ -10,6 +10,30 @@ MEAS="$ROOT/build/meas"
 
 die() { echo "bench error: $*" >&2; exit 1; }
 
+# The wire set, `base` (spice/hesper_wires.inc) or `doubled` (spice/hesper_wires_doubled.inc: the line's and the
+# selector's wire loads at twice their value). A bench's top-level script gets it as its first argument; sourced
+# there without arguments, this file reads it from the script's positional parameters, removes it from them
+# (`shift`, so the script's own arguments follow as $1 ..) and exports it as HESPER_WIRES. A script that a bench
+# runs (line/sweep.sh, model/fit.sh, a sub-bench's run.sh) has its own arguments: it finds HESPER_WIRES set and
+# uses it. A first argument `base` or `doubled` that contradicts an inherited HESPER_WIRES is an error, and so
+# is a script that gets neither.
+case "${1:-}" in
+    base|doubled)
+        [ -z "${HESPER_WIRES:-}" ] || [ "$HESPER_WIRES" = "$1" ] \
+            || die "wire set '$1' given, but the calling bench runs with '$HESPER_WIRES'"
+        HESPER_WIRES=$1; shift ;;
+    *)
+        case "${HESPER_WIRES:-}" in
+            base|doubled) ;;
+            "") die "the first argument must be the wire set, base or doubled (got '${1:-}')" ;;
+            *) die "HESPER_WIRES is '$HESPER_WIRES': it must be base or doubled" ;;
+        esac ;;
+esac
+export HESPER_WIRES
+if [ "$HESPER_WIRES" = base ]; then HESPER_WIRES_INC=$ROOT/spice/hesper_wires.inc
+else HESPER_WIRES_INC=$ROOT/spice/hesper_wires_doubled.inc; fi
+[ -f "$HESPER_WIRES_INC" ] || die "no wire file $HESPER_WIRES_INC"
+
 # One run folder a worker: ngspice reads .spiceinit from the folder it runs in.
 hesper_init() {
     mkdir -p "$SIGNOFF_DIR"
@@ -24,13 +48,14 @@ INIT
 }
 
 # hesper_deck OUT BODY [EXTRA_INCLUDES...]: a deck = title, this corner's header (models, .temp, vdd, rscale,
-# cscale), the wire-load parameters, the leaf cells as signoff netlists them, any parent blocks, then BODY.
+# cscale), the wire-load parameters of the wire set, the leaf cells as signoff netlists them, any parent blocks,
+# then BODY.
 hesper_deck() {
     local out=$1 body=$2; shift 2
     {
-        echo "* HESPER bench deck $(basename "$out") at corner ${SIGNOFF_CORNER:-?}"
+        echo "* HESPER bench deck $(basename "$out") at corner ${SIGNOFF_CORNER:-?}, wires $HESPER_WIRES"
         echo ".include $SIGNOFF_HEADER"
-        echo ".include $ROOT/spice/hesper_wires.inc"
+        echo ".include $HESPER_WIRES_INC"
         echo ".include $SIGNOFF_NETLIST"
         for inc in "$@"; do echo ".include $ROOT/$inc"; done
         cat "$body"
