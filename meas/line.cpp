@@ -1,6 +1,6 @@
 // HESPER line bench measurement: the delay of the eight-cell line at each code of a stepped transient.
 //
-//   line WAVES CODES T_PS HOLD TD_PS VDD TABLE [--figures]
+//   line WAVES CODES T_PS HOLD TD_PS VDD TABLE [--figures | --band B]
 //
 // WAVES: wrdata of v(ph0) .. v(ph8). CODES: one "coarse fine" pair a line, in the order the deck applied them,
 // code k held from k*HOLD*T (periods of T) on. The ph0 edge measured for code k is the first rising crossing of
@@ -8,6 +8,16 @@
 // the next rising crossings tap by tap, and the falling edge half a period later likewise.
 // TABLE gets one row a code: coarse fine delay_rise_ps delay_fall_ps t(ph1..ph8) - t(ph0) in ps.
 // With --figures it prints the line bench's figures (the budgets are the datasheet's design budgets).
+// With --band B it prints the figures of coarse band B alone (the lock band bench): the list must hold (B, 0..15)
+// and the neighbour band's codes that give one coarse step, (B+1, 0), or for B = 7 (6, 0) and (6, 15):
+//   band_low_ps, band_high_ps   delay at (B, 0) and (B, 15)
+//   lsb_max_ps, lsb_mean_ps     largest and mean fine step in the band
+//   coarse_ratio                one coarse step over the fine LSB of the band below it: (d(B+1,0) - d(B,0)) over
+//                               band B's mean step, or for B = 7 (d(7,0) - d(6,0)) over band 6's
+//   monotonic                   1 when every fine step in the band and the coarse step are positive
+//   lock_fine, lock_delay_ps    the band's code nearest one period, and its delay
+//   spacing_max_err_ps          max |tap spacing - T/8| at that code
+//   duty_shift_max_pct          max over the band's 16 codes of |fall delay - rise delay|, % of T
 #include "wave.hpp"
 
 #include <array>
@@ -28,7 +38,17 @@ int main(int argc, char** argv) {
         const Waves w = read_wrdata(argv[1]);
         const double T = std::atof(argv[3]) * 1e-12, hold = std::atof(argv[4]), td = std::atof(argv[5]) * 1e-12;
         const double vdd = std::atof(argv[6]);
-        const bool figures = argc > 8 && std::string(argv[8]) == "--figures";
+        const std::string mode = argc > 8 ? argv[8] : "";
+        const bool figures = mode == "--figures";
+        int band = -1;
+        if (mode == "--band") {
+            const std::string b = argc > 9 ? argv[9] : "";
+            if (b.size() != 1 || b[0] < '0' || b[0] > '7') throw std::runtime_error("--band takes a band 0..7");
+            band = b[0] - '0';
+        } else if (!mode.empty() && !figures) {
+            throw std::runtime_error("unknown option " + mode);
+        }
+        if (argc > (band >= 0 ? 10 : mode.empty() ? 8 : 9)) throw std::runtime_error("too many arguments");
         if (!(T > 0 && hold >= 2 && vdd > 0)) throw std::runtime_error("bad period, hold or vdd");
 
         std::vector<std::pair<int, int>> codes;
@@ -78,15 +98,53 @@ int main(int argc, char** argv) {
                 out << '\n';
             }
         }
-        if (!figures) return 0;
+        if (!figures && band < 0) return 0;
 
-        // The figures need every one of the 128 codes.
         std::array<std::array<const Row*, 16>, 8> D{};
         for (const Row& r : rows)
             if (r.c >= 0 && r.c < 8 && r.f >= 0 && r.f < 16) D[r.c][r.f] = &r;
+        auto need = [&](int c, int f) {
+            if (!D[c][f]) throw std::runtime_error("code (" + std::to_string(c) + "," + std::to_string(f) + ") not measured");
+            return D[c][f]->rise;
+        };
+        if (band >= 0) {
+            const int B = band;
+            double lsb_max = 0, duty_max = 0;
+            bool mono = true;
+            for (int f = 0; f < 16; ++f) need(B, f);
+            for (int f = 0; f < 15; ++f) {
+                const double s = need(B, f + 1) - need(B, f);
+                if (s <= 0) mono = false;
+                lsb_max = std::max(lsb_max, s);
+            }
+            const int lo = B < 7 ? B : 6;   // the coarse step from band lo to band lo + 1, over band lo's LSB
+            const double unit = need(lo + 1, 0) - need(lo, 0), lsb = (need(lo, 15) - need(lo, 0)) / 15;
+            if (unit <= 0) mono = false;
+            const Row* lock = nullptr;
+            for (int f = 0; f < 16; ++f) {
+                const Row* r = D[B][f];
+                duty_max = std::max(duty_max, std::fabs(r->fall - r->rise) / (T * 1e12) * 100);
+                if (!lock || std::fabs(r->rise - T * 1e12) < std::fabs(lock->rise - T * 1e12)) lock = r;
+            }
+            double sp_err = 0;
+            for (int j = 0; j < 8; ++j) sp_err = std::max(sp_err, std::fabs(lock->tap[j + 1] - lock->tap[j] - T * 1e12 / 8));
+            print_figure("band", B);
+            print_figure("band_low_ps", need(B, 0));
+            print_figure("band_high_ps", need(B, 15));
+            print_figure("lsb_max_ps", lsb_max);
+            print_figure("lsb_mean_ps", (need(B, 15) - need(B, 0)) / 15);
+            print_figure("coarse_ratio", unit / lsb);
+            print_figure("monotonic", mono ? 1 : 0);
+            print_figure("lock_fine", lock->f);
+            print_figure("lock_delay_ps", lock->rise);
+            print_figure("spacing_max_err_ps", sp_err);
+            print_figure("duty_shift_max_pct", duty_max);
+            return 0;
+        }
+
+        // The figures need every one of the 128 codes.
         for (int c = 0; c < 8; ++c)
-            for (int f = 0; f < 16; ++f)
-                if (!D[c][f]) throw std::runtime_error("code (" + std::to_string(c) + "," + std::to_string(f) + ") not measured");
+            for (int f = 0; f < 16; ++f) need(c, f);
         auto d = [&](int c, int f) { return D[c][f]->rise; };
 
         double lsb_max = 0, ratio_min = 1e9, ratio_max = 0, overlap_min = 1e9, duty_max = 0;
