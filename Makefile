@@ -126,3 +126,23 @@ model-test: $(BUILD)/model/compare_test
 model-run: model
 	$(BUILD)/model/hesper_model demo model/fits/tt.txt $(BUILD)/model/demo_tt.txt
 	python3 tools/plot_model.py $(BUILD)/model/demo_tt.txt doc/img/model_lock.png
+
+# ---- The self-test bench's controller for d_cosim (build/cosim/hesper_selftest_cosim.so): hesper_selftest alone in
+# its vector wrapper (benches/selftest/hesper_selftest_cosim.sv), built by vlnggen in its own folder. It follows the
+# logic's library because that rule empties build/cosim. The port order is checked as for the logic.
+ST_COSIM := $(BUILD)/cosim/hesper_selftest_cosim.so
+.PHONY: st-cosim
+all: st-cosim
+st-cosim: $(ST_COSIM)
+
+$(ST_COSIM): benches/selftest/hesper_selftest_cosim.sv rtl/hesper_selftest.sv $(BUILD)/cosim/hesper_cosim.so
+	rm -rf $(BUILD)/cosim/st && mkdir -p $(BUILD)/cosim/st
+	cd $(BUILD)/cosim/st && ngspice -b $(VLNGGEN) -- --top-module hesper_selftest_cosim -CFLAGS -O2 \
+	    $(abspath benches/selftest/hesper_selftest_cosim.sv) $(abspath rtl/hesper_selftest.sv) > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	@test -f $(BUILD)/cosim/st/.so || { tail -20 $(BUILD)/cosim/st/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,dout,27,0)' \
+	    | cmp -s - $(BUILD)/cosim/st/_obj_dir/outputs.h || { echo "d_cosim output order changed (self-test)"; exit 1; }
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,din,13,0)' \
+	    | cmp -s - $(BUILD)/cosim/st/_obj_dir/inputs.h || { echo "d_cosim input order changed (self-test)"; exit 1; }
+	mv $(BUILD)/cosim/st/.so $@
