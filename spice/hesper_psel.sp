@@ -8,15 +8,18 @@
 *   (orders 0-2-4-6 and 6-4-2-0 from the output), so every input drives the same devices and its edge charges
 *   three internal nodes: a single stack makes the delay grow with the stack position (5.8 ps over the eight
 *   states at tt). The middle inputs (ph2 ph3 ph4 ph5), whose nodes sit nearer the output, stay slower: the
-*   select bench measures 1.2 ps over the states at tt, 1.8 ps at ss, 4.4 ps at ss with the wire loads doubled.
-* Instances: 8 x 6 (input gates) + 2 x 12 (NAND4) + 2 x 8 (2:1 and buffer) = 88 (against a budget of 80: the
-*   mirrored stacks cost 8; design notes).
+*   select bench measures 1.2 ps over the states at tt, 1.7 ps at ss, 3.2 ps at ss with the wire loads doubled.
+* Instances: 8 x 8 (input gates) + 2 x 12 (NAND4) + 2 x 8 (2:1 and buffer) = 104 (against a budget of 80: the
+*   mirrored stacks cost 8, the mirrored hold pairs 16; design notes).
 .subckt hesper_psel ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 q qb pa pb vdd vss
 *
 * Input gates xj = NOT(ph j AND (s[j] OR s[j-1])), static: n: ph j over the two selects in parallel; p: ph j
-* alone (the pull-up while enabled), in parallel with the two select p in series, which hold xj high while the
+* alone (the pull-up while enabled), in parallel with two select p pairs in series, which hold xj high while the
 * input is disabled, also when the ring disables it with its phase high (the idle half's old phase rises 3T/8
 * after pb's fall, before the ring has settled at ss).
+* The hold pairs are mirrored (s[j] next to xj in one, s[j-1] in the other): an enabled input then always has
+* one pair's middle node hanging on xj, as pa's input (s[j] on) and as pb's (s[j-1] on). With one pair, only pb's
+* input carried it, and pb came late: pb - pa - T/8 up to 6.6 ps at ss with the wire loads doubled.
 * Phase devices nfin=2: the load every phase sees. Select n nfin=3, stronger than the phase device, so that
 * xj falls at the same time with one select on or, during a step's make-before-break overlap, two; select p
 * nfin=1 (restore and hold only).
@@ -27,24 +30,32 @@ Nn0c m0 s7 vss vss nmos_lvt nfin=3
 Np0a x0 ph0 vdd vdd pmos_lvt nfin=2   $ phase p: equal tap load
 Np0b x0 s0 k0 vdd pmos_lvt nfin=1   $ disabled: both selects low -> xj high
 Np0c k0 s7 vdd vdd pmos_lvt nfin=1
+Np0d x0 s7 l0 vdd pmos_lvt nfin=1   $ the mirrored pair: s[j-1] next to xj
+Np0e l0 s0 vdd vdd pmos_lvt nfin=1
 Nn2a x2 ph2 m2 vss nmos_lvt nfin=2
 Nn2b m2 s2 vss vss nmos_lvt nfin=3
 Nn2c m2 s1 vss vss nmos_lvt nfin=3
 Np2a x2 ph2 vdd vdd pmos_lvt nfin=2
 Np2b x2 s2 k2 vdd pmos_lvt nfin=1
 Np2c k2 s1 vdd vdd pmos_lvt nfin=1
+Np2d x2 s1 l2 vdd pmos_lvt nfin=1
+Np2e l2 s2 vdd vdd pmos_lvt nfin=1
 Nn4a x4 ph4 m4 vss nmos_lvt nfin=2
 Nn4b m4 s4 vss vss nmos_lvt nfin=3
 Nn4c m4 s3 vss vss nmos_lvt nfin=3
 Np4a x4 ph4 vdd vdd pmos_lvt nfin=2
 Np4b x4 s4 k4 vdd pmos_lvt nfin=1
 Np4c k4 s3 vdd vdd pmos_lvt nfin=1
+Np4d x4 s3 l4 vdd pmos_lvt nfin=1
+Np4e l4 s4 vdd vdd pmos_lvt nfin=1
 Nn6a x6 ph6 m6 vss nmos_lvt nfin=2
 Nn6b m6 s6 vss vss nmos_lvt nfin=3
 Nn6c m6 s5 vss vss nmos_lvt nfin=3
 Np6a x6 ph6 vdd vdd pmos_lvt nfin=2
 Np6b x6 s6 k6 vdd pmos_lvt nfin=1
 Np6c k6 s5 vdd vdd pmos_lvt nfin=1
+Np6d x6 s5 l6 vdd pmos_lvt nfin=1
+Np6e l6 s6 vdd vdd pmos_lvt nfin=1
 * odd half: ph1 on s1|s0, ph3 on s3|s2, ph5 on s5|s4, ph7 on s7|s6
 Nn1a x1 ph1 m1 vss nmos_lvt nfin=2   $ phase n: equal tap load
 Nn1b m1 s1 vss vss nmos_lvt nfin=3   $ the two selects in parallel under it
@@ -52,24 +63,32 @@ Nn1c m1 s0 vss vss nmos_lvt nfin=3
 Np1a x1 ph1 vdd vdd pmos_lvt nfin=2   $ phase p: equal tap load
 Np1b x1 s1 k1 vdd pmos_lvt nfin=1   $ disabled: both selects low -> xj high
 Np1c k1 s0 vdd vdd pmos_lvt nfin=1
+Np1d x1 s0 l1 vdd pmos_lvt nfin=1   $ the mirrored pair: s[j-1] next to xj
+Np1e l1 s1 vdd vdd pmos_lvt nfin=1
 Nn3a x3 ph3 m3 vss nmos_lvt nfin=2
 Nn3b m3 s3 vss vss nmos_lvt nfin=3
 Nn3c m3 s2 vss vss nmos_lvt nfin=3
 Np3a x3 ph3 vdd vdd pmos_lvt nfin=2
 Np3b x3 s3 k3 vdd pmos_lvt nfin=1
 Np3c k3 s2 vdd vdd pmos_lvt nfin=1
+Np3d x3 s2 l3 vdd pmos_lvt nfin=1
+Np3e l3 s3 vdd vdd pmos_lvt nfin=1
 Nn5a x5 ph5 m5 vss nmos_lvt nfin=2
 Nn5b m5 s5 vss vss nmos_lvt nfin=3
 Nn5c m5 s4 vss vss nmos_lvt nfin=3
 Np5a x5 ph5 vdd vdd pmos_lvt nfin=2
 Np5b x5 s5 k5 vdd pmos_lvt nfin=1
 Np5c k5 s4 vdd vdd pmos_lvt nfin=1
+Np5d x5 s4 l5 vdd pmos_lvt nfin=1
+Np5e l5 s5 vdd vdd pmos_lvt nfin=1
 Nn7a x7 ph7 m7 vss nmos_lvt nfin=2
 Nn7b m7 s7 vss vss nmos_lvt nfin=3
 Nn7c m7 s6 vss vss nmos_lvt nfin=3
 Np7a x7 ph7 vdd vdd pmos_lvt nfin=2
 Np7b x7 s7 k7 vdd pmos_lvt nfin=1
 Np7c k7 s6 vdd vdd pmos_lvt nfin=1
+Np7d x7 s6 l7 vdd pmos_lvt nfin=1
+Np7e l7 s7 vdd vdd pmos_lvt nfin=1
 *
 * NAND4 per half: he (ho) = the enabled phase. Two 4-high n stacks of nfin=2 in parallel, in opposite orders
 * (same fins as one nfin=4 stack, so the fall, a 4-high stack, is about as fast as the nfin=2 p rise); the input
@@ -142,6 +161,14 @@ Cwk4 k4 vss {wsel*cscale}
 Cwk5 k5 vss {wsel*cscale}
 Cwk6 k6 vss {wsel*cscale}
 Cwk7 k7 vss {wsel*cscale}
+Cwl0 l0 vss {wsel*cscale}
+Cwl1 l1 vss {wsel*cscale}
+Cwl2 l2 vss {wsel*cscale}
+Cwl3 l3 vss {wsel*cscale}
+Cwl4 l4 vss {wsel*cscale}
+Cwl5 l5 vss {wsel*cscale}
+Cwl6 l6 vss {wsel*cscale}
+Cwl7 l7 vss {wsel*cscale}
 Cwnea1 nea1 vss {wsel*cscale}
 Cwnea2 nea2 vss {wsel*cscale}
 Cwnea3 nea3 vss {wsel*cscale}

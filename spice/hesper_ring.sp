@@ -12,18 +12,26 @@
 *   the weak keepers, never a TG, whatever q is.
 *   Make before break: at a step, s[k+1] rises through the latch that copies a 1 and s[k] falls through the
 *   latch that copies a 0. The forward inverters are skewed so the first path is the faster one: even latches
-*   pull up hard (the odd latch after them then sees its 1 early) and odd latches pull down hard.
+*   pull up hard (the odd latch after them then sees its 1 early) and pull down weakly. Odd latches are strong
+*   both ways: an odd latch's y is the source that the next even latch copies through its TG when it breaks
+*   (q falling), and with a weak odd pull-up (nfin=1) that break settled 118 ps after pb's fall at ss with the
+*   wire loads doubled, after the new pa phase had risen: its input then fell with two selects on, 1.5 ps early,
+*   and the step's period was 4.2 ps short. The break on q rising, which the odd pull-up also drives (y[k-1]
+*   rising), is slowed at the decode instead: s of an even j falls through a 1-fin slvt n device (1-fin lvt:
+*   overlap 9.2 ps but the break settled 96 ps after pb's fall; 2-fin lvt: overlap 0.1 ps; at ss, doubled wires).
 *   Decode: s[j] = NOR(NOT L[j], NOT L[j-1]), from x of the even latch and y of the odd one; its p stack rises
 *   (the make) and is the stronger side.
 * Instances: q buffer 4 + rst inverter 2 + 8 latches x 7 + 8 NOR2 x 4 = 94.
 .subckt hesper_ring q rstb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss
-* q buffer: the latches' TGs hang on qn and qr (16 fins each). qn nfin=2: a small load on the tflop's q, which
-* is on the step path and drives the selector's 2:1s; qr nfin=4. The ring must settle before the new pa phase
-* rises (T/2 after pb's fall), also with the wire loads doubled at ss.
-Nqb1 qn q vss vss nmos_lvt nfin=2
-Npqb1 qn q vdd vdd pmos_lvt nfin=2
-Nqb2 qr qn vss vss nmos_lvt nfin=4
-Npqb2 qr qn vdd vdd pmos_lvt nfin=4
+* q buffer: the latches' TGs hang on qn and qr (16 fins each). The ring must settle before the new pa phase
+* rises at the selector's input, T/2 after pb's fall less the selector's path (about 80 ps at 3.6 GHz at ss with
+* the wire loads doubled): an enabled input whose selects or hold pairs still move when its phase rises passes
+* that edge up to 1.5 ps early or late, and the step's period is off by as much. qn nfin=3 (2 before: the ring
+* settled 7 ps later; q, on the step path, drives the selector's 2:1s and takes 2 more fins), qr nfin=6.
+Nqb1 qn q vss vss nmos_lvt nfin=3
+Npqb1 qn q vdd vdd pmos_lvt nfin=3
+Nqb2 qr qn vss vss nmos_lvt nfin=6
+Npqb2 qr qn vdd vdd pmos_lvt nfin=6
 * rst = NOT rstb for the reset pull-downs (static, minimum)
 Nrst rst rstb vss vss nmos_lvt nfin=1
 Nprst rst rstb vdd vdd pmos_lvt nfin=1
@@ -38,8 +46,8 @@ Nr0 x0 rst vss vss nmos_lvt nfin=1   $ reset pull-down
 * latch 1: odd, open while q = 1; reset x1 = 0
 Nt1 x1 qr y0 vss nmos_lvt nfin=2
 Npt1 x1 qn y0 vdd pmos_lvt nfin=2
-Nf1 y1 x1 vss vss nmos_lvt nfin=2   $ odd: strong pull-down, weak pull-up (make before break)
-Npf1 y1 x1 vdd vdd pmos_lvt nfin=1
+Nf1 y1 x1 vss vss nmos_lvt nfin=2   $ odd: strong pull-down
+Npf1 y1 x1 vdd vdd pmos_lvt nfin=2   $ and strong pull-up: the next even latch copies a 1 from y1
 Nk1 x1 y1 vss vss nmos_rvt nfin=1 l=42n
 Npk1 x1 y1 vdd vdd pmos_rvt nfin=1 l=42n
 Nr1 x1 rst vss vss nmos_lvt nfin=1   $ reset pull-down
@@ -55,7 +63,7 @@ Npr2 x2 rstb vdd vdd pmos_lvt nfin=1   $ reset pull-up
 Nt3 x3 qr y2 vss nmos_lvt nfin=2
 Npt3 x3 qn y2 vdd pmos_lvt nfin=2
 Nf3 y3 x3 vss vss nmos_lvt nfin=2
-Npf3 y3 x3 vdd vdd pmos_lvt nfin=1
+Npf3 y3 x3 vdd vdd pmos_lvt nfin=2
 Nk3 x3 y3 vss vss nmos_rvt nfin=1 l=42n
 Npk3 x3 y3 vdd vdd pmos_rvt nfin=1 l=42n
 Nr3 x3 rst vss vss nmos_lvt nfin=1   $ reset pull-down
@@ -71,7 +79,7 @@ Npr4 x4 rstb vdd vdd pmos_lvt nfin=1   $ reset pull-up
 Nt5 x5 qr y4 vss nmos_lvt nfin=2
 Npt5 x5 qn y4 vdd pmos_lvt nfin=2
 Nf5 y5 x5 vss vss nmos_lvt nfin=2
-Npf5 y5 x5 vdd vdd pmos_lvt nfin=1
+Npf5 y5 x5 vdd vdd pmos_lvt nfin=2
 Nk5 x5 y5 vss vss nmos_rvt nfin=1 l=42n
 Npk5 x5 y5 vdd vdd pmos_rvt nfin=1 l=42n
 Nr5 x5 rst vss vss nmos_lvt nfin=1   $ reset pull-down
@@ -87,15 +95,16 @@ Npr6 x6 rstb vdd vdd pmos_lvt nfin=1   $ reset pull-up
 Nt7 x7 qr y6 vss nmos_lvt nfin=2
 Npt7 x7 qn y6 vdd pmos_lvt nfin=2
 Nf7 y7 x7 vss vss nmos_lvt nfin=2
-Npf7 y7 x7 vdd vdd pmos_lvt nfin=1
+Npf7 y7 x7 vdd vdd pmos_lvt nfin=2
 Nk7 x7 y7 vss vss nmos_rvt nfin=1 l=42n
 Npk7 x7 y7 vdd vdd pmos_rvt nfin=1 l=42n
 Npr7 x7 rstb vdd vdd pmos_lvt nfin=1   $ reset pull-up
 * decode: s[j] = L[j] AND L[j-1] as a NOR of the complements (x of the even latch, y of the odd one);
 * each s drives two selector gates: p stack nfin=3 (the rise is the make), n nfin=2 (the fall, the break, must
-* still be done within the settling budget)
+* still be done within the settling budget); the n on the odd latch's y of an even s is its break on q rising,
+* slvt nfin=1 (above)
 Nd0a s0 x0 vss vss nmos_lvt nfin=2
-Nd0b s0 y7 vss vss nmos_lvt nfin=2
+Nd0b s0 y7 vss vss nmos_slvt nfin=1   $ the break on q rising: 1 fin, so s[k+1] rises first
 Npd0a s0 x0 pd0 vdd pmos_lvt nfin=3
 Npd0b pd0 y7 vdd vdd pmos_lvt nfin=3
 Nd1a s1 y1 vss vss nmos_lvt nfin=2
@@ -103,7 +112,7 @@ Nd1b s1 x0 vss vss nmos_lvt nfin=2
 Npd1a s1 y1 pd1 vdd pmos_lvt nfin=3
 Npd1b pd1 x0 vdd vdd pmos_lvt nfin=3
 Nd2a s2 x2 vss vss nmos_lvt nfin=2
-Nd2b s2 y1 vss vss nmos_lvt nfin=2
+Nd2b s2 y1 vss vss nmos_slvt nfin=1
 Npd2a s2 x2 pd2 vdd pmos_lvt nfin=3
 Npd2b pd2 y1 vdd vdd pmos_lvt nfin=3
 Nd3a s3 y3 vss vss nmos_lvt nfin=2
@@ -111,7 +120,7 @@ Nd3b s3 x2 vss vss nmos_lvt nfin=2
 Npd3a s3 y3 pd3 vdd pmos_lvt nfin=3
 Npd3b pd3 x2 vdd vdd pmos_lvt nfin=3
 Nd4a s4 x4 vss vss nmos_lvt nfin=2
-Nd4b s4 y3 vss vss nmos_lvt nfin=2
+Nd4b s4 y3 vss vss nmos_slvt nfin=1
 Npd4a s4 x4 pd4 vdd pmos_lvt nfin=3
 Npd4b pd4 y3 vdd vdd pmos_lvt nfin=3
 Nd5a s5 y5 vss vss nmos_lvt nfin=2
@@ -119,7 +128,7 @@ Nd5b s5 x4 vss vss nmos_lvt nfin=2
 Npd5a s5 y5 pd5 vdd pmos_lvt nfin=3
 Npd5b pd5 x4 vdd vdd pmos_lvt nfin=3
 Nd6a s6 x6 vss vss nmos_lvt nfin=2
-Nd6b s6 y5 vss vss nmos_lvt nfin=2
+Nd6b s6 y5 vss vss nmos_slvt nfin=1
 Npd6a s6 x6 pd6 vdd pmos_lvt nfin=3
 Npd6b pd6 y5 vdd vdd pmos_lvt nfin=3
 Nd7a s7 y7 vss vss nmos_lvt nfin=2
