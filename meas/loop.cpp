@@ -7,8 +7,8 @@
 // Locked window: 24 clk_dll cycles (192 reference cycles, four periods of the 6-cycle dither), starting 8 clk_dll
 // cycles after the lock flag rises. Locked error = mean over the window of (rise of ph8 from edge n) - (rise of ph0 at
 // edge n+1); each ph8 rise is paired with the nearest ph0 rise, which is edge n+1 while |error| < T/2.
-// Events: lock rises and stays up through the window; out_en rises; clk_smp shows exactly two periods of
-// T + T/8 (the two-step shift), both inside the window, and every other period in the window is T.
+// Events: lock rises and stays up through the window; out_en rises; clk_smp runs through the window with every
+// period T (the selector makes no step in this deck).
 #include "wave.hpp"
 #include <cstdlib>
 #include <iostream>
@@ -48,24 +48,18 @@ int main(int argc, char** argv) {
         const double p = -mean(w.t, w["ivdd"], w0, w1) * vdd;
         if (!(p > 0)) throw std::runtime_error("no supply power measured");
 
-        // The two-step shift: clk_smp periods in the window.
+        // clk_smp in the window: every period T (no step of the selector).
         const auto rs = crossings(w, "clk_smp", half, +1, w0, w1);
         if (rs.size() < 180) throw std::runtime_error("clk_smp does not run through the window");
-        int long_periods = 0, bad = 0;
-        for (size_t i = 1; i < rs.size(); ++i) {
-            const double per = rs[i] - rs[i - 1];
-            if (std::fabs(per - (T + T / 8)) < 8e-12) ++long_periods;
-            else if (std::fabs(per - T) > 8e-12) ++bad;
-        }
-        if (long_periods != 2) throw std::runtime_error("the shift gave " + std::to_string(long_periods) +
-                                                        " periods of T + T/8 in the window, not 2");
-        if (bad) throw std::runtime_error(std::to_string(bad) + " clk_smp periods in the window are neither T nor T + T/8");
+        int bad = 0;
+        for (size_t i = 1; i < rs.size(); ++i)
+            if (std::fabs(rs[i] - rs[i - 1] - T) > 8e-12) ++bad;
+        if (bad) throw std::runtime_error(std::to_string(bad) + " clk_smp periods in the window are not T");
 
         print_figure("lock_error_ps", std::fabs(err) * 1e12);
         print_figure("lock_error_signed_ps", err * 1e12);
         print_figure("analog_power_uw", p * 1e6);
         print_figure("lock_time_ns", t_lock * 1e9);
-        print_figure("shift_periods", long_periods);
         return 0;
     } catch (const std::exception& e) {
         std::cerr << "loop: " << e.what() << "\n";

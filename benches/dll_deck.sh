@@ -1,0 +1,125 @@
+# Shared by the benches that simulate the whole transistor DLL with the logic in d_cosim (the loop bench's deck A,
+# the events bench's deck B). Sourced after benches/lib.sh, from the project's root.
+
+# dll_transistors_only NAME: the deck must hold transistors only; refuse a cell netlist or parent block with a
+# behavioural element (A/B/E/F/G/H card) in it.
+dll_transistors_only() {
+    if grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$SIGNOFF_NETLIST"; then
+        die "a cell of the $1 deck has a behavioural element (A/B/E/F/G/H card)"
+    fi
+    local f
+    for f in spice/hesper_dline.sp spice/hesper_top.sp; do
+        grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$f" && die "$f has a behavioural element"
+    done
+    return 0
+}
+
+# dll_line_fit TARGET_PS PREFIX: this run's own line fit. A coarse pass (every band at fine 0 and 8), then every fine
+# code of the band that holds the target (PREFIX_line_coarse.txt, PREFIX_line_fit.txt in the run folder). Sets
+# PRE_C PRE_F PRE_D (the code nearest the target and its delay, ps) and LSB (the line end's fine step over that
+# band, ps).
+dll_line_fit() {
+    local target=$1 prefix=$2 coarse_pass fine_pass band
+    coarse_pass=$(for c in 0 1 2 3 4 5 6 7; do printf '%s:0 %s:8 ' $c $c; done)
+    bash benches/line/sweep.sh $coarse_pass > "$SIGNOFF_DIR/${prefix}_line_coarse.txt" || die "the line sweep failed"
+    band=$(awk -v target="$target" '/^[0-9]/ { if ($3 <= target) b = $1 } END { if (b == "") b = 0; print b }' \
+        "$SIGNOFF_DIR/${prefix}_line_coarse.txt")
+    fine_pass=$(for f in $(seq 0 15); do printf '%s:%s ' "$band" "$f"; done)
+    bash benches/line/sweep.sh $fine_pass > "$SIGNOFF_DIR/${prefix}_line_fit.txt" || die "the line sweep failed"
+    read -r PRE_C PRE_F PRE_D LSB < <(awk -v target="$target" '
+        /^[0-9]/ { d = $3 - target; if (d < 0) d = -d; if (!n || d < best) { best = d; c = $1; f = $2; del = $3 }
+                   if ($2 == 0) d0 = $3; if ($2 == 15) d15 = $3; n++ }
+        END { if (n != 16 || d15 <= d0) exit 1; print c, f, del, (d15 - d0) / 15 }' \
+        "$SIGNOFF_DIR/${prefix}_line_fit.txt") || die "no line fit"
+}
+
+# dll_cosim: the logic for d_cosim, built by `make` before signoff runs (the corners run side by side, so a bench
+# does not build it); it must be newer than every RTL source. Sets COSIM.
+dll_cosim() {
+    COSIM="$ROOT/build/cosim/hesper_cosim.so"
+    [ -f "$COSIM" ] || die "no $COSIM: run make"
+    local f
+    for f in rtl/*.sv; do [ "$COSIM" -nt "$f" ] || die "$COSIM is older than $f: run make"; done
+}
+
+# dll_regs OUT COARSE FINE [EDGE:ADDR:DATA ...]: the register writes on clk_reg (100 MHz, the chip's) as a d_source
+# vector file. Columns: clk_reg rst_n reg_we reg_addr[3:0] reg_wdata[15:0]. The bus changes half a clk_reg period
+# away from the rising edge. The register block leaves reset two clk_reg edges after rst_n rises, so edges 2 and 3
+# are the first that it accepts: PRELOAD = {COARSE, FINE} and CTRL = RX_EN | LOAD | RUN (the filter starts from the
+# preset code) go there; further writes at the edges given.
+dll_regs() {
+    python3 - "$@" <<'PY' || die "could not write the register file $1"
+import sys
+out, c, f = sys.argv[1], int(sys.argv[2]), int(sys.argv[3])
+TREG = 10.0                      # ns
+writes = {                       # clk_reg rising edge index -> (addr, data)
+    2: (0x1, (c << 4) | f),      # PRELOAD = preset code
+    3: (0x0, 0x7),               # CTRL = RX_EN | LOAD | RUN: the filter starts from the preset code
+}
+for w in sys.argv[4:]:
+    k, a, d = (int(x, 0) for x in w.split(":"))
+    writes[k] = (a, d)
+LAST_EDGE = 43                   # clk_reg runs to 432 ns, past the decks' longest run
+def row(t, clk, rst, we, addr, data):
+    bits = [clk, rst, we] + [(addr >> i) & 1 for i in (3, 2, 1, 0)] + [(data >> i) & 1 for i in range(15, -1, -1)]
+    return f"{t:.3f}ns " + " ".join(f"{b}s" for b in bits)
+with open(out, "w") as fh:
+    fh.write(row(0.0, 0, 0, 0, 0, 0) + "\n")
+    fh.write(row(1.0, 0, 1, 0, 0, 0) + "\n")            # chip reset released at 1 ns
+    for k in range(LAST_EDGE + 1):
+        t_rise = 2.0 + k * TREG                          # rising edges at 2, 12, 22 ... ns
+        we, addr, data = (1,) + writes[k] if k in writes else (0, 0, 0)
+        if k > 0:                                        # bus set half a period before the edge, clock low then
+            fh.write(row(t_rise - TREG / 2, 0, 1, we, addr, data) + "\n")
+        fh.write(row(t_rise, 1, 1, we, addr, data) + "\n")
+PY
+}
+
+# The deck's cards from the DLL (hesper_top) to the logic's output bridges, in three parts so that a bench can put
+# its own cards between them: dll_inputs REGFILE (the DLL, the register bus from REGFILE, the input bridges),
+# dll_logic (hesper_logic in d_cosim, $COSIM), dll_outputs STEP_NODE (the output bridges; the top's step_req comes
+# from the digital node STEP_NODE, the logic's dstep or a bench's own gate on it). Bridges: 10 ps in, 15 ps edges out.
+dll_inputs() {
+    cat <<DECK
+Xdll refp refn rx_en clk_smp early clk_dll rstb_div c0 c1 c2 f0 f1 f2 f3 step_req rstb_ring out_en gate_clr
++ d0 d1 d2 d3 d4 vdd vss hesper_top
+
+* ---- The logic (hesper_logic in d_cosim), its register bus from a vector file, and the bridges (10 ps).
+Aregs [dclk_reg drst_n dwe da3 da2 da1 da0 dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1
++ dw0] regsrc
+.model regsrc d_source(input_file="$1")
+Ain [clk_dll early] [dclk_dll dearly] adc
+.model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+Azero [vss] [dzero] adc
+DECK
+}
+dll_logic() {
+    cat <<DECK
+Alogic [dclk_dll dclk_reg drst_n dearly dzero dwe da3 da2 da1 da0 dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6
++ dw5 dw4 dw3 dw2 dw1 dw0]
++ [r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++  dc2 dc1 dc0 df3 df2 df1 df0 dstep dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en dst_en dst_swap
++  dst_clk dl4 dl3 dl2 dl1 dl0 dlock] logic
+.model logic d_cosim(simulation="$COSIM" delay=1p)
+DECK
+}
+dll_outputs() {
+    cat <<DECK
+Aout [dc2 dc1 dc0 df3 df2 df1 df0 $1 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock]
++ [c2 c1 c0 f3 f2 f1 f0 step_req out_en gate_clr rstb_ring d4 d3 d2 d1 d0 rx_en rstb_div lock] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
+Rlock lock 0 1meg
+DECK
+}
+
+# dll_end: the last lines of a deck's control block: the time the transient reached, the iteration count and the
+# marker that hesper_run looks for.
+dll_end() {
+    cat <<DECK
+print time[length(time)-1]
+rusage totiter
+echo hesper_done
+.endc
+.end
+DECK
+}
