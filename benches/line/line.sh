@@ -14,6 +14,9 @@
 
 LINE_T_PS=312.5          # reference period
 LINE_HOLD=3              # periods a code is held: the longest line delay (< 2 T) lands before the next change
+# With the line's wire loads doubled, the falling edge of the longest code at ss, 125 C, is still in the line at the
+# next change after 3 periods (it lands about 930 ps after the change with base wires, against 937.5 ps): 4 periods.
+if [ "${HESPER_WIRES:-}" = doubled ]; then LINE_HOLD=4; fi
 LINE_TD_PS=100           # delay of ph0's first edge
 
 # line_deck NAME CODEFILE: writes $SIGNOFF_DIR/NAME.sp, which writes NAME.dat (v(ph0) .. v(ph8)).
