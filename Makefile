@@ -146,3 +146,12 @@ $(ST_COSIM): benches/selftest/hesper_selftest_cosim.sv rtl/hesper_selftest.sv $(
 	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,din,13,0)' \
 	    | cmp -s - $(BUILD)/cosim/st/_obj_dir/inputs.h || { echo "d_cosim input order changed (self-test)"; exit 1; }
 	mv $(BUILD)/cosim/st/.so $@
+
+# ---- The wire-doubling run: every bench with the line's and the selector's wire loads doubled (wires = doubled,
+# in build/signoff/hesper-doubled), then the table doc/wire-doubling.md and the plot doc/img/margins.png against the
+# base run of the same commit (build/signoff/hesper-base, from `signoff run signoff/hesper.toml`). The table and
+# the plot are made whatever the run's verdict; the target then fails as the run did.
+.PHONY: doubled
+doubled:
+	signoff run signoff/hesper.toml -D wires=doubled; rc=$$?; \
+	    python3 tools/doubled_table.py && python3 tools/plot_margins.py && exit $$rc
