@@ -1,0 +1,382 @@
+#!/usr/bin/env bash
+# mismatch bench: seeds 1..30, each device instance of every deck with its own DELVTRAND from N(0, 15 mV)
+# (benches/mismatch/delvt.py: Python's Mersenne Twister seeded with "SEED:PATH", written into a per-instance copy
+# of the cells in the seed's folder). Every deck of a seed is simulated with that seed's draws; one ngspice at a
+# time. Prints:
+#   spacing_error_ps      the line at this run's lock code (the code nearest T from a nominal sweep, as the loop
+#                         bench finds its preset) with its code drivers (hesper_cdrv) and the taps' loads of
+#                         hesper_top: worst |ph(k+1) - ph(k) - T/8| over the eight spacings and the seeds
+#                         (beside it spacing_spread_ps: the same against each seed's own mean spacing, what is left
+#                         once the loop moves the code to make the seed's line one period long)
+#   aperture_3sigma_ps    the sampler's flip (skew ph8 - ph0 at its pins where the decision changes) between its
+#                         real drivers: |mean| + 3 sigma over the seeds
+#   rx_offset_margin_mv   the receiver's built-in offset (DC sweep), mean - 3 sigma over the seeds
+#   rx_idle_fails         seeds whose receiver output, both legs at the common mode, is not a steady low (above
+#                         0.05 V or crossing vdd/2, the rx bench's rows)
+#   rx_chatter_edges      ph0 edges in 100 ns, the seed of least offset, reference lost (both legs at the common
+#                         mode) and 10 mV p-p of 100 MHz on vdd
+# and beside them the seed of each extreme, means and sigmas; one line a seed on stderr and in seeds.txt.
+source benches/lib.sh
+hesper_init
+cd "$ROOT"
+case "${1:-base}" in base|doubled) ;; *) die "usage: run.sh [base|doubled]" ;; esac
+make -s build/meas/mismatch || die "cannot build meas/mismatch"
+MM=$(hesper_tool mismatch)
+D=$SIGNOFF_DIR
+VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+SEEDS=30                 # seeds 1..SEEDS, fixed
+SIGMA=0.015              # V, threshold sigma of one device instance
+T_PS=312.5
+PY=${PYTHON_EXE:-python3}
+
+# mm_deck NAME TEMPLATE SEED [INCLUDES...]: the deck NAME.sp in the seed's folder (@DIR@ and @NAME@ in the
+# template name that folder and NAME), with that seed's draws (seed 0: nominal, no draw). ngspice runs in the
+# bench's folder, so every file a deck reads or writes is named with its path.
+mm_deck() {
+    local name=$1 tpl=$2 seed=$3; shift 3
+    local dir="$D/seed$seed" body="$D/seed$seed/$name.body"
+    sed "s|@DIR@|$dir|g; s|@NAME@|$name|g" "$tpl" > "$body"
+    if [ "$seed" = 0 ]; then
+        hesper_deck "$dir/$name.sp" "$body" "$@"
+    else
+        hesper_deck "$dir/$name.nom.sp" "$body" "$@"
+        "$PY" benches/mismatch/delvt.py "$seed" "$SIGMA" "$dir/$name.nom.sp" "$dir/$name.sp" \
+            "$dir/$name.cells.sp" "$dir/$name.delvt" || die "could not draw seed $seed for $name"
+    fi
+    hesper_run "$dir/$name.sp"
+}
+
+# code_src C F: the code bits c0 c1 c2 f0 f1 f2 f3 as DC sources on nets c0i .. f3i
+code_src() {
+    local c=$1 f=$2 b
+    for b in 0 1 2; do echo "Vc$b c${b}i 0 {$(( (c >> b) & 1 ))*vdd}"; done
+    for b in 0 1 2 3; do echo "Vf$b f${b}i 0 {$(( (f >> b) & 1 ))*vdd}"; done
+}
+
+for s in $(seq 0 "$SEEDS"); do mkdir -p "$D/seed$s"; done
+
+# ---- 1. The lock code: the nominal line (benches/line/sweep.sh, ideal code sources) at fine 0 of every band and at
+#         (7,15); the delay taken as linear in n = 12 c + f (a coarse unit is 12 fine LSBs) within the span that
+#         holds T for a first guess; then the five codes about it, until the code nearest T has a measured code on
+#         either side.
+code_of() { awk -v n="$1" 'BEGIN { c = int(n / 12); if (c > 7) c = 7; printf "%d:%d\n", c, n - 12 * c }'; }
+bash benches/line/sweep.sh 0:0 1:0 2:0 3:0 4:0 5:0 6:0 7:0 7:15 > "$D/lock_grid.txt" || die "the nominal line sweep failed"
+n=$(awk -v t="$T_PS" '/^[0-9]/ { k++; x[k] = 12 * $1 + $2; y[k] = $3 }
+    END { if (k != 9) exit 1; n = (t < y[1]) ? 0 : 99
+          for (i = 1; i < k; i++) if (y[i] <= t && t < y[i + 1]) n = int(x[i] + (x[i + 1] - x[i]) * (t - y[i]) / (y[i + 1] - y[i]) + 0.5)
+          print n }' "$D/lock_grid.txt") || die "no line delays on the code grid"
+LD=""
+for try in 1 2 3; do
+    lo=$(( n > 2 ? n - 2 : 0 )); hi=$(( n < 97 ? n + 2 : 99 ))
+    bash benches/line/sweep.sh $(for k in $(seq "$lo" "$hi"); do code_of "$k"; done) > "$D/lock_try$try.txt" \
+        || die "the nominal line sweep failed"
+    read -r n LC LF LD < <(awk -v t="$T_PS" -v lo="$lo" '/^[0-9]/ { e = $3 - t; e = e < 0 ? -e : e
+        if (k == 0 || e < b) { b = e; r = (lo + k) " " $1 " " $2 " " $3 }; k++ } END { if (k) print r }' "$D/lock_try$try.txt")
+    [ -n "${LD:-}" ] || die "no lock code from the nominal sweep"
+    { [ "$n" -gt "$lo" ] || [ "$n" = 0 ]; } && { [ "$n" -lt "$hi" ] || [ "$n" = 99 ]; } && break
+    LD=""
+done
+[ -n "$LD" ] || die "the code nearest T stays at the end of the swept codes"
+echo "mismatch: lock code ($LC,$LF), nominal line delay $LD ps" >&2
+
+# ---- 2. Receiver decks (per seed): a DC sweep of the differential input about the common mode (the offset) and a
+#         transient with both legs at the common mode (idle), with the loads of the rx bench's DC deck.
+cat > "$D/rx.body" <<BODY
+* receiver: DC sweep of the differential input, then both legs at the common mode for 2 ns
+Vdd vdd 0 {vdd}
+Vd dd 0 0
+Vcm cm 0 {vdd/2}
+Ep sp cm dd 0 0.5
+En sn cm dd 0 -0.5
+Rsp sp refp {50*rscale}
+Rsn sn refn {50*rscale}
+Cpp refp 0 {2f*cscale}
+Cpn refn 0 {2f*cscale}
+XRX refp refn vdd out vdd 0 hesper_rx
+* the input buffer's first inverter and ck's wire
+NLin l0 out 0 0 nmos_slvt nfin=4 l=30n
+NLip l0 out vdd vdd pmos_slvt nfin=4 l=30n
+Cwl0 l0 0 {wline*cscale}
+Cwck out 0 {wline*cscale}
+* (the rx bench's DC deck: a start point near the op and a 1 Tohm shunt on every node, for gmin stepping)
+.nodeset v(xrx.o1)=0 v(xrx.nb)=0.55 v(xrx.sn)=0.05 v(xrx.sp)=0.6
+.option rshunt=1e12
+.control
+dc Vd -0.15 0.15 0.0005
+set wr_singlescale
+set wr_vecnames
+wrdata @DIR@/rx_dc.txt v(out)
+tran 2p 2n
+wrdata @DIR@/rx_idle.txt v(out)
+echo hesper_done
+.endc
+.end
+BODY
+
+# ---- 3. Spacing deck: an ideal 20 ps reference into the input buffer (a hesper_dcell, as in the line bench),
+#         hesper_dline, the selector input on ph0..ph7 and the sampler on ph0/ph8 (benches/line/taps.inc), the
+#         code bits from hesper_cdrv (clock low: its latches transparent) onto code lines with hesper_top's wires.
+#         Step 2 ps: against 1 ps the worst spacing error moved 0.02 ps (tt, nominal). ph0's second and third rises
+#         are measured (the first is 0.02 ps from settled).
+{
+    echo "* line at the lock code ($LC,$LF) with its code drivers and tap loads"
+    echo "Vdd vdd 0 {vdd}"
+    echo "Vref ref 0 pulse(0 {vdd} 150p 20p 20p $(awk -v T="$T_PS" 'BEGIN { print T / 2 - 20 }')p ${T_PS}p)"
+    echo "Vclk clk 0 0"
+    code_src "$LC" "$LF"
+    echo "Xcdrv clk c0i c1i c2i f0i f1i f2i f3i 0 0 0 0 0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 ld0 ld1 ld2 ld3 ld4 vdd 0 hesper_cdrv"
+    for n in lc0 lc1 lc2 lf0 lf1 lf2 lf3; do echo "Cw_$n $n 0 {9*wline*cscale}"; done
+    for n in ld0 ld1 ld2 ld3 ld4; do echo "Cw_$n $n 0 {wire*cscale}"; done
+    echo "Xibuf ref ph0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd 0 hesper_dcell"
+    echo "Cw_ph0 ph0 0 {wline*cscale}"
+    echo "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd 0 hesper_dline"
+    for j in 0 1 2 3 4 5 6 7; do echo "Xpl$j ph$j vdd 0 hesper_pleg"; done
+    echo "XS ph0 ph8 early vdd 0 hesper_sampler"
+    echo "Cwe early 0 {0.5f*cscale}"
+    echo ".option klu"
+    echo ".control"
+    echo "tran 2p 1.25n uic"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata @DIR@/spacing.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)"
+    echo "echo hesper_done"
+    echo ".endc"
+    echo ".end"
+} > "$D/spacing.body"
+
+# ---- 4. Aperture deck: hesper_sampler between the real drivers of its pins, at the lock code, as the sampler
+#         bench has them. clk side: the reference (20 ps edges, 50 ohm and 2 fF a leg) -> hesper_rx -> ck (with
+#         hesper_div8's clock) -> the input buffer (hesper_dcell) -> ph0, which carries cell 1, a selector input
+#         and the sampler's clk. d side: a 20 ps ramp through 100 ohm -> a driver cell -> cells 7 and 8 of the line
+#         with their taps' loads (hesper_dline's dummies, a selector input) -> ph8 into the sampler's d. Cells 1 to
+#         6 of the sampler bench's d-side line are left out: the cells ahead of cell 7 move ph8's time, which the
+#         skew, measured at the pins, absorbs, not its edge. The d ramp is moved against the reference cycle by
+#         cycle (ap_src); code bits through 1 kohm, as the sampler bench has them.
+#         Step 2 ps: against 1 ps, the skews at the pins moved 0.06 ps (tt, nominal).
+{
+    echo "* sampler between its real drivers, code ($LC,$LF)"
+    echo "Vdd vdd 0 {vdd}"
+    code_src "$LC" "$LF"
+    for n in c0 c1 c2 f0 f1 f2 f3; do echo "R$n ${n}i $n 1k"; done
+    cat <<'DECK'
+.include @DIR@/@NAME@.src
+Vcm cm 0 {vdd/2}
+Ep sp cm wav 0 0.25
+En sn cm wav 0 -0.25
+Rsp sp refp 50
+Rsn sn refn 50
+Cpp refp 0 2f
+Cpn refn 0 2f
+XRX refp refn vdd ck vdd 0 hesper_rx
+XDIV ck vdd dll vdd 0 hesper_div8
+Cwdl dll 0 {wire*cscale}
+Cwck ck 0 {wline*cscale}
+XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
+Cwp0 ph0 0 {wline*cscale}
+XL1 ph0 q1 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
+XP0 ph0 vdd 0 hesper_pleg
+* cell 1's output: a tap's loads (next cell, selector, sampler dummy)
+Nq1cn xq1 q1 0 0 nmos_slvt nfin=4 l=30n
+Nq1cp xq1 q1 vdd vdd pmos_slvt nfin=4 l=30n
+Nq1sn xq1 q1 0 0 nmos_lvt nfin=6 l=21n
+Nq1sp xq1 q1 vdd vdd pmos_lvt nfin=2 l=21n
+XPq1 q1 vdd 0 hesper_pleg
+Cwq1 q1 0 {wline*cscale}
+Cwxq1 xq1 0 {wline*cscale}
+* d side: driver cell, cells 7 and 8, each tap as hesper_dline loads it
+Rdi di dir 100
+Cdi dir 0 {wline*cscale}
+XDRV dir p6 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
+X7 p6 p7 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
+X8 p7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
+XP6 p6 vdd 0 hesper_pleg
+XP7 p7 vdd 0 hesper_pleg
+Nsd6 0 p6 0 0 nmos_lvt nfin=12 l=21n
+Nsd7 0 p7 0 0 nmos_lvt nfin=12 l=21n
+Cw6 p6 0 {wline*cscale}
+Cw7 p7 0 {wline*cscale}
+Nd8n xc8 ph8 0 0 nmos_slvt nfin=4 l=30n
+Nd8p xc8 ph8 vdd vdd pmos_slvt nfin=4 l=30n
+Nd8sn xp8 ph8 0 0 nmos_lvt nfin=2 l=21n
+Nd8sp xp8 ph8 vdd vdd pmos_lvt nfin=2 l=21n
+Cw8 ph8 0 {wline*cscale}
+Cwc8 xc8 0 {wline*cscale}
+Cwp8 xp8 0 {wline*cscale}
+XS ph0 ph8 early vdd 0 hesper_sampler
+Cwe early 0 {0.5f*cscale}
+.option klu
+.control
+tran 2p @TSTOP@ uic
+set wr_singlescale
+set wr_vecnames
+wrdata @DIR@/@NAME@.txt v(ph0) v(ph8) v(early)
+echo hesper_done
+.endc
+.end
+DECK
+} > "$D/aperture.body"
+
+AP_T0=0.15e-9            # first reference rise; the d ramp starts up to 0.06 ns earlier
+AP_SET=2                 # settling cycles ahead of a sweep (the first edges after the start with uic)
+# aperture SEED NAME DSH SKEWS: one transient, one cycle a line of SKEWS (ps, d late positive), the d ramp moved
+# DSH ps earlier than the reference throughout.
+aperture() {
+    local seed=$1 name=$2 dsh=$3 skews=$4 dir="$D/seed$1"
+    local n; n=$(grep -c . "$skews")
+    awk -v t0="$AP_T0" -v dsh="$dsh" -v n="$n" 'BEGIN { T = 312.5e-12; e = 20e-12 }
+    { s[NR-1] = $1 * 1e-12 }
+    END {
+        printf "Vwav wav 0 PWL(0 -1";
+        for (k = 0; k < n + 1; k++) { r = t0 + k*T; printf " %.12e -1 %.12e 1 %.12e 1 %.12e -1", r, r+e, r+T/2, r+T/2+e; }
+        printf ")\nVdi di 0 PWL(0 0";
+        for (k = 0; k < n; k++) { r = t0 + k*T + s[k] - dsh*1e-12; printf " %.12e 0 %.12e {vdd} %.12e {vdd} %.12e 0", r, r+e, r+T/2, r+T/2+e; }
+        printf ")\n";
+    }' "$skews" > "$dir/$name.src"
+    sed "s|@TSTOP@|$(awk -v t0="$AP_T0" -v n="$n" 'BEGIN { printf "%.4fn", (t0 + (n + 0.9) * 312.5e-12) * 1e9 }')|" \
+        "$D/aperture.body" > "$dir/$name.tpl"
+    mm_deck "$name" "$dir/$name.tpl" "$seed" benches/line/taps.inc
+    [ -s "$dir/$name.txt" ] || die "no waveforms from seed $seed's $name"
+}
+
+# ap_cal SEED: d launched with the reference (d late by the chains' offset): the mean skew of two settled cycles.
+ap_cal() {
+    local dir="$D/seed$1"
+    printf '0\n0\n0\n0\n' > "$dir/ap_cal.skw"
+    aperture "$1" ap_cal 0 "$dir/ap_cal.skw"
+    "$MM" skew "$dir/ap_cal.txt" "$T_PS" "$VDD" "$AP_T0" "$AP_SET" 4 || die "seed $1: no chain offset"
+}
+
+# ap_sweep SEED NAME DSH HI LO STEP: settling cycles at HI + 0.4, then HI down to LO; prints the measure's line
+# ("flip_ps flip_sched_ps", or "none EARLY" when the decision never changed).
+ap_sweep() {
+    local dir="$D/seed$1"
+    awk -v hi="$4" -v lo="$5" -v st="$6" -v ns="$AP_SET" 'BEGIN {
+        for (i = 0; i < ns; i++) printf "%.3f\n", hi + 0.4
+        for (x = hi; x >= lo - st / 2; x -= st) printf "%.3f\n", x }' > "$dir/$2.skw"
+    aperture "$1" "$2" "$3" "$dir/$2.skw"
+    "$MM" sweep "$dir/$2.txt" "$dir/$2.skw" "$T_PS" "$VDD" "$AP_T0" "$AP_SET" || die "seed $1: sweep $2 failed"
+}
+
+# ---- 5. Chatter deck: the receiver with both legs at the common mode, loaded as in the rx bench (the input buffer
+#         at the lock code with a tap's loads on ph0, the divider), every block on vdd with 10 mV p-p of 100 MHz.
+{
+    echo "* receiver, reference lost, 10 mV p-p 100 MHz on vdd"
+    echo "Vdd vdd 0 sin({vdd} 5m 100meg)"
+    code_src "$LC" "$LF"
+    for n in c0 c1 c2 f0 f1 f2 f3; do echo "R$n ${n}i $n 1k"; done
+    cat <<'DECK'
+Vcm cm 0 {vdd/2}
+Rsp cm refp {50*rscale}
+Rsn cm refn {50*rscale}
+Cpp refp 0 {2f*cscale}
+Cpn refn 0 {2f*cscale}
+XRX refp refn vdd ck vdd 0 hesper_rx
+Cwck ck 0 {wline*cscale}
+XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
+Cwp0 ph0 0 {wline*cscale}
+* ph0's other loads: a next cell's input inverter and the sampler's clk as dummies, a selector input
+NLcn l1 ph0 0 0 nmos_slvt nfin=4 l=30n
+NLcp l1 ph0 vdd vdd pmos_slvt nfin=4 l=30n
+NLsn l1 ph0 0 0 nmos_lvt nfin=10 l=21n
+NLsp l1 ph0 vdd vdd pmos_lvt nfin=6 l=21n
+Cwl1 l1 0 {wline*cscale}
+XPL ph0 vdd 0 hesper_pleg
+XDIV ck vdd dll vdd 0 hesper_div8
+Cwdl dll 0 {wire*cscale}
+.option klu
+.control
+tran 10p 102n
+set wr_singlescale
+set wr_vecnames
+wrdata @DIR@/chatter.txt v(ph0) v(ck)
+echo hesper_done
+.endc
+.end
+DECK
+} > "$D/chatter.body"
+
+# ---- The runs: the nominal aperture first (seed 0), for the sweeps' centre.
+D0=$(ap_cal 0) || exit 1
+out=$(ap_sweep 0 ap_coarse "$D0" 3 -3 0.5) || exit 1
+read -r f0 K <<< "$out"
+[ "$f0" != none ] || die "nominal coarse sweep: no flip within +-3 ps"
+out=$(ap_sweep 0 ap_fine "$D0" "$(awk -v k="$K" 'BEGIN { print k + 0.6 }')" "$(awk -v k="$K" 'BEGIN { print k - 0.6 }')" 0.1) \
+    || exit 1
+read -r NOM_FLIP K <<< "$out"
+[ "$NOM_FLIP" != none ] || die "nominal fine sweep: no flip"
+echo "mismatch: nominal sampler: chain offset $D0 ps, flip $NOM_FLIP ps (schedule $K ps)" >&2
+
+printf '# seed rx_offset_mv rx_idle_max_v rx_idle_crossings spacing_err_ps spacing_k line_delay_ps spacing_spread_ps aperture_flip_ps\n' \
+    > "$D/seeds.txt"
+ksum=0
+for s in $(seq 1 "$SEEDS"); do
+    dir="$D/seed$s"
+    mm_deck rx "$D/rx.body" "$s"
+    off=$("$MM" offset "$dir/rx_dc.txt" "$VDD" out) || die "seed $s: no receiver offset"
+    out=$("$MM" idle "$dir/rx_idle.txt" "$VDD" 0.2e-9 out) || die "seed $s: no idle figures"
+    read -r imax icross <<< "$out"
+    mm_deck spacing "$D/spacing.body" "$s" benches/line/taps.inc spice/hesper_dline.sp
+    out=$("$MM" spacing "$dir/spacing.txt" "$T_PS" "$VDD" 0.4e-9 2) || die "seed $s: no spacing"
+    read -r sperr spk sdel sspread <<< "$out"
+    dcal=$(ap_cal "$s") || exit 1
+    # the fine sweep, 0.1 ps steps, +-0.6 ps about the centre: the nominal flip for seed 1, then the mean flip of
+    # the seeds before (in the schedule's terms, from each seed's own chain offset); when the flip lies outside
+    # it, the next 1.6 ps on that side
+    hi=$(awk -v k="$K" 'BEGIN { print k + 0.6 }'); lo=$(awk -v k="$K" 'BEGIN { print k - 0.6 }')
+    flip=none
+    for try in 1 2 3 4; do
+        out=$(ap_sweep "$s" "ap_sweep$try" "$dcal" "$hi" "$lo" 0.1) || exit 1
+        read -r flip fsched <<< "$out"
+        [ "$flip" = none ] || { ksum=$(awk -v a="$ksum" -v b="$fsched" 'BEGIN { print a + b }'); break; }
+        # the next sweep starts where this one ended on that side, so the flip cannot fall between the two
+        [ "$try" = 1 ] || [ "$fsched" = "$last" ] || die "seed $s: the sweeps disagree on the side of the flip"
+        last=$fsched
+        if [ "$fsched" = 1 ]; then lo=$hi; hi=$(awk -v h="$hi" 'BEGIN { print h + 1.6 }')
+        else hi=$lo; lo=$(awk -v l="$lo" 'BEGIN { print l - 1.6 }'); fi
+    done
+    [ "$flip" != none ] || die "seed $s: no sampler flip within 5.4 ps of the centre"
+    K=$(awk -v a="$ksum" -v n="$s" 'BEGIN { print a / n }')
+    echo "$s $off $imax $icross $sperr $spk $sdel $sspread $flip" >> "$D/seeds.txt"
+    echo "mismatch: seed $s: rx offset $off mV, idle max $imax V ($icross crossings), spacing error $sperr ps" \
+         "(ph$spk -> ph$((spk + 1)), line $sdel ps, $sspread ps from its own mean), sampler flip $flip ps (chain $dcal ps)" >&2
+done
+
+# ---- Statistics over the seeds.
+awk -v n="$SEEDS" -v vdd="$VDD" '!/^#/ {
+        k++; s = $1
+        o[k] = $2; if (k == 1 || $2 < omin) { omin = $2; oseed = s }
+        if ($3 > 0.05 || $4 > 0) fails++
+        if (k == 1 || $5 > sp) { sp = $5; spseed = s }
+        if (k == 1 || $8 > spr) spr = $8
+        a[k] = $9; if (k == 1 || ($9 < 0 ? -$9 : $9) > amax) { amax = ($9 < 0 ? -$9 : $9); aseed = s }
+        if (k == 1 || $7 < lmin) lmin = $7; if (k == 1 || $7 > lmax) lmax = $7
+    }
+    function stats(x, m,   i, q) { m = 0; for (i = 1; i <= k; i++) m += x[i]; m /= k
+        q = 0; for (i = 1; i <= k; i++) q += (x[i] - m) ^ 2; MEAN = m; SD = sqrt(q / (k - 1)) }
+    END {
+        if (k != n) { print "bench error: " k " seeds measured of " n > "/dev/stderr"; exit 1 }
+        printf "seeds = %d\n", k
+        printf "spacing_error_ps = %.4f\nspacing_error_seed = %d\nspacing_spread_ps = %.4f\n", sp, spseed, spr
+        printf "line_delay_min_ps = %.4f\nline_delay_max_ps = %.4f\n", lmin, lmax
+        stats(a); am = MEAN < 0 ? -MEAN : MEAN
+        printf "aperture_3sigma_ps = %.4f\naperture_mean_ps = %.4f\naperture_sigma_ps = %.4f\n", am + 3 * SD, MEAN, SD
+        printf "aperture_worst_ps = %.4f\naperture_worst_seed = %d\n", amax, aseed
+        stats(o)
+        printf "rx_offset_margin_mv = %.4f\nrx_offset_mean_mv = %.4f\nrx_offset_sigma_mv = %.4f\n", MEAN - 3 * SD, MEAN, SD
+        printf "rx_offset_min_mv = %.4f\nrx_offset_min_seed = %d\n", omin, oseed
+        printf "rx_idle_fails = %d\n", fails
+        print oseed > "'"$D/worst_rx_seed.txt"'"
+    }' "$D/seeds.txt" > "$D/figures.txt" || die "the statistics failed"
+cat "$D/figures.txt"
+
+# ---- Chatter at the seed of least offset.
+ws=$(cat "$D/worst_rx_seed.txt")
+mm_deck chatter "$D/chatter.body" "$ws" benches/line/taps.inc
+edges=$("$MM" edges "$D/seed$ws/chatter.txt" "$VDD" ph0 2e-9) || die "no ph0 edges count"
+ck_edges=$("$MM" edges "$D/seed$ws/chatter.txt" "$VDD" ck 2e-9) || die "no ck edges count"
+echo "rx_chatter_edges = $edges"
+echo "rx_chatter_ck_edges = $ck_edges"
+echo "rx_chatter_seed = $ws"
+echo "lock_coarse = $LC"
+echo "lock_fine = $LF"
+echo "aperture_nominal_ps = $NOM_FLIP"
