@@ -159,12 +159,18 @@ def load(args):
     return commit, base, doubled, collect(rows, base[1], doubled[1])
 
 
-def arguments(description):
+def cli(tool, description, default_out):
+    """(args, commit, base, doubled, entries) from the command line, or exits with the tool's refusal."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--base", default="build/signoff/hesper-base")
     parser.add_argument("--doubled", default="build/signoff/hesper-doubled")
     parser.add_argument("--config", default="signoff/hesper.toml")
-    return parser
+    parser.add_argument("--out", default=default_out)
+    args = parser.parse_args()
+    try:
+        return (args, *load(args))
+    except Refused as why:
+        sys.exit(f"{tool}: refused: {why}")
 
 
 def fmt(x):
@@ -215,13 +221,7 @@ def write_table(path, commit, base, doubled, entries):
 
 
 def main():
-    parser = arguments(__doc__.splitlines()[0])
-    parser.add_argument("--out", default="doc/wire-doubling.md")
-    args = parser.parse_args()
-    try:
-        commit, base, doubled, entries = load(args)
-    except Refused as why:
-        sys.exit(f"doubled_table: refused: {why}")
+    args, commit, base, doubled, entries = cli("doubled_table", __doc__.splitlines()[0], "doc/wire-doubling.md")
     missed, unmeasured = write_table(args.out, commit, base, doubled, entries)
     print(f"doubled_table: {args.out}: {len(entries)} row-corners, {len(missed)} missed and {len(unmeasured)} "
           f"unmeasured with doubled wires")

@@ -5,13 +5,11 @@ selector's wire loads doubled (0.30 fF). Reads the same two runs as tools/double
 
     python3 tools/plot_margins.py [--base ...] [--doubled ...] [--config ...] [--out doc/img/margins.png]
 """
-import sys
-
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from doubled_table import Refused, arguments, load
+from doubled_table import cli
 
 
 def worst(entries, key):
@@ -20,13 +18,7 @@ def worst(entries, key):
 
 
 def main():
-    parser = arguments(__doc__.splitlines()[0])
-    parser.add_argument("--out", default="doc/img/margins.png")
-    args = parser.parse_args()
-    try:
-        commit, _, _, entries = load(args)
-    except Refused as why:
-        sys.exit(f"plot_margins: refused: {why}")
+    args, commit, _, _, entries = cli("plot_margins", __doc__.splitlines()[0], "doc/img/margins.png")
     names = list(dict.fromkeys(e["row"] for e in entries if not e["spec"].get("stretch")))
     per_row = {name: [e for e in entries if e["row"] == name] for name in names}
     base = [worst(per_row[n], "m_base") for n in names]
