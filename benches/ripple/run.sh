@@ -1,0 +1,217 @@
+#!/usr/bin/env bash
+# ripple bench: the clock path of hesper_top in transistors, codes held at this run's own lock code, deskew at 31,
+# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Three parts, one
+# ngspice at a time:
+#  1. jitter: two transients that take the selector through the same selections on the same timeline, one with
+#     the ripple and one without; in each selection's window the rippled run's clk_smp edges, each against the
+#     ripple-free run's edge of the same reference cycle, give the peak-to-peak time interval error
+#     (jitter_pp_ps, the worst selection).
+#  2. DC supply sensitivity: one transient at ph7 on three supply plateaus, vdd - 5 mV, vdd, vdd + 5 mV, each
+#     held until the path has settled; every block's delay on each plateau (stderr table) and the greatest
+#     |change| of the whole path's delay per mV (dc_sens_ps_per_mv).
+#  3. receiver chatter: the reference runs, stops after a falling crossing (both legs settle to the common mode
+#     vdd/2), the ripple stays on: edges at ck (the receiver's output) and ph0 (the line's input) over 100 ns
+#     after the last falling crossing, beyond the one falling edge each that the last reference cycle owes
+#     (rx_chatter_edges).
+# The logic is not in the decks: its outputs are ideal sources on the logic's own supply (no ripple on it), the
+# codes held (through hesper_cdrv, on the rippled supply as in the chip), step_req toggled to step the selector.
+# Argument: the wire set, base or doubled, which benches/lib.sh takes (and passes on to the line sweep).
+source benches/lib.sh
+hesper_init
+cd "$ROOT"
+: "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+make -s build/meas/ripple >&2 || die "cannot build meas/ripple"
+RIPPLE=$(hesper_tool ripple)
+D=$SIGNOFF_DIR
+
+T_PS=312.5                # reference period (3.2 GHz)
+STEP=1p                   # largest transient step; the edges along the line hold the steps near 1 ps anyway
+RIP_PP=0.010             # supply ripple, V peak to peak, at 100 MHz
+# Selections of the jitter runs, in the order visited (the ring only steps forward); the last is 7, the longest
+# path. RIPPLE_SELS gives another list while designing (a shorter run); signoff runs the default.
+SELS=${RIPPLE_SELS:-1 3 5 7}
+W_RIP=64                  # reference periods measured a selection with the ripple on: 20 ns, two ripple periods
+W_FREE=8                  # the same without ripple: one divider cycle, after which its edges repeat
+SETTLE=6                  # periods from a selection's last step to its window
+
+# The decks must hold transistors only: refuse a cell netlist or a parent with a behavioural element in it.
+if grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$SIGNOFF_NETLIST"; then
+    die "a cell of the ripple decks has a behavioural element (A/B/E/F/G/H card)"
+fi
+for f in spice/hesper_dline.sp spice/hesper_top.sp; do
+    grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$f" && die "$f has a behavioural element"
+done
+
+# 1. This run's own lock code: the line's delay at fine 0 of every band, then every fine code of the last band
+#    that starts at or under T (the bands overlap); the code whose delay (ph0 to ph8, rising) is nearest T.
+coarse_pass=$(for c in 0 1 2 3 4 5 6 7; do printf '%s:0 ' $c; done)
+bash benches/line/sweep.sh $coarse_pass > "$D/ripple_line_coarse.txt" || die "the line sweep failed"
+band=$(awk -v target=$T_PS '/^[0-9]/ { if ($3 <= target) b = $1 } END { if (b == "") b = 0; print b }' \
+    "$D/ripple_line_coarse.txt")
+fine_pass=$(for f in $(seq 0 15); do printf '%s:%s ' "$band" "$f"; done)
+bash benches/line/sweep.sh $fine_pass > "$D/ripple_line_fit.txt" || die "the line sweep failed"
+read -r LC LF LD < <(awk -v target=$T_PS '
+    /^[0-9]/ { d = $3 - target; if (d < 0) d = -d; if (!n || d < best) { best = d; c = $1; f = $2; del = $3 }; n++ }
+    END { if (!n) exit 1; print c, f, del }' "$D/ripple_line_fit.txt") || die "no line code found"
+echo "ripple: lock code coarse $LC fine $LF, line delay $LD ps (T = $T_PS ps)" >&2
+
+# Code inputs of hesper_cdrv: each bit tied to the logic's supply or to vss.
+bit() { if (( ($1 >> $2) & 1 )); then echo vlog; else echo vss; fi; }
+CODES="$(bit $LC 0) $(bit $LC 1) $(bit $LC 2) $(bit $LF 0) $(bit $LF 1) $(bit $LF 2) $(bit $LF 3)"
+DSK="vlog vlog vlog vlog vlog"            # deskew 31
+
+# The parts of every deck. The reference as deck A has it: differential, common mode vdd/2, 0.5 V p-p a leg,
+# 20 ps edges, from 50 ohm into the pin wire; refp's rising crossings at n T + 10 ps.
+common_top() {
+    cat <<EOF
+.option klu
+.param T=${T_PS}p
+Vss vss 0 0
+* the logic's outputs on its own supply, ramped with the chip's
+Vlog vlog 0 pwl(0 0 200p {vdd})
+Rsp refp_s refp 50
+Rsn refn_s refn 50
+Cwp refp vss {wire*cscale}
+Cwn refn vss {wire*cscale}
+Cw_rq req vss {wire*cscale}
+Xdll refp refn vlog clk_smp early clk_dll rstb_div $CODES req rstb_ring vlog vss $DSK vdd vss hesper_top
+* the divider leaves reset at 0.5 ns, the ring at 3.3 T (the phases already run), as in the select bench
+Vrdiv rstb_div 0 pwl(0 0 500p 0 520p {vdd})
+Vrring rstb_ring 0 pwl(0 0 {3.3*T} 0 {3.3*T+20p} {vdd})
+EOF
+}
+running_reference() {
+    cat <<'EOF'
+Vrp refp_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} 0 20p 20p {T/2-20p} {T})
+Vrn refn_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} 0 20p 20p {T/2-20p} {T})
+EOF
+}
+
+# step_req: a toggle a step, 3 periods apart, at 0.37 T into a period (as the select bench). For each selection
+# in SELS: the steps from the previous one, SETTLE periods, then a window of W periods. Writes the PWL to stdout
+# and the windows (first and last reference period index, selection) to $2.
+schedule() {
+    local W=$1 wfile=$2
+    awk -v W="$W" -v S="$SETTLE" -v sels="$SELS" -v T="$T_PS" -v wfile="$wfile" 'BEGIN {
+        n = split(sels, s, " "); cur = 0; p = 6; lvl = 0; pwl = "0 0"
+        for (i = 1; i <= n; i++) {
+            k = (s[i] - cur + 8) % 8
+            for (j = 0; j < k; j++) {
+                t = (p + 0.37) * T
+                pwl = pwl sprintf(" %gp %s %gp %s", t, lvl ? "{vdd}" : "0", t + 20, lvl ? "0" : "{vdd}")
+                lvl = !lvl; p += 3
+            }
+            cur = s[i]; p += S
+            printf "%d %d %d\n", p, p + W - 1, cur > wfile
+            p += W
+        }
+        printf "Vreq req 0 pwl(%s)\n", pwl
+        printf "* the run ends at period %d\n", p + 1
+    }'
+}
+
+# Supply of every block in hesper_top: the ramp, then DC plateaus (PWL "time value" pairs after the ramp), plus
+# the ripple in series.
+supply() {
+    local amp=$1 steps=${2:-}
+    echo "Vsup vdd0 0 pwl(0 0 200p {vdd}$steps)"
+    echo "Vrip vdd vdd0 sin(0 {$amp/2} 100meg)"
+}
+run_tail() {   # NAME TEND TMAX VECTORS...
+    local name=$1 tend=$2 tmax=$3; shift 3
+    cat <<EOF
+.control
+set wr_singlescale
+set wr_vecnames
+save $*
+tran $tmax $tend 0 $tmax uic
+wrdata $D/$name.txt $*
+echo hesper_done
+.endc
+.end
+EOF
+}
+SVEC="v(xdll.s0) v(xdll.s1) v(xdll.s2) v(xdll.s3) v(xdll.s4) v(xdll.s5) v(xdll.s6) v(xdll.s7)"
+end_period() { awk '/the run ends at period/ { print $NF }' "$1"; }
+at_period() { awk -v p="$1" -v T=$T_PS 'BEGIN { printf "%gp", p * T }'; }
+
+# 2. The rippled run: every selection of SELS for W_RIP periods.
+[ "${SELS##* }" = 7 ] || die "the last selection must be 7 (the DC plateaus follow it in the ripple-free run)"
+schedule "$W_RIP" "$D/ripple_on.windows" > "$D/ripple_on.req"
+{
+    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS, $RIP_PP V p-p of 100 MHz ripple on vdd"
+    common_top; running_reference; supply "$RIP_PP"; cat "$D/ripple_on.req"
+    run_tail ripple_on "$(at_period "$(end_period "$D/ripple_on.req")")" "$STEP" "v(clk_smp) $SVEC"
+} > "$D/ripple_on.body"
+hesper_deck "$D/ripple_on.sp" "$D/ripple_on.body" spice/hesper_dline.sp spice/hesper_top.sp
+
+# 3. The ripple-free run on the same schedule with W_FREE periods a selection, then, at ph7, the DC plateaus:
+#    the last window is the nominal one; the supply then moves to vdd - 5 mV and to vdd + 5 mV, each move in 2
+#    periods and PL_GAP periods after the last measured reference edge (the path is about 1.5 to 2 periods long,
+#    so that edge reaches clk_smp before the supply moves), held PL_SETTLE periods before PL_MEAS are measured.
+PL_GAP=3
+PL_SETTLE=4
+PL_MEAS=8
+schedule "$W_FREE" "$D/ripple_free.windows" > "$D/ripple_free.req"
+read -r NOM_A NOM_B _ < <(tail -1 "$D/ripple_free.windows")
+LO_A=$((NOM_B + 1 + PL_GAP + 2 + PL_SETTLE))
+LO_B=$((LO_A + PL_MEAS - 1))
+HI_A=$((LO_B + 1 + PL_GAP + 2 + PL_SETTLE))
+HI_B=$((HI_A + PL_MEAS - 1))
+P_DC=$((HI_B + 1 + PL_GAP))
+printf 'nom %d %d 0\nlo %d %d -5\nhi %d %d 5\n' "$NOM_A" "$NOM_B" "$LO_A" "$LO_B" "$HI_A" "$HI_B" \
+    > "$D/ripple_dc.plateaus"
+STEPS=" $(at_period $((NOM_B + 1 + PL_GAP))) {vdd} $(at_period $((NOM_B + 3 + PL_GAP))) {vdd-5m}"
+STEPS+=" $(at_period $((LO_B + 1 + PL_GAP))) {vdd-5m} $(at_period $((LO_B + 3 + PL_GAP))) {vdd+5m}"
+DCVEC="v(xdll.ck) v(xdll.ph0) v(xdll.ph7) v(xdll.ph8) v(xdll.pa) v(xdll.pg) v(xdll.pd)"
+{
+    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS, no ripple; then DC plateaus at ph7"
+    common_top; running_reference; supply 0 "$STEPS"; cat "$D/ripple_free.req"
+    run_tail ripple_free "$(at_period "$P_DC")" "$STEP" "v(clk_smp) $SVEC $DCVEC"
+} > "$D/ripple_free.body"
+hesper_deck "$D/ripple_free.sp" "$D/ripple_free.body" spice/hesper_dline.sp spice/hesper_top.sp
+
+# 4. Receiver chatter: the reference runs CH_RUN periods; after its last falling crossing both legs settle to
+#    the common mode with the same 20 ps slope; the ripple stays on. The ring stays in reset (selection 0), the
+#    codes at lock. Steps up to 2 ps: with 5 or 10 ps the running part stops on "timestep too small" at refp.
+CH_RUN=8
+CH_WIN=100e-9
+REFS=$(awk -v T=$T_PS -v n=$CH_RUN -v v="$SIGNOFF_VDD" 'BEGIN {
+    lo = v/2 - 0.25; hi = v/2 + 0.25; cm = v/2; T *= 1e-12; e = 20e-12
+    p = sprintf("0 %.6g", lo); q = sprintf("0 %.6g", hi)
+    for (k = 0; k < n; k++) {
+        r = k * T; f = r + T/2
+        if (k) { p = p sprintf(" %.6e %.6g", r, lo); q = q sprintf(" %.6e %.6g", r, hi) }
+        p = p sprintf(" %.6e %.6g %.6e %.6g %.6e %.6g", r + e, hi, f, hi, f + e, lo)
+        q = q sprintf(" %.6e %.6g %.6e %.6g %.6e %.6g", r + e, lo, f, lo, f + e, hi)
+    }
+    ts = (n - 1) * T + T/2 + e + 50e-12
+    printf "Vrp refp_s 0 pwl(%s %.6e %.6g %.6e %.6g)\n", p, ts, lo, ts + e/2, cm
+    printf "Vrn refn_s 0 pwl(%s %.6e %.6g %.6e %.6g)\n", q, ts, hi, ts + e/2, cm
+}')
+T_LOSS=$(awk -v T=$T_PS -v n=$CH_RUN 'BEGIN { printf "%.6e", ((n - 1) * T + T/2 + 10) * 1e-12 }')
+CH_END=$(awk -v t="$T_LOSS" -v w=$CH_WIN 'BEGIN { printf "%.6e", t + w + 0.2e-9 }')
+{
+    echo "* clock path at code ($LC,$LF), the reference for $CH_RUN periods then lost, $RIP_PP V p-p ripple on vdd"
+    common_top | sed 's/^Vrring .*/Vrring rstb_ring 0 0/'
+    printf '%s\n' "$REFS"
+    supply "$RIP_PP"
+    echo "Vreq req 0 0"
+    run_tail ripple_chatter "$CH_END" 2p "v(xdll.ck) v(xdll.ph0) v(clk_smp)"
+} > "$D/ripple_chatter.body"
+hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" spice/hesper_dline.sp spice/hesper_top.sp
+
+# 5. The runs, one at a time, the short ones first, each measured as soon as it has run.
+run_deck() {
+    local start; start=$(date +%s)
+    hesper_run "$D/$1.sp"
+    echo "ripple: $1 ran in $(( $(date +%s) - start )) s" >&2
+    [ -s "$D/$1.txt" ] || die "no waveforms from $1"
+}
+run_deck ripple_chatter
+"$RIPPLE" chatter "$D/ripple_chatter.txt" "$T_LOSS" "$CH_WIN" "$SIGNOFF_VDD" || die "the chatter measurement failed"
+run_deck ripple_free
+"$RIPPLE" dc "$D/ripple_free.txt" "$D/ripple_dc.plateaus" "$SIGNOFF_VDD" "$T_PS" || die "the DC measurement failed"
+run_deck ripple_on
+"$RIPPLE" jitter "$D/ripple_on.txt" "$D/ripple_on.windows" "$D/ripple_free.txt" "$D/ripple_free.windows" \
+    "$SIGNOFF_VDD" "$T_PS" || die "the jitter measurement failed"
