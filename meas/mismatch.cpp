@@ -15,8 +15,10 @@
 //                                         in the schedule's terms; "none EARLY" when the decision never changed
 //   mismatch skew WAVES T_PS VDD T0 NSET N   v(ph0) v(ph8): the mean skew (ph8's nearest rise minus ph0's) of
 //                                         cycles NSET .. N-1, ps
-//   mismatch offset DC VDD NAME           a DC sweep of the receiver's differential input: its built-in offset in
-//                                         mV, the input at which v(NAME) crosses vdd/2 (exactly once)
+//   mismatch offset UP DOWN VDD NAME      DC sweeps of the receiver's differential input from 0 up and from 0 down
+//                                         (DOWN's sweep variable is minus the input, so that it rises):
+//                                         its built-in offset in mV, the input at which v(NAME) crosses vdd/2
+//                                         (exactly once in the two; a value outside the supply fails the sweep)
 //   mismatch idle TRAN VDD T0 NAME        both legs at the common mode: "max_abs_v crossings" of v(NAME) after T0
 //   mismatch edges TRAN VDD NAME T0       crossings of vdd/2 (either way) by v(NAME) after T0
 #include "wave.hpp"
@@ -144,12 +146,19 @@ int skew(int argc, char** argv) {
 }
 
 int offset(int argc, char** argv) {
-    if (argc != 5) throw std::runtime_error("usage: mismatch offset DC VDD NAME");
-    const Waves w = read_wrdata(argv[2]);
-    const double vdd = std::stod(argv[3]);
-    const auto xs = crossings(w, std::string("v(") + argv[4] + ")", vdd / 2, 0);
-    if (xs.size() != 1) throw std::runtime_error(std::string(argv[4]) + " crosses vdd/2 " + std::to_string(xs.size()) +
-                                                 " times in the DC sweep, not once");
+    if (argc != 6) throw std::runtime_error("usage: mismatch offset DC_UP DC_DOWN VDD NAME");
+    const double vdd = std::stod(argv[4]);
+    const std::string name = std::string("v(") + argv[5] + ")";
+    std::vector<double> xs;
+    for (int f = 2; f <= 3; ++f) {
+        const Waves w = read_wrdata(argv[f]);
+        for (double y : w[name])
+            if (y < -0.1 * vdd || y > 1.1 * vdd) throw std::runtime_error(std::string(argv[f]) + ": " + name +
+                                                                      " outside the supply: the sweep diverged");
+        for (double x : crossings(w, name, vdd / 2, 0)) xs.push_back(f == 2 ? x : -x);   // DOWN sweeps -input
+    }
+    if (xs.size() != 1) throw std::runtime_error(name + " crosses vdd/2 " + std::to_string(xs.size()) +
+                                                 " times in the two sweeps from 0, not once");
     std::printf("%.4f\n", xs[0] * 1e3);
     return 0;
 }

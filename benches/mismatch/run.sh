@@ -16,10 +16,9 @@
 #   rx_chatter_edges      ph0 edges in 100 ns, the seed of least offset, reference lost (both legs at the common
 #                         mode) and 10 mV p-p of 100 MHz on vdd
 # and beside them the seed of each extreme, means and sigmas; one line a seed on stderr and in seeds.txt.
-source benches/lib.sh
+source benches/lib.sh          # takes the wire set, base or doubled, from the first argument
 hesper_init
 cd "$ROOT"
-case "${1:-base}" in base|doubled) ;; *) die "usage: run.sh [base|doubled]" ;; esac
 make -s build/meas/mismatch || die "cannot build meas/mismatch"
 MM=$(hesper_tool mismatch)
 D=$SIGNOFF_DIR
@@ -53,6 +52,18 @@ code_src() {
     for b in 0 1 2 3; do echo "Vf$b f${b}i 0 {$(( (f >> b) & 1 ))*vdd}"; done
 }
 
+# idle_inv NAME IN OUT NFIN_N NFIN_P FLAVOUR L: an idle inverter as a gate load (drawn with its own output, so that
+# its gate sees the Miller charge of a real one)
+idle_inv() {
+    echo "N${1}n $3 $2 0 0 nmos_$6 nfin=$4 l=$7"
+    echo "N${1}p $3 $2 vdd vdd pmos_$6 nfin=$5 l=$7"
+}
+
+# deck_end TRAN WRDATA: a deck's transient (KLU), its waveforms and the end marker
+deck_end() {
+    printf '.option klu\n.control\n%s\nset wr_singlescale\nset wr_vecnames\nwrdata %s\necho hesper_done\n.endc\n.end\n' "$1" "$2"
+}
+
 for s in $(seq 0 "$SEEDS"); do mkdir -p "$D/seed$s"; done
 
 # ---- 1. The lock code: the nominal line (benches/line/sweep.sh, ideal code sources) at fine 0 of every band and at
@@ -79,12 +90,14 @@ done
 [ -n "$LD" ] || die "the code nearest T stays at the end of the swept codes"
 echo "mismatch: lock code ($LC,$LF), nominal line delay $LD ps" >&2
 
-# ---- 2. Receiver decks (per seed): a DC sweep of the differential input about the common mode (the offset) and a
+# ---- 2. Receiver decks (per seed): DC sweeps of the differential input from the common mode (the offset) and a
 #         transient with both legs at the common mode (idle), with the loads of the rx bench's DC deck.
 cat > "$D/rx.body" <<BODY
 * receiver: DC sweep of the differential input, then both legs at the common mode for 2 ns
 Vdd vdd 0 {vdd}
-Vd dd 0 0
+* the differential input dd = Vd - Vdm: Vd sweeps it up from 0, Vdm down from 0
+Vd dd mid 0
+Vdm 0 mid 0
 Vcm cm 0 {vdd/2}
 Ep sp cm dd 0 0.5
 En sn cm dd 0 -0.5
@@ -98,14 +111,17 @@ NLin l0 out 0 0 nmos_slvt nfin=4 l=30n
 NLip l0 out vdd vdd pmos_slvt nfin=4 l=30n
 Cwl0 l0 0 {wline*cscale}
 Cwck out 0 {wline*cscale}
-* (the rx bench's DC deck: a start point near the op and a 1 Tohm shunt on every node, for gmin stepping)
+* (the rx bench's DC deck: a start point near the op and a 1 Tohm shunt on every node, for gmin stepping). Two
+* sweeps from 0, where the operating point is found: one from -0.15 V went to a solution of -3.6e14 V at ss (seed 6)
 .nodeset v(xrx.o1)=0 v(xrx.nb)=0.55 v(xrx.sn)=0.05 v(xrx.sp)=0.6
 .option rshunt=1e12
 .control
-dc Vd -0.15 0.15 0.0005
+dc Vd 0 0.2 0.0005
 set wr_singlescale
 set wr_vecnames
-wrdata @DIR@/rx_dc.txt v(out)
+wrdata @DIR@/rx_dc_up.txt v(out)
+dc Vdm 0 0.2 0.0005
+wrdata @DIR@/rx_dc_down.txt v(out)
 tran 2p 2n
 wrdata @DIR@/rx_idle.txt v(out)
 echo hesper_done
@@ -133,15 +149,7 @@ BODY
     for j in 0 1 2 3 4 5 6 7; do echo "Xpl$j ph$j vdd 0 hesper_pleg"; done
     echo "XS ph0 ph8 early vdd 0 hesper_sampler"
     echo "Cwe early 0 {0.5f*cscale}"
-    echo ".option klu"
-    echo ".control"
-    echo "tran 2p 1.25n uic"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "wrdata @DIR@/spacing.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)"
-    echo "echo hesper_done"
-    echo ".endc"
-    echo ".end"
+    deck_end "tran 2p 1.25n uic" "@DIR@/spacing.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)"
 } > "$D/spacing.body"
 
 # ---- 4. Aperture deck: hesper_sampler between the real drivers of its pins, at the lock code, as the sampler
@@ -175,45 +183,33 @@ XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
 Cwp0 ph0 0 {wline*cscale}
 XL1 ph0 q1 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
 XP0 ph0 vdd 0 hesper_pleg
-* cell 1's output: a tap's loads (next cell, selector, sampler dummy)
-Nq1cn xq1 q1 0 0 nmos_slvt nfin=4 l=30n
-Nq1cp xq1 q1 vdd vdd pmos_slvt nfin=4 l=30n
-Nq1sn xq1 q1 0 0 nmos_lvt nfin=6 l=21n
-Nq1sp xq1 q1 vdd vdd pmos_lvt nfin=2 l=21n
 XPq1 q1 vdd 0 hesper_pleg
 Cwq1 q1 0 {wline*cscale}
 Cwxq1 xq1 0 {wline*cscale}
-* d side: driver cell, cells 7 and 8, each tap as hesper_dline loads it
 Rdi di dir 100
 Cdi dir 0 {wline*cscale}
 XDRV dir p6 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
 X7 p6 p7 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
 X8 p7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
-XP6 p6 vdd 0 hesper_pleg
-XP7 p7 vdd 0 hesper_pleg
-Nsd6 0 p6 0 0 nmos_lvt nfin=12 l=21n
-Nsd7 0 p7 0 0 nmos_lvt nfin=12 l=21n
-Cw6 p6 0 {wline*cscale}
-Cw7 p7 0 {wline*cscale}
-Nd8n xc8 ph8 0 0 nmos_slvt nfin=4 l=30n
-Nd8p xc8 ph8 vdd vdd pmos_slvt nfin=4 l=30n
-Nd8sn xp8 ph8 0 0 nmos_lvt nfin=2 l=21n
-Nd8sp xp8 ph8 vdd vdd pmos_lvt nfin=2 l=21n
+XS ph0 ph8 early vdd 0 hesper_sampler
+Cwe early 0 {0.5f*cscale}
 Cw8 ph8 0 {wline*cscale}
 Cwc8 xc8 0 {wline*cscale}
 Cwp8 xp8 0 {wline*cscale}
-XS ph0 ph8 early vdd 0 hesper_sampler
-Cwe early 0 {0.5f*cscale}
-.option klu
-.control
-tran 2p @TSTOP@ uic
-set wr_singlescale
-set wr_vecnames
-wrdata @DIR@/@NAME@.txt v(ph0) v(ph8) v(early)
-echo hesper_done
-.endc
-.end
 DECK
+    # cell 1's output q1: a next cell's input and the sampler-input dummy as idle inverters
+    idle_inv q1c q1 xq1 4 4 slvt 30n
+    idle_inv q1s q1 xq1 6 2 lvt 21n
+    # p6, p7: a selector input, hesper_dline's sampler-input dummy and the wire; ph8: hesper_dline's dummies of a
+    # next cell's and a selector's input
+    for j in 6 7; do
+        echo "XP$j p$j vdd 0 hesper_pleg"
+        echo "Nsd$j 0 p$j 0 0 nmos_lvt nfin=12 l=21n"
+        echo "Cw$j p$j 0 {wline*cscale}"
+    done
+    idle_inv d8 ph8 xc8 4 4 slvt 30n
+    idle_inv d8s ph8 xp8 2 2 lvt 21n
+    deck_end "tran 2p @TSTOP@ uic" "@DIR@/@NAME@.txt v(ph0) v(ph8) v(early)"
 } > "$D/aperture.body"
 
 AP_T0=0.15e-9            # first reference rise; the d ramp starts up to 0.06 ns earlier
@@ -274,25 +270,15 @@ XRX refp refn vdd ck vdd 0 hesper_rx
 Cwck ck 0 {wline*cscale}
 XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
 Cwp0 ph0 0 {wline*cscale}
-* ph0's other loads: a next cell's input inverter and the sampler's clk as dummies, a selector input
-NLcn l1 ph0 0 0 nmos_slvt nfin=4 l=30n
-NLcp l1 ph0 vdd vdd pmos_slvt nfin=4 l=30n
-NLsn l1 ph0 0 0 nmos_lvt nfin=10 l=21n
-NLsp l1 ph0 vdd vdd pmos_lvt nfin=6 l=21n
 Cwl1 l1 0 {wline*cscale}
 XPL ph0 vdd 0 hesper_pleg
 XDIV ck vdd dll vdd 0 hesper_div8
 Cwdl dll 0 {wire*cscale}
-.option klu
-.control
-tran 10p 102n
-set wr_singlescale
-set wr_vecnames
-wrdata @DIR@/chatter.txt v(ph0) v(ck)
-echo hesper_done
-.endc
-.end
 DECK
+    # ph0's other loads: a next cell's input and the sampler's clk as idle inverters (a selector input above)
+    idle_inv Lc ph0 l1 4 4 slvt 30n
+    idle_inv Ls ph0 l1 10 6 lvt 21n
+    deck_end "tran 10p 102n" "@DIR@/chatter.txt v(ph0) v(ck)"
 } > "$D/chatter.body"
 
 # ---- The runs: the nominal aperture first (seed 0), for the sweeps' centre.
@@ -312,7 +298,7 @@ ksum=0
 for s in $(seq 1 "$SEEDS"); do
     dir="$D/seed$s"
     mm_deck rx "$D/rx.body" "$s"
-    off=$("$MM" offset "$dir/rx_dc.txt" "$VDD" out) || die "seed $s: no receiver offset"
+    off=$("$MM" offset "$dir/rx_dc_up.txt" "$dir/rx_dc_down.txt" "$VDD" out) || die "seed $s: no receiver offset"
     out=$("$MM" idle "$dir/rx_idle.txt" "$VDD" 0.2e-9 out) || die "seed $s: no idle figures"
     read -r imax icross <<< "$out"
     mm_deck spacing "$D/spacing.body" "$s" benches/line/taps.inc spice/hesper_dline.sp
