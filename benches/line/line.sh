@@ -56,6 +56,13 @@ line_deck() {
     hesper_deck "$SIGNOFF_DIR/$name.sp" "$body" benches/line/taps.inc spice/hesper_dline.sp
 }
 
+# line_start: the run folder, meas/line built and the cell checked; prints the cell's transistor count.
+line_start() {
+    hesper_init
+    make -s build/meas/line >&2 || die "could not build meas/line"
+    line_check_cells
+}
+
 # line_check_cells: the cell must be transistors (BSIM-CMG N devices), not a behavioural stand-in.
 line_check_cells() {
     local cell

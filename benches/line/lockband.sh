@@ -10,9 +10,7 @@
 # (over the band's codes), and cell_devices.
 source benches/lib.sh
 source benches/line/line.sh
-hesper_init
-make -s build/meas/line >&2 || die "could not build meas/line"
-ndev=$(line_check_cells)
+ndev=$(line_start)
 
 ends="$SIGNOFF_DIR/band_ends_codes.txt"
 for c in 0 1 2 3 4 5 6 7; do echo "$c 0"; echo "$c 15"; done > "$ends"

@@ -4,9 +4,7 @@
 # Writes the code -> delay table as line_fit.txt in $SIGNOFF_DIR (for the model's fit).
 source benches/lib.sh
 source benches/line/line.sh
-hesper_init
-make -s build/meas/line >&2 || die "could not build meas/line"
-ndev=$(line_check_cells)
+ndev=$(line_start)
 
 codes="$SIGNOFF_DIR/line_codes.txt"
 for c in 0 1 2 3 4 5 6 7; do for f in $(seq 0 15); do echo "$c $f"; done; done > "$codes"

@@ -5,10 +5,8 @@
 # prints one row a code: coarse fine delay_rise_ps delay_fall_ps, then the tap rise times ph1..ph8 (ps after ph0).
 source benches/lib.sh
 source benches/line/line.sh
-hesper_init
 [ $# -gt 0 ] || die "usage: sweep.sh COARSE:FINE ..."
-make -s build/meas/line >&2 || die "could not build meas/line"
-line_check_cells > /dev/null
+line_start > /dev/null
 codes="$SIGNOFF_DIR/line_sweep_codes.txt"
 for cf in "$@"; do
     [[ $cf =~ ^[0-7]:([0-9]|1[0-5])$ ]] || die "bad code $cf (COARSE:FINE, 0-7:0-15)"
