@@ -1,18 +1,18 @@
 #!/usr/bin/env bash
 # ripple bench: the clock path of hesper_top in transistors, codes held at this run's own lock code, deskew at 31,
-# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Three parts, one
-# ngspice at a time:
-#  1. jitter: two transients that take the selector through the same selections on the same timeline, one with
-#     the ripple and one without; in each selection's window the rippled run's clk_smp edges, each against the
-#     ripple-free run's edge of the same reference cycle, give the peak-to-peak time interval error
-#     (jitter_pp_ps, the worst selection).
-#  2. DC supply sensitivity: one transient at ph7 on three supply plateaus, vdd - 5 mV, vdd, vdd + 5 mV, each
-#     held until the path has settled; every block's delay on each plateau (stderr table) and the greatest
-#     |change| of the whole path's delay per mV (dc_sens_ps_per_mv).
-#  3. receiver chatter: the reference runs, stops after a falling crossing (both legs settle to the common mode
+# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Three decks, one
+# ngspice at a time, the short ones first:
+#  1. receiver chatter: the reference runs, stops after a falling crossing (both legs settle to the common mode
 #     vdd/2), the ripple stays on: edges at ck (the receiver's output) and ph0 (the line's input) over 100 ns
 #     after the last falling crossing, beyond the one falling edge each that the last reference cycle owes
 #     (rx_chatter_edges).
+#  2. the ripple-free run: the selections of SELS on the rippled run's schedule, one divider cycle each, then at
+#     ph7 three DC supply plateaus, vdd, vdd - 5 mV, vdd + 5 mV, each held until the path has settled: every
+#     block's delay on each plateau (stderr table) and the greatest |change| of the whole path's delay per mV
+#     (dc_sens_ps_per_mv).
+#  3. the rippled run: each selection for two ripple periods; every clk_smp edge against the ideal period grid,
+#     less the ripple-free run's error for the same period of the divider cycle, gives the time interval error;
+#     its peak to peak, the worst selection, is jitter_pp_ps.
 # The logic is not in the decks: its outputs are ideal sources on the logic's own supply (no ripple on it), the
 # codes held (through hesper_cdrv, on the rippled supply as in the chip), step_req toggled to step the selector.
 # Argument: the wire set, base or doubled, which benches/lib.sh takes (and passes on to the line sweep).
