@@ -25,7 +25,13 @@ RIPPLE=$(hesper_tool ripple)
 D=$SIGNOFF_DIR
 
 T_PS=312.5                # reference period (3.2 GHz)
-STEP=1p                   # largest transient step; the edges along the line hold the steps near 1 ps anyway
+# Largest transient step of the ripple-free and rippled runs, as in the whole-DLL decks. RIPPLE_STEP gives another
+# while designing; signoff runs the default. Checked at tt, ph7 alone (RIPPLE_SELS=7), lock code (3,8), the same
+# two decks at both steps (2026-12-22, the two decks side by side, ngspice trap):
+#   1 ps:   jitter_pp_ps 4.803 (rising 4.147), dc_sens_ps_per_mv 0.5017, free + rippled run 240 s + 302 s
+#   2.5 ps: jitter_pp_ps 4.819 (rising 4.067), dc_sens_ps_per_mv 0.4964, free + rippled run 131 s + 167 s
+# 0.016 ps and 0.005 ps/mV apart, under 0.1 ps and 0.01 ps/mV; the 2 ps step was not run.
+STEP=${RIPPLE_STEP:-2.5p}
 RIP_PP=0.010             # supply ripple, V peak to peak, at 100 MHz
 # Selections of the jitter runs, in the order visited (the ring only steps forward); the last is 7, the longest
 # path. RIPPLE_SELS gives another list while designing (a shorter run); signoff runs the default.
