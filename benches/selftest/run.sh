@@ -4,8 +4,9 @@
 # benches/selftest/hesper_selftest_cosim.sv) on a 100 MHz clk_reg.
 #   The controller sweeps as on the chip: a step request, the wait, two binary searches. A selector stand-in of
 #   flops answers each step request (busy for 8 clk_reg cycles, the phase moving 6 cycles after the request) and
-#   phase k presents its own duty on clk_smp: 1: 46%, 2: 48%, 3: 50%, 4: 53%, 5: 54% (0, the start, and 6: 50%).
-#   When the phase reaches 6 the stand-in lowers run, which ends the sweep after five readings.
+#   phase k presents its own duty on clk_smp: 1: 46%, 2: 48%, 3: 50%, 4: 53%, 5: 54%, 6: 45%, 7: 55% (0, the
+#   start, and 8: 50%). When the phase reaches 8 (a fourth flop) the stand-in lowers run, which ends the sweep
+#   after seven readings.
 #   clk_smp (3.2 GHz) comes from an inverter pair of hesper_obuf's last-stage size into 15 fF, driven by a source
 #   whose width at mid-swing is the duty times the period, 15 ps edges. Its duty changes at the first period
 #   after each phase change. One source serves every phase (one set of breakpoints a period), so it is written
@@ -15,8 +16,9 @@
 #   rcavg starts at 50% of vdd (.ic, the start phase's duty); every later phase settles through the controller's
 #   own wait (32 clk_reg cycles), and the measure prints rcavg's output before the first and after the last
 #   compare of each phase.
-# Prints duty_read_error_pct (worst |reading - duty measured at the rcavg input| over the five phases) and band_ok
-# (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 46 and 54%); each reading on stderr (meas/selftest.cpp).
+# Prints duty_read_error_pct (worst |reading - duty measured at the rcavg input| over the phases of 46 to 54%)
+# and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,
+# read for the reading error only); each reading on stderr (meas/selftest.cpp).
 source benches/lib.sh
 hesper_init
 D=$SIGNOFF_DIR
@@ -39,8 +41,8 @@ for c in hesper_rcavg hesper_ladder hesper_stcmp; do
 done
 
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-PHASES="1:46,2:48,3:50,4:53,5:54"
-DUTY_OF_PHASE="0:50,1:46,2:48,3:50,4:53,5:54,6:50,7:50"
+PHASES="1:46,2:48,3:50,4:53,5:54,6:45,7:55"
+DUTY_OF_PHASE="0:50,1:46,2:48,3:50,4:53,5:54,6:45,7:55"
 
 # clk_reg and the static inputs: a d_source vector file. Columns: clk_reg rst_n go ready stph_we. Rising edges at
 # 5 + 10k ns; the others change at 10k ns (clock low). Reset is released at 10 ns, go is high for the edge at 35 ns.
@@ -76,10 +78,12 @@ At1 [ds5 dph0] dt1 and
 Ab1 dt1 dclk null null dph1 dph1b tff
 At2 [ds5 dph0 dph1] dt2 and
 Ab2 dt2 dclk null null dph2 dph2b tff
-* run falls at phase 6; the transient stops two clk_reg cycles later
-Arun [dph2 dph1 ~dph0] drun nand
-Aat6 [dph2 dph1 ~dph0] dat6 and
-Ae1 dat6 dclk null null de1 de1b dff
+At3 [ds5 dph0 dph1 dph2] dt3 and
+Ab3 dt3 dclk null null dph3 dph3b tff
+* run falls at phase 8 (dph3); the transient stops two clk_reg cycles later
+Arun dph3 drun inv
+.model inv d_inverter(rise_delay=10p fall_delay=10p)
+Ae1 dph3 dclk null null de1 de1b dff
 Ae2 de1 dclk null null dend dendb dff
 Aend [dend] [endv] dacp
 .model dacp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
@@ -94,7 +98,7 @@ Acmp [z] [dcmp] adc
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 .control
 stop when v(endv) > 0.3
-tran 1n 5.9u 0 1n
+tran 1n 8u 0 1n
 eprvcd dph2 dph1 dph0 drun dstep > $D/sched.vcd
 echo hesper_done
 .endc
@@ -130,9 +134,11 @@ awk -v T=$T -v t0=80e-12 -v tend="$TEND" -v vdd="$VDD" -v map="$DUTY_OF_PHASE" '
 # ---- 3. The full run.
 cat > "$D/main_body.sp" <<DECK
 .include $D/digital.inc
-* Largest step 5 ps. At 20 ps (trap, or gear) and at 10 ps (trap) the transient stopped with "timestep too small"
-* (cause unrecorded) 10-20 ps after an event of the bridges, in a dac_bridge ramp (tt: at 17 ps from the start, at
-* 35 ns where st_en rises, at 505 and 1935 ns where st_clk rises).
+* Largest step 5 ps, trap, from an operating point with avg held at its .ic (no uic: started from all nodes at 0
+* V the clk_smp inverters stopped with "timestep too small" at 17 ps at a 20 ps step), trtol back at 7 (XSPICE
+* lowers it to 1) and each bridge output into 2 kOhm and 0.5 fF (a 1 ps pole): with the bridges driving the
+* inverters straight, 20 ps runs stopped in the first dac_bridge ramp where st_en rises (35 ns). With all three,
+* 20 ps runs still stop at 475 ns (also with 60 ps bridge edges) and 10 ps runs at 505 ns.
 vdd vdd 0 {vdd}
 vdg vdg 0 {vdd}
 vdb vdb 0 {vdd}
@@ -151,18 +157,24 @@ ccmp cmp 0 {1f*cscale}                 $ a logic input and its wire
 .ic v(avg)={0.5*vdd} v(xavg.mid)={0.5*vdd}
 * the controller's outputs drive the blocks through inverters on the logic's supply (each bridge gives the
 * complement)
-Actl [dst_en dl0 dl1 dl2 dl3 dl4 dst_swap dst_clk] [enn t0n t1n t2n t3n t4n swapn clkn] dacn
+Actl [dst_en dl0 dl1 dl2 dl3 dl4 dst_swap dst_clk] [ennb t0nb t1nb t2nb t3nb t4nb swapnb clknb] dacn
 .model dacn dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p)
+.subckt bridge_rc a y
+R1 a y 2k
+C1 y 0 0.5f
+.ends bridge_rc
 $(for s in en:en t0:t0 t1:t1 t2:t2 t3:t3 t4:t4 sw:swap ck:clk; do
+    echo "xr${s%%:*} ${s#*:}nb ${s#*:}n bridge_rc"
     echo "xi${s%%:*} ${s#*:}n ${s#*:} vdg 0 bench_inv n=1 p=2"; done)
 Acmp [cmp] [dcmp] adc
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(avg) v(endv)
 stop when v(endv) > 0.3
-tran 2p $TEND 0 5p uic
+tran 2p $TEND 0 5p
 wrdata $D/main.dat v(smp) v(avg)
 eprvcd dstep dst_clk dst_swap dst_en dl4 dl3 dl2 dl1 dl0 dcmp dph2 dph1 dph0 dstph2 dstph1 dstph0 dr5 dr4 dr3 dr2 dr1 dr0 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 drun dbusy ddone > $D/main.vcd
 rusage totiter
