@@ -71,7 +71,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Logic bench with a stop (100 ns since R21): lock low until requalified, out_en after lock
        (``loss_and_relock``, ``relock_time``, ``write_waits_while_stopped``); deck B the same in transistors.
      - Logic bench, CI-3: the outage cases (out_en before gate_clr, lock low until requalified, out_en after
-       lock, codes and X held) pass. Deck B: not run yet (not built; pending: events_deck).
+       lock, codes and X held) pass. Deck B, events bench (deck B, runs of the events issue at tt, ss, ff): lock low from the loss's detection (59 ns after the
+       stop) to the re-enable, out_en only after lock requalified (rows events_lock, events_out_en met at every
+       corner).
    * - R5
      - The transistor loop run cannot fit CI.
      - medium: the whole-DLL deck cannot be signed off in CI's time.
@@ -95,7 +97,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Deck B as defined; the model's sweep of the stop phase over a period (model bench, figure
        min_pulse_stop_ps).
      - Model bench, CI-3: a cut 39 to 137 ps after a rise passes one pulse about as wide as the cut time
-       (shortest 39.1 ps, the datasheet states it). Deck B: not run yet.
+       (shortest 39.1 ps, the datasheet states it). Deck B (stop after a falling crossing, return with a whole high
+       phase): shortest pulse 154.1 / 151.7 / 154.0 ps at tt / ss / ff (row min_pulse), the first high phase after
+       the re-enable whole (153-155 ps).
    * - R8
      - Below T/2 the filter has no way out.
      - high: a loss during the sequencer, a handover near T/2 or a borrow past band 0 reads late for ever: no
@@ -116,7 +120,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        ends (rows div8_stop, div8_resume); deck B's phase check after re-enable; measurement tests ``div8_*``
        (a pulse or a droop inside a stop, a divide by 6, the worst droop in either order).
      - CI-1 and CI-3: no output edge in any stop and whole cycles after, at every corner and temperature end; the
-       measurement tests pass. Deck B: not run yet.
+       measurement tests pass. Deck B: clk_smp's phase after the re-enable within 0.21 / 0.21 / 0.17 ps of its
+       phase before the loss at tt / ss / ff, no stray period (row events_phase).
    * - R10
      - The fine LSB and the sampler's offset barely fit 4 ps.
      - medium: the locked-error budget adds up to 4.0 ps against 4.
@@ -132,14 +137,18 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        a D flop loading the retimed request.
      - Select bench: pb's fall to pa's switch (row select_switch, ≤ 70 ps) and the shortest pa pulse over 8 steps
        at 3.2 and 3.6 GHz (row select_pulse); deck B at every corner.
-     - CI-3: 43.7 ps at ss against 70, shortest pa pulse 136.1 ps. Deck B: not run yet.
+     - CI-3: 43.7 ps at ss against 70, shortest pa pulse 136.1 ps. Select bench after the doubled-wire fix:
+       44.8 ps at ss (58.1 ps with doubled wires). Deck B: the two shifted periods 351.6-352.5 ps against T + T/8 =
+       351.6 ps, shortest period 311.0 ps (ss) against 297 (rows events_shift, min_period).
    * - R12
      - Supply-ripple jitter has little margin.
      - medium: 8.6-10.7 ps peak to peak against 12.
      - A per-block sensitivity budget summing to ≤ 0.8 ps/mV at ss; an RC supply filter where needed; the ripple
        bench at the longest deskew code.
      - A DC sensitivity deck; the ripple bench at ss, ph7, deskew 31.
-     - Not run yet: neither is built (pending: ripple_bench, row ripple_jitter).
+     - Ripple bench (runs of the events issue): jitter 4.80 ps at tt (worst of ph1, ph3, ph5, ph7), 6.82 ps at
+       ss and 2.89 ps at ff (ph7 alone); DC sensitivity 0.50 / 0.71 / 0.30 ps/mV; no receiver edge in 100 ns with
+       the reference lost. No supply filter needed.
    * - R13
      - The duty budget was one lump and the bench never moved the deskew.
      - high: the blocks' systematic skews add to 3-7.6% against 4%.
@@ -147,7 +156,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        cell's inner node; dskew loads on paired nodes.
      - Duty bench at ss and ff, deskew 0 and 31; the block rows rx_duty, line_duty, deskew_duty, obuf_duty.
      - CI-3: deskew_duty 0.49% (ff 125 °C) and line_duty 1.45% (ss 125 °C) against 0.4 and 0.5%, both pending,
-       now that the benches carry the real loads. The duty bench: not run yet (not built).
+       now that the benches carry the real loads. Duty bench (runs duty-tt/ss/ff): clk_smp's duty 48.58-49.98%
+       over the 16 cases at every corner (rows duty_low, duty_high met), shortest pulse at any block boundary
+       150.6 ps; shares over budget: selector and gate 1.10% at ss (0.8), line 0.57% at ff (0.5), deskew 0.55% at
+       ff (0.4); the receiver's input buffer 1.60% at ff has no share yet (pending: duty_shares).
    * - R14
      - Self-test accuracy had no budget and the parts exceeded 1.5%.
      - medium: about 2.3% of error, and a swapped pass clips near 54%: the self-test misjudges parts.
@@ -156,8 +168,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Self-test bench at ss and ff with 46, 48, 50, 53 and 54% duty; the blocks' smoke bench ``stblocks``
        (rows st_*).
      - CI-3: the self-test controller's 41 cases pass (reading error 0.271% against a half step of 0.323%);
-       stblocks rows met except st_rcavg (0.060% at ss with real edges, pending). The self-test bench: not run
-       yet (not built).
+       stblocks rows met except st_rcavg (0.060% at ss with real edges, pending). The self-test bench is built
+       (benches/selftest) but has
+       not completed a run: its transient stops with "timestep too small" near a bridge event (pending:
+       selftest_read, selftest_band); the stopped tt run read 46.20% as 46.13% and 53.21% as 53.23%.
    * - R15
      - The sampler's offset in the loop is 2.4-3.1 ps, not the 0.05-0.09 ps of its own bench.
      - high: ff's locked error is 3.10 ps against 4 before mismatch and doubled wires.
@@ -181,8 +195,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Deck A loads its preset at the first accepted clk_reg edges and carries no shift (deck B does); each deck
        under 40 minutes a corner; CI under 90 minutes.
      - signoff's per-bench times; the whole ``.ci/run`` time.
-     - Run L-3: deck A 1405 / 1390 / 1488 s at tt / ss / ff. CI-3: 39 minutes in all on 8 cores. Deck B is not
-       built yet; pending: loop_bench_cost.
+     - Run L-3: deck A 1405 / 1390 / 1488 s at tt / ss / ff. CI-3: 39 minutes in all on 8 cores. Deck B, split
+       at the return (B1 294 ns, B2 302 ns): 2614 / 2873 / 2667 s for B1 and 2247 / 2439 / 2347 s for B2 at tt /
+       ss / ff, each corner's pair side by side on a shared machine; B1 comes near 50 minutes (pending:
+       events_bench_cost, loop_bench_cost).
    * - R18
      - Code changes are simulated with all bits switching at once.
      - high: a carry or deskew 15→16 passes through far codes, and a period can shrink by up to 22 ps.
@@ -247,7 +263,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Events deck with outages of 20 to 80 ns; the ogate bench's clear in a high phase (row
        ogate_clr_in_high).
      - The watchdog drops out_en first and gate_clr 2 clk_reg cycles later (logic bench, CI-3); the gate's clear
-       acts only while its input is low (ogate bench, CI-3). The events deck: not run yet (not built).
+       acts only while its input is low (ogate bench, CI-3). The events deck runs one outage of about 122 ns (B1's
+       stopped tail plus B2's stop), not the 20-80 ns outages: those stay with the logic bench and the model.
    * - 2nd-2
      - Skew between binary code bits can shorten an output period.
      - high: one period can shrink by many LSBs (below 297 ps).
@@ -261,8 +278,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - high: some parts would rest near the trip point and chatter while the reference is lost.
      - Each input device drawn as four parallel instances; the built-in offset set by fin ratios (4:1 on the n
        pair, 3:1 on the p pair).
-     - rx bench, row rx_offset at every corner; the seeded mismatch script (``benches/mismatch_seeds.sh hesper_rx
-       rx offset_mv``, 20 seeds a corner); measurement tests ``rx_*`` (the offset's sign, edges while lost).
+     - rx bench, row rx_offset at every corner; the mismatch bench (``benches/mismatch``, 30 seeds, every
+       device drawn: rows mismatch_rx_offset, mismatch_rx_low, mismatch_rx_chatter); measurement tests ``rx_*`` (the offset's sign, edges while lost).
      - CI-1: offset 41.5 mV (ff) to 63.3 mV (ss). The script (run outside CI): mean - 3 sigma 16.4 mV (tt),
        30.5 mV (ss), 8.9 mV (ff). Still open: thin margin at ff, not yet a signoff bench (pending:
        review2_case3).

@@ -6,9 +6,10 @@
 * times the width of its partner) makes equal inputs (reference lost, both legs at vdd/2) read low; the rx bench's
 * DC sweep gives 49.1 mV at tt, 63.3 mV at ss, 41.5 mV at ff. It is above the 20-40 mV first aimed at because
 * mismatch needs it: with ratios 3 and 2 (36.5 / 46.9 / 31.1 mV) the seeded check at ff gave mean - 3 sigma < 0.
-* Mismatch (15 mV sigma per instance): each input device is four parallel instances. benches/rx/mismatch.sh
+* Mismatch (15 mV sigma per instance): each input device is four parallel instances. The first seeded script
 * (DELVTRAND on every instance, seeds 1..20) at ff, the corner of least offset: mean 44.0 mV, sigma 11.7 mV,
-* mean - 3 sigma 8.9 mV, least seed 21.3 mV (second review, case 3). The parallel instances are why
+* mean - 3 sigma 8.9 mV, least seed 21.3 mV (second review, case 3). The mismatch bench (30 seeds, every device of
+* the deck drawn) gives mean - 3 sigma 13.5 mV at ff. The parallel instances are why
 * the block has 26 instances against a budget of 16.
 * en = 0 opens the N tail and lifts nb to vdd (P tail off): no bias current, and the NAND holds out low.
 .subckt hesper_rx refp refn en out vdd vss

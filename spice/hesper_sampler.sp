@@ -7,8 +7,8 @@
 * d low at clk's rise: the clk side wins, early = 0. The SR latch holds early through the precharge (clk low), so
 * early is stable from a decision to the next one, most of a period.
 * Mismatch (15 mV sigma per instance): each input device is six parallel instances and each latch N device four;
-* benches/mismatch_seeds.sh (hesper_sampler sampler aperture_signed_ps) runs the seeded check (DELVTRAND on every
-* instance).
+* the mismatch bench (benches/mismatch: 30 seeds, a DELVTRAND on every instance) runs the seeded check with the
+* real pin drivers.
 .subckt hesper_sampler clk d early vdd vss
 * tail: nfin=2, fires on clk
 NNt cs clk vss vss nmos_lvt nfin=2 l=21n

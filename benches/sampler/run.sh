@@ -9,7 +9,7 @@
 # descending: a memory of the last decision would show as a disagreement) with 4 resolve cycles at the flip +-1 ps.
 # Each sweep starts with 5 settling cycles: the line's first edges come a few ps off its steady delay.
 # Skews are measured at the nets ph0 and ph8 (50% rises). Prints aperture_offset_ps (worst |flip| over the codes),
-# each code's signed flip (aperture_signed_ps: the lock code's, for benches/mismatch_seeds.sh), the lock code and
+# each code's signed flip (aperture_signed_ps: the lock code's), the lock code and
 # line delays, resolve_ps and power_uw (at the lock code).
 source benches/lib.sh
 hesper_init

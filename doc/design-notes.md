@@ -144,6 +144,23 @@ each block came from this cost.
 - **Operating point with KLU** reported a singular matrix at a latch's internal node. Fix: the select bench starts
   with `uic`, a 50 ps supply ramp and the reset held.
 
+- **With the wire loads doubled, pb came late** (pb - pa - T/8 = 6.6 ps against 6 at ss; select bench with doubled
+  wires, this issue's scratch run). An enabled input gate's hold pair hung its middle node on the gate output only
+  when the input served pb, never when it served pa, and that node's wire load doubles with the selector's. Fix: a
+  mirrored second hold pair on each input, so both cases carry one middle node: 3.54 ps at ss doubled, 3.55 ps at ss
+  with base wires (5.12 before). Cost: 16 instances (psel 104 against its budget of 80).
+- **The ring settled after the new pa phase had risen** (118 ps after pb's fall at ss with doubled wires; that
+  phase reaches the selector input about 97 ps after pb's fall at 3.2 GHz and 79 ps at 3.6 GHz). The even latches'
+  break copied a 1 from the odd latch's 1-fin pull-up, so the first new edge came 1.5 ps early and one stepped
+  period was 4.2 ps short (select_steps missed). Fix: odd pull-ups at 2 fins; the even selects break through a
+  1-fin slvt decode n (1-fin lvt gave 9.2 ps overlap but 96 ps settling, 2-fin lvt 0.1 ps overlap); q buffer 3/6.
+  At ss doubled: ring 89.4 ps, step error 2.88 ps against the bench's 3 ps, overlap 5.6 ps. The make-before-break
+  overlap with base wires is now 3.6-4.8 ps (10.5-12.2 before): thinner, still met.
+- **Four rotated NAND stacks, tried and not taken:** they cut the phase spread from 3.0 to 1.9 ps but cost 7 ps of
+  path delay and did not lower the step error, which ph0's heavier load in the select bench sets (1.2 ps late).
+- **The line deck at ss with doubled wires** left the longest code's falling edge in the line at the next code
+  change after 3 periods. Fix: each code is held 4 periods with doubled wires; delays at tt unchanged.
+
 ## Front end (hesper_rx, hesper_sampler, hesper_div8)
 
 - **The receiver's built-in offset was too small:** 2:1 ratios gave 25.7 mV at tt and 21.7 mV at ff, under the
@@ -209,6 +226,19 @@ each block came from this cost.
   input, or of a code bit, at 165 to 190 ps) at (3,9), tt. Fix: the d ramp through 100 ohm and the code bits
   through 1 kohm, as real drivers have.
 
+- **Mismatch bench: one draw a cell definition hid the line's spread.** The first seeded script gave each device line
+  of a cell one draw shared by every instance, so the line's eight cells moved together and their spacing spread
+  could not show. The bench (benches/mismatch) now copies each cell per instance with its own draw, seeded by
+  "seed:instance path". With every device drawn, the sampler's flip spreads with sigma 0.55-0.68 ps, against about
+  0.2 ps with the sampler's draws alone, because the pin drivers' mismatch changes the edges at the sampler's pins:
+  aperture |mean| + 3 sigma 1.75 / 2.11 / 1.87 ps against 1.0 (tt / ss / ff). Partial draws on three tt seeds:
+  seed 12 gave -0.80 ps from the sampler's draws alone, -0.44 ps from the pin drivers' alone, -1.21 ps from all.
+  Not cured yet (pending). Spacing over the 30 seeds: 3.68 / 4.08 / 3.38 ps against 6; the receiver's offset
+  mean - 3 sigma 20.8 / 34.8 / 13.5 mV, every seed resting low.
+- **A DC sweep that ran away without an error.** At ss, seed 6, a receiver DC sweep starting at -0.15 V ended at
+  -3.6e14 V and ngspice reported nothing. Fix: the sweeps start at 0 V, and the measure refuses a value outside
+  the supply.
+
 ## Output path (hesper_ogate, hesper_dskew, hesper_obuf)
 
 - **Deskew loads of one type** (pmos gate caps on the code line) load only the lower part of the swing: duty error
@@ -228,6 +258,22 @@ each block came from this cost.
   the pulse stays whole (157.7 ps, its fall 8.8 ps after the input's), and with the input stopped low en2
   falls 32.5 ps after clr (ogate bench, tt). A clear can no longer act on an input stopped high; the clock
   path stops low.
+
+- **The duty bench's first cut measured periods up to one period past a case's end.** A deskew code passes
+  hesper_cdrv at once while clk_dll is low, so the deskew output read a 361.9 ps period and the measure refused it.
+  Fix: the measured periods end before the case's end, with 7 periods a case. The bench holds the 16 cases (8
+  selections at deskew 0 and 31) in one 38.75 ns transient at a 2.5 ps step; against a 1 ps run every duty moved by
+  at most 0.028% (tt). Runs duty-tt/ss/ff (about 5 minutes a corner): duty 49.42-49.76% (tt), 48.58-49.12% (ss),
+  49.00-49.98% (ff), shortest pulse at any block boundary 150.6 ps. The shares: phase selector and gate 1.10% at ss
+  against 0.8%, the line 0.57% at ff against 0.5%, the deskew line after two stages 0.55% at ff against 0.4%, the
+  receiver's input buffer (clock to ph0) 1.60% at ff with no budget line.
+- **Deskew code retimed into the block's quiet window (scratch, not adopted).** Each bit got a master-slave latch
+  clocked by NOR(in, out), the slave driving the p-load line and an inverter after it the n-load line (92 devices
+  against 26), to cure deskew_duty and codestep_period. With 1-fin latches the codes did not land at ff 125 C (the
+  window lasted about 40 ps at code 24, and the slave's gate lost to its keeper: 0.33 V). With 2-fin gates and
+  84 nm keepers they landed (span 65.8 ps, LSB 2.97 ps, monotonic), but the duty error after two stages rose from
+  0.49% to 0.68%: code lines driven stiffly no longer follow the nodes' kicks, as with the sized complements
+  before; and the operating point at ff -40 C needed nodesets on the latches. The old cell is kept.
 
 ## Code drivers (hesper_cdrv) and code changes under a running clock (codestep bench)
 
@@ -265,6 +311,27 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
   15 fF as its load): duty error 0.34% at tt, -40 C (0.25% with ideal code sources, scratch): the code lines
   take the nodes' kicks through a finite impedance. Met at tt; ss not rerun.
 
+## Supply ripple and DC supply sensitivity (ripple bench, design review R12)
+
+hesper_top in transistors with the logic's outputs as ideal sources, codes held at the run's own lock code,
+deskew 31, 10 mV p-p of 100 MHz on vdd. Time interval error = each clk_smp edge against the ideal period grid,
+less the ripple-free run's error for the same slot of the divider cycle; the ripple-free run's own peak-to-peak,
+0.02 to 0.07 ps, is the method's floor. Runs of this issue: tt (ph1, ph3, ph5, ph7), ss and ff (ph7 alone):
+jitter 4.80 / 6.82 / 2.89 ps, worst at ph7 on falling edges; DC sensitivity 0.50 / 0.71 / 0.30 ps/mV. At ss the
+line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.07, the receiver 0.04 rising and
+0.14 falling, the rest under 0.05 each: the path stays under the 0.8 ps/mV budget with no supply filter.
+- **Chatter deck, first cut:** with steps up to 10 ps, then 5 ps, the run stopped on "timestep too small" at refp
+  while the reference still ran. Fix: steps up to 2 ps.
+- **DC plateaus, first cut:** a plateau's last reference edges reach clk_smp 1.5 periods later (475 ps path), after
+  the run had ended, and the measure stopped on a missing edge. Fix: the supply moves, and the run ends, 3 periods
+  after a plateau's last measured edge.
+- **Cost:** about 13 s per simulated ns of hesper_top at 1 ps steps: four selections cost 34 minutes at tt on a
+  shared machine, ph7 alone 15 to 20 minutes.
+- **Step:** at tt, ph7 alone (scratch decks of the bench, signoff's tt header), a 2.5 ps step against 1 ps moved
+  the jitter by 0.016 ps (4.803 to 4.819) and the DC sensitivity by 0.005 ps/mV (0.5017 to 0.4964): the ripple-free
+  and rippled decks use 2.5 ps, as the whole-DLL decks do (the chatter deck keeps 2 ps: 5 and 10 ps failed there).
+  About 19 minutes a corner are estimated from those timings; the bench at 2.5 ps is first run whole in CI.
+
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
 - **Ladder taps off by 0.18% of vdd:** the pmos header's on-resistance (1.85 kOhm) against the nmos footer's
@@ -281,6 +348,17 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
   the average of a waveform with unequal rise and fall shapes differs from its mid-crossing duty; rcavg itself
   adds nothing. Not fixed: the cure lies in the output buffer's edges (listed, st_rcavg); the self-test's
   reading row has its own 1.5% and the reading's budget its 1%.
+
+- **The self-test bench's transient stops with "timestep too small"** (benches/selftest: rcavg, ladder and stcmp
+  in transistors, the controller in d_cosim, clk_smp of known duty from one PWL source). Started with uic from all
+  nodes at 0 V, the clk_smp inverters stopped at 17 ps; with XSPICE's trtol of 1 (ngspice lowers it whenever an A
+  device is present) and the dac_bridges driving the bench inverters directly, the run stopped in the first bridge
+  ramp (35 ns). Fix so far: an operating-point start, `set xtrtol=7`, and 2 kOhm / 0.5 fF on each bridge output.
+  Stops near st_clk edges (475 ns at a 20 ps step, 505 ns at 10 ps) are not cured; the first deck at 5 ps reached
+  3425 ns in about 30 minutes (tt), reading 46.20% as 46.13%, 48.20 as 48.06, 50.21 as 50.00 and 53.21 as 53.23%.
+  Found on the way: clk_smp from five switched pulse sources cost 88 time points a period, one PWL written from a
+  digital-only run about 30. The duties 46 and 54% lie on the band's ends (the controller passes a reading within
+  half a ladder step of them by its stated rule), so the band test presents 45 and 55% for its fail cases.
 
 ## The closed loop in transistors (deck A)
 
@@ -338,6 +416,84 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
   midpoint of the two codes around its threshold, so that mean moves by one LSB (about 25% of 15 ps) when a shift
   of the threshold crosses a code. An earlier scratch comparison at tt (deck A of commit da236bd, before the tap
   dummies became MOS capacitors) gave 19.3%: there the model's threshold sat one code from the deck's (3.0 ps).
+
+## The events deck (deck B, benches/events)
+
+- **Deck B is split at the return into B1 and B2, run side by side; B2 starts in B1's held state by construction,
+  not by a copy of B1's end.** B2 cannot read B1's final code, since both run at once. B1's bench master stops the
+  reference only at a clk_dll fall whose code is the preset (the code nearest T from the run's own line fit), so
+  B1 always ends holding the preset; B2 comes out of reset with the watchdog in "lost" (its reset state, the same
+  as after a loss), loads the preset, makes the selector's two steps with two step_req toggles of its own (the
+  pacer steps only when locked), and stops the reference after a falling crossing before the heartbeat's third
+  change. The measure checks that the codes at the line's loads, the selector's state and q at B1's end equal B2's
+  before its return. What differs is inside the logic: B2's filter resumes through a slew from X = the code, where
+  B1's would resume in fine mode from its held X, so B2's relock time (171.1 ns from the return at tt) is an upper
+  bound; the outage is B1's stopped tail plus B2's stop (121.9 ns at tt), not one continuous stop.
+- **A power-up glitch on clk_smp.** Both decks start from zero state with the supply ramped in 200 ps; clk_smp
+  passes one pulse of about 0.2 ns during the ramp, before the chip's reset clears the output gate (gate_clr from
+  reset at 2 ns). Found on a 75 ns scratch slice of B2 at tt. The measure reads clk_smp from 5 ns on: it is
+  power-up, not output.
+- **Deck A lost its shift** once deck B held it: deck A now checks that every clk_smp period of the locked window
+  is T. Its deck cards, line fit, register file and logic check are shared with deck B (benches/dll_deck.sh).
+  Loop run at tt with the present selector (18:22): lock_error 0.656 ps, 229.4 uW, model_step 0.125%, 1442 s.
+- **The tt run** (events bench, 18:09-18:56, base wires): preset (3,8), line 311.55 ps; the two shifted periods
+  351.63 and 352.08 ps (T + T/8 = 351.56 ps); lock at 181.7 ns, the reference stopped at 213.0 ns, loss detected
+  59.0 ns after the stop, gate cleared 79.0 ns after it; after the return, relock 171.1 ns and re-enable 173.6 ns
+  later, the first high phase whole (155.3 ps); the phase against the reference 221.90 ps before the loss and
+  222.11 ps after the re-enable. min_pulse 154.1 ps, min_period 311.28 ps. B1 294 ns in 2614 s, B2 302 ns in
+  2247 s, side by side on a loaded machine: B1 comes near the 50 minutes a corner allowed; shortening it needs the
+  watchdog's start (about 93 ns) or its 40-70 ns detection to change.
+
+## Corner crossings (outside CI, signoff/crossings.toml)
+
+The specification's ranges allow corners that tt, ss and ff don't cross. Each block's shortest bench ran once at
+four crossings (`signoff sim signoff/crossings.toml BENCH --corner X`, one ngspice at a time, 22 December 2026,
+17:15-19:31 UTC, from commit 7df31d5 to e35f2e6 while the benches of this issue were committed; the select runs
+used the selector from before its doubled-wire fix, so select wants a rerun there):
+
+| crossing | devices | vdd | temp | R and C |
+|---|---|---|---|---|
+| xs_cold | ss | 0.665 V | -40 C | 1.2 |
+| xf_hot | ff | 0.665 V | 125 C | 0.8 |
+| xs_light | ss | 0.665 V | 125 C | 0.8 |
+| xf_heavy | ff | 0.735 V | -40 C | 1.2 |
+
+Rows with a temperature sweep ran at both ends at xs_cold (so its 125 C end is the ss corner); the line ran at the
+crossing's own temperature only at the other three.
+
+| bench | xs_cold | xf_hot | xs_light | xf_heavy |
+|---|---|---|---|---|
+| obuf | met (edge 10.94 ps, duty 0.141%) | met (8.55, 0.100) | met (12.88, 0.168) | met (6.70, 0.059) |
+| div8 (-40 and 125 C) | met | met | met | met |
+| select (old selector) | met (spacing 4.11 ps, ring 98.8 ps) | met (3.39, 61.0) | met (4.59, 84.9) | met (2.90, 60.6) |
+| ogate | met (min pulse 158.1 ps) | met (157.4) | met (157.7) | met (157.8) |
+| deskew | deskew_duty 0.407% (125 C) | deskew_duty 0.528% (-40), 0.441 (125) | deskew_duty 0.424% (125) | deskew_duty 0.481% (-40), 0.502 (125) |
+| rx | **rx_duty 3.545%** | met (0.189) | met (0.044) | met (0.803) |
+| stblocks | ladder_off_ua not judged (4.93e-5 uA) | met | st_rcavg 0.0590% | **run failed** (rcavg deck's operating point) |
+| line | line_duty 0.729% (-40), 1.451% (125) | line_ratio_high 13.014, line_duty 0.717% | line_duty 1.531% | line_duty 1.406% (ratio 12.999) |
+| codestep | codestep_period 306.98 ps | not run | not run | codestep_period 307.42 ps |
+| sampler | met (aperture 0.051 ps, resolve 64.5 ps) | met (0.077, 46.1) | met (0.061, 63.7) | met (0.046, 42.1) |
+| model | met (relock 162 ns) | met (152) | met (162.3) | met (162) |
+
+Every other row met (line delay_min 131-234 ps, delay_max 416-621 ps, overlap at least 13.2%; deskew span at least
+48.6 ps; receiver offset 35.1 / 64.3 / 63.3 / 41.5 mV; cold_lock 263.5-377.7 ns; codestep pulse >= 148.7 ps). The
+deskew_duty, line_duty, line_ratio_high, st_rcavg and codestep_period misses are the open misses of the signoff
+corners, a little worse at the crossings. Not run: codestep at xf_hot and xs_light, the line's second temperature
+end at xf_hot, xs_light and xf_heavy, the loop and the benches of this issue. Three failures are new, none mended
+yet (pending):
+- **The receiver's duty at xs_cold is 3.545%** (53.5% high, against 1%). From the inner nodes: o1 rises 15.4 ps
+  after the input's crossing but falls 22.3 ps after; the NAND's x rises 11.7 ps after o1 falls but falls 7.4 ps
+  after it rises; the output inverter is even (7.4 / 7.3 ps). At slow devices, -40 C and 0.665 V, o1's three-NMOS
+  pull-down stack (input, tail, enable) and the NAND's single 2-fin PMOS are the slow edges; the NAND's balance
+  holds only at the signoff corners (xf_heavy reads 0.80%). Mend proposed, not tried: the enable switch out of
+  the n stack (disable through nb and the NAND alone) and the NAND's p balanced over all seven corners. The
+  built-in offset is also least here (35.1 mV): the mismatch bench wants a run at xs_cold.
+- **The stblocks rcavg deck's operating point failed at xf_heavy** (a false solution, then "Timestep too small;
+  initial timepoint"). The block, a plain R-C, is not at fault; a 20 ps copy of the deck with `.option
+  rshunt=1e12` finds the right point. Not changed in the bench yet.
+- **stblocks ladder_off_ua at xs_cold is 4.93e-5 uA** (49 pA, leakage at -40 C), which signoff does not judge:
+  it reads the value as lacking its unit's prefix. The figure wants printing in nA with its row in nA.
+Close margins: st_ladder 0.0959% at xs_light against 0.1%; the line's coarse ratio 12.999 at xf_heavy -40 C.
 
 ## The model (model/, benches/model/)
 
