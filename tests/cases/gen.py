@@ -153,11 +153,11 @@ TCLK = 8 * T
 
 
 def gen_loop(d, name, err_in=1.5e-12, err_out=None, i_in=300e-6, i_out=None, t_lock=3.05e-9, lock_fall=None,
-             out_en=True, step_cycles=(3, 15), extra_steps=(), run_cycles=None, ph0_gap=None,
+             out_en=True, step_cycles=(), extra_steps=(), run_cycles=None, ph0_gap=None,
              lock=True, ph8_gap=None, smp_gap=None):
     """The loop deck's waveforms. Times relative to the window: w0 = t_lock + 8 TCLK, w1 = w0 + 24 TCLK.
     err_in: ph8 - (next ph0) inside [w0, w1], err_out outside; i_in, i_out: supply current likewise (ivdd is
-    negative: current drawn). step_cycles: clk_dll cycles after w0 at which clk_smp takes a period of T + T/8;
+    negative: current drawn). step_cycles: clk_dll cycles after w0 at which clk_smp takes a period of T + T/8 (none in deck A);
     extra_steps: (absolute time, change of period) of further steps. run_cycles: the run's end in clk_dll cycles after w0."""
     err_out = err_in if err_out is None else err_out
     i_out = i_in if i_out is None else i_out

@@ -121,12 +121,12 @@ t wave_figure_print "probe_ps=1.25~0 probe_neg=-3.5e-07~0" "$WT" figure_print "$
 # Lock at 3.05 ns; window from 8 clk_dll cycles (20 ns) after it, 24 cycles long; ivdd = -current drawn.
 L=$BIN/loop
 LT=3.05   # ns
-t loop_pos "lock_error_ps=1.5~0.001 lock_error_signed_ps=1.5~0.001 analog_power_uw=210~0.01 lock_time_ns=$LT~1e-4 shift_periods=2~0" \
+t loop_pos "lock_error_ps=1.5~0.001 lock_error_signed_ps=1.5~0.001 analog_power_uw=210~0.01 lock_time_ns=$LT~1e-4" \
     "$L" "$C/loop_pos.txt" 0.7 312.5e-12
-t loop_neg "lock_error_ps=2.5~0.001 lock_error_signed_ps=-2.5~0.001 analog_power_uw=315~0.01 shift_periods=2~0" \
+t loop_neg "lock_error_ps=2.5~0.001 lock_error_signed_ps=-2.5~0.001 analog_power_uw=315~0.01" \
     "$L" "$C/loop_neg.txt" 0.7 312.5e-12
 # other errors, currents and steps before the window and after its 24 cycles (the run goes on to 50)
-t loop_window "lock_error_ps=1~0.001 lock_error_signed_ps=1~0.001 analog_power_uw=210~0.01 shift_periods=2~0" \
+t loop_window "lock_error_ps=1~0.001 lock_error_signed_ps=1~0.001 analog_power_uw=210~0.01" \
     "$L" "$C/loop_window.txt" 0.7 312.5e-12
 t loop_vdd_scales_power "analog_power_uw=225~0.01" "$L" "$C/loop_pos.txt" 0.75 312.5e-12
 t loop_lock_falls_after_window "lock_error_ps=1.5~0.001" "$L" "$C/loop_late_fall.txt" 0.7 312.5e-12
@@ -134,9 +134,9 @@ t loop_never_locks fail:locked "$L" "$C/loop_nolock.txt" 0.7 312.5e-12
 t loop_lock_falls_in_window fail:fell "$L" "$C/loop_lock_drop.txt" 0.7 312.5e-12
 t loop_no_out_en fail:out_en "$L" "$C/loop_no_out_en.txt" 0.7 312.5e-12
 t loop_run_ends_in_window fail:window "$L" "$C/loop_short_run.txt" 0.7 312.5e-12
-t loop_one_step fail:"not 2" "$L" "$C/loop_one_step.txt" 0.7 312.5e-12
-t loop_three_steps fail:"not 2" "$L" "$C/loop_three_steps.txt" 0.7 312.5e-12
-t loop_shortened_period fail:"neither T" "$L" "$C/loop_short_period.txt" 0.7 312.5e-12
+t loop_one_step fail:"1 clk_smp periods in the window are not T" "$L" "$C/loop_one_step.txt" 0.7 312.5e-12
+t loop_three_steps fail:"3 clk_smp periods in the window are not T" "$L" "$C/loop_three_steps.txt" 0.7 312.5e-12
+t loop_shortened_period fail:"1 clk_smp periods in the window are not T" "$L" "$C/loop_short_period.txt" 0.7 312.5e-12
 t loop_ph0_stops fail "$L" "$C/loop_ph0_gap.txt" 0.7 312.5e-12
 t loop_ph8_stops fail:"ph8 edges" "$L" "$C/loop_ph8_gap.txt" 0.7 312.5e-12
 t loop_clk_smp_stops fail "$L" "$C/loop_smp_gap.txt" 0.7 312.5e-12
