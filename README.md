@@ -29,7 +29,11 @@ now listed; the tree's circuits, benches and logic are those of CI-3. Run **CI-4
 at 62.5 nm to mend the ratio) failed in the sampler bench and that change was taken back (design notes). Run **CI-5**: `.ci/run` on a clean clone of commit 04ebb01 (this tree, empty HOME, 8
 cores): 41 minutes, last line `SIGNOFF OPEN`, exit 0, 48 of 63 spec items met with the same figures as CI-3, both
 planted faults caught, the measurement tests 209 passed, 0 failed. The table of CI-3 is
-`build/signoff/hesper-base/spec/table.md` in its clone.
+`build/signoff/hesper-base/spec/table.md` in its clone. Run **CI-7**: `.ci/run` on a clean clone of commit 07a900f (empty HOME, 8
+cores), 2026-12-22: 5118 s (85.3 minutes, just over the 85-minute aim; deck B's B1 took 3553 / 3772 / 3447 s at
+tt / ss / ff beside every other bench), last line `SIGNOFF OPEN`, exit 0, 74 of 87 spec items met, both planted
+faults caught, the measurement tests 209 passed, 0 failed; its events, mismatch, duty and ripple figures equal the
+runs E-, M- and D- below within 0.01 ps or 0.01%, and the ripple bench ran all four selections at every corner.
 
 | row | limit | tt | ss | ff | status (CI-3) |
 |---|---|---|---|---|---|
@@ -43,16 +47,36 @@ planted faults caught, the measurement tests 209 passed, 0 failed. The table of 
 | deskew_span, ps | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 | met (worst at -40 C) |
 | logic_failures / logic_cases | 0 / >= 10 | 0 / 185 | | | met; 5 listed misses (the locked mean within LSB/2, not LSB/4) |
 | cold_lock (stretch, model), ns | <= 1500 | 329.2 | 260.7 | 377.7 | met |
-| spacing, min_pulse, min_period, duty_low, duty_high, ripple_jitter, selftest_read, flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
+| min_pulse (events bench, deck B), ps | >= 125 | 154.1 | 151.7 | 154.0 | met (runs E-tt, E-ss, E-ff) |
+| min_period (events bench, deck B), ps | >= 297 | 311.3 | 311.0 | 311.9 | met (runs E-tt, E-ss, E-ff) |
+| spacing (mismatch bench, 30 seeds), ps | <= 6 | 3.68 | 4.08 | 3.38 | met (runs M-tt, M-ss, M-ff) |
+| duty_low / duty_high (duty bench), % | >= 46 / <= 54 | 49.42 / 49.76 | 48.58 / 49.12 | 49.00 / 49.98 | met (runs D-tt, D-ss, D-ff) |
+| ripple_jitter (ripple bench, worst of ph1, ph3, ph5, ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met (run CI-7, 2.5 ps step) |
+| selftest_read | <= 1.5 | | | | bench built, no run completed (pending) |
+| flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
 | random_jitter (stretch) | | | | | not built yet |
 
+Runs **E-tt** (18:09), **E-ss** and **E-ff** (19:05): the events bench (`signoff sim signoff/hesper.toml events
+--corner C`) on the working tree of commit e35f2e6, 2026-12-22; deck B split at the return into B1 (294 ns) and
+B2 (302 ns) side by side, B1 2614 / 2873 / 2667 s and B2 2247 / 2439 / 2347 s at tt / ss / ff on a shared machine.
+Runs **M-**, **D-** and **R-** (tt, ss, ff): the mismatch, duty and ripple benches the same way, the same day, from
+commits d3a6c7e / e9da327, 43e2f39 and 6294303; the ripple bench then ran ph7 alone at ss and ff, at a 1 ps step.
+Runs **S-** (tt, ss, ff, base and doubled wires): the select bench on the selector of commit 99b3416, 17:56-18:06.
+The whole doubled-wire run (`make doubled`) has not been made yet; the selector and the line's lock band run with
+doubled wires in every run (rows select_doubled_*, line_doubled_*).
+
 The project's own rows (block budgets and design-review tests, `signoff/hesper.toml`) are met in CI-3 except
-those on `signoff/pending`: deskew_duty, line_duty, line_ratio_high, st_rcavg and codestep_period (the deskew line's 15→16 step
+those on `signoff/pending`: deskew_duty, line_duty, line_ratio_high, st_rcavg and codestep_period; of the rows
+added since, the sampler's aperture under mismatch misses (1.75 / 2.11 / 1.87 ps against 1.0, runs M-tt/ss/ff),
+the line's lock band with doubled wires misses its ratio and duty share at ff, and the self-test rows have no
+figure yet (the deskew line's 15→16 step
 with 40 ps of logic skew shortens a period to 306.3 ps against T - 1 LSB = 309.5 ps).
 
 ![lock transient](doc/img/lock_transient.png)
 
 ![line tuning](doc/img/line_tuning.png)
+
+![events: the shift, the loss and the return](doc/img/events.png)
 
 ## Tools the project needs
 

@@ -112,10 +112,11 @@ corner unless said.
 
 ## Measured
 
-Every figure below is from run **CI-3** (`.ci/run` on a clean clone of commit 075c5f0, 2026-12-22, whose table is
+Runs **E-**, **M-**, **D-** and **R-** are the events, mismatch, duty and ripple benches' runs named in the
+README. Every other figure below is from run **CI-3** (`.ci/run` on a clean clone of commit 075c5f0, 2026-12-22, whose table is
 `build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run. Deck A is the whole transistor
 DLL (679 BSIM-CMG instances) with the logic in d_cosim, from codes preset about 15 ps long to the end of the
-locked window, with a two-step shift inside it.
+locked window (in CI-3 with a two-step shift inside it; the shift is now in deck B).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -133,8 +134,15 @@ locked window, with a two-step shift inside it.
 | coarse unit / fine LSB | 11 to 13 | 12.74-12.88 | 12.57-12.68 | 12.97-13.00 |
 | receiver duty error (%) / built-in offset (mV) | <= 1.0 / >= 27.5 | 0.65 / 49.1 | 0.05 / 63.3 | 0.77 / 41.5 |
 | sampler aperture offset with the real drivers, worst of three codes (ps) | <= 1.0 | 0.070 | 0.047 | 0.070 |
-| selector: worst abs(pb - pa - T/8) (ps) | <= 6 | 3.59 | 5.12 | 2.66 |
-| selector: pb fall to pa switch / ring settled (ps) | <= 70 / 120 | 30.5 / 71.5 | 43.7 / 92.8 | 22.7 / 56.2 |
+| selector: worst abs(pb - pa - T/8) (ps), base / doubled wires (runs S-) | <= 6 | 2.58 / 2.56 | 3.55 / 3.54 | 2.06 / 2.01 |
+| selector: pb fall to pa switch / ring settled (ps), base wires (runs S-) | <= 70 / 120 | 31.2 / 53.5 | 44.8 / 71.8 | 23.1 / 42.5 |
+| events deck: shortest clk_smp pulse / period through shift, loss, return, relock (ps; runs E-) | >= 125 / 297 | 154.1 / 311.3 | 151.7 / 311.0 | 154.0 / 311.9 |
+| events deck: phase after re-enable minus before the loss (ps; runs E-) | within 1 LSB | 0.21 | 0.21 | 0.17 |
+| phase spacing under mismatch, worst of 30 seeds (ps; runs M-) | <= 6 | 3.68 | 4.08 | 3.38 |
+| sampler aperture under mismatch, abs(mean) + 3 sigma (ps; runs M-) | <= 1.0 | 1.75 | 2.11 | 1.87 |
+| receiver offset under mismatch, mean - 3 sigma (mV; runs M-) | >= 5 | 20.8 | 34.8 | 13.5 |
+| clk_smp duty, 8 selections x deskew 0 and 31 (%; runs D-) | 46 to 54 | 49.42-49.76 | 48.58-49.12 | 49.00-49.98 |
+| supply-ripple jitter, 10 mV p-p 100 MHz, worst of ph1/3/5/7 (ps) / DC sensitivity (ps/mV), run CI-7 | <= 12 / 0.8 | 4.82 / 0.50 | 6.80 / 0.71 | 2.79 / 0.34 |
 | deskew span, -40 / 125 C (ps) | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 |
 | deskew duty error, -40 / 125 C (%) | <= 0.4 | 0.34 / 0.21 | 0.26 / 0.41 | 0.48 / 0.49 |
 | line duty shift, -40 / 125 C (%) | <= 0.5 | 0.97 / 0.93 | 0.73 / 1.45 | 1.40 / 0.87 |
@@ -152,5 +160,7 @@ LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the hea
 - A reference cut off in mid-high passes one short pulse (above).
 - The whole transistor loop deck costs about 26 minutes a corner on this machine and twice that on a slower one;
   the 30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
-- Not built yet (see `signoff/pending`): the events deck (min_pulse, min_period), the mismatch, duty, ripple,
-  noise and self-test benches, the doubled-wire report, and the logic's flow.
+- Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
+  self-test bench (its transient stops with "timestep too small"), and the whole doubled-wire run (`make doubled`).
+- The sampler's aperture under mismatch (1.75-2.11 ps) misses its 1.0 ps budget: the pin drivers' mismatch
+  changes the edges at the sampler's pins about as much as the sampler's own.
