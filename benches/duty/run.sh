@@ -10,6 +10,7 @@
 # largest change of duty across it; the deskew line's also at hesper_obuf's second stage, where its own bench takes
 # it); the duty at every boundary per case goes to duty_table.txt and stderr.
 source benches/lib.sh
+source benches/dll_deck.sh
 hesper_init
 cd "$ROOT"
 make -s build/meas/duty >&2 || die "cannot build meas/duty"
@@ -39,17 +40,9 @@ for f in "$SIGNOFF_NETLIST" "${DIV[@]}" spice/hesper_dline.sp spice/hesper_top.s
     grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$f" && die "$f has a behavioural element"
 done
 
-# 1. This run's lock code: the line delay nearest T, a coarse pass and then every fine code of its band.
-coarse_pass=$(for c in 0 1 2 3 4 5 6 7; do printf '%s:0 %s:8 ' $c $c; done)
-bash benches/line/sweep.sh $coarse_pass > "$SIGNOFF_DIR/duty_line_coarse.txt" || die "the line sweep failed"
-band=$(awk -v target=$T '/^[0-9]/ { if ($3 <= target) b = $1 } END { print (b == "" ? 0 : b) }' \
-    "$SIGNOFF_DIR/duty_line_coarse.txt")
-bash benches/line/sweep.sh $(for f in $(seq 0 15); do printf '%s:%s ' "$band" "$f"; done) \
-    > "$SIGNOFF_DIR/duty_line_fit.txt" || die "the line sweep failed"
-read -r LC LF LD < <(awk -v target=$T '/^[0-9]/ { d = ($3 > target) ? $3 - target : target - $3
-    if (!n++ || d < best) { best = d; line = $1 " " $2 " " $3 } } END { if (n) print line }' \
-    "$SIGNOFF_DIR/duty_line_fit.txt") || true
-[ -n "${LD:-}" ] || die "no lock code from the line sweep"
+# 1. This run's lock code: the line delay nearest T (dll_line_fit: a coarse pass, then every fine code of its band).
+dll_line_fit "$T" duty
+LC=$PRE_C LF=$PRE_F LD=$PRE_D
 echo "duty: lock code coarse $LC fine $LF, line delay $LD ps" >&2
 
 # 2. The schedule: case k from start to end (ns), its ring state and deskew code. Case 8 changes the deskew code at
