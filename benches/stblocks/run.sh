@@ -4,6 +4,7 @@
 #   rcavg:  3.2 GHz square waves of 46% and 54% duty from an inverter pair of hesper_obuf's last-stage size into
 #           15 fF (the duty is measured at the rcavg input), 260 ns from a 0.5*vdd start,
 #           averaged over the last 32 ns                 -> rcavg_err_pct, ripple_pct
+#           (the drivers' operating point from a .nodeset: a false one at ff, -40 C, 0.735 V without it)
 #   stcmp:  +-2 mV decisions at 0.4, 0.5 and 0.6 vdd with swap 0 and 1, then a 0.25 mV sweep over +-2 mV about
 #           0.5*vdd with each swap                        -> stcmp_ok, stcmp_offset_mv, stcmp_offset_swapped_mv
 # Figures come from meas/stblocks.cpp; it exits non-zero if a measure finds nothing.
@@ -45,6 +46,11 @@ echo hesper_done
 DECK
 
 # ---- rcavg: two instances, 46% and 54% duty (width at the 50% crossing = D*T) ----
+# The .nodeset puts the driver pairs' nodes where the sources' start (0 V) holds them: at ff, -40 C, 0.735 V (the
+# crossing xf_heavy) the operating point otherwise met a false solution (the first stages' outputs at -50 and
+# +50 mV with their inputs at 0 V, 6e6 A out of the drivers' supply), then "Timestep too small; initial
+# timepoint". A nodeset only guides the search for the point; it adds no element (at tt every figure is as before,
+# the waveforms within 1e-10 V).
 cat > "$D/rcavg_body.sp" <<'DECK'
 vdr vdd 0 {vdd}
 vdb vdb 0 {vdd}
@@ -60,6 +66,8 @@ c54 in54 0 15f
 xa in46 out46 vdd 0 hesper_rcavg
 xb in54 out54 vdd 0 hesper_rcavg
 .ic v(out46)={0.5*vdd} v(xa.mid)={0.5*vdd} v(out54)={0.5*vdd} v(xb.mid)={0.5*vdd}
+* the drivers' nodes as their 0 V inputs set them, for the operating point (a false one at ff, -40 C, 0.735 V)
+.nodeset v(m46)={vdd} v(m54)={vdd} v(in46)=0 v(in54)=0
 .control
 tran 1p 260n 228n
 set wr_singlescale
