@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # ripple bench: the clock path of hesper_top in transistors, codes held at this run's own lock code, deskew at 31,
-# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Three decks, one
-# ngspice at a time, the short ones first:
+# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Three decks, in two
+# ngspice side by side (1 then 2 in one, 3 in the other):
 #  1. receiver chatter: the reference runs, stops after a falling crossing (both legs settle to the common mode
 #     vdd/2), the ripple stays on: edges at ck (the receiver's output) and ph0 (the line's input) over 100 ns
 #     after the last falling crossing, beyond the one falling edge each that the last reference cycle owes
@@ -17,6 +17,7 @@
 # codes held (through hesper_cdrv, on the rippled supply as in the chip), step_req toggled to step the selector.
 # Argument: the wire set, base or doubled, which benches/lib.sh takes (and passes on to the line sweep).
 source benches/lib.sh
+source benches/dll_deck.sh
 hesper_init
 cd "$ROOT"
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
@@ -31,6 +32,8 @@ T_PS=312.5                # reference period (3.2 GHz)
 #   1 ps:   jitter_pp_ps 4.803 (rising 4.147), dc_sens_ps_per_mv 0.5017, free + rippled run 240 s + 302 s
 #   2.5 ps: jitter_pp_ps 4.819 (rising 4.067), dc_sens_ps_per_mv 0.4964, free + rippled run 131 s + 167 s
 # 0.016 ps and 0.005 ps/mV apart, under 0.1 ps and 0.01 ps/mV; the 2 ps step was not run.
+# The decks hold no XSPICE (A) device, so ngspice keeps its default trtol of 7 ("Reducing trtol to 1 for xspice
+# 'A' devices" is not in their logs) and `set xtrtol` would change nothing: it is not set.
 STEP=${RIPPLE_STEP:-2.5p}
 RIP_PP=0.010             # supply ripple, V peak to peak, at 100 MHz
 # Selections of the jitter runs, in the order visited (the ring only steps forward); the last is 7, the longest
@@ -40,25 +43,12 @@ W_RIP=64                  # reference periods measured a selection with the ripp
 W_FREE=8                  # the same without ripple: one divider cycle, after which its edges repeat
 SETTLE=6                  # periods from a selection's last step to its window
 
-# The decks must hold transistors only: refuse a cell netlist or a parent with a behavioural element in it.
-if grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$SIGNOFF_NETLIST"; then
-    die "a cell of the ripple decks has a behavioural element (A/B/E/F/G/H card)"
-fi
-for f in spice/hesper_dline.sp spice/hesper_top.sp; do
-    grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$f" && die "$f has a behavioural element"
-done
+# The decks must hold transistors only.
+dll_transistors_only ripple
 
-# 1. This run's own lock code: the line's delay at fine 0 of every band, then every fine code of the last band
-#    that starts at or under T (the bands overlap); the code whose delay (ph0 to ph8, rising) is nearest T.
-coarse_pass=$(for c in 0 1 2 3 4 5 6 7; do printf '%s:0 ' $c; done)
-bash benches/line/sweep.sh $coarse_pass > "$D/ripple_line_coarse.txt" || die "the line sweep failed"
-band=$(awk -v target=$T_PS '/^[0-9]/ { if ($3 <= target) b = $1 } END { if (b == "") b = 0; print b }' \
-    "$D/ripple_line_coarse.txt")
-fine_pass=$(for f in $(seq 0 15); do printf '%s:%s ' "$band" "$f"; done)
-bash benches/line/sweep.sh $fine_pass > "$D/ripple_line_fit.txt" || die "the line sweep failed"
-read -r LC LF LD < <(awk -v target=$T_PS '
-    /^[0-9]/ { d = $3 - target; if (d < 0) d = -d; if (!n || d < best) { best = d; c = $1; f = $2; del = $3 }; n++ }
-    END { if (!n) exit 1; print c, f, del }' "$D/ripple_line_fit.txt") || die "no line code found"
+# 1. This run's own lock code (dll_line_fit): the line delay (ph0 to ph8, rising) nearest T.
+dll_line_fit "$T_PS" ripple
+LC=$PRE_C LF=$PRE_F LD=$PRE_D
 echo "ripple: lock code coarse $LC fine $LF, line delay $LD ps (T = $T_PS ps)" >&2
 
 # Code inputs of hesper_cdrv: each bit tied to the logic's supply or to vss.
@@ -66,8 +56,9 @@ bit() { if (( ($1 >> $2) & 1 )); then echo vlog; else echo vss; fi; }
 CODES="$(bit $LC 0) $(bit $LC 1) $(bit $LC 2) $(bit $LF 0) $(bit $LF 1) $(bit $LF 2) $(bit $LF 3)"
 DSK="vlog vlog vlog vlog vlog"            # deskew 31
 
-# The parts of every deck. The reference as deck A has it: differential, common mode vdd/2, 0.5 V p-p a leg,
-# 20 ps edges, from 50 ohm into the pin wire; refp's rising crossings at n T + 10 ps.
+# The parts of every deck. The reference at the pins as the other benches give it (benches/bench_ref.inc):
+# differential, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges, from 50 ohm into the pin wire, refp's rising
+# crossings at n T + 10 ps; the chatter deck drives the same pins from sources that stop (pin_legs).
 common_top() {
     cat <<EOF
 .option klu
@@ -75,10 +66,6 @@ common_top() {
 Vss vss 0 0
 * the logic's outputs on its own supply, ramped with the chip's
 Vlog vlog 0 pwl(0 0 200p {vdd})
-Rsp refp_s refp 50
-Rsn refn_s refn 50
-Cwp refp vss {wire*cscale}
-Cwn refn vss {wire*cscale}
 Cw_rq req vss {wire*cscale}
 Xdll refp refn vlog clk_smp early clk_dll rstb_div $CODES req rstb_ring vlog vss $DSK vdd vss hesper_top
 * the divider leaves reset at 0.5 ns, the ring at 3.3 T (the phases already run), as in the select bench
@@ -86,10 +73,15 @@ Vrdiv rstb_div 0 pwl(0 0 500p 0 520p {vdd})
 Vrring rstb_ring 0 pwl(0 0 {3.3*T} 0 {3.3*T+20p} {vdd})
 EOF
 }
-running_reference() {
+running_reference() { echo "Xref refp refn vss bench_ref tref={T}"; }
+# bench_ref's legs are pulse sources that never stop; the chatter deck's legs (PWL at refp_s and refn_s) stop and
+# settle to the common mode, so that deck puts its own sources behind the same 50 ohm and pin wire.
+pin_legs() {
     cat <<'EOF'
-Vrp refp_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} 0 20p 20p {T/2-20p} {T})
-Vrn refn_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} 0 20p 20p {T/2-20p} {T})
+Rsp refp_s refp 50
+Rsn refn_s refn 50
+Cwp refp vss {wire*cscale}
+Cwn refn vss {wire*cscale}
 EOF
 }
 
@@ -132,6 +124,7 @@ set wr_vecnames
 save $*
 tran $tmax $tend 0 $tmax uic
 wrdata $D/$name.txt $*
+rusage time totiter
 echo hesper_done
 .endc
 .end
@@ -149,7 +142,7 @@ schedule "$W_RIP" "$D/ripple_on.windows" > "$D/ripple_on.req"
     common_top; running_reference; supply "$RIP_PP"; cat "$D/ripple_on.req"
     run_tail ripple_on "$(at_period "$(end_period "$D/ripple_on.req")")" "$STEP" "v(clk_smp) $SVEC"
 } > "$D/ripple_on.body"
-hesper_deck "$D/ripple_on.sp" "$D/ripple_on.body" spice/hesper_dline.sp spice/hesper_top.sp
+hesper_deck "$D/ripple_on.sp" "$D/ripple_on.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp
 
 # 3. The ripple-free run on the same schedule with W_FREE periods a selection, then, at ph7, the DC plateaus:
 #    the last window is the nominal one; the supply then moves to vdd - 5 mV and to vdd + 5 mV, each move in 2
@@ -175,7 +168,8 @@ DCVEC="v(xdll.ck) v(xdll.ph0) v(xdll.ph7) v(xdll.ph8) v(xdll.pa) v(xdll.pg) v(xd
     common_top; running_reference; supply 0 "$STEPS"; cat "$D/ripple_free.req"
     run_tail ripple_free "$(at_period "$P_DC")" "$STEP" "v(clk_smp) $SVEC $DCVEC"
 } > "$D/ripple_free.body"
-hesper_deck "$D/ripple_free.sp" "$D/ripple_free.body" spice/hesper_dline.sp spice/hesper_top.sp
+hesper_deck "$D/ripple_free.sp" "$D/ripple_free.body" benches/bench_ref.inc spice/hesper_dline.sp \
+    spice/hesper_top.sp
 
 # 4. Receiver chatter: the reference runs CH_RUN periods; after its last falling crossing both legs settle to
 #    the common mode with the same 20 ps slope; the ripple stays on. The ring stays in reset (selection 0), the
@@ -200,24 +194,32 @@ CH_END=$(awk -v t="$T_LOSS" -v w=$CH_WIN 'BEGIN { printf "%.6e", t + w + 0.2e-9 
 {
     echo "* clock path at code ($LC,$LF), the reference for $CH_RUN periods then lost, $RIP_PP V p-p ripple on vdd"
     common_top | sed 's/^Vrring .*/Vrring rstb_ring 0 0/'
-    printf '%s\n' "$REFS"
+    pin_legs; printf '%s\n' "$REFS"
     supply "$RIP_PP"
     echo "Vreq req 0 0"
     run_tail ripple_chatter "$CH_END" 2p "v(xdll.ck) v(xdll.ph0) v(clk_smp)"
 } > "$D/ripple_chatter.body"
 hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" spice/hesper_dline.sp spice/hesper_top.sp
 
-# 5. The runs, one at a time, the short ones first, each measured as soon as it has run.
+# 5. The runs: two ngspice side by side, the rippled run in one and the chatter and ripple-free runs after each
+#    other in the other (the two lanes take about as long); each run checked by hesper_run, both lanes waited on;
+#    then the measures.
 run_deck() {
     local start; start=$(date +%s)
     hesper_run "$D/$1.sp"
-    echo "ripple: $1 ran in $(( $(date +%s) - start )) s" >&2
+    echo "ripple: $1 ran in $(( $(date +%s) - start )) s, $(awk '/^Total analysis time/ { print $NF }' \
+        "$D/$1.log") s of analysis" >&2
     [ -s "$D/$1.txt" ] || die "no waveforms from $1"
 }
-run_deck ripple_chatter
+( run_deck ripple_chatter; run_deck ripple_free ) &
+LANE_A=$!
+run_deck ripple_on &
+LANE_B=$!
+FAIL=0
+wait "$LANE_A" || FAIL=1
+wait "$LANE_B" || FAIL=1
+[ "$FAIL" = 0 ] || die "a ripple deck failed (see the messages above)"
 "$RIPPLE" chatter "$D/ripple_chatter.txt" "$T_LOSS" "$CH_WIN" "$SIGNOFF_VDD" || die "the chatter measurement failed"
-run_deck ripple_free
 "$RIPPLE" dc "$D/ripple_free.txt" "$D/ripple_dc.plateaus" "$SIGNOFF_VDD" "$T_PS" || die "the DC measurement failed"
-run_deck ripple_on
 "$RIPPLE" jitter "$D/ripple_on.txt" "$D/ripple_on.windows" "$D/ripple_free.txt" "$D/ripple_free.windows" \
     "$SIGNOFF_VDD" "$T_PS" || die "the jitter measurement failed"
