@@ -203,7 +203,10 @@ hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" spice/hesper_dline.s
 
 # 5. The runs: two ngspice side by side, the rippled run in one and the chatter and ripple-free runs after each
 #    other in the other (the two lanes take about as long); each run checked by hesper_run, both lanes waited on;
-#    then the measures.
+#    then the measures. Run 2026-12-22/23 beside other benches (chatter + ripple-free | rippled, s; whole bench):
+#      tt 333 + 193 | 494, 10.7 min;  ss 446 + 288 | 680, 14.0 min;  ff 497 + 279 | 770, 16.2 min (heavier load)
+#    where one deck after the other took about 28 minutes a corner (chatter 493-517 s, ripple-free 297-393 s,
+#    rippled 789-810 s, run CI-7); the figures were CI-7's to 0.01 ps and 0.01 ps/mV.
 run_deck() {
     local start; start=$(date +%s)
     hesper_run "$D/$1.sp"
