@@ -331,6 +331,13 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   the jitter by 0.016 ps (4.803 to 4.819) and the DC sensitivity by 0.005 ps/mV (0.5017 to 0.4964): the ripple-free
   and rippled decks use 2.5 ps, as the whole-DLL decks do (the chatter deck keeps 2 ps: 5 and 10 ps failed there).
   About 19 minutes a corner are estimated from those timings; the bench at 2.5 ps is first run whole in CI.
+- **Cost in CI:** in run CI-7 the three decks, one after the other, took about 28 minutes a corner (chatter
+  493-517 s, ripple-free 297-393 s, rippled 789-810 s) against about 10. Cause: serial decks, each a whole clock
+  path over tens of ns. Fix: the rippled deck runs beside the chatter and ripple-free decks (two ngspice); the
+  bench takes its lock code and transistor check from the shared deck cards and its running reference from the
+  shared reference source. Runs R2-tt/ss/ff (22-23 December, beside other runs, load 17-20): 10.7 / 14.0 / 16.2
+  minutes; jitter 4.819 / 6.798 / 2.786 ps, DC sensitivity 0.497 / 0.712 / 0.335 ps/mV, no chatter edge, each
+  within 0.01 of CI-7. The decks hold no XSPICE device, so ngspice keeps its trtol and none is set.
 
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
@@ -449,7 +456,7 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
 The specification's ranges allow corners that tt, ss and ff don't cross. Each block's shortest bench ran once at
 four crossings (`signoff sim signoff/crossings.toml BENCH --corner X`, one ngspice at a time, 22 December 2026,
 17:15-19:31 UTC, from commit 7df31d5 to e35f2e6 while the benches of this issue were committed; the select runs
-used the selector from before its doubled-wire fix, so select wants a rerun there):
+used the selector from before its doubled-wire fix; a second round follows the table):
 
 | crossing | devices | vdd | temp | R and C |
 |---|---|---|---|---|
@@ -466,12 +473,13 @@ crossing's own temperature only at the other three.
 | obuf | met (edge 10.94 ps, duty 0.141%) | met (8.55, 0.100) | met (12.88, 0.168) | met (6.70, 0.059) |
 | div8 (-40 and 125 C) | met | met | met | met |
 | select (old selector) | met (spacing 4.11 ps, ring 98.8 ps) | met (3.39, 61.0) | met (4.59, 84.9) | met (2.90, 60.6) |
+| select (present selector, second round) | met (spacing 2.64 ps, ring 65.0 ps) | met (2.76, 50.4) | met (3.56, 65.8) | met (2.03, 45.7) |
 | ogate | met (min pulse 158.1 ps) | met (157.4) | met (157.7) | met (157.8) |
 | deskew | deskew_duty 0.407% (125 C) | deskew_duty 0.528% (-40), 0.441 (125) | deskew_duty 0.424% (125) | deskew_duty 0.481% (-40), 0.502 (125) |
 | rx | **rx_duty 3.545%** | met (0.189) | met (0.044) | met (0.803) |
-| stblocks | ladder_off_ua not judged (4.93e-5 uA) | met | st_rcavg 0.0590% | **run failed** (rcavg deck's operating point) |
+| stblocks | ladder_off_ua not judged (4.93e-5 uA) | met | st_rcavg 0.0590% | **run failed** (rcavg deck's operating point); met after the mend (st_rcavg 0.0284%) |
 | line | line_duty 0.729% (-40), 1.451% (125) | line_ratio_high 13.014, line_duty 0.717% | line_duty 1.531% | line_duty 1.406% (ratio 12.999) |
-| codestep | codestep_period 306.98 ps | not run | not run | codestep_period 307.42 ps |
+| codestep | codestep_period 306.98 ps | codestep_period 305.55 ps (second round) | codestep_period 305.27 ps (second round) | codestep_period 307.42 ps |
 | sampler | met (aperture 0.051 ps, resolve 64.5 ps) | met (0.077, 46.1) | met (0.061, 63.7) | met (0.046, 42.1) |
 | model | met (relock 162 ns) | met (152) | met (162.3) | met (162) |
 
@@ -480,7 +488,7 @@ Every other row met (line delay_min 131-234 ps, delay_max 416-621 ps, overlap at
 deskew_duty, line_duty, line_ratio_high, st_rcavg and codestep_period misses are the open misses of the signoff
 corners, a little worse at the crossings. Not run: codestep at xf_hot and xs_light, the line's second temperature
 end at xf_hot, xs_light and xf_heavy, the loop and the benches of this issue. Three failures are new, none mended
-yet (pending):
+yet at the time (the receiver's stays pending):
 - **The receiver's duty at xs_cold is 3.545%** (53.5% high, against 1%). From the inner nodes: o1 rises 15.4 ps
   after the input's crossing but falls 22.3 ps after; the NAND's x rises 11.7 ps after o1 falls but falls 7.4 ps
   after it rises; the output inverter is even (7.4 / 7.3 ps). At slow devices, -40 C and 0.665 V, o1's three-NMOS
@@ -489,11 +497,31 @@ yet (pending):
   the n stack (disable through nb and the NAND alone) and the NAND's p balanced over all seven corners. The
   built-in offset is also least here (35.1 mV): the mismatch bench wants a run at xs_cold.
 - **The stblocks rcavg deck's operating point failed at xf_heavy** (a false solution, then "Timestep too small;
-  initial timepoint"). The block, a plain R-C, is not at fault; a 20 ps copy of the deck with `.option
-  rshunt=1e12` finds the right point. Not changed in the bench yet.
+  initial timepoint"). The block, a plain R-C, is not at fault (mended in the bench: second round below).
 - **stblocks ladder_off_ua at xs_cold is 4.93e-5 uA** (49 pA, leakage at -40 C), which signoff does not judge:
-  it reads the value as lacking its unit's prefix. The figure wants printing in nA with its row in nA.
+  it reads the value as lacking its unit's prefix (mended: second round below).
 Close margins: st_ladder 0.0959% at xs_light against 0.1%; the line's coarse ratio 12.999 at xf_heavy -40 C.
+
+Second round (22-23 December 2026, 23:26-00:22 UTC, commits 6189cfe to ed5ce4b, at most two ngspice at once):
+- The present selector (mirrored hold pairs in hesper_psel, ring pull-ups) met every select row at all four
+  crossings: spacing 2.03-3.56 ps, switch 25.3-40.2 ps, ring 45.7-65.8 ps, make-before-break 3.18-5.05 ps,
+  shortest pulse 135.5-138.2 ps.
+- codestep at xf_hot and xs_light: shortest period 305.55 and 305.27 ps against 309.5 ps (pulse 149.1 and
+  144.3 ps). The worst periods follow deskew 15 <-> 16; at xf_hot the line's carry also falls under the limit
+  (308.90 ps falling, 309.10 ps rising), at xs_light it meets it (at least 309.89 ps). Why the carry falls short
+  at xf_hot was not looked into beyond which events give the short periods.
+- The line's second temperature end (`--at temp=...`): xf_hot at -40 C misses line_ratio_high (13.008) and
+  line_duty (1.158%); xs_light at -40 C misses line_duty (0.714%); xf_heavy at 125 C misses line_duty (0.884%),
+  ratio 12.996. Every other line row met (delay_min 139.9-189.2 ps, delay_max 424.5-536.3 ps, overlap at least
+  13.28%, LSB at most 3.67 ps). These are the open misses of the signoff corners.
+- **Mended: the stblocks rcavg deck's operating point at xf_heavy.** Cause: a false solution, the first driver
+  stages at -50 and +50 mV with their inputs at 0 V, then "Timestep too small; initial timepoint". Fix: a
+  `.nodeset` of the driver pairs' nodes at the values that their 0 V inputs set (no element added, unlike
+  rshunt); at tt every figure is unchanged (waveforms within 1e-10 V); at xf_heavy every stblocks row met
+  (st_rcavg 0.0284%, ladder 0.031%, offset 0.153 mV).
+- **Mended: ladder_off_ua at xs_cold (4.93e-5 uA, 49 pA) was not judged**: signoff takes a figure under about
+  1e-3 of its limit for one lacking its unit's prefix (printing it in nA keeps the ratio). The figure is right;
+  the stblocks bench entry lists it in `as_printed`, and at xs_cold the row is now judged and met.
 
 ## The model (model/, benches/model/)
 
