@@ -113,12 +113,22 @@ Rlock lock 0 1meg
 DECK
 }
 
-# dll_end: the last lines of a deck's control block: the time the transient reached, the iteration count and the
-# marker that hesper_run looks for.
+# dll_tran STEP TMAX: the transient from zero state (uic) at STEP, the largest step too. XSPICE lowers the
+# truncation-error tolerance trtol from 7 to 1 in any deck that holds A devices; xtrtol = 7 gives the analog
+# default back (the figures and times with each are in the loop bench's header).
+dll_tran() {
+    cat <<DECK
+set xtrtol=7
+tran $1 $2 0 $1 uic
+DECK
+}
+
+# dll_end: the last lines of a deck's control block: the time the transient reached, the iteration and time-point
+# counts (accepted, rejected) and the transient's CPU time, and the marker that hesper_run looks for.
 dll_end() {
     cat <<DECK
 print time[length(time)-1]
-rusage totiter
+rusage totiter traniter tranpoints accept rejected trantime
 echo hesper_done
 .endc
 .end

@@ -20,6 +20,14 @@
 # the codes at the loads, the selector's state and q at B1's end equal B2's before its return. What differs is
 # inside the logic: B2's filter resumes through a slew from X = the code (B1's from its held X with fraction, in
 # fine mode), so B2's relock time is the longer one. The stop counts B1's stopped tail plus B2's stop (>= 100 ns).
+#
+# Cost, at tt with xtrtol = 7 (dll_tran; `signoff sim signoff/hesper.toml events --corner tt`, 23:30-00:44 on 22-23
+# December 2026, beside the loop bench's deck A): B1 294.02 ns, 832317 iterations (835601 in run CI-7 at xtrtol 1),
+# 128233 accepted time points, 7 rejected, 4196 s; B2 302.03 ns, 710972 iterations, 138407 points, 4 rejected,
+# 3795 s. Figures as in CI-7 within 0.01 ps: min_pulse 154.10 ps, min_period 311.28 ps, phase difference 0.20 ps,
+# every ok flag 1. B1 sets the bench's time: about 182 ns of it is the way to lock from reset (the watchdog's start,
+# then the lock count), which any deck that starts locked pays again, so a further split shortens the longest deck
+# by about a tenth for some 200 ns more simulated in all.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
@@ -113,7 +121,7 @@ set wr_singlescale
 set wr_vecnames
 save $(echo "$SAVES" | tr -d '+\n') v(done)
 stop when v(done) > 0.3
-tran $STEP $2 0 $STEP uic
+$(dll_tran $STEP $2)
 wrdata $SIGNOFF_DIR/$1.txt $(echo "$SAVES" | tr -d '+\n')
 $(dll_end)
 DECK

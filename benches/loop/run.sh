@@ -3,6 +3,18 @@
 # the locked window (the shift and the reference's loss and return are the events bench's deck B). Prints
 # lock_error_ps and analog_power_uw only if every event happened, then step_diff_pct: the model at this run's own
 # fit (benches/model/fit.sh, run beside deck A) against the deck on the answer to the 15 ps start.
+#
+# Cost. The step stays pinned at STEP (the BSIM-CMG devices give the truncation-error control nothing), so the deck
+# costs time points x Newton iterations. XSPICE lowers trtol from 7 to 1 in a deck with A devices; dll_tran sets
+# xtrtol = 7. Compared at tt on this commit's deck A (the run below, cut at 100 ns, scratch copies; 00:22-00:55 on
+# 22-23 December 2026): xtrtol 1 / 7 took 163246 / 163253 iterations, 43553 / 43554 accepted time points, none
+# rejected, 700 / 677 s; every ph0 and ph8 rising crossing equal within 0.0001 ps, clk_smp's within 0.002 ps, the
+# codes and the mean supply current equal. The whole deck at xtrtol 7 (`signoff sim signoff/hesper.toml loop
+# --corner tt`, 23:30-00:21, beside the events bench's two decks): 272.03 ns, 454344 iterations (3.8 a time
+# point), 118739 accepted points, none rejected, 2817 s; lock_error 0.657 ps (signed -0.657), analog_power
+# 229.41 uW, lock_time 189.2 ns, step_diff 0.125 %, as run CI-7 at xtrtol 1 (0.66 ps, 229.4 uW, 0.12 %). The
+# option saves nothing measurable here; it is kept so that no edge of an A device is judged at trtol 1. The
+# reference comes from benches/bench_ref.inc (the same source as the other benches) since that run.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
@@ -45,14 +57,8 @@ cat > "$SIGNOFF_DIR/deckA.body" <<DECK
 * does not converge at ff (latches, MOS-capacitor loads), and the resets, held from t = 0, set every state.
 Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0
-* Reference: differential 3.2 GHz, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges, from a 50 Ohm source into
-* the pins' wire.
-Vrp refp_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} 0 20p 20p {T/2-20p} {T})
-Vrn refn_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} 0 20p 20p {T/2-20p} {T})
-Rsp refp_s refp 50
-Rsn refn_s refn 50
-Cwp refp vss {wire*cscale}
-Cwn refn vss {wire*cscale}
+* The reference at the pins (benches/bench_ref.inc): differential 3.2 GHz, 20 ps edges, refp rising at t = 0.
+Xref refp refn vss bench_ref tref={T}
 $(dll_inputs "$SIGNOFF_DIR/regs.txt")
 $(dll_logic)
 $(dll_outputs dstep)
@@ -77,13 +83,13 @@ set wr_singlescale
 set wr_vecnames
 save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(done)
 stop when v(done) > 0.3
-tran $STEP $TMAX 0 $STEP uic
+$(dll_tran $STEP $TMAX)
 wrdata $SIGNOFF_DIR/loopA.txt v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd)
 * the codes at the line's loads, after the code drivers
 wrdata $SIGNOFF_DIR/loopA_codes.txt v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(lock)
 $(dll_end)
 DECK
-hesper_deck "$SIGNOFF_DIR/deckA.sp" "$SIGNOFF_DIR/deckA.body" spice/hesper_dline.sp spice/hesper_top.sp
+hesper_deck "$SIGNOFF_DIR/deckA.sp" "$SIGNOFF_DIR/deckA.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp
 START=$(date +%s)
 hesper_run "$SIGNOFF_DIR/deckA.sp" stop-ok
 echo "loop: deck A ran to its stop (at most $TMAX) in $(( $(date +%s) - START )) s" >&2
