@@ -1,22 +1,24 @@
 // selftest: the self-test bench's schedule and figures (benches/selftest/run.sh).
 //   selftest schedule SCHED.vcd
-//       The digital run's phase changes (the selector stand-in's phase, dph2..dph0) and the fall of run, one line
-//       each: "phase TIME_S PHASE" and "end TIME_S". The deck's clk_smp source is built from them.
-//   selftest measure MAIN.vcd SCHED.vcd MAIN.dat VDD PHASES
-//       PHASES: the presented phases with their duties, "1:46,2:48,..." (percent, for the labels; every duty used
-//       in a figure is measured). For each listed phase k:
+//       The digital run's phase changes (the selector stand-in's phase, dph2..dph0; the first line is its value at
+//       t = 0, the deck's start phase) and the fall of run, one line each: "phase TIME_S PHASE" and "end TIME_S".
+//       The deck's clk_smp source is built from them.
+//   selftest measure VDD PHASES MAIN.vcd SCHED.vcd MAIN.dat [PHASES MAIN.vcd SCHED.vcd MAIN.dat ...]
+//       One group of four a deck (the bench runs the phases as decks side by side). PHASES: the phases the deck
+//       reads with their duties, "1:46,2:48,..." (percent, for the labels; every duty used in a figure is
+//       measured). For each listed phase k:
 //       - the reading: stread sampled 5 ns after the step request that leaves phase k (stph must show k then),
-//         in half ladder steps r -> 40% + r/2 * 20%/31 of vdd; the pass bit pass_bits[k] at the run's end;
+//         in half ladder steps r -> 40% + r/2 * 20%/31 of vdd; the pass bit pass_bits[k] at the deck's end;
 //       - the duty presented: v(smp) (the rcavg input) at its vdd/2 crossings, whole periods from 100 ns before
 //         the phase's first compare (st_clk rising) to its last compare;
 //       - the settling: the mean of v(avg) over the 10 ns before the first compare and over the 10 ns before the
 //         step that ends the phase, in % of vdd (stderr).
 //       duty_read_error_pct = max over the phases of 46% to 54% of |reading - duty|; band_ok = 1 when the pass bit
 //       is 1 at every duty from 47% to 53% and 0 at every duty up to 45% and from 55% up. 46% and 54% are the
-//       band's ends, which the controller passes within half a ladder step: they count for the error only. At
-//       least one phase must lie inside the band and one on each side of it.
-//       The run must match the schedule (the same phase changes, to 1 ps), make one step request per phase and the
-//       last, and give every phase 10 compares (5 with swap 0, 5 with swap 1).
+//       band's ends, which the controller passes within half a ladder step: they count for the error only. The
+//       decks together must read at least one phase inside the band and one on each side of it.
+//       Each deck must match its schedule (the same phase changes, to 1 ps), make one step request per phase and
+//       the last, and give every phase 10 compares (5 with swap 0, 5 with swap 1).
 // Exits non-zero, with no figure, when anything is missing or does not match.
 #include "wave.hpp"
 
@@ -147,8 +149,8 @@ struct Schedule {
 Schedule schedule(const Vcd& v) {
     Schedule s;
     s.phase = v.bus(PHASE);
-    if (s.phase.empty() || s.phase.front().first != 0 || s.phase.front().second != 0)
-        throw std::runtime_error("the stand-in's phase does not start at 0");
+    if (s.phase.empty() || s.phase.front().first != 0)
+        throw std::runtime_error("the stand-in's phase has no value at t = 0");
     for (const auto& [t, val] : v["drun"])
         if (val == '0' && t > 0) { s.end = t; break; }
     if (s.end < 0) throw std::runtime_error("run never fell: the sweep did not reach its last phase");
@@ -157,47 +159,55 @@ Schedule schedule(const Vcd& v) {
 
 void print_schedule(const std::string& path) {
     const Schedule s = schedule(read_vcd(path));
-    for (size_t i = 1; i < s.phase.size(); ++i) std::printf("phase %.12e %d\n", s.phase[i].first, s.phase[i].second);
+    for (size_t i = 0; i < s.phase.size(); ++i) std::printf("phase %.12e %d\n", s.phase[i].first, s.phase[i].second);
     std::printf("end %.12e\n", s.end);
 }
 
 double reading_pct(int r) { return 40.0 + r * 10.0 / 31.0; }
 
-void measure(const std::string& main_vcd, const std::string& sched_vcd, const std::string& dat, double vdd,
-             const std::string& phases_arg) {
-    // presented phases and their nominal duties
+// The figures' inputs, phase by phase, over every deck.
+struct Tally {
+    double worst = 0;
+    bool band = true;
+    int inside = 0, below = 0, above = 0, in_error = 0;
+};
+
+std::vector<std::pair<int, double>> phase_list(const std::string& phases_arg) {
     std::vector<std::pair<int, double>> phases;
-    {
-        std::istringstream ps(phases_arg);
-        std::string item;
-        while (std::getline(ps, item, ',')) {
-            const size_t c = item.find(':');
-            if (c == std::string::npos) throw std::runtime_error("bad phase list item " + item);
-            size_t u1 = 0, u2 = 0;
-            const int k = std::stoi(item.substr(0, c), &u1);
-            const double d = std::stod(item.substr(c + 1), &u2);
-            if (u1 != c || u2 != item.size() - c - 1 || k < 0 || k > 7) throw std::runtime_error("bad item " + item);
-            phases.push_back({k, d});
-        }
-        if (phases.empty()) throw std::runtime_error("no phases listed");
+    std::istringstream ps(phases_arg);
+    std::string item;
+    while (std::getline(ps, item, ',')) {
+        const size_t c = item.find(':');
+        if (c == std::string::npos) throw std::runtime_error("bad phase list item " + item);
+        size_t u1 = 0, u2 = 0;
+        const int k = std::stoi(item.substr(0, c), &u1);
+        const double d = std::stod(item.substr(c + 1), &u2);
+        if (u1 != c || u2 != item.size() - c - 1 || k < 0 || k > 7) throw std::runtime_error("bad item " + item);
+        phases.push_back({k, d});
     }
+    if (phases.empty()) throw std::runtime_error("no phases listed");
+    return phases;
+}
+
+// One deck: its listed phases read, checked against its schedule, added to the tally.
+void measure_deck(const std::string& phases_arg, const std::string& main_vcd, const std::string& sched_vcd,
+                  const std::string& dat, double vdd, Tally& tally) {
+    const auto phases = phase_list(phases_arg);
     const Vcd v = read_vcd(main_vcd);
     const Schedule plan = schedule(read_vcd(sched_vcd)), got = schedule(v);
-    if (plan.phase.size() != got.phase.size()) throw std::runtime_error("the run's phase changes differ from the schedule's");
+    if (plan.phase.size() != got.phase.size())
+        throw std::runtime_error(main_vcd + ": the run's phase changes differ from the schedule's");
     for (size_t i = 0; i < plan.phase.size(); ++i)
         if (plan.phase[i].second != got.phase[i].second || std::fabs(plan.phase[i].first - got.phase[i].first) > 1e-12)
-            throw std::runtime_error("phase change " + std::to_string(i) + " differs from the schedule");
-    if (std::fabs(plan.end - got.end) > 1e-12) throw std::runtime_error("run fell at another time than scheduled");
+            throw std::runtime_error(main_vcd + ": phase change " + std::to_string(i) + " differs from the schedule");
+    if (std::fabs(plan.end - got.end) > 1e-12) throw std::runtime_error(main_vcd + ": run fell at another time than scheduled");
 
     const Waves w = read_wrdata(dat);
     const auto steps = v.rises("dstep");
     const auto clks = v.rises("dst_clk");
     // phase k is presented from its change to the next; its step is the first request after its change
-    double worst = 0;
-    bool band = true;
-    int inside = 0, below = 0, above = 0, in_error = 0;
     for (const auto& [k, nominal] : phases) {
-        size_t i = 1;
+        size_t i = 0;
         while (i < got.phase.size() && got.phase[i].second != k) ++i;
         if (i + 1 >= got.phase.size()) throw std::runtime_error("phase " + std::to_string(k) + " was not presented");
         const double t0 = got.phase[i].first, t1 = got.phase[i + 1].first;
@@ -231,21 +241,26 @@ void measure(const std::string& main_vcd, const std::string& sched_vcd, const st
         const double duty = high / (up.back() - up.front()) * 100;
         const double read = reading_pct(r);
         const double err = std::fabs(read - duty);
-        if (nominal >= 46 && nominal <= 54) worst = std::max(worst, err), ++in_error;
+        if (nominal >= 46 && nominal <= 54) tally.worst = std::max(tally.worst, err), ++tally.in_error;
         const double avg0 = mean(w.t, w["v(avg)"], cmp.front() - 10e-9, cmp.front()) / vdd * 100;
         const double avg1 = mean(w.t, w["v(avg)"], tstep - 10e-9, tstep) / vdd * 100;
-        if (nominal >= 47 && nominal <= 53) ++inside, band = band && pass;
-        if (nominal <= 45) ++below, band = band && !pass;
-        if (nominal >= 55) ++above, band = band && !pass;
+        if (nominal >= 47 && nominal <= 53) ++tally.inside, tally.band = tally.band && pass;
+        if (nominal <= 45) ++tally.below, tally.band = tally.band && !pass;
+        if (nominal >= 55) ++tally.above, tally.band = tally.band && !pass;
         std::fprintf(stderr,
                      "selftest: phase %d (%.1f%%): duty measured %.4f%%, reading %d = %.4f%% (error %.4f%%), %s; "
                      "rcavg %.4f%% before the first compare, %.4f%% before the step\n",
                      k, nominal, duty, r, read, err, pass ? "pass" : "fail", avg0, avg1);
     }
-    if (!inside || !below || !above || !in_error)
+}
+
+void measure(double vdd, int argc, char** argv) {
+    Tally tally;
+    for (int i = 0; i + 3 < argc; i += 4) measure_deck(argv[i], argv[i + 1], argv[i + 2], argv[i + 3], vdd, tally);
+    if (!tally.inside || !tally.below || !tally.above || !tally.in_error)
         throw std::runtime_error("the phases do not cover the band's inside, both sides and its reading error");
-    print_figure("duty_read_error_pct", worst);
-    print_figure("band_ok", band ? 1 : 0);
+    print_figure("duty_read_error_pct", tally.worst);
+    print_figure("band_ok", tally.band ? 1 : 0);
 }
 
 double number(const char* s) {
@@ -262,11 +277,11 @@ int main(int argc, char** argv) {
         const std::string mode = argc > 1 ? argv[1] : "";
         if (mode == "schedule" && argc == 3) {
             print_schedule(argv[2]);
-        } else if (mode == "measure" && argc == 7) {
-            measure(argv[2], argv[3], argv[4], number(argv[5]), argv[6]);
+        } else if (mode == "measure" && argc >= 7 && (argc - 3) % 4 == 0) {
+            measure(number(argv[2]), argc - 3, argv + 3);
         } else {
             std::fprintf(stderr, "usage: selftest schedule SCHED.vcd\n"
-                                 "       selftest measure MAIN.vcd SCHED.vcd MAIN.dat VDD PHASES\n");
+                                 "       selftest measure VDD PHASES MAIN.vcd SCHED.vcd MAIN.dat [PHASES MAIN.vcd ...]\n");
             return 2;
         }
     } catch (const std::exception& e) {

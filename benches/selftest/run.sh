@@ -4,18 +4,35 @@
 # benches/selftest/hesper_selftest_cosim.sv) on a 100 MHz clk_reg.
 #   The controller sweeps as on the chip: a step request, the wait, two binary searches. A selector stand-in of
 #   flops answers each step request (busy for 8 clk_reg cycles, the phase moving 6 cycles after the request) and
-#   phase k presents its own duty on clk_smp: 1: 46%, 2: 48%, 3: 50%, 4: 53%, 5: 54%, 6: 45%, 7: 55% (0, the
-#   start, and 8: 50%). When the phase reaches 8 (a fourth flop) the stand-in lowers run, which ends the sweep
-#   after seven readings.
+#   phase k presents its own duty on clk_smp: 1: 46%, 2: 48%, 3: 50%, 4: 53%, 5: 54%, 6: 45%, 7: 55% (0 and 8:
+#   50%). When the phase reaches the deck's end phase the stand-in lowers run, which ends the sweep.
+#   Two decks run side by side, one ngspice each (one deck of all seven phases would take about 29 minutes at tt,
+#   scaled from deck a's run):
+#   deck a starts at phase 0 and reads phases 1 to 4 (its end phase is 5); deck b has the stand-in's phase preset
+#   to 4 while reset is held (the flops' set inputs) and reads phases 5 to 7 (end phase 8). Each deck's controller
+#   starts from reset and a go, as on the chip; pass_bits and stread are indexed by the stand-in's phase.
 #   clk_smp (3.2 GHz) comes from an inverter pair of hesper_obuf's last-stage size into 15 fF, driven by a source
 #   whose width at mid-swing is the duty times the period, 15 ps edges. Its duty changes at the first period
 #   after each phase change. One source serves every phase (one set of breakpoints a period), so it is written
 #   from the phase changes of a first, digital-only run of the same controller and stand-in (the controller's
 #   timing does not depend on the comparator); the measure checks that the full run changed phase at the same
 #   times.
-#   rcavg starts at 50% of vdd (.ic, the start phase's duty); every later phase settles through the controller's
-#   own wait (32 clk_reg cycles), and the measure prints rcavg's output before the first and after the last
-#   compare of each phase.
+#   rcavg starts at 50% of vdd (.ic); every phase read settles through the controller's own wait (32 clk_reg
+#   cycles), and the measure prints rcavg's output before the first and after the last compare of each phase.
+#   The transient (largest step 10 ps, trap, from an operating point, xtrtol = 7): the control lines come from
+#   plain dac_bridges (0 to vdd, 15 ps edges) behind XSPICE inverters, into bench inverters (a dac_bridge ramps
+#   only from out_low up to out_high: with out_low = vdd and out_high = 0 its output jumped). A step-control
+#   source (vstep, on a resistor of its own) has a corner every 5 ps over the 150 ps after each clk_reg rising
+#   edge: every controller output changes, every bridge ramps and the comparator decides in that window, and its
+#   breakpoints keep the step there at 5 ps or less. Without it, 20, 10 and 5 ps largest steps stopped with
+#   "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt). Not yet cured: at ff
+#   both decks stop so in the first ramp (35.02 ns); a corner every 2 ps passes that ff slice, but then the tt
+#   run's deck a stopped at 2335 ns (on clk_smp's source).
+#   Step check (tt, both decks, corners every 5 ps: signoff's run at a 20 ps largest step, a scratch run of this
+#   script at 10 ps): at 20 ps phase 3 (50.23%) read 33 (50.65%) and at 10 ps 31 (50.00%); every other phase read
+#   the same code; rcavg before the first compare moved by at most 0.048% of vdd (phase 3) and the measured duties
+#   by at most 0.063%. The 10 ps step costs about the same time as 20 ps (deck a 1022 s against 1001 s): the
+#   source's corners and the bridges' ramps set the time points.
 # Prints duty_read_error_pct (worst |reading - duty measured at the rcavg input| over the phases of 46 to 54%)
 # and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,
 # read for the reading error only); each reading on stderr (meas/selftest.cpp).
@@ -41,109 +58,129 @@ for c in hesper_rcavg hesper_ladder hesper_stcmp; do
 done
 
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-PHASES="1:46,2:48,3:50,4:53,5:54,6:45,7:55"
+STEP=10p                         # largest transient step (the step check is in the header)
+# The decks: name, start phase, end phase, the phases read with their duties (%).
+DECKS="a:0:5:1:46,2:48,3:50,4:53 b:4:8:5:54,6:45,7:55"
 DUTY_OF_PHASE="0:50,1:46,2:48,3:50,4:53,5:54,6:45,7:55"
 
-# clk_reg and the static inputs: a d_source vector file. Columns: clk_reg rst_n go ready stph_we. Rising edges at
-# 5 + 10k ns; the others change at 10k ns (clock low). Reset is released at 10 ns, go is high for the edge at 35 ns.
+# clk_reg and the static inputs: a d_source vector file. Columns: clk_reg rst_n go ready stph_we preset. Rising
+# edges at 5 + 10k ns; the others change at 10k ns (clock low). Reset is released at 10 ns, go is high for the edge
+# at 35 ns; preset (the stand-in's start phase) is high while reset is held.
 awk 'BEGIN {
     for (k = 0; k < 600; k++) {
-        rst = (k >= 1); go = (k == 3)
-        printf "%.3fns 0s %ds %ds 1s 1s\n", 10 * k, rst, go
-        printf "%.3fns 1s %ds %ds 1s 1s\n", 10 * k + 5, rst, go
+        rst = (k >= 1); go = (k == 3); pre = (k == 0)
+        printf "%.3fns 0s %ds %ds 1s 1s %ds\n", 10 * k, rst, go, pre
+        printf "%.3fns 1s %ds %ds 1s 1s %ds\n", 10 * k + 5, rst, go, pre
     }
 }' > "$D/clkreg.txt"
 
-# The digital part of both decks: the controller, its inputs, and the selector stand-in. Every delay is set
-# (10 ps for the flops and gates, 1 ps in the controller). stph follows the phase (stph_we = 1), so stread shows
-# the reading of the phase being read; pass_bits keep every phase's result.
-cat > "$D/digital.inc" <<DIG
-Asrc [dclk drst_n dgo dready dwe] clkreg
+# digital_inc NAME START END: the digital part of deck NAME: the controller, its inputs, and the selector stand-in
+# starting at phase START and lowering run at phase END. Every delay is set (10 ps for the flops and gates, 1 ps
+# in the controller). stph follows the phase (stph_we = 1), so stread shows the reading of the phase being read;
+# pass_bits keep every phase's result.
+digital_inc() {
+    local name=$1 start=$2 end=$3 b
+    [ "$start" -ge 0 ] && [ "$start" -lt 8 ] && [ "$end" -gt "$start" ] && [ "$end" -le 8 ] \
+        || die "deck $name: bad start or end phase"
+    # the flops preset to the start phase; the end phase as a 4-input AND of the phase bits or their complements
+    local set=() endin=""
+    for b in 0 1 2; do if (( (start >> b) & 1 )); then set[$b]=dpre; else set[$b]=null; fi; done
+    for b in 3 2 1 0; do if (( (end >> b) & 1 )); then endin+=" dph$b"; else endin+=" dph${b}b"; fi; done
+    cat <<DIG
+Asrc [dclk drst_n dgo dready dwe dpre] clkreg
 .model clkreg d_source(input_file="$D/clkreg.txt")
 Ast [dclk drst_n dgo drun dready dbusy_in dph2 dph1 dph0 dcmp dwe dph2 dph1 dph0]
 + [dstep dst_en dst_swap dst_clk dl4 dl3 dl2 dl1 dl0 dbusy ddone dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 +  dstph2 dstph1 dstph0 dr5 dr4 dr3 dr2 dr1 dr0] selftest
 .model selftest d_cosim(simulation="$COSIM" delay=1p)
 * selector stand-in: the step request shifts through eight flops; busy while any holds it; the phase counts up
-* (toggle flops) when the request reaches the fifth
+* (toggle flops) when the request reaches the fifth; preset to phase $start while reset is held
 .model dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 .model tff d_tff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 .model and d_and(rise_delay=10p fall_delay=10p)
 .model or d_or(rise_delay=10p fall_delay=10p)
-.model nand d_nand(rise_delay=10p fall_delay=10p)
 $(for i in 1 2 3 4 5 6 7 8; do echo "As$i $([ $i = 1 ] && echo dstep || echo ds$((i - 1))) dclk null null ds$i ds${i}b dff"; done)
 Abusy [ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8] dbusy_in or
-Ab0 ds5 dclk null null dph0 dph0b tff
+Ab0 ds5 dclk ${set[0]} null dph0 dph0b tff
 At1 [ds5 dph0] dt1 and
-Ab1 dt1 dclk null null dph1 dph1b tff
+Ab1 dt1 dclk ${set[1]} null dph1 dph1b tff
 At2 [ds5 dph0 dph1] dt2 and
-Ab2 dt2 dclk null null dph2 dph2b tff
+Ab2 dt2 dclk ${set[2]} null dph2 dph2b tff
 At3 [ds5 dph0 dph1 dph2] dt3 and
 Ab3 dt3 dclk null null dph3 dph3b tff
-* run falls at phase 8 (dph3); the transient stops two clk_reg cycles later
-Arun dph3 drun inv
+* run falls at phase $end; the transient stops two clk_reg cycles later
+Aendp [$endin ] dendp and
+Arun dendp drun inv
 .model inv d_inverter(rise_delay=10p fall_delay=10p)
-Ae1 dph3 dclk null null de1 de1b dff
+Ae1 dendp dclk null null de1 de1b dff
 Ae2 de1 dclk null null dend dendb dff
 Aend [dend] [endv] dacp
 .model dacp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
 Rend endv 0 1meg
 DIG
+}
 
-# ---- 1. The digital run: the same controller and stand-in, the comparator input held at 0 (timing only).
-cat > "$D/sched_body.sp" <<DECK
-.include $D/digital.inc
+# ---- 1. The digital runs: the same controller and stand-in, the comparator input held at 0 (timing only); the
+# schedule of each deck's phase changes.
+for deck in $DECKS; do
+    IFS=: read -r name start end _ <<< "$deck"
+    digital_inc "$name" "$start" "$end" > "$D/digital_$name.inc"
+    cat > "$D/sched_${name}_body.sp" <<DECK
+.include $D/digital_$name.inc
 Vz z 0 0
 Acmp [z] [dcmp] adc
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 .control
 stop when v(endv) > 0.3
 tran 1n 8u 0 1n
-eprvcd dph2 dph1 dph0 drun dstep > $D/sched.vcd
+eprvcd dph2 dph1 dph0 drun dstep > $D/sched_$name.vcd
 echo hesper_done
 .endc
 .end
 DECK
-hesper_deck "$D/sched.sp" "$D/sched_body.sp"
-hesper_run "$D/sched.sp" stop-ok
-"$TOOL" schedule "$D/sched.vcd" > "$D/sched.txt" || die "no schedule from the digital run"
+    hesper_deck "$D/sched_$name.sp" "$D/sched_${name}_body.sp"
+    hesper_run "$D/sched_$name.sp" stop-ok
+    "$TOOL" schedule "$D/sched_$name.vcd" > "$D/sched_$name.txt" || die "no schedule from the digital run of deck $name"
+done
 
-# ---- 2. clk_smp's source from the schedule: a PWL, four points a period (rise from t0 + nT, 15 ps; fall from
-# t0 + nT + D*T, 15 ps), the duty of the phase that holds at the period's start; to the stop plus 40 ns. clk_reg's
-# period is 32 of clk_smp's, so the two clocks keep one phase: t0 = 80 ps keeps clk_smp's edges clear of the
-# controller's output edges (1-40 ps after a clk_reg edge).
-T=312.5e-12
-TEND=$(awk '$1 == "end" { printf "%.12e", $2 + 40e-9 }' "$D/sched.txt")
-[ -n "$TEND" ] || die "the schedule has no end"
-awk -v T=$T -v t0=80e-12 -v tend="$TEND" -v vdd="$VDD" -v map="$DUTY_OF_PHASE" '
-    BEGIN { n = split(map, m, ","); for (i = 1; i <= n; i++) { split(m[i], kv, ":"); duty[kv[1]] = kv[2] / 100 } }
-    $1 == "phase" { nc++; tc[nc] = $2; pc[nc] = $3 }
-    END {
-        ph = 0; j = 1; line = ""; cnt = 0
-        printf "vsmp s 0 pwl(\n+ 0 0\n"
-        for (p = 0; t0 + p * T < tend; p++) {
-            t = t0 + p * T
-            while (j <= nc && tc[j] <= t) { ph = pc[j]; j++ }
-            if (!(ph in duty)) { print "no duty for phase " ph > "/dev/stderr"; exit 1 }
-            d = duty[ph]
-            printf "+ %.12e 0 %.12e %s %.12e %s %.12e 0\n", t, t + 15e-12, vdd, t + d * T, vdd, t + d * T + 15e-12
-        }
+# main_body NAME: the full run of deck NAME, to its schedule's end plus 40 ns.
+main_body() {
+    local name=$1 tend
+    tend=$(awk '$1 == "end" { printf "%.12e", $2 + 40e-9 }' "$D/sched_$name.txt")
+    [ -n "$tend" ] || die "the schedule of deck $name has no end"
+    # clk_smp's source from the schedule: a PWL, four points a period (rise from t0 + nT, 15 ps; fall from
+    # t0 + nT + D*T, 15 ps), the duty of the phase that holds at the period's start. clk_reg's period is 32 of
+    # clk_smp's, so the two clocks keep one phase: t0 = 80 ps keeps clk_smp's edges clear of the controller's output
+    # edges (1-40 ps after a clk_reg edge).
+    awk -v T=312.5e-12 -v t0=80e-12 -v tend="$tend" -v vdd="$VDD" -v map="$DUTY_OF_PHASE" '
+        BEGIN { n = split(map, m, ","); for (i = 1; i <= n; i++) { split(m[i], kv, ":"); duty[kv[1]] = kv[2] / 100 } }
+        $1 == "phase" { nc++; tc[nc] = $2; pc[nc] = $3 }
+        END {
+            j = 1
+            printf "vsmp s 0 pwl(\n+ 0 0\n"
+            for (p = 0; t0 + p * T < tend; p++) {
+                t = t0 + p * T
+                while (j <= nc && tc[j] <= t) { ph = pc[j]; j++ }
+                if (!(ph in duty)) { print "no duty for phase " ph > "/dev/stderr"; exit 1 }
+                d = duty[ph]
+                printf "+ %.12e 0 %.12e %s %.12e %s %.12e 0\n", t, t + 15e-12, vdd, t + d * T, vdd, t + d * T + 15e-12
+            }
+            printf "+ )\n"
+        }' "$D/sched_$name.txt" > "$D/clksmp_$name.inc" || die "cannot write clk_smp's source for deck $name"
+    # the step-control source: a corner every 5 ps over the 150 ps after each clk_reg rising edge (5 + 10k ns)
+    awk -v tend="$tend" 'BEGIN {
+        printf "vstep stepctl 0 pwl(\n+ 0 0\n"
+        for (e = 5e-9; e < tend; e += 10e-9)
+            for (j = 0; j <= 30; j++) printf "+ %.6e %s\n", e + j * 5e-12, (j % 2 ? "1m" : "0")
         printf "+ )\n"
-    }' "$D/sched.txt" > "$D/clksmp.inc" || die "cannot write clk_smp's source"
-
-# ---- 3. The full run.
-cat > "$D/main_body.sp" <<DECK
-.include $D/digital.inc
-* Largest step 5 ps, trap, from an operating point with avg held at its .ic (no uic: started from all nodes at 0
-* V the clk_smp inverters stopped with "timestep too small" at 17 ps at a 20 ps step), trtol back at 7 (XSPICE
-* lowers it to 1) and each bridge output into 2 kOhm and 0.5 fF (a 1 ps pole): with the bridges driving the
-* inverters straight, 20 ps runs stopped in the first dac_bridge ramp where st_en rises (35 ns). With all three,
-* 20 ps runs still stop at 475 ns (also with 60 ps bridge edges) and 10 ps runs at 505 ns.
+    }' > "$D/stepctl_$name.inc"
+    cat <<DECK
+.include $D/digital_$name.inc
 vdd vdd 0 {vdd}
 vdg vdg 0 {vdd}
 vdb vdb 0 {vdd}
 * clk_smp: the source, then an inverter pair of hesper_obuf's last-stage size (32 p and 22 n fins) into 15 fF
-.include $D/clksmp.inc
+.include $D/clksmp_$name.inc
 xda s m vdb 0 bench_inv n=8 p=12
 xdb m smp vdb 0 bench_inv n=22 p=32
 csmp smp 0 15f
@@ -155,36 +192,55 @@ cwavg avg 0 {wire*cscale}
 cwtap tap 0 {wire*cscale}
 ccmp cmp 0 {1f*cscale}                 $ a logic input and its wire
 .ic v(avg)={0.5*vdd} v(xavg.mid)={0.5*vdd}
-* the controller's outputs drive the blocks through inverters on the logic's supply (each bridge gives the
-* complement)
-Actl [dst_en dl0 dl1 dl2 dl3 dl4 dst_swap dst_clk] [ennb t0nb t1nb t2nb t3nb t4nb swapnb clknb] dacn
-.model dacn dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=15p t_fall=15p)
-.subckt bridge_rc a y
-R1 a y 2k
-C1 y 0 0.5f
-.ends bridge_rc
-$(for s in en:en t0:t0 t1:t1 t2:t2 t3:t3 t4:t4 sw:swap ck:clk; do
-    echo "xr${s%%:*} ${s#*:}nb ${s#*:}n bridge_rc"
-    echo "xi${s%%:*} ${s#*:}n ${s#*:} vdg 0 bench_inv n=1 p=2"; done)
+* the controller's outputs drive the blocks through bench inverters on the logic's supply, each from a dac_bridge
+* (0 to vdd) behind an XSPICE inverter
+.model dinv d_inverter(rise_delay=10p fall_delay=10p)
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
+$(for s in st_en:en l0:t0 l1:t1 l2:t2 l3:t3 l4:t4 st_swap:swap st_clk:clk; do
+    echo "Ai${s#*:} d${s%%:*} d${s#*:}b dinv"
+    echo "Ab${s#*:} [d${s#*:}b] [${s#*:}n] dac"
+    echo "xi${s#*:} ${s#*:}n ${s#*:} vdg 0 bench_inv n=1 p=2"; done)
 Acmp [cmp] [dcmp] adc
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+* step control (no other connection)
+.include $D/stepctl_$name.inc
+rstep stepctl 0 1k
 .control
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(avg) v(endv)
 stop when v(endv) > 0.3
-tran 2p $TEND 0 5p
-wrdata $D/main.dat v(smp) v(avg)
-eprvcd dstep dst_clk dst_swap dst_en dl4 dl3 dl2 dl1 dl0 dcmp dph2 dph1 dph0 dstph2 dstph1 dstph0 dr5 dr4 dr3 dr2 dr1 dr0 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 drun dbusy ddone > $D/main.vcd
+tran 2p $tend 0 $STEP
+wrdata $D/main_$name.dat v(smp) v(avg)
+eprvcd dstep dst_clk dst_swap dst_en dl4 dl3 dl2 dl1 dl0 dcmp dph2 dph1 dph0 dstph2 dstph1 dstph0 dr5 dr4 dr3 dr2 dr1 dr0 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 drun dbusy ddone > $D/main_$name.vcd
 rusage totiter
 echo hesper_done
 .endc
 .end
 DECK
-hesper_deck "$D/main.sp" "$D/main_body.sp" benches/bench_inv.inc
-START=$(date +%s)
-hesper_run "$D/main.sp" stop-ok
-echo "selftest: the full run took $(( $(date +%s) - START )) s" >&2
+}
 
-"$TOOL" measure "$D/main.vcd" "$D/sched.vcd" "$D/main.dat" "$VDD" "$PHASES"
+# ---- 2. The full runs, side by side (one ngspice each); both logs are checked and both must end at their stop.
+run_deck() {   # run_deck NAME: writes the seconds it took
+    local start; start=$(date +%s)
+    hesper_run "$D/main_$1.sp" stop-ok
+    echo $(( $(date +%s) - start )) > "$D/main_$1.seconds"
+}
+PIDS=() ARGS=()
+for deck in $DECKS; do
+    IFS=: read -r name start end phases <<< "$deck"
+    main_body "$name" > "$D/main_${name}_body.sp"
+    hesper_deck "$D/main_$name.sp" "$D/main_${name}_body.sp" benches/bench_inv.inc
+    run_deck "$name" & PIDS+=($!)
+    ARGS+=("$phases" "$D/main_$name.vcd" "$D/sched_$name.vcd" "$D/main_$name.dat")
+done
+ok=1
+for p in "${PIDS[@]}"; do wait "$p" || ok=0; done
+[ $ok = 1 ] || die "a deck of the self-test bench failed (see main_a.log, main_b.log)"
+for deck in $DECKS; do
+    name=${deck%%:*}
+    echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s" >&2
+done
+
+"$TOOL" measure "$VDD" "${ARGS[@]}"
