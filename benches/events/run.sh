@@ -27,7 +27,11 @@
 # 3795 s. Figures as in CI-7 within 0.01 ps: min_pulse 154.10 ps, min_period 311.28 ps, phase difference 0.20 ps,
 # every ok flag 1. B1 sets the bench's time: about 182 ns of it is the way to lock from reset (the watchdog's start,
 # then the lock count), which any deck that starts locked pays again, so a further split shortens the longest deck
-# by about a tenth for some 200 ns more simulated in all.
+# by about a tenth for some 200 ns more simulated in all. Where the iterations go (scratch copies of these decks,
+# cut short, 00:45-01:24): in the first 100 ns B1 takes 174993 (162890 with deck A's pulse sources for the legs
+# instead of the gated B sources, 162867 with m1's bridge also removed); B2 cut at 58 and at 100 ns takes 99881
+# and 332720, so with the reference stopped (both legs at the common mode) a time point costs about 12.7
+# iterations against about 4 while it runs: B1's stopped tail (213-294 ns) holds about half of its iterations.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
