@@ -450,6 +450,16 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   222.11 ps after the re-enable. min_pulse 154.1 ps, min_period 311.28 ps. B1 294 ns in 2614 s, B2 302 ns in
   2247 s, side by side on a loaded machine: B1 comes near the 50 minutes a corner allowed; shortening it needs the
   watchdog's start (about 93 ns) or its 40-70 ns detection to change.
+- **XSPICE's trtol in the whole-DLL decks (decks A, B1, B2).** ngspice lowers trtol to 1 in any deck with A
+  devices, which was suspected of the decks' cost. With xtrtol = 7 (dll_tran in the shared deck cards), deck A
+  cut at 100 ns at tt took 163246 / 163253 iterations at xtrtol 1 / 7 with the same time points and edges within
+  0.002 ps, and the whole B1 832317 iterations against CI-7's 835601: the step is pinned at 2.5 ps, so the cost
+  is time points times Newton iterations. Where it sits: with the reference stopped (both legs at the common
+  mode) a time point takes about 12.7 iterations, against about 4 while the reference runs (B2 cut at 58 and
+  100 ns), so B1's stopped tail holds about half its iterations. Not cured yet; suspects are the self-biased
+  receiver at equal inputs and the idle bridges. Runs X-tt (loop and events at tt, commit 3096fd2, 23:30-00:44):
+  lock_error 0.657 ps, power 229.41 uW, step_diff 0.125%; min_pulse 154.10 ps, min_period 311.28 ps, phase diff
+  0.20 ps, every ok flag 1 (as CI-7); deck A 2817 s, B1 4196 s, B2 3795 s at load 15-20.
 
 ## Corner crossings (outside CI, signoff/crossings.toml)
 
