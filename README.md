@@ -52,7 +52,7 @@ runs E-, M- and D- below within 0.01 ps or 0.01%, and the ripple bench ran all f
 | spacing (mismatch bench, 30 seeds), ps | <= 6 | 3.68 | 4.08 | 3.38 | met (runs M-tt, M-ss, M-ff) |
 | duty_low / duty_high (duty bench), % | >= 46 / <= 54 | 49.42 / 49.76 | 48.58 / 49.12 | 49.00 / 49.98 | met (runs D-tt, D-ss, D-ff) |
 | ripple_jitter (ripple bench, worst of ph1, ph3, ph5, ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met (run CI-7, 2.5 ps step) |
-| selftest_read | <= 1.5 | | | | bench built, no run completed (pending) |
+| selftest_read (self-test bench), % | <= 1.5 | 0.282 | | | met at tt (run ST-tt); ss and ff no figure yet (pending) |
 | flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
 | random_jitter (stretch) | | | | | not built yet |
 
@@ -62,6 +62,8 @@ B2 (302 ns) side by side, B1 2614 / 2873 / 2667 s and B2 2247 / 2439 / 2347 s at
 Runs **M-**, **D-** and **R-** (tt, ss, ff): the mismatch, duty and ripple benches the same way, the same day, from
 commits d3a6c7e / e9da327, 43e2f39 and 6294303; the ripple bench then ran ph7 alone at ss and ff, at a 1 ps step.
 Runs **S-** (tt, ss, ff, base and doubled wires): the select bench on the selector of commit 99b3416, 17:56-18:06.
+Run **ST-tt**: the self-test bench (`signoff sim signoff/hesper.toml selftest --corner tt`) on commit f0daf04,
+2026-12-23 01:14-01:29 (two decks side by side, 878 / 677 s).
 The whole doubled-wire run (`make doubled`) has not been made yet; the selector and the line's lock band run with
 doubled wires in every run (rows select_doubled_*, line_doubled_*).
 

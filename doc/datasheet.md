@@ -161,6 +161,7 @@ LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the hea
 - The whole transistor loop deck costs about 26 minutes a corner on this machine and twice that on a slower one;
   the 30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
 - Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
-  self-test bench (its transient stops with "timestep too small"), and the whole doubled-wire run (`make doubled`).
+  self-test bench (complete at tt, 0.282% read error, run ST-tt; at ff its transient stops with "timestep too
+  small", ss has no figure yet), and the doubled-wire run (`make doubled`: run W-1, see doc/wire-doubling.md).
 - The sampler's aperture under mismatch (1.75-2.11 ps) misses its 1.0 ps budget: the pin drivers' mismatch
   changes the edges at the sampler's pins about as much as the sampler's own.

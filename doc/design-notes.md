@@ -366,6 +366,22 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   Found on the way: clk_smp from five switched pulse sources cost 88 time points a period, one PWL written from a
   digital-only run about 30. The duties 46 and 54% lie on the band's ends (the controller passes a reading within
   half a ladder step of them by its stated rule), so the band test presents 45 and 55% for its fail cases.
+- **The self-test bench's stops, second round: causes found, cured at tt.** (1) The control dac_bridges had
+  out_low = vdd and out_high = 0 for the complement; a dac_bridge ramps only from out_low up to out_high, so
+  those outputs jumped in one time step. (2) With true 15 ps ramps, the time step that lands on a ramp's end did
+  not converge at any size once the step before had crossed the bench inverter's switching point in one 4-8 ps
+  jump: a d_source, one dac_bridge, one bench inverter and the ladder's enable stop at 35.025 ns (tt, 20 ps
+  largest step), while a PWL of the same ramp runs; d_cosim is not the cause (a d_source stops the same way), and
+  gmin, rshunt, KLU, 100 ps bridge edges, 100 Ohm in series and the 2 kOhm / 0.5 fF filter don't help (the filter
+  makes it worse). Fix: plain bridges (0 to vdd) behind XSPICE inverters, no R-C on them, and a step-control PWL
+  source on its own resistor with a corner every 5 ps over the 150 ps after each clk_reg rise (every bridge ramp
+  and comparator decision falls there); two decks side by side (phases 1-4; 5-7 with the stand-in preset to
+  phase 4), each controller from reset; largest step 10 ps (at 20 ps phase 3 read 50.65% against 50.00%, its
+  duty lying within about 0.1% of a decision flip; every other phase read the same code). Run ST-tt (signoff sim
+  at tt, commit f0daf04, 01:14-01:29, decks 878 / 677 s): duty_read_error 0.282% (46.19% read 46.13, 48.15 read
+  48.06, 50.20 read 50.00, 53.20 read 53.23, 54.23 read 54.52), band_ok 1 (48, 50, 53% pass; 45, 54, 55% fail).
+  Open: at ff both decks stop at 35.02 ns (2 ps corners cure a 40 ns ff slice but stop tt at 2335 ns, "trouble
+  with node vsmp#branch"); ss ran to its end once, its figures lost; 10 ps not yet checked against 5 ps.
 
 ## The closed loop in transistors (deck A)
 
