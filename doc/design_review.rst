@@ -168,10 +168,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Self-test bench at ss and ff with 46, 48, 50, 53 and 54% duty; the blocks' smoke bench ``stblocks``
        (rows st_*).
      - CI-3: the self-test controller's 41 cases pass (reading error 0.271% against a half step of 0.323%);
-       stblocks rows met except st_rcavg (0.060% at ss with real edges, pending). The self-test bench is built
-       (benches/selftest) but has
-       not completed a run: its transient stops with "timestep too small" near a bridge event (pending:
-       selftest_read, selftest_band); the stopped tt run read 46.20% as 46.13% and 53.21% as 53.23%.
+       stblocks rows met except st_rcavg (0.060% at ss with real edges, pending). The self-test bench
+       (benches/selftest) completes at tt, run ST-tt: worst reading error 0.282% over 46-54% (row
+       selftest_read met), 48, 50 and 53% pass, 45, 54 and 55% fail (band_ok 1); at ff its transient stops with
+       "timestep too small" at 35 ns and ss has no figure yet (pending: selftest_read, selftest_band).
    * - R15
      - The sampler's offset in the loop is 2.4-3.1 ps, not the 0.05-0.09 ps of its own bench.
      - high: ff's locked error is 3.10 ps against 4 before mismatch and doubled wires.
@@ -219,7 +219,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        window: 24 clk_dll cycles from 8 after lock, with other errors, currents and steps placed just outside
        it).
      - Lock on 8 updates, a 24-cycle window, deck A stops itself 90 ns after lock. Run L-3: 272 ns, 1390-1488 s a
-       corner. CI-3: 39 minutes in all.
+       corner. CI-3: 39 minutes in all. Deck B split at the return into B1 and B2 side by side; in CI-7 B1 took
+       3447-3772 s a corner (over 50 minutes) and CI 85.3 minutes: with the reference stopped a time point takes
+       about 12.7 Newton iterations against 4 (runs X-tt), not cured yet (pending: events_bench_cost).
    * - R20
      - A delayed clear still cuts a clock that returns just before it.
      - high: a 42 ps pulse at clk_smp.
