@@ -10,6 +10,12 @@ Each run folder must hold report.json (with the spec check run) and spec/values.
 corner). The two runs must be of one commit: their report.json list the same inputs with the same hashes, each
 of them equal to the file at HEAD, the tracked files are unchanged from HEAD, and both reports were written
 after HEAD was committed. Otherwise the tool refuses and writes nothing. tools/plot_margins.py reads the same.
+
+A bench that failed or timed out in the whole doubled run may be run again alone, on the same tree, with
+`signoff sim signoff/hesper.toml BENCH -D wires=doubled --corner C --out DIR`; each --fill DIR then gives the
+values that the whole run lacks (never one that it has). Such a folder records no input hashes, so it is taken
+only if it was written after HEAD was committed, with the tracked files unchanged, and each of its benches ran
+with the doubled wire set (its command line ends in `doubled`); the table names each folder and what it gave.
 """
 import argparse
 import csv
@@ -151,11 +157,43 @@ def collect(rows, base_values, doubled_values):
     return entries
 
 
+def load_fill(folder, head_time):
+    """The values of one `signoff sim` folder of the doubled wire set, or Refused."""
+    values_path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(values_path):
+        raise Refused(f"{values_path} does not exist")
+    if os.path.getmtime(values_path) < head_time:
+        raise Refused(f"{values_path} is older than HEAD: run it again on this commit")
+    commands = [os.path.join(d, f) for d, _, files in os.walk(os.path.join(folder, "spec"))
+                for f in files if f == "command.log.cmd"]
+    if not commands:
+        raise Refused(f"{folder} holds no bench command line")
+    for path in commands:
+        with open(path) as stream:
+            words = stream.read().split()
+        if not words or words[-1] != "doubled":
+            raise Refused(f"{path}: the bench did not run with the doubled wire set")
+    values = {}
+    with open(values_path, newline="") as stream:
+        for line in csv.DictReader(stream):
+            try:
+                values[(line["row"], line["where"])] = float(line["value"])
+            except (TypeError, ValueError):
+                raise Refused(f"{values_path}: row {line.get('row')} at {line.get('where')} has no number")
+    return values
+
+
 def load(args):
     rows = load_rows(args.config)
     base = load_run(args.base, "hesper-base")
     doubled = load_run(args.doubled, "hesper-doubled")
     commit = same_commit(base, doubled)
+    head_time = int(git("show", "-s", "--format=%ct", "HEAD").decode().strip())
+    args.filled = []
+    for folder in args.fill:
+        extra = {key: value for key, value in load_fill(folder, head_time).items() if key not in doubled[1]}
+        doubled[1].update(extra)
+        args.filled.append((folder, sorted(extra)))
     return commit, base, doubled, collect(rows, base[1], doubled[1])
 
 
@@ -166,6 +204,8 @@ def cli(tool, description, default_out):
     parser.add_argument("--doubled", default="build/signoff/hesper-doubled")
     parser.add_argument("--config", default="signoff/hesper.toml")
     parser.add_argument("--out", default=default_out)
+    parser.add_argument("--fill", action="append", default=[],
+                        help="a signoff sim folder (doubled wires, same tree) for values the whole run lacks")
     args = parser.parse_args()
     try:
         return (args, *load(args))
@@ -177,7 +217,7 @@ def fmt(x):
     return "-" if x is None else f"{x:.4g}"
 
 
-def write_table(path, commit, base, doubled, entries):
+def write_table(path, commit, base, doubled, entries, filled=()):
     stamp = {p: datetime.datetime.fromtimestamp(os.path.getmtime(p), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
              for p in (base[2], doubled[2])}
     missed = [e for e in entries if e["m_doubled"] is not None and e["m_doubled"] < 0 and not e["spec"].get("stretch")]
@@ -191,6 +231,12 @@ def write_table(path, commit, base, doubled, entries):
         f"- Base run (wline = wsel = 0.15 fF): {base[2]}, verdict {base[0].get('verdict')}, written {stamp[base[2]]}",
         f"- Doubled run (wline = wsel = 0.30 fF, every other wire 0.15 fF): {doubled[2]}, verdict "
         f"{doubled[0].get('verdict')}, written {stamp[doubled[2]]}",
+    ]
+    for folder, keys in filled:
+        lines.append(f"- Filled from the bench run alone (`signoff sim ... -D wires=doubled`, same tree): {folder}, "
+                     f"written {datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(folder, 'spec', 'values.csv')), datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}: "
+                     + (", ".join(f"{r} at {w}" for r, w in keys) or "nothing that the whole run lacked"))
+    lines += [
         "",
         "Margin: how far the figure lies inside its limit, in the row's unit (negative: missed); move: the doubled",
         "figure less the base one. Rows marked stretch gate nothing. Each corner as signoff names it (with the",
@@ -222,7 +268,7 @@ def write_table(path, commit, base, doubled, entries):
 
 def main():
     args, commit, base, doubled, entries = cli("doubled_table", __doc__.splitlines()[0], "doc/wire-doubling.md")
-    missed, unmeasured = write_table(args.out, commit, base, doubled, entries)
+    missed, unmeasured = write_table(args.out, commit, base, doubled, entries, args.filled)
     print(f"doubled_table: {args.out}: {len(entries)} row-corners, {len(missed)} missed and {len(unmeasured)} "
           f"unmeasured with doubled wires")
 

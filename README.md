@@ -64,8 +64,16 @@ commits d3a6c7e / e9da327, 43e2f39 and 6294303; the ripple bench then ran ph7 al
 Runs **S-** (tt, ss, ff, base and doubled wires): the select bench on the selector of commit 99b3416, 17:56-18:06.
 Run **ST-tt**: the self-test bench (`signoff sim signoff/hesper.toml selftest --corner tt`) on commit f0daf04,
 2026-12-23 01:14-01:29 (two decks side by side, 878 / 677 s).
-The whole doubled-wire run (`make doubled`) has not been made yet; the selector and the line's lock band run with
-doubled wires in every run (rows select_doubled_*, line_doubled_*).
+Run **W-1**: `make doubled` on a clean clone of commit 07a900f (the circuits of today), 2026-12-22 23:24 to
+2026-12-23 02:26 beside another whole run, against that clone's base run CI-7: `doc/wire-doubling.md` and
+`doc/img/margins.png`. Of 290 row-corners, 9 miss with doubled wires, each of them missed with base wires too
+(deskew_duty, codestep_period, st_rcavg, line_doubled_ratio_high and line_doubled_duty at ff), and 125 have no
+doubled figure: the events bench at tt, ss and ff and the loop at tt and ff ran out of time on the loaded machine;
+the line, sampler, mismatch and duty benches gave none, and their logs were lost before they were read. Since
+then: the sampler bench with doubled wires stops at code (7,15) at tt ("resolve cycle did not change early": the
+line's delay at its longest code moves by up to 0.94 ps with the two-cycles-back pattern, so a resolve cycle lands
+on the flip's side it left), and the line bench needs 9.5 minutes at tt 125 C alone (each code held 4 periods).
+The selector and the line's lock band run with doubled wires in every run (rows select_doubled_*, line_doubled_*).
 
 The project's own rows (block budgets and design-review tests, `signoff/hesper.toml`) are met in CI-3 except
 those on `signoff/pending`: deskew_duty, line_duty, line_ratio_high, st_rcavg and codestep_period; of the rows
