@@ -16,7 +16,8 @@ whose loop deck starts from zero state with a supply ramp; **L-3** the loop benc
 (``signoff sim``) on a clean clone of commit d831918 (2026-12-22); **CI-3** ``.ci/run`` on a clean clone of commit
 075c5f0 (2026-12-22; its verdict FAIL came from two project rows not yet listed, now on the pending list; every
 figure quoted from it stands for the tree as it is); **CI-4** the same on commit 1615599, with coarse devices at
-62.5 nm, which failed in the sampler bench and was taken back. "Not run yet" means that no run of the test has been
+62.5 nm, which failed in the sampler bench and was taken back; **CI-9** the same on commit d9fd9df (2026-12-23), the
+whole run, every bench at tt, ss and ff. "Not run yet" means that no run of the test has been
 made. The measurement programs behind the benches' figures have their own tests on synthetic waveforms with known
 answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or CI-2.
 
@@ -169,9 +170,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        (rows st_*).
      - CI-3: the self-test controller's 41 cases pass (reading error 0.271% against a half step of 0.323%);
        stblocks rows met except st_rcavg (0.060% at ss with real edges, pending). The self-test bench
-       (benches/selftest) completes at tt, run ST-tt: worst reading error 0.282% over 46-54% (row
-       selftest_read met), 48, 50 and 53% pass, 45, 54 and 55% fail (band_ok 1); at ff its transient stops with
-       "timestep too small" at 35 ns and ss has no figure yet (pending: selftest_read, selftest_band).
+       (benches/selftest) completes at tt and ss, run CI-9: worst reading error 0.282% and 0.245% over the seven
+       duties, 48, 50 and 53% pass, 45, 54 and 55% fail (band_ok 1); at ff its transient stops with "timestep too
+       small" at 35 ns, so neither row has a figure (pending: selftest_read, selftest_band).
    * - R15
      - The sampler's offset in the loop is 2.4-3.1 ps, not the 0.05-0.09 ps of its own bench.
      - high: ff's locked error is 3.10 ps against 4 before mismatch and doubled wires.
@@ -221,7 +222,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Lock on 8 updates, a 24-cycle window, deck A stops itself 90 ns after lock. Run L-3: 272 ns, 1390-1488 s a
        corner. CI-3: 39 minutes in all. Deck B split at the return into B1 and B2 side by side; in CI-7 B1 took
        3447-3772 s a corner (over 50 minutes) and CI 85.3 minutes: with the reference stopped a time point takes
-       about 12.7 Newton iterations against 4 (runs X-tt), not cured yet (pending: events_bench_cost).
+       about 12.7 Newton iterations against 4 (runs X-tt), not cured yet (pending: events_bench_cost). CI-9: B1
+       4367 / 4749 / 4444 s, B2 3815 / 4033 / 3996 s, deck A 1709 / 1631 / 2472 s at tt / ss / ff, CI 104 minutes.
    * - R20
      - A delayed clear still cuts a clock that returns just before it.
      - high: a 42 ps pulse at clk_smp.

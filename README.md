@@ -20,39 +20,34 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure names the run that made it.
-Run **L-3**: the loop bench (`signoff sim signoff/hesper.toml loop --corner C`, tt, ss and ff side by side) on a
-clean clone of commit d831918, 2026-12-22. Run **CI-3**: `.ci/run` on a clean clone of commit 075c5f0 with an
-empty HOME, 2026-12-22, 39 minutes on 8 cores (deck A 1497 / 1399 / 1463 s at tt / ss / ff), 48 of 63 spec items met, both
-planted faults caught; its last line was `SIGNOFF FAIL`, because two project rows missed that were not yet on the
-pending list: the coarse/fine ratio (13.004 against 13 at ff -40 C) and rcavg's average with real edges. Both are
-now listed; the tree's circuits, benches and logic are those of CI-3. Run **CI-4** (commit 1615599, coarse devices
-at 62.5 nm to mend the ratio) failed in the sampler bench and that change was taken back (design notes). Run **CI-5**: `.ci/run` on a clean clone of commit 04ebb01 (this tree, empty HOME, 8
-cores): 41 minutes, last line `SIGNOFF OPEN`, exit 0, 48 of 63 spec items met with the same figures as CI-3, both
-planted faults caught, the measurement tests 209 passed, 0 failed. The table of CI-3 is
-`build/signoff/hesper-base/spec/table.md` in its clone. Run **CI-7**: `.ci/run` on a clean clone of commit 07a900f (empty HOME, 8
-cores), 2026-12-22: 5118 s (85.3 minutes, just over the 85-minute aim; deck B's B1 took 3553 / 3772 / 3447 s at
-tt / ss / ff beside every other bench), last line `SIGNOFF OPEN`, exit 0, 74 of 87 spec items met, both planted
-faults caught, the measurement tests 209 passed, 0 failed; its events, mismatch, duty and ripple figures equal the
-runs E-, M- and D- below within 0.01 ps or 0.01%, and the ripple bench ran all four selections at every corner.
+Run **CI-9**: `.ci/run` on a clean clone of commit d9fd9df with an empty HOME, 8 cores, 2026-12-23 03:07 to 04:50:
+6222 s (104 minutes, over the 85-minute aim: deck B's B1 took 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at
+tt / ss / ff, and the events bench at ff waited 14 minutes for a free slot), last line `SIGNOFF OPEN`, exit 0, 74 of
+87 spec items met, both planted faults caught, the measurement tests 209 passed, 0 failed. Its table is
+`build/signoff/hesper-base/spec/table.md` in that clone. Earlier runs: **CI-3** (commit 075c5f0, 39 minutes, before
+the events, mismatch, duty, ripple and self-test benches), **CI-4** (coarse devices at 62.5 nm: failed in the sampler
+bench, taken back, design notes), **CI-7** (commit 07a900f, 85.3 minutes, before the self-test bench; every figure of the rows both ran within
+0.2% of CI-9's but lock_error at ff, 0.345 ps against 0.329 ps; deck A changed between the two runs: xtrtol = 7
+for its XSPICE devices, and its reference source from benches/bench_ref.inc).
 
-| row | limit | tt | ss | ff | status (CI-3) |
+| row | limit | tt | ss | ff | status (CI-9) |
 |---|---|---|---|---|---|
-| range_short, line at (0,0), ps | <= 277.8 | 189.3 | 234.4 | 155.7 | met (worst at 125 C) |
-| range_long, line at (7,15), ps | >= 357.1 | 429.8 | 469.0 | 413.8 | met (worst at -40 C) |
-| band_overlap, % | >= 10 | 14.12 | 15.49 | 13.30 | met |
-| lock_error (lock_tt at tt), ps | <= 4 | 0.61 | 0.11 | 0.31 | met (L-3: 0.61 / 0.11 / 0.31) |
-| power, uW | <= 600 at tt | 229.0 | 168.2 | 335.9 | met |
+| range_short, line at (0,0), -40 / 125 C, ps | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.4 | 128.7 / 155.7 | met |
+| range_long, line at (7,15), -40 / 125 C, ps | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.6 | 413.8 / 533.7 | met |
+| band_overlap, least of -40 / 125 C, % | >= 10 | 14.12 | 15.49 | 13.30 | met |
+| lock_error (lock_tt at tt), ps | <= 4 | 0.66 | 0.05 | 0.33 | met |
+| power, uW | <= 600 at tt | 229.4 | 168.5 | 336.0 | met |
 | relock (model), ns | <= 400 | 162.3 | 164.8 | 162.0 | met |
 | model_step, % | <= 20 | 0.12 | 0.10 | 0.07 | met |
-| deskew_span, ps | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 | met (worst at -40 C) |
+| deskew_span, -40 / 125 C, ps | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 | met |
 | logic_failures / logic_cases | 0 / >= 10 | 0 / 185 | | | met; 5 listed misses (the locked mean within LSB/2, not LSB/4) |
 | cold_lock (stretch, model), ns | <= 1500 | 329.2 | 260.7 | 377.7 | met |
-| min_pulse (events bench, deck B), ps | >= 125 | 154.1 | 151.7 | 154.0 | met (runs E-tt, E-ss, E-ff) |
-| min_period (events bench, deck B), ps | >= 297 | 311.3 | 311.0 | 311.9 | met (runs E-tt, E-ss, E-ff) |
-| spacing (mismatch bench, 30 seeds), ps | <= 6 | 3.68 | 4.08 | 3.38 | met (runs M-tt, M-ss, M-ff) |
-| duty_low / duty_high (duty bench), % | >= 46 / <= 54 | 49.42 / 49.76 | 48.58 / 49.12 | 49.00 / 49.98 | met (runs D-tt, D-ss, D-ff) |
-| ripple_jitter (ripple bench, worst of ph1, ph3, ph5, ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met (run CI-7, 2.5 ps step) |
-| selftest_read (self-test bench), % | <= 1.5 | 0.282 | | | met at tt (run ST-tt); ss and ff no figure yet (pending) |
+| min_pulse (events bench, deck B), ps | >= 125 | 154.1 | 151.7 | 154.0 | met |
+| min_period (events bench, deck B), ps | >= 297 | 311.3 | 311.0 | 311.9 | met |
+| spacing (mismatch bench, 30 seeds), ps | <= 6 | 3.68 | 4.08 | 3.38 | met |
+| duty_low / duty_high (duty bench), % | >= 46 / <= 54 | 49.42 / 49.76 | 48.58 / 49.12 | 49.00 / 49.98 | met |
+| ripple_jitter (ripple bench, worst of ph1, ph3, ph5, ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met |
+| selftest_read (self-test bench), % | <= 1.5 | 0.282 | 0.245 | | met at tt and ss; ff stops (pending), so the row has no figure |
 | flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
 | random_jitter (stretch) | | | | | not built yet |
 
@@ -75,12 +70,12 @@ line's delay at its longest code moves by up to 0.94 ps with the two-cycles-back
 on the flip's side it left), and the line bench needs 9.5 minutes at tt 125 C alone (each code held 4 periods).
 The selector and the line's lock band run with doubled wires in every run (rows select_doubled_*, line_doubled_*).
 
-The project's own rows (block budgets and design-review tests, `signoff/hesper.toml`) are met in CI-3 except
-those on `signoff/pending`: deskew_duty, line_duty, line_ratio_high, st_rcavg and codestep_period; of the rows
-added since, the sampler's aperture under mismatch misses (1.75 / 2.11 / 1.87 ps against 1.0, runs M-tt/ss/ff),
-the line's lock band with doubled wires misses its ratio and duty share at ff, and the self-test rows have no
-figure yet (the deskew line's 15→16 step
-with 40 ps of logic skew shortens a period to 306.3 ps against T - 1 LSB = 309.5 ps).
+In CI-9 the 13 items not met are all on `signoff/pending`: five project rows missed since CI-3 (deskew_duty,
+line_duty, line_ratio_high, st_rcavg and codestep_period: the deskew line's 15→16 step with 40 ps of logic skew
+shortens a period to 306.2 ps against T - 1 LSB = 309.5 ps), the sampler's aperture under mismatch (1.75 / 2.11 /
+1.87 ps against 1.0), the line's lock band with doubled wires at ff (ratio 13.001 against 13, duty 0.90% against
+0.5%), the two self-test rows (no figure, since the bench stops at ff) and the three rows of the logic's flow (not
+built).
 
 ![lock transient](doc/img/lock_transient.png)
 

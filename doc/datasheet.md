@@ -112,16 +112,16 @@ corner unless said.
 
 ## Measured
 
-Runs **E-**, **M-**, **D-** and **R-** are the events, mismatch, duty and ripple benches' runs named in the
-README. Every other figure below is from run **CI-3** (`.ci/run` on a clean clone of commit 075c5f0, 2026-12-22, whose table is
-`build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run. Deck A is the whole transistor
-DLL (679 BSIM-CMG instances) with the logic in d_cosim, from codes preset about 15 ps long to the end of the
-locked window (in CI-3 with a two-step shift inside it; the shift is now in deck B).
+Every figure below is from run **CI-9** (`.ci/run` on a clean clone of commit d9fd9df, 2026-12-23, whose table is
+`build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run; runs **S-** are the select
+bench's, named in the README. Deck A is the whole transistor DLL (679 BSIM-CMG instances) with the logic in
+d_cosim, from codes preset about 15 ps long to the end of the locked window; deck B (the events bench) takes the
+same DLL through a two-step shift, the reference's loss and its return.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked error of the line end, abs(mean) over 24 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.61 | 0.11 | 0.31 |
-| analog power over the locked window (uW) | <= 600 at tt | 229.0 | 168.2 | 335.9 |
+| locked error of the line end, abs(mean) over 24 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.66 | 0.05 | 0.33 |
+| analog power over the locked window (uW) | <= 600 at tt | 229.4 | 168.5 | 336.0 |
 | lock, ns after reset (the start waits about 93 ns for the watchdog's "back") | | 189.2 | 186.8 | 191.7 |
 | model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 0.12 | 0.10 | 0.07 |
 | relock from held codes after a 100 ns loss, model (ns) | <= 400 | 162.3 | 164.8 | 162.0 |
@@ -136,19 +136,20 @@ locked window (in CI-3 with a two-step shift inside it; the shift is now in deck
 | sampler aperture offset with the real drivers, worst of three codes (ps) | <= 1.0 | 0.070 | 0.047 | 0.070 |
 | selector: worst abs(pb - pa - T/8) (ps), base / doubled wires (runs S-) | <= 6 | 2.58 / 2.56 | 3.55 / 3.54 | 2.06 / 2.01 |
 | selector: pb fall to pa switch / ring settled (ps), base wires (runs S-) | <= 70 / 120 | 31.2 / 53.5 | 44.8 / 71.8 | 23.1 / 42.5 |
-| events deck: shortest clk_smp pulse / period through shift, loss, return, relock (ps; runs E-) | >= 125 / 297 | 154.1 / 311.3 | 151.7 / 311.0 | 154.0 / 311.9 |
-| events deck: phase after re-enable minus before the loss (ps; runs E-) | within 1 LSB | 0.21 | 0.21 | 0.17 |
-| phase spacing under mismatch, worst of 30 seeds (ps; runs M-) | <= 6 | 3.68 | 4.08 | 3.38 |
-| sampler aperture under mismatch, abs(mean) + 3 sigma (ps; runs M-) | <= 1.0 | 1.75 | 2.11 | 1.87 |
-| receiver offset under mismatch, mean - 3 sigma (mV; runs M-) | >= 5 | 20.8 | 34.8 | 13.5 |
-| clk_smp duty, 8 selections x deskew 0 and 31 (%; runs D-) | 46 to 54 | 49.42-49.76 | 48.58-49.12 | 49.00-49.98 |
-| supply-ripple jitter, 10 mV p-p 100 MHz, worst of ph1/3/5/7 (ps) / DC sensitivity (ps/mV), run CI-7 | <= 12 / 0.8 | 4.82 / 0.50 | 6.80 / 0.71 | 2.79 / 0.34 |
+| events deck: shortest clk_smp pulse / period through shift, loss, return, relock (ps) | >= 125 / 297 | 154.1 / 311.3 | 151.7 / 311.0 | 154.0 / 311.9 |
+| events deck: phase after re-enable minus before the loss (ps) | within 1 LSB | 0.20 | 0.20 | 0.13 |
+| phase spacing under mismatch, worst of 30 seeds (ps) | <= 6 | 3.68 | 4.08 | 3.38 |
+| sampler aperture under mismatch, abs(mean) + 3 sigma (ps) | <= 1.0 | 1.75 | 2.11 | 1.87 |
+| receiver offset under mismatch, mean - 3 sigma (mV) | >= 5 | 20.8 | 34.8 | 13.5 |
+| clk_smp duty, 8 selections x deskew 0 and 31 (%) | 46 to 54 | 49.42-49.76 | 48.58-49.12 | 49.00-49.98 |
+| supply-ripple jitter, 10 mV p-p 100 MHz, worst of ph1/3/5/7 (ps) / DC sensitivity (ps/mV) | <= 12 / 0.8 | 4.82 / 0.50 | 6.80 / 0.71 | 2.79 / 0.34 |
 | deskew span, -40 / 125 C (ps) | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 |
 | deskew duty error, -40 / 125 C (%) | <= 0.4 | 0.34 / 0.21 | 0.26 / 0.41 | 0.48 / 0.49 |
 | line duty shift, -40 / 125 C (%) | <= 0.5 | 0.97 / 0.93 | 0.73 / 1.45 | 1.40 / 0.87 |
 | gate: shortest pulse (ps) / clear in a high phase leaves the pulse whole | >= 125 / 1 | 157.8 / 1 | 157.8 / 1 | 157.7 / 1 |
 | clk_smp 20-80% edge into 15 fF (ps) | <= 15 | 9.17 | 12.88 | 6.69 |
-| code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.3 / 148.5 | 306.3 / 147.3 | 306.7 / 150.6 |
+| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.282 / 1 | 0.245 / 1 | stops (below) |
+| code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.4 / 147.6 | 306.2 / 146.4 | 306.8 / 151.5 |
 
 The logic bench (Verilator, one run): 185 cases, 0 failures, 5 listed misses (the locked mean within
 LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the heartbeat's last toggle.
@@ -158,10 +159,12 @@ LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the hea
 - The locked mean lies within LSB/2 of the sampler's threshold, not LSB/4: five logic-bench cases that ask for
   LSB/4 stay listed misses.
 - A reference cut off in mid-high passes one short pulse (above).
-- The whole transistor loop deck costs about 26 minutes a corner on this machine and twice that on a slower one;
-  the 30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
+- The whole transistor decks are slow: in run CI-9, beside every other bench on 8 cores, deck A took 28 / 27 / 41
+  minutes at tt / ss / ff and deck B's longer half 73 / 79 / 74 minutes, and the whole of CI 104 minutes; the
+  30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
 - Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
-  self-test bench (complete at tt, 0.282% read error, run ST-tt; at ff its transient stops with "timestep too
-  small", ss has no figure yet), and the doubled-wire run (`make doubled`: run W-1, see doc/wire-doubling.md).
+  self-test bench (complete at tt and ss; at ff its transient stops with "timestep too small" at 35 ns) and the
+  doubled-wire table (`make doubled`, doc/wire-doubling.md: run W-1, with 125 of 290 row-corners lacking a doubled
+  figure).
 - The sampler's aperture under mismatch (1.75-2.11 ps) misses its 1.0 ps budget: the pin drivers' mismatch
   changes the edges at the sampler's pins about as much as the sampler's own.

@@ -381,7 +381,9 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   at tt, commit f0daf04, 01:14-01:29, decks 878 / 677 s): duty_read_error 0.282% (46.19% read 46.13, 48.15 read
   48.06, 50.20 read 50.00, 53.20 read 53.23, 54.23 read 54.52), band_ok 1 (48, 50, 53% pass; 45, 54, 55% fail).
   Open: at ff both decks stop at 35.02 ns (2 ps corners cure a 40 ns ff slice but stop tt at 2335 ns, "trouble
-  with node vsmp#branch"); ss ran to its end once, its figures lost; 10 ps not yet checked against 5 ps.
+  with node vsmp#branch"); 10 ps not yet checked against 5 ps. Run CI-9 (commit d9fd9df, beside every other
+  bench): tt as ST-tt (decks 1432 / 1161 s); ss complete, decks 1392 / 1154 s, duty_read_error 0.245% (46.27% read
+  46.13, 48.27 read 48.06, 50.24 read 50.00, 53.26 read 53.23, 54.27 read 54.52), band_ok 1; ff stops as before.
 
 ## The closed loop in transistors (deck A)
 
@@ -476,6 +478,13 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   receiver at equal inputs and the idle bridges. Runs X-tt (loop and events at tt, commit 3096fd2, 23:30-00:44):
   lock_error 0.657 ps, power 229.41 uW, step_diff 0.125%; min_pulse 154.10 ps, min_period 311.28 ps, phase diff
   0.20 ps, every ok flag 1 (as CI-7); deck A 2817 s, B1 4196 s, B2 3795 s at load 15-20.
+- **CI's length.** Run CI-9 (commit d9fd9df, 2026-12-23, every bench side by side on 8 cores, load 10-14) took
+  104 minutes: B1 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at tt / ss / ff, deck A 1709 / 1631 / 2472 s,
+  the self-test bench's decks 1432 / 1161 s (tt) and 1392 / 1154 s (ss). signoff starts the benches in the order
+  of their rows, the specification's first: the line's six runs and the loop at tt and ss fill the eight slots,
+  the events bench at tt and ss starts 10 minutes in, and at ff 24 minutes in, behind the mismatch bench; it ended
+  last, 9 minutes after every other bench. In CI-7 (85.3 minutes) the self-test bench, with its earlier bridges,
+  gave no figure at any corner; its two decks now run to their end at tt and ss, about 85 CPU-minutes more. Not cut yet (pending: events_bench_cost, loop_bench_cost).
 
 ## Corner crossings (outside CI, signoff/crossings.toml)
 
@@ -548,6 +557,31 @@ Second round (22-23 December 2026, 23:26-00:22 UTC, commits 6189cfe to ed5ce4b, 
 - **Mended: ladder_off_ua at xs_cold (4.93e-5 uA, 49 pA) was not judged**: signoff takes a figure under about
   1e-3 of its limit for one lacking its unit's prefix (printing it in nA keeps the ratio). The figure is right;
   the stblocks bench entry lists it in `as_printed`, and at xs_cold the row is now judged and met.
+
+## Wire doubling (make doubled)
+
+On ASAP7 nothing analog is drawn, so the wire loads stand where a layout would: every local net carries 0.15 fF
+(times the corner's C scale), and `make doubled` reruns every bench with the line's and the selector's wires at
+0.30 fF (spice/hesper_wires_doubled.inc), then writes doc/wire-doubling.md and doc/img/margins.png against the
+base run of the same commit.
+
+- **Run W-1** (commit 07a900f, 2026-12-22 23:24 to 2026-12-23 02:26, beside another whole run on the machine):
+  290 row-corners, 9 missed with doubled wires, each missed with base wires too; 125 had no doubled figure: the
+  events bench at every corner and the loop at every corner (tt and ff ran out of time on the loaded machine), and
+  the line, sampler, mismatch and duty benches, whose logs were lost before they were read. The loop at tt run
+  again alone gave lock_error 0.984 ps, power 234.83 uW and model_step 0.2413% (base run CI-7: 0.656 ps, 229.4 uW,
+  0.125%).
+- **The line bench with doubled wires** at tt (signoff sim, 2026-12-23, alone on the machine): 9.5 minutes at
+  125 C with each code held 4 periods; delay at (0,0) 164.25 / 198.71 ps and at (7,15) 437.6 / 571.9 ps at -40 /
+  125 C (base 156.5 / 189.3 and 429.8 / 562.8), duty shift 1.03 / 0.83% (base 0.97 / 0.93%; row line_duty missed
+  either way). The bench's time-out went from 20 to 30 minutes.
+- **The sampler bench with doubled wires stops at code (7,15)** (tt, signoff sim, 2026-12-23): "resolve cycle did
+  not change early". The fine sweep there flips at -0.07 ps of pin skew; but the d side (the driver cell and the
+  line at its longest code, 491 ps, more than 1.5 periods) moves its delay with the pattern of the cycles before:
+  the two resolve cycles scheduled at the same skew (1 ps early of the flip) landed at -0.889 ps and +0.047 ps at
+  the pins, so the second stayed on the late side, and the sampler kept its decision, as it should. Every cycle of
+  that sweep was decided by the side of its pin skew. The bench's resolve schedule takes a skew to land where it
+  is scheduled; not mended (it would need resolve cycles placed by the measured skews, or more overdrive).
 
 ## The model (model/, benches/model/)
 
