@@ -171,7 +171,8 @@ def load_fill(folder, head_time):
     for path in commands:
         with open(path) as stream:
             words = stream.read().split()
-        if not words or words[-1] != "doubled":
+        # the command line is recorded as `cd ROOT && bash -e -o pipefail -c 'COMMAND'`: its last word ends in a quote
+        if not words or words[-1].strip("'\"") != "doubled":
             raise Refused(f"{path}: the bench did not run with the doubled wire set")
     values = {}
     with open(values_path, newline="") as stream:

@@ -59,15 +59,23 @@ commits d3a6c7e / e9da327, 43e2f39 and 6294303; the ripple bench then ran ph7 al
 Runs **S-** (tt, ss, ff, base and doubled wires): the select bench on the selector of commit 99b3416, 17:56-18:06.
 Run **ST-tt**: the self-test bench (`signoff sim signoff/hesper.toml selftest --corner tt`) on commit f0daf04,
 2026-12-23 01:14-01:29 (two decks side by side, 878 / 677 s).
-Run **W-1**: `make doubled` on a clean clone of commit 07a900f (the circuits of today), 2026-12-22 23:24 to
-2026-12-23 02:26 beside another whole run, against that clone's base run CI-7: `doc/wire-doubling.md` and
-`doc/img/margins.png`. Of 290 row-corners, 9 miss with doubled wires, each of them missed with base wires too
-(deskew_duty, codestep_period, st_rcavg, line_doubled_ratio_high and line_doubled_duty at ff), and 125 have no
-doubled figure: the events bench at tt, ss and ff and the loop at tt and ff ran out of time on the loaded machine;
-the line, sampler, mismatch and duty benches gave none, and their logs were lost before they were read. Since
-then: the sampler bench with doubled wires stops at code (7,15) at tt ("resolve cycle did not change early": the
-line's delay at its longest code moves by up to 0.94 ps with the two-cycles-back pattern, so a resolve cycle lands
-on the flip's side it left), and the line bench needs 9.5 minutes at tt 125 C alone (each code held 4 periods).
+Run **W-2**: `make doubled` in the clone of CI-9 (commit d9fd9df) right after it, 2026-12-23 04:50 to 06:20 (89
+minutes alone on the machine), against CI-9 as its base run; the sampler bench at ss and ff and the mismatch bench
+at tt and ss then ran alone on the same tree (`signoff sim ... -D wires=doubled`) and fill the rows whose run at
+another corner failed: `doc/wire-doubling.md` and `doc/img/margins.png`. Of 290 row-corners, 19 miss with doubled
+wires, 18 of them missed with base wires too (deskew_duty, codestep_period, st_rcavg, line_ratio_high at ff -40 C,
+line_duty at every corner, mismatch_aperture at tt and ss, line_doubled_ratio_high and line_doubled_duty at ff), and
+one is new: line_ratio_high at ff 125 C, 12.9955 to 13.0029 against 13; 30
+have no doubled figure: the rows not built (flow, random_jitter) and the self-test rows (none with base wires
+either), and three bench runs that stopped with doubled wires: two on the bench's own terms, the events bench at ff (the
+loop locked, dithering between (4,14) and (4,15), the band below the preset (5,2) at about the same delay, and B1 stops the
+reference only on the preset code) and the sampler bench at tt (a resolve cycle at code (7,15), design notes), and
+one not analysed yet, the mismatch bench at ff (seed 14: "the sweeps disagree on the side of the flip"). The events bench at tt and ss printed min_pulse
+153.8 / 149.9 ps and min_period 311.3 / 311.0 ps with every event flag 1, outside the table since a row takes
+its corners together. The margins that move most: the line's shortest delay at ss 125 C, 234.4 to 249.7 ps
+against the 250 ps budget (row line_budget_short, 0.3 ps left; range_short keeps 28 ps); the selector's switch
+44.8 to 58.1 ps (<= 70) and ring 71.8 to 89.4 ps (<= 120) at ss; lock_error 0.66 / 0.05 / 0.33 to 0.98 / 0.44 /
+0.95 ps (<= 4). Run W-1 (commit 07a900f, beside another whole run) left 125 row-corners without a doubled figure.
 The selector and the line's lock band run with doubled wires in every run (rows select_doubled_*, line_doubled_*).
 
 In CI-9 the 13 items not met are all on `signoff/pending`: five project rows missed since CI-3 (deskew_duty,

@@ -164,7 +164,9 @@ LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the hea
   30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
 - Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
   self-test bench (complete at tt and ss; at ff its transient stops with "timestep too small" at 35 ns) and the
-  doubled-wire table (`make doubled`, doc/wire-doubling.md: run W-1, with 125 of 290 row-corners lacking a doubled
-  figure).
+  doubled-wire table (`make doubled`, doc/wire-doubling.md: run W-2; 24 of its 290 row-corners lack a doubled
+  figure, where the events bench at ff, the sampler bench at tt and the mismatch bench at ff stopped).
+- With the line's and the selector's wires doubled (run W-2) the line's shortest delay at ss 125 C comes to 249.7 ps
+  against its 250 ps budget, and the coarse unit at ff 125 C to 13.003 fine LSBs against 13.
 - The sampler's aperture under mismatch (1.75-2.11 ps) misses its 1.0 ps budget: the pin drivers' mismatch
   changes the edges at the sampler's pins about as much as the sampler's own.

@@ -582,6 +582,25 @@ base run of the same commit.
   the pins, so the second stayed on the late side, and the sampler kept its decision, as it should. Every cycle of
   that sweep was decided by the side of its pin skew. The bench's resolve schedule takes a skew to land where it
   is scheduled; not mended (it would need resolve cycles placed by the measured skews, or more overdrive).
+- **Run W-2** (make doubled on commit d9fd9df right after its CI-9, 2026-12-23 04:50-06:20, alone on the machine;
+  the sampler bench at ss and ff and the mismatch bench at tt and ss then alone on the same tree, filling rows whose
+  run at another corner failed): 290 row-corners, 19 missed with doubled wires, one of them new (line_ratio_high at
+  ff 125 C, 13.0029 against 13; base 12.9955); 24 without a doubled figure. The margins that move most: the line's
+  shortest delay at ss 125 C from 234.4 to 249.7 ps against the 250 ps budget (0.3 ps left), the selector's switch
+  at ss from 44.8 to 58.1 ps (<= 70) and its ring from 71.8 to 89.4 ps (<= 120), the codestep pulse at ss from
+  146.4 to 142.3 ps, lock_error from 0.66 / 0.05 / 0.33 to 0.98 / 0.44 / 0.95 ps, deck A's lock at ff from 191.7 to
+  226.7 ns, the ripple bench's DC sensitivity at ss from 0.71 to 0.75 ps/mV (<= 0.8). The sampler bench at ss and
+  ff: 0.086 and 0.094 ps (base 0.047, 0.070).
+- **The events bench at ff with doubled wires never stopped the reference.** The preset is the code nearest T by
+  the run's own line fit, (5,2); the loop locked at 215 ns and dithered between (4,14) and (4,15), the top of the
+  band below at about the same delay (the coarse bands overlap), and B1's master stops the reference only at a
+  clk_dll fall whose code is the preset, so that B2, run side by side, can start from the same code. B1 ran to its
+  420 ns end and the measure failed ("the reference never stopped"). At tt and ss the bench completed: min_pulse
+  153.8 / 149.9 ps, min_period 311.3 / 311.0 ps, every event flag 1 (B1 4116 / 4312 s, B2 3532 / 3797 s). Not
+  mended: the preset would have to be a code the loop holds, which B2 cannot learn from B1 while both run.
+- **The mismatch bench at ff with doubled wires** stopped at seed 14: "the sweeps disagree on the side of the
+  flip" (a second sampler sweep, moved 1.6 ps further to the side the first pointed to, pointed back). Seeds 1-13 had given spacing up to 2.77 ps and flips from -1.58 to +0.89 ps. Not analysed yet. At tt and
+  ss: spacing 3.61 / 4.15 ps, aperture 1.75 / 2.13 ps (base 1.75 / 2.11), the receiver's offset margin unchanged.
 
 ## The model (model/, benches/model/)
 
