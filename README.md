@@ -109,6 +109,10 @@ built).
 - Tests: `make test` builds, checks the locked files, runs the logic bench, the model comparison's tests and the
   measurement programs' tests (`N passed, N failed`), then `signoff run signoff/hesper.toml` whole, and prints
   `signoff/pending`. `.ci/run` installs what it needs and calls it.
+- Wire doubling: after `make test` on the same tree, `make doubled` runs every bench again with the line's and the
+  selector's wire loads doubled (about as long as CI) and writes `doc/wire-doubling.md` and `doc/img/margins.png`
+  (matplotlib); a bench that stopped may be run again alone and given to `tools/doubled_table.py` and
+  `tools/plot_margins.py` as `--fill DIR` (see their heads).
 
 ## Layout of the project
 
