@@ -485,6 +485,13 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   the events bench at tt and ss starts 10 minutes in, and at ff 24 minutes in, behind the mismatch bench; it ended
   last, 9 minutes after every other bench. In CI-7 (85.3 minutes) the self-test bench, with its earlier bridges,
   gave no figure at any corner; its two decks now run to their end at tt and ss, about 85 CPU-minutes more. Not cut yet (pending: events_bench_cost, loop_bench_cost).
+- **The receiver at equal inputs is not what makes the stopped reference costly.** Deck B2 of CI-9's tt run, cut
+  at 58 and at 100 ns (scratch copies run alone, 2026-12-23): 99881 iterations over 24236 points to 58 ns (4.1 a
+  point, the reference running) and 332720 over 42541 to 100 ns, so the stop from 58.7 ns takes 12.7 iterations a
+  point, as in runs X-tt. With both legs held 60 mV apart through the stop (refp at vdd/2 - 30 mV, refn at vdd/2 +
+  30 mV, the receiver's output then firmly low) the same window took 266533 iterations over 18364 points, 14.5 a
+  point: no better. Left as suspects: the logic's bridges and the bench master's XSPICE parts, which keep running
+  off m1 while the legs are stopped, and the divider's stopped dynamic nodes.
 
 ## Corner crossings (outside CI, signoff/crossings.toml)
 
