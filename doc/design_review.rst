@@ -224,6 +224,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        3447-3772 s a corner (over 50 minutes) and CI 85.3 minutes: with the reference stopped a time point takes
        about 12.7 Newton iterations against 4 (runs X-tt), not cured yet (pending: events_bench_cost). CI-9: B1
        4367 / 4749 / 4444 s, B2 3815 / 4033 / 3996 s, deck A 1709 / 1631 / 2472 s at tt / ss / ff, CI 104 minutes.
+       The receiver at equal inputs is not the stop's cost: with both legs held 60 mV apart the stop took 14.5
+       iterations a point against 12.7 (B2 cut at 58 and 100 ns, scratch copies of CI-9's tt deck).
    * - R20
      - A delayed clear still cuts a clock that returns just before it.
      - high: a 42 ps pulse at clk_smp.
