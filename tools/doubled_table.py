@@ -62,6 +62,18 @@ def load_rows(config):
     return rows
 
 
+def read_values(values_path):
+    """A run's spec/values.csv as {(row, where): figure}, or Refused at a line without a number."""
+    values = {}
+    with open(values_path, newline="") as stream:
+        for line in csv.DictReader(stream):
+            try:
+                values[(line["row"], line["where"])] = float(line["value"])
+            except (TypeError, ValueError):
+                raise Refused(f"{values_path}: row {line.get('row')} at {line.get('where')} has no number")
+    return values
+
+
 def load_run(folder, expected_name):
     """(report, values) of one run: values maps (row, where) to the figure."""
     report_path = os.path.join(folder, "report.json")
@@ -77,15 +89,7 @@ def load_run(folder, expected_name):
         raise Refused(f"{report_path}: the spec check was not run")
     if not report.get("inputs"):
         raise Refused(f"{report_path} lists no inputs, so its sources can't be matched to a commit")
-    values = {}
-    with open(values_path, newline="") as stream:
-        for line in csv.DictReader(stream):
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise Refused(f"{values_path}: row {line.get('row')} at {line.get('where')} has no number")
-            values[(line["row"], line["where"])] = value
-    return report, values, report_path
+    return report, read_values(values_path), report_path
 
 
 def same_commit(base, doubled):
@@ -174,14 +178,7 @@ def load_fill(folder, head_time):
         # the command line is recorded as `cd ROOT && bash -e -o pipefail -c 'COMMAND'`: its last word ends in a quote
         if not words or words[-1].strip("'\"") != "doubled":
             raise Refused(f"{path}: the bench did not run with the doubled wire set")
-    values = {}
-    with open(values_path, newline="") as stream:
-        for line in csv.DictReader(stream):
-            try:
-                values[(line["row"], line["where"])] = float(line["value"])
-            except (TypeError, ValueError):
-                raise Refused(f"{values_path}: row {line.get('row')} at {line.get('where')} has no number")
-    return values
+    return read_values(values_path)
 
 
 def load(args):
