@@ -26,7 +26,7 @@ tt / ss / ff, and the events bench at ff waited 14 minutes for a free slot), las
 87 spec items met, both planted faults caught, the measurement tests 209 passed, 0 failed. Its table is
 `build/signoff/hesper-base/spec/table.md` in that clone. Earlier runs: **CI-3** (commit 075c5f0, 39 minutes, before
 the events, mismatch, duty, ripple and self-test benches), **CI-4** (coarse devices at 62.5 nm: failed in the sampler
-bench, taken back, design notes), **CI-7** (commit 07a900f, 85.3 minutes, before the self-test bench; every figure of the rows both ran within
+bench, taken back, design notes), **CI-7** (commit 07a900f, 85.3 minutes, its self-test bench with earlier bridges giving no figure; every figure of the rows both ran within
 0.2% of CI-9's but lock_error at ff, 0.345 ps against 0.329 ps; deck A changed between the two runs: xtrtol = 7
 for its XSPICE devices, and its reference source from benches/bench_ref.inc).
 
