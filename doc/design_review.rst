@@ -72,7 +72,7 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Logic bench with a stop (100 ns since R21): lock low until requalified, out_en after lock
        (``loss_and_relock``, ``relock_time``, ``write_waits_while_stopped``); deck B the same in transistors.
      - Logic bench, CI-3: the outage cases (out_en before gate_clr, lock low until requalified, out_en after
-       lock, codes and X held) pass. Deck B, events bench (deck B, runs of the events issue at tt, ss, ff): lock low from the loss's detection (59 ns after the
+       lock, codes and X held) pass. Deck B, events bench (deck B, runs E-tt, E-ss, E-ff of the README): lock low from the loss's detection (59 ns after the
        stop) to the re-enable, out_en only after lock requalified (rows events_lock, events_out_en met at every
        corner).
    * - R5
@@ -147,7 +147,7 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - A per-block sensitivity budget summing to ≤ 0.8 ps/mV at ss; an RC supply filter where needed; the ripple
        bench at the longest deskew code.
      - A DC sensitivity deck; the ripple bench at ss, ph7, deskew 31.
-     - Ripple bench (runs of the events issue): jitter 4.80 ps at tt (worst of ph1, ph3, ph5, ph7), 6.82 ps at
+     - Ripple bench (runs R- of the README): jitter 4.80 ps at tt (worst of ph1, ph3, ph5, ph7), 6.82 ps at
        ss and 2.89 ps at ff (ph7 alone); DC sensitivity 0.50 / 0.71 / 0.30 ps/mV; no receiver edge in 100 ns with
        the reference lost. No supply filter needed.
    * - R13

@@ -145,7 +145,7 @@ each block came from this cost.
   with `uic`, a 50 ps supply ramp and the reset held.
 
 - **With the wire loads doubled, pb came late** (pb - pa - T/8 = 6.6 ps against 6 at ss; select bench with doubled
-  wires, this issue's scratch run). An enabled input gate's hold pair hung its middle node on the gate output only
+  wires, a scratch run of 2026-12-22). An enabled input gate's hold pair hung its middle node on the gate output only
   when the input served pb, never when it served pa, and that node's wire load doubles with the selector's. Fix: a
   mirrored second hold pair on each input, so both cases carry one middle node: 3.54 ps at ss doubled, 3.55 ps at ss
   with base wires (5.12 before). Cost: 16 instances (psel 104 against its budget of 80).
@@ -316,7 +316,7 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
 hesper_top in transistors with the logic's outputs as ideal sources, codes held at the run's own lock code,
 deskew 31, 10 mV p-p of 100 MHz on vdd. Time interval error = each clk_smp edge against the ideal period grid,
 less the ripple-free run's error for the same slot of the divider cycle; the ripple-free run's own peak-to-peak,
-0.02 to 0.07 ps, is the method's floor. Runs of this issue: tt (ph1, ph3, ph5, ph7), ss and ff (ph7 alone):
+0.02 to 0.07 ps, is the method's floor. Runs R- (README): tt (ph1, ph3, ph5, ph7), ss and ff (ph7 alone):
 jitter 4.80 / 6.82 / 2.89 ps, worst at ph7 on falling edges; DC sensitivity 0.50 / 0.71 / 0.30 ps/mV. At ss the
 line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.07, the receiver 0.04 rising and
 0.14 falling, the rest under 0.05 each: the path stays under the 0.8 ps/mV budget with no supply filter.
@@ -497,7 +497,7 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
 
 The specification's ranges allow corners that tt, ss and ff don't cross. Each block's shortest bench ran once at
 four crossings (`signoff sim signoff/crossings.toml BENCH --corner X`, one ngspice at a time, 22 December 2026,
-17:15-19:31 UTC, from commit 7df31d5 to e35f2e6 while the benches of this issue were committed; the select runs
+17:15-19:31 UTC, from commit 7df31d5 to e35f2e6 while the events, mismatch, duty, ripple and self-test benches were committed; the select runs
 used the selector from before its doubled-wire fix; a second round follows the table):
 
 | crossing | devices | vdd | temp | R and C |
@@ -529,7 +529,7 @@ Every other row met (line delay_min 131-234 ps, delay_max 416-621 ps, overlap at
 48.6 ps; receiver offset 35.1 / 64.3 / 63.3 / 41.5 mV; cold_lock 263.5-377.7 ns; codestep pulse >= 148.7 ps). The
 deskew_duty, line_duty, line_ratio_high, st_rcavg and codestep_period misses are the open misses of the signoff
 corners, a little worse at the crossings. Not run: codestep at xf_hot and xs_light, the line's second temperature
-end at xf_hot, xs_light and xf_heavy, the loop and the benches of this issue. Three failures are new, none mended
+end at xf_hot, xs_light and xf_heavy, the loop and the events, mismatch, duty, ripple and self-test benches. Three failures are new, none mended
 yet at the time (the receiver's stays pending):
 - **The receiver's duty at xs_cold is 3.545%** (53.5% high, against 1%). From the inner nodes: o1 rises 15.4 ps
   after the input's crossing but falls 22.3 ps after; the NAND's x rises 11.7 ps after o1 falls but falls 7.4 ps
