@@ -22,9 +22,9 @@ clean:
 # Deck A of the whole transistor DLL at the typical corner (26 minutes on one core of this machine, twice that on a
 # slower one), then the lock-transient plot from that run's waveforms.
 LOOP_RUN := $(BUILD)/signoff/hesper.sim.loop/spec/loop/tt
-loop: all
+loop: all plot-deps
 	signoff sim signoff/hesper.toml loop --corner tt
-	python3 tools/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png
+	$(PLOT_PYTHON) tools/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png
 
 # The tests: the project's copies of the locked files, the logic bench alone (its cases, quickly), then the
 # whole sign-off, whose last line is its verdict (only SIGNOFF PASS is signed off), and the pending list.
@@ -123,9 +123,17 @@ $(BUILD)/model/compare_test: model/compare_test.cpp model/compare.hpp model/bloc
 model-test: $(BUILD)/model/compare_test
 	$(BUILD)/model/compare_test
 
-model-run: model
+model-run: model plot-deps
 	$(BUILD)/model/hesper_model demo model/fits/tt.txt $(BUILD)/model/demo_tt.txt
-	python3 tools/plot_model.py $(BUILD)/model/demo_tt.txt doc/img/model_lock.png
+	$(PLOT_PYTHON) tools/plot_model.py $(BUILD)/model/demo_tt.txt doc/img/model_lock.png
+
+# The plots: Debian's Python with Debian's matplotlib, installed here when it is missing (a new machine has none).
+PLOT_PYTHON ?= /usr/bin/python3
+.PHONY: plot-deps
+plot-deps:
+	@$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }
+	@$(PLOT_PYTHON) -c 'import matplotlib' || { echo "no matplotlib for $(PLOT_PYTHON)"; exit 1; }
 
 # ---- The self-test bench's controller for d_cosim (build/cosim/hesper_selftest_cosim.so): hesper_selftest alone in
 # its vector wrapper (benches/selftest/hesper_selftest_cosim.sv), built by vlnggen in its own folder. It follows the
@@ -152,6 +160,6 @@ $(ST_COSIM): benches/selftest/hesper_selftest_cosim.sv rtl/hesper_selftest.sv $(
 # base run of the same commit (build/signoff/hesper-base, from `signoff run signoff/hesper.toml`). The table and
 # the plot are made whatever the run's verdict; the target then fails as the run did.
 .PHONY: doubled
-doubled:
+doubled: plot-deps
 	signoff run signoff/hesper.toml -D wires=doubled; rc=$$?; \
-	    python3 tools/doubled_table.py && python3 tools/plot_margins.py && exit $$rc
+	    $(PLOT_PYTHON) tools/doubled_table.py && $(PLOT_PYTHON) tools/plot_margins.py && exit $$rc

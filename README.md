@@ -97,7 +97,8 @@ built).
   is its verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that failed is on the
   pending list, `signoff/pending`).
 - ngspice-45 with the BSIM-CMG OSDI model of the ASAP7 kit ($PDK_ROOT), Verilator 5.046, Icarus Verilog
-  (`iverilog -g2012`, the reset test), g++ (C++17), make, python3 (matplotlib only for the plots).
+  (`iverilog -g2012`, the reset test), g++ (C++17), make, python3; the plots use Debian's python3 with
+  python3-matplotlib, which the plotting targets (`make model-run` among them) install with apt-get when it is missing.
 
 ## Commands
 
