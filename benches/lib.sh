@@ -88,3 +88,48 @@ hesper_tool() {
     [ -x "$MEAS/$1" ] || die "measurement $1 is not built: run make"
     echo "$MEAS/$1"
 }
+
+# code_src C F: the line's code bits c0 c1 c2 f0 f1 f2 f3 as DC sources on nets c0i .. f3i (ideal, on the logic's
+# quiet supply).
+code_src() {
+    local c=$1 f=$2 b
+    for b in 0 1 2; do echo "Vc$b c${b}i 0 {$(( (c >> b) & 1 ))*vdd}"; done
+    for b in 0 1 2 3; do echo "Vf$b f${b}i 0 {$(( (f >> b) & 1 ))*vdd}"; done
+}
+
+# idle_inv NAME IN OUT NFIN_N NFIN_P FLAVOUR L: an idle inverter as a gate load (drawn with its own output, so that
+# its gate sees the Miller charge of a real one)
+idle_inv() {
+    echo "N${1}n $3 $2 0 0 nmos_$6 nfin=$4 l=$7"
+    echo "N${1}p $3 $2 vdd vdd pmos_$6 nfin=$5 l=$7"
+}
+
+# rx_chatter_circuit C F: the receiver and the input buffer with their real loads, every block on vdd with 10 mV
+# p-p of 100 MHz: the reference legs enter at refp_s and refn_s (the caller's sources) through 50 ohm and the pin's
+# 2 fF; the receiver drives ck (its wire, the input buffer, the divider's clock); the input buffer, at code (C,F)
+# from ideal bits through 1 kohm, drives ph0 with its wire and ph0's loads in hesper_top: a selector input
+# (hesper_pleg), cell 1's input and the sampler's clk (idle inverters of their input devices). Needs
+# benches/line/taps.inc (hesper_pleg). Nets: ck, ph0.
+rx_chatter_circuit() {
+    echo "Vdd vdd 0 sin({vdd} 5m 100meg)"
+    code_src "$1" "$2"
+    local n
+    for n in c0 c1 c2 f0 f1 f2 f3; do echo "R$n ${n}i $n 1k"; done
+    cat <<'DECK'
+Rsp refp_s refp {50*rscale}
+Rsn refn_s refn {50*rscale}
+Cpp refp 0 {2f*cscale}
+Cpn refn 0 {2f*cscale}
+XRX refp refn vdd ck vdd 0 hesper_rx
+Cwck ck 0 {wline*cscale}
+XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
+Cwp0 ph0 0 {wline*cscale}
+Cwl1 l1 0 {wline*cscale}
+XPL ph0 vdd 0 hesper_pleg
+XDIV ck vdd dll vdd 0 hesper_div8
+Cwdl dll 0 {wire*cscale}
+DECK
+    # cell 1's first inverter (hesper_dcell's input devices) and the sampler's clk input
+    idle_inv Lc ph0 l1 4 4 slvt 30n
+    idle_inv Ls ph0 l1 10 6 lvt 21n
+}

@@ -1,15 +1,16 @@
 // ripple: figures of the ripple bench (benches/ripple/run.sh), clk_smp of hesper_top with codes held.
 //
-//   ripple jitter RIPPLED WINDOWS FREE WINDOWS VDD T_PS
-//     Each WINDOWS line: first and last reference period of a window, the selection (0..7). Both runs visit the
-//     same selections; the rippled run's windows are longer. In every window the ring must hold its selection
-//     (s[k] high, the others low) and clk_smp must give one rising and one falling edge a period. An edge of
-//     reference period n has the error e(n) = t(n) - n T against the ideal period grid; the ripple-free run gives
-//     e_free for each period of the divider's cycle (n mod 8, where the deck's edges repeat). The time interval
-//     error is e(n) - e_free(n mod 8), and its peak to peak over the window, rising and falling edges apart, is
-//     the selection's jitter. Prints jitter_pp_ps (the worst selection) and jitter_worst_sel; each selection's
-//     figures, the rippled run's own error against the grid, its period and the ripple-free run's own
-//     peak-to-peak error (the floor of the method) go to stderr.
+//   ripple jitter VDD T_PS RIPPLED WINDOWS FREE WINDOWS [RIPPLED WINDOWS FREE WINDOWS ...]
+//     One group of four a pair of decks, a rippled run and its ripple-free twin. Each WINDOWS line: first and last
+//     reference period of a window, the selection (0..7). Both runs of a group visit the same selections; the
+//     rippled run's windows are longer. In every window the ring must hold its selection (s[k] high, the others
+//     low) and clk_smp must give one rising and one falling edge a period. An edge of reference period n has the
+//     error e(n) = t(n) - n T against the ideal period grid; the ripple-free run gives e_free for each period of
+//     the divider's cycle (n mod 8, where the deck's edges repeat). The time interval error is
+//     e(n) - e_free(n mod 8), and its peak to peak over the window, rising and falling edges apart, is the
+//     selection's jitter. Prints jitter_pp_ph<k>_ps for each selection, jitter_pp_ps (the worst over every group)
+//     and jitter_worst_sel; each selection's figures, the rippled run's own error against the grid, its period and
+//     the ripple-free run's own peak-to-peak error (the floor of the method) go to stderr.
 //
 //   ripple dc FREE PLATEAUS VDD T_PS
 //     PLATEAUS lines: name (nom, lo, hi), first and last reference period, supply offset in mV. At ph7, each
@@ -20,7 +21,7 @@
 //     halves (nom to lo, nom to hi); each block's table goes to stderr.
 //
 //   ripple chatter WAVES T_LOSS WINDOW VDD
-//     WAVES holds ck, ph0 and clk_smp. T_LOSS is the reference's last falling crossing; the legs then sit at the
+//     WAVES holds ck and ph0. T_LOSS is the reference's last falling crossing; the legs then sit at the
 //     common mode. Counts the crossings of vdd/2 at ck and at ph0 in [T_LOSS, T_LOSS + WINDOW], less the one
 //     falling edge each that the last reference cycle owes (the first crossing, if it falls within half a period).
 //     Both nets must have run before the loss and end low. Prints rx_chatter_edges (the larger count).
@@ -90,17 +91,16 @@ std::map<long, double> edge_errors(const Waves& w, double level, int dir, long a
     return e;
 }
 
-int jitter(char** argv) {
-    const Waves rip = read_wrdata(argv[2]), fre = read_wrdata(argv[4]);
-    const auto wr = read_windows(argv[3]), wf = read_windows(argv[5]);
-    const double vdd = std::atof(argv[6]), T = std::atof(argv[7]) * 1e-12;
-    if (!(vdd > 0.5 && vdd < 1.0) || !(T > 2e-10 && T < 4e-10)) throw std::runtime_error("bad VDD or T_PS");
+// One group: the selections' jitter into figs (selection -> peak to peak, s).
+void jitter_group(const char* rip_path, const char* rwin_path, const char* free_path, const char* fwin_path,
+                  double vdd, double T, std::map<int, double>& figs) {
+    const Waves rip = read_wrdata(rip_path), fre = read_wrdata(free_path);
+    const auto wr = read_windows(rwin_path), wf = read_windows(fwin_path);
     if (wr.size() != wf.size()) throw std::runtime_error("the two runs have different numbers of windows");
-    double worst = -1;
-    int worst_sel = -1;
     for (size_t i = 0; i < wr.size(); ++i) {
         const Window &r = wr[i], &f = wf[i];
         if (r.sel != f.sel) throw std::runtime_error("the two runs visit different selections");
+        if (figs.count(r.sel)) throw std::runtime_error("selection " + std::to_string(r.sel) + " is measured twice");
         if ((f.b - f.a + 1) % 8) throw std::runtime_error("a ripple-free window is not whole divider cycles");
         check_selection(rip, r.sel, r.a * T, (r.b + 1) * T, vdd);
         check_selection(fre, f.sel, f.a * T, (f.b + 1) * T, vdd);
@@ -146,10 +146,22 @@ int jitter(char** argv) {
                          pmin * 1e12, pmax * 1e12, (fmax - fmin) * 1e12);
             sel_pp = std::max(sel_pp, pp);
         }
-        print_figure("jitter_pp_ph" + std::to_string(r.sel) + "_ps", sel_pp * 1e12);
-        if (sel_pp > worst) {
-            worst = sel_pp;
-            worst_sel = r.sel;
+        figs[r.sel] = sel_pp;
+    }
+}
+
+int jitter(int argc, char** argv) {
+    const double vdd = std::atof(argv[2]), T = std::atof(argv[3]) * 1e-12;
+    if (!(vdd > 0.5 && vdd < 1.0) || !(T > 2e-10 && T < 4e-10)) throw std::runtime_error("bad VDD or T_PS");
+    std::map<int, double> figs;
+    for (int g = 4; g + 3 < argc; g += 4) jitter_group(argv[g], argv[g + 1], argv[g + 2], argv[g + 3], vdd, T, figs);
+    double worst = -1;
+    int worst_sel = -1;
+    for (auto [sel, pp] : figs) {
+        print_figure("jitter_pp_ph" + std::to_string(sel) + "_ps", pp * 1e12);
+        if (pp > worst) {
+            worst = pp;
+            worst_sel = sel;
         }
     }
     print_figure("jitter_pp_ps", worst * 1e12);
@@ -249,7 +261,7 @@ int chatter(char** argv) {
     if (w.t.back() < t_loss + win) throw std::runtime_error("the run ends before the window does");
     const double T_half = 156e-12;
     long worst = 0;
-    for (const char* net : {"v(xdll.ck)", "v(xdll.ph0)"}) {
+    for (const char* net : {"v(ck)", "v(ph0)"}) {
         if (crossings(w, net, vdd / 2, +1, 0, t_loss).size() < 4)
             throw std::runtime_error(std::string(net) + " did not run before the reference was lost");
         auto xs = crossings(w, net, vdd / 2, 0, t_loss, t_loss + win);
@@ -266,8 +278,6 @@ int chatter(char** argv) {
                      "the last cycle's fall\n", net, (long)xs.size(), win * 1e9, n);
         worst = std::max(worst, n);
     }
-    const long nclk = (long)crossings(w, "v(clk_smp)", vdd / 2, 0, t_loss + 2e-9, t_loss + win).size();
-    std::fprintf(stderr, "ripple chatter: clk_smp: %ld crossings from 2 ns after the loss\n", nclk);
     print_figure("rx_chatter_edges", (double)worst);
     return 0;
 }
@@ -277,10 +287,10 @@ int chatter(char** argv) {
 int main(int argc, char** argv) {
     try {
         const std::string mode = argc > 1 ? argv[1] : "";
-        if (mode == "jitter" && argc == 8) return jitter(argv);
+        if (mode == "jitter" && argc >= 8 && (argc - 4) % 4 == 0) return jitter(argc, argv);
         if (mode == "dc" && argc == 6) return dc(argv);
         if (mode == "chatter" && argc == 6) return chatter(argv);
-        throw std::runtime_error("usage: ripple jitter RIPPLED WINDOWS FREE WINDOWS VDD T_PS | "
+        throw std::runtime_error("usage: ripple jitter VDD T_PS RIPPLED WINDOWS FREE WINDOWS [...] | "
                                  "ripple dc FREE PLATEAUS VDD T_PS | ripple chatter WAVES T_LOSS WINDOW VDD");
     } catch (const std::exception& e) {
         std::cerr << "ripple: " << e.what() << "\n";

@@ -45,20 +45,6 @@ mm_deck() {
     hesper_run "$dir/$name.sp"
 }
 
-# code_src C F: the code bits c0 c1 c2 f0 f1 f2 f3 as DC sources on nets c0i .. f3i
-code_src() {
-    local c=$1 f=$2 b
-    for b in 0 1 2; do echo "Vc$b c${b}i 0 {$(( (c >> b) & 1 ))*vdd}"; done
-    for b in 0 1 2 3; do echo "Vf$b f${b}i 0 {$(( (f >> b) & 1 ))*vdd}"; done
-}
-
-# idle_inv NAME IN OUT NFIN_N NFIN_P FLAVOUR L: an idle inverter as a gate load (drawn with its own output, so that
-# its gate sees the Miller charge of a real one)
-idle_inv() {
-    echo "N${1}n $3 $2 0 0 nmos_$6 nfin=$4 l=$7"
-    echo "N${1}p $3 $2 vdd vdd pmos_$6 nfin=$5 l=$7"
-}
-
 # deck_end TRAN WRDATA: a deck's transient (KLU), its waveforms and the end marker
 deck_end() {
     printf '.option klu\n.control\n%s\nset wr_singlescale\nset wr_vecnames\nwrdata %s\necho hesper_done\n.endc\n.end\n' "$1" "$2"
@@ -253,31 +239,13 @@ ap_sweep() {
     "$MM" sweep "$dir/$2.txt" "$dir/$2.skw" "$T_PS" "$VDD" "$AP_T0" "$AP_SET" || die "seed $1: sweep $2 failed"
 }
 
-# ---- 5. Chatter deck: the receiver with both legs at the common mode, loaded as in the rx bench (the input buffer
-#         at the lock code with a tap's loads on ph0, the divider), every block on vdd with 10 mV p-p of 100 MHz.
+# ---- 5. Chatter deck: the receiver and the input buffer with their real loads (benches/lib.sh), both legs at the
+#         common mode, 10 mV p-p of 100 MHz on vdd.
 {
     echo "* receiver, reference lost, 10 mV p-p 100 MHz on vdd"
-    echo "Vdd vdd 0 sin({vdd} 5m 100meg)"
-    code_src "$LC" "$LF"
-    for n in c0 c1 c2 f0 f1 f2 f3; do echo "R$n ${n}i $n 1k"; done
-    cat <<'DECK'
-Vcm cm 0 {vdd/2}
-Rsp cm refp {50*rscale}
-Rsn cm refn {50*rscale}
-Cpp refp 0 {2f*cscale}
-Cpn refn 0 {2f*cscale}
-XRX refp refn vdd ck vdd 0 hesper_rx
-Cwck ck 0 {wline*cscale}
-XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
-Cwp0 ph0 0 {wline*cscale}
-Cwl1 l1 0 {wline*cscale}
-XPL ph0 vdd 0 hesper_pleg
-XDIV ck vdd dll vdd 0 hesper_div8
-Cwdl dll 0 {wire*cscale}
-DECK
-    # ph0's other loads: a next cell's input and the sampler's clk as idle inverters (a selector input above)
-    idle_inv Lc ph0 l1 4 4 slvt 30n
-    idle_inv Ls ph0 l1 10 6 lvt 21n
+    echo "Vsp refp_s 0 {vdd/2}"
+    echo "Vsn refn_s 0 {vdd/2}"
+    rx_chatter_circuit "$LC" "$LF"
     deck_end "tran 10p 102n" "@DIR@/chatter.txt v(ph0) v(ck)"
 } > "$D/chatter.body"
 

@@ -1,18 +1,20 @@
 #!/usr/bin/env bash
 # ripple bench: the clock path of hesper_top in transistors, codes held at this run's own lock code, deskew at 31,
-# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Three decks, in two
-# ngspice side by side (1 then 2 in one, 3 in the other):
-#  1. receiver chatter: the reference runs, stops after a falling crossing (both legs settle to the common mode
-#     vdd/2), the ripple stays on: edges at ck (the receiver's output) and ph0 (the line's input) over 100 ns
-#     after the last falling crossing, beyond the one falling edge each that the last reference cycle owes
-#     (rx_chatter_edges).
-#  2. the ripple-free run: the selections of SELS on the rippled run's schedule, one divider cycle each, then at
-#     ph7 three DC supply plateaus, vdd, vdd - 5 mV, vdd + 5 mV, each held until the path has settled: every
-#     block's delay on each plateau (stderr table) and the greatest |change| of the whole path's delay per mV
-#     (dc_sens_ps_per_mv).
-#  3. the rippled run: each selection for two ripple periods; every clk_smp edge against the ideal period grid,
-#     less the ripple-free run's error for the same period of the divider cycle, gives the time interval error;
-#     its peak to peak, the worst selection, is jitter_pp_ps.
+# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Five decks, in two
+# ngspice side by side (lane 1: rippled A, then ripple-free B; lane 2: rippled B, ripple-free A, then the chatter
+# deck):
+#  rippled A, B: selections 0-3 (A) and 4-7 (B; the ring steps there from 0), each for one ripple period (10 ns,
+#     32 reference periods: the ripple's and the divider's phases both repeat after it, so a second period only
+#     repeats the first); every clk_smp edge against the ideal period grid, less the ripple-free run's error for
+#     the same period of the divider cycle, gives the time interval error; its peak to peak, the worst of the
+#     eight selections, is jitter_pp_ps.
+#  ripple-free A, B: the same selections on the same schedule, one divider cycle each, then (B) at ph7 three DC
+#     supply plateaus, vdd, vdd - 5 mV, vdd + 5 mV, each held until the path has settled: every block's delay on
+#     each plateau (stderr table) and the greatest |change| of the whole path's delay per mV (dc_sens_ps_per_mv).
+#  chatter: the receiver and the input buffer with their real loads (benches/lib.sh, as the mismatch bench has
+#     them), the reference runs, stops after a falling crossing (both legs settle to the common mode vdd/2), the
+#     ripple stays on: edges at ck (the receiver's output) and ph0 (the input buffer's) over 100 ns after the last
+#     falling crossing, beyond the one falling edge each that the last reference cycle owes (rx_chatter_edges).
 # The logic is not in the decks: its outputs are ideal sources on the logic's own supply (no ripple on it), the
 # codes held (through hesper_cdrv, on the rippled supply as in the chip), step_req toggled to step the selector.
 # Argument: the wire set, base or doubled, which benches/lib.sh takes (and passes on to the line sweep).
@@ -27,7 +29,7 @@ D=$SIGNOFF_DIR
 
 T_PS=312.5                # reference period (3.2 GHz)
 # Largest transient step of the ripple-free and rippled runs, as in the whole-DLL decks. RIPPLE_STEP gives another
-# while designing; signoff runs the default. Checked at tt, ph7 alone (RIPPLE_SELS=7), lock code (3,8), the same
+# while designing; signoff runs the default. Checked at tt, ph7 alone, lock code (3,8), the same
 # two decks at both steps (2026-12-22, the two decks side by side, ngspice trap):
 #   1 ps:   jitter_pp_ps 4.803 (rising 4.147), dc_sens_ps_per_mv 0.5017, free + rippled run 240 s + 302 s
 #   2.5 ps: jitter_pp_ps 4.819 (rising 4.067), dc_sens_ps_per_mv 0.4964, free + rippled run 131 s + 167 s
@@ -36,12 +38,16 @@ T_PS=312.5                # reference period (3.2 GHz)
 # 'A' devices" is not in their logs) and `set xtrtol` would change nothing: it is not set.
 STEP=${RIPPLE_STEP:-2.5p}
 RIP_PP=0.010             # supply ripple, V peak to peak, at 100 MHz
-# Selections of the jitter runs, in the order visited (the ring only steps forward); the last is 7, the longest
-# path. RIPPLE_SELS gives another list while designing (a shorter run); signoff runs the default.
-SELS=${RIPPLE_SELS:-1 3 5 7}
-W_RIP=64                  # reference periods measured a selection with the ripple on: 20 ns, two ripple periods
+# Selections of the jitter runs, in two halves (one rippled and one ripple-free deck each), in the order visited
+# (the ring only steps forward, from 0 out of reset); the second half ends at 7, where the DC plateaus follow.
+SELS_A="0 1 2 3"
+SELS_B="4 5 6 7"
+W_RIP=32                  # reference periods measured a selection with the ripple on: 10 ns, one ripple period
 W_FREE=8                  # the same without ripple: one divider cycle, after which its edges repeat
-SETTLE=6                  # periods from a selection's last step to its window
+SETTLE=3                  # periods from a selection's last step to its window (the step lengthens one period
+                          # within two; the path from the reference to clk_smp is under two periods long)
+FIRST=12                  # no window starts before this period (the divider leaves reset at 0.5 ns, the code
+                          # drivers first release at clk_dll's fall, the ring leaves reset at 3.3 T)
 
 # The decks must hold transistors only.
 dll_transistors_only ripple
@@ -58,7 +64,7 @@ DSK="vlog vlog vlog vlog vlog"            # deskew 31
 
 # The parts of every deck. The reference at the pins as the other benches give it (benches/bench_ref.inc):
 # differential, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges, from 50 ohm into the pin wire, refp's rising
-# crossings at n T + 10 ps; the chatter deck drives the same pins from sources that stop (pin_legs).
+# crossings at n T + 10 ps; the chatter deck drives its pins from sources that stop.
 common_top() {
     cat <<EOF
 .option klu
@@ -74,23 +80,13 @@ Vrring rstb_ring 0 pwl(0 0 {3.3*T} 0 {3.3*T+20p} {vdd})
 EOF
 }
 running_reference() { echo "Xref refp refn vss bench_ref tref={T}"; }
-# bench_ref's legs are pulse sources that never stop; the chatter deck's legs (PWL at refp_s and refn_s) stop and
-# settle to the common mode, so that deck puts its own sources behind the same 50 ohm and pin wire.
-pin_legs() {
-    cat <<'EOF'
-Rsp refp_s refp 50
-Rsn refn_s refn 50
-Cwp refp vss {wire*cscale}
-Cwn refn vss {wire*cscale}
-EOF
-}
-
-# step_req: a toggle a step, 3 periods apart, at 0.37 T into a period (as the select bench). For each selection
-# in SELS: the steps from the previous one, SETTLE periods, then a window of W periods. Writes the PWL to stdout
-# and the windows (first and last reference period index, selection) to $2.
+# step_req: a toggle a step, 3 periods apart, at 0.37 T into a period (as the select bench). SCHEDULE W WFILE
+# SELS: for each selection of SELS, the steps from the previous one (from 0 for the first), SETTLE periods, then a
+# window of W periods, none before period FIRST. Writes the PWL to stdout and the windows (first and last reference
+# period index, selection) to WFILE.
 schedule() {
-    local W=$1 wfile=$2
-    awk -v W="$W" -v S="$SETTLE" -v sels="$SELS" -v T="$T_PS" -v wfile="$wfile" 'BEGIN {
+    local W=$1 wfile=$2 sels=$3
+    awk -v W="$W" -v S="$SETTLE" -v F="$FIRST" -v sels="$sels" -v T="$T_PS" -v wfile="$wfile" 'BEGIN {
         n = split(sels, s, " "); cur = 0; p = 6; lvl = 0; pwl = "0 0"
         for (i = 1; i <= n; i++) {
             k = (s[i] - cur + 8) % 8
@@ -100,6 +96,7 @@ schedule() {
                 lvl = !lvl; p += 3
             }
             cur = s[i]; p += S
+            if (p < F) p = F
             printf "%d %d %d\n", p, p + W - 1, cur > wfile
             p += W
         }
@@ -115,14 +112,15 @@ supply() {
     echo "Vsup vdd0 0 pwl(0 0 200p {vdd}$steps)"
     echo "Vrip vdd vdd0 sin(0 {$amp/2} 100meg)"
 }
-run_tail() {   # NAME TEND TMAX VECTORS...
-    local name=$1 tend=$2 tmax=$3; shift 3
+run_tail() {   # NAME TEND TMAX START VECTORS... (START: uic, from zero state, or op)
+    local name=$1 tend=$2 tmax=$3 start=$4; shift 4
+    [ "$start" = uic ] || start=""
     cat <<EOF
 .control
 set wr_singlescale
 set wr_vecnames
 save $*
-tran $tmax $tend 0 $tmax uic
+tran $tmax $tend 0 $tmax $start
 wrdata $D/$name.txt $*
 rusage time totiter
 echo hesper_done
@@ -134,25 +132,34 @@ SVEC="v(xdll.s0) v(xdll.s1) v(xdll.s2) v(xdll.s3) v(xdll.s4) v(xdll.s5) v(xdll.s
 end_period() { awk '/the run ends at period/ { print $NF }' "$1"; }
 at_period() { awk -v p="$1" -v T=$T_PS 'BEGIN { printf "%gp", p * T }'; }
 
-# 2. The rippled run: every selection of SELS for W_RIP periods.
-[ "${SELS##* }" = 7 ] || die "the last selection must be 7 (the DC plateaus follow it in the ripple-free run)"
-schedule "$W_RIP" "$D/ripple_on.windows" > "$D/ripple_on.req"
-{
-    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS, $RIP_PP V p-p of 100 MHz ripple on vdd"
-    common_top; running_reference; supply "$RIP_PP"; cat "$D/ripple_on.req"
-    run_tail ripple_on "$(at_period "$(end_period "$D/ripple_on.req")")" "$STEP" "v(clk_smp) $SVEC"
-} > "$D/ripple_on.body"
-hesper_deck "$D/ripple_on.sp" "$D/ripple_on.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp
+# 2. The rippled runs: each selection of a half for W_RIP periods.
+for h in A B; do
+    sels=SELS_$h
+    schedule "$W_RIP" "$D/ripple_on_$h.windows" "${!sels}" > "$D/ripple_on_$h.req"
+    {
+        echo "* clock path at code ($LC,$LF), deskew 31, selections ${!sels}, $RIP_PP V p-p of 100 MHz ripple on vdd"
+        common_top; running_reference; supply "$RIP_PP"; cat "$D/ripple_on_$h.req"
+        run_tail "ripple_on_$h" "$(at_period "$(end_period "$D/ripple_on_$h.req")")" "$STEP" uic "v(clk_smp) $SVEC"
+    } > "$D/ripple_on_$h.body"
+    hesper_deck "$D/ripple_on_$h.sp" "$D/ripple_on_$h.body" benches/bench_ref.inc spice/hesper_dline.sp \
+        spice/hesper_top.sp
+done
+# the two halves measure every selection once
+cat "$D/ripple_on_A.windows" "$D/ripple_on_B.windows" | awk '{ n[$3]++ } END { for (k = 0; k < 8; k++)
+    if (n[k] != 1) exit 1 }' || die "the rippled runs do not visit each of the eight selections once"
 
-# 3. The ripple-free run on the same schedule with W_FREE periods a selection, then, at ph7, the DC plateaus:
-#    the last window is the nominal one; the supply then moves to vdd - 5 mV and to vdd + 5 mV, each move in 2
-#    periods and PL_GAP periods after the last measured reference edge (the path is about 1.5 to 2 periods long,
-#    so that edge reaches clk_smp before the supply moves), held PL_SETTLE periods before PL_MEAS are measured.
+# 3. The ripple-free runs on the same schedules with W_FREE periods a selection, then, in B after ph7, the DC
+#    plateaus: the last window is the nominal one; the supply then moves to vdd - 5 mV and to vdd + 5 mV, each move
+#    in 2 periods and PL_GAP periods after the last measured reference edge (the path is about 1.5 to 2 periods
+#    long, so that edge reaches clk_smp before the supply moves), held PL_SETTLE periods before PL_MEAS are
+#    measured.
+[ "${SELS_B##* }" = 7 ] || die "the second half must end at selection 7 (the DC plateaus follow it)"
 PL_GAP=3
 PL_SETTLE=4
 PL_MEAS=8
-schedule "$W_FREE" "$D/ripple_free.windows" > "$D/ripple_free.req"
-read -r NOM_A NOM_B _ < <(tail -1 "$D/ripple_free.windows")
+schedule "$W_FREE" "$D/ripple_free_A.windows" "$SELS_A" > "$D/ripple_free_A.req"
+schedule "$W_FREE" "$D/ripple_free_B.windows" "$SELS_B" > "$D/ripple_free_B.req"
+read -r NOM_A NOM_B _ < <(tail -1 "$D/ripple_free_B.windows")
 LO_A=$((NOM_B + 1 + PL_GAP + 2 + PL_SETTLE))
 LO_B=$((LO_A + PL_MEAS - 1))
 HI_A=$((LO_B + 1 + PL_GAP + 2 + PL_SETTLE))
@@ -164,16 +171,25 @@ STEPS=" $(at_period $((NOM_B + 1 + PL_GAP))) {vdd} $(at_period $((NOM_B + 3 + PL
 STEPS+=" $(at_period $((LO_B + 1 + PL_GAP))) {vdd-5m} $(at_period $((LO_B + 3 + PL_GAP))) {vdd+5m}"
 DCVEC="v(xdll.ck) v(xdll.ph0) v(xdll.ph7) v(xdll.ph8) v(xdll.pa) v(xdll.pg) v(xdll.pd)"
 {
-    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS, no ripple; then DC plateaus at ph7"
-    common_top; running_reference; supply 0 "$STEPS"; cat "$D/ripple_free.req"
-    run_tail ripple_free "$(at_period "$P_DC")" "$STEP" "v(clk_smp) $SVEC $DCVEC"
-} > "$D/ripple_free.body"
-hesper_deck "$D/ripple_free.sp" "$D/ripple_free.body" benches/bench_ref.inc spice/hesper_dline.sp \
-    spice/hesper_top.sp
+    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS_A, no ripple"
+    common_top; running_reference; supply 0; cat "$D/ripple_free_A.req"
+    run_tail ripple_free_A "$(at_period "$(end_period "$D/ripple_free_A.req")")" "$STEP" uic "v(clk_smp) $SVEC"
+} > "$D/ripple_free_A.body"
+{
+    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS_B, no ripple; then DC plateaus at ph7"
+    common_top; running_reference; supply 0 "$STEPS"; cat "$D/ripple_free_B.req"
+    run_tail ripple_free_B "$(at_period "$P_DC")" "$STEP" uic "v(clk_smp) $SVEC $DCVEC"
+} > "$D/ripple_free_B.body"
+for h in A B; do
+    hesper_deck "$D/ripple_free_$h.sp" "$D/ripple_free_$h.body" benches/bench_ref.inc spice/hesper_dline.sp \
+        spice/hesper_top.sp
+done
 
-# 4. Receiver chatter: the reference runs CH_RUN periods; after its last falling crossing both legs settle to
-#    the common mode with the same 20 ps slope; the ripple stays on. The ring stays in reset (selection 0), the
-#    codes at lock. Steps up to 2 ps: with 5 or 10 ps the running part stops on "timestep too small" at refp.
+# 4. Receiver chatter: the receiver and the input buffer alone (rx_chatter_circuit, benches/lib.sh), at the lock
+#    code. The reference runs CH_RUN periods; after its last falling crossing both legs settle to the common mode
+#    with the same 20 ps slope; the ripple stays on. Starts from the operating point (the legs' first levels, the
+#    supply at vdd), steps up to 2 ps as the running reference needs (the whole-DLL chatter deck stopped on
+#    "timestep too small" at refp with 5 or 10 ps).
 CH_RUN=8
 CH_WIN=100e-9
 REFS=$(awk -v T=$T_PS -v n=$CH_RUN -v v="$SIGNOFF_VDD" 'BEGIN {
@@ -192,21 +208,18 @@ REFS=$(awk -v T=$T_PS -v n=$CH_RUN -v v="$SIGNOFF_VDD" 'BEGIN {
 T_LOSS=$(awk -v T=$T_PS -v n=$CH_RUN 'BEGIN { printf "%.6e", ((n - 1) * T + T/2 + 10) * 1e-12 }')
 CH_END=$(awk -v t="$T_LOSS" -v w=$CH_WIN 'BEGIN { printf "%.6e", t + w + 0.2e-9 }')
 {
-    echo "* clock path at code ($LC,$LF), the reference for $CH_RUN periods then lost, $RIP_PP V p-p ripple on vdd"
-    common_top | sed 's/^Vrring .*/Vrring rstb_ring 0 0/'
-    pin_legs; printf '%s\n' "$REFS"
-    supply "$RIP_PP"
-    echo "Vreq req 0 0"
-    run_tail ripple_chatter "$CH_END" 2p "v(xdll.ck) v(xdll.ph0) v(clk_smp)"
+    echo "* receiver and input buffer at code ($LC,$LF), the reference for $CH_RUN periods then lost, $RIP_PP V p-p"
+    echo "* ripple on vdd"
+    echo ".option klu"
+    printf '%s\n' "$REFS"
+    rx_chatter_circuit "$LC" "$LF"
+    run_tail ripple_chatter "$CH_END" 2p op "v(ck) v(ph0)"
 } > "$D/ripple_chatter.body"
-hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" spice/hesper_dline.sp spice/hesper_top.sp
+hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" benches/line/taps.inc
 
-# 5. The runs: two ngspice side by side, the rippled run in one and the chatter and ripple-free runs after each
-#    other in the other (the two lanes take about as long); each run checked by hesper_run, both lanes waited on;
-#    then the measures. Run 2026-12-22/23 beside other benches (chatter + ripple-free | rippled, s; whole bench):
-#      tt 333 + 193 | 494, 10.7 min;  ss 446 + 288 | 680, 14.0 min;  ff 497 + 279 | 770, 16.2 min (heavier load)
-#    where one deck after the other took about 28 minutes a corner (chatter 493-517 s, ripple-free 297-393 s,
-#    rippled 789-810 s, run CI-7); the figures were CI-7's to 0.01 ps and 0.01 ps/mV.
+# 5. The runs: two ngspice side by side, lane 1 the rippled A and ripple-free B decks, lane 2 the rippled B,
+#    ripple-free A and chatter decks (about as long); each run checked by hesper_run, both lanes waited on; then
+#    the measures. Where the time goes: see the run table above the lock code.
 run_deck() {
     local start; start=$(date +%s)
     hesper_run "$D/$1.sp"
@@ -214,15 +227,17 @@ run_deck() {
         "$D/$1.log") s of analysis" >&2
     [ -s "$D/$1.txt" ] || die "no waveforms from $1"
 }
-( run_deck ripple_chatter; run_deck ripple_free ) &
-LANE_A=$!
-run_deck ripple_on &
-LANE_B=$!
+( run_deck ripple_on_A; run_deck ripple_free_B ) &
+LANE_1=$!
+( run_deck ripple_on_B; run_deck ripple_free_A; run_deck ripple_chatter ) &
+LANE_2=$!
 FAIL=0
-wait "$LANE_A" || FAIL=1
-wait "$LANE_B" || FAIL=1
+wait "$LANE_1" || FAIL=1
+wait "$LANE_2" || FAIL=1
 [ "$FAIL" = 0 ] || die "a ripple deck failed (see the messages above)"
 "$RIPPLE" chatter "$D/ripple_chatter.txt" "$T_LOSS" "$CH_WIN" "$SIGNOFF_VDD" || die "the chatter measurement failed"
-"$RIPPLE" dc "$D/ripple_free.txt" "$D/ripple_dc.plateaus" "$SIGNOFF_VDD" "$T_PS" || die "the DC measurement failed"
-"$RIPPLE" jitter "$D/ripple_on.txt" "$D/ripple_on.windows" "$D/ripple_free.txt" "$D/ripple_free.windows" \
-    "$SIGNOFF_VDD" "$T_PS" || die "the jitter measurement failed"
+"$RIPPLE" dc "$D/ripple_free_B.txt" "$D/ripple_dc.plateaus" "$SIGNOFF_VDD" "$T_PS" || die "the DC measurement failed"
+"$RIPPLE" jitter "$SIGNOFF_VDD" "$T_PS" \
+    "$D/ripple_on_A.txt" "$D/ripple_on_A.windows" "$D/ripple_free_A.txt" "$D/ripple_free_A.windows" \
+    "$D/ripple_on_B.txt" "$D/ripple_on_B.windows" "$D/ripple_free_B.txt" "$D/ripple_free_B.windows" \
+    || die "the jitter measurement failed"
