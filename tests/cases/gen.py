@@ -904,6 +904,193 @@ def gen_codesteps(d):
     garble(os.path.join(d, "cs_ok.txt"), os.path.join(d, "cs"))
 
 
+# ---- ripple.cpp -----------------------------------------------------------------------------------------------
+
+RIP_PAT_R = [0.0, 0.3, -0.2, 0.5, 0.0, 0.1, -0.4, 0.2]   # ps, clk_smp's rising error by period of the divider cycle
+RIP_PAT_F = [0.1, -0.3, 0.0, 0.4, -0.2, 0.2, 0.0, -0.1]  # and its falling one: both runs carry them
+
+
+def rip_run(d, name, plan, w, ripple, first=12, gap=6, drop=None, glitch=None):
+    """One run of the ripple bench: writes NAME.txt (clk_smp and the ring's selects) and NAME.windows.
+    plan: (sel, rise_tie, fall_tie) a window, the ties {period within the window: ps} added only when ripple is
+    set. clk_smp rises at n T + 100 ps + 5 ps * sel + RIP_PAT_R[n mod 8] (+ tie) and falls T/2 + RIP_PAT_F[n mod 8]
+    (+ tie) after its nominal rise. drop: (window, period within it) where clk_smp gives no pulse; glitch: (window,
+    select) raised for one period in the middle of that window."""
+    wins, p = [], first
+    for sel, rt, ft in plan:
+        wins.append((p, p + w - 1, sel, rt, ft))
+        p += w + gap
+    nend = p + 4
+    clk = Sig(0.0)
+    sel_at = []
+    for n in range(nend):
+        cur = next((x for x in wins if n <= x[1]), wins[-1])
+        a, b, sel, rt, ft = cur
+        k = n - a
+        r = n * T + 100e-12 + 5e-12 * sel + RIP_PAT_R[n % 8] * 1e-12
+        f = n * T + 100e-12 + 5e-12 * sel + T / 2 + RIP_PAT_F[n % 8] * 1e-12
+        if ripple and a <= n <= b:
+            r += rt.get(k, 0.0) * 1e-12
+            f += ft.get(k, 0.0) * 1e-12
+        if drop and wins.index(cur) == drop[0] and k == drop[1]:
+            continue
+        clk.ramp(r, VDD)
+        clk.ramp(f, 0.0)
+    sels = []
+    for j in range(8):
+        s = Sig(VDD if wins[0][2] == j else 0.0)
+        for i in range(1, len(wins)):
+            t = (wins[i][0] - gap / 2) * T
+            if wins[i - 1][2] == j and wins[i][2] != j:
+                s.ramp(t, 0.0)
+            elif wins[i - 1][2] != j and wins[i][2] == j:
+                s.ramp(t, VDD)
+        if glitch and glitch[1] == j:      # a select with no switch after this window
+            m = (wins[glitch[0]][0] + wins[glitch[0]][1]) // 2
+            level = s.at(m * T)
+            s.ramp(m * T, VDD - level).ramp((m + 1) * T, level)
+        sels.append(("v(xdll.s%d)" % j, s))
+    write(os.path.join(d, name + ".txt"), nend * T, [("v(clk_smp)", clk)] + sels)
+    with open(os.path.join(d, name + ".windows"), "w") as fh:
+        fh.writelines("%d %d %d\n" % (a, b, sel) for a, b, sel, _, _ in wins)
+
+
+def rip_pair(d, name, plan, **kw):
+    """The rippled run (32-period windows) and its ripple-free twin (8-period windows) of one group."""
+    rip_run(d, name + "_on", plan, 32, True, **kw)
+    rip_run(d, name + "_free", plan, 8, False)
+
+
+def gen_ripple_jitter(d):
+    # g1: ph2 rising 1.5 / -0.5 ps (2.0 p-p), falling 2.5 / -0.5 (3.0); ph5 rising 3.0 / -1.0 (4.0), falling 1.0
+    rip_pair(d, "rj_g1", [(2, {3: 1.5, 17: -0.5}, {5: 2.5, 20: -0.5}), (5, {8: 3.0, 30: -1.0}, {2: 1.0})])
+    # g2: ph1 falling 6.0 p-p (rising 0.5), ph6 rising 1.5 (falling 0.75); ph1 in the first window
+    rip_pair(d, "rj_g2", [(1, {4: 0.5}, {0: -2.0, 31: 4.0}), (6, {9: 1.5}, {11: -0.75})])
+    # g3: the worst (ph0, 4.5 ps rising) in the first window, ph7 2.0 ps falling
+    rip_pair(d, "rj_g3", [(0, {6: -2.25, 7: 2.25}, {}), (7, {}, {12: 2.0})])
+    # faults: a select up inside a window, a missing clk_smp pulse
+    rip_pair(d, "rj_glitch", [(2, {}, {}), (5, {}, {})], glitch=(1, 3))
+    rip_pair(d, "rj_drop", [(2, {}, {}), (5, {}, {})], drop=(1, 10))
+    src = os.path.join(d, "rj_g1_free.windows")
+    rows = open(src).read().splitlines()
+    with open(os.path.join(d, "rj_other_sel.windows"), "w") as fh:      # the free run visits ph3, not ph5
+        fh.write(rows[0] + "\n" + rows[1].rsplit(" ", 1)[0] + " 3\n")
+    with open(os.path.join(d, "rj_short_free.windows"), "w") as fh:     # a free window of 7 periods
+        a, b, sel = rows[1].split()
+        fh.write(rows[0] + "\n%s %d %s\n" % (a, int(b) - 1, sel))
+    with open(os.path.join(d, "rj_one_window.windows"), "w") as fh:     # one window of the two
+        fh.write(rows[0] + "\n")
+    for tag, text in (("garbled", rows[0] + "\n12 4x 5\n"), ("extra", rows[0] + " 9\n" + rows[1] + "\n"),
+                      ("backwards", "%s\n40 26 5\n" % rows[0]), ("sel8", rows[0] + "\n26 33 8\n"),
+                      ("empty", "")):
+        open(os.path.join(d, "rj_win_%s.windows" % tag), "w").write(text)
+    garble(os.path.join(d, "rj_g1_on.txt"), os.path.join(d, "rj_on"), drop="v(xdll.s5)")
+
+
+# the DC deck's chain at ph7: (net, rising delay ps, ps/mV rising, falling delay ps, ps/mV falling below vdd,
+# ps/mV falling above vdd), each after the net before it (ck after the reference's edge)
+RIP_DC_CHAIN = [("v(xdll.ck)", 20, 0.02, 22, 0.02, 0.03), ("v(xdll.ph0)", 25, 0.03, 26, 0.03, 0.03),
+                ("v(xdll.ph7)", 240, 0.25, 245, 0.30, 0.40), ("v(xdll.pa)", 40, 0.05, 41, 0.05, 0.06),
+                ("v(xdll.pg)", 20, 0.02, 21, 0.02, 0.02), ("v(xdll.pd)", 60, 0.08, 62, 0.08, 0.10),
+                ("v(clk_smp)", 18, 0.01, 19, 0.02, 0.02)]
+RIP_DC_PH8 = (39, 0.04, 40, 0.05, 0.05)   # ph8 after ph7
+RIP_DC_PLATEAUS = "nom 20 27 0\nlo 40 47 -5\nhi 60 67 5\n"
+
+
+def gen_ripple_dc(d, name, sel=7, drop_net=None):
+    """The ripple-free run's DC part: supply offset 0 mV before period 30, -5 mV to 50, +5 mV after; every net's
+    edges swing from 0 to vdd + offset, so each crossing of (vdd + offset) / 2 is an edge's centre."""
+    def mv(n):
+        return 0 if n < 30 else (-5 if n < 50 else 5)
+
+    def dly(spec, rising, m):
+        if rising:
+            return (spec[0] + spec[1] * m) * 1e-12
+        return (spec[2] + (spec[3] if m < 0 else spec[4]) * m) * 1e-12
+
+    sigs = {net: Sig(0.0) for net, *_ in RIP_DC_CHAIN}
+    sigs["v(xdll.ph8)"] = Sig(0.0)
+    for n in range(72):
+        m = mv(n)
+        v = VDD + m * 1e-3
+        tr, tf = n * T + 10e-12, n * T + T / 2 + 10e-12
+        for net, *spec in RIP_DC_CHAIN:
+            tr += dly(spec, True, m)
+            tf += dly(spec, False, m)
+            sigs[net].ramp(tr, v)
+            sigs[net].ramp(tf, 0.0)
+            if net == "v(xdll.ph7)":
+                sigs["v(xdll.ph8)"].ramp(tr + dly(RIP_DC_PH8, True, m), v)
+                sigs["v(xdll.ph8)"].ramp(tf + dly(RIP_DC_PH8, False, m), 0.0)
+    cols = [(n, sigs[n]) for n in ["v(xdll.ck)", "v(xdll.ph0)", "v(xdll.ph7)", "v(xdll.ph8)", "v(xdll.pa)",
+                                   "v(xdll.pg)", "v(xdll.pd)", "v(clk_smp)"] if n != drop_net]
+    cols += [("v(xdll.s%d)" % j, Sig(VDD if j == sel else 0.0)) for j in range(8)]
+    write(os.path.join(d, name + ".txt"), 73 * T, cols)
+
+
+def gen_ripple_dcs(d):
+    gen_ripple_dc(d, "rdc_ok")
+    gen_ripple_dc(d, "rdc_sel6", sel=6)
+    gen_ripple_dc(d, "rdc_no_ph8", drop_net="v(xdll.ph8)")
+    open(os.path.join(d, "rdc.plateaus"), "w").write(RIP_DC_PLATEAUS)
+    # the same plateaus in another order, and with blank lines
+    open(os.path.join(d, "rdc_reordered.plateaus"), "w").write("hi 60 67 5\n\nlo 40 47 -5\nnom 20 27 0\n")
+    open(os.path.join(d, "rdc_no_hi.plateaus"), "w").write("nom 20 27 0\nlo 40 47 -5\n")
+    open(os.path.join(d, "rdc_sign.plateaus"), "w").write("nom 20 27 0\nlo 40 47 5\nhi 60 67 -5\n")
+    open(os.path.join(d, "rdc_garbled.plateaus"), "w").write("nom 20 27 0\nlo 40 4x -5\nhi 60 67 5\n")
+    garble(os.path.join(d, "rdc_ok.txt"), os.path.join(d, "rdc"), drop="v(xdll.pg)")
+
+
+RIP_CH_LOSS = 7 * T + T / 2 + 10e-12   # the reference's last falling crossing
+
+
+def gen_ripple_chatter(d, name, ck_extra=(), ph0_extra=(), ck_last_fall=20e-12, ph0_rise_at=None, ck_run=True,
+                       bump=None):
+    """ck and ph0 run 8 reference periods (ck 20 ps, ph0 50 ps after the reference's crossings), fall after the
+    loss (ck ck_last_fall after it, ph0 30 ps after ck), then stay low but for the pulses given (start times
+    after the loss, 100 ps wide); ph0_rise_at: ph0 goes high there and stays; bump: (time after the loss, peak)
+    of a ck bump that returns to 0 in 100 ps."""
+    ck, ph0 = Sig(0.0), Sig(0.0)
+    if ck_run:
+        for n in range(8):
+            ck.ramp(n * T + 30e-12, VDD)
+            if n < 7:
+                ck.ramp(n * T + T / 2 + 30e-12, 0.0)
+        ck.ramp(RIP_CH_LOSS + ck_last_fall, 0.0)
+    for n in range(8):
+        ph0.ramp(n * T + 60e-12, VDD)
+        if n < 7:
+            ph0.ramp(n * T + T / 2 + 60e-12, 0.0)
+    ph0.ramp(RIP_CH_LOSS + ck_last_fall + 30e-12, 0.0)
+    for t in ck_extra:
+        ck.ramp(RIP_CH_LOSS + t, VDD).ramp(RIP_CH_LOSS + t + 100e-12, 0.0)
+    if bump:
+        ck.ramp(RIP_CH_LOSS + bump[0], bump[1], 50e-12).ramp(RIP_CH_LOSS + bump[0] + 100e-12, 0.0, 50e-12)
+    for t in ph0_extra:
+        ph0.ramp(RIP_CH_LOSS + t, VDD).ramp(RIP_CH_LOSS + t + 100e-12, 0.0)
+    if ph0_rise_at:
+        ph0.ramp(RIP_CH_LOSS + ph0_rise_at, VDD)
+    write(os.path.join(d, name + ".txt"), RIP_CH_LOSS + 21e-9, [("v(ck)", ck), ("v(ph0)", ph0)])
+
+
+def gen_ripple_chatters(d):
+    gen_ripple_chatter(d, "rch_quiet")
+    gen_ripple_chatter(d, "rch_ph0", ck_extra=(4e-9,), ph0_extra=(5e-9, 10e-9, 15e-9))
+    gen_ripple_chatter(d, "rch_ck", ck_extra=(5e-9, 10e-9, 15e-9), ph0_extra=(4e-9,))
+    gen_ripple_chatter(d, "rch_bump_low", bump=(8e-9, 0.3))
+    gen_ripple_chatter(d, "rch_bump_high", bump=(8e-9, 0.4))
+    gen_ripple_chatter(d, "rch_late_fall", ck_last_fall=200e-12)
+    gen_ripple_chatter(d, "rch_ends_high", ph0_rise_at=10e-9)
+    gen_ripple_chatter(d, "rch_never_ran", ck_run=False)
+    garble(os.path.join(d, "rch_quiet.txt"), os.path.join(d, "rch"), drop="v(ck)")
+
+
+def gen_ripples(d):
+    gen_ripple_jitter(d)
+    gen_ripple_dcs(d)
+    gen_ripple_chatters(d)
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -921,6 +1108,7 @@ def main():
     gen_stblocks(d)
     gen_deskews(d)
     gen_codesteps(d)
+    gen_ripples(d)
 
 
 if __name__ == "__main__":

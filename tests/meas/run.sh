@@ -401,6 +401,72 @@ t codestep_missing_column fail "$CS" "$C/cs_nocol.txt" 0.7 312.5e-12 "$CS_TK0" "
 t codestep_bad_count fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" abc
 t codestep_usage fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P"
 
+# ---- meas/ripple.cpp: ripple jitter VDD T_PS (RIPPLED WINDOWS FREE WINDOWS)... | ripple dc FREE PLATEAUS VDD
+# T_PS | ripple chatter WAVES T_LOSS WINDOW VDD ----
+# jitter: both runs carry a divider-cycle pattern of clk_smp's errors (0.9 / 0.7 ps p-p, rising / falling), the
+# rippled run known deviations on top. g1: ph2 2.0 / 3.0 ps (rising / falling), ph5 4.0 / 1.0; g2: ph1 0.5 / 6.0,
+# ph6 1.5 / 0.75; g3: ph0 4.5 / 0, ph7 0 / 2.0.
+RP=$BIN/ripple
+rj() { local g; for g in "$@"; do printf '%s ' "$C/rj_${g}_on.txt" "$C/rj_${g}_on.windows" "$C/rj_${g}_free.txt" "$C/rj_${g}_free.windows"; done; }
+RJ_G1="jitter_pp_ph2_ps=3~1e-3 jitter_pp_ph5_ps=4~1e-3"
+RJ_G2="jitter_pp_ph1_ps=6~1e-3 jitter_pp_ph6_ps=1.5~1e-3"
+t ripple_jitter_g1 "$RJ_G1 jitter_pp_ps=4~1e-3 jitter_worst_sel=5~0" "$RP" jitter 0.7 312.5 $(rj g1)
+t ripple_jitter_g3_worst_first "jitter_pp_ph0_ps=4.5~1e-3 jitter_pp_ph7_ps=2~1e-3 jitter_pp_ps=4.5~1e-3 jitter_worst_sel=0~0" \
+    "$RP" jitter 0.7 312.5 $(rj g3)
+t ripple_jitter_g1_g2 "$RJ_G1 $RJ_G2 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0" "$RP" jitter 0.7 312.5 $(rj g1 g2)
+t ripple_jitter_g2_g1 "$RJ_G1 $RJ_G2 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0" "$RP" jitter 0.7 312.5 $(rj g2 g1)
+t ripple_jitter_three_groups "jitter_pp_ph0_ps=4.5~1e-3 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0" "$RP" jitter 0.7 312.5 $(rj g3 g1 g2)
+# the ripple-free run alone against itself: only the method's floor, 0
+t ripple_jitter_free_vs_free "jitter_pp_ps=0~1e-3" "$RP" jitter 0.7 312.5 "$C/rj_g1_free.txt" "$C/rj_g1_free.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+t ripple_jitter_sel_twice fail:"measured twice" "$RP" jitter 0.7 312.5 $(rj g1 g1)
+t ripple_jitter_select_glitch fail:"not held" "$RP" jitter 0.7 312.5 $(rj glitch)
+t ripple_jitter_missing_edge fail:"one a period" "$RP" jitter 0.7 312.5 $(rj drop)
+t ripple_jitter_other_sel fail:"different selections" "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_other_sel.windows"
+t ripple_jitter_short_free_window fail:"divider cycles" "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_short_free.windows"
+t ripple_jitter_window_count fail:"numbers of windows" "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_one_window.windows"
+for g in garbled extra backwards sel8 empty; do
+    t "ripple_jitter_windows_$g" fail "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_win_$g.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+done
+t ripple_jitter_no_windows fail "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/no_such_file.txt" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+for g in empty header nonnum nocol; do
+    t "ripple_jitter_$g" fail "$RP" jitter 0.7 312.5 "$C/rj_on_$g.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+done
+t ripple_jitter_no_file fail "$RP" jitter 0.7 312.5 "$C/no_such_file.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+t ripple_jitter_bad_vdd fail "$RP" jitter abc 312.5 $(rj g1)
+t ripple_jitter_incomplete_group fail "$RP" jitter 0.7 312.5 $(rj g1) "$C/rj_g2_on.txt"
+# dc: the path (ck .. clk_smp) 423 ps rising, 0.46 ps/mV; falling 0.52 ps/mV below vdd, 0.66 above
+RDC="dc_sens_ps_per_mv=0.66~1e-4 dc_path_delay_ps=423~1e-3"
+t ripple_dc "$RDC" "$RP" dc "$C/rdc_ok.txt" "$C/rdc.plateaus" 0.7 312.5
+t ripple_dc_reordered "$RDC" "$RP" dc "$C/rdc_ok.txt" "$C/rdc_reordered.plateaus" 0.7 312.5
+t ripple_dc_not_ph7 fail:"not held" "$RP" dc "$C/rdc_sel6.txt" "$C/rdc.plateaus" 0.7 312.5
+t ripple_dc_no_ph8 fail "$RP" dc "$C/rdc_no_ph8.txt" "$C/rdc.plateaus" 0.7 312.5
+t ripple_dc_no_hi fail:"no plateau hi" "$RP" dc "$C/rdc_ok.txt" "$C/rdc_no_hi.plateaus" 0.7 312.5
+t ripple_dc_offsets_swapped fail:"bad plateau offsets" "$RP" dc "$C/rdc_ok.txt" "$C/rdc_sign.plateaus" 0.7 312.5
+t ripple_dc_plateaus_garbled fail:"unparsed" "$RP" dc "$C/rdc_ok.txt" "$C/rdc_garbled.plateaus" 0.7 312.5
+t ripple_dc_no_plateaus fail "$RP" dc "$C/rdc_ok.txt" "$C/no_such_file.txt" 0.7 312.5
+for g in empty header nonnum nocol; do
+    t "ripple_dc_$g" fail "$RP" dc "$C/rdc_$g.txt" "$C/rdc.plateaus" 0.7 312.5
+done
+t ripple_dc_bad_period fail "$RP" dc "$C/rdc_ok.txt" "$C/rdc.plateaus" 0.7 abc
+# chatter: the loss at 7.5 T + 10 ps; 20 ns windows
+RCL=$(awk 'BEGIN { printf "%.12e", 7.5 * 312.5e-12 + 10e-12 }')
+t ripple_chatter_quiet "rx_chatter_edges=0~0" "$RP" chatter "$C/rch_quiet.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_ph0 "rx_chatter_edges=6~0" "$RP" chatter "$C/rch_ph0.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_ck "rx_chatter_edges=6~0" "$RP" chatter "$C/rch_ck.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_outside_window "rx_chatter_edges=2~0" "$RP" chatter "$C/rch_ph0.txt" "$RCL" 7e-9 0.7
+t ripple_chatter_bump_under_half "rx_chatter_edges=0~0" "$RP" chatter "$C/rch_bump_low.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_bump_over_half "rx_chatter_edges=2~0" "$RP" chatter "$C/rch_bump_high.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_late_fall "rx_chatter_edges=1~0" "$RP" chatter "$C/rch_late_fall.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_ends_high fail:"not low" "$RP" chatter "$C/rch_ends_high.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_never_ran fail:"did not run" "$RP" chatter "$C/rch_never_ran.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_run_too_short fail:"ends before" "$RP" chatter "$C/rch_quiet.txt" "$RCL" 30e-9 0.7
+for g in empty header nonnum nocol; do
+    t "ripple_chatter_$g" fail "$RP" chatter "$C/rch_$g.txt" "$RCL" 20e-9 0.7
+done
+t ripple_chatter_no_file fail "$RP" chatter "$C/no_such_file.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_bad_vdd fail "$RP" chatter "$C/rch_quiet.txt" "$RCL" 20e-9 abc
+t ripple_usage fail "$RP" chatter "$C/rch_quiet.txt" "$RCL" 20e-9
+
 echo "$missed listed misses"
 echo "$passed passed, $failed failed"
 ((failed == 0))
