@@ -1,18 +1,21 @@
 // ripple: figures of the ripple bench (benches/ripple/run.sh), clk_smp of hesper_top with codes held.
 //
-//   ripple jitter VDD T_PS RIPPLED WINDOWS FREE WINDOWS [RIPPLED WINDOWS FREE WINDOWS ...]
-//     One group of four a pair of decks, a rippled run and its ripple-free twin. Each WINDOWS line: first and last
-//     reference period of a window, the selection (0..7). Both runs of a group visit the same selections; the
-//     rippled run's windows are longer. In every window the ring must hold its selection (s[k] high, the others
-//     low) and clk_smp must give one rising and one falling edge a period. An edge of reference period n has the
-//     error e(n) = t(n) - n T against the ideal period grid; the ripple-free run gives e_free for each period of
-//     the divider's cycle (n mod 8, where the deck's edges repeat). The time interval error is
-//     e(n) - e_free(n mod 8), and its peak to peak over the window, rising and falling edges apart, is the
-//     selection's jitter. Prints jitter_pp_ph<k>_ps for each selection, jitter_pp_ps (the worst over every group)
-//     and jitter_worst_sel; each selection's figures, the rippled run's own error against the grid, its period and
-//     the ripple-free run's own peak-to-peak error (the floor of the method) go to stderr.
+//   ripple jitter VDD T_PS NRIP RIPPLED WINDOWS [RIPPLED WINDOWS ...]
+//     NRIP: reference periods in one ripple period (32: 100 MHz against 3.2 GHz), a multiple of the divider's 8.
+//     Each WINDOWS line: first and last reference period of a window, the selection (0..7); every window is whole
+//     ripple periods. In every window the ring must hold its selection (s[k] high, the others low) and clk_smp
+//     must give one rising and one falling edge a period. An edge of reference period n has the error
+//     e(n) = t(n) - n T against the ideal period grid. Without ripple the deck's edges repeat every divider cycle
+//     (n mod 8); the window holds NRIP / 8 edges of each slot of that cycle at ripple phases evenly spread over
+//     the ripple period, so the slot's mean over the window is its ripple-free error (the ripple's fundamental
+//     and every harmonic but the multiples of NRIP / 8 sum to zero there; a constant common to every slot drops
+//     out of a peak to peak). The time interval error is e(n) - mean(n mod 8), and its peak to peak over the window, rising and
+//     falling edges apart, is the selection's jitter. Prints jitter_pp_ph<k>_ps for each selection, jitter_pp_ps
+//     (the worst), jitter_worst_sel, and jitter_pp_rise_ps and jitter_pp_fall_ps (the worst of each edge); each
+//     selection's figures, its error against the grid, its period and the spread of the slot means (the divider
+//     cycle's own pattern) go to stderr.
 //
-//   ripple dc FREE PLATEAUS VDD T_PS
+//   ripple dc WAVES PLATEAUS VDD T_PS
 //     PLATEAUS lines: name (nom, lo, hi), first and last reference period, supply offset in mV. At ph7, each
 //     reference edge (refp's source crossing, at n T + 10 ps rising, n T + T/2 + 10 ps falling) is followed
 //     through ck, ph0, ph7, pa, pg, pd, clk_smp (the next crossing of each net in the same direction, at half
@@ -91,41 +94,36 @@ std::map<long, double> edge_errors(const Waves& w, double level, int dir, long a
     return e;
 }
 
-// One group: the selections' jitter into figs (selection -> peak to peak, s).
-void jitter_group(const char* rip_path, const char* rwin_path, const char* free_path, const char* fwin_path,
-                  double vdd, double T, std::map<int, double>& figs) {
-    const Waves rip = read_wrdata(rip_path), fre = read_wrdata(free_path);
-    const auto wr = read_windows(rwin_path), wf = read_windows(fwin_path);
-    if (wr.size() != wf.size()) throw std::runtime_error("the two runs have different numbers of windows");
-    for (size_t i = 0; i < wr.size(); ++i) {
-        const Window &r = wr[i], &f = wf[i];
-        if (r.sel != f.sel) throw std::runtime_error("the two runs visit different selections");
+// One rippled run: the selections' jitter into figs (selection -> peak to peak, s).
+// edge_pp: the worst peak to peak of the rising (0) and the falling (1) edges over the selections so far.
+void jitter_run(const char* path, const char* win_path, double vdd, double T, long nrip, std::map<int, double>& figs,
+                double edge_pp[2]) {
+    const Waves w = read_wrdata(path);
+    for (const Window& r : read_windows(win_path)) {
         if (figs.count(r.sel)) throw std::runtime_error("selection " + std::to_string(r.sel) + " is measured twice");
-        if ((f.b - f.a + 1) % 8) throw std::runtime_error("a ripple-free window is not whole divider cycles");
-        check_selection(rip, r.sel, r.a * T, (r.b + 1) * T, vdd);
-        check_selection(fre, f.sel, f.a * T, (f.b + 1) * T, vdd);
+        if ((r.b - r.a + 1) % nrip) throw std::runtime_error("a window is not whole ripple periods");
+        check_selection(w, r.sel, r.a * T, (r.b + 1) * T, vdd);
         double sel_pp = 0;
         for (int dir : {+1, -1}) {
-            const auto first = crossings(rip, "v(clk_smp)", vdd / 2, dir, r.a * T, (r.b + 1) * T);
-            if (first.empty()) throw std::runtime_error("no clk_smp edge in a rippled window");
-            const double phase = std::fmod(first.front(), T);
-            const auto er = edge_errors(rip, vdd / 2, dir, r.a, r.b, T, phase);
-            const auto ef = edge_errors(fre, vdd / 2, dir, f.a, f.b, T, phase);
-            double sum[8] = {0}, cnt[8] = {0}, fmin = 1e9, fmax = -1e9;
-            for (auto [n, e] : ef) {
+            const auto first = crossings(w, "v(clk_smp)", vdd / 2, dir, r.a * T, (r.b + 1) * T);
+            if (first.empty()) throw std::runtime_error("no clk_smp edge in a window");
+            const auto er = edge_errors(w, vdd / 2, dir, r.a, r.b, T, std::fmod(first.front(), T));
+            double sum[8] = {0}, cnt[8] = {0};
+            for (auto [n, e] : er) {
                 const int m = ((n % 8) + 8) % 8;
                 sum[m] += e;
                 cnt[m] += 1;
-                fmin = std::min(fmin, e);
-                fmax = std::max(fmax, e);
             }
-            for (int m = 0; m < 8; ++m)
-                if (!cnt[m]) throw std::runtime_error("the ripple-free run misses a period of the divider cycle");
+            double smin = 1e9, smax = -1e9;
+            for (int m = 0; m < 8; ++m) {
+                sum[m] /= cnt[m];
+                smin = std::min(smin, sum[m]);
+                smax = std::max(smax, sum[m]);
+            }
             double dmin = 1e9, dmax = -1e9, rmin = 1e9, rmax = -1e9, pmin = 1e9, pmax = -1e9, prev = 0;
             long prevn = -1;
             for (auto [n, e] : er) {
-                const int m = ((n % 8) + 8) % 8;
-                const double d = e - sum[m] / cnt[m];
+                const double d = e - sum[((n % 8) + 8) % 8];
                 dmin = std::min(dmin, d);
                 dmax = std::max(dmax, d);
                 rmin = std::min(rmin, e);
@@ -140,11 +138,12 @@ void jitter_group(const char* rip_path, const char* rwin_path, const char* free_
             }
             const double pp = dmax - dmin;
             std::fprintf(stderr,
-                         "ripple: ph%d %s edges: TIE against the ripple-free run %.3f ps p-p over %zu edges; "
-                         "own grid %.3f ps p-p; period %.3f .. %.3f ps; ripple-free own grid %.3f ps p-p\n",
+                         "ripple: ph%d %s edges: TIE %.3f ps p-p over %zu edges; own grid %.3f ps p-p; period "
+                         "%.3f .. %.3f ps; divider-cycle slot means %.3f ps p-p\n",
                          r.sel, dir > 0 ? "rising" : "falling", pp * 1e12, er.size(), (rmax - rmin) * 1e12,
-                         pmin * 1e12, pmax * 1e12, (fmax - fmin) * 1e12);
+                         pmin * 1e12, pmax * 1e12, (smax - smin) * 1e12);
             sel_pp = std::max(sel_pp, pp);
+            edge_pp[dir > 0 ? 0 : 1] = std::max(edge_pp[dir > 0 ? 0 : 1], pp);
         }
         figs[r.sel] = sel_pp;
     }
@@ -153,8 +152,12 @@ void jitter_group(const char* rip_path, const char* rwin_path, const char* free_
 int jitter(int argc, char** argv) {
     const double vdd = std::atof(argv[2]), T = std::atof(argv[3]) * 1e-12;
     if (!(vdd > 0.5 && vdd < 1.0) || !(T > 2e-10 && T < 4e-10)) throw std::runtime_error("bad VDD or T_PS");
+    char* end = nullptr;
+    const long nrip = std::strtol(argv[4], &end, 10);
+    if (*end || nrip < 16 || nrip % 8) throw std::runtime_error("NRIP must be a multiple of 8, at least 16");
     std::map<int, double> figs;
-    for (int g = 4; g + 3 < argc; g += 4) jitter_group(argv[g], argv[g + 1], argv[g + 2], argv[g + 3], vdd, T, figs);
+    double edge_pp[2] = {0, 0};
+    for (int g = 5; g + 1 < argc; g += 2) jitter_run(argv[g], argv[g + 1], vdd, T, nrip, figs, edge_pp);
     double worst = -1;
     int worst_sel = -1;
     for (auto [sel, pp] : figs) {
@@ -166,6 +169,8 @@ int jitter(int argc, char** argv) {
     }
     print_figure("jitter_pp_ps", worst * 1e12);
     print_figure("jitter_worst_sel", worst_sel);
+    print_figure("jitter_pp_rise_ps", edge_pp[0] * 1e12);
+    print_figure("jitter_pp_fall_ps", edge_pp[1] * 1e12);
     return 0;
 }
 
@@ -287,11 +292,11 @@ int chatter(char** argv) {
 int main(int argc, char** argv) {
     try {
         const std::string mode = argc > 1 ? argv[1] : "";
-        if (mode == "jitter" && argc >= 8 && (argc - 4) % 4 == 0) return jitter(argc, argv);
+        if (mode == "jitter" && argc >= 7 && (argc - 5) % 2 == 0) return jitter(argc, argv);
         if (mode == "dc" && argc == 6) return dc(argv);
         if (mode == "chatter" && argc == 6) return chatter(argv);
         throw std::runtime_error("usage: ripple jitter VDD T_PS RIPPLED WINDOWS FREE WINDOWS [...] | "
-                                 "ripple dc FREE PLATEAUS VDD T_PS | ripple chatter WAVES T_LOSS WINDOW VDD");
+                                 "ripple dc WAVES PLATEAUS VDD T_PS | ripple chatter WAVES T_LOSS WINDOW VDD");
     } catch (const std::exception& e) {
         std::cerr << "ripple: " << e.what() << "\n";
         return 1;

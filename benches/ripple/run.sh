@@ -1,16 +1,17 @@
 #!/usr/bin/env bash
 # ripple bench: the clock path of hesper_top in transistors, codes held at this run's own lock code, deskew at 31,
-# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Five decks, in two
-# ngspice side by side (lane 1: rippled A, then ripple-free B; lane 2: rippled B, ripple-free A, then the chatter
-# deck):
-#  rippled A, B: selections 0-3 (A) and 4-7 (B; the ring steps there from 0), each for one ripple period (10 ns,
+# on a supply with 10 mV peak-to-peak of 100 MHz sine ripple (every block of hesper_top on it). Three decks, in two
+# ngspice side by side (lane 1: deck A, then the chatter deck; lane 2: deck B):
+#  A, B (jitter): selections 0-2 (A) and 3-7 (B; the ring steps there from 0), each for one ripple period (10 ns,
 #     32 reference periods: the ripple's and the divider's phases both repeat after it, so a second period only
-#     repeats the first); every clk_smp edge against the ideal period grid, less the ripple-free run's error for
-#     the same period of the divider cycle, gives the time interval error; its peak to peak, the worst of the
-#     eight selections, is jitter_pp_ps.
-#  ripple-free A, B: the same selections on the same schedule, one divider cycle each, then (B) at ph7 three DC
-#     supply plateaus, vdd, vdd - 5 mV, vdd + 5 mV, each held until the path has settled: every block's delay on
-#     each plateau (stderr table) and the greatest |change| of the whole path's delay per mV (dc_sens_ps_per_mv).
+#     repeats the first). Every clk_smp edge against the ideal period grid, less the window's mean error for the
+#     same slot of the divider cycle (its ripple-free error: the window holds each slot four times, at ripple
+#     phases a quarter period apart, where the ripple sums to zero), gives the time interval error; its peak to
+#     peak, the worst of the eight selections, is jitter_pp_ps.
+#  A, then (DC sensitivity): the ring steps on to 7, the ripple stops (a second sine of opposite sign from a whole
+#     ripple period on), and three DC supply plateaus follow, vdd, vdd - 5 mV, vdd + 5 mV, each held until the path
+#     has settled: every block's delay on each plateau (stderr table) and the greatest |change| of the whole path's
+#     delay per mV (dc_sens_ps_per_mv).
 #  chatter: the receiver and the input buffer with their real loads (benches/lib.sh, as the mismatch bench has
 #     them), the reference runs, stops after a falling crossing (both legs settle to the common mode vdd/2), the
 #     ripple stays on: edges at ck (the receiver's output) and ph0 (the input buffer's) over 100 ns after the last
@@ -28,9 +29,10 @@ RIPPLE=$(hesper_tool ripple)
 D=$SIGNOFF_DIR
 
 T_PS=312.5                # reference period (3.2 GHz)
-# Largest transient step of the ripple-free and rippled runs, as in the whole-DLL decks. RIPPLE_STEP gives another
-# while designing; signoff runs the default. Checked at tt, ph7 alone, lock code (3,8), the same
-# two decks at both steps (2026-12-22, the two decks side by side, ngspice trap):
+# Largest transient step of decks A and B, as in the whole-DLL decks. RIPPLE_STEP gives another while designing;
+# signoff runs the default. Checked at tt, ph7 alone, lock code (3,8), on the bench's earlier pair of decks (a
+# ripple-free and a rippled one, the jitter against the ripple-free run) at both steps (2026-12-22, the two decks
+# side by side, ngspice trap):
 #   1 ps:   jitter_pp_ps 4.803 (rising 4.147), dc_sens_ps_per_mv 0.5017, free + rippled run 240 s + 302 s
 #   2.5 ps: jitter_pp_ps 4.819 (rising 4.067), dc_sens_ps_per_mv 0.4964, free + rippled run 131 s + 167 s
 # 0.016 ps and 0.005 ps/mV apart, under 0.1 ps and 0.01 ps/mV; the 2 ps step was not run.
@@ -38,12 +40,12 @@ T_PS=312.5                # reference period (3.2 GHz)
 # 'A' devices" is not in their logs) and `set xtrtol` would change nothing: it is not set.
 STEP=${RIPPLE_STEP:-2.5p}
 RIP_PP=0.010             # supply ripple, V peak to peak, at 100 MHz
-# Selections of the jitter runs, in two halves (one rippled and one ripple-free deck each), in the order visited
-# (the ring only steps forward, from 0 out of reset); the second half ends at 7, where the DC plateaus follow.
-SELS_A="0 1 2 3"
-SELS_B="4 5 6 7"
-W_RIP=32                  # reference periods measured a selection with the ripple on: 10 ns, one ripple period
-W_FREE=8                  # the same without ripple: one divider cycle, after which its edges repeat
+# Selections of the jitter decks in the order visited (the ring only steps forward, from 0 out of reset); the
+# two decks take about as long, A carrying the DC plateaus at ph7 after its windows.
+SELS_A="0 1 2"
+SELS_B="3 4 5 6 7"
+NRIP=32                   # reference periods in one ripple period (100 MHz against 3.2 GHz)
+W_RIP=$NRIP               # reference periods measured a selection: one ripple period
 SETTLE=3                  # periods from a selection's last step to its window (the step lengthens one period
                           # within two; the path from the reference to clk_smp is under two periods long)
 FIRST=12                  # no window starts before this period (the divider leaves reset at 0.5 ns, the code
@@ -80,23 +82,25 @@ Vrring rstb_ring 0 pwl(0 0 {3.3*T} 0 {3.3*T+20p} {vdd})
 EOF
 }
 running_reference() { echo "Xref refp refn vss bench_ref tref={T}"; }
-# step_req: a toggle a step, 3 periods apart, at 0.37 T into a period (as the select bench). SCHEDULE W WFILE
-# SELS: for each selection of SELS, the steps from the previous one (from 0 for the first), SETTLE periods, then a
-# window of W periods, none before period FIRST. Writes the PWL to stdout and the windows (first and last reference
-# period index, selection) to WFILE.
+# step_req: a toggle a step, 3 periods apart, at 0.37 T into a period (as the select bench). schedule WFILE
+# ENTRIES: each entry SEL:W[:FLOOR], in order: the steps from the previous selection (from 0 for the first), SETTLE
+# periods, then a window of W periods, none before period FIRST nor before FLOOR. Writes the PWL to stdout and the
+# windows (first and last reference period index, selection) to WFILE.
 schedule() {
-    local W=$1 wfile=$2 sels=$3
-    awk -v W="$W" -v S="$SETTLE" -v F="$FIRST" -v sels="$sels" -v T="$T_PS" -v wfile="$wfile" 'BEGIN {
-        n = split(sels, s, " "); cur = 0; p = 6; lvl = 0; pwl = "0 0"
+    local wfile=$1 entries=$2
+    awk -v S="$SETTLE" -v F="$FIRST" -v ents="$entries" -v T="$T_PS" -v wfile="$wfile" 'BEGIN {
+        n = split(ents, e, " "); cur = 0; p = 6; lvl = 0; pwl = "0 0"
         for (i = 1; i <= n; i++) {
-            k = (s[i] - cur + 8) % 8
+            m = split(e[i], f, ":"); sel = f[1]; W = f[2]; fl = (m > 2) ? f[3] : 0
+            k = (sel - cur + 8) % 8
             for (j = 0; j < k; j++) {
                 t = (p + 0.37) * T
                 pwl = pwl sprintf(" %gp %s %gp %s", t, lvl ? "{vdd}" : "0", t + 20, lvl ? "0" : "{vdd}")
                 lvl = !lvl; p += 3
             }
-            cur = s[i]; p += S
+            cur = sel; p += S
             if (p < F) p = F
+            if (p < fl) p = fl
             printf "%d %d %d\n", p, p + W - 1, cur > wfile
             p += W
         }
@@ -105,12 +109,18 @@ schedule() {
     }'
 }
 
-# Supply of every block in hesper_top: the ramp, then DC plateaus (PWL "time value" pairs after the ramp), plus
-# the ripple in series.
+# supply AMP [STEPS [STOP]]: the supply of every block in hesper_top: the ramp, then DC plateaus (PWL "time value"
+# pairs after the ramp), plus the ripple in series, from t = 0 at phase 0; from STOP (a whole number of ripple
+# periods) a second sine of the opposite sign cancels it.
 supply() {
-    local amp=$1 steps=${2:-}
+    local amp=$1 steps=${2:-} stop=${3:-}
     echo "Vsup vdd0 0 pwl(0 0 200p {vdd}$steps)"
-    echo "Vrip vdd vdd0 sin(0 {$amp/2} 100meg)"
+    if [ -n "$stop" ]; then
+        echo "Vrip vdd1 vdd0 sin(0 {$amp/2} 100meg)"
+        echo "Vrst vdd vdd1 sin(0 {-$amp/2} 100meg $stop)"
+    else
+        echo "Vrip vdd vdd0 sin(0 {$amp/2} 100meg)"
+    fi
 }
 run_tail() {   # NAME TEND TMAX START VECTORS... (START: uic, from zero state, or op)
     local name=$1 tend=$2 tmax=$3 start=$4; shift 4
@@ -132,34 +142,32 @@ SVEC="v(xdll.s0) v(xdll.s1) v(xdll.s2) v(xdll.s3) v(xdll.s4) v(xdll.s5) v(xdll.s
 end_period() { awk '/the run ends at period/ { print $NF }' "$1"; }
 at_period() { awk -v p="$1" -v T=$T_PS 'BEGIN { printf "%gp", p * T }'; }
 
-# 2. The rippled runs: each selection of a half for W_RIP periods.
-for h in A B; do
-    sels=SELS_$h
-    schedule "$W_RIP" "$D/ripple_on_$h.windows" "${!sels}" > "$D/ripple_on_$h.req"
-    {
-        echo "* clock path at code ($LC,$LF), deskew 31, selections ${!sels}, $RIP_PP V p-p of 100 MHz ripple on vdd"
-        common_top; running_reference; supply "$RIP_PP"; cat "$D/ripple_on_$h.req"
-        run_tail "ripple_on_$h" "$(at_period "$(end_period "$D/ripple_on_$h.req")")" "$STEP" uic "v(clk_smp) $SVEC"
-    } > "$D/ripple_on_$h.body"
-    hesper_deck "$D/ripple_on_$h.sp" "$D/ripple_on_$h.body" benches/bench_ref.inc spice/hesper_dline.sp \
-        spice/hesper_top.sp
-done
-# the two halves measure every selection once
-cat "$D/ripple_on_A.windows" "$D/ripple_on_B.windows" | awk '{ n[$3]++ } END { for (k = 0; k < 8; k++)
-    if (n[k] != 1) exit 1 }' || die "the rippled runs do not visit each of the eight selections once"
+# 2. Deck B: selections SELS_B, one ripple period each.
+ENT_B=$(for k in $SELS_B; do printf '%s:%s ' "$k" "$W_RIP"; done)
+schedule "$D/ripple_B.windows" "$ENT_B" > "$D/ripple_B.req"
+{
+    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS_B, $RIP_PP V p-p of 100 MHz ripple on vdd"
+    common_top; running_reference; supply "$RIP_PP"; cat "$D/ripple_B.req"
+    run_tail ripple_B "$(at_period "$(end_period "$D/ripple_B.req")")" "$STEP" uic "v(clk_smp) $SVEC"
+} > "$D/ripple_B.body"
 
-# 3. The ripple-free runs on the same schedules with W_FREE periods a selection, then, in B after ph7, the DC
-#    plateaus: the last window is the nominal one; the supply then moves to vdd - 5 mV and to vdd + 5 mV, each move
-#    in 2 periods and PL_GAP periods after the last measured reference edge (the path is about 1.5 to 2 periods
-#    long, so that edge reaches clk_smp before the supply moves), held PL_SETTLE periods before PL_MEAS are
-#    measured.
-[ "${SELS_B##* }" = 7 ] || die "the second half must end at selection 7 (the DC plateaus follow it)"
+# 3. Deck A: selections SELS_A, one ripple period each; then the ring steps to 7, the ripple stops at the first
+#    whole ripple period after the last window (R_STOP, in reference periods), and the DC plateaus follow: the
+#    nominal window of PL_MEAS periods, no earlier than PL_SETTLE periods after the ripple stops; the supply then
+#    moves to vdd - 5 mV and to vdd + 5 mV, each move in 2 periods and PL_GAP periods after the last measured
+#    reference edge (the path is about 1.5 to 2 periods long, so that edge reaches clk_smp before the supply
+#    moves), held PL_SETTLE periods before PL_MEAS are measured.
 PL_GAP=3
 PL_SETTLE=4
 PL_MEAS=8
-schedule "$W_FREE" "$D/ripple_free_A.windows" "$SELS_A" > "$D/ripple_free_A.req"
-schedule "$W_FREE" "$D/ripple_free_B.windows" "$SELS_B" > "$D/ripple_free_B.req"
-read -r NOM_A NOM_B _ < <(tail -1 "$D/ripple_free_B.windows")
+ENT_A=$(for k in $SELS_A; do printf '%s:%s ' "$k" "$W_RIP"; done)
+schedule "$D/ripple_A.jwin" "$ENT_A" > /dev/null
+read -r _ LAST_B _ < <(tail -1 "$D/ripple_A.jwin")
+R_STOP=$(( (LAST_B + 1 + NRIP - 1) / NRIP * NRIP ))
+schedule "$D/ripple_A.allwin" "$ENT_A 7:$PL_MEAS:$((R_STOP + PL_SETTLE))" > "$D/ripple_A.req"
+head -n -1 "$D/ripple_A.allwin" > "$D/ripple_A.windows"
+cmp -s "$D/ripple_A.windows" "$D/ripple_A.jwin" || die "deck A's jitter windows moved with the DC plateaus"
+read -r NOM_A NOM_B _ < <(tail -1 "$D/ripple_A.allwin")
 LO_A=$((NOM_B + 1 + PL_GAP + 2 + PL_SETTLE))
 LO_B=$((LO_A + PL_MEAS - 1))
 HI_A=$((LO_B + 1 + PL_GAP + 2 + PL_SETTLE))
@@ -171,19 +179,17 @@ STEPS=" $(at_period $((NOM_B + 1 + PL_GAP))) {vdd} $(at_period $((NOM_B + 3 + PL
 STEPS+=" $(at_period $((LO_B + 1 + PL_GAP))) {vdd-5m} $(at_period $((LO_B + 3 + PL_GAP))) {vdd+5m}"
 DCVEC="v(xdll.ck) v(xdll.ph0) v(xdll.ph7) v(xdll.ph8) v(xdll.pa) v(xdll.pg) v(xdll.pd)"
 {
-    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS_A, no ripple"
-    common_top; running_reference; supply 0; cat "$D/ripple_free_A.req"
-    run_tail ripple_free_A "$(at_period "$(end_period "$D/ripple_free_A.req")")" "$STEP" uic "v(clk_smp) $SVEC"
-} > "$D/ripple_free_A.body"
-{
-    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS_B, no ripple; then DC plateaus at ph7"
-    common_top; running_reference; supply 0 "$STEPS"; cat "$D/ripple_free_B.req"
-    run_tail ripple_free_B "$(at_period "$P_DC")" "$STEP" uic "v(clk_smp) $SVEC $DCVEC"
-} > "$D/ripple_free_B.body"
+    echo "* clock path at code ($LC,$LF), deskew 31, selections $SELS_A with $RIP_PP V p-p of 100 MHz ripple on"
+    echo "* vdd; then, without ripple, DC plateaus at ph7"
+    common_top; running_reference; supply "$RIP_PP" "$STEPS" "$(at_period "$R_STOP")"; cat "$D/ripple_A.req"
+    run_tail ripple_A "$(at_period "$P_DC")" "$STEP" uic "v(clk_smp) $SVEC $DCVEC"
+} > "$D/ripple_A.body"
 for h in A B; do
-    hesper_deck "$D/ripple_free_$h.sp" "$D/ripple_free_$h.body" benches/bench_ref.inc spice/hesper_dline.sp \
-        spice/hesper_top.sp
+    hesper_deck "$D/ripple_$h.sp" "$D/ripple_$h.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp
 done
+# the two decks measure every selection once
+cat "$D/ripple_A.windows" "$D/ripple_B.windows" | awk '{ n[$3]++ } END { for (k = 0; k < 8; k++)
+    if (n[k] != 1) exit 1 }' || die "the jitter decks do not visit each of the eight selections once"
 
 # 4. Receiver chatter: the receiver and the input buffer alone (rx_chatter_circuit, benches/lib.sh), at the lock
 #    code. The reference runs CH_RUN periods; after its last falling crossing both legs settle to the common mode
@@ -217,9 +223,9 @@ CH_END=$(awk -v t="$T_LOSS" -v w=$CH_WIN 'BEGIN { printf "%.6e", t + w + 0.2e-9 
 } > "$D/ripple_chatter.body"
 hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" benches/line/taps.inc
 
-# 5. The runs: two ngspice side by side, lane 1 the rippled A and ripple-free B decks, lane 2 the rippled B,
-#    ripple-free A and chatter decks (about as long); each run checked by hesper_run, both lanes waited on; then
-#    the measures. Where the time goes: see the run table above the lock code.
+# 5. The runs: two ngspice side by side, lane 1 deck A then the chatter deck, lane 2 deck B (about as long);
+#    each run checked by hesper_run, both lanes waited on; then the measures. Where the time goes: see the run
+#    table above the lock code.
 run_deck() {
     local start; start=$(date +%s)
     hesper_run "$D/$1.sp"
@@ -227,17 +233,15 @@ run_deck() {
         "$D/$1.log") s of analysis" >&2
     [ -s "$D/$1.txt" ] || die "no waveforms from $1"
 }
-( run_deck ripple_on_A; run_deck ripple_free_B ) &
+( run_deck ripple_A; run_deck ripple_chatter ) &
 LANE_1=$!
-( run_deck ripple_on_B; run_deck ripple_free_A; run_deck ripple_chatter ) &
+run_deck ripple_B &
 LANE_2=$!
 FAIL=0
 wait "$LANE_1" || FAIL=1
 wait "$LANE_2" || FAIL=1
 [ "$FAIL" = 0 ] || die "a ripple deck failed (see the messages above)"
 "$RIPPLE" chatter "$D/ripple_chatter.txt" "$T_LOSS" "$CH_WIN" "$SIGNOFF_VDD" || die "the chatter measurement failed"
-"$RIPPLE" dc "$D/ripple_free_B.txt" "$D/ripple_dc.plateaus" "$SIGNOFF_VDD" "$T_PS" || die "the DC measurement failed"
-"$RIPPLE" jitter "$SIGNOFF_VDD" "$T_PS" \
-    "$D/ripple_on_A.txt" "$D/ripple_on_A.windows" "$D/ripple_free_A.txt" "$D/ripple_free_A.windows" \
-    "$D/ripple_on_B.txt" "$D/ripple_on_B.windows" "$D/ripple_free_B.txt" "$D/ripple_free_B.windows" \
-    || die "the jitter measurement failed"
+"$RIPPLE" dc "$D/ripple_A.txt" "$D/ripple_dc.plateaus" "$SIGNOFF_VDD" "$T_PS" || die "the DC measurement failed"
+"$RIPPLE" jitter "$SIGNOFF_VDD" "$T_PS" "$NRIP" "$D/ripple_A.txt" "$D/ripple_A.windows" \
+    "$D/ripple_B.txt" "$D/ripple_B.windows" || die "the jitter measurement failed"

@@ -907,31 +907,38 @@ def gen_codesteps(d):
 # ---- ripple.cpp -----------------------------------------------------------------------------------------------
 
 RIP_PAT_R = [0.0, 0.3, -0.2, 0.5, 0.0, 0.1, -0.4, 0.2]   # ps, clk_smp's rising error by period of the divider cycle
-RIP_PAT_F = [0.1, -0.3, 0.0, 0.4, -0.2, 0.2, 0.0, -0.1]  # and its falling one: both runs carry them
+RIP_PAT_F = [0.1, -0.3, 0.0, 0.4, -0.2, 0.2, 0.0, -0.1]  # and its falling one
 
 
-def rip_run(d, name, plan, w, ripple, first=12, gap=6, drop=None, glitch=None):
-    """One run of the ripple bench: writes NAME.txt (clk_smp and the ring's selects) and NAME.windows.
-    plan: (sel, rise_tie, fall_tie) a window, the ties {period within the window: ps} added only when ripple is
-    set. clk_smp rises at n T + 100 ps + 5 ps * sel + RIP_PAT_R[n mod 8] (+ tie) and falls T/2 + RIP_PAT_F[n mod 8]
-    (+ tie) after its nominal rise. drop: (window, period within it) where clk_smp gives no pulse; glitch: (window,
-    select) raised for one period in the middle of that window."""
+def rip_dev(spec, k):
+    """A deviation in ps at period k of a window: spec is (amplitude, phase in degrees) of a sine over 32 periods
+    (the ripple's), or a dict {k: ps}."""
+    if isinstance(spec, dict):
+        return spec.get(k, 0.0)
+    return spec[0] * math.sin(2 * math.pi * k / 32 + math.radians(spec[1]))
+
+
+def rip_run(d, name, plan, w=32, first=12, gap=6, drop=None, glitch=None):
+    """A jitter deck of the ripple bench: writes NAME.txt (clk_smp and the ring's selects) and NAME.windows.
+    plan: (sel, rise, fall) a window, each a deviation (rip_dev) over the window. clk_smp rises at n T + 100 ps +
+    5 ps * sel + RIP_PAT_R[n mod 8] (+ deviation) and falls T/2 + RIP_PAT_F[n mod 8] (+ deviation) after its
+    nominal rise. drop: (window, period within it) where clk_smp gives no pulse; glitch: (window, select) raised
+    for one period in the middle of that window (a select with no switch after it)."""
     wins, p = [], first
     for sel, rt, ft in plan:
         wins.append((p, p + w - 1, sel, rt, ft))
         p += w + gap
     nend = p + 4
     clk = Sig(0.0)
-    sel_at = []
     for n in range(nend):
         cur = next((x for x in wins if n <= x[1]), wins[-1])
         a, b, sel, rt, ft = cur
         k = n - a
         r = n * T + 100e-12 + 5e-12 * sel + RIP_PAT_R[n % 8] * 1e-12
         f = n * T + 100e-12 + 5e-12 * sel + T / 2 + RIP_PAT_F[n % 8] * 1e-12
-        if ripple and a <= n <= b:
-            r += rt.get(k, 0.0) * 1e-12
-            f += ft.get(k, 0.0) * 1e-12
+        if a <= n <= b:
+            r += rip_dev(rt, k) * 1e-12
+            f += rip_dev(ft, k) * 1e-12
         if drop and wins.index(cur) == drop[0] and k == drop[1]:
             continue
         clk.ramp(r, VDD)
@@ -945,7 +952,7 @@ def rip_run(d, name, plan, w, ripple, first=12, gap=6, drop=None, glitch=None):
                 s.ramp(t, 0.0)
             elif wins[i - 1][2] != j and wins[i][2] == j:
                 s.ramp(t, VDD)
-        if glitch and glitch[1] == j:      # a select with no switch after this window
+        if glitch and glitch[1] == j:
             m = (wins[glitch[0]][0] + wins[glitch[0]][1]) // 2
             level = s.at(m * T)
             s.ramp(m * T, VDD - level).ramp((m + 1) * T, level)
@@ -955,36 +962,27 @@ def rip_run(d, name, plan, w, ripple, first=12, gap=6, drop=None, glitch=None):
         fh.writelines("%d %d %d\n" % (a, b, sel) for a, b, sel, _, _ in wins)
 
 
-def rip_pair(d, name, plan, **kw):
-    """The rippled run (32-period windows) and its ripple-free twin (8-period windows) of one group."""
-    rip_run(d, name + "_on", plan, 32, True, **kw)
-    rip_run(d, name + "_free", plan, 8, False)
-
-
 def gen_ripple_jitter(d):
-    # g1: ph2 rising 1.5 / -0.5 ps (2.0 p-p), falling 2.5 / -0.5 (3.0); ph5 rising 3.0 / -1.0 (4.0), falling 1.0
-    rip_pair(d, "rj_g1", [(2, {3: 1.5, 17: -0.5}, {5: 2.5, 20: -0.5}), (5, {8: 3.0, 30: -1.0}, {2: 1.0})])
-    # g2: ph1 falling 6.0 p-p (rising 0.5), ph6 rising 1.5 (falling 0.75); ph1 in the first window
-    rip_pair(d, "rj_g2", [(1, {4: 0.5}, {0: -2.0, 31: 4.0}), (6, {9: 1.5}, {11: -0.75})])
-    # g3: the worst (ph0, 4.5 ps rising) in the first window, ph7 2.0 ps falling
-    rip_pair(d, "rj_g3", [(0, {6: -2.25, 7: 2.25}, {}), (7, {}, {12: 2.0})])
-    # faults: a select up inside a window, a missing clk_smp pulse
-    rip_pair(d, "rj_glitch", [(2, {}, {}), (5, {}, {})], glitch=(1, 3))
-    rip_pair(d, "rj_drop", [(2, {}, {}), (5, {}, {})], drop=(1, 10))
-    src = os.path.join(d, "rj_g1_free.windows")
-    rows = open(src).read().splitlines()
-    with open(os.path.join(d, "rj_other_sel.windows"), "w") as fh:      # the free run visits ph3, not ph5
-        fh.write(rows[0] + "\n" + rows[1].rsplit(" ", 1)[0] + " 3\n")
-    with open(os.path.join(d, "rj_short_free.windows"), "w") as fh:     # a free window of 7 periods
-        a, b, sel = rows[1].split()
-        fh.write(rows[0] + "\n%s %d %s\n" % (a, int(b) - 1, sel))
-    with open(os.path.join(d, "rj_one_window.windows"), "w") as fh:     # one window of the two
-        fh.write(rows[0] + "\n")
-    for tag, text in (("garbled", rows[0] + "\n12 4x 5\n"), ("extra", rows[0] + " 9\n" + rows[1] + "\n"),
-                      ("backwards", "%s\n40 26 5\n" % rows[0]), ("sel8", rows[0] + "\n26 33 8\n"),
+    # g1: ph2 sines of 1.0 / 1.5 ps (2.0 / 3.0 p-p, rising / falling), ph5 2.0 / 0.5 ps (4.0 / 1.0 p-p)
+    rip_run(d, "rj_g1", [(2, (1.0, 0), (1.5, 90)), (5, (2.0, 45), (0.5, 0))])
+    # g2: ph1 0.25 / 3.0 ps (0.5 / 6.0 p-p), ph6 0.75 / 0.375 (1.5 / 0.75)
+    rip_run(d, "rj_g2", [(1, (0.25, 0), (3.0, 180)), (6, (0.75, 270), (0.375, 0))])
+    # g3: the worst first: ph0 2.25 ps rising (4.5 p-p), ph7 1.0 falling (2.0 p-p)
+    rip_run(d, "rj_g3", [(0, (2.25, 0), {}), (7, {}, (1.0, 0))])
+    # one period 2 ps late: its slot's mean moves 0.5 ps, so the error there is 1.5 ps and -0.5 ps at the slot's
+    # three others (2.0 p-p); windows of two ripple periods (the slot's mean over 8 edges: 1.75 / -0.25, 2.0 p-p)
+    rip_run(d, "rj_one", [(4, {9: 2.0}, {})])
+    rip_run(d, "rj_one64", [(4, {9: 2.0}, {})], w=64)
+    # faults: a select up inside a window, a missing clk_smp pulse, a window of 40 periods
+    rip_run(d, "rj_glitch", [(2, {}, {}), (5, {}, {})], glitch=(1, 3))
+    rip_run(d, "rj_drop", [(2, {}, {}), (5, {}, {})], drop=(1, 10))
+    rip_run(d, "rj_w40", [(2, {}, {})], w=40)
+    rows = open(os.path.join(d, "rj_g1.windows")).read().splitlines()
+    for tag, text in (("garbled", rows[0] + "\n50 8x 5\n"), ("extra", rows[0] + " 9\n" + rows[1] + "\n"),
+                      ("backwards", "%s\n81 50 5\n" % rows[0]), ("sel8", rows[0] + "\n50 81 8\n"),
                       ("empty", "")):
         open(os.path.join(d, "rj_win_%s.windows" % tag), "w").write(text)
-    garble(os.path.join(d, "rj_g1_on.txt"), os.path.join(d, "rj_on"), drop="v(xdll.s5)")
+    garble(os.path.join(d, "rj_g1.txt"), os.path.join(d, "rj"), drop="v(xdll.s5)")
 
 
 # the DC deck's chain at ph7: (net, rising delay ps, ps/mV rising, falling delay ps, ps/mV falling below vdd,

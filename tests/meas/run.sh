@@ -401,39 +401,42 @@ t codestep_missing_column fail "$CS" "$C/cs_nocol.txt" 0.7 312.5e-12 "$CS_TK0" "
 t codestep_bad_count fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" abc
 t codestep_usage fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P"
 
-# ---- meas/ripple.cpp: ripple jitter VDD T_PS (RIPPLED WINDOWS FREE WINDOWS)... | ripple dc FREE PLATEAUS VDD
-# T_PS | ripple chatter WAVES T_LOSS WINDOW VDD ----
-# jitter: both runs carry a divider-cycle pattern of clk_smp's errors (0.9 / 0.7 ps p-p, rising / falling), the
-# rippled run known deviations on top. g1: ph2 2.0 / 3.0 ps (rising / falling), ph5 4.0 / 1.0; g2: ph1 0.5 / 6.0,
-# ph6 1.5 / 0.75; g3: ph0 4.5 / 0, ph7 0 / 2.0.
+# ---- meas/ripple.cpp: ripple jitter VDD T_PS NRIP (RIPPLED WINDOWS)... | ripple dc WAVES PLATEAUS VDD T_PS |
+# ripple chatter WAVES T_LOSS WINDOW VDD ----
+# jitter: every run carries a divider-cycle pattern of clk_smp's errors (0.9 / 0.7 ps p-p, rising / falling) and,
+# in each window, sines over the ripple period: g1 ph2 2.0 / 3.0 ps p-p (rising / falling), ph5 4.0 / 1.0; g2 ph1
+# 0.5 / 6.0, ph6 1.5 / 0.75; g3 ph0 4.5 / 0, ph7 0 / 2.0.
 RP=$BIN/ripple
-rj() { local g; for g in "$@"; do printf '%s ' "$C/rj_${g}_on.txt" "$C/rj_${g}_on.windows" "$C/rj_${g}_free.txt" "$C/rj_${g}_free.windows"; done; }
+rj() { local g; for g in "$@"; do printf '%s ' "$C/rj_$g.txt" "$C/rj_$g.windows"; done; }
 RJ_G1="jitter_pp_ph2_ps=3~1e-3 jitter_pp_ph5_ps=4~1e-3"
 RJ_G2="jitter_pp_ph1_ps=6~1e-3 jitter_pp_ph6_ps=1.5~1e-3"
-t ripple_jitter_g1 "$RJ_G1 jitter_pp_ps=4~1e-3 jitter_worst_sel=5~0" "$RP" jitter 0.7 312.5 $(rj g1)
-t ripple_jitter_g3_worst_first "jitter_pp_ph0_ps=4.5~1e-3 jitter_pp_ph7_ps=2~1e-3 jitter_pp_ps=4.5~1e-3 jitter_worst_sel=0~0" \
-    "$RP" jitter 0.7 312.5 $(rj g3)
-t ripple_jitter_g1_g2 "$RJ_G1 $RJ_G2 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0" "$RP" jitter 0.7 312.5 $(rj g1 g2)
-t ripple_jitter_g2_g1 "$RJ_G1 $RJ_G2 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0" "$RP" jitter 0.7 312.5 $(rj g2 g1)
-t ripple_jitter_three_groups "jitter_pp_ph0_ps=4.5~1e-3 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0" "$RP" jitter 0.7 312.5 $(rj g3 g1 g2)
-# the ripple-free run alone against itself: only the method's floor, 0
-t ripple_jitter_free_vs_free "jitter_pp_ps=0~1e-3" "$RP" jitter 0.7 312.5 "$C/rj_g1_free.txt" "$C/rj_g1_free.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
-t ripple_jitter_sel_twice fail:"measured twice" "$RP" jitter 0.7 312.5 $(rj g1 g1)
-t ripple_jitter_select_glitch fail:"not held" "$RP" jitter 0.7 312.5 $(rj glitch)
-t ripple_jitter_missing_edge fail:"one a period" "$RP" jitter 0.7 312.5 $(rj drop)
-t ripple_jitter_other_sel fail:"different selections" "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_other_sel.windows"
-t ripple_jitter_short_free_window fail:"divider cycles" "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_short_free.windows"
-t ripple_jitter_window_count fail:"numbers of windows" "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_one_window.windows"
+t ripple_jitter_g1 "$RJ_G1 jitter_pp_ps=4~1e-3 jitter_worst_sel=5~0 jitter_pp_rise_ps=4~1e-3 jitter_pp_fall_ps=3~1e-3" \
+    "$RP" jitter 0.7 312.5 32 $(rj g1)
+t ripple_jitter_g3_worst_first "jitter_pp_ph0_ps=4.5~1e-3 jitter_pp_ph7_ps=2~1e-3 jitter_pp_ps=4.5~1e-3 jitter_worst_sel=0~0 jitter_pp_fall_ps=2~1e-3" \
+    "$RP" jitter 0.7 312.5 32 $(rj g3)
+RJ_12="$RJ_G1 $RJ_G2 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0 jitter_pp_rise_ps=4~1e-3 jitter_pp_fall_ps=6~1e-3"
+t ripple_jitter_g1_g2 "$RJ_12" "$RP" jitter 0.7 312.5 32 $(rj g1 g2)
+t ripple_jitter_g2_g1 "$RJ_12" "$RP" jitter 0.7 312.5 32 $(rj g2 g1)
+t ripple_jitter_three_runs "jitter_pp_ph0_ps=4.5~1e-3 jitter_pp_ps=6~1e-3 jitter_worst_sel=1~0 jitter_pp_rise_ps=4.5~1e-3" \
+    "$RP" jitter 0.7 312.5 32 $(rj g3 g1 g2)
+t ripple_jitter_one_late_edge "jitter_pp_ph4_ps=2~1e-3 jitter_pp_rise_ps=2~1e-3 jitter_pp_fall_ps=0~1e-3" "$RP" jitter 0.7 312.5 32 $(rj one)
+t ripple_jitter_two_ripple_periods "jitter_pp_ph4_ps=2~1e-3 jitter_pp_rise_ps=2~1e-3" "$RP" jitter 0.7 312.5 32 $(rj one64)
+t ripple_jitter_sel_twice fail:"measured twice" "$RP" jitter 0.7 312.5 32 $(rj g1 g1)
+t ripple_jitter_select_glitch fail:"not held" "$RP" jitter 0.7 312.5 32 $(rj glitch)
+t ripple_jitter_missing_edge fail:"one a period" "$RP" jitter 0.7 312.5 32 $(rj drop)
+t ripple_jitter_part_ripple_period fail:"whole ripple periods" "$RP" jitter 0.7 312.5 32 $(rj w40)
+t ripple_jitter_nrip_not_8s fail:"multiple of 8" "$RP" jitter 0.7 312.5 20 $(rj g1)
+t ripple_jitter_nrip_garbled fail:"multiple of 8" "$RP" jitter 0.7 312.5 3x2 $(rj g1)
 for g in garbled extra backwards sel8 empty; do
-    t "ripple_jitter_windows_$g" fail "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/rj_win_$g.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+    t "ripple_jitter_windows_$g" fail "$RP" jitter 0.7 312.5 32 "$C/rj_g1.txt" "$C/rj_win_$g.windows"
 done
-t ripple_jitter_no_windows fail "$RP" jitter 0.7 312.5 "$C/rj_g1_on.txt" "$C/no_such_file.txt" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+t ripple_jitter_no_windows fail "$RP" jitter 0.7 312.5 32 "$C/rj_g1.txt" "$C/no_such_file.txt"
 for g in empty header nonnum nocol; do
-    t "ripple_jitter_$g" fail "$RP" jitter 0.7 312.5 "$C/rj_on_$g.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
+    t "ripple_jitter_$g" fail "$RP" jitter 0.7 312.5 32 "$C/rj_$g.txt" "$C/rj_g1.windows"
 done
-t ripple_jitter_no_file fail "$RP" jitter 0.7 312.5 "$C/no_such_file.txt" "$C/rj_g1_on.windows" "$C/rj_g1_free.txt" "$C/rj_g1_free.windows"
-t ripple_jitter_bad_vdd fail "$RP" jitter abc 312.5 $(rj g1)
-t ripple_jitter_incomplete_group fail "$RP" jitter 0.7 312.5 $(rj g1) "$C/rj_g2_on.txt"
+t ripple_jitter_no_file fail "$RP" jitter 0.7 312.5 32 "$C/no_such_file.txt" "$C/rj_g1.windows"
+t ripple_jitter_bad_vdd fail "$RP" jitter abc 312.5 32 $(rj g1)
+t ripple_jitter_incomplete_pair fail "$RP" jitter 0.7 312.5 32 $(rj g1) "$C/rj_g2.txt"
 # dc: the path (ck .. clk_smp) 423 ps rising, 0.46 ps/mV; falling 0.52 ps/mV below vdd, 0.66 above
 RDC="dc_sens_ps_per_mv=0.66~1e-4 dc_path_delay_ps=423~1e-3"
 t ripple_dc "$RDC" "$RP" dc "$C/rdc_ok.txt" "$C/rdc.plateaus" 0.7 312.5
