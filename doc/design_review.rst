@@ -147,9 +147,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - A per-block sensitivity budget summing to ≤ 0.8 ps/mV at ss; an RC supply filter where needed; the ripple
        bench at the longest deskew code.
      - A DC sensitivity deck; the ripple bench at ss, ph7, deskew 31.
-     - Ripple bench (runs R- of the README): jitter 4.80 ps at tt (worst of ph1, ph3, ph5, ph7), 6.82 ps at
-       ss and 2.89 ps at ff (ph7 alone); DC sensitivity 0.50 / 0.71 / 0.30 ps/mV; no receiver edge in 100 ns with
-       the reference lost. No supply filter needed.
+     - Ripple bench (runs RP-tt/ss/ff of the design notes, commit ec3d65d, all eight selections): jitter 4.82 /
+       6.80 / 2.79 ps at tt / ss / ff, worst at ph7; DC sensitivity 0.50 / 0.71 / 0.34 ps/mV; no receiver edge in
+       100 ns with the reference lost. No supply filter needed.
    * - R13
      - The duty budget was one lump and the bench never moved the deskew.
      - high: the blocks' systematic skews add to 3-7.6% against 4%.

@@ -16,6 +16,14 @@
 #     them), the reference runs, stops after a falling crossing (both legs settle to the common mode vdd/2), the
 #     ripple stays on: edges at ck (the receiver's output) and ph0 (the input buffer's) over 100 ns after the last
 #     falling crossing, beyond the one falling edge each that the last reference cycle owes (rx_chatter_edges).
+# Where the time goes (runs RP-tt/ss/ff of the design notes: signoff sim on commit ec3d65d, 2026-12-23, one corner at
+# a time, machine load 1 to 4 of 8 cores; each ngspice one thread, its wall time equal to its analysis time):
+#   corner  rest       lane 1: deck A (57 ns) + chatter (102 ns)   lane 2: deck B (63 ns)   bench
+#   tt      119 s      319 + 43 s                                  327 s                    481 s
+#   ss      106 s      268 + 41 s                                  287 s                    415 s
+#   ff      119 s      293 + 42 s                                  330 s                    454 s
+# The rest (the bench less its longer lane) is almost all the line fit (dll_line_fit, 32 codes in two sweeps),
+# which runs before either lane can start.
 # The logic is not in the decks: its outputs are ideal sources on the logic's own supply (no ripple on it), the
 # codes held (through hesper_cdrv, on the rippled supply as in the chip), step_req toggled to step the selector.
 # Argument: the wire set, base or doubled, which benches/lib.sh takes (and passes on to the line sweep).
@@ -224,8 +232,7 @@ CH_END=$(awk -v t="$T_LOSS" -v w=$CH_WIN 'BEGIN { printf "%.6e", t + w + 0.2e-9 
 hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" benches/line/taps.inc
 
 # 5. The runs: two ngspice side by side, lane 1 deck A then the chatter deck, lane 2 deck B (about as long);
-#    each run checked by hesper_run, both lanes waited on; then the measures. Where the time goes: see the run
-#    table above the lock code.
+#    each run checked by hesper_run, both lanes waited on; then the measures. Where the time goes: in the header.
 run_deck() {
     local start; start=$(date +%s)
     hesper_run "$D/$1.sp"

@@ -1043,10 +1043,10 @@ RIP_CH_LOSS = 7 * T + T / 2 + 10e-12   # the reference's last falling crossing
 
 
 def gen_ripple_chatter(d, name, ck_extra=(), ph0_extra=(), ck_last_fall=20e-12, ph0_rise_at=None, ck_run=True,
-                       bump=None):
+                       bump=None, ph0_level=VDD):
     """ck and ph0 run 8 reference periods (ck 20 ps, ph0 50 ps after the reference's crossings), fall after the
     loss (ck ck_last_fall after it, ph0 30 ps after ck), then stay low but for the pulses given (start times
-    after the loss, 100 ps wide); ph0_rise_at: ph0 goes high there and stays; bump: (time after the loss, peak)
+    after the loss, 100 ps wide); ph0_rise_at: ph0 goes to ph0_level there and stays; bump: (time after the loss, peak)
     of a ck bump that returns to 0 in 100 ps."""
     ck, ph0 = Sig(0.0), Sig(0.0)
     if ck_run:
@@ -1067,7 +1067,7 @@ def gen_ripple_chatter(d, name, ck_extra=(), ph0_extra=(), ck_last_fall=20e-12, 
     for t in ph0_extra:
         ph0.ramp(RIP_CH_LOSS + t, VDD).ramp(RIP_CH_LOSS + t + 100e-12, 0.0)
     if ph0_rise_at:
-        ph0.ramp(RIP_CH_LOSS + ph0_rise_at, VDD)
+        ph0.ramp(RIP_CH_LOSS + ph0_rise_at, ph0_level)
     write(os.path.join(d, name + ".txt"), RIP_CH_LOSS + 21e-9, [("v(ck)", ck), ("v(ph0)", ph0)])
 
 
@@ -1079,6 +1079,7 @@ def gen_ripple_chatters(d):
     gen_ripple_chatter(d, "rch_bump_high", bump=(8e-9, 0.4))
     gen_ripple_chatter(d, "rch_late_fall", ck_last_fall=200e-12)
     gen_ripple_chatter(d, "rch_ends_high", ph0_rise_at=10e-9)
+    gen_ripple_chatter(d, "rch_ends_mid", ph0_rise_at=10e-9, ph0_level=0.3)   # under vdd/2: no crossing
     gen_ripple_chatter(d, "rch_never_ran", ck_run=False)
     garble(os.path.join(d, "rch_quiet.txt"), os.path.join(d, "rch"), drop="v(ck)")
 

@@ -461,6 +461,7 @@ t ripple_chatter_bump_under_half "rx_chatter_edges=0~0" "$RP" chatter "$C/rch_bu
 t ripple_chatter_bump_over_half "rx_chatter_edges=2~0" "$RP" chatter "$C/rch_bump_high.txt" "$RCL" 20e-9 0.7
 t ripple_chatter_late_fall "rx_chatter_edges=1~0" "$RP" chatter "$C/rch_late_fall.txt" "$RCL" 20e-9 0.7
 t ripple_chatter_ends_high fail:"not low" "$RP" chatter "$C/rch_ends_high.txt" "$RCL" 20e-9 0.7
+t ripple_chatter_ends_mid fail:"not low" "$RP" chatter "$C/rch_ends_mid.txt" "$RCL" 20e-9 0.7
 t ripple_chatter_never_ran fail:"did not run" "$RP" chatter "$C/rch_never_ran.txt" "$RCL" 20e-9 0.7
 t ripple_chatter_run_too_short fail:"ends before" "$RP" chatter "$C/rch_quiet.txt" "$RCL" 30e-9 0.7
 for g in empty header nonnum nocol; do

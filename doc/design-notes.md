@@ -315,11 +315,30 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
 
 hesper_top in transistors with the logic's outputs as ideal sources, codes held at the run's own lock code,
 deskew 31, 10 mV p-p of 100 MHz on vdd. Time interval error = each clk_smp edge against the ideal period grid,
-less the ripple-free run's error for the same slot of the divider cycle; the ripple-free run's own peak-to-peak,
-0.02 to 0.07 ps, is the method's floor. Runs R- (README): tt (ph1, ph3, ph5, ph7), ss and ff (ph7 alone):
-jitter 4.80 / 6.82 / 2.89 ps, worst at ph7 on falling edges; DC sensitivity 0.50 / 0.71 / 0.30 ps/mV. At ss the
-line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.07, the receiver 0.04 rising and
-0.14 falling, the rest under 0.05 each: the path stays under the 0.8 ps/mV budget with no supply filter.
+less the ripple-free error of the same slot of the divider cycle. The DC supply sensitivity is taken at ph7 on
+plateaus of vdd and vdd +- 5 mV. At ss the line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output
+buffer 0.07, the receiver 0.04 rising and 0.14 falling, the rest under 0.05 each: the path stays under the 0.8
+ps/mV budget with no supply filter.
+
+Runs RP-tt, RP-ss, RP-ff: `signoff sim signoff/hesper.toml ripple --corner C` on commit ec3d65d, 2026-12-23, one
+corner at a time (tt 14:02, ss 14:13, ff 14:20; machine load 1 to 4 of 8 cores). Jitter in ps p-p by selection
+(the worse of rising and falling edges; the falling edges are the worse at every selection):
+
+| corner | ph0 | ph1 | ph2 | ph3 | ph4 | ph5 | ph6 | ph7 | worst | DC ps/mV | chatter |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.779 | 3.045 | 3.447 | 3.668 | 3.902 | 4.233 | 4.579 | 4.819 | 4.819 (ph7) | 0.497 | 0 |
+| ss | 3.785 | 4.282 | 4.709 | 5.116 | 5.529 | 6.065 | 6.390 | 6.798 | 6.798 (ph7) | 0.712 | 0 |
+| ff | 1.935 | 1.949 | 2.347 | 2.090 | 2.552 | 2.597 | 2.390 | 2.786 | 2.786 (ph7) | 0.335 | 0 |
+
+Lock codes (this run's own line fit): (3,8) at tt, (1,8) at ss, (5,3) at ff. The worst, ph7 on its falling edges,
+is CI-9's to 0.01 ps at every corner (4.82 / 6.80 / 2.79 ps), and so is the DC sensitivity to 0.01 ps/mV (0.50 /
+0.71 / 0.34).
+
+At tt and ss the jitter grows with the path's length, ph0 to ph7, and the even half of the selector (ph0, ph2,
+ph4, ph6, the q = 0 leg of pa's 2:1) sits on the same line as the odd half. At ff it does not grow steadily (ph2
+2.35 ps above ph3 2.09, ph6 2.39 under ph5 2.60, the falling edges; rising 1.20 to 2.09 ps): not analysed; every
+selection keeps more than 9 ps of margin there.
+
 - **Chatter deck, first cut:** with steps up to 10 ps, then 5 ps, the run stopped on "timestep too small" at refp
   while the reference still ran. Fix: steps up to 2 ps.
 - **DC plateaus, first cut:** a plateau's last reference edges reach clk_smp 1.5 periods later (475 ps path), after
@@ -328,16 +347,47 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
 - **Cost:** about 13 s per simulated ns of hesper_top at 1 ps steps: four selections cost 34 minutes at tt on a
   shared machine, ph7 alone 15 to 20 minutes.
 - **Step:** at tt, ph7 alone (scratch decks of the bench, signoff's tt header), a 2.5 ps step against 1 ps moved
-  the jitter by 0.016 ps (4.803 to 4.819) and the DC sensitivity by 0.005 ps/mV (0.5017 to 0.4964): the ripple-free
-  and rippled decks use 2.5 ps, as the whole-DLL decks do (the chatter deck keeps 2 ps: 5 and 10 ps failed there).
-  About 19 minutes a corner are estimated from those timings; the bench at 2.5 ps is first run whole in CI.
+  the jitter by 0.016 ps (4.803 to 4.819) and the DC sensitivity by 0.005 ps/mV (0.5017 to 0.4964): the jitter
+  decks use 2.5 ps, as the whole-DLL decks do (the chatter deck keeps 2 ps: 5 and 10 ps failed there).
 - **Cost in CI:** in run CI-7 the three decks, one after the other, took about 28 minutes a corner (chatter
   493-517 s, ripple-free 297-393 s, rippled 789-810 s) against about 10. Cause: serial decks, each a whole clock
-  path over tens of ns. Fix: the rippled deck runs beside the chatter and ripple-free decks (two ngspice); the
-  bench takes its lock code and transistor check from the shared deck cards and its running reference from the
-  shared reference source. Runs R2-tt/ss/ff (22-23 December, beside other runs, load 17-20): 10.7 / 14.0 / 16.2
-  minutes; jitter 4.819 / 6.798 / 2.786 ps, DC sensitivity 0.497 / 0.712 / 0.335 ps/mV, no chatter edge, each
-  within 0.01 of CI-7. The decks hold no XSPICE device, so ngspice keeps its trtol and none is set.
+  path over tens of ns. First fix: the rippled deck beside the chatter and ripple-free decks (two ngspice): runs
+  R2-tt/ss/ff (22-23 December, beside other runs, load 17-20) 10.7 / 14.0 / 16.2 minutes, and about 24-25 minutes
+  a corner in CI-9.
+- **Half the selections measured:** the bench selected ph1, ph3, ph5 and ph7, so every measured path ran through
+  the selector's odd half and the q = 1 leg of pa's 2:1, and the even half was never measured. Cause: the
+  selections were cut to save time. Fix: all eight selections, one ripple period (10 ns, 32 reference periods)
+  each: the ripple's phase and the divider's both repeat after 32 periods, so the second ripple period the bench
+  measured before only repeated the first (ph7 at tt: 4.8185 ps over one period, 4.819 over two in R2-tt).
+- **A ripple-free twin for every selection:** the TIE's reference, each divider slot's ripple-free error, came from
+  a second deck without ripple on the same schedule, a third of the simulated time. Fix: the window's own slot
+  means. One ripple period holds each of the divider cycle's 8 slots four times, at ripple phases a quarter period
+  apart, where the ripple's fundamental and every harmonic but the fourth sum to zero, so a slot's mean is its
+  ripple-free error plus a constant common to all slots, which drops out of a peak to peak. Checked on run RP-1-tt
+  (the bench at commit 2ee8a64, tt, all eight selections with the ripple-free twins): both references give the
+  same peak to peak to 0.001 ps on all 16 edge sets (rising and falling, eight selections), e.g. ph7 falling 4.819
+  ps either way; the slot means spread 0.02 to 0.07 ps, as the ripple-free run's own error did.
+- **The chatter deck simulated the whole DLL (695 devices) for two nets:** 333-497 s a corner in R2. Fix: the
+  receiver and the input buffer alone with their real loads, the same cards as the mismatch bench's chatter deck
+  (`rx_chatter_circuit` in benches/lib.sh): the pins' 50 ohm and 2 fF, ck's wire, the input buffer, the divider's
+  clock; ph0's wire, a selector input, cell 1's and the sampler's input devices. What it checks stays: the
+  reference runs 8 periods, stops after a falling crossing with the ripple on, and neither ck nor ph0 may give an
+  edge in the 100 ns after it beyond the one fall the last cycle owes. 41-43 s a corner.
+- **Where the time goes now** (RP runs, wall = CPU of each ngspice, one thread; ngspice's analysis time):
+
+| corner | rest: mostly the line fit (two sweeps, 32 codes) | lane 1: deck A (57 ns) + chatter (102 ns) | lane 2: deck B (63 ns) | bench |
+|---|---|---|---|---|
+| tt | 119 s | 319 + 43 s | 327 s | 481 s (8.0 min) |
+| ss | 106 s | 268 + 41 s | 287 s | 415 s (6.9 min) |
+| ff | 119 s | 293 + 42 s | 330 s | 454 s (7.6 min) |
+
+  Against CI-9's 24-25 minutes a corner (beside every other bench) and R2's 10.7-16.2 (beside other runs): the
+  simulated hesper_top time fell from about 236 ns a corner (96 ns rippled, 37.5 ns ripple-free, 102.5 ns of
+  chatter on the whole DLL) to 120 ns. RP-1-tt, all eight selections with their ripple-free twins (four decks of
+  hesper_top, 157 ns, and the small chatter deck), took 783 s at load 5 to 8: lanes of 399 + 236 s (rippled A,
+  ripple-free B) and 432 + 141 + 53 s (rippled B, ripple-free A, chatter). The line fit, a third of the wall time here, is the shared one of the whole-DLL benches
+  (dll_line_fit) and is not cut. Under CI's load (every bench side by side) the decks ran 1.3 to 1.6 times slower
+  in R2 than alone; the bench is expected near 10 minutes a corner there, not yet run in CI.
 
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
@@ -667,6 +717,19 @@ apart until the program is fixed. Open in the last run (`tests/meas/run.sh` on a
   not skip a last rise with no fall, as the other loops do (`select_run_ends_in_pa_high`).
 - **deskew: a garbled HOLD argument reads as 0 and measures every code in the same period, and a garbled or zero N
   crashes** (`deskew_bad_hold`, `deskew_bad_count`).
+
+The ripple measure (`meas/ripple.cpp`, 57 cases `ripple_*`): jitter on decks whose clk_smp carries a
+divider-cycle pattern of errors and, per window, sines over the ripple period of known peak to peak, a single late
+edge (its slot's mean moves by a quarter of it), windows of one and two ripple periods, the worst selection first,
+last and in either order of the decks, and rising and falling edges of unequal size; the DC deck's block chain with
+known sensitivities below and above vdd; the chatter count with pulses on either net, a bump under and over vdd/2
+and a late last fall. Missing, garbled and inconsistent inputs must fail (windows not whole ripple periods, a
+selection twice, a select glitch, a missing edge, a plateau missing or of the wrong sign, a net that never ran or
+does not end low). Each of these faults put into the program by hand, one at a time, failed 1 to 7 cases: the
+ripple-free reference added instead of subtracted, a factor of 2 in a figure or in the slot means, the rising and
+falling figures swapped, the falling path delay for the rising one, the least selection taken for the worst, the
+last cycle's own fall counted, and the end-low check at 0.9 vdd. A sign of the DC sensitivity is not seen: its
+figure is a magnitude.
 
 A test's own failure, fixed: the mean to the run's end was first asked over [t, 3 * 1e-9], which is one ulp past
 the last time point (3e-9 as read), and `mean` rightly refused a span outside the run; the cases take the end from
