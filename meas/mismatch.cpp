@@ -21,6 +21,10 @@
 //                                         (exactly once in the two; a value outside the supply fails the sweep)
 //   mismatch idle TRAN VDD T0 NAME        both legs at the common mode: "max_abs_v crossings" of v(NAME) after T0
 //   mismatch edges TRAN VDD NAME T0       crossings of vdd/2 (either way) by v(NAME) after T0
+//   mismatch stats SEEDS N                the bench's per-seed lines ("seed rx_offset_mv rx_idle_max_v
+//                                         rx_idle_crossings spacing_err_ps spacing_k line_delay_ps spacing_spread_ps
+//                                         aperture_flip_ps", '#' lines skipped), seeds 1..N each once: the figures
+//                                         over the seeds, "name = value" a line (below)
 #include "wave.hpp"
 
 #include <array>
@@ -186,6 +190,92 @@ int edges(int argc, char** argv) {
     return 0;
 }
 
+// One seed's line of the bench.
+struct Seed {
+    int seed, idle_crossings, spacing_k;
+    double offset_mv, idle_max_v, spacing_err_ps, line_delay_ps, spacing_spread_ps, flip_ps;
+};
+
+std::vector<Seed> read_seeds(const std::string& path, int n) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open " + path);
+    std::vector<Seed> ss;
+    std::vector<bool> seen(n + 1, false);
+    std::string line;
+    for (int row = 1; std::getline(in, line); ++row) {
+        if (line.find_first_not_of(" \t\r") == std::string::npos || line[line.find_first_not_of(" \t")] == '#') continue;
+        std::istringstream ls(line);
+        std::vector<double> x;
+        double v = 0;
+        for (std::string f; ls >> f; x.push_back(v))
+            if (!whole_number(f, v) || !std::isfinite(v))
+                throw std::runtime_error(path + ": unparsed field '" + f + "' in line " + std::to_string(row));
+        auto whole = [](double y, double lo, double hi) { return y == std::floor(y) && y >= lo && y <= hi; };
+        if (x.size() != 9 || !whole(x[0], 1, n) || !whole(x[3], 0, 1e9) || !whole(x[5], 0, 7) || x[2] < 0)
+            throw std::runtime_error(path + ": line " + std::to_string(row) + " is not a seed's line: '" + line + "'");
+        const Seed s{int(x[0]), int(x[3]), int(x[5]), x[1], x[2], x[4], x[6], x[7], x[8]};
+        if (seen[s.seed]) throw std::runtime_error(path + ": seed " + std::to_string(s.seed) + " twice");
+        seen[s.seed] = true;
+        ss.push_back(s);
+    }
+    if (int(ss.size()) != n)
+        throw std::runtime_error(path + ": " + std::to_string(ss.size()) + " seeds measured of " + std::to_string(n));
+    return ss;
+}
+
+// Mean and sample standard deviation (n - 1) of one figure over the seeds.
+struct Stats {
+    double mean, sigma;
+};
+
+template <class F> Stats stats_of(const std::vector<Seed>& ss, F x) {
+    double m = 0, q = 0;
+    for (const Seed& s : ss) m += x(s);
+    m /= ss.size();
+    for (const Seed& s : ss) q += (x(s) - m) * (x(s) - m);
+    return {m, std::sqrt(q / (ss.size() - 1))};
+}
+
+// The figures over the seeds. A worst is the first seed (in the file's order) that reaches it.
+//   spacing_error_ps     worst spacing error, and its seed; spacing_spread_ps the worst against a seed's own mean
+//   line_delay_min/max   least and greatest line delay ph0 -> ph8
+//   aperture_3sigma_ps   |mean| + 3 sigma of the sampler's flip; aperture_worst_ps the largest |flip|, and its seed
+//   rx_offset_margin_mv  mean - 3 sigma of the receiver's offset; rx_offset_min_mv the least offset, and its seed
+//   rx_idle_fails        seeds whose idle output rose above 0.05 V or crossed vdd/2
+int stats(int argc, char** argv) {
+    if (argc != 4) throw std::runtime_error("usage: mismatch stats SEEDS N");
+    double nd = 0;
+    if (!whole_number(argv[3], nd) || nd != std::floor(nd) || nd < 2 || nd > 1000)
+        throw std::runtime_error(std::string("bad seed count ") + argv[3]);
+    const std::vector<Seed> ss = read_seeds(argv[2], int(nd));
+    const Seed *sp = &ss[0], *ap = &ss[0], *om = &ss[0];
+    double spread = ss[0].spacing_spread_ps, lmin = ss[0].line_delay_ps, lmax = lmin;
+    int fails = 0;
+    for (const Seed& s : ss) {
+        if (s.spacing_err_ps > sp->spacing_err_ps) sp = &s;
+        if (std::fabs(s.flip_ps) > std::fabs(ap->flip_ps)) ap = &s;
+        if (s.offset_mv < om->offset_mv) om = &s;
+        spread = std::max(spread, s.spacing_spread_ps);
+        lmin = std::min(lmin, s.line_delay_ps);
+        lmax = std::max(lmax, s.line_delay_ps);
+        if (s.idle_max_v > 0.05 || s.idle_crossings > 0) ++fails;
+    }
+    const Stats a = stats_of(ss, [](const Seed& s) { return s.flip_ps; });
+    const Stats o = stats_of(ss, [](const Seed& s) { return s.offset_mv; });
+    std::printf("seeds = %zu\n", ss.size());
+    std::printf("spacing_error_ps = %.4f\nspacing_error_seed = %d\nspacing_spread_ps = %.4f\n", sp->spacing_err_ps,
+                sp->seed, spread);
+    std::printf("line_delay_min_ps = %.4f\nline_delay_max_ps = %.4f\n", lmin, lmax);
+    std::printf("aperture_3sigma_ps = %.4f\naperture_mean_ps = %.4f\naperture_sigma_ps = %.4f\n",
+                std::fabs(a.mean) + 3 * a.sigma, a.mean, a.sigma);
+    std::printf("aperture_worst_ps = %.4f\naperture_worst_seed = %d\n", std::fabs(ap->flip_ps), ap->seed);
+    std::printf("rx_offset_margin_mv = %.4f\nrx_offset_mean_mv = %.4f\nrx_offset_sigma_mv = %.4f\n",
+                o.mean - 3 * o.sigma, o.mean, o.sigma);
+    std::printf("rx_offset_min_mv = %.4f\nrx_offset_min_seed = %d\n", om->offset_mv, om->seed);
+    std::printf("rx_idle_fails = %d\n", fails);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) try {
@@ -196,7 +286,8 @@ int main(int argc, char** argv) try {
     if (mode == "offset") return offset(argc, argv);
     if (mode == "idle") return idle(argc, argv);
     if (mode == "edges") return edges(argc, argv);
-    throw std::runtime_error("usage: mismatch spacing|sweep|skew|offset|idle|edges ...");
+    if (mode == "stats") return stats(argc, argv);
+    throw std::runtime_error("usage: mismatch spacing|sweep|skew|offset|idle|edges|stats ...");
 } catch (const std::exception& e) {
     std::cerr << "mismatch: " << e.what() << "\n";
     return 1;

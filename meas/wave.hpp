@@ -30,6 +30,13 @@ struct Waves {
     }
 };
 
+// True when the field f is one number and nothing else ("0.25x", "" and "abc" are not), with its value in x.
+inline bool whole_number(const std::string& f, double& x) {
+    size_t used = 0;
+    try { x = std::stod(f, &used); } catch (const std::exception&) { return false; }
+    return used != 0 && used == f.size();
+}
+
 inline Waves read_wrdata(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot open " + path);
@@ -46,11 +53,9 @@ inline Waves read_wrdata(const std::string& path) {
     // One number a field, each field whole ("0.25x" is not a number), no field past the header's names, and time
     // that never runs backwards.
     auto number = [&](const std::string& f, size_t r) {
-        size_t used = 0;
         double x = 0;
-        try { x = std::stod(f, &used); } catch (const std::exception&) { used = 0; }
-        if (used == 0 || used != f.size()) throw std::runtime_error(path + ": unparsed field '" + f + "' in line " +
-                                                                   std::to_string(r));
+        if (!whole_number(f, x)) throw std::runtime_error(path + ": unparsed field '" + f + "' in line " +
+                                                         std::to_string(r));
         return x;
     };
     while (std::getline(in, line)) {

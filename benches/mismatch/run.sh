@@ -327,36 +327,13 @@ for s in $(seq 1 "$SEEDS"); do
          "(ph$spk -> ph$((spk + 1)), line $sdel ps, $sspread ps from its own mean), sampler flip $flip ps (chain $dcal ps)" >&2
 done
 
-# ---- Statistics over the seeds.
-awk -v n="$SEEDS" -v vdd="$VDD" '!/^#/ {
-        k++; s = $1
-        o[k] = $2; if (k == 1 || $2 < omin) { omin = $2; oseed = s }
-        if ($3 > 0.05 || $4 > 0) fails++
-        if (k == 1 || $5 > sp) { sp = $5; spseed = s }
-        if (k == 1 || $8 > spr) spr = $8
-        a[k] = $9; if (k == 1 || ($9 < 0 ? -$9 : $9) > amax) { amax = ($9 < 0 ? -$9 : $9); aseed = s }
-        if (k == 1 || $7 < lmin) lmin = $7; if (k == 1 || $7 > lmax) lmax = $7
-    }
-    function stats(x, m,   i, q) { m = 0; for (i = 1; i <= k; i++) m += x[i]; m /= k
-        q = 0; for (i = 1; i <= k; i++) q += (x[i] - m) ^ 2; MEAN = m; SD = sqrt(q / (k - 1)) }
-    END {
-        if (k != n) { print "bench error: " k " seeds measured of " n > "/dev/stderr"; exit 1 }
-        printf "seeds = %d\n", k
-        printf "spacing_error_ps = %.4f\nspacing_error_seed = %d\nspacing_spread_ps = %.4f\n", sp, spseed, spr
-        printf "line_delay_min_ps = %.4f\nline_delay_max_ps = %.4f\n", lmin, lmax
-        stats(a); am = MEAN < 0 ? -MEAN : MEAN
-        printf "aperture_3sigma_ps = %.4f\naperture_mean_ps = %.4f\naperture_sigma_ps = %.4f\n", am + 3 * SD, MEAN, SD
-        printf "aperture_worst_ps = %.4f\naperture_worst_seed = %d\n", amax, aseed
-        stats(o)
-        printf "rx_offset_margin_mv = %.4f\nrx_offset_mean_mv = %.4f\nrx_offset_sigma_mv = %.4f\n", MEAN - 3 * SD, MEAN, SD
-        printf "rx_offset_min_mv = %.4f\nrx_offset_min_seed = %d\n", omin, oseed
-        printf "rx_idle_fails = %d\n", fails
-        print oseed > "'"$D/worst_rx_seed.txt"'"
-    }' "$D/seeds.txt" > "$D/figures.txt" || die "the statistics failed"
+# ---- Statistics over the seeds (meas/mismatch.cpp, mode stats: worsts and their seeds, means, sigmas).
+"$MM" stats "$D/seeds.txt" "$SEEDS" > "$D/figures.txt" || die "the statistics failed"
 cat "$D/figures.txt"
 
 # ---- Chatter at the seed of least offset.
-ws=$(cat "$D/worst_rx_seed.txt")
+ws=$(awk '$1 == "rx_offset_min_seed" && $2 == "=" { print $3 }' "$D/figures.txt")
+[ -n "$ws" ] || die "no seed of least offset among the statistics"
 mm_deck chatter "$D/chatter.body" "$ws" benches/line/taps.inc
 edges=$("$MM" edges "$D/seed$ws/chatter.txt" "$VDD" ph0 2e-9) || die "no ph0 edges count"
 ck_edges=$("$MM" edges "$D/seed$ws/chatter.txt" "$VDD" ck 2e-9) || die "no ck edges count"
