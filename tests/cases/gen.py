@@ -150,15 +150,16 @@ def gen_wave(d):
 
 LOOP_WINDOW = 24   # clk_dll cycles in the locked window, starting 8 clk_dll cycles after lock rises
 TCLK = 8 * T
+LOOP_PH8_HIGH = T / 2 + 3.5e-12   # ph8 high 3.5 ps longer than ph0: its fall is not its rise moved by T/2
 
 
 def gen_loop(d, name, err_in=1.5e-12, err_out=None, i_in=300e-6, i_out=None, t_lock=3.05e-9, lock_fall=None,
              out_en=True, step_cycles=(), extra_steps=(), run_cycles=None, ph0_gap=None,
              lock=True, ph8_gap=None, smp_gap=None):
     """The loop deck's waveforms. Times relative to the window: w0 = t_lock + 8 TCLK, w1 = w0 + 24 TCLK.
-    err_in: ph8 - (next ph0) inside [w0, w1], err_out outside; i_in, i_out: supply current likewise (ivdd is
-    negative: current drawn). step_cycles: clk_dll cycles after w0 at which clk_smp takes a period of T + T/8 (none in deck A);
-    extra_steps: (absolute time, change of period) of further steps. run_cycles: the run's end in clk_dll cycles after w0."""
+    err_in: ph8 - (next ph0) inside [w0, w1] (the rises; the falls 3.5 ps more), err_out outside; i_in, i_out:
+    supply current likewise (ivdd is negative: current drawn). step_cycles: clk_dll cycles after w0 at which
+    clk_smp takes a period of T + T/8 (none in deck A); extra_steps: (absolute time, change of period) of further steps. run_cycles: the run's end in clk_dll cycles after w0."""
     err_out = err_in if err_out is None else err_out
     i_out = i_in if i_out is None else i_out
     w0 = t_lock + 8 * TCLK
@@ -186,7 +187,7 @@ def gen_loop(d, name, err_in=1.5e-12, err_out=None, i_in=300e-6, i_out=None, t_l
     en_sig = steps(0.0, [(t_lock + 1.7 * TCLK, VDD)] if out_en else [])
     # the current changes 0.2 ns outside the window, so the window's mean is i_in alone
     iv = steps(-i_out, [(w0 - 0.2e-9, -i_in), (w1 + 0.2e-9, -i_out)], tr=20e-12)
-    sigs = [("ph0", clock(r0, T / 2)), ("ph8", clock(r8, T / 2)), ("clk_smp", clock(smp, T / 2)),
+    sigs = [("ph0", clock(r0, T / 2)), ("ph8", clock(r8, LOOP_PH8_HIGH)), ("clk_smp", clock(smp, T / 2)),
             ("lock", lock_sig), ("out_en", en_sig), ("ivdd", iv)]
     write(os.path.join(d, name + ".txt"), tend, sigs)
     return w0, w1
@@ -904,6 +905,117 @@ def gen_codesteps(d):
     garble(os.path.join(d, "cs_ok.txt"), os.path.join(d, "cs"))
 
 
+# ---- duty.cpp -------------------------------------------------------------------------------------------------
+
+DUTY_COLS = ["ck"] + ["ph%d" % j for j in range(8)] + ["pa", "pg", "pd", "o2", "clk_smp"]
+DUTY_TS, DUTY_C = 8, 7   # periods before the first case, periods a case (the duty bench's schedule, case 8 aside)
+# Case by case, duties (%) of the columns that change: the four cases in time order (states 3, 0, 7, 5; deskew
+# 0, 0, 31, 31). ph0 holds 49.6% and tap j 49.6 - 0.2 j % throughout, every other column 50% outside the cases.
+DUTY_CASES = [
+    (3, 0, {"ck": 50.4, "pg": 50.5, "pd": 51.0, "o2": 50.0, "clk_smp": 49.5}),
+    (0, 0, {"ck": 49.0, "pg": 48.8, "pd": 48.0, "o2": 49.3, "clk_smp": 49.8}),
+    (7, 31, {"ck": 50.8, "pg": 49.0, "pd": 49.5, "o2": 50.9, "clk_smp": 51.2}),
+    (5, 31, {"ck": 49.9, "pg": 50.0, "pd": 50.7, "o2": 50.0, "clk_smp": 48.7}),
+]
+
+
+def gen_duty(d, name, cases=DUTY_CASES, mirror=False, highs=None, stop=None, stuck=None, shift=None, sched=True):
+    """The duty bench's waveforms and schedule. Column i rises at m T + (20 + 15 i) ps in period m; its high time
+    is its duty in the case that holds the rise (mirror: 100% less that duty, so that every change of duty across
+    a block turns its sign). highs: {(column, m): high time} for runts; stop: (column, t), no rise after t; stuck:
+    a column held at 0; shift: (column, m, dt), that rise moved by dt."""
+    starts = [(DUTY_TS + k * DUTY_C) * T for k in range(len(cases))]
+    tend = starts[-1] + (DUTY_C + 2) * T
+    sigs = []
+    for i, col in enumerate(DUTY_COLS):
+        off = (20 + 15 * i) * 1e-12
+        rises, hs = [], []
+        for m in range(int(tend / T) - 1):
+            r = m * T + off
+            k = max([j for j, st in enumerate(starts) if st <= r and r < st + DUTY_C * T] or [-1])
+            if col.startswith("ph") and col != "ph0":
+                duty = 49.6 - 0.2 * int(col[2:])
+            elif col == "ph0":
+                duty = 49.6
+            else:
+                duty = cases[k][2].get(col, 50.0) if k >= 0 else 50.0
+            if mirror:
+                duty = 100 - duty
+            h = (highs or {}).get((col, m), duty / 100 * T)
+            if shift and shift[0] == col and shift[1] == m:
+                r += shift[2]
+            if stop and stop[0] == col and r > stop[1]:
+                break
+            rises.append(r)
+            hs.append(h)
+        sigs.append((col, Sig(0.0) if col == stuck else clock(rises, hs)))
+    write(os.path.join(d, name + ".txt"), tend, sigs)
+    if sched:
+        with open(os.path.join(d, name + "_cases.txt"), "w") as f:
+            for (state, dsk, _), st in zip(cases, starts):
+                f.write("%.6e %.6e %d %d\n" % (st, st + DUTY_C * T, state, dsk))
+
+
+def gen_duties(d):
+    # a: runts of 20 ps at ck before the first case and at clk_smp after the last (outside the run's pulses), and
+    # one of 60 ps at pa in case 1's settling; b: the cases in the other order with every duty mirrored about 50%,
+    # and a 45 ps low pulse at pg in its case 1's settling
+    m1 = DUTY_TS + DUTY_C + 1
+    gen_duty(d, "duty_a", highs={("ck", 3): 20e-12, ("clk_smp", DUTY_TS + 4 * DUTY_C): 20e-12, ("pa", m1): 60e-12})
+    gen_duty(d, "duty_b", cases=DUTY_CASES[::-1], mirror=True, highs={("pg", m1): T - 45e-12})
+    garble(os.path.join(d, "duty_a.txt"), os.path.join(d, "duty"))
+    garble(os.path.join(d, "duty_a.txt"), os.path.join(d, "duty_tap"), drop="ph5")
+    # clk_smp stops in case 2's measured periods; pd never switches; a rise of ph0 10 ps late in case 1's
+    # measured periods (a period 3.2% long)
+    gen_duty(d, "duty_stopped", stop=("clk_smp", (DUTY_TS + 2 * DUTY_C + 4) * T), sched=False)
+    gen_duty(d, "duty_stuck", stuck="pd", sched=False)
+    gen_duty(d, "duty_unsettled", shift=("ph0", DUTY_TS + DUTY_C + 4, 10e-12), sched=False)
+    lines = open(os.path.join(d, "duty_a_cases.txt")).read().splitlines()
+    variants = {
+        "garbled": lines[:2] + [" ".join(lines[2].split()[:2] + ["abc", "31"])] + lines[3:],
+        "state8": lines[:3] + [" ".join(lines[3].split()[:2] + ["8", "31"])],
+        "short_line": lines[:1] + [" ".join(lines[1].split()[:3])] + lines[2:],
+        "empty": [],
+    }
+    for k, v in variants.items():
+        with open(os.path.join(d, "duty_cases_%s.txt" % k), "w") as f:
+            f.writelines(l + "\n" for l in v)
+
+
+# ---- mismatch.cpp, mode stats ---------------------------------------------------------------------------------
+
+MM_HEADER = ("# seed rx_offset_mv rx_idle_max_v rx_idle_crossings spacing_err_ps spacing_k line_delay_ps "
+             "spacing_spread_ps aperture_flip_ps")
+# Three seeds, each extreme at the first or the last seed: the worst spacing error at seed 3, the worst spread at
+# 1, the line delays 311.0 / 312.0 / 313.5 ps, the flips -2.0 / -0.5 / 1.0 ps (mean -0.5, sigma 1.5), the offsets
+# 40 / 50 / 30 mV (mean 40, sigma 10); seed 2's idle output reaches 0.08 V and seed 3's crosses vdd/2 once.
+MM_SEEDS = [
+    "1 40.0000 0.001000 0 2.5000 3 311.0000 2.0000 -2.0000",
+    "2 50.0000 0.080000 0 1.0000 5 312.0000 1.5000 -0.5000",
+    "3 30.0000 0.010000 1 3.5000 0 313.5000 1.0000 1.0000",
+]
+
+
+def gen_mm_stats(d):
+    def put(name, rows):
+        with open(os.path.join(d, name + ".txt"), "w") as f:
+            f.writelines(r + "\n" for r in rows)
+    a = MM_SEEDS
+    put("mm_stats_a", [MM_HEADER] + a)
+    put("mm_stats_b", [MM_HEADER] + a[::-1])
+    put("mm_stats_missing", [MM_HEADER, a[0], a[2]])
+    put("mm_stats_twice", [MM_HEADER, a[0], a[1], a[1]])
+    put("mm_stats_seed4", [MM_HEADER, a[0], a[1], "4" + a[2][1:]])
+    put("mm_stats_nonnum", [MM_HEADER, a[0], a[1].replace("1.5000", "abc"), a[2]])
+    put("mm_stats_trailing", [MM_HEADER, a[0], a[1].replace("1.5000", "1.5000x"), a[2]])
+    put("mm_stats_nan", [MM_HEADER, a[0], a[1].replace("-0.5000", "nan"), a[2]])
+    put("mm_stats_short", [MM_HEADER, a[0], a[1].rsplit(" ", 1)[0], a[2]])
+    put("mm_stats_long", [MM_HEADER, a[0], a[1] + " 0.1", a[2]])
+    put("mm_stats_fraction_seed", [MM_HEADER, a[0], "2.5" + a[1][1:], a[2]])
+    put("mm_stats_header", [MM_HEADER])
+    put("mm_stats_empty", [])
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -921,6 +1033,8 @@ def main():
     gen_stblocks(d)
     gen_deskews(d)
     gen_codesteps(d)
+    gen_duties(d)
+    gen_mm_stats(d)
 
 
 if __name__ == "__main__":

@@ -401,6 +401,75 @@ t codestep_missing_column fail "$CS" "$C/cs_nocol.txt" 0.7 312.5e-12 "$CS_TK0" "
 t codestep_bad_count fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" abc
 t codestep_usage fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P"
 
+# ---- meas/duty.cpp: duty WAVES SCHEDULE VDD T SETTLE PERIODS TABLE ----
+# Four cases of 7 periods (states 3, 0, 7, 5), 3 periods measured from 2.75 into each; duties (%) case by case:
+# ck 50.4 / 49.0 / 50.8 / 49.9, ph0 49.6 and tap j 49.6 - 0.2 j throughout, pg 50.5 / 48.8 / 49.0 / 50.0, pd 51.0 /
+# 48.0 / 49.5 / 50.7, o2 50.0 / 49.3 / 50.9 / 50.0, clk_smp 49.5 / 49.8 / 51.2 / 48.7; the worst rx, ibuf, line,
+# deskew and obuf changes are falls of duty, the selector's and o2's rises. duty_a: a 60 ps high pulse at pa in case
+# 1 and 20 ps ones outside the cases; duty_b: the cases in the other order, every duty d as 100 - d (each change
+# of duty turns its sign: the shares stay, clk_smp's duties run 48.8 .. 51.3), a 45 ps low pulse at pg.
+DU=$BIN/duty
+DUTY_FIGS="rx_err_pct=1~1e-6 ibuf_share_pct=1.2~1e-6 line_share_pct=1.4~1e-6 psel_gate_share_pct=1.5~1e-6 deskew_share_pct=0.8~1e-6 deskew_share_o2_pct=1.9~1e-6 obuf_share_pct=2~1e-6"
+du() { local n=$1 e=$2 w=$3 s=$4; shift 4; t "$n" "$e" "$DU" "$C/$w.txt" "$s" "${@:-0.7}" 312.5e-12 2.75 3 "$OUT/log/$n.table"; }
+du duty_a "$DUTY_FIGS duty_min_pct=48.7~1e-6 duty_max_pct=51.2~1e-6 min_pulse_ps=60~1e-3" duty_a "$C/duty_a_cases.txt"
+du duty_b_other_order "$DUTY_FIGS duty_min_pct=48.8~1e-6 duty_max_pct=51.3~1e-6 min_pulse_ps=45~1e-3" duty_b "$C/duty_b_cases.txt"
+# duty_table: duty_a's table, case 2 (state 7, deskew 31): the duty at each boundary, tap = ph7
+duty_table() {
+    "$DU" "$C/duty_a.txt" "$C/duty_a_cases.txt" 0.7 312.5e-12 2.75 3 "$OUT/log/duty_table.table" >/dev/null &&
+        awk 'BEGIN { split("2 7 31 50.8 49.6 48.2 50 49 49.5 50.9 51.2 0", w, " ") }
+            !/^#/ { n++ } !/^#/ && $1 == 2 { for (i = 1; i <= 12; i++) if ($i - w[i] > 1e-3 || w[i] - $i > 1e-3) bad = 1; seen = 1 }
+            END { exit !(n == 4 && seen && !bad) }' "$OUT/log/duty_table.table" ||
+        { echo "duty_a's table has not 4 cases with case 2 as 2 7 31 50.8 49.6 48.2 50 49 49.5 50.9 51.2 0" >&2; return 1; }
+}
+t duty_table ok duty_table
+du duty_clk_smp_stops fail:"clk_smp" duty_stopped "$C/duty_a_cases.txt"
+du duty_pd_stuck fail:"fewer than three edges" duty_stuck "$C/duty_a_cases.txt"
+du duty_period_unsettled fail:"not settled" duty_unsettled "$C/duty_a_cases.txt"
+t duty_periods_past_case_end fail:"past the case's end" "$DU" "$C/duty_a.txt" "$C/duty_a_cases.txt" 0.7 312.5e-12 2.75 6 "$OUT/log/duty_x.table"
+for g in empty header nonnum nocol; do
+    du "duty_$g" fail "duty_$g" "$C/duty_a_cases.txt"
+done
+du duty_missing_tap_column fail:"ph5" duty_tap_nocol "$C/duty_a_cases.txt"
+du duty_no_file fail no_such_file "$C/duty_a_cases.txt"
+du duty_no_schedule fail duty_a "$C/no_such_file.txt"
+du duty_schedule_nonnumeric fail:"unparsed" duty_a "$C/duty_cases_garbled.txt"
+du duty_schedule_state8 fail:"unparsed" duty_a "$C/duty_cases_state8.txt"
+du duty_schedule_short_line fail:"unparsed" duty_a "$C/duty_cases_short_line.txt"
+du duty_schedule_empty fail:"no cases" duty_a "$C/duty_cases_empty.txt"
+du duty_bad_vdd fail duty_a "$C/duty_a_cases.txt" abc
+t duty_bad_periods fail "$DU" "$C/duty_a.txt" "$C/duty_a_cases.txt" 0.7 312.5e-12 2.75 0 "$OUT/log/duty_x.table"
+t duty_unwritable_table fail "$DU" "$C/duty_a.txt" "$C/duty_a_cases.txt" 0.7 312.5e-12 2.75 3 "$C/no_such_dir/x.table"
+t duty_usage fail "$DU" "$C/duty_a.txt" "$C/duty_a_cases.txt" 0.7 312.5e-12 2.75 3
+
+# ---- meas/mismatch.cpp, mode stats: mismatch stats SEEDS N ----
+# Three seeds (gen.py): worst spacing 3.5 ps at seed 3, worst spread 2.0, line delays 311.0 .. 313.5 ps; flips
+# -2.0 / -0.5 / 1.0 ps: |mean| + 3 sigma = 0.5 + 4.5; offsets 40 / 50 / 30 mV: mean - 3 sigma = 40 - 30; two idle
+# fails (0.08 V at seed 2, a crossing at seed 3). _b: the seeds in the other order.
+MS=$BIN/mismatch
+MM_FIGS="seeds=3~0 spacing_error_ps=3.5~1e-9 spacing_error_seed=3~0 spacing_spread_ps=2~1e-9 line_delay_min_ps=311~1e-9 line_delay_max_ps=313.5~1e-9 aperture_3sigma_ps=5~1e-9 aperture_mean_ps=-0.5~1e-9 aperture_sigma_ps=1.5~1e-9 aperture_worst_ps=2~1e-9 aperture_worst_seed=1~0 rx_offset_margin_mv=10~1e-9 rx_offset_mean_mv=40~1e-9 rx_offset_sigma_mv=10~1e-9 rx_offset_min_mv=30~1e-9 rx_offset_min_seed=3~0 rx_idle_fails=2~0"
+t mismatch_stats_a "$MM_FIGS" "$MS" stats "$C/mm_stats_a.txt" 3
+t mismatch_stats_b_other_order "$MM_FIGS" "$MS" stats "$C/mm_stats_b.txt" 3
+# 30 seeds shaped like a run at tt (tests/cases/mismatch_seeds_30.txt), every figure to the printed digits
+t mismatch_stats_30 "seeds=30~0 spacing_error_ps=3.9846~0 spacing_error_seed=22~0 spacing_spread_ps=2.9574~0 line_delay_min_ps=309.6430~0 line_delay_max_ps=314.5191~0 aperture_3sigma_ps=1.5803~0 aperture_mean_ps=-0.3521~0 aperture_sigma_ps=0.4094~0 aperture_worst_ps=1.3093~0 aperture_worst_seed=19~0 rx_offset_margin_mv=21.8116~0 rx_offset_mean_mv=45.1599~0 rx_offset_sigma_mv=7.7827~0 rx_offset_min_mv=27.9376~0 rx_offset_min_seed=23~0 rx_idle_fails=6~0" \
+    "$MS" stats "$HAND/mismatch_seeds_30.txt" 30
+t mismatch_stats_missing_seed fail:"2 seeds measured of 3" "$MS" stats "$C/mm_stats_missing.txt" 3
+t mismatch_stats_fewer_than_n fail:"30" "$MS" stats "$C/mm_stats_a.txt" 30
+t mismatch_stats_seed_twice fail:"twice" "$MS" stats "$C/mm_stats_twice.txt" 3
+t mismatch_stats_seed_past_n fail:"not a seed's line" "$MS" stats "$C/mm_stats_seed4.txt" 3
+t mismatch_stats_more_than_n fail:"not a seed's line" "$MS" stats "$C/mm_stats_a.txt" 2
+t mismatch_stats_fraction_seed fail:"not a seed's line" "$MS" stats "$C/mm_stats_fraction_seed.txt" 3
+t mismatch_stats_nonnumeric fail:"unparsed" "$MS" stats "$C/mm_stats_nonnum.txt" 3
+t mismatch_stats_trailing_letters fail:"unparsed" "$MS" stats "$C/mm_stats_trailing.txt" 3
+t mismatch_stats_not_finite fail:"unparsed" "$MS" stats "$C/mm_stats_nan.txt" 3
+t mismatch_stats_short_line fail:"not a seed's line" "$MS" stats "$C/mm_stats_short.txt" 3
+t mismatch_stats_long_line fail:"not a seed's line" "$MS" stats "$C/mm_stats_long.txt" 3
+t mismatch_stats_header_only fail "$MS" stats "$C/mm_stats_header.txt" 3
+t mismatch_stats_empty fail "$MS" stats "$C/mm_stats_empty.txt" 3
+t mismatch_stats_no_file fail "$MS" stats "$C/no_such_file.txt" 3
+t mismatch_stats_one_seed fail:"seed count" "$MS" stats "$C/mm_stats_a.txt" 1
+t mismatch_stats_bad_count fail:"seed count" "$MS" stats "$C/mm_stats_a.txt" abc
+t mismatch_stats_usage fail "$MS" stats "$C/mm_stats_a.txt"
+
 echo "$missed listed misses"
 echo "$passed passed, $failed failed"
 ((failed == 0))
