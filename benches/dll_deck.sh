@@ -113,13 +113,13 @@ Rlock lock 0 1meg
 DECK
 }
 
-# dll_tran STEP TMAX: the transient from zero state (uic) at STEP, the largest step too. XSPICE lowers the
-# truncation-error tolerance trtol from 7 to 1 in any deck that holds A devices; xtrtol = 7 gives the analog
-# default back (the figures and times with each are in the loop bench's header).
+# dll_tran STEP TMAX [HMAX]: the transient from zero state (uic) at STEP, with HMAX (default STEP) its largest step.
+# XSPICE lowers the truncation-error tolerance trtol from 7 to 1 in any deck that holds A devices; xtrtol = 7 gives
+# the analog default back (the figures and times with each are in the loop bench's header).
 dll_tran() {
     cat <<DECK
 set xtrtol=7
-tran $1 $2 0 $1 uic
+tran $1 $2 0 ${3:-$1} uic
 DECK
 }
 

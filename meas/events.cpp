@@ -13,8 +13,8 @@
 //       after it, and from then to the deck's end clk_smp makes no edge, clk_dll none, the gate's enable is low
 //       and the code stays held.
 //   B2: before its stop the code at the loads is the preset and the selector is in B1's final state; the reference
-//       stops, clk_dll makes no edge and gate_clr stays high until the return; after the return lock rises, then
-//       out_en, and clk_smp runs to the end.
+//       stops for 100 ns or more (a whole outage), clk_dll makes no edge and gate_clr stays high until the return;
+//       after the return lock rises, then out_en, and clk_smp runs to the end.
 // clk_smp is read from 5 ns on in both decks: before that the supply's 200 ps ramp (the decks start from zero state)
 // passes one glitch of about 0.2 ns, which the chip's reset clears (gate_clr from reset at 2 ns); it is power-up,
 // not output.
@@ -182,8 +182,11 @@ int main(int argc, char** argv) {
         need(crossings(b2, "gate_clr", half, -1, 1e-9, t_ret).empty() && at(b2, "gate_clr", t_ret) > half,
              "B2: gate_clr fell before the return (the watchdog left lost)");
         need(crossings(b2, "clk_smp", half, 0, T_ON, t_ret).empty(), "B2: clk_smp made an edge before the return");
-        const double stop_total = (e1 - t_stop1) + (t_ret - t_stop2);
-        need(stop_total >= 100e-9, "the stop (B1's stopped tail + B2's stop) is shorter than 100 ns");
+        // The held DLL (divider mid-count, code drivers, selector, leakage) must come back after a whole outage:
+        // B2's own stop, not B1's tail added to it, lasts 100 ns or more.
+        const double stop_own = t_ret - t_stop2, stop_total = (e1 - t_stop1) + stop_own;
+        need(stop_own >= 100e-9, "B2: its own stop (" + std::to_string(stop_own * 1e9) +
+                                     " ns) is shorter than 100 ns");
 
         const auto lk2 = crossings(b2, "lock", half, +1);
         need(!lk2.empty(), "B2: lock never requalified");
@@ -256,6 +259,7 @@ int main(int argc, char** argv) {
         print_figure("loss_latency_ns", (t_loss1 - t_stop1) * 1e9);
         print_figure("clear_latency_ns", (gc1.front() - t_stop1) * 1e9);
         print_figure("stop_b2_ns", t_stop2 * 1e9);
+        print_figure("stop_b2_own_ns", stop_own * 1e9);
         print_figure("stop_total_ns", stop_total * 1e9);
         print_figure("return_b2_ns", t_ret * 1e9);
         print_figure("relock_ns", (t_lock2 - t_ret) * 1e9);

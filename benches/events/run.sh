@@ -38,8 +38,12 @@ hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=2.5p                        # transient step, as the loop bench's deck A
-T_RET=99.5625e-9                 # B2's return: 318.6 reference periods, an arbitrary phase against the preamble
+STEP=2.5p                        # the step wherever edges can run, as the loop bench's deck A
+HMAX=20p                         # the largest step, taken only where nothing switches (the reference stopped)
+TAIL=3n                          # edges in flight after the stop: the line, the divider, the output path
+ANSWER=2n                        # the circuit's answer to a logic output's change (bridge ramp, then the gates)
+T_RET=169.5625e-9                # B2's return: 542.6 reference periods, an arbitrary phase against the preamble,
+                                 # some 111 ns after B2's own stop (>= 100 ns: a whole outage)
 
 dll_transistors_only events
 
@@ -49,6 +53,11 @@ echo "events: preset code coarse $PRE_C fine $PRE_F, line delay $PRE_D ps, fine 
 
 # 2. The logic for d_cosim, built by `make` before signoff runs.
 dll_cosim
+
+# The step bound (benches/events/stepbound.va), compiled into this run's folder.
+command -v openvaf > /dev/null || die "no openvaf to compile the step bound"
+openvaf "$ROOT/benches/events/stepbound.va" -o "$SIGNOFF_DIR/stepbound.osdi" > "$SIGNOFF_DIR/stepbound.log" 2>&1 \
+    || die "openvaf failed on benches/events/stepbound.va (see stepbound.log)"
 
 # 3. Register writes on clk_reg: one vector file a deck, the preset and the start at the first edges the register
 #    block accepts; B1 also writes SHIFT = 2 at edge 4 (the three cross together and the shift waits for lock).
@@ -73,6 +82,10 @@ done
 deck_common() {
     cat <<DECK
 .option klu
+* A 1 Tohm shunt from every node to ground (at most 0.7 pA, against the nA that an off device leaks): the nodes
+* that nothing drives while the reference is stopped (the divider's and the flops' held nodes, the stacks between
+* two off devices) otherwise leave Newton near-singular, 12.7 iterations a point against 4 while it runs.
+.option rshunt=1e12
 .param T=$T
 * The supply ramps up in 200 ps and the run starts from zero state (uic), the resets held from t = 0, as deck A.
 Vdd vdd 0 pwl(0 0 200p {vdd})
@@ -109,6 +122,25 @@ Rgs gs 0 1meg
 ${match_inv}Amatch [$match_in] match and2
 Aclkn dclk_dll dclk_dlln inv
 Am1n dm1 dm1n inv
+
+* ---- The step: $STEP wherever edges can run, up to $HMAX elsewhere. The window (fine) is high while the reference
+* runs and $TAIL past the master's stop (stp), and for $ANSWER after any change of a logic output that reaches the
+* circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the stop and their bridges' ramps
+* are taken at $STEP. An unknown level counts as running (out_undef = 1). B2 adds its return window.
+Atail stp stpt tail
+.model tail d_buffer(rise_delay=$TAIL fall_delay=$TAIL)
+Arun stpt runs inv
+$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock; do
+    printf 'Aw_%s %s w_%s answer\nAx_%s [%s w_%s] x_%s xor2\n' $n $n $n $n $n $n $n
+done)
+.model answer d_buffer(rise_delay=$ANSWER fall_delay=$ANSWER)
+Afine [runs$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en \
+    drst_n dlock; do printf ' x_%s' $n; done)] dfine or2
+Afinea [dfine] [fine] dacw
+.model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
+Rfine fine 0 1meg
+Nfine fine stepbound_m
+.model stepbound_m stepbound hmax=$STEP
 DECK
 }
 
@@ -121,17 +153,18 @@ HEADER="$HEADER lc0 lc1 lc2 lf0 lf1 lf2 lf3 e2"
 deck_control() {   # deck_control NAME TMAX
     cat <<DECK
 .control
+pre_osdi $SIGNOFF_DIR/stepbound.osdi
 set wr_singlescale
 set wr_vecnames
 save $(echo "$SAVES" | tr -d '+\n') v(done)
 stop when v(done) > 0.3
-$(dll_tran $STEP $2)
+$(dll_tran $STEP $2 $HMAX)
 wrdata $SIGNOFF_DIR/$1.txt $(echo "$SAVES" | tr -d '+\n')
 $(dll_end)
 DECK
 }
 TMAX1=${HESPER_EVENTS_TSTOP:-420n}   # the decks stop themselves; HESPER_EVENTS_TSTOP only times a slice
-TMAX2=${HESPER_EVENTS_TSTOP:-400n}
+TMAX2=${HESPER_EVENTS_TSTOP:-430n}
 
 {
     deck_common 0 "$SIGNOFF_DIR/regs_b1.txt"
@@ -178,6 +211,9 @@ Astp me dm1n null null stp stpb ff
 * edge and a whole high phase.
 Vm2 m2 0 pulse(-1 1 $T_RET 20p 20p {T/2-20p} {T})
 Vgr gr 0 pwl(0 0 {$T_RET-120e-12} 0 {$T_RET-100e-12} 1)
+* The step is $STEP again from 2 ns before the return (the window of the common part is low through the stop).
+Vret ret 0 pwl(0 0 {$T_RET-2e-9} 0 {$T_RET-1.99e-9} 1)
+Nret ret stepbound_m
 * The end: out_en retimed by three clk_reg flops, 20-30 ns after the re-enable.
 Ao1 dout_en dclk_reg null null o1 o1b ff
 Ao2 o1 dclk_reg null null o2 o2b ff

@@ -904,6 +904,96 @@ def gen_codesteps(d):
     garble(os.path.join(d, "cs_ok.txt"), os.path.join(d, "cs"))
 
 
+# ---- events.cpp -----------------------------------------------------------------------------------------------
+
+EV_LSB = 3.5e-12
+EV_CODE = "0111000"        # lc2 lc1 lc0 lf3 lf2 lf1 lf0: the preset (3, 8)
+
+
+def gen_events(d, name, b1_pulse=130e-12, b1_early=7.5e-12, b2_pulse=145e-12, b2_early=2.5e-12, dphi=1e-12,
+               t_ret=150e-9, long2=T / 8, lock_fall=100e-9, code_b2=EV_CODE, first_high=T / 2, stop_b1=True,
+               e1=110e-9):
+    """B1 and B2 of the events deck (NAME_b1.txt, NAME_b2.txt). B1: refp rises at 0.1 ns + k T until the stop
+    (gs at 60.05 ns); clk_dll every 2.5 ns from 1 ns until then; lock 10 ns to lock_fall, out_en 15 ns to
+    lock_fall + 0.5 ns, gate_clr up at lock_fall + 1 ns, e2 high from 15 ns to lock_fall + 1.1 ns, end e1. clk_smp from 20 ns, 100 ps after
+    refp, high T/2; the shift: two long periods, T + T/8 at rise 20 and T + long2 at rise 40 (s0 -> s1 -> s2 with
+    them); before the shift one high phase b1_pulse (rise 5) and one rise b1_early early (rise 10); after it one
+    high phase 154 ps (rise 60). B2: refp from 1 ns to its stop (gs at 40.05 ns), back at t_ret (gr 110 ps before),
+    clk_dll again from t_ret + 1 ns; gate_clr high until t_ret + 26 ns, lock up at t_ret + 20, out_en at
+    t_ret + 25; clk_smp from t_ret + 25.2 ns at the phase after the shift + dphi, rise 1 b2_early early, rise 3 high
+    b2_pulse, the first high first_high; end t_ret + 70 ns."""
+    ts1 = 60.05e-9 if stop_b1 else None
+    tstop = ts1 if stop_b1 else e1
+    refp1 = clock([0.1e-9 + k * T for k in range(int((tstop - 0.1e-9 - T / 2 - 20e-12) / T) + 1)], T / 2)
+    rises, ph = [], 100e-12
+    k = int((20e-9 - 0.1e-9) / T) + 1
+    i = 0
+    while True:
+        if i == 20:
+            ph += T / 8
+        if i == 40:
+            ph += long2
+        r = 0.1e-9 + k * T + ph
+        if r + T / 2 > tstop - 0.5e-9:
+            break
+        rises.append(r)
+        k += 1
+        i += 1
+    hs = [T / 2] * len(rises)
+    hs[5], hs[60] = b1_pulse, 154e-12
+    rs = list(rises)
+    rs[10] -= b1_early
+    smp1 = clock(rs, hs)
+    dll1 = clock([1e-9 + j * 2.5e-9 for j in range(int((tstop - 1e-9 - 1.25e-9 - 0.1e-9) / 2.5e-9) + 1)], 1.25e-9)
+    sel = [steps(VDD if j == 0 else 0.0, []) for j in range(8)]
+    sel[0] = steps(VDD, [(rises[20] + 50e-12, 0.0)])
+    sel[1] = steps(0.0, [(rises[20] + 40e-12, VDD), (rises[40] + 50e-12, 0.0)])
+    sel[2] = steps(0.0, [(rises[40] + 40e-12, VDD)])
+    code = lambda w: [(n, steps(VDD if b == "1" else 0.0, [])) for n, b in
+                      zip(["lc2", "lc1", "lc0", "lf3", "lf2", "lf1", "lf0"], w)]
+    flat = lambda v=0.0: steps(v, [])
+    b1 = [("refp", refp1), ("clk_smp", smp1), ("lock", steps(0.0, [(10e-9, VDD), (lock_fall, 0.0)])),
+          ("out_en", steps(0.0, [(15e-9, VDD), (lock_fall + 0.5e-9, 0.0)])),
+          ("gate_clr", steps(0.0, [(lock_fall + 1e-9, VDD)])),
+          ("gs", steps(0.0, [(ts1, 1.0)] if stop_b1 else [])), ("gr", flat()), ("clk_dll", dll1), ("pa", flat()),
+          ("q", flat()), ("step_req", flat())] + [("s%d" % j, sel[j]) for j in range(8)] + \
+        [(n, sg) for n, sg in sorted(code(EV_CODE))] + [("e2", steps(0.0, [(15e-9, VDD), (lock_fall + 1.1e-9, 0.0)]))]
+    write(os.path.join(d, name + "_b1.txt"), e1, b1)
+
+    ts2, e2 = 40.05e-9, t_ret + 70e-9
+    refp2 = clock([1e-9 + k * T for k in range(int((ts2 - 1e-9 - T / 2 - 20e-12) / T) + 1)] +
+                  [t_ret + k * T for k in range(int((e2 - t_ret - T) / T))], T / 2)
+    dll2 = clock([1e-9 + j * 2.5e-9 for j in range(int((ts2 - 1e-9 - 1.35e-9) / 2.5e-9) + 1)] +
+                 [t_ret + 1e-9 + j * 2.5e-9 for j in range(int((e2 - t_ret - 4e-9) / 2.5e-9))], 1.25e-9)
+    ph2 = 100e-12 + T / 8 + long2 + dphi
+    r2 = [t_ret + k * T + ph2 for k in range(int(25.2e-9 / T) + 1, int((e2 - t_ret - T) / T))]
+    hs2 = [T / 2] * len(r2)
+    hs2[0], hs2[3] = first_high, b2_pulse
+    r2[1] -= b2_early
+    b2 = [("refp", refp2), ("clk_smp", clock(r2, hs2)), ("lock", steps(0.0, [(t_ret + 20e-9, VDD)])),
+          ("out_en", steps(0.0, [(t_ret + 25e-9, VDD)])), ("gate_clr", steps(VDD, [(t_ret + 26e-9, 0.0)])),
+          ("gs", steps(0.0, [(ts2, 1.0)])), ("gr", steps(0.0, [(t_ret - 110e-12, 1.0)])), ("clk_dll", dll2),
+          ("pa", flat()), ("q", flat()), ("step_req", flat())] + \
+        [("s%d" % j, flat(VDD if j == 2 else 0.0)) for j in range(8)] + [(n, sg) for n, sg in sorted(code(code_b2))] + \
+        [("e2", flat())]
+    write(os.path.join(d, name + "_b2.txt"), e2, b2)
+
+
+def gen_eventss(d):
+    gen_events(d, "ev_ok")
+    gen_events(d, "ev_b2_worst", b1_pulse=150e-12, b1_early=1.5e-12, b2_pulse=140e-12, b2_early=3e-12)
+    gen_events(d, "ev_phase_off", dphi=4e-12)
+    gen_events(d, "ev_phase_back", dphi=-4e-12)
+    gen_events(d, "ev_step_of_two", long2=T / 4)
+    gen_events(d, "ev_runt_first", first_high=100e-12)
+    gen_events(d, "ev_short_stop", t_ret=139.95e-9)
+    gen_events(d, "ev_late_loss", lock_fall=141e-9, e1=150e-9)
+    gen_events(d, "ev_code_moved", code_b2="0111001")
+    gen_events(d, "ev_no_stop", stop_b1=False)
+    garble(os.path.join(d, "ev_ok_b1.txt"), os.path.join(d, "ev_b1"), drop="gs")
+    garble(os.path.join(d, "ev_ok_b2.txt"), os.path.join(d, "ev_b2"), drop="gr")
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen.py OUTDIR")
@@ -921,6 +1011,7 @@ def main():
     gen_stblocks(d)
     gen_deskews(d)
     gen_codesteps(d)
+    gen_eventss(d)
 
 
 if __name__ == "__main__":

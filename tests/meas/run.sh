@@ -401,6 +401,46 @@ t codestep_missing_column fail "$CS" "$C/cs_nocol.txt" 0.7 312.5e-12 "$CS_TK0" "
 t codestep_bad_count fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" abc
 t codestep_usage fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P"
 
+# ---- meas/events.cpp: events WAVES_B1 WAVES_B2 VDD T_REF LSB PRE_COARSE PRE_FINE ----
+# B1: lock at 10 ns, the stop at 60.05 ns, the loss 39.95 ns later; clk_smp 100 ps after refp, then two long
+# periods T + T/8 (the shift), one 130 ps high phase and one rise 7.5 ps early before it, a 154 ps high phase after
+# it. B2: its stop at 40.05 ns, the return at 150 ns (109.95 ns), lock 20 ns and out_en 25 ns later, clk_smp 1 ps
+# after B1's phase, one 145 ps high phase and one rise 2.5 ps early. LSB 3.5 ps, preset (3, 8) = 56.
+EV=$BIN/events
+ev() { local n=$1 e=$2 c=$3; shift 3; t "$n" "$e" "$EV" "$C/${c}_b1.txt" "$C/${c}_b2.txt" 0.7 312.5e-12 "${@:-3.5}" 3 8; }
+ev events_ok "min_pulse_ps=130~1e-3 min_period_ps=305~1e-3 shift_ok=1~0 lock_ok=1~0 phase_ok=1~0 out_en_ok=1~0 shift_periods=2~0 shift_period1_ps=351.5625~1e-3 shift_period2_ps=351.5625~1e-3 phase_before_ps=178.125~1e-3 phase_after_ps=179.125~1e-3 phase_diff_ps=1~1e-3 stray_periods=0~0 first_high_ps=156.25~1e-3 lock_b1_ns=10~1e-4 stop_b1_ns=60.05~1e-4 loss_latency_ns=39.95~1e-4 clear_latency_ns=40.95~1e-4 stop_b2_ns=40.05~1e-4 stop_b2_own_ns=109.95~1e-4 stop_total_ns=159.9~1e-4 return_b2_ns=150~1e-4 relock_ns=20~1e-4 reenable_ns=25~1e-4 held_code=56~0 held_select=2~0" ev_ok
+# the worst pulse (140 ps) and period (309.5 ps) in B2, B1's (150, 311) above them
+ev events_worst_in_b2 "min_pulse_ps=140~1e-3 min_period_ps=309.5~1e-3 phase_ok=1~0 stray_periods=0~0" ev_b2_worst
+# half the LSB: B2's early rise (2.5 ps) is a stray period either side
+ev events_half_lsb "phase_ok=0~0 stray_periods=2~0 shift_ok=1~0 fine_lsb_ps=1.75~1e-4" ev_ok 1.75
+ev events_phase_late "phase_ok=0~0 phase_diff_ps=4~1e-3 phase_after_ps=182.125~1e-3" ev_phase_off
+ev events_phase_early "phase_ok=0~0 phase_diff_ps=4~1e-3 phase_after_ps=174.125~1e-3" ev_phase_back
+ev events_shift_step_of_two "shift_ok=0~0 shift_periods=2~0 shift_period2_ps=390.625~1e-3 phase_ok=1~0" ev_step_of_two
+ev events_runt_after_reenable "out_en_ok=0~0 first_high_ps=100~1e-3 min_pulse_ps=100~1e-3" ev_runt_first
+ev events_b2_stop_under_100ns fail:"shorter than 100 ns" ev_short_stop
+ev events_loss_late fail:"more than 80 ns" ev_late_loss
+ev events_code_moved fail:"not B1's final code" ev_code_moved
+ev events_no_stop fail:"never stopped" ev_no_stop
+t events_decks_swapped fail:"lock never rose" "$EV" "$C/ev_ok_b2.txt" "$C/ev_ok_b1.txt" 0.7 312.5e-12 3.5 3 8
+t events_wrong_preset fail:"not the preset" "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 3.5 3 9
+# garbled input, each for its own reason (nocol drops gs from B1, gr from B2)
+declare -A EV_WHY=([empty]="is empty" [header]="fewer than two" [nonnum]="unparsed" [nocol_b1]="named gs"
+                   [nocol_b2]="named gr")
+for deck in b1 b2; do
+    for g in empty header nonnum nocol; do
+        why=${EV_WHY[$g]:-${EV_WHY[${g}_$deck]}}
+        if [[ $deck == b1 ]]; then
+            t "events_${deck}_$g" fail:"$why" "$EV" "$C/ev_b1_$g.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 3.5 3 8
+        else
+            t "events_${deck}_$g" fail:"$why" "$EV" "$C/ev_ok_b1.txt" "$C/ev_b2_$g.txt" 0.7 312.5e-12 3.5 3 8
+        fi
+    done
+done
+t events_no_file fail:"cannot open" "$EV" "$C/ev_ok_b1.txt" "$C/no_such_file.txt" 0.7 312.5e-12 3.5 3 8
+t events_bad_lsb fail:"bad LSB" "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 abc 3 8
+t events_bad_vdd fail:"bad VDD" "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" abc 312.5e-12 3.5 3 8
+t events_usage fail:usage "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 3.5 3
+
 echo "$missed listed misses"
 echo "$passed passed, $failed failed"
 ((failed == 0))
