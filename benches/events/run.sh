@@ -19,19 +19,21 @@
 # never resets it), lock and out_en low, gate_clr high and the divider stopped mid-count. The measure checks this:
 # the codes at the loads, the selector's state and q at B1's end equal B2's before its return. What differs is
 # inside the logic: B2's filter resumes through a slew from X = the code (B1's from its held X with fraction, in
-# fine mode), so B2's relock time is the longer one. The stop counts B1's stopped tail plus B2's stop (>= 100 ns).
+# fine mode), so B2's relock time is the longer one. B2 holds its own stop for about 111 ns before the
+# return, a whole outage of the held DLL; the measure refuses one under 100 ns.
 #
-# Cost, at tt with xtrtol = 7 (dll_tran; `signoff sim signoff/hesper.toml events --corner tt`, 23:30-00:44 on 22-23
-# December 2026, beside the loop bench's deck A): B1 294.02 ns, 832317 iterations (835601 in run CI-7 at xtrtol 1),
-# 128233 accepted time points, 7 rejected, 4196 s; B2 302.03 ns, 710972 iterations, 138407 points, 4 rejected,
-# 3795 s. Figures as in CI-7 within 0.01 ps: min_pulse 154.10 ps, min_period 311.28 ps, phase difference 0.20 ps,
-# every ok flag 1. B1 sets the bench's time: about 182 ns of it is the way to lock from reset (the watchdog's start,
-# then the lock count), which any deck that starts locked pays again, so a further split shortens the longest deck
-# by about a tenth for some 200 ns more simulated in all. Where the iterations go (scratch copies of these decks,
-# cut short, 00:45-01:24): in the first 100 ns B1 takes 174993 (162890 with deck A's pulse sources for the legs
-# instead of the gated B sources, 162867 with m1's bridge also removed); B2 cut at 58 and at 100 ns takes 99881
-# and 332720, so with the reference stopped (both legs at the common mode) a time point costs about 12.7
-# iterations against about 4 while it runs: B1's stopped tail (213-294 ns) holds about half of its iterations.
+# Where the time goes. Both decks run at 2.5 ps wherever edges can run, as deck A: the BSIM-CMG devices give the
+# truncation control nothing, so a step bound (benches/events/stepbound.va, an OSDI instance on a window node)
+# holds 2.5 ps while the reference runs, 3 ns past the stop, 2 ns after any logic output that reaches the circuit
+# changes, and from 2 ns before B2's return; elsewhere the step grows to 20 ps (the running m1 source's corners,
+# four a period, still cut it: about 93 points a ns in the stop against 400). That alone saved little: the stopped
+# DLL took 12.7 Newton iterations a point at 2.5 ps and more at longer steps, since the nodes that nothing drives
+# then (held divider and flop nodes, stacks between off devices) leave Newton near-singular; a 1 Tohm shunt on
+# every node (rshunt) cures it. Scratch copies of B2 to 68 ns at tt (the stop from 58.7 ns), 2026-12-23: 140586
+# iterations with the step bound alone, 78181 with the shunt too (72361 of them before 58 ns against 99881
+# without it); the stop then costs about 600 iterations a ns against about 5000 before. Before both (run CI-9,
+# commit d9fd9df) B1 took 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at tt / ss / ff beside every other
+# bench. The whole run with both: see the design notes (events deck).
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init

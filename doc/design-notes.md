@@ -492,6 +492,23 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   30 mV, the receiver's output then firmly low) the same window took 266533 iterations over 18364 points, 14.5 a
   point: no better. Left as suspects: the logic's bridges and the bench master's XSPICE parts, which keep running
   off m1 while the legs are stopped, and the divider's stopped dynamic nodes.
+- **The stopped reference's cost: floating nodes, not the step alone.** Cause: with nothing switching, the nodes
+  that nothing drives (the divider's and flops' held nodes, the stacks between two off devices) leave the Newton
+  matrix near-singular: 12.7 iterations a point at the 2.5 ps step. Letting the step grow alone (a step bound,
+  benches/events/stepbound.va, holding 2.5 ps in a window that is high while the reference runs, 3 ns past the
+  stop, 2 ns after any logic output reaching the circuit changes and from 2 ns before B2's return; 20 ps
+  elsewhere) saved little: B2 of the run's own slice (`HESPER_EVENTS_TSTOP=68n`, tt, 13:19-13:26) took 140586
+  iterations over 26495 points, about 4000 iterations a ns from the stop at 58.7 ns on against about 5000 at a
+  pinned 2.5 ps: the m1 source's four corners a period still hold the stop at about 93 points a ns, and a longer
+  step takes more iterations. Fix: a 1 Tohm shunt on every node (`.option rshunt=1e12`, at most 0.7 pA a node against
+  the nA an off device leaks; over a 100 ns stop on 1 fF it moves a held node by 70 uV at most). The same copy
+  then took 78181 iterations, 72361 of them before the stop (99881 without the shunt: the running deck gains too)
+  and about 600 a ns from 58 to 68 ns, the 3 ns tail at 2.5 ps included (scratch copies run alone beside
+  other helpers' runs, 13:36-13:42). Not done: stopping m1's corners in the stop (a gated vector
+  source for m1 took 75457 iterations on the same copy, 3.5% fewer, not worth a second reference path).
+- **B2's own stop is a whole outage.** B2's return moved from 99.56 to 169.56 ns (the same phase, 224 periods
+  later), so B2 holds its stop about 111 ns before the return; the events measure refuses one under 100 ns, and
+  B1's tail is no longer added to make the 100 ns.
 
 ## Corner crossings (outside CI, signoff/crossings.toml)
 
