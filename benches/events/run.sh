@@ -33,7 +33,8 @@
 # iterations with the step bound alone, 78181 with the shunt too (72361 of them before 58 ns against 99881
 # without it); the stop then costs about 600 iterations a ns against about 5000 before. Before both (run CI-9,
 # commit d9fd9df) B1 took 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at tt / ss / ff beside every other
-# bench. The whole run with both: see the design notes (events deck).
+# bench. With both, run EV-tt (commit 6e8bf6e, tt, 14:28-15:01 on 23 December, load 2-9): B1 1115 s (380210
+# iterations, 102707 points), B2 372 ns in 1386 s (468200, 132647), figures within 0.02 ps of CI-9's.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init

@@ -506,6 +506,16 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   and about 600 a ns from 58 to 68 ns, the 3 ns tail at 2.5 ps included (scratch copies run alone beside
   other helpers' runs, 13:36-13:42). Not done: stopping m1's corners in the stop (a gated vector
   source for m1 took 75457 iterations on the same copy, 3.5% fewer, not worth a second reference path).
+- **Run EV-tt** (commit 6e8bf6e, `signoff sim signoff/hesper.toml events --corner tt`, 14:28-15:01 on 23 December,
+  beside other helpers' runs, load 2-9): B1 294.02 ns in 1115 s (380210 iterations, 102707 points, against 832317
+  and 128233 in runs X-tt), B2 372.03 ns in 1386 s (468200 iterations, 132647 points). B1's step: 436 points a ns
+  while the reference runs, 90 a ns in the stop (largest step 20 ps), 420 a ns in the 2 ns windows of lock's fall
+  and gate_clr's rise. Figures against CI-9 at tt: min_pulse 154.101 ps (154.1), min_period 311.284 ps (311.28),
+  phase difference 0.202 ps (0.20), the shifted periods 351.638 and 352.094 ps, lock at 181.73 ns, the stop at
+  213.03 ns, loss 58.98 ns and clear 78.98 ns after it, relock 171.09 ns and re-enable 173.59 ns after the
+  return, every ok flag 1; B2's own stop 110.92 ns. The bench script stopped after both decks (it was edited while
+  it ran: bash reads a script as it goes) and the measure was run by hand with the script's own arguments; not
+  run yet at ss and ff, nor whole beside CI's load.
 - **B2's own stop is a whole outage.** B2's return moved from 99.56 to 169.56 ns (the same phase, 224 periods
   later), so B2 holds its stop about 111 ns before the return; the events measure refuses one under 100 ns, and
   B1's tail is no longer added to make the 100 ns.
