@@ -19,27 +19,34 @@
 # never resets it), lock and out_en low, gate_clr high and the divider stopped mid-count. The measure checks this:
 # the codes at the loads, the selector's state and q at B1's end equal B2's before its return. What differs is
 # inside the logic: B2's filter resumes through a slew from X = the code (B1's from its held X with fraction, in
-# fine mode), so B2's relock time is the longer one. The stop counts B1's stopped tail plus B2's stop (>= 100 ns).
+# fine mode), so B2's relock time is the longer one. B2 holds its own stop for about 111 ns before the
+# return, a whole outage of the held DLL; the measure refuses one under 100 ns.
 #
-# Cost, at tt with xtrtol = 7 (dll_tran; `signoff sim signoff/hesper.toml events --corner tt`, 23:30-00:44 on 22-23
-# December 2026, beside the loop bench's deck A): B1 294.02 ns, 832317 iterations (835601 in run CI-7 at xtrtol 1),
-# 128233 accepted time points, 7 rejected, 4196 s; B2 302.03 ns, 710972 iterations, 138407 points, 4 rejected,
-# 3795 s. Figures as in CI-7 within 0.01 ps: min_pulse 154.10 ps, min_period 311.28 ps, phase difference 0.20 ps,
-# every ok flag 1. B1 sets the bench's time: about 182 ns of it is the way to lock from reset (the watchdog's start,
-# then the lock count), which any deck that starts locked pays again, so a further split shortens the longest deck
-# by about a tenth for some 200 ns more simulated in all. Where the iterations go (scratch copies of these decks,
-# cut short, 00:45-01:24): in the first 100 ns B1 takes 174993 (162890 with deck A's pulse sources for the legs
-# instead of the gated B sources, 162867 with m1's bridge also removed); B2 cut at 58 and at 100 ns takes 99881
-# and 332720, so with the reference stopped (both legs at the common mode) a time point costs about 12.7
-# iterations against about 4 while it runs: B1's stopped tail (213-294 ns) holds about half of its iterations.
+# Where the time goes. Both decks run at 2.5 ps wherever edges can run, as deck A: the BSIM-CMG devices give the
+# truncation control nothing, so a step bound (benches/events/stepbound.va, an OSDI instance on a window node)
+# holds 2.5 ps while the reference runs, 3 ns past the stop, 2 ns after any logic output that reaches the circuit
+# changes, and from 2 ns before B2's return; elsewhere the step grows to 20 ps (the running m1 source's corners,
+# four a period, still cut it: about 93 points a ns in the stop against 400). That alone saved little: the stopped
+# DLL took 12.7 Newton iterations a point at 2.5 ps and more at longer steps, since the nodes that nothing drives
+# then (held divider and flop nodes, stacks between off devices) leave Newton near-singular; a 1 Tohm shunt on
+# every node (rshunt) cures it. Scratch copies of B2 to 68 ns at tt (the stop from 58.7 ns), 2026-12-23: 140586
+# iterations with the step bound alone, 78181 with the shunt too (72361 of them before 58 ns against 99881
+# without it); the stop then costs about 600 iterations a ns against about 5000 before. Before both (run CI-9,
+# commit d9fd9df) B1 took 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at tt / ss / ff beside every other
+# bench. With both, run EV-tt (commit 6e8bf6e, tt, 14:28-15:01 on 23 December, load 2-9): B1 1115 s (380210
+# iterations, 102707 points), B2 372 ns in 1386 s (468200, 132647), figures within 0.02 ps of CI-9's.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=2.5p                        # transient step, as the loop bench's deck A
-T_RET=99.5625e-9                 # B2's return: 318.6 reference periods, an arbitrary phase against the preamble
+STEP=2.5p                        # the step wherever edges can run, as the loop bench's deck A
+HMAX=20p                         # the largest step, taken only where nothing switches (the reference stopped)
+TAIL=3n                          # edges in flight after the stop: the line, the divider, the output path
+ANSWER=2n                        # the circuit's answer to a logic output's change (bridge ramp, then the gates)
+T_RET=169.5625e-9                # B2's return: 542.6 reference periods, an arbitrary phase against the preamble,
+                                 # some 111 ns after B2's own stop (>= 100 ns: a whole outage)
 
 dll_transistors_only events
 
@@ -49,6 +56,11 @@ echo "events: preset code coarse $PRE_C fine $PRE_F, line delay $PRE_D ps, fine 
 
 # 2. The logic for d_cosim, built by `make` before signoff runs.
 dll_cosim
+
+# The step bound (benches/events/stepbound.va), compiled into this run's folder.
+command -v openvaf > /dev/null || die "no openvaf to compile the step bound"
+openvaf "$ROOT/benches/events/stepbound.va" -o "$SIGNOFF_DIR/stepbound.osdi" > "$SIGNOFF_DIR/stepbound.log" 2>&1 \
+    || die "openvaf failed on benches/events/stepbound.va (see stepbound.log)"
 
 # 3. Register writes on clk_reg: one vector file a deck, the preset and the start at the first edges the register
 #    block accepts; B1 also writes SHIFT = 2 at edge 4 (the three cross together and the shift waits for lock).
@@ -73,6 +85,10 @@ done
 deck_common() {
     cat <<DECK
 .option klu
+* A 1 Tohm shunt from every node to ground (at most 0.7 pA, against the nA that an off device leaks): the nodes
+* that nothing drives while the reference is stopped (the divider's and the flops' held nodes, the stacks between
+* two off devices) otherwise leave Newton near-singular, 12.7 iterations a point against 4 while it runs.
+.option rshunt=1e12
 .param T=$T
 * The supply ramps up in 200 ps and the run starts from zero state (uic), the resets held from t = 0, as deck A.
 Vdd vdd 0 pwl(0 0 200p {vdd})
@@ -109,6 +125,25 @@ Rgs gs 0 1meg
 ${match_inv}Amatch [$match_in] match and2
 Aclkn dclk_dll dclk_dlln inv
 Am1n dm1 dm1n inv
+
+* ---- The step: $STEP wherever edges can run, up to $HMAX elsewhere. The window (fine) is high while the reference
+* runs and $TAIL past the master's stop (stp), and for $ANSWER after any change of a logic output that reaches the
+* circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the stop and their bridges' ramps
+* are taken at $STEP. An unknown level counts as running (out_undef = 1). B2 adds its return window.
+Atail stp stpt tail
+.model tail d_buffer(rise_delay=$TAIL fall_delay=$TAIL)
+Arun stpt runs inv
+$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock; do
+    printf 'Aw_%s %s w_%s answer\nAx_%s [%s w_%s] x_%s xor2\n' $n $n $n $n $n $n $n
+done)
+.model answer d_buffer(rise_delay=$ANSWER fall_delay=$ANSWER)
+Afine [runs$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en \
+    drst_n dlock; do printf ' x_%s' $n; done)] dfine or2
+Afinea [dfine] [fine] dacw
+.model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
+Rfine fine 0 1meg
+Nfine fine stepbound_m
+.model stepbound_m stepbound hmax=$STEP
 DECK
 }
 
@@ -121,17 +156,18 @@ HEADER="$HEADER lc0 lc1 lc2 lf0 lf1 lf2 lf3 e2"
 deck_control() {   # deck_control NAME TMAX
     cat <<DECK
 .control
+pre_osdi $SIGNOFF_DIR/stepbound.osdi
 set wr_singlescale
 set wr_vecnames
 save $(echo "$SAVES" | tr -d '+\n') v(done)
 stop when v(done) > 0.3
-$(dll_tran $STEP $2)
+$(dll_tran $STEP $2 $HMAX)
 wrdata $SIGNOFF_DIR/$1.txt $(echo "$SAVES" | tr -d '+\n')
 $(dll_end)
 DECK
 }
 TMAX1=${HESPER_EVENTS_TSTOP:-420n}   # the decks stop themselves; HESPER_EVENTS_TSTOP only times a slice
-TMAX2=${HESPER_EVENTS_TSTOP:-400n}
+TMAX2=${HESPER_EVENTS_TSTOP:-430n}
 
 {
     deck_common 0 "$SIGNOFF_DIR/regs_b1.txt"
@@ -178,6 +214,9 @@ Astp me dm1n null null stp stpb ff
 * edge and a whole high phase.
 Vm2 m2 0 pulse(-1 1 $T_RET 20p 20p {T/2-20p} {T})
 Vgr gr 0 pwl(0 0 {$T_RET-120e-12} 0 {$T_RET-100e-12} 1)
+* The step is $STEP again from 2 ns before the return (the window of the common part is low through the stop).
+Vret ret 0 pwl(0 0 {$T_RET-2e-9} 0 {$T_RET-1.99e-9} 1)
+Nret ret stepbound_m
 * The end: out_en retimed by three clk_reg flops, 20-30 ns after the re-enable.
 Ao1 dout_en dclk_reg null null o1 o1b ff
 Ao2 o1 dclk_reg null null o2 o2b ff
