@@ -112,11 +112,11 @@ $(BUILD)/model/hesper_model: $(MODEL_SRC) $(RTL)
 	    || { tail -30 $(BUILD)/model/build.log; exit 1; }
 	@touch $@
 
-$(BUILD)/model/model_compare: model/model_compare.cpp model/compare.hpp model/blocks.hpp
+$(BUILD)/model/model_compare: model/model_compare.cpp model/compare.hpp model/blocks.hpp meas/wave.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-$(BUILD)/model/compare_test: model/compare_test.cpp model/compare.hpp model/blocks.hpp
+$(BUILD)/model/compare_test: model/compare_test.cpp model/compare.hpp model/blocks.hpp meas/wave.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 

@@ -4,7 +4,7 @@
 //   loop WAVES VDD T_REF
 // WAVES holds time, ph0, ph8, clk_smp, lock, out_en, ivdd (in that order of names, from the deck's wrdata).
 //
-// Locked window: 24 clk_dll cycles (192 reference cycles, four periods of the 6-cycle dither), starting 8 clk_dll
+// Locked window: 48 clk_dll cycles (384 reference cycles, eight periods of the 6-cycle dither), starting 8 clk_dll
 // cycles after the lock flag rises. Locked error = mean over the window of (rise of ph8 from edge n) - (rise of ph0 at
 // edge n+1); each ph8 rise is paired with the nearest ph0 rise, which is edge n+1 while |error| < T/2.
 // Events: lock rises and stays up through the window; out_en rises; clk_smp runs through the window with every
@@ -26,22 +26,16 @@ int main(int argc, char** argv) {
         const auto lock_up = crossings(w, "lock", half, +1);
         if (lock_up.empty()) throw std::runtime_error("the loop never locked");
         const double t_lock = lock_up.front();
-        const double w0 = t_lock + 8 * tclk, w1 = w0 + 24 * tclk;
+        const double w0 = t_lock + 8 * tclk, w1 = w0 + 48 * tclk;
         if (w1 > t_end) throw std::runtime_error("the locked window ends after the run: lock came too late");
         if (!crossings(w, "lock", half, -1, t_lock, w1).empty()) throw std::runtime_error("lock fell in the window");
         if (crossings(w, "out_en", half, +1).empty()) throw std::runtime_error("out_en never rose");
 
         // Locked error.
-        const auto r0 = crossings(w, "ph0", half, +1), r8 = crossings(w, "ph8", half, +1, w0, w1);
-        if (r8.size() < 180) throw std::runtime_error("too few ph8 edges in the window");
+        const auto r8 = line_end_errors(w, half, T, w0, w1);
+        if (r8.size() < 370) throw std::runtime_error("too few ph8 edges in the window");
         double sum = 0;
-        for (double t8 : r8) {
-            double best = 1e9;
-            for (double t0 : r0)
-                if (std::fabs(t8 - t0) < std::fabs(best)) best = t8 - t0;
-            if (std::fabs(best) > T / 2) throw std::runtime_error("a ph8 edge with no ph0 edge within T/2");
-            sum += best;
-        }
+        for (const auto& e : r8) sum += e.second;
         const double err = sum / r8.size();
 
         // Power of the analog supply over the window (the logic runs in d_cosim and draws nothing from it).
@@ -50,7 +44,7 @@ int main(int argc, char** argv) {
 
         // clk_smp in the window: every period T (no step of the selector).
         const auto rs = crossings(w, "clk_smp", half, +1, w0, w1);
-        if (rs.size() < 180) throw std::runtime_error("clk_smp does not run through the window");
+        if (rs.size() < 370) throw std::runtime_error("clk_smp does not run through the window");
         int bad = 0;
         for (size_t i = 1; i < rs.size(); ++i)
             if (std::fabs(rs[i] - rs[i - 1] - T) > 8e-12) ++bad;

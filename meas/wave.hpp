@@ -15,6 +15,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace hesper {
@@ -98,6 +99,24 @@ inline double next_crossing(const std::vector<double>& xs, double t, const std::
     for (double x : xs)
         if (x > t) return x;
     throw std::runtime_error("no " + what + " after t = " + std::to_string(t * 1e9) + " ns");
+}
+
+// Line-end error of a delay line locked to one period: at each rise of the line's end (ph8) in [t0, t1], that rise
+// less the nearest rise of its input (ph0), which is the next reference edge's while |error| < T/2. Pairs of
+// (time of the ph8 rise, error); an exception where no ph0 rise lies within T/2.
+inline std::vector<std::pair<double, double>> line_end_errors(const Waves& w, double level, double T, double t0,
+                                                              double t1) {
+    const auto r0 = crossings(w, "ph0", level, +1);
+    std::vector<std::pair<double, double>> out;
+    for (double t8 : crossings(w, "ph8", level, +1, t0, t1)) {
+        const auto it = std::lower_bound(r0.begin(), r0.end(), t8);
+        double best = 1e300;
+        if (it != r0.end()) best = t8 - *it;
+        if (it != r0.begin() && std::fabs(t8 - *(it - 1)) < std::fabs(best)) best = t8 - *(it - 1);
+        if (!(std::fabs(best) <= T / 2)) throw std::runtime_error("a ph8 edge with no ph0 edge within T/2");
+        out.emplace_back(t8, best);
+    }
+    return out;
 }
 
 // Mean of y over [t0, t1] by the trapezoid rule.

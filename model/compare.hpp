@@ -1,16 +1,20 @@
 // HESPER model against transistors on the loop's answer to a phase step. Each run's trajectory is the line-end
-// error in ps (its codes through its own fitted code delays, less the period) at each code change, taken
-// relative to its own settled mean (the mean over its locked window). Time runs from one update interval before
+// error in ps at each code change, from the same preset code: the model's from its own line equations at the
+// corner's fit (hesper_model step), the transistors' from the deck's own ph0 and ph8 crossings (read_transistor);
+// each is taken relative to its own settled mean (the mean over its locked window). Time runs from one update interval before
 // each run's first code change after the preset was loaded (the filter's start); the trajectory is linear from
 // the preset at that time through the error at each code change.
 //   half time : when the trajectory first reaches half its step (the preset error less the settled mean)
 //   slew      : from the start to the later of the two first reversals
 //   step_diff_pct = max(|half-time difference| x the transistor's mean slew rate to its half point,
 //                       rms difference over the slew) / 15 ps x 100
+// A model whose step is under 1 ps, or goes the other way, never reaches the transistors' half point: the
+// half-time term is then the transistors' whole step.
 // Printed apart: the settled means (threshold) and the dither's period and peak-to-peak amplitude.
 #pragma once
 
 #include "blocks.hpp"
+#include "../meas/wave.hpp"
 
 #include <cmath>
 #include <fstream>
@@ -78,13 +82,25 @@ inline Traj read_model(const std::string& path) {
     return traj_from_samples(t, e, l);
 }
 
-// The transistor deck's codes (wrdata: time c0 c1 c2 f0 f1 f2 f3 lock, volts, one header line). A code is taken
-// once all its bits have held for 200 ps (the bits' own slews and skews make passing codes).
-inline Traj read_transistor(const std::string& path, const Line& line, double T_ps, double vdd) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot open " + path);
-    std::vector<double> t, e; std::vector<int> l;
+// The transistor deck's trajectory. CODES (wrdata: time c0 c1 c2 f0 f1 f2 f3 lock, volts, one header line) gives
+// when each code reached the line's loads: a code is taken once all its bits have held for 200 ps (the bits' own
+// slews and skews make passing codes). WAVES (time ph0 ph8 ..., its header naming them) gives the line-end error
+// at every reference cycle, each ph8 rise less the nearest ph0 rise (meas/wave.hpp). A code's error is the mean of
+// the cycles whose whole flight (ph0 rise to ph8 rise) starts at least 50 ps after the code's bits crossed
+// mid-supply and ends before the next code's did: the deck's own delays in ps, no fit between. Codes that hold
+// before the line's first ph8 rise (the receiver still off) are left out.
+struct TranHolds { int holds = 0, partial = 0; };     // code holds; those with no whole cycle (the last cycle taken)
+inline Traj read_transistor(const std::string& waves, const std::string& codes, double T_ps, double vdd,
+                            TranHolds* info = nullptr) {
+    const Waves w = read_wrdata(waves);
+    const auto cyc = line_end_errors(w, vdd / 2, T_ps * 1e-12, -1e300, 1e300);
+    if (cyc.empty()) throw std::runtime_error("no ph8 edges in " + waves);
+    std::ifstream in(codes);
+    if (!in) throw std::runtime_error("cannot open " + codes);
+    struct Hold { double t; int lock; bool code; };     // a code change (code) or a lock change, ns
+    std::vector<Hold> ev;
     int cur = -1, cand = -1; double cand_t = 0; int lock = 0;
+    double t_last = 0;
     for (std::string s; std::getline(in, s);) {
         std::istringstream ss(s);
         double v[9];
@@ -97,15 +113,41 @@ inline Traj read_transistor(const std::string& path, const Line& line, double T_
         const int code = c << 4 | f;
         const int lk = v[8] > h;
         const double tn = v[0] * 1e9;
+        t_last = tn;
         if (code != cand) { cand = code; cand_t = tn; }
-        if (lk != lock) { lock = lk; if (cur >= 0) { t.push_back(tn); e.push_back(e.back()); l.push_back(lock); } }
-        if (cand != cur && tn - cand_t >= 0.2) {
-            cur = cand;
-            t.push_back(cand_t); e.push_back(line.delay(true, cur >> 4, cur & 15) - T_ps); l.push_back(lock);
-        }
+        if (lk != lock) { lock = lk; if (cur >= 0) ev.push_back({tn, lock, false}); }
+        if (cand != cur && tn - cand_t >= 0.2) { cur = cand; ev.push_back({cand_t, lock, true}); }
     }
-    if (t.empty()) throw std::runtime_error("no codes in " + path);
-    if (!t.empty()) { t.push_back(t.back() + 1e-6); e.push_back(e.back()); l.push_back(lock); }
+    if (ev.empty()) throw std::runtime_error("no codes in " + codes);
+    std::vector<double> t, e; std::vector<int> l;
+    TranHolds hi;
+    for (size_t k = 0; k < ev.size(); ++k) {
+        if (!ev[k].code) {
+            if (!e.empty()) { t.push_back(ev[k].t); e.push_back(e.back()); l.push_back(ev[k].lock); }
+            continue;
+        }
+        double end = t_last;
+        for (size_t m = k + 1; m < ev.size(); ++m)
+            if (ev[m].code) { end = ev[m].t; break; }
+        double sum = 0, last = NAN; int n = 0;
+        for (const auto& c : cyc) {
+            const double t8 = c.first * 1e9, t0 = t8 - (T_ps + c.second * 1e12) * 1e-3;   // ph8 rise, its ph0 rise
+            if (t8 > end) break;
+            if (t8 > ev[k].t) last = c.second * 1e12;
+            if (t0 >= ev[k].t + 0.05) { sum += c.second * 1e12; ++n; }
+        }
+        if (n == 0 && end <= cyc.front().first * 1e9) continue;     // the line not running yet
+        ++hi.holds;
+        if (n == 0) {
+            ++hi.partial;
+            if (std::isnan(last)) throw std::runtime_error("a code held " + std::to_string(end - ev[k].t) +
+                                                           " ns with no ph8 rise at " + std::to_string(ev[k].t) + " ns");
+        }
+        t.push_back(ev[k].t); e.push_back(n ? sum / n : last); l.push_back(ev[k].lock);
+    }
+    if (t.empty()) throw std::runtime_error("no code held while the line ran");
+    if (info) *info = hi;
+    t.push_back(std::max(t_last, t.back() + 1e-6)); e.push_back(e.back()); l.push_back(lock);   // the record's end
     return traj_from_samples(t, e, l);
 }
 
@@ -158,6 +200,7 @@ struct Compare {
     double step_m = 0, step_t = 0;           // each run's step (ps)
     double half_m = 0, half_t = 0;           // time to half the step (ns)
     double half_diff_ps = 0, rms_ps = 0, slew_ns = 0;
+    bool model_steps = true;                 // the model's step is 1 ps or more, the transistors' way
     double step_diff_pct = 0;
     Settled set_m, set_t;
 };
@@ -191,11 +234,16 @@ inline Compare compare(const Traj& m, const Traj& tr) {
     c.set_t = settled(tr);
     c.step_m = m.e0 - c.set_m.mean;
     c.step_t = tr.e0 - c.set_t.mean;
-    if (std::fabs(c.step_t) < 1 || std::fabs(c.step_m) < 1) throw std::runtime_error("no step to compare");
-    c.half_m = half_time(m, c.set_m.mean, c.step_m);
+    if (std::fabs(c.step_t) < 1) throw std::runtime_error("the transistor run has no step to compare");
     c.half_t = half_time(tr, c.set_t.mean, c.step_t);
     const double rate = std::fabs(c.step_t) / 2 / std::max(c.half_t, 1e-3);     // ps/ns to the half point
-    c.half_diff_ps = std::fabs(c.half_m - c.half_t) * rate;
+    c.model_steps = std::fabs(c.step_m) >= 1 && c.step_m * c.step_t > 0;
+    if (c.model_steps) {
+        c.half_m = half_time(m, c.set_m.mean, c.step_m);
+        c.half_diff_ps = std::fabs(c.half_m - c.half_t) * rate;
+    } else {
+        c.half_diff_ps = std::fabs(c.step_t);    // the model makes no step the way the transistors do
+    }
     const double dir = c.step_t > 0 ? 1 : -1;    // the slew moves against the step; a reversal along it
     c.slew_ns = std::max(first_reversal(m, dir), first_reversal(tr, dir));
     double acc = 0; int n = 0;

@@ -2,6 +2,7 @@
 #include "compare.hpp"
 
 #include <cstdio>
+#include <algorithm>
 #include <functional>
 
 using namespace hesper;
@@ -28,6 +29,88 @@ Traj make(const std::function<double(int)>& e, int n = 160, int lock_k = 60, dou
 }
 double slew(int k, int every) { return std::max(0.0, 15.0 - (k + every - 1) / every); }   // 1 ps a change
 
+
+// A line of 200 ps + 3 ps x (16 c + f) (coarse weights 48, 96, 192 ps, fine 3, 6, 12, 24 ps), every code weight
+// times scale.
+Fit uniform_fit(double scale) {
+    Fit fit;
+    fit.d0_rise = fit.d0_fall = 200;
+    const double wc[3] = {48, 96, 192}, wf[4] = {3, 6, 12, 24};
+    for (int b = 0; b < 3; ++b) fit.wc_rise[b] = fit.wc_fall[b] = scale * wc[b];
+    for (int b = 0; b < 4; ++b) fit.wf_rise[b] = fit.wf_fall[b] = scale * wf[b];
+    return fit;
+}
+
+// A stand-in loop deck on a line: code 0 from 0 ns, the preset from 10 ns, then one update a clk_dll cycle (2.5 ns)
+// from 20 ns: one code down while the line is long, one up while it is short; lock from 110 ns; the last update at
+// 250 ns, and both records end at 252.5 ns.
+// Writes the model's step file (one line a clk_dll cycle, from 10 ns), or the deck's waves (ph0 from 4 ns, every
+// ph8 rise its ph0 rise plus the line's delay at the code it was launched with; 2 ps ramps) and codes (bits in
+// volts every 50 ps, a 50 ps passing code (7,15) at 36 ns when glitch is set).
+void deck(const Fit& fit, int preset, const char* model, const char* waves, const char* codes, bool glitch) {
+    const Line line(fit);
+    const double T = 312.5;
+    auto delay = [&](int k) { return line.delay(true, k >> 4, k & 15); };
+    std::vector<int> code(101);          // code[n]: from 2.5 n ns (n = 4 is the preset's 10 ns)
+    for (int n = 0; n <= 100; ++n)
+        code[n] = n < 4 ? 0 : n < 8 ? preset : code[n - 1] + (delay(code[n - 1]) > T ? -1 : 1);
+    auto code_at = [&](double tns) { return code[std::min(100, int(std::floor(tns / 2.5 + 1e-9)))]; };
+    const double t_lock = 110;
+    if (model) {
+        FILE* fp = std::fopen(model, "w");
+        std::fprintf(fp, "# t_ns coarse fine err_ps lock\n");
+        for (int n = 4; n <= 101; ++n) {
+            const int k = code[std::min(n, 100)];
+            std::fprintf(fp, "%.4f %d %d %.6f %d\n", 2.5 * n, k >> 4, k & 15, delay(k) - T, 2.5 * n >= t_lock);
+        }
+        std::fclose(fp);
+    }
+    if (waves) {
+        std::vector<std::pair<double, int>> e0, e8;   // (time ns, new level) of ph0 and ph8
+        for (double t0 = 4; t0 < 252.5; t0 += T * 1e-3) {
+            e0.push_back({t0, 1}); e0.push_back({t0 + T / 2e3, 0});
+            const double t8 = t0 + delay(code_at(t0)) * 1e-3;
+            e8.push_back({t8, 1}); e8.push_back({t8 + T / 2e3, 0});
+        }
+        std::sort(e8.begin(), e8.end());
+        auto level = [](const std::vector<std::pair<double, int>>& e, double x) {
+            double v = 0;
+            for (const auto& p : e) {
+                if (x <= p.first - 1e-3) break;
+                const double a = std::min(1.0, (x - p.first + 1e-3) / 2e-3);
+                v = p.second ? v + (1 - v) * a : v * (1 - a);
+            }
+            return 0.7 * v;
+        };
+        std::vector<double> ts = {0};
+        for (const auto* e : {&e0, &e8})
+            for (const auto& p : *e) { ts.push_back(p.first - 1e-3); ts.push_back(p.first + 1e-3); }
+        std::sort(ts.begin(), ts.end());
+        FILE* fp = std::fopen(waves, "w");
+        std::fprintf(fp, "time ph0 ph8\n");
+        double prev = -1;
+        for (double x : ts) {
+            if (x <= prev || x > 252.5) continue;
+            prev = x;
+            std::fprintf(fp, "%.9e %.6f %.6f\n", x * 1e-9, level(e0, x), level(e8, x));
+        }
+        std::fclose(fp);
+    }
+    if (codes) {
+        FILE* fp = std::fopen(codes, "w");
+        std::fprintf(fp, "time v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(lock)\n");
+        for (int i = 0; i <= 5050; ++i) {
+            const double x = 0.05 * i;
+            int k = code[std::min(100, i / 50)];
+            if (glitch && i == 720) k = 7 << 4 | 15;
+            std::fprintf(fp, "%.6e", x * 1e-9);
+            for (int b = 4; b < 7; ++b) std::fprintf(fp, " %.3f", ((k >> b) & 1) * 0.7);
+            for (int b = 0; b < 4; ++b) std::fprintf(fp, " %.3f", ((k >> b) & 1) * 0.7);
+            std::fprintf(fp, " %.3f\n", (x >= t_lock) * 0.7);
+        }
+        std::fclose(fp);
+    }
+}
 }  // namespace
 
 int main() {
@@ -83,40 +166,41 @@ int main() {
         near("preset jump: start error (ps)", a.e0, 15, 1e-12);
         near("preset jump: against the same run without it", compare(a, b).step_diff_pct, 0, 1e-9);
     }
-    // 6. the transistor codes file: bits in volts, a passing code shorter than 200 ps ignored, converted through
-    //    the fit's line delays
+    // 6. the transistor deck's files against the model's step file, from a stand-in loop (deck() above): the same
+    //    line gives the same trajectory; a line with every code weight 15% larger fails from the same preset,
+    //    whether the model's start at that code is short of the transistors' (both slew down) or on the other side
     {
-        Fit fit;
-        fit.d0_rise = 200; fit.d0_fall = 200;
-        const double wc[3] = {36, 72, 144}, wf[4] = {3, 6, 12, 24};
-        for (int b = 0; b < 3; ++b) fit.wc_rise[b] = fit.wc_fall[b] = wc[b];
-        for (int b = 0; b < 4; ++b) fit.wf_rise[b] = fit.wf_fall[b] = wf[b];
-        const Line line(fit);
-        const char* path = "/tmp/hesper_compare_test_codes.txt";
-        FILE* fp = std::fopen(path, "w");
-        std::fprintf(fp, "time v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(lock)\n");
-        // code sequence, one change every 2.5 ns: (3,10) preset, then down 1 LSB each cycle to (3,0),
-        // with a 50 ps glitch to (7,15) at 20.0 ns; lock from 60 ns; 140 ns in all
-        auto row = [&](double tns, int c, int f, int lk) {
-            std::fprintf(fp, "%.6e", tns * 1e-9);
-            for (int b = 0; b < 3; ++b) std::fprintf(fp, " %.3f", ((c >> b) & 1) * 0.7);
-            for (int b = 0; b < 4; ++b) std::fprintf(fp, " %.3f", ((f >> b) & 1) * 0.7);
-            std::fprintf(fp, " %.3f\n", lk * 0.7);
-        };
-        for (double x = 0; x < 140; x += 0.05) {
-            const int k = int(x / 2.5);
-            int f = std::max(0, 10 - std::max(0, k - 3));
-            int c = 3;
-            if (x >= 20.0 && x < 20.05) { c = 7; f = 15; }
-            row(x, c, f, x >= 60);
-        }
-        std::fclose(fp);
-        const Traj t = read_transistor(path, line, 312.5, 0.7);
-        near("codes file: preset error (ps)", t.e0, line.delay(true, 3, 10) - 312.5, 1e-9);
-        check(t.e.size() == 10, "codes file: ten changes (the glitch ignored)", double(t.e.size()), 10);
-        near("codes file: last error (ps)", t.e.back(), line.delay(true, 3, 0) - 312.5, 1e-9);
-        near("codes file: first change one interval (2.5 ns) after the start", t.t.front(), 2.5, 1e-9);
-        near("codes file: lock (ns after the start)", t.t_lock, 60 - 10 + 2.5, 0.06);
+        const Fit fit = uniform_fit(1.0), fat = uniform_fit(1.15);
+        const char* md = "/tmp/hesper_compare_test_model.txt";
+        const char* wv = "/tmp/hesper_compare_test_waves.txt";
+        const char* cd = "/tmp/hesper_compare_test_codes.txt";
+        deck(fit, 42, md, nullptr, nullptr, false);
+        deck(fit, 42, nullptr, wv, cd, true);
+        TranHolds h;
+        const Traj m = read_model(md), t = read_transistor(wv, cd, 312.5, 0.7, &h);
+        near("deck: model start (ps), code 42 of 200 + 3 ps x code", m.e0, 13.5, 1e-9);
+        near("deck: transistor start (ps), from the crossings", t.e0, 13.5, 1e-6);
+        check(t.e.size() == m.e.size(), "deck: as many changes (the 50 ps passing code ignored)", double(t.e.size()),
+              double(m.e.size()));
+        check(h.partial == 0, "deck: every code held a whole cycle", h.partial, 0);
+        near("deck: first change one interval (2.5 ns) after the start", t.t.front(), 2.5, 1e-9);
+        near("deck: lock as the model's (ns after the start)", t.t_lock, m.t_lock, 1e-9);
+        const Compare c = compare(m, t);
+        near("deck: same line, step_diff_pct", c.step_diff_pct, 0, 1e-6);
+        near("deck: same line, threshold difference (ps)", c.set_m.mean - c.set_t.mean, 0, 1e-6);
+
+        deck(fat, 42, nullptr, wv, cd, true);
+        const Compare f = compare(m, read_transistor(wv, cd, 312.5, 0.7));
+        near("deck: weights 15% larger, transistor start (ps)", f.step_t + f.set_t.mean, 200 + 1.15 * 126 - 312.5, 1e-6);
+        check(f.step_diff_pct > 20, "deck: weights 15% larger, both slewing down, step_diff_pct > 20", f.step_diff_pct, 20);
+
+        // preset 37: the larger line starts 15.15 ps long, the model's 1.5 ps short
+        deck(fit, 37, md, nullptr, nullptr, false);
+        deck(fat, 37, nullptr, wv, cd, true);
+        const Compare g = compare(read_model(md), read_transistor(wv, cd, 312.5, 0.7));
+        check(!g.model_steps, "deck: weights 15% larger, the model starts on the other side", g.model_steps, 0);
+        check(g.step_diff_pct > 20, "deck: weights 15% larger, model on the other side, step_diff_pct > 20",
+              g.step_diff_pct, 20);
     }
     std::printf("failures = %d\n", failures);
     return failures ? 1 : 0;

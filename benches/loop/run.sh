@@ -41,7 +41,7 @@ COMPARE="$ROOT/build/model/model_compare"
 for f in model/hesper_model.cpp model/sim.hpp model/blocks.hpp $(ls rtl/*.sv | grep -v hesper_cosim); do
     [ "$MODEL" -nt "$f" ] || die "$MODEL is older than $f: run make"
 done
-for f in model/model_compare.cpp model/compare.hpp model/blocks.hpp; do
+for f in model/model_compare.cpp model/compare.hpp model/blocks.hpp meas/wave.hpp; do
     [ "$COMPARE" -nt "$f" ] || die "$COMPARE is older than $f: run make"
 done
 
@@ -63,19 +63,12 @@ $(dll_inputs "$SIGNOFF_DIR/regs.txt")
 $(dll_logic)
 $(dll_outputs dstep)
 
-* ---- The bench's end: lock retimed by clk_reg flops; when lock has been up for 9 clk_reg cycles (90 ns, past the
-* locked window's end at 80 ns) the transient stops.
+* ---- The bench's end: lock retimed by 57 clk_dll flops (lock leaves the logic just after a clk_dll rise, so the
+* first flop takes it at the next rise); the 57th rises 142.5 ns after lock, one clk_dll cycle past the locked
+* window's end (8 + 48 clk_dll cycles after lock, meas/loop.cpp), and the transient stops there.
 .model ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-Al1 dlock dclk_reg null null l1 l1b ff
-Al2 l1 dclk_reg null null l2 l2b ff
-Al3 l2 dclk_reg null null l3 l3b ff
-Al4 l3 dclk_reg null null l4 l4b ff
-Al5 l4 dclk_reg null null l5 l5b ff
-Al6 l5 dclk_reg null null l6 l6b ff
-Al7 l6 dclk_reg null null l7 l7b ff
-Al8 l7 dclk_reg null null l8 l8b ff
-Al9 l8 dclk_reg null null l9 l9b ff
-Aend [l9] [done] dac
+$(prev=dlock; for i in $(seq 1 57); do echo "Al$i $prev dclk_dll null null l$i l${i}b ff"; prev=l$i; done)
+Aend [l57] [done] dac
 Rdone done 0 1meg
 
 .control
@@ -98,10 +91,26 @@ echo "loop: deck A ran to its stop (at most $TMAX) in $(( $(date +%s) - START ))
 sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd/' "$SIGNOFF_DIR/loopA.txt"
 "$(hesper_tool loop)" "$SIGNOFF_DIR/loopA.txt" "$SIGNOFF_VDD" "$T"
 
-# 6. The model against the transistors on the 15 ps start (R23: each trajectory in ps from its own fit, relative to
-#    its own settled mean). The model starts from the same preset code at this run's fit.
+# 6. The model against the transistors on the 15 ps start: the transistor trajectory is the deck's own line-end
+#    error (each ph8 rise less the next ph0 rise) over each code's hold, the model's its own line equations at this
+#    corner's fit, both from the same preset code (model/compare.hpp). Then the same with the model's line moved by
+#    -0.3 and +0.3 of its LSB (its start and threshold with it): figures step_diff_pct_start_minus/_plus.
 wait $FIT_PID || { tail -20 "$SIGNOFF_DIR/model_fit.log" >&2; die "the model fit failed (see model_fit.log)"; }
 "$MODEL" step "$SIGNOFF_DIR/model_fit.txt" "$PRE_C" "$PRE_F" > "$SIGNOFF_DIR/model_step.txt" \
     || die "the model's step run failed"
-"$COMPARE" "$SIGNOFF_DIR/model_step.txt" "$SIGNOFF_DIR/loopA_codes.txt" "$SIGNOFF_DIR/model_fit.txt" "$SIGNOFF_VDD" \
-    || die "the model comparison failed"
+compare() {
+    "$COMPARE" "$1" "$SIGNOFF_DIR/loopA.txt" "$SIGNOFF_DIR/loopA_codes.txt" "$SIGNOFF_DIR/model_fit.txt" "$SIGNOFF_VDD"
+}
+compare "$SIGNOFF_DIR/model_step.txt" > "$SIGNOFF_DIR/compare.txt" || die "the model comparison failed"
+cat "$SIGNOFF_DIR/compare.txt"
+LSB=$(awk '$1 == "line_lsb_ps" {print $3}' "$SIGNOFF_DIR/compare.txt")
+[ -n "$LSB" ] || die "the comparison printed no line_lsb_ps"
+for side in minus plus; do
+    off=$(awk -v l="$LSB" -v s="$side" 'BEGIN {printf "%.4f", (s == "plus" ? 0.3 : -0.3) * l}')
+    "$MODEL" step "$SIGNOFF_DIR/model_fit.txt" "$PRE_C" "$PRE_F" "$off" > "$SIGNOFF_DIR/model_step_$side.txt" \
+        || die "the model's step run with its line moved by $off ps failed"
+    compare "$SIGNOFF_DIR/model_step_$side.txt" > "$SIGNOFF_DIR/compare_$side.txt" \
+        || die "the model comparison with the model's line moved by $off ps failed"
+    awk -v s="$side" '$1 == "step_diff_pct" {print "step_diff_pct_start_" s " = " $3; n++} END {exit n != 1}' \
+        "$SIGNOFF_DIR/compare_$side.txt" || die "no step_diff_pct with the model's line moved by $off ps"
+done

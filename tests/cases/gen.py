@@ -148,18 +148,19 @@ def gen_wave(d):
 
 # ---- loop.cpp -----------------------------------------------------------------------------------------------
 
-LOOP_WINDOW = 24   # clk_dll cycles in the locked window, starting 8 clk_dll cycles after lock rises
+LOOP_WINDOW = 48   # clk_dll cycles in the locked window, starting 8 clk_dll cycles after lock rises
 TCLK = 8 * T
 
 
-def gen_loop(d, name, err_in=1.5e-12, err_out=None, i_in=300e-6, i_out=None, t_lock=3.05e-9, lock_fall=None,
+def gen_loop(d, name, err_in=1.5e-12, err_late=None, err_out=None, i_in=300e-6, i_out=None, t_lock=3.05e-9, lock_fall=None,
              out_en=True, step_cycles=(), extra_steps=(), run_cycles=None, ph0_gap=None,
              lock=True, ph8_gap=None, smp_gap=None):
-    """The loop deck's waveforms. Times relative to the window: w0 = t_lock + 8 TCLK, w1 = w0 + 24 TCLK.
-    err_in: ph8 - (next ph0) inside [w0, w1], err_out outside; i_in, i_out: supply current likewise (ivdd is
+    """The loop deck's waveforms. Times relative to the window: w0 = t_lock + 8 TCLK, w1 = w0 + 48 TCLK.
+    err_in: ph8 - (next ph0) inside [w0, w1] (err_late instead in its second half), err_out outside; i_in, i_out: supply current likewise (ivdd is
     negative: current drawn). step_cycles: clk_dll cycles after w0 at which clk_smp takes a period of T + T/8 (none in deck A);
     extra_steps: (absolute time, change of period) of further steps. run_cycles: the run's end in clk_dll cycles after w0."""
     err_out = err_in if err_out is None else err_out
+    err_late = err_in if err_late is None else err_late
     i_out = i_in if i_out is None else i_out
     w0 = t_lock + 8 * TCLK
     w1 = w0 + LOOP_WINDOW * TCLK
@@ -172,7 +173,8 @@ def gen_loop(d, name, err_in=1.5e-12, err_out=None, i_in=300e-6, i_out=None, t_l
     r8 = []
     for k in range(n):
         t = t_first + (k + 1) * T
-        r8.append(t + (err_in if w0 - T / 2 <= t <= w1 + T / 2 else err_out))
+        inside = err_in if t < w0 + LOOP_WINDOW // 2 * TCLK else err_late
+        r8.append(t + (inside if w0 - T / 2 <= t <= w1 + T / 2 else err_out))
     smp, t = [], 0.15e-9
     step_times = [(w0 + c * TCLK + 0.3 * T, T / 8) for c in step_cycles] + list(extra_steps)
     while t < tend:
@@ -195,10 +197,12 @@ def gen_loop(d, name, err_in=1.5e-12, err_out=None, i_in=300e-6, i_out=None, t_l
 def gen_loops(d):
     gen_loop(d, "loop_pos")
     gen_loop(d, "loop_neg", err_in=-2.5e-12, i_in=450e-6)
-    # the window's bounds: other errors and currents before w0 and after w1, and the run going on past 48 cycles
-    gen_loop(d, "loop_window", err_in=1.0e-12, err_out=6.0e-12, i_in=300e-6, i_out=600e-6, run_cycles=50,
-             extra_steps=((3.05e-9 + 3 * TCLK, T / 8), (3.05e-9 + 8 * TCLK + 30 * TCLK + 0.3 * T, T / 8)))
-    gen_loop(d, "loop_late_fall", lock_fall=3.05e-9 + 8 * TCLK + 25 * TCLK)
+    # the window's bounds: other errors and currents before w0 and after w1, and the run going on past the window
+    gen_loop(d, "loop_window", err_in=1.0e-12, err_out=6.0e-12, i_in=300e-6, i_out=600e-6, run_cycles=LOOP_WINDOW + 3,
+             extra_steps=((3.05e-9 + 3 * TCLK, T / 8), (3.05e-9 + 8 * TCLK + (LOOP_WINDOW + 1) * TCLK + 0.3 * T, T / 8)))
+    # the window's length: 1 ps over its first 24 clk_dll cycles, 3 ps over its last 24: the mean is 2 ps
+    gen_loop(d, "loop_window_halves", err_in=1.0e-12, err_late=3.0e-12, err_out=6.0e-12)
+    gen_loop(d, "loop_late_fall", lock_fall=3.05e-9 + 8 * TCLK + (LOOP_WINDOW + 1) * TCLK)
     gen_loop(d, "loop_nolock", lock=False)
     gen_loop(d, "loop_lock_drop", lock_fall=3.05e-9 + 8 * TCLK + 10 * TCLK)
     gen_loop(d, "loop_no_out_en", out_en=False)

@@ -118,7 +118,7 @@ done
 t wave_figure_print "probe_ps=1.25~0 probe_neg=-3.5e-07~0" "$WT" figure_print "$C"
 
 # ---- meas/loop.cpp: loop WAVES VDD T_REF ----
-# Lock at 3.05 ns; window from 8 clk_dll cycles (20 ns) after it, 24 cycles long; ivdd = -current drawn.
+# Lock at 3.05 ns; window from 8 clk_dll cycles (20 ns) after it, 48 cycles long; ivdd = -current drawn.
 L=$BIN/loop
 LT=3.05   # ns
 t loop_pos "lock_error_ps=1.5~0.001 lock_error_signed_ps=1.5~0.001 analog_power_uw=210~0.01 lock_time_ns=$LT~1e-4" \
@@ -129,6 +129,7 @@ t loop_neg "lock_error_ps=2.5~0.001 lock_error_signed_ps=-2.5~0.001 analog_power
 t loop_window "lock_error_ps=1~0.001 lock_error_signed_ps=1~0.001 analog_power_uw=210~0.01" \
     "$L" "$C/loop_window.txt" 0.7 312.5e-12
 t loop_vdd_scales_power "analog_power_uw=225~0.01" "$L" "$C/loop_pos.txt" 0.75 312.5e-12
+t loop_window_halves "lock_error_ps=2~0.001 lock_error_signed_ps=2~0.001" "$L" "$C/loop_window_halves.txt" 0.7 312.5e-12
 t loop_lock_falls_after_window "lock_error_ps=1.5~0.001" "$L" "$C/loop_late_fall.txt" 0.7 312.5e-12
 t loop_never_locks fail:locked "$L" "$C/loop_nolock.txt" 0.7 312.5e-12
 t loop_lock_falls_in_window fail:fell "$L" "$C/loop_lock_drop.txt" 0.7 312.5e-12
