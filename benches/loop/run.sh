@@ -1,8 +1,17 @@
 #!/usr/bin/env bash
 # loop bench: deck A, the whole transistor DLL with the logic in d_cosim, from codes preset 15 ps long to the end of
-# the locked window (the shift and the reference's loss and return are the events bench's deck B). Prints
-# lock_error_ps and analog_power_uw only if every event happened, then step_diff_pct: the model at this run's own
-# fit (benches/model/fit.sh, run beside deck A) against the deck on the answer to the 15 ps start.
+# the locked window, 48 clk_dll cycles from 8 after lock (the shift and the reference's loss and return are the
+# events bench's deck B). Prints lock_error_ps and analog_power_uw only if every event happened, then
+# step_diff_pct: the deck's own line-end error (ph8 rise less the next ph0 rise) over each code's hold against the
+# model's line equations at this run's fit (benches/model/fit.sh, run beside deck A), both from the same preset
+# code; then the same with the model's line moved by -0.3 and +0.3 LSB.
+#
+# Run of this deck (`signoff sim signoff/hesper.toml loop --corner tt -j 1`, commit 76663f7, 2026-12-23 13:19-14:01,
+# one core shared with the fit's decks while they ran): 331.74 ns (lock 189.22 ns + 142.5 ns), 555569 iterations,
+# 144832 accepted points, none rejected, deck 2388 s, the whole bench 2500 s of CPU; lock_error 0.657 ps (signed
+# -0.657, as over 24 cycles: the 6-cycle dither repeats), analog_power 229.41 uW, step_diff 1.31 % (start 12.40 ps
+# in the deck, 13.59 ps in the model at code (4,0); threshold -0.66 / +0.87 ps), 1.31 % and 19.5 % with the model's
+# line 0.3 LSB shorter and longer.
 #
 # Cost. The step stays pinned at STEP (the BSIM-CMG devices give the truncation-error control nothing), so the deck
 # costs time points x Newton iterations. XSPICE lowers trtol from 7 to 1 in a deck with A devices; dll_tran sets

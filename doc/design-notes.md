@@ -442,6 +442,21 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   of the threshold crosses a code. An earlier scratch comparison at tt (deck A of commit da236bd, before the tap
   dummies became MOS capacitors) gave 19.3%: there the model's threshold sat one code from the deck's (3.0 ps).
 
+- **lock_error over 48 cycles, and model_step from the deck's own crossings.** The measure averaged 24 clk_dll
+  cycles after lock, half of its row's 48 (cut with the deck's length). Fix: meas/loop.cpp takes 48 cycles from 8
+  after lock, and deck A stops itself at the 57th clk_dll rise after lock (57 clk_dll flops in place of the 9
+  clk_reg flops): 142.5 ns after lock, one clk_dll cycle past the window. Separately, model_step turned the deck's
+  codes into ps through the model's own fit, so a transistor line off in its weights could not show. Fix: the
+  transistor trajectory is the deck's line-end error (each ph8 rise less the nearest ph0 rise, meas/wave.hpp),
+  averaged over each code's hold; the model's is its line equations at the run's fit; both from the same preset
+  code. Run (`signoff sim signoff/hesper.toml loop --corner tt -j 1`, commit 76663f7, 2026-12-23 13:19-14:01, on
+  one core with the fit's decks beside deck A): deck A 331.74 ns, 2388 s, 555569 iterations; lock_error 0.657 ps
+  and power 229.41 uW, as in CI-9 (0.66 ps, 229.4 uW: the dither repeats every 6 cycles, so 48 cycles give the
+  mean of 24); model_step 1.31% against CI-9's 0.12%: the deck's preset (4,0) starts 12.40 ps long in its own
+  crossings and 13.59 ps in the model, its dither is 3.05 ps peak to peak against 2.70, and the settled means are
+  -0.66 ps (deck) and +0.87 ps (model), 1.52 ps apart (printed apart). The earlier figure shared the model's
+  delays on both sides. With the model's line moved by -0.3 / +0.3 LSB (3.66 ps): 1.31% / 19.5% (below).
+
 ## The events deck (deck B, benches/events)
 
 - **Deck B is split at the return into B1 and B2, run side by side; B2 starts in B1's held state by construction,
@@ -646,6 +661,13 @@ about 4 minutes a corner at tt, nearly all of it ngspice.
   the midpoint of the two codes that straddle its threshold, so a threshold that crosses a code moves that mean by
   one LSB (3.3 ps, 22% of 15 ps at tt), and the rms over the slew with it. R6's ±0.3 LSB rerun at this tt fit moves
   the figure by under 0.01 point; at a threshold near a code it would move it by up to about 20 points.
+- **The comparison no longer shares the model's line.** model/compare.hpp reads the deck's waves and codes files;
+  its test (make model-test) builds a stand-in deck from a line of 200 ps + 3 ps a code: the same line scores 0%,
+  a line with every code weight 15% larger scores 90% from a preset where both start long and 104% from one where
+  the model starts on the other side (the half-time term is then the deck's whole step). The jump with the
+  threshold's place stays: R6's rerun in the loop bench (tt, commit 76663f7) gives 1.31% with the model's line
+  0.3 LSB shorter and 19.5% with it 0.3 LSB longer, where the model's settled mean crosses a code. ss and ff were
+  not run with this comparison.
 
 ## Tests of the measurement programs (tests/meas)
 
