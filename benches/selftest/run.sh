@@ -205,6 +205,8 @@ Acmp [cmp] [dcmp] adc
 * step control (no other connection)
 .include $D/stepctl_$name.inc
 rstep stepctl 0 1k
+* second-order Gear, not trap (the step checks and the ff stop in the header)
+.options method=gear
 .control
 set xtrtol=7
 set wr_singlescale
