@@ -786,6 +786,171 @@ def gen_stblocks(d):
         garble(os.path.join(d, k + ".txt"), os.path.join(d, k))
 
 
+# ---- selftest.cpp ---------------------------------------------------------------------------------------------
+
+ST_T0 = 80e-12          # clk_smp's first rise, as in the bench
+ST_STEP = 45e-9         # the start phase's step request, after reset and go
+ST_MOVE = 60e-9         # step request to phase change
+ST_CMP0 = 110e-9        # phase change to the first compare
+ST_CMP_DT = 25e-9       # compare to compare: 10 compares span 225 ns, so the window holds over 1000 clk_smp periods
+ST_LIST = ["dstep", "dst_clk", "dst_swap", "dph2", "dph1", "dph0", "dstph2", "dstph1", "dstph0",
+           "dr5", "dr4", "dr3", "dr2", "dr1", "dr0", "dp7", "dp6", "dp5", "dp4", "dp3", "dp2", "dp1", "dp0", "drun"]
+
+
+def st_timeline(start, reads, end):
+    """The controller's and the stand-in's events for one deck. reads: [(phase, duty, reading r, pass bit)].
+    Returns (events {name: [(t, v)]} with every wire's value at 0, the phase changes [(t, phase)], the end)."""
+    ev = {n: [(0.0, 0)] for n in ST_LIST}
+    ev["drun"] = [(0.0, 1)]
+    for b in range(3):
+        ev["dph%d" % b][0] = (0.0, (start >> b) & 1)
+        ev["dstph%d" % b][0] = (0.0, (start >> b) & 1)
+    changes = [(0.0, start)]
+    t = 0.0
+    step = ST_STEP
+    phases = [r[0] for r in reads] + [end]
+    for k in phases:
+        ev["dstep"] += [(step, 1), (step + 10e-9, 0)]
+        t = step + ST_MOVE + 20e-12
+        changes.append((t, k))
+        for b in range(3):
+            ev["dph%d" % b].append((t, (k >> b) & 1))
+            ev["dstph%d" % b].append((t, (k >> b) & 1))
+        if k == end:
+            ev["drun"].append((t + 20e-12, 0))
+            return ev, changes, t + 20e-12
+        _, _, r, ok = next(x for x in reads if x[0] == k)
+        cmps = [t + ST_CMP0 + j * ST_CMP_DT for j in range(10)]
+        for j, c in enumerate(cmps):
+            ev["dst_clk"] += [(c, 1), (c + 5e-9, 0)]
+        ev["dst_swap"] += [(cmps[4] + 10e-9, 1), (cmps[9] + 10e-9, 0)]
+        for b in range(6):
+            ev["dr%d" % b].append((cmps[9] + 8e-9, (r >> b) & 1))
+        ev["dp%d" % k].append((cmps[9] + 8e-9, ok))
+        step = cmps[9] + 20e-9
+
+
+def st_vcd(path, ev, names, scale_fs=1, x_at=None):
+    """ngspice's eprvcd layout: one-bit wires, a timescale of scale_fs fs, the values at 0 in $dumpvars.
+    x_at = (name, t): that wire goes to x at t (an undecided bit)."""
+    ids = {n: chr(33 + i) for i, n in enumerate(names)}
+    tl = {}
+    for n in names:
+        for t, v in ev[n][1:]:
+            tl.setdefault(round(t * 1e15 / scale_fs), []).append("%d%s" % (v, ids[n]))
+    if x_at:
+        tl.setdefault(round(x_at[1] * 1e15 / scale_fs), []).append("x" + ids[x_at[0]])
+    with open(path, "w") as f:
+        f.write("$date December 23, 2026 $end\n$version ngspice 45 $end\n")
+        f.write("$timescale %d fs $end\n" % scale_fs)
+        for n in names:
+            f.write("$var wire 1 %s %s $end\n" % (ids[n], n))
+        f.write("$enddefinitions $end\n$dumpvars\n")
+        f.writelines("%d%s\n" % (ev[n][0][1], ids[n]) for n in names)
+        f.write("$end\n")
+        for t in sorted(tl):
+            f.write("#%d\n" % t)
+            f.writelines(c + "\n" for c in tl[t])
+
+
+def st_dat(path, changes, tend, duty_of, gap=None):
+    """v(smp): clk_smp of the duty of the phase that holds at each period's start (from ST_T0, period T); v(avg):
+    duty * vdd. gap = (t0, t1): no clk_smp edge in it."""
+    rises, highs, avg = [], [], Sig(duty_of[changes[0][1]] * VDD)
+    j = 0
+    ph = changes[0][1]
+    t = ST_T0
+    while t + T < tend:
+        while j < len(changes) and changes[j][0] <= t:
+            if changes[j][1] != ph:
+                avg.ramp(changes[j][0] + 1e-9, duty_of[changes[j][1]] * VDD, 1e-9)
+            ph = changes[j][1]
+            j += 1
+        if not (gap and gap[0] <= t <= gap[1]):
+            rises.append(t)
+            highs.append(duty_of[ph] * T)
+        t += T
+    write(path, tend, [("v(smp)", clock(rises, highs)), ("v(avg)", avg)])
+
+
+def gen_selftest(d):
+    """Deck a: start phase 0, reads 1 (46.25%, read 19 = 46.129%) and 2 (48.00%, read 25 = 48.065%), ends at 3.
+    Deck b: start phase 4, reads 5 (55.20%, read 47, fail) and 6 (45.10%, read 10 = 43.226%, fail), ends at 7.
+    duty_read_error_pct = 0.120968 (phase 1, the reading below the duty; phase 2 reads 0.0645 above it; phase 6's
+    1.87 lies outside 46-54%); band_ok = 1."""
+    decks = {
+        "a": (0, [(1, 46.25, 19, 1), (2, 48.0, 25, 1)], 3, {0: 50.0, 1: 46.25, 2: 48.0, 3: 50.0}),
+        "b": (4, [(5, 55.2, 47, 0), (6, 45.1, 10, 0)], 7, {4: 53.0, 5: 55.2, 6: 45.1, 7: 55.0}),
+    }
+    sched_names = ["dph2", "dph1", "dph0", "drun", "dstep"]
+    for name, (start, reads, end, duties) in decks.items():
+        ev, changes, tend = st_timeline(start, reads, end)
+        st_vcd(os.path.join(d, "self_%s_sched.vcd" % name), ev, sched_names, scale_fs=1000)
+        st_vcd(os.path.join(d, "self_%s_main.vcd" % name), ev, ST_LIST)
+        duty_of = {k: v / 100 for k, v in duties.items()}
+        st_dat(os.path.join(d, "self_%s.txt" % name), changes, tend + 40e-9, duty_of)
+        with open(os.path.join(d, "self_%s_sched.txt" % name), "w") as f:
+            f.writelines("phase %.12e %d\n" % c for c in changes)
+            f.write("end %.12e\n" % tend)
+
+        def variant(tag, edit=None, x_at=None, names=ST_LIST):
+            e, _, _ = st_timeline(start, reads, end)
+            if edit:
+                edit(e)
+            st_vcd(os.path.join(d, "self_%s_%s.vcd" % (name, tag)), e, names, x_at=x_at)
+        if name == "a":
+            c2 = changes[2][0]
+            cmps2 = [c2 + ST_CMP0 + j * ST_CMP_DT for j in range(10)]
+
+            def late(e):   # phase 2 arrives 2 ps later than the schedule says
+                for b in range(3):
+                    e["dph%d" % b] = [(t + 2e-12 if t == c2 else t, v) for t, v in e["dph%d" % b]]
+            variant("late", late)
+            variant("run_late", lambda e: e["drun"].__setitem__(1, (e["drun"][1][0] + 1e-9, 0)))
+            variant("nine", lambda e: e["dst_clk"].remove((cmps2[3], 1)) or e["dst_clk"].remove((cmps2[3] + 5e-9, 0)))
+            # swap rises before the fifth compare of phase 2: 6 compares with swap 1
+            variant("swap", lambda e: e["dst_swap"].__setitem__(3, (cmps2[3] + 10e-9, 1)))
+            # stph keeps phase 1 through phase 2 (stph_we low)
+            variant("stph", lambda e: [e["dstph%d" % b].__setitem__(2, (c2, 1 & (1 >> b))) for b in range(3)])
+            variant("p2_fail", lambda e: e["dp2"].__setitem__(1, (e["dp2"][1][0], 0)))
+            variant("p1_fail", lambda e: e["dp1"].__setitem__(1, (e["dp1"][1][0], 0)))
+            variant("xread", x_at=("dr3", cmps2[9] + 9e-9))
+            # phase 2 read 26 (48.387%, 0.387 above its duty): the worst error now lies above the duty
+            variant("high", lambda e: e["dr0"].__setitem__(2, (e["dr0"][2][0], 0)) or
+                    e["dr1"].__setitem__(2, (e["dr1"][2][0], 1)))
+
+            def no_step(e):   # phase 2's step request is missing: the next one comes after phase 3 began
+                s = [x for x in e["dstep"] if x[0] > c2][:2]
+                for x in s:
+                    e["dstep"].remove(x)
+            variant("no_step", no_step)
+            # the schedule's run never falls
+            e, _, _ = st_timeline(start, reads, end)
+            e["drun"] = e["drun"][:1]
+            st_vcd(os.path.join(d, "self_a_sched_norun.vcd"), e, sched_names, scale_fs=1000)
+            # clk_smp stops for 150 ns inside phase 2's reading window
+            st_dat(os.path.join(d, "self_a_gap.txt"), changes, tend + 40e-9, duty_of, gap=(cmps2[2], cmps2[2] + 150e-9))
+            garble(os.path.join(d, "self_a.txt"), os.path.join(d, "self_a"), drop="v(smp)")
+            lines = open(os.path.join(d, "self_a_main.vcd")).read().splitlines(True)
+            body = lines.index("$enddefinitions $end\n")
+            k = next(i for i in range(len(lines) - 1, body, -1) if lines[i].startswith("#"))
+            bad = {
+                "unparsed": lines[:k + 1] + ["2" + lines[k + 1][1:]] + lines[k + 2:],
+                "no_timescale": [l for l in lines if not l.startswith("$timescale")],
+                "wide_var": [l.replace("wire 1", "wire 3") if l.endswith(" dph2 $end\n") else l for l in lines],
+                "unknown_id": lines[:k + 1] + ["1~\n"] + lines[k + 1:],
+                "backwards": lines[:k] + ["#1000\n"] + lines[k:],
+                "no_enddefs": lines[:body],
+                "empty": [],
+            }
+            for tag, ls in bad.items():
+                with open(os.path.join(d, "self_a_vcd_%s.vcd" % tag), "w") as f:
+                    f.writelines(ls)
+        else:
+            variant("p5_pass", lambda e: e["dp5"].__setitem__(1, (e["dp5"][1][0], 1)))
+            variant("p6_pass", lambda e: e["dp6"].__setitem__(1, (e["dp6"][1][0], 1)))
+
+
 # ---- deskew.cpp -----------------------------------------------------------------------------------------------
 
 def gen_deskew(d, name, out_extra=(10, 1e-12), load_extra=(25, 2e-12), dip=None, drop_period=None, i_last=25e-6,
@@ -919,6 +1084,7 @@ def main():
     gen_ogates(d)
     gen_obufs(d)
     gen_stblocks(d)
+    gen_selftest(d)
     gen_deskews(d)
     gen_codesteps(d)
 

@@ -359,6 +359,63 @@ sb stblocks_no_file fail no_such_file st_rcavg_a st_cmp_a "$C/st_cmp_a_plan.txt"
 t stblocks_bad_slot fail "$SB" "$C/st_ladder_a.txt" abc "$C/st_rcavg_a.txt" "$C/st_cmp_a.txt" "$C/st_cmp_a_plan.txt" 1e-9 0.4e-9
 t stblocks_usage fail "$SB" "$C/st_ladder_a.txt" 2e-9 "$C/st_rcavg_a.txt" "$C/st_cmp_a.txt" "$C/st_cmp_a_plan.txt" 1e-9
 
+# ---- meas/selftest.cpp: selftest schedule SCHED.vcd | selftest measure VDD PHASES MAIN.vcd SCHED.vcd DAT ... ----
+# Deck a (start phase 0, ends at 3): phase 1 at 46.25% read 19 (46.129%, 0.121 below), phase 2 at 48.00% read 25
+# (48.065%, 0.065 above), both pass; deck b (start 4, ends at 7): phase 5 at 55.2% and phase 6 at 45.1% read 10
+# (43.226%, outside 46-54%, so not in the error), both fail. Each phase: 10 compares 25 ns apart from 110 ns after
+# its change, swap 1 from the sixth, the reading and the pass bit 8 ns after the last, the step 20 ns after it.
+ST=$BIN/selftest
+SA="1:46,2:48 $C/self_a_main.vcd $C/self_a_sched.vcd $C/self_a.txt"
+SB="5:55,6:45 $C/self_b_main.vcd $C/self_b_sched.vcd $C/self_b.txt"
+st() {   # st NAME EXPECT DECK_A_MAIN.vcd [DECK_A_DAT] [DECK_B_MAIN.vcd]: the two decks with one file replaced
+    local name=$1 expect=$2 va=$3 da=${4:-$C/self_a.txt} vb=${5:-$C/self_b_main.vcd}
+    # shellcheck disable=SC2086
+    t "$name" "$expect" "$ST" measure 0.7 1:46,2:48 "$va" "$C/self_a_sched.vcd" "$da" \
+        5:55,6:45 "$vb" "$C/self_b_sched.vcd" "$C/self_b.txt"
+}
+st selftest_ok "duty_read_error_pct=0.120968~1e-5 band_ok=1~0" "$C/self_a_main.vcd"
+# shellcheck disable=SC2086
+t selftest_decks_in_either_order "duty_read_error_pct=0.120968~1e-5 band_ok=1~0" "$ST" measure 0.7 $SB $SA
+t selftest_schedule ok bash -c '"$1" schedule "$2" | cmp - "$3"' _ "$ST" "$C/self_a_sched.vcd" "$C/self_a_sched.txt"
+t selftest_schedule_b ok bash -c '"$1" schedule "$2" | cmp - "$3"' _ "$ST" "$C/self_b_sched.vcd" "$C/self_b_sched.txt"
+t selftest_schedule_run_never_falls fail:"run never fell" "$ST" schedule "$C/self_a_sched_norun.vcd"
+t selftest_schedule_no_file fail "$ST" schedule "$C/no_such_file.vcd"
+st selftest_worst_above "duty_read_error_pct=0.387097~1e-5 band_ok=1~0" "$C/self_a_high.vcd"
+st selftest_end_phase_fails "duty_read_error_pct=0.120968~1e-5 band_ok=1~0" "$C/self_a_p1_fail.vcd"
+st selftest_inside_fails "duty_read_error_pct=0.120968~1e-5 band_ok=0~0" "$C/self_a_p2_fail.vcd"
+st selftest_above_passes "band_ok=0~0" "$C/self_a_main.vcd" "$C/self_a.txt" "$C/self_b_p5_pass.vcd"
+st selftest_below_passes "band_ok=0~0" "$C/self_a_main.vcd" "$C/self_a.txt" "$C/self_b_p6_pass.vcd"
+# shellcheck disable=SC2086
+t selftest_one_deck_no_band_sides fail:"do not cover" "$ST" measure 0.7 $SA
+t selftest_phase_not_presented fail:"not presented" "$ST" measure 0.7 1:46,3:50 "$C/self_a_main.vcd" \
+    "$C/self_a_sched.vcd" "$C/self_a.txt" 5:55,6:45 "$C/self_b_main.vcd" "$C/self_b_sched.vcd" "$C/self_b.txt"
+t selftest_deck_against_other_schedule fail:"schedule" "$ST" measure 0.7 1:46,2:48 "$C/self_a_main.vcd" \
+    "$C/self_b_sched.vcd" "$C/self_a.txt" 5:55,6:45 "$C/self_b_main.vcd" "$C/self_b_sched.vcd" "$C/self_b.txt"
+st selftest_phase_change_late fail:"differs from the schedule" "$C/self_a_late.vcd"
+st selftest_run_falls_late fail:"run fell" "$C/self_a_run_late.vcd"
+st selftest_nine_compares fail:"had 9 compares" "$C/self_a_nine.vcd"
+st selftest_swap_early fail:"not 5 compares a swap" "$C/self_a_swap.vcd"
+st selftest_stph_stuck fail:"stph shows" "$C/self_a_stph.vcd"
+st selftest_reading_undecided fail:"not 0 or 1" "$C/self_a_xread.vcd"
+st selftest_no_step_request fail:"no step request" "$C/self_a_no_step.vcd"
+st selftest_clk_smp_stops fail:"too few clk_smp edges" "$C/self_a_main.vcd" "$C/self_a_gap.txt"
+for g in unparsed:"unparsed line" no_timescale:"no timescale" wide_var:"unread \$var" unknown_id:"unknown id" \
+    backwards:"time runs backwards" no_enddefs:"no \$enddefinitions" empty:"no \$enddefinitions"; do
+    st "selftest_vcd_${g%%:*}" fail:"${g#*:}" "$C/self_a_vcd_${g%%:*}.vcd"
+done
+st selftest_vcd_no_file fail:"cannot open" "$C/no_such_file.vcd"
+for g in empty:"is empty" header:"fewer than two time points" nonnum:"unparsed field" nocol:"no waveform named v(smp)"; do
+    st "selftest_dat_${g%%:*}" fail:"${g#*:}" "$C/self_a_main.vcd" "$C/self_a_${g%%:*}.txt"
+done
+st selftest_dat_no_file fail:"cannot open" "$C/self_a_main.vcd" "$C/no_such_file.txt"
+t selftest_bad_phase_item fail:"bad phase list item" "$ST" measure 0.7 1:46,2 "$C/self_a_main.vcd" "$C/self_a_sched.vcd" "$C/self_a.txt"
+t selftest_bad_phase_number fail:"bad item 9:48" "$ST" measure 0.7 1:46,9:48 "$C/self_a_main.vcd" "$C/self_a_sched.vcd" "$C/self_a.txt"
+# shellcheck disable=SC2086
+t selftest_bad_vdd fail:"bad number" "$ST" measure abc $SA $SB
+# shellcheck disable=SC2086
+t selftest_usage_short_group fail:usage "$ST" measure 0.7 $SA 5:55,6:45 "$C/self_b_main.vcd"
+t selftest_usage fail:usage "$ST" check "$C/self_a_sched.vcd"
+
 # ---- meas/deskew.cpp: deskew WAVES VDD T T0 HOLD N ----
 # The bench's schedule (T0 = 1 ns, HOLD = 3, N = 32); delay 30 + 1.5 k ps, the fall 0.5 ps later (1.5 ps at code
 # 10), the load 10 / 11 ps after out (2 ps more at code 25); b: the two extras at the other codes; -25 uA at code 31.
