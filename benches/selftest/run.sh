@@ -19,20 +19,31 @@
 #   times.
 #   rcavg starts at 50% of vdd (.ic); every phase read settles through the controller's own wait (32 clk_reg
 #   cycles), and the measure prints rcavg's output before the first and after the last compare of each phase.
-#   The transient (largest step 10 ps, trap, from an operating point, xtrtol = 7): the control lines come from
-#   plain dac_bridges (0 to vdd, 15 ps edges) behind XSPICE inverters, into bench inverters (a dac_bridge ramps
-#   only from out_low up to out_high: with out_low = vdd and out_high = 0 its output jumped). A step-control
+#   The transient (largest step 10 ps, second-order Gear, from an operating point, xtrtol = 7): the control lines
+#   come from plain dac_bridges (0 to vdd, 15 ps edges) behind XSPICE inverters, into bench inverters (a dac_bridge
+#   ramps only from out_low up to out_high: with out_low = vdd and out_high = 0 its output jumped). A step-control
 #   source (vstep, on a resistor of its own) has a corner every 5 ps over the 150 ps after each clk_reg rising
 #   edge: every controller output changes, every bridge ramps and the comparator decides in that window, and its
 #   breakpoints keep the step there at 5 ps or less. Without it, 20, 10 and 5 ps largest steps stopped with
-#   "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt). Not yet cured: at ff
-#   both decks stop so in the first ramp (35.02 ns); a corner every 2 ps passes that ff slice, but then the tt
-#   run's deck a stopped at 2335 ns (on clk_smp's source).
-#   Step check (tt, both decks, corners every 5 ps: signoff's run at a 20 ps largest step, a scratch run of this
-#   script at 10 ps): at 20 ps phase 3 (50.23%) read 33 (50.65%) and at 10 ps 31 (50.00%); every other phase read
-#   the same code; rcavg before the first compare moved by at most 0.048% of vdd (phase 3) and the measured duties
-#   by at most 0.063%. The 10 ps step costs about the same time as 20 ps (deck a 1022 s against 1001 s): the
-#   source's corners and the bridges' ramps set the time points.
+#   "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt).
+#   Why Gear: with trap, both decks stopped at ff (-40 C) at 35.02 ns, "timestep too small, cause unrecorded", in
+#   the first ramp of st_en, where the ladder's footer (8 fins) and header (11 fins) switch on: their drains are
+#   nodes of a fraction of a fF behind less than a kOhm, time constants well under the 1-2 ps steps there, and
+#   the footer's drain first jumps by gate coupling (0.24 to 0.33 V) and then falls. On a 40 ns ff slice of deck
+#   a: gmin = 1e-10, itl4 = 100 or trtol 1 for the A devices stop the same way; the 5 ps corners moved 1 ps
+#   later (onto the ramps' ends) stop at 35.023 ns, while the XSPICE inverters' delay 1 ps shorter passes; corners
+#   every 2 ps passed the slice but stopped the tt run's deck a at 2335 ns (on clk_smp's source); chgtol = 1e-18
+#   passes at twice the time points; Gear passes with 1.2 times the Newton iterations. So whether trap stops
+#   depends on where its points fall on the stiff nodes; Gear damps them and completes at tt, ss and ff (design
+#   notes, self-test).
+#   After the stop, the full decks' logs say "Too many iterations without convergence" where the digital-only
+#   decks say "pause requested"; the run has reached its stop (the measure checks the schedule to its end).
+#   Step check (tt, both decks, trap, corners every 5 ps: signoff's run at a 20 ps largest step, a scratch run of
+#   this script at 10 ps): at 20 ps phase 3 (50.23%) read 33 (50.65%) and at 10 ps 31 (50.00%); every other phase
+#   read the same code; rcavg before the first compare moved by at most 0.048% of vdd (phase 3) and the measured
+#   duties by at most 0.063%. The 10 ps step costs about the same time as 20 ps (deck a 1022 s against 1001 s):
+#   the source's corners and the bridges' ramps set the time points. Gear against trap at 10 ps (tt, run ST2-tt
+#   against CI-9): every phase read the same code; the measured duties moved by 0.05% of vdd or less.
 # Prints duty_read_error_pct (worst |reading - duty measured at the rcavg input| over the phases of 46 to 54%)
 # and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,
 # read for the reading error only); each reading on stderr (meas/selftest.cpp).
