@@ -171,8 +171,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - CI-3: the self-test controller's 41 cases pass (reading error 0.271% against a half step of 0.323%);
        stblocks rows met except st_rcavg (0.060% at ss with real edges, pending). The self-test bench
        (benches/selftest) completes at tt and ss, run CI-9: worst reading error 0.282% and 0.245% over the seven
-       duties, 48, 50 and 53% pass, 45, 54 and 55% fail (band_ok 1); at ff its transient stops with "timestep too
-       small" at 35 ns, so neither row has a figure (pending: selftest_read, selftest_band).
+       duties, 48, 50 and 53% pass, 45, 54 and 55% fail (band_ok 1); at ff its transient stopped with "timestep
+       too small" at 35 ns under trap. With Gear (runs ST2-tt, ST2-ss, ST2-ff of the design notes, self-test
+       blocks): 0.315 / 0.329 / 0.476%, band_ok 1 at every corner. The selftest measure has its own
+       known-answer and garbled-input cases in ``make meastest``.
    * - R15
      - The sampler's offset in the loop is 2.4-3.1 ps, not the 0.05-0.09 ps of its own bench.
      - high: ff's locked error is 3.10 ps against 4 before mismatch and doubled wires.

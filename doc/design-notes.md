@@ -384,6 +384,31 @@ line ph0 to ph7 gives 0.32 ps/mV of it, the selector 0.09, the output buffer 0.0
   with node vsmp#branch"); 10 ps not yet checked against 5 ps. Run CI-9 (commit d9fd9df, beside every other
   bench): tt as ST-tt (decks 1432 / 1161 s); ss complete, decks 1392 / 1154 s, duty_read_error 0.245% (46.27% read
   46.13, 48.27 read 48.06, 50.24 read 50.00, 53.26 read 53.23, 54.27 read 54.52), band_ok 1; ff stops as before.
+- **The self-test bench's stop at ff, third round: trap on the ladder's stiff nodes; cured with Gear.** Both decks
+  stopped at 35.02 ns at ff (-40 C), "timestep too small, cause unrecorded", in the first ramp of st_en's bridge,
+  where the ladder's footer (8 fins) and header (11 fins) switch on: their drains are nodes of a fraction of a fF
+  behind less than a kOhm, time constants well under the 1-2 ps steps taken there; the footer's drain first jumps
+  by gate coupling (0.24 to 0.33 V) and then falls. On a 40 ns ff slice of deck a (12 s a run): gmin = 1e-10,
+  itl4 = 100 or trtol 1 for the A devices stop the same way; reltol = 1e-4 finds no operating point; the 5 ps
+  step-control corners moved 1 ps later, onto the bridges' ramp ends, stop at 35.023 ns, while the XSPICE
+  inverters' delay 1 ps shorter passes; chgtol = 1e-18 passes at twice the time points; method = gear passes
+  with 1.2 times the Newton iterations. Cause: with trap, whether the step through the enable fails depends on
+  where its points fall on those stiff nodes (the 2 ps corners of the second round passed this slice and stopped
+  tt at 2335 ns); second-order Gear damps them. ngspice's own step trace was not available, so the failing
+  Newton step itself was not seen. Fix: `.options method=gear` in the full decks, the blocks unchanged. Runs
+  (`signoff sim signoff/hesper.toml selftest --corner C`, two decks side by side, beside the other helpers'
+  runs on the shared machine): **ST2-ff** (the bench of commit 12d694d, on its parent's tree with the Gear line,
+  2026-12-23 13:20-13:40, decks 1172 / 854 s, 1642960 / 1244257 iterations) duty_read_error 0.476% (46.17% read
+  46.13, 48.17 read 48.39, 50.17 read 50.65, 53.17 read 53.23, 54.17 read 54.52), band_ok 1; **ST2-tt** (commit
+  12d694d, 13:48-14:05, decks 1025 / 787 s) 0.315% (46.20% read 46.13, 48.20 read 48.06, 50.20 read 50.00, 53.20
+  read 53.23, 54.20 read 54.52; CI-9 0.282%, every phase the same code), band_ok 1; **ST2-ss** (commit a000cdb,
+  14:37-14:51, decks 799 / 611 s) 0.329% (46.32% read 46.13, 48.32 read 48.06, 50.32 read 50.65,
+  53.30 read 53.23, 54.32 read 54.52; CI-9 0.245%), band_ok 1. At ss and ff phase 3 reads 33 (50.65%) where tt reads 31: its duty lies
+  within a comparator decision of the flip, as in the step check of the second round. A first ss run
+  (14:14-14:27, decks 779 / 592 s) lost its measure: the script's header was edited while bash was still
+  reading it (exit 127 at its last line); the measure run by hand on its outputs gave 0.329%. After the stop,
+  the full decks' logs say "Too many iterations without convergence" where the digital-only decks say "pause
+  requested"; both end at the stop, and the measure checks the schedule to its end.
 
 ## The closed loop in transistors (deck A)
 
