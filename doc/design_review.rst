@@ -1,10 +1,11 @@
 HESPER review table
 ===================
 
-Every finding of the design reviews ("HESPER design review": R1 to R14 from the review held on the design
-before any circuit existed, R15 to R18 from the review of the first landing, R19 to R23 from a reading of the
-updated design) and the four cases of a second review ("Cases from a second review"; 2nd-1
-to 2nd-4, restated below the table), with its severity, its fix, the test or run that covers it and its status.
+Every finding of the design reviews ("HESPER design review": R1 to R14 from the review held on the design before any
+circuit existed, R15 to R18 from the review of the first landing, R19 to R23 from a reading of the updated design,
+R24 to R39 from the review of the logic, model and corner landings) and the four cases of a second review ("Cases
+from a second review"; 2nd-1 to 2nd-4, restated below the table), with its severity, its fix, the test or run that
+covers it and its status.
 
 Severity is judged from the failing case: **high** when the product fails a requirement or stops working in use
 (no lock, a runt or short period at clk_smp, a wrong phase, a failed duty budget); **medium** when a margin is thin,
@@ -263,6 +264,125 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - R6's rerun with the start moved ±0.3 LSB, at ss and ff.
      - CI-3: step_diff_pct 0.12 / 0.10 / 0.07% at tt / ss / ff (row model_step met). The ±0.3 LSB rerun (run
        L-3): see R6; the figure jumps by about one LSB's share when the threshold crosses a code.
+   * - R24
+     - The sign-off cannot carry the last parts of the specification.
+     - medium: CI-9 took 104 of its 120 minutes on 8 cores, CPU-bound; the flow, the noise estimate and four more
+       ripple phases are still to come.
+     - The step grows where nothing switches (a breakpoint source keeps the small step while edges run); the
+       chatter deck holds the receiver and the input buffer alone; the loop decks' step from a recorded trial;
+       each bench over 10 minutes a corner says where its time goes.
+     - Per-bench CPU times in the closing note; the whole ``.ci/run`` time.
+     - In progress. The events decks carry a step bound (2.5 ps where edges run, up to 20 ps in the stop) and a
+       1 Tohm node shunt: at tt (run EV-tt, commit 6e8bf6e) B1 took 1115 s and B2 1386 s against 4367 and 3815 s
+       in CI-9, every figure within 0.02 ps. The ripple bench takes 7-8 minutes a corner alone (runs RP-tt/ss/ff,
+       commit ec3d65d) against 24-25 in CI-9. The loop decks' step trial is not made yet; CI's time under the
+       whole load is in the closing run.
+   * - R25
+     - ripple_jitter measures 4 of its 8 phases.
+     - medium: the selector's even half and pa's q = 0 leg are never measured under ripple.
+     - All 8 selections, one ripple period each.
+     - Ripple bench at every corner, worst of 8.
+     - Fixed: the ripple bench runs all 8 selections, one ripple period each; worst ph7, 4.819 / 6.798 / 2.786 ps
+       at tt / ss / ff (runs RP-tt/ss/ff, commit ec3d65d).
+   * - R26
+     - lock_error's window is half its row's.
+     - medium: the row averages 48 clk_dll cycles after lock; the measure took 24.
+     - 48 cycles, as the row says; deck A ends once its window is over.
+     - Loop bench at every corner.
+     - Fixed: lock_error over 48 clk_dll cycles, deck A stopping one cycle after its window; at tt 0.657 ps,
+       as with 24 cycles (the dither repeats every 6 cycles; loop run at tt on commit 76663f7). ss and ff in the
+       closing run.
+   * - R27
+     - The 100 ns outage is never simulated in one piece.
+     - medium: B1's stopped tail and B2's stop were added; the held DLL never came back after 100 ns.
+     - B2 holds its own stop of at least 100 ns before the return; the events measure refuses a shorter one.
+     - Events bench at every corner; measurement tests of the events measure.
+     - Fixed: B2's return at 169.56 ns, its own stop 110.9 ns at tt (run EV-tt); the events measure refuses a B2
+       stop under 100 ns (measurement test).
+   * - R28
+     - Five measurement programs behind binding rows have no tests.
+     - medium: events, ripple, duty, mismatch (its statistics in awk) and selftest carry binding rows; the loop
+       program's tests passed with falling edges taken for rising ones.
+     - Known-answer, both-orders and garbled-input cases for each; the mismatch statistics in a tested program;
+       ph8's falling edge given its own offset in the synthetic runs.
+     - ``make meastest`` (``N passed, N failed``).
+     - Fixed: the events, ripple, duty, selftest and mismatch-statistics measures have known-answer,
+       both-orders and garbled-input cases; the mismatch statistics moved from awk into ``mismatch stats``; ph8's
+       falling edge has its own offset in the loop cases.
+   * - R29
+     - model_step compares the logic with itself.
+     - high: a stand-in transistor line with every code weight 15% larger scored 0.0002% against the model.
+     - The transistor trajectory from the deck's own ph0/ph8 crossings, the model's from its own equations, both
+       in ps from the same start; the offset between their settled means printed apart.
+     - Loop bench at every corner; a comparison test where a line 15% off fails.
+     - Fixed in the comparison: the transistor trajectory from the deck's own ph8/ph0 crossings, the model's
+       from its line equations from the same preset; a line 15% off in its weights fails the comparison's test
+       (90-104%). At tt model_step is 1.31% (was 0.12%), and R6's rerun at tt gives 1.31% and 19.5% (loop run at
+       tt on commit 76663f7); ss and ff in the closing run.
+   * - R30
+     - The watchdog's freeze enters clk_dll unsynchronised.
+     - high: an outage of 25-60 ns can hold a carry half-done or toggle step_req without the phase count.
+     - The freeze and the lock clear through a two-flop clk_dll synchroniser; only out_en keeps the asynchronous
+       path.
+     - Logic bench: lost at 16 phases of a running clk_dll cycle.
+     - Not yet: the logic is unchanged.
+   * - R31
+     - Two logic-bench checks cannot fail, and sequencer cases are missing.
+     - medium: relock_time passes on any relock; shift_while_busy_ignored compares an index always in range; no
+       case puts the handover above T; a stuck sampler restarts the sequencer with no flag.
+     - Relock bounded by the logic's own counts; busy's fall against the last step; the missing cases and a flag.
+     - Logic bench.
+     - Not yet.
+   * - R32
+     - 96 devices use gate lengths the kit cannot draw.
+     - high: the line's, banks', keepers' and deskew loads' delays rest on the model extrapolated in length.
+     - Every device at l = 21 nm; a longer device becomes a stack, a larger capacitor more fins.
+     - Every row at every corner on the new cells; ``make test`` refuses another length.
+     - Not yet.
+   * - R33
+     - A deskew step shortens a period by two LSBs.
+     - high: deskew 15 to 16 gives 306.2-306.8 ps against T - 1 LSB = 309.5 ps (codestep bench, CI-9).
+     - The complements driven from the code drivers, released with their bits.
+     - Codestep bench at every corner and at the crossings.
+     - Not yet (row codestep_period on the pending list).
+   * - R34
+     - The ring can hold a state that nothing restores.
+     - high: 0000 leaves clk_smp dead while lock is 1; 1111 holds it high; two ones give a 62-75% duty.
+     - A self-correcting feed, or a read-back of s0 that re-asserts the ring's reset while the gate is cleared.
+     - Select bench started from 0000, 1111 and two ones.
+     - Not yet.
+   * - R35
+     - A reference that stops high leaves clk_smp high.
+     - high: the gate's clear acts only while its input is low; every phase stays high.
+     - At "lost" the watchdog drops rx_en for a clk_reg cycle or two.
+     - A short deck with the reference stopped high at every corner; a logic-bench case for the rx_en pulse.
+     - Not yet.
+   * - R36
+     - The receiver's built-in offset turns input slew into duty error.
+     - medium: a sine of the same amplitude gives 46.5% at tt and 45.1% at ss.
+     - The datasheet's pin table states the input slope its duty figures need.
+     - Rx bench with a sine reference at every corner.
+     - Not yet.
+   * - R37
+     - The datasheet rounds a miss into a pass and leaves misses out.
+     - low: the coarse ratio at ff printed as "12.97-13.00" while its figure was 13.004.
+     - As many decimals as a limit needs; every pending row in Known limits.
+     - Reading the datasheet against ``signoff/pending``.
+     - Not yet.
+   * - R38
+     - Some benches feed blocks from ideal sources.
+     - medium: the mismatch deck's input buffer from a pulse source, the self-test's clk_smp from a PWL into two
+       inverters, the logic's outputs through 0-ohm bridges, clk_dll with a wire and a bridge only.
+     - The real drivers and loads at each of those inputs.
+     - The benches' decks.
+     - Not yet.
+   * - R39
+     - The main job fails on a new machine.
+     - medium: ``make model-run`` stopped at its plot; matplotlib was on no Python of a new machine.
+     - The main job installs Debian's python3-matplotlib when it is missing; ``.ci/run`` runs the main job on the
+       clean clone before the tests.
+     - ``.ci/run``.
+     - Fixed: ``make model-run`` installs python3-matplotlib when it is missing; ``.ci/run`` runs it first.
    * - 2nd-1
      - The watchdog's asynchronous clear can cut a clock that has already returned.
      - high: a pulse far under 125 ps at clk_smp after a short outage.
