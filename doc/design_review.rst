@@ -275,8 +275,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - In progress. The events decks carry a step bound (2.5 ps where edges run, up to 20 ps in the stop) and a
        1 Tohm node shunt: at tt (run EV-tt, commit 6e8bf6e) B1 took 1115 s and B2 1386 s against 4367 and 3815 s
        in CI-9, every figure within 0.02 ps. The ripple bench takes 7-8 minutes a corner alone (runs RP-tt/ss/ff,
-       commit ec3d65d) against 24-25 in CI-9. The loop decks' step trial is not made yet; CI's time under the
-       whole load is in the closing run.
+       commit ec3d65d) against 24-25 in CI-9. Run CI-10 (clean clone of baa8ffc): B1 2158 / 2099 / 2234 s, B2
+       2639 / 2588 / 2611 s at tt / ss / ff; deck A 2776 / 2663 / 3282 s (over 50 minutes at ff, with its
+       48-cycle window); the whole of CI 88 minutes, not yet under 60. The loop decks' step trial is not made yet.
    * - R25
      - ripple_jitter measures 4 of its 8 phases.
      - medium: the selector's even half and pa's q = 0 leg are never measured under ripple.
@@ -290,8 +291,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - 48 cycles, as the row says; deck A ends once its window is over.
      - Loop bench at every corner.
      - Fixed: lock_error over 48 clk_dll cycles, deck A stopping one cycle after its window; at tt 0.657 ps,
-       as with 24 cycles (the dither repeats every 6 cycles; loop run at tt on commit 76663f7). ss and ff in the
-       closing run.
+       as with 24 cycles (the dither repeats every 6 cycles; loop run at tt on commit 76663f7); run CI-10: 0.66 / 0.05 /
+       0.33 ps at tt / ss / ff.
    * - R27
      - The 100 ns outage is never simulated in one piece.
      - medium: B1's stopped tail and B2's stop were added; the held DLL never came back after 100 ns.
@@ -318,7 +319,7 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Fixed in the comparison: the transistor trajectory from the deck's own ph8/ph0 crossings, the model's
        from its line equations from the same preset; a line 15% off in its weights fails the comparison's test
        (90-104%). At tt model_step is 1.31% (was 0.12%), and R6's rerun at tt gives 1.31% and 19.5% (loop run at
-       tt on commit 76663f7); ss and ff in the closing run.
+       tt on commit 76663f7); run CI-10: 1.31 / 0.50 / 0.30% at tt / ss / ff; R6's rerun at ss and ff not made.
    * - R30
      - The watchdog's freeze enters clk_dll unsynchronised.
      - high: an outage of 25-60 ns can hold a carry half-done or toggle step_req without the phase count.

@@ -20,25 +20,29 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure names the run that made it.
-Run **CI-9**: `.ci/run` on a clean clone of commit d9fd9df with an empty HOME, 8 cores, 2026-12-23 03:07 to 04:50:
-6222 s (104 minutes, over the 85-minute aim: deck B's B1 took 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at
-tt / ss / ff, and the events bench at ff waited 14 minutes for a free slot), last line `SIGNOFF OPEN`, exit 0, 74 of
-87 spec items met, both planted faults caught, the measurement tests 209 passed, 0 failed. Its table is
-`build/signoff/hesper-base/spec/table.md` in that clone. Earlier runs: **CI-3** (commit 075c5f0, 39 minutes, before
-the events, mismatch, duty, ripple and self-test benches), **CI-4** (coarse devices at 62.5 nm: failed in the sampler
-bench, taken back, design notes), **CI-7** (commit 07a900f, 85.3 minutes, its self-test bench with earlier bridges giving no figure; every figure of the rows both ran within
-0.2% of CI-9's but lock_error at ff, 0.345 ps against 0.329 ps; deck A changed between the two runs: xtrtol = 7
-for its XSPICE devices, and its reference source from benches/bench_ref.inc).
+Run **CI-10**: `.ci/run` on a clean clone of commit baa8ffc with an empty HOME, 8 cores, 2026-12-23 15:18 to 16:46:
+5287 s (88 minutes, over the 60-minute aim: the loop bench's deck A, now running to the end of its 48-cycle window,
+took 2776 / 2663 / 3282 s at tt / ss / ff; the events decks B1 2158 / 2099 / 2234 s and B2 2639 / 2588 / 2611 s),
+last line `SIGNOFF OPEN`, exit 0, 76 of 87 spec items met, both planted faults caught, the measurement tests 374
+passed, 0 failed. Its table is `build/signoff/hesper-base/spec/table.md` in that clone. Earlier runs: **CI-3**
+(commit 075c5f0, 39 minutes, before the events, mismatch, duty, ripple and self-test benches), **CI-4** (coarse
+devices at 62.5 nm: failed in the sampler bench, taken back, design notes), **CI-7** (commit 07a900f, 85.3 minutes),
+**CI-9** (commit d9fd9df, 104 minutes, the events decks at a pinned 2.5 ps step: B1 4367 / 4749 / 4444 s; the
+self-test bench stopped at ff; ripple_jitter from ph1, ph3, ph5 and ph7 only; lock_error over 24 cycles; model_step
+from the model's own fit). The figures of the rows in the table below that both CI-9 and CI-10
+print are equal to their printed digits, but model_step, whose comparison now takes the transistors' own crossings
+(design notes, model section), and selftest_read, whose decks now integrate by Gear (0.282 / 0.245% to 0.315 /
+0.329% at tt / ss; design notes, self-test section).
 
-| row | limit | tt | ss | ff | status (CI-9) |
+| row | limit | tt | ss | ff | status (CI-10) |
 |---|---|---|---|---|---|
 | range_short, line at (0,0), -40 / 125 C, ps | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.4 | 128.7 / 155.7 | met |
 | range_long, line at (7,15), -40 / 125 C, ps | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.6 | 413.8 / 533.7 | met |
 | band_overlap, least of -40 / 125 C, % | >= 10 | 14.12 | 15.49 | 13.30 | met |
-| lock_error (lock_tt at tt), ps | <= 4 | 0.66 | 0.05 | 0.33 | met |
+| lock_error (lock_tt at tt; 48 clk_dll cycles), ps | <= 4 | 0.66 | 0.05 | 0.33 | met |
 | power, uW | <= 600 at tt | 229.4 | 168.5 | 336.0 | met |
 | relock (model), ns | <= 400 | 162.3 | 164.8 | 162.0 | met |
-| model_step, % | <= 20 | 0.12 | 0.10 | 0.07 | met |
+| model_step (the deck's own crossings against the model), % | <= 20 | 1.31 | 0.50 | 0.30 | met |
 | deskew_span, -40 / 125 C, ps | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 | met |
 | logic_failures / logic_cases | 0 / >= 10 | 0 / 185 | | | met; 5 listed misses (the locked mean within LSB/2, not LSB/4) |
 | cold_lock (stretch, model), ns | <= 1500 | 329.2 | 260.7 | 377.7 | met |
@@ -46,8 +50,8 @@ for its XSPICE devices, and its reference source from benches/bench_ref.inc).
 | min_period (events bench, deck B), ps | >= 297 | 311.3 | 311.0 | 311.9 | met |
 | spacing (mismatch bench, 30 seeds), ps | <= 6 | 3.68 | 4.08 | 3.38 | met |
 | duty_low / duty_high (duty bench), % | >= 46 / <= 54 | 49.42 / 49.76 | 48.58 / 49.12 | 49.00 / 49.98 | met |
-| ripple_jitter (ripple bench, worst of ph1, ph3, ph5, ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met |
-| selftest_read (self-test bench), % | <= 1.5 | 0.282 | 0.245 | | met at tt and ss; ff stops (pending), so the row has no figure |
+| ripple_jitter (ripple bench, worst of the 8 phases: ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met |
+| selftest_read / selftest_band (self-test bench), % / - | <= 1.5 / 1 | 0.315 / 1 | 0.329 / 1 | 0.476 / 1 | met |
 | flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
 | random_jitter (stretch) | | | | | not built yet |
 
@@ -78,12 +82,11 @@ against the 250 ps budget (row line_budget_short, 0.3 ps left; range_short keeps
 0.95 ps (<= 4). Run W-1 (commit 07a900f, beside another whole run) left 125 row-corners without a doubled figure.
 The selector and the line's lock band run with doubled wires in every run (rows select_doubled_*, line_doubled_*).
 
-In CI-9 the 13 items not met are all on `signoff/pending`: five project rows missed since CI-3 (deskew_duty,
+In CI-10 the 11 items not met are all on `signoff/pending`: five project rows missed since CI-3 (deskew_duty,
 line_duty, line_ratio_high, st_rcavg and codestep_period: the deskew line's 15→16 step with 40 ps of logic skew
 shortens a period to 306.2 ps against T - 1 LSB = 309.5 ps), the sampler's aperture under mismatch (1.75 / 2.11 /
 1.87 ps against 1.0), the line's lock band with doubled wires at ff (ratio 13.001 against 13, duty 0.90% against
-0.5%), the two self-test rows (no figure, since the bench stops at ff) and the three rows of the logic's flow (not
-built).
+0.5%) and the three rows of the logic's flow (not built).
 
 ![lock transient](doc/img/lock_transient.png)
 
@@ -96,7 +99,8 @@ built).
 - **signoff** (on PATH): the project's sign-off. `signoff run signoff/hesper.toml` runs every check; its last line
   is its verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that failed is on the
   pending list, `signoff/pending`).
-- ngspice-45 with the BSIM-CMG OSDI model of the ASAP7 kit ($PDK_ROOT), Verilator 5.046, Icarus Verilog
+- ngspice-45 with the BSIM-CMG OSDI model of the ASAP7 kit ($PDK_ROOT), OpenVAF (the events bench compiles its
+  step bound), Verilator 5.046, Icarus Verilog
   (`iverilog -g2012`, the reset test), g++ (C++17), make, python3; the plots use Debian's python3 with
   python3-matplotlib, which the plotting targets (`make model-run` among them) install with apt-get when it is missing.
 

@@ -112,7 +112,7 @@ corner unless said.
 
 ## Measured
 
-Every figure below is from run **CI-9** (`.ci/run` on a clean clone of commit d9fd9df, 2026-12-23, whose table is
+Every figure below is from run **CI-10** (`.ci/run` on a clean clone of commit baa8ffc, 2026-12-23, whose table is
 `build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run; runs **S-** are the select
 bench's, named in the README. Deck A is the whole transistor DLL (679 BSIM-CMG instances) with the logic in
 d_cosim, from codes preset about 15 ps long to the end of the locked window; deck B (the events bench) takes the
@@ -120,10 +120,10 @@ same DLL through a two-step shift, the reference's loss and its return.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked error of the line end, abs(mean) over 24 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.66 | 0.05 | 0.33 |
+| locked error of the line end, abs(mean) over 48 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.66 | 0.05 | 0.33 |
 | analog power over the locked window (uW) | <= 600 at tt | 229.4 | 168.5 | 336.0 |
 | lock, ns after reset (the start waits about 93 ns for the watchdog's "back") | | 189.2 | 186.8 | 191.7 |
-| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 0.12 | 0.10 | 0.07 |
+| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 1.31 | 0.50 | 0.30 |
 | relock from held codes after a 100 ns loss, model (ns) | <= 400 | 162.3 | 164.8 | 162.0 |
 | cold start to lock, worst of 2.8 / 3.2 / 3.6 GHz, model (ns) | <= 1500 | 329.2 | 260.7 | 377.7 |
 | shortest clk_smp pulse over the return-time sweep before gate_clr, model (ps) | >= 125 | 158.1 | 155.8 | 158.5 |
@@ -142,13 +142,13 @@ same DLL through a two-step shift, the reference's loss and its return.
 | sampler aperture under mismatch, abs(mean) + 3 sigma (ps) | <= 1.0 | 1.75 | 2.11 | 1.87 |
 | receiver offset under mismatch, mean - 3 sigma (mV) | >= 5 | 20.8 | 34.8 | 13.5 |
 | clk_smp duty, 8 selections x deskew 0 and 31 (%) | 46 to 54 | 49.42-49.76 | 48.58-49.12 | 49.00-49.98 |
-| supply-ripple jitter, 10 mV p-p 100 MHz, worst of ph1/3/5/7 (ps) / DC sensitivity (ps/mV) | <= 12 / 0.8 | 4.82 / 0.50 | 6.80 / 0.71 | 2.79 / 0.34 |
+| supply-ripple jitter, 10 mV p-p 100 MHz, worst of 8 phases (ps) / DC sensitivity (ps/mV) | <= 12 / 0.8 | 4.82 / 0.50 | 6.80 / 0.71 | 2.79 / 0.34 |
 | deskew span, -40 / 125 C (ps) | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 |
 | deskew duty error, -40 / 125 C (%) | <= 0.4 | 0.34 / 0.21 | 0.26 / 0.41 | 0.48 / 0.49 |
 | line duty shift, -40 / 125 C (%) | <= 0.5 | 0.97 / 0.93 | 0.73 / 1.45 | 1.40 / 0.87 |
 | gate: shortest pulse (ps) / clear in a high phase leaves the pulse whole | >= 125 / 1 | 157.8 / 1 | 157.8 / 1 | 157.7 / 1 |
 | clk_smp 20-80% edge into 15 fF (ps) | <= 15 | 9.17 | 12.88 | 6.69 |
-| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.282 / 1 | 0.245 / 1 | stops (below) |
+| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.315 / 1 | 0.329 / 1 | 0.476 / 1 |
 | code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.4 / 147.6 | 306.2 / 146.4 | 306.8 / 151.5 |
 
 The logic bench (Verilator, one run): 185 cases, 0 failures, 5 listed misses (the locked mean within
@@ -159,11 +159,10 @@ LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the hea
 - The locked mean lies within LSB/2 of the sampler's threshold, not LSB/4: five logic-bench cases that ask for
   LSB/4 stay listed misses.
 - A reference cut off in mid-high passes one short pulse (above).
-- The whole transistor decks are slow: in run CI-9, beside every other bench on 8 cores, deck A took 28 / 27 / 41
-  minutes at tt / ss / ff and deck B's longer half 73 / 79 / 74 minutes, and the whole of CI 104 minutes; the
+- The whole transistor decks are slow: in run CI-10, beside every other bench on 8 cores, deck A took 46 / 44 / 55
+  minutes at tt / ss / ff and deck B's longer half 44 / 43 / 44 minutes, and the whole of CI 88 minutes; the
   30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
 - Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
-  self-test bench (complete at tt and ss; at ff its transient stops with "timestep too small" at 35 ns) and the
   doubled-wire table (`make doubled`, doc/wire-doubling.md: run W-2; 24 of its 290 row-corners lack a doubled
   figure, where the events bench at ff, the sampler bench at tt and the mismatch bench at ff stopped).
 - With the line's and the selector's wires doubled (run W-2) the line's shortest delay at ss 125 C comes to 249.7 ps
