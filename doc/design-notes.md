@@ -606,6 +606,14 @@ selection keeps more than 9 ps of margin there.
   return, every ok flag 1; B2's own stop 110.92 ns. The bench script stopped after both decks (it was edited while
   it ran: bash reads a script as it goes) and the measure was run by hand with the script's own arguments; not
   run yet at ss and ff, nor whole beside CI's load.
+- **Run CI-10** (`.ci/run` on a clean clone of commit baa8ffc, 2026-12-23 15:18-16:46, every bench side by side on
+  8 cores, load about 10): 88 minutes (5287 s; the sign-off's spec group 5106 s). The events decks took B1 2158 /
+  2099 / 2234 s and B2 2639 / 2588 / 2611 s at tt / ss / ff, every one under the 50 minutes a deck may take (CI-9:
+  4367-4749 and 3815-4033 s); min_pulse 154.101 / 151.708 / 153.984 ps and min_period 311.284 / 311.01 / 311.925 ps,
+  as CI-9's to the printed digit; B2's own stop 110.9 / 110.6 / 110.9 ns. Deck A, now running to the end of its
+  48-cycle window (331.7 ns at tt against 272), took 2776 / 2663 / 3282 s: over 50 minutes at ff, and the bench
+  that ends CI's critical path beside the events bench at ff, which starts 31 minutes in behind the line, loop and
+  mismatch benches. Not tried yet: the node shunt in deck A, and the loops' step trial.
 - **B2's own stop is a whole outage.** B2's return moved from 99.56 to 169.56 ns (the same phase, 224 periods
   later), so B2 holds its stop about 111 ns before the return; the events measure refuses one under 100 ns, and
   B1's tail is no longer added to make the 100 ns.
