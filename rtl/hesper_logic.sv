@@ -40,6 +40,8 @@
 //                  [8] wpend (a write is waiting to cross)  [9] out_en
 //                  [11:10] filter mode (0 stopped, start wait or sequencer, 1 slew, 2 settle, 3 fine)
 //                  [12] seq (the sequencer is running)  [13] st_busy (a self-test sweep is running)
+//                  [14] sat_fail (the filter ran into a saturated end and restarted the sequencer: a reference
+//                  outside the range, or a sampler stuck on one side; cleared by the next start)
 //  0x8 STPASS  ro  [7:0] pass bit of each phase (reading within 46..54%), [8] done (a sweep finished), [9] busy;
 //                  pass bits and done clear when a sweep starts
 //  0x9 FREQ    ro  [10:0] clk_dll edges over the last 256 clk_reg cycles (1024 at 3.2 GHz, 0 when clk_dll is
@@ -65,9 +67,12 @@
 // ---- Sequencer (cold start). Coarse 0 -> 7 at fine 0, one band each 8 clk_dll cycles: 4 to settle (the
 // first decision about a band's code comes d+1 = 3 edges after its launch), then a 3-of-4 vote of early. Bands
 // below T/2 read late. At the first early band k it hands the loop to the filter at band k+1 fine 0 (band 7
-// fine C when k = 7), one band above T/2 and below T. If band 7 never reads early: STATUS.range_fail and
-// again from band 0. 16 one-sign decisions at a saturated end of the filter ((0,0) late or (7,15) early)
-// restart the sequencer.
+// fine C when k = 7), one band above T/2. The handover code can lie above T (T between band k and band k+1,
+// e.g. ss at 3.6 GHz: D(1,0) = 279.5 ps against T = 277.8 ps): it reads late (D in (T, 3T/2)) and the filter
+// slews down to T, never below band k, which read early and so lies above T/2. If band 7 never reads early:
+// STATUS.range_fail and again from band 0. 16 one-sign decisions at a saturated end of the filter ((0,0) late
+// or (7,15) early) restart the sequencer and set STATUS.sat_fail (a sampler stuck early climbs from the
+// handover to (7,15) and restarts for ever: the flag is how it shows).
 //
 // ---- Filter. Position X = C*coarse + fine in quarter LSB (2 fractional bits). Early raises the delay.
 //   start   after RUN (or a handover, or a return of the reference), wait d+1 edges so that the first
@@ -89,11 +94,14 @@
 //
 // ---- Watchdog (clk_reg). Heartbeat: bit 3 of a clk_dll counter, toggling every 8 clk_dll cycles (17.8 to
 // 22.9 ns from 3.6 to 2.8 GHz), through two clk_reg flops. Lost: 4 clk_reg cycles with no change, flagged 6
-// to 7 clk_reg cycles (60-70 ns) after the last toggle. On lost, out_en, lock and the lock counters clear at
-// once in the clk_dll domain (asynchronous assert, release on clk_dll through two flops); the gate's enable
-// thus falls first and gate_clr rises 2 clk_reg cycles later; codes and X are held. Back: 3 changes, each
-// within 3 clk_reg cycles of the one before: gate_clr falls, the interrupted mode resumes (the sequencer from
-// band 0, the filter after a wait of d+1 edges from its held X), lock requalifies, then out_en rises.
+// to 7 clk_reg cycles (60-70 ns) after the last toggle. On lost, out_en clears at once (asynchronous assert,
+// release on clk_dll through two flops), so the gate's enable falls first and gate_clr rises 2 clk_reg cycles
+// later. The freeze (codes, X, mode, sequencer, pacer) and the clear of lock and its counters reach clk_dll
+// through a two-flop synchroniser: they take effect at the 3rd clk_dll edge after lost, or after the return
+// when clk_dll was stopped (the reasoning is beside the synchroniser below). Back: 3 changes, each within 3
+// clk_reg cycles of the one before: gate_clr falls, the hold is released through the same two flops, the
+// interrupted mode resumes (the sequencer from band 0, the filter after a wait of d+1 edges from its held X),
+// lock requalifies, then out_en rises.
 module hesper_logic (
     input  logic        clk_dll,
     input  logic        clk_reg,
@@ -166,7 +174,7 @@ module hesper_logic (
     logic [2:0]  req_s;                 // handshake: two flops and one for the edge
     logic        ack_t;
     logic [2:0] mode, rmode;            // filter mode; the mode a start wait leads to
-    logic       d_run, d_loss, d_rfail;
+    logic       d_run, d_loss, d_rfail, d_sfail;
     logic [3:0] d_c;                    // C
     logic [6:0] d_pre;
     logic [4:0] d_dskt;
@@ -224,13 +232,29 @@ module hesper_logic (
         end
     end
 
-    // clk_dll side of the watchdog: lost clears at once (asynchronously), the release passes two clk_dll flops.
-    logic [1:0] wds;
+    // clk_dll side of the watchdog. Lost is a clk_reg flop and can rise at any point of a running clk_dll cycle
+    // (a stop of 25-60 ns ends before it is flagged), so everything it freezes sees it through two clk_dll flops:
+    // a clear landing beside an edge would leave some flops of one update frozen and others moved (a carry held
+    // half-done, step_req toggled without the step count). Only out_en is cleared at once: the output gate
+    // retimes its enable on its own input's falling edge, and its release still passes two clk_dll flops.
+    //
+    // clk_dll stops with the reference, so when lost rises during a stop the freeze lands only once clk_dll
+    // runs again, at the 2nd edge after the return (hold seen by the update of the 3rd). That is soon enough: the
+    // early synchroniser has the same two flops, so the filter at the 3rd edge is the first that could act on a
+    // decision sampled after the return, and it is frozen. The updates of the 1st and 2nd edges use decisions
+    // sampled before the stop (about codes launched before it): they are the steps the running loop would have
+    // made had the stop come two edges later, one encoder step each, through the same synchronous logic as any
+    // update, so the held codes are legal and X agrees with them. Lock and its counters clear at the edge the
+    // filter freezes, and the pacer starts no shift while held.
+    logic [1:0] wdq;                    // lost through two clk_dll flops: wdq[1] holds the loop
+    always_ff @(posedge clk_dll or negedge rstd_n)
+        if (!rstd_n) wdq <= 2'b11; else wdq <= {wdq[0], wd_lost};
+    wire        hold = wdq[1];          // the loop is held: codes, X, mode, sequencer and pacer frozen, lock clear
+    logic [1:0] oen_rs;                 // out_en's clear: asserted at once by lost, released through two flops
     wire        wd_arst_n = rst_n && !wd_lost;
     always_ff @(posedge clk_dll or negedge wd_arst_n)
-        if (!wd_arst_n) wds <= 2'b00; else wds <= {wds[0], 1'b1};
-    wire        lk_rst_n = wds[1];      // 0: lock, its counters and out_en held clear
-    wire        hold     = !wds[1];     // the loop is held: codes, X and the mode frozen
+        if (!wd_arst_n) oen_rs <= 2'b00; else oen_rs <= {oen_rs[0], 1'b1};
+    wire        oen_rst_n = oen_rs[1];
 
     // =========================================================================================================
     // clk_reg domain: registers and the write side of the handshake.
@@ -272,7 +296,7 @@ module hesper_logic (
     assign wr_vec[W_CTRL]  = wr_ctrl;
 
     // Status from clk_dll, each through two flops (quasi-static bits, a gray-coded phase, toggles).
-    logic [1:0] s_lock, s_loss, s_oen, s_done, s_rfail, s_seq;
+    logic [1:0] s_lock, s_loss, s_oen, s_done, s_rfail, s_sfail, s_seq;
     logic [1:0] s_mode0, s_mode1;
     logic [2:0] s_ph1, s_ph2;
     logic [1:0] s_snap;
@@ -289,7 +313,7 @@ module hesper_logic (
             r_cunit <= 4'd12; r_load <= 1'b0; r_clrloss <= 1'b0; r_busy <= 1'b0;
             dirty <= '0; req_t <= 1'b0; h_mask <= '0; h_bank <= '0; ack_s <= '0;
             s_lock <= '0; s_loss <= '0; s_oen <= '0; s_done <= '0; s_mode0 <= '0; s_mode1 <= '0;
-            s_rfail <= '0; s_seq <= '0;
+            s_rfail <= '0; s_sfail <= '0; s_seq <= '0;
             s_ph1 <= '0; s_ph2 <= '0; s_snap <= '0; s_snap_q <= 1'b0; s_done_q <= 1'b0;
             r_snap <= '0; r_xsnap <= '0;
         end else begin
@@ -316,6 +340,7 @@ module hesper_logic (
             s_loss  <= {s_loss[0], d_loss};
             s_oen   <= {s_oen[0], out_en};
             s_rfail <= {s_rfail[0], d_rfail};
+            s_sfail <= {s_sfail[0], d_sfail};
             s_seq   <= {s_seq[0], mode == M_SEQ};
             s_mode0 <= {s_mode0[0], smode[0]};
             s_mode1 <= {s_mode1[0], smode[1]};
@@ -344,7 +369,7 @@ module hesper_logic (
             A_SHIFT:  reg_rdata = {13'd0, r_shift};
             A_DSK:    reg_rdata = {11'd0, r_dsk};
             A_CUNIT:  reg_rdata = {12'd0, r_cunit};
-            A_STATUS: reg_rdata = {2'd0, st_busy, s_seq[1], s_mode1[1], s_mode0[1], s_oen[1], (pend | any_dirty),
+            A_STATUS: reg_rdata = {1'b0, s_sfail[1], st_busy, s_seq[1], s_mode1[1], s_mode0[1], s_oen[1], (pend | any_dirty),
                                    s_rfail[1], wd_lost, ph_bin, r_busy, s_loss[1], s_lock[1]};
             A_STPASS: reg_rdata = {6'd0, st_busy, st_done, st_pass};
             A_FREQ:   reg_rdata = {f_pass, 4'd0, f_count};
@@ -498,18 +523,27 @@ module hesper_logic (
             lock_d = 1'b0; oen_d = 1'b0; wn_d = '0; sc_d = '0; run1_d = '0;
         end
     end
-    always_ff @(posedge clk_dll or negedge lk_rst_n) begin
-        if (!lk_rst_n) begin
-            lock <= 1'b0; out_en <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
+    // Lock and its counters: cleared by reset, and at every edge while the watchdog holds the loop (through
+    // its synchroniser, so at the edge the filter freezes).
+    always_ff @(posedge clk_dll or negedge rstd_n) begin
+        if (!rstd_n) begin
+            lock <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
+        end else if (hold) begin
+            lock <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
         end else begin
-            lock <= lock_d; out_en <= oen_d; xref <= xref_d; wn <= wn_d; sc <= sc_d; run1 <= run1_d;
-            last_e <= last_e_d;
+            lock <= lock_d; xref <= xref_d; wn <= wn_d; sc <= sc_d; run1 <= run1_d; last_e <= last_e_d;
         end
     end
+    // out_en: cleared at once by lost (the gate retimes it), released on clk_dll through two flops; it rises
+    // again only after lock has requalified.
+    always_ff @(posedge clk_dll or negedge oen_rst_n)
+        if (!oen_rst_n) out_en <= 1'b0;
+        else            out_en <= oen_d && !hold;
 
     always_ff @(posedge clk_dll or negedge rstd_n) begin
         if (!rstd_n) begin
-            mode <= M_STOP; rmode <= M_SLEW; d_run <= 1'b0; d_loss <= 1'b0; d_rfail <= 1'b0; d_c <= 4'd12;
+            mode <= M_STOP; rmode <= M_SLEW; d_run <= 1'b0; d_loss <= 1'b0; d_rfail <= 1'b0; d_sfail <= 1'b0;
+            d_c <= 4'd12;
             d_pre <= '0; d_dskt <= '0;
             coarse <= '0; fine <= '0; xq <= '0; acc <= '0; cnt <= '0; dir_q <= 1'b0; dir_v <= 1'b0;
             v1 <= '0; v2 <= '0; satc <= '0; sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; hold_q <= 1'b1;
@@ -560,8 +594,9 @@ module hesper_logic (
                     end
                 end
             end
-            if (sat_rst) begin                       // stuck at a saturated end: cold start again
+            if (sat_rst) begin                       // stuck at a saturated end: flag it, cold start again
                 if (lock) d_loss <= 1'b1;
+                d_sfail <= 1'b1;
                 mode <= M_SEQ; sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; coarse <= '0; fine <= '0;
                 xq <= '0; acc <= '0; satc <= '0;
             end
@@ -592,10 +627,10 @@ module hesper_logic (
             end
             if (ev_cold) begin                       // cold start: the sequencer from (0,0)
                 mode <= M_SEQ; sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; coarse <= '0; fine <= '0;
-                xq <= '0; acc <= '0; satc <= '0; d_rfail <= 1'b0;
+                xq <= '0; acc <= '0; satc <= '0; d_rfail <= 1'b0; d_sfail <= 1'b0;
             end else if (ev_start) begin             // start from the held code: wait d+1 edges, then slew
                 mode <= M_WAIT; rmode <= M_SLEW; cnt <= '0; dir_v <= 1'b0; acc <= '0; satc <= '0;
-                d_rfail <= 1'b0;
+                d_rfail <= 1'b0; d_sfail <= 1'b0;
             end else if (ev_stop) begin              // stopped: codes held
                 mode <= M_STOP; cnt <= '0; acc <= '0; satc <= '0;
             end
@@ -613,7 +648,7 @@ module hesper_logic (
                 end
                 sh_cnt <= sh_cnt + 3'd1;
                 if (sh_cnt == 3'd7) begin sh_busy <= 1'b0; done_t <= ~done_t; end
-            end else if (sh_pend && lock) begin      // a shift written while unlocked waits here
+            end else if (sh_pend && lock && !hold) begin   // a shift written while unlocked or held waits here
                 sh_pend <= 1'b0; sh_busy <= 1'b1; sh_cnt <= '0;
             end
             // ---- heartbeat (bit 3 toggles every 8 cycles) and readback snapshot

@@ -80,6 +80,8 @@ public:
     int64_t back_after_reset;    // the watchdog's first "back", from the release of rst_n, ps (-1: none)
     // When set: the sampler's verdict on code (c, f), given the noiseless one (a flickering sampler).
     std::function<bool(int, int, bool)> verdict_hook;
+    // When set: called after each rising edge of clk_dll has been evaluated, before it is logged.
+    std::function<void()> after_rise;
 
     static double vtrue(int c, int f) { return C_UNIT * c + ERR[c] + f; }
     bool early_of(int c, int f) const { return vtrue(c, f) < lock_point && vtrue(c, f) > half_point; }
@@ -89,7 +91,15 @@ public:
     int band() const { return m_->rootp->hesper_logic__DOT__sq_band; }
     int xq() const { return m_->rootp->hesper_logic__DOT__xq; }
     bool lost() const { return m_->rootp->hesper_logic__DOT__wd_lost; }
-    bool hold() const { return (m_->rootp->hesper_logic__DOT__wds & 2) == 0; }
+    bool hold() const { return (m_->rootp->hesper_logic__DOT__wdq & 2) != 0; }   // lost, through two flops
+    bool sh_busy() const { return m_->rootp->hesper_logic__DOT__sh_busy; }
+    int steps() const { return m_->rootp->hesper_logic__DOT__steps; }
+    // Force the first flop of the freeze synchroniser (a metastable flop resolving the other way).
+    void force_wdq0(int v) {
+        auto& q = m_->rootp->hesper_logic__DOT__wdq;
+        q = (q & 2) | (v & 1);
+        m_->eval();
+    }
     double tdll() const { return tdll_; }
     // Time of the first event of sig with value v at or after t0, or -1.
     int64_t when(char sig, int v, int64_t t0) const {
@@ -113,6 +123,7 @@ public:
             if (dll_running && next_dll_ == te) {
                 m_->clk_dll = !m_->clk_dll; m_->eval();
                 ++dll_k_; next_dll_ = dll_edge();
+                if (m_->clk_dll && after_rise) after_rise();
                 if (m_->clk_dll) on_dll_rise();
                 track();
                 continue;
@@ -253,6 +264,15 @@ double max_update(const std::vector<Cycle>& log, size_t i0) {
     return w;
 }
 
+// One clk_dll update of the codes is legal when it is no change, a fine LSB within a band, a carry (band k fine
+// 15 -> band k+1 fine 15-C) or a borrow (band k fine 0 -> band k-1 fine C).
+bool legal_step(const Cycle& a, const Cycle& b) {
+    if (a.coarse == b.coarse) return std::abs(a.fine - b.fine) <= 1;
+    if (b.coarse == a.coarse + 1) return a.fine == 15 && b.fine == 15 - C_UNIT;
+    if (b.coarse + 1 == a.coarse) return a.fine == 0 && b.fine == C_UNIT;
+    return false;
+}
+
 // ---- lock: within 64 cycles, no loss in 1000, mean within LSB/4 over the 24-cycle locked window 8 cycles after lock
 double g_worst_update = 0;
 void lock_case(const std::string& tag, double L, int pc, int pf) {
@@ -277,7 +297,7 @@ void lock_case(const std::string& tag, double L, int pc, int pf) {
     bool oe_before = false;
     for (long i = s; i < lock_at; ++i) oe_before |= b.log[i].out_en != 0;
     report("lock64_" + tag, tlock <= 64 && !oe_before,
-           fmt("lock %.0f cycles after start (limit 64)%s", double(tlock)) + (oe_before ? ", out_en before lock" : ""));
+           fmt("lock %.0f cycles after start (limit 64)", double(tlock)) + (oe_before ? ", out_en before lock" : ""));
     b.run_cycles(1000);
     int drops = 0;
     for (size_t i = lock_at; i < b.log.size(); ++i) drops += b.log[i].lock == 0;
@@ -307,9 +327,25 @@ bool lock_up(Bench& b) {
 
 // One stop of the reference, stop_ps long, started k clk_dll cycles plus off_ps after a heartbeat toggle, from
 // lock, with clk_reg's first edge at treg_phase. A shift of 3 may be written after "back", before the relock.
+// The relock bound, from the logic's own counts (rtl/hesper_logic.sv), timed from t0 = the later of the return
+// and lost (lost can rise after a short stop has ended):
+//   back     3 heartbeat changes (BACK_N); bit 3 of the clk_dll counter toggles every 8 cycles, so the 3rd toggle
+//            comes at most 24 clk_dll cycles after t0, and the watchdog acts on it at most 3 clk_reg cycles later
+//            (two synchroniser flops, then the compare)
+//   release  hold falls through two clk_dll flops (the 1st edge after back, then the 2nd); the 3rd edge resumes
+//            (frozen = hold || hold_q); the start wait is d+1 = 3 edges; then fine updates every d+1 = 3 cycles,
+//            the first sets the lock window's reference (its counters were cleared) and the 8th in-window update
+//            after it (LOCK_N) raises lock: 9 x 3 = 27 edges. Lock rises 3 + 3 + 27 = 33 edges after the 1st
+//            edge after back: between 32 and 33 clk_dll cycles after back.
+// Relock <= 24 + 33 = 57 clk_dll cycles + 3 clk_reg cycles after t0 (172.5 ns at 3.2 GHz) when the held X is at
+// the threshold, so that the first window has its 3 sign changes (LOCK_SC); a second window would add 24.
+constexpr int RL_BACK_DLL = 3 * 8, RL_BACK_REG = 3, RL_LOCK_LO = 32, RL_LOCK_HI = 33;
+
 struct Outage {
     bool ran = false, detected = false, ok = false;
     double latency_ns = -1, relock_ns = -1, reen_ns = -1, relock_cyc = -1;
+    double relock_t0_ns = -1, relock_bound_ns = -1, lock_after_back_cyc = -1;   // relock from t0, its bound
+    bool relock_ok = false;
     std::string why;
 };
 Outage outage(double ghz, int64_t stop_ps, int k, int64_t off_ps, bool shift_in_relock = false,
@@ -321,7 +357,6 @@ Outage outage(double ghz, int64_t stop_ps, int k, int64_t off_ps, bool shift_in_
     b.run_cycles(k);
     b.run_until(b.now() + off_ps);
     const int64_t toggle = b.last_toggle;
-    const int c0 = b.m().coarse, f0 = b.m().fine, x0 = b.xq(), m0 = b.mode();
     const size_t i_stop = b.log.size();
     const int64_t t_stop = b.now();
     b.stop_dll();
@@ -363,31 +398,51 @@ Outage outage(double ghz, int64_t stop_ps, int k, int64_t off_ps, bool shift_in_
         const int64_t l_rise = b.when('l', 1, t_lost), oe_rise = b.when('o', 1, t_lost);
         const int64_t g_fall = b.when('g', 0, t_lost);
         need(o.latency_ns <= 70.0, "detected later than 70 ns after the last toggle");
-        need(oe_fall >= 0 && oe_fall <= t_lost && l_fall >= 0 && l_fall <= t_lost, "out_en/lock not cleared at lost");
+        need(oe_fall == t_lost, "out_en not cleared at lost");
         need(g_rise >= 0 && g_rise - oe_fall >= 2 * treg - 2, "gate_clr not 2 clk_reg cycles after out_en fell");
         need(back >= 0 && back > t_ret, "no back, or back before the return");
         need(g_fall >= back, "gate_clr released before back");
         need(l_rise > back, "lock high before the reference was back");
         need(oe_rise > l_rise, "out_en before lock");
-        // the codes and X at the loss (the stop's, unless the clock came back before the loss was flagged) stay
-        // through the hold and its release edge
-        int cc = c0, fc = f0, xc = x0, mc = m0;
-        bool held = true, in_hold = false;
-        size_t i_rel = b.log.size();
+        // The freeze (lost through two clk_dll flops) is seen at the 2nd clk_dll edge after lost, or after the
+        // return when lost rose during the stop; it holds the codes and X of that edge from the next edge on,
+        // through the hold, its release edge and the resume edge; lock clears at the first frozen edge.
+        const int64_t t0 = std::max(t_lost, t_ret);
+        size_t i_hold = 0;
+        int edges = 0;
         for (size_t i = i_stop; i < b.log.size(); ++i) {
-            const Cycle& y = b.log[i];
-            if (y.t < t_lost) { cc = y.coarse; fc = y.fine; xc = y.x; mc = y.mode; continue; }
-            if (y.hold || in_hold) held &= y.coarse == cc && y.fine == fc && y.x == xc;
-            if (in_hold && !y.hold) { i_rel = i; break; }
-            in_hold = y.hold;
+            if (b.log[i].t <= t0) continue;
+            ++edges;
+            if (b.log[i].hold) { i_hold = i; break; }
         }
-        need(held, "codes or X moved while held");
+        need(i_hold > 0 && edges == 2, "the freeze not seen at the 2nd clk_dll edge after lost or the return");
+        bool held = i_hold > 0, rel = false;
+        size_t i_rel = b.log.size();
+        if (i_hold > 0) {
+            const Cycle& h = b.log[i_hold];
+            for (size_t i = i_hold + 1; i < b.log.size(); ++i) {
+                const Cycle& y = b.log[i];
+                held &= y.coarse == h.coarse && y.fine == h.fine && y.x == h.x;
+                if (rel) { i_rel = i; break; }               // the resume edge, frozen by hold_q
+                rel = !y.hold;
+            }
+            need(i_hold + 1 < b.log.size() && l_fall >= t_lost && l_fall <= b.log[i_hold + 1].t,
+                 "lock not cleared at the first frozen edge");
+        }
+        need(held && i_rel < b.log.size(), "codes or X moved while held");
         // the interrupted mode resumes after a wait of d+1 edges
         int mres = -1;
         for (size_t i = i_rel + 1; i < b.log.size(); ++i)
             if (b.log[i].mode != M_WAIT) { mres = b.log[i].mode; break; }
-        need(mres == mc, "the interrupted mode did not resume");
-        if (l_rise > 0) { o.relock_ns = (l_rise - t_ret) / 1000.0; o.relock_cyc = (l_rise - t_ret) / b.tdll(); }
+        need(i_hold > 0 && mres == b.log[i_hold].mode, "the interrupted mode did not resume");
+        if (l_rise > 0) {
+            o.relock_ns = (l_rise - t_ret) / 1000.0; o.relock_cyc = (l_rise - t_ret) / b.tdll();
+            o.relock_t0_ns = (l_rise - t0) / 1000.0;
+            o.relock_bound_ns = ((RL_BACK_DLL + RL_LOCK_HI) * b.tdll() + RL_BACK_REG * treg) / 1000.0;
+            o.lock_after_back_cyc = back >= 0 ? (l_rise - back) / b.tdll() : -1;
+            o.relock_ok = o.relock_t0_ns <= o.relock_bound_ns && o.lock_after_back_cyc >= RL_LOCK_LO &&
+                          o.lock_after_back_cyc <= RL_LOCK_HI;
+        }
         if (oe_rise > 0) o.reen_ns = (oe_rise - t_ret) / 1000.0;
     }
     if (shift_in_relock) need(pre_toggles == 0 && post_toggles == 3, "shift did not wait for the relock");
@@ -407,6 +462,189 @@ long cold_start(Bench& b) {
 int first_early_band(const Bench& b) {
     for (int k = 0; k < 8; ++k) if (b.early_of(k, 0)) return k;
     return -1;
+}
+
+// Lost rising at one phase of a running clk_dll cycle (3.2 GHz). The reference stops for about 35 ns right after
+// a heartbeat toggle and returns at a time chosen so that lost, flagged after the return, rises ph ps after a
+// rising edge of clk_dll. Two loop states meet the freeze:
+//   locked   the loop locked at the carry from band 4 fine 15 to band 5 fine 3, and a shift of 7 (7 steps in 8
+//            cycles) written so that it runs when lost rises;
+//   slew     the loop slewing up from a start code chosen so that its carry (4,15) -> (5,3) is the update of the
+//            edge at which the freeze arrives (hold seen).
+// The case index n moves the stop by n mod 6 whole clk_dll cycles and picks one of the shift writes that run at
+// lost, so that the freeze meets the dither and the shift at different points from case to case (the phase alone
+// does not change which clk_dll edge the freeze lands on in a bench whose flops all switch at the edge). With
+// caught set, the clk_dll edge that coincides with lost (ph = 0) is taken to catch it (the synchroniser's first
+// flop resolving to 1), which the bench's ordering of simultaneous edges would not do.
+struct FreezeRun {
+    bool ok = false;
+    std::string why;
+};
+// The code n encoder steps below (c, f) on an upward slew (a carry lands on fine 15-C, so fine 0..14-C of a band
+// above 0 are not on the way up).
+std::pair<int, int> steps_below(int c, int f, int n) {
+    for (int i = 0; i < n; ++i) {
+        if (c > 0 && f == 15 - C_UNIT) { --c; f = 15; }
+        else if (f > 0) --f;
+        else return {-1, -1};
+    }
+    return {c, f};
+}
+FreezeRun freeze_run(int n, int ph, bool caught, bool slew) {
+    const int64_t TREG = 10000, TREG_PHASE = 3370, TD = 2500;
+    const double L = slew ? 200.0 : 0.5 * (Bench::vtrue(4, 15) + Bench::vtrue(5, 3)) + 0.1;
+    int64_t t_stop = 0, t_ret = 0, t_lost = -1;
+    size_t i_stop = 0, i_w = 0;
+    int ph0 = 0, steps0 = 0;
+    bool locked = false;
+    auto shift_now = [&](Bench& b) {
+        ph0 = (b.read(A_STATUS) >> 3) & 7; steps0 = b.steps(); i_w = b.log.size();
+        b.write(A_SHIFT, 7);
+    };
+    // Up to lost, from the start code sc/sf, with the shift written at t_w (none if t_w < 0).
+    auto to_lost = [&](Bench& b, int sc, int sf, int64_t t_w) {
+        b.lock_point = L;
+        locked = b.start_from(sc, sf) >= 0 &&
+                 (slew ? b.wait_for([&] { return b.mode() == M_SLEW; }, 20) > 0
+                       : b.wait_for([&] { return b.m().lock != 0; }, 200) > 0);
+        if (!slew) b.run_cycles(20);
+        b.wait_for([&] { return b.log.back().t == b.last_toggle; }, 20);
+        t_stop = b.now() + 300;
+        // clk_reg rises at TREG_PHASE + k TREG, clk_dll after the return at t_ret + TD/2 + j TD
+        const int64_t want = (((TREG_PHASE - TD / 2 - ph) % TD) + TD) % TD;
+        t_ret = t_stop + 35000 + (n % 6) * TD;
+        t_ret += ((want - t_ret % TD) % TD + TD) % TD;
+        if (caught) b.after_rise = [&b, &t_lost]() { if (b.now() == t_lost) b.force_wdq0(1); };
+        b.run_until(t_stop);
+        i_stop = b.log.size();
+        b.stop_dll();
+        if (t_w >= 0 && t_w < t_ret) { b.run_until(std::max(t_w, b.now())); shift_now(b); }
+        b.run_until(t_ret);
+        b.start_dll();
+        if (t_w >= t_ret) { b.run_until(t_w); shift_now(b); }
+        if (t_lost > 0) b.run_until(t_lost);
+    };
+    auto first_hold = [&](const Bench& b) {
+        for (size_t i = i_stop; i < b.log.size(); ++i) if (b.log[i].t > t_lost && b.log[i].hold) return i;
+        return size_t(0);
+    };
+    // A dry run gives the time of lost (the watchdog sees neither the codes nor the register writes) and, for
+    // the slew, the number of encoder steps from the start to the edge before the freeze arrives.
+    int sc = 4, sf = 11;
+    {
+        Bench b;
+        if (slew) { sc = 1; sf = 3; }
+        to_lost(b, sc, sf, -1);
+        b.run_cycles(60);
+        t_lost = b.when('w', 1, t_stop);
+        if (slew) {
+            const size_t h = first_hold(b);
+            size_t i0 = 0;
+            for (size_t i = 1; i < b.log.size(); ++i) if (b.log[i].mode == M_SLEW && b.log[i - 1].mode != M_SLEW) { i0 = i - 1; break; }
+            int k = 0;
+            for (size_t i = i0 + 1; h > 0 && i < h; ++i) k += b.log[i].coarse != b.log[i - 1].coarse || b.log[i].fine != b.log[i - 1].fine;
+            const auto s0 = steps_below(4, 15, caught ? k - 1 : k);   // caught: the freeze comes an edge earlier
+            sc = s0.first; sf = s0.second;
+        }
+    }
+    // The shift's steps come 25 to 40 ns after its write: of the writes 1 to 6 clk_reg cycles before lost, those
+    // whose shift runs when lost rises; the case index picks one.
+    int64_t t_w = -1;
+    if (!slew) {
+        std::vector<int64_t> fits;
+        for (int k = 1; k <= 6; ++k) {
+            Bench b;
+            to_lost(b, sc, sf, t_lost - k * TREG);
+            if (b.sh_busy() && b.lost()) fits.push_back(t_lost - k * TREG);
+        }
+        t_w = fits.empty() ? t_lost - 3 * TREG : fits[size_t(n) % fits.size()];
+    }
+    FreezeRun r;
+    bool ok = true;
+    std::string why;
+    auto need = [&](bool c, const char* m) { if (!c) { ok = false; why += std::string(" ") + m; } };
+    if (sc < 0) { r.why = " no start code below the carry for this case"; return r; }
+    Bench b;
+    to_lost(b, sc, sf, t_w);
+    const bool busy_at_lost = b.sh_busy() && b.lost();
+    b.wait_for([&] { return !b.lost(); }, 200);
+    int w = 1;
+    size_t i_fall = 0;
+    if (!slew) {
+        b.wait_for([&] { return b.m().lock != 0; }, 200);
+        w = b.wait_for([&] { return ((b.read(A_STATUS) >> 2) & 1) == 0; }, 100);
+        i_fall = b.log.size() - 1;
+    }
+    b.run_cycles(slew ? 8 : 40);
+
+    need(locked, slew ? "no slew before the stop" : "no lock before the stop");
+    const int64_t t_lost_run = b.when('w', 1, t_stop);
+    const int ph_meas = int((((t_lost_run - t_ret - TD / 2) % TD) + TD) % TD);
+    need(t_lost_run == t_lost && t_lost > t_ret && ph_meas == ph, "lost not at the wanted phase of a running cycle");
+    if (!slew) need(busy_at_lost, "the shift was not running when lost rose");
+    // the freeze: seen at the 2nd clk_dll edge after lost (the 1st when the coinciding edge caught it)
+    const size_t i_hold = first_hold(b);
+    int edges = 0;
+    for (size_t i = i_stop; i_hold > 0 && i <= i_hold; ++i) edges += b.log[i].t > t_lost;
+    need(i_hold > 0 && edges == (caught ? 1 : 2), "the freeze not seen at the 2nd edge after lost (1st if caught)");
+    if (slew)
+        need(i_hold > 0 && b.log[i_hold - 1].coarse == 4 && b.log[i_hold - 1].fine == 15 && b.log[i_hold].coarse == 5 &&
+             b.log[i_hold].fine == 15 - C_UNIT, "the carry is not the update of the edge the freeze arrives at");
+    // X and the codes still while frozen (through the release edge and the resume edge)
+    bool still = i_hold > 0, rel = false;
+    size_t i_rel = b.log.size();
+    for (size_t i = i_hold + 1; i_hold > 0 && i < b.log.size(); ++i) {
+        const Cycle& y = b.log[i];
+        still &= y.coarse == b.log[i_hold].coarse && y.fine == b.log[i_hold].fine && y.x == b.log[i_hold].x;
+        if (rel) { i_rel = i; break; }
+        rel = !y.hold;
+    }
+    // every update from the stop to 8 cycles after the resume a legal encoder step; in the fine mode and the
+    // slew the code within 1 LSB of X (the dither, the carry's extra step, the slew's X of the previous code)
+    bool legal = true;
+    double dev = 0;
+    for (size_t i = i_stop; i < b.log.size() && i <= i_rel + 8; ++i) {
+        legal &= legal_step(b.log[i - 1], b.log[i]);
+        if (b.log[i].mode == M_FINE || b.log[i].mode == M_SLEW)
+            dev = std::max(dev, std::fabs(C_UNIT * b.log[i].coarse + b.log[i].fine - b.log[i].x / 4.0));
+    }
+    need(legal, "an update that is not a legal encoder step");
+    need(still && i_rel < b.log.size(), "codes or X moved while frozen");
+    need(dev <= 1.0 + 1e-9, "the code more than 1 LSB from X");
+    // the shift: 7 toggles of step_req in all, the step count and STATUS.phase 7 on, split by the freeze or
+    // not; busy falls after the last step (slew: no shift, no toggle)
+    int toggles = 0, before = 0, after = 0;
+    long last = -1;
+    for (size_t i = std::max<size_t>(slew ? i_stop : i_w, 1); i < b.log.size(); ++i)
+        if (b.log[i].step_req != b.log[i - 1].step_req) { ++toggles; last = long(i); (i <= i_hold ? before : after)++; }
+    const int ph1 = (b.read(A_STATUS) >> 3) & 7;
+    if (!slew) {
+        need(toggles == 7 && b.steps() == (steps0 + 7) % 8 && ph1 == (ph0 + 7) % 8, "step_req toggles, steps and phase disagree");
+        need(w > 0 && last >= 0 && long(i_fall) > last, "busy stuck, or fell before the last step");
+    } else {
+        need(toggles == 0, "step_req toggled with no shift");
+    }
+    // the loop: lock cleared at the first frozen edge, back, relock and out_en after lock (locked), the mode
+    // resumed
+    const int64_t back = b.when('w', 0, t_lost);
+    need(back > t_lost, "no back");
+    if (!slew) {
+        const int64_t l_fall = b.when('l', 0, t_lost), l_rise = b.when('l', 1, t_lost), oe_rise = b.when('o', 1, t_lost);
+        need(i_hold > 0 && i_hold + 1 < b.log.size() && l_fall > 0 && l_fall <= b.log[i_hold + 1].t,
+             "lock not cleared at the freeze");
+        need(l_rise > back && oe_rise > l_rise, "no relock after back, or out_en before lock");
+    }
+    int mres = -1;
+    for (size_t i = i_rel + 1; i < b.log.size(); ++i)
+        if (b.log[i].mode != M_WAIT) { mres = b.log[i].mode; break; }
+    need(i_hold > 0 && mres == b.log[i_hold].mode, "the interrupted mode did not resume");
+    r.ok = ok;
+    r.why = fmt("lost %.0f ps after a clk_dll rise, %.1f ns after the return, ", ph_meas, (t_lost_run - t_ret) / 1000.0) +
+            fmt("freeze at edge %.0f after lost, codes legal %.0f, code within %.2f LSB of X, ", edges, legal, dev) +
+            (slew ? fmt("start (%.0f,%.0f), carry at the freeze's edge, no step", sc, sf)
+                  : fmt("steps %.0f before the freeze and %.0f after (want 7 in all), busy cleared %.0f", before, after, w > 0)) +
+            why;
+    return r;
 }
 
 }  // namespace
@@ -527,11 +765,17 @@ int main(int argc, char** argv) {
         b.write(A_SHIFT, 5);                               // the next clk_reg cycle: busy, ignored
         const bool busy1 = (b.read(A_STATUS) >> 2) & 1;
         const int w = b.wait_for([&] { return ((b.read(A_STATUS) >> 2) & 1) == 0; }, 100);
+        const size_t i_fall = b.log.size() - 1;            // the cycle after which busy first read 0
         int t1 = 0;
         for (size_t i = i0 + 1; i < b.log.size(); ++i) t1 += b.log[i].step_req != b.log[i - 1].step_req;
-        int last_step = -1;
-        for (size_t i = i0 + 1; i < b.log.size(); ++i) if (b.log[i].step_req != b.log[i - 1].step_req) last_step = int(i);
-        const bool cleared_after = w > 0 && last_step >= 0 && last_step < int(b.log.size());
+        long last_step = -1;
+        for (size_t i = i0 + 1; i < b.log.size(); ++i) if (b.log[i].step_req != b.log[i - 1].step_req) last_step = long(i);
+        // Busy falls after the last step, and no later than the pacer's window allows: the last step comes at
+        // pacer count 1..7, done toggles at count 7 (<= 7 cycles later), and reaches STATUS through two clk_reg
+        // flops and the compare (<= 3 clk_reg cycles); one cycle more for reading once a cycle.
+        const double fall_after = last_step < 0 ? -1 : double(b.log[i_fall].t - b.log[size_t(last_step)].t) / 1000.0;
+        const double fall_max = (8 * T_DLL + 3 * 10000.0) / 1000.0;
+        const bool cleared_after = w > 0 && last_step > long(i0) && long(i_fall) > last_step && fall_after <= fall_max;
         b.run_cycles(20);
         int t1b = 0;
         for (size_t i = i0 + 1; i < b.log.size(); ++i) t1b += b.log[i].step_req != b.log[i - 1].step_req;
@@ -545,7 +789,8 @@ int main(int argc, char** argv) {
         report("shift_while_busy_ignored",
                busy1 && t1 == 3 && t1b == 3 && cleared_after && t2 == 2 && ph == 5,
                fmt("first shift %.0f toggles (want 3, the 5 ignored), busy %.0f, later shift %.0f", t1b, busy1, t2) +
-                   fmt(" (want 2), phase %.0f (want 5)", ph));
+                   fmt(" (want 2), phase %.0f (want 5), busy fell %.1f ns", ph, fall_after) +
+                   fmt(" after the last step (want 0 to %.1f)", fall_max));
     }
 
     // Deskew walks 1 LSB a cycle to its target, up and down, and stops there.
@@ -714,7 +959,8 @@ int main(int argc, char** argv) {
     // later, lock low until requalified, out_en after lock, codes and X held, the interrupted mode resumed);
     // relock timed from the return.
     {
-        double rl_lo = 1e9, rl_hi = -1, re_hi = -1;
+        double rl_lo = 1e9, rl_hi = -1, re_hi = -1, t0_hi = -1, bound = -1, ab_lo = 1e9, ab_hi = -1;
+        int n_relock = 0, n_rl_bad = 0;
         for (int ns = 20; ns <= 120; ns += 10) {
             int det = 0, ridden = 0;
             bool all = true;
@@ -723,9 +969,15 @@ int main(int argc, char** argv) {
                 const Outage o = outage(3.2, int64_t(ns) * 1000, k, 700 * k, false, 3370 + 1250 * k);
                 all &= o.ran && o.ok;
                 (o.detected ? det : ridden)++;
+                if (o.detected) {
+                    ++n_relock;
+                    n_rl_bad += !o.relock_ok;
+                }
                 if (o.detected && o.relock_ns > 0) {
                     rl_lo = std::min(rl_lo, o.relock_ns); rl_hi = std::max(rl_hi, o.relock_ns);
                     re_hi = std::max(re_hi, o.reen_ns);
+                    t0_hi = std::max(t0_hi, o.relock_t0_ns); bound = o.relock_bound_ns;
+                    ab_lo = std::min(ab_lo, o.lock_after_back_cyc); ab_hi = std::max(ab_hi, o.lock_after_back_cyc);
                 }
                 if (!(o.ran && o.ok)) bad += fmt(" phase %.0f:", k) + o.why;
             }
@@ -739,9 +991,14 @@ int main(int argc, char** argv) {
                    fmt("%.0f of 8 ridden through, %.0f detected", ridden, det) +
                        (must_ride ? " (want all ridden)" : must_detect ? " (want all detected)" : "") + bad);
         }
-        report("relock_time", rl_hi > 0,
-               fmt("relock from the return %.1f to %.1f ns (%.0f", rl_lo, rl_hi, rl_lo * 1000 / T_DLL) +
-                   fmt(" to %.0f clk_dll cycles), out_en by %.1f ns", rl_hi * 1000 / T_DLL, re_hi));
+        // Every detected outage relocks within the bound of the logic's counts (above RL_BACK_DLL), and lock
+        // rises 32 to 33 clk_dll cycles after back: release, resume, start wait and one whole lock window.
+        report("relock_time", n_relock > 0 && n_rl_bad == 0 && t0_hi > 0 && t0_hi <= bound,
+               fmt("%.0f relocks, %.0f over the bound;", n_relock, n_rl_bad) +
+                   fmt(" relock %.1f ns at most after the later of the return and lost (bound %.1f ns: 24 clk_dll"
+                       " cycles for 3 heartbeat changes, 3 clk_reg cycles, 33 clk_dll cycles to lock);", t0_hi, bound) +
+                   fmt(" lock %.1f to %.1f clk_dll cycles after back (want 32 to 33);", ab_lo, ab_hi) +
+                   fmt(" from the return %.1f to %.1f ns, out_en by %.1f ns", rl_lo, rl_hi, re_hi));
     }
 
     // A stop during the slew: the codes and X hold, the slew resumes from the held code after the return, and
@@ -752,27 +1009,48 @@ int main(int argc, char** argv) {
         b.start_from(4, 2);
         b.wait_for([&] { return b.mode() == M_SLEW; }, 20);
         b.run_cycles(6);
-        const int c0 = b.m().coarse, f0 = b.m().fine;
         const int64_t t_stop = b.now();
+        const Cycle at_stop = b.log.back();
         b.stop_dll();
         b.run_until(t_stop + 150000);
         b.start_dll();
         const size_t i_ret = b.log.size();
         const int n = b.wait_for([&] { return b.m().lock != 0; }, 300);
-        bool held = true;
+        // The hold is seen at the 2nd edge after the return. The 1st and 2nd edges are slew steps on decisions
+        // sampled before the stop (up: the threshold is above), one encoder step each; from the 3rd edge the
+        // codes of the 2nd hold through the hold and its release edge.
+        bool held = b.log.size() > i_ret + 2 && !b.log[i_ret].hold && b.log[i_ret + 1].hold;
+        const bool steps = held && legal_step(at_stop, b.log[i_ret]) && legal_step(b.log[i_ret], b.log[i_ret + 1]) &&
+                           b.log[i_ret].vtrue >= at_stop.vtrue && b.log[i_ret + 1].vtrue >= b.log[i_ret].vtrue;
         size_t i_rel = b.log.size();
-        for (size_t i = i_ret; i < b.log.size(); ++i) {
+        for (size_t i = i_ret + 2; held && i < b.log.size(); ++i) {
+            held &= b.log[i].coarse == b.log[i_ret + 1].coarse && b.log[i].fine == b.log[i_ret + 1].fine &&
+                    b.log[i].x == b.log[i_ret + 1].x;
             if (!b.log[i].hold) { i_rel = i; break; }
-            held &= b.log[i].coarse == c0 && b.log[i].fine == f0;
         }
         int mres = -1;
         for (size_t i = i_rel + 1; i < b.log.size(); ++i)
             if (b.log[i].mode != M_WAIT) { mres = b.log[i].mode; break; }
         const bool lost = b.when('w', 1, t_stop) >= 0;
-        report("stop_in_slew", lost && held && mres == M_SLEW && n > 0,
-               fmt("lost %.0f, codes held %.0f, slew resumed %.0f", lost, held, mres == M_SLEW) +
+        report("stop_in_slew", lost && held && steps && mres == M_SLEW && n > 0,
+               fmt("lost %.0f, held from the 2nd edge after the return %.0f, two legal slew steps before it %.0f",
+                   lost, held, steps) + fmt(", slew resumed %.0f", mres == M_SLEW) +
                    fmt(", lock %.0f cycles after the return", n));
     }
+
+    // Lost at 16 phases of a running clk_dll cycle (and once with the coinciding edge catching it), locked with a
+    // shift running and slewing through a carry: the freeze and the lock clear pass the two-flop synchroniser, so
+    // the codes stay legal, X agrees with them and the shift's bookkeeping is whole.
+    for (int slew = 0; slew <= 1; ++slew)
+        for (int p = 0; p <= 16; ++p) {
+            const bool caught = p == 16;
+            const int ph = caught ? 0 : int(std::lround(p * T_DLL / 16));
+            const FreezeRun r = freeze_run(p, ph, caught, slew != 0);
+            char nm[48];
+            std::snprintf(nm, sizeof nm, caught ? "freeze_%s_phase00_caught" : "freeze_%s_phase%02d",
+                          slew ? "slew" : "locked", p);
+            report(nm, r.ok, r.why);
+        }
 
     // A shift written during a relock waits for the lock.
     {
@@ -817,6 +1095,88 @@ int main(int argc, char** argv) {
                    !oe_before && b.m().out_en));
     }
 
+    // The threshold T between band k and the handover band (band k+1 fine 0; band 7 fine C when k = 7), at every
+    // band: band k is the first early band and the handover code lies above T, so it reads late (D in (T, 3T/2))
+    // and the filter slews down to T, never under T/2. T is put 0.4 LSB under the handover code ("hi") and 0.4
+    // LSB over band k fine 0 ("lo", a slew of most of a band). The same at ss and 3.6 GHz, where the line gives
+    // D(1,0) = 279.5 ps against T = 277.8 ps: 1.7 ps, 0.43 LSB of 3.96 ps (the model's ss fit), above T.
+    struct Thr { std::string name; int k; double L; double ghz; };
+    std::vector<Thr> thr;
+    for (int k = 0; k < 8; ++k) {
+        const double hand = k == 7 ? Bench::vtrue(7, C_UNIT) : Bench::vtrue(k + 1, 0);
+        thr.push_back({"cold_thr_band" + std::to_string(k) + "_hi", k, hand - 0.4, 3.2});
+        thr.push_back({"cold_thr_band" + std::to_string(k) + "_lo", k, Bench::vtrue(k, 0) + 0.4, 3.2});
+    }
+    thr.push_back({"cold_above_T_ss3.6GHz", 0, Bench::vtrue(1, 0) - 1.7 / 3.961, 3.6});
+    for (const Thr& c : thr) {
+        Bench b(10000, 3370, tdll_of(c.ghz));
+        const int k = c.k;
+        b.half_point = k == 0 ? -1.0 : 0.5 * (Bench::vtrue(k - 1, 0) + Bench::vtrue(k, 0));
+        b.lock_point = c.L;
+        const int wc = k == 7 ? 7 : k + 1, wf = k == 7 ? C_UNIT : 0;
+        const long s = cold_start(b);
+        const int n = s < 0 ? -1 : b.wait_for([&] { return b.m().lock != 0; }, 400);
+        const long lock_at = long(b.log.size()) - 1;
+        long ih = -1;
+        for (long i = std::max(s, 1L); i <= lock_at; ++i)
+            if (b.log[i - 1].mode == M_SEQ && b.log[i].mode != M_SEQ) { ih = i; break; }
+        // after the handover: no restart, every code above T/2, out_en only after lock
+        bool no_restart = ih > 0, above_half = ih > 0, oe_before = false;
+        for (long i = std::max(ih, 1L); ih > 0 && i <= lock_at; ++i) {
+            no_restart &= b.log[i].mode != M_SEQ;
+            above_half &= b.log[i].vtrue > b.half_point;
+            oe_before |= b.log[i].out_en != 0 && i < lock_at;
+        }
+        const bool hand_ok = ih > 0 && b.log[ih].coarse == wc && b.log[ih].fine == wf && first_early_band(b) == k &&
+                             !b.early_of(wc, wf);
+        b.run_cycles(40);
+        double sum = 0;
+        for (long i = lock_at + 8; i < lock_at + 32 && i < long(b.log.size()); ++i) sum += b.log[i].vtrue;
+        const double err = sum / 24 - b.lock_point;
+        // A threshold on a code's own delay (band_lo at k = 3: T = D(2,13)) puts the dither's mean exactly LSB/2
+        // under T; the sum of 24 delays (band errors plus whole LSBs) carries rounding of about 1e-14 LSB.
+        const bool ok = n > 0 && hand_ok && no_restart && above_half && !oe_before && std::fabs(err) <= 0.5 + 1e-9 &&
+                        b.m().out_en;
+        report(c.name, ok,
+               fmt("T %.2f LSB, first early band %.0f, handover at (%.0f,", c.L, first_early_band(b),
+                   ih > 0 ? b.log[ih].coarse : -1) +
+                   fmt("%.0f) reading late %.0f, no restart %.0f,", ih > 0 ? b.log[ih].fine : -1,
+                       ih > 0 && !b.early_of(wc, wf), no_restart) +
+                   fmt(" above T/2 %.0f, lock %.0f cycles after the start, mean %.3f LSB from T", above_half,
+                       n < 0 ? -1 : double(lock_at - s), err) +
+                   fmt(", out_en after lock %.0f", !oe_before && b.m().out_en));
+    }
+
+    // A sampler stuck early: every band reads early, the handover at band 1 climbs to (7,15), and 16 early
+    // decisions there restart the sequencer, again and again. STATUS.sat_fail flags it (range_fail does not:
+    // band 0 read early), lock and out_en never rise, and a start with a working sampler clears the flag.
+    {
+        Bench b;
+        b.lock_point = 40.3;
+        b.verdict_hook = [](int, int, bool) { return true; };
+        const long s = cold_start(b);
+        b.run_cycles(400);
+        int restarts = 0;
+        bool never = true;
+        for (size_t i = size_t(std::max(s, 1L)) + 1; i < b.log.size(); ++i) {
+            restarts += b.log[i - 1].mode != M_SEQ && b.log[i].mode == M_SEQ;
+            never &= b.log[i].lock == 0 && b.log[i].out_en == 0;
+        }
+        const int st = b.read(A_STATUS);
+        const bool sf = (st >> 14) & 1, rf = (st >> 7) & 1;
+        b.write(A_CTRL, RX_EN);
+        b.run_cycles(10);
+        b.verdict_hook = nullptr;
+        cold_start(b);
+        b.run_cycles(20);
+        const bool cleared = !((b.read(A_STATUS) >> 14) & 1);
+        const int n = b.wait_for([&] { return b.m().lock != 0; }, 400);
+        report("seq_stuck_early", s >= 0 && sf && !rf && restarts >= 2 && never && cleared && n > 0,
+               fmt("sat_fail %.0f, range_fail %.0f (want 0), sequencer restarts in 400 cycles %.0f", sf, rf, restarts) +
+                   fmt(", no lock or out_en %.0f, cleared by the next start %.0f, which locks %.0f", never, cleared,
+                       n > 0));
+    }
+
     // The 3-of-4 vote: band 3 reads early on 3 of every 4 verdicts (then it is the first early band: handover at
     // band 4), or on 2 of every 4 (then band 4 is: handover at band 5). Bands below 3 read late, above it early.
     for (int ones = 3; ones >= 2; --ones) {
@@ -852,17 +1212,20 @@ int main(int argc, char** argv) {
         b.start_dll();
         const size_t i_ret = b.log.size();
         const int n = b.wait_for([&] { return b.m().lock != 0; }, 800);
-        // the edge after the hold's release resumes: its cycle shows the sequencer at band 0, (0,0)
+        // the hold is seen at the 2nd edge after the return; the edge after its release resumes: its cycle shows
+        // the sequencer at band 0, (0,0)
         bool restarted = false;
-        for (size_t i = i_ret; i + 1 < b.log.size(); ++i)
+        const bool froze = b.log.size() > i_ret + 1 && !b.log[i_ret].hold && b.log[i_ret + 1].hold;
+        for (size_t i = i_ret + 1; froze && i + 1 < b.log.size(); ++i)
             if (!b.log[i].hold) {
                 const Cycle& y = b.log[i + 1];
                 restarted = y.mode == M_SEQ && y.band == 0 && y.coarse == 0 && y.fine == 0;
                 break;
             }
         const bool lost = b.when('w', 1, t_stop) >= 0;
-        report("seq_loss_band" + std::to_string(k), w > 0 && lost && restarted && n > 0,
-               fmt("stopped in band %.0f: lost %.0f, restarted from band 0 %.0f", k, lost, restarted) +
+        report("seq_loss_band" + std::to_string(k), w > 0 && lost && froze && restarted && n > 0,
+               fmt("stopped in band %.0f: lost %.0f, held from the 2nd edge after the return %.0f", k, lost, froze) +
+                   fmt(", restarted from band 0 %.0f", restarted) +
                    fmt(", locked %.0f cycles after the return", n));
     }
 

@@ -27,11 +27,11 @@ grep -E '^(FAIL|MISS|LISTED-PASS) ' "$SIGNOFF_DIR/tb.log" || true
 r2_cases=$(grep -cE '^(pass|FAIL) (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
 [ "$r2_cases" -gt 0 ] || die "the bench ran no lock64/hold1000 case"
 r2_fail=$(grep -cE '^FAIL (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
-# The watchdog's cases (R1, R4, R21) and the sequencer's (R8) counted apart, for the project's rows; the worst
-# detection latency after the last heartbeat toggle (R21), as printed.
+# The watchdog's cases (R1, R4, R21, and the freeze's synchroniser, R30) and the sequencer's (R8, R31) counted
+# apart, for the project's rows; the worst detection latency after the last heartbeat toggle (R21), as printed.
 count() { grep -cE "^$1 ($2)" "$SIGNOFF_DIR/tb.log" || true; }
-WD='heartbeat_|detect_|stop60_|outage_|relock_time|shift_during_relock|back_after_reset_|stop_in_slew'
-SQ='cold_band|seq_vote_|seq_loss_band|late_after_handover|range_fail|saturate_'
+WD='heartbeat_|detect_|stop60_|outage_|relock_time|shift_during_relock|back_after_reset_|stop_in_slew|freeze_'
+SQ='cold_band|cold_thr_|cold_above_T|seq_vote_|seq_loss_band|late_after_handover|range_fail|saturate_|seq_stuck_early'
 wd_cases=$(count '(pass|FAIL)' "$WD"); sq_cases=$(count '(pass|FAIL)' "$SQ")
 [ "$wd_cases" -gt 0 ] && [ "$sq_cases" -gt 0 ] || die "the bench ran no watchdog or no sequencer case"
 lat=$(sed -n 's/^wd_latency_ns = \([0-9.][0-9.]*\)$/\1/p' "$SIGNOFF_DIR/tb.log")
