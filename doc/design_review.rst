@@ -18,7 +18,8 @@ whose loop deck starts from zero state with a supply ramp; **L-3** the loop benc
 075c5f0 (2026-12-22; its verdict FAIL came from two project rows not yet listed, now on the pending list; every
 figure quoted from it stands for the tree as it is); **CI-4** the same on commit 1615599, with coarse devices at
 62.5 nm, which failed in the sampler bench and was taken back; **CI-9** the same on commit d9fd9df (2026-12-23), the
-whole run, every bench at tt, ss and ff. "Not run yet" means that no run of the test has been
+whole run, every bench at tt, ss and ff; **LG-1** the logic bench alone (``signoff sim signoff/hesper.toml logic``)
+on commit ef1a881 (2026-12-23, 20:23 UTC). "Not run yet" means that no run of the test has been
 made. The measurement programs behind the benches' figures have their own tests on synthetic waveforms with known
 answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or CI-2.
 
@@ -323,17 +324,35 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
    * - R30
      - The watchdog's freeze enters clk_dll unsynchronised.
      - high: an outage of 25-60 ns can hold a carry half-done or toggle step_req without the phase count.
-     - The freeze and the lock clear through a two-flop clk_dll synchroniser; only out_en keeps the asynchronous
-       path.
-     - Logic bench: lost at 16 phases of a running clk_dll cycle.
-     - Not yet: the logic is unchanged.
+     - The freeze (codes, X, mode, sequencer, pacer) and the clear of lock and its counters through a two-flop
+       clk_dll synchroniser; only out_en keeps the asynchronous clear (the gate retimes it). After a stop the
+       freeze is seen at the 2nd edge after the return and freezes the 3rd, the first edge whose decision was
+       sampled after the return (the early synchroniser has the same two flops); the 1st and 2nd are ordinary
+       loop steps on decisions sampled before the stop.
+     - Logic bench: lost at 16 phases of a running clk_dll cycle and once with the coinciding edge catching it,
+       locked with a shift of 7 running (``freeze_locked_*``) and slewing through the carry (4,15) to (5,3) at the
+       freeze's edge (``freeze_slew_*``): hold at the 2nd edge after lost, every update a legal encoder step,
+       codes and X still while frozen, the code within 1 LSB of X, 7 step_req toggles with the step count and
+       the phase, busy falling after the last step; the outage, stop-in-slew and sequencer-loss cases check the
+       freeze at the 2nd edge after the return. The flow's crossing report comes with the flow.
+     - Fixed in the logic; LG-1: the 34 freeze cases pass, watchdog 0 failures of 66 (row logic_watchdog met);
+       a planted split freeze in a scratch copy failed 31 of them. A cycle-based bench cannot show the old
+       fault itself. Not yet: the flow's crossings (flow not built); the transistor decks with the logic in
+       d_cosim (loop, events) not rerun on this logic.
    * - R31
      - Two logic-bench checks cannot fail, and sequencer cases are missing.
      - medium: relock_time passes on any relock; shift_while_busy_ignored compares an index always in range; no
        case puts the handover above T; a stuck sampler restarts the sequencer with no flag.
-     - Relock bounded by the logic's own counts; busy's fall against the last step; the missing cases and a flag.
-     - Logic bench.
-     - Not yet.
+     - Relock bounded by the logic's own counts (3 heartbeat changes within 24 clk_dll cycles and 3 clk_reg
+       cycles of the later of the return and lost, then 33 edges to lock: 172.5 ns at 3.2 GHz, lock 32 to 33
+       clk_dll cycles after back); busy's fall after the last step and within 8 clk_dll and 3 clk_reg cycles
+       of it; STATUS.sat_fail (bit 14, sticky) set by a saturation restart.
+     - Logic bench: relock_time, shift_while_busy_ignored; cold_thr_band0..7_hi/lo (T 0.4 LSB under the
+       handover code and 0.4 LSB over band k fine 0, band 7 included), cold_above_T_ss3.6GHz (T 1.7 ps under
+       D(1,0) at 3.6 GHz), seq_stuck_early (sat_fail set, no lock, cleared by the next start).
+     - Fixed; LG-1: 80 relocks within the bound (at most 168.8 ns, lock 32.1 to 32.9 cycles after back), busy
+       fell 22.5 ns after the last step, the 17 handover cases and seq_stuck_early pass (row logic_sequencer: 0
+       failures of 40); 237 cases, 0 failures, 5 listed misses.
    * - R32
      - 96 devices use gate lengths the kit cannot draw.
      - high: the line's, banks', keepers' and deskew loads' delays rest on the model extrapolated in length.

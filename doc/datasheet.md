@@ -52,7 +52,7 @@ while the reference is stopped, and a write waits (STATUS.wpend).
 | 0x4 | SHIFT | rw | [2:0] N: a write asks for N phase steps (0..7), paced over 8 clk_dll cycles; ignored while busy or during a self-test sweep; waits for lock |
 | 0x5 | DESKEW | rw | [4:0] target of the deskew code, walked 1 LSB a clk_dll cycle |
 | 0x6 | CUNIT | rw | [3:0] C, the coarse unit in fine LSBs (reset 12) |
-| 0x7 | STATUS | ro | [0] lock · [1] loss (sticky loss of lock) · [2] busy (shift) · [5:3] phase · [6] ref_lost (live) · [7] range_fail · [8] wpend · [9] out_en · [11:10] filter mode (0 stopped/start/sequencer, 1 slew, 2 settle, 3 fine) · [12] seq · [13] st_busy |
+| 0x7 | STATUS | ro | [0] lock · [1] loss (sticky loss of lock) · [2] busy (shift) · [5:3] phase · [6] ref_lost (live) · [7] range_fail · [8] wpend · [9] out_en · [11:10] filter mode (0 stopped/start/sequencer, 1 slew, 2 settle, 3 fine) · [12] seq · [13] st_busy · [14] sat_fail (sticky: the filter ran into a saturated end and restarted the sequencer, as a sampler stuck early does; cleared by the next start) |
 | 0x8 | STPASS | ro | [7:0] pass bit of each phase (reading within 46..54%) · [8] done · [9] busy |
 | 0x9 | FREQ | ro | [10:0] clk_dll edges in 256 clk_reg cycles (1024 at 3.2 GHz; 0 with the reference stopped) · [15] pass (892..1156) |
 | 0xA | STPH | rw | [2:0] the phase whose reading STREAD shows |
@@ -65,8 +65,10 @@ while the reference is stopped, and a write waits (STATUS.wpend).
   reset); writes made before that cross as soon as clk_dll runs.
 - **Cold start.** CTRL = 0x15 (RX_EN, COLD, RUN): the sequencer raises the coarse band from (0,0), one band every
   8 clk_dll cycles with a 3-of-4 vote of the sampler, and hands over one band above the first early band (band 7
-  fine C if that is band 7). If band 7 never reads early it sets range_fail and starts again; 16 one-sign
-  decisions at a saturated end of the filter restart it too.
+  fine C if that is band 7). The handover code can lie above T (at ss and 3.6 GHz D(1,0) = 279.5 ps against
+  T = 277.8 ps): it reads late and the filter slews down to T. If band 7 never reads early it sets range_fail and
+  starts again; 16 one-sign decisions at a saturated end of the filter restart it too and set sat_fail (a sampler
+  stuck early does this for ever: sat_fail is how it shows).
 - **Lock.** The bang-bang filter slews 1 LSB a cycle to its first reversal, settles at the midpoint, then moves a
   quarter LSB every 3 cycles with a first-order modulator dithering the fine LSB. Lock: X within ±1 LSB for 8
   updates (24 clk_dll cycles) with at least 3 sign changes; out_en follows, and the output gate applies it at a
@@ -83,7 +85,9 @@ while the reference is stopped, and a write waits (STATUS.wpend).
 - **Reference loss.** The watchdog (on clk_reg) watches a clk_dll counter bit that toggles every 8 cycles. Lost =
   4 clk_reg cycles with no change, flagged 60-70 ns after the stop. Then out_en falls (the gate stops the output
   after a whole pulse at its next falling edge), gate_clr follows 2 clk_reg cycles later and applies only while
-  the gate's input is low; lock and its counters clear; codes and X are held. Back = 3 heartbeat changes: the
+  the gate's input is low. Lock clears and codes and X are held from the freeze, which reaches clk_dll through two
+  flops: at the 3rd clk_dll edge after lost, or after the return if clk_dll was stopped (the two edges before it
+  are ordinary loop steps on decisions sampled before the stop). Back = 3 heartbeat changes: the
   interrupted mode resumes (the filter from its held X; the sequencer from band 0), lock requalifies, then out_en
   rises and the gate re-enables at a falling edge. A stop of 20 ns or less at 3.2 GHz is ridden through.
 - **A reference cut off in mid-high** passes one short pulse to clk_smp, about as wide as the time from the last
@@ -151,8 +155,10 @@ same DLL through a two-step shift, the reference's loss and its return.
 | self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.315 / 1 | 0.329 / 1 | 0.476 / 1 |
 | code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.4 / 147.6 | 306.2 / 146.4 | 306.8 / 151.5 |
 
-The logic bench (Verilator, one run): 185 cases, 0 failures, 5 listed misses (the locked mean within
-LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the heartbeat's last toggle.
+The logic bench (Verilator, run LG-1 on commit ef1a881): 237 cases, 0 failures, 5 listed misses (the locked mean
+within LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the heartbeat's last toggle; a
+relock after a loss takes at most 168.8 ns from the later of the return and lost (the logic's counts bound it at
+172.5 ns at 3.2 GHz).
 
 ## Known limits
 

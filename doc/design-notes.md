@@ -70,6 +70,53 @@ each block came from this cost.
 - **Verilator applies no asynchronous reset at time zero.** A bench that holds rst_n low from the start with no
   clock edge never runs the reset branch, so the flops start at 0 and the watchdog reads "back", not "lost".
   Fix: the reset case gives rst_n a falling edge; the bench class clocks both domains during reset.
+- **The watchdog's freeze entered clk_dll unsynchronised** (design review R30). Lost, a clk_reg flop, cleared the
+  clk_dll hold flops and lock at once; after a stop of 25-60 ns clk_dll runs again when lost rises, so the clear
+  could land beside an edge and leave one update half-frozen (a carry with its fine bits moved and its coarse
+  bits not, step_req toggled without the step count, a shift taken from the pending flag but never made busy).
+  Fix: the freeze (codes, X, mode, sequencer, pacer) and the clear of lock and its counters pass two clk_dll
+  flops (wdq); only out_en keeps the asynchronous clear, since the output gate retimes it on its own input's
+  falling edge, and its release still passes two flops. When lost rises during a stop, the freeze can land only
+  once clk_dll runs again: hold is seen at the 2nd edge after the return and freezes the update of the 3rd. That
+  is in time, because the early synchroniser has the same two flops: the 3rd edge is the first whose decision
+  was sampled after the return, and it is frozen; the 1st and 2nd edges use decisions sampled before the stop
+  (about codes launched before it), so they are the steps the running loop would have made had the stop come two
+  edges later, through the same synchronous logic as any update: the held codes are legal and X agrees with
+  them. Lock clears at the first frozen edge, and the pacer starts no shift while held. No freeze can act at the
+  1st edge after a return without an asynchronous path, which is the fault itself.
+- **The logic bench cannot show the old fault.** A cycle-based simulator evaluates an asynchronous clear between
+  edges, where every flop sees it alike. The freeze cases (`freeze_locked_*`, `freeze_slew_*`: lost at 16
+  phases of a running clk_dll cycle, once more with the coinciding edge catching it) check the synchronised
+  freeze instead: hold seen at the 2nd edge after lost, every update a legal encoder step, codes and X still
+  while frozen, the code within 1 LSB of X, 7 toggles of step_req with the step count and STATUS.phase 7 on,
+  busy falling after the last step, relock. A scratch copy of the RTL whose carry and step count saw the first
+  synchroniser flop while the rest saw the second (a planted split freeze, not committed) failed 31 of the 34.
+- **The first freeze cases all met the same edge.** In the bench every flop switches at the edge, so moving
+  lost within a clk_dll cycle does not change which edge the freeze lands on, and the locked dither at the carry
+  point stays in band 5 once it has carried (the encoder's hysteresis): no case froze a carry. Fix: each case
+  moves the stop by whole cycles and picks a different shift write among those that run at lost (0 to 7 steps
+  before the freeze), and a second family slews up from a start chosen so that the carry (4,15) -> (5,3) is the
+  update of the edge at which the freeze arrives.
+- **Two logic-bench checks could not fail** (R31). relock_time passed on any relock at all: it is now bounded
+  by the logic's counts, from the later of the return and lost: 3 heartbeat changes within 24 clk_dll cycles and
+  3 clk_reg cycles, then 33 edges (release 2, resume 1, start wait 3, a lock window of 9 fine updates of 3) =
+  172.5 ns at 3.2 GHz, and lock must rise 32 to 33 clk_dll cycles after back (80 relocks, at most 168.8 ns, 32.1
+  to 32.9 cycles; run LG-1: `signoff sim signoff/hesper.toml logic` on commit ef1a881, 2026-12-23 20:23 UTC: 237
+  cases, 0 failures, 5 listed misses, watchdog 66 cases and sequencer 40, both 0 failures, detection 69.6 ns). shift_while_busy_ignored compared an index that was always in range: it now asks
+  busy to fall after the last step and within 8 clk_dll plus 3 clk_reg cycles of it (22.5 ns, LG-1).
+- **A sampler stuck early restarted the sequencer for ever with no flag** (R31). Every band reads early, the
+  handover at band 1 climbs to (7,15), and 16 early decisions there restart the sequencer. Fix: a saturation
+  restart sets STATUS.sat_fail (bit 14, sticky, cleared by the next start like range_fail); case
+  seq_stuck_early checks it (3 restarts in 400 cycles, no lock, range_fail 0, cleared by a start that locks).
+- **The handover can land above T** (R31; ss at 3.6 GHz: D(1,0) = 279.5 ps against T = 277.8 ps). It reads late
+  (D in (T, 3T/2)) and the filter slews down, never under band k, which read early and so lies above T/2. Cases
+  cold_thr_band0..7_hi/lo put T 0.4 LSB under the handover code and 0.4 LSB over band k fine 0, and
+  cold_above_T_ss3.6GHz puts it 1.7 ps = 0.43 LSB (the model's ss LSB, 3.96 ps) under D(1,0) at 3.6 GHz.
+- **cold_thr_band3_lo failed its first run at -0.5000000000000071 LSB against 0.5.** T = D(3,0) + 0.4 = 36.8 LSB
+  is the delay of code (2,13) itself, so the dither's mean lies exactly LSB/2 under T (the LSB/2 limit above) and
+  the sum of 24 delays carried 7e-15 LSB of rounding. Fix: the comparison allows 1e-9 LSB of rounding.
+- **The lock64 lines printed a stray byte.** Their format had a %s with no string passed (undefined behaviour; a
+  build of the bench without the Makefile's optimisation flags crashed there). Fix: the %s is gone.
 
 ## Self-test controller and frequency counter (hesper_selftest, hesper_freq)
 
