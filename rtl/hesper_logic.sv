@@ -183,6 +183,7 @@ module hesper_logic (
     logic [1:0] cnt;                    // start/settle/update pacing, 0..d
     logic       dir_q, dir_v;           // previous slew decision, valid
     logic [6:0] v1, v2;                 // codes launched one and two edges before the current one
+    logic       lock_q;                 // locked (clk_dll flop; the pin is it masked by lost)
     logic [8:0] xref;                   // lock window
     logic [4:0] wn;
     logic [4:0] sc;                     // sign changes in the window
@@ -336,7 +337,7 @@ module hesper_logic (
             end
             ack_s <= {ack_s[0], ack_t};
             // Status crossing.
-            s_lock  <= {s_lock[0], lock};
+            s_lock  <= {s_lock[0], lock_q};
             s_loss  <= {s_loss[0], d_loss};
             s_oen   <= {s_oen[0], out_en};
             s_rfail <= {s_rfail[0], d_rfail};
@@ -370,7 +371,7 @@ module hesper_logic (
             A_DSK:    reg_rdata = {11'd0, r_dsk};
             A_CUNIT:  reg_rdata = {12'd0, r_cunit};
             A_STATUS: reg_rdata = {1'b0, s_sfail[1], st_busy, s_seq[1], s_mode1[1], s_mode0[1], s_oen[1], (pend | any_dirty),
-                                   s_rfail[1], wd_lost, ph_bin, r_busy, s_loss[1], s_lock[1]};
+                                   s_rfail[1], wd_lost, ph_bin, r_busy, s_loss[1], s_lock[1] && !wd_lost};
             A_STPASS: reg_rdata = {6'd0, st_busy, st_done, st_pass};
             A_FREQ:   reg_rdata = {f_pass, 4'd0, f_count};
             A_STPH:   reg_rdata = {13'd0, st_ph};
@@ -503,7 +504,7 @@ module hesper_logic (
     logic [8:0] xref_d;
     logic [4:0] wn_d, sc_d, run1_d;
     always_comb begin
-        lock_d = lock; oen_d = out_en; xref_d = xref; wn_d = wn; sc_d = sc; run1_d = run1; last_e_d = last_e;
+        lock_d = lock_q; oen_d = out_en; xref_d = xref; wn_d = wn; sc_d = sc; run1_d = run1; last_e_d = last_e;
         if (upd) begin
             last_e_d = e;
             run1_d   = run1n;
@@ -518,7 +519,7 @@ module hesper_logic (
             if (lost) begin lock_d = 1'b0; run1_d = '0; wn_d = '0; sc_d = '0; xref_d = xn; end
         end
         if (!frozen && moden == M_SETTLE && mode == M_SLEW) begin xref_d = xn; wn_d = '0; sc_d = '0; run1_d = '0; end
-        if (lock && d_run) oen_d = 1'b1;
+        if (lock_q && d_run) oen_d = 1'b1;
         if (ev_start || ev_stop || sat_rst) begin
             lock_d = 1'b0; oen_d = 1'b0; wn_d = '0; sc_d = '0; run1_d = '0;
         end
@@ -527,13 +528,20 @@ module hesper_logic (
     // its synchroniser, so at the edge the filter freezes).
     always_ff @(posedge clk_dll or negedge rstd_n) begin
         if (!rstd_n) begin
-            lock <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
+            lock_q <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
         end else if (hold) begin
-            lock <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
+            lock_q <= 1'b0; xref <= '0; wn <= '0; sc <= '0; run1 <= '0; last_e <= 1'b0;
         end else begin
-            lock <= lock_d; xref <= xref_d; wn <= wn_d; sc <= sc_d; run1 <= run1_d; last_e <= last_e_d;
+            lock_q <= lock_d; xref <= xref_d; wn <= wn_d; sc <= sc_d; run1 <= run1_d; last_e <= last_e_d;
         end
     end
+    // The lock pin: the clk_dll lock flop, masked by lost. clk_dll stops with the reference, so the flop itself
+    // clears only at the edge the filter freezes, after the return; the pin falls with lost (a clk_reg flop), as
+    // the chip needs to see a lost reference at once. Lost rises only while the flop is steady (no clk_dll edge
+    // near it in a stop, or the flop still 1 two edges before its clear) and falls only after the flop has cleared
+    // (lost outlasts three heartbeat changes, far more than two clk_dll edges), so the AND of the two never
+    // glitches. Inside the clk_dll domain only the flop is used.
+    assign lock = lock_q && !wd_lost;
     // out_en: cleared at once by lost (the gate retimes it), released on clk_dll through two flops; it rises
     // again only after lock has requalified.
     always_ff @(posedge clk_dll or negedge oen_rst_n)
@@ -569,7 +577,7 @@ module hesper_logic (
                 else if (coarse != 3'd0) begin coarse <= coarse - 3'd1; fine <= d_c; end
             end
             if (lost) begin                          // 16 one-sign updates: back to slew
-                if (lock) d_loss <= 1'b1;
+                if (lock_q) d_loss <= 1'b1;
                 mode <= M_SLEW; dir_v <= 1'b0;
             end
             // ---- sequencer: one band each 8 cycles, 4 to settle then a 3-of-4 vote of early
@@ -595,7 +603,7 @@ module hesper_logic (
                 end
             end
             if (sat_rst) begin                       // stuck at a saturated end: flag it, cold start again
-                if (lock) d_loss <= 1'b1;
+                if (lock_q) d_loss <= 1'b1;
                 d_sfail <= 1'b1;
                 mode <= M_SEQ; sq_band <= '0; sq_cyc <= '0; sq_vote <= '0; coarse <= '0; fine <= '0;
                 xq <= '0; acc <= '0; satc <= '0;
@@ -648,7 +656,7 @@ module hesper_logic (
                 end
                 sh_cnt <= sh_cnt + 3'd1;
                 if (sh_cnt == 3'd7) begin sh_busy <= 1'b0; done_t <= ~done_t; end
-            end else if (sh_pend && lock && !hold) begin   // a shift written while unlocked or held waits here
+            end else if (sh_pend && lock_q && !hold) begin   // a shift written while unlocked or held waits here
                 sh_pend <= 1'b0; sh_busy <= 1'b1; sh_cnt <= '0;
             end
             // ---- heartbeat (bit 3 toggles every 8 cycles) and readback snapshot
