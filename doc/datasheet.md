@@ -85,7 +85,8 @@ while the reference is stopped, and a write waits (STATUS.wpend).
 - **Reference loss.** The watchdog (on clk_reg) watches a clk_dll counter bit that toggles every 8 cycles. Lost =
   4 clk_reg cycles with no change, flagged 60-70 ns after the stop. Then out_en falls (the gate stops the output
   after a whole pulse at its next falling edge), gate_clr follows 2 clk_reg cycles later and applies only while
-  the gate's input is low. Lock clears and codes and X are held from the freeze, which reaches clk_dll through two
+  the gate's input is low; the lock pin falls with lost (STATUS.lock too). The lock flop clears and codes and X
+  are held from the freeze, which reaches clk_dll through two
   flops: at the 3rd clk_dll edge after lost, or after the return if clk_dll was stopped (the two edges before it
   are ordinary loop steps on decisions sampled before the stop). Back = 3 heartbeat changes: the
   interrupted mode resumes (the filter from its held X; the sequencer from band 0), lock requalifies, then out_en

@@ -84,6 +84,12 @@ each block came from this cost.
   edges later, through the same synchronous logic as any update: the held codes are legal and X agrees with
   them. Lock clears at the first frozen edge, and the pacer starts no shift while held. No freeze can act at the
   1st edge after a return without an asynchronous path, which is the fault itself.
+- **With the lock clear synchronised, lock stayed high through a stop.** clk_dll stops with the reference, so
+  the lock flop, cleared only at the edge the filter freezes, held 1 until after the return, and the events
+  bench's deck B1 (lock must fall within 80 ns of the stop) would have failed. Fix: the lock pin (and STATUS.lock)
+  is the flop masked by lost, a clk_reg flop: it falls with lost at once; the flop alone is used inside the
+  clk_dll domain. The AND cannot glitch: lost rises while the flop is steady and falls only after the flop has
+  cleared (lost outlasts three heartbeat changes, far more than the two clk_dll edges of the freeze).
 - **The logic bench cannot show the old fault.** A cycle-based simulator evaluates an asynchronous clear between
   edges, where every flop sees it alike. The freeze cases (`freeze_locked_*`, `freeze_slew_*`: lost at 16
   phases of a running clk_dll cycle, once more with the coinciding edge catching it) check the synchronised
