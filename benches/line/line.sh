@@ -19,11 +19,14 @@ LINE_HOLD=3              # periods a code is held: the longest line delay (< 2 T
 if [ "${HESPER_WIRES:-}" = doubled ]; then LINE_HOLD=4; fi
 LINE_TD_PS=100           # delay of ph0's first edge
 
-# line_deck NAME CODEFILE: writes $SIGNOFF_DIR/NAME.sp, which writes NAME.dat (v(ph0) .. v(ph8)).
+# line_deck NAME CODEFILE [STEP]: writes $SIGNOFF_DIR/NAME.sp, which writes NAME.dat (v(ph0) .. v(ph8)). STEP is
+# the transient's step, 1p unless given: the devices give the truncation control nothing, so the step stays at it.
+# The line bench and the lock band bench give 1.5p (every figure within 0.18 ps of the 1 ps run at tt -40 C and at
+# ff -40 C, design notes); sweep.sh, whose delays set other benches' preset codes, keeps 1p.
 line_deck() {
-    local name=$1 codes=$2 body="$SIGNOFF_DIR/$1.body"
+    local name=$1 codes=$2 step=${3:-1p} body="$SIGNOFF_DIR/$1.body"
     local n; n=$(grep -c . "$codes") || die "no codes in $codes"
-    awk -v T="$LINE_T_PS" -v H="$LINE_HOLD" -v TD="$LINE_TD_PS" -v name="$name" -v n="$n" '
+    awk -v T="$LINE_T_PS" -v H="$LINE_HOLD" -v TD="$LINE_TD_PS" -v name="$name" -v n="$n" -v step="$step" '
     { c[NR-1] = $1; f[NR-1] = $2
       if ($1 !~ /^[0-7]$/ || $2 !~ /^([0-9]|1[0-5])$/) { print "bad code line: " $0 > "/dev/stderr"; exit 1 } }
     END {
@@ -48,8 +51,8 @@ line_deck() {
         printf "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dline\n"
         for (j = 0; j <= 7; j++) printf "Xpl%d ph%d vdd 0 hesper_pleg\n", j, j
         printf "XS ph0 ph8 early vdd 0 hesper_sampler\nCwe early 0 {0.5f*cscale}\n"
-        printf ".tran 1p %gp uic\n", n * H * T + TD
-        printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+        printf ".tran %s %gp uic\n", step, n * H * T + TD
+        printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\nrusage totiter traniter tranpoints accept rejected trantime\n"
         printf "wrdata %s.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)\n", name
         printf "echo hesper_done\n.endc\n.end\n"
     }' "$codes" > "$body" || die "could not write the line deck"
