@@ -16,6 +16,12 @@
 #   rx_chatter_edges      ph0 edges in 100 ns, the seed of least offset, reference lost (both legs at the common
 #                         mode) and 10 mV p-p of 100 MHz on vdd
 # and beside them the seed of each extreme, means and sigmas; one line a seed on stderr and in seeds.txt.
+# Where the time goes (1148 to 1361 s a corner in run CI-10): Newton iterations at tt, base wires, before the
+# spacing deck had its receiver: the aperture sweeps 459000 (41 transients of 15 to 19 cycles at 2 ps: one a
+# seed, and a second for the 9 seeds whose flip lay outside the first window), the receiver decks 184000 (two DC
+# sweeps and a 2 ns transient a seed), the calibrations 102000, the spacing decks 71000, the chatter deck 21000
+# and the nominal line sweeps about 26000. The seeds' transients run at 2 ps already, a 1 Tohm node shunt moved an
+# aperture sweep's iterations by 1%, and no cycle of a sweep goes unread: the cost is the seeds times the sweeps.
 source benches/lib.sh          # takes the wire set, base or doubled, from the first argument
 hesper_init
 cd "$ROOT"
@@ -47,7 +53,7 @@ mm_deck() {
 
 # deck_end TRAN WRDATA: a deck's transient (KLU), its waveforms and the end marker
 deck_end() {
-    printf '.option klu\n.control\n%s\nset wr_singlescale\nset wr_vecnames\nwrdata %s\necho hesper_done\n.endc\n.end\n' "$1" "$2"
+    printf '.option klu\n.control\n%s\nrusage totiter traniter tranpoints accept rejected trantime\nset wr_singlescale\nset wr_vecnames\nwrdata %s\necho hesper_done\n.endc\n.end\n' "$1" "$2"
 }
 
 for s in $(seq 0 "$SEEDS"); do mkdir -p "$D/seed$s"; done
@@ -109,27 +115,40 @@ wrdata @DIR@/rx_dc_up.txt v(out)
 dc Vdm 0 0.2 0.0005
 wrdata @DIR@/rx_dc_down.txt v(out)
 tran 2p 2n
+rusage totiter traniter tranpoints accept rejected trantime
 wrdata @DIR@/rx_idle.txt v(out)
 echo hesper_done
 .endc
 .end
 BODY
 
-# ---- 3. Spacing deck: an ideal 20 ps reference into the input buffer (a hesper_dcell, as in the line bench),
-#         hesper_dline, the selector input on ph0..ph7 and the sampler on ph0/ph8 (benches/line/taps.inc), the
-#         code bits from hesper_cdrv (clock low: its latches transparent) onto code lines with hesper_top's wires.
+# ---- 3. Spacing deck: the reference (20 ps edges, 50 ohm and 2 fF a leg, as the aperture deck below) into
+#         hesper_rx, ck with its wire and hesper_div8's clock, the input buffer (a hesper_dcell), hesper_dline,
+#         the selector input on ph0..ph7 and the sampler on ph0/ph8 (benches/line/taps.inc), the code bits from
+#         hesper_cdrv (clock low: its latches transparent) onto code lines with hesper_top's wires. Every device of
+#         the receiver and the divider gets its draw too.
 #         Step 2 ps: against 1 ps the worst spacing error moved 0.02 ps (tt, nominal). ph0's second and third rises
 #         are measured (the first is 0.02 ps from settled).
 {
-    echo "* line at the lock code ($LC,$LF) with its code drivers and tap loads"
+    echo "* line at the lock code ($LC,$LF) with its code drivers and tap loads, clocked through the receiver"
     echo "Vdd vdd 0 {vdd}"
-    echo "Vref ref 0 pulse(0 {vdd} 150p 20p 20p $(awk -v T="$T_PS" 'BEGIN { print T / 2 - 20 }')p ${T_PS}p)"
+    hp=$(awk -v T="$T_PS" 'BEGIN { print T / 2 - 20 }')
+    echo "Vrp refp_s 0 pulse({vdd/2-0.25} {vdd/2+0.25} 150p 20p 20p ${hp}p ${T_PS}p)"
+    echo "Vrn refn_s 0 pulse({vdd/2+0.25} {vdd/2-0.25} 150p 20p 20p ${hp}p ${T_PS}p)"
+    echo "Rsp refp_s refp 50"
+    echo "Rsn refn_s refn 50"
+    echo "Cpp refp 0 2f"
+    echo "Cpn refn 0 2f"
+    echo "XRX refp refn vdd ck vdd 0 hesper_rx"
+    echo "Cwck ck 0 {wline*cscale}"
+    echo "XDIV ck vdd dll vdd 0 hesper_div8"
+    echo "Cwdl dll 0 {wire*cscale}"
     echo "Vclk clk 0 0"
     code_src "$LC" "$LF"
     echo "Xcdrv clk c0i c1i c2i f0i f1i f2i f3i 0 0 0 0 0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 ld0 ld1 ld2 ld3 ld4 vdd 0 hesper_cdrv"
     for n in lc0 lc1 lc2 lf0 lf1 lf2 lf3; do echo "Cw_$n $n 0 {9*wline*cscale}"; done
     for n in ld0 ld1 ld2 ld3 ld4; do echo "Cw_$n $n 0 {wire*cscale}"; done
-    echo "Xibuf ref ph0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd 0 hesper_dcell"
+    echo "Xibuf ck ph0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd 0 hesper_dcell"
     echo "Cw_ph0 ph0 0 {wline*cscale}"
     echo "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd 0 hesper_dline"
     for j in 0 1 2 3 4 5 6 7; do echo "Xpl$j ph$j vdd 0 hesper_pleg"; done
