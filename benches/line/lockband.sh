@@ -14,7 +14,7 @@ ndev=$(line_start)
 
 ends="$SIGNOFF_DIR/band_ends_codes.txt"
 for c in 0 1 2 3 4 5 6 7; do echo "$c 0"; echo "$c 15"; done > "$ends"
-line_deck band_ends "$ends" 1.5p
+line_deck band_ends "$ends" 1.25p
 line_measure band_ends "$ends" "$SIGNOFF_DIR/band_ends.txt"
 
 B=$(awk -v T="$LINE_T_PS" '!/^#/ && NF >= 3 {
@@ -37,6 +37,6 @@ codes="$SIGNOFF_DIR/lockband_codes.txt"
     for f in $(seq 0 15); do echo "$B $f"; done
     if [ "$B" -lt 7 ]; then echo "$((B + 1)) 0"; else echo "6 0"; echo "6 15"; fi
 } > "$codes"
-line_deck lockband "$codes" 1.5p
+line_deck lockband "$codes" 1.25p
 line_measure lockband "$codes" "$SIGNOFF_DIR/lockband_table.txt" --band "$B"
 echo "cell_devices = $ndev"

@@ -8,6 +8,6 @@ ndev=$(line_start)
 
 codes="$SIGNOFF_DIR/line_codes.txt"
 for c in 0 1 2 3 4 5 6 7; do for f in $(seq 0 15); do echo "$c $f"; done; done > "$codes"
-line_deck line_all "$codes" 1.5p
+line_deck line_all "$codes" 1.25p
 line_measure line_all "$codes" "$SIGNOFF_DIR/line_fit.txt" --figures
 echo "cell_devices = $ndev"
