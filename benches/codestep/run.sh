@@ -15,6 +15,11 @@
 # bit_skew_ps (largest spread of the driven bits' mid-swing crossings in one event), edge_<bit>_ps (20-80%,
 # slowest transition of each driven bit) and events (code changes checked). Exits non-zero when a code did
 # not reach the loads, moved before its release, or a measure found nothing.
+# Where the time goes: 87.4 ns of one transient, every clk_smp period of it read; the step is 1.5 ps (the devices
+# give the truncation control nothing, so the step stays at it): against 1 ps at tt, 62724 time points and 214212
+# Newton iterations instead of 91876 and 298003, every figure within 0.12 ps (min_period_ps 306.403 against
+# 306.41, the bits' 20-80% edges up to 0.11 ps slower). A 1 Tohm node shunt changed nothing (88524 iterations
+# against 88537 to 26 ns).
 source benches/lib.sh
 hesper_init
 make -s build/meas/codestep >&2
@@ -102,9 +107,10 @@ Cload clk_smp vss 15f
 * start point: the gate enabled (its latches are bistable), the deskew's long-channel loads at their levels
 .nodeset v(xgate.m1)={vdd} v(xgate.mb1)=0 v(xgate.s1)=0 v(xgate.e1)={vdd} v(xgate.m2)={vdd} v(xgate.mb2)=0
 + v(xgate.s2)=0 v(xgate.e2)={vdd} v(xdsk.a)={vdd} v(xdsk.b2)=0 v(xdsk.b3)=0 v(xdsk.b4)={vdd}
-.tran 1p $TSTOP
+.tran 1.5p $TSTOP
 .control
 run
+rusage totiter traniter tranpoints accept rejected trantime
 set wr_singlescale
 set wr_vecnames
 wrdata codestep.dat v(clk_smp) v(clkdll) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdrv.ckn)
