@@ -5,8 +5,10 @@
 # selector input and the sampler's clk. d side: a 20 ps ramp through 100 ohm -> a driver cell -> hesper_dline, every tap with its
 # selector input, ph8 into the sampler's d. The d ramp is moved against the reference to set the skew.
 # Three transients a code: a calibration with both launched together (chain offset and line delay), a coarse
-# sweep from -4 to +4 ps (0.5 ps steps, ascending) and a fine one over the coarse flip +-0.6 ps (0.1 ps steps,
-# descending: a memory of the last decision would show as a disagreement) with 4 resolve cycles at the flip +-1 ps.
+# sweep from -2 to +2 ps (0.5 ps steps, ascending; the flips lie within 0.15 ps of zero at every corner, and one
+# beyond 1 ps fails the row, so cycles further out read nothing) and a fine one over the coarse flip +-0.6 ps
+# (0.1 ps steps, descending: a memory of the last decision would show as a disagreement) with 4 resolve cycles at
+# the flip +-1 ps.
 # Each sweep starts with 5 settling cycles: the line's first edges come a few ps off its steady delay.
 # Skews are measured at the nets ph0 and ph8 (50% rises). Prints aperture_offset_ps (worst |flip| over the codes),
 # each code's signed flip (aperture_signed_ps: the lock code's), the lock code and
@@ -107,6 +109,7 @@ Cwe early 0 {0.5f*cscale}
 .option klu
 .control
 tran 1p $tstop uic
+rusage totiter traniter tranpoints accept rejected trantime
 let idd = -i(Vds)
 set wr_singlescale
 set wr_vecnames
@@ -144,7 +147,7 @@ for tag in short long lock; do
         long)  c=7; f=15; dsh=$D_long ;;
         lock)  c=$C_lock; f=$F_lock; dsh=$D_lock ;;
     esac
-    awk 'BEGIN { for (i = 0; i < 5; i++) print -5; for (i = 0; i <= 16; i++) printf "%.3f\n", -4 + 0.5*i }' > "$D/coarse_$tag.skw"
+    awk 'BEGIN { for (i = 0; i < 5; i++) print -3; for (i = 0; i <= 8; i++) printf "%.3f\n", -2 + 0.5*i }' > "$D/coarse_$tag.skw"
     smp_deck "coarse_$tag" "$c" "$f" "$dsh" "$D/coarse_$tag.skw"
     out=$("$TOOL" sweep "$D/coarse_$tag.txt" "$D/coarse_$tag.skw" "$T0" "$VDD" 0) || die "coarse sweep at ($c,$f) failed"
     read -r fc fcs _ _ <<< "$out"
