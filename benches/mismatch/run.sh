@@ -127,8 +127,9 @@ BODY
 #         the selector input on ph0..ph7 and the sampler on ph0/ph8 (benches/line/taps.inc), the code bits from
 #         hesper_cdrv (clock low: its latches transparent) onto code lines with hesper_top's wires. Every device of
 #         the receiver and the divider gets its draw too.
-#         Step 2 ps: against 1 ps the worst spacing error moved 0.02 ps (tt, nominal). ph0's second and third rises
-#         are measured (the first is 0.02 ps from settled).
+#         Step 2 ps: against 1 ps the worst spacing error moved 0.02 ps (tt, nominal, before the receiver was
+#         drawn). ph0's second and third rises are measured: with the receiver, the second's worst spacing error
+#         is within 0.001 ps of the fifth's (tt, nominal, a 2.5 ns copy of the deck).
 {
     echo "* line at the lock code ($LC,$LF) with its code drivers and tap loads, clocked through the receiver"
     echo "Vdd vdd 0 {vdd}"
