@@ -21,7 +21,7 @@ LINE_TD_PS=100           # delay of ph0's first edge
 
 # line_deck NAME CODEFILE [STEP]: writes $SIGNOFF_DIR/NAME.sp, which writes NAME.dat (v(ph0) .. v(ph8)). STEP is
 # the transient's step, 1p unless given: the devices give the truncation control nothing, so the step stays at it.
-# The line bench and the lock band bench give 1.25p (design notes, "The line benches' step": 1.5p moved the
+# The line bench and the lock band bench give 1.25p (design notes, "The short benches' cost": 1.5p moved the
 # coarse/fine ratio at ff -40 C by 0.006, across its limit); sweep.sh, whose delays set other benches' preset
 # codes, keeps 1p.
 line_deck() {
