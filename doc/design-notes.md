@@ -33,6 +33,69 @@ lock near 205 ns, then 8 + 48 clk_dll cycles of window), which at 2 ps is about 
 2.5 ps (about 40 minutes at tt) and the bench's time-out to 60 minutes. The first-cut instance budgets given to
 each block came from this cost.
 
+## The short benches' cost (line, codestep, sampler, mismatch)
+
+Run CI-10 took 88 minutes on 8 cores, CPU-bound. Base runs B0-tt: `signoff sim signoff/hesper.toml BENCH --corner
+tt` on commit 76e0874 with `rusage` added to every deck (nothing else changed), 2026-12-23 19:13-20:03, beside
+other runs at a load of about 10. Iterations are ngspice's Newton iterations summed over a bench's decks; the CPU
+seconds are each deck's "Transient analysis time", which follows the machine's load (the later runs shared it with
+more runs), so the iterations are the measure. The scratch runs used copies of the decks or of the benches in a
+separate folder.
+
+- **Line bench (run.sh, lockband.sh).** One 120 ns transient a temperature, 125300 points at 1 ps, 3.1-3.3
+  iterations a point; every code's first edge after its change is read, and a code cannot be held less than 3
+  periods at the longest codes. B0-tt: 418943 / 392881 iterations, 847 / 744 s (-40 / 125 C). A 1 Tohm node shunt
+  buys nothing here (8 codes at tt -40 C: 26141 against 26136 iterations, every delay the same): the running line
+  holds no node. The step, same 8 codes: the delays moved by up to 0.36 ps at 2 ps, 0.16 ps at 1.5 ps and 0.08 ps
+  at 1.25 ps, most at the shortest codes (the fastest edges).
+- **A 1.5 ps step passed line_ratio_high by itself.** Runs G-ff (the whole line bench at ff -40 C in a scratch
+  copy, 1 / 1.5 / 1.25 ps): coarse_ratio_max 13.0044 / 12.9983 / 13.0045, delay_min_ps 128.720 / 128.919 /
+  128.803, duty_shift_max_pct 1.3954 / 1.3937 / 1.3936, every other figure within 0.09 ps or 0.04 points; iterations
+  427014 / 309576 / 355964. Cause: the ratio's miss (0.004) is smaller than the step's own effect on it (0.006).
+  Fix: 1.25 ps, which leaves the ratio 0.0001 from the 1 ps run; the row stays a miss. sweep.sh keeps 1 ps: its
+  delays set the codes of the loop, events, duty, ripple and mismatch benches, and its output is unchanged.
+  Run L2-tt (commit b18787c, `signoff sim ... line --corner tt --at temp=T`, 20:29-21:01): every figure within
+  0.07 ps or 0.003 points of B0-tt (delay_min_ps 156.539 / 189.322 against 156.469 / 189.274, coarse_ratio_max
+  12.8301 / 12.8812 against 12.8293 / 12.8816, duty_shift_max_pct 0.9763 / 0.9315 against 0.9734 / 0.9322,
+  spacing_max_err_ps 0.169 / 0.421 against 0.173 / 0.417); 350027 / 329680 iterations over 101600 points (-16%),
+  1144 / 1064 s of transient beside more runs than B0-tt had (847 / 744 s). The lock band bench with doubled wires
+  (line_doubled, runs LD0-tt at 1 ps on commit 76e0874 and LD1-tt at 1.25 ps on commit ffa02e8, side by side,
+  21:04-21:17): band 3 and lock code (3,5) in both, every figure within 0.04 ps or 0.001 points
+  (coarse_ratio 12.7890 against 12.7883, duty_shift_max_pct 0.3620 against 0.3617), 116795 against 139930
+  iterations (-17%), 321 against 368 s.
+- **Codestep bench.** One 87.4 ns transient, every clk_smp period of it read. B0-tt: 298003 iterations over 91876
+  points, 1170 s. A 1 Tohm shunt: 88524 against 88537 iterations to 26 ns. At 1.5 ps (scratch copy of the B0-tt
+  deck, run C1): 214212 iterations over 62724 points (-28%), 627 s; min_period_ps 306.403 (306.41), max_period_ps
+  320.946 (320.956), min_pulse_ps 147.591 (147.605), bit_skew_ps 9.570 (9.597), the bits' 20-80% edges up to
+  0.112 ps slower (edge_c1_ps 6.815 against 6.703). codestep_period stays a miss, moved 0.007 ps away from its
+  limit. Run C1-ff (commit adc68bb, the deck at 1.5 ps, `signoff sim ... codestep --corner ff`,
+  20:48-21:08): min_period_ps 306.836 (306.8 in runs CI-9 and CI-10, where the row is nearest its limit),
+  min_pulse_ps 151.495, 223247 iterations over 62724 points; ff was not rerun at 1 ps, so its edges have no
+  1 ps figure to compare.
+- **Sampler bench.** Nine transients at 1 ps, 64925 points, 207118 iterations, 672 s (B0-tt). At 1.5 ps (run s1,
+  scratch) 157206 iterations, but resolve_ps moved 0.48 ps (57.213 to 56.732) and aperture_short_ps 0.07 ps: not
+  taken. The coarse sweeps ran from -4 to +4 ps while every flip lies within 0.15 ps of zero, and one beyond 1 ps
+  fails the row: now -2 to +2 ps with 5 settling cycles at -3 ps. The fine sweeps start from the coarse flip's
+  0.5 ps cell, which does not change, so they are the same transients. Run S1-tt (commit 73b0a09, 20:15-20:25):
+  180479 iterations over 56845 points (-13%), 545 s; every figure equal to the printed digit (aperture_offset_ps
+  0.0703, resolve_ps 57.213, power_uw 3.8246, line_lock_ps 314.0996).
+- **Mismatch bench.** B0-tt: 853201 iterations (the receiver's DC sweeps included), 1496 s of transients,
+  19:36-20:03; where they go: the aperture sweeps 459000 (41 transients: one a seed at 2 ps, a second for the 9
+  seeds whose flip lay outside the first window), the receiver decks 184000, the calibrations 102000, the spacing
+  decks 71000, the chatter deck 21000, the nominal line sweeps about 26000. The seeds' decks run at 2 ps already,
+  no sweep cycle goes unread, and a 1 Tohm shunt moved an aperture sweep by 1% (10466 against 10584 iterations,
+  seed 1): nothing cut; the bench's header says where its time goes.
+- **The mismatch bench's spacing deck drove the input buffer from an ideal pulse** (design review R38). Fix: the
+  reference's two legs (20 ps edges, 50 ohm and 2 fF each, as the bench's aperture deck has them) into hesper_rx,
+  ck with its wire and hesper_div8's clock, then the input buffer, every device of the receiver and the divider
+  with its own draw. The aperture deck had the receiver ahead of the input buffer already, so mismatch_aperture
+  does not move. Run M1-tt (commit af20b65, `signoff sim signoff/hesper.toml mismatch --corner tt`, 20:22-20:55,
+  the same 30 seeds): spacing_error_ps 3.7029 (3.6777, seed 17 in both), spacing_spread_ps 3.3511 (3.3323), each
+  seed's spacing error within 0.05 ps of its B0-tt value; aperture_3sigma_ps 1.7498, the receiver's offset margin
+  20.793 mV and every other figure as B0-tt to the printed digit; 858114 iterations (the spacing decks 75743
+  against 70830). The spacing moves by the receiver's edge at the input buffer's input (a real edge, and a seed's
+  draws in the receiver), which the first tap's spacing feels. ss and ff were not rerun.
+
 ## The logic
 
 - **The 42-bit d_cosim output vector could not work.** Both of ngspice's d_cosim shims (Verilator's and
