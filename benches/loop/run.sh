@@ -61,6 +61,10 @@ TMAX=${HESPER_LOOP_TSTOP:-420n}  # the deck stops itself at the window's end; HE
 # 4. Deck A.
 cat > "$SIGNOFF_DIR/deckA.body" <<DECK
 .option klu
+* A 1 Tohm shunt from every node to ground (at most 0.7 pA, against the nA that an off device leaks), as the events
+* decks: the nodes that nothing drives for a while (stacks between two off devices, held flop nodes) otherwise
+* leave Newton near-singular.
+.option rshunt=1e12
 .param T=$T
 * The supply ramps up in 200 ps and the run starts from zero state (uic): the operating point of the whole DLL
 * does not converge at ff (latches, MOS-capacitor loads), and the resets, held from t = 0, set every state.
