@@ -34,7 +34,15 @@
 # without it); the stop then costs about 600 iterations a ns against about 5000 before. Before both (run CI-9,
 # commit d9fd9df) B1 took 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at tt / ss / ff beside every other
 # bench. With both, run EV-tt (commit 6e8bf6e, tt, 14:28-15:01 on 23 December, load 2-9): B1 1115 s (380210
-# iterations, 102707 points), B2 372 ns in 1386 s (468200, 132647), figures within 0.02 ps of CI-9's.
+# iterations, 102707 points), B2 372 ns in 1386 s (468200, 132647), figures within 0.02 ps of CI-9's; run CI-10
+# (commit baa8ffc, every bench side by side) B1 2158 s, B2 2639 s at tt.
+# The step trial (design notes, the loop decks' step; the larger step only if every figure stays within 0.2 ps of
+# the 2.5 ps run's). Run EV-35-tt (STEP 3.5 ps, commit 3c655cf, tt, 19:22-20:16 on 23 December, beside two deck A
+# runs and other benches, load 9-13): B1 78707 points, 307907 iterations (-23 / -19 % against EV-tt), trantime
+# 2574 s; B2 103488 points, 382480 iterations (-22 / -18 %), 2939 s. min_pulse 154.013 ps (-0.09), min_period
+# 311.237 ps (-0.05), phase difference 0.210 ps (+0.01), the first shifted period 351.56 ps (-0.08) but the second
+# 352.40 ps (+0.31 against 352.094), every event time within 0.01 ns and every ok flag 1: not taken. At 3 ps (run
+# EV-30-tt, commit efe67a5, from 20:21) the run had not ended when this was written.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init

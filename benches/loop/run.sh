@@ -13,6 +13,18 @@
 # in the deck, 13.59 ps in the model at code (4,0); threshold -0.66 / +0.87 ps), 1.31 % and 19.5 % with the model's
 # line 0.3 LSB shorter and longer.
 #
+# The node shunt (`.option rshunt=1e12`, as the events decks). Run LC-sh-tt (`signoff sim signoff/hesper.toml loop
+# --corner tt`, commit c4d9b94, 2026-12-23 19:12-20:20, beside the step trial's runs and other benches, load 7-13):
+# 331.74 ns, 555551 iterations (18 fewer), 144832 accepted points, none rejected, trantime 3875 s (a loaded core:
+# 41 CPU-minutes by ps 3 minutes before its end); lock_error 0.657 ps, analog_power 229.41 uW, lock_time
+# 189.22 ns, step_diff 1.31 % (1.31 / 19.5 % with the line moved), every figure as the run above. Deck A never
+# stops its reference, so the shunt saves nothing here; it stays, the same deck options as the events decks.
+# The step trial (design notes, the loop decks' step): run LC-35-tt (STEP 3.5 ps with the shunt, commit 3c655cf,
+# 19:12-20:12 beside LC-sh-tt) took 439222 iterations (-21 %), 108738 points (-25 %), trantime 3416 s, but
+# lock_error 0.311 ps (signed -0.311: -0.35 ps against 2.5 ps) and analog_power 229.77 uW (+0.36 uW); step_diff
+# 1.329 %, lock_time 189.22 ns. Not taken. At 3 ps (run LC-30-tt, commit efe67a5, from 20:21) the run had not
+# ended when this was written.
+#
 # Cost. The step stays pinned at STEP (the BSIM-CMG devices give the truncation-error control nothing), so the deck
 # costs time points x Newton iterations. XSPICE lowers trtol from 7 to 1 in a deck with A devices; dll_tran sets
 # xtrtol = 7. Compared at tt on this commit's deck A (the run below, cut at 100 ns, scratch copies; 00:22-00:55 on
@@ -62,8 +74,8 @@ TMAX=${HESPER_LOOP_TSTOP:-420n}  # the deck stops itself at the window's end; HE
 cat > "$SIGNOFF_DIR/deckA.body" <<DECK
 .option klu
 * A 1 Tohm shunt from every node to ground (at most 0.7 pA, against the nA that an off device leaks), as the events
-* decks: the nodes that nothing drives for a while (stacks between two off devices, held flop nodes) otherwise
-* leave Newton near-singular.
+* decks, where it keeps Newton off the near-singular matrix of the nodes that nothing drives while the reference is
+* stopped; here the reference never stops, and it changes neither a figure nor the cost (header).
 .option rshunt=1e12
 .param T=$T
 * The supply ramps up in 200 ps and the run starts from zero state (uic): the operating point of the whole DLL

@@ -614,6 +614,25 @@ selection keeps more than 9 ps of margin there.
   48-cycle window (331.7 ns at tt against 272), took 2776 / 2663 / 3282 s: over 50 minutes at ff, and the bench
   that ends CI's critical path beside the events bench at ff, which starts 31 minutes in behind the line, loop and
   mismatch benches. Not tried yet: the node shunt in deck A, and the loops' step trial.
+- **The node shunt in deck A saves nothing; the loop decks' step stays 2.5 ps.** Deck A with `.option
+  rshunt=1e12` (run LC-sh-tt: `signoff sim signoff/hesper.toml loop --corner tt`, commit c4d9b94, 2026-12-23
+  19:12-20:20, beside the step trial's runs and other benches, load 7-13): 555551 iterations against 555569 without
+  it (commit 76663f7), 144832 points as before, trantime 3875 s on a loaded core; lock_error 0.657 ps, 229.41 uW,
+  lock at 189.22 ns, step_diff 1.31 %, every figure as without it. Cause: the shunt cures the stopped reference's
+  floating nodes, and deck A's reference never stops; the running deck's 28 % fewer iterations seen in B2's slice
+  do not appear here. It stays, the same deck options as the events decks. The step trial (a larger step only in a
+  deck where every figure stays within 0.2 ps, 0.2 uW or 0.2 points of its 2.5 ps run, the shunt on): at 3.5 ps
+  (commit 3c655cf, the same times) deck A (run LC-35-tt) took 439222 iterations and 108738 points (-21 / -25 %),
+  trantime 3416 s, but lock_error fell to 0.311 ps (-0.35 ps) and power rose to 229.77 uW (+0.36 uW), step_diff
+  1.329 % (+0.02 points); the events decks (run EV-35-tt, 19:22-20:16) took B1 307907 iterations over 78707 points
+  in 2574 s and B2 382480 over 103488 in 2939 s (-18 to -23 % against run EV-tt), min_pulse 154.013 ps (-0.09),
+  min_period 311.237 ps (-0.05), phase difference 0.210 ps, the first shifted period 351.56 ps (-0.08) but the
+  second 352.40 ps (+0.31 against 352.094), every event time within 0.01 ns and every ok flag 1. Cause: the pinned
+  step's delay error (2.2 % at 5 ps in the inverter-chain slice): at 3.5 ps deck A's line-end error at the preset
+  code read 12.74 ps against 12.40 (the comparison's start_tran) and the locked mean -0.31 ps against -0.66
+  (threshold_tran), the same 0.35 ps; the sampler's threshold in ps moves with the edges it compares, and the loop
+  follows it. Neither deck takes 3.5 ps. The 3 ps trial of both
+  decks (runs LC-30-tt and EV-30-tt, commit efe67a5, from 20:21) had not ended when this was written.
 - **B2's own stop is a whole outage.** B2's return moved from 99.56 to 169.56 ns (the same phase, 224 periods
   later), so B2 holds its stop about 111 ns before the return; the events measure refuses one under 100 ns, and
   B1's tail is no longer added to make the 100 ns.
