@@ -42,7 +42,8 @@
 # 2574 s; B2 103488 points, 382480 iterations (-22 / -18 %), 2939 s. min_pulse 154.013 ps (-0.09), min_period
 # 311.237 ps (-0.05), phase difference 0.210 ps (+0.01), the first shifted period 351.56 ps (-0.08) but the second
 # 352.40 ps (+0.31 against 352.094), every event time within 0.01 ns and every ok flag 1: not taken. At 3 ps (run
-# EV-30-tt, commit efe67a5, from 20:21) the run had not ended when this was written.
+# EV-30-tt, commit efe67a5, from 20:21) B1 took 337023 iterations over 88636 points (-11 / -14 %), 3247 s; B2 had
+# not ended when this was written, so no figure yet.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
