@@ -42,7 +42,7 @@
 # 2574 s; B2 103488 points, 382480 iterations (-22 / -18 %), 2939 s. min_pulse 154.013 ps (-0.09), min_period
 # 311.237 ps (-0.05), phase difference 0.210 ps (+0.01), the first shifted period 351.56 ps (-0.08) but the second
 # 352.40 ps (+0.31 against 352.094), every event time within 0.01 ns and every ok flag 1: not taken. At 3 ps (run
-# EV-30-tt, commit efe67a5, from 20:21) (20:21-21:29): B1 337023 iterations over 88636 points (-11 / -14 %), 3247 s;
+# EV-30-tt, commit efe67a5, 20:21-21:29): B1 337023 iterations over 88636 points (-11 / -14 %), 3247 s;
 # B2 418446 over 116800 (-11 / -12 %), 3805 s; min_pulse 154.05, min_period 311.22, phase difference 0.208, the
 # shifted periods 351.61 and 352.29 ps (+0.196), every event time within 0.01 ns, every ok flag 1; but the phase
 # before the loss 222.41 ps against 223.13 at 3.5 ps (0.72 ps for 0.5 ps of step, and no 2.5 ps figure of this
