@@ -22,8 +22,10 @@
 # The step trial (design notes, the loop decks' step): run LC-35-tt (STEP 3.5 ps with the shunt, commit 3c655cf,
 # 19:12-20:12 beside LC-sh-tt) took 439222 iterations (-21 %), 108738 points (-25 %), trantime 3416 s, but
 # lock_error 0.311 ps (signed -0.311: -0.35 ps against 2.5 ps) and analog_power 229.77 uW (+0.36 uW); step_diff
-# 1.329 %, lock_time 189.22 ns. Not taken. At 3 ps (run LC-30-tt, commit efe67a5, from 20:21) the run had not
-# ended when this was written.
+# 1.329 %, lock_time 189.22 ns. Not taken. Run LC-30-tt (STEP 3 ps, commit efe67a5, 20:21-21:33, load 10-12):
+# 483965 iterations (-13 %), 123753 points (-15 %), trantime 4067 s (49 CPU-minutes by ps); lock_error 0.503 ps
+# (-0.154), analog_power 229.58 uW (+0.17), step_diff 1.317 % (1.317 / 19.49 %), lock_time 189.23 ns: every
+# figure within the rule, so STEP is 3 ps (run at tt only).
 #
 # Cost. The step stays pinned at STEP (the BSIM-CMG devices give the truncation-error control nothing), so the deck
 # costs time points x Newton iterations. XSPICE lowers trtol from 7 to 1 in a deck with A devices; dll_tran sets
@@ -42,7 +44,7 @@ hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=2.5p                        # transient step: from the timed slice of the deck (design notes)
+STEP=3p                          # transient step: the step trial at tt (header, design notes)
 
 dll_transistors_only loop
 

@@ -632,11 +632,13 @@ selection keeps more than 9 ps of margin there.
   code read 12.74 ps against 12.40 (the comparison's start_tran) and the locked mean -0.31 ps against -0.66
   (threshold_tran), the same 0.35 ps; the sampler's threshold in ps moves with the edges it compares, and the loop
   follows it. Neither deck takes 3.5 ps. The 3 ps trial of both
-  decks (runs LC-30-tt and EV-30-tt, commit efe67a5, from 20:21) had not ended by the deadline for deck A; the events
+  decks (runs LC-30-tt and EV-30-tt, commit efe67a5, from 20:21) gave deck A (LC-30-tt, 20:21-21:33) 483965 iterations over 123753
+  points (-13 / -15 %), lock_error 0.503 ps (-0.154), 229.58 uW (+0.17), step_diff 1.317 %: within the rule, so
+  deck A runs at 3 ps (tried at tt only; ss and ff not run yet). The events
   decks (EV-30-tt, 20:21-21:29) took B1 337023 iterations over 88636 points and B2 418446 over 116800 (-11 to -14 %
   against EV-tt), every figure within 0.2 ps of EV-tt's (the second shifted period +0.196 ps) but the phase against
   the reference before the loss, 222.41 ps at 3 ps against 223.13 at 3.5, moves 0.72 ps for half a ps of step and
-  has no 2.5 ps figure of this deck to compare: not taken. Both decks stay at 2.5 ps.
+  has no 2.5 ps figure of this deck to compare: not taken; the events decks stay at 2.5 ps.
 - **B2's own stop is a whole outage.** B2's return moved from 99.56 to 169.56 ns (the same phase, 224 periods
   later), so B2 holds its stop about 111 ns before the return; the events measure refuses one under 100 ns, and
   B1's tail is no longer added to make the 100 ns.
