@@ -53,7 +53,7 @@ hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=2.5p                        # the step wherever edges can run, as the loop bench's deck A
+STEP=2.5p                        # the step wherever edges can run (3 ps moved a phase figure: header)
 HMAX=20p                         # the largest step, taken only where nothing switches (the reference stopped)
 TAIL=3n                          # edges in flight after the stop: the line, the divider, the output path
 ANSWER=2n                        # the circuit's answer to a logic output's change (bridge ramp, then the gates)

@@ -614,7 +614,7 @@ selection keeps more than 9 ps of margin there.
   48-cycle window (331.7 ns at tt against 272), took 2776 / 2663 / 3282 s: over 50 minutes at ff, and the bench
   that ends CI's critical path beside the events bench at ff, which starts 31 minutes in behind the line, loop and
   mismatch benches. Not tried yet: the node shunt in deck A, and the loops' step trial.
-- **The node shunt in deck A saves nothing; the loop decks' step stays 2.5 ps.** Deck A with `.option
+- **The node shunt in deck A saves nothing; deck A runs at 3 ps, the events decks stay at 2.5 ps.** Deck A with `.option
   rshunt=1e12` (run LC-sh-tt: `signoff sim signoff/hesper.toml loop --corner tt`, commit c4d9b94, 2026-12-23
   19:12-20:20, beside the step trial's runs and other benches, load 7-13): 555551 iterations against 555569 without
   it (commit 76663f7), 144832 points as before, trantime 3875 s on a loaded core; lock_error 0.657 ps, 229.41 uW,
