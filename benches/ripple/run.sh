@@ -61,6 +61,10 @@ FIRST=12                  # no window starts before this period (the divider lea
 
 # The decks must hold transistors only.
 dll_transistors_only ripple
+# The chatter deck's step bound (benches/events/stepbound.va), compiled into this run's folder.
+command -v openvaf > /dev/null || die "no openvaf to compile the step bound"
+openvaf "$ROOT/benches/events/stepbound.va" -o "$D/stepbound.osdi" > "$D/stepbound.log" 2>&1 \
+    || die "openvaf failed on benches/events/stepbound.va (see stepbound.log)"
 
 # 1. This run's own lock code (dll_line_fit): the line delay (ph0 to ph8, rising) nearest T.
 dll_line_fit "$T_PS" ripple
@@ -130,17 +134,22 @@ supply() {
         echo "Vrip vdd vdd0 sin(0 {$amp/2} 100meg)"
     fi
 }
-run_tail() {   # NAME TEND TMAX START VECTORS... (START: uic, from zero state, or op)
-    local name=$1 tend=$2 tmax=$3 start=$4; shift 4
+# run_tail NAME TEND STEP[:HMAX] START VECTORS... (START: uic, from zero state, or op). The largest step is STEP, or
+# HMAX for a deck that holds a step bound (benches/events/stepbound.va, compiled into the run folder), which keeps
+# STEP where it is high.
+run_tail() {
+    local name=$1 tend=$2 step=${3%%:*} hmax=${3##*:} start=$4 osdi=""; shift 4
     [ "$start" = uic ] || start=""
+    [ "$hmax" = "$step" ] || osdi="pre_osdi $D/stepbound.osdi"
     cat <<EOF
 .control
+$osdi
 set wr_singlescale
 set wr_vecnames
 save $*
-tran $tmax $tend 0 $tmax $start
+tran $step $tend 0 $hmax $start
 wrdata $D/$name.txt $*
-rusage time totiter
+rusage totiter traniter tranpoints accept rejected trantime
 echo hesper_done
 .endc
 .end
@@ -203,9 +212,13 @@ cat "$D/ripple_A.windows" "$D/ripple_B.windows" | awk '{ n[$3]++ } END { for (k 
 #    code. The reference runs CH_RUN periods; after its last falling crossing both legs settle to the common mode
 #    with the same 20 ps slope; the ripple stays on. Starts from the operating point (the legs' first levels, the
 #    supply at vdd), steps up to 2 ps as the running reference needs (the whole-DLL chatter deck stopped on
-#    "timestep too small" at refp with 5 or 10 ps).
+#    "timestep too small" at refp with 5 or 10 ps), and up to 20 ps from CH_TAIL after the loss (a step bound on a
+#    window node, benches/events/stepbound.va): nothing switches there unless the receiver chatters, and a chatter
+#    edge is a crossing the measure counts at any step (run RPC-tt: the same waveforms at ck and ph0 to 1 nV
+#    through the stop, 7651 time points against 51382).
 CH_RUN=8
 CH_WIN=100e-9
+CH_TAIL=3e-9                # the last cycle's edges in flight after the loss: the receiver, the input buffer
 REFS=$(awk -v T=$T_PS -v n=$CH_RUN -v v="$SIGNOFF_VDD" 'BEGIN {
     lo = v/2 - 0.25; hi = v/2 + 0.25; cm = v/2; T *= 1e-12; e = 20e-12
     p = sprintf("0 %.6g", lo); q = sprintf("0 %.6g", hi)
@@ -227,7 +240,11 @@ CH_END=$(awk -v t="$T_LOSS" -v w=$CH_WIN 'BEGIN { printf "%.6e", t + w + 0.2e-9 
     echo ".option klu"
     printf '%s\n' "$REFS"
     rx_chatter_circuit "$LC" "$LF"
-    run_tail ripple_chatter "$CH_END" 2p op "v(ck) v(ph0)"
+    awk -v t="$T_LOSS" -v w="$CH_TAIL" 'BEGIN { printf "Vfine fine 0 pwl(0 1 %.6e 1 %.6e 0)\n", t + w, t + w + 10e-12 }'
+    echo "Rfine fine 0 1meg"
+    echo "Nfine fine stepbound_m"
+    echo ".model stepbound_m stepbound hmax=2p"
+    run_tail ripple_chatter "$CH_END" 2p:20p op "v(ck) v(ph0)"
 } > "$D/ripple_chatter.body"
 hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" benches/line/taps.inc
 
@@ -236,8 +253,9 @@ hesper_deck "$D/ripple_chatter.sp" "$D/ripple_chatter.body" benches/line/taps.in
 run_deck() {
     local start; start=$(date +%s)
     hesper_run "$D/$1.sp"
-    echo "ripple: $1 ran in $(( $(date +%s) - start )) s, $(awk '/^Total analysis time/ { print $NF }' \
-        "$D/$1.log") s of analysis" >&2
+    echo "ripple: $1 ran in $(( $(date +%s) - start )) s, $(awk '/^Transient analysis time/ { a = $NF }
+        /^Total iterations/ { i = $NF } /^Transient timepoints/ { p = $NF }
+        END { print a " s of analysis, " i " iterations, " p " time points" }' "$D/$1.log")" >&2
     [ -s "$D/$1.txt" ] || die "no waveforms from $1"
 }
 ( run_deck ripple_A; run_deck ripple_chatter ) &
