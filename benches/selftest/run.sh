@@ -23,9 +23,10 @@
 #   come from plain dac_bridges (0 to vdd, 15 ps edges) behind XSPICE inverters, into bench inverters (a dac_bridge
 #   ramps only from out_low up to out_high: with out_low = vdd and out_high = 0 its output jumped). A step-control
 #   source (vstep, on a resistor of its own) has a corner every 5 ps over the 150 ps after each clk_reg rising
-#   edge: every controller output changes, every bridge ramps and the comparator decides in that window, and its
-#   breakpoints keep the step there at 5 ps or less. Without it, 20, 10 and 5 ps largest steps stopped with
-#   "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt).
+#   edge at which a controller output that reaches the blocks changes (130 of deck a's 307 edges; the settling
+#   wait and the step request change none): the output changes, its bridge ramps and the comparator decides in
+#   that window, and the breakpoints keep the step there at 5 ps or less. Without it, 20, 10 and 5 ps largest
+#   steps stopped with "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt).
 #   Why Gear: with trap, both decks stopped at ff (-40 C) at 35.02 ns, "timestep too small, cause unrecorded", in
 #   the first ramp of st_en, where the ladder's footer (8 fins) and header (11 fins) switch on: their drains are
 #   nodes of a fraction of a fF behind less than a kOhm, time constants well under the 1-2 ps steps there, and
@@ -144,7 +145,7 @@ Acmp [z] [dcmp] adc
 .control
 stop when v(endv) > 0.3
 tran 1n 8u 0 1n
-eprvcd dph2 dph1 dph0 drun dstep > $D/sched_$name.vcd
+eprvcd dph2 dph1 dph0 drun dstep dst_en dst_swap dst_clk dl4 dl3 dl2 dl1 dl0 > $D/sched_$name.vcd
 echo hesper_done
 .endc
 .end
@@ -178,13 +179,31 @@ main_body() {
             }
             printf "+ )\n"
         }' "$D/sched_$name.txt" > "$D/clksmp_$name.inc" || die "cannot write clk_smp's source for deck $name"
-    # the step-control source: a corner every 5 ps over the 150 ps after each clk_reg rising edge (5 + 10k ns)
-    awk -v tend="$tend" 'BEGIN {
-        printf "vstep stepctl 0 pwl(\n+ 0 0\n"
-        for (e = 5e-9; e < tend; e += 10e-9)
-            for (j = 0; j <= 30; j++) printf "+ %.6e %s\n", e + j * 5e-12, (j % 2 ? "1m" : "0")
-        printf "+ )\n"
-    }' > "$D/stepctl_$name.inc"
+    # the step-control source: a corner every 5 ps over the 150 ps after each clk_reg rising edge (5 + 10k ns) at
+    # which a controller output that reaches the blocks changes, from the digital run: st_en, st_swap, st_clk and
+    # the ladder bits. The ladder's later bits follow the comparator, so each st_clk rise also marks the edge
+    # before it and the edge two after it (the ladder moves only there); every edge from run's fall on is marked
+    # (st_en falls, the end's bridge ramps). No other edge changes anything analog (the settling wait, the step).
+    awk -v tend="$tend" '
+        $1 == "$timescale" && !($2 == "1" && $3 == "ps") { print "timescale is not 1 ps" > "/dev/stderr"; bad = 1 }
+        $1 == "$var" { name[$4] = $5; next }
+        /^#[0-9]/ { t = substr($1, 2) + 0; next }
+        /^[01xz]/ && t > 0 {
+            n = name[substr($1, 2)]; v = substr($1, 1, 1); k = int((t - 5000) / 10000)
+            if (n == "drun" && v == "0") for (j = 0; j <= 4; j++) mark[k + j] = 1
+            else if (n ~ /^d(st_en|st_swap|st_clk|l[0-4])$/) {
+                mark[k] = 1
+                if (n == "dst_clk" && v == "1") mark[k - 1] = mark[k + 2] = 1
+            }
+        }
+        END {
+            for (k in mark) any = 1
+            if (bad || !any) exit 1
+            printf "vstep stepctl 0 pwl(\n+ 0 0\n"
+            for (k = 0; 5e-9 + k * 10e-9 < tend; k++) if (k in mark)
+                for (j = 0; j <= 30; j++) printf "+ %.6e %s\n", 5e-9 + k * 10e-9 + j * 5e-12, (j % 2 ? "1m" : "0")
+            printf "+ )\n"
+        }' "$D/sched_$name.vcd" > "$D/stepctl_$name.inc" || die "cannot write the step control of deck $name"
     cat <<DECK
 .include $D/digital_$name.inc
 vdd vdd 0 {vdd}
@@ -227,7 +246,7 @@ stop when v(endv) > 0.3
 tran 2p $tend 0 $STEP
 wrdata $D/main_$name.dat v(smp) v(avg)
 eprvcd dstep dst_clk dst_swap dst_en dl4 dl3 dl2 dl1 dl0 dcmp dph2 dph1 dph0 dstph2 dstph1 dstph0 dr5 dr4 dr3 dr2 dr1 dr0 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 drun dbusy ddone > $D/main_$name.vcd
-rusage totiter
+rusage totiter traniter tranpoints accept rejected trantime
 echo hesper_done
 .endc
 .end
@@ -253,7 +272,9 @@ for p in "${PIDS[@]}"; do wait "$p" || ok=0; done
 [ $ok = 1 ] || die "a deck of the self-test bench failed (see main_a.log, main_b.log)"
 for deck in $DECKS; do
     name=${deck%%:*}
-    echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s" >&2
+    echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s, $(awk '/^Total iterations/ \
+        { i = $NF } /^Transient timepoints/ { p = $NF } END { print i " iterations, " p " time points" }' \
+        "$D/main_$name.log")" >&2
 done
 
 "$TOOL" measure "$VDD" "${ARGS[@]}"
