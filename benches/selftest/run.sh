@@ -11,12 +11,14 @@
 #   deck a starts at phase 0 and reads phases 1 to 4 (its end phase is 5); deck b has the stand-in's phase preset
 #   to 4 while reset is held (the flops' set inputs) and reads phases 5 to 7 (end phase 8). Each deck's controller
 #   starts from reset and a go, as on the chip; pass_bits and stread are indexed by the stand-in's phase.
-#   clk_smp (3.2 GHz) comes from an inverter pair of hesper_obuf's last-stage size into 15 fF, driven by a source
-#   whose width at mid-swing is the duty times the period, 15 ps edges. Its duty changes at the first period
-#   after each phase change. One source serves every phase (one set of breakpoints a period), so it is written
-#   from the phase changes of a first, digital-only run of the same controller and stand-in (the controller's
-#   timing does not depend on the comparator); the measure checks that the full run changed phase at the same
-#   times.
+#   clk_smp (3.2 GHz) comes from hesper_obuf into the converter's 15 fF, as on the chip: the buffer's input from an
+#   inverter pair (the second about the size of the deskew line's output stage, as the output buffer's bench has
+#   it), driven by a source whose width at mid-swing is the duty times the period, 15 ps edges. The buffer moves
+#   the duty by its own error (a few tenths of a %), so every duty used in a figure is the one measured at clk_smp,
+#   after hesper_obuf (the rcavg input). The source's duty changes at the first period after each phase change.
+#   One source serves every phase (one set of breakpoints a period), so it is written from the phase changes of a
+#   first, digital-only run of the same controller and stand-in (the controller's timing does not depend on the
+#   comparator); the measure checks that the full run changed phase at the same times.
 #   rcavg starts at 50% of vdd (.ic); every phase read settles through the controller's own wait (32 clk_reg
 #   cycles), and the measure prints rcavg's output before the first and after the last compare of each phase.
 #   The transient (largest step 10 ps, second-order Gear, from an operating point, xtrtol = 7): the control lines
@@ -45,7 +47,8 @@
 #   duties by at most 0.063%. The 10 ps step costs about the same time as 20 ps (deck a 1022 s against 1001 s):
 #   the source's corners and the bridges' ramps set the time points. Gear against trap at 10 ps (tt, run ST2-tt
 #   against CI-9): every phase read the same code; the measured duties moved by 0.05% of vdd or less.
-# Prints duty_read_error_pct (worst |reading - duty measured at the rcavg input| over the phases of 46 to 54%)
+# Prints duty_read_error_pct (worst |reading - duty measured at clk_smp| over the phases of 46 to 54%; clk_smp is
+# hesper_obuf's output and the rcavg input)
 # and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,
 # read for the reading error only); each reading on stderr (meas/selftest.cpp).
 source benches/lib.sh
@@ -68,6 +71,13 @@ fi
 for c in hesper_rcavg hesper_ladder hesper_stcmp; do
     grep -qiE "^\.subckt $c " "$SIGNOFF_NETLIST" || die "$c is not in the cell netlist"
 done
+# hesper_obuf drives clk_smp: from the cells when they list it, else from the project's own cell file.
+OBUF=()
+grep -qi '^\.subckt hesper_obuf ' "$SIGNOFF_NETLIST" || {
+    OBUF=(spice/hesper_obuf.sp)
+    grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "${OBUF[0]}" && die "${OBUF[0]} has a behavioural element"
+    echo "selftest: hesper_obuf is not among the bench's cells; the decks include ${OBUF[0]}" >&2
+}
 
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 STEP=10p                         # largest transient step (the step check is in the header)
@@ -209,11 +219,14 @@ main_body() {
 vdd vdd 0 {vdd}
 vdg vdg 0 {vdd}
 vdb vdb 0 {vdd}
-* clk_smp: the source, then an inverter pair of hesper_obuf's last-stage size (32 p and 22 n fins) into 15 fF
+* clk_smp: the source, an inverter pair as the deskew line's output stage (the output buffer's bench's), then
+* hesper_obuf into the converter's 15 fF, as hesper_top has it
 .include $D/clksmp_$name.inc
-xda s m vdb 0 bench_inv n=8 p=12
-xdb m smp vdb 0 bench_inv n=22 p=32
-csmp smp 0 15f
+xda s sb vdb 0 bench_inv n=2 p=3
+xdb sb pd vdb 0 bench_inv n=3 p=4
+cwpd pd 0 {wire*cscale}
+xobuf pd smp vdd 0 hesper_obuf
+csmp smp 0 15f                         $ the converter's sampling switch
 * the blocks as the chip connects them: clk_smp's average on the comparator's inp, the ladder's tap on its inn
 xavg smp avg vdd 0 hesper_rcavg
 xlad en t0 t1 t2 t3 t4 tap vdd 0 hesper_ladder
@@ -263,7 +276,7 @@ PIDS=() ARGS=()
 for deck in $DECKS; do
     IFS=: read -r name start end phases <<< "$deck"
     main_body "$name" > "$D/main_${name}_body.sp"
-    hesper_deck "$D/main_$name.sp" "$D/main_${name}_body.sp" benches/bench_inv.inc
+    hesper_deck "$D/main_$name.sp" "$D/main_${name}_body.sp" benches/bench_inv.inc "${OBUF[@]}"
     run_deck "$name" & PIDS+=($!)
     ARGS+=("$phases" "$D/main_$name.vcd" "$D/sched_$name.vcd" "$D/main_$name.dat")
 done
