@@ -9,6 +9,10 @@
 # boundary over the run, the steps and the deskew change included) and each block's share of the duty error (the
 # largest change of duty across it; the deskew line's also at hesper_obuf's second stage, where its own bench takes
 # it); the duty at every boundary per case goes to duty_table.txt and stderr.
+# Where the time goes (run BC0-duty-tt, tt, beside other runs at load about 11): the line fit (two sweeps) about 2
+# minutes, then the deck, 38.75 ns of hesper_top at 2.5 ps, 300 s (16964 time points, 3.85 Newton iterations a
+# point). Every case's periods are read: a 6-period case left ck's three measured periods past the case's end,
+# and a 1 Tohm node shunt (rshunt) changed nothing (3.85 iterations a point), since every node switches here.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
@@ -104,7 +108,7 @@ set wr_vecnames
 save v(xdll.ck) v(xdll.ph0) v(xdll.ph1) v(xdll.ph2) v(xdll.ph3) v(xdll.ph4) v(xdll.ph5) v(xdll.ph6) v(xdll.ph7) v(xdll.pa) v(xdll.pg) v(xdll.pd) v(xdll.xobuf.x2) v(clk_smp)
 tran $STEP $TEND 0 $STEP uic
 wrdata $SIGNOFF_DIR/duty.txt v(xdll.ck) v(xdll.ph0) v(xdll.ph1) v(xdll.ph2) v(xdll.ph3) v(xdll.ph4) v(xdll.ph5) v(xdll.ph6) v(xdll.ph7) v(xdll.pa) v(xdll.pg) v(xdll.pd) v(xdll.xobuf.x2) v(clk_smp)
-rusage totiter
+rusage totiter traniter tranpoints accept rejected trantime
 echo hesper_done
 .endc
 .end
@@ -113,7 +117,9 @@ hesper_deck "$SIGNOFF_DIR/duty.sp" "$SIGNOFF_DIR/duty.body" benches/bench_ref.in
     spice/hesper_top.sp
 START=$(date +%s)
 hesper_run "$SIGNOFF_DIR/duty.sp"
-echo "duty: deck of $TEND s at step $STEP ran in $(( $(date +%s) - START )) s" >&2
+echo "duty: deck of $TEND s at step $STEP ran in $(( $(date +%s) - START )) s, $(awk '/^Total iterations/ \
+    { i = $NF } /^Transient timepoints/ { p = $NF } END { print i " iterations, " p " time points" }' \
+    "$SIGNOFF_DIR/duty.log")" >&2
 [ -s "$SIGNOFF_DIR/duty.txt" ] || die "no waveforms from the duty deck"
 
 # 3. Figures. The wrdata header names the columns; the measure reads them by these names.
