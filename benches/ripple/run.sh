@@ -23,7 +23,11 @@
 #   ss      106 s      268 + 41 s                                  287 s                    415 s
 #   ff      119 s      293 + 42 s                                  330 s                    454 s
 # The rest (the bench less its longer lane) is almost all the line fit (dll_line_fit, 32 codes in two sweeps),
-# which runs before either lane can start.
+# which runs before either lane can start. Decks A and B are hesper_top at a pinned 2.5 ps with every node
+# switching: 3.8 Newton iterations a point (run BC1-ripple-tt at load about 11: A 95835 iterations over 24963
+# points in 579 s, B 105679 over 27675 in 639 s); a 1 Tohm node shunt left B's first 10 ns at the same count.
+# The chatter deck's stop runs at up to 20 ps (16936 iterations over 7654 points, 7 s, against 104562 over
+# 51382 points, 93 s, at a pinned 2 ps in run BC0-ripple-tt).
 # The logic is not in the decks: its outputs are ideal sources on the logic's own supply (no ripple on it), the
 # codes held (through hesper_cdrv, on the rippled supply as in the chip), step_req toggled to step the selector.
 # Argument: the wire set, base or doubled, which benches/lib.sh takes (and passes on to the line sweep).
