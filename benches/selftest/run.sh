@@ -47,6 +47,12 @@
 #   duties by at most 0.063%. The 10 ps step costs about the same time as 20 ps (deck a 1022 s against 1001 s):
 #   the source's corners and the bridges' ramps set the time points. Gear against trap at 10 ps (tt, run ST2-tt
 #   against CI-9): every phase read the same code; the measured duties moved by 0.05% of vdd or less.
+#   Where the time goes (over 10 minutes a corner): clk_smp's 3.2 GHz, about 55 time points a period in deck a's
+#   first 800 ns (run STS-tt, tt): some 20 at the 10 ps largest step between edges and about 13 at each edge (the
+#   source's corners restart the step at 1 ps, and the truncation control holds it small through the output's
+#   transition), at 2.8 Newton iterations a point, 3.3 with hesper_obuf. A 20 ps largest step saves 22% of the
+#   iterations but moves rcavg's average by 0.06% of vdd against the same measured duty; KLU and a node shunt
+#   save nothing here (design notes, self-test).
 # Prints duty_read_error_pct (worst |reading - duty measured at clk_smp| over the phases of 46 to 54%; clk_smp is
 # hesper_obuf's output and the rcavg input)
 # and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,
