@@ -267,6 +267,15 @@ each block came from this cost.
   49.00-49.98% (ff), shortest pulse at any block boundary 150.6 ps. The shares: phase selector and gate 1.10% at ss
   against 0.8%, the line 0.57% at ff against 0.5%, the deskew line after two stages 0.55% at ff against 0.4%, the
   receiver's input buffer (clock to ph0) 1.60% at ff with no budget line.
+- **The duty bench's cost** (run CI-10: about 600 s a corner beside every other bench). Run BC0-duty-tt (the bench
+  of commit 76e0874 with the deck's whole rusage line, `signoff sim ... duty --corner tt`, 2026-12-23 19:14-19:22,
+  load about 11): the line fit about 2 minutes, the deck 300 s, 65265 Newton iterations over 16964 time points (3.85
+  a point); duty 49.415-49.759%, shortest pulse 153.265 ps. Tried on a scratch copy (BC1-duty-tt): 6 periods a case
+  and a 1 Tohm node shunt (rshunt) gave 57413 iterations over 14930 points, still 3.85 a point (the shunt buys
+  nothing where every node switches), and the measure refused the run: ck's three measured periods, from its first
+  rise 2.75 periods into a case, ran past a 6-period case's end. Nothing is cut: every case's periods are read and
+  the step is the one the duties were checked at. The header says where the time goes; the deck's counts are in its
+  log.
 - **Deskew code retimed into the block's quiet window (scratch, not adopted).** Each bit got a master-slave latch
   clocked by NOR(in, out), the slave driving the p-load line and an inverter after it the n-load line (92 devices
   against 26), to cure deskew_duty and codestep_period. With 1-fin latches the codes did not land at ff 125 C (the
@@ -388,6 +397,19 @@ selection keeps more than 9 ps of margin there.
   ripple-free B) and 432 + 141 + 53 s (rippled B, ripple-free A, chatter). The line fit, a third of the wall time here, is the shared one of the whole-DLL benches
   (dll_line_fit) and is not cut. Under CI's load (every bench side by side) the decks ran 1.3 to 1.6 times slower
   in R2 than alone; the bench is expected near 10 minutes a corner there, not yet run in CI.
+- **The chatter deck's stop at a pinned 2 ps** (run CI-10: the bench 846 / 719 / 798 s a corner). Run BC0-ripple-tt
+  (the bench of commit 76e0874 with every deck's whole rusage line, tt, 19:14-19:27, load about 11): deck A 459 s
+  (95835 iterations, 24963 points), B 573 s (105679, 27675), chatter 93 s (104562 iterations over 51382 points, 102
+  ns at 2 ps, 100 ns of it with the reference stopped). Copies of that chatter deck (run RPC-tt, 19:45-19:50): a 1
+  Tohm node shunt alone gave 104647 iterations over the same points; a step bound (benches/events/stepbound.va)
+  holding 2 ps to 3 ns after the loss and up to 20 ps after it gave 16939 iterations over 7651 points in 12 s, ck
+  and ph0 the same to 1 nV at every point. A copy of deck B cut at 10 ns took 16660 iterations without the shunt and
+  16655 with it (4395 points): where the reference runs the shunt buys nothing. Fix: the chatter deck's step bound.
+  Run BC1-ripple-tt (commit 7fe2318, tt, 20:02-20:15, load about 11): chatter 7 s (16936 iterations, 7654
+  points); A 579 s and B 639 s with BC0's counts (the wall times follow the machine's load); every figure as BC0's
+  to the printed digit: jitter_pp 4.8185 ps (ph7, falling; ph0 2.7787 to ph6 4.5794 ps), rising 4.0672 ps, DC
+  sensitivity 0.49672 ps/mV, path 476.4 ps, chatter edges 0. Decks A and B hold the bench's time (3.8 iterations a
+  point at 2.5 ps, every node switching), over 10 minutes a corner under CI's load: the header says so.
 
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
@@ -459,6 +481,41 @@ selection keeps more than 9 ps of margin there.
   reading it (exit 127 at its last line); the measure run by hand on its outputs gave 0.329%. After the stop,
   the full decks' logs say "Too many iterations without convergence" where the digital-only decks say "pause
   requested"; both end at the stop, and the measure checks the schedule to its end.
+
+- **The self-test bench's cost** (run CI-10: decks 1394 / 1254 / 1426 s a corner, two side by side). Where the time
+  goes, from deck a cut at 800 ns (go, phase 1's step, settling and ten compares; scratch copies of its tt deck at
+  commit 76e0874, run STS-tt, 2026-12-23 19:27-20:10, one ngspice each beside other runs at load 10-11): 142184
+  time points (about 55 a clk_smp period) and 400674 Newton iterations (2.8 a point) in 429 s. A period takes some
+  20 points at the 10 ps largest step between edges and about 13 at each edge (the source's corners restart the
+  step at 1 ps; the truncation control holds it small through the output's transition); the step-control windows
+  add about 3. Tried on that slice:
+  - the step-control corners only at the clk_reg edges where a controller output that reaches the blocks changes
+    (130 of deck a's 307; the settling wait and the step request change none): 136818 points and 389248 iterations
+    (3.8% and 2.9% fewer), the same ten decisions, rcavg before the first compare 46.1950% of vdd against
+    46.1914%, the duty at clk_smp 46.1973% against 46.1958%. Taken.
+  - a 1 Tohm node shunt on top: 389353 iterations (no node floats here); KLU: 389020 iterations, 438 s against
+    430 s. Not taken.
+  - a 20 ps (40 ps) largest step: 311146 (295287) iterations, 22% (26%) fewer, the same decisions, but rcavg before
+    the first compare 46.254% against a duty of 46.194%: an integration error of 0.06% of vdd in the average the
+    self-test reads, against 0.004% at 10 ps. Not taken.
+  - clk_smp through hesper_obuf (next item): 138743 points and 452845 iterations (3.26 a point) in 549 s, 16% more
+    iterations and 27% more time than the windows alone: eight more devices in every iteration and four more
+    stages in each edge.
+  Run ST3-tt (the windows alone, commit 3683db1, `signoff sim ... selftest --corner tt`, 20:19-20:49, load about
+  10): signoff stopped the bench at its 30-minute time-out with deck a still running (deck a was then rerun by hand
+  from the same deck). Deck b had ended: 1531 s, 1112125 iterations, 389387 points; phase 5 (54%) 54.2024% read
+  54.5161% (0.3137%, the reading of run ST2-tt: 54.20% read 54.52%), phase 6 (45%) 45.1967% read 45.4839%,
+  phase 7 (55%) 55.2030% read 55.1613%. The bench's time-out is now 45 minutes: beside every other bench the
+  decks took 23-24 minutes in CI-10, and hesper_obuf adds about a quarter.
+- **clk_smp from the output buffer (design review R38).** The self-test deck drove rcavg from a source into two
+  inverters of hesper_obuf's last-stage size; now the source drives an inverter pair as the deskew line's output
+  stage (the output buffer's bench's), then hesper_obuf into the converter's 15 fF, as hesper_top has it. The
+  reference of the self-test rows is the duty measured at clk_smp after hesper_obuf (the rcavg input), whole periods
+  from 100 ns before a phase's first compare to its last. On deck a's first 800 ns (STS-tt) the buffer shortens
+  the high phase: 46.0614% at clk_smp for a source that gave 46.1973% through the pair, and rcavg before the first
+  compare reads 46.1144%, 0.053% above the duty where the pair left it 0.002% below: the buffer's edges are not
+  alike (its duty error, obuf bench), and the average of unequal edges differs from the mid-swing duty (the
+  rcavg item above). Phase 1 made the same ten decisions.
 
 ## The closed loop in transistors (deck A)
 
