@@ -515,7 +515,14 @@ selection keeps more than 9 ps of margin there.
   the high phase: 46.0614% at clk_smp for a source that gave 46.1973% through the pair, and rcavg before the first
   compare reads 46.1144%, 0.053% above the duty where the pair left it 0.002% below: the buffer's edges are not
   alike (its duty error, obuf bench), and the average of unequal edges differs from the mid-swing duty (the
-  rcavg item above). Phase 1 made the same ten decisions.
+  rcavg item above). Phase 1 made the same ten decisions. Run ST4-tt (commit d024c6b, `signoff sim ... selftest
+  --corner tt` on a scratch copy with the bench's time-out at 60 minutes, from 20:53, load about 10): deck b ended
+  in 2063 s (1309595 iterations, 404461 points; ST3-tt's 1531 s, 1112125, 389387): phase 5 (54%) 54.0077% at
+  clk_smp read 53.8710% (0.1368%, a pass: 54% is the band's end), phase 6 (45%) 45.0246% read 44.8387%, phase 7
+  (55%) 55.0260% read 55.1613%, both fails. The buffer took about 0.2% off every duty, so phase 5 read one
+  ladder step lower and its error, the worst in CI-10 (0.315% at tt), fell to 0.137%. Deck a (phases 1 to 4) had
+  not ended at the time of writing, so duty_read_error_pct and band_ok at tt are not given here; ss and ff were
+  not run (the ss run was stopped by the 30-minute time-out with the tt runs).
 
 ## The closed loop in transistors (deck A)
 
