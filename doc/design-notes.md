@@ -521,8 +521,11 @@ selection keeps more than 9 ps of margin there.
   clk_smp read 53.8710% (0.1368%, a pass: 54% is the band's end), phase 6 (45%) 45.0246% read 44.8387%, phase 7
   (55%) 55.0260% read 55.1613%, both fails. The buffer took about 0.2% off every duty, so phase 5 read one
   ladder step lower and its error, the worst in CI-10 (0.315% at tt), fell to 0.137%. Deck a (phases 1 to 4) had
-  not ended at the time of writing, so duty_read_error_pct and band_ok at tt are not given here; ss and ff were
-  not run (the ss run was stopped by the 30-minute time-out with the tt runs).
+  ended in 2398 s (1725265 iterations, 530973 points): 46.0624% read 46.1290%, 47.9742 read 48.0645, 50.0413 read
+  50.0000, 53.0662 read 53.2258: duty_read_error_pct 0.1596% (phase 4; CI-10 0.315%), band_ok 1. ss and ff were
+  not run (the ss run was stopped by the 30-minute time-out with the tt runs). Deck a of ST3-tt, rerun by hand:
+  2145 s, 1476981 iterations, 519044 points; with its deck b, duty_read_error_pct 0.3137% (CI-10 0.315%),
+  band_ok 1, every phase read as in ST2-tt.
 
 ## The closed loop in transistors (deck A)
 
