@@ -11,21 +11,24 @@
 #   deck a starts at phase 0 and reads phases 1 to 4 (its end phase is 5); deck b has the stand-in's phase preset
 #   to 4 while reset is held (the flops' set inputs) and reads phases 5 to 7 (end phase 8). Each deck's controller
 #   starts from reset and a go, as on the chip; pass_bits and stread are indexed by the stand-in's phase.
-#   clk_smp (3.2 GHz) comes from an inverter pair of hesper_obuf's last-stage size into 15 fF, driven by a source
-#   whose width at mid-swing is the duty times the period, 15 ps edges. Its duty changes at the first period
-#   after each phase change. One source serves every phase (one set of breakpoints a period), so it is written
-#   from the phase changes of a first, digital-only run of the same controller and stand-in (the controller's
-#   timing does not depend on the comparator); the measure checks that the full run changed phase at the same
-#   times.
+#   clk_smp (3.2 GHz) comes from hesper_obuf into the converter's 15 fF, as on the chip: the buffer's input from an
+#   inverter pair (the second about the size of the deskew line's output stage, as the output buffer's bench has
+#   it), driven by a source whose width at mid-swing is the duty times the period, 15 ps edges. The buffer moves
+#   the duty by its own error (a few tenths of a %), so every duty used in a figure is the one measured at clk_smp,
+#   after hesper_obuf (the rcavg input). The source's duty changes at the first period after each phase change.
+#   One source serves every phase (one set of breakpoints a period), so it is written from the phase changes of a
+#   first, digital-only run of the same controller and stand-in (the controller's timing does not depend on the
+#   comparator); the measure checks that the full run changed phase at the same times.
 #   rcavg starts at 50% of vdd (.ic); every phase read settles through the controller's own wait (32 clk_reg
 #   cycles), and the measure prints rcavg's output before the first and after the last compare of each phase.
 #   The transient (largest step 10 ps, second-order Gear, from an operating point, xtrtol = 7): the control lines
 #   come from plain dac_bridges (0 to vdd, 15 ps edges) behind XSPICE inverters, into bench inverters (a dac_bridge
 #   ramps only from out_low up to out_high: with out_low = vdd and out_high = 0 its output jumped). A step-control
 #   source (vstep, on a resistor of its own) has a corner every 5 ps over the 150 ps after each clk_reg rising
-#   edge: every controller output changes, every bridge ramps and the comparator decides in that window, and its
-#   breakpoints keep the step there at 5 ps or less. Without it, 20, 10 and 5 ps largest steps stopped with
-#   "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt).
+#   edge at which a controller output that reaches the blocks changes (130 of deck a's 307 edges; the settling
+#   wait and the step request change none): the output changes, its bridge ramps and the comparator decides in
+#   that window, and the breakpoints keep the step there at 5 ps or less. Without it, 20, 10 and 5 ps largest
+#   steps stopped with "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt).
 #   Why Gear: with trap, both decks stopped at ff (-40 C) at 35.02 ns, "timestep too small, cause unrecorded", in
 #   the first ramp of st_en, where the ladder's footer (8 fins) and header (11 fins) switch on: their drains are
 #   nodes of a fraction of a fF behind less than a kOhm, time constants well under the 1-2 ps steps there, and
@@ -44,7 +47,14 @@
 #   duties by at most 0.063%. The 10 ps step costs about the same time as 20 ps (deck a 1022 s against 1001 s):
 #   the source's corners and the bridges' ramps set the time points. Gear against trap at 10 ps (tt, run ST2-tt
 #   against CI-9): every phase read the same code; the measured duties moved by 0.05% of vdd or less.
-# Prints duty_read_error_pct (worst |reading - duty measured at the rcavg input| over the phases of 46 to 54%)
+#   Where the time goes (over 10 minutes a corner): clk_smp's 3.2 GHz, about 55 time points a period in deck a's
+#   first 800 ns (run STS-tt, tt): some 20 at the 10 ps largest step between edges and about 13 at each edge (the
+#   source's corners restart the step at 1 ps, and the truncation control holds it small through the output's
+#   transition), at 2.8 Newton iterations a point, 3.3 with hesper_obuf. A 20 ps largest step saves 22% of the
+#   iterations but moves rcavg's average by 0.06% of vdd against the same measured duty; KLU and a node shunt
+#   save nothing here (design notes, self-test).
+# Prints duty_read_error_pct (worst |reading - duty measured at clk_smp| over the phases of 46 to 54%; clk_smp is
+# hesper_obuf's output and the rcavg input)
 # and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,
 # read for the reading error only); each reading on stderr (meas/selftest.cpp).
 source benches/lib.sh
@@ -67,6 +77,13 @@ fi
 for c in hesper_rcavg hesper_ladder hesper_stcmp; do
     grep -qiE "^\.subckt $c " "$SIGNOFF_NETLIST" || die "$c is not in the cell netlist"
 done
+# hesper_obuf drives clk_smp: from the cells when they list it, else from the project's own cell file.
+OBUF=()
+grep -qi '^\.subckt hesper_obuf ' "$SIGNOFF_NETLIST" || {
+    OBUF=(spice/hesper_obuf.sp)
+    grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "${OBUF[0]}" && die "${OBUF[0]} has a behavioural element"
+    echo "selftest: hesper_obuf is not among the bench's cells; the decks include ${OBUF[0]}" >&2
+}
 
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 STEP=10p                         # largest transient step (the step check is in the header)
@@ -144,7 +161,7 @@ Acmp [z] [dcmp] adc
 .control
 stop when v(endv) > 0.3
 tran 1n 8u 0 1n
-eprvcd dph2 dph1 dph0 drun dstep > $D/sched_$name.vcd
+eprvcd dph2 dph1 dph0 drun dstep dst_en dst_swap dst_clk dl4 dl3 dl2 dl1 dl0 > $D/sched_$name.vcd
 echo hesper_done
 .endc
 .end
@@ -178,23 +195,44 @@ main_body() {
             }
             printf "+ )\n"
         }' "$D/sched_$name.txt" > "$D/clksmp_$name.inc" || die "cannot write clk_smp's source for deck $name"
-    # the step-control source: a corner every 5 ps over the 150 ps after each clk_reg rising edge (5 + 10k ns)
-    awk -v tend="$tend" 'BEGIN {
-        printf "vstep stepctl 0 pwl(\n+ 0 0\n"
-        for (e = 5e-9; e < tend; e += 10e-9)
-            for (j = 0; j <= 30; j++) printf "+ %.6e %s\n", e + j * 5e-12, (j % 2 ? "1m" : "0")
-        printf "+ )\n"
-    }' > "$D/stepctl_$name.inc"
+    # the step-control source: a corner every 5 ps over the 150 ps after each clk_reg rising edge (5 + 10k ns) at
+    # which a controller output that reaches the blocks changes, from the digital run: st_en, st_swap, st_clk and
+    # the ladder bits. The ladder's later bits follow the comparator, so each st_clk rise also marks the edge
+    # before it and the edge two after it (the ladder moves only there); every edge from run's fall on is marked
+    # (st_en falls, the end's bridge ramps). No other edge changes anything analog (the settling wait, the step).
+    awk -v tend="$tend" '
+        $1 == "$timescale" && !($2 == "1" && $3 == "ps") { print "timescale is not 1 ps" > "/dev/stderr"; bad = 1 }
+        $1 == "$var" { name[$4] = $5; next }
+        /^#[0-9]/ { t = substr($1, 2) + 0; next }
+        /^[01xz]/ && t > 0 {
+            n = name[substr($1, 2)]; v = substr($1, 1, 1); k = int((t - 5000) / 10000)
+            if (n == "drun" && v == "0") for (j = 0; j <= 4; j++) mark[k + j] = 1
+            else if (n ~ /^d(st_en|st_swap|st_clk|l[0-4])$/) {
+                mark[k] = 1
+                if (n == "dst_clk" && v == "1") mark[k - 1] = mark[k + 2] = 1
+            }
+        }
+        END {
+            for (k in mark) any = 1
+            if (bad || !any) exit 1
+            printf "vstep stepctl 0 pwl(\n+ 0 0\n"
+            for (k = 0; 5e-9 + k * 10e-9 < tend; k++) if (k in mark)
+                for (j = 0; j <= 30; j++) printf "+ %.6e %s\n", 5e-9 + k * 10e-9 + j * 5e-12, (j % 2 ? "1m" : "0")
+            printf "+ )\n"
+        }' "$D/sched_$name.vcd" > "$D/stepctl_$name.inc" || die "cannot write the step control of deck $name"
     cat <<DECK
 .include $D/digital_$name.inc
 vdd vdd 0 {vdd}
 vdg vdg 0 {vdd}
 vdb vdb 0 {vdd}
-* clk_smp: the source, then an inverter pair of hesper_obuf's last-stage size (32 p and 22 n fins) into 15 fF
+* clk_smp: the source, an inverter pair as the deskew line's output stage (the output buffer's bench's), then
+* hesper_obuf into the converter's 15 fF, as hesper_top has it
 .include $D/clksmp_$name.inc
-xda s m vdb 0 bench_inv n=8 p=12
-xdb m smp vdb 0 bench_inv n=22 p=32
-csmp smp 0 15f
+xda s sb vdb 0 bench_inv n=2 p=3
+xdb sb pd vdb 0 bench_inv n=3 p=4
+cwpd pd 0 {wire*cscale}
+xobuf pd smp vdd 0 hesper_obuf
+csmp smp 0 15f                         $ the converter's sampling switch
 * the blocks as the chip connects them: clk_smp's average on the comparator's inp, the ladder's tap on its inn
 xavg smp avg vdd 0 hesper_rcavg
 xlad en t0 t1 t2 t3 t4 tap vdd 0 hesper_ladder
@@ -227,7 +265,7 @@ stop when v(endv) > 0.3
 tran 2p $tend 0 $STEP
 wrdata $D/main_$name.dat v(smp) v(avg)
 eprvcd dstep dst_clk dst_swap dst_en dl4 dl3 dl2 dl1 dl0 dcmp dph2 dph1 dph0 dstph2 dstph1 dstph0 dr5 dr4 dr3 dr2 dr1 dr0 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 drun dbusy ddone > $D/main_$name.vcd
-rusage totiter
+rusage totiter traniter tranpoints accept rejected trantime
 echo hesper_done
 .endc
 .end
@@ -244,7 +282,7 @@ PIDS=() ARGS=()
 for deck in $DECKS; do
     IFS=: read -r name start end phases <<< "$deck"
     main_body "$name" > "$D/main_${name}_body.sp"
-    hesper_deck "$D/main_$name.sp" "$D/main_${name}_body.sp" benches/bench_inv.inc
+    hesper_deck "$D/main_$name.sp" "$D/main_${name}_body.sp" benches/bench_inv.inc "${OBUF[@]}"
     run_deck "$name" & PIDS+=($!)
     ARGS+=("$phases" "$D/main_$name.vcd" "$D/sched_$name.vcd" "$D/main_$name.dat")
 done
@@ -253,7 +291,9 @@ for p in "${PIDS[@]}"; do wait "$p" || ok=0; done
 [ $ok = 1 ] || die "a deck of the self-test bench failed (see main_a.log, main_b.log)"
 for deck in $DECKS; do
     name=${deck%%:*}
-    echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s" >&2
+    echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s, $(awk '/^Total iterations/ \
+        { i = $NF } /^Transient timepoints/ { p = $NF } END { print i " iterations, " p " time points" }' \
+        "$D/main_$name.log")" >&2
 done
 
 "$TOOL" measure "$VDD" "${ARGS[@]}"
