@@ -63,6 +63,22 @@ $(BUILD)/cosim/hesper_cosim.so: rtl/hesper_cosim.sv $(RTL)
 	    | cmp -s - $(BUILD)/cosim/_obj_dir/inputs.h || { echo "d_cosim input order changed"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
+# ---- The logic's loads on the DLL's ports for the whole-DLL decks (benches/logic_loads.sh, generated from the RTL
+# by tools/logic_loads.sh with yosys): `make logic-loads` writes it; `make all` checks that it is up to date.
+.PHONY: logic-loads logic-loads-check
+all: logic-loads-check
+logic-loads:
+	bash tools/logic_loads.sh benches/logic_loads.sh
+
+logic-loads-check: $(BUILD)/logic_loads.ok
+
+$(BUILD)/logic_loads.ok: tools/logic_loads.sh benches/logic_loads.sh $(RTL) rtl/hesper_selftest.sv rtl/hesper_freq.sv
+	@mkdir -p $(BUILD)
+	bash tools/logic_loads.sh $(BUILD)/logic_loads.sh
+	@cmp -s $(BUILD)/logic_loads.sh benches/logic_loads.sh \
+	    || { echo "benches/logic_loads.sh is not what the RTL gives: run make logic-loads"; exit 1; }
+	@touch $@
+
 # ---- The measurement programs' tests: synthetic inputs with known answers, one line a case and a count.
 .PHONY: meastest
 meastest: meas $(BUILD)/tests/meas/wave_test

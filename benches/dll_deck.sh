@@ -76,10 +76,109 @@ with open(out, "w") as fh:
 PY
 }
 
+# ---- The logic's cells at the DLL's ports. The logic's outputs leave it through the buffer that the flow puts on
+# every port (global placement's buffer_ports, with the platform's smallest buffer, BUFx2: the x1p and xp cells are
+# on its don't-use list); the DLL's clk_dll and early go to the synthesised logic's flops (tools/logic_loads.sh:
+# the count of clk_dll flops and of early's D pins, in benches/logic_loads.sh). The cells are the kit's own
+# netlists, copied into the run folder when a deck needs them. The logic's cells are on their own supply (dvdd,
+# ramped with vdd), as in the chip: a deck's i(vdd) stays the DLL's.
+source benches/logic_loads.sh
+DLL_BUF=BUFx2_ASAP7_75t_R
+
+# dll_stdcells: $SIGNOFF_DIR/stdcells.sp, the kit's rvt cells (the flow's threshold) from $PDK_ROOT: the port
+# buffer from the kit's schematic netlist (.cdl), the logic's flop from its extracted netlist (.sp, with its
+# parasitic subcircuits), and the flop again as ${LOGIC_FLOP_CELL}_clk: LOGIC_CLK_DLL_FLOPS - LOGIC_EARLY_D_PINS of
+# them in parallel as one cell. The buffer's extracted netlist stalled the duty deck (design notes); its schematic
+# has the same devices, and its pins' nets carry the deck's wire loads. What the copy changes, and why: the M cards become
+# N cards (this ngspice's BSIM-CMG is an OSDI device, whose instances start with N); the length becomes l=21n, the
+# one length the model card holds and every HESPER device's (the cells are drawn at the kit's gate length); w goes
+# (BSIM-CMG sizes by nfin); the extraction's $ notes (places, layers) go. In the _clk copy (its parasitic
+# subcircuits renamed with it: ngspice's m factor does not reach them), every device has K times the fins, every
+# parasitic capacitor K times its value and every resistor 1/K: K flops that share every pin (clk_dll, D at 0, the
+# resets released) have the same voltage at each of their internal nodes, and are that one cell. The flops' data
+# differ in the chip; here all hold 0, which moves their CLK pin's charge little.
+dll_stdcells() {
+    local kit=$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R out=$SIGNOFF_DIR/stdcells.sp c k
+    [ -f "$kit.sp" ] && [ -f "$kit.cdl" ] || die "no standard-cell netlists $kit.sp and .cdl"
+    k=$(( LOGIC_CLK_DLL_FLOPS - LOGIC_EARLY_D_PINS ))
+    (( k > 0 )) || die "benches/logic_loads.sh gives no clk_dll flop besides early's"
+    {
+        echo "* Run-time copy of cells of $kit.cdl and .sp (benches/dll_deck.sh, dll_stdcells): not a project file."
+        dll_kit_cdl_cell "$kit.cdl" "$DLL_BUF"
+        dll_kit_cell "$kit.sp" "$LOGIC_FLOP_CELL" 1 ""
+        dll_kit_cell "$kit.sp" "$LOGIC_FLOP_CELL" "$k" _clk
+    } > "$out"
+    for c in "$DLL_BUF" "$LOGIC_FLOP_CELL" "${LOGIC_FLOP_CELL}_clk"; do
+        grep -qi "^\.subckt $c " "$out" || die "no cell $c in $kit"
+    done
+    grep -q "^\.SUBCKT $DLL_BUF A VDD VSS Y$" "$out" || die "$DLL_BUF's ports are not A VDD VSS Y in $kit.cdl"
+    # every device at l = 21 nm with its fins on its own line, and no other element than devices, R, C and X
+    awk '/^N/ && !(/ l=21n / && / nfin=[0-9]+/) { bad = 1 } /^[^NrcxX*.+]/ { bad = 1 } END { exit bad }' "$out" \
+        || die "the copy of the kit's cells has a card it does not expect ($out)"
+}
+
+# dll_kit_cdl_cell KIT CELL: CELL from the kit's schematic netlist (its ports in the kit's order: A VDD VSS Y for a
+# buffer).
+dll_kit_cdl_cell() {
+    awk -v cell="$2" '
+        toupper($1) == ".SUBCKT" && $2 == cell { keep = 1 }
+        keep {
+            if ($0 ~ /^\+/) { print "unexpected continuation"; exit 1 }
+            if ($0 ~ /^M/) { sub(/^M/, "N"); sub(/ l=20n/, " l=21n"); sub(/ w=[^ ]*/, "") }
+            print
+        }
+        keep && toupper($1) == ".ENDS" { keep = 0 }' "$1"
+}
+
+# dll_kit_cell KIT CELL K SUFFIX: CELL and its parasitic subcircuits from KIT, K in parallel, named CELL SUFFIX.
+dll_kit_cell() {
+    awk -v cell="$2" -v k="$3" -v sfx="$4" '
+        function val(v) { if (v ~ /f$/) { sub(/f$/, "", v); v *= 1e-15 } return v + 0 }
+        /^\.subckt / { name = $2; base = name; sub(/^PM_/, "", base); sub(/%.*/, "", base)
+                       keep = (base == cell) && (name == cell || name ~ /^PM_/) }
+        keep {
+            sub(/[ \t]+\$.*$/, "")
+            if ($0 ~ /^\+[ \t]*$/) next
+            gsub(cell, cell sfx)
+            if ($0 ~ /^M/) {
+                sub(/^M/, "N"); sub(/ L=2e-08/, " l=21n"); sub(/ W=[^ ]*/, "")
+                if (match($0, /nfin=[0-9]+/))
+                    $0 = substr($0, 1, RSTART - 1) "nfin=" substr($0, RSTART + 5, RLENGTH - 5) * k substr($0, RSTART + RLENGTH)
+            } else if (k != 1 && $0 ~ /^c/) { $4 = sprintf("%.6g", val($4) * k) }
+            else if (k != 1 && $0 ~ /^r/) { $4 = sprintf("%.6g", val($4) / k) }
+            print
+        }
+        /^\.ends/ { keep = 0 }' "$1"
+}
+
+# dll_port_buf NAME: the port buffer that drives the logic's output NAME into the DLL, from the logic's net
+# NAME_q (a flop's output or a bridge's); both nets carry a local wire.
+dll_port_buf() {
+    echo "Xpb_$1 $1_q dvdd 0 $1 $DLL_BUF"
+    echo "Cwq_$1 $1_q 0 {wire*cscale}"
+    echo "Cwp_$1 $1 0 {wire*cscale}"
+}
+
+# dll_logic_loads: the logic's supply and its flops on clk_dll and early: early's synchroniser flops, whole, and
+# the other clk_dll flops as one cell, their data at 0 and their resets released; then the cells (dll_stdcells),
+# whose include is left out when they could not be copied, so that ngspice stops on the unknown cells.
+dll_logic_loads() {
+    local i
+    echo "Vdlog dvdd 0 pwl(0 0 200p {vdd})"
+    for i in $(seq 1 "$LOGIC_EARLY_D_PINS"); do
+        echo "Xff_early$i 0 dvdd clk_dll early dvdd dvdd ff_early${i}_qn $LOGIC_FLOP_CELL"
+    done
+    echo "Xff_clk 0 dvdd clk_dll 0 dvdd dvdd ff_clk_qn ${LOGIC_FLOP_CELL}_clk"
+    dll_stdcells || return 1
+    echo ".include $SIGNOFF_DIR/stdcells.sp"
+}
+
 # The deck's cards from the DLL (hesper_top) to the logic's output bridges, in three parts so that a bench can put
 # its own cards between them: dll_inputs REGFILE (the DLL, the register bus from REGFILE, the input bridges),
 # dll_logic (hesper_logic in d_cosim, $COSIM), dll_outputs STEP_NODE (the output bridges; the top's step_req comes
-# from the digital node STEP_NODE, the logic's dstep or a bench's own gate on it). Bridges: 10 ps in, 15 ps edges out.
+# from the digital node STEP_NODE, the logic's dstep or a bench's own gate on it). Bridges: 10 ps in, 15 ps edges out,
+# each output through its port buffer (dll_port_buf), clk_dll and early into the logic's flops (dll_logic_loads,
+# which copies the cells for both).
 dll_inputs() {
     cat <<DECK
 Xdll refp refn rx_en clk_smp early clk_dll rstb_div c0 c1 c2 f0 f1 f2 f3 step_req rstb_ring out_en gate_clr
@@ -92,6 +191,9 @@ Aregs [dclk_reg drst_n dwe da3 da2 da1 da0 dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8
 Ain [clk_dll early] [dclk_dll dearly] adc
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 Azero [vss] [dzero] adc
+* clk_dll and early load the logic's flops (benches/logic_loads.sh: $LOGIC_CLK_DLL_FLOPS on clk_dll, early's D pin
+* $LOGIC_EARLY_D_PINS of them), on the logic's supply dvdd
+$(dll_logic_loads)
 DECK
 }
 dll_logic() {
@@ -105,12 +207,19 @@ Alogic [dclk_dll dclk_reg drst_n dearly dzero dwe da3 da2 da1 da0 dw15 dw14 dw13
 DECK
 }
 dll_outputs() {
+    local n
     cat <<DECK
 Aout [dc2 dc1 dc0 df3 df2 df1 df0 $1 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock]
-+ [c2 c1 c0 f3 f2 f1 f0 step_req out_en gate_clr rstb_ring d4 d3 d2 d1 d0 rx_en rstb_div lock] dac
++ [c2_q c1_q c0_q f3_q f2_q f1_q f0_q step_req_q out_en_q gate_clr_q rstb_ring_q d4_q d3_q d2_q d1_q d0_q rx_en_q
++ rstb_div_q lock] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p)
 Rlock lock 0 1meg
+* each output into the DLL through its port buffer on the logic's supply (the chip's reset, rstb_div, through one
+* of the same); the bridge is the logic's flop output into the buffer's input
 DECK
+    for n in c2 c1 c0 f3 f2 f1 f0 step_req out_en gate_clr rstb_ring d4 d3 d2 d1 d0 rx_en rstb_div; do
+        dll_port_buf "$n"
+    done
 }
 
 # dll_tran STEP TMAX [HMAX]: the transient from zero state (uic) at STEP, with HMAX (default STEP) its largest step.

@@ -374,9 +374,15 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Some benches feed blocks from ideal sources.
      - medium: the mismatch deck's input buffer from a pulse source, the self-test's clk_smp from a PWL into two
        inverters, the logic's outputs through 0-ohm bridges, clk_dll with a wire and a bridge only.
-     - The real drivers and loads at each of those inputs.
-     - The benches' decks.
-     - Not yet.
+     - The real drivers and loads at each of those inputs. The whole-DLL decks (``benches/dll_deck.sh``: deck A,
+       deck B) and the duty bench: every logic output into the DLL passes the port buffer that the flow places
+       (the kit's BUFx2, rvt, from its schematic netlist); clk_dll drives the CLK pins of the synthesised logic's
+       184 clk_dll flops and early the D pin of its synchroniser flop (the kit's extracted DFFASRHQNx1; the counts
+       from ``tools/logic_loads.sh``, yosys on the RTL). Left: the ripple bench (codes tied to rails, step_req a
+       source into the toggle flop, clk_dll and early unloaded), the select bench (req a source into the toggle
+       flop), the codestep, deskew and ogate benches (bench inverters, not the kit's cells).
+     - The benches' decks; duty bench run DT-tt-2; loop deck slice LS-tt-1 (design notes).
+     - Partly fixed.
    * - R39
      - The main job fails on a new machine.
      - medium: ``make model-run`` stopped at its plot; matplotlib was on no Python of a new machine.

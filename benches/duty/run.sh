@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # duty bench: the output path in transistors with its codes held. hesper_top as the product has it (receiver, input
 # buffer, line at this run's lock code, sampler, divider, code drivers, selector, toggle flop, ring, output gate,
-# deskew line, output buffer into the converter's 15 fF), the logic's outputs as fixed sources. The reference is
+# deskew line, output buffer into the converter's 15 fF), the logic's outputs as fixed sources into the port buffers
+# that drive the DLL, clk_dll and early into the logic's flops (benches/dll_deck.sh). The reference is
 # differential 3.2 GHz, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges, from a 50 Ohm source into the pins' wire.
 # Sixteen cases in one transient: the eight phase selections at deskew code 0, then deskew 31 at selection 7 and
 # the selections 0..6 (the ring stepped by step_req, as the logic steps it). Prints duty_min_pct and duty_max_pct
@@ -76,35 +77,36 @@ Xref refp refn vss bench_ref tref={T}
 Xdll refp refn rx_en clk_smp early clk_dll rstb_div c0 c1 c2 f0 f1 f2 f3 step_req rstb_ring out_en gate_clr
 + d0 d1 d2 d3 d4 vdd vss hesper_top
 * The logic's outputs, held: receiver and gate enabled, no clear, the line at its lock code ($LC, $LF), step_req
-* toggled once a case, the deskew code 0 and then 31.
-Vrxen rx_en 0 $(bit 1)
-Voen out_en 0 $(bit 1)
-Vclr gate_clr 0 0
-Vrstd rstb_div 0 pwl(0 0 500p 0 515p {vdd})
-Vrstr rstb_ring 0 pwl(0 0 500p 0 515p {vdd})
-Vc0 c0 0 $(bit $(( LC & 1 )))
-Vc1 c1 0 $(bit $(( (LC >> 1) & 1 )))
-Vc2 c2 0 $(bit $(( (LC >> 2) & 1 )))
-Vf0 f0 0 $(bit $(( LF & 1 )))
-Vf1 f1 0 $(bit $(( (LF >> 1) & 1 )))
-Vf2 f2 0 $(bit $(( (LF >> 2) & 1 )))
-Vf3 f3 0 $(bit $(( (LF >> 3) & 1 )))
-Vreq step_req 0 pwl($REQ)
-Vd0 d0 0 pwl(0 0 $TD 0 $TD2 {vdd})
-Vd1 d1 0 pwl(0 0 $TD 0 $TD2 {vdd})
-Vd2 d2 0 pwl(0 0 $TD 0 $TD2 {vdd})
-Vd3 d3 0 pwl(0 0 $TD 0 $TD2 {vdd})
-Vd4 d4 0 pwl(0 0 $TD 0 $TD2 {vdd})
-* the logic's inputs: the sampler's decision and clk_dll, each a bridge's input
-Rearly early 0 1meg
-Rclk clk_dll 0 1meg
+* toggled once a case, the deskew code 0 and then 31; each source is a flop's output in the logic, into the port
+* buffer that drives the DLL (benches/dll_deck.sh, dll_port_buf), the chip's reset rstb_div through one too.
+Vrxen rx_en_q 0 $(bit 1)
+Voen out_en_q 0 $(bit 1)
+Vclr gate_clr_q 0 0
+Vrstd rstb_div_q 0 pwl(0 0 500p 0 515p {vdd})
+Vrstr rstb_ring_q 0 pwl(0 0 500p 0 515p {vdd})
+Vc0 c0_q 0 $(bit $(( LC & 1 )))
+Vc1 c1_q 0 $(bit $(( (LC >> 1) & 1 )))
+Vc2 c2_q 0 $(bit $(( (LC >> 2) & 1 )))
+Vf0 f0_q 0 $(bit $(( LF & 1 )))
+Vf1 f1_q 0 $(bit $(( (LF >> 1) & 1 )))
+Vf2 f2_q 0 $(bit $(( (LF >> 2) & 1 )))
+Vf3 f3_q 0 $(bit $(( (LF >> 3) & 1 )))
+Vreq step_req_q 0 pwl($REQ)
+Vd0 d0_q 0 pwl(0 0 $TD 0 $TD2 {vdd})
+Vd1 d1_q 0 pwl(0 0 $TD 0 $TD2 {vdd})
+Vd2 d2_q 0 pwl(0 0 $TD 0 $TD2 {vdd})
+Vd3 d3_q 0 pwl(0 0 $TD 0 $TD2 {vdd})
+Vd4 d4_q 0 pwl(0 0 $TD 0 $TD2 {vdd})
+$(for n in rx_en out_en gate_clr rstb_div rstb_ring c0 c1 c2 f0 f1 f2 f3 step_req d0 d1 d2 d3 d4; do dll_port_buf $n; done)
+* the logic's inputs: the sampler's decision and clk_dll, into the logic's flops (benches/dll_deck.sh)
+$(dll_logic_loads)
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdll.ck) v(xdll.ph0) v(xdll.ph1) v(xdll.ph2) v(xdll.ph3) v(xdll.ph4) v(xdll.ph5) v(xdll.ph6) v(xdll.ph7) v(xdll.pa) v(xdll.pg) v(xdll.pd) v(xdll.xobuf.x2) v(clk_smp)
 tran $STEP $TEND 0 $STEP uic
 wrdata $SIGNOFF_DIR/duty.txt v(xdll.ck) v(xdll.ph0) v(xdll.ph1) v(xdll.ph2) v(xdll.ph3) v(xdll.ph4) v(xdll.ph5) v(xdll.ph6) v(xdll.ph7) v(xdll.pa) v(xdll.pg) v(xdll.pd) v(xdll.xobuf.x2) v(clk_smp)
-rusage totiter
+rusage totiter traniter tranpoints accept rejected trantime
 echo hesper_done
 .endc
 .end

@@ -532,6 +532,32 @@ selection keeps more than 9 ps of margin there.
   -0.66 ps (deck) and +0.87 ps (model), 1.52 ps apart (printed apart). The earlier figure shared the model's
   delays on both sides. With the model's line moved by -0.3 / +0.3 LSB (3.66 ps): 1.31% / 19.5% (below).
 
+## The logic's cells at the DLL's ports (design review R38)
+
+- **What the decks now hold.** The whole-DLL decks (benches/dll_deck.sh, deck A and deck B) and the duty bench
+  pass every logic output into the DLL (codes, deskew code, step_req, out_en, gate_clr, rstb_ring, rx_en, and the
+  chip's reset rstb_div) through the port buffer that the flow places: global placement's buffer_ports with the
+  platform's smallest usable buffer, BUFx2 (rvt, the flow's threshold). The d_cosim bridge (or the duty bench's
+  source) stands for the logic flop's output into that buffer. clk_dll drives the CLK pins of the logic's clk_dll
+  flops and early the D pin of the synchroniser's first flop: yosys on the RTL (tools/logic_loads.sh, `make
+  logic-loads`; `make all` checks the committed benches/logic_loads.sh) maps 468 flops, all DFFASRHQNx1, 184 of
+  them on clk_dll, and early reaches one D pin and no gate. The 183 other clk_dll flops are one copy of the kit's
+  extracted flop with every device 183 times wider, every parasitic capacitor 183 times larger and every
+  resistor 183 times smaller: scratch check at tt (2026-12-23), the copy for 8 flops against 8 flops, both
+  clocked by one 15 ps pulse: the clock source's charge 2.58530 fC against 2.58530 fC on the rise, 2.58516 against
+  2.58516 on the fall. The netlist is synthesis's, before the flow's clock tree and port buffers (clk_dll would
+  then drive the tree's first buffer, early a port buffer): the heavier load. The logic's cells run from their own
+  source dvdd (vdd's ramp), so i(vdd), the analog power, stays the DLL's.
+- **The buffer's extracted netlist stalled the duty deck.** First try: BUFx2 from the kit's extracted .sp (its
+  parasitic subcircuits, resistors down to 0.03 ohm). The duty deck at tt ran 30 minutes of CPU without ending
+  (about 5 before). Scratch slices of that deck (0.6 ns, timeout 100-200 s, 2026-12-23 20:40-21:00): no cells 8.9
+  s; the flops only 8.9 s; the six control buffers only 29 s; the twelve code buffers, or all eighteen, not done
+  in 100-200 s (0.3 ns took 6.2 s, so the step collapses when the resets release at 0.5 ns); all eighteen buffers
+  alone, without the DLL, 2 s for 1 ns. Cause: the extracted buffers' output nets against the DLL's inputs, not
+  found further. Fix: the buffer comes from the kit's schematic netlist (.cdl: the same four devices, 2 and 6
+  fins), its pins' nets with the deck's wire loads; with it the 0.6 ns slice took 8.5 s. The flops keep their
+  extracted netlist, which costs nothing measurable.
+
 ## The events deck (deck B, benches/events)
 
 - **Deck B is split at the return into B1 and B2, run side by side; B2 starts in B1's held state by construction,
