@@ -381,7 +381,7 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        from ``tools/logic_loads.sh``, yosys on the RTL). Left: the ripple bench (codes tied to rails, step_req a
        source into the toggle flop, clk_dll and early unloaded), the select bench (req a source into the toggle
        flop), the codestep, deskew and ogate benches (bench inverters, not the kit's cells).
-     - The benches' decks; duty bench run DT-tt-2; loop deck slice LS-tt-1 (design notes).
+     - The benches' decks; duty bench run DT-tt-2 at tt (design notes); deck A and deck B not yet run with them.
      - Partly fixed.
    * - R39
      - The main job fails on a new machine.

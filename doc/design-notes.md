@@ -557,6 +557,13 @@ selection keeps more than 9 ps of margin there.
   found further. Fix: the buffer comes from the kit's schematic netlist (.cdl: the same four devices, 2 and 6
   fins), its pins' nets with the deck's wire loads; with it the 0.6 ns slice took 8.5 s. The flops keep their
   extracted netlist, which costs nothing measurable.
+- **Run DT-tt-2** (`signoff sim signoff/hesper.toml duty --corner tt`, commit a105ec2, 2026-12-23 21:08-21:24,
+  beside the loop bench): duty 49.419-49.762% (run CI-10 49.42-49.76%), min_pulse 153.26 ps; the deck of 38.75
+  ns: 66861 iterations, 16968 accepted points (3.94 an accepted point), 2 rejected, 588 s, with 138 BSIM-CMG
+  instances added (18 buffers of 4, the early flop and the 183-flop copy of 33 each). The duty deck before this
+  change was not timed on this machine today. The loop deck's 120 ns slice with the cells (LS-tt-1, started
+  21:08) had not ended by the deadline; the same slice of the unchanged deck (commit 76e0874, 19:27-19:50): 196876
+  iterations, 52289 points, 1151 s.
 
 ## The events deck (deck B, benches/events)
 
