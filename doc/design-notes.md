@@ -561,8 +561,9 @@ selection keeps more than 9 ps of margin there.
   beside the loop bench): duty 49.419-49.762% (run CI-10 49.42-49.76%), min_pulse 153.26 ps; the deck of 38.75
   ns: 66861 iterations, 16968 accepted points (3.94 an accepted point), 2 rejected, 588 s, with 138 BSIM-CMG
   instances added (18 buffers of 4, the early flop and the 183-flop copy of 33 each). The duty deck before this
-  change was not timed on this machine today. The loop deck's 120 ns slice with the cells (LS-tt-1, started
-  21:08) had not ended by the deadline; the same slice of the unchanged deck (commit 76e0874, 19:27-19:50): 196876
+  change was not timed on this machine today. The loop deck's 120 ns slice with the cells (LS-tt-1, copy of
+  commit a105ec2, 21:08-21:37, the sampler fit paused for a while): 203032 iterations, 52296 points, 1466 s; the
+  same slice of the unchanged deck (commit 76e0874, 19:27-19:50): 196876
   iterations, 52289 points, 1151 s.
 
 ## The events deck (deck B, benches/events)
