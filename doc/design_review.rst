@@ -393,9 +393,17 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Some benches feed blocks from ideal sources.
      - medium: the mismatch deck's input buffer from a pulse source, the self-test's clk_smp from a PWL into two
        inverters, the logic's outputs through 0-ohm bridges, clk_dll with a wire and a bridge only.
-     - The real drivers and loads at each of those inputs.
-     - The benches' decks.
-     - Not yet.
+     - The real drivers and loads at each of those inputs. The mismatch bench's spacing deck: the receiver ahead
+       of the input buffer. The self-test deck: clk_smp from hesper_obuf into 15 fF. The duty bench: every logic
+       output into the DLL passes the port buffer that the flow places (the kit's BUFx2, rvt, from its schematic
+       netlist); clk_dll drives the CLK pins of the synthesised logic's 187 clk_dll flops and early the D pin of its
+       synchroniser flop (the kit's extracted DFFASRHQNx1; the counts from ``tools/logic_loads.sh``, yosys on the
+       RTL). Left: the whole-DLL decks (deck A, deck B: the cells' functions are in ``benches/dll_deck.sh`` but not
+       placed, for their cost, about a quarter more CPU), the ripple bench (codes tied to rails, step_req a
+       source into the toggle flop, clk_dll and early unloaded), the select bench (req a source into the toggle
+       flop), the codestep, deskew and ogate benches (bench inverters, not the kit's cells).
+     - The benches' decks; runs M1-tt (mismatch), ST4-tt (self-test), DT-tt-2 (duty) at tt (design notes).
+     - Partly fixed.
    * - R39
      - The main job fails on a new machine.
      - medium: ``make model-run`` stopped at its plot; matplotlib was on no Python of a new machine.

@@ -715,6 +715,45 @@ selection keeps more than 9 ps of margin there.
   -0.66 ps (deck) and +0.87 ps (model), 1.52 ps apart (printed apart). The earlier figure shared the model's
   delays on both sides. With the model's line moved by -0.3 / +0.3 LSB (3.66 ps): 1.31% / 19.5% (below).
 
+## The logic's cells at the DLL's ports (design review R38)
+
+- **What the decks now hold.** The duty bench passes every logic output into the DLL (codes, deskew code, step_req, out_en, gate_clr, rstb_ring, rx_en, and the
+  chip's reset rstb_div) through the port buffer that the flow places: global placement's buffer_ports with the
+  platform's smallest usable buffer, BUFx2 (rvt, the flow's threshold). The d_cosim bridge (or the duty bench's
+  source) stands for the logic flop's output into that buffer. clk_dll drives the CLK pins of the logic's clk_dll
+  flops and early the D pin of the synchroniser's first flop: yosys on the RTL (tools/logic_loads.sh, `make
+  logic-loads`; `make all` checks the committed benches/logic_loads.sh) maps 468 flops, all DFFASRHQNx1, 184 of
+  them on clk_dll, and early reaches one D pin and no gate (473 and 187 on the logic with the freeze synchroniser,
+  whose count the duty bench now takes; the runs below had 184). The 183 other clk_dll flops are one copy of the kit's
+  extracted flop with every device 183 times wider, every parasitic capacitor 183 times larger and every
+  resistor 183 times smaller: scratch check at tt (2026-12-23), the copy for 8 flops against 8 flops, both
+  clocked by one 15 ps pulse: the clock source's charge 2.58530 fC against 2.58530 fC on the rise, 2.58516 against
+  2.58516 on the fall. The netlist is synthesis's, before the flow's clock tree and port buffers (clk_dll would
+  then drive the tree's first buffer, early a port buffer): the heavier load. The logic's cells run from their own
+  source dvdd (vdd's ramp), so i(vdd), the analog power, stays the DLL's.
+- **The buffer's extracted netlist stalled the duty deck.** First try: BUFx2 from the kit's extracted .sp (its
+  parasitic subcircuits, resistors down to 0.03 ohm). The duty deck at tt ran 30 minutes of CPU without ending
+  (about 5 before). Scratch slices of that deck (0.6 ns, timeout 100-200 s, 2026-12-23 20:40-21:00): no cells 8.9
+  s; the flops only 8.9 s; the six control buffers only 29 s; the twelve code buffers, or all eighteen, not done
+  in 100-200 s (0.3 ns took 6.2 s, so the step collapses when the resets release at 0.5 ns); all eighteen buffers
+  alone, without the DLL, 2 s for 1 ns. Cause: the extracted buffers' output nets against the DLL's inputs, not
+  found further. Fix: the buffer comes from the kit's schematic netlist (.cdl: the same four devices, 2 and 6
+  fins), its pins' nets with the deck's wire loads; with it the 0.6 ns slice took 8.5 s. The flops keep their
+  extracted netlist, which costs nothing measurable.
+- **Run DT-tt-2** (`signoff sim signoff/hesper.toml duty --corner tt`, commit a105ec2, 2026-12-23 21:08-21:24,
+  beside the loop bench): duty 49.419-49.762% (run CI-10 49.42-49.76%), min_pulse 153.26 ps; the deck of 38.75
+  ns: 66861 iterations, 16968 accepted points (3.94 an accepted point), 2 rejected, 588 s, with 138 BSIM-CMG
+  instances added (18 buffers of 4, the early flop and the 183-flop copy of 33 each). The duty deck before this
+  change was not timed on this machine today. The loop deck's 120 ns slice with the cells (LS-tt-1, copy of
+  commit a105ec2, 21:08-21:37, the sampler fit paused for a while): 203032 iterations, 52296 points, 1466 s; the
+  same slice of the unchanged deck (commit 76e0874, 19:27-19:50): 196876
+  iterations, 52289 points, 1151 s.
+- **Not yet in the whole-DLL decks.** benches/dll_deck.sh holds the cells' functions (dll_port_buf,
+  dll_logic_loads), but deck A and the events decks still take the logic's outputs through the 0-ohm bridges and
+  leave clk_dll unloaded: the cells add 138 devices to the decks' 695 and about a quarter of their CPU in the slice
+  above, on lanes that already set CI's length, and neither deck has run whole with them (lock_error, the event
+  checks). They go in with the decks' next cost cut (pending: bench_ideal_drivers, loop_bench_cost).
+
 ## The events deck (deck B, benches/events)
 
 - **Deck B is split at the return into B1 and B2, run side by side; B2 starts in B1's held state by construction,
