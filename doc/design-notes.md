@@ -152,7 +152,12 @@ separate folder.
   bench's deck B1 (lock must fall within 80 ns of the stop) would have failed. Fix: the lock pin (and STATUS.lock)
   is the flop masked by lost, a clk_reg flop: it falls with lost at once; the flop alone is used inside the
   clk_dll domain. The AND cannot glitch: lost rises while the flop is steady and falls only after the flop has
-  cleared (lost outlasts three heartbeat changes, far more than the two clk_dll edges of the freeze).
+  cleared (lost outlasts three heartbeat changes, far more than the two clk_dll edges of the freeze). Run
+  EV-LG-tt (`signoff sim signoff/hesper.toml events --corner tt` on commit be3b6cf, the synchronised freeze with
+  the masked lock pin, 2026-12-23 20:56-21:50 beside other runs): every ok flag 1 and every figure as run CI-10's
+  to the printed digit (min_pulse 154.101 ps, min_period 311.284 ps, lock 181.72 ns, loss 58.978 ns and clear
+  78.978 ns after the stop, relock 171.09 ns, re-enable 173.59 ns after the return, phase_before 221.91 ps,
+  phase difference 0.202 ps); B1 took 380210 iterations, as run EV-tt before the change.
 - **The logic bench cannot show the old fault.** A cycle-based simulator evaluates an asynchronous clear between
   edges, where every flop sees it alike. The freeze cases (`freeze_locked_*`, `freeze_slew_*`: lost at 16
   phases of a running clk_dll cycle, once more with the coinciding edge catching it) check the synchronised
