@@ -46,7 +46,8 @@
 # B2 418446 over 116800 (-11 / -12 %), 3805 s; min_pulse 154.05, min_period 311.22, phase difference 0.208, the
 # shifted periods 351.61 and 352.29 ps (+0.196), every event time within 0.01 ns, every ok flag 1; but the phase
 # before the loss 222.41 ps against 223.13 at 3.5 ps (0.72 ps for 0.5 ps of step, and no 2.5 ps figure of this
-# deck to hand): not taken. STEP stays 2.5 ps.
+# deck to hand): not taken; at 2.5 ps it is 221.91 ps (run EV-LG-tt, design notes), so 3 ps moves it 0.50 ps.
+# STEP stays 2.5 ps.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init

@@ -865,7 +865,9 @@ selection keeps more than 9 ps of margin there.
   decks (EV-30-tt, 20:21-21:29) took B1 337023 iterations over 88636 points and B2 418446 over 116800 (-11 to -14 %
   against EV-tt), every figure within 0.2 ps of EV-tt's (the second shifted period +0.196 ps) but the phase against
   the reference before the loss, 222.41 ps at 3 ps against 223.13 at 3.5, moves 0.72 ps for half a ps of step and
-  has no 2.5 ps figure of this deck to compare: not taken; the events decks stay at 2.5 ps.
+  has no 2.5 ps figure of this deck to compare: not taken; the events decks stay at 2.5 ps. The 2.5 ps figure
+  came after (run EV-LG-tt, logic section): 221.91 ps, so 3 ps moves it by 0.50 ps and 3.5 ps by 1.22 ps, over
+  the rule at both.
 - **B2's own stop is a whole outage.** B2's return moved from 99.56 to 169.56 ns (the same phase, 224 periods
   later), so B2 holds its stop about 111 ns before the return; the events measure refuses one under 100 ns, and
   B1's tail is no longer added to make the 100 ns.
