@@ -117,7 +117,7 @@ corner unless said.
 
 ## Measured
 
-Every figure below is from run **CI-10** (`.ci/run` on a clean clone of commit baa8ffc, 2026-12-23, whose table is
+Every figure below is from run **CI-11** (`.ci/run` on a clean clone of commit db5d659, 2026-12-23, whose table is
 `build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run; runs **S-** are the select
 bench's, named in the README. Deck A is the whole transistor DLL (679 BSIM-CMG instances) with the logic in
 d_cosim, from codes preset about 15 ps long to the end of the locked window; deck B (the events bench) takes the
@@ -125,35 +125,35 @@ same DLL through a two-step shift, the reference's loss and its return.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked error of the line end, abs(mean) over 48 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.66 | 0.05 | 0.33 |
-| analog power over the locked window (uW) | <= 600 at tt | 229.4 | 168.5 | 336.0 |
+| locked error of the line end, abs(mean) over 48 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.50 | 0.21 | 0.15 |
+| analog power over the locked window (uW) | <= 600 at tt | 229.6 | 168.6 | 336.5 |
 | lock, ns after reset (the start waits about 93 ns for the watchdog's "back") | | 189.2 | 186.8 | 191.7 |
-| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 1.31 | 0.50 | 0.30 |
+| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 1.32 | 0.51 | 0.39 |
 | relock from held codes after a 100 ns loss, model (ns) | <= 400 | 162.3 | 164.8 | 162.0 |
 | cold start to lock, worst of 2.8 / 3.2 / 3.6 GHz, model (ns) | <= 1500 | 329.2 | 260.7 | 377.7 |
 | shortest clk_smp pulse over the return-time sweep before gate_clr, model (ps) | >= 125 | 158.1 | 155.8 | 158.5 |
-| line delay at (0,0), -40 / 125 C (ps) | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.4 | 128.7 / 155.7 |
-| line delay at (7,15), -40 / 125 C (ps) | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.6 | 413.8 / 533.7 |
-| least band overlap (%) | >= 10 | 14.12 | 15.49 | 13.30 |
-| largest fine step, whole line (ps) | <= 4.5 | 2.67 / 3.68 | 2.72 / 3.86 | 2.78 / 3.67 |
-| coarse unit / fine LSB | 11 to 13 | 12.74-12.88 | 12.57-12.68 | 12.97-13.00 |
+| line delay at (0,0), -40 / 125 C (ps) | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.5 | 128.8 / 155.7 |
+| line delay at (7,15), -40 / 125 C (ps) | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.7 | 413.8 / 533.7 |
+| least band overlap (%) | >= 10 | 14.13 | 15.49 | 13.30 |
+| largest fine step, whole line (ps) | <= 4.5 | 2.67 / 3.67 | 2.72 / 3.86 | 2.79 / 3.67 |
+| coarse unit / fine LSB | 11 to 13 | 12.74-12.88 | 12.57-12.68 | 12.973-13.005 |
 | receiver duty error (%) / built-in offset (mV) | <= 1.0 / >= 27.5 | 0.65 / 49.1 | 0.05 / 63.3 | 0.77 / 41.5 |
 | sampler aperture offset with the real drivers, worst of three codes (ps) | <= 1.0 | 0.070 | 0.047 | 0.070 |
 | selector: worst abs(pb - pa - T/8) (ps), base / doubled wires (runs S-) | <= 6 | 2.58 / 2.56 | 3.55 / 3.54 | 2.06 / 2.01 |
 | selector: pb fall to pa switch / ring settled (ps), base wires (runs S-) | <= 70 / 120 | 31.2 / 53.5 | 44.8 / 71.8 | 23.1 / 42.5 |
 | events deck: shortest clk_smp pulse / period through shift, loss, return, relock (ps) | >= 125 / 297 | 154.1 / 311.3 | 151.7 / 311.0 | 154.0 / 311.9 |
 | events deck: phase after re-enable minus before the loss (ps) | within 1 LSB | 0.20 | 0.20 | 0.13 |
-| phase spacing under mismatch, worst of 30 seeds (ps) | <= 6 | 3.68 | 4.08 | 3.38 |
+| phase spacing under mismatch, worst of 30 seeds (ps) | <= 6 | 3.70 | 4.08 | 3.46 |
 | sampler aperture under mismatch, abs(mean) + 3 sigma (ps) | <= 1.0 | 1.75 | 2.11 | 1.87 |
 | receiver offset under mismatch, mean - 3 sigma (mV) | >= 5 | 20.8 | 34.8 | 13.5 |
 | clk_smp duty, 8 selections x deskew 0 and 31 (%) | 46 to 54 | 49.42-49.76 | 48.58-49.12 | 49.00-49.98 |
 | supply-ripple jitter, 10 mV p-p 100 MHz, worst of 8 phases (ps) / DC sensitivity (ps/mV) | <= 12 / 0.8 | 4.82 / 0.50 | 6.80 / 0.71 | 2.79 / 0.34 |
 | deskew span, -40 / 125 C (ps) | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 |
 | deskew duty error, -40 / 125 C (%) | <= 0.4 | 0.34 / 0.21 | 0.26 / 0.41 | 0.48 / 0.49 |
-| line duty shift, -40 / 125 C (%) | <= 0.5 | 0.97 / 0.93 | 0.73 / 1.45 | 1.40 / 0.87 |
+| line duty shift, -40 / 125 C (%) | <= 0.5 | 0.98 / 0.93 | 0.73 / 1.45 | 1.39 / 0.87 |
 | gate: shortest pulse (ps) / clear in a high phase leaves the pulse whole | >= 125 / 1 | 157.8 / 1 | 157.8 / 1 | 157.7 / 1 |
 | clk_smp 20-80% edge into 15 fF (ps) | <= 15 | 9.17 | 12.88 | 6.69 |
-| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.315 / 1 | 0.329 / 1 | 0.476 / 1 |
+| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.160 / 1 | 0.283 / 1 | 0.328 / 1 |
 | code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.4 / 147.6 | 306.2 / 146.4 | 306.8 / 151.5 |
 
 The logic bench (Verilator, run LG-1 on commit ef1a881): 237 cases, 0 failures, 5 listed misses (the locked mean
@@ -166,8 +166,8 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
 - The locked mean lies within LSB/2 of the sampler's threshold, not LSB/4: five logic-bench cases that ask for
   LSB/4 stay listed misses.
 - A reference cut off in mid-high passes one short pulse (above).
-- The whole transistor decks are slow: in run CI-10, beside every other bench on 8 cores, deck A took 46 / 44 / 55
-  minutes at tt / ss / ff and deck B's longer half 44 / 43 / 44 minutes, and the whole of CI 88 minutes; the
+- The whole transistor decks are slow: in run CI-11, beside every other bench on 8 cores, deck A took 42 / 40 / 48
+  minutes at tt / ss / ff and deck B's longer half 43 / 42 / 48 minutes, and the whole of CI 98 minutes; the
   30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
 - Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
   doubled-wire table (`make doubled`, doc/wire-doubling.md: run W-2; 24 of its 290 row-corners lack a doubled

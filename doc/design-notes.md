@@ -833,6 +833,18 @@ selection keeps more than 9 ps of margin there.
   return, every ok flag 1; B2's own stop 110.92 ns. The bench script stopped after both decks (it was edited while
   it ran: bash reads a script as it goes) and the measure was run by hand with the script's own arguments; not
   run yet at ss and ff, nor whole beside CI's load.
+- **Run CI-11** (`.ci/run` on a clean clone of commit db5d659, 2026-12-23 21:52-23:31, every bench side by side on
+  8 cores, load 10-12): 98 minutes (5903 s; the spec group 5680 s), SIGNOFF OPEN, 76 of 87. Each bench's wall at
+  tt / ss / ff (a single ngspice lane's CPU is close to its wall; two-lane benches use two cores): line 709-763 s
+  each of 6; loop 2733 / 2584 / 3049 s (deck A 2542 / 2405 / 2890 s at 3 ps); events 2741 / 2674 / 3086 s (B1 2016 /
+  1969 / 2460 s, B2 2573 / 2513 / 2891 s); mismatch 1255 / 1228 / 1453 s; duty 643 / 644 / 934 s; ripple 928 / 844 /
+  995 s (two lanes); model 578 / 546 / 586 s; selftest 1876 / 1783 / 1923 s (two decks, a 1874 / 1782 s longest);
+  codestep 775 / 743 / 866 s; sampler 461 / 427 / 459 s; stblocks 205 / 213 / 189 s; select 183 / 161 / 178 s;
+  select_doubled 104-119 s; line_doubled 131-153 s; deskew, div8, ogate, rx, obuf under 75 s; logic 30 s; faults
+  123 s. Longer than CI-10 on this machine although deck A and the short benches cost less: the events bench at ff
+  started 33 minutes in and ran 51, and the self-test bench (now with hesper_obuf) started 61 minutes in and ran 32.
+  The R6 check (the model's line moved by -0.3 / +0.3 LSB) at ss and ff: 0.51 / 24.0% and 0.39 / 12.7% (tt 1.32 /
+  19.5%): at ss the +0.3 LSB start misses 20%, as the model section explains (the threshold crosses a code).
 - **Run CI-10** (`.ci/run` on a clean clone of commit baa8ffc, 2026-12-23 15:18-16:46, every bench side by side on
   8 cores, load about 10): 88 minutes (5287 s; the sign-off's spec group 5106 s). The events decks took B1 2158 /
   2099 / 2234 s and B2 2639 / 2588 / 2611 s at tt / ss / ff, every one under the 50 minutes a deck may take (CI-9:
