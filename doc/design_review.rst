@@ -320,7 +320,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Fixed in the comparison: the transistor trajectory from the deck's own ph8/ph0 crossings, the model's
        from its line equations from the same preset; a line 15% off in its weights fails the comparison's test
        (90-104%). At tt model_step is 1.31% (was 0.12%), and R6's rerun at tt gives 1.31% and 19.5% (loop run at
-       tt on commit 76663f7); run CI-10: 1.31 / 0.50 / 0.30% at tt / ss / ff; R6's rerun at ss and ff not made.
+       tt on commit 76663f7); run CI-11: 1.32 / 0.51 / 0.39% at tt / ss / ff, and R6's rerun (the model's line
+       -0.3 / +0.3 LSB) 1.32 / 19.5%, 0.51 / 24.0% and 0.39 / 12.7%: at ss the +0.3 LSB start misses 20%.
    * - R30
      - The watchdog's freeze enters clk_dll unsynchronised.
      - high: an outage of 25-60 ns can hold a carry half-done or toggle step_req without the phase count.
