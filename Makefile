@@ -63,7 +63,7 @@ $(BUILD)/cosim/hesper_cosim.so: rtl/hesper_cosim.sv $(RTL)
 	    | cmp -s - $(BUILD)/cosim/_obj_dir/inputs.h || { echo "d_cosim input order changed"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
-# ---- The logic's loads on the DLL's ports for the whole-DLL decks (benches/logic_loads.sh, generated from the RTL
+# ---- The logic's loads on the DLL's ports for the decks that place them (benches/logic_loads.sh, generated from the RTL
 # by tools/logic_loads.sh with yosys): `make logic-loads` writes it; `make all` checks that it is up to date.
 .PHONY: logic-loads logic-loads-check
 all: logic-loads-check

@@ -76,8 +76,8 @@ with open(out, "w") as fh:
 PY
 }
 
-# ---- The logic's cells at the DLL's ports, for a deck that places them (the duty bench). The logic's outputs leave it through the buffer that the flow puts on
-# every port (global placement's buffer_ports, with the platform's smallest buffer, BUFx2: the x1p and xp cells are
+# ---- The logic's cells at the DLL's ports, for a deck that places them (the duty bench). The logic's outputs
+# leave it through the buffer that the flow puts on every port (global placement's buffer_ports, with the platform's smallest buffer, BUFx2: the x1p and xp cells are
 # on its don't-use list); the DLL's clk_dll and early go to the synthesised logic's flops (tools/logic_loads.sh:
 # the count of clk_dll flops and of early's D pins, in benches/logic_loads.sh). The cells are the kit's own
 # netlists, copied into the run folder when a deck needs them. The logic's cells are on their own supply (dvdd,
@@ -205,7 +205,6 @@ Alogic [dclk_dll dclk_reg drst_n dearly dzero dwe da3 da2 da1 da0 dw15 dw14 dw13
 DECK
 }
 dll_outputs() {
-    local n
     cat <<DECK
 Aout [dc2 dc1 dc0 df3 df2 df1 df0 $1 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock]
 + [c2 c1 c0 f3 f2 f1 f0 step_req out_en gate_clr rstb_ring d4 d3 d2 d1 d0 rx_en rstb_div lock] dac

@@ -83,6 +83,13 @@ hesper_run() {
     grep -q "hesper_done" "$log" || die "$deck did not reach its end (no hesper_done in $log)"
 }
 
+# hesper_counts LOG: a deck's Newton iterations and accepted time points from its log (the deck prints them with
+# `rusage totiter traniter tranpoints ...`), as "N iterations, M time points".
+hesper_counts() {
+    awk '/^Total iterations/ { i = $NF } /^Transient timepoints/ { p = $NF }
+         END { print i " iterations, " p " time points" }' "$1"
+}
+
 # hesper_tool NAME: a measurement program built by make from meas/NAME.cpp.
 hesper_tool() {
     [ -x "$MEAS/$1" ] || die "measurement $1 is not built: run make"

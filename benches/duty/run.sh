@@ -119,8 +119,7 @@ hesper_deck "$SIGNOFF_DIR/duty.sp" "$SIGNOFF_DIR/duty.body" benches/bench_ref.in
     spice/hesper_top.sp
 START=$(date +%s)
 hesper_run "$SIGNOFF_DIR/duty.sp"
-echo "duty: deck of $TEND s at step $STEP ran in $(( $(date +%s) - START )) s, $(awk '/^Total iterations/ \
-    { i = $NF } /^Transient timepoints/ { p = $NF } END { print i " iterations, " p " time points" }' \
+echo "duty: deck of $TEND s at step $STEP ran in $(( $(date +%s) - START )) s, $(hesper_counts \
     "$SIGNOFF_DIR/duty.log")" >&2
 [ -s "$SIGNOFF_DIR/duty.txt" ] || die "no waveforms from the duty deck"
 

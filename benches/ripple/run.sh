@@ -258,8 +258,7 @@ run_deck() {
     local start; start=$(date +%s)
     hesper_run "$D/$1.sp"
     echo "ripple: $1 ran in $(( $(date +%s) - start )) s, $(awk '/^Transient analysis time/ { a = $NF }
-        /^Total iterations/ { i = $NF } /^Transient timepoints/ { p = $NF }
-        END { print a " s of analysis, " i " iterations, " p " time points" }' "$D/$1.log")" >&2
+        END { print a }' "$D/$1.log") s of analysis, $(hesper_counts "$D/$1.log")" >&2
     [ -s "$D/$1.txt" ] || die "no waveforms from $1"
 }
 ( run_deck ripple_A; run_deck ripple_chatter ) &

@@ -291,8 +291,7 @@ for p in "${PIDS[@]}"; do wait "$p" || ok=0; done
 [ $ok = 1 ] || die "a deck of the self-test bench failed (see main_a.log, main_b.log)"
 for deck in $DECKS; do
     name=${deck%%:*}
-    echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s, $(awk '/^Total iterations/ \
-        { i = $NF } /^Transient timepoints/ { p = $NF } END { print i " iterations, " p " time points" }' \
+    echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s, $(hesper_counts \
         "$D/main_$name.log")" >&2
 done
 
