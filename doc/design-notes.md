@@ -33,6 +33,34 @@ lock near 205 ns, then 8 + 48 clk_dll cycles of window), which at 2 ps is about 
 2.5 ps (about 40 minutes at tt) and the bench's time-out to 60 minutes. The first-cut instance budgets given to
 each block came from this cost.
 
+## Where CI's time goes (run CI-11)
+
+Run CI-11 (`.ci/run` on a clean clone of db5d659, 2026-12-23 21:52-23:31, 8 cores) took 5903 s: 2 minutes of
+builds, the logic bench and the measurement tests, 5681 s of `signoff run` on the spec rows (every bench at every
+corner), then the two planted faults (2 minutes). signoff runs one bench at one corner on each of the machine's 8
+cores and starts them in the order of the rows that first name them: line (6 runs) and loop first, then mismatch,
+events, duty, ripple, model, deskew, selftest (62 minutes in), logic, select, ogate, obuf, stblocks, codestep, rx,
+sampler, div8 and the doubled-wire benches. A bench that runs two decks side by side (events, selftest, ripple,
+loop with its model fit) runs two ngspice on its one core's share, so the machine ran 10 to 12 at once. The last
+bench to end was selftest at ff (started at 3758 s, 1923 s long); events at ff started at 1951 s and took 3086 s.
+
+Measurements on this machine, 2026-12-24 (scratch copies of deck B1 of run CI-11 at tt, cut to 15 or 5 ns):
+- ngspice's `trantime` (rusage) is wall time, not CPU time: 16 copies of the 5 ns slice at once printed trantime
+  53-59 s against 26-32 s of user CPU each (`/usr/bin/time`). The per-deck "CPU" figures that the benches printed
+  from it before this date are wall times on a loaded machine; the cost of a bench is its CPU from
+  `/usr/bin/time` (children included).
+- Cores do not slow each other much: the 15 ns slice took 69.9 s alone and 73-93 s (mean 78 s) with 8 copies at
+  once.
+- Where the CPU goes (perf, the 15 ns slice alone): 61% in the BSIM-CMG model's evaluation (eval), 6% in its
+  Jacobian load, 17% in pow, log and exp called from it; the sparse solver and XSPICE are a few % each. So a
+  whole-DLL deck costs time points x Newton iterations a point x 695 devices.
+- Tolerances do not buy iterations: against 23330 iterations over 6554 points (3.56 a point), reltol 2e-3 took
+  22910, abstol 1e-10 22949, vntol 1e-4 22985, both 22325, Gear 23683 (same points): under 5%.
+
+So CI's time is set by the time points of the whole-DLL decks (deck A, B1, B2: 9 runs of 35 to 50 minutes each on
+a loaded machine) and by the order in which signoff starts the benches, which puts the self-test's long decks at
+CI's end. The cuts that followed are below, bench by bench.
+
 ## The short benches' cost (line, codestep, sampler, mismatch)
 
 Run CI-10 took 88 minutes on 8 cores, CPU-bound. Base runs B0-tt: `signoff sim signoff/hesper.toml BENCH --corner
