@@ -224,7 +224,8 @@ DECK
 }
 
 # dll_end: the last lines of a deck's control block: the time the transient reached, the iteration and time-point
-# counts (accepted, rejected) and the transient's time (trantime: wall time, not CPU), and the marker that hesper_run looks for.
+# counts (accepted, rejected), the transient's time (trantime: wall time, not CPU) and the marker that hesper_run
+# looks for.
 dll_end() {
     cat <<DECK
 print time[length(time)-1]
