@@ -1,12 +1,16 @@
 // HESPER line bench measurement: the delay of the eight-cell line at each code of a stepped transient.
 //
-//   line WAVES CODES T_PS HOLD TD_PS VDD TABLE [--figures | --band B]
+//   line WAVES CODES T_PS HOLD TD_PS VDD TABLE [--figures | --band B | --landing]
 //
-// WAVES: wrdata of v(ph0) .. v(ph8). CODES: one "coarse fine" pair a line, in the order the deck applied them,
-// code k held from k*HOLD*T (periods of T) on. The ph0 edge measured for code k is the first rising crossing of
-// vdd/2 after k*HOLD*T + TD - T/4, i.e. the first edge launched after the code settled; its ph1..ph8 crossings are
-// the next rising crossings tap by tap, and the falling edge half a period later likewise.
+// WAVES: wrdata of v(ph0) .. v(ph8). CODES: one "coarse fine [hold]" line a code, in the order the deck applied
+// them; a code is held `hold` periods of T, or HOLD where the line gives none, so code k is applied at S_k*T with
+// S_k the holds of the codes before it. The ph0 edge measured for code k is the first rising crossing of vdd/2
+// after S_k*T + TD - T/4, i.e. the first edge launched after the code settled; its ph1..ph8 crossings are the next
+// rising crossings tap by tap, and the falling edge half a period later likewise. That falling edge must reach
+// ph8 before the next code is applied.
 // TABLE gets one row a code: coarse fine delay_rise_ps delay_fall_ps t(ph1..ph8) - t(ph0) in ps.
+// With --landing it prints one line a code, "coarse fine landing_ps": the time from the code's change to its
+// falling edge's crossing at ph8 (what the code's hold must cover).
 // With --figures it prints the line bench's figures (the budgets are the datasheet's design budgets).
 // With --band B it prints the figures of coarse band B alone (the lock band bench): the list must hold (B, 0..15)
 // and the neighbour band's codes that give one coarse step, (B+1, 0), or for B = 7 (6, 0) and (6, 15):
@@ -29,34 +33,57 @@ using namespace hesper;
 struct Row {
     int c = 0, f = 0;
     double rise = 0, fall = 0;        // line delay ph0 -> ph8, ps
+    double landing = 0;               // the code's change to its falling edge at ph8, ps
     std::array<double, 9> tap{};      // rise time of ph0..ph8 relative to ph0, ps
 };
 
 int main(int argc, char** argv) {
     try {
-        if (argc < 8) throw std::runtime_error("usage: line WAVES CODES T_PS HOLD TD_PS VDD TABLE [--figures]");
+        if (argc < 8)
+            throw std::runtime_error("usage: line WAVES CODES T_PS HOLD TD_PS VDD TABLE [--figures | --band B | --landing]");
         const Waves w = read_wrdata(argv[1]);
         const double T = std::atof(argv[3]) * 1e-12, hold = std::atof(argv[4]), td = std::atof(argv[5]) * 1e-12;
         const double vdd = std::atof(argv[6]);
         const std::string mode = argc > 8 ? argv[8] : "";
-        const bool figures = mode == "--figures";
+        const bool figures = mode == "--figures", landing = mode == "--landing";
         int band = -1;
         if (mode == "--band") {
             const std::string b = argc > 9 ? argv[9] : "";
             if (b.size() != 1 || b[0] < '0' || b[0] > '7') throw std::runtime_error("--band takes a band 0..7");
             band = b[0] - '0';
-        } else if (!mode.empty() && !figures) {
+        } else if (!mode.empty() && !figures && !landing) {
             throw std::runtime_error("unknown option " + mode);
         }
         if (argc > (band >= 0 ? 10 : mode.empty() ? 8 : 9)) throw std::runtime_error("too many arguments");
         if (!(T > 0 && hold >= 2 && vdd > 0)) throw std::runtime_error("bad period, hold or vdd");
 
         std::vector<std::pair<int, int>> codes;
+        std::vector<double> start;   // S_k: periods of T before code k is applied
         {
             std::ifstream in(argv[2]);
             if (!in) throw std::runtime_error(std::string("cannot open ") + argv[2]);
-            for (int c, f; in >> c >> f;) codes.emplace_back(c, f);
-            if (!in.eof()) throw std::runtime_error("a non-numeric field in the code list " + std::string(argv[2]));
+            double s = 0;
+            for (std::string line; std::getline(in, line);) {
+                std::istringstream ls(line);
+                int c, f;
+                if (!(ls >> c >> f)) {
+                    if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+                    throw std::runtime_error("a non-numeric field in the code list " + std::string(argv[2]));
+                }
+                int h = static_cast<int>(hold);
+                std::string rest;
+                if (ls >> rest) {
+                    std::size_t used = 0;
+                    try { h = std::stoi(rest, &used); } catch (const std::exception&) { used = 0; }
+                    if (used != rest.size()) throw std::runtime_error("a non-numeric hold in the code list " + std::string(argv[2]));
+                    if (ls >> rest) throw std::runtime_error("more than three fields in the code list " + std::string(argv[2]));
+                }
+                if (h < 2) throw std::runtime_error("a hold under 2 periods in the code list " + std::string(argv[2]));
+                codes.emplace_back(c, f);
+                start.push_back(s);
+                s += h;
+            }
+            start.push_back(s);
             if (codes.empty()) throw std::runtime_error("no codes in " + std::string(argv[2]));
         }
 
@@ -72,8 +99,8 @@ int main(int argc, char** argv) {
             Row r;
             r.c = codes[k].first;
             r.f = codes[k].second;
-            const double t0 = k * hold * T + td - T / 4;
-            const double end = (k + 1) * hold * T + td - T / 4;   // the next code's change
+            const double t0 = start[k] * T + td - T / 4;
+            const double end = start[k + 1] * T + td - T / 4;   // the next code's change
             double tr = next_crossing(up[0], t0, "ph0 rise for code " + std::to_string(k));
             double tf = next_crossing(down[0], tr, "ph0 fall for code " + std::to_string(k));
             const double tr0 = tr, tf0 = tf;
@@ -85,6 +112,7 @@ int main(int argc, char** argv) {
             if (tf > end) throw std::runtime_error("code " + std::to_string(k) + ": edge still in flight at the next code");
             r.rise = (tr - tr0) * 1e12;
             r.fall = (tf - tf0) * 1e12;
+            r.landing = (tf - t0) * 1e12;
             rows.push_back(r);
         }
 
@@ -97,6 +125,10 @@ int main(int argc, char** argv) {
                 for (int j = 1; j < 9; ++j) out << ' ' << r.tap[j];
                 out << '\n';
             }
+        }
+        if (landing) {
+            for (const Row& r : rows) std::cout << r.c << ' ' << r.f << ' ' << r.landing << '\n';
+            return 0;
         }
         if (!figures && band < 0) return 0;
 

@@ -438,16 +438,20 @@ def line_delay(c, f):
     return 200e-12 + c * 25e-12 + f * 2e-12   # bands of 30 ps, 25 ps apart: overlap 5/30, ratio 12.5
 
 
-def gen_line(d, name, codes=None, hold=4, delay=line_delay, fall_extra=None, tap_skew=None, drop=()):
-    """ph0 rises at 0.1 ns + n T; an edge launched under code k (held from k*hold*T) reaches ph j at j/8 of the
-    code's delay, rising and (T/2 later) falling; fall_extra(c, f) adds to the fall's line delay, spread evenly
-    over the taps; tap_skew(c, f) gives extra seconds for each of ph1..ph7; drop: (edge, tap) pairs left out."""
+def gen_line(d, name, codes=None, hold=4, delay=line_delay, fall_extra=None, tap_skew=None, drop=(), holds=None):
+    """ph0 rises at 0.1 ns + n T; an edge launched under code k (held from k*hold*T, or with holds given, from the
+    sum of the holds before it, in periods) reaches ph j at j/8 of the code's delay, rising and (T/2 later)
+    falling; fall_extra(c, f) adds to the fall's line delay, spread evenly over the taps; tap_skew(c, f) gives extra
+    seconds for each of ph1..ph7; drop: (edge, tap) pairs left out. With holds, the code list gets them as its
+    third column."""
     codes = codes if codes is not None else [(c, f) for c in range(8) for f in range(16)]
-    n = len(codes) * hold + 3
+    hs = holds if holds is not None else [hold] * len(codes)
+    starts = [sum(hs[:k]) for k in range(len(codes))]
+    n = sum(hs) + 3
     sig = [Sig(0.0) for _ in range(9)]
     for e in range(n):
         t0 = 0.1e-9 + e * T
-        k = min(int(t0 / (hold * T)), len(codes) - 1)
+        k = max(i for i in range(len(codes)) if starts[i] * T <= t0)
         c, f = codes[k]
         dl = delay(c, f)
         dx = fall_extra(c, f) if fall_extra else 0.0
@@ -460,7 +464,10 @@ def gen_line(d, name, codes=None, hold=4, delay=line_delay, fall_extra=None, tap
     tend = 0.1e-9 + n * T
     write(os.path.join(d, name + ".txt"), tend, [("v(ph%d)" % j, sig[j]) for j in range(9)])
     with open(os.path.join(d, name + "_codes.txt"), "w") as fc:
-        fc.writelines("%d %d\n" % cf for cf in codes)
+        if holds is None:
+            fc.writelines("%d %d\n" % cf for cf in codes)
+        else:
+            fc.writelines("%d %d %d\n" % (c, f, h) for (c, f), h in zip(codes, holds))
 
 
 def gen_lines(d):
@@ -492,6 +499,10 @@ def gen_lines(d):
     # ph8 loses the edges launched under code 1 (edges 4..6), or every edge from code 2's on (edge 8)
     gen_line(d, "line_in_flight", codes=[(0, 0), (3, 5), (7, 15)], drop={(4, 8), (5, 8), (6, 8)})
     gen_line(d, "line_no_edge", codes=[(0, 0), (3, 5), (7, 15)], drop={(e, 8) for e in range(8, 16)})
+    # holds of 2, 3 and 4 periods: every code's falling edge lands before the next change (T/4 before an edge)
+    gen_line(d, "line_holds", codes=[(0, 0), (1, 2), (3, 5), (7, 15)], holds=[2, 2, 3, 4])
+    # code (7, 15) (405 ps) held 2 periods: its falling edge lands after the next change
+    gen_line(d, "line_holds_short", codes=[(0, 0), (3, 5), (7, 15)], holds=[2, 2, 2])
     garble(os.path.join(d, "line_short.txt"), os.path.join(d, "line"))
 
 

@@ -252,6 +252,21 @@ t line_bumpy "monotonic=0~0 lsb_max_ps=5~1e-3 overlap_min_pct=10.7143~1e-3 coars
 t line_bumpy_reversed "monotonic=0~0 lsb_max_ps=5~1e-3 overlap_min_pct=10.7143~1e-3 coarse_ratio_min=11.3636~1e-3 coarse_ratio_max=13.3929~1e-3 duty_shift_max_pct=0.64~1e-4" \
     "$LN" "$C/line_bumpy_rev.txt" "$C/line_bumpy_rev_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_bumpy_rev.table" --figures
 t line_three_codes ok "$LN" "$C/line_short.txt" "$C/line_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_short.table"
+# holds of 2, 2, 3 and 4 periods in the code list (HOLD 3 is not used): the delays and each code's landing, its
+# change (S_k T + 50 ps - T/4) to its fall at ph8
+line_holds() {
+    "$LN" "$C/line_holds.txt" "$C/line_holds_codes.txt" 312.5 3 50 0.7 "$OUT/log/line_holds.table" --landing \
+        > "$OUT/log/line_holds.landing" &&
+        line_row "$OUT/log/line_holds.table" 3 5 285 285 106.875 &&
+        line_row "$OUT/log/line_holds.table" 7 15 405 405 151.875 &&
+        line_row "$OUT/log/line_holds.table" 1 2 229 229 85.875 &&
+        awk 'BEGIN { split("484.375 513.375 569.375 689.375", w, " ") }
+             { n++; if (NF != 3 || $3 - w[n] > 1e-3 || w[n] - $3 > 1e-3) bad = 1 }
+             END { exit !(n == 4 && !bad) }' "$OUT/log/line_holds.landing"
+}
+t line_holds ok line_holds
+t line_code_hold_one fail:"under 2" "$LN" "$C/line_short.txt" "$HAND/line_codes_hold1.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_hold_too_short fail:"in flight" "$LN" "$C/line_holds_short.txt" "$C/line_holds_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_hs.table"
 t line_figures_need_every_code fail:"not measured" "$LN" "$C/line_missing_code.txt" "$C/line_missing_code_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_mc.table" --figures
 t line_edge_in_flight fail:"in flight" "$LN" "$C/line_in_flight.txt" "$C/line_in_flight_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_if.table"
 t line_no_ph8_edge fail:"ph8 rise" "$LN" "$C/line_no_edge.txt" "$C/line_no_edge_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_ne.table"
