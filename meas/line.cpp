@@ -103,6 +103,9 @@ int main(int argc, char** argv) {
             const double end = start[k + 1] * T + td - T / 4;   // the next code's change
             double tr = next_crossing(up[0], t0, "ph0 rise for code " + std::to_string(k));
             double tf = next_crossing(down[0], tr, "ph0 fall for code " + std::to_string(k));
+            // ph0 is high half a period; a shorter pulse is the code change's kick on ph0, not the launched edge
+            if (tf - tr < T / 4)
+                throw std::runtime_error("code " + std::to_string(k) + ": ph0 high for under T/4 after the change (a glitch)");
             const double tr0 = tr, tf0 = tf;
             for (int j = 1; j < 9; ++j) {
                 tr = next_crossing(up[j], tr, "ph" + std::to_string(j) + " rise for code " + std::to_string(k));

@@ -104,6 +104,16 @@ line_schedule() {
     END { if (!k) { print "no known landings" > "/dev/stderr"; exit 1 } }' "$1" "$2" || die "no schedule for $2"
 }
 
+# line_span NAME: a short transient of the two end codes, (7,15) then (0,0), each held LINE_HOLD periods; writes
+# their landings to $SIGNOFF_DIR/NAME_landing.txt (line_schedule's KNOWN for any code list). (7,15) comes first:
+# changing all seven bits up at once, (0,0) to (7,15), kicks ph0..ph3 over vdd/2 for a picosecond.
+line_span() {
+    local name=$1 codes="$SIGNOFF_DIR/$1_codes.txt"
+    printf '7 15\n0 0\n' > "$codes"
+    line_deck "$name" "$codes" 1.25p
+    line_measure "$name" "$codes" "$SIGNOFF_DIR/$name.txt" --landing > "$SIGNOFF_DIR/${name}_landing.txt"
+}
+
 # line_start: the run folder, meas/line built and the cell checked; prints the cell's transistor count.
 line_start() {
     hesper_init

@@ -6,16 +6,12 @@
 # Where the time goes: the 128-code transient, at its 1.25 ps step (line.sh); its cost is its length. Each code is
 # held the whole periods its falling edge needs to land at ph8 (2 for the short codes, 3 for the long ones, 4 for
 # the longest with doubled wires), from the landings of a short first transient of the two end codes, interpolated
-# in between (line_schedule). That transient holds each LINE_HOLD periods, (7,15) first: changing all seven bits
-# up at once, (0,0) to (7,15), kicks ph0..ph3 over vdd/2 for a picosecond.
+# in between (line_span, line_schedule).
 source benches/lib.sh
 source benches/line/line.sh
 ndev=$(line_start)
 
-span="$SIGNOFF_DIR/line_span_codes.txt"
-printf '7 15\n0 0\n' > "$span"
-line_deck line_span "$span" 1.25p
-line_measure line_span "$span" "$SIGNOFF_DIR/line_span.txt" --landing > "$SIGNOFF_DIR/line_span_landing.txt"
+line_span line_span
 
 all="$SIGNOFF_DIR/line_all_codes.txt" codes="$SIGNOFF_DIR/line_codes.txt"
 for c in 0 1 2 3 4 5 6 7; do for f in $(seq 0 15); do echo "$c $f"; done; done > "$all"

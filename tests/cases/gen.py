@@ -438,12 +438,14 @@ def line_delay(c, f):
     return 200e-12 + c * 25e-12 + f * 2e-12   # bands of 30 ps, 25 ps apart: overlap 5/30, ratio 12.5
 
 
-def gen_line(d, name, codes=None, hold=4, delay=line_delay, fall_extra=None, tap_skew=None, drop=(), holds=None):
+def gen_line(d, name, codes=None, hold=4, delay=line_delay, fall_extra=None, tap_skew=None, drop=(), holds=None,
+             glitch=()):
     """ph0 rises at 0.1 ns + n T; an edge launched under code k (held from k*hold*T, or with holds given, from the
     sum of the holds before it, in periods) reaches ph j at j/8 of the code's delay, rising and (T/2 later)
     falling; fall_extra(c, f) adds to the fall's line delay, spread evenly over the taps; tap_skew(c, f) gives extra
     seconds for each of ph1..ph7; drop: (edge, tap) pairs left out. With holds, the code list gets them as its
-    third column."""
+    third column. glitch: codes whose change (at S T + 50 ps - T/4, with the tests' TD of 50 ps) is followed 20 ps
+    later by a 2 ps pulse on ph0."""
     codes = codes if codes is not None else [(c, f) for c in range(8) for f in range(16)]
     hs = holds if holds is not None else [hold] * len(codes)
     starts = [sum(hs[:k]) for k in range(len(codes))]
@@ -456,6 +458,8 @@ def gen_line(d, name, codes=None, hold=4, delay=line_delay, fall_extra=None, tap
         dl = delay(c, f)
         dx = fall_extra(c, f) if fall_extra else 0.0
         sk = tap_skew(c, f) if tap_skew else [0.0] * 7
+        if any(starts[g] == e for g in glitch):
+            sig[0].ramp(e * T - 8e-12, VDD, 1e-12).ramp(e * T - 6e-12, 0.0, 1e-12)
         for j in range(9):
             if (e, j) in drop:
                 continue
@@ -503,6 +507,8 @@ def gen_lines(d):
     gen_line(d, "line_holds", codes=[(0, 0), (1, 2), (3, 5), (7, 15)], holds=[2, 2, 3, 4])
     # code (7, 15) (405 ps) held 2 periods: its falling edge lands after the next change
     gen_line(d, "line_holds_short", codes=[(0, 0), (3, 5), (7, 15)], holds=[2, 2, 2])
+    # code 1's change kicks ph0 high for 2 ps
+    gen_line(d, "line_glitch", codes=[(0, 0), (3, 5), (7, 15)], glitch={1})
     garble(os.path.join(d, "line_short.txt"), os.path.join(d, "line"))
 
 

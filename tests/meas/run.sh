@@ -266,6 +266,7 @@ line_holds() {
 }
 t line_holds ok line_holds
 t line_code_hold_one fail:"under 2" "$LN" "$C/line_short.txt" "$HAND/line_codes_hold1.txt" 312.5 4 50 0.7 "$OUT/log/line_x.table"
+t line_ph0_glitch fail:"glitch" "$LN" "$C/line_glitch.txt" "$C/line_glitch_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_gl.table"
 t line_hold_too_short fail:"in flight" "$LN" "$C/line_holds_short.txt" "$C/line_holds_short_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_hs.table"
 t line_figures_need_every_code fail:"not measured" "$LN" "$C/line_missing_code.txt" "$C/line_missing_code_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_mc.table" --figures
 t line_edge_in_flight fail:"in flight" "$LN" "$C/line_in_flight.txt" "$C/line_in_flight_codes.txt" 312.5 4 50 0.7 "$OUT/log/line_if.table"
