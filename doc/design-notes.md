@@ -96,6 +96,73 @@ separate folder.
   against 70830). The spacing moves by the receiver's edge at the input buffer's input (a real edge, and a seed's
   draws in the receiver), which the first tap's spacing feels. ss and ff were not rerun.
 
+### Each code's hold in the line benches (runs LC, LD)
+
+Run CI-11: six line runs (tt, ss, ff at -40 and 125 C) of one 120.1 ns transient each, 128 codes held 3 periods,
+318105 to 355964 iterations over about 101600 points (96080 on the 1.25 ps grid, the rest ngspice's shorter steps
+after each source corner); line_doubled (lockband.sh with doubled wires) 106873 to 121381 iterations a corner in two
+transients of codes held 4 periods. Iterations a point (3.1 to 3.5) and the deck's 277 devices stay; only the
+length can go.
+
+- **What a hold must cover.** The measured rising edge leaves ref a quarter period after the code's change, and
+  its falling edge, half a period later, must reach ph8 before the next change: the change to that landing is
+  T/4 + T/2 + the driver cell's delay + the fall delay, about 278 ps + d (CI-11, every corner). 2 periods cover
+  d up to about 330 ps only, whatever the change's place: the change must come before the edge enters the driver,
+  and a code change while an edge is in a cell moves that edge. So the third period is needed at the long codes
+  (at ss 125 C the landing of (7,15) is 927 ps against 937.5), and is not at the short ones.
+- **Holds by landing.** A code held H whole periods keeps its change a quarter period before a ref rise, so the
+  edges ahead of the measured one (the previous code's last period) are those of a steady clock whatever the
+  previous code's hold; a hold only has to cover the code's own landing. line.sh: `line_span` runs (7,15) and
+  (0,0) held LINE_HOLD periods and reads their landings (meas/line `--landing`); `line_schedule` gives each code
+  the fewest whole periods, at least 2, that cover its landing interpolated linearly in n = 13 c + f, plus 10 ps.
+  On the CI-11 waveforms the interpolation lies within 3.7 ps of every measured landing (13 for the coarse step:
+  within 2.2 ps), and the holds leave at least 9 ps between a landing and the next change (CI-11 left 10 ps at
+  ss 125 C). meas/line reads a hold a code and still fails on an edge in flight at the next change. The lock band
+  bench runs the span, then the band ends with their holds, then the band's codes with holds from the band ends'
+  landings. sweep.sh keeps 3 periods a code (its codes come from other benches, a span deck would cost as much as
+  it saves on 16 codes, and its decks are unchanged to the byte).
+- **Failure: the first span deck measured a kick.** Run LC1-ff (commit 232880b, `signoff sim signoff/hesper.toml
+  line --corner ff --at temp=-40`, 01:15-01:19, stopped): the span deck ran (0,0) then (7,15); all seven bits
+  rising at once kick ph0..ph3 over vdd/2 for a picosecond 5 ps after the change, meas/line took ph0's kick for
+  the launched edge, read (7,15) as 546.6 / 217.3 ps rise / fall with a landing of 223 ps, and every code got 2
+  periods. Fix: (7,15) first (the falling bits kick a low ph0 further down); meas/line now fails on a ph0 pulse
+  under T/4 after a change. CI-11's six line waveforms pass the new check with the same figures, and so did every
+  run below but LC2-ff (made before it).
+- **Runs LC (the line bench), commits adff866 (ff) and 350a204 (the others, the same decks), `signoff sim
+  signoff/hesper.toml line --corner P --at temp=T` under `/usr/bin/time`, 2026-12-24, one ngspice at a time
+  beside other helpers' runs (load 8 to 10).** Iterations and points are the span's plus the 128-code deck's;
+  every figure against CI-11 to its printed digit but where given; the 128-code table within the last column.
+
+| run | corner | time | CPU s | periods | iterations (CI-11) | points (CI-11) | figures moved | table |
+|---|---|---|---|---|---|---|---|---|
+| LC2-ff | ff -40 C | 01:20-01:28 | 322.4 | 292 | 277001 (355964), -22.2% | 79185 (101587) | overlap_min_pct 13.3037 -> 13.3036 | 0.002 ps |
+| LC3-ss | ss 125 C | 01:28-01:34 | 341.2 | 351 | 297141 (318105), -6.6% | 94673 (101609) | delay_max_ps +0.001, lsb_max_ps +0.00003 | 0.001 ps |
+| LC4-tt | tt -40 C | 01:47-01:52 | 293.1 | 300 | 280044 (350027), -20.0% | 81287 (101594) | none | 0.002 ps |
+| LC4-tt | tt 125 C | 01:52-01:57 | 312.6 | 335 | 293578 (329680), -11.0% | 90474 (101622) | delay_max_ps +0.001, duty_shift_max_pct 0.931466 -> 0.931271 | 0.002 ps |
+| LC4-ss | ss -40 C | 01:57-02:03 | 327.9 | 317 | 288858 (341267), -15.4% | 85740 (101593) | delay_max_ps +0.004 | 0.004 ps |
+| LC4-ff | ff 125 C | 02:03-02:09 | 370.6 | 325 | 297439 (343725), -13.5% | 87843 (101610) | lsb_max_ps 3.67433 -> 3.67395 | 0.001 ps |
+
+  coarse_ratio_max at ff -40 C stays 13.0045 (the row a miss, as in CI-11). The six corners come to
+  1734061 iterations against 2038768 (-14.9%); with line_doubled, 1968255 against 2383817 (-17.4%). CPU seconds are the whole bench's user time; CI-11 printed only
+  ngspice's transient time, a wall time (707 to 762 s a corner under CI's load), so the iterations compare.
+- **Runs LD (line_doubled), commit beda1b3, `signoff sim signoff/hesper.toml line_doubled --corner P`,
+  01:36-01:40:** band 3 / 1 / 5 and lock code (3,5) / (1,4) / (5,2) at tt / ss / ff as in CI-11; every figure to
+  its printed digit but duty_shift_max_pct at tt 0.361961 -> 0.361968, lsb_max_ps at ss and ff +0.00003 / -0.00002,
+  spacing_max_err_ps at ff 0.250408 -> 0.250388; 84.2 / 80.2 / 80.4 s of CPU; iterations (span + band ends + band)
+  77298 / 77483 / 79413 against 116795 / 106873 / 121381 (-34% / -28% / -35%); the band ends held 41 / 46 / 37
+  periods and the band's 17 codes 38 / 41 / 41, against 64 and 68.
+- **Not taken: the reference from a B source (run B1-ff).** Every pulse corner is a breakpoint, after which
+  ngspice cuts the step to a tenth and regrows it: about 3 extra points a corner, 4.5% of the deck. LC2-ff's deck
+  with the same waveform from a B source (no breakpoints; equal to the pulse within 2e-15 V at every point), in a
+  scratch folder, 01:41-01:46: 73871 points and 260532 iterations (-4.0%), but coarse_ratio_max 13.0026 (13.0045),
+  lsb_max_ps 2.7782 (2.7933), duty_shift_max_pct 1.3999 (1.3936), the table within 0.028 ps: the ratio moves by
+  the step's treatment of the driver's input edge, as much as its margin to the tolerance, toward its limit.
+- **Not done.** The deck's 277 devices are the line, its driver cell and the loads hesper_top hangs on the taps
+  (eight selector legs, the sampler, whose latch sets the Miller charge of its inputs on ph0 and ph8 most where
+  d is near T): none buys no figure. A change nearer the edge than T/4 (T/8) would give 2 periods to 1.6% more
+  of the 768 codes, with the edges' history changed. Two decks side by side would halve the bench's wall time but
+  not its CPU, and signoff counts a bench as one job.
+
 ## The logic
 
 - **The 42-bit d_cosim output vector could not work.** Both of ngspice's d_cosim shims (Verilator's and
