@@ -128,7 +128,8 @@ length can go.
   periods. Fix: (7,15) first (the falling bits kick a low ph0 further down); meas/line now fails on a ph0 pulse
   under T/4 after a change. CI-11's six line waveforms pass the new check with the same figures, and so did every
   run below but LC2-ff (made before it).
-- **Runs LC (the line bench), commits adff866 (ff) and 350a204 (the others, the same decks), `signoff sim
+- **Runs LC (the line bench), commits adff866 (ff -40 C), 350a204 (ss 125 C) and beda1b3 (the rest; the same bench
+  files), `signoff sim
   signoff/hesper.toml line --corner P --at temp=T` under `/usr/bin/time`, 2026-12-24, one ngspice at a time
   beside other helpers' runs (load 8 to 10).** Iterations and points are the span's plus the 128-code deck's;
   every figure against CI-11 to its printed digit but where given; the 128-code table within the last column.
