@@ -88,7 +88,7 @@ grep -qi '^\.subckt hesper_obuf ' "$SIGNOFF_NETLIST" || {
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 STEP=10p                         # largest transient step (the step check is in the header)
 # The decks: name, start phase, end phase, the phases read with their duties (%).
-DECKS="a:0:5:1:46,2:48,3:50,4:53 b:4:8:5:54,6:45,7:55"
+DECKS="a:0:3:1:46,2:48 b:2:5:3:50,4:53 c:4:7:5:54,6:45 d:6:8:7:55"
 DUTY_OF_PHASE="0:50,1:46,2:48,3:50,4:53,5:54,6:45,7:55"
 
 # clk_reg and the static inputs: a d_source vector file. Columns: clk_reg rst_n go ready stph_we preset. Rising
@@ -272,25 +272,31 @@ echo hesper_done
 DECK
 }
 
-# ---- 2. The full runs, side by side (one ngspice each); both logs are checked and both must end at their stop.
+# ---- 2. The full runs, side by side (one ngspice each; at most $SELFTEST_DECKS_AT_ONCE at once when it is set,
+# else all four); every log is checked and every deck must end at its stop.
 run_deck() {   # run_deck NAME: writes the seconds it took
     local start; start=$(date +%s)
     hesper_run "$D/main_$1.sp" stop-ok
     echo $(( $(date +%s) - start )) > "$D/main_$1.seconds"
 }
-PIDS=() ARGS=()
+AT_ONCE=${SELFTEST_DECKS_AT_ONCE:-0}
+[[ "$AT_ONCE" =~ ^[0-9]+$ ]] || die "SELFTEST_DECKS_AT_ONCE must be a count"
+PIDS=() ARGS=() NAMES=()
 for deck in $DECKS; do
     IFS=: read -r name start end phases <<< "$deck"
     main_body "$name" > "$D/main_${name}_body.sp"
     hesper_deck "$D/main_$name.sp" "$D/main_${name}_body.sp" benches/bench_inv.inc "${OBUF[@]}"
+    rm -f "$D/main_$name.seconds"
+    if [ "$AT_ONCE" -gt 0 ] && [ "${#PIDS[@]}" -ge "$AT_ONCE" ]; then wait -n || true; fi
     run_deck "$name" & PIDS+=($!)
+    NAMES+=("$name")
     ARGS+=("$phases" "$D/main_$name.vcd" "$D/sched_$name.vcd" "$D/main_$name.dat")
 done
 ok=1
 for p in "${PIDS[@]}"; do wait "$p" || ok=0; done
-[ $ok = 1 ] || die "a deck of the self-test bench failed (see main_a.log, main_b.log)"
-for deck in $DECKS; do
-    name=${deck%%:*}
+for name in "${NAMES[@]}"; do [ -s "$D/main_$name.seconds" ] || ok=0; done
+[ $ok = 1 ] || die "a deck of the self-test bench failed (see $(printf 'main_%s.log ' "${NAMES[@]}"))"
+for name in "${NAMES[@]}"; do
     echo "selftest: deck $name ran to its stop in $(cat "$D/main_$name.seconds") s, $(hesper_counts \
         "$D/main_$name.log")" >&2
 done
