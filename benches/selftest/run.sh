@@ -6,11 +6,11 @@
 #   flops answers each step request (busy for 8 clk_reg cycles, the phase moving 6 cycles after the request) and
 #   phase k presents its own duty on clk_smp: 1: 46%, 2: 48%, 3: 50%, 4: 53%, 5: 54%, 6: 45%, 7: 55% (0 and 8:
 #   50%). When the phase reaches the deck's end phase the stand-in lowers run, which ends the sweep.
-#   Two decks run side by side, one ngspice each (one deck of all seven phases would take about 29 minutes at tt,
-#   scaled from deck a's run):
-#   deck a starts at phase 0 and reads phases 1 to 4 (its end phase is 5); deck b has the stand-in's phase preset
-#   to 4 while reset is held (the flops' set inputs) and reads phases 5 to 7 (end phase 8). Each deck's controller
-#   starts from reset and a go, as on the chip; pass_bits and stread are indexed by the stand-in's phase.
+#   Four decks run side by side, one ngspice each, each reading one or two phases so that the bench's wall time
+#   is one short deck's: deck a starts at phase 0 and reads phases 1 and 2 (its end phase is 3); decks b, c and d
+#   have the stand-in's phase preset to 2, 4 and 6 while reset is held (the flops' set inputs) and read phases 3
+#   and 4, 5 and 6, and 7 (end phases 5, 7 and 8). Each deck's controller starts from reset and a go, as on the
+#   chip; pass_bits and stread are indexed by the stand-in's phase.
 #   clk_smp (3.2 GHz) comes from hesper_obuf into the converter's 15 fF, as on the chip: the buffer's input from an
 #   inverter pair (the second about the size of the deskew line's output stage, as the output buffer's bench has
 #   it), driven by a source whose width at mid-swing is the duty times the period, 15 ps edges. The buffer moves
@@ -23,36 +23,20 @@
 #   cycles), and the measure prints rcavg's output before the first and after the last compare of each phase.
 #   The transient (largest step 10 ps, second-order Gear, from an operating point, xtrtol = 7): the control lines
 #   come from plain dac_bridges (0 to vdd, 15 ps edges) behind XSPICE inverters, into bench inverters (a dac_bridge
-#   ramps only from out_low up to out_high: with out_low = vdd and out_high = 0 its output jumped). A step-control
-#   source (vstep, on a resistor of its own) has a corner every 5 ps over the 150 ps after each clk_reg rising
-#   edge at which a controller output that reaches the blocks changes (130 of deck a's 307 edges; the settling
-#   wait and the step request change none): the output changes, its bridge ramps and the comparator decides in
-#   that window, and the breakpoints keep the step there at 5 ps or less. Without it, 20, 10 and 5 ps largest
-#   steps stopped with "timestep too small" on the step that lands on a bridge ramp's end (35 or 465 ns at tt).
-#   Why Gear: with trap, both decks stopped at ff (-40 C) at 35.02 ns, "timestep too small, cause unrecorded", in
-#   the first ramp of st_en, where the ladder's footer (8 fins) and header (11 fins) switch on: their drains are
-#   nodes of a fraction of a fF behind less than a kOhm, time constants well under the 1-2 ps steps there, and
-#   the footer's drain first jumps by gate coupling (0.24 to 0.33 V) and then falls. On a 40 ns ff slice of deck
-#   a: gmin = 1e-10, itl4 = 100 or trtol 1 for the A devices stop the same way; the 5 ps corners moved 1 ps
-#   later (onto the ramps' ends) stop at 35.023 ns, while the XSPICE inverters' delay 1 ps shorter passes; corners
-#   every 2 ps passed the slice but stopped the tt run's deck a at 2335 ns (on clk_smp's source); chgtol = 1e-18
-#   passes at twice the time points; Gear passes with 1.2 times the Newton iterations. So whether trap stops
-#   depends on where its points fall on the stiff nodes; Gear damps them and completes at tt, ss and ff (design
-#   notes, self-test).
+#   ramps only from out_low up to out_high). A step-control source (vstep, on a resistor of its own) has a corner
+#   every 5 ps over the 150 ps after each clk_reg rising edge at which a controller output that reaches the blocks
+#   changes (the settling wait and the step request change none): the output changes, its bridge ramps and the
+#   comparator decides in that window, and the breakpoints keep the step there at 5 ps or less; without them the
+#   step that lands on a bridge ramp's end does not converge. Gear, not trap: trap stops at ff (-40 C) in the
+#   ladder's enable, whose footer and header drains are stiff nodes of a fraction of a fF. 10 ps, not 20: a larger
+#   largest step moves rcavg's average against the same duty (design notes, self-test).
 #   After the stop, the full decks' logs say "Too many iterations without convergence" where the digital-only
 #   decks say "pause requested"; the run has reached its stop (the measure checks the schedule to its end).
-#   Step check (tt, both decks, trap, corners every 5 ps: signoff's run at a 20 ps largest step, a scratch run of
-#   this script at 10 ps): at 20 ps phase 3 (50.23%) read 33 (50.65%) and at 10 ps 31 (50.00%); every other phase
-#   read the same code; rcavg before the first compare moved by at most 0.048% of vdd (phase 3) and the measured
-#   duties by at most 0.063%. The 10 ps step costs about the same time as 20 ps (deck a 1022 s against 1001 s):
-#   the source's corners and the bridges' ramps set the time points. Gear against trap at 10 ps (tt, run ST2-tt
-#   against CI-9): every phase read the same code; the measured duties moved by 0.05% of vdd or less.
-#   Where the time goes (over 10 minutes a corner): clk_smp's 3.2 GHz, about 55 time points a period in deck a's
-#   first 800 ns (run STS-tt, tt): some 20 at the 10 ps largest step between edges and about 13 at each edge (the
-#   source's corners restart the step at 1 ps, and the truncation control holds it small through the output's
-#   transition), at 2.8 Newton iterations a point, 3.3 with hesper_obuf. A 20 ps largest step saves 22% of the
-#   iterations but moves rcavg's average by 0.06% of vdd against the same measured duty; KLU and a node shunt
-#   save nothing here (design notes, self-test).
+#   Where the time goes: clk_smp's 3.2 GHz, about 55 time points a period at 2.8-3.3 Newton iterations a point:
+#   some 20 at the 10 ps largest step between edges and the rest at the edges, where the source's corners restart
+#   the step near 1 ps and the truncation control holds it small through the buffer's transition. A deck costs
+#   its simulated time (105 ns from reset to the first step, 730 ns a phase); the four decks together simulate
+#   about 5% more than two (each deck's own start), and the bench takes as long as its longest deck.
 # Prints duty_read_error_pct (worst |reading - duty measured at clk_smp| over the phases of 46 to 54%; clk_smp is
 # hesper_obuf's output and the rcavg input)
 # and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,

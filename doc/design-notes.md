@@ -648,6 +648,46 @@ selection keeps more than 9 ps of margin there.
   2145 s, 1476981 iterations, 519044 points; with its deck b, duty_read_error_pct 0.3137% (CI-10 0.315%),
   band_ok 1, every phase read as in ST2-tt.
 
+- **The bench's step and method checks** (formerly in the bench's header). Without the step-control corners, 20,
+  10 and 5 ps largest steps stopped with "timestep too small" on the step that lands on a bridge ramp's end (35
+  or 465 ns at tt). Step check (tt, both decks, trap, corners every 5 ps: signoff's run at a 20 ps largest step, a
+  scratch run of the bench at 10 ps): at 20 ps phase 3 (50.23%) read 33 (50.65%) and at 10 ps 31 (50.00%); every
+  other phase read the same code; rcavg before the first compare moved by at most 0.048% of vdd (phase 3) and the
+  measured duties by at most 0.063%. The 10 ps step cost about the same time as 20 ps (deck a 1022 s against
+  1001 s): the source's corners and the bridges' ramps set the time points. Gear against trap at 10 ps (tt, run
+  ST2-tt against CI-9): every phase read the same code; the measured duties moved by 0.05% of vdd or less. One
+  deck of all seven phases would take about 29 minutes at tt (scaled from deck a of the two-deck bench).
+
+- **The self-test bench's wall time, fourth round: four decks; no cheaper clk_smp found.** In run CI-11 the bench
+  (two decks, 1725265 / 1309595 Newton iterations, 530973 / 404461 time points at tt; 1800-1900 s a corner)
+  started about 61 minutes into CI and ended it. Trials on scratch copies of CI-11's tt deck a (commit db5d659)
+  cut at 400 ns (reset, go, phase 1's step and most of its wait; no compares), one ngspice each, by hand,
+  2026-12-24 01:08-01:16 (run STC-S1; CPU from /usr/bin/time, the machine at load 10-12):
+  - as CI-11 (10 ps largest step): 60224 time points (47 a clk_smp period; 55 over the whole deck, with the
+    compares' windows), 222726 iterations, 143 s. The duty at clk_smp over 150-400 ns 46.0940%, rcavg at 400 ns
+    46.1186% of vdd. The duty over 150-250 ns was 45.9990% and over 250-400 ns 46.1572%: at 10 ps the measured
+    duty moves by 0.16% with where the time points fall, where at 15 and 20 ps it holds to 0.003%.
+  - a 15 ps largest step: 54832 points (9% fewer), 216718 iterations (2.7% fewer), 150 s; duty 46.0263%, rcavg
+    46.0622% (0.056% of vdd lower). 20 ps: 50056 points, 206696 iterations (7.2% fewer), 145 s; duty 46.0039%,
+    rcavg 46.0218% (0.097% lower). Not taken: the edges, not the largest step, set the points, and rcavg moves
+    by a third of the reading's margin at a phase within 0.04% of a decision flip (ss, phase 5 of CI-11).
+  - clk_smp with no breakpoints: a B source of vdd/2 (1 + tanh((cos(2 pi f (t - t_rise) - pi D) - cos(pi D)) /
+    w)), whose mid-swing duty is D exactly and whose mid-swing slope is the PWL's (w = 15 ps pi f sin(pi D)), and a
+    plain sin source. Both stop with "timestep too small" ("trouble with node s" or "sb", the pair's input and
+    middle) 0.1 to 10 ns in, at 10 and 20 ps largest steps, with Gear and with trap, in the full deck and in a
+    deck of the source, the inverter pair, hesper_obuf, csmp and rcavg alone; 1 kOhm, or 100 Ohm and 0.15 fF,
+    between the source and the pair let some of them pass 3-6 ns and not others. Where one passed (6 ns), it
+    took 34 points a period against 47. Cause: as with the bridges' ramp ends of the second round, once one step
+    has crossed an edge whose start is not a breakpoint, Newton fails at every smaller step. Not taken: the
+    source's corners are what keep the pair converging.
+  Taken: four decks side by side, each from reset and a go as before, reading phases 1-2 (from phase 0), 3-4, 5-6
+  and 7 (the stand-in preset to 2, 4 and 6). Decks a and c are CI-11's decks a and b cut after their second
+  phase (the same source, the same step-control corners up to the cut), so phases 1, 2, 5 and 6 run the same
+  time points as in CI-11; phases 3, 4 and 7 now settle from rcavg's 50% start through the preset phase's 105
+  ns and the controller's wait instead of from the phase before. Simulated time: 1605, 1605, 1605 and 875 ns
+  (5690 ns) against 3065 and 2335 ns (5400 ns), 5% more CPU for each deck's start; the longest deck is half of
+  CI-11's deck a, so the bench's wall time halves when four cores are free at CI's tail.
+
 ## The closed loop in transistors (deck A)
 
 - **The first transistor lock came later than the logic bench's 64 cycles suggested.** Run: deck A at tt on a
