@@ -687,6 +687,15 @@ selection keeps more than 9 ps of margin there.
   ns and the controller's wait instead of from the phase before. Simulated time: 1605, 1605, 1605 and 875 ns
   (5690 ns) against 3065 and 2335 ns (5400 ns), 5% more CPU for each deck's start; the longest deck is half of
   CI-11's deck a, so the bench's wall time halves when four cores are free at CI's tail.
+  Run **STC-tt** (commit feba241, `SELFTEST_DECKS_AT_ONCE=2 signoff sim signoff/hesper.toml selftest --corner
+  tt` from a scratch copy of the clone, 2026-12-24 01:16-01:39, two decks at a time beside other runs at load
+  10-12): decks a-d 719 / 712 / 651 / 355 s, 909435 / 897663 / 900681 / 473772 iterations, 279676 / 275775 /
+  278084 / 146261 time points (3181551 iterations, 4.8% more than CI-11's 3034860); the bench 2094 s of CPU
+  (/usr/bin/time, user and system), 1365 s of wall at two decks at a time. Every phase read CI-11's code: phases
+  1, 2, 5 and 6 exactly as in CI-11 (duties, readings and rcavg to the last digit); phase 3 50.0351% read 31
+  (CI-11 50.0413%), phase 4 53.0310% read 41 (53.0662%), phase 7 55.0757% read 47 (55.0260%): the history before
+  a phase moves its measured duty by up to 0.05%, no reading. duty_read_error_pct 0.1948% (CI-11 0.1596%;
+  phase 4), band_ok 1.
 
 ## The closed loop in transistors (deck A)
 
