@@ -666,20 +666,20 @@ selection keeps more than 9 ps of margin there.
   - as CI-11 (10 ps largest step): 60224 time points (47 a clk_smp period; 55 over the whole deck, with the
     compares' windows), 222726 iterations, 143 s. The duty at clk_smp over 150-400 ns 46.0940%, rcavg at 400 ns
     46.1186% of vdd. The duty over 150-250 ns was 45.9990% and over 250-400 ns 46.1572%: at 10 ps the measured
-    duty moves by 0.16% with where the time points fall, where at 15 and 20 ps it holds to 0.003%.
+    duty moves by 0.16% between the two windows (cause not sought), where at 15 and 20 ps it holds to 0.003%.
   - a 15 ps largest step: 54832 points (9% fewer), 216718 iterations (2.7% fewer), 150 s; duty 46.0263%, rcavg
     46.0622% (0.056% of vdd lower). 20 ps: 50056 points, 206696 iterations (7.2% fewer), 145 s; duty 46.0039%,
     rcavg 46.0218% (0.097% lower). Not taken: the edges, not the largest step, set the points, and rcavg moves
-    by a third of the reading's margin at a phase within 0.04% of a decision flip (ss, phase 5 of CI-11).
+    by 0.06-0.10% of vdd, as much as the 20 ps step of the second round that moved phase 3 by two ladder steps.
   - clk_smp with no breakpoints: a B source of vdd/2 (1 + tanh((cos(2 pi f (t - t_rise) - pi D) - cos(pi D)) /
     w)), whose mid-swing duty is D exactly and whose mid-swing slope is the PWL's (w = 15 ps pi f sin(pi D)), and a
     plain sin source. Both stop with "timestep too small" ("trouble with node s" or "sb", the pair's input and
     middle) 0.1 to 10 ns in, at 10 and 20 ps largest steps, with Gear and with trap, in the full deck and in a
     deck of the source, the inverter pair, hesper_obuf, csmp and rcavg alone; 1 kOhm, or 100 Ohm and 0.15 fF,
     between the source and the pair let some of them pass 3-6 ns and not others. Where one passed (6 ns), it
-    took 34 points a period against 47. Cause: as with the bridges' ramp ends of the second round, once one step
-    has crossed an edge whose start is not a breakpoint, Newton fails at every smaller step. Not taken: the
-    source's corners are what keep the pair converging.
+    took 34 points a period against 47. Cause not found (the failing step was not traced); the pattern is that of
+    the bridges' ramp ends of the second round: once a step has crossed an edge that starts at no breakpoint,
+    Newton fails at every smaller step. Not taken: with the PWL's corners the pair converges.
   Taken: four decks side by side, each from reset and a go as before, reading phases 1-2 (from phase 0), 3-4, 5-6
   and 7 (the stand-in preset to 2, 4 and 6). Decks a and c are CI-11's decks a and b cut after their second
   phase (the same source, the same step-control corners up to the cut), so phases 1, 2, 5 and 6 run the same
@@ -696,6 +696,20 @@ selection keeps more than 9 ps of margin there.
   (CI-11 50.0413%), phase 4 53.0310% read 41 (53.0662%), phase 7 55.0757% read 47 (55.0260%): the history before
   a phase moves its measured duty by up to 0.05%, no reading. duty_read_error_pct 0.1948% (CI-11 0.1596%;
   phase 4), band_ok 1.
+  Run **STC-ss** (commit b3356f5, the same bench with its header rewritten, the same command at ss, 01:34-01:52,
+  two decks at a time, three for the last five minutes of STC-tt and of STC-ss): decks 517 / 518 / 522 / 254 s,
+  820039 / 826201 / 821942 / 435891 iterations, 244759 / 246660 / 245892 / 129486 points (2904073 iterations,
+  4.7% more than CI-11's 2774744); 1753 s of CPU, 1041 s of wall. Phases 1, 2, 5 and 6 as in CI-11; phase 3
+  50.2095% read 31 (CI-11 50.2058%), phase 4 53.3186% read 41 (53.3474%), phase 7 55.2066% read 47 (55.1862%).
+  duty_read_error_pct 0.2829% (CI-11 0.2829%, phase 5), band_ok 1.
+  Run **STC-ff** (commit b3356f5, at ff, 01:48-02:11): decks 627 / 642 / 733 / 417 s, 973716 / 989608 / 972709
+  / 525216 iterations, 306021 / 310577 / 304150 / 163277 points (3461249 iterations, 4.5% more than CI-11's
+  3310623); 2219 s of CPU, 1362 s of wall. Phases 1, 2, 5 and 6 as in CI-11; phase 3 50.0736% read 31 (CI-11
+  50.0736%; rcavg before the first compare 50.1407% against 50.0959%), phase 4 52.9047% read 41 (52.8980%),
+  phase 7 54.9323% read 47 (54.9308%). duty_read_error_pct 0.3211% (CI-11 0.3278%, phase 4), band_ok 1.
+  At each corner the longest deck simulates 1605 ns against CI-11's deck a's 3065 ns, so with four cores free
+  the bench's wall time is about 52% of CI-11's at the same load (the seconds above were taken two decks at a
+  time at load 10-12, not in CI; the bench has not yet run with all four decks at once).
 
 ## The closed loop in transistors (deck A)
 
