@@ -256,8 +256,9 @@ echo hesper_done
 DECK
 }
 
-# ---- 2. The full runs, side by side (one ngspice each; at most $SELFTEST_DECKS_AT_ONCE at once when it is set,
-# else all four); every log is checked and every deck must end at its stop.
+# ---- 2. The full runs, side by side (one ngspice each, all four at once; SELFTEST_DECKS_AT_ONCE, when set, caps
+# how many run at once, for a run beside other work on a shared machine); every log is checked and every deck must
+# end at its stop.
 run_deck() {   # run_deck NAME: writes the seconds it took
     local start; start=$(date +%s)
     hesper_run "$D/main_$1.sp" stop-ok
