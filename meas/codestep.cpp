@@ -1,7 +1,8 @@
 // codestep bench measurement: periods and pulses of clk_smp while the line's and the deskew line's codes change
 // through the code drivers, and the driven bits' edges and skew.
-// usage: codestep WAVES VDD T TK0 P NEV
-// Events j = 0..NEV-1: clk_dll rises at TK0 + j P; the drivers release the new code at its fall, 4 T later.
+// usage: codestep WAVES VDD T TK0 P NEV HI
+// Events j = 0..NEV-1: clk_dll rises at TK0 + j P; the drivers release the new code at its fall, HI later. The new
+// code must stand at the loads 3 T after its release, before the next release (P > 3 T).
 // Event kinds in turn: line A -> B, deskew A -> B, line B -> A, deskew B -> A (A, B as in the bench's script).
 #include "wave.hpp"
 #include <cstdlib>
@@ -10,11 +11,13 @@ using namespace hesper;
 
 int main(int argc, char** argv) {
     try {
-        if (argc != 7) throw std::runtime_error("usage: codestep WAVES VDD T TK0 P NEV");
+        if (argc != 8) throw std::runtime_error("usage: codestep WAVES VDD T TK0 P NEV HI");
         const Waves w = read_wrdata(argv[1]);
         const double vdd = std::atof(argv[2]), T = std::atof(argv[3]), tk0 = std::atof(argv[4]),
-                     P = std::atof(argv[5]);
+                     P = std::atof(argv[5]), hi = std::atof(argv[7]);
         const int nev = std::atoi(argv[6]);
+        if (!(vdd > 0.3 && vdd < 1.2) || !(T > 1e-11 && T < 1e-8) || !(P > 3 * T) || !(hi > 0 && hi < P) || nev < 1)
+            throw std::runtime_error("bad VDD, T, P, HI or NEV (P must exceed 3 T, HI lie inside P)");
         const double mid = vdd / 2;
         const std::vector<std::string> lbits = {"c2", "c1", "c0", "f3", "f2", "f1", "f0"};
         const std::string la = "0111111", lb = "1000011";
@@ -47,7 +50,7 @@ int main(int argc, char** argv) {
             const auto& bits = line ? lbits : dbits;
             const std::string& from = jj < 0 ? (line ? l0 : d0) : line ? (kind == 0 ? la : lb) : (kind == 1 ? da : db);
             const std::string& to = jj < 0 ? (line ? la : da) : line ? (kind == 0 ? lb : la) : (kind == 1 ? db : da);
-            const double rise = tk0 + j * P, rel = rise + 4 * T;
+            const double rise = tk0 + j * P, rel = rise + hi;
             // the old code holds until the release (the logic's bits moved 150-190 ps after the rise)
             check(bits, from, rel - 10e-12, "event " + std::to_string(j) + ", before the release");
             check(bits, to, rel + 3 * T, "event " + std::to_string(j) + ", code did not change");
@@ -68,9 +71,11 @@ int main(int argc, char** argv) {
             if (last > first) skew = std::max(skew, last - first);
         }
         // clk_smp periods and pulses from half a clk_dll cycle before the first release to the end
-        const double t0 = tk0 + 4 * T - 0.5 * P;
+        const double t0 = tk0 + hi - 0.5 * P;
         const auto r = crossings(w, "v(clk_smp)", mid, +1, t0), f = crossings(w, "v(clk_smp)", mid, -1, t0);
-        if (r.size() < 8 * static_cast<size_t>(nev) || f.size() < 8 * static_cast<size_t>(nev))
+        // clk_smp runs through every clk_dll cycle: at least its whole periods a cycle
+        const size_t need = static_cast<size_t>(P / T) * static_cast<size_t>(nev);
+        if (r.size() < need || f.size() < need)
             throw std::runtime_error("clk_smp has too few edges");
         double pmin = 1e9, pmax = 0, hmin = 1e9;
         for (size_t i = 1; i < r.size(); ++i) pmin = std::min(pmin, r[i] - r[i - 1]), pmax = std::max(pmax, r[i] - r[i - 1]);

@@ -5,27 +5,31 @@
 # sized with the bit's input). The line's clock is an ideal 20 ps edge through an inverter pair (the receiver's
 # output stage drives ph0 in the product).
 # From all codes 0, a first event sets band 3 fine 15 and deskew 15 (it moves the bits that the events below
-# leave alone, for their edges). Then 32 events, one a clk_dll cycle, in turn: line band 3 fine 15 -> band 4 fine 3 (the carry: three coarse and two
-# fine bits), deskew 15 -> 16 (five bits), back to band 3 fine 15, back to 15. The logic's bits move 150 ps after
-# clk_dll rises with a skew of SKEW = 40 ps across the word, the most significant (heaviest) bits first for four
-# events, then last for four. clk_dll's period is 8.2825 T, so the instant the drivers release a code moves by
-# 0.13 T against the line's clock from one event of a kind to the next (8 instants over the period, edges in
-# flight in the line and in the deskew line among them).
+# leave alone, for their edges). Then 32 events, one a clk_dll cycle, in turn: line band 3 fine 15 -> band 4 fine 3
+# (the carry: three coarse and two fine bits), deskew 15 -> 16 (five bits), back to band 3 fine 15, back to 15. The
+# logic's bits move 150 ps after clk_dll rises with a skew of SKEW = 40 ps across the word, the most significant
+# (heaviest) bits first for four events, then last for four; the drivers release them at clk_dll's fall, HI = 2 T
+# after the rise. clk_dll's period is P = 4.2825 T, so the release moves by 0.13 T against the line's clock from one
+# event of a kind to the next (4 P is 17.13 T: 8 instants over the period, edges in flight in the line and in the
+# deskew line among them). A release disturbs clk_smp for under 3 periods (its periods from the third on lie
+# within 0.1 ps of T), so each event's disturbance ends before the next release; the code is checked 3 T after
+# its release, before the next one.
 # Prints min_period_ps and max_period_ps (clk_smp, rise to rise and fall to fall), min_pulse_ps (high or low),
 # bit_skew_ps (largest spread of the driven bits' mid-swing crossings in one event), edge_<bit>_ps (20-80%,
 # slowest transition of each driven bit) and events (code changes checked). Exits non-zero when a code did
 # not reach the loads, moved before its release, or a measure found nothing.
-# Where the time goes: 87.4 ns of one transient, every clk_smp period of it read; the step is 1.5 ps (the devices
-# give the truncation control nothing, so the step stays at it): against 1 ps at tt, 62724 time points and 214212
-# Newton iterations instead of 91876 and 298003, every figure within 0.12 ps (min_period_ps 306.403 against
-# 306.41, the bits' 20-80% edges up to 0.11 ps slower). A 1 Tohm node shunt changed nothing (88524 iterations
-# against 88537 to 26 ns).
+# Where the time goes: one transient of 1.5 ns + 34 clk_dll cycles (46.2 ns), every clk_smp period of it read; the
+# step is 1.5 ps (the devices give the truncation control nothing, so the step stays at it; a 1 ps step moved the
+# figures by up to 0.12 ps for 40% more iterations). The clk_dll cycle is as short as the release's disturbance and
+# the code check allow: with twice the cycle (8.2825 T, clk_dll high 4 T) every figure was the same within
+# the limits given in the design notes, at twice the cost. The run history is in the design notes (Code drivers).
 source benches/lib.sh
 hesper_init
 make -s build/meas/codestep >&2
 TOOL=$(hesper_tool codestep)
 VDD=${SIGNOFF_VDD:?}
-T=312.5e-12; P=$(awk -v T=$T 'BEGIN{printf "%.6e", 8.2825*T}'); NEV=32; SKEW=40e-12
+T=312.5e-12; P=$(awk -v T=$T 'BEGIN{printf "%.6e", 4.2825*T}'); NEV=32; SKEW=40e-12
+HI=$(awk -v T=$T 'BEGIN{printf "%.6e", 2*T}')   # clk_dll's high time: the release comes HI after the rise
 TK0=$(awk -v p=$P 'BEGIN{printf "%.6e", 1.5e-9+p}')
 TSTOP=$(awk -v t=$TK0 -v p=$P -v n=$NEV 'BEGIN{printf "%.5e", t+n*p+0.5e-9}')
 # pwl_in BIT: the logic's output for one bit, as the complement (the logic's output cell, an inverter, follows).
@@ -49,9 +53,9 @@ pwl_in() {
 }
 CK=$(awk -v T=$T -v v=$VDD -v te=$TSTOP 'BEGIN{e=20e-12; s="0 0"; for (t=0.1e-9; t<te; t+=T)
     s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+T/2, v, t+T/2+e); print s}')
-# clk_dll as the divider's output stage drives it: high 4 T from each rise
-CKD=$(awk -v T=$T -v v=$VDD -v t0=$TK0 -v p=$P -v n=$NEV 'BEGIN{e=20e-12; s="0 0"; for (j=-1; j<n; j++) {
-    t=t0+j*p; s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+4*T, v, t+4*T+e) } print s}')
+# clk_dll as the divider's output stage drives it: high HI from each rise
+CKD=$(awk -v h=$HI -v v=$VDD -v t0=$TK0 -v p=$P -v n=$NEV 'BEGIN{e=20e-12; s="0 0"; for (j=-1; j<n; j++) {
+    t=t0+j*p; s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+h, v, t+h+e) } print s}')
 BODY=$SIGNOFF_DIR/codestep_body.sp
 {
 cat <<DECK
@@ -121,4 +125,4 @@ DECK
 } > "$BODY"
 hesper_deck "$SIGNOFF_DIR/codestep.sp" "$BODY" benches/bench_inv.inc spice/hesper_dline.sp
 hesper_run "$SIGNOFF_DIR/codestep.sp"
-"$TOOL" "$SIGNOFF_DIR/codestep.dat" "$VDD" "$T" "$TK0" "$P" "$NEV"
+"$TOOL" "$SIGNOFF_DIR/codestep.dat" "$VDD" "$T" "$TK0" "$P" "$NEV" "$HI"
