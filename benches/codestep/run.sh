@@ -32,6 +32,8 @@ T=312.5e-12; P=$(awk -v T=$T 'BEGIN{printf "%.6e", 4.2825*T}'); NEV=32; SKEW=40e
 HI=$(awk -v T=$T 'BEGIN{printf "%.6e", 2*T}')   # clk_dll's high time: the release comes HI after the rise
 TK0=$(awk -v p=$P 'BEGIN{printf "%.6e", 1.5e-9+p}')
 TSTOP=$(awk -v t=$TK0 -v p=$P -v n=$NEV 'BEGIN{printf "%.5e", t+n*p+0.5e-9}')
+# The sources' corners are printed to 1 fs (%.12e): with six digits the clock's falls past 10 ns lay up to 0.05 ps
+# off, which moved min_pulse_ps by 0.1 ps with the events' place in the run.
 # pwl_in BIT: the logic's output for one bit, as the complement (the logic's output cell, an inverter, follows).
 # Codes: line word c2 c1 c0 f3 f2 f1 f0, A = band 3 fine 15 (0111111), B = band 4 fine 3 (1000011); deskew word
 # d4..d0, A = 15 (01111), B = 16 (10000).
@@ -48,14 +50,14 @@ pwl_in() {
             if (nv == cur) continue
             rank = msbfirst ? r - 1 : nb - r
             tc = t0 + j * p + 150e-12 + sk * rank / (nb - 1)
-            s = s sprintf(" %.5e %g %.5e %g", tc, (1 - cur) * v, tc + 20e-12, (1 - nv) * v); cur = nv }
+            s = s sprintf(" %.12e %g %.12e %g", tc, (1 - cur) * v, tc + 20e-12, (1 - nv) * v); cur = nv }
         print s }'
 }
 CK=$(awk -v T=$T -v v=$VDD -v te=$TSTOP 'BEGIN{e=20e-12; s="0 0"; for (t=0.1e-9; t<te; t+=T)
-    s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+T/2, v, t+T/2+e); print s}')
+    s=s sprintf(" %.12e 0 %.12e %g %.12e %g %.12e 0", t, t+e, v, t+T/2, v, t+T/2+e); print s}')
 # clk_dll as the divider's output stage drives it: high HI from each rise
 CKD=$(awk -v h=$HI -v v=$VDD -v t0=$TK0 -v p=$P -v n=$NEV 'BEGIN{e=20e-12; s="0 0"; for (j=-1; j<n; j++) {
-    t=t0+j*p; s=s sprintf(" %.5e 0 %.5e %g %.5e %g %.5e 0", t, t+e, v, t+h, v, t+h+e) } print s}')
+    t=t0+j*p; s=s sprintf(" %.12e 0 %.12e %g %.12e %g %.12e 0", t, t+e, v, t+h, v, t+h+e) } print s}')
 BODY=$SIGNOFF_DIR/codestep_body.sp
 {
 cat <<DECK

@@ -1015,8 +1015,8 @@ CS_DELAY = {"c2": 20e-12, "c1": 25e-12, "c0": 22e-12, "f3": 30e-12, "f2": 21e-12
 CS_RAMP = {"f1": 30e-12, "d3": 25e-12}
 
 
-def gen_codestep(d, name, nev=8, early_bit=None, stuck_bit=None, delay=None):
-    """The codestep bench's events (T, P = 8.2825 T, TK0 = 1.5 ns + P): event j's new code is released 4 T after
+def gen_codestep(d, name, nev=8, early_bit=None, stuck_bit=None, delay=None, p_t=8.2825, hi_t=4):
+    """The codestep bench's events (T, P = p_t T, TK0 = 1.5 ns + P): event j's new code is released hi_t T after
     TK0 + j P (both words from 0 to A at event -1; then line A -> B, deskew A -> B, line B -> A, deskew B -> A).
     Each changing bit crosses mid-swing CS_DELAY after the release with a 20 ps ramp (CS_RAMP where given).
     clk_smp runs at T from 0.2 ns; its rises move 6 ps earlier from the first rise after event 3's release and
@@ -1024,7 +1024,7 @@ def gen_codestep(d, name, nev=8, early_bit=None, stuck_bit=None, delay=None):
     early_bit: (event, bit) moving 100 ps before its release; stuck_bit: (event, bit) that never moves there;
     delay: bits whose delay differs from CS_DELAY."""
     dl = dict(CS_DELAY, **(delay or {}))
-    P = 8.2825 * T
+    P = p_t * T
     tk0 = 1.5e-9 + P
     tend = tk0 + nev * P + 0.5e-9
     la, lb, da, db = "0111111", "1000011", "01111", "10000"
@@ -1036,7 +1036,7 @@ def gen_codestep(d, name, nev=8, early_bit=None, stuck_bit=None, delay=None):
         evs.append((j, k, (la, da, lb, db)[k], (lb, db, la, da)[k]))
     for j, k, frm, to in evs:
         bits = CS_LBITS if k in (0, 2) else CS_DBITS
-        rel = tk0 + j * P + 4 * T
+        rel = tk0 + j * P + hi_t * T
         for b, x, y in zip(bits, frm, to):
             if x == y or (j, b) == stuck_bit:
                 continue
@@ -1048,7 +1048,7 @@ def gen_codestep(d, name, nev=8, early_bit=None, stuck_bit=None, delay=None):
         for t, v in changes[b]:
             sg.ramp(t, v, CS_RAMP.get(b, 20e-12))
         sigs.append(("v(%s)" % b, sg))
-    rel = lambda j: tk0 + j * P + 4 * T
+    rel = lambda j: tk0 + j * P + hi_t * T
     rises, falls, m, shift = [], [], 0, 0.0
     while True:
         r = 0.2e-9 + m * T
@@ -1063,7 +1063,7 @@ def gen_codestep(d, name, nev=8, early_bit=None, stuck_bit=None, delay=None):
         rises.append(r)
         falls.append(h)
         m += 1
-    clkdll = clock([tk0 + j * P for j in range(-1, nev)], P / 2)
+    clkdll = clock([tk0 + j * P for j in range(-1, nev)], hi_t * T)
     write(os.path.join(d, name + ".txt"), tend, [("v(clk_smp)", clock(rises, falls)), ("v(clkdll)", clkdll)] + sigs)
 
 
@@ -1072,6 +1072,8 @@ def gen_codesteps(d):
     gen_codestep(d, "cs_b", delay={"f3": 40e-12})
     gen_codestep(d, "cs_early", early_bit=(2, "c2"))
     gen_codestep(d, "cs_stuck", stuck_bit=(5, "d0"))
+    gen_codestep(d, "cs_short", p_t=4.2825, hi_t=2)
+    gen_codestep(d, "cs_short_stuck", stuck_bit=(5, "d0"), p_t=4.2825, hi_t=2)
     garble(os.path.join(d, "cs_ok.txt"), os.path.join(d, "cs"))
 
 

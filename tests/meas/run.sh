@@ -437,27 +437,37 @@ t deskew_bad_count fail "$DS" "$C/dsk_a.txt" 0.7 312.5e-12 1e-9 3 abc
 t deskew_bad_vdd fail "$DS" "$C/dsk_a.txt" abc 312.5e-12 1e-9 3 32
 t deskew_usage fail "$DS" "$C/dsk_a.txt" 0.7 312.5e-12 1e-9 3
 
-# ---- meas/codestep.cpp: codestep WAVES VDD T TK0 P NEV ----
-# The bench's events (P = 8.2825 T, TK0 = 1.5 ns + P, 8 events); each changing bit crosses mid-swing 20-35 ps
+# ---- meas/codestep.cpp: codestep WAVES VDD T TK0 P NEV HI ----
+# Events as the bench places them (TK0 = 1.5 ns + P, 8 events; P = 8.2825 T with the release 4 T after clk_dll's
+# rise, and cs_short*: P = 4.2825 T, the release 2 T after the rise); each changing bit crosses mid-swing 20-35 ps
 # after the release (skew 15 ps in the deskew word, 10 in the line word; b: 20 in the line word), 12 ps 20-80%
 # edges (f1 18, d3 15); clk_smp: one period 6 ps short, one 4 ps long, one high phase 3 ps short.
 CS=$BIN/codestep
 CS_P=$(awk 'BEGIN { printf "%.9e", 8.2825 * 312.5e-12 }')
 CS_TK0=$(awk 'BEGIN { printf "%.9e", 1.5e-9 + 8.2825 * 312.5e-12 }')
+CS_HI=1.25e-9
+CS_P2=$(awk 'BEGIN { printf "%.9e", 4.2825 * 312.5e-12 }')
+CS_TK02=$(awk 'BEGIN { printf "%.9e", 1.5e-9 + 4.2825 * 312.5e-12 }')
+CS_HI2=6.25e-10
 CS_EDGES="edge_c2_ps=12~1e-3 edge_c1_ps=12~1e-3 edge_c0_ps=12~1e-3 edge_f3_ps=12~1e-3 edge_f2_ps=12~1e-3 edge_f1_ps=18~1e-3 edge_f0_ps=12~1e-3 edge_d4_ps=12~1e-3 edge_d3_ps=15~1e-3 edge_d2_ps=12~1e-3 edge_d1_ps=12~1e-3 edge_d0_ps=12~1e-3"
 t codestep_ok "min_period_ps=306.5~1e-3 max_period_ps=316.5~1e-3 min_pulse_ps=150.25~1e-3 bit_skew_ps=15~1e-3 $CS_EDGES events=8~0" \
-    "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_line_skew "bit_skew_ps=20~1e-3 min_period_ps=306.5~1e-3" "$CS" "$C/cs_b.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_bit_before_release fail:"before the release" "$CS" "$C/cs_early.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_bit_stuck fail:"did not change" "$CS" "$C/cs_stuck.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_past_the_run fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 9
-t codestep_no_file fail "$CS" "$C/no_such_file.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_empty fail "$CS" "$C/cs_empty.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_header_only fail "$CS" "$C/cs_header.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_nonnumeric fail "$CS" "$C/cs_nonnum.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_missing_column fail "$CS" "$C/cs_nocol.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
-t codestep_bad_count fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" abc
-t codestep_usage fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P"
+    "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_line_skew "bit_skew_ps=20~1e-3 min_period_ps=306.5~1e-3" "$CS" "$C/cs_b.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_bit_before_release fail:"before the release" "$CS" "$C/cs_early.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_bit_stuck fail:"did not change" "$CS" "$C/cs_stuck.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_past_the_run fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 9 "$CS_HI"
+t codestep_no_file fail "$CS" "$C/no_such_file.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_empty fail "$CS" "$C/cs_empty.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_header_only fail "$CS" "$C/cs_header.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_nonnumeric fail "$CS" "$C/cs_nonnum.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_missing_column fail "$CS" "$C/cs_nocol.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8 "$CS_HI"
+t codestep_bad_count fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" abc "$CS_HI"
+t codestep_usage fail "$CS" "$C/cs_ok.txt" 0.7 312.5e-12 "$CS_TK0" "$CS_P" 8
+t codestep_short_cycle "min_period_ps=306.5~1e-3 max_period_ps=316.5~1e-3 min_pulse_ps=150.25~1e-3 bit_skew_ps=15~1e-3 $CS_EDGES events=8~0" \
+    "$CS" "$C/cs_short.txt" 0.7 312.5e-12 "$CS_TK02" "$CS_P2" 8 "$CS_HI2"
+t codestep_short_bit_stuck fail:"did not change" "$CS" "$C/cs_short_stuck.txt" 0.7 312.5e-12 "$CS_TK02" "$CS_P2" 8 "$CS_HI2"
+t codestep_short_read_as_long fail "$CS" "$C/cs_short.txt" 0.7 312.5e-12 "$CS_TK02" "$CS_P2" 8 "$CS_HI"
+t codestep_bad_high fail:"bad VDD" "$CS" "$C/cs_short.txt" 0.7 312.5e-12 "$CS_TK02" "$CS_P2" 8 2e-9
 
 # ---- meas/ripple.cpp: ripple jitter VDD T_PS NRIP (RIPPLED WINDOWS)... | ripple dc WAVES PLATEAUS VDD T_PS |
 # ripple chatter WAVES T_LOSS WINDOW VDD ----
