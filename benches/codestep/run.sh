@@ -18,11 +18,11 @@
 # bit_skew_ps (largest spread of the driven bits' mid-swing crossings in one event), edge_<bit>_ps (20-80%,
 # slowest transition of each driven bit) and events (code changes checked). Exits non-zero when a code did
 # not reach the loads, moved before its release, or a measure found nothing.
-# Where the time goes: one transient of 1.5 ns + 34 clk_dll cycles (46.2 ns), every clk_smp period of it read; the
-# step is 1.5 ps (the devices give the truncation control nothing, so the step stays at it; a 1 ps step moved the
-# figures by up to 0.12 ps for 40% more iterations). The clk_dll cycle is as short as the release's disturbance and
-# the code check allow: with twice the cycle (8.2825 T, clk_dll high 4 T) every figure was the same within
-# the limits given in the design notes, at twice the cost. The run history is in the design notes (Code drivers).
+# Where the time goes: one transient of 1.5 ns + 33 clk_dll cycles + 0.5 ns (46.2 ns), every clk_smp period of it
+# read, at a 1.5 ps step (the devices give the truncation control nothing, so the step stays at it; 1 ps moved the
+# figures by at most 0.12 ps for 40% more iterations). The clk_dll cycle is as short as the release's disturbance
+# and the code check allow; a cycle twice as long (clk_dll high 4 T) gave the same figures within 0.07 ps at twice
+# the cost. Runs and counts: design notes, "The short benches' cost".
 source benches/lib.sh
 hesper_init
 make -s build/meas/codestep >&2

@@ -48,24 +48,26 @@ done
 # 1. This run's lock code: the code whose line delay lies nearest T, found with benches/line/sweep.sh (this
 #    corner's line, 1 ps) in two passes. The band: the last whose fine code 0 is no longer than T (within a band the
 #    delay grows with the fine code). Then the fine codes around the one that the band's own span predicts (a
-#    coarse step is about R fine steps), five of them; the nearest of those is the band's nearest when it lies
+#    coarse step is about RATIO fine steps), five of them; the nearest of those is the band's nearest when it lies
 #    inside the window or at a band end, since the distance to T falls and then rises along a monotonic band.
 #    Otherwise the rest of the band runs too.
-R=12.8                           # fine steps a coarse step (the line bench's coarse ratio, 12.7-13.0)
-W=2                              # fine codes each side of the predicted one
+RATIO=12.8                       # fine steps a coarse step (the line bench's coarse ratio, 12.7-13.0)
+WIN=2                            # fine codes each side of the predicted one
 bash benches/line/sweep.sh $(for c in 0 1 2 3 4 5 6 7; do printf '%s:0 ' $c; done) \
     > "$SIGNOFF_DIR/duty_line_coarse.txt" || die "the line sweep failed"
+echo "duty: line pass over the bands, $(hesper_counts "$SIGNOFF_DIR/line_sweep.log")" >&2
 # the band, its fine code 0's delay and its coarse step (the next band's code 0 less its own; band 7: band 6's)
-read -r LC LD0 STEP < <(awk -v t="$T" '/^[0-9]/ && $2 == 0 { d[$1] = $3; n++ }
+read -r LC BAND_D0 BAND_STEP < <(awk -v t="$T" '/^[0-9]/ && $2 == 0 { d[$1] = $3; n++ }
     END { if (n != 8) exit 1; b = 0; for (c = 1; c < 8; c++) if (d[c] <= t) b = c
           print b, d[b], (b < 7) ? d[b + 1] - d[b] : d[7] - d[6] }' "$SIGNOFF_DIR/duty_line_coarse.txt") \
     || die "no coarse pass"
-read -r FLO FHI < <(awk -v t="$T" -v d0="$LD0" -v step="$STEP" -v r="$R" -v w="$W" 'BEGIN {
+read -r FLO FHI < <(awk -v t="$T" -v d0="$BAND_D0" -v step="$BAND_STEP" -v r="$RATIO" -v w="$WIN" 'BEGIN {
     f = int((t - d0) / (step / r) + 0.5); lo = f - w; hi = f + w
     if (lo < 0) { hi -= lo; lo = 0 } if (hi > 15) { lo -= hi - 15; hi = 15 }
-    print lo, hi }')
+    print lo, hi }') || die "no fine window"
 bash benches/line/sweep.sh $(for f in $(seq "$FLO" "$FHI"); do printf '%s:%s ' "$LC" "$f"; done) \
     > "$SIGNOFF_DIR/duty_line_fit.txt" || die "the line sweep failed"
+echo "duty: line pass over fine codes $FLO-$FHI, $(hesper_counts "$SIGNOFF_DIR/line_sweep.log")" >&2
 nearest() { awk -v t="$T" '/^[0-9]/ { d = $3 - t; if (d < 0) d = -d; if (!n || d < best) { best = d; f = $2; del = $3 }; n++ }
     END { if (!n) exit 1; print f, del }' "$@"; }
 read -r LF LD < <(nearest "$SIGNOFF_DIR/duty_line_fit.txt") || die "no fine pass"
@@ -73,6 +75,7 @@ if { [ "$LF" = "$FLO" ] && [ "$FLO" != 0 ]; } || { [ "$LF" = "$FHI" ] && [ "$FHI
     echo "duty: the nearest fine code $LF lies on the window's edge ($FLO-$FHI): the rest of band $LC" >&2
     bash benches/line/sweep.sh $(for f in $(seq 0 $((FLO - 1))) $(seq $((FHI + 1)) 15); do printf '%s:%s ' "$LC" "$f"; done) \
         > "$SIGNOFF_DIR/duty_line_rest.txt" || die "the line sweep failed"
+    echo "duty: line pass over the rest of the band, $(hesper_counts "$SIGNOFF_DIR/line_sweep.log")" >&2
     read -r LF LD < <(nearest "$SIGNOFF_DIR/duty_line_fit.txt" "$SIGNOFF_DIR/duty_line_rest.txt") || die "no fine pass"
 fi
 echo "duty: lock code coarse $LC fine $LF, line delay $LD ps" >&2
