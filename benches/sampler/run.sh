@@ -13,6 +13,13 @@
 # Skews are measured at the nets ph0 and ph8 (50% rises). Prints aperture_offset_ps (worst |flip| over the codes),
 # each code's signed flip (aperture_signed_ps: the lock code's), the lock code and
 # line delays, resolve_ps and power_uw (at the lock code).
+# Where the time goes: nine transients at a 1 ps step (1.5 ps moved resolve_ps by 0.48 ps), 57 ns in all; about two
+# fifths of it is each deck's start (T0 and the settling cycles), which the decks cannot share: each needs the one
+# before it (the calibration sets the sweeps' d shift, the coarse flip the fine window, the ends the lock code),
+# but for the two end calibrations, which one deck with a code change could hold for about 4% less, each then
+# starting from the other's state instead of from rest.
+# Every sweep cycle is read, and the sweeps are as wide as a flip the row must still report (design notes, "The
+# short benches' cost").
 source benches/lib.sh
 hesper_init
 cd "$ROOT"
@@ -20,7 +27,8 @@ make -s build/meas/sampler || die "cannot build meas/sampler"
 D=$SIGNOFF_DIR
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 TOOL=$(hesper_tool sampler)
-T0=1.0e-9               # first reference rise; the d ramp may start up to T0 - 0.2 ns earlier
+T0=1.0e-9               # first reference rise; a sweep's d ramp starts up to the chain offset D earlier (0.59 ns at
+                        # ss at the longest code, 0.41 ns after the start)
 
 # smp_deck NAME C F DSHIFT_PS SKEWFILE: one transient, one cycle a line of SKEWFILE (ps, d late positive).
 smp_deck() {
