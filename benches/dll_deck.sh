@@ -1,6 +1,6 @@
 # Shared by the benches that simulate the whole transistor DLL with the logic in d_cosim (the loop bench's deck A,
-# the events bench's deck B); the duty bench takes its line fit too. Sourced after benches/lib.sh, from the
-# project's root.
+# the events bench's deck B); the duty bench takes its port buffers and logic loads. Sourced after benches/lib.sh,
+# from the project's root.
 
 # dll_transistors_only NAME: the deck must hold transistors only; refuse a cell netlist or parent block with a
 # behavioural element (A/B/E/F/G/H card) in it.

@@ -10,10 +10,11 @@
 # boundary over the run, the steps and the deskew change included) and each block's share of the duty error (the
 # largest change of duty across it; the deskew line's also at hesper_obuf's second stage, where its own bench takes
 # it); the duty at every boundary per case goes to duty_table.txt and stderr.
-# Where the time goes (run BC0-duty-tt, tt, beside other runs at load about 11): the line fit (two sweeps) about 2
-# minutes, then the deck, 38.75 ns of hesper_top at 2.5 ps, 300 s (16964 time points, 3.85 Newton iterations a
-# point). Every case's periods are read: a 6-period case left ck's three measured periods past the case's end,
-# and a 1 Tohm node shunt (rshunt) changed nothing (3.85 iterations a point), since every node switches here.
+# Where the time goes: the lock code from two line decks at 1 ps (13 codes held 3 periods each, about 42000 Newton
+# iterations at tt), then the deck, 38.75 ns of hesper_top at 2.5 ps (about 17000 time points, 3.6 to 4.4
+# iterations a point), about 85% of the bench's CPU. Every case's periods are read (a 6-period case leaves ck's
+# three measured periods past the case's end), and a node shunt buys nothing where every node switches. Runs and
+# counts: design notes, "The short benches' cost" and "Output path".
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init

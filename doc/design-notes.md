@@ -96,6 +96,57 @@ separate folder.
   against 70830). The spacing moves by the receiver's edge at the input buffer's input (a real edge, and a seed's
   draws in the receiver), which the first tap's spacing feels. ss and ff were not rerun.
 
+### Codestep, duty and sampler against run CI-11
+
+Run CI-11 (98 minutes) spent 775 / 743 / 866 s on codestep, 643 to 934 s on duty and 427 to 461 s on sampler (tt /
+ss / ff, wall time beside every other bench). Runs below: `/usr/bin/time -f "%U user %S sys %e wall" signoff sim
+signoff/hesper.toml BENCH --corner C` in a clone on branch smallcost, 2026-12-24, one ngspice of these at a time
+beside other work (load 7 to 10 on 8 cores); CPU is the bench's user + sys, iterations and time points each deck's
+`rusage`. CI-11's figures are its own folders' (build/signoff/hesper-base/spec/BENCH/CORNER).
+
+- **Codestep: five of every eight periods could set no figure.** The deck ran 32 events at one a clk_dll cycle of
+  8.2825 T. In CI-11's tt waveforms, clk_smp's periods from the third after a release lie within 0.08 ps of T,
+  while every figure comes from the first two (periods up to 7.2 ps off T rise to rise, 8.4 ps fall to fall; the
+  shortest pulses around a release). Cut: a clk_dll cycle of 4.2825 T, high 2 T. 4 P is then 17.13 T, so each
+  kind of event releases its code at the same 8 instants of the line's period as before (the release instants
+  modulo T are unchanged, the first event's included); the logic's bits still settle 190 ps after clk_dll's rise,
+  435 ps before the release; the code is still checked 3 T after its release, before the next one. The measure
+  takes the high time as an argument and asks for P/T whole clk_smp periods a cycle (8 before, 4 now). Run CS2-tt
+  (commit 61da6c1, 01:12-01:16): 115563 iterations over 33666 points against 214212 over 62724 (-46%), 251 s CPU;
+  every figure within 0.024 ps of CI-11's but min_pulse_ps, 147.708 against 147.591.
+- **The codestep bench's clock was not ideal.** Cause: the PWL corners were printed with six digits (%.5e), so
+  past 10 ns the clock's falls lay up to 0.05 ps off, and an event's pulses moved with its place in the run: events
+  11 to 22 all had their shortest pulse 0.10 ps longer in CS2-tt than in CI-11, the others within 0.08 ps. Fix:
+  every corner of the bench's sources printed to 1 fs (%.12e). Run CS3-tt (commit 435de7b, 01:18-01:23): 115788
+  iterations over 33752 points, 255 s CPU; min_period_ps 306.422 (CI-11 306.403), max_period_ps 320.945 (320.946),
+  min_pulse_ps 147.645 (147.591), bit_skew_ps 9.574 (9.570), the bits' edges within 0.07 ps (edge_d1_ps 7.218
+  against 7.283, edge_d3_ps 7.820 against 7.862, the others within 0.03 ps), events 32.
+CS_SS_FF
+- **Duty: the lock code took 32 line codes.** The bench found its lock code with the loop bench's line fit: every
+  band at fine 0 and 8, then every fine code of the band that holds T (16 + 16 codes, 52391 iterations in CI-11's
+  second pass at tt). The band is the last whose fine code 0 is no longer than T, which the fine 8 codes never
+  change (a band's fine 8 lies above its fine 0); and the band's own span (its fine 0 and the next band's, about
+  12.8 fine steps apart) predicts the nearest fine code within one step (8.3, 8.2 and 3.2 against 8, 8 and 3 in
+  CI-11's tables at tt / ss / ff). Cut: the bands at fine 0 (8 codes), then five fine codes around the predicted
+  one; the nearest of the five is the band's nearest when it lies inside the window or at a band end (the
+  distance to T falls, then rises, along a monotonic band), and otherwise the bench runs the rest of the band. The
+  lock code is the same, so the duty deck is CI-11's deck and its figures are CI-11's. Run DU1-tt failed at once:
+  the fit's coarse step took the name of the deck's step ($STEP), and ngspice refused `tran 38.487`. Run DU2-tt
+  (commit 533c1ec, 01:27-01:32): the passes 25817 and 16609 iterations (7930 and 5002 points), lock code (3,8) at
+  311.552 ps as in CI-11, the deck 66976 iterations over 16972 points as in CI-11, 312 s CPU for the bench;
+  duty_min_pct 49.4165, duty_max_pct 49.7592, min_pulse_ps 153.264 and every share as CI-11's to the printed digit.
+DU_SS_FF
+- **Sampler: not cut.** Nine transients at 1 ps, 56845 points and 180479 iterations at tt (CI-11: 427 to 461 s).
+  Every sweep cycle is read, and the sweeps are as wide as the flips that the row must still report (the coarse
+  window, +-2 ps, still reports a flip past the row's 1 ps limit, which a narrower one could lose; a fine window
+  narrower than +-0.6 ps would refuse a coarse-to-fine disagreement that the check now accepts). About two fifths of the
+  points are each deck's start: the 1 ns before the first edge and 4 or 5 settling cycles. The decks cannot share
+  it, as each needs the one before (calibration -> d shift -> coarse flip -> fine window, and the two end
+  calibrations -> lock code); the two end calibrations could share one deck with a code change for about 4% of the
+  bench, each then starting from the other's state. A shorter idle start (the first edge 0.4 ns after the start
+  in every deck, as the sweeps at ss's longest code already have it) would save about 4 ns of 57 at the price of
+  a rerun at three corners: not tried. Still a 1 ps step (1.5 ps moved resolve_ps by 0.48 ps).
+
 ## The logic
 
 - **The 42-bit d_cosim output vector could not work.** Both of ngspice's d_cosim shims (Verilator's and
