@@ -447,7 +447,8 @@ DU_SS_FF
   nothing where every node switches), and the measure refused the run: ck's three measured periods, from its first
   rise 2.75 periods into a case, ran past a 6-period case's end. Nothing is cut: every case's periods are read and
   the step is the one the duties were checked at. The header says where the time goes; the deck's counts are in its
-  log.
+  log. Later the lock code came from 13 line codes instead of 32, with the same deck (runs DU2-tt, -ss, -ff in
+  "The short benches' cost").
 - **Deskew code retimed into the block's quiet window (scratch, not adopted).** Each bit got a master-slave latch
   clocked by NOR(in, out), the slave driving the p-load line and an inverter after it the n-load line (92 devices
   against 26), to cure deskew_duty and codestep_period. With 1-fin latches the codes did not land at ff 125 C (the
@@ -491,6 +492,9 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
 - **Real drivers on the deskew bench** (code bits from inverters of hesper_cdrv's output size, hesper_obuf and
   15 fF as its load): duty error 0.34% at tt, -40 C (0.25% with ideal code sources, scratch): the code lines
   take the nodes' kicks through a finite impedance. Met at tt; ss not rerun.
+- **The bench's clk_dll cycle** is 4.2825 T (high 2 T) since the second cost round: the same release instants
+  modulo T, half the simulated time; and the bench's clock edges are exact (they were rounded to 0.1 ps past
+  10 ns). Runs CS2 and CS3 in "The short benches' cost".
 
 ## Supply ripple and DC supply sensitivity (ripple bench, design review R12)
 
