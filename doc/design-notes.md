@@ -121,7 +121,13 @@ beside other work (load 7 to 10 on 8 cores); CPU is the bench's user + sys, iter
   iterations over 33752 points, 255 s CPU; min_period_ps 306.422 (CI-11 306.403), max_period_ps 320.945 (320.946),
   min_pulse_ps 147.645 (147.591), bit_skew_ps 9.574 (9.570), the bits' edges within 0.07 ps (edge_d1_ps 7.218
   against 7.283, edge_d3_ps 7.820 against 7.862, the others within 0.03 ps), events 32.
-CS_SS_FF
+  Runs CS3-ss (01:35-01:39) and CS3-ff (01:40-01:44), commit e03c983 (the bench of 435de7b, its head reworded):
+  ss 105997 iterations over 33752 points (CI-11 195770 over 62724), 205 s CPU; min_period_ps 306.247 (306.246),
+  max_period_ps 319.760 (319.776), min_pulse_ps 146.471 (146.402), bit_skew_ps 10.778 (10.778), the edges within
+  0.05 ps (edge_d3_ps 9.512 against 9.562). ff 120293 iterations over 33752 points (CI-11 223247 over 62724),
+  212 s CPU; min_period_ps 306.841 (306.836), max_period_ps 318.053 (318.078), min_pulse_ps 151.445 (151.495),
+  bit_skew_ps 9.975 (9.979), the edges within 0.013 ps. codestep_period stays a miss at every corner, and moves
+  by at most 0.019 ps.
 - **Duty: the lock code took 32 line codes.** The bench found its lock code with the loop bench's line fit: every
   band at fine 0 and 8, then every fine code of the band that holds T (16 + 16 codes, 52391 iterations in CI-11's
   second pass at tt). The band is the last whose fine code 0 is no longer than T, which the fine 8 codes never
@@ -135,7 +141,14 @@ CS_SS_FF
   (commit 533c1ec, 01:27-01:32): the passes 25817 and 16609 iterations (7930 and 5002 points), lock code (3,8) at
   311.552 ps as in CI-11, the deck 66976 iterations over 16972 points as in CI-11, 312 s CPU for the bench;
   duty_min_pct 49.4165, duty_max_pct 49.7592, min_pulse_ps 153.264 and every share as CI-11's to the printed digit.
-DU_SS_FF
+  Runs DU2-ss (01:44-01:49) and DU2-ff (01:49-01:55), commit fa1cec4 (the bench of 533c1ec, its head reworded):
+  ss passes 24029 and 15114 iterations, lock code (1,8) at 312.174 ps, the deck 61586 iterations over 16964
+  points, 256 s CPU; ff passes 26760 and 16921 iterations, window 1-5, lock code (5,3) at 311.684 ps, the deck 74728
+  iterations over 16968 points, 318 s CPU. At each corner the figures and the duty table are CI-11's to the
+  printed digit (duty 48.5764-49.1214% at ss, 49.0048-49.9766% at ff; min_pulse_ps 150.583 and 150.809). No run
+  needed the rest of the band. The line fit went from about 105000 iterations a corner (52391 in CI-11's second
+  pass at tt, its first as long) to 39000-44000 (the deck's
+  own cost is unchanged).
 - **Sampler: not cut.** Nine transients at 1 ps, 56845 points and 180479 iterations at tt (CI-11: 427 to 461 s).
   Every sweep cycle is read, and the sweeps are as wide as the flips that the row must still report (the coarse
   window, +-2 ps, still reports a flip past the row's 1 ps limit, which a narrower one could lose; a fine window
