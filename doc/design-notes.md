@@ -192,6 +192,70 @@ length can go.
   of the 768 codes, with the edges' history changed. Two decks side by side would halve the bench's wall time but
   not its CPU, and signoff counts a bench as one job.
 
+### Codestep, duty and sampler against run CI-11
+
+Run CI-11 (98 minutes) spent 775 / 743 / 866 s on codestep, 643 to 934 s on duty and 427 to 461 s on sampler (tt /
+ss / ff, wall time beside every other bench). Runs below: `/usr/bin/time -f "%U user %S sys %e wall" signoff sim
+signoff/hesper.toml BENCH --corner C` in a clone on branch smallcost, 2026-12-24, one ngspice of these at a time
+beside other work (load 7 to 10 on 8 cores); CPU is the bench's user + sys, iterations and time points each deck's
+`rusage`. CI-11's figures are its own folders' (build/signoff/hesper-base/spec/BENCH/CORNER).
+
+- **Codestep: five of every eight periods could set no figure.** The deck ran 32 events at one a clk_dll cycle of
+  8.2825 T. In CI-11's tt waveforms, clk_smp's periods from the third after a release lie within 0.08 ps of T,
+  while every figure comes from the first two (periods up to 7.2 ps off T rise to rise, 8.4 ps fall to fall; the
+  shortest pulses around a release). Cut: a clk_dll cycle of 4.2825 T, high 2 T. 4 P is then 17.13 T, so each
+  kind of event releases its code at the same 8 instants of the line's period as before (the release instants
+  modulo T are unchanged, the first event's included); the logic's bits still settle 190 ps after clk_dll's rise,
+  435 ps before the release; the code is still checked 3 T after its release, before the next one. The measure
+  takes the high time as an argument and asks for P/T whole clk_smp periods a cycle (8 before, 4 now). Run CS2-tt
+  (commit 61da6c1, 01:12-01:16): 115563 iterations over 33666 points against 214212 over 62724 (-46%), 251 s CPU;
+  every figure within 0.024 ps of CI-11's but min_pulse_ps, 147.708 against 147.591.
+- **The codestep bench's clock was not ideal.** Cause: the PWL corners were printed with six digits (%.5e), so
+  past 10 ns the clock's falls lay up to 0.05 ps off, and an event's pulses moved with its place in the run: events
+  11 to 22 all had their shortest pulse 0.10 ps longer in CS2-tt than in CI-11, the others within 0.08 ps. Fix:
+  every corner of the bench's sources printed to 1 fs (%.12e). Run CS3-tt (commit 435de7b, 01:18-01:23): 115788
+  iterations over 33752 points, 255 s CPU; min_period_ps 306.422 (CI-11 306.403), max_period_ps 320.945 (320.946),
+  min_pulse_ps 147.645 (147.591), bit_skew_ps 9.574 (9.570), the bits' edges within 0.07 ps (edge_d1_ps 7.218
+  against 7.283, edge_d3_ps 7.820 against 7.862, the others within 0.03 ps), events 32.
+  Runs CS3-ss (01:35-01:39) and CS3-ff (01:40-01:44), commit e03c983 (the bench of 435de7b, its head reworded):
+  ss 105997 iterations over 33752 points (CI-11 195770 over 62724), 205 s CPU; min_period_ps 306.247 (306.246),
+  max_period_ps 319.760 (319.776), min_pulse_ps 146.471 (146.402), bit_skew_ps 10.778 (10.778), the edges within
+  0.05 ps (edge_d3_ps 9.512 against 9.562). ff 120293 iterations over 33752 points (CI-11 223247 over 62724),
+  212 s CPU; min_period_ps 306.841 (306.836), max_period_ps 318.053 (318.078), min_pulse_ps 151.445 (151.495),
+  bit_skew_ps 9.975 (9.979), the edges within 0.013 ps. codestep_period stays a miss at every corner, and moves
+  by at most 0.019 ps.
+- **Duty: the lock code took 32 line codes.** The bench found its lock code with the loop bench's line fit: every
+  band at fine 0 and 8, then every fine code of the band that holds T (16 + 16 codes, 52391 iterations in CI-11's
+  second pass at tt). The band is the last whose fine code 0 is no longer than T, which the fine 8 codes never
+  change (a band's fine 8 lies above its fine 0); and the band's own span (its fine 0 and the next band's, about
+  12.8 fine steps apart) predicts the nearest fine code within one step (8.3, 8.2 and 3.2 against 8, 8 and 3 in
+  CI-11's tables at tt / ss / ff). Cut: the bands at fine 0 (8 codes), then five fine codes around the predicted
+  one; the nearest of the five is the band's nearest when it lies inside the window or at a band end (the
+  distance to T falls, then rises, along a monotonic band), and otherwise the bench runs the rest of the band. The
+  lock code is the same, so the duty deck is CI-11's deck and its figures are CI-11's. Run DU1-tt failed at once:
+  the fit's coarse step took the name of the deck's step ($STEP), and ngspice refused `tran 38.487`. Run DU2-tt
+  (commit 533c1ec, 01:27-01:32): the passes 25817 and 16609 iterations (7930 and 5002 points), lock code (3,8) at
+  311.552 ps as in CI-11, the deck 66976 iterations over 16972 points as in CI-11, 312 s CPU for the bench;
+  duty_min_pct 49.4165, duty_max_pct 49.7592, min_pulse_ps 153.264 and every share as CI-11's to the printed digit.
+  Runs DU2-ss (01:44-01:49) and DU2-ff (01:49-01:55), commit fa1cec4 (the bench of 533c1ec, its head reworded):
+  ss passes 24029 and 15114 iterations, lock code (1,8) at 312.174 ps, the deck 61586 iterations over 16964
+  points, 256 s CPU; ff passes 26760 and 16921 iterations, window 1-5, lock code (5,3) at 311.684 ps, the deck 74728
+  iterations over 16968 points, 318 s CPU. At each corner the figures and the duty table are CI-11's to the
+  printed digit (duty 48.5764-49.1214% at ss, 49.0048-49.9766% at ff; min_pulse_ps 150.583 and 150.809). No run
+  needed the rest of the band. The line fit went from about 105000 iterations a corner (52391 in CI-11's second
+  pass at tt, its first as long) to 39000-44000 (the deck's
+  own cost is unchanged).
+- **Sampler: not cut.** Nine transients at 1 ps, 56845 points and 180479 iterations at tt (CI-11: 427 to 461 s).
+  Every sweep cycle is read, and the sweeps are as wide as the flips that the row must still report (the coarse
+  window, +-2 ps, still reports a flip past the row's 1 ps limit, which a narrower one could lose; a fine window
+  narrower than +-0.6 ps would refuse a coarse-to-fine disagreement that the check now accepts). About two fifths of the
+  points are each deck's start: the 1 ns before the first edge and 4 or 5 settling cycles. The decks cannot share
+  it, as each needs the one before (calibration -> d shift -> coarse flip -> fine window, and the two end
+  calibrations -> lock code); the two end calibrations could share one deck with a code change for about 4% of the
+  bench, each then starting from the other's state. A shorter idle start (the first edge 0.4 ns after the start
+  in every deck, as the sweeps at ss's longest code already have it) would save about 4 ns of 57 at the price of
+  a rerun at three corners: not tried. Still a 1 ps step (1.5 ps moved resolve_ps by 0.48 ps).
+
 ## The logic
 
 - **The 42-bit d_cosim output vector could not work.** Both of ngspice's d_cosim shims (Verilator's and
@@ -492,7 +556,8 @@ length can go.
   nothing where every node switches), and the measure refused the run: ck's three measured periods, from its first
   rise 2.75 periods into a case, ran past a 6-period case's end. Nothing is cut: every case's periods are read and
   the step is the one the duties were checked at. The header says where the time goes; the deck's counts are in its
-  log.
+  log. Later the lock code came from 13 line codes instead of 32, with the same deck (runs DU2-tt, -ss, -ff in
+  "The short benches' cost").
 - **Deskew code retimed into the block's quiet window (scratch, not adopted).** Each bit got a master-slave latch
   clocked by NOR(in, out), the slave driving the p-load line and an inverter after it the n-load line (92 devices
   against 26), to cure deskew_duty and codestep_period. With 1-fin latches the codes did not land at ff 125 C (the
@@ -536,6 +601,9 @@ release swept over 8 instants of the period for each kind, and reads clk_smp aft
 - **Real drivers on the deskew bench** (code bits from inverters of hesper_cdrv's output size, hesper_obuf and
   15 fF as its load): duty error 0.34% at tt, -40 C (0.25% with ideal code sources, scratch): the code lines
   take the nodes' kicks through a finite impedance. Met at tt; ss not rerun.
+- **The bench's clk_dll cycle** is 4.2825 T (high 2 T) since the second cost round: the same release instants
+  modulo T, half the simulated time; and the bench's clock edges are exact (they were rounded to 0.1 ps past
+  10 ns). Runs CS2 and CS3 in "The short benches' cost".
 
 ## Supply ripple and DC supply sensitivity (ripple bench, design review R12)
 
