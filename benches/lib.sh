@@ -140,3 +140,30 @@ DECK
     idle_inv Lc ph0 l1 4 4 slvt 30n
     idle_inv Ls ph0 l1 10 6 lvt 21n
 }
+
+# line_lock_code TARGET_PS PREFIX: the code whose nominal line delay (benches/line/sweep.sh: ph0 to ph8, rising,
+# ideal code sources) lies nearest TARGET_PS; sets LC, LF and LD (its delay, ps). A grid of fine 0 in every band and
+# (7,15); the delay taken as linear in n = 12 c + f (a coarse unit is 12 fine LSBs) within the span that holds the
+# target for a first guess; then the five codes about it, until the code nearest the target has a measured code on
+# either side: 14 codes where the first guess holds. Tables in PREFIX_grid.txt and PREFIX_tryK.txt.
+line_lock_code() {
+    local target=$1 out="$SIGNOFF_DIR/$2" n try lo hi k
+    code_of() { awk -v n="$1" 'BEGIN { c = int(n / 12); if (c > 7) c = 7; printf "%d:%d\n", c, n - 12 * c }'; }
+    bash benches/line/sweep.sh 0:0 1:0 2:0 3:0 4:0 5:0 6:0 7:0 7:15 > "${out}_grid.txt" || die "the nominal line sweep failed"
+    n=$(awk -v t="$target" '/^[0-9]/ { k++; x[k] = 12 * $1 + $2; y[k] = $3 }
+        END { if (k != 9) exit 1; n = (t < y[1]) ? 0 : 99
+              for (i = 1; i < k; i++) if (y[i] <= t && t < y[i + 1]) n = int(x[i] + (x[i + 1] - x[i]) * (t - y[i]) / (y[i + 1] - y[i]) + 0.5)
+              print n }' "${out}_grid.txt") || die "no line delays on the code grid"
+    LD=""
+    for try in 1 2 3; do
+        lo=$(( n > 2 ? n - 2 : 0 )); hi=$(( n < 97 ? n + 2 : 99 ))
+        bash benches/line/sweep.sh $(for k in $(seq "$lo" "$hi"); do code_of "$k"; done) > "${out}_try$try.txt" \
+            || die "the nominal line sweep failed"
+        read -r n LC LF LD < <(awk -v t="$target" -v lo="$lo" '/^[0-9]/ { e = $3 - t; e = e < 0 ? -e : e
+            if (k == 0 || e < b) { b = e; r = (lo + k) " " $1 " " $2 " " $3 }; k++ } END { if (k) print r }' "${out}_try$try.txt")
+        [ -n "${LD:-}" ] || die "no lock code from the nominal sweep"
+        { [ "$n" -gt "$lo" ] || [ "$n" = 0 ]; } && { [ "$n" -lt "$hi" ] || [ "$n" = 99 ]; } && return 0
+        LD=""
+    done
+    die "the code nearest $target ps stays at the end of the swept codes"
+}

@@ -16,12 +16,11 @@
 #   rx_chatter_edges      ph0 edges in 100 ns, the seed of least offset, reference lost (both legs at the common
 #                         mode) and 10 mV p-p of 100 MHz on vdd
 # and beside them the seed of each extreme, means and sigmas; one line a seed on stderr and in seeds.txt.
-# Where the time goes (1148 to 1361 s a corner in run CI-10): Newton iterations at tt, base wires, before the
-# spacing deck had its receiver: the aperture sweeps 459000 (41 transients of 15 to 19 cycles at 2 ps: one a
-# seed, and a second for the 9 seeds whose flip lay outside the first window), the receiver decks 184000 (two DC
-# sweeps and a 2 ns transient a seed), the calibrations 102000, the spacing decks 71000, the chatter deck 21000
-# and the nominal line sweeps about 26000. The seeds' transients run at 2 ps already, a 1 Tohm node shunt moved an
-# aperture sweep's iterations by 1%, and no cycle of a sweep goes unread: the cost is the seeds times the sweeps.
+# Where the time goes: the aperture transients (a calibration and one or more sweeps a seed, 16 to 20 cycles of the
+# sampler between its drivers at 2 ps), then the spacing decks (the whole line clocked through the receiver), then
+# the receivers' DC sweeps; every deck ends once its last cycle is read, and a sweep spans what its flip needs. Each
+# deck prints its iterations and time points; the runs and their counts are in the design notes ("The short
+# benches' cost").
 source benches/lib.sh          # takes the wire set, base or doubled, from the first argument
 hesper_init
 cd "$ROOT"
@@ -58,28 +57,8 @@ deck_end() {
 
 for s in $(seq 0 "$SEEDS"); do mkdir -p "$D/seed$s"; done
 
-# ---- 1. The lock code: the nominal line (benches/line/sweep.sh, ideal code sources) at fine 0 of every band and at
-#         (7,15); the delay taken as linear in n = 12 c + f (a coarse unit is 12 fine LSBs) within the span that
-#         holds T for a first guess; then the five codes about it, until the code nearest T has a measured code on
-#         either side.
-code_of() { awk -v n="$1" 'BEGIN { c = int(n / 12); if (c > 7) c = 7; printf "%d:%d\n", c, n - 12 * c }'; }
-bash benches/line/sweep.sh 0:0 1:0 2:0 3:0 4:0 5:0 6:0 7:0 7:15 > "$D/lock_grid.txt" || die "the nominal line sweep failed"
-n=$(awk -v t="$T_PS" '/^[0-9]/ { k++; x[k] = 12 * $1 + $2; y[k] = $3 }
-    END { if (k != 9) exit 1; n = (t < y[1]) ? 0 : 99
-          for (i = 1; i < k; i++) if (y[i] <= t && t < y[i + 1]) n = int(x[i] + (x[i + 1] - x[i]) * (t - y[i]) / (y[i + 1] - y[i]) + 0.5)
-          print n }' "$D/lock_grid.txt") || die "no line delays on the code grid"
-LD=""
-for try in 1 2 3; do
-    lo=$(( n > 2 ? n - 2 : 0 )); hi=$(( n < 97 ? n + 2 : 99 ))
-    bash benches/line/sweep.sh $(for k in $(seq "$lo" "$hi"); do code_of "$k"; done) > "$D/lock_try$try.txt" \
-        || die "the nominal line sweep failed"
-    read -r n LC LF LD < <(awk -v t="$T_PS" -v lo="$lo" '/^[0-9]/ { e = $3 - t; e = e < 0 ? -e : e
-        if (k == 0 || e < b) { b = e; r = (lo + k) " " $1 " " $2 " " $3 }; k++ } END { if (k) print r }' "$D/lock_try$try.txt")
-    [ -n "${LD:-}" ] || die "no lock code from the nominal sweep"
-    { [ "$n" -gt "$lo" ] || [ "$n" = 0 ]; } && { [ "$n" -lt "$hi" ] || [ "$n" = 99 ]; } && break
-    LD=""
-done
-[ -n "$LD" ] || die "the code nearest T stays at the end of the swept codes"
+# ---- 1. The lock code: the code whose nominal line delay lies nearest T (line_lock_code, benches/lib.sh).
+line_lock_code "$T_PS" lock
 echo "mismatch: lock code ($LC,$LF), nominal line delay $LD ps" >&2
 
 # ---- 2. Receiver decks (per seed): DC sweeps of the differential input from the common mode (the offset) and a
@@ -220,10 +199,12 @@ DECK
 
 AP_T0=0.15e-9            # first reference rise; the d ramp starts up to 0.06 ns earlier
 AP_SET=2                 # settling cycles ahead of a sweep (the first edges after the start with uic)
-# aperture SEED NAME DSH SKEWS: one transient, one cycle a line of SKEWS (ps, d late positive), the d ramp moved
-# DSH ps earlier than the reference throughout.
+# aperture SEED NAME DSH SKEWS READ: one transient, one cycle a line of SKEWS (ps, d late positive), the d ramp
+# moved DSH ps earlier than the reference throughout. The run ends READ periods after the last cycle's clock, which
+# lags its reference rise by under half a period (the receiver and the input buffer: 58 to 83 ps over the seeds
+# at ff to ss): no later cycle is read.
 aperture() {
-    local seed=$1 name=$2 dsh=$3 skews=$4 dir="$D/seed$1"
+    local seed=$1 name=$2 dsh=$3 skews=$4 read=$5 dir="$D/seed$1"
     local n; n=$(grep -c . "$skews")
     awk -v t0="$AP_T0" -v dsh="$dsh" -v n="$n" 'BEGIN { T = 312.5e-12; e = 20e-12 }
     { s[NR-1] = $1 * 1e-12 }
@@ -234,28 +215,29 @@ aperture() {
         for (k = 0; k < n; k++) { r = t0 + k*T + s[k] - dsh*1e-12; printf " %.12e 0 %.12e {vdd} %.12e {vdd} %.12e 0", r, r+e, r+T/2, r+T/2+e; }
         printf ")\n";
     }' "$skews" > "$dir/$name.src"
-    sed "s|@TSTOP@|$(awk -v t0="$AP_T0" -v n="$n" 'BEGIN { printf "%.4fn", (t0 + (n + 0.9) * 312.5e-12) * 1e9 }')|" \
+    sed "s|@TSTOP@|$(awk -v t0="$AP_T0" -v n="$n" -v r="$read" 'BEGIN { printf "%.4fn", (t0 + (n - 0.5 + r) * 312.5e-12) * 1e9 }')|" \
         "$D/aperture.body" > "$dir/$name.tpl"
     mm_deck "$name" "$dir/$name.tpl" "$seed" benches/line/taps.inc
     [ -s "$dir/$name.txt" ] || die "no waveforms from seed $seed's $name"
 }
 
-# ap_cal SEED: d launched with the reference (d late by the chains' offset): the mean skew of two settled cycles.
+# ap_cal SEED: d launched with the reference (d late by the chains' offset): the mean skew of two settled cycles,
+# ph8's rise within T/4 of the clock.
 ap_cal() {
     local dir="$D/seed$1"
     printf '0\n0\n0\n0\n' > "$dir/ap_cal.skw"
-    aperture "$1" ap_cal 0 "$dir/ap_cal.skw"
+    aperture "$1" ap_cal 0 "$dir/ap_cal.skw" 0.25
     "$MM" skew "$dir/ap_cal.txt" "$T_PS" "$VDD" "$AP_T0" "$AP_SET" 4 || die "seed $1: no chain offset"
 }
 
-# ap_sweep SEED NAME DSH HI LO STEP: settling cycles at HI + 0.4, then HI down to LO; prints the measure's line
-# ("flip_ps flip_sched_ps", or "none EARLY" when the decision never changed).
+# ap_sweep SEED NAME DSH HI LO STEP: settling cycles at HI + 0.4, then HI down to LO, early read 0.8 T after each
+# clock; prints the measure's line ("flip_ps flip_sched_ps", or "none EARLY" when the decision never changed).
 ap_sweep() {
     local dir="$D/seed$1"
     awk -v hi="$4" -v lo="$5" -v st="$6" -v ns="$AP_SET" 'BEGIN {
         for (i = 0; i < ns; i++) printf "%.3f\n", hi + 0.4
         for (x = hi; x >= lo - st / 2; x -= st) printf "%.3f\n", x }' > "$dir/$2.skw"
-    aperture "$1" "$2" "$3" "$dir/$2.skw"
+    aperture "$1" "$2" "$3" "$dir/$2.skw" 0.8
     "$MM" sweep "$dir/$2.txt" "$dir/$2.skw" "$T_PS" "$VDD" "$AP_T0" "$AP_SET" || die "seed $1: sweep $2 failed"
 }
 
@@ -295,18 +277,18 @@ for s in $(seq 1 "$SEEDS"); do
     dcal=$(ap_cal "$s") || exit 1
     # the fine sweep, 0.1 ps steps, +-0.6 ps about the centre: the nominal flip for seed 1, then the mean flip of
     # the seeds before (in the schedule's terms, from each seed's own chain offset); when the flip lies outside
-    # it, the next 1.6 ps on that side
+    # it, the next 0.8 ps on that side (most flips outside it lie within 0.8 ps of it), up to 5.4 ps from the centre
     hi=$(awk -v k="$K" 'BEGIN { print k + 0.6 }'); lo=$(awk -v k="$K" 'BEGIN { print k - 0.6 }')
     flip=none
-    for try in 1 2 3 4; do
+    for try in 1 2 3 4 5 6 7; do
         out=$(ap_sweep "$s" "ap_sweep$try" "$dcal" "$hi" "$lo" 0.1) || exit 1
         read -r flip fsched <<< "$out"
         [ "$flip" = none ] || { ksum=$(awk -v a="$ksum" -v b="$fsched" 'BEGIN { print a + b }'); break; }
         # the next sweep starts where this one ended on that side, so the flip cannot fall between the two
         [ "$try" = 1 ] || [ "$fsched" = "$last" ] || die "seed $s: the sweeps disagree on the side of the flip"
         last=$fsched
-        if [ "$fsched" = 1 ]; then lo=$hi; hi=$(awk -v h="$hi" 'BEGIN { print h + 1.6 }')
-        else hi=$lo; lo=$(awk -v l="$lo" 'BEGIN { print l - 1.6 }'); fi
+        if [ "$fsched" = 1 ]; then lo=$hi; hi=$(awk -v h="$hi" 'BEGIN { print h + 0.8 }')
+        else hi=$lo; lo=$(awk -v l="$lo" 'BEGIN { print l - 0.8 }'); fi
     done
     [ "$flip" != none ] || die "seed $s: no sampler flip within 5.4 ps of the centre"
     K=$(awk -v a="$ksum" -v n="$s" 'BEGIN { print a / n }')
