@@ -16,18 +16,12 @@
 #     them), the reference runs, stops after a falling crossing (both legs settle to the common mode vdd/2), the
 #     ripple stays on: edges at ck (the receiver's output) and ph0 (the input buffer's) over 100 ns after the last
 #     falling crossing, beyond the one falling edge each that the last reference cycle owes (rx_chatter_edges).
-# Where the time goes (runs RP-tt/ss/ff of the design notes: signoff sim on commit ec3d65d, 2026-12-23, one corner at
-# a time, machine load 1 to 4 of 8 cores; each ngspice one thread, its wall time equal to its analysis time):
-#   corner  rest       lane 1: deck A (57 ns) + chatter (102 ns)   lane 2: deck B (63 ns)   bench
-#   tt      119 s      319 + 43 s                                  327 s                    481 s
-#   ss      106 s      268 + 41 s                                  287 s                    415 s
-#   ff      119 s      293 + 42 s                                  330 s                    454 s
-# The rest (the bench less its longer lane) is almost all the line fit (dll_line_fit, 32 codes in two sweeps),
-# which runs before either lane can start. Decks A and B are hesper_top at a pinned 2.5 ps with every node
-# switching: 3.8 Newton iterations a point (run BC1-ripple-tt at load about 11: A 95835 iterations over 24963
-# points in 579 s, B 105679 over 27675 in 639 s); a 1 Tohm node shunt left B's first 10 ns at the same count.
-# The chatter deck's stop runs at up to 20 ps (16936 iterations over 7654 points, 7 s, against 104562 over
-# 51382 points, 93 s, at a pinned 2 ps in run BC0-ripple-tt).
+# Where the time goes: decks A and B, hesper_top at a pinned 2.5 ps with every node switching (about 3.8 Newton
+# iterations a point), nearly all of it in the jitter windows; each deck ends once its last window or plateau has
+# reached clk_smp. Before the lanes start, the lock code's line sweeps (14 codes where the first guess holds). The
+# chatter deck's stop runs at up to 20 ps, as nothing switches there unless the receiver chatters. Each deck prints
+# its iterations and time points; the runs and their counts are in the design notes ("Supply ripple and DC supply
+# sensitivity").
 # The logic is not in the decks: its outputs are ideal sources on the logic's own supply (no ripple on it), the
 # codes held (through hesper_cdrv, on the rippled supply as in the chip), step_req toggled to step the selector.
 # Argument: the wire set, base or doubled, which benches/lib.sh takes (and passes on to the line sweep).
@@ -41,13 +35,9 @@ RIPPLE=$(hesper_tool ripple)
 D=$SIGNOFF_DIR
 
 T_PS=312.5                # reference period (3.2 GHz)
-# Largest transient step of decks A and B, as in the whole-DLL decks. RIPPLE_STEP gives another while designing;
-# signoff runs the default. Checked at tt, ph7 alone, lock code (3,8), on the bench's earlier pair of decks (a
-# ripple-free and a rippled one, the jitter against the ripple-free run) at both steps (2026-12-22, the two decks
-# side by side, ngspice trap):
-#   1 ps:   jitter_pp_ps 4.803 (rising 4.147), dc_sens_ps_per_mv 0.5017, free + rippled run 240 s + 302 s
-#   2.5 ps: jitter_pp_ps 4.819 (rising 4.067), dc_sens_ps_per_mv 0.4964, free + rippled run 131 s + 167 s
-# 0.016 ps and 0.005 ps/mV apart, under 0.1 ps and 0.01 ps/mV; the 2 ps step was not run.
+# Largest transient step of decks A and B, as in the whole-DLL decks: against 1 ps it moved the jitter by 0.016 ps
+# and the DC sensitivity by 0.005 ps/mV (design notes). RIPPLE_STEP gives another while designing; signoff runs the
+# default.
 # The decks hold no XSPICE (A) device, so ngspice keeps its default trtol of 7 ("Reducing trtol to 1 for xspice
 # 'A' devices" is not in their logs) and `set xtrtol` would change nothing: it is not set.
 STEP=${RIPPLE_STEP:-2.5p}
@@ -70,9 +60,8 @@ command -v openvaf > /dev/null || die "no openvaf to compile the step bound"
 openvaf "$ROOT/benches/events/stepbound.va" -o "$D/stepbound.osdi" > "$D/stepbound.log" 2>&1 \
     || die "openvaf failed on benches/events/stepbound.va (see stepbound.log)"
 
-# 1. This run's own lock code (dll_line_fit): the line delay (ph0 to ph8, rising) nearest T.
-dll_line_fit "$T_PS" ripple
-LC=$PRE_C LF=$PRE_F LD=$PRE_D
+# 1. This run's own lock code (line_lock_code, benches/lib.sh): the line delay (ph0 to ph8, rising) nearest T.
+line_lock_code "$T_PS" ripple_lock
 echo "ripple: lock code coarse $LC fine $LF, line delay $LD ps (T = $T_PS ps)" >&2
 
 # Code inputs of hesper_cdrv: each bit tied to the logic's supply or to vss.
@@ -101,7 +90,8 @@ running_reference() { echo "Xref refp refn vss bench_ref tref={T}"; }
 # step_req: a toggle a step, 3 periods apart, at 0.37 T into a period (as the select bench). schedule WFILE
 # ENTRIES: each entry SEL:W[:FLOOR], in order: the steps from the previous selection (from 0 for the first), SETTLE
 # periods, then a window of W periods, none before period FIRST nor before FLOOR. Writes the PWL to stdout and the
-# windows (first and last reference period index, selection) to WFILE.
+# windows (first and last reference period index, selection) to WFILE. A window's edges are those that reach clk_smp
+# within its periods, so a deck that ends with a window ends at the start of the period after it.
 schedule() {
     local wfile=$1 entries=$2
     awk -v S="$SETTLE" -v F="$FIRST" -v ents="$entries" -v T="$T_PS" -v wfile="$wfile" 'BEGIN {
@@ -121,7 +111,7 @@ schedule() {
             p += W
         }
         printf "Vreq req 0 pwl(%s)\n", pwl
-        printf "* the run ends at period %d\n", p + 1
+        printf "* the run ends at period %d\n", p
     }'
 }
 
@@ -177,7 +167,8 @@ schedule "$D/ripple_B.windows" "$ENT_B" > "$D/ripple_B.req"
 #    nominal window of PL_MEAS periods, no earlier than PL_SETTLE periods after the ripple stops; the supply then
 #    moves to vdd - 5 mV and to vdd + 5 mV, each move in 2 periods and PL_GAP periods after the last measured
 #    reference edge (the path is about 1.5 to 2 periods long, so that edge reaches clk_smp before the supply
-#    moves), held PL_SETTLE periods before PL_MEAS are measured.
+#    moves), held PL_SETTLE periods before PL_MEAS are measured. The run ends 2.5 periods after the last measured
+#    reference edge (the high plateau's last fall), which by then has passed clk_smp.
 PL_GAP=3
 PL_SETTLE=4
 PL_MEAS=8
@@ -193,7 +184,7 @@ LO_A=$((NOM_B + 1 + PL_GAP + 2 + PL_SETTLE))
 LO_B=$((LO_A + PL_MEAS - 1))
 HI_A=$((LO_B + 1 + PL_GAP + 2 + PL_SETTLE))
 HI_B=$((HI_A + PL_MEAS - 1))
-P_DC=$((HI_B + 1 + PL_GAP))
+P_DC=$((HI_B + 3))
 printf 'nom %d %d 0\nlo %d %d -5\nhi %d %d 5\n' "$NOM_A" "$NOM_B" "$LO_A" "$LO_B" "$HI_A" "$HI_B" \
     > "$D/ripple_dc.plateaus"
 STEPS=" $(at_period $((NOM_B + 1 + PL_GAP))) {vdd} $(at_period $((NOM_B + 3 + PL_GAP))) {vdd-5m}"
