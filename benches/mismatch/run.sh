@@ -107,8 +107,8 @@ BODY
 #         hesper_cdrv (clock low: its latches transparent) onto code lines with hesper_top's wires. Every device of
 #         the receiver and the divider gets its draw too.
 #         Step 2 ps: against 1 ps the worst spacing error moved 0.02 ps (tt, nominal, before the receiver was
-#         drawn). ph0's second and third rises are measured: with the receiver, the second's worst spacing error
-#         is within 0.001 ps of the fifth's (tt, nominal, a 2.5 ns copy of the deck).
+#         drawn). ph0's second rise is measured, followed to ph8, and the run ends then: the first is not settled
+#         (up to 0.2 ps off), and the third and fifth repeat the second to 0.002 ps (design notes).
 {
     echo "* line at the lock code ($LC,$LF) with its code drivers and tap loads, clocked through the receiver"
     echo "Vdd vdd 0 {vdd}"
@@ -134,7 +134,7 @@ BODY
     for j in 0 1 2 3 4 5 6 7; do echo "Xpl$j ph$j vdd 0 hesper_pleg"; done
     echo "XS ph0 ph8 early vdd 0 hesper_sampler"
     echo "Cwe early 0 {0.5f*cscale}"
-    deck_end "tran 2p 1.25n uic" "@DIR@/spacing.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)"
+    deck_end "tran 2p 0.95n uic" "@DIR@/spacing.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)"
 } > "$D/spacing.body"
 
 # ---- 4. Aperture deck: hesper_sampler between the real drivers of its pins, at the lock code, as the sampler
@@ -272,7 +272,7 @@ for s in $(seq 1 "$SEEDS"); do
     out=$("$MM" idle "$dir/rx_idle.txt" "$VDD" 0.2e-9 out) || die "seed $s: no idle figures"
     read -r imax icross <<< "$out"
     mm_deck spacing "$D/spacing.body" "$s" benches/line/taps.inc spice/hesper_dline.sp
-    out=$("$MM" spacing "$dir/spacing.txt" "$T_PS" "$VDD" 0.4e-9 2) || die "seed $s: no spacing"
+    out=$("$MM" spacing "$dir/spacing.txt" "$T_PS" "$VDD" 0.4e-9 1) || die "seed $s: no spacing"
     read -r sperr spk sdel sspread <<< "$out"
     dcal=$(ap_cal "$s") || exit 1
     # the fine sweep, 0.1 ps steps, +-0.6 ps about the centre: the nominal flip for seed 1, then the mean flip of
