@@ -96,6 +96,63 @@ separate folder.
   against 70830). The spacing moves by the receiver's edge at the input buffer's input (a real edge, and a seed's
   draws in the receiver), which the first tap's spacing feels. ss and ff were not rerun.
 
+### Mismatch bench: cycles that no figure reads (runs MC and MC2)
+
+Where the time went in run CI-11 (clean clone of db5d659, 2026-12-23, every bench side by side): 1148 to 1368 s
+of analysis a corner; at tt 858114 iterations: the aperture sweeps 437906 (39 transients: one a seed and a second
+for the 9 seeds whose flip lay outside the first window), the calibrations 102360 (31), the receiver decks 183592
+(two DC sweeps and a 2 ns transient a seed, 12 s of transient in all: a small circuit), the spacing decks 75743,
+the chatter deck 20593, the nominal sampler and the lock code's line sweeps the rest. (The bench's header gave
+run CI-10's split, 1148 to 1361 s a corner: sweeps 459000, receiver decks 184000, calibrations 102000, spacing
+decks 71000, chatter 21000, line sweeps about 26000; the seeds' decks at 2 ps, a 1 Tohm node shunt moved an
+aperture sweep by 1%.) Three cuts, none of a seed, a corner, a cycle that is read or a step:
+
+- **Aperture transients ran 0.9 T past their last cycle.** Each ran to t0 + (n + 0.9) T for a schedule of n
+  cycles, while the last read is early 0.8 T after the last clock (a sweep) or ph8's rise within T/4 of it (a
+  calibration), and the clock lags its reference rise by 58 to 83 ps (CI-11's waveforms, every seed, ff to ss).
+  Fix: the run ends READ periods after the last cycle's clock, taken half a period after its reference rise:
+  t0 + (n - 0.5 + READ) T, READ 0.8 (sweeps) or 0.25 (calibrations): 0.6 T less a sweep, 1.15 T (a fifth) less a
+  calibration. At a pinned step the points up to the new end are the old ones.
+- **A sweep beyond the first window spanned 1.6 ps** (17 points and 2 settling cycles). In CI-11 the flip lay
+  outside the first window (+-0.6 ps) in 31 of the 90 seed runs, 0.05 to 1.35 ps beyond it, 26 of them within 0.8
+  ps. Fix: 0.8 ps a try, up to seven tries (the same 5.4 ps from the centre). A try on the low side starts where
+  it did, so its cycles are CI-11's; one on the high side, or a third try, runs the same 0.1 ps lattice from
+  another start, and the skew at the pins alternates by about 0.06 ps from cycle to cycle with the divider's
+  state, so its flip can move by a few hundredths.
+- **The spacing deck read ph0's second and third rises, to 1.25 ns.** From CI-11's waveforms (90 seed runs): the
+  first rise is up to 0.2 ps off the second (not settled), and the third repeats the second to 0.002 ps, so the
+  second alone gives spacing_error_ps, its seed and spacing_spread_ps to the printed digit at every corner and
+  line_delay_min/max_ps within 0.0011 ps (tt 304.5956 / 321.9298, ss 305.1161 / 320.8566, ff 303.3775 / 321.9168).
+  Its ph8 rise lands by 0.87 ns (ss). Fix: the second rise alone, the run to 0.95 ns (a quarter less).
+- **Not cut:** the first window (+-0.4 ps would save a further 4% of the sweeps' cycles, but moves every seed's
+  cycles off CI-11's), the receiver's DC sweeps (0.3 s a seed), the chatter deck (10 to 14 s).
+
+Runs: `/usr/bin/time signoff sim signoff/hesper.toml mismatch --corner C` in a clean clone at the commit, beside
+the other helpers' runs (load 8 to 9 of 8 cores). The aperture, calibration and spacing columns are iterations.
+
+| run | commit | corner, time (UTC, 24 Dec) | CPU (user) | iterations | sweeps | calibrations | spacing |
+|---|---|---|---|---|---|---|---|
+| CI-11 | db5d659 | tt, in CI | (1172 s of analysis) | 858114 | 437906 (39) | 102360 | 75743 |
+| MC-tt | 32de8e1 | tt, 01:15-01:31 | 754 s | 783281 (-8.7%) | 385017 (40) | 81115 | 75743 |
+| CI-11 | db5d659 | ss, in CI | (1148 s of analysis) | 818089 | 423970 (39) | 98861 | 68160 |
+| MC-ss | 32de8e1 | ss, 01:15-01:31 | 715 s | 752908 (-8.0%) | 380322 (41) | 78026 | 68160 |
+| MC2-tt | 0a42011 | tt, 01:49-02:01 | 660 s | 765123 (-10.8%) | 385017 (40) | 81115 | 57585 |
+| CI-11 | db5d659 | ff, in CI | (1368 s of analysis) | 940183 | 524377 (43) | 109827 | 78632 |
+| MC2-ff | 0a42011 | ff, 01:49-02:02 | 739 s | 825677 (-12.2%) | 451696 (45) | 87517 | 59834 |
+
+MC-tt: every figure and every seed's line of seeds.txt as CI-11's, to the printed digit (spacing 3.7029 ps,
+aperture_3sigma_ps 1.7498, the receiver's margin 20.793 mV, chatter 0). MC-ss: aperture_3sigma_ps 2.1144 (CI-11
+2.1143): seed 1 (a second sweep on the high side) 0.9631 against 0.9630 ps, seed 9 (a third sweep) -1.0277 against
+-1.0272; every other figure and seed as CI-11's. MC2-tt (MC-tt and the spacing deck's second rise alone): every
+figure as CI-11's to the printed digit but line_delay_min/max_ps 304.5956 / 321.9298 (304.5953 / 321.9287), as the
+waveforms of CI-11 had said; each seed's spacing error within 0.0024 ps of CI-11's. MC2-ff: aperture_3sigma_ps
+1.8677 (1.8681), mean -0.0087 (-0.0086), sigma 0.6197 (0.6199): seed 15 (a second sweep on the high side) 0.7290
+against 0.7338 ps, seed 1 0.8805 against 0.8804; line_delay_min/max_ps 303.3775 / 321.9168 (303.3771 /
+321.9171); spacing_error_ps 3.4589 (seed 23), spacing_spread_ps 3.8402, the receiver's margin, chatter, lock code
+(5,3) and aperture_worst_ps 1.5851 as CI-11's. The CPU columns are user seconds at the load of the moment, not
+comparable with CI-11's analysis times (CI load); the iterations are the measure. MC2-ss was not run: ss holds
+MC-ss (the aperture cuts) and, for the spacing deck, CI-11's ss waveforms cut at 0.95 ns (above).
+
 ## The logic
 
 - **The 42-bit d_cosim output vector could not work.** Both of ngspice's d_cosim shims (Verilator's and
@@ -516,7 +573,7 @@ selection keeps more than 9 ps of margin there.
   chatter on the whole DLL) to 120 ns. RP-1-tt, all eight selections with their ripple-free twins (four decks of
   hesper_top, 157 ns, and the small chatter deck), took 783 s at load 5 to 8: lanes of 399 + 236 s (rippled A,
   ripple-free B) and 432 + 141 + 53 s (rippled B, ripple-free A, chatter). The line fit, a third of the wall time here, is the shared one of the whole-DLL benches
-  (dll_line_fit) and is not cut. Under CI's load (every bench side by side) the decks ran 1.3 to 1.6 times slower
+  (dll_line_fit) and was not cut then (the runs RC below replace it with a 14-code search). Under CI's load (every bench side by side) the decks ran 1.3 to 1.6 times slower
   in R2 than alone; the bench is expected near 10 minutes a corner there, not yet run in CI.
 - **The chatter deck's stop at a pinned 2 ps** (run CI-10: the bench 846 / 719 / 798 s a corner). Run BC0-ripple-tt
   (the bench of commit 76e0874 with every deck's whole rusage line, tt, 19:14-19:27, load about 11): deck A 459 s
@@ -531,6 +588,47 @@ selection keeps more than 9 ps of margin there.
   to the printed digit: jitter_pp 4.8185 ps (ph7, falling; ph0 2.7787 to ph6 4.5794 ps), rising 4.0672 ps, DC
   sensitivity 0.49672 ps/mV, path 476.4 ps, chatter edges 0. Decks A and B hold the bench's time (3.8 iterations a
   point at 2.5 ps, every node switching), over 10 minutes a corner under CI's load: the header says so.
+
+### The ripple bench's lock-code sweeps and its decks' ends (runs RC)
+
+Run CI-11 (clean clone of db5d659, 2026-12-23): 844 to 995 s a corner, deck A 95835 iterations over 24963 points,
+B 105679 over 27675, the chatter deck 16936 over 7654, and ahead of the lanes the line fit (dll_line_fit): 16
+codes (every band at fine 0 and 8) and the 16 fine codes of the band, 52391 iterations over 15757 points for the
+second sweep alone, 124 s of its analysis. The header's history moved here: the RP table above; BC1-ripple-tt's
+counts (A 95835 iterations over 24963 points in 579 s, B 105679 over 27675 in 639 s at load about 11); and the
+step check on the bench's earlier pair of decks (ph7 alone, lock code (3,8), a ripple-free and a rippled deck side
+by side, 2026-12-22, trap): at 1 ps jitter_pp_ps 4.803 (rising 4.147), dc_sens_ps_per_mv 0.5017, 240 + 302 s; at
+2.5 ps 4.819 (4.067), 0.4964, 131 + 167 s; the 2 ps step was not run.
+
+- **The line fit swept 32 codes for one code.** The bench reads only the code nearest T (its delay is not a
+  figure), and dll_line_fit's f = 8 points decide nothing (the band is the last whose fine 0 lies under T). Fix:
+  line_lock_code (benches/lib.sh, the mismatch bench's search moved there): fine 0 of every band and (7,15), a
+  linear first guess, the five codes about it until the nearest has a swept code on either side: 14 codes. It
+  found dll_line_fit's code at every corner of CI-11 ((3,8), (1,8), (5,3), the mismatch bench's search there);
+  the two can part only where T falls in the 4 fine codes by which two bands overlap and one band's code is nearer
+  (dll_line_fit keeps the lower band, this search the one of the linear guess).
+- **Decks A and B each ran a period past their last read edge.** A window's edges are
+  those that reach clk_smp within its periods; the high plateau's last fall reaches clk_smp 1.7 periods after its
+  reference period starts (ss). Fix: B ends at the start of the period after its window (202 T), A 2.5 periods
+  after the high plateau's last measured reference edge (182 T). CI-11's waveforms cut there give every figure
+  and every line of the measures' stderr (the DC table, the 16 edge sets) to the digit, at tt, ss and ff.
+
+Runs: `/usr/bin/time signoff sim signoff/hesper.toml ripple --corner C` in a clean clone at commit b7a9ed9, beside
+the other helpers' runs.
+
+| run | corner, time (UTC, 24 Dec) | CPU user / wall | deck A | deck B | chatter | rest (lock sweeps, builds) |
+|---|---|---|---|---|---|---|
+| RC-tt | tt, 01:32-01:39 | 676 / 390 s | 303 s, 95311 it., 24827 pts | 329 s, 105155, 27539 | 6 s, 16936, 7654 | 37 s |
+| RC-ss | ss, 02:06-02:13 | 651 / 395 s | 277 s, 87740, 24819 | 323 s, 97333, 27543 | 7 s, 16821, 7654 | 44 s |
+| RC-ff | ff, 02:14-02:22 | 785 / 437 s | 341 s, 98914, 24819 | 384 s, 109573, 27539 | 9 s, 16959, 7654 | 51 s |
+
+At every corner the lock code and the bench's log are CI-11's but for the decks' run times. Decks A and B lose 524
+iterations each at tt (0.5%); the lock sweeps run 14 codes against the line fit's 32. RC-tt: lock
+code (3,8), line delay 311.552 ps:
+jitter_pp_ps 4.8185 (ph7, falling; ph0 2.7787 to ph6 4.5794), rising 4.0672, dc_sens_ps_per_mv 0.49672, path
+476.4 ps, chatter edges 0; its lock code's last sweep (5 codes) 16609 iterations over 5002 points, 20 s. RC-ss: (1,8),
+jitter_pp_ps 6.7975, dc_sens_ps_per_mv 0.71178. RC-ff: (5,3), jitter_pp_ps 2.7864, dc_sens_ps_per_mv 0.33504.
+The wall time is about that of the longer lane plus the rest; the CPU (user) is both lanes'.
 
 ## Self-test blocks (hesper_stcmp, hesper_ladder, hesper_rcavg)
 
