@@ -22,39 +22,26 @@
 # fine mode), so B2's relock time is the longer one. B2 holds its own stop for about 111 ns before the
 # return, a whole outage of the held DLL; the measure refuses one under 100 ns.
 #
-# Where the time goes. Both decks run at 2.5 ps wherever edges can run, as deck A: the BSIM-CMG devices give the
-# truncation control nothing, so a step bound (benches/events/stepbound.va, an OSDI instance on a window node)
-# holds 2.5 ps while the reference runs, 3 ns past the stop, 2 ns after any logic output that reaches the circuit
-# changes, and from 2 ns before B2's return; elsewhere the step grows to 20 ps (the running m1 source's corners,
-# four a period, still cut it: about 93 points a ns in the stop against 400). That alone saved little: the stopped
-# DLL took 12.7 Newton iterations a point at 2.5 ps and more at longer steps, since the nodes that nothing drives
-# then (held divider and flop nodes, stacks between off devices) leave Newton near-singular; a 1 Tohm shunt on
-# every node (rshunt) cures it. Scratch copies of B2 to 68 ns at tt (the stop from 58.7 ns), 2026-12-23: 140586
-# iterations with the step bound alone, 78181 with the shunt too (72361 of them before 58 ns against 99881
-# without it); the stop then costs about 600 iterations a ns against about 5000 before. Before both (run CI-9,
-# commit d9fd9df) B1 took 4367 / 4749 / 4444 s and B2 3815 / 4033 / 3996 s at tt / ss / ff beside every other
-# bench. With both, run EV-tt (commit 6e8bf6e, tt, 14:28-15:01 on 23 December, load 2-9): B1 1115 s (380210
-# iterations, 102707 points), B2 372 ns in 1386 s (468200, 132647), figures within 0.02 ps of CI-9's; run CI-10
-# (commit baa8ffc, every bench side by side) B1 2158 s, B2 2639 s at tt.
-# The step trial (design notes, the loop decks' step; the larger step only if every figure stays within 0.2 ps of
-# the 2.5 ps run's). Run EV-35-tt (STEP 3.5 ps, commit 3c655cf, tt, 19:22-20:16 on 23 December, beside two deck A
-# runs and other benches, load 9-13): B1 78707 points, 307907 iterations (-23 / -19 % against EV-tt), trantime
-# 2574 s; B2 103488 points, 382480 iterations (-22 / -18 %), 2939 s. min_pulse 154.013 ps (-0.09), min_period
-# 311.237 ps (-0.05), phase difference 0.210 ps (+0.01), the first shifted period 351.56 ps (-0.08) but the second
-# 352.40 ps (+0.31 against 352.094), every event time within 0.01 ns and every ok flag 1: not taken. At 3 ps (run
-# EV-30-tt, commit efe67a5, 20:21-21:29): B1 337023 iterations over 88636 points (-11 / -14 %), 3247 s;
-# B2 418446 over 116800 (-11 / -12 %), 3805 s; min_pulse 154.05, min_period 311.22, phase difference 0.208, the
-# shifted periods 351.61 and 352.29 ps (+0.196), every event time within 0.01 ns, every ok flag 1; but the phase
-# before the loss 222.41 ps against 223.13 at 3.5 ps (0.72 ps for 0.5 ps of step, and no 2.5 ps figure of this
-# deck to hand): not taken; at 2.5 ps it is 221.91 ps (run EV-LG-tt, design notes), so 3 ps moves it 0.50 ps.
-# STEP stays 2.5 ps.
+# Where the time goes: every device at every Newton iteration of every time point (BSIM-CMG), and the devices give
+# ngspice's truncation control nothing, so the step is what the step bounds (benches/events/stepbound.va, OSDI
+# instances on window nodes) allow. $STEP wherever the loop can act on an edge: while edges run (the reference
+# running, $TAIL past the master's stop, B2's return) and the loop is not held (gate_clr low), and for $ANSWER
+# after any logic output that reaches the circuit changes. $COARSE while edges run and the loop is held: the
+# watchdog's start (gate_clr high from reset until it has seen the reference, about 100 ns in B1 and B2's whole
+# preamble) and B2's return until the watchdog lets go (about 92 ns). There the codes are the preset or the held
+# code, the filter takes no decision and the selector only steps, so no figure reads an edge; the line's
+# waveforms re-converge within a reference period once the step is $STEP again, and the first decision that the
+# filter uses is sampled 2 to 4 clk_dll cycles after gate_clr falls. Elsewhere (the stop) the step grows to $HMAX,
+# and a 1 Tohm shunt on every node keeps the held nodes from leaving Newton near-singular. Trials and run figures:
+# design notes, the events deck.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=2.5p                        # the step wherever edges can run (3 ps moved a phase figure: header)
+STEP=2.5p                        # the step wherever the loop acts on edges (3 ps moved a phase figure: design notes)
+COARSE=5p                        # the step while edges run and the loop is held (the watchdog's start)
 HMAX=20p                         # the largest step, taken only where nothing switches (the reference stopped)
 TAIL=3n                          # edges in flight after the stop: the line, the divider, the output path
 ANSWER=2n                        # the circuit's answer to a logic output's change (bridge ramp, then the gates)
@@ -139,24 +126,34 @@ ${match_inv}Amatch [$match_in] match and2
 Aclkn dclk_dll dclk_dlln inv
 Am1n dm1 dm1n inv
 
-* ---- The step: $STEP wherever edges can run, up to $HMAX elsewhere. The window (fine) is high while the reference
-* runs and $TAIL past the master's stop (stp), and for $ANSWER after any change of a logic output that reaches the
-* circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the stop and their bridges' ramps
-* are taken at $STEP. An unknown level counts as running (out_undef = 1). B2 adds its return window.
+* ---- The step. live: edges can run (the reference runs, $TAIL past the master's stop, or B2's return window,
+* ret). The window fine ($STEP) is live with the loop not held (gate_clr low), or for $ANSWER after any change of a
+* logic output that reaches the circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the
+* stop and their bridges' ramps are taken at $STEP; live alone bounds the step to $COARSE; elsewhere it grows to
+* $HMAX. An unknown level counts as fine (out_undef = 1).
 Atail stp stpt tail
 .model tail d_buffer(rise_delay=$TAIL fall_delay=$TAIL)
 Arun stpt runs inv
+Aret [ret] [dret] adcw
+.model adcw adc_bridge(in_low=0.4 in_high=0.6 rise_delay=10p fall_delay=10p)
+Alive [runs dret] live or2
+Afree dgate_clr dfree inv
+Aact [live dfree] act and2
 $(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock; do
     printf 'Aw_%s %s w_%s answer\nAx_%s [%s w_%s] x_%s xor2\n' $n $n $n $n $n $n $n
 done)
 .model answer d_buffer(rise_delay=$ANSWER fall_delay=$ANSWER)
-Afine [runs$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en \
+Afine [act$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en \
     drst_n dlock; do printf ' x_%s' $n; done)] dfine or2
 Afinea [dfine] [fine] dacw
+Alivea [live] [lv] dacw
 .model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
 Rfine fine 0 1meg
+Rlv lv 0 1meg
 Nfine fine stepbound_m
 .model stepbound_m stepbound hmax=$STEP
+Ncoarse lv stepbound_c
+.model stepbound_c stepbound hmax=$COARSE
 DECK
 }
 
@@ -200,6 +197,7 @@ Abst dzero bstep dzcopy
 .model dzcopy d_buffer(rise_delay=1p fall_delay=1p)
 Vm2 m2 0 0
 Vgr gr 0 0
+Vret ret 0 0
 * The end: 2 ns after gate_clr rises behind the stop (the loss detected and the output cleared).
 Aendc [stp dgate_clr] endc and2
 Aendd endc endd dly
@@ -227,9 +225,8 @@ Astp me dm1n null null stp stpb ff
 * edge and a whole high phase.
 Vm2 m2 0 pulse(-1 1 $T_RET 20p 20p {T/2-20p} {T})
 Vgr gr 0 pwl(0 0 {$T_RET-120e-12} 0 {$T_RET-100e-12} 1)
-* The step is $STEP again from 2 ns before the return (the window of the common part is low through the stop).
+* Edges run again from 2 ns before the return (live in the common part; $STEP once gate_clr falls).
 Vret ret 0 pwl(0 0 {$T_RET-2e-9} 0 {$T_RET-1.99e-9} 1)
-Nret ret stepbound_m
 * The end: out_en retimed by three clk_reg flops, 20-30 ns after the re-enable.
 Ao1 dout_en dclk_reg null null o1 o1b ff
 Ao2 o1 dclk_reg null null o2 o2b ff
