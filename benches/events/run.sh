@@ -25,16 +25,15 @@
 # Where the time goes: every device at every Newton iteration of every time point (BSIM-CMG), and the devices give
 # ngspice's truncation control nothing, so the step is what the step bounds (benches/events/stepbound.va, OSDI
 # instances on window nodes) allow. $STEP wherever the loop can act on an edge: while edges run (the reference
-# running, $TAIL past the master's stop, B2's return) and the watchdog does not flag the reference lost, and for
-# $ANSWER after any logic output that reaches the circuit changes. $COARSE while edges run and the watchdog holds
-# the loop ("lost", from reset until it has seen the reference): about 92 ns of B1's start, B2's whole preamble
-# and about 83 ns of B2's return. There the codes are the preset or the held code, the filter takes no decision,
-# the selector only steps and the output is cleared, so no figure reads an edge. The bus reads STATUS between
-# writes, and its ref_lost bit is the window: it falls at the clk_reg edge the watchdog lets go, and the first
-# decision the filter then uses is sampled some 10 ns (30 reference periods) later, on edges taken at $STEP (the
-# hold's release passes two clk_dll flops, then the start waits d+1 edges, then the synchroniser's two). Elsewhere
-# (the stop) the step grows to $HMAX, and a 1 Tohm shunt on every node keeps the held nodes from leaving Newton
-# near-singular. Trials and run figures: design notes, the events deck.
+# running, $TAIL past the master's stop, B2's return) and the loop is not held (gate_clr low), and for $ANSWER
+# after any logic output that reaches the circuit changes. $COARSE while edges run and the loop is held: the
+# watchdog's start (gate_clr high from reset until it has seen the reference, about 100 ns in B1 and B2's whole
+# preamble) and B2's return until the watchdog lets go (about 92 ns). There the codes are the preset or the held
+# code, the filter takes no decision and the selector only steps, so no figure reads an edge; the line's
+# waveforms re-converge within a reference period once the step is $STEP again, and the first decision that the
+# filter uses is sampled 2 to 4 clk_dll cycles after gate_clr falls. Elsewhere (the stop) the step grows to $HMAX,
+# and a 1 Tohm shunt on every node keeps the held nodes from leaving Newton near-singular. Trials and run figures:
+# design notes, the events deck.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
@@ -67,12 +66,6 @@ openvaf "$ROOT/benches/events/stepbound.va" -o "$SIGNOFF_DIR/stepbound.osdi" > "
 #    block accepts; B1 also writes SHIFT = 2 at edge 4 (the three cross together and the shift waits for lock).
 dll_regs "$SIGNOFF_DIR/regs_b1.txt" "$PRE_C" "$PRE_F" 4:0x4:2
 dll_regs "$SIGNOFF_DIR/regs_b2.txt" "$PRE_C" "$PRE_F"
-# Between writes the bus reads STATUS (0x7), as firmware polls it; a read changes nothing in the logic. Its bit 6,
-# ref_lost (the watchdog's "lost"), on the logic's read port r6, sets the step's window (below).
-for f in regs_b1 regs_b2; do
-    awk '$4 == "0s" { $5 = "0s"; $6 = "1s"; $7 = "1s"; $8 = "1s" } { print }' "$SIGNOFF_DIR/$f.txt" \
-        > "$SIGNOFF_DIR/$f.idle" && mv "$SIGNOFF_DIR/$f.idle" "$SIGNOFF_DIR/$f.txt" || die "could not edit $f.txt"
-done
 
 # The preset code as a 7-input AND of the logic's code outputs (an inverter on each 0 bit), for the masters.
 match_in=""
@@ -134,17 +127,17 @@ Aclkn dclk_dll dclk_dlln inv
 Am1n dm1 dm1n inv
 
 * ---- The step. live: edges can run (the reference runs, $TAIL past the master's stop, or B2's return window,
-* ret). The window fine ($STEP) is live with the reference not lost (STATUS.ref_lost on r6 low: the bus reads
-* STATUS between writes), or $ANSWER after any change of a logic output that reaches the circuit (x xor x delayed),
-* so lock, out_en and gate_clr falling or rising in the stop and their bridges' ramps are taken at $STEP; live
-* alone bounds the step to $COARSE; elsewhere it grows to $HMAX. An unknown level counts as fine (out_undef = 1).
+* ret). The window fine ($STEP) is live with the loop not held (gate_clr low), or for $ANSWER after any change of a
+* logic output that reaches the circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the
+* stop and their bridges' ramps are taken at $STEP; live alone bounds the step to $COARSE; elsewhere it grows to
+* $HMAX. An unknown level counts as fine (out_undef = 1).
 Atail stp stpt tail
 .model tail d_buffer(rise_delay=$TAIL fall_delay=$TAIL)
 Arun stpt runs inv
 Aret [ret] [dret] adcw
 .model adcw adc_bridge(in_low=0.4 in_high=0.6 rise_delay=10p fall_delay=10p)
 Alive [runs dret] live or2
-Afree r6 dfree inv
+Afree dgate_clr dfree inv
 Aact [live dfree] act and2
 $(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock; do
     printf 'Aw_%s %s w_%s answer\nAx_%s [%s w_%s] x_%s xor2\n' $n $n $n $n $n $n $n
@@ -232,7 +225,7 @@ Astp me dm1n null null stp stpb ff
 * edge and a whole high phase.
 Vm2 m2 0 pulse(-1 1 $T_RET 20p 20p {T/2-20p} {T})
 Vgr gr 0 pwl(0 0 {$T_RET-120e-12} 0 {$T_RET-100e-12} 1)
-* Edges run again from 2 ns before the return (live in the common part; $STEP once ref_lost falls).
+* Edges run again from 2 ns before the return (live in the common part; $STEP once gate_clr falls).
 Vret ret 0 pwl(0 0 {$T_RET-2e-9} 0 {$T_RET-1.99e-9} 1)
 * The end: out_en retimed by three clk_reg flops, 20-30 ns after the re-enable.
 Ao1 dout_en dclk_reg null null o1 o1b ff
