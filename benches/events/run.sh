@@ -29,11 +29,13 @@
 # after any logic output that reaches the circuit changes. $COARSE while edges run and the loop is held: the
 # watchdog's start (gate_clr high from reset until it has seen the reference, about 100 ns in B1 and B2's whole
 # preamble) and B2's return until the watchdog lets go (about 92 ns). There the codes are the preset or the held
-# code, the filter takes no decision and the selector only steps, so no figure reads an edge; the line's
-# waveforms re-converge within a reference period once the step is $STEP again, and the first decision that the
-# filter uses is sampled 2 to 4 clk_dll cycles after gate_clr falls. Elsewhere (the stop) the step grows to $HMAX,
-# and a 1 Tohm shunt on every node keeps the held nodes from leaving Newton near-singular. Trials and run figures:
-# design notes, the events deck.
+# code, the filter takes no decision and the selector only steps, so no figure reads an edge. The margin is thin:
+# gate_clr falls one clk_reg cycle (4 clk_dll cycles) after the watchdog lets go, and the early sample that the
+# filter uses first is taken at the 5th clk_dll edge after it (the hold's release, the start's wait, the
+# synchroniser), the first clk_dll edge after gate_clr's fall: when that edge follows within a line delay (B1 at
+# tt: 0.2 ns), the sample is about edges that ran partly at $COARSE. The figures are checked against the 2.5 ps
+# runs (design notes). Elsewhere (the stop) the step grows to $HMAX, and a 1 Tohm shunt on every node keeps the
+# held nodes from leaving Newton near-singular. Trials and run figures: design notes, the events deck.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init

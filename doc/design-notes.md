@@ -884,6 +884,65 @@ selection keeps more than 9 ps of margin there.
   later), so B2 holds its stop about 111 ns before the return; the events measure refuses one under 100 ns, and
   B1's tail is no longer added to make the 100 ns.
 
+- **From the bench's head** (its run history, moved here; the head keeps what the bench does and why). Run EV-35-tt
+  ran beside two deck A runs and other benches (load 9-13). Run EV-30-tt: trantime B1 3247 s, B2 3805 s;
+  min_pulse 154.05 ps, min_period 311.22 ps, phase difference 0.208 ps, the shifted periods 351.61 and 352.29 ps,
+  every event time within 0.01 ns of EV-tt's and every ok flag 1.
+
+### A coarser step while the watchdog holds the loop
+
+- **Where 2.5 ps bought no figure.** At tt B1 ran 102 ns (gate_clr high from reset until 102.0 ns) and B2 its
+  58.7 ns preamble and 92 ns after its return (169.6 to 262.0 ns) with the reference running and the loop held by
+  the watchdog ("lost" from reset until it has seen three heartbeat changes): the codes are the preset or the held
+  code, the filter takes no decision, the selector only steps (B2's two steps) and the output gate is cleared, so
+  no figure reads an edge there: about half of B1's and 58 % of B2's running time, all of it at 2.5 ps (run
+  CI-11's waveforms).
+- **The window taken: gate_clr.** The 2.5 ps bound now holds while edges run and gate_clr is low; a second bound,
+  5 ps, while edges run at all (the reference running, 3 ns past the stop, and from 2 ns before B2's return, which
+  had a 2.5 ps window of its own before); the 2 ns windows after any logic output's change stay at 2.5 ps; the
+  stop as before (20 ps). Both switches come from the logic's own output. The margin is thin, found reading the
+  logic after the first run: gate_clr falls one clk_reg cycle (4 clk_dll cycles) after the watchdog lets go, and
+  the early sample that the filter uses first (it sets the first slew step) is taken at the 5th clk_dll edge after
+  that (two for the hold's release, the start's wait, the synchroniser), the first clk_dll edge after gate_clr's
+  fall: 0.2 ns after it in B1 at tt (clk_dll rises 0.2 ns after each clk_reg edge), 1.1 ns in B2 after the
+  return. So in B1 that sample is about line edges that ran partly at 5 ps; it held at tt, where the preset lies
+  0.95 ps from T (0.33 ps at ss), as the runs below show, but not by construction. Not done for want of time: a
+  switch earlier than the release that adds no event to the deck once the loop runs (below).
+- **Run EV-c5-tt** (commit 7dacd66, `/usr/bin/time signoff sim signoff/hesper.toml events --corner tt` from a
+  scratch clone, 01:10-01:37 UTC on 24 December, beside other helpers' runs, load 7-9): B1 294.02 ns, 327028
+  iterations over 84092 points (-14 / -18 % against run EV-tt's 380210 / 102707), trantime 1223 s; B2 372.03 ns,
+  386806 over 103569 (-17 / -22 % against 468200 / 132647), trantime 1469 s; the bench 2433 s user + 4 s sys over
+  1590 s wall (line fit and both decks). Every printed figure as run CI-11's tt to the printed digit (min_pulse
+  154.101, min_period 311.284, shifted periods 351.638 / 352.094, phase before 221.907, first high 155.297 ps; lock
+  181.725, stop 213.03 ns, loss and clear 58.9785 / 78.9785 ns after it, return 169.573, relock 171.09, re-enable
+  173.59 ns; held code 56, select 2; every ok flag 1) but phase_after 222.110 ps (222.109), phase_diff 0.2033 ps
+  (0.2024), B2's stop 58.6562 ns (58.655: the gs bridge ramp's crossing read between 5 ps points), B2's own stop
+  110.916 ns (110.918), the whole stop 191.906 ns (191.907).
+- **Run EV-c5-ss** (commit 7dacd66, the same command at ss, 02:37-03:02, load 1.5-3): B1 306478 iterations over
+  84168 points (-16 / -18 % against run CI-11's ss decks, 364943 / 102785), trantime 1126 s; B2 362557 over 103476
+  (-19 / -22 % against 445204 / 132459), 1348 s; the bench 2578 s user + 4 s sys over 1454 s wall. Every printed
+  figure as CI-11's ss to the printed digit (min_pulse 151.708, min_period 311.01, shifted periods 351.888 /
+  352.54, phase before 262.315, first high 153.013 ps; lock 181.771, stop 213.343 ns, loss and clear 58.666 /
+  78.666 ns after it, relock 170.823 and re-enable 173.323 ns after the return; held code 24, select 2; every ok
+  flag 1) but phase_after 262.517 ps (262.51), phase_diff 0.2025 ps (0.1947), B2's stop 58.9688 ns (58.9675), B2's
+  own stop 110.604 ns (110.605), the whole stop 191.281 ns (191.282). Not run at ff (the deadline).
+- **10 ps does not run.** Run EV-c10-tt (commit 7dacd66 with COARSE = 10 ps, a scratch edit, tt, 01:40-01:43):
+  both decks aborted with "Timestep too small" at the reference's first edges (B1 at 4.10 ns, B2 at 30.24 ns, its
+  reference starting at 30 ns) after singular-matrix warnings at the line's internal nodes: 10 ps across the
+  reference's 20 ps edges leaves Newton without a solution (150 s of CPU). Not taken; 7.5 ps not tried.
+- **The window from STATUS.ref_lost moved three edges (a design failure).** To switch 10 ns earlier, the register
+  bus read STATUS (0x7) between writes (a read changes nothing in the logic) and its bit 6, the watchdog's
+  ref_lost, set the window (run EV-rl-tt, commit e8ad580, tt, 02:00-02:26, load 3-14): B1 349370 iterations over
+  92067 points, trantime 1195 s; B2 403196 over 109160, 1398 s; the bench 2583 s user. Every figure as EV-c5-tt's
+  but min_period 309.457 ps (-1.83), the shifted periods 353.385 and 354.890 ps (+1.75, +2.80) and so shift_ok 0.
+  Cause, as far as the waveforms show: the read data now change at clk_reg edges (lock, busy, phase, mode), and
+  each change is an XSPICE event that forces a time point 1 ps after the clk_reg edge (the cosim's delay), where
+  the transient restarts its step (the integration's restart there not checked further); the three clk_smp edges that fall 28 ps after a clk_reg edge while the shift's busy and phase bits change (192.03,
+  202.07, 212.11 ns) moved by 1.7 to 2.8 ps. A 2.5 ps figure of this deck is not immune to where its time points
+  fall: an event in flight beside an edge moves it by ps. The reads also kept 30 ns of B1's start at 2.5 ps (a
+  write row reads its own register, whose bit 6 is 0). Reverted; the lesson for any later window: it may add no
+  event once the loop runs.
+
 ## Corner crossings (outside CI, signoff/crossings.toml)
 
 The specification's ranges allow corners that tt, ss and ff don't cross. Each block's shortest bench ran once at
