@@ -23,27 +23,19 @@
 # return, a whole outage of the held DLL; the measure refuses one under 100 ns.
 #
 # Where the time goes: every device at every Newton iteration of every time point (BSIM-CMG), and the devices give
-# ngspice's truncation control nothing, so the step is what the step bounds (benches/events/stepbound.va, OSDI
-# instances on window nodes) allow. $STEP wherever the loop can act on an edge: while edges run (the reference
-# running, $TAIL past the master's stop, B2's return) and the loop is not held (gate_clr low), and for $ANSWER
-# after any logic output that reaches the circuit changes. $COARSE while edges run and the loop is held: the
-# watchdog's start (gate_clr high from reset until it has seen the reference, about 100 ns in B1 and B2's whole
-# preamble) and B2's return until the watchdog lets go (about 92 ns). There the codes are the preset or the held
-# code, the filter takes no decision and the selector only steps, so no figure reads an edge. The margin is thin:
-# gate_clr falls one clk_reg cycle (4 clk_dll cycles) after the watchdog lets go, and the early sample that the
-# filter uses first is taken at the 5th clk_dll edge after it (the hold's release, the start's wait, the
-# synchroniser), the first clk_dll edge after gate_clr's fall: when that edge follows within a line delay (B1 at
-# tt: 0.2 ns), the sample is about edges that ran partly at $COARSE. The figures are checked against the 2.5 ps
-# runs (design notes). Elsewhere (the stop) the step grows to $HMAX, and a 1 Tohm shunt on every node keeps the
-# held nodes from leaving Newton near-singular. Trials and run figures: design notes, the events deck.
+# ngspice's truncation control nothing, so the step is what the step bound (benches/events/stepbound.va, an OSDI
+# instance on a window node) allows: 2.5 ps while the reference runs, 3 ns past the stop, 2 ns after any logic
+# output that reaches the circuit changes, and from 2 ns before B2's return; elsewhere (the stop) the step grows to
+# 20 ps, and a 1 Tohm shunt on every node keeps the held nodes from leaving Newton near-singular there. A larger
+# step where the watchdog holds the loop ran at tt and ss but not at ff, and 3 ps moved a phase figure by 0.5 ps:
+# the trials and each run's figures are in the design notes (the events deck).
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=2.5p                        # the step wherever the loop acts on edges (3 ps moved a phase figure: design notes)
-COARSE=5p                        # the step while edges run and the loop is held (the watchdog's start)
+STEP=2.5p                        # the step wherever edges can run (3 ps moved a phase figure: design notes)
 HMAX=20p                         # the largest step, taken only where nothing switches (the reference stopped)
 TAIL=3n                          # edges in flight after the stop: the line, the divider, the output path
 ANSWER=2n                        # the circuit's answer to a logic output's change (bridge ramp, then the gates)
@@ -128,34 +120,24 @@ ${match_inv}Amatch [$match_in] match and2
 Aclkn dclk_dll dclk_dlln inv
 Am1n dm1 dm1n inv
 
-* ---- The step. live: edges can run (the reference runs, $TAIL past the master's stop, or B2's return window,
-* ret). The window fine ($STEP) is live with the loop not held (gate_clr low), or for $ANSWER after any change of a
-* logic output that reaches the circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the
-* stop and their bridges' ramps are taken at $STEP; live alone bounds the step to $COARSE; elsewhere it grows to
-* $HMAX. An unknown level counts as fine (out_undef = 1).
+* ---- The step: $STEP wherever edges can run, up to $HMAX elsewhere. The window (fine) is high while the reference
+* runs and $TAIL past the master's stop (stp), and for $ANSWER after any change of a logic output that reaches the
+* circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the stop and their bridges' ramps
+* are taken at $STEP. An unknown level counts as running (out_undef = 1). B2 adds its return window.
 Atail stp stpt tail
 .model tail d_buffer(rise_delay=$TAIL fall_delay=$TAIL)
 Arun stpt runs inv
-Aret [ret] [dret] adcw
-.model adcw adc_bridge(in_low=0.4 in_high=0.6 rise_delay=10p fall_delay=10p)
-Alive [runs dret] live or2
-Afree dgate_clr dfree inv
-Aact [live dfree] act and2
 $(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock; do
     printf 'Aw_%s %s w_%s answer\nAx_%s [%s w_%s] x_%s xor2\n' $n $n $n $n $n $n $n
 done)
 .model answer d_buffer(rise_delay=$ANSWER fall_delay=$ANSWER)
-Afine [act$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en \
+Afine [runs$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en \
     drst_n dlock; do printf ' x_%s' $n; done)] dfine or2
 Afinea [dfine] [fine] dacw
-Alivea [live] [lv] dacw
 .model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
 Rfine fine 0 1meg
-Rlv lv 0 1meg
 Nfine fine stepbound_m
 .model stepbound_m stepbound hmax=$STEP
-Ncoarse lv stepbound_c
-.model stepbound_c stepbound hmax=$COARSE
 DECK
 }
 
@@ -199,7 +181,6 @@ Abst dzero bstep dzcopy
 .model dzcopy d_buffer(rise_delay=1p fall_delay=1p)
 Vm2 m2 0 0
 Vgr gr 0 0
-Vret ret 0 0
 * The end: 2 ns after gate_clr rises behind the stop (the loss detected and the output cleared).
 Aendc [stp dgate_clr] endc and2
 Aendd endc endd dly
@@ -227,8 +208,9 @@ Astp me dm1n null null stp stpb ff
 * edge and a whole high phase.
 Vm2 m2 0 pulse(-1 1 $T_RET 20p 20p {T/2-20p} {T})
 Vgr gr 0 pwl(0 0 {$T_RET-120e-12} 0 {$T_RET-100e-12} 1)
-* Edges run again from 2 ns before the return (live in the common part; $STEP once gate_clr falls).
+* The step is $STEP again from 2 ns before the return (the window of the common part is low through the stop).
 Vret ret 0 pwl(0 0 {$T_RET-2e-9} 0 {$T_RET-1.99e-9} 1)
+Nret ret stepbound_m
 * The end: out_en retimed by three clk_reg flops, 20-30 ns after the re-enable.
 Ao1 dout_en dclk_reg null null o1 o1b ff
 Ao2 o1 dclk_reg null null o2 o2b ff

@@ -1250,7 +1250,16 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   352.54, phase before 262.315, first high 153.013 ps; lock 181.771, stop 213.343 ns, loss and clear 58.666 /
   78.666 ns after it, relock 170.823 and re-enable 173.323 ns after the return; held code 24, select 2; every ok
   flag 1) but phase_after 262.517 ps (262.51), phase_diff 0.2025 ps (0.1947), B2's stop 58.9688 ns (58.9675), B2's
-  own stop 110.604 ns (110.605), the whole stop 191.281 ns (191.282). Not run at ff (the deadline).
+  own stop 110.604 ns (110.605), the whole stop 191.281 ns (191.282).
+- **Run EV-c5-ff: 5 ps does not run at ff (a design failure; the variant withdrawn).** Commit 1d6d010 (the merge
+  of the 5 ps variant), `/usr/bin/time signoff sim signoff/hesper.toml events --corner ff` from a clean clone,
+  03:11-03:15 UTC on 24 December: both decks aborted with "Timestep too small" after singular-matrix warnings at
+  the line's internal nodes (n.xdll.xline.nsd2#di), B1 at 4.286 ns and B2 at 30.05 ns, each at the reference's
+  first edges, as 10 ps did at tt (222 s user). The same happened to deck A at 5 ps at ff (the loop deck's step
+  trials). Cause: at ff the line's internal nodes move fastest, and 5 ps across the reference's 20 ps edges leaves
+  Newton without a solution there; a step chosen by corner would make the bench's accuracy a corner's choice, and
+  4 ps was not tried in the time left. So the events decks are back at 2.5 ps wherever edges run (the decks are run
+  CI-11's again; the head of benches/events/run.sh keeps a short "where the time goes").
 - **10 ps does not run.** Run EV-c10-tt (commit 7dacd66 with COARSE = 10 ps, a scratch edit, tt, 01:40-01:43):
   both decks aborted with "Timestep too small" at the reference's first edges (B1 at 4.10 ns, B2 at 30.24 ns, its
   reference starting at 30 ns) after singular-matrix warnings at the line's internal nodes: 10 ps across the
