@@ -215,7 +215,7 @@ DECK
 
 # dll_tran STEP TMAX [HMAX]: the transient from zero state (uic) at STEP, with HMAX (default STEP) its largest step.
 # XSPICE lowers the truncation-error tolerance trtol from 7 to 1 in any deck that holds A devices; xtrtol = 7 gives
-# the analog default back (the figures and times with each are in the loop bench's header).
+# the analog default back (the figures and times with each: design notes, the closed loop in transistors).
 dll_tran() {
     cat <<DECK
 set xtrtol=7

@@ -6,45 +6,27 @@
 # model's line equations at this run's fit (benches/model/fit.sh, run beside deck A), both from the same preset
 # code; then the same with the model's line moved by -0.3 and +0.3 LSB.
 #
-# Run of this deck (`signoff sim signoff/hesper.toml loop --corner tt -j 1`, commit 76663f7, 2026-12-23 13:19-14:01,
-# one core shared with the fit's decks while they ran): 331.74 ns (lock 189.22 ns + 142.5 ns), 555569 iterations,
-# 144832 accepted points, none rejected, deck 2388 s, the whole bench 2500 s of CPU; lock_error 0.657 ps (signed
-# -0.657, as over 24 cycles: the 6-cycle dither repeats), analog_power 229.41 uW, step_diff 1.31 % (start 12.40 ps
-# in the deck, 13.59 ps in the model at code (4,0); threshold -0.66 / +0.87 ps), 1.31 % and 19.5 % with the model's
-# line 0.3 LSB shorter and longer.
-#
-# The node shunt (`.option rshunt=1e12`, as the events decks). Run LC-sh-tt (`signoff sim signoff/hesper.toml loop
-# --corner tt`, commit c4d9b94, 2026-12-23 19:12-20:20, beside the step trial's runs and other benches, load 7-13):
-# 331.74 ns, 555551 iterations (18 fewer), 144832 accepted points, none rejected, trantime 3875 s (a loaded core:
-# 41 CPU-minutes by ps 3 minutes before its end); lock_error 0.657 ps, analog_power 229.41 uW, lock_time
-# 189.22 ns, step_diff 1.31 % (1.31 / 19.5 % with the line moved), every figure as the run above. Deck A never
-# stops its reference, so the shunt saves nothing here; it stays, the same deck options as the events decks.
-# The step trial (design notes, the loop decks' step): run LC-35-tt (STEP 3.5 ps with the shunt, commit 3c655cf,
-# 19:12-20:12 beside LC-sh-tt) took 439222 iterations (-21 %), 108738 points (-25 %), trantime 3416 s, but
-# lock_error 0.311 ps (signed -0.311: -0.35 ps against 2.5 ps) and analog_power 229.77 uW (+0.36 uW); step_diff
-# 1.329 %, lock_time 189.22 ns. Not taken. Run LC-30-tt (STEP 3 ps, commit efe67a5, 20:21-21:33, load 10-12):
-# 483965 iterations (-13 %), 123753 points (-15 %), trantime 4067 s (49 CPU-minutes by ps); lock_error 0.503 ps
-# (-0.154), analog_power 229.58 uW (+0.17), step_diff 1.317 % (1.317 / 19.49 %), lock_time 189.23 ns: every
-# figure within the rule, so STEP is 3 ps (run at tt only).
-#
-# Cost. The step stays pinned at STEP (the BSIM-CMG devices give the truncation-error control nothing), so the deck
-# costs time points x Newton iterations. XSPICE lowers trtol from 7 to 1 in a deck with A devices; dll_tran sets
-# xtrtol = 7. Compared at tt on this commit's deck A (the run below, cut at 100 ns, scratch copies; 00:22-00:55 on
-# 22-23 December 2026): xtrtol 1 / 7 took 163246 / 163253 iterations, 43553 / 43554 accepted time points, none
-# rejected, 700 / 677 s; every ph0 and ph8 rising crossing equal within 0.0001 ps, clk_smp's within 0.002 ps, the
-# codes and the mean supply current equal. The whole deck at xtrtol 7 (`signoff sim signoff/hesper.toml loop
-# --corner tt`, 23:30-00:21, beside the events bench's two decks): 272.03 ns, 454344 iterations (3.8 a time
-# point), 118739 accepted points, none rejected, 2817 s; lock_error 0.657 ps (signed -0.657), analog_power
-# 229.41 uW, lock_time 189.2 ns, step_diff 0.125 %, as run CI-7 at xtrtol 1 (0.66 ps, 229.4 uW, 0.12 %). The
-# option saves nothing measurable here; it is kept so that no edge of an A device is judged at trtol 1. The
-# reference comes from benches/bench_ref.inc (the same source as the other benches) since that run.
+# Where the time goes. Deck A is some 330 ns of the whole DLL (about 700 BSIM-CMG devices, the logic in d_cosim)
+# at tt: the chip's reset and the preset's load (to 50 ns), the preset's hold until the filter starts (to 110 ns),
+# the slew and the settling, lock (189 ns), then 8 + 48 clk_dll cycles of locked window. The devices give ngspice's
+# truncation-error control nothing, so the step stays at the largest one allowed and the cost is time points x
+# Newton iterations (about 4 a point). The line-end error that every figure reads moves with that step (by about a
+# third of a ps for each ps), and model_step sets the preset's hold and the slew against the locked mean, so every
+# part of the run that a figure reads goes at one step, STEP; only the start, before the preset loads, runs at
+# HMAX. A step bound (benches/events/stepbound.va, compiled into the run folder) holds STEP from the 16th clk_dll
+# rise after the chip's reset (42 ns), a count of the DLL's own clock, to the end; the bench checks that it took
+# hold before the preset's code reached the line. The deck stops one reference period after the window's end.
+# The trials behind STEP, HMAX and the stop, each with its figures: design notes, the closed loop in transistors.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=3p                          # transient step: the step trial at tt (header, design notes)
+STEP=3p                          # the step wherever a figure reads the run (design notes: the step trials)
+HMAX=5p                          # the step before the preset loads, where no figure reads the run
+NSTART=16                        # clk_dll rises after the chip's reset before the step bound holds STEP (42 ns;
+                                 # the preset's code reaches the line some 9 ns later)
 
 dll_transistors_only loop
 
@@ -68,6 +50,11 @@ for f in model/model_compare.cpp model/compare.hpp model/blocks.hpp meas/wave.hp
     [ "$COMPARE" -nt "$f" ] || die "$COMPARE is older than $f: run make"
 done
 
+# The step bound (benches/events/stepbound.va), compiled into this run's folder.
+command -v openvaf > /dev/null || die "no openvaf to compile the step bound"
+openvaf "$ROOT/benches/events/stepbound.va" -o "$SIGNOFF_DIR/stepbound.osdi" > "$SIGNOFF_DIR/stepbound.log" 2>&1 \
+    || die "openvaf failed on benches/events/stepbound.va (see stepbound.log)"
+
 # 3. Register writes: the preset and the start, no other write (the selector stays at ph0 through the run).
 dll_regs "$SIGNOFF_DIR/regs.txt" "$PRE_C" "$PRE_F"
 TMAX=${HESPER_LOOP_TSTOP:-420n}  # the deck stops itself at the window's end; HESPER_LOOP_TSTOP only times a slice
@@ -77,7 +64,7 @@ cat > "$SIGNOFF_DIR/deckA.body" <<DECK
 .option klu
 * A 1 Tohm shunt from every node to ground (at most 0.7 pA, against the nA that an off device leaks), as the events
 * decks, where it keeps Newton off the near-singular matrix of the nodes that nothing drives while the reference is
-* stopped; here the reference never stops, and it changes neither a figure nor the cost (header).
+* stopped; here the reference never stops, and it changes neither a figure nor the cost (design notes).
 .option rshunt=1e12
 .param T=$T
 * The supply ramps up in 200 ps and the run starts from zero state (uic): the operating point of the whole DLL
@@ -90,29 +77,56 @@ $(dll_inputs "$SIGNOFF_DIR/regs.txt")
 $(dll_logic)
 $(dll_outputs dstep)
 
-* ---- The bench's end: lock retimed by 57 clk_dll flops (lock leaves the logic just after a clk_dll rise, so the
-* first flop takes it at the next rise); the 57th rises 142.5 ns after lock, one clk_dll cycle past the locked
-* window's end (8 + 48 clk_dll cycles after lock, meas/loop.cpp), and the transient stops there.
+* ---- The step: $HMAX from the start, $STEP from the ${NSTART}th clk_dll rise after the chip's reset (drst_n) to the
+* end, before the preset's code loads. An unknown level of the bound's node counts as $STEP (out_undef = 1).
 .model ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-$(prev=dlock; for i in $(seq 1 57); do echo "Al$i $prev dclk_dll null null l$i l${i}b ff"; prev=l$i; done)
-Aend [l57] [done] dac
+$(prev=drst_n; for i in $(seq 1 $NSTART); do echo "Ak$i $prev dclk_dll null null k$i k${i}b ff"; prev=k$i; done)
+Afinea [k$NSTART] [fine] dacw
+.model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
+Rfine fine 0 1meg
+Nfine fine stepbound_m
+.model stepbound_m stepbound hmax=$STEP
+
+* ---- The bench's end: lock retimed by 56 clk_dll flops (lock leaves the logic just after a clk_dll rise, so the
+* first flop takes it at the next rise); the 56th rises 140 ns after that rise, about 20 ps before the locked
+* window's end (8 + 48 clk_dll cycles after lock's own crossing, meas/loop.cpp), and the transient stops one
+* reference period later: the window's last ph8 rise has its ph0 rise a few ps away, and the record then covers
+* the whole window for the power's mean.
+$(prev=dlock; for i in $(seq 1 56); do echo "Al$i $prev dclk_dll null null l$i l${i}b ff"; prev=l$i; done)
+Aendd l56 endd onet
+.model onet d_buffer(rise_delay=$T fall_delay=$T)
+Aend [endd] [done] dac
 Rdone done 0 1meg
 
 .control
+pre_osdi $SIGNOFF_DIR/stepbound.osdi
 set wr_singlescale
 set wr_vecnames
-save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(done)
+save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(done) v(fine)
 stop when v(done) > 0.3
-$(dll_tran $STEP $TMAX)
+$(dll_tran $STEP $TMAX $HMAX)
 wrdata $SIGNOFF_DIR/loopA.txt v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd)
 * the codes at the line's loads, after the code drivers
 wrdata $SIGNOFF_DIR/loopA_codes.txt v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(lock)
+* when the step bound took hold
+meas tran t_fine when v(fine)=0.5 rise=1
 $(dll_end)
 DECK
 hesper_deck "$SIGNOFF_DIR/deckA.sp" "$SIGNOFF_DIR/deckA.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp
 START=$(date +%s)
 hesper_run "$SIGNOFF_DIR/deckA.sp" stop-ok
 echo "loop: deck A ran to its stop (at most $TMAX) in $(( $(date +%s) - START )) s" >&2
+
+# The step bound must hold STEP before the preset's code reaches the line (the first code bit at the line's loads
+# past mid-supply: the code leaves reset at (0,0)).
+T_FINE=$(awk '$1 == "t_fine" && $2 == "=" {print $3}' "$SIGNOFF_DIR/deckA.log")
+[ -n "$T_FINE" ] || die "deck A printed no t_fine: the step bound never took hold"
+T_CODE=$(awk -v h="$SIGNOFF_VDD" 'NR > 1 { for (i = 2; i <= 8; i++) if ($i > h / 2) { print $1; exit } }' \
+    "$SIGNOFF_DIR/loopA_codes.txt")
+[ -n "$T_CODE" ] || die "no code reached the line in deck A"
+awk -v a="$T_FINE" -v b="$T_CODE" 'BEGIN { exit !(a + 0 < b + 0) }' \
+    || die "the step bound took hold at $T_FINE s, after the preset's code reached the line at $T_CODE s"
+echo "loop: step $HMAX to $T_FINE s, $STEP from there; the preset's code at the line at $T_CODE s" >&2
 
 # 5. Figures. The wrdata header names the columns; the measure reads them by these names.
 sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd/' "$SIGNOFF_DIR/loopA.txt"

@@ -720,6 +720,68 @@ selection keeps more than 9 ps of margin there.
   -0.66 ps (deck) and +0.87 ps (model), 1.52 ps apart (printed apart). The earlier figure shared the model's
   delays on both sides. With the model's line moved by -0.3 / +0.3 LSB (3.66 ps): 1.31% / 19.5% (below).
 
+- **Runs that stood in the loop bench's head** (moved here; the head keeps what the bench does and why). Run of
+  deck A at 2.5 ps (`signoff sim signoff/hesper.toml loop --corner tt -j 1`, commit 76663f7, 2026-12-23
+  13:19-14:01, one core shared with the fit's decks while they ran): 331.74 ns (lock 189.22 ns + 142.5 ns),
+  555569 iterations, 144832 accepted points, none rejected, deck 2388 s, the whole bench 2500 s of CPU;
+  lock_error 0.657 ps (signed -0.657, as over 24 cycles: the 6-cycle dither repeats), analog_power 229.41 uW,
+  step_diff 1.31 % (start 12.40 ps in the deck, 13.59 ps in the model at code (4,0); threshold -0.66 / +0.87 ps),
+  1.31 % and 19.5 % with the model's line 0.3 LSB shorter and longer. The node shunt (run LC-sh-tt, commit
+  c4d9b94, 2026-12-23 19:12-20:20, load 7-13): 555551 iterations (18 fewer), 144832 points, trantime 3875 s on a
+  loaded core (41 CPU-minutes by ps 3 minutes before its end), every figure as above. The step trial at 3.5 ps
+  (run LC-35-tt, commit 3c655cf, 19:12-20:12): 439222 iterations (-21 %), 108738 points (-25 %), trantime 3416 s,
+  lock_error 0.311 ps (signed -0.311), 229.77 uW, step_diff 1.329 %, lock_time 189.22 ns: not taken. At 3 ps (run
+  LC-30-tt, commit efe67a5, 20:21-21:33, load 10-12): 483965 iterations (-13 %), 123753 points (-15 %), trantime
+  4067 s (49 CPU-minutes by ps), lock_error 0.503 ps (-0.154), 229.58 uW (+0.17), step_diff 1.317 % (1.317 /
+  19.49 % with the line moved), lock_time 189.23 ns: taken. XSPICE's trtol (dll_tran sets xtrtol = 7): deck A
+  cut at 100 ns at tt (scratch copies, 00:22-00:55 on 22-23 December 2026) took 163246 / 163253
+  iterations and 43553 / 43554 accepted points at xtrtol 1 / 7, none rejected, 700 / 677 s, every ph0 and ph8
+  rising crossing equal within 0.0001 ps, clk_smp's within 0.002 ps, the codes and the mean supply current equal;
+  the whole deck at xtrtol 7 (`signoff sim signoff/hesper.toml loop --corner tt`, 23:30-00:21, beside the events
+  bench's two decks): 272.03 ns, 454344 iterations (3.8 a point), 118739 accepted points, none rejected, 2817 s;
+  lock_error 0.657 ps, 229.41 uW, lock_time 189.2 ns, step_diff 0.125 %, as run CI-7 at xtrtol 1. The option saves
+  nothing measurable; it stays so that no edge of an A device is judged at trtol 1.
+- **Deck A's step may grow only before the preset loads.** Trials at tt (runs LS-lock-tt and LS-count-tt,
+  2026-12-24 01:10-01:38, side by side beside other benches, load 8-10): scratch copies of run CI-11's deck A
+  (commit db5d659, its preset (4,0) and register file) with one change each, the figures from the bench's own
+  programs (meas/loop.cpp, model/model_compare.cpp) on CI-11's model fit of the corner; CPU from
+  `/usr/bin/time ngspice -b deckA.sp`. Both stop one reference period after the window (below). Run CI-11 at tt:
+  483965 iterations, 123753 points, lock_error 0.503 ps, 229.58 uW, lock at 189.23 ns, step_diff 1.317 % (1.317 /
+  19.49 % with the model's line moved by -0.3 / +0.3 LSB), start_tran 12.55 ps.
+
+  | run | step | iterations | points | CPU s | lock_error ps | power uW | lock ns | step_diff % (-0.3 / +0.3 LSB) | start_tran ps |
+  |---|---|---|---|---|---|---|---|---|---|
+  | LS-lock-tt | 5 ps to lock (a step bound on lock), 3 ps after | 404886 (-16 %) | 97410 (-21 %) | 1295 | 0.503 | 229.58 | 189.23 | 6.87 (6.87 / 16.07) | 13.47 |
+  | LS-count-tt | 5 ps to the 16th clk_dll rise after reset (41.7 ns), 3 ps after | 465503 (-3.8 %) | 117324 (-5.2 %) | 1475 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
+
+  Cause of LS-lock-tt's step_diff: the pinned step's delay error moves the line-end error at a held code (the
+  preset's hold read 13.47 ps at 5 ps against 12.55 at 3 ps, as 12.74 at 3.5 ps against 12.40 at 2.5 in the step
+  trial), and model_step sets the preset's hold and the slew against the settled mean of the locked window. A step
+  that is the same everywhere moves both alike (the 3.5 ps trial moved step_diff 0.012 points); one that differs
+  between the acquisition and the window moves the whole slew by 0.9 ps against its own settled mean (step_rms
+  1.03 ps against 0.20). The loop itself did not notice: lock came in the same clk_dll cycle, and the 8 cycles at
+  3 ps between lock and the window gave lock_error and power to the printed digit. Fix: the step grows only where
+  no figure reads the run, before the preset's code reaches the line (50.46 ns at tt); the bound is a count of
+  clk_dll rises after the chip's reset (NSTART = 16 in the bench), and the bench checks that it took hold before
+  the first code bit reached the line's loads. That saves 4 % of deck A's iterations.
+- **The cycle after the window is not needed; the 8 before it are the window's definition.** Deck A stopped at the
+  57th clk_dll flop behind lock, a whole clk_dll cycle past the window. The measure needs the record to reach the
+  window's end and the window's last ph8 rise to have its ph0 rise, a few ps away. Run CI-11's records of every
+  corner cut at lock + 140.30 ns (where the deck now stops: the 56th flop, then one reference period) give
+  lock_error, power and lock_time to the printed digit and step_diff 1.339 / 0.524 / 0.378 % at tt / ss / ff (CI-11:
+  1.317 / 0.507 / 0.390; with the line moved +0.3 LSB 19.47 / 24.01 / 12.69): the settled mean of model_step runs
+  from 20 ns after lock to the record's end, now 48 clk_dll cycles, whole dither periods, against 49. The deck
+  stops 2.2 ns sooner (0.7 % of its points). The 8 clk_dll cycles between lock and the window are the locked
+  window's definition (architecture, conventions: the window starts 8 cycles after the lock flag rises), not a
+  choice of the bench. Measured on CI-11's records, a window from k cycles after lock gives lock_error and power to
+  the printed digit at every corner for k >= 2; at k = 0 the power reads 1.1 / 0.9 / 1.3 uW less (tt / ss / ff),
+  as the output path turns on (out_en) one clk_dll cycle after lock. Starting the window 2 cycles after lock would save 15 ns (4.5 % of the
+  deck), a change of the definition for the specification's owner to weigh.
+- **A 10 ps step before the preset does not converge.** Run LS-h10-tt (as LS-count-tt with 10 ps before the 16th
+  clk_dll rise, 2026-12-24 01:43): "Timestep too small" at 2.008 ns, after singular-matrix warnings at the ring's
+  node n.xdll.xring.nt2, as the resets are released. The start stays at 5 ps, the step of the whole-deck trial in
+  the tool notes.
+
 ## The logic's cells at the DLL's ports (design review R38)
 
 - **What the decks now hold.** The duty bench passes every logic output into the DLL (codes, deskew code, step_req, out_en, gate_clr, rstb_ring, rx_en, and the
