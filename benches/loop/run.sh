@@ -14,7 +14,8 @@
 # moves with that step (by about a third of a ps for each ps), and model_step sets the preset's hold and the slew
 # against the locked mean, so every part of the run that a figure reads goes at one step, STEP: from the 16th
 # clk_dll rise after the chip's reset (42 ns, before the preset loads) to the 60th (152 ns, past the slew), and from
-# lock to the end. The rest, the start and the settling before lock, runs at HMAX. A step bound
+# lock to the end; also until the first clk_dll rise (4 ns), as the resets' release did not converge at ff at
+# HMAX. The rest, the start and the settling before lock, runs at HMAX. A step bound
 # (benches/events/stepbound.va, compiled into the run folder) on the DLL's own clock count and on lock sets this;
 # the bench checks that STEP held from before the preset's code reached the line to past the slew. The deck stops
 # one reference period after the window's end. The trials behind STEP, HMAX, the counts and the stop, each with its
@@ -82,15 +83,15 @@ $(dll_inputs "$SIGNOFF_DIR/regs.txt")
 $(dll_logic)
 $(dll_outputs dstep)
 
-* ---- The step: $STEP from the ${NSTART}th clk_dll rise after the chip's reset (drst_n) to the ${NSLEW}th, and from
-* lock to the end; $HMAX elsewhere (the start, and the settling before lock). An unknown level of the bound's node
-* counts as $STEP (out_undef = 1).
+* ---- The step: $STEP until the first clk_dll rise after the chip's reset (drst_n; the resets' release did not
+* converge at ff at $HMAX), from the ${NSTART}th rise to the ${NSLEW}th, and from lock to the end; $HMAX elsewhere (the
+* start, and the settling before lock). An unknown level of the bound's node counts as $STEP (out_undef = 1).
 .model ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 $(prev=drst_n; for i in $(seq 1 $NSLEW); do echo "Ak$i $prev dclk_dll null null k$i k${i}b ff"; prev=k$i; done)
 Aslew [k$NSTART k${NSLEW}b] slew and2
 .model and2 d_and(rise_delay=1p fall_delay=1p)
-Afine [slew dlock] dfine or2
-.model or2 d_or(rise_delay=1p fall_delay=1p)
+Afine [k1b slew dlock] dfine or3
+.model or3 d_or(rise_delay=1p fall_delay=1p)
 Afinea [dfine] [fine] dacw
 .model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
 Rfine fine 0 1meg
@@ -118,9 +119,10 @@ $(dll_tran $STEP $TMAX $HMAX)
 wrdata $SIGNOFF_DIR/loopA.txt v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd)
 * the codes at the line's loads, after the code drivers
 wrdata $SIGNOFF_DIR/loopA_codes.txt v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(lock)
-* when the step bound took hold and when it first let go
-meas tran t_fine when v(fine)=0.5 rise=1
-meas tran t_slew when v(fine)=0.5 fall=1
+* when the step bound took hold before the preset and when it let go after the slew (its first rise and fall after
+* 20 ns: it also holds from the start to the first clk_dll rise)
+meas tran t_fine when v(fine)=0.5 rise=1 td=20n
+meas tran t_slew when v(fine)=0.5 fall=1 td=20n
 $(dll_end)
 DECK
 hesper_deck "$SIGNOFF_DIR/deckA.sp" "$SIGNOFF_DIR/deckA.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp

@@ -741,18 +741,23 @@ selection keeps more than 9 ps of margin there.
   bench's two decks): 272.03 ns, 454344 iterations (3.8 a point), 118739 accepted points, none rejected, 2817 s;
   lock_error 0.657 ps, 229.41 uW, lock_time 189.2 ns, step_diff 0.125 %, as run CI-7 at xtrtol 1. The option saves
   nothing measurable; it stays so that no edge of an A device is judged at trtol 1.
-- **Deck A's step may grow only before the preset loads.** Trials at tt (runs LS-lock-tt and LS-count-tt,
-  2026-12-24 01:10-01:38, side by side beside other benches, load 8-10): scratch copies of run CI-11's deck A
-  (commit db5d659, its preset (4,0) and register file) with one change each, the figures from the bench's own
-  programs (meas/loop.cpp, model/model_compare.cpp) on CI-11's model fit of the corner; CPU from
-  `/usr/bin/time ngspice -b deckA.sp`. Both stop one reference period after the window (below). Run CI-11 at tt:
-  483965 iterations, 123753 points, lock_error 0.503 ps, 229.58 uW, lock at 189.23 ns, step_diff 1.317 % (1.317 /
-  19.49 % with the model's line moved by -0.3 / +0.3 LSB), start_tran 12.55 ps.
+- **Deck A's step may grow only where no figure reads the run: the start and the settling before lock.** Trials
+  (2026-12-24, beside other benches, load 7-10): scratch copies of run CI-11's deck A of the corner (commit
+  db5d659, its preset and register file) with the change, the figures from the bench's own programs
+  (meas/loop.cpp, model/model_compare.cpp) on CI-11's model fit of the corner, CPU (user + sys) from
+  `/usr/bin/time ngspice -b deckA.sp`; each deck stops one reference period after the window (next note), and the
+  step bound is benches/events/stepbound.va on a node driven by clk_dll counts from the chip's reset and by lock.
+  Run CI-11 (the same deck at a uniform 3 ps): tt 483965 iterations, 123753 points, lock_error 0.503 ps,
+  229.58 uW, lock at 189.23 ns, step_diff 1.317 % (1.317 / 19.49 % with the model's line moved by -0.3 / +0.3
+  LSB), start_tran 12.55 ps; ss 459216, 122620, 0.208 ps, 168.61 uW, 186.77 ns, 0.507 % (0.507 / 24.03).
 
-  | run | step | iterations | points | CPU s | lock_error ps | power uW | lock ns | step_diff % (-0.3 / +0.3 LSB) | start_tran ps |
+  | run (time) | 3 ps from .. to, 5 ps elsewhere | iterations | points | CPU s | lock_error ps | power uW | lock ns | step_diff % (-0.3 / +0.3 LSB) | start_tran ps |
   |---|---|---|---|---|---|---|---|---|---|
-  | LS-lock-tt | 5 ps to lock (a step bound on lock), 3 ps after | 404886 (-16 %) | 97410 (-21 %) | 1295 | 0.503 | 229.58 | 189.23 | 6.87 (6.87 / 16.07) | 13.47 |
-  | LS-count-tt | 5 ps to the 16th clk_dll rise after reset (41.7 ns), 3 ps after | 465503 (-3.8 %) | 117324 (-5.2 %) | 1475 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
+  | LS-lock-tt (01:10-01:35) | lock to the end | 404886 (-16 %) | 97410 (-21 %) | 1295 | 0.503 | 229.58 | 189.23 | 6.87 (6.87 / 16.07) | 13.47 |
+  | LS-count-tt (01:10-01:38) | 16th clk_dll rise after reset (41.7 ns) to the end | 465503 (-3.8 %) | 117324 (-5.2 %) | 1475 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
+  | LS-count-ss (01:43-02:06) | the same | 437269 (-4.8 %) | 116189 (-5.2 %) | 1266 | 0.208 | 168.61 | 186.77 | 0.526 (0.526 / 24.00) | 13.34 |
+  | LS-win-tt (01:44-02:08) | 16th to 60th clk_dll rise (41.7-151.7 ns), and lock to the end | 450073 (-7.0 %) | 112250 (-9.3 %) | 1359 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
+  @@LPSTEP_ROWS@@
 
   Cause of LS-lock-tt's step_diff: the pinned step's delay error moves the line-end error at a held code (the
   preset's hold read 13.47 ps at 5 ps against 12.55 at 3 ps, as 12.74 at 3.5 ps against 12.40 at 2.5 in the step
@@ -760,10 +765,14 @@ selection keeps more than 9 ps of margin there.
   that is the same everywhere moves both alike (the 3.5 ps trial moved step_diff 0.012 points); one that differs
   between the acquisition and the window moves the whole slew by 0.9 ps against its own settled mean (step_rms
   1.03 ps against 0.20). The loop itself did not notice: lock came in the same clk_dll cycle, and the 8 cycles at
-  3 ps between lock and the window gave lock_error and power to the printed digit. Fix: the step grows only where
-  no figure reads the run, before the preset's code reaches the line (50.46 ns at tt); the bound is a count of
-  clk_dll rises after the chip's reset (NSTART = 16 in the bench), and the bench checks that it took hold before
-  the first code bit reached the line's loads. That saves 4 % of deck A's iterations.
+  3 ps between lock and the window gave lock_error and power to the printed digit. Fix: 3 ps wherever a figure
+  reads the run: from before the preset's code reaches the line (50.46 ns at tt) through the slew past its first
+  reversal (the hold after it ends at 130.5 / 128.0 / 132.9 ns at tt / ss / ff in CI-11), and from lock on (the
+  window, the settled mean from 20 ns after lock); 5 ps at the start and through the settling before lock, which
+  no figure reads and which the loop crossed in LS-lock-tt to the same lock cycle. The bound is a count of
+  clk_dll rises after the chip's reset (NSTART = 16, NSLEW = 60 in the bench) or lock, and the bench checks from
+  the deck's own record that 3 ps held from before the first code bit reached the line's loads to 10 ns past the
+  hold after the first reversal.
 - **The cycle after the window is not needed; the 8 before it are the window's definition.** Deck A stopped at the
   57th clk_dll flop behind lock, a whole clk_dll cycle past the window. The measure needs the record to reach the
   window's end and the window's last ph8 rise to have its ph0 rise, a few ps away. Run CI-11's records of every
