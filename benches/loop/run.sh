@@ -12,14 +12,13 @@
 # window. The devices give ngspice's truncation-error control nothing, so the step stays at the largest one allowed
 # and the cost is time points x Newton iterations (about 4 a point). The line-end error that every figure reads
 # moves with that step (by about a third of a ps for each ps), and model_step sets the preset's hold and the slew
-# against the locked mean, so every part of the run that a figure reads goes at one step, STEP: from the 16th
-# clk_dll rise after the chip's reset (42 ns, before the preset loads) to the 60th (152 ns, past the slew), and from
-# lock to the end; also until the first clk_dll rise (4 ns), as the resets' release did not converge at ff at
-# HMAX. The rest, the start and the settling before lock, runs at HMAX. A step bound
+# against the locked mean, so every part of the run that a figure reads goes at one step, STEP: from the start to
+# the 60th clk_dll rise after the chip's reset (152 ns, past the slew), and from lock to the end. Only the settling
+# before lock, which no figure reads, runs at HMAX (the start at HMAX did not converge at ff). A step bound
 # (benches/events/stepbound.va, compiled into the run folder) on the DLL's own clock count and on lock sets this;
-# the bench checks that STEP held from before the preset's code reached the line to past the slew. The deck stops
-# one reference period after the window's end. The trials behind STEP, HMAX, the counts and the stop, each with its
-# figures: design notes, the closed loop in transistors.
+# the bench checks that STEP held from the start to past the slew. The deck stops one reference period after the
+# window's end. The trials behind STEP, HMAX, the count and the stop, each with its figures: design notes, the
+# closed loop in transistors.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
@@ -27,11 +26,9 @@ cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
 STEP=3p                          # the step wherever a figure reads the run (design notes: the step trials)
-HMAX=5p                          # the step where no figure reads the run (a 10 ps start did not converge)
-NSTART=16                        # clk_dll rises after the chip's reset before the step bound holds STEP (42 ns;
-                                 # the preset's code reaches the line some 9 ns later)
-NSLEW=60                         # ... and until it lets go (152 ns; the slew's first reversal comes at 125-133 ns
-                                 # at every corner, so the slew's whole record is taken at STEP)
+HMAX=5p                          # the step in the settling before lock, which no figure reads
+NSLEW=60                         # clk_dll rises after the chip's reset before the step bound lets go (152 ns; the
+                                 # slew's first reversal comes at 125-133 ns at every corner)
 SLEW_MARGIN=10                   # ns the bound must hold STEP past the hold after the deck's first reversal
 
 dll_transistors_only loop
@@ -83,15 +80,13 @@ $(dll_inputs "$SIGNOFF_DIR/regs.txt")
 $(dll_logic)
 $(dll_outputs dstep)
 
-* ---- The step: $STEP until the first clk_dll rise after the chip's reset (drst_n; the resets' release did not
-* converge at ff at $HMAX), from the ${NSTART}th rise to the ${NSLEW}th, and from lock to the end; $HMAX elsewhere (the
-* start, and the settling before lock). An unknown level of the bound's node counts as $STEP (out_undef = 1).
+* ---- The step: $STEP from the start to the ${NSLEW}th clk_dll rise after the chip's reset (drst_n), and from lock
+* to the end; $HMAX between (the settling before lock). An unknown level of the bound's node counts as $STEP
+* (out_undef = 1).
 .model ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 $(prev=drst_n; for i in $(seq 1 $NSLEW); do echo "Ak$i $prev dclk_dll null null k$i k${i}b ff"; prev=k$i; done)
-Aslew [k$NSTART k${NSLEW}b] slew and2
-.model and2 d_and(rise_delay=1p fall_delay=1p)
-Afine [k1b slew dlock] dfine or3
-.model or3 d_or(rise_delay=1p fall_delay=1p)
+Afine [k${NSLEW}b dlock] dfine or2
+.model or2 d_or(rise_delay=1p fall_delay=1p)
 Afinea [dfine] [fine] dacw
 .model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
 Rfine fine 0 1meg
@@ -119,10 +114,9 @@ $(dll_tran $STEP $TMAX $HMAX)
 wrdata $SIGNOFF_DIR/loopA.txt v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd)
 * the codes at the line's loads, after the code drivers
 wrdata $SIGNOFF_DIR/loopA_codes.txt v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(lock)
-* when the step bound took hold before the preset and when it let go after the slew (its first rise and fall after
-* 20 ns: it also holds from the start to the first clk_dll rise)
-meas tran t_fine when v(fine)=0.5 rise=1 td=20n
-meas tran t_slew when v(fine)=0.5 fall=1 td=20n
+* the step bound from the start (its level at 1 ns) and when it let go after the slew
+meas tran v_start find v(fine) at=1n
+meas tran t_slew when v(fine)=0.5 fall=1
 $(dll_end)
 DECK
 hesper_deck "$SIGNOFF_DIR/deckA.sp" "$SIGNOFF_DIR/deckA.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp
@@ -130,12 +124,12 @@ START=$(date +%s)
 hesper_run "$SIGNOFF_DIR/deckA.sp" stop-ok
 echo "loop: deck A ran to its stop (at most $TMAX) in $(( $(date +%s) - START )) s" >&2
 
-# The step bound must hold STEP from before the preset's code reaches the line (the first code bit at the line's
-# loads past mid-supply: the code leaves reset at (0,0)) to SLEW_MARGIN past the hold that follows the deck's first
-# reversal (codes held 200 ps, as model/compare.hpp takes them; X = 16 coarse + fine).
-read -r T_FINE T_SLEW < <(awk '$2 == "=" && $1 == "t_fine" { a = $3 } $2 == "=" && $1 == "t_slew" { b = $3 }
+# The step bound must hold STEP from the start to SLEW_MARGIN past the hold that follows the deck's first reversal
+# after the preset (codes held 200 ps, as model/compare.hpp takes them; X = 16 coarse + fine; the code leaves reset
+# at (0,0)).
+read -r V_START T_SLEW < <(awk '$2 == "=" && $1 == "v_start" { a = $3 } $2 == "=" && $1 == "t_slew" { b = $3 }
     END { print a, b }' "$SIGNOFF_DIR/deckA.log")
-[ -n "$T_FINE" ] && [ -n "$T_SLEW" ] || die "deck A printed no t_fine or t_slew: the step bound did not work"
+[ -n "$V_START" ] && [ -n "$T_SLEW" ] || die "deck A printed no v_start or t_slew: the step bound did not work"
 read -r T_CODE T_REV < <(awk -v h="$SIGNOFF_VDD" '
     NR == 1 { next }
     { x = 0; for (i = 2; i <= 8; i++) if ($i > h / 2) x += (i <= 4 ? 16 * 2 ^ (i - 2) : 2 ^ (i - 5))
@@ -150,12 +144,12 @@ read -r T_CODE T_REV < <(awk -v h="$SIGNOFF_VDD" '
     END { if (!done) print t_code, "" }' "$SIGNOFF_DIR/loopA_codes.txt")
 [ -n "$T_CODE" ] || die "no code reached the line in deck A"
 [ -n "$T_REV" ] || die "deck A's codes never reversed after the preset"
-awk -v a="$T_FINE" -v b="$T_CODE" -v c="$T_SLEW" -v r="$T_REV" -v m="$SLEW_MARGIN" \
-    'BEGIN { exit !(a + 0 < b + 0 && c + 0 > r + m * 1e-9) }' \
-    || die "the step bound held $STEP from $T_FINE to $T_SLEW s: the preset's code reached the line at $T_CODE s, \
-the hold after the first reversal ended at $T_REV s (and $SLEW_MARGIN ns more)"
-echo "loop: step $STEP from $T_FINE to $T_SLEW s and from lock, $HMAX elsewhere; the preset's code at the line at" \
-    "$T_CODE s, the hold after the first reversal ended at $T_REV s" >&2
+awk -v v="$V_START" -v c="$T_SLEW" -v r="$T_REV" -v m="$SLEW_MARGIN" \
+    'BEGIN { exit !(v + 0 > 0.5 && c + 0 > r + m * 1e-9) }' \
+    || die "the step bound held $STEP from the start (level $V_START) to $T_SLEW s, but the hold after the first \
+reversal ended at $T_REV s (and $SLEW_MARGIN ns more)"
+echo "loop: step $STEP to $T_SLEW s and from lock, $HMAX between; the hold after the first reversal ended at" \
+    "$T_REV s" >&2
 
 # 5. Figures. The wrdata header names the columns; the measure reads them by these names.
 sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd/' "$SIGNOFF_DIR/loopA.txt"
