@@ -766,13 +766,12 @@ selection keeps more than 9 ps of margin there.
   between the acquisition and the window moves the whole slew by 0.9 ps against its own settled mean (step_rms
   1.03 ps against 0.20). The loop itself did not notice: lock came in the same clk_dll cycle, and the 8 cycles at
   3 ps between lock and the window gave lock_error and power to the printed digit. Fix: 3 ps wherever a figure
-  reads the run: from before the preset's code reaches the line (50.46 ns at tt) through the slew past its first
+  reads the run: from the start (below: 5 ps there does not converge at ff) through the slew past its first
   reversal (the hold after it ends at 130.5 / 128.0 / 132.9 ns at tt / ss / ff in CI-11), and from lock on (the
-  window, the settled mean from 20 ns after lock); 5 ps at the start and through the settling before lock, which
-  no figure reads and which the loop crossed in LS-lock-tt to the same lock cycle. The bound is a count of
-  clk_dll rises after the chip's reset (NSTART = 16, NSLEW = 60 in the bench) or lock, and the bench checks from
-  the deck's own record that 3 ps held from before the first code bit reached the line's loads to 10 ns past the
-  hold after the first reversal.
+  window, the settled mean from 20 ns after lock); 5 ps only through the settling before lock, which no figure
+  reads and which the loop crossed in LS-lock-tt to the same lock cycle. The bound is a count of clk_dll rises
+  after the chip's reset (NSLEW = 60 in the bench, 151.7 ns) or lock, and the bench checks from the deck's own
+  record that 3 ps held from the start to 10 ns past the hold after the first reversal.
 - **The cycle after the window is not needed; the 8 before it are the window's definition.** Deck A stopped at the
   57th clk_dll flop behind lock, a whole clk_dll cycle past the window. The measure needs the record to reach the
   window's end and the window's last ph8 rise to have its ph0 rise, a few ps away. Run CI-11's records of every
@@ -786,10 +785,15 @@ selection keeps more than 9 ps of margin there.
   the printed digit at every corner for k >= 2; at k = 0 the power reads 1.1 / 0.9 / 1.3 uW less (tt / ss / ff),
   as the output path turns on (out_en) one clk_dll cycle after lock. Starting the window 2 cycles after lock would save 15 ns (4.5 % of the
   deck), a change of the definition for the specification's owner to weigh.
-- **A 10 ps step before the preset does not converge.** Run LS-h10-tt (as LS-count-tt with 10 ps before the 16th
+- **The start at a larger step does not converge.** Run LS-h10-tt (as LS-count-tt with 10 ps before the 16th
   clk_dll rise, 2026-12-24 01:43): "Timestep too small" at 2.008 ns, after singular-matrix warnings at the ring's
-  node n.xdll.xring.nt2, as the resets are released. The start stays at 5 ps, the step of the whole-deck trial in
-  the tool notes.
+  node n.xdll.xring.nt2, as the resets are released. At ff the same happened at 5 ps: run LS-win-ff-1 (the bench
+  at commit d31663d, `signoff sim signoff/hesper.toml loop --corner ff`, 5 ps until the 16th clk_dll rise, 02:14)
+  stopped at 2.0085 ns (singular matrix at n.xdll.xline.x3.a), and with 3 ps until the first clk_dll rise (commit
+  96c4dbe, run LS-win-ff-2, 02:19) at 4.4025 ns, just after the step grew (n.xdll.xline.x2.ncb0). LS-count-tt and LS-count-ss had
+  run their start at 5 ps; the uniform 5 ps deck of the tool notes was a tt run. Cause: the resets' release and
+  the first edges through the line at ff, at a pinned step that Newton cannot follow. Fix: the start runs at 3 ps,
+  as before.
 
 ## The logic's cells at the DLL's ports (design review R38)
 
