@@ -9,27 +9,20 @@
 # Where the time goes. Deck A is some 330 ns of the whole DLL (about 700 BSIM-CMG devices, the logic in d_cosim)
 # at tt: the chip's reset and the preset's load (to 50 ns), the preset's hold until the filter starts (to 110 ns),
 # the slew to its first reversal (to 130 ns), the settling, lock (189 ns), then 8 + 48 clk_dll cycles of locked
-# window. The devices give ngspice's truncation-error control nothing, so the step stays at the largest one allowed
-# and the cost is time points x Newton iterations (about 4 a point). The line-end error that every figure reads
-# moves with that step (by about a third of a ps for each ps), and model_step sets the preset's hold and the slew
-# against the locked mean, so every part of the run that a figure reads goes at one step, STEP: from the start to
-# the 60th clk_dll rise after the chip's reset (152 ns, past the slew), and from lock to the end. Only the settling
-# before lock, which no figure reads, runs at HMAX (the start at HMAX did not converge at ff). A step bound
-# (benches/events/stepbound.va, compiled into the run folder) on the DLL's own clock count and on lock sets this;
-# the bench checks that STEP held from the start to past the slew. The deck stops one reference period after the
-# window's end. The trials behind STEP, HMAX, the count and the stop, each with its figures: design notes, the
-# closed loop in transistors.
+# window. The devices give ngspice's truncation-error control nothing, so the step stays at STEP and the cost is
+# time points x Newton iterations (about 4 a point). The line-end error that every figure reads moves with the step
+# (by about a third of a ps for each ps), and model_step sets the preset's hold and the slew against the locked
+# mean, so the parts that figures read all take one step; the parts that none reads (the start, the settling before
+# lock) did not converge at ff at 5 ps, so the whole deck runs at STEP. The deck stops one reference period after
+# the window's end. The trials behind STEP and the stop, each with its figures: design notes, the closed loop in
+# transistors.
 source benches/lib.sh
 source benches/dll_deck.sh
 hesper_init
 cd "$ROOT"
 
 T=312.5e-12                      # reference period (3.2 GHz)
-STEP=3p                          # the step wherever a figure reads the run (design notes: the step trials)
-HMAX=5p                          # the step in the settling before lock, which no figure reads
-NSLEW=60                         # clk_dll rises after the chip's reset before the step bound lets go (152 ns; the
-                                 # slew's first reversal comes at 125-133 ns at every corner)
-SLEW_MARGIN=10                   # ns the bound must hold STEP past the hold after the deck's first reversal
+STEP=3p                          # the step of the whole deck (design notes: the step trials)
 
 dll_transistors_only loop
 
@@ -53,11 +46,6 @@ for f in model/model_compare.cpp model/compare.hpp model/blocks.hpp meas/wave.hp
     [ "$COMPARE" -nt "$f" ] || die "$COMPARE is older than $f: run make"
 done
 
-# The step bound (benches/events/stepbound.va), compiled into this run's folder.
-command -v openvaf > /dev/null || die "no openvaf to compile the step bound"
-openvaf "$ROOT/benches/events/stepbound.va" -o "$SIGNOFF_DIR/stepbound.osdi" > "$SIGNOFF_DIR/stepbound.log" 2>&1 \
-    || die "openvaf failed on benches/events/stepbound.va (see stepbound.log)"
-
 # 3. Register writes: the preset and the start, no other write (the selector stays at ph0 through the run).
 dll_regs "$SIGNOFF_DIR/regs.txt" "$PRE_C" "$PRE_F"
 TMAX=${HESPER_LOOP_TSTOP:-420n}  # the deck stops itself at the window's end; HESPER_LOOP_TSTOP only times a slice
@@ -80,19 +68,7 @@ $(dll_inputs "$SIGNOFF_DIR/regs.txt")
 $(dll_logic)
 $(dll_outputs dstep)
 
-* ---- The step: $STEP from the start to the ${NSLEW}th clk_dll rise after the chip's reset (drst_n), and from lock
-* to the end; $HMAX between (the settling before lock). An unknown level of the bound's node counts as $STEP
-* (out_undef = 1).
 .model ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-$(prev=drst_n; for i in $(seq 1 $NSLEW); do echo "Ak$i $prev dclk_dll null null k$i k${i}b ff"; prev=k$i; done)
-Afine [k${NSLEW}b dlock] dfine or2
-.model or2 d_or(rise_delay=1p fall_delay=1p)
-Afinea [dfine] [fine] dacw
-.model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
-Rfine fine 0 1meg
-Nfine fine stepbound_m
-.model stepbound_m stepbound hmax=$STEP
-
 * ---- The bench's end: lock retimed by 56 clk_dll flops (lock leaves the logic just after a clk_dll rise, so the
 * first flop takes it at the next rise); the 56th rises 140 ns after that rise, about 20 ps before the locked
 * window's end (8 + 48 clk_dll cycles after lock's own crossing, meas/loop.cpp), and the transient stops one
@@ -105,51 +81,20 @@ Aend [endd] [done] dac
 Rdone done 0 1meg
 
 .control
-pre_osdi $SIGNOFF_DIR/stepbound.osdi
 set wr_singlescale
 set wr_vecnames
-save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(done) v(fine)
+save v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd) v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(done)
 stop when v(done) > 0.3
-$(dll_tran $STEP $TMAX $HMAX)
+$(dll_tran $STEP $TMAX)
 wrdata $SIGNOFF_DIR/loopA.txt v(xdll.ph0) v(xdll.ph8) v(clk_smp) v(lock) v(out_en) i(vdd)
 * the codes at the line's loads, after the code drivers
 wrdata $SIGNOFF_DIR/loopA_codes.txt v(xdll.lc0) v(xdll.lc1) v(xdll.lc2) v(xdll.lf0) v(xdll.lf1) v(xdll.lf2) v(xdll.lf3) v(lock)
-* the step bound from the start (its level at 1 ns) and when it let go after the slew
-meas tran v_start find v(fine) at=1n
-meas tran t_slew when v(fine)=0.5 fall=1
 $(dll_end)
 DECK
 hesper_deck "$SIGNOFF_DIR/deckA.sp" "$SIGNOFF_DIR/deckA.body" benches/bench_ref.inc spice/hesper_dline.sp spice/hesper_top.sp
 START=$(date +%s)
 hesper_run "$SIGNOFF_DIR/deckA.sp" stop-ok
 echo "loop: deck A ran to its stop (at most $TMAX) in $(( $(date +%s) - START )) s" >&2
-
-# The step bound must hold STEP from the start to SLEW_MARGIN past the hold that follows the deck's first reversal
-# after the preset (codes held 200 ps, as model/compare.hpp takes them; X = 16 coarse + fine; the code leaves reset
-# at (0,0)).
-read -r V_START T_SLEW < <(awk '$2 == "=" && $1 == "v_start" { a = $3 } $2 == "=" && $1 == "t_slew" { b = $3 }
-    END { print a, b }' "$SIGNOFF_DIR/deckA.log")
-[ -n "$V_START" ] && [ -n "$T_SLEW" ] || die "deck A printed no v_start or t_slew: the step bound did not work"
-read -r T_CODE T_REV < <(awk -v h="$SIGNOFF_VDD" '
-    NR == 1 { next }
-    { x = 0; for (i = 2; i <= 8; i++) if ($i > h / 2) x += (i <= 4 ? 16 * 2 ^ (i - 2) : 2 ^ (i - 5))
-      if (t_code == "" && x) t_code = $1
-      if (x != cand) { cand = x; ct = $1 }
-      if (cand != cur && $1 - ct >= 2e-10) {
-          if (t_code != "" && ncur++) { d = (cand > cur) - (cand < cur)
-              if (rev) { print t_code, ct; done = 1; exit }
-              if (dir && d != dir) rev = 1
-              dir = d }
-          cur = cand } }
-    END { if (!done) print t_code, "" }' "$SIGNOFF_DIR/loopA_codes.txt")
-[ -n "$T_CODE" ] || die "no code reached the line in deck A"
-[ -n "$T_REV" ] || die "deck A's codes never reversed after the preset"
-awk -v v="$V_START" -v c="$T_SLEW" -v r="$T_REV" -v m="$SLEW_MARGIN" \
-    'BEGIN { exit !(v + 0 > 0.5 && c + 0 > r + m * 1e-9) }' \
-    || die "the step bound held $STEP from the start (level $V_START) to $T_SLEW s, but the hold after the first \
-reversal ended at $T_REV s (and $SLEW_MARGIN ns more)"
-echo "loop: step $STEP to $T_SLEW s and from lock, $HMAX between; the hold after the first reversal ended at" \
-    "$T_REV s" >&2
 
 # 5. Figures. The wrdata header names the columns; the measure reads them by these names.
 sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd/' "$SIGNOFF_DIR/loopA.txt"
