@@ -741,7 +741,7 @@ selection keeps more than 9 ps of margin there.
   bench's two decks): 272.03 ns, 454344 iterations (3.8 a point), 118739 accepted points, none rejected, 2817 s;
   lock_error 0.657 ps, 229.41 uW, lock_time 189.2 ns, step_diff 0.125 %, as run CI-7 at xtrtol 1. The option saves
   nothing measurable; it stays so that no edge of an A device is judged at trtol 1.
-- **Deck A's step may grow only where no figure reads the run: the start and the settling before lock.** Trials
+- **Deck A's step cannot grow: where no figure reads the run, 5 ps does not converge at ff.** Trials
   (2026-12-24, beside other benches, load 7-10): scratch copies of run CI-11's deck A of the corner (commit
   db5d659, its preset and register file) with the change, the figures from the bench's own programs
   (meas/loop.cpp, model/model_compare.cpp) on CI-11's model fit of the corner, CPU (user + sys) from
@@ -757,7 +757,7 @@ selection keeps more than 9 ps of margin there.
   | LS-count-tt (01:10-01:38) | 16th clk_dll rise after reset (41.7 ns) to the end | 465503 (-3.8 %) | 117324 (-5.2 %) | 1475 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
   | LS-count-ss (01:43-02:06) | the same | 437269 (-4.8 %) | 116189 (-5.2 %) | 1266 | 0.208 | 168.61 | 186.77 | 0.526 (0.526 / 24.00) | 13.34 |
   | LS-win-tt (01:44-02:08) | 16th to 60th clk_dll rise (41.7-151.7 ns), and lock to the end | 450073 (-7.0 %) | 112250 (-9.3 %) | 1359 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
-  @@LPSTEP_ROWS@@
+  | LS-win-ff-3 (the bench at commit 6a2a0f9, 02:28-02:45) | the start to the 60th clk_dll rise, and lock to the end | stopped at 160.69 ns, 9 ns after the step grew: timestep too small (singular matrix at n.xdll.xline.nsd5); 241783 iterations, 58568 points, trantime 1638 s | | | | | | |
 
   Cause of LS-lock-tt's step_diff: the pinned step's delay error moves the line-end error at a held code (the
   preset's hold read 13.47 ps at 5 ps against 12.55 at 3 ps, as 12.74 at 3.5 ps against 12.40 at 2.5 in the step
@@ -765,13 +765,15 @@ selection keeps more than 9 ps of margin there.
   that is the same everywhere moves both alike (the 3.5 ps trial moved step_diff 0.012 points); one that differs
   between the acquisition and the window moves the whole slew by 0.9 ps against its own settled mean (step_rms
   1.03 ps against 0.20). The loop itself did not notice: lock came in the same clk_dll cycle, and the 8 cycles at
-  3 ps between lock and the window gave lock_error and power to the printed digit. Fix: 3 ps wherever a figure
-  reads the run: from the start (below: 5 ps there does not converge at ff) through the slew past its first
-  reversal (the hold after it ends at 130.5 / 128.0 / 132.9 ns at tt / ss / ff in CI-11), and from lock on (the
-  window, the settled mean from 20 ns after lock); 5 ps only through the settling before lock, which no figure
-  reads and which the loop crossed in LS-lock-tt to the same lock cycle. The bound is a count of clk_dll rises
-  after the chip's reset (NSLEW = 60 in the bench, 151.7 ns) or lock, and the bench checks from the deck's own
-  record that 3 ps held from the start to 10 ns past the hold after the first reversal.
+  3 ps between lock and the window gave lock_error and power to the printed digit. So 3 ps must hold wherever a
+  figure reads the run: the preset's hold, the slew past its first reversal (the hold after it ends at 130.5 /
+  128.0 / 132.9 ns at tt / ss / ff in CI-11) and from lock on (the window; model_step's settled mean from 20 ns
+  after lock). What is left is the start (to 50 ns) and the settling before lock (about 150-190 ns), some 27 % of
+  the deck: 5 ps there held every figure at tt (LS-win-tt, both parts) and at ss (LS-count-ss, the start), but
+  at ff the deck does not converge at 5 ps in either (runs LS-win-ff-1 to -3, next note and the table). Not taken: deck A stays at a
+  uniform 3 ps; only its stop moves (next note). Not tried for want of time: 4 ps in those parts, or 5 ps with
+  3 ps kept for a few ns after each change of a logic output, as in the events decks (bounds from the logic's own
+  outputs, as here: a count of clk_dll rises after the chip's reset and lock).
 - **The cycle after the window is not needed; the 8 before it are the window's definition.** Deck A stopped at the
   57th clk_dll flop behind lock, a whole clk_dll cycle past the window. The measure needs the record to reach the
   window's end and the window's last ph8 rise to have its ph0 rise, a few ps away. Run CI-11's records of every
@@ -792,8 +794,9 @@ selection keeps more than 9 ps of margin there.
   stopped at 2.0085 ns (singular matrix at n.xdll.xline.x3.a), and with 3 ps until the first clk_dll rise (commit
   96c4dbe, run LS-win-ff-2, 02:19) at 4.4025 ns, just after the step grew (n.xdll.xline.x2.ncb0). LS-count-tt and LS-count-ss had
   run their start at 5 ps; the uniform 5 ps deck of the tool notes was a tt run. Cause: the resets' release and
-  the first edges through the line at ff, at a pinned step that Newton cannot follow. Fix: the start runs at 3 ps,
-  as before.
+  the first edges through the line at ff, at a pinned step that Newton cannot follow; with 3 ps kept to 151.7 ns
+  (LS-win-ff-3, commit 6a2a0f9) the settling failed in the same way at 160.69 ns. Fix: the whole deck runs at
+  3 ps, as before.
 
 ## The logic's cells at the DLL's ports (design review R38)
 
