@@ -781,7 +781,11 @@ selection keeps more than 9 ps of margin there.
   lock_error, power and lock_time to the printed digit and step_diff 1.339 / 0.524 / 0.378 % at tt / ss / ff (CI-11:
   1.317 / 0.507 / 0.390; with the line moved +0.3 LSB 19.47 / 24.01 / 12.69): the settled mean of model_step runs
   from 20 ns after lock to the record's end, now 48 clk_dll cycles, whole dither periods, against 49. The deck
-  stops 2.2 ns sooner (0.7 % of its points). The 8 clk_dll cycles between lock and the window are the locked
+  stops 2.2 ns sooner. The bench with this stop at a uniform 3 ps (run LS-tail-tt: `signoff sim
+  signoff/hesper.toml loop --corner tt`, commit 3701309, 2026-12-24 02:49-03:21, load 2-4): 329.56 ns, 480716
+  iterations (-0.7 %), 122933 points (-0.7 %), none rejected, trantime 1771 s; lock_error 0.503 ps, 229.58 uW, lock
+  at 189.23 ns, step_diff 1.341 % (1.341 / 19.47 %), start_tran 12.55 ps, as the cut record. ss and ff not run
+  with it (only CI-11's records cut). The 8 clk_dll cycles between lock and the window are the locked
   window's definition (architecture, conventions: the window starts 8 cycles after the lock flag rises), not a
   choice of the bench. Measured on CI-11's records, a window from k cycles after lock gives lock_error and power to
   the printed digit at every corner for k >= 2; at k = 0 the power reads 1.1 / 0.9 / 1.3 uW less (tt / ss / ff),
