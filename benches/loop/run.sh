@@ -68,12 +68,12 @@ $(dll_inputs "$SIGNOFF_DIR/regs.txt")
 $(dll_logic)
 $(dll_outputs dstep)
 
-.model ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 * ---- The bench's end: lock retimed by 56 clk_dll flops (lock leaves the logic just after a clk_dll rise, so the
 * first flop takes it at the next rise); the 56th rises 140 ns after that rise, about 20 ps before the locked
 * window's end (8 + 48 clk_dll cycles after lock's own crossing, meas/loop.cpp), and the transient stops one
 * reference period later: the window's last ph8 rise has its ph0 rise a few ps away, and the record then covers
 * the whole window for the power's mean.
+.model ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 $(prev=dlock; for i in $(seq 1 56); do echo "Al$i $prev dclk_dll null null l$i l${i}b ff"; prev=l$i; done)
 Aendd l56 endd onet
 .model onet d_buffer(rise_delay=$T fall_delay=$T)
