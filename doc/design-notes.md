@@ -1045,6 +1045,88 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   -0.66 ps (deck) and +0.87 ps (model), 1.52 ps apart (printed apart). The earlier figure shared the model's
   delays on both sides. With the model's line moved by -0.3 / +0.3 LSB (3.66 ps): 1.31% / 19.5% (below).
 
+- **Runs that stood in the loop bench's head** (moved here; the head keeps what the bench does and why). Run of
+  deck A at 2.5 ps (`signoff sim signoff/hesper.toml loop --corner tt -j 1`, commit 76663f7, 2026-12-23
+  13:19-14:01, one core shared with the fit's decks while they ran): 331.74 ns (lock 189.22 ns + 142.5 ns),
+  555569 iterations, 144832 accepted points, none rejected, deck 2388 s, the whole bench 2500 s of CPU;
+  lock_error 0.657 ps (signed -0.657, as over 24 cycles: the 6-cycle dither repeats), analog_power 229.41 uW,
+  step_diff 1.31 % (start 12.40 ps in the deck, 13.59 ps in the model at code (4,0); threshold -0.66 / +0.87 ps),
+  1.31 % and 19.5 % with the model's line 0.3 LSB shorter and longer. The node shunt (run LC-sh-tt, commit
+  c4d9b94, 2026-12-23 19:12-20:20, load 7-13): 555551 iterations (18 fewer), 144832 points, trantime 3875 s on a
+  loaded core (41 CPU-minutes by ps 3 minutes before its end), every figure as above. The step trial at 3.5 ps
+  (run LC-35-tt, commit 3c655cf, 19:12-20:12): 439222 iterations (-21 %), 108738 points (-25 %), trantime 3416 s,
+  lock_error 0.311 ps (signed -0.311), 229.77 uW, step_diff 1.329 %, lock_time 189.22 ns: not taken. At 3 ps (run
+  LC-30-tt, commit efe67a5, 20:21-21:33, load 10-12): 483965 iterations (-13 %), 123753 points (-15 %), trantime
+  4067 s (49 CPU-minutes by ps), lock_error 0.503 ps (-0.154), 229.58 uW (+0.17), step_diff 1.317 % (1.317 /
+  19.49 % with the line moved), lock_time 189.23 ns: taken. XSPICE's trtol (dll_tran sets xtrtol = 7): deck A
+  cut at 100 ns at tt (scratch copies, 00:22-00:55 on 22-23 December 2026) took 163246 / 163253
+  iterations and 43553 / 43554 accepted points at xtrtol 1 / 7, none rejected, 700 / 677 s, every ph0 and ph8
+  rising crossing equal within 0.0001 ps, clk_smp's within 0.002 ps, the codes and the mean supply current equal;
+  the whole deck at xtrtol 7 (`signoff sim signoff/hesper.toml loop --corner tt`, 23:30-00:21, beside the events
+  bench's two decks): 272.03 ns, 454344 iterations (3.8 a point), 118739 accepted points, none rejected, 2817 s;
+  lock_error 0.657 ps, 229.41 uW, lock_time 189.2 ns, step_diff 0.125 %, as run CI-7 at xtrtol 1. The option saves
+  nothing measurable; it stays so that no edge of an A device is judged at trtol 1.
+- **Deck A's step cannot grow: where no figure reads the run, 5 ps does not converge at ff.** Trials
+  (2026-12-24, beside other benches, load 7-10): scratch copies of run CI-11's deck A of the corner (commit
+  db5d659, its preset and register file) with the change, the figures from the bench's own programs
+  (meas/loop.cpp, model/model_compare.cpp) on CI-11's model fit of the corner, CPU (user + sys) from
+  `/usr/bin/time ngspice -b deckA.sp`; each deck stops one reference period after the window (next note), and the
+  step bound is benches/events/stepbound.va on a node driven by clk_dll counts from the chip's reset and by lock.
+  Run CI-11 (the same deck at a uniform 3 ps): tt 483965 iterations, 123753 points, lock_error 0.503 ps,
+  229.58 uW, lock at 189.23 ns, step_diff 1.317 % (1.317 / 19.49 % with the model's line moved by -0.3 / +0.3
+  LSB), start_tran 12.55 ps; ss 459216, 122620, 0.208 ps, 168.61 uW, 186.77 ns, 0.507 % (0.507 / 24.03).
+
+  | run (time) | 3 ps from .. to, 5 ps elsewhere | iterations | points | CPU s | lock_error ps | power uW | lock ns | step_diff % (-0.3 / +0.3 LSB) | start_tran ps |
+  |---|---|---|---|---|---|---|---|---|---|
+  | LS-lock-tt (01:10-01:35) | lock to the end | 404886 (-16 %) | 97410 (-21 %) | 1295 | 0.503 | 229.58 | 189.23 | 6.87 (6.87 / 16.07) | 13.47 |
+  | LS-count-tt (01:10-01:38) | 16th clk_dll rise after reset (41.7 ns) to the end | 465503 (-3.8 %) | 117324 (-5.2 %) | 1475 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
+  | LS-count-ss (01:43-02:06) | the same | 437269 (-4.8 %) | 116189 (-5.2 %) | 1266 | 0.208 | 168.61 | 186.77 | 0.526 (0.526 / 24.00) | 13.34 |
+  | LS-win-tt (01:44-02:08) | 16th to 60th clk_dll rise (41.7-151.7 ns), and lock to the end | 450073 (-7.0 %) | 112250 (-9.3 %) | 1359 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
+  | LS-win-ff-3 (the bench at commit 6a2a0f9, 02:28-02:45) | the start to the 60th clk_dll rise, and lock to the end | stopped at 160.69 ns, 9 ns after the step grew: timestep too small (singular matrix at n.xdll.xline.nsd5); 241783 iterations, 58568 points, trantime 1638 s | | | | | | |
+
+  Cause of LS-lock-tt's step_diff: the pinned step's delay error moves the line-end error at a held code (the
+  preset's hold read 13.47 ps at 5 ps against 12.55 at 3 ps, as 12.74 at 3.5 ps against 12.40 at 2.5 in the step
+  trial), and model_step sets the preset's hold and the slew against the settled mean of the locked window. A step
+  that is the same everywhere moves both alike (the 3.5 ps trial moved step_diff 0.012 points); one that differs
+  between the acquisition and the window moves the whole slew by 0.9 ps against its own settled mean (step_rms
+  1.03 ps against 0.20). The loop itself did not notice: lock came in the same clk_dll cycle, and the 8 cycles at
+  3 ps between lock and the window gave lock_error and power to the printed digit. So 3 ps must hold wherever a
+  figure reads the run: the preset's hold, the slew past its first reversal (the hold after it ends at 130.5 /
+  128.0 / 132.9 ns at tt / ss / ff in CI-11) and from lock on (the window; model_step's settled mean from 20 ns
+  after lock). What is left is the start (to 50 ns) and the settling before lock (about 150-190 ns), some 27 % of
+  the deck: 5 ps there held every figure at tt (LS-win-tt, both parts) and at ss (LS-count-ss, the start), but
+  at ff the deck does not converge at 5 ps in either (runs LS-win-ff-1 to -3, next note and the table). Not taken: deck A stays at a
+  uniform 3 ps; only its stop moves (next note). Not tried for want of time: 4 ps in those parts, or 5 ps with
+  3 ps kept for a few ns after each change of a logic output, as in the events decks (bounds from the logic's own
+  outputs, as here: a count of clk_dll rises after the chip's reset and lock).
+- **The cycle after the window is not needed; the 8 before it are the window's definition.** Deck A stopped at the
+  57th clk_dll flop behind lock, a whole clk_dll cycle past the window. The measure needs the record to reach the
+  window's end and the window's last ph8 rise to have its ph0 rise, a few ps away. Run CI-11's records of every
+  corner cut at lock + 140.30 ns (where the deck now stops: the 56th flop, then one reference period) give
+  lock_error, power and lock_time to the printed digit and step_diff 1.339 / 0.524 / 0.378 % at tt / ss / ff (CI-11:
+  1.317 / 0.507 / 0.390; with the line moved +0.3 LSB 19.47 / 24.01 / 12.69): the settled mean of model_step runs
+  from 20 ns after lock to the record's end, now 48 clk_dll cycles, whole dither periods, against 49. The deck
+  stops 2.2 ns sooner. The bench with this stop at a uniform 3 ps (run LS-tail-tt: `signoff sim
+  signoff/hesper.toml loop --corner tt`, commit 3701309, 2026-12-24 02:49-03:21, load 2-4): 329.56 ns, 480716
+  iterations (-0.7 %), 122933 points (-0.7 %), none rejected, trantime 1771 s; lock_error 0.503 ps, 229.58 uW, lock
+  at 189.23 ns, step_diff 1.341 % (1.341 / 19.47 %), start_tran 12.55 ps, as the cut record. ss and ff not run
+  with it (only CI-11's records cut). The 8 clk_dll cycles between lock and the window are the locked
+  window's definition (architecture, conventions: the window starts 8 cycles after the lock flag rises), not a
+  choice of the bench. Measured on CI-11's records, a window from k cycles after lock gives lock_error and power to
+  the printed digit at every corner for k >= 2; at k = 0 the power reads 1.1 / 0.9 / 1.3 uW less (tt / ss / ff),
+  as the output path turns on (out_en) one clk_dll cycle after lock. Starting the window 2 cycles after lock would save 15 ns (4.5 % of the
+  deck), a change of the definition for the specification's owner to weigh.
+- **The start at a larger step does not converge.** Run LS-h10-tt (as LS-count-tt with 10 ps before the 16th
+  clk_dll rise, 2026-12-24 01:43): "Timestep too small" at 2.008 ns, after singular-matrix warnings at the ring's
+  node n.xdll.xring.nt2, as the resets are released. At ff the same happened at 5 ps: run LS-win-ff-1 (the bench
+  at commit d31663d, `signoff sim signoff/hesper.toml loop --corner ff`, 5 ps until the 16th clk_dll rise, 02:14)
+  stopped at 2.0085 ns (singular matrix at n.xdll.xline.x3.a), and with 3 ps until the first clk_dll rise (commit
+  96c4dbe, run LS-win-ff-2, 02:19) at 4.4025 ns, just after the step grew (n.xdll.xline.x2.ncb0). LS-count-tt and LS-count-ss had
+  run their start at 5 ps; the uniform 5 ps deck of the tool notes was a tt run. Cause: the resets' release and
+  the first edges through the line at ff, at a pinned step that Newton cannot follow; with 3 ps kept to 151.7 ns
+  (LS-win-ff-3, commit 6a2a0f9) the settling failed in the same way at 160.69 ns. Fix: the whole deck runs at
+  3 ps, as before.
+
 ## The logic's cells at the DLL's ports (design review R38)
 
 - **What the decks now hold.** The duty bench passes every logic output into the DLL (codes, deskew code, step_req, out_en, gate_clr, rstb_ring, rx_en, and the
