@@ -10,7 +10,7 @@
 # boundary over the run, the steps and the deskew change included) and each block's share of the duty error (the
 # largest change of duty across it; the deskew line's also at hesper_obuf's second stage, where its own bench takes
 # it); the duty at every boundary per case goes to duty_table.txt and stderr.
-# Where the time goes: the lock code from two line decks at 1 ps (13 codes held 3 periods each, about 42000 Newton
+# Where the time goes: the lock code from two line decks at 1 ps (14 codes held 3 periods each, about 42000 Newton
 # iterations at tt), then the deck, 38.75 ns of hesper_top at 2.5 ps (about 17000 time points, 3.6 to 4.4
 # iterations a point), about 85% of the bench's CPU. Every case's periods are read (a 6-period case leaves ck's
 # three measured periods past the case's end), and a node shunt buys nothing where every node switches. Runs and
@@ -46,39 +46,8 @@ for f in "$SIGNOFF_NETLIST" "${DIV[@]}" spice/hesper_dline.sp spice/hesper_top.s
     grep -qiE "^[[:space:]]*[ABEGHF][a-z0-9_]*[[:space:]]" "$f" && die "$f has a behavioural element"
 done
 
-# 1. This run's lock code: the code whose line delay lies nearest T, found with benches/line/sweep.sh (this
-#    corner's line, 1 ps) in two passes. The band: the last whose fine code 0 is no longer than T (within a band the
-#    delay grows with the fine code). Then the fine codes around the one that the band's own span predicts (a
-#    coarse step is about RATIO fine steps), five of them; the nearest of those is the band's nearest when it lies
-#    inside the window or at a band end, since the distance to T falls and then rises along a monotonic band.
-#    Otherwise the rest of the band runs too.
-RATIO=12.8                       # fine steps a coarse step (the line bench's coarse ratio, 12.7-13.0)
-WIN=2                            # fine codes each side of the predicted one
-bash benches/line/sweep.sh $(for c in 0 1 2 3 4 5 6 7; do printf '%s:0 ' $c; done) \
-    > "$SIGNOFF_DIR/duty_line_coarse.txt" || die "the line sweep failed"
-echo "duty: line pass over the bands, $(hesper_counts "$SIGNOFF_DIR/line_sweep.log")" >&2
-# the band, its fine code 0's delay and its coarse step (the next band's code 0 less its own; band 7: band 6's)
-read -r LC BAND_D0 BAND_STEP < <(awk -v t="$T" '/^[0-9]/ && $2 == 0 { d[$1] = $3; n++ }
-    END { if (n != 8) exit 1; b = 0; for (c = 1; c < 8; c++) if (d[c] <= t) b = c
-          print b, d[b], (b < 7) ? d[b + 1] - d[b] : d[7] - d[6] }' "$SIGNOFF_DIR/duty_line_coarse.txt") \
-    || die "no coarse pass"
-read -r FLO FHI < <(awk -v t="$T" -v d0="$BAND_D0" -v step="$BAND_STEP" -v r="$RATIO" -v w="$WIN" 'BEGIN {
-    f = int((t - d0) / (step / r) + 0.5); lo = f - w; hi = f + w
-    if (lo < 0) { hi -= lo; lo = 0 } if (hi > 15) { lo -= hi - 15; hi = 15 }
-    print lo, hi }') || die "no fine window"
-bash benches/line/sweep.sh $(for f in $(seq "$FLO" "$FHI"); do printf '%s:%s ' "$LC" "$f"; done) \
-    > "$SIGNOFF_DIR/duty_line_fit.txt" || die "the line sweep failed"
-echo "duty: line pass over fine codes $FLO-$FHI, $(hesper_counts "$SIGNOFF_DIR/line_sweep.log")" >&2
-nearest() { awk -v t="$T" '/^[0-9]/ { d = $3 - t; if (d < 0) d = -d; if (!n || d < best) { best = d; f = $2; del = $3 }; n++ }
-    END { if (!n) exit 1; print f, del }' "$@"; }
-read -r LF LD < <(nearest "$SIGNOFF_DIR/duty_line_fit.txt") || die "no fine pass"
-if { [ "$LF" = "$FLO" ] && [ "$FLO" != 0 ]; } || { [ "$LF" = "$FHI" ] && [ "$FHI" != 15 ]; }; then
-    echo "duty: the nearest fine code $LF lies on the window's edge ($FLO-$FHI): the rest of band $LC" >&2
-    bash benches/line/sweep.sh $(for f in $(seq 0 $((FLO - 1))) $(seq $((FHI + 1)) 15); do printf '%s:%s ' "$LC" "$f"; done) \
-        > "$SIGNOFF_DIR/duty_line_rest.txt" || die "the line sweep failed"
-    echo "duty: line pass over the rest of the band, $(hesper_counts "$SIGNOFF_DIR/line_sweep.log")" >&2
-    read -r LF LD < <(nearest "$SIGNOFF_DIR/duty_line_fit.txt" "$SIGNOFF_DIR/duty_line_rest.txt") || die "no fine pass"
-fi
+# 1. This run's lock code (line_lock_code, benches/lib.sh): the line delay (ph0 to ph8, rising) nearest T.
+line_lock_code "$T" duty_lock
 echo "duty: lock code coarse $LC fine $LF, line delay $LD ps" >&2
 
 # 2. The schedule: case k from start to end (ns), its ring state and deskew code. Case 8 changes the deskew code at
