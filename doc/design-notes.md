@@ -244,7 +244,11 @@ beside other work (load 7 to 10 on 8 cores); CPU is the bench's user + sys, iter
   printed digit (duty 48.5764-49.1214% at ss, 49.0048-49.9766% at ff; min_pulse_ps 150.583 and 150.809). No run
   needed the rest of the band. The line fit went from about 105000 iterations a corner (52391 in CI-11's second
   pass at tt, its first as long) to 39000-44000 (the deck's
-  own cost is unchanged).
+  own cost is unchanged). The mismatch and ripple benches meanwhile took the same kind of search into
+  benches/lib.sh (line_lock_code: fine 0 of every band and (7,15), then five codes about the interpolated one), so
+  the duty bench now calls it too, one search for the three benches: a scratch run of the duty bench cut after its
+  lock code (the bench of commit 8675e85, 24 December 03:36-03:42, tt / ss / ff) found (3,8) at 311.552 ps, (1,8) at 312.174 ps and
+  (5,3) at 311.684 ps, the codes and delays above, so the duty deck is unchanged.
 - **Sampler: not cut.** Nine transients at 1 ps, 56845 points and 180479 iterations at tt (CI-11: 427 to 461 s).
   Every sweep cycle is read, and the sweeps are as wide as the flips that the row must still report (the coarse
   window, +-2 ps, still reports a flip past the row's 1 ps limit, which a narrower one could lose; a fine window
