@@ -247,7 +247,8 @@ beside other work (load 7 to 10 on 8 cores); CPU is the bench's user + sys, iter
   own cost is unchanged). The mismatch and ripple benches meanwhile took the same kind of search into
   benches/lib.sh (line_lock_code: fine 0 of every band and (7,15), then five codes about the interpolated one), so
   the duty bench now calls it too, one search for the three benches: a scratch run of the duty bench cut after its
-  lock code (the bench of commit 8675e85, 24 December 03:36-03:42, tt / ss / ff) found (3,8) at 311.552 ps, (1,8) at 312.174 ps and
+  lock code (the bench of commit 8675e85, 24 December 03:26-03:30, tt / ss / ff) found (3,8) at 311.552 ps,
+  (1,8) at 312.174 ps and
   (5,3) at 311.684 ps, the codes and delays above, so the duty deck is unchanged.
 - **Sampler: not cut.** Nine transients at 1 ps, 56845 points and 180479 iterations at tt (CI-11: 427 to 461 s).
   Every sweep cycle is read, and the sweeps are as wide as the flips that the row must still report (the coarse
