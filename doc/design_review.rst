@@ -274,11 +274,13 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        each bench over 10 minutes a corner says where its time goes.
      - Per-bench CPU times in the closing note; the whole ``.ci/run`` time.
      - In progress. The events decks carry a step bound (2.5 ps where edges run, up to 20 ps in the stop) and a
-       1 Tohm node shunt: at tt (run EV-tt, commit 6e8bf6e) B1 took 1115 s and B2 1386 s against 4367 and 3815 s
-       in CI-9, every figure within 0.02 ps. The ripple bench takes 7-8 minutes a corner alone (runs RP-tt/ss/ff,
-       commit ec3d65d) against 24-25 in CI-9. Run CI-10 (clean clone of baa8ffc): B1 2158 / 2099 / 2234 s, B2
-       2639 / 2588 / 2611 s at tt / ss / ff; deck A 2776 / 2663 / 3282 s (over 50 minutes at ff, with its
-       48-cycle window); the whole of CI 88 minutes, not yet under 60. The loop decks' step trial is not made yet.
+       1 Tohm node shunt (B1 1115 s and B2 1386 s at tt alone, run EV-tt, against 4367 and 3815 s in CI-9); deck A
+       runs at 3 ps (step trial LC-30/35-tt, EV-30/35-tt); a larger step where no figure reads the run (the
+       watchdog's start, the settling before lock) held at tt and ss but did not converge at ff (runs EV-c5-ff,
+       LS-win-ff); the line bench holds each code only the periods its edge needs, the self-test runs four decks,
+       the codestep cycle is shorter, one lock-code search serves three benches. Run CI-12 (clean clone of
+       ecfdeab, 2026-12-24): 83 minutes (CI-11 98, CI-10 88), 36385 CPU-seconds of ngspice, of which the events,
+       loop and self-test benches take 75%; not yet under 60 (signoff/pending, loop_bench_cost).
    * - R25
      - ripple_jitter measures 4 of its 8 phases.
      - medium: the selector's even half and pa's q = 0 leg are never measured under ripple.
@@ -291,9 +293,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - medium: the row averages 48 clk_dll cycles after lock; the measure took 24.
      - 48 cycles, as the row says; deck A ends once its window is over.
      - Loop bench at every corner.
-     - Fixed: lock_error over 48 clk_dll cycles, deck A stopping one cycle after its window; at tt 0.657 ps,
-       as with 24 cycles (the dither repeats every 6 cycles; loop run at tt on commit 76663f7); run CI-10: 0.66 / 0.05 /
-       0.33 ps at tt / ss / ff.
+     - Fixed: lock_error over 48 clk_dll cycles, deck A stopping one reference period after its window (one
+       clk_dll cycle until run CI-12); at tt 0.657 ps at 2.5 ps, as with 24 cycles (the dither repeats every 6
+       cycles; loop run at tt on commit 76663f7); at its 3 ps step 0.503 / 0.208 / 0.154 ps at tt / ss / ff
+       (run CI-11).
    * - R27
      - The 100 ns outage is never simulated in one piece.
      - medium: B1's stopped tail and B2's stop were added; the held DLL never came back after 100 ns.
@@ -320,8 +323,8 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Fixed in the comparison: the transistor trajectory from the deck's own ph8/ph0 crossings, the model's
        from its line equations from the same preset; a line 15% off in its weights fails the comparison's test
        (90-104%). At tt model_step is 1.31% (was 0.12%), and R6's rerun at tt gives 1.31% and 19.5% (loop run at
-       tt on commit 76663f7); run CI-11: 1.32 / 0.51 / 0.39% at tt / ss / ff, and R6's rerun (the model's line
-       -0.3 / +0.3 LSB) 1.32 / 19.5%, 0.51 / 24.0% and 0.39 / 12.7%: at ss the +0.3 LSB start misses 20%.
+       tt on commit 76663f7); run CI-12: 1.34 / 0.53 / 0.38% at tt / ss / ff, and R6's rerun (the model's line
+       -0.3 / +0.3 LSB) 1.34 / 19.5%, 0.53 / 24.0% and 0.38 / 12.7%: at ss the +0.3 LSB start misses 20%.
    * - R30
      - The watchdog's freeze enters clk_dll unsynchronised.
      - high: an outage of 25-60 ns can hold a carry half-done or toggle step_req without the phase count.

@@ -20,27 +20,34 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure names the run that made it.
-Run **CI-11**: `.ci/run` on a clean clone of commit db5d659 with an empty HOME, 8 cores, 2026-12-23 21:52 to 23:31:
-5903 s (98 minutes, over the 60-minute aim: deck A took 2542 / 2405 / 2890 s at tt / ss / ff at its 3 ps step, the
-events decks B1 2016 / 1969 / 2460 s and B2 2573 / 2513 / 2891 s, the self-test bench's two decks up to 1874 s, now
-with hesper_obuf ahead of clk_smp), last line `SIGNOFF OPEN`, exit 0, 76 of 87 spec items met, both planted faults
-caught, the measurement tests 374 passed, 0 failed. The commits after db5d659 change documents and a comment only.
-Against run **CI-10** (commit baa8ffc, 88 minutes): lock_error moved by the loop deck's 3 ps step (0.66 / 0.05 /
-0.33 to 0.50 / 0.21 / 0.15 ps, model_step 1.31 / 0.50 / 0.30 to 1.32 / 0.51 / 0.39%, power by up to 0.5 uW; the
-step trial in the design notes), selftest_read by the real output buffer (0.315 /
-0.329 / 0.476 to 0.160 / 0.283 / 0.328%: its reference is now the duty at clk_smp after hesper_obuf), spacing at ff
-by the receiver now driving the mismatch deck's input buffer (3.38 to 3.46 ps), the line's figures by its 1.25 ps
-step (at most 0.1 in the last printed digit); every other figure is CI-10's to its printed digit. Its table is `build/signoff/hesper-base/spec/table.md` in that clone. Earlier runs: **CI-3**
-(commit 075c5f0, 39 minutes, before the events, mismatch, duty, ripple and self-test benches), **CI-4** (coarse
-devices at 62.5 nm: failed in the sampler bench, taken back, design notes), **CI-7** (commit 07a900f, 85.3 minutes),
-**CI-9** (commit d9fd9df, 104 minutes, the events decks at a pinned 2.5 ps step: B1 4367 / 4749 / 4444 s; the
-self-test bench stopped at ff; ripple_jitter from ph1, ph3, ph5 and ph7 only; lock_error over 24 cycles; model_step
-from the model's own fit). The figures of the rows in the table below that both CI-9 and CI-10
-print are equal to their printed digits, but model_step, whose comparison now takes the transistors' own crossings
-(design notes, model section), and selftest_read, whose decks now integrate by Gear (0.282 / 0.245% to 0.315 /
-0.329% at tt / ss; design notes, self-test section).
+Run **CI-12**: `.ci/run` on a clean clone of commit ecfdeab with an empty HOME, 8 cores, 2026-12-24 03:23 to 04:46:
+4987 s (83 minutes, over the 60-minute aim; 37857 CPU-seconds, 36385 of them ngspice: the events bench 3324 / 3160 /
+3580 s at tt / ss / ff, the loop bench 2171 / 2057 / 2326 s, the self-test bench 2456 / 2269 / 2637 s in four decks
+side by side; the events bench at ff started 24 minutes in and took 53; the sampler and line_doubled benches, started
+last by signoff's order, ended at 80 minutes), last line `SIGNOFF OPEN`, exit 0, 76 of 87 spec items met, both planted
+faults caught, the measurement tests 382 passed, 0 failed. Against run **CI-11** (commit db5d659, 98 minutes) only the
+benches' cost changed (design notes, "Where CI's time goes"): model_step moved by deck A's stop one reference period
+after its window (1.32 / 0.51 / 0.39 to 1.34 / 0.53 / 0.38%), selftest_read by the self-test's four decks (0.160 /
+0.283 / 0.328 to 0.195 / 0.283 / 0.321%: phases 3, 4 and 7 now start from a deck of their own), the code-step figures
+by the codestep bench's clock printed to 1 fs (at most 0.07 ps), the line's figures at most 0.004 ps; every other
+figure is CI-11's to its printed digit. The commits after ecfdeab change documents and the duty bench's lock-code
+search (the same codes and delays at every corner, design notes). Its table is
+`build/signoff/hesper-base/spec/table.md` in that clone. Against run **CI-10** (commit baa8ffc, 88 minutes):
+lock_error moved by the loop deck's 3 ps step (0.66 / 0.05 / 0.33 to 0.50 / 0.21 / 0.15 ps, model_step 1.31 / 0.50 /
+0.30 to 1.32 / 0.51 / 0.39%, power by up to 0.5 uW; the step trial in the design notes), selftest_read by the real
+output buffer (0.315 / 0.329 / 0.476 to 0.160 / 0.283 / 0.328%: its reference is now the duty at clk_smp after
+hesper_obuf), spacing at ff by the receiver now driving the mismatch deck's input buffer (3.38 to 3.46 ps), the line's
+figures by its 1.25 ps step (at most 0.1 in the last printed digit); every other figure is CI-10's to its printed
+digit. Earlier runs: **CI-3** (commit 075c5f0, 39 minutes, before the events, mismatch, duty, ripple and self-test
+benches), **CI-4** (coarse devices at 62.5 nm: failed in the sampler bench, taken back, design notes), **CI-7**
+(commit 07a900f, 85.3 minutes), **CI-9** (commit d9fd9df, 104 minutes, the events decks at a pinned 2.5 ps step: B1
+4367 / 4749 / 4444 s; the self-test bench stopped at ff; ripple_jitter from ph1, ph3, ph5 and ph7 only; lock_error
+over 24 cycles; model_step from the model's own fit). The figures of the rows in the table below that both CI-9 and
+CI-10 print are equal to their printed digits, but model_step, whose comparison now takes the transistors' own
+crossings (design notes, model section), and selftest_read, whose decks now integrate by Gear (0.282 / 0.245% to 0.315
+/ 0.329% at tt / ss; design notes, self-test section).
 
-| row | limit | tt | ss | ff | status (CI-11) |
+| row | limit | tt | ss | ff | status (CI-12) |
 |---|---|---|---|---|---|
 | range_short, line at (0,0), -40 / 125 C, ps | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.5 | 128.8 / 155.7 | met |
 | range_long, line at (7,15), -40 / 125 C, ps | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.7 | 413.8 / 533.7 | met |
@@ -48,7 +55,7 @@ print are equal to their printed digits, but model_step, whose comparison now ta
 | lock_error (lock_tt at tt; 48 clk_dll cycles), ps | <= 4 | 0.50 | 0.21 | 0.15 | met |
 | power, uW | <= 600 at tt | 229.6 | 168.6 | 336.5 | met |
 | relock (model), ns | <= 400 | 162.3 | 164.8 | 162.0 | met |
-| model_step (the deck's own crossings against the model), % | <= 20 | 1.32 | 0.51 | 0.39 | met |
+| model_step (the deck's own crossings against the model), % | <= 20 | 1.34 | 0.53 | 0.38 | met |
 | deskew_span, -40 / 125 C, ps | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 | met |
 | logic_failures / logic_cases | 0 / >= 10 | 0 / 237 | | | met; 5 listed misses (the locked mean within LSB/2, not LSB/4) |
 | cold_lock (stretch, model), ns | <= 1500 | 329.2 | 260.7 | 377.7 | met |
@@ -57,7 +64,7 @@ print are equal to their printed digits, but model_step, whose comparison now ta
 | spacing (mismatch bench, 30 seeds), ps | <= 6 | 3.70 | 4.08 | 3.46 | met |
 | duty_low / duty_high (duty bench), % | >= 46 / <= 54 | 49.42 / 49.76 | 48.58 / 49.12 | 49.00 / 49.98 | met |
 | ripple_jitter (ripple bench, worst of the 8 phases: ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met |
-| selftest_read / selftest_band (self-test bench), % / - | <= 1.5 / 1 | 0.160 / 1 | 0.283 / 1 | 0.328 / 1 | met |
+| selftest_read / selftest_band (self-test bench), % / - | <= 1.5 / 1 | 0.195 / 1 | 0.283 / 1 | 0.321 / 1 | met |
 | flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
 | random_jitter (stretch) | | | | | not built yet |
 
@@ -88,7 +95,7 @@ against the 250 ps budget (row line_budget_short, 0.3 ps left; range_short keeps
 0.95 ps (<= 4). Run W-1 (commit 07a900f, beside another whole run) left 125 row-corners without a doubled figure.
 The selector and the line's lock band run with doubled wires in every run (rows select_doubled_*, line_doubled_*).
 
-In CI-11 (as in CI-10) the 11 items not met are all on `signoff/pending`: five project rows missed since CI-3 (deskew_duty,
+In CI-12 (as in CI-11 and CI-10) the 11 items not met are all on `signoff/pending`: five project rows missed since CI-3 (deskew_duty,
 line_duty, line_ratio_high, st_rcavg and codestep_period: the deskew line's 15→16 step with 40 ps of logic skew
 shortens a period to 306.2 ps against T - 1 LSB = 309.5 ps), the sampler's aperture under mismatch (1.75 / 2.11 /
 1.87 ps against 1.0), the line's lock band with doubled wires at ff (ratio 13.001 against 13, duty 0.90% against

@@ -117,7 +117,7 @@ corner unless said.
 
 ## Measured
 
-Every figure below is from run **CI-11** (`.ci/run` on a clean clone of commit db5d659, 2026-12-23, whose table is
+Every figure below is from run **CI-12** (`.ci/run` on a clean clone of commit ecfdeab, 2026-12-24, whose table is
 `build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run; runs **S-** are the select
 bench's, named in the README. Deck A is the whole transistor DLL (679 BSIM-CMG instances) with the logic in
 d_cosim, from codes preset about 15 ps long to the end of the locked window; deck B (the events bench) takes the
@@ -128,7 +128,7 @@ same DLL through a two-step shift, the reference's loss and its return.
 | locked error of the line end, abs(mean) over 48 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.50 | 0.21 | 0.15 |
 | analog power over the locked window (uW) | <= 600 at tt | 229.6 | 168.6 | 336.5 |
 | lock, ns after reset (the start waits about 93 ns for the watchdog's "back") | | 189.2 | 186.8 | 191.7 |
-| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 1.32 | 0.51 | 0.39 |
+| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 1.34 | 0.53 | 0.38 |
 | relock from held codes after a 100 ns loss, model (ns) | <= 400 | 162.3 | 164.8 | 162.0 |
 | cold start to lock, worst of 2.8 / 3.2 / 3.6 GHz, model (ns) | <= 1500 | 329.2 | 260.7 | 377.7 |
 | shortest clk_smp pulse over the return-time sweep before gate_clr, model (ps) | >= 125 | 158.1 | 155.8 | 158.5 |
@@ -153,7 +153,7 @@ same DLL through a two-step shift, the reference's loss and its return.
 | line duty shift, -40 / 125 C (%) | <= 0.5 | 0.98 / 0.93 | 0.73 / 1.45 | 1.39 / 0.87 |
 | gate: shortest pulse (ps) / clear in a high phase leaves the pulse whole | >= 125 / 1 | 157.8 / 1 | 157.8 / 1 | 157.7 / 1 |
 | clk_smp 20-80% edge into 15 fF (ps) | <= 15 | 9.17 | 12.88 | 6.69 |
-| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.160 / 1 | 0.283 / 1 | 0.328 / 1 |
+| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.195 / 1 | 0.283 / 1 | 0.321 / 1 |
 | code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.4 / 147.6 | 306.2 / 146.4 | 306.8 / 151.5 |
 
 The logic bench (Verilator, run LG-1 on commit ef1a881): 237 cases, 0 failures, 5 listed misses (the locked mean
@@ -166,9 +166,10 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
 - The locked mean lies within LSB/2 of the sampler's threshold, not LSB/4: five logic-bench cases that ask for
   LSB/4 stay listed misses.
 - A reference cut off in mid-high passes one short pulse (above).
-- The whole transistor decks are slow: in run CI-11, beside every other bench on 8 cores, deck A took 42 / 40 / 48
-  minutes at tt / ss / ff and deck B's longer half 43 / 42 / 48 minutes, and the whole of CI 98 minutes; the
-  30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner.
+- The whole transistor decks are slow: in run CI-12, beside every other bench on 8 cores, the loop bench took 41 /
+  39 / 47 minutes at tt / ss / ff and the events bench 43 / 41 / 53 minutes, and the whole of CI 83 minutes (606
+  CPU-minutes of ngspice); the 30-minute aim for all of CI, and the 60 minutes that the sign-off is given, are
+  missed while the whole loop runs in transistors at every corner.
 - Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
   doubled-wire table (`make doubled`, doc/wire-doubling.md: run W-2; 24 of its 290 row-corners lack a doubled
   figure, where the events bench at ff, the sampler bench at tt and the mismatch bench at ff stopped).

@@ -61,6 +61,18 @@ So CI's time is set by the time points of the whole-DLL decks (deck A, B1, B2: 9
 a loaded machine) and by the order in which signoff starts the benches, which puts the self-test's long decks at
 CI's end. The cuts that followed are below, bench by bench.
 
+Run CI-12 (`.ci/run` on a clean clone of ecfdeab, 2026-12-24 03:23-04:46, 8 cores, with the cuts below; every
+ngspice's CPU sampled from ps every 5 s and summed by bench and corner): 4987 s (83 minutes), 37857 CPU-seconds
+(761% of one core on average), 36385 of them ngspice. CPU seconds at tt / ss / ff: events 3324 / 3160 / 3580, loop
+2171 / 2057 / 2326, selftest 2456 / 2269 / 2637, ripple 890 / 832 / 887, mismatch 481 / 447 / 512, duty 430 / 417 /
+460, model 340 / 319 / 341, sampler 326 / 291 / 330, codestep 294 / 260 / 304, select 208 / 202 / 206, stblocks
+113 / 138 / 119, select_doubled 83 / 75 / 84, line_doubled 79 / 79 / 81, ogate 35 / 37 / 34, rx 12 / 9 / 9; line
+373 / 400, 385 / 397, 364 / 397 (-40 / 125 C); deskew 15-22 and div8 31-40 a run. The events bench at ff started
+24 minutes in (CI-11: 33) and took 53 minutes; the self-test bench started 52 to 53 minutes in and took 23 to 25
+(CI-11: 30 to 32), its four decks side by side; the sampler and line_doubled benches, started last, ended at 80
+minutes. Under 60 minutes on 8 cores needs under about 28000 CPU-seconds even packed perfectly; the events, loop
+and self-test benches alone are 27700.
+
 ## The short benches' cost (line, codestep, sampler, mismatch)
 
 Run CI-10 took 88 minutes on 8 cores, CPU-bound. Base runs B0-tt: `signoff sim signoff/hesper.toml BENCH --corner
