@@ -171,7 +171,7 @@ length can go.
 - **Runs LC (the line bench), commits adff866 (ff -40 C), 350a204 (ss 125 C) and beda1b3 (the rest; the same bench
   files), `signoff sim
   signoff/hesper.toml line --corner P --at temp=T` under `/usr/bin/time`, 2026-12-24, one ngspice at a time
-  beside other helpers' runs (load 8 to 10).** Iterations and points are the span's plus the 128-code deck's;
+  beside other runs (load 8 to 10).** Iterations and points are the span's plus the 128-code deck's;
   every figure against CI-11 to its printed digit but where given; the 128-code table within the last column.
 
 | run | corner | time | CPU s | periods | iterations (CI-11) | points (CI-11) | figures moved | table |
@@ -305,7 +305,7 @@ aperture sweep by 1%.) Three cuts, none of a seed, a corner, a cycle that is rea
   cycles off CI-11's), the receiver's DC sweeps (0.3 s a seed), the chatter deck (10 to 14 s).
 
 Runs: `/usr/bin/time signoff sim signoff/hesper.toml mismatch --corner C` in a clean clone at the commit, beside
-the other helpers' runs (load 8 to 9 of 8 cores). The aperture, calibration and spacing columns are iterations.
+other runs (load 8 to 9 of 8 cores). The aperture, calibration and spacing columns are iterations.
 
 | run | commit | corner, time (UTC, 24 Dec) | CPU (user) | iterations | sweeps | calibrations | spacing |
 |---|---|---|---|---|---|---|---|
@@ -795,7 +795,7 @@ by side, 2026-12-22, trap): at 1 ps jitter_pp_ps 4.803 (rising 4.147), dc_sens_p
   and every line of the measures' stderr (the DC table, the 16 edge sets) to the digit, at tt, ss and ff.
 
 Runs: `/usr/bin/time signoff sim signoff/hesper.toml ripple --corner C` in a clean clone at commit b7a9ed9, beside
-the other helpers' runs.
+other runs.
 
 | run | corner, time (UTC, 24 Dec) | CPU user / wall | deck A | deck B | chatter | rest (lock sweeps, builds) |
 |---|---|---|---|---|---|---|
@@ -868,7 +868,7 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   where its points fall on those stiff nodes (the 2 ps corners of the second round passed this slice and stopped
   tt at 2335 ns); second-order Gear damps them. ngspice's own step trace was not available, so the failing
   Newton step itself was not seen. Fix: `.options method=gear` in the full decks, the blocks unchanged. Runs
-  (`signoff sim signoff/hesper.toml selftest --corner C`, two decks side by side, beside the other helpers'
+  (`signoff sim signoff/hesper.toml selftest --corner C`, two decks side by side, beside other
   runs on the shared machine): **ST2-ff** (the bench of commit 12d694d, on its parent's tree with the Gear line,
   2026-12-23 13:20-13:40, decks 1172 / 854 s, 1642960 / 1244257 iterations) duty_read_error 0.476% (46.17% read
   46.13, 48.17 read 48.39, 50.17 read 50.65, 53.17 read 53.23, 54.17 read 54.52), band_ok 1; **ST2-tt** (commit
@@ -1245,10 +1245,10 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   the nA an off device leaks; over a 100 ns stop on 1 fF it moves a held node by 70 uV at most). The same copy
   then took 78181 iterations, 72361 of them before the stop (99881 without the shunt: the running deck gains too)
   and about 600 a ns from 58 to 68 ns, the 3 ns tail at 2.5 ps included (scratch copies run alone beside
-  other helpers' runs, 13:36-13:42). Not done: stopping m1's corners in the stop (a gated vector
+  other runs, 13:36-13:42). Not done: stopping m1's corners in the stop (a gated vector
   source for m1 took 75457 iterations on the same copy, 3.5% fewer, not worth a second reference path).
 - **Run EV-tt** (commit 6e8bf6e, `signoff sim signoff/hesper.toml events --corner tt`, 14:28-15:01 on 23 December,
-  beside other helpers' runs, load 2-9): B1 294.02 ns in 1115 s (380210 iterations, 102707 points, against 832317
+  beside other runs, load 2-9): B1 294.02 ns in 1115 s (380210 iterations, 102707 points, against 832317
   and 128233 in runs X-tt), B2 372.03 ns in 1386 s (468200 iterations, 132647 points). B1's step: 436 points a ns
   while the reference runs, 90 a ns in the stop (largest step 20 ps), 420 a ns in the 2 ns windows of lock's fall
   and gate_clr's rise. Figures against CI-9 at tt: min_pulse 154.101 ps (154.1), min_period 311.284 ps (311.28),
@@ -1333,7 +1333,7 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   0.95 ps from T (0.33 ps at ss), as the runs below show, but not by construction. Not done for want of time: a
   switch earlier than the release that adds no event to the deck once the loop runs (below).
 - **Run EV-c5-tt** (commit 7dacd66, `/usr/bin/time signoff sim signoff/hesper.toml events --corner tt` from a
-  scratch clone, 01:10-01:37 UTC on 24 December, beside other helpers' runs, load 7-9): B1 294.02 ns, 327028
+  scratch clone, 01:10-01:37 UTC on 24 December, beside other runs, load 7-9): B1 294.02 ns, 327028
   iterations over 84092 points (-14 / -18 % against run EV-tt's 380210 / 102707), trantime 1223 s; B2 372.03 ns,
   386806 over 103569 (-17 / -22 % against 468200 / 132647), trantime 1469 s; the bench 2433 s user + 4 s sys over
   1590 s wall (line fit and both decks). Every printed figure as run CI-11's tt to the printed digit (min_pulse
