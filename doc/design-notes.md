@@ -1359,6 +1359,12 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   Newton without a solution there; a step chosen by corner would make the bench's accuracy a corner's choice, and
   4 ps was not tried in the time left. So the events decks are back at 2.5 ps wherever edges run (the decks are run
   CI-11's again; the head of benches/events/run.sh keeps a short "where the time goes").
+- **Run EV-c4-ff: 4 ps does not run at ff either.** The 5 ps variant's bench (commit e79a9fd of its trial) with
+  the held loop's step at 4 ps, `signoff sim signoff/hesper.toml events --corner ff` on a scratch clone of 47171a3,
+  24 December 04:50-04:54: B1 aborted with "Timestep too small" at 4.1085 ns and B2 at 30.3585 ns (250 s user),
+  each at the reference's first edges as at 5 ps, the step cut to 2.5e-23 s without a solution. So the failure is
+  not the step's size alone: at ff the deck cannot start at a step above 2.5 ps, and a window that keeps 2.5 ps
+  through the start (as deck A's trial did, which then failed later in the settling) is the next thing to try.
 - **10 ps does not run.** Run EV-c10-tt (commit 7dacd66 with COARSE = 10 ps, a scratch edit, tt, 01:40-01:43):
   both decks aborted with "Timestep too small" at the reference's first edges (B1 at 4.10 ns, B2 at 30.24 ns, its
   reference starting at 30 ns) after singular-matrix warnings at the line's internal nodes: 10 ps across the
