@@ -1100,6 +1100,7 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   | LS-count-ss (01:43-02:06) | the same | 437269 (-4.8 %) | 116189 (-5.2 %) | 1266 | 0.208 | 168.61 | 186.77 | 0.526 (0.526 / 24.00) | 13.34 |
   | LS-win-tt (01:44-02:08) | 16th to 60th clk_dll rise (41.7-151.7 ns), and lock to the end | 450073 (-7.0 %) | 112250 (-9.3 %) | 1359 | 0.503 | 229.58 | 189.23 | 1.341 (1.341 / 19.47) | 12.55 |
   | LS-win-ff-3 (the bench at commit 6a2a0f9, 02:28-02:45) | the start to the 60th clk_dll rise, and lock to the end | stopped at 160.69 ns, 9 ns after the step grew: timestep too small (singular matrix at n.xdll.xline.nsd5); 241783 iterations, 58568 points, trantime 1638 s | | | | | | |
+  | LS-win4-ff (the bench of 6a2a0f9 with 4 ps for 5 ps, on a clone of 47171a3, 24 December 04:51-05:08) | the same | stopped at 160.699 ns, as at 5 ps: timestep too small (1314 s user) | | | | | | |
 
   Cause of LS-lock-tt's step_diff: the pinned step's delay error moves the line-end error at a held code (the
   preset's hold read 13.47 ps at 5 ps against 12.55 at 3 ps, as 12.74 at 3.5 ps against 12.40 at 2.5 in the step
