@@ -143,9 +143,11 @@ DECK
 
 # line_lock_code TARGET_PS PREFIX: the code whose nominal line delay (benches/line/sweep.sh: ph0 to ph8, rising,
 # ideal code sources) lies nearest TARGET_PS; sets LC, LF and LD (its delay, ps). A grid of fine 0 in every band and
-# (7,15); the delay taken as linear in n = 12 c + f (a coarse unit is 12 fine LSBs) within the span that holds the
-# target for a first guess; then the five codes about it, until the code nearest the target has a measured code on
-# either side: 14 codes where the first guess holds. Tables in PREFIX_grid.txt and PREFIX_tryK.txt.
+# (7,15); the delay taken as linear in n = 12 c + f within the span that holds the target for a first guess; then
+# the five codes about it, until the code nearest the target has a measured code on either side: 14 codes where the
+# first guess holds. Tables in PREFIX_grid.txt and PREFIX_tryK.txt. The index takes fine codes 0 to 11 of bands 0
+# to 6 (all 16 of band 7): a coarse unit is 12.7 to 13 fine LSBs (line bench), so (c+1, 0) lies about 1.8 LSBs
+# above (c, 11), and the code found lies within about 0.9 LSB of the target where (c, 12) would be within 0.5.
 line_lock_code() {
     local target=$1 out="$SIGNOFF_DIR/$2" n try lo hi k
     code_of() { awk -v n="$1" 'BEGIN { c = int(n / 12); if (c > 7) c = 7; printf "%d:%d\n", c, n - 12 * c }'; }
