@@ -30,6 +30,7 @@ loop: all plot-deps
 # whole sign-off, whose last line is its verdict (only SIGNOFF PASS is signed off), and the pending list.
 test: all
 	signoff lock
+	$(MAKE) --no-print-directory gatelength
 	./build/tb/hesper_tb | tail -n 3
 	$(MAKE) --no-print-directory meastest
 	signoff run signoff/hesper.toml; status=$$?; \
@@ -78,6 +79,13 @@ $(BUILD)/logic_loads.ok: tools/logic_loads.sh benches/logic_loads.sh $(RTL) rtl/
 	@cmp -s $(BUILD)/logic_loads.sh benches/logic_loads.sh \
 	    || { echo "benches/logic_loads.sh is not what the RTL gives: run make logic-loads"; exit 1; }
 	@touch $@
+
+# ---- Every transistor of the netlists and the benches' decks at the kit's one gate length, 21 nm (the check's own
+# cases first: a longer device, an unparsed l and an unknown model must fail it).
+.PHONY: gatelength
+gatelength:
+	python3 tools/gate_length.py --self-test
+	python3 tools/gate_length.py spice benches
 
 # ---- The measurement programs' tests: synthetic inputs with known answers, one line a case and a count.
 .PHONY: meastest
