@@ -1,4 +1,5 @@
-* hesper_ladder: self-test reference ladder. 32 taps, tap k = vdd*(0.40 + 0.20*k/31), k = t4..t0 (binary),
+* hesper_ladder: the self-test's reference ladder.
+* 32 taps, tap k = vdd*(0.40 + 0.20*k/31), k = t4..t0 (binary),
 * so tap 0 = 40.00% and tap 31 = 60.00% of vdd, 0.645% of vdd a step. The logic reports the mid-step between the
 * last two taps it compared. en=0 opens the string at both ends (no current).
 * String: 62 units below tap 0, 31 unit steps between taps, 62 units above tap 31 (155 units, Ru = 2 kOhm,

@@ -1,4 +1,5 @@
-* hesper_obuf: clock output buffer, four inverters (non-inverting) tapered by about 2.7 into the converter's
+* hesper_obuf: the clock output buffer into the converter's sampling switch.
+* Four inverters (non-inverting) tapered by about 2.7 into the converter's
 * 15 fF sampling switch. Every stage is P:N = 3:2, where an ASAP7 lvt inverter has equal rise and fall delay,
 * so the buffer keeps the duty cycle (budget 0.3%).
 .subckt hesper_obuf in out vdd vss

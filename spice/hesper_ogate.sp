@@ -1,4 +1,5 @@
-* hesper_ogate: output gate. out = in AND en2, where en2 is en retimed by two static flops on the falling edge
+* hesper_ogate: the output gate, enabled and cleared on whole pulses.
+* out = in AND en2, where en2 is en retimed by two static flops on the falling edge
 * of in: en2 changes only just after in falls, so out starts and stops with whole high phases of in. clr (the
 * watchdog's, active high) acts only while in is low: it writes 0 into each flop's master, which holds while in
 * is low, and the slave, transparent then, passes it on. A clr that arrives in a high phase waits for the fall

@@ -1,4 +1,5 @@
-* hesper_psel: the phase selector. Ring state k (s[k] hot): pa = ph k, pb = ph k+1 (mod 8).
+* hesper_psel: the phase selector.
+* Ring state k (s[k] hot): pa = ph k, pb = ph k+1 (mod 8).
 *   Two 4:1 halves, even (ph0 ph2 ph4 ph6) and odd (ph1 ph3 ph5 ph7). Input ph j of either half is enabled by
 *   s[j] or s[j-1] (AND-OR, so an unselected half is low); in state k one half passes ph k and the other ph k+1.
 *   pa's 2:1 takes the even half when q = 0 and the odd half when q = 1 (q = parity of k); pb's 2:1 takes the

@@ -1,4 +1,5 @@
-* hesper_stcmp: self-test comparator. out = 1 when inp > inn, for either value of swap.
+* hesper_stcmp: the self-test's comparator.
+* out = 1 when inp > inn, for either value of swap.
 *   swap=0: gp = inp, gn = inn.  swap=1: gp = inn, gn = inp (the pair sees the inputs exchanged), and the
 *   output takes the latch's other side, so the sense of out is restored. The self-test averages the readings of
 *   both passes, which cancels the pair's offset to first order.
@@ -29,7 +30,7 @@ Cgp gp vss {5f*cscale}
 Cgn gn vss {5f*cscale}
 * StrongARM
 Ntail tl clk vss vss nmos_lvt nfin=4     $ tail: 4 fins; decides well inside the bench's 1 ns evaluation
-Nip1 xp gp tl vss nmos_slvt nfin=2       $ input pair: 4 parallel instances a side, their offsets average (R14)
+Nip1 xp gp tl vss nmos_slvt nfin=2       $ input pair: 4 parallel instances a side, their offsets average
 Nip2 xp gp tl vss nmos_slvt nfin=2
 Nip3 xp gp tl vss nmos_slvt nfin=2
 Nip4 xp gp tl vss nmos_slvt nfin=2

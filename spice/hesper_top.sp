@@ -1,4 +1,5 @@
-* hesper_top: the HESPER clock path, analog blocks from the reference receiver to the 15 fF sampling load.
+* hesper_top: the HESPER clock path.
+* Analog blocks from the reference receiver to the 15 fF sampling load.
 * A parent: instances and the wire loads of the nets between blocks only. The self-test blocks (hesper_stcmp,
 * hesper_ladder, hesper_rcavg) hang on clk_smp beside this and are left out of the loop decks.
 * ph0 and ph8 meet at the sampler with the same edge: ph0 comes from ibuf, a replica of the delay cell at the same

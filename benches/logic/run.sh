@@ -22,13 +22,13 @@ nfail=$(grep -c '^FAIL ' "$SIGNOFF_DIR/tb.log" || true)
 nmiss=$(grep -c '^MISS ' "$SIGNOFF_DIR/tb.log" || true)
 [ "$nmiss" = "$missed" ] || die "listed-miss count $missed disagrees with $nmiss MISS lines"
 grep -E '^(FAIL|MISS|LISTED-PASS) ' "$SIGNOFF_DIR/tb.log" || true
-# The design review's R2 cases (lock within 64 clk_dll cycles, no loss of lock in 1000) counted apart, for the
+# The loop-delay cases (lock within 64 clk_dll cycles, no loss of lock in 1000) counted apart, for the
 # project's row logic_lock: they must hold even while other cases are listed misses.
 r2_cases=$(grep -cE '^(pass|FAIL) (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
 [ "$r2_cases" -gt 0 ] || die "the bench ran no lock64/hold1000 case"
 r2_fail=$(grep -cE '^FAIL (lock64|hold1000)_' "$SIGNOFF_DIR/tb.log" || true)
-# The watchdog's cases (R1, R4, R21, and the freeze's synchroniser, R30) and the sequencer's (R8, R31) counted
-# apart, for the project's rows; the worst detection latency after the last heartbeat toggle (R21), as printed.
+# The watchdog's cases (heartbeat, freeze and its synchroniser, detection) and the sequencer's counted apart, for
+# the project's rows; the worst detection latency after the last heartbeat toggle, as printed.
 count() { grep -cE "^$1 ($2)" "$SIGNOFF_DIR/tb.log" || true; }
 WD='heartbeat_|detect_|stop60_|outage_|relock_time|shift_during_relock|back_after_reset_|stop_in_slew|freeze_'
 SQ='cold_band|cold_thr_|cold_above_T|seq_vote_|seq_loss_band|late_after_handover|range_fail|saturate_|seq_stuck_early'
