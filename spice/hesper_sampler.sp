@@ -1,5 +1,6 @@
 * hesper_sampler: the loop's StrongARM bang-bang sampler.
-* It samples ph8 (d) at ph0's rising edge (clk), then an SR latch holds the decision (43 instances, against a budget of 30: the matching of the input pair and of the latch's N pair needs the parallel instances).
+* It samples ph8 (d) at ph0's rising edge (clk), then an SR latch holds the decision (43 instances, against a
+* budget of 30: the matching of the input pair and of the latch's N pair needs the parallel instances).
 * The pair compares d against clk itself (a matched complement): the clock that fires the tail also drives the
 * other input device, so when d and clk rise together the two sides see the same waveform and the decision is
 * 50/50 whatever the tail's own delay; the sampling instant sits at clk's crossing by symmetry, not by a tuned
