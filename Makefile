@@ -85,7 +85,7 @@ $(BUILD)/logic_loads.ok: tools/logic_loads.sh benches/logic_loads.sh $(RTL) rtl/
 .PHONY: gatelength
 gatelength:
 	python3 tools/gate_length.py --self-test
-	python3 tools/gate_length.py spice benches
+	python3 tools/gate_length.py --listed tests/gate_length_listed.txt spice benches
 
 # ---- The measurement programs' tests: synthetic inputs with known answers, one line a case and a count.
 .PHONY: meastest

@@ -1,13 +1,53 @@
 // rx bench measurement: duty, delay, edges, power, the lost-reference and en-off states, and the built-in offset.
-// Usage: rx TRAN.txt DC.txt VDD
+// Usage: rx TRAN.txt DC.txt VDD [NAME=RUN.txt ...]
 // TRAN columns: v(refp) v(refn) v(out) v(en) idd; DC columns (scale = differential input): v(out).
+// Each RUN (columns v(refp) v(refn) v(out), at least 10 reference cycles from the start, before 3.135 ns) is the
+// receiver on another input wave (a sine, slower edges): it prints duty_NAME_pct, duty_err_NAME_pct and
+// slope_NAME_vps, the input's differential slope at its crossings (V/ps, the mean over the cycles measured).
 #include "wave.hpp"
 #include <iostream>
 
 using namespace hesper;
 
+// Duty of out over reference cycles 2..8 (the first two settle the self-biased stage), from the reference's own
+// crossings (differential zero) before t_end; and the reference's mean |slope| at those crossings (V/s).
+struct DutyRun { double duty, slope; };
+static DutyRun duty_run(const Waves& w, double vdd, double t_end) {
+    const double T = 312.5e-12;
+    const auto& vp = w["v(refp)"];
+    const auto& vn = w["v(refn)"];
+    std::vector<double> diff(vp.size());
+    for (size_t i = 0; i < vp.size(); ++i) diff[i] = vp[i] - vn[i];
+    const auto ref_up = crossings(w.t, diff, 0.0, +1, 0, t_end);
+    const auto ref_dn = crossings(w.t, diff, 0.0, -1, 0, t_end);
+    const auto out_up = crossings(w, "v(out)", vdd / 2, +1);
+    const auto out_dn = crossings(w, "v(out)", vdd / 2, -1);
+    if (ref_up.size() < 10 || ref_dn.size() < 10) throw std::runtime_error("reference edges not found");
+    double hi = 0, per = 0;
+    for (int k = 2; k <= 8; ++k) {
+        const double r = next_crossing(out_up, ref_up[k], "out rise");
+        const double f = next_crossing(out_dn, ref_dn[k], "out fall");
+        const double r2 = next_crossing(out_up, ref_up[k + 1], "out rise");
+        if (r - ref_up[k] > T / 2 || f - ref_dn[k] > T / 2) throw std::runtime_error("out edge missing in a cycle");
+        hi += f - r;
+        per += r2 - r;
+    }
+    // slope: the time-point interval that holds each crossing of cycles 2..8
+    double sl = 0;
+    int ns = 0;
+    for (size_t i = 1; i < w.t.size(); ++i) {
+        if (w.t[i] < ref_up[2] - T / 4 || w.t[i] > ref_up[9]) continue;
+        if ((diff[i - 1] < 0) != (diff[i] < 0)) {
+            sl += std::fabs(diff[i] - diff[i - 1]) / (w.t[i] - w.t[i - 1]);
+            ++ns;
+        }
+    }
+    if (ns < 14) throw std::runtime_error("reference crossings not found for the slope");
+    return {hi / per * 100.0, sl / ns};
+}
+
 int main(int argc, char** argv) try {
-    if (argc != 4) throw std::runtime_error("usage: rx TRAN.txt DC.txt VDD");
+    if (argc < 4) throw std::runtime_error("usage: rx TRAN.txt DC.txt VDD [NAME=RUN.txt ...]");
     const double vdd = std::stod(argv[3]);
     const Waves w = read_wrdata(argv[1]);
     const auto& vp = w["v(refp)"];
@@ -80,6 +120,17 @@ int main(int argc, char** argv) try {
     print_figure("off_out_v", off_v);
     print_figure("off_power_uw", off_uw);
     print_figure("offset_mv", sw[0] * 1e3);
+
+    for (int a = 4; a < argc; ++a) {
+        const std::string arg = argv[a];
+        const auto eq = arg.find('=');
+        if (eq == std::string::npos || eq == 0) throw std::runtime_error("expected NAME=RUN.txt, got " + arg);
+        const std::string name = arg.substr(0, eq);
+        const DutyRun d = duty_run(read_wrdata(arg.substr(eq + 1)), vdd, t_lost);
+        print_figure("duty_" + name + "_pct", d.duty);
+        print_figure("duty_err_" + name + "_pct", std::fabs(d.duty - 50.0));
+        print_figure("slope_" + name + "_vps", d.slope * 1e-12);
+    }
     return 0;
 } catch (const std::exception& e) {
     std::cerr << "rx: " << e.what() << "\n";

@@ -1,20 +1,20 @@
-* hesper_div8: divide-by-8 of ph0 (clk) giving clk_dll (out), three ripple TSPC toggle stages with keepers.
-* Each stage is a true-single-phase edge-triggered flop whose output q feeds its own input (q toggles on each
-* rising clock edge); stage k+1 is clocked by stage k's q. Each stage's dynamic nodes are kept static in both
-* clock levels, so a stopped reference (clk held low, or high) leaves every node held and out makes no edge; when
-* clk resumes, counting goes on from the held state, in whole cycles (R9):
+* hesper_div8: divide-by-8 of the receiver's clock ck (clk), giving clk_dll (out).
+* Three ripple TSPC toggle stages: each is a true-single-phase edge-triggered flop whose output q feeds its own
+* input (q toggles on each rising clock edge); stage k+1 is clocked by stage k's q. Each stage's dynamic nodes are
+* kept static in both clock levels, so a stopped reference (clk held low, or high) leaves every node held and out
+* makes no edge; when clk resumes, counting goes on from the held state, in whole cycles:
 *   clock low : a = not q (static); b precharged; q held by the keeper inverter on a (kp1 through m1, kn1).
 *   clock high: q = not b (static); b held by the keeper inverter on q (kp2, kn2); a, low, held by kn3 (via m2).
 * kp1's source is m1, live only while the clock is low, so it never fights the q pull-down; kn2's source is m3,
-* live only while the clock is high, so it never fights b's precharge (a first cut with kn2 to vss held b at
-* 0.35 V and the stage never toggled). Keepers are single rvt fins at twice the minimum length: weak, so the
-* ratioed edges they oppose (b falling against kp2, q falling while kn2 still pulls b) stay fast.
+* live only while the clock is high, so it never fights b's precharge (kn2 to vss would hold b half way and stop
+* the stage). Keepers are single sram fins (the kit's highest threshold): weak, so the ratioed edges they oppose
+* (b falling against kp2, q falling while kn2 still pulls b) stay fast.
 * rstb low cuts every stage's q pull-down (the shared foot nr) and pulls each q high: the count restarts from
 * all ones, the same state after every reset.
 * Instances: 3 stages x (9 TSPC + 5 keepers + 1 reset pull-up) + 1 shared reset foot = 46, against a budget of 40:
 * the five keepers a stage are what holding both clock levels for 10 us costs.
 .subckt hesper_div8 clk rstb out vdd vss
-* stage 1: clocked by clk, output q1 (ph0 at 3.2 GHz: nfin=2 on the clocked paths; ph0 sees 3 P + 4 N fins)
+* stage 1: clocked by clk, output q1 (ck at up to 3.6 GHz: nfin=2 on the clocked paths; ck sees 3 P + 4 N fins)
 NP2_1 m11 clk vdd vdd pmos_lvt nfin=2 l=21n
 NP1_1 a1 q1 m11 vdd pmos_lvt nfin=2 l=21n
 NN1_1 a1 q1 vss vss nmos_lvt nfin=1 l=21n
@@ -24,12 +24,12 @@ NN3_1 m21 clk vss vss nmos_lvt nfin=2 l=21n
 NP4_1 q1 b1 vdd vdd pmos_lvt nfin=2 l=21n
 NN4_1 q1 b1 m31 vss nmos_lvt nfin=2 l=21n
 NN5_1 m31 clk nr vss nmos_lvt nfin=2 l=21n
-* keepers: weak, rvt nfin=1 at l=42n
-Nkp1_1 q1 a1 m11 vdd pmos_rvt nfin=1 l=42n
-Nkn1_1 q1 a1 vss vss nmos_rvt nfin=1 l=42n
-Nkp2_1 b1 q1 vdd vdd pmos_rvt nfin=1 l=42n
-Nkn2_1 b1 q1 m31 vss nmos_rvt nfin=1 l=42n
-Nkn3_1 a1 b1 m21 vss nmos_rvt nfin=1 l=42n
+* keepers: weak, single sram fins
+Nkp1_1 q1 a1 m11 vdd pmos_sram nfin=1 l=21n
+Nkn1_1 q1 a1 vss vss nmos_sram nfin=1 l=21n
+Nkp2_1 b1 q1 vdd vdd pmos_sram nfin=1 l=21n
+Nkn2_1 b1 q1 m31 vss nmos_sram nfin=1 l=21n
+Nkn3_1 a1 b1 m21 vss nmos_sram nfin=1 l=21n
 * reset: pulls q high while rstb is low (the pull-down is cut at nr)
 NPr_1 q1 rstb vdd vdd pmos_lvt nfin=1 l=21n
 Cw1_1 a1 vss {wire*cscale}
@@ -47,11 +47,11 @@ NN3_2 m22 q1 vss vss nmos_lvt nfin=2 l=21n
 NP4_2 q2 b2 vdd vdd pmos_lvt nfin=1 l=21n
 NN4_2 q2 b2 m32 vss nmos_lvt nfin=2 l=21n
 NN5_2 m32 q1 nr vss nmos_lvt nfin=2 l=21n
-Nkp1_2 q2 a2 m12 vdd pmos_rvt nfin=1 l=42n
-Nkn1_2 q2 a2 vss vss nmos_rvt nfin=1 l=42n
-Nkp2_2 b2 q2 vdd vdd pmos_rvt nfin=1 l=42n
-Nkn2_2 b2 q2 m32 vss nmos_rvt nfin=1 l=42n
-Nkn3_2 a2 b2 m22 vss nmos_rvt nfin=1 l=42n
+Nkp1_2 q2 a2 m12 vdd pmos_sram nfin=1 l=21n
+Nkn1_2 q2 a2 vss vss nmos_sram nfin=1 l=21n
+Nkp2_2 b2 q2 vdd vdd pmos_sram nfin=1 l=21n
+Nkn2_2 b2 q2 m32 vss nmos_sram nfin=1 l=21n
+Nkn3_2 a2 b2 m22 vss nmos_sram nfin=1 l=21n
 NPr_2 q2 rstb vdd vdd pmos_lvt nfin=1 l=21n
 Cw1_2 a2 vss {wire*cscale}
 Cw2_2 b2 vss {wire*cscale}
@@ -68,11 +68,11 @@ NN3_3 m23 q2 vss vss nmos_lvt nfin=2 l=21n
 NP4_3 out b3 vdd vdd pmos_lvt nfin=1 l=21n
 NN4_3 out b3 m33 vss nmos_lvt nfin=2 l=21n
 NN5_3 m33 q2 nr vss nmos_lvt nfin=2 l=21n
-Nkp1_3 out a3 m13 vdd pmos_rvt nfin=1 l=42n
-Nkn1_3 out a3 vss vss nmos_rvt nfin=1 l=42n
-Nkp2_3 b3 out vdd vdd pmos_rvt nfin=1 l=42n
-Nkn2_3 b3 out m33 vss nmos_rvt nfin=1 l=42n
-Nkn3_3 a3 b3 m23 vss nmos_rvt nfin=1 l=42n
+Nkp1_3 out a3 m13 vdd pmos_sram nfin=1 l=21n
+Nkn1_3 out a3 vss vss nmos_sram nfin=1 l=21n
+Nkp2_3 b3 out vdd vdd pmos_sram nfin=1 l=21n
+Nkn2_3 b3 out m33 vss nmos_sram nfin=1 l=21n
+Nkn3_3 a3 b3 m23 vss nmos_sram nfin=1 l=21n
 NPr_3 out rstb vdd vdd pmos_lvt nfin=1 l=21n
 Cw1_3 a3 vss {wire*cscale}
 Cw2_3 b3 vss {wire*cscale}

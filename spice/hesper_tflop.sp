@@ -12,45 +12,45 @@
 *   rise of ph k (3T/8 later) to move pa's 2:1 to the half that carries ph k+1.
 *   rstb low (asynchronous, any clock level): M1's forward gate and S2's forward gate are NANDs and a pull-up
 *   sets M2's node, giving q = 0, qb = 1 wherever the latches stand; the three agree, so no latch fights
-*   another while the reset is held. All latches keep their state with the clocks stopped (R9).
+*   another while the reset is held. All latches keep their state with the clocks stopped.
 * Instances: 2 clock inverters + M1 8 + M2 9 + S2 8 = 29.
 .subckt hesper_tflop pa pb req rstb q qb vdd vss
 * clock complements (minimum: each drives two TG gates)
-Nipa pan pa vss vss nmos_lvt nfin=1
-Npipa pan pa vdd vdd pmos_lvt nfin=1
-Nipb pbn pb vss vss nmos_lvt nfin=1     $ pbn opens S2's n side; its p side opens on pb itself, so pbn
-Npipb pbn pb vdd vdd pmos_lvt nfin=1    $ can be minimum: pb's load then matches pa's (tflop + output gate)
+Nipa pan pa vss vss nmos_lvt nfin=1 l=21n
+Npipa pan pa vdd vdd pmos_lvt nfin=1 l=21n
+Nipb pbn pb vss vss nmos_lvt nfin=1 l=21n     $ pbn opens S2's n side; its p side opens on pb itself, so pbn
+Npipb pbn pb vdd vdd pmos_lvt nfin=1 l=21n    $ can be minimum: pb's load then matches pa's (tflop + output gate)
 *
 * M1: x1 = req while pa is low; y1 = NOT x1 (forced 1 by reset)
-Nm1t x1 pan req vss nmos_lvt nfin=1     $ retiming path, not speed critical: minimum TG
-Npm1t x1 pa req vdd pmos_lvt nfin=1
-Nm1a y1 x1 nm1 vss nmos_lvt nfin=2      $ NAND(x1, rstb): n stack nfin=2, it drives M2 through two TGs
-Nm1b nm1 rstb vss vss nmos_lvt nfin=2
-Npm1a y1 x1 vdd vdd pmos_lvt nfin=2
-Npm1b y1 rstb vdd vdd pmos_lvt nfin=1
-Nm1k x1 y1 vss vss nmos_rvt nfin=1 l=42n   $ keeper: weak (rvt, 2x length) so the TG overwrites it
-Npm1k x1 y1 vdd vdd pmos_rvt nfin=1 l=42n
+Nm1t x1 pan req vss nmos_lvt nfin=1 l=21n     $ retiming path, not speed critical: minimum TG
+Npm1t x1 pa req vdd pmos_lvt nfin=1 l=21n
+Nm1a y1 x1 nm1 vss nmos_lvt nfin=2 l=21n      $ NAND(x1, rstb): n stack nfin=2, it drives M2 through two TGs
+Nm1b nm1 rstb vss vss nmos_lvt nfin=2 l=21n
+Npm1a y1 x1 vdd vdd pmos_lvt nfin=2 l=21n
+Npm1b y1 rstb vdd vdd pmos_lvt nfin=1 l=21n
+Nm1k x1 y1 vss vss nmos_sram nfin=1 l=21n   $ keeper: weak (sram, the highest Vt) so the TG overwrites it
+Npm1k x1 y1 vdd vdd pmos_sram nfin=1 l=21n
 *
 * M2: x3 = y1 while pa and pb are both high; y3 = NOT x3 = the captured request
-Nm2ta xm pa y1 vss nmos_lvt nfin=2
-Npm2ta xm pan y1 vdd pmos_lvt nfin=2
-Nm2tb x3 pb xm vss nmos_lvt nfin=2      $ two TGs in series: nfin=2 each so the copy completes in the overlap
-Npm2tb x3 pbn xm vdd pmos_lvt nfin=2
-Nm2i y3 x3 vss vss nmos_lvt nfin=3      $ drives q through S2: nfin=3, on the step path
-Npm2i y3 x3 vdd vdd pmos_lvt nfin=3
-Nm2k x3 y3 vss vss nmos_rvt nfin=1 l=42n   $ keeper
-Npm2k x3 y3 vdd vdd pmos_rvt nfin=1 l=42n
-Npm2r x3 rstb vdd vdd pmos_lvt nfin=2   $ reset: x3 = 1 (y3 = 0), beats the keeper
+Nm2ta xm pa y1 vss nmos_lvt nfin=2 l=21n
+Npm2ta xm pan y1 vdd pmos_lvt nfin=2 l=21n
+Nm2tb x3 pb xm vss nmos_lvt nfin=2 l=21n      $ two TGs in series: nfin=2 each so the copy completes in the overlap
+Npm2tb x3 pbn xm vdd pmos_lvt nfin=2 l=21n
+Nm2i y3 x3 vss vss nmos_lvt nfin=3 l=21n      $ drives q through S2: nfin=3, on the step path
+Npm2i y3 x3 vdd vdd pmos_lvt nfin=3 l=21n
+Nm2k x3 y3 vss vss nmos_sram nfin=1 l=21n   $ keeper
+Npm2k x3 y3 vdd vdd pmos_sram nfin=1 l=21n
+Npm2r x3 rstb vdd vdd pmos_lvt nfin=2 l=21n   $ reset: x3 = 1 (y3 = 0), beats the keeper
 *
 * S2: q = y3 while pb is low; qb = NAND(q, rstb) (forced 1 by reset; the keeper then holds q = 0)
-Ns2t q pbn y3 vss nmos_slvt nfin=3      $ step path: slvt nfin=3
-Nps2t q pb y3 vdd pmos_slvt nfin=3      $ the p side opens on pb's fall itself, one inverter ahead of the n side
-Ns2a qb q ns2 vss nmos_lvt nfin=3       $ NAND(q, rstb) drives qb: nfin=3 (four TG gates in the selector)
-Ns2b ns2 rstb vss vss nmos_lvt nfin=3
-Nps2a qb q vdd vdd pmos_lvt nfin=2
-Nps2b qb rstb vdd vdd pmos_lvt nfin=1
-Ns2k q qb vss vss nmos_lvt nfin=1       $ keeper: standard length, q has a heavy load and must not be upset
-Nps2k q qb vdd vdd pmos_lvt nfin=1
+Ns2t q pbn y3 vss nmos_slvt nfin=3 l=21n      $ step path: slvt nfin=3
+Nps2t q pb y3 vdd pmos_slvt nfin=3 l=21n      $ the p side opens on pb's fall itself, one inverter ahead of the n side
+Ns2a qb q ns2 vss nmos_lvt nfin=3 l=21n       $ NAND(q, rstb) drives qb: nfin=3 (four TG gates in the selector)
+Ns2b ns2 rstb vss vss nmos_lvt nfin=3 l=21n
+Nps2a qb q vdd vdd pmos_lvt nfin=2 l=21n
+Nps2b qb rstb vdd vdd pmos_lvt nfin=1 l=21n
+Ns2k q qb vss vss nmos_lvt nfin=1 l=21n       $ keeper: standard length, q has a heavy load and must not be upset
+Nps2k q qb vdd vdd pmos_lvt nfin=1 l=21n
 *
 Cwpan pan vss {wsel*cscale}
 Cwpbn pbn vss {wsel*cscale}

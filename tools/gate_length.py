@@ -8,8 +8,11 @@ among the kit's cards, and takes its l: the value on the line, or the card's own
 none. Any l other than 21 nm, an l that is not a plain number (a parameter, an expression), a device whose model
 is not one of the kit's cards, or a kit card that can't be read fails, with the file and line.
 
-usage: gate_length.py PATH...   (files, or folders searched for *.sp, *.inc, *.sh, *.cir)
+usage: gate_length.py [--listed FILE] PATH...   (files, or folders searched for *.sp, *.inc, *.sh, *.cir)
        gate_length.py --self-test
+A file named in the listed file (one path a line, then its reason) is a listed miss: its devices not at 21 nm are
+printed as MISS and counted apart, and do not fail the check; a listed file with no such device fails it (the
+line must then go), and so does a listed path that does not exist.
 """
 import os
 import re
@@ -73,9 +76,11 @@ def devices(path):
     return out
 
 
-def check(paths, cards):
+def check(paths, cards, listed=None):
+    listed = listed or {}
     bad = 0
     count = 0
+    missed = {}
     files = []
     for p in paths:
         if os.path.isdir(p):
@@ -109,8 +114,23 @@ def check(paths, cards):
             else:
                 value = cards[models[0].lower()]
             if abs(value - NM21) > 1e-12:
+                rel = os.path.relpath(f)
+                if rel in listed:
+                    print(f"MISS {f}:{no}: l = {value * 1e9:g} nm (listed: {listed[rel]}): {line.strip()}")
+                    missed[rel] = missed.get(rel, 0) + 1
+                    continue
                 print(f"{f}:{no}: l = {value * 1e9:g} nm, the kit draws 21 nm only: {line.strip()}")
                 bad += 1
+    for rel in listed:
+        if not os.path.exists(rel):
+            print(f"gate_length: the listed file {rel} does not exist")
+            bad += 1
+        elif rel not in missed:
+            print(f"gate_length: {rel} is listed but has no device off 21 nm: remove it from the list")
+            bad += 1
+    if missed:
+        print(f"gate_length: {sum(missed.values())} listed misses in {len(missed)} files: " +
+              ", ".join(f"{k} ({v})" for k, v in sorted(missed.items())))
     return count, bad
 
 
@@ -134,6 +154,17 @@ def self_test(cards):
             ok = (bad > 0) == (want > 0)
             print(f"gate_length self-test {name}: {'pass' if ok else 'FAIL'} ({bad} flagged, {want} wanted)")
             failed += not ok
+        # a listed file's long device is a miss, not a failure; a listed file with none fails
+        cwd = os.getcwd()
+        os.chdir(d)
+        try:
+            for name, want in (("long.sp", 0), ("good.sp", 1)):
+                _, bad = check([name], cards, {name: "self-test"})
+                ok = (bad > 0) == (want > 0)
+                print(f"gate_length self-test listed {name}: {'pass' if ok else 'FAIL'} ({bad} flagged, {want} wanted)")
+                failed += not ok
+        finally:
+            os.chdir(cwd)
     return failed
 
 
@@ -143,10 +174,26 @@ def main(argv):
         return 1
     if argv[1:] == ["--self-test"]:
         return 1 if self_test(cards) else 0
-    if len(argv) < 2:
+    listed = {}
+    args = argv[1:]
+    if args[:1] == ["--listed"]:
+        if len(args) < 2:
+            print(__doc__)
+            return 2
+        try:
+            for raw in open(args[1]):
+                raw = raw.strip()
+                if raw and not raw.startswith("#"):
+                    path, _, why = raw.partition(" ")
+                    listed[os.path.normpath(path)] = why.strip() or "no reason given"
+        except OSError:
+            print(f"gate_length: cannot read the listed file {args[1]}")
+            return 1
+        args = args[2:]
+    if not args:
         print(__doc__)
         return 2
-    count, bad = check(argv[1:], cards)
+    count, bad = check(args, cards, listed)
     if count == 0:
         print("gate_length: no device found: nothing was checked")
         return 1

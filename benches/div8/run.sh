@@ -75,8 +75,8 @@ NB2n ck ckm 0 0 nmos_lvt nfin=3
 NB2p ck ckm vdr vdr pmos_lvt nfin=3
 Cwb1 ckm 0 {wire*cscale}
 Cwck ck 0 {wline*cscale}
-NIBn ibx ck 0 0 nmos_slvt nfin=4 l=30n
-NIBp ibx ck vdr vdr pmos_slvt nfin=4 l=30n
+NIBn ibx ck 0 0 nmos_slvt nfin=4 l=21n
+NIBp ibx ck vdr vdr pmos_slvt nfin=4 l=21n
 Cibx ibx 0 {1.5f*cscale}
 XD ck rstb out vdd 0 hesper_div8
 * clk_dll's load: the logic's clock input and wire

@@ -1,7 +1,11 @@
 #!/usr/bin/env bash
 # rx bench: hesper_rx on the 3.2 GHz reference (20 ps edges, common mode vdd/2, 0.5 V p-p a leg, 50 ohm and 2 fF
-# a leg), loaded as ck is in hesper_top (the input buffer cell and the divider). Prints duty_err_pct, delay_ps (reference crossing to out), idle_out_v (out with the
-# reference lost, both legs at vdd/2), power_uw, the edges, en-off figures and the built-in offset from a DC sweep.
+# a leg), loaded as ck is in hesper_top (the input buffer cell and the divider). Prints duty_err_pct, delay_ps
+# (reference crossing to out), idle_out_v (out with the reference lost, both legs at vdd/2), power_uw, the edges,
+# en-off figures and the built-in offset from a DC sweep. The built-in offset turns input slew into duty error, so
+# the same receiver and loads also run on a sine of the same amplitude (3.2 GHz, common mode vdd/2, 0.5 V p-p a leg)
+# and on trapezoids with 40, 60 and 80 ps edges: duty_NAME_pct, duty_err_NAME_pct and slope_NAME_vps (the input's
+# differential slope at its crossings) for NAME = e20 (the main run), sine, e40, e60, e80.
 source benches/lib.sh
 hesper_init
 cd "$ROOT"
@@ -31,6 +35,23 @@ awk 'BEGIN {
     printf ")\n";
 }' > "$D/rx_wave.inc"
 
+# The slew runs: ten cycles of the same unit wave from 0.1 ns (a sine, or trapezoids with edge e), running on to
+# 3.4 ns; the duty is read over cycles 2..8 as in the main run.
+SLEW="sine e40 e60 e80"
+# the sine's phase puts its rising crossings at 0.1 ns + n T, as the trapezoids'
+echo "Vwav wav 0 SIN(0 1 3.2G 0 0 -115.2)" > "$D/rx_wave_sine.inc"
+for e in 40 60 80; do
+    awk -v e="${e}e-12" 'BEGIN {
+        T = 312.5e-12; t0 = 0.1e-9;
+        printf "Vwav wav 0 PWL(0 -1";
+        for (n = 0; n < 11; n++) {
+            r = t0 + n*T; f = r + T/2;
+            printf " %.5e -1 %.5e 1 %.5e 1 %.5e -1", r, r+e, f, f+e;
+        }
+        printf ")\n";
+    }' > "$D/rx_wave_e$e.inc"
+done
+
 # ck's load as drawn in hesper_top: the input buffer (a delay cell at the code nearest a period at tt, (3,9); its
 # output ph0 with a next-cell input, a selector input and the sampler's clk, 10 n + 6 p fins, as dummies) and the
 # divider's clock, all on their own supply vdl so that power_uw stays the receiver's; code bits through 1 kohm
@@ -51,8 +72,8 @@ Rf3 f3s f3 1k
 XIB out ph0 c0 c1 c2 f0 f1 f2 f3 vdl 0 hesper_dcell
 Cwck out 0 {wline*cscale}
 Cwp0 ph0 0 {wline*cscale}
-NLcn l1 ph0 0 0 nmos_slvt nfin=4 l=30n
-NLcp l1 ph0 vdl vdl pmos_slvt nfin=4 l=30n
+NLcn l1 ph0 0 0 nmos_slvt nfin=4 l=21n
+NLcp l1 ph0 vdl vdl pmos_slvt nfin=4 l=21n
 NLsn l1 ph0 0 0 nmos_lvt nfin=10 l=21n
 NLsp l1 ph0 vdl vdl pmos_lvt nfin=6 l=21n
 Cwl1 l1 0 {wline*cscale}
@@ -61,8 +82,8 @@ DIV='XDIV out vdl dll vdl 0 hesper_div8
 Cwdl dll 0 {wire*cscale}'
 # the DC sweep's load: the input buffer's first inverter alone (a load draws no current at DC; the buffer's MOS
 # capacitors stopped the sweep with "timestep too small" where out crosses)
-DCLOAD='NLin l0 out 0 0 nmos_slvt nfin=4 l=30n
-NLip l0 out vdd vdd pmos_slvt nfin=4 l=30n
+DCLOAD='NLin l0 out 0 0 nmos_slvt nfin=4 l=21n
+NLip l0 out vdd vdd pmos_slvt nfin=4 l=21n
 Cwl0 l0 0 {wline*cscale}
 Cwck out 0 {wline*cscale}'
 # each reference leg reaches its pin through 50 ohm (a terminated line) and 2 fF of pin and wire
@@ -96,6 +117,31 @@ echo hesper_done
 .end
 BODY
 
+for n in $SLEW; do
+    cat > "$D/rx_$n.body" <<BODY
+* rx on another input wave: $n (ten cycles from 0.1 ns)
+Vdd vdd 0 {vdd}
+Vdl vdl 0 {vdd}
+Ven en 0 {vdd}
+.include $D/rx_wave_$n.inc
+Vcm cm 0 {vdd/2}
+Ep sp cm wav 0 0.25
+En sn cm wav 0 -0.25
+$SRC
+XRX refp refn en out vdd 0 hesper_rx
+$LOAD
+$DIV
+.control
+tran 1p 3.4n 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata rx_$n.txt v(refp) v(refn) v(out)
+echo hesper_done
+.endc
+.end
+BODY
+done
+
 cat > "$D/rx_dc.body" <<BODY
 * rx DC: differential input swept about the common mode vdd/2; out crosses vdd/2 at the built-in offset
 Vdd vdd 0 {vdd}
@@ -126,5 +172,11 @@ hesper_deck "$D/rx_tran.sp" "$D/rx_tran.body" benches/line/taps.inc
 hesper_deck "$D/rx_dc.sp" "$D/rx_dc.body" benches/line/taps.inc
 hesper_run "$D/rx_tran.sp"
 hesper_run "$D/rx_dc.sp"
+RUNS=("e20=$D/rx_tran.txt")
+for n in $SLEW; do
+    hesper_deck "$D/rx_$n.sp" "$D/rx_$n.body" benches/line/taps.inc
+    hesper_run "$D/rx_$n.sp"
+    RUNS+=("$n=$D/rx_$n.txt")
+done
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
-"$(hesper_tool rx)" "$D/rx_tran.txt" "$D/rx_dc.txt" "$VDD"
+"$(hesper_tool rx)" "$D/rx_tran.txt" "$D/rx_dc.txt" "$VDD" "${RUNS[@]}"

@@ -20,12 +20,12 @@ inner_phases() {
     for j in 1 2 3 4 5 6 7; do
         cat <<PH
 Vph$j ph${j}i 0 PULSE(0 {vdd} {$j*tsp} 20p 20p {T/2-20p} {T})
-NA${j}n ph${j}m ph${j}i 0 0 nmos_slvt nfin=4 l=30n
-NA${j}p ph${j}m ph${j}i vdr vdr pmos_slvt nfin=4 l=30n
-NB${j}n ph$j ph${j}m 0 0 nmos_slvt nfin=4 l=30n
-NB${j}p ph$j ph${j}m vdr vdr pmos_slvt nfin=4 l=30n
-NT${j}n xt$j ph$j 0 0 nmos_slvt nfin=4 l=30n
-NT${j}p xt$j ph$j vdr vdr pmos_slvt nfin=4 l=30n
+NA${j}n ph${j}m ph${j}i 0 0 nmos_slvt nfin=4 l=21n
+NA${j}p ph${j}m ph${j}i vdr vdr pmos_slvt nfin=4 l=21n
+NB${j}n ph$j ph${j}m 0 0 nmos_slvt nfin=4 l=21n
+NB${j}p ph$j ph${j}m vdr vdr pmos_slvt nfin=4 l=21n
+NT${j}n xt$j ph$j 0 0 nmos_slvt nfin=4 l=21n
+NT${j}p xt$j ph$j vdr vdr pmos_slvt nfin=4 l=21n
 NS$j 0 ph$j 0 0 nmos_lvt nfin=12 l=21n
 Cwm$j ph${j}m 0 {wline*cscale}
 Cwp$j ph$j 0 {wline*cscale}
@@ -54,17 +54,17 @@ for f in 3.2 3.6; do
 Vdd vdd 0 PWL(0 0 50p {vdd})
 Vss vss 0 0
 Vdl vdl 0 PWL(0 0 50p {vdd})
-* each phase from a pulse through two inverters sized as a delay cell (slvt 4 + 4 fins, 30 nm), on their own
+* each phase from a pulse through two inverters sized as a delay cell (slvt 4 + 4 fins, 21 nm), on their own
 * supply vdr; each phase carries the other loads of its tap in hesper_top (a next-cell input, and a sampler input:
 * the clk pin, 10 n + 6 p fins, on ph0, hesper_dline's 12-fin n MOS capacitor on ph1..ph7) and its wire
 Vdr vdr 0 PWL(0 0 50p {vdd})
 Vph0 ph0i 0 PULSE(0 {vdd} {0*tsp} 20p 20p {T/2-20p} {T})
-NA0n ph0m ph0i 0 0 nmos_slvt nfin=4 l=30n
-NA0p ph0m ph0i vdr vdr pmos_slvt nfin=4 l=30n
-NB0n ph0 ph0m 0 0 nmos_slvt nfin=4 l=30n
-NB0p ph0 ph0m vdr vdr pmos_slvt nfin=4 l=30n
-NT0n xt0 ph0 0 0 nmos_slvt nfin=4 l=30n
-NT0p xt0 ph0 vdr vdr pmos_slvt nfin=4 l=30n
+NA0n ph0m ph0i 0 0 nmos_slvt nfin=4 l=21n
+NA0p ph0m ph0i vdr vdr pmos_slvt nfin=4 l=21n
+NB0n ph0 ph0m 0 0 nmos_slvt nfin=4 l=21n
+NB0p ph0 ph0m vdr vdr pmos_slvt nfin=4 l=21n
+NT0n xt0 ph0 0 0 nmos_slvt nfin=4 l=21n
+NT0p xt0 ph0 vdr vdr pmos_slvt nfin=4 l=21n
 NS0n xs0 ph0 0 0 nmos_lvt nfin=10 l=21n
 NS0p xs0 ph0 vdr vdr pmos_lvt nfin=6 l=21n
 Cwm0 ph0m 0 {wline*cscale}

@@ -189,6 +189,10 @@ t rx_a "duty_err_pct=1.6~1e-4 duty_pct=51.6~1e-4 delay_ps=20~1e-3 delay_fall_ps=
     "$R" "$C/rx_a.txt" "$C/rx_a_dc.txt" 0.7
 t rx_b "duty_err_pct=2.56~1e-4 duty_pct=47.44~1e-4 delay_ps=30~1e-3 delay_fall_ps=22~1e-3 rise_ps=21~1e-3 fall_ps=9~1e-3 power_uw=42~1e-3 idle_out_v=0.02~1e-9 idle_edges=0~0 resume_ok=1~0 off_out_v=0.01~1e-9 off_power_uw=1.4~1e-4 offset_mv=-30~1e-3" \
     "$R" "$C/rx_b.txt" "$C/rx_b_dc.txt" 0.7
+# another input wave read as a slew run (rx_a again, by name): its duty as the main run reads it
+t rx_slew_run "duty_a2_pct=51.6~1e-4 duty_err_a2_pct=1.6~1e-4" "$R" "$C/rx_a.txt" "$C/rx_a_dc.txt" 0.7 "a2=$C/rx_a.txt"
+t rx_slew_run_unnamed fail:"NAME=RUN" "$R" "$C/rx_a.txt" "$C/rx_a_dc.txt" 0.7 "$C/rx_a.txt"
+t rx_slew_run_short fail:"reference edges" "$R" "$C/rx_a.txt" "$C/rx_a_dc.txt" 0.7 "s=$C/rx_short_ref.txt"
 t rx_pulse_while_lost "idle_out_v=0.7~1e-9 idle_edges=2~0 resume_ok=1~0" "$R" "$C/rx_lost_edge.txt" "$C/rx_lost_edge_dc.txt" 0.7
 t rx_late_resume "resume_ok=0~0" "$R" "$C/rx_late_resume.txt" "$C/rx_late_resume_dc.txt" 0.7
 t rx_inverted_output fail "$R" "$C/rx_inverted.txt" "$C/rx_inverted_dc.txt" 0.7
