@@ -1383,6 +1383,339 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   write row reads its own register, whose bit 6 is 0). Reverted; the lesson for any later window: it may add no
   event once the loop runs.
 
+## Kit-legal devices: every device at 21 nm (runs of 2026-12-24, 13:30-14:35 UTC)
+
+The kit draws one gate length (its DRC rule GATE.W.1; the model cards are one point at l = 21 nm), and 96 devices
+of spice/ stood at 30, 39, 42, 63 or 112 nm. `make test` now reads every device of spice/ and of the benches' decks
+(tools/gate_length.py, after its own cases) and fails on any l other than 21 nm; the files not yet redrawn are its
+listed misses (tests/gate_length_listed.txt), printed as MISS. Five blocks were redrawn side by side, one work tree
+each, from commit 365d09d; the runs below are `signoff sim signoff/hesper.toml BENCH --corner C` on those trees.
+Merged: the keepers of hesper_cdrv, hesper_div8, hesper_ring and hesper_tflop (sram, the kit's highest threshold,
+1 fin at 21 nm instead of rvt or lvt at 42 or 63 nm; the ring's four odd p keepers two in series), the select,
+div8 and rx benches' drivers at 21 nm, and the rx bench's slow-edge decks. Not merged, each for the reason in its
+part: the delay cell and line, the deskew loads with their complements from the code drivers, the stopped-high
+cut in the logic, the ring's self-correction, and the divider bench's 3.6 GHz run. The commits named in the parts
+below lay on work branches that were not merged; the netlists' sizes are given here so that the next attempt can
+start from them.
+
+With the merged keepers alone (work tree of commit 9514f46 before its merge, 14:25-14:33 UTC): codestep at ss
+305.58 ps and tt 307.07 ps (CI-12: 306.25 and 306.42; the row stays missed), min pulse 146.19 / 148.29 ps; div8 at
+tt, ss, ff both temperatures: ratio 1, no glitch in the stops, resume 1 (the main bench, 3.2 GHz); rx at tt / ss /
+ff: duty error 0.649 / 0.051 / 0.765%, offset 49.1 / 63.3 / 41.5 mV, idle edges 0.
+
+### Delay cell at 21 nm: attempt 1 (not merged)
+Branch kl-line. Commits: c687786 (cell, line, bench driver copies), 05614b7 (cdrv output inverters), 6b0708c (dline head).
+
+#### Design notes (Delay line)
+
+- **At 21 nm a bank fin's fixed overlap is a larger share of its load.** The old cell got its reach from longer
+  bank devices (39 nm fine, 63 nm coarse), whose switched gate capacitance grows with the length while the overlap
+  does not. At one length the ratio of switched to fixed capacitance a fin is the kit's, so delay(7,15)/delay(0,0)
+  at one corner falls from 2.84 (old cell, scratch deck, tt 25 C: 171.1 / 486.2 ps) to 2.1-2.2, and more fins
+  raise it only slowly. The range rows need (7,15) at ff/-40 C over (0,0) at ss/125 C: about 1.31 now.
+- Scratch runs (deck /tmp/klsc/gen.py: the line bench's deck, driver cell, hesper_dline, pleg loads, sampler, codes
+  held steady, delay of the 4th ph0 rise to ph8; 2026-12-24 13:35-14:05, the work tree at 365d09d plus the
+  candidate cell; ngspice, 1 ps step, uic):
+  - A: inverters slvt 6+6, banks pmos_lvt 2 fins / 25 fins: tt 25 C d00 210.1, d715 403.9, LSB 1.89 ps, ratio
+    12.48-12.52, overlap 16.5%, duty 0.67%. Range too small (LSB 1.9 ps, range 194 ps against 315 ps).
+  - B: slvt 8+8, banks pmos_slvt 3 / 37: tt d00 223.5, d715 472.5, ratio 12.36; ss 125 C d00 299.7 (fails 277.8
+    and 250); ff -40 C d715 392.9. slvt banks switch more of each fin than lvt.
+  - C: slvt 8+8, banks slvt 4 / 49: tt d00 280.6, d715 608.8 (ratio d715/d00 2.17 against B's 2.11).
+  - E: slvt 11+11, banks 4 / 49: ss 125 d00 286.2 (fails 277.8), ff -40 d715 377.4.
+  - F: slvt 12+12, banks 4 / 50: ss 125 d00 269.8, ff -40 d715 353.9 (fails 357.1); tt d00 201.6.
+  - H: slvt 15+15, banks 5 / 62: ss 125 d00 265.9, ff -40 d715 350.3 (fails): more bank fins did not help.
+  - G: 12 in + 11 out, banks 4 / 50: ss 125 d00 281.0 (fails), ff -40 d715 about 371.5.
+  - I (chosen): 11 in + 12 out, banks 4 / 50: ss 125 d00 278.6 / fall 280.4, ff -40 d715 365.4, tt 25 C
+    d00 208.5, (0,15) 242.2, (1,0) 236.6: LSB 2.25 ps, ratio 12.5.
+- Failure, unmet: no sizing at 21 nm met the block budgets (<= 250 ps at (0,0), >= 390 ps at (7,15)) together:
+  they need d(7,15)/d(0,0) about 2.76 at one corner with this corner spread (1.77 between ss/125 and ff/-40), and
+  the 21 nm banks reach about 2.2. The locked rows (277.8 / 357.1) need 2.27: I lands between them within 1%.
+  Attempts: A, B/C (more fins, slvt banks), E/F/G/H/I (inverter drive). Not tried (time): other inverter
+  flavours at 21 nm, stacked 21 nm inverters, a different bank device (nmos, sram flavour).
+- line_duty: no tap-load dummy was tried (cell at 18 instances; no time for a run).
+- cdrv: each line bit's gate load in 39 nm fin-equivalents grew 1.6x (f0, with its wires) to 2.1x (coarse); the
+  output inverters were scaled by that factor (c0 37/83, c1 75/166, c2 148/335, f0 3/8, f1 5/11, f2 15/25, f3
+  22/51). Not run: codestep (the bench that sees them). Their gates load the latch inverters (6-fin for c0 and the
+  fine bits) twice as much as before: the keeper/latch owner should look.
+
+#### Line bench runs (commit c687786; the cell and line identical in 05614b7 and 6b0708c), 2026-12-24, under /usr/bin/time
+
+| run | corner / temp | delay_min | delay_max | overlap % | LSB max | ratio min-max | duty % | CPU s (user) |
+|---|---|---|---|---|---|---|---|---|
+| kl.line.tt 14:09-14:14 | tt -40 | 194.16 | 400.37 | 16.602 | 2.0255 | 12.496-12.51 | 1.8677 | 581.6 (both temps) |
+| kl.line.tt | tt 125 | 226.15 | 490.28 | 16.597 | 2.6034 | 12.492-12.511 | 1.9248 | |
+| kl.line.ffm40 14:12-14:17 | ff -40 | 158.95 | 365.74 | 16.632 | 2.0412 | 12.488-12.505 | 1.8681 | 273.6 |
+| kl.line.ss2 14:15-14:20 | ss -40 | 239.49 | 456.26 | 16.601 | 2.1289 | 12.499-12.51 | 2.0051 | 637.3 (both temps) |
+| kl.line.ss2 | ss 125 | 279.08 | 562.38 | 16.626 | 2.8052 | 12.479-12.506 | 2.4214 | |
+
+All monotonic. Met: range_long (357.1), band_overlap, line_lsb, line_ratio_low/high (the ratio moves 12.48-12.51 over
+the corners run; the old cell's ff -40 C miss, 13.004, is gone), line_budget_short except ss 125 C, line_budget_long
+at tt and ss. Missed: range_short at ss 125 C (279.08 against 277.8), line_budget_short at ss 125 C (279.08 against
+250), line_budget_long at ff -40 C (365.74 against 390), line_duty everywhere (1.87-2.42% against 0.5%; the old cell
+gave 0.93-1.45%).
+
+- Failure: duty. The fall delay is 1.2-1.9 ps longer than the rise a cell at (7,15) (line_span: ss 125 C 563.0 /
+  569.9 ps rise / fall). Cause not isolated (equal P and N slvt fins at 21 nm; the banks' share of the load grew).
+  Not mended: no run left for a skewed inverter or a tap-load dummy.
+- Attempt J (scratch, 11 in + 13 out): ss 125 d00 269.2, ff -40 d715 350.4: the output inverter moves both ends
+  about 3.4%, more than the 2% window between the range rows; I (11 + 12) kept, with range_short 1.3 ps over.
+- The first bench start ran tt, ss and ff together, each with both temperatures at once: six ngspice against the
+  three allowed, for 3.5 minutes; ss and ff were stopped and rerun one temperature or corner at a time.
+| kl.line.ff125 14:18-14:23 | ff 125 | 184.87 | 444.13 | 16.648 | 2.5506 | 12.496-12.503 | 1.7678 | 294.0 |
+
+line_doubled, run kl.ld.tt (commit 6b0708c, tt, 14:22-14:24, 74.3 CPU s): band 3 (295.83-329.62 ps), lock fine 7,
+lock delay 311.56 ps, LSB max 2.2656 ps, coarse ratio 12.493, monotonic, spacing 0.140 ps: met; duty 1.3294%: missed
+(0.5%). Not run (time): line_doubled at ss and ff, sampler, rx, model, mismatch, codestep (the cdrv resize).
+
+### Deskew loads at 21 nm and complements from the code drivers: attempt 1 (not merged; the code drivers' keepers taken)
+Commit 738bfae on branch kl-dskew. All runs: `/usr/bin/time -f "%U user %S sys %e wall" signoff sim
+signoff/hesper.toml BENCH --corner C --out build/signoff/NAME`, on the working tree that became 738bfae (or the
+attempt named), 13:30-14:17 UTC, two ngspice at most. CPU = user + sys of the signoff command.
+
+#### What changed
+- spice/hesper_dskew.sp: every load at l=21n (was 112n), every bit carries pmos loads on d[k] and nmos loads on
+  dn[k] (bits 0 and 1 had pmos only); fins a node: pmos 5/10/20/45/95, nmos 5/10/20/35/65 (the 112 nm fins x5,
+  bits 0-1 as 1:1). Internal complement inverters (6 devices) and their wires removed; ports now
+  `in out d0..d4 d0n..d4n vdd vss`. 24 devices (was 26). Head rewritten (no duty figure, no "no short pulse").
+- spice/hesper_cdrv.sp: keepers 1 fin nmos_sram/pmos_sram at l=21n (were lvt 1 fin 63n), every bit; new ports
+  d0n..d4n, each driven by an inverter from the bit's latch node x (Nd*cn/cp: 2/1, 3/3, 4/5, 6/7, 6/16 n/p), so d
+  and dn leave the same latch at the same release (+10 devices: 110). Run figures moved out of the head.
+  Nc*/Nf* output inverters untouched. The c0/c1/c2/f0/f1 comments still describe 63/39 nm line loads (the
+  delay cell's owner).
+- spice/hesper_top.sp: Xcdrv and Xdsk with ld0n..ld4n, wires Cw_ld0n..Cw_ld4n {wire*cscale}.
+- benches/deskew: complements from inverters of the cdrv complement size (PWL with a polarity arg), wires, the
+  b2..b4 nodesets dropped. benches/codestep: Xdrv/Xdsk with d0n..d4n and their wires; the logic cells' source
+  nodes renamed ${b}s (the old ${b}n clashed with the new complement nets; caught before a run finished, run
+  killed). benches/ogate: Xl at code 15 with complements tied (d0n..d3n vss, d4n vdd). benches/mismatch: Xcdrv
+  line and its complement wires. benches/ripple, dll_deck, duty, events, loop use hesper_top (no line to change).
+
+#### Figures (attempt 1 = commit 738bfae)
+deskew (rows deskew_span >= 45, deskew_lsb <= 3, monotonic, deskew_duty <= 0.4%):
+- tt (dk3_tt, 14:18 at 738bfae, 46.1 + 1.2 s CPU; same figures as the first run of these devices, 13:45): -40 C span 49.374, LSB 1.677, mono 1,
+  duty 1.159% (own output 1.589%), min pulse 151.68; 125 C span 56.109, LSB 2.009, duty 1.203% (0.360%).
+  deskew_duty missed.
+- ss (dk3_ss, 14:19 at 738bfae, 45.5 + 1.1 s; dk_ss at 14:02 gave the same): -40 C span 49.361, LSB 1.712, mono 1, duty 1.240%, **min pulse 3.67 ps,
+  output_edges_missing 1** (a 3 ps wiggle of the block's output across vdd/2 at the 15 -> 16 change, 16.30 ns;
+  obuf's x2 is clean); 125 C span 53.627, LSB 2.089, duty 0.841%, min pulse 152.36. deskew_duty missed, and the
+  bench fails on the missing edge at -40 C.
+- ff (dk3_ff, 14:16, 46.2 + 1.2 s): -40 C span 50.763, LSB 1.715, duty 1.207% (1.716%), min pulse 151.27;
+  125 C span 58.117, LSB 2.017, duty 1.413% (0.715%), min pulse 153.94. deskew_duty missed.
+codestep (codestep_period >= 309.5, codestep_pulse >= 125):
+- tt (cs_tt, 13:53-13:57, 203.5 + 0.7 s): min period 305.20 (missed), max 320.94, min pulse 144.67 (met),
+  bit_skew 18.32, edges d4..d0 9.90/8.69/6.32/4.95/7.75. By kind (from codestep.dat): carry A>B 311.29, deskew
+  15>16 305.50, carry B>A 309.72, deskew 16>15 305.20.
+- ss (cs_ss, 13:53-13:56, 188.1 + 0.6 s): min period 302.69 (missed), max 320.72, min pulse 138.76 (met),
+  bit_skew 21.61, edges d4..d0 13.24/14.02/7.88/7.04/15.18. By kind: carry A>B 310.57, deskew 15>16 306.00,
+  **carry B>A 309.02 (under 309.5; it met at 310.0 before)**, deskew 16>15 302.70.
+- ff (cs_ff, 14:02-14:06, 215.5 + 0.6 s): min period 306.38 (missed), max 319.77, min pulse 147.54 (met),
+  bit_skew 14.79. By kind: carry A>B 311.37, deskew 15>16 306.38, carry B>A 309.78, deskew 16>15 308.20.
+ogate (tree of 738bfae's dskew): tt min pulse 157.76, errors 0, clr 1, clr_in_high 1, clr delay 32.22, duty
+0.292% (30.5 s); ss 157.84, 0, 1, 1, 47.36, 0.378% (31.4 s); ff 157.71, 0, 1, 1, 22.92, 0.231% (31.1 s). All met.
+obuf (block unchanged): tt edge 9.172 ps, duty 0.108%; ss 12.883, 0.153%; ff 6.694, 0.070% (1.5 s each). Met.
+Not run: the crossings (no time), every other bench (loop, events, duty, mismatch, ripple use the new ports).
+
+#### Attempts and failures (design notes)
+- **Loads at 21 nm, fins x5 (pmos 95/45/20/10/5 + nmos 65/35/20/10/5 a node)**: span met everywhere (49.0-58.1 ps),
+  LSB <= 2.09 ps, monotonic; but the duty error after two stages rose to 0.84-1.41% (0.49% before). Cause: at
+  21 nm the always-on overlap and fringe of 5x the fins load both nodes at every code (code-0 delay 36-63 ps over the corners,
+  rise-fall already 0.9 ps after the load at code 0), so the pair's edges are slow and the next stage's
+  threshold turns slew into duty error, growing with the code (code 31, tt 125 C: rise 130.4 / fall 126.7 ps
+  after the load). Next: stronger drivers (6:4 or 8:6) with fewer load fins a ps of span, as the 112 nm design
+  found, or a stack of two 21 nm loads (the switched channel doubles against the same overlap).
+- **n-heavy split (pmos 56/28/14/7/4, nmos 104/52/26/13/6, scratch, deskew tt and ff)**: tt -40 C 0.578%,
+  125 C 1.412%: the sign turns with temperature (the code-31 error came from slow edges, not the split). Reverted.
+- **codestep with the complements from cdrv (attempt 1)**: deskew steps 302.7-306.4 ps, worse than before at ss
+  (306.2). Bit timing in cs_ss (event 31, deskew 16 -> 15): d4 (p24 output) crosses 28 ps after the release,
+  d0..d3 falling 54-75 ps: the 21 nm loads weigh more on the code lines (overlap), and the n-weak output
+  inverters (n 2/3/4/8/9) leave the falling bits 25-45 ps behind the rising one (bit_skew 18-22 ps).
+- **attempt 2 (scratch, output n 5/6/8/20/20)**: codestep tt 303.82 ps (worse), ss 302.65 ps, bit_skew 14.5/20.3;
+  deskew tt 125 C and ss 125 C then showed the output wiggle (min pulse 3.6 / 0.64 ps). Reverted to attempt 1.
+- **The output wiggle** (deskew bench, 15 -> 16 landing on an edge): the block's output crosses vdd/2 three times
+  within 3 ps; the obuf filters it, but the bench counts a missing edge. Cause: the bits' channel charge lands in
+  the node while the edge crosses mid-rail; larger now as the code lines switch faster than the node. Not mended.
+- The ss carry B>A (309.02 ps) was 310.0 ps before: the sram keepers or the extra load on the latch node x
+  (the complement inverter) delay the release; not looked into.
+
+### Ring and toggle-flop keepers at 21 nm (merged); the ring's lost states (not built)
+#### Keepers and gate lengths
+- hesper_ring's eight keepers and hesper_tflop's M1/M2 keepers: pmos/nmos_rvt nfin=1 l=42n -> pmos/nmos_sram
+  nfin=1 l=21n (the highest-Vt flavour instead of the longer gate; no added device). Every device line of both
+  files states l=21n. The select bench's phase drivers (NA/NB/NT, slvt 4 + 4 fins) went from l=30n to l=21n.
+- Figures moved out of the ring's comments (they name no run there): with a weak odd pull-up (nfin=1) the break
+  on q falling settled 118 ps after pb's fall at ss with doubled wires, after the new pa phase had risen (input
+  fell with two selects on, 1.5 ps early, step period 4.2 ps short); decode break on q rising through 1-fin lvt:
+  overlap 9.2 ps but the break settled 96 ps after pb's fall, 2-fin lvt: overlap 0.1 ps (ss, doubled wires);
+  q buffer qn nfin=2 settled the ring 7 ps later than nfin=3; selector path about 80 ps at 3.6 GHz at ss doubled.
+  (Old runs, from the comments as they stood at 365d09d; not rerun here.)
+
+#### Attempts (select_doubled at ss, 3.6 GHz is the worst; runs on 2026-12-24, uncommitted over 365d09d)
+1. Keepers rvt 42 nm -> sram 21 nm nfin=1, no other change (run SEL-keep-sram, select_doubled ss, 13:58 UTC):
+   steps_ok = 0: step_err 3.02 ps against the bench's 3 ps (the T + T/8 period after step 0->1 at 3.6 GHz was
+   309.48 ps), ring settle 91.3 ps, overlap 9.0 ps. Cause: the sram p keeper at 21 nm is 23% stronger than the rvt
+   p at 42 nm (ss, 25 C, |Vgs| 0.7 V, |Vds| 0.35 V: 15.9 uA against 12.9 uA; n: 18.4 against 19.1 uA), so the odd
+   latches' TG n pulls x down later against it, y rises later and the decode's break (s of the even state through
+   the 1-fin slvt n) settles later, after the new pa phase has begun to rise. Control run with the old 42 nm
+   keepers and the 21 nm bench drivers (run SEL-keep-rvt42, same corner, 14:02): step_err 2.86 ps, ring 89.3 ps,
+   steps_ok 1 (so the drivers at 21 nm are not the cause).
+   Fix: the odd latches' p keepers are two sram 21 nm devices in series (4 devices added to the ring, 94 -> 98);
+   the even latches and the tflop keep one sram device each.
+2. Odd p keepers stacked (run SEL-keep-stack, select_doubled ss, 14:04): step_err 2.77 ps, ring 87.2 ps,
+   overlap 4.42 ps, steps_ok 1.
+
+#### Ring self-correction and the lost-state starts: not done, with the reason
+- Tried: latch 0 loads NOR(L1, L3, L5) instead of L7 (a NAND3 of y1, y3, y5, minimum devices, driving latch 0's TG)
+  (run SEL-feed, select and select_doubled at ss, 13:54): the normal steps broke: overlap -127 ps (base) and
+  -138 ps (doubled) at step 7->0, ring 141.5 ps at step 1->2 (doubled), min_pulse 39 ps (base), steps_ok 0.
+  Cause: the minimum NAND3 (a 3-high 1-fin n stack, 1-fin p) drives latch 0's storage node through its TG, against
+  the keeper and the wire load: the make of s0 (x0 falling) and the break of s1 (x0 rising) come 70-140 ps late.
+  A larger NAND3 would fix the timing, but it was reverted because the feed cannot recover the states it is for:
+- Finding: in this architecture the ring only moves on q edges, and q moves only when the tflop sees pa rise and
+  pb fall. From 0000 the selects are all low: pa and pb stay low, q never moves, and the NOR feed can only set L0
+  (s0 = L0 AND L7 stays 0): the ring stays dead. From 1111 pa and pb are high for good (every input enabled; with
+  the feed, L0 = 0 still leaves s2..s7 on, and ph2 OR ph4 OR ph6 covers the whole period): again no q edge.
+  Only patterns with edges (two pairs: 62-75% duty) step, and then the NOR feed flushes to one-hot in up to 5 q
+  edges (q = 0 start) or 6 (q = 1 start), from a logic count over all 16 odd-latch patterns; no latch-fed design
+  can be one-hot within one q edge from 1111, since the latches of the parity that does not open keep their ones.
+- What would meet it: (a) a decode that is one-hot for any single run of ones, e.g. s[k] = L[k] AND NOT L[k+1]
+  (the head of the run) together with the NOR feed, so that 0000 gives L0 = 1 at once (q = 0) and s0 on without
+  any q edge; but it makes and breaks from the same latch edge, so the make-before-break and the 120 ps settling
+  would have to be redesigned; or (b) the read-back of s0 in the logic (the design review's other fix): reassert
+  the ring's reset while the gate is cleared when s0 ... is not seen, which is outside these blocks.
+- So the select bench has no lost-state decks and signoff/hesper.toml no lost-state rows on this branch.
+
+#### Final figures, commit 33011f2 (the netlists as run; kl-ring, 2026-12-24 UTC)
+| bench, corner (start) | spacing | switch | spread | ring | mbb | min_pulse | min_period | short | step_err | steps_ok | uW | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| select tt (14:23) | 2.30 | 31.3 | 1.13 | 51.1 | 3.19 | 137.5 | 277.58 | 0.21 | 1.62 | 1 | 12.79 | 93.1 |
+| select ss (14:20) | 3.10 | 44.9 | 1.73 | 69.8 | 2.79 | 135.7 | 277.52 | 0.26 | 2.20 | 1 | 12.12 | 81.5 |
+| select ff (14:04) | 1.84 | 23.1 | 0.82 | 39.2 | 2.60 | 138.3 | 277.58 | 0.20 | 1.25 | 1 | 14.61 | 91.8 |
+| select_doubled tt (14:20) | 2.28 | 38.8 | 1.73 | 61.5 | 4.73 | 136.6 | 277.57 | 0.20 | 1.59 | 1 | 16.99 | 80.0 |
+| select_doubled ss (14:03) | 3.09 | 58.2 | 3.10 | 87.2 | 4.42 | 133.7 | 277.43 | 0.35 | 2.77 | 1 | 16.73 | 74.8 |
+| select_doubled ff (14:23) | 1.85 | 27.4 | 1.16 | 45.1 | 3.28 | 138.0 | 277.59 | 0.19 | 1.26 | 1 | 18.32 | 93.4 |
+Every select and select_doubled row met at tt, ss, ff. Not run: the TG-overwrite and hold check beyond the bench
+(overwrite at ss shows as steps_ok = 1 in every state; hold: q stopped for three periods between steps only).
+
+### Divider keepers at 21 nm and the receiver with slow edges (merged, but the divider bench's 3.6 GHz run)
+Runs: `signoff sim [-j 1] signoff/hesper.toml BENCH --corner C --out build/signoff/NAME.BENCH.C` in
+2026-12-24. Run names below are NAME.BENCH.C.
+
+#### Divider keepers at 21 nm
+- The 15 keepers were rvt nfin=1 at l=42n. Now sram nfin=1 at l=21n, no added device (46 instances as before).
+  Sizing check (scratch op point, vgs = vds = 0.7 V, 27 C): nmos_sram 21n carries 95% of nmos_rvt 42n's current at
+  tt/ss/ff; pmos_sram 21n carries 124% of pmos_rvt 42n's (kp1, kp2 slightly stronger than before). The divider
+  still toggles, holds and resumes at every corner (below).
+- Runs d1.div8.tt, d1.div8.ss (commit e213350): ratio_ok 1, out_period_ps 2500, out_period_36_ps 2222.2,
+  stop_glitches 0, resume_ok 1, reset_ok 1, both temperatures; droop 4.2e-8 / 2.3e-7 V (tt -40 / 125 C),
+  8.4e-8 / 4.5e-7 V (ss). Power 4.11 / 4.44 uW (tt), 3.55 / 3.92 uW (ss). Before the change (run base.div8.tt,
+  commit 365d09d, 3.2 GHz only): droop 5.8e-8 / 3.5e-7 V, power 4.40 / 4.62 uW.
+- div8 bench now adds 40 cycles at 3.6 GHz after the last 3.2 GHz run; ratio_ok covers both runs and prints
+  out_period_36_ps; resume_ok spans the change of frequency.
+- Bench failure (run d1.div8.ff, ff -40 C; ff 125 C passed): "timestep too small" on the driver node ckm 1.1 ns
+  into the 3.6 GHz run. Attempt 1: largest step 0.25 ns in the stops (scratch copy of the deck): same stop at the
+  same time, so not the step; undone. Cause taken: the 10 ps PWL grid at 3.6 GHz left a 9 ps gap before each
+  edge. Attempt 2: points evenly spaced (10 ps or less) between edges in each half period (run d3.div8.ff, commit
+  3ec7235): same stop at 20.2462 us; undone (commit 9557adf). Attempt 3: the same deck without KLU (scratch copy
+  of d3's ff -40 C deck): same stop. Unresolved: ff -40 C fails in the 3.6 GHz run, the 4th cycle after the change
+  of frequency (20.2451 us + 4 x 277.8 ps), node ckm of the bench's clock driver; the 3.2 GHz part (both stops of
+  10 us) ran through first. ff 125 C passes (d1: ratio_ok 1, out_period_36_ps 2222.2, glitches 0, resume 1,
+  droop 1.3e-7 V, 5.21 uW). Next to try: a 3.6 GHz run on its own deck, or before the stops.
+- Sampler bench with this front end: run s1.sampler.tt (commit 3ec7235, same netlists as 9557adf):
+  aperture_offset_ps 0.07 (short -0.038, long -0.070, lock -0.066 at (3,9)), resolve 57.3 ps, 3.83 uW.
+
+#### Receiver duty with slow input edges
+- rx bench adds four decks on the same receiver and loads: a sine (3.2 GHz, vdd/2, 0.5 V p-p a leg) and
+  trapezoids of 40, 60, 80 ps edges; the main 20 ps run is read again as e20. Figures duty_NAME_pct,
+  duty_err_NAME_pct, slope_NAME_vps (differential slope at the crossing).
+- Runs r2.rx.tt, r2.rx.ss, r2.rx.ff (commit e213350):
+  | corner | e20 (0.050 V/ps) | e40 (0.025) | e60 (0.0167) | e80 (0.0125) | sine (0.0100) |
+  | tt | 50.649 | 48.912 | 47.860 | 47.115 | 46.460 |
+  | ss | 50.051 | 48.175 | 46.719 | 45.804 | 44.996 |
+  | ff | 50.765 | 49.326 | 48.454 | 47.769 | 47.171 |
+- Duty within the 1% share (49-51%) needs, by linear interpolation in edge time between the runs: tt >= 0.026
+  V/ps (edge 39 ps), ss >= 0.032 V/ps (edge 31 ps), ff >= 0.021 V/ps (edge 47.5 ps). The pin table: input slope at
+  the crossing >= 0.032 V/ps differential (1 V differential swing in 31 ps or less). Interpolated, not simulated at
+  that slope.
+- rx main figures at 21 nm loads (r2 runs): duty_err 0.649 / 0.051 / 0.765 %, delay 24.3 / 32.9 / 18.0 ps, offset
+  49.1 / 63.3 / 41.5 mV, idle_out 2.9e-6 / 4.6e-5 / 1.3e-6 V, power 5.01 / 4.65 / 5.93 uW (tt / ss / ff). Note: the
+  input buffer here is still the old hesper_dcell of this branch (the cell's 21 nm redesign was not merged).
+- Bench failure (run r1.rx.tt): "reference edges not found": the sine from SIN(0 1 3.2G 0.1n) sat at exactly 0
+  before 0.1 ns, so its first rising crossing was not a crossing. Fix: phase -115.2 degrees from t = 0.
+
+#### Figures moved out of the netlists' comments
+- hesper_rx (earlier runs, as the old comments gave them): DC sweep offset 49.1 / 63.3 / 41.5 mV (tt/ss/ff); with
+  ratios 3 and 2: 36.5 / 46.9 / 31.1 mV, seeded check at ff gave mean - 3 sigma < 0. First seeded script (DELVTRAND
+  on every instance, seeds 1..20, ff): mean 44.0 mV, sigma 11.7 mV, mean - 3 sigma 8.9 mV, least seed 21.3 mV.
+  Mismatch bench (30 seeds, every device drawn): mean - 3 sigma 13.5 mV at ff. Tails nfin=4: 20-38 ps delay, about
+  12 uW at 3.2 GHz. NAND skew: duty within 0.8% of 50. Output inverter: 20-80% edges 9-22 ps over corners (rise
+  22 ps at ss).
+- hesper_div8: "a first cut with kn2 to vss held b at 0.35 V and the stage never toggled" (already in the notes).
+
+- Merged from this part: the divider's keepers, the rx bench's slow-edge decks and meas/rx.cpp's named runs
+  (with three test cases). Not merged: the divider bench's 3.6 GHz run (its deck stopped at ff -40 C, cause not
+  found); the divider bench that CI runs is the 3.2 GHz one, with its clock driver at 21 nm, and met every div8 row
+  at tt, ss and ff at both temperatures with the new keepers (runs d8_tt/ss/ff, 14:27 UTC, above).
+
+### A reference stopped high: attempt 1 in the logic (not merged)
+Commits on kl-stophigh: a964c59 (logic and logic bench), b708c1a (stophigh bench and its rows).
+
+#### The logic: the cut of rx_en at lost
+- **A reference stopped high left clk_smp high.** The gate applies its clear only while its input is low; with
+  refp above refn every phase stays high, so out = in AND en2 stays 1. Fix: the watchdog cuts rx_en (w_cut, a
+  clk_reg flop; rx_en = CTRL.RX_EN AND NOT w_cut) for CLR_DLY = 2 clk_reg cycles from 1 cycle after lost: the
+  receiver's NAND pulls ph0 low, the phases fall, gate_clr rises in the cut's 2nd cycle while they are low, and
+  rx_en returns 3 cycles after lost so that a returning reference is seen. The cut starts a cycle after lost
+  (not at lost) so that the gate, whose enable fell at lost, has closed on a running reference first.
+- **The logic bench had no receiver or gate.** Added: clk_dll pauses while rx_en is 0; a behavioural gate (two
+  flops on in's falling edge, clear on the masters while in is low), in = reference AND rx_en, a running
+  reference's falling edges timed at clk_dll/8; events 'x' (rx_en) and 'k' (clk_smp: low, held high, running).
+  Every outage now checks one cut from lost + 1 to lost + 3 clk_reg cycles (none when ridden through), gate_clr
+  within the cut, clk_smp low from the cut to out_en's rise and running at the end; heartbeat and reset cases
+  check no cut. New cases: stophigh_{2.8,3.2,3.6}GHz (150 ns stops high, 8 heartbeat phases), stophigh_edge_*
+  (the cut's end raising ph0 once: one clk_dll rise judged the wrong way, counted as the 1st edge after lost),
+  stophigh60_* (60 ns stops high), rx_en_cut, rx_en_cut_behind_closed_gate.
+- **Attempt 1 of the bench model** (one reference period per bench event) let the cut meet an open gate wherever
+  events were close: an artefact. Fix: falling edges timed from the reference's (re)start.
+- **relock_time went over its bound (38 of 80 relocks, 191.2 ns against 172.5)**: when a 25-60 ns stop ends
+  before lost, the cut stops clk_dll again for 20 ns. The bound's t0 is now the later of the return and the cut's
+  end (lost + 3 clk_reg cycles), the point from which clk_dll runs for good (the counts of the bound unchanged):
+  80 relocks, 168.8 ns at most. Relock from the return 148.8-228.6 ns, out_en by 231.1 ns (limit of the
+  specification 0.4 us).
+- **Open: a reference that returns just before the cut can have a pulse cut short at clk_smp**
+  (rx_en_cut_behind_closed_gate FAILS, 4 losses, all at 2.8 GHz in the 60 ns stops: cut 43 to 292 ps after the
+  return). out_en fell at lost, but the gate's en2 follows only at the 2nd falling edge of its input after the
+  return (about 1.5 reference periods); a cut inside that window ends a running pulse early with the gate open.
+  The logic cannot see a return within a reference period; a fix belongs in the receiver (an enable that takes
+  effect at once only when its input has been high for longer than a reference period, e.g. a latch opened by
+  ph0 low or a delayed bypass) or in the gate. Not attempted (time).
+- Run LG-SH (./build/tb/hesper_tb on commit a964c59, 2026-12-24 14:02 UTC): 169 cases, 1 failure
+  (rx_en_cut_behind_closed_gate), 5 listed misses (the mean_* cases). Every case present before passes (158 before
+  the change ; signoff's logic bench, 248 with the self-test and counter benches, gave 1 failure). clk_smp low 10.0 ns after lost in every stop-high case; 201 losses each with one
+  cut, 8 ride-throughs with none.
+
+#### The stophigh bench (benches/stophigh/run.sh)
+hesper_rx -> hesper_dcell (ibuf) -> two hesper_dcell -> hesper_ogate -> hesper_dskew (code 15, today's ports)
+-> hesper_obuf -> 15 fF; out_en, rx_en, gate_clr from PWL through inverter pairs, on the logic's timing after lost
+(out_en falls at lost, rx_en cut lost + 10..30 ns, gate_clr from lost + 20 ns). 3.2 GHz for 6 ns, then refp held
+above refn; lost 3 ns after the stop (the wait of 40-70 ns is cut short: nothing moves in the deck meanwhile).
+40 ns at 2.5 ps. The return of the reference is not in the deck (optional in the task; not done).
+- Attempt 1 (tt): the reference's PWL ended in a low phase (the stop fell 20 ps after a rise whose edge then did
+  not fit): clk_smp low before lost, bench error. Fix: the stop 40 ps into a high phase.
+- Attempt 2 (tt): figures printed with the bench's prefix (signoff wants bare names), min_pulse 0 (an
+  uninitialised minimum). Fixed.
+- Runs SH-tt, SH-ss, SH-ff (`signoff sim signoff/hesper.toml stophigh --corner C --out build/signoff/sh_C`, tree
+  of commit b708c1a, 2026-12-24 14:18-14:20 UTC, tt and ss side by side):
+  tt: high_at_lost 1, low_ns 10.217, min_pulse_ps 152.11, ok 1; ngspice 28.1 CPU-s (signoff 28.8 + 0.2 s)
+  ss: high_at_lost 1, low_ns 10.282, min_pulse_ps 150.13, ok 1; ngspice 28.1 CPU-s (28.8 + 0.2 s)
+  ff: high_at_lost 1, low_ns 10.179, min_pulse_ps 152.5,  ok 1; ngspice 32.5 CPU-s (33.5 + 0.2 s)
+- Run LG-SH2 (`signoff sim signoff/hesper.toml logic --out build/signoff/lg`, commit b708c1a, 2026-12-24 14:20
+  UTC, 17.1 + 2.5 CPU-s): 248 cases, failures 1 (rx_en_cut_behind_closed_gate), 5 listed misses; self-test 41 and
+  counter 15 cases with 0 failures, watchdog 66 and sequencer 40 with 0, detection 69.6 ns. Row logic_failures
+  misses (1 against 0) on that one new case.
+
+#### Found in files outside this task
+- spice/hesper_dcell.sp draws its inverters at l = 30n and its capacitor banks at 39 nm and 63 nm, against the
+  one-gate-length rule (l = 21n, a longer device a stack).
+
 ## Corner crossings (outside CI, signoff/crossings.toml)
 
 The specification's ranges allow corners that tt, ss and ff don't cross. Each block's shortest bench ran once at
