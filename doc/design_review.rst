@@ -362,37 +362,49 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - high: the line's, banks', keepers' and deskew loads' delays rest on the model extrapolated in length.
      - Every device at l = 21 nm; a longer device becomes a stack, a larger capacitor more fins.
      - Every row at every corner on the new cells; ``make test`` refuses another length.
-     - Not yet.
+     - Partly: ``make gatelength`` (in ``make test``, tools/gate_length.py) fails any device of spice/ or of the
+       benches' decks off 21 nm; the keepers of hesper_cdrv, hesper_div8, hesper_ring and hesper_tflop are at
+       21 nm (sram) with their benches met at every corner (run CI-13); hesper_dcell, hesper_dline and
+       hesper_dskew stay listed misses: the 21 nm cell missed range_short at ss 125 C (279.08 ps) and the 21 nm
+       deskew loads doubled the duty error (design notes, kit-legal devices).
    * - R33
      - A deskew step shortens a period by two LSBs.
      - high: deskew 15 to 16 gives 306.2-306.8 ps against T - 1 LSB = 309.5 ps (codestep bench, CI-9).
      - The complements driven from the code drivers, released with their bits.
      - Codestep bench at every corner and at the crossings.
-     - Not yet (row codestep_period on the pending list).
+     - Not yet: complements from the code drivers were tried and made the step shorter (302.7-306.4 ps), since
+       the 21 nm loads weigh more on the code lines (design notes, kit-legal devices); row codestep_period
+       stays on the pending list.
    * - R34
      - The ring can hold a state that nothing restores.
      - high: 0000 leaves clk_smp dead while lock is 1; 1111 holds it high; two ones give a 62-75% duty.
      - A self-correcting feed, or a read-back of s0 that re-asserts the ring's reset while the gate is cleared.
      - Select bench started from 0000, 1111 and two ones.
-     - Not yet.
+     - Not yet: a NOR feed into latch 0 cannot restore 0000 or 1111 (no q edge moves the ring there) and
+       broke the normal steps; the read-back of s0 in the logic is left (design notes, kit-legal devices).
    * - R35
      - A reference that stops high leaves clk_smp high.
      - high: the gate's clear acts only while its input is low; every phase stays high.
      - At "lost" the watchdog drops rx_en for a clk_reg cycle or two.
      - A short deck with the reference stopped high at every corner; a logic-bench case for the rx_en pulse.
-     - Not yet.
+     - Not yet: the rx_en cut at lost brought clk_smp low 10.2 ns after lost at every corner, but cut a running
+       pulse short when the reference returned within 1.5 periods before the cut (logic bench); not taken
+       (design notes, kit-legal devices).
    * - R36
      - The receiver's built-in offset turns input slew into duty error.
      - medium: a sine of the same amplitude gives 46.5% at tt and 45.1% at ss.
      - The datasheet's pin table states the input slope its duty figures need.
      - Rx bench with a sine reference at every corner.
-     - Not yet.
+     - Measured: the rx bench prints the duty with a sine (46.46 / 45.00 / 47.17% at tt / ss / ff) and with
+       40, 60 and 80 ps edges; the receiver's 1% share needs at least 0.032 V/ps differential at the crossing
+       (ss), which the datasheet's pin table states.
    * - R37
      - The datasheet rounds a miss into a pass and leaves misses out.
      - low: the coarse ratio at ff printed as "12.97-13.00" while its figure was 13.004.
      - As many decimals as a limit needs; every pending row in Known limits.
      - Reading the datasheet against ``signoff/pending``.
-     - Not yet.
+     - Partly: the coarse ratio printed to three decimals and Known limits listing every pending row (run
+       CI-13); netlists open with one short line and cite no finding by number.
    * - R38
      - Some benches feed blocks from ideal sources.
      - medium: the mismatch deck's input buffer from a pulse source, the self-test's clk_smp from a PWL into two

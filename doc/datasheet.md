@@ -29,7 +29,7 @@ lacks).
 
 | pin | direction | what |
 |---|---|---|
-| refp, refn | in | differential reference, 2.8 to 3.6 GHz, common mode vdd/2, 0.5 V p-p a leg |
+| refp, refn | in | differential reference, 2.8 to 3.6 GHz, common mode vdd/2, 0.5 V p-p a leg; the duty figures need a differential slope at the crossing of at least 0.032 V/ps (1 V in 31 ps; ss sets it, tt 0.026, ff 0.021): a sine of that amplitude (0.010 V/ps) gives 46.46 / 45.00 / 47.17% at tt / ss / ff (rx bench, run CI-13) |
 | clk_smp | out | the sampling clock into the converter's 15 fF sampling switch |
 | clk_reg | in | the chip's 100 MHz register clock (registers, watchdog, self-test, frequency counter) |
 | rst_n | in | chip reset, active low (asynchronous assert, synchronous release in each clock domain) |
