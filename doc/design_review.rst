@@ -363,9 +363,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - Every device at l = 21 nm; a longer device becomes a stack, a larger capacitor more fins.
      - Every row at every corner on the new cells; ``make test`` refuses another length.
      - Partly: ``make gatelength`` (in ``make test``, tools/gate_length.py) fails any device of spice/ or of the
-       benches' decks off 21 nm; the keepers of hesper_cdrv, hesper_div8, hesper_ring and hesper_tflop are at
-       21 nm (sram) with their benches met at every corner (run CI-13); hesper_dcell, hesper_dline and
-       hesper_dskew stay listed misses: the 21 nm cell missed range_short at ss 125 C (279.08 ps) and the 21 nm
+       benches' decks off 21 nm; the keepers of hesper_ring and hesper_tflop are at 21 nm (sram), their
+       benches met at every corner (run CI-13); those of hesper_cdrv and hesper_div8 were taken back after
+       CI-13's duty bench read a 0.26 ps runt at pd at ff; hesper_dcell, hesper_dline, hesper_dskew,
+       hesper_cdrv and hesper_div8 stay listed misses: the 21 nm cell missed range_short at ss 125 C (279.08 ps) and the 21 nm
        deskew loads doubled the duty error (design notes, kit-legal devices).
    * - R33
      - A deskew step shortens a period by two LSBs.

@@ -7,8 +7,8 @@
 * conducts only when the line is above the node by |Vtp|), so the output inverters are p-strong: rising bits lead
 * falling ones by a few ps, and the loads that turn on and those that turn off swap charge with the nodes at the
 * same time (codestep bench: a falling lead gave periods 8.6 ps short, a rising lead 3 ps).
-* Per bit: TG (on while clk low) -> x; x -> inverter -> b; b -> weak inverter (1 fin, sram: the kit's highest
-* threshold) -> x holds the latch; b -> output inverter -> the code line. The latch stage is the same for every
+* Per bit: TG (on while clk low) -> x; x -> inverter -> b; b -> weak inverter (1 fin, lvt at 63 nm, not yet
+* redrawn at 21 nm) -> x holds the latch; b -> output inverter -> the code line. The latch stage is the same for every
 * bit (3-fin TG, 6-fin inverter, larger for c1 and c2 only), so the keeper weighs alike; output inverters follow the load.
 * Hold: the logic's code outputs must stay for 2 inverter delays after clk rises here (ckn, then ckp).
 .subckt hesper_cdrv clk c0i c1i c2i f0i f1i f2i f3i d0i d1i d2i d3i d4i c0 c1 c2 f0 f1 f2 f3 d0 d1 d2 d3 d4
@@ -23,8 +23,8 @@ Nc0tn c0i ckn c0x vss nmos_lvt nfin=3 l=21n
 Nc0tp c0i ckp c0x vdd pmos_lvt nfin=3 l=21n
 Nc0fn c0b c0x vss vss nmos_lvt nfin=6 l=21n
 Nc0fp c0b c0x vdd vdd pmos_lvt nfin=6 l=21n
-Nc0kn c0x c0b vss vss nmos_sram nfin=1 l=21n
-Nc0kp c0x c0b vdd vdd pmos_sram nfin=1 l=21n
+Nc0kn c0x c0b vss vss nmos_lvt nfin=1 l=63n
+Nc0kp c0x c0b vdd vdd pmos_lvt nfin=1 l=63n
 Nc0on c0 c0b vss vss nmos_lvt nfin=18 l=21n
 Nc0op c0 c0b vdd vdd pmos_lvt nfin=40 l=21n
 * c1: 256 fins x 63 nm (414): TG 5, latch 10+10, output n 36 p 80
@@ -32,8 +32,8 @@ Nc1tn c1i ckn c1x vss nmos_lvt nfin=5 l=21n
 Nc1tp c1i ckp c1x vdd pmos_lvt nfin=5 l=21n
 Nc1fn c1b c1x vss vss nmos_lvt nfin=10 l=21n
 Nc1fp c1b c1x vdd vdd pmos_lvt nfin=10 l=21n
-Nc1kn c1x c1b vss vss nmos_sram nfin=1 l=21n
-Nc1kp c1x c1b vdd vdd pmos_sram nfin=1 l=21n
+Nc1kn c1x c1b vss vss nmos_lvt nfin=1 l=63n
+Nc1kp c1x c1b vdd vdd pmos_lvt nfin=1 l=63n
 Nc1on c1 c1b vss vss nmos_lvt nfin=36 l=21n
 Nc1op c1 c1b vdd vdd pmos_lvt nfin=80 l=21n
 * c2: 512 fins x 63 nm (827): TG 8, latch 16+16, output n 71 p 161
@@ -41,8 +41,8 @@ Nc2tn c2i ckn c2x vss nmos_lvt nfin=8 l=21n
 Nc2tp c2i ckp c2x vdd pmos_lvt nfin=8 l=21n
 Nc2fn c2b c2x vss vss nmos_lvt nfin=16 l=21n
 Nc2fp c2b c2x vdd vdd pmos_lvt nfin=16 l=21n
-Nc2kn c2x c2b vss vss nmos_sram nfin=1 l=21n
-Nc2kp c2x c2b vdd vdd pmos_sram nfin=1 l=21n
+Nc2kn c2x c2b vss vss nmos_lvt nfin=1 l=63n
+Nc2kp c2x c2b vdd vdd pmos_lvt nfin=1 l=63n
 Nc2on c2 c2b vss vss nmos_lvt nfin=71 l=21n
 Nc2op c2 c2b vdd vdd pmos_lvt nfin=161 l=21n
 * f0: 16 fins x 39 nm (16) and 8 wires, which weigh as much as its gates: TG 3, latch 6+6, output n 2 p 5
@@ -50,8 +50,8 @@ Nf0tn f0i ckn f0x vss nmos_lvt nfin=3 l=21n
 Nf0tp f0i ckp f0x vdd pmos_lvt nfin=3 l=21n
 Nf0fn f0b f0x vss vss nmos_lvt nfin=6 l=21n
 Nf0fp f0b f0x vdd vdd pmos_lvt nfin=6 l=21n
-Nf0kn f0x f0b vss vss nmos_sram nfin=1 l=21n
-Nf0kp f0x f0b vdd vdd pmos_sram nfin=1 l=21n
+Nf0kn f0x f0b vss vss nmos_lvt nfin=1 l=63n
+Nf0kp f0x f0b vdd vdd pmos_lvt nfin=1 l=63n
 Nf0on f0 f0b vss vss nmos_lvt nfin=2 l=21n
 Nf0op f0 f0b vdd vdd pmos_lvt nfin=5 l=21n
 * f1: 32 fins x 39 nm (32): TG 3, latch 6+6, output n 3 p 6
@@ -59,8 +59,8 @@ Nf1tn f1i ckn f1x vss nmos_lvt nfin=3 l=21n
 Nf1tp f1i ckp f1x vdd pmos_lvt nfin=3 l=21n
 Nf1fn f1b f1x vss vss nmos_lvt nfin=6 l=21n
 Nf1fp f1b f1x vdd vdd pmos_lvt nfin=6 l=21n
-Nf1kn f1x f1b vss vss nmos_sram nfin=1 l=21n
-Nf1kp f1x f1b vdd vdd pmos_sram nfin=1 l=21n
+Nf1kn f1x f1b vss vss nmos_lvt nfin=1 l=63n
+Nf1kp f1x f1b vdd vdd pmos_lvt nfin=1 l=63n
 Nf1on f1 f1b vss vss nmos_lvt nfin=3 l=21n
 Nf1op f1 f1b vdd vdd pmos_lvt nfin=6 l=21n
 * f2: 64 fins (64): TG 3, latch 6+6, output n 8 p 13
@@ -68,8 +68,8 @@ Nf2tn f2i ckn f2x vss nmos_lvt nfin=3 l=21n
 Nf2tp f2i ckp f2x vdd pmos_lvt nfin=3 l=21n
 Nf2fn f2b f2x vss vss nmos_lvt nfin=6 l=21n
 Nf2fp f2b f2x vdd vdd pmos_lvt nfin=6 l=21n
-Nf2kn f2x f2b vss vss nmos_sram nfin=1 l=21n
-Nf2kp f2x f2b vdd vdd pmos_sram nfin=1 l=21n
+Nf2kn f2x f2b vss vss nmos_lvt nfin=1 l=63n
+Nf2kp f2x f2b vdd vdd pmos_lvt nfin=1 l=63n
 Nf2on f2 f2b vss vss nmos_lvt nfin=8 l=21n
 Nf2op f2 f2b vdd vdd pmos_lvt nfin=13 l=21n
 * f3: 128 fins (128): TG 3, latch 6+6, output n 11 p 25
@@ -77,8 +77,8 @@ Nf3tn f3i ckn f3x vss nmos_lvt nfin=3 l=21n
 Nf3tp f3i ckp f3x vdd pmos_lvt nfin=3 l=21n
 Nf3fn f3b f3x vss vss nmos_lvt nfin=6 l=21n
 Nf3fp f3b f3x vdd vdd pmos_lvt nfin=6 l=21n
-Nf3kn f3x f3b vss vss nmos_sram nfin=1 l=21n
-Nf3kp f3x f3b vdd vdd pmos_sram nfin=1 l=21n
+Nf3kn f3x f3b vss vss nmos_lvt nfin=1 l=63n
+Nf3kp f3x f3b vdd vdd pmos_lvt nfin=1 l=63n
 Nf3on f3 f3b vss vss nmos_lvt nfin=11 l=21n
 Nf3op f3 f3b vdd vdd pmos_lvt nfin=25 l=21n
 * d0: 3 pmos fins x 112 nm (about 9): TG 3, latch 6+6, output n 2 p 1
@@ -86,8 +86,8 @@ Nd0tn d0i ckn d0x vss nmos_lvt nfin=3 l=21n
 Nd0tp d0i ckp d0x vdd pmos_lvt nfin=3 l=21n
 Nd0fn d0b d0x vss vss nmos_lvt nfin=6 l=21n
 Nd0fp d0b d0x vdd vdd pmos_lvt nfin=6 l=21n
-Nd0kn d0x d0b vss vss nmos_sram nfin=1 l=21n
-Nd0kp d0x d0b vdd vdd pmos_sram nfin=1 l=21n
+Nd0kn d0x d0b vss vss nmos_lvt nfin=1 l=63n
+Nd0kp d0x d0b vdd vdd pmos_lvt nfin=1 l=63n
 Nd0on d0 d0b vss vss nmos_lvt nfin=2 l=21n
 Nd0op d0 d0b vdd vdd pmos_lvt nfin=1 l=21n
 * d1: 7 pmos fins x 112 nm (20): TG 3, latch 6+6, output n 3 p 3
@@ -95,8 +95,8 @@ Nd1tn d1i ckn d1x vss nmos_lvt nfin=3 l=21n
 Nd1tp d1i ckp d1x vdd pmos_lvt nfin=3 l=21n
 Nd1fn d1b d1x vss vss nmos_lvt nfin=6 l=21n
 Nd1fp d1b d1x vdd vdd pmos_lvt nfin=6 l=21n
-Nd1kn d1x d1b vss vss nmos_sram nfin=1 l=21n
-Nd1kp d1x d1b vdd vdd pmos_sram nfin=1 l=21n
+Nd1kn d1x d1b vss vss nmos_lvt nfin=1 l=63n
+Nd1kp d1x d1b vdd vdd pmos_lvt nfin=1 l=63n
 Nd1on d1 d1b vss vss nmos_lvt nfin=3 l=21n
 Nd1op d1 d1b vdd vdd pmos_lvt nfin=3 l=21n
 * d2: 8 pmos fins x 112 nm (23) and the deskew line's complement inverter: TG 3, latch 6+6, output n 4 p 5
@@ -104,8 +104,8 @@ Nd2tn d2i ckn d2x vss nmos_lvt nfin=3 l=21n
 Nd2tp d2i ckp d2x vdd pmos_lvt nfin=3 l=21n
 Nd2fn d2b d2x vss vss nmos_lvt nfin=6 l=21n
 Nd2fp d2b d2x vdd vdd pmos_lvt nfin=6 l=21n
-Nd2kn d2x d2b vss vss nmos_sram nfin=1 l=21n
-Nd2kp d2x d2b vdd vdd pmos_sram nfin=1 l=21n
+Nd2kn d2x d2b vss vss nmos_lvt nfin=1 l=63n
+Nd2kp d2x d2b vdd vdd pmos_lvt nfin=1 l=63n
 Nd2on d2 d2b vss vss nmos_lvt nfin=4 l=21n
 Nd2op d2 d2b vdd vdd pmos_lvt nfin=5 l=21n
 * d3: 18 pmos fins x 112 nm (52) and its complement inverter: TG 3, latch 6+6, output n 8 p 9
@@ -113,8 +113,8 @@ Nd3tn d3i ckn d3x vss nmos_lvt nfin=3 l=21n
 Nd3tp d3i ckp d3x vdd pmos_lvt nfin=3 l=21n
 Nd3fn d3b d3x vss vss nmos_lvt nfin=6 l=21n
 Nd3fp d3b d3x vdd vdd pmos_lvt nfin=6 l=21n
-Nd3kn d3x d3b vss vss nmos_sram nfin=1 l=21n
-Nd3kp d3x d3b vdd vdd pmos_sram nfin=1 l=21n
+Nd3kn d3x d3b vss vss nmos_lvt nfin=1 l=63n
+Nd3kp d3x d3b vdd vdd pmos_lvt nfin=1 l=63n
 Nd3on d3 d3b vss vss nmos_lvt nfin=8 l=21n
 Nd3op d3 d3b vdd vdd pmos_lvt nfin=9 l=21n
 * d4: 38 pmos fins x 112 nm (109) and its complement inverter: TG 3, latch 6+6, output n 9 p 24
@@ -122,8 +122,8 @@ Nd4tn d4i ckn d4x vss nmos_lvt nfin=3 l=21n
 Nd4tp d4i ckp d4x vdd pmos_lvt nfin=3 l=21n
 Nd4fn d4b d4x vss vss nmos_lvt nfin=6 l=21n
 Nd4fp d4b d4x vdd vdd pmos_lvt nfin=6 l=21n
-Nd4kn d4x d4b vss vss nmos_sram nfin=1 l=21n
-Nd4kp d4x d4b vdd vdd pmos_sram nfin=1 l=21n
+Nd4kn d4x d4b vss vss nmos_lvt nfin=1 l=63n
+Nd4kp d4x d4b vdd vdd pmos_lvt nfin=1 l=63n
 Nd4on d4 d4b vss vss nmos_lvt nfin=9 l=21n
 Nd4op d4 d4b vdd vdd pmos_lvt nfin=24 l=21n
 * wire loads of the local nets

@@ -17,37 +17,19 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
  self-test: clk_smp ─[rcavg]─[stcmp]◄─[ladder]     clk_reg (100 MHz, the chip's) ─► registers, watchdog, self-test
 ```
 
-## Results
+## Results (runs CI-12 and CI-13)
 
-Every figure names the run that made it.
-Run **CI-12**: `.ci/run` on a clean clone of commit ecfdeab with an empty HOME, 8 cores, 2026-12-24 03:23 to 04:46:
-4987 s (83 minutes, over the 60-minute aim; 37857 CPU-seconds, 36385 of them ngspice: the events bench 3324 / 3160 /
-3580 s at tt / ss / ff, the loop bench 2171 / 2057 / 2326 s, the self-test bench 2456 / 2269 / 2637 s in four decks
-side by side; the events bench at ff started 24 minutes in and took 53; the sampler and line_doubled benches, started
-last by signoff's order, ended at 80 minutes), last line `SIGNOFF OPEN`, exit 0, 76 of 87 spec items met, both planted
-faults caught, the measurement tests 382 passed, 0 failed. Against run **CI-11** (commit db5d659, 98 minutes) only the
-benches' cost changed (design notes, "Where CI's time goes"): model_step moved by deck A's stop one reference period
-after its window (1.32 / 0.51 / 0.39 to 1.34 / 0.53 / 0.38%), selftest_read by the self-test's four decks (0.160 /
-0.283 / 0.328 to 0.195 / 0.283 / 0.321%: phases 3, 4 and 7 now start from a deck of their own), the code-step figures
-by the codestep bench's clock printed to 1 fs (at most 0.07 ps), the line's figures at most 0.004 ps; every other
-figure is CI-11's to its printed digit. The commits after ecfdeab change documents and the duty bench's lock-code
-search (the same codes and delays at every corner, design notes). Its table is
-`build/signoff/hesper-base/spec/table.md` in that clone. Against run **CI-10** (commit baa8ffc, 88 minutes):
-lock_error moved by the loop deck's 3 ps step (0.66 / 0.05 / 0.33 to 0.50 / 0.21 / 0.15 ps, model_step 1.31 / 0.50 /
-0.30 to 1.32 / 0.51 / 0.39%, power by up to 0.5 uW; the step trial in the design notes), selftest_read by the real
-output buffer (0.315 / 0.329 / 0.476 to 0.160 / 0.283 / 0.328%: its reference is now the duty at clk_smp after
-hesper_obuf), spacing at ff by the receiver now driving the mismatch deck's input buffer (3.38 to 3.46 ps), the line's
-figures by its 1.25 ps step (at most 0.1 in the last printed digit); every other figure is CI-10's to its printed
-digit. Earlier runs: **CI-3** (commit 075c5f0, 39 minutes, before the events, mismatch, duty, ripple and self-test
-benches), **CI-4** (coarse devices at 62.5 nm: failed in the sampler bench, taken back, design notes), **CI-7**
-(commit 07a900f, 85.3 minutes), **CI-9** (commit d9fd9df, 104 minutes, the events decks at a pinned 2.5 ps step: B1
-4367 / 4749 / 4444 s; the self-test bench stopped at ff; ripple_jitter from ph1, ph3, ph5 and ph7 only; lock_error
-over 24 cycles; model_step from the model's own fit). The figures of the rows in the table below that both CI-9 and
-CI-10 print are equal to their printed digits, but model_step, whose comparison now takes the transistors' own
-crossings (design notes, model section), and selftest_read, whose decks now integrate by Gear (0.282 / 0.245% to 0.315
-/ 0.329% at tt / ss; design notes, self-test section).
+Every figure names the run that made it. Run **CI-13**: `.ci/run` on a clean clone of commit 9514f46 with an empty
+HOME, 8 cores, 2026-12-24 14:35 to 16:05 (90 minutes): last line `SIGNOFF FAIL`, 75 of 87 spec items; every item
+not met is on `signoff/pending` but one, the duty bench's shortest pulse at ff: a 0.26 ps runt at pd (the deskew
+line's output; clk_smp's shortest pulse there 153.07 ps), not seen in CI-12, whose blocks differed only in the
+keepers: the code drivers' and the divider's keepers at 21 nm move the codes' release against the phases, so
+they were taken back after CI-13 (design notes,
+kit-legal devices), so the blocks stand as in CI-12 but for the ring's and the toggle flop's keepers. The table
+gives CI-12's figures by corner (commit ecfdeab); CI-13's worst figure of each row agrees to its printed digit but
+power (229.26 uW at tt) and the selector's (ring settled 69.8 ps at ss, from the ring's new keepers).
 
-| row | limit | tt | ss | ff | status (CI-12) |
+| row | limit | tt | ss | ff | status (CI-12; CI-13 the same) |
 |---|---|---|---|---|---|
 | range_short, line at (0,0), -40 / 125 C, ps | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.5 | 128.8 / 155.7 | met |
 | range_long, line at (7,15), -40 / 125 C, ps | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.7 | 413.8 / 533.7 | met |
@@ -68,38 +50,11 @@ crossings (design notes, model section), and selftest_read, whose decks now inte
 | flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
 | random_jitter (stretch) | | | | | not built yet |
 
-Runs **E-tt** (18:09), **E-ss** and **E-ff** (19:05): the events bench (`signoff sim signoff/hesper.toml events
---corner C`) on the working tree of commit e35f2e6, 2026-12-22; deck B split at the return into B1 (294 ns) and
-B2 (302 ns) side by side, B1 2614 / 2873 / 2667 s and B2 2247 / 2439 / 2347 s at tt / ss / ff on a shared machine.
-Runs **M-**, **D-** and **R-** (tt, ss, ff): the mismatch, duty and ripple benches the same way, the same day, from
-commits d3a6c7e / e9da327, 43e2f39 and 6294303; the ripple bench then ran ph7 alone at ss and ff, at a 1 ps step.
-Runs **S-** (tt, ss, ff, base and doubled wires): the select bench on the selector of commit 99b3416, 17:56-18:06.
-Run **ST-tt**: the self-test bench (`signoff sim signoff/hesper.toml selftest --corner tt`) on commit f0daf04,
-2026-12-23 01:14-01:29 (two decks side by side, 878 / 677 s).
-Run **W-2**: `make doubled` in the clone of CI-9 (commit d9fd9df) right after it, 2026-12-23 04:50 to 06:20 (89
-minutes alone on the machine), against CI-9 as its base run; the sampler bench at ss and ff and the mismatch bench
-at tt and ss then ran alone on the same tree (`signoff sim ... -D wires=doubled`) and fill the rows whose run at
-another corner failed: `doc/wire-doubling.md` and `doc/img/margins.png`. Of 290 row-corners, 19 miss with doubled
-wires, 18 of them missed with base wires too (deskew_duty, codestep_period, st_rcavg, line_ratio_high at ff -40 C,
-line_duty at every corner, mismatch_aperture at tt and ss, line_doubled_ratio_high and line_doubled_duty at ff), and
-one is new: line_ratio_high at ff 125 C, 12.9955 to 13.0029 against 13; 30
-have no doubled figure: the rows not built (flow, random_jitter) and the self-test rows (none with base wires
-either), and three bench runs that stopped with doubled wires: two on the bench's own terms, the events bench at ff (the
-loop locked, dithering between (4,14) and (4,15), the band below the preset (5,2) at about the same delay, and B1 stops the
-reference only on the preset code) and the sampler bench at tt (a resolve cycle at code (7,15), design notes), and
-one not analysed yet, the mismatch bench at ff (seed 14: "the sweeps disagree on the side of the flip"). The events bench at tt and ss printed min_pulse
-153.8 / 149.9 ps and min_period 311.3 / 311.0 ps with every event flag 1, outside the table since a row takes
-its corners together. The margins that move most: the line's shortest delay at ss 125 C, 234.4 to 249.7 ps
-against the 250 ps budget (row line_budget_short, 0.3 ps left; range_short keeps 28 ps); the selector's switch
-44.8 to 58.1 ps (<= 70) and ring 71.8 to 89.4 ps (<= 120) at ss; lock_error 0.66 / 0.05 / 0.33 to 0.98 / 0.44 /
-0.95 ps (<= 4). Run W-1 (commit 07a900f, beside another whole run) left 125 row-corners without a doubled figure.
-The selector and the line's lock band run with doubled wires in every run (rows select_doubled_*, line_doubled_*).
-
-In CI-12 (as in CI-11 and CI-10) the 11 items not met are all on `signoff/pending`: five project rows missed since CI-3 (deskew_duty,
-line_duty, line_ratio_high, st_rcavg and codestep_period: the deskew line's 15→16 step with 40 ps of logic skew
-shortens a period to 306.2 ps against T - 1 LSB = 309.5 ps), the sampler's aperture under mismatch (1.75 / 2.11 /
-1.87 ps against 1.0), the line's lock band with doubled wires at ff (ratio 13.001 against 13, duty 0.90% against
-0.5%) and the three rows of the logic's flow (not built).
+Not met, all on `signoff/pending` with their figures: deskew_duty, line_duty, line_ratio_high, st_rcavg,
+codestep_period (the deskew line's 15→16 step shortens a period to 305.6-307.1 ps against T - 1 LSB = 309.5 ps), the
+sampler's aperture under mismatch (1.75 / 2.11 / 1.87 ps against 1.0), the line's lock band with doubled wires at
+ff (ratio 13.001, duty 0.90%), the logic's flow (not built) and the noise estimate (not built). Earlier runs and
+their history: design notes, "Earlier runs".
 
 ![lock transient](doc/img/lock_transient.png)
 
