@@ -24,7 +24,7 @@ HOME, 8 cores, 2026-12-24 14:35 to 16:05 (90 minutes): last line `SIGNOFF FAIL`,
 not met is on `signoff/pending` but one, the duty bench's shortest pulse at ff: a 0.26 ps runt at pd (the deskew
 line's output; clk_smp's shortest pulse there 153.07 ps), not seen in CI-12, whose blocks differed only in the
 keepers: the code drivers' and the divider's keepers at 21 nm move the codes' release against the phases, so
-they were taken back after CI-13 (design notes,
+they were taken back after CI-13 (the duty bench at ff then read 150.81 ps, run DU-fix-ff; design notes,
 kit-legal devices), so the blocks stand as in CI-12 but for the ring's and the toggle flop's keepers. The table
 gives CI-12's figures by corner (commit ecfdeab); CI-13's worst figure of each row agrees to its printed digit but
 power (229.26 uW at tt) and the selector's (ring settled 69.8 ps at ss, from the ring's new keepers).

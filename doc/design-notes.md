@@ -1414,7 +1414,9 @@ lands on an edge (seen on the 21 nm deskew attempt below), and the only blocks t
 were the keepers of the code drivers, the divider, the ring and the toggle flop. The code drivers' and the
 divider's keepers set when the codes reach the loads against the phases, so both were taken back to their CI-12
 devices (listed misses of the gate-length check again); the duty bench at ff was then rerun on that tree (run
-DU-fix-ff, below). The cure is the deskew line's own: a code change must not leave its output near mid-rail, at
+DU-fix-ff: `signoff sim signoff/hesper.toml duty --corner ff` on the tree of commit 04813b6, 2026-12-24 16:10-16:17,
+396 CPU-seconds): duty 49.005-49.976%, shortest pulse 150.81 ps, met; the div8 and rx benches at tt, ss and ff on
+the same tree met every row (rx sine duty 46.46 / 45.00 / 47.17% as in CI-13). The cure is the deskew line's own: a code change must not leave its output near mid-rail, at
 any landing time (open; row codestep_period and the attempt below).
 
 ### Delay cell at 21 nm: attempt 1 (not merged)
