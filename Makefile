@@ -33,6 +33,7 @@ test: all
 	$(MAKE) --no-print-directory gatelength
 	./build/tb/hesper_tb | tail -n 3
 	$(MAKE) --no-print-directory meastest
+	python3 tools/results_table.py --self-test
 	signoff run signoff/hesper.toml; status=$$?; \
 	    echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 
@@ -86,6 +87,15 @@ $(BUILD)/logic_loads.ok: tools/logic_loads.sh benches/logic_loads.sh $(RTL) rtl/
 gatelength:
 	python3 tools/gate_length.py --self-test
 	python3 tools/gate_length.py --listed tests/gate_length_listed.txt spice benches
+
+# ---- The results tables of the datasheet and the README, from a whole sign-off run's figures (its spec/values.csv):
+# make results-table RUN=build/signoff/hesper-base NAME=CI-14 rewrites their generated blocks (every row, the
+# locked rows, and every row of signoff/pending).
+.PHONY: results-table
+results-table:
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "give RUN=<run folder> NAME=<run name>"; exit 1; }
+	python3 tools/results_table.py --write doc/datasheet.md $(RUN) $(NAME)
+	python3 tools/results_table.py --write README.md $(RUN) $(NAME)
 
 # ---- The measurement programs' tests: synthetic inputs with known answers, one line a case and a count.
 .PHONY: meastest

@@ -137,7 +137,7 @@ XDIV ck vdd dll vdd 0 hesper_div8
 Cwdl dll 0 {wire*cscale}
 DECK
     # cell 1's first inverter (hesper_dcell's input devices) and the sampler's clk input
-    idle_inv Lc ph0 l1 4 4 slvt 30n
+    idle_inv Lc ph0 l1 15 10 slvt 21n
     idle_inv Ls ph0 l1 10 6 lvt 21n
 }
 

@@ -362,35 +362,41 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - high: the line's, banks', keepers' and deskew loads' delays rest on the model extrapolated in length.
      - Every device at l = 21 nm; a longer device becomes a stack, a larger capacitor more fins.
      - Every row at every corner on the new cells; ``make test`` refuses another length.
-     - Partly: ``make gatelength`` (in ``make test``, tools/gate_length.py) fails any device of spice/ or of the
-       benches' decks off 21 nm; the keepers of hesper_ring and hesper_tflop are at 21 nm (sram), their
-       benches met at every corner (run CI-13); those of hesper_cdrv and hesper_div8 were taken back after
-       CI-13's duty bench read a 0.26 ps runt at pd at ff; hesper_dcell, hesper_dline, hesper_dskew,
-       hesper_cdrv and hesper_div8 stay listed misses: the 21 nm cell missed range_short at ss 125 C (279.08 ps) and the 21 nm
-       deskew loads doubled the duty error (design notes, kit-legal devices).
+     - Built: every device of spice/ and of the benches' decks at 21 nm; ``make gatelength`` (in ``make test``,
+       tools/gate_length.py) fails any other length and lists no file now. Delay cell attempt 2 (slvt inverters
+       15 n + 10 p in both stages, a 3-fin tap-load dummy, slvt banks 4-8-16-32 and 50-100-200 fins): line bench
+       at tt, ss, ff and both temperature ends (runs kc2.line.*): range_short 273.04 ps worst (ss 125 C),
+       range_long 364.19 ps worst (ff -40 C), ratio 12.473-12.509, line duty 0.43% worst, met; the budgets 250 /
+       390 ps missed (pending). Deskew loads, code drivers' and divider's keepers at 21 nm (deskew attempt 2).
+       Every row at every corner on these cells: run CI-14 (README).
    * - R33
      - A deskew step shortens a period by two LSBs.
      - high: deskew 15 to 16 gives 306.2-306.8 ps against T - 1 LSB = 309.5 ps (codestep bench, CI-9).
      - The complements driven from the code drivers, released with their bits.
      - Codestep bench at every corner and at the crossings.
-     - Not yet: complements from the code drivers were tried and made the step shorter (302.7-306.4 ps), since
-       the 21 nm loads weigh more on the code lines (design notes, kit-legal devices); row codestep_period
-       stays on the pending list.
+     - Not met after five recorded attempts: complements from the code drivers, released with their bits, at one
+       fan-out (deskew attempt 2): 302.61 / 300.36 / 308.23 ps at tt / ss / ff (runs F2.codestep.*): a load
+       switching off is fully on and pushes an edge in flight at once, one switching on couples only late in its
+       line's edge (design notes, kit-legal devices); row codestep_period stays on the pending list.
    * - R34
      - The ring can hold a state that nothing restores.
      - high: 0000 leaves clk_smp dead while lock is 1; 1111 holds it high; two ones give a 62-75% duty.
      - A self-correcting feed, or a read-back of s0 that re-asserts the ring's reset while the gate is cleared.
      - Select bench started from 0000, 1111 and two ones.
-     - Not yet: a NOR feed into latch 0 cannot restore 0000 or 1111 (no q edge moves the ring there) and
-       broke the normal steps; the read-back of s0 in the logic is left (design notes, kit-legal devices).
+     - Fixed in hesper_ring (attempt 2): 14 clears that keep the highest one of the holding half, read from the
+       other half's copies, and a reset gate that acts when no even latch holds a one. Select and select_doubled
+       benches at tt, ss, ff start from 0000, 1111 and two ones: one-hot before the gate opens, shortest pulse
+       133.7 ps, every step row met (runs SEL2-F-*; rows select_lost, select_lost_pulse and their doubled
+       twins, run CI-14).
    * - R35
      - A reference that stops high leaves clk_smp high.
      - high: the gate's clear acts only while its input is low; every phase stays high.
      - At "lost" the watchdog drops rx_en for a clk_reg cycle or two.
      - A short deck with the reference stopped high at every corner; a logic-bench case for the rx_en pulse.
-     - Not yet: the rx_en cut at lost brought clk_smp low 10.2 ns after lost at every corner, but cut a running
-       pulse short when the reference returned within 1.5 periods before the cut (logic bench); not taken
-       (design notes, kit-legal devices).
+     - Not yet, two recorded attempts: the rx_en cut in the logic alone cut a running pulse short (attempt 1);
+       the receiver acting on rx_en only at out's falling edge, with a long-high detector (attempt 2), met the
+       stophigh deck at tt, ss, ff and the logic bench, but its DC sweep stopped in the mismatch bench beside
+       the 21 nm cell's loads and it was taken back before run CI-14 (design notes, kit-legal devices).
    * - R36
      - The receiver's built-in offset turns input slew into duty error.
      - medium: a sine of the same amplitude gives 46.5% at tt and 45.1% at ss.
@@ -404,8 +410,10 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - low: the coarse ratio at ff printed as "12.97-13.00" while its figure was 13.004.
      - As many decimals as a limit needs; every pending row in Known limits.
      - Reading the datasheet against ``signoff/pending``.
-     - Partly: the coarse ratio printed to three decimals and Known limits listing every pending row (run
-       CI-13); netlists open with one short line and cite no finding by number.
+     - The datasheet's and the README's tables are written by tools/results_table.py from a sign-off run's
+       figures, each printed with the decimals its limit needs, and the datasheet's known limits list every row of
+       ``signoff/pending`` (run CI-14); measured figures moved out of the netlists' comments into the design
+       notes.
    * - R38
      - Some benches feed blocks from ideal sources.
      - medium: the mismatch deck's input buffer from a pulse source, the self-test's clk_smp from a PWL into two

@@ -9,74 +9,72 @@
 
 using namespace hesper;
 
-// Duty of out over reference cycles 2..8 (the first two settle the self-biased stage), from the reference's own
-// crossings (differential zero) before t_end; and the reference's mean |slope| at those crossings (V/s).
+// The reference's differential input and its own crossings (differential zero) before t_end.
+struct Ref { std::vector<double> diff, up, dn; };
+static Ref reference(const Waves& w, double t_end) {
+    const auto& vp = w["v(refp)"];
+    const auto& vn = w["v(refn)"];
+    Ref r;
+    r.diff.resize(vp.size());
+    for (size_t i = 0; i < vp.size(); ++i) r.diff[i] = vp[i] - vn[i];
+    r.up = crossings(w.t, r.diff, 0.0, +1, 0, t_end);
+    r.dn = crossings(w.t, r.diff, 0.0, -1, 0, t_end);
+    return r;
+}
+
+// Reference cycles 2..8 (the first two settle the self-biased stage): out's high time and period summed, and its
+// rise and fall delays from the reference's crossings summed, over the 7 cycles.
+struct Cycles { double hi = 0, per = 0, d_up = 0, d_dn = 0; int n = 0; double duty() const { return hi / per * 100.0; } };
+static Cycles cycles(const Waves& w, const Ref& ref, double vdd) {
+    const double T = 312.5e-12;
+    const auto out_up = crossings(w, "v(out)", vdd / 2, +1);
+    const auto out_dn = crossings(w, "v(out)", vdd / 2, -1);
+    Cycles c;
+    for (int k = 2; k <= 8; ++k, ++c.n) {
+        const double r = next_crossing(out_up, ref.up[k], "out rise");
+        const double f = next_crossing(out_dn, ref.dn[k], "out fall");
+        const double r2 = next_crossing(out_up, ref.up[k + 1], "out rise");
+        if (r - ref.up[k] > T / 2 || f - ref.dn[k] > T / 2) throw std::runtime_error("out edge missing in a cycle");
+        c.hi += f - r;
+        c.per += r2 - r;
+        c.d_up += r - ref.up[k];
+        c.d_dn += f - ref.dn[k];
+    }
+    return c;
+}
+
+// A run on another input wave: out's duty over cycles 2..8, and the reference's mean |slope| at its crossings of
+// those cycles (V/s), from the time-point interval that holds each crossing.
 struct DutyRun { double duty, slope; };
 static DutyRun duty_run(const Waves& w, double vdd, double t_end) {
     const double T = 312.5e-12;
-    const auto& vp = w["v(refp)"];
-    const auto& vn = w["v(refn)"];
-    std::vector<double> diff(vp.size());
-    for (size_t i = 0; i < vp.size(); ++i) diff[i] = vp[i] - vn[i];
-    const auto ref_up = crossings(w.t, diff, 0.0, +1, 0, t_end);
-    const auto ref_dn = crossings(w.t, diff, 0.0, -1, 0, t_end);
-    const auto out_up = crossings(w, "v(out)", vdd / 2, +1);
-    const auto out_dn = crossings(w, "v(out)", vdd / 2, -1);
-    if (ref_up.size() < 10 || ref_dn.size() < 10) throw std::runtime_error("reference edges not found");
-    double hi = 0, per = 0;
-    for (int k = 2; k <= 8; ++k) {
-        const double r = next_crossing(out_up, ref_up[k], "out rise");
-        const double f = next_crossing(out_dn, ref_dn[k], "out fall");
-        const double r2 = next_crossing(out_up, ref_up[k + 1], "out rise");
-        if (r - ref_up[k] > T / 2 || f - ref_dn[k] > T / 2) throw std::runtime_error("out edge missing in a cycle");
-        hi += f - r;
-        per += r2 - r;
-    }
-    // slope: the time-point interval that holds each crossing of cycles 2..8
+    const Ref ref = reference(w, t_end);
+    if (ref.up.size() < 10 || ref.dn.size() < 10) throw std::runtime_error("reference edges not found");
+    const Cycles c = cycles(w, ref, vdd);
     double sl = 0;
     int ns = 0;
     for (size_t i = 1; i < w.t.size(); ++i) {
-        if (w.t[i] < ref_up[2] - T / 4 || w.t[i] > ref_up[9]) continue;
-        if ((diff[i - 1] < 0) != (diff[i] < 0)) {
-            sl += std::fabs(diff[i] - diff[i - 1]) / (w.t[i] - w.t[i - 1]);
+        if (w.t[i] < ref.up[2] - T / 4 || w.t[i] > ref.up[9]) continue;
+        if ((ref.diff[i - 1] < 0) != (ref.diff[i] < 0)) {
+            sl += std::fabs(ref.diff[i] - ref.diff[i - 1]) / (w.t[i] - w.t[i - 1]);
             ++ns;
         }
     }
     if (ns < 14) throw std::runtime_error("reference crossings not found for the slope");
-    return {hi / per * 100.0, sl / ns};
+    return {c.duty(), sl / ns};
 }
 
 int main(int argc, char** argv) try {
     if (argc < 4) throw std::runtime_error("usage: rx TRAN.txt DC.txt VDD [NAME=RUN.txt ...]");
     const double vdd = std::stod(argv[3]);
     const Waves w = read_wrdata(argv[1]);
-    const auto& vp = w["v(refp)"];
-    const auto& vn = w["v(refn)"];
-    std::vector<double> diff(vp.size());
-    for (size_t i = 0; i < vp.size(); ++i) diff[i] = vp[i] - vn[i];
-
     const double T = 312.5e-12, t_lost = 3.135e-9, t_back = 4.5e-9, t_off = 5.62e-9;
-    // The reference's own crossings (differential zero) while it runs, and out's 50% crossings.
-    const auto ref_up = crossings(w.t, diff, 0.0, +1, 0, t_lost);
-    const auto ref_dn = crossings(w.t, diff, 0.0, -1, 0, t_lost);
-    const auto out_up = crossings(w, "v(out)", vdd / 2, +1);
-    const auto out_dn = crossings(w, "v(out)", vdd / 2, -1);
-    if (ref_up.size() != 10 || ref_dn.size() != 10) throw std::runtime_error("reference edges not found");
-
-    // Cycles 2..8 (the first two settle the self-biased stage): high time, period, delays.
-    double hi = 0, per = 0, d_up = 0, d_dn = 0;
-    int n = 0;
-    for (int k = 2; k <= 8; ++k, ++n) {
-        const double r = next_crossing(out_up, ref_up[k], "out rise");
-        const double f = next_crossing(out_dn, ref_dn[k], "out fall");
-        const double r2 = next_crossing(out_up, ref_up[k + 1], "out rise");
-        if (r - ref_up[k] > T / 2 || f - ref_dn[k] > T / 2) throw std::runtime_error("out edge missing in a cycle");
-        hi += f - r;
-        per += r2 - r;
-        d_up += r - ref_up[k];
-        d_dn += f - ref_dn[k];
-    }
-    const double duty = hi / per * 100.0;
+    const Ref ref = reference(w, t_lost);
+    if (ref.up.size() != 10 || ref.dn.size() != 10) throw std::runtime_error("reference edges not found");
+    const auto& ref_up = ref.up;
+    const auto& ref_dn = ref.dn;
+    const Cycles c = cycles(w, ref, vdd);
+    const double duty = c.duty();
 
     // 20-80% edges of out in cycle 5.
     const auto& t = w.t;
@@ -109,8 +107,8 @@ int main(int argc, char** argv) try {
 
     print_figure("duty_err_pct", std::fabs(duty - 50.0));
     print_figure("duty_pct", duty);
-    print_figure("delay_ps", d_up / n * 1e12);
-    print_figure("delay_fall_ps", d_dn / n * 1e12);
+    print_figure("delay_ps", c.d_up / c.n * 1e12);
+    print_figure("delay_fall_ps", c.d_dn / c.n * 1e12);
     print_figure("rise_ps", (r80 - r20) * 1e12);
     print_figure("fall_ps", (f20 - f80) * 1e12);
     print_figure("power_uw", p_uw);

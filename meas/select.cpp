@@ -1,5 +1,7 @@
 // select bench measurement: the phase selector, toggle flop and ring on ideal phases.
-// usage: select VDD WAVES_1 T_1_PS [WAVES_2 T_2_PS ...]   (one waveform file per reference frequency)
+// usage: select VDD WAVES_1 T_1_PS [WAVES_2 T_2_PS ...] [--lost NAME WAVES T_PS T_OPEN_PS ...]
+//   (one waveform file per reference frequency; after --lost, the starts from a lost ring state, each at a
+//   frequency that one of the first files has)
 //
 // In ring state k (s[k] hot) pa must be ph k and pb ph k+1. With ideal phases, ph j rises at t0 + j T/8 + n T,
 // so a pa edge names its phase by j = round((t - t0 - d) / (T/8)) mod 8, where d is the selector's path delay
@@ -21,6 +23,16 @@
 //   steps_ok         1 if the states at pa's rises run 0,1,..,7,0, pa and pb carry the state's phases at every
 //                    rise, and every period is T except exactly one T + T/8 per step (each within 3 ps); else 0
 //   power_uw         mean supply power of the three blocks over the last three periods of the first run
+// The lost-state starts (no reset: the ring's latches and the toggle flop start from a given pattern, and req
+// changes once after T_OPEN, the time at which the output gate would open):
+//   lost_onehot_ps   worst over the starts of the time from the start after which the selects are one-hot, the
+//                    overlap of the step's make-before-break left out
+//   lost_min_pulse_ps  shortest pa high or low pulse after T_OPEN, over the starts
+//   lost_restored    1 when every start is one-hot by the end of its one step (T/2 after the pb fall that moves
+//                    q), makes exactly one q edge after T_OPEN, steps from the state it holds to the next with
+//                    one pa period of T + T/8, and after the step has pa on the state's phase at every rise, pb on
+//                    the next at every settled rise and every pa period within 3 ps of T; else 0 (a measured
+//                    figure, which its row judges: the stepping runs' figures stand beside it)
 // Any missing event (no edge where one must be) is an error: the program exits non-zero.
 #include "wave.hpp"
 
@@ -49,7 +61,103 @@ double last_before(const std::vector<double>& xs, double t, const std::string& w
     return best;
 }
 
-void analyse(const std::string& file, double T, double vdd, bool first, Figures& F) {
+// the state at sample i: the one select above th, or -1 when not one-hot
+int state_at_index(const Waves& w, size_t i, double th) {
+    int k = -1, n = 0;
+    for (int j = 0; j < 8; ++j)
+        if (w["v(s" + std::to_string(j) + ")"][i] > th) k = j, ++n;
+    return n == 1 ? k : -1;
+}
+
+struct Lost {
+    double onehot = 0;
+    double min_pulse = std::numeric_limits<double>::infinity();
+    bool restored = true;
+};
+
+// The shortest high or low pulse of pa from its rises and falls; a run may end in a high phase: the last rise
+// with no fall after it has no pulse to measure.
+double shortest_pulse(const std::vector<double>& pa_r, const std::vector<double>& pa_f) {
+    double m = std::numeric_limits<double>::infinity();
+    for (double r : pa_r) {
+        if (r == pa_r.back() && (pa_f.empty() || pa_f.back() <= r)) break;
+        const double f = next_crossing(pa_f, r, "pa fall");
+        m = std::min(m, f - r);
+        for (double r2 : pa_r)
+            if (r2 > f) { m = std::min(m, r2 - f); break; }
+    }
+    return m;
+}
+
+// A start from a lost state at period T, with the selector's path delay d from the reset run at that period.
+void analyse_lost(const std::string& name, const std::string& file, double T, double d, double topen, double vdd,
+                  Lost& L) {
+    const Waves w = read_wrdata(file);
+    const double th = vdd / 2, sp = T / 8, tend = w.t.back(), tol = 3e-12;
+    const std::string tag = "[lost " + name + "]";
+    bool ok = true;
+    auto fail = [&](const std::string& why) {
+        std::cerr << tag << " " << why << "\n";
+        ok = false;
+    };
+    const double t0 = next_crossing(crossings(w, "v(ph0)", th, +1), 0, "ph0 rise");
+    auto phase_of = [&](double t) {
+        const double x = (t - t0 - d) / sp;
+        return ((static_cast<long>(std::lround(x)) % 8) + 8) % 8;
+    };
+    auto state_at = [&](double t) {
+        size_t i = std::lower_bound(w.t.begin(), w.t.end(), t) - w.t.begin();
+        return state_at_index(w, std::min(i, w.t.size() - 1), th);
+    };
+    const auto pa_r = crossings(w, "v(pa)", th, +1, topen);
+    const auto pa_f = crossings(w, "v(pa)", th, -1, topen);
+    const auto pb_r = crossings(w, "v(pb)", th, +1, topen);
+    const auto pb_f = crossings(w, "v(pb)", th, -1, topen);
+    const auto q_x = crossings(w, "v(q)", th, 0, topen);
+    L.min_pulse = std::min(L.min_pulse, shortest_pulse(pa_r, pa_f));
+    if (q_x.size() != 1) {
+        fail("q made " + std::to_string(q_x.size()) + " edges after the gate's opening for one request");
+        L.restored = false;
+        return;
+    }
+    const double pbf = last_before(pb_f, q_x[0], "pb fall before the q edge");
+    const double wend = pbf + T / 2;  // the end of the step
+    // one-hot for good: the last sample outside the step that is not one-hot
+    double bad = 0;
+    for (size_t i = 0; i < w.t.size(); ++i)
+        if (!(w.t[i] > pbf && w.t[i] < wend) && state_at_index(w, i, th) < 0) bad = w.t[i];
+    L.onehot = std::max(L.onehot, bad);
+    if (bad >= wend) fail("selects not one-hot at t = " + std::to_string(bad * 1e9) + " ns, after the step");
+    const int kb = state_at(pbf), ka = state_at(wend);
+    std::fprintf(stderr, "%s one-hot from %.1f ps; state %d before the step, %d after\n", tag.c_str(), bad * 1e12,
+                 kb, ka);
+    if (kb >= 0 && ka != (kb + 1) % 8) fail("the step went from state " + std::to_string(kb) + " to " +
+                                             std::to_string(ka));
+    // after the step: pa on the state's phase, pb on the next, periods of T
+    int rises = 0;
+    for (size_t i = 0; i < pa_r.size(); ++i) {
+        const double r = pa_r[i];
+        if (r < wend || r + T / 2 > tend) continue;
+        ++rises;
+        const int k = state_at(r);
+        if (k != ka) fail("state " + std::to_string(k) + " at the pa rise at " + std::to_string(r * 1e9) + " ns");
+        if (phase_of(r) != ka) fail("pa rise at " + std::to_string(r * 1e9) + " ns is ph" +
+                                    std::to_string(phase_of(r)));
+        // pb from the first settled rise on (a stray pb pulse in the period after the step is by design)
+        const double rb = next_crossing(pb_r, r, "pb rise");
+        if (r > q_x[0] + T && (rb - r > T / 2 || phase_of(rb) != (ka + 1) % 8))
+            fail("pb is not the next phase after the pa rise at " + std::to_string(r * 1e9) + " ns");
+        if (i > 0 && pa_r[i - 1] >= wend && std::fabs(r - pa_r[i - 1] - T) >= tol)
+            fail("period " + std::to_string((r - pa_r[i - 1]) * 1e12) + " ps after the step");
+    }
+    if (rises < 2) fail("fewer than two pa rises after the step");
+    // the step's period: from the last pa rise before pb's fall to the first after it, T + T/8
+    const double r0 = last_before(pa_r, pbf, "pa rise before the step"), r1 = next_crossing(pa_r, pbf, "pa rise after the step");
+    if (std::fabs(r1 - r0 - T - sp) >= tol) fail("the step's period is " + std::to_string((r1 - r0) * 1e12) + " ps");
+    if (!ok) L.restored = false;
+}
+
+double analyse(const std::string& file, double T, double vdd, bool first, Figures& F) {
     const Waves w = read_wrdata(file);
     const double th = vdd / 2, sp = T / 8, tend = w.t.back();
     const int nsteps = 8, tol_ps = 3;
@@ -156,14 +264,7 @@ void analyse(const std::string& file, double T, double vdd, bool first, Figures&
         std::cerr << tag << " " << lengthened << " periods of T + T/8 for " << nsteps << " steps\n";
         F.steps_ok = false;
     }
-    for (double r : pa_r) {
-        // a run may end in a high phase: the last rise with no fall after it has no pulse to measure
-        if (r == pa_r.back() && (pa_f.empty() || pa_f.back() <= r)) break;
-        const double f = next_crossing(pa_f, r, "pa fall");
-        F.min_pulse = std::min(F.min_pulse, f - r);
-        for (double r2 : pa_r)
-            if (r2 > f) { F.min_pulse = std::min(F.min_pulse, r2 - f); break; }
-    }
+    F.min_pulse = std::min(F.min_pulse, shortest_pulse(pa_r, pa_f));
 
     // steps: every q edge after reset release
     if (q_x.size() != static_cast<size_t>(nsteps))
@@ -197,16 +298,28 @@ void analyse(const std::string& file, double T, double vdd, bool first, Figures&
                  d * 1e12, dmux * 1e12, sel_worst * 1e12);
 
     if (first) F.power = mean(w.t, w["pdd"], tend - 3 * T, tend);
+    return d;
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
     try {
-        if (argc < 4 || argc % 2 != 0) throw std::runtime_error("usage: select VDD WAVES T_PS [WAVES T_PS ...]");
-        const double vdd = std::stod(argv[1]);
+        std::vector<std::string> a(argv + 1, argv + argc);
+        size_t lost = std::find(a.begin(), a.end(), "--lost") - a.begin();
+        if (a.size() < 3 || lost < 3 || (lost - 1) % 2 != 0 || (lost < a.size() && (a.size() - lost - 1) % 4 != 0))
+            throw std::runtime_error("usage: select VDD WAVES T_PS [WAVES T_PS ...] [--lost NAME WAVES T_PS T_OPEN_PS ...]");
+        const double vdd = std::stod(a[0]);
         Figures F;
-        for (int i = 2; i + 1 < argc; i += 2) analyse(argv[i], std::stod(argv[i + 1]) * 1e-12, vdd, i == 2, F);
+        std::map<std::string, double> delay;  // path delay by period, from the reset runs
+        for (size_t i = 1; i + 1 < lost; i += 2) delay[a[i + 1]] = analyse(a[i], std::stod(a[i + 1]) * 1e-12, vdd, i == 1, F);
+        Lost L;
+        const bool any_lost = lost < a.size();
+        for (size_t i = lost + 1; i + 3 < a.size(); i += 4) {
+            auto it = delay.find(a[i + 2]);
+            if (it == delay.end()) throw std::runtime_error("no reset run at T = " + a[i + 2] + " ps for start " + a[i]);
+            analyse_lost(a[i], a[i + 1], std::stod(a[i + 2]) * 1e-12, it->second, std::stod(a[i + 3]) * 1e-12, vdd, L);
+        }
         print_figure("spacing_err_ps", F.spacing_err * 1e12);
         print_figure("switch_delay_ps", F.switch_delay * 1e12);
         print_figure("phase_spread_ps", F.phase_spread * 1e12);
@@ -218,6 +331,12 @@ int main(int argc, char** argv) {
         print_figure("step_err_ps", F.step_err * 1e12);
         print_figure("steps_ok", F.steps_ok ? 1 : 0);
         print_figure("power_uw", F.power * 1e6);
+        if (any_lost) {
+            print_figure("lost_onehot_ps", L.onehot * 1e12);
+            print_figure("lost_min_pulse_ps", L.min_pulse * 1e12);
+            print_figure("lost_restored", L.restored ? 1 : 0);
+            if (!L.restored) std::cerr << "select: a start from a lost ring state was not restored\n";
+        }
     } catch (const std::exception& e) {
         std::cerr << "select: " << e.what() << "\n";
         return 1;

@@ -7,7 +7,7 @@
 *   clock high: q = not b (static); b held by the keeper inverter on q (kp2, kn2); a, low, held by kn3 (via m2).
 * kp1's source is m1, live only while the clock is low, so it never fights the q pull-down; kn2's source is m3,
 * live only while the clock is high, so it never fights b's precharge (kn2 to vss would hold b half way and stop
-* the stage). Keepers are single rvt fins at twice the gate length: weak, so the ratioed edges they oppose
+* the stage). Keepers are single sram fins (the kit's highest threshold): weak, so the ratioed edges they oppose
 * (b falling against kp2, q falling while kn2 still pulls b) stay fast.
 * rstb low cuts every stage's q pull-down (the shared foot nr) and pulls each q high: the count restarts from
 * all ones, the same state after every reset.
@@ -24,12 +24,12 @@ NN3_1 m21 clk vss vss nmos_lvt nfin=2 l=21n
 NP4_1 q1 b1 vdd vdd pmos_lvt nfin=2 l=21n
 NN4_1 q1 b1 m31 vss nmos_lvt nfin=2 l=21n
 NN5_1 m31 clk nr vss nmos_lvt nfin=2 l=21n
-* keepers: weak, rvt nfin=1 at twice the gate length (to be redrawn at 21 nm)
-Nkp1_1 q1 a1 m11 vdd pmos_rvt nfin=1 l=42n
-Nkn1_1 q1 a1 vss vss nmos_rvt nfin=1 l=42n
-Nkp2_1 b1 q1 vdd vdd pmos_rvt nfin=1 l=42n
-Nkn2_1 b1 q1 m31 vss nmos_rvt nfin=1 l=42n
-Nkn3_1 a1 b1 m21 vss nmos_rvt nfin=1 l=42n
+* keepers: weak, single sram fins
+Nkp1_1 q1 a1 m11 vdd pmos_sram nfin=1 l=21n
+Nkn1_1 q1 a1 vss vss nmos_sram nfin=1 l=21n
+Nkp2_1 b1 q1 vdd vdd pmos_sram nfin=1 l=21n
+Nkn2_1 b1 q1 m31 vss nmos_sram nfin=1 l=21n
+Nkn3_1 a1 b1 m21 vss nmos_sram nfin=1 l=21n
 * reset: pulls q high while rstb is low (the pull-down is cut at nr)
 NPr_1 q1 rstb vdd vdd pmos_lvt nfin=1 l=21n
 Cw1_1 a1 vss {wire*cscale}
@@ -47,11 +47,11 @@ NN3_2 m22 q1 vss vss nmos_lvt nfin=2 l=21n
 NP4_2 q2 b2 vdd vdd pmos_lvt nfin=1 l=21n
 NN4_2 q2 b2 m32 vss nmos_lvt nfin=2 l=21n
 NN5_2 m32 q1 nr vss nmos_lvt nfin=2 l=21n
-Nkp1_2 q2 a2 m12 vdd pmos_rvt nfin=1 l=42n
-Nkn1_2 q2 a2 vss vss nmos_rvt nfin=1 l=42n
-Nkp2_2 b2 q2 vdd vdd pmos_rvt nfin=1 l=42n
-Nkn2_2 b2 q2 m32 vss nmos_rvt nfin=1 l=42n
-Nkn3_2 a2 b2 m22 vss nmos_rvt nfin=1 l=42n
+Nkp1_2 q2 a2 m12 vdd pmos_sram nfin=1 l=21n
+Nkn1_2 q2 a2 vss vss nmos_sram nfin=1 l=21n
+Nkp2_2 b2 q2 vdd vdd pmos_sram nfin=1 l=21n
+Nkn2_2 b2 q2 m32 vss nmos_sram nfin=1 l=21n
+Nkn3_2 a2 b2 m22 vss nmos_sram nfin=1 l=21n
 NPr_2 q2 rstb vdd vdd pmos_lvt nfin=1 l=21n
 Cw1_2 a2 vss {wire*cscale}
 Cw2_2 b2 vss {wire*cscale}
@@ -68,11 +68,11 @@ NN3_3 m23 q2 vss vss nmos_lvt nfin=2 l=21n
 NP4_3 out b3 vdd vdd pmos_lvt nfin=1 l=21n
 NN4_3 out b3 m33 vss nmos_lvt nfin=2 l=21n
 NN5_3 m33 q2 nr vss nmos_lvt nfin=2 l=21n
-Nkp1_3 out a3 m13 vdd pmos_rvt nfin=1 l=42n
-Nkn1_3 out a3 vss vss nmos_rvt nfin=1 l=42n
-Nkp2_3 b3 out vdd vdd pmos_rvt nfin=1 l=42n
-Nkn2_3 b3 out m33 vss nmos_rvt nfin=1 l=42n
-Nkn3_3 a3 b3 m23 vss nmos_rvt nfin=1 l=42n
+Nkp1_3 out a3 m13 vdd pmos_sram nfin=1 l=21n
+Nkn1_3 out a3 vss vss nmos_sram nfin=1 l=21n
+Nkp2_3 b3 out vdd vdd pmos_sram nfin=1 l=21n
+Nkn2_3 b3 out m33 vss nmos_sram nfin=1 l=21n
+Nkn3_3 a3 b3 m23 vss nmos_sram nfin=1 l=21n
 NPr_3 out rstb vdd vdd pmos_lvt nfin=1 l=21n
 Cw1_3 a3 vss {wire*cscale}
 Cw2_3 b3 vss {wire*cscale}

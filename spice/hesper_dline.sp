@@ -1,9 +1,9 @@
-* HESPER delay line: eight hesper_dcell in series, ph0 in, ph8 out; coarse c[2:0] and fine f[3:0] shared by all
-* cells. Each tap ph1..ph8 carries its wire and dummies, so that every cell, and the input buffer that drives ph0
-* in hesper_top, drives the same load: a next-cell input, a phase-selector input and a sampler input. ph0 carries
-* the real three (cell 1, selector ph0, sampler clk); ph1..ph7 carry a real cell and selector input and a dummy of
-* the sampler's; ph8 the real sampler d and dummies of a cell and a selector input. The selector and the sampler
-* are the parent's.
+* HESPER delay line: eight hesper_dcell in series, ph0 in, ph8 out.
+* Coarse c[2:0] and fine f[3:0] are shared by all cells. Each tap ph1..ph8 carries its wire and dummies, so that
+* every cell, and the input buffer that drives ph0 in hesper_top, drives the same load: a next-cell input, a
+* phase-selector input and a sampler input. ph0 carries the real three (cell 1, selector ph0, sampler clk);
+* ph1..ph7 carry a real cell and selector input and a dummy of the sampler's; ph8 the real sampler d and dummies
+* of a cell and a selector input. The selector and the sampler are the parent's.
 .subckt hesper_dline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss
 X1 ph0 ph1 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 X2 ph1 ph2 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
@@ -14,11 +14,8 @@ X6 ph5 ph6 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 X7 ph6 ph7 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 X8 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 * ph1..ph7: dummy of the sampler's d input, an n MOS capacitor (gate on the tap; source, drain and bulk on vss),
-* 12 fins. The pin is six nfin=1 pair devices and a 1n/3p dummy inverter. Line deck at tt, 125 C, codes (0,0),
-* (2,9), (5,12), (7,15): cell 8 against cells 2..7 within +0.00 / +0.06 / +0.60 / +0.04 ps, and ph8's fall delay
-* minus its rise +1.4 / -0.2 / -2.8 / -3.0 ps. An inverter n6/p2 matched cell 8 as well (+0.01 / +0.42 / -0.22)
-* but cost 2.4 to 2.8 ps more duty shift: its fast-falling output adds Miller charge to rising taps only; any p
-* gate on the tap slowed the rises too (tied n5/p1: -1.3 ps at (2,9); inverters 4/4 and 2/6: -3.7 and -4.4 ps).
+* 12 fins: the pin is six nfin=1 pair devices and a 1n/3p dummy inverter; no p gate on the tap, which would
+* slow the rises more than the falls.
 Nsd1 vss ph1 vss vss nmos_lvt nfin=12 l=21n
 Nsd2 vss ph2 vss vss nmos_lvt nfin=12 l=21n
 Nsd3 vss ph3 vss vss nmos_lvt nfin=12 l=21n
@@ -26,10 +23,10 @@ Nsd4 vss ph4 vss vss nmos_lvt nfin=12 l=21n
 Nsd5 vss ph5 vss vss nmos_lvt nfin=12 l=21n
 Nsd6 vss ph6 vss vss nmos_lvt nfin=12 l=21n
 Nsd7 vss ph7 vss vss nmos_lvt nfin=12 l=21n
-* ph8: dummy next-cell input (a cell's first inverter, 4+4 fins slvt, 30 nm), drawn as an inverter with its own
+* ph8: dummy next-cell input (a cell's first inverter, 15 n + 10 p fins slvt), drawn as an inverter with its own
 * output so that its gate sees the same Miller charge as a real cell's (a gate with source and drain tied does not)
-Nd8n xc8 ph8 vss vss nmos_slvt nfin=4 l=30n
-Nd8p xc8 ph8 vdd vdd pmos_slvt nfin=4 l=30n
+Nd8n xc8 ph8 vss vss nmos_slvt nfin=15 l=21n
+Nd8p xc8 ph8 vdd vdd pmos_slvt nfin=10 l=21n
 * ph8: dummy selector input (the selector's phase devices, nfin=2 n and p)
 Nd8sn xp8 ph8 vss vss nmos_lvt nfin=2 l=21n
 Nd8sp xp8 ph8 vdd vdd pmos_lvt nfin=2 l=21n

@@ -10,7 +10,7 @@
 * NMOS with its gate at vdd conducts (Vgs >= 0.27 V at ss); the off devices sit at Vgs = -0.27 V or lower, so
 * leakage into the high-impedance output is negligible. No DC current flows through the tree: its resistance
 * only sets the settling (output impedance up to ~80 kOhm of string plus the tree).
-* stblocks bench (10 ns a code, 2 fF load): worst |tap - ideal| 0.044% of vdd at tt, 0.065% at ss, 0.047% at ff.
+* The stblocks bench reads every tap (10 ns a code, 2 fF load) against its ideal share of vdd.
 .subckt hesper_ladder en t0 t1 t2 t3 t4 out vdd vss
 * en: enb drives the header; footer takes en directly
 Nei1 enb en vss vss nmos_lvt nfin=1   $ static control, minimum size

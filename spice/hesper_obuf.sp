@@ -12,7 +12,7 @@ Nn2 x2 x1 vss vss nmos_lvt nfin=4 l=21n
 * stage 3: x2; n kept at 8 (not 8.x) so its fall matches the rise of stage 4's input
 Np3 x3 x2 vdd vdd pmos_lvt nfin=12 l=21n
 Nn3 x3 x2 vss vss nmos_lvt nfin=8 l=21n
-* stage 4: sized for a 20-80% edge under 15 ps at 15 fF at the slow corner (about 12.9 ps found there)
+* stage 4: sized for a 20-80% edge under 15 ps into 15 fF at the slow corner
 Np4 out x3 vdd vdd pmos_lvt nfin=32 l=21n
 Nn4 out x3 vss vss nmos_lvt nfin=22 l=21n
 * wire loads of the local nets

@@ -7,9 +7,8 @@
 *   Each phase input sees one input gate: one nfin=2 n and one nfin=2 p gate, the same on all eight (equal load).
 *   Every phase reaches pa (or pb) through the same gates. The NAND4 of each half is two mirrored stacks
 *   (orders 0-2-4-6 and 6-4-2-0 from the output), so every input drives the same devices and its edge charges
-*   three internal nodes: a single stack makes the delay grow with the stack position (5.8 ps over the eight
-*   states at tt). The middle inputs (ph2 ph3 ph4 ph5), whose nodes sit nearer the output, stay slower: the
-*   select bench measures 1.2 ps over the states at tt, 1.7 ps at ss, 3.2 ps at ss with the wire loads doubled.
+*   three internal nodes: a single stack makes the delay grow with the stack position. The middle inputs
+*   (ph2 ph3 ph4 ph5), whose nodes sit nearer the output, stay slower; the select bench measures the spread.
 * Instances: 8 x 8 (input gates) + 2 x 12 (NAND4) + 2 x 8 (2:1 and buffer) = 104 (against a budget of 80: the
 *   mirrored stacks cost 8, the mirrored hold pairs 16; design notes).
 .subckt hesper_psel ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 q qb pa pb vdd vss
@@ -20,7 +19,7 @@
 * after pb's fall, before the ring has settled at ss).
 * The hold pairs are mirrored (s[j] next to xj in one, s[j-1] in the other): an enabled input then always has
 * one pair's middle node hanging on xj, as pa's input (s[j] on) and as pb's (s[j-1] on). With one pair, only pb's
-* input carried it, and pb came late: pb - pa - T/8 up to 6.6 ps at ss with the wire loads doubled.
+* input carried it, and pb came late against pa.
 * Phase devices nfin=2: the load every phase sees. Select n nfin=3, stronger than the phase device, so that
 * xj falls at the same time with one select on or, during a step's make-before-break overlap, two; select p
 * nfin=1 (restore and hold only).

@@ -26,8 +26,8 @@ NNc2 b clk cs vss nmos_lvt nfin=1 l=21n
 NNc3 b clk cs vss nmos_lvt nfin=1 l=21n
 NNc4 b clk cs vss nmos_lvt nfin=1 l=21n
 NNc5 b clk cs vss nmos_lvt nfin=1 l=21n
-* regenerative latch: N four nfin=1 instances a side: one nfin=2 device a side carried 70% of the aperture's
-* mismatch variance (0.19 and 0.23 ps for 15 mV, sampler bench); P nfin=1 (precharged outputs only need holding up)
+* regenerative latch: N four nfin=1 instances a side: one nfin=2 device a side carried most of the aperture's
+* mismatch variance; P nfin=1 (precharged outputs only need holding up)
 NNl1a od oc a vss nmos_lvt nfin=1 l=21n
 NNl1b od oc a vss nmos_lvt nfin=1 l=21n
 NNl1c od oc a vss nmos_lvt nfin=1 l=21n
@@ -47,14 +47,13 @@ NPr4 b clk vdd vdd pmos_lvt nfin=1 l=21n
 * source and drain tied leaves BSIM-CMG's internal drain node singular in ngspice.
 NDn xd d vss vss nmos_lvt nfin=1 l=21n
 NDp xd d vdd vdd pmos_lvt nfin=3 l=21n
-* dummy load on clk: an idle inverter, nfin 2 / 2. Set in the sampler bench, with ph0 and ph8 from their real
-* drivers (a replica cell and cell 8), tt: with the d dummy alone the flip sat at -0.5 ps at (0,0) and (7,15) (d had
-* to lead); d 1/3 with clk 2/2 puts it at 0.00 ps at (0,0) (d 1/1 with clk 1/1: -0.20 ps; d 1/1 alone: -0.33 ps),
-* and within 0.07 ps at (0,0), (7,15) and the lock code at tt, ss and ff. The tail, firing on clk, likely speeds the clk side's discharge.
+* dummy load on clk: an idle inverter, nfin 2 / 2. The pair is symmetric but the tail fires on clk, which speeds
+* the clk side's discharge; the two dummies' sizes set the flip at the crossing of ph0 and ph8 from their real
+* drivers (a replica cell and cell 8), found in the sampler bench.
 NCn xc clk vss vss nmos_lvt nfin=2 l=21n
 NCp xc clk vdd vdd pmos_lvt nfin=2 l=21n
-* buffers: the SR latch's input load depends on its state, which gave the sampler a 0.4 ps memory of its last
-* decision; minimum inverters isolate od and oc from it
+* buffers: the SR latch's input load depends on its state, which gave the sampler a memory of its last decision;
+* minimum inverters isolate od and oc from it
 NBd odb od vdd vdd pmos_lvt nfin=1 l=21n
 NBe odb od vss vss nmos_lvt nfin=1 l=21n
 NBf ocb oc vdd vdd pmos_lvt nfin=1 l=21n

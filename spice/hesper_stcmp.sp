@@ -38,8 +38,8 @@ Nin1 xn gn tl vss nmos_slvt nfin=2
 Nin2 xn gn tl vss nmos_slvt nfin=2
 Nin3 xn gn tl vss nmos_slvt nfin=2
 Nin4 xn gn tl vss nmos_slvt nfin=2
-* cross-coupled NMOS, a quarter of a side's 8 fins: the pair's gain divides their offset (one scratch mismatch
-* draw at tt: 4.5 mV input-referred from these two, 22.5 mV from the pair, -0.5 mV from all the rest)
+* cross-coupled NMOS, a quarter of a side's 8 fins: the pair's gain divides their offset, so the input pair
+* carries most of the input-referred offset
 Nxl ol or xp vss nmos_lvt nfin=2
 Nxr or ol xn vss nmos_lvt nfin=2
 Npl ol or vdd vdd pmos_lvt nfin=2        $ cross-coupled PMOS: regenerates to the rails

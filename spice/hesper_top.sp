@@ -12,8 +12,8 @@
 * clk_dll back to the logic.
 .subckt hesper_top refp refn rx_en clk_smp early clk_dll rstb_div
 + c0 c1 c2 f0 f1 f2 f3 step_req rstb_ring out_en gate_clr d0 d1 d2 d3 d4 vdd vss
-Xcdrv  clk_dll c0 c1 c2 f0 f1 f2 f3 d0 d1 d2 d3 d4 lc0 lc1 lc2 lf0 lf1 lf2 lf3 ld0 ld1 ld2 ld3 ld4 vdd vss
-+      hesper_cdrv
+Xcdrv  clk_dll c0 c1 c2 f0 f1 f2 f3 d0 d1 d2 d3 d4 lc0 lc1 lc2 lf0 lf1 lf2 lf3 ld0 ld1 ld2 ld3 ld4
++      ld0n ld1n ld2n ld3n ld4n vdd vss hesper_cdrv
 Xrx    refp refn rx_en ck vdd vss hesper_rx
 Xibuf  ck ph0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd vss hesper_dcell
 Xline  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd vss hesper_dline
@@ -23,13 +23,14 @@ Xsel   ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 q qb pa pb vdd vs
 Xtfl   pa pb step_req rstb_ring q qb vdd vss hesper_tflop
 Xring  q rstb_ring s0 s1 s2 s3 s4 s5 s6 s7 vdd vss hesper_ring
 Xgate  pa out_en gate_clr pg vdd vss hesper_ogate
-Xdsk   pg pd ld0 ld1 ld2 ld3 ld4 vdd vss hesper_dskew
+Xdsk   pg pd ld0 ld1 ld2 ld3 ld4 ld0n ld1n ld2n ld3n ld4n vdd vss hesper_dskew
 Xobuf  pd clk_smp vdd vss hesper_obuf
 * Tap loads: ph0 sees cell 1, the selector's ph0 and the sampler's clk; ph1..ph7 a cell and a selector input and
 * ph8 the sampler's d, each with hesper_dline's dummies for the rest, so ibuf and every cell drive the same load.
 * Wire loads of the nets between blocks (ph1..ph8 are loaded inside hesper_dline).
 Cw_ck  ck vss {wline*cscale}
-* The line's code lines run past ibuf and the eight cells: a wire a cell. The deskew code lines: one wire each.
+* The line's code lines run past ibuf and the eight cells: a wire a cell. The deskew code lines and their
+* complements: one wire each.
 Cw_lc0 lc0 vss {9*wline*cscale}
 Cw_lc1 lc1 vss {9*wline*cscale}
 Cw_lc2 lc2 vss {9*wline*cscale}
@@ -42,6 +43,11 @@ Cw_ld1 ld1 vss {wire*cscale}
 Cw_ld2 ld2 vss {wire*cscale}
 Cw_ld3 ld3 vss {wire*cscale}
 Cw_ld4 ld4 vss {wire*cscale}
+Cw_ld0n ld0n vss {wire*cscale}
+Cw_ld1n ld1n vss {wire*cscale}
+Cw_ld2n ld2n vss {wire*cscale}
+Cw_ld3n ld3n vss {wire*cscale}
+Cw_ld4n ld4n vss {wire*cscale}
 Cw_ph0 ph0 vss {wline*cscale}
 Cw_ear early vss {wire*cscale}
 Cw_clk clk_dll vss {wire*cscale}

@@ -74,12 +74,13 @@ DECK
 # the logic's output cell of each bit, sized as the bit's latch input gate (3 to 8 fins)
 for spec in c0:3 c1:5 c2:8 f0:3 f1:3 f2:3 f3:3 d0:3 d1:3 d2:3 d3:3 d4:3; do
     b=${spec%%:*}; n=${spec##*:}
-    echo "V${b} ${b}n 0 pwl($(pwl_in $b))"
-    echo "X${b}l ${b}n ${b}i vdd vss bench_inv n=$n p=$(( (3 * n + 1) / 2 ))"
+    echo "V${b} ${b}s 0 pwl($(pwl_in $b))"
+    echo "X${b}l ${b}s ${b}i vdd vss bench_inv n=$n p=$(( (3 * n + 1) / 2 ))"
     echo "Cw${b}i ${b}i vss {wire*cscale}"
 done
 cat <<DECK
-Xdrv clkdll c0i c1i c2i f0i f1i f2i f3i d0i d1i d2i d3i d4i c0 c1 c2 f0 f1 f2 f3 d0 d1 d2 d3 d4 vdd vss hesper_cdrv
+Xdrv clkdll c0i c1i c2i f0i f1i f2i f3i d0i d1i d2i d3i d4i c0 c1 c2 f0 f1 f2 f3 d0 d1 d2 d3 d4
++ d0n d1n d2n d3n d4n vdd vss hesper_cdrv
 * code wires: the line's bits run along eight cells (one wline a cell), the deskew bits are local
 Cwc0 c0 vss {8*wline*cscale}
 Cwc1 c1 vss {8*wline*cscale}
@@ -93,6 +94,11 @@ Cwd1 d1 vss {wire*cscale}
 Cwd2 d2 vss {wire*cscale}
 Cwd3 d3 vss {wire*cscale}
 Cwd4 d4 vss {wire*cscale}
+Cwd0n d0n vss {wire*cscale}
+Cwd1n d1n vss {wire*cscale}
+Cwd2n d2n vss {wire*cscale}
+Cwd3n d3n vss {wire*cscale}
+Cwd4n d4n vss {wire*cscale}
 Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dline
 * ph8's load: the sampler's input gate pair
 Ns8n vss ph8 vss vss nmos_lvt nfin=2 l=21n
@@ -104,22 +110,22 @@ Cpb pb vss 0.3f
 Cwpa pa vss {wsel*cscale}
 Cwpb pb vss {wsel*cscale}
 Xgate pa vdd vss pg vdd vss hesper_ogate
-Xdsk pg pd d0 d1 d2 d3 d4 vdd vss hesper_dskew
+Xdsk pg pd d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n vdd vss hesper_dskew
 Xobuf pd clk_smp vdd vss hesper_obuf
 Cwpg pg vss {wire*cscale}
 Cwpd pd vss {wire*cscale}
 Cload clk_smp vss 15f
 .option klu
-* start point: the gate enabled (its latches are bistable), the deskew's long-channel loads at their levels
+* start point: the gate enabled (its latches are bistable), the deskew's node a
 .nodeset v(xgate.m1)={vdd} v(xgate.mb1)=0 v(xgate.s1)=0 v(xgate.e1)={vdd} v(xgate.m2)={vdd} v(xgate.mb2)=0
-+ v(xgate.s2)=0 v(xgate.e2)={vdd} v(xdsk.a)={vdd} v(xdsk.b2)=0 v(xdsk.b3)=0 v(xdsk.b4)={vdd}
++ v(xgate.s2)=0 v(xgate.e2)={vdd} v(xdsk.a)={vdd}
 .tran 1.5p $TSTOP
 .control
 run
 rusage totiter traniter tranpoints accept rejected trantime
 set wr_singlescale
 set wr_vecnames
-wrdata codestep.dat v(clk_smp) v(clkdll) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdrv.ckn)
+wrdata codestep.dat v(clk_smp) v(clkdll) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdrv.ckn) v(d0n) v(d1n) v(d2n) v(d3n) v(d4n)
 echo hesper_done
 .endc
 .end

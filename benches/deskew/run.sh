@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # deskew bench: hesper_dskew at all 32 codes in one transient. A 3.2 GHz clock with realistic edges (an ideal
 # 20 ps pulse through an inverter pair) drives the block; its output drives hesper_obuf into the 15 fF sampling
-# load. Each code bit comes from an inverter sized as its output inverter in hesper_cdrv. Each code is held for 3 periods: the code changes inside the first period, at a phase
+# load. Each code bit and its complement come from inverters sized as hesper_cdrv's output inverters. Each code is
+# held for 3 periods: the code changes inside the first period, at a phase
 # that moves by 0.37 T from code to code (so changes land at arbitrary moments, also during edges), and the
 # third period is measured. Prints span_ps (delay at 31 minus at 0), lsb_max_ps, monotonic, duty_err_pct (worst
 # over codes) and, beside them, the shortest output pulse over the whole run (code changes included), the delay
@@ -13,11 +14,13 @@ make -s build/meas/deskew >&2
 TOOL=$(hesper_tool deskew)
 VDD=${SIGNOFF_VDD:?}
 T=312.5e-12; T0=1e-9; HOLD=3; N=32; TR=10e-12
-# PWL of each code bit's complement (an inverter follows): code k applies from T0 + (k*HOLD + frac(0.37 k)) T, with TR edges.
+# PWL of each code bit's complement (an inverter follows; POL = 1 gives the bit itself, for the complement's
+# inverter): code k applies from T0 + (k*HOLD + frac(0.37 k)) T, with TR edges.
 pwl() {
-    local bit=$1 k prev=0 v tc s="0 $VDD"
+    local bit=$1 pol=${2:-0} k v tc s prev=${2:-0}
+    s="0 $(awk -v q=$pol -v d=$VDD 'BEGIN{print (1-q)*d}')"
     for ((k = 0; k < N; k++)); do
-        v=$(( (k >> bit) & 1 ))
+        v=$(( ((k >> bit) & 1) ^ pol ))
         tc=$(awk -v k=$k -v h=$HOLD -v T=$T -v t0=$T0 'BEGIN{f=0.37*k; f-=int(f); printf "%.4e", t0+(k*h+f)*T}')
         if [ "$v" != "$prev" ]; then
             s="$s $tc $(awk -v p=$prev -v d=$VDD 'BEGIN{print (1-p)*d}') $(awk -v a=$tc -v r=$TR 'BEGIN{printf "%.4e", a+r}') $(awk -v p=$v -v d=$VDD 'BEGIN{print (1-p)*d}')"
@@ -36,18 +39,28 @@ Vss vss 0 0
 Vck ck 0 pulse(0 {vdd} 100p 20p 20p 136.25p 312.5p)
 Xi1 ck ckb vdd vss bench_inv n=2 p=3
 Xi2 ckb in vdd vss bench_inv n=2 p=3
-* the code bits, each from an inverter of hesper_cdrv's output size
+* the code bits and their complements, each from an inverter of hesper_cdrv's output size
 Vd0 d0n 0 pwl($(pwl 0))
 Vd1 d1n 0 pwl($(pwl 1))
 Vd2 d2n 0 pwl($(pwl 2))
 Vd3 d3n 0 pwl($(pwl 3))
 Vd4 d4n 0 pwl($(pwl 4))
-Xd0 d0n d0 vdd vss bench_inv n=2 p=1
-Xd1 d1n d1 vdd vss bench_inv n=3 p=3
-Xd2 d2n d2 vdd vss bench_inv n=4 p=5
-Xd3 d3n d3 vdd vss bench_inv n=8 p=9
-Xd4 d4n d4 vdd vss bench_inv n=9 p=24
-Xdut in out d0 d1 d2 d3 d4 vdsk vss hesper_dskew
+Xd0 d0n d0 vdd vss bench_inv n=1 p=1
+Xd1 d1n d1 vdd vss bench_inv n=1 p=2
+Xd2 d2n d2 vdd vss bench_inv n=2 p=3
+Xd3 d3n d3 vdd vss bench_inv n=3 p=6
+Xd4 d4n d4 vdd vss bench_inv n=6 p=12
+Vb0 d0p 0 pwl($(pwl 0 1))
+Vb1 d1p 0 pwl($(pwl 1 1))
+Vb2 d2p 0 pwl($(pwl 2 1))
+Vb3 d3p 0 pwl($(pwl 3 1))
+Vb4 d4p 0 pwl($(pwl 4 1))
+Xb0 d0p d0b vdd vss bench_inv n=1 p=1
+Xb1 d1p d1b vdd vss bench_inv n=1 p=1
+Xb2 d2p d2b vdd vss bench_inv n=2 p=1
+Xb3 d3p d3b vdd vss bench_inv n=4 p=2
+Xb4 d4p d4b vdd vss bench_inv n=8 p=4
+Xdut in out d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdsk vss hesper_dskew
 * the next stage: hesper_obuf into the converter's 15 fF
 Xobuf out clk_smp vdd vss hesper_obuf
 Cload clk_smp vss 15f
@@ -59,9 +72,14 @@ Cwd1 d1 vss {wire*cscale}
 Cwd2 d2 vss {wire*cscale}
 Cwd3 d3 vss {wire*cscale}
 Cwd4 d4 vss {wire*cscale}
+Cwb0 d0b vss {wire*cscale}
+Cwb1 d1b vss {wire*cscale}
+Cwb2 d2b vss {wire*cscale}
+Cwb3 d3b vss {wire*cscale}
+Cwb4 d4b vss {wire*cscale}
 .option klu
-* a start point for the operating point (the long-channel loads have no DC path of their own)
-.nodeset v(ckb)={vdd} v(xdut.a)={vdd} v(xdut.b2)={vdd} v(xdut.b3)={vdd} v(xdut.b4)={vdd} v(xobuf.x1)={vdd} v(xobuf.x3)={vdd}
+* a start point for the operating point (the loads have no DC path of their own)
+.nodeset v(ckb)={vdd} v(xdut.a)={vdd} v(xobuf.x1)={vdd} v(xobuf.x3)={vdd}
 .tran 1p $TSTOP
 .control
 run

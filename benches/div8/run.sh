@@ -65,7 +65,7 @@ Vdd vdd 0 PWL(0 0 200p {vdd})
 .include $D/div8_clk.inc
 Vrst rstb 0 PWL(0 0 0.5n 0 0.52n {vdd})
 * ck's driver, the receiver's gain stage and output inverter (nfin 2/2, then 3/3), from the ideal clock on their own
-* supply; ck also drives the input buffer cell as in hesper_top, here its first inverter (slvt 4 + 4 fins, 30 nm)
+* supply; ck also drives the input buffer cell as in hesper_top, here an inverter of slvt 4 + 4 fins (the first inverter of the input buffer before its 21 nm redesign)
 * with the cell's inner node as a fixed 1.5 fF. (hesper_rx itself, its self-biased node nb, stopped ngspice with
 * "timestep too small" on the clock's first edge after a 100 ns stop held high, at tt.)
 Vdr vdr 0 PWL(0 0 200p {vdd})

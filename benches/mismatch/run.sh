@@ -78,8 +78,8 @@ Cpp refp 0 {2f*cscale}
 Cpn refn 0 {2f*cscale}
 XRX refp refn vdd out vdd 0 hesper_rx
 * the input buffer's first inverter and ck's wire
-NLin l0 out 0 0 nmos_slvt nfin=4 l=30n
-NLip l0 out vdd vdd pmos_slvt nfin=4 l=30n
+NLin l0 out 0 0 nmos_slvt nfin=15 l=21n
+NLip l0 out vdd vdd pmos_slvt nfin=10 l=21n
 Cwl0 l0 0 {wline*cscale}
 Cwck out 0 {wline*cscale}
 * (the rx bench's DC deck: a start point near the op and a 1 Tohm shunt on every node, for gmin stepping). Two
@@ -87,11 +87,11 @@ Cwck out 0 {wline*cscale}
 .nodeset v(xrx.o1)=0 v(xrx.nb)=0.55 v(xrx.sn)=0.05 v(xrx.sp)=0.6
 .option rshunt=1e12
 .control
-dc Vd 0 0.2 0.0005
+dc Vd 0 0.2 0.00025
 set wr_singlescale
 set wr_vecnames
 wrdata @DIR@/rx_dc_up.txt v(out)
-dc Vdm 0 0.2 0.0005
+dc Vdm 0 0.2 0.00025
 wrdata @DIR@/rx_dc_down.txt v(out)
 tran 2p 2n
 rusage totiter traniter tranpoints accept rejected trantime
@@ -125,9 +125,9 @@ BODY
     echo "Cwdl dll 0 {wire*cscale}"
     echo "Vclk clk 0 0"
     code_src "$LC" "$LF"
-    echo "Xcdrv clk c0i c1i c2i f0i f1i f2i f3i 0 0 0 0 0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 ld0 ld1 ld2 ld3 ld4 vdd 0 hesper_cdrv"
+    echo "Xcdrv clk c0i c1i c2i f0i f1i f2i f3i 0 0 0 0 0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 ld0 ld1 ld2 ld3 ld4 ld0n ld1n ld2n ld3n ld4n vdd 0 hesper_cdrv"
     for n in lc0 lc1 lc2 lf0 lf1 lf2 lf3; do echo "Cw_$n $n 0 {9*wline*cscale}"; done
-    for n in ld0 ld1 ld2 ld3 ld4; do echo "Cw_$n $n 0 {wire*cscale}"; done
+    for n in ld0 ld1 ld2 ld3 ld4 ld0n ld1n ld2n ld3n ld4n; do echo "Cw_$n $n 0 {wire*cscale}"; done
     echo "Xibuf ck ph0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd 0 hesper_dcell"
     echo "Cw_ph0 ph0 0 {wline*cscale}"
     echo "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd 0 hesper_dline"
@@ -144,13 +144,13 @@ BODY
 #         with their taps' loads (hesper_dline's dummies, a selector input) -> ph8 into the sampler's d. Cells 1 to
 #         6 of the sampler bench's d-side line are left out: the cells ahead of cell 7 move ph8's time, which the
 #         skew, measured at the pins, absorbs, not its edge. The d ramp is moved against the reference cycle by
-#         cycle (ap_src); code bits through 1 kohm, as the sampler bench has them.
+#         cycle (ap_src); code bits through their code drivers' output resistance, as the sampler bench has them.
 #         Step 2 ps: against 1 ps, the skews at the pins moved 0.06 ps (tt, nominal).
 {
     echo "* sampler between its real drivers, code ($LC,$LF)"
     echo "Vdd vdd 0 {vdd}"
     code_src "$LC" "$LF"
-    for n in c0 c1 c2 f0 f1 f2 f3; do echo "R$n ${n}i $n 1k"; done
+    for nr in c0:96 c1:48 c2:24 f0:1k f1:727 f2:320 f3:157; do echo "R${nr%%:*} ${nr%%:*}i ${nr%%:*} ${nr#*:}"; done
     cat <<'DECK'
 .include @DIR@/@NAME@.src
 Vcm cm 0 {vdd/2}
@@ -183,7 +183,7 @@ Cwc8 xc8 0 {wline*cscale}
 Cwp8 xp8 0 {wline*cscale}
 DECK
     # cell 1's output q1: a next cell's input and the sampler-input dummy as idle inverters
-    idle_inv q1c q1 xq1 4 4 slvt 30n
+    idle_inv q1c q1 xq1 15 10 slvt 21n
     idle_inv q1s q1 xq1 6 2 lvt 21n
     # p6, p7: a selector input, hesper_dline's sampler-input dummy and the wire; ph8: hesper_dline's dummies of a
     # next cell's and a selector's input
@@ -192,7 +192,7 @@ DECK
         echo "Nsd$j 0 p$j 0 0 nmos_lvt nfin=12 l=21n"
         echo "Cw$j p$j 0 {wline*cscale}"
     done
-    idle_inv d8 ph8 xc8 4 4 slvt 30n
+    idle_inv d8 ph8 xc8 15 10 slvt 21n
     idle_inv d8s ph8 xp8 2 2 lvt 21n
     deck_end "tran 2p @TSTOP@ uic" "@DIR@/@NAME@.txt v(ph0) v(ph8) v(early)"
 } > "$D/aperture.body"

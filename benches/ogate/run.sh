@@ -55,7 +55,7 @@ Cwen en vss {wire*cscale}
 Cwclr clr vss {wire*cscale}
 Xdut in en clr out vgt vss hesper_ogate
 * the next stage: hesper_dskew at code 15, then hesper_obuf's first stage (3:2) and the rest of its gate load
-Xl out ol vdd vdd vdd vdd vss vdd vss hesper_dskew
+Xl out ol vdd vdd vdd vdd vss vss vss vss vss vdd vdd vss hesper_dskew
 Xl2 ol ol2 vdd vss bench_inv n=2 p=3
 Col2 ol2 vss 1f
 Cwol ol vss {wire*cscale}
@@ -66,7 +66,7 @@ Cwo out vss {wire*cscale}
 .nodeset v(ckb)={vdd} v(in)=0 v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.m1)=0 v(xdut.mb1)={vdd} v(xdut.mf1)=0
 + v(xdut.s1)={vdd} v(xdut.e1)=0 v(xdut.sf1)={vdd} v(xdut.m2)=0 v(xdut.mb2)={vdd} v(xdut.mf2)=0
 + v(xdut.s2)={vdd} v(xdut.e2)=0 v(xdut.sf2)={vdd} v(xdut.gb)={vdd} v(out)=0 v(ol)=0 v(ol2)={vdd} v(en)=0 v(clr)={vdd}
-+ v(xl.a)={vdd} v(xl.b2)=0 v(xl.b3)=0 v(xl.b4)={vdd}
++ v(xl.a)={vdd}
 .tran 1p $TEND
 .control
 run

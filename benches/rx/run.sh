@@ -72,8 +72,8 @@ Rf3 f3s f3 1k
 XIB out ph0 c0 c1 c2 f0 f1 f2 f3 vdl 0 hesper_dcell
 Cwck out 0 {wline*cscale}
 Cwp0 ph0 0 {wline*cscale}
-NLcn l1 ph0 0 0 nmos_slvt nfin=4 l=21n
-NLcp l1 ph0 vdl vdl pmos_slvt nfin=4 l=21n
+NLcn l1 ph0 0 0 nmos_slvt nfin=15 l=21n
+NLcp l1 ph0 vdl vdl pmos_slvt nfin=10 l=21n
 NLsn l1 ph0 0 0 nmos_lvt nfin=10 l=21n
 NLsp l1 ph0 vdl vdl pmos_lvt nfin=6 l=21n
 Cwl1 l1 0 {wline*cscale}
@@ -82,8 +82,8 @@ DIV='XDIV out vdl dll vdl 0 hesper_div8
 Cwdl dll 0 {wire*cscale}'
 # the DC sweep's load: the input buffer's first inverter alone (a load draws no current at DC; the buffer's MOS
 # capacitors stopped the sweep with "timestep too small" where out crosses)
-DCLOAD='NLin l0 out 0 0 nmos_slvt nfin=4 l=21n
-NLip l0 out vdd vdd pmos_slvt nfin=4 l=21n
+DCLOAD='NLin l0 out 0 0 nmos_slvt nfin=15 l=21n
+NLip l0 out vdd vdd pmos_slvt nfin=10 l=21n
 Cwl0 l0 0 {wline*cscale}
 Cwck out 0 {wline*cscale}'
 # each reference leg reaches its pin through 50 ohm (a terminated line) and 2 fF of pin and wire
@@ -92,12 +92,14 @@ Rsn sn refn {50*rscale}
 Cpp refp 0 {2f*cscale}
 Cpn refn 0 {2f*cscale}'
 
-cat > "$D/rx_tran.body" <<BODY
-* rx transient: running, lost (legs at vdd/2), back, then en low
+# The receiver on its supplies, its input wave (an include that defines wav) through the legs, and its loads;
+# en's source as given.
+rx_circuit() {
+    cat <<CKT
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
-Ven en 0 PWL(0 {vdd} 5.6n {vdd} 5.62n 0)
-.include $D/rx_wave.inc
+Ven en 0 $1
+.include $2
 Vcm cm 0 {vdd/2}
 Ep sp cm wav 0 0.25
 En sn cm wav 0 -0.25
@@ -105,6 +107,12 @@ $SRC
 XRX refp refn en out vdd 0 hesper_rx
 $LOAD
 $DIV
+CKT
+}
+
+cat > "$D/rx_tran.body" <<BODY
+* rx transient: running, lost (legs at vdd/2), back, then en low
+$(rx_circuit "PWL(0 {vdd} 5.6n {vdd} 5.62n 0)" "$D/rx_wave.inc")
 * (no KLU: with KLU, and with KLU and rshunt, this small deck met "timestep too small" at some sizes)
 .control
 tran 1p 6.5n
@@ -120,17 +128,7 @@ BODY
 for n in $SLEW; do
     cat > "$D/rx_$n.body" <<BODY
 * rx on another input wave: $n (ten cycles from 0.1 ns)
-Vdd vdd 0 {vdd}
-Vdl vdl 0 {vdd}
-Ven en 0 {vdd}
-.include $D/rx_wave_$n.inc
-Vcm cm 0 {vdd/2}
-Ep sp cm wav 0 0.25
-En sn cm wav 0 -0.25
-$SRC
-XRX refp refn en out vdd 0 hesper_rx
-$LOAD
-$DIV
+$(rx_circuit "{vdd}" "$D/rx_wave_$n.inc")
 .control
 tran 1p 3.4n 0 1p
 set wr_singlescale

@@ -52,7 +52,9 @@ smp_deck() {
 * sampler between its real drivers, code ($c,$f); the sampler on its own supply (its power)
 Vdd vdd 0 {vdd}
 Vds vds 0 {vdd}
-* code bits through 1 kohm, about a logic driver's output (ideal sources on the banks stopped KLU at start-up)
+* code bits through about their code drivers' output resistance (8 kohm over the output's p fins in hesper_cdrv:
+* f0 8, f1 11, f2 25, f3 51, c0 83, c1 166, c2 335): the banks' channel charge moves the bits at every edge as
+* the drivers let it; ideal sources on the banks stopped KLU at start-up
 Vc0 c0s 0 {${v[0]}*vdd}
 Vc1 c1s 0 {${v[1]}*vdd}
 Vc2 c2s 0 {${v[2]}*vdd}
@@ -60,13 +62,13 @@ Vf0 f0s 0 {${v[3]}*vdd}
 Vf1 f1s 0 {${v[4]}*vdd}
 Vf2 f2s 0 {${v[5]}*vdd}
 Vf3 f3s 0 {${v[6]}*vdd}
-Rc0 c0s c0 1k
-Rc1 c1s c1 1k
-Rc2 c2s c2 1k
+Rc0 c0s c0 96
+Rc1 c1s c1 48
+Rc2 c2s c2 24
 Rf0 f0s f0 1k
-Rf1 f1s f1 1k
-Rf2 f2s f2 1k
-Rf3 f3s f3 1k
+Rf1 f1s f1 727
+Rf2 f2s f2 320
+Rf3 f3s f3 157
 .include $D/$name.src
 * the reference: each leg vdd/2 +- 0.25 V through 50 ohm, 2 fF at the pin
 Vcm cm 0 {vdd/2}
@@ -86,8 +88,8 @@ Cwp0 ph0 0 {wline*cscale}
 XL1 ph0 q1 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
 XP0 ph0 vdd 0 hesper_pleg
 * cell 1's output: the loads of a tap (next cell, selector, sampler dummy)
-Nq1cn xq1 q1 0 0 nmos_slvt nfin=4 l=30n
-Nq1cp xq1 q1 vdd vdd pmos_slvt nfin=4 l=30n
+Nq1cn xq1 q1 0 0 nmos_slvt nfin=15 l=21n
+Nq1cp xq1 q1 vdd vdd pmos_slvt nfin=10 l=21n
 Nq1sn xq1 q1 0 0 nmos_lvt nfin=6 l=21n
 Nq1sp xq1 q1 vdd vdd pmos_lvt nfin=2 l=21n
 XPq1 q1 vdd 0 hesper_pleg

@@ -516,22 +516,24 @@ def gen_lines(d):
 
 def gen_select(d, name, Tf=T, dp=15e-12, dpb=16e-12, extra_pa=None, duty_pa=0.5, tq=20e-12, tqb=22e-12,
                s_up=45e-12, s_dn=55e-12, pdd=20e-6, pb_ahead=1, skip_step=None, first_state=0,
-               tend_extra=0.0):
+               tend_extra=0.0, nsteps=8, nper=30, step_by=1, bad_until=None, stuck_sel=None):
     """Eight ideal phases ph j (rise 0.1 ns + j Tf/8 + n Tf, high Tf/2). In state k pa carries ph k (delay dp, plus
     extra_pa[k]) and pb ph k+pb_ahead (delay dpb); the halves he/ho carry the even/odd one of them 5 ps earlier.
     The run ends tend_extra after 30 periods. Step k (k = 0..7) comes at pb's fall in period 3 + 3k: q toggles tq after it, qb tqb after it, pa takes the next
-    phase, the idle half the one after; s[k+1] rises s_up and s[k] falls s_dn after the fall. pdd: supply power."""
+    phase, the idle half the one after; s[k+1] rises s_up and s[k] falls s_dn after the fall. pdd: supply power.
+    A start from a lost state: nsteps steps in nper periods, each step_by states; every select high until
+    bad_until (then only s[first_state], and s[stuck_sel] for good), and rstb high throughout."""
     extra_pa = extra_pa or {}
-    t0, trel, nper = 0.1e-9, 0.5e-9, 30
+    t0, trel = 0.1e-9, 0.5e-9
     R = lambda j, n: t0 + (j % 8) * Tf / 8 + (n + j // 8) * Tf
     pa_src, pb_src, steps_t = [(0.0, first_state)], [(0.0, first_state + pb_ahead)], []
     k = first_state
-    for i in range(8):
+    for i in range(nsteps):
         n = 3 + 3 * i
         pbf = R(k + pb_ahead, n) + Tf / 2 + dpb
         if i != skip_step:
             steps_t.append((pbf, k))
-            k = (k + 1) % 8
+            k = (k + step_by) % 8
             pa_src.append((pbf + tq, k))
             pb_src.append((pbf + tq, k + pb_ahead))
     src_at = lambda lst, x: [v for t, v in lst if t <= x][-1]
@@ -568,15 +570,19 @@ def gen_select(d, name, Tf=T, dp=15e-12, dpb=16e-12, extra_pa=None, duty_pa=0.5,
             sig.ramp(r, VDD).ramp(r + h, 0.0)
     q = steps(VDD * (first_state % 2), [(pbf + tq, VDD * ((kk + 1) % 2)) for pbf, kk in steps_t])
     qb = steps(VDD * (1 - first_state % 2), [(pbf + tqb, VDD * (kk % 2)) for pbf, kk in steps_t])
-    sel = [Sig(VDD if j == first_state else 0.0) for j in range(8)]
+    sel = [Sig(VDD if j == first_state or bad_until else 0.0) for j in range(8)]
+    if bad_until:
+        for j in range(8):
+            if j != first_state and j != stuck_sel:
+                sel[j].ramp(bad_until, 0.0)
     for pbf, kk in steps_t:
-        sel[(kk + 1) % 8].ramp(pbf + s_up, VDD)
+        sel[(kk + step_by) % 8].ramp(pbf + s_up, VDD)
         sel[kk].ramp(pbf + s_dn, 0.0)
     req = steps(0.0, [x for pbf, _ in steps_t for x in ((pbf - Tf, VDD), (pbf - Tf + 0.1e-9, 0.0))])
     ph = [clock([R(j, n) for n in range(nper + 2) if R(j, n) > 0], Tf / 2) for j in range(8)]
     tend = t0 + nper * Tf + tend_extra
     sigs = [("v(ph%d)" % j, ph[j]) for j in range(8)] + [("v(pa)", pa), ("v(pb)", pb), ("v(q)", q), ("v(qb)", qb),
-            ("v(req)", req), ("v(rstb)", steps(0.0, [(trel, VDD)]))] + \
+            ("v(req)", req), ("v(rstb)", steps(VDD, []) if bad_until else steps(0.0, [(trel, VDD)]))] + \
            [("v(s%d)" % j, sel[j]) for j in range(8)] + [("v(xsel.he)", he), ("v(xsel.ho)", ho),
                                                           ("pdd", steps(pdd, []))]
     write(os.path.join(d, name + ".txt"), tend, sigs)
@@ -590,6 +596,11 @@ def gen_selects(d):
     # the same as sel_a, but the run ends 50 ps into a high phase of pa (a rise with no fall yet)
     gen_select(d, "sel_ends_high", extra_pa={3: 1.2e-12}, duty_pa=0.48, tend_extra=50e-12)
     gen_select(d, "sel_not_state0", first_state=1)
+    # starts from a lost state (meas/select.cpp's --lost): every select high until 0.3 ns, then state 0, one step
+    # in period 3; the same with s4 high for good, and with a step of two states
+    gen_select(d, "sel_lost", nsteps=1, nper=8, bad_until=0.3e-9)
+    gen_select(d, "sel_lost_stuck", nsteps=1, nper=8, bad_until=0.3e-9, stuck_sel=4)
+    gen_select(d, "sel_lost_two", nsteps=1, nper=8, bad_until=0.3e-9, step_by=2, pb_ahead=1)
     garble(os.path.join(d, "sel_b.txt"), os.path.join(d, "sel"), drop="v(xsel.he)")
 
 

@@ -302,6 +302,12 @@ t select_pb_two_ahead "spacing_err_ps=40.0625~1e-3 steps_ok=0~0" "$SE" 0.7 "$C/s
 t select_run_ends_in_pa_high "spacing_err_ps=1~1e-3 min_pulse_ps=150~1e-3 steps_ok=1~0" "$SE" 0.7 "$C/sel_ends_high.txt" 312.5
 t select_missed_step fail:"7 edges" "$SE" 0.7 "$C/sel_missed_step.txt" 312.5
 t select_not_state0 fail:"state 0" "$SE" 0.7 "$C/sel_not_state0.txt" 312.5
+# --lost NAME WAVES T T_OPEN: every select high until 0.3 ns (the last such sample 0 to 5 ps before), pa high T/2
+t select_lost "steps_ok=1~0 lost_onehot_ps=297.5~2.5 lost_min_pulse_ps=156.25~1e-3 lost_restored=1~0" \
+    "$SE" 0.7 "$C/sel_a.txt" 312.5 --lost a "$C/sel_lost.txt" 312.5 500
+t select_lost_stuck "lost_restored=0~0" "$SE" 0.7 "$C/sel_a.txt" 312.5 --lost a "$C/sel_lost_stuck.txt" 312.5 500
+t select_lost_two_states "lost_restored=0~0" "$SE" 0.7 "$C/sel_a.txt" 312.5 --lost a "$C/sel_lost_two.txt" 312.5 500
+t select_lost_no_reset_run fail:"no reset run" "$SE" 0.7 "$C/sel_a.txt" 312.5 --lost a "$C/sel_lost.txt" 300 500
 t select_no_file fail "$SE" 0.7 "$C/no_such_file.txt" 312.5
 t select_empty fail "$SE" 0.7 "$C/sel_empty.txt" 312.5
 t select_header_only fail "$SE" 0.7 "$C/sel_header.txt" 312.5

@@ -17,44 +17,52 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
  self-test: clk_smp ─[rcavg]─[stcmp]◄─[ladder]     clk_reg (100 MHz, the chip's) ─► registers, watchdog, self-test
 ```
 
-## Results (runs CI-12 and CI-13)
+## Results (run CI-14)
 
-Every figure names the run that made it. Run **CI-13**: `.ci/run` on a clean clone of commit 9514f46 with an empty
-HOME, 8 cores, 2026-12-24 14:35 to 16:05 (90 minutes): last line `SIGNOFF FAIL`, 75 of 87 spec items; every item
-not met is on `signoff/pending` but one, the duty bench's shortest pulse at ff: a 0.26 ps runt at pd (the deskew
-line's output; clk_smp's shortest pulse there 153.07 ps), not seen in CI-12, whose blocks differed only in the
-keepers: the code drivers' and the divider's keepers at 21 nm move the codes' release against the phases, so
-they were taken back after CI-13 (the duty bench at ff then read 150.81 ps, run DU-fix-ff; design notes,
-kit-legal devices), so the blocks stand as in CI-12 but for the ring's and the toggle flop's keepers. The table
-gives CI-12's figures by corner (commit ecfdeab); CI-13's worst figure of each row agrees to its printed digit but
-power (229.26 uW at tt) and the selector's (ring settled 69.8 ps at ss, from the ring's new keepers).
+Run **CI-14**: `.ci/run` on a clean clone of commit 3ebfcc4 with an empty HOME, 8 cores, 2026-12-24, on the
+circuits with every device at the kit's one gate length (21 nm). The table gives the specification's rows (the
+locked limits file) at tt, ss and ff, written by `tools/results_table.py` from that run's figures, each with the
+decimals its limit needs; rows with both temperature ends give -40 C / 125 C. The project's own rows (block budgets,
+the doubled wires, the self-test blocks and more) are in the datasheet's table, and every row not met or not built
+stands in `signoff/pending` with its reason.
 
-| row | limit | tt | ss | ff | status (CI-12; CI-13 the same) |
-|---|---|---|---|---|---|
-| range_short, line at (0,0), -40 / 125 C, ps | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.5 | 128.8 / 155.7 | met |
-| range_long, line at (7,15), -40 / 125 C, ps | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.7 | 413.8 / 533.7 | met |
-| band_overlap, least of -40 / 125 C, % | >= 10 | 14.13 | 15.49 | 13.30 | met |
-| lock_error (lock_tt at tt; 48 clk_dll cycles), ps | <= 4 | 0.50 | 0.21 | 0.15 | met |
-| power, uW | <= 600 at tt | 229.6 | 168.6 | 336.5 | met |
-| relock (model), ns | <= 400 | 162.3 | 164.8 | 162.0 | met |
-| model_step (the deck's own crossings against the model), % | <= 20 | 1.34 | 0.53 | 0.38 | met |
-| deskew_span, -40 / 125 C, ps | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 | met |
-| logic_failures / logic_cases | 0 / >= 10 | 0 / 237 | | | met; 5 listed misses (the locked mean within LSB/2, not LSB/4) |
-| cold_lock (stretch, model), ns | <= 1500 | 329.2 | 260.7 | 377.7 | met |
-| min_pulse (events bench, deck B), ps | >= 125 | 154.1 | 151.7 | 154.0 | met |
-| min_period (events bench, deck B), ps | >= 297 | 311.3 | 311.0 | 311.9 | met |
-| spacing (mismatch bench, 30 seeds), ps | <= 6 | 3.70 | 4.08 | 3.46 | met |
-| duty_low / duty_high (duty bench), % | >= 46 / <= 54 | 49.42 / 49.76 | 48.58 / 49.12 | 49.00 / 49.98 | met |
-| ripple_jitter (ripple bench, worst of the 8 phases: ph7), ps | <= 12 | 4.82 | 6.80 | 2.79 | met |
-| selftest_read / selftest_band (self-test bench), % / - | <= 1.5 / 1 | 0.195 / 1 | 0.283 / 1 | 0.321 / 1 | met |
-| flow_setup, flow_hold, flow_violations | | | | | not built yet (pending) |
-| random_jitter (stretch) | | | | | not built yet |
+<!-- results_table: binding -->
+| row | limit | unit | tt | ss | ff | status (run CI-14) |
+|---|---|---|---|---|---|---|
+| range_short (-40 / 125 C) | <= 277.8 | ps | 188.4 / 220.4 | 233.1 / 273.0 | 154.0 / 179.6 | met |
+| range_long (-40 / 125 C) | >= 357.1 | ps | 398.5 / 483.6 | 454.5 / 556.5 | 364.2 / 437.4 | met |
+| band_overlap (-40 / 125 C) | >= 10 | % | 16.6 / 16.6 | 16.6 / 16.6 | 16.6 / 16.6 | met |
+| lock_error | <= 4 | ps | 0.0826 | 0.551 | 0.101 | met |
+| lock_tt | <= 4 | ps | 0.0826 |  |  | met |
+| spacing | <= 6 | ps | 3.86 | 4.15 | 3.48 | met |
+| min_pulse | >= 125 | ps | | | | no figure in this run (on signoff/pending) |
+| min_period | >= 297 | ps | | | | no figure in this run (on signoff/pending) |
+| duty_low | >= 46 | % | 49.5 | 46.2 | 49.6 | met |
+| duty_high | <= 54 | % | 50.0 | 48.7 | 50.4 | met |
+| ripple_jitter | <= 12 | ps | 6.01 | 7.98 | 4.36 | met |
+| power | <= 600 | uW | 627 |  |  | missed, on signoff/pending |
+| relock | <= 400 | ns | 155 | 165 | 155 | met |
+| deskew_span (-40 / 125 C) | >= 45 | ps | 49.7 / 56.5 | 49.9 / 54.2 | 50.9 / 58.3 | met |
+| model_step | <= 20 | % | 1.03 | 0.616 | 1.34 | met |
+| selftest_read | <= 1.5 | % | 0.195 | 0.283 | 0.321 | met |
+| logic_failures | <= 0 |  | 0 |  |  | met |
+| logic_cases | >= 10 |  | 237 |  |  | met |
+| flow_setup | >= 0 | ps | | | | no figure in this run (on signoff/pending) |
+| flow_hold | >= 0 | ps | | | | no figure in this run (on signoff/pending) |
+| flow_violations | <= 0 |  | | | | no figure in this run (on signoff/pending) |
+| random_jitter | <= 200 | fs | | | | no figure in this run |
+| cold_lock | <= 1500 | ns | 366 | 255 | 443 | met |
+<!-- results_table: end -->
 
-Not met, all on `signoff/pending` with their figures: deskew_duty, line_duty, line_ratio_high, st_rcavg,
-codestep_period (the deskew line's 15→16 step shortens a period to 305.6-307.1 ps against T - 1 LSB = 309.5 ps), the
-sampler's aperture under mismatch (1.75 / 2.11 / 1.87 ps against 1.0), the line's lock band with doubled wires at
-ff (ratio 13.001, duty 0.90%), the logic's flow (not built) and the noise estimate (not built). Earlier runs and
-their history: design notes, "Earlier runs".
+Run CI-14 took 5779 s (96 minutes) and 42,698 CPU-seconds (over the 38,000 budget) and ended `SIGNOFF FAIL`: besides
+the rows then on the pending list, it failed power at tt (627.47 uW: the 21 nm cell's larger inverters), the
+events deck at ss (deck B1 never reached its stop condition, so min_pulse, min_period and the events rows have no
+figure at ss; at tt and ff the deck read 154.04 / 154.69 ps and 311.50 / 311.90 ps), ripple_dc_sensitivity at ss
+(0.835 ps/mV against 0.8), the divider bench at ss -40 C (ngspice stopped; its clock's load had been resized with
+the cell) and the planted fault pb_two_ahead (the select bench stopped on the fault's lost-state start instead of
+printing its figures). The rows are now on `signoff/pending` with these figures; the divider bench's load and the
+select measurement were mended after the run (design notes, "Run CI-14"). Earlier runs and their history: design
+notes, "Earlier runs" and "Kit-legal devices".
 
 ![lock transient](doc/img/lock_transient.png)
 

@@ -29,7 +29,7 @@ lacks).
 
 | pin | direction | what |
 |---|---|---|
-| refp, refn | in | differential reference, 2.8 to 3.6 GHz, common mode vdd/2, 0.5 V p-p a leg; the duty figures need a differential slope at the crossing of at least 0.032 V/ps (1 V in 31 ps; ss sets it, tt 0.026, ff 0.021): a sine of that amplitude (0.010 V/ps) gives 46.46 / 45.00 / 47.17% at tt / ss / ff (rx bench, run CI-13) |
+| refp, refn | in | differential reference, 2.8 to 3.6 GHz, common mode vdd/2, 0.5 V p-p a leg; the duty figures need a differential slope at the crossing of at least 0.032 V/ps (1 V in 31 ps; ss sets it, tt 0.026, ff 0.021): a sine of that amplitude (0.010 V/ps) gives 46.47 / 44.92 / 47.24% at tt / ss / ff (rx bench, run CI-14; 46.46 / 45.00 / 47.17% in run CI-13) |
 | clk_smp | out | the sampling clock into the converter's 15 fF sampling switch |
 | clk_reg | in | the chip's 100 MHz register clock (registers, watchdog, self-test, frequency counter) |
 | rst_n | in | chip reset, active low (asynchronous assert, synchronous release in each clock domain) |
@@ -117,44 +117,111 @@ corner unless said.
 
 ## Measured
 
-Every figure below is from run **CI-12** (`.ci/run` on a clean clone of commit ecfdeab, 2026-12-24, whose table is
-`build/signoff/hesper-base/spec/table.md` in that clone) unless it names another run; runs **S-** are the select
-bench's, named in the README. Deck A is the whole transistor DLL (679 BSIM-CMG instances) with the logic in
-d_cosim, from codes preset about 15 ps long to the end of the locked window; deck B (the events bench) takes the
-same DLL through a two-step shift, the reference's loss and its return.
+Every figure below is from run **CI-14** (`.ci/run` on a clean clone of commit 3ebfcc4 with an empty HOME,
+2026-12-24; `build/signoff/hesper-base/spec/values.csv` in that clone), written into this table by
+`tools/results_table.py` (`make results-table`), which prints each figure with as many decimals as its comparison
+with the limit needs. Rows with both temperature ends give -40 C / 125 C at each corner. Deck A is the whole
+transistor DLL with the logic in d_cosim, from codes preset about 15 ps long to the end of the locked window;
+deck B (the events bench) takes the same DLL through a two-step shift, the reference's loss and its return. The
+`*_doubled` rows are the select and line benches with the selector's and the line's wire loads doubled.
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| locked error of the line end, abs(mean) over 48 clk_dll cycles from 8 after lock (ps) | <= 4 | 0.50 | 0.21 | 0.15 |
-| analog power over the locked window (uW) | <= 600 at tt | 229.6 | 168.6 | 336.5 |
-| lock, ns after reset (the start waits about 93 ns for the watchdog's "back") | | 189.2 | 186.8 | 191.7 |
-| model against transistors on the 15 ps start, step_diff_pct (%) | <= 20 | 1.34 | 0.53 | 0.38 |
-| relock from held codes after a 100 ns loss, model (ns) | <= 400 | 162.3 | 164.8 | 162.0 |
-| cold start to lock, worst of 2.8 / 3.2 / 3.6 GHz, model (ns) | <= 1500 | 329.2 | 260.7 | 377.7 |
-| shortest clk_smp pulse over the return-time sweep before gate_clr, model (ps) | >= 125 | 158.1 | 155.8 | 158.5 |
-| line delay at (0,0), -40 / 125 C (ps) | <= 277.8 | 156.5 / 189.3 | 193.5 / 234.5 | 128.8 / 155.7 |
-| line delay at (7,15), -40 / 125 C (ps) | >= 357.1 | 429.8 / 562.8 | 469.0 / 620.7 | 413.8 / 533.7 |
-| least band overlap (%) | >= 10 | 14.13 | 15.49 | 13.30 |
-| largest fine step, whole line (ps) | <= 4.5 | 2.67 / 3.67 | 2.72 / 3.86 | 2.79 / 3.67 |
-| coarse unit / fine LSB | 11 to 13 | 12.74-12.88 | 12.57-12.68 | 12.973-13.005 |
-| receiver duty error (%) / built-in offset (mV) | <= 1.0 / >= 27.5 | 0.65 / 49.1 | 0.05 / 63.3 | 0.77 / 41.5 |
-| sampler aperture offset with the real drivers, worst of three codes (ps) | <= 1.0 | 0.070 | 0.047 | 0.070 |
-| selector: worst abs(pb - pa - T/8) (ps), base / doubled wires (runs S-) | <= 6 | 2.58 / 2.56 | 3.55 / 3.54 | 2.06 / 2.01 |
-| selector: pb fall to pa switch / ring settled (ps), base wires (runs S-) | <= 70 / 120 | 31.2 / 53.5 | 44.8 / 71.8 | 23.1 / 42.5 |
-| events deck: shortest clk_smp pulse / period through shift, loss, return, relock (ps) | >= 125 / 297 | 154.1 / 311.3 | 151.7 / 311.0 | 154.0 / 311.9 |
-| events deck: phase after re-enable minus before the loss (ps) | within 1 LSB | 0.20 | 0.20 | 0.13 |
-| phase spacing under mismatch, worst of 30 seeds (ps) | <= 6 | 3.70 | 4.08 | 3.46 |
-| sampler aperture under mismatch, abs(mean) + 3 sigma (ps) | <= 1.0 | 1.75 | 2.11 | 1.87 |
-| receiver offset under mismatch, mean - 3 sigma (mV) | >= 5 | 20.8 | 34.8 | 13.5 |
-| clk_smp duty, 8 selections x deskew 0 and 31 (%) | 46 to 54 | 49.42-49.76 | 48.58-49.12 | 49.00-49.98 |
-| supply-ripple jitter, 10 mV p-p 100 MHz, worst of 8 phases (ps) / DC sensitivity (ps/mV) | <= 12 / 0.8 | 4.82 / 0.50 | 6.80 / 0.71 | 2.79 / 0.34 |
-| deskew span, -40 / 125 C (ps) | >= 45 | 49.5 / 61.0 | 48.6 / 61.0 | 53.3 / 63.9 |
-| deskew duty error, -40 / 125 C (%) | <= 0.4 | 0.34 / 0.21 | 0.26 / 0.41 | 0.48 / 0.49 |
-| line duty shift, -40 / 125 C (%) | <= 0.5 | 0.98 / 0.93 | 0.73 / 1.45 | 1.39 / 0.87 |
-| gate: shortest pulse (ps) / clear in a high phase leaves the pulse whole | >= 125 / 1 | 157.8 / 1 | 157.8 / 1 | 157.7 / 1 |
-| clk_smp 20-80% edge into 15 fF (ps) | <= 15 | 9.17 | 12.88 | 6.69 |
-| self-test: worst reading error over 46, 48, 50, 53, 54, 45, 55% (%) / pass band right | <= 1.5 / 1 | 0.195 / 1 | 0.283 / 1 | 0.321 / 1 |
-| code step: shortest period (ps) / shortest pulse (ps) | >= 309.5 / 125 | 306.4 / 147.6 | 306.2 / 146.4 | 306.8 / 151.5 |
+<!-- results_table: table -->
+| row | limit | unit | tt | ss | ff | status (run CI-14) |
+|---|---|---|---|---|---|---|
+| range_short (-40 / 125 C) | <= 277.8 | ps | 188.4 / 220.4 | 233.1 / 273.0 | 154.0 / 179.6 | met |
+| range_long (-40 / 125 C) | >= 357.1 | ps | 398.5 / 483.6 | 454.5 / 556.5 | 364.2 / 437.4 | met |
+| band_overlap (-40 / 125 C) | >= 10 | % | 16.6 / 16.6 | 16.6 / 16.6 | 16.6 / 16.6 | met |
+| lock_error | <= 4 | ps | 0.0826 | 0.551 | 0.101 | met |
+| lock_tt | <= 4 | ps | 0.0826 |  |  | met |
+| spacing | <= 6 | ps | 3.86 | 4.15 | 3.48 | met |
+| min_pulse | >= 125 | ps | | | | no figure in this run (on signoff/pending) |
+| min_period | >= 297 | ps | | | | no figure in this run (on signoff/pending) |
+| duty_low | >= 46 | % | 49.5 | 46.2 | 49.6 | met |
+| duty_high | <= 54 | % | 50.0 | 48.7 | 50.4 | met |
+| ripple_jitter | <= 12 | ps | 6.01 | 7.98 | 4.36 | met |
+| power | <= 600 | uW | 627 |  |  | missed, on signoff/pending |
+| relock | <= 400 | ns | 155 | 165 | 155 | met |
+| deskew_span (-40 / 125 C) | >= 45 | ps | 49.7 / 56.5 | 49.9 / 54.2 | 50.9 / 58.3 | met |
+| model_step | <= 20 | % | 1.03 | 0.616 | 1.34 | met |
+| selftest_read | <= 1.5 | % | 0.195 | 0.283 | 0.321 | met |
+| logic_failures | <= 0 |  | 0 |  |  | met |
+| logic_cases | >= 10 |  | 237 |  |  | met |
+| flow_setup | >= 0 | ps | | | | no figure in this run (on signoff/pending) |
+| flow_hold | >= 0 | ps | | | | no figure in this run (on signoff/pending) |
+| flow_violations | <= 0 |  | | | | no figure in this run (on signoff/pending) |
+| random_jitter | <= 200 | fs | | | | no figure in this run |
+| cold_lock | <= 1500 | ns | 366 | 255 | 443 | met |
+| logic_lock | <= 0 |  | 0 |  |  | met |
+| logic_watchdog | <= 0 |  | 0 |  |  | met |
+| logic_detect | <= 70 |  | 69.6 |  |  | met |
+| logic_sequencer | <= 0 |  | 0 |  |  | met |
+| select_spacing | <= 6 | ps | 2.30 | 3.10 | 1.84 | met |
+| select_steps | >= 1 |  | 1 | 1 | 1 | met |
+| select_switch | <= 70 | ps | 31.3 | 44.9 | 23.1 | met |
+| select_ring | <= 120 | ps | 54.1 | 73.7 | 41.6 | met |
+| select_mbb | >= 0 | ps | 2.81 | 2.23 | 2.87 | met |
+| select_pulse | >= 125 | ps | 137 | 136 | 138 | met |
+| select_lost | >= 1 |  | 1 | 1 | 1 | met |
+| select_lost_pulse | >= 125 | ps | 137 | 136 | 138 | met |
+| deskew_lsb (-40 / 125 C) | <= 3 | ps | 1.67 / 2.02 | 1.72 / 2.11 | 1.70 / 2.02 | met |
+| deskew_monotonic (-40 / 125 C) | >= 1 |  | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| deskew_duty (-40 / 125 C) | <= 0.4 | % | 0.360 / 0.279 | 0.360 / 0.305 | 0.351 / 0.363 | met |
+| ogate_pulse | >= 125 | ps | 158 | 158 | 158 | met |
+| ogate_errors | <= 0 |  | 0 | 0 | 0 | met |
+| ogate_clr | >= 1 |  | 1 | 1 | 1 | met |
+| ogate_clr_in_high | >= 1 |  | 1 | 1 | 1 | met |
+| codestep_period | >= 309.5 | ps | 303.6 | 301.0 | 308.6 | missed, on signoff/pending |
+| codestep_pulse | >= 125 | ps | 147 | 142 | 152 | met |
+| obuf_edge | <= 15 | ps | 9.17 | 12.9 | 6.69 | met |
+| obuf_duty | <= 0.3 | % | 0.108 | 0.153 | 0.0702 | met |
+| st_ladder | <= 0.1 | % | 0.0438 | 0.0648 | 0.0473 | met |
+| st_ladder_off | <= 0.1 | uA | 0.00182 | 0.0541 | 0.000204 | met |
+| st_rcavg | <= 0.05 | % | 0.00295 | 0.0597 | 0.0289 | missed, on signoff/pending |
+| st_ripple | <= 0.2 | % | 0.00761 | 0.00577 | 0.0184 | met |
+| st_compare | >= 1 |  | 1 | 1 | 1 | met |
+| st_offset | <= 2.1 | mV | 0.248 | 0.0734 | 0.425 | met |
+| line_budget_short (-40 / 125 C) | <= 250 | ps | 188 / 220 | 233 / 273 | 154 / 180 | missed, on signoff/pending |
+| line_budget_long (-40 / 125 C) | >= 390 | ps | 398 / 484 | 455 / 557 | 364 / 437 | missed, on signoff/pending |
+| line_lsb (-40 / 125 C) | <= 4.5 | ps | 2.07 / 2.59 | 2.18 / 2.81 | 2.10 / 2.54 | met |
+| line_ratio_low (-40 / 125 C) | >= 11 |  | 12.5 / 12.5 | 12.5 / 12.5 | 12.5 / 12.5 | met |
+| line_ratio_high (-40 / 125 C) | <= 13 |  | 12.5 / 12.5 | 12.5 / 12.5 | 12.5 / 12.5 | met |
+| line_monotonic (-40 / 125 C) | >= 1 |  | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| line_duty (-40 / 125 C) | <= 0.5 | % | 0.185 / 0.307 | 0.316 / 0.430 | 0.199 / 0.160 | met |
+| rx_duty | <= 1.0 | % | 0.665 | 0.0163 | 0.842 | met |
+| rx_idle | <= 0.05 | V | 0.00000293 | 0.0000464 | 0.00000129 | met |
+| rx_idle_edges | <= 0 |  | 0 | 0 | 0 | met |
+| rx_offset | >= 27.5 | mV | 49.1 | 63.3 | 41.5 | met |
+| sampler_aperture | <= 1.0 | ps | 0.150 | 0.133 | 0.0712 | met |
+| div8_ratio | >= 1 |  | | | | no figure in this run |
+| div8_stop | <= 0 |  | | | | no figure in this run |
+| div8_resume | >= 1 |  | | | | no figure in this run |
+| events_shift | >= 1 |  | | | | no figure in this run (on signoff/pending) |
+| events_lock | >= 1 |  | | | | no figure in this run (on signoff/pending) |
+| events_phase | >= 1 |  | | | | no figure in this run (on signoff/pending) |
+| events_out_en | >= 1 |  | | | | no figure in this run (on signoff/pending) |
+| mismatch_aperture | <= 1.0 | ps | 1.81 | 2.26 | 1.71 | missed, on signoff/pending |
+| mismatch_rx_offset | >= 5 | mV | 20.9 | 34.8 | 13.4 | met |
+| mismatch_rx_low | <= 0 |  | 0 | 0 | 0 | met |
+| mismatch_rx_chatter | <= 0 |  | 0 | 0 | 0 | met |
+| duty_pulse | >= 125 | ps | 154 | 138 | 154 | met |
+| ripple_dc_sensitivity | <= 0.8 | ps/mV | 0.623 | 0.835 | 0.466 | missed, on signoff/pending |
+| ripple_rx_chatter | <= 0 |  | 0 | 0 | 0 | met |
+| selftest_band | >= 1 |  | 1 | 1 | 1 | met |
+| select_doubled_spacing | <= 6 | ps | 2.27 | 3.09 | 1.85 | met |
+| select_doubled_steps | >= 1 |  | 1 | 1 | 1 | met |
+| select_doubled_switch | <= 70 | ps | 38.8 | 58.2 | 27.4 | met |
+| select_doubled_ring | <= 120 | ps | 65.0 | 91.5 | 47.8 | met |
+| select_doubled_mbb | >= 0 | ps | 4.33 | 3.84 | 3.51 | met |
+| select_doubled_pulse | >= 125 | ps | 137 | 134 | 138 | met |
+| select_doubled_lost | >= 1 |  | 1 | 1 | 1 | met |
+| select_doubled_lost_pulse | >= 125 | ps | 137 | 134 | 138 | met |
+| line_doubled_lsb | <= 4.5 | ps | 2.29 | 2.78 | 2.06 | met |
+| line_doubled_ratio_low | >= 11 |  | 12.5 | 12.5 | 12.5 | met |
+| line_doubled_ratio_high | <= 13 |  | 12.5 | 12.5 | 12.5 | met |
+| line_doubled_monotonic | >= 1 |  | 1 | 1 | 1 | met |
+| line_doubled_spacing | <= 6 | ps | 0.145 | 0.338 | 0.302 | met |
+| line_doubled_duty | <= 0.5 | % | 0.0167 | 0.152 | 0.105 | met |
+<!-- results_table: end -->
 
 The logic bench (Verilator, run LG-1 on commit ef1a881): 237 cases, 0 failures, 5 listed misses (the locked mean
 within LSB/2 of the threshold); the watchdog flags a stop 69.6 ns at most after the heartbeat's last toggle; a
@@ -165,15 +232,54 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
 
 - The locked mean lies within LSB/2 of the sampler's threshold, not LSB/4: five logic-bench cases that ask for
   LSB/4 stay listed misses.
-- A reference cut off in mid-high passes one short pulse (above).
-- The whole transistor decks are slow: in run CI-12, beside every other bench on 8 cores, the loop bench took 41 /
-  39 / 47 minutes at tt / ss / ff and the events bench 43 / 41 / 53 minutes, and the whole of CI 83 minutes (606
-  CPU-minutes of ngspice); the 30-minute aim for all of CI, and the 60 minutes that the sign-off is given, are
-  missed while the whole loop runs in transistors at every corner.
-- Not built yet (see `signoff/pending`): the noise bench and the logic's flow. Built but not complete: the
-  doubled-wire table (`make doubled`, doc/wire-doubling.md: run W-2; 24 of its 290 row-corners lack a doubled
-  figure, where the events bench at ff, the sampler bench at tt and the mismatch bench at ff stopped).
-- With the line's and the selector's wires doubled (run W-2) the line's shortest delay at ss 125 C comes to 249.7 ps
-  against its 250 ps budget, and the coarse unit at ff 125 C to 13.003 fine LSBs against 13.
-- The sampler's aperture under mismatch (1.75-2.11 ps) misses its 1.0 ps budget: the pin drivers' mismatch
-  changes the edges at the sampler's pins about as much as the sampler's own.
+- A reference cut off in mid-high passes one short pulse (above); a reference that stops high leaves clk_smp
+  high (the receiver's repair was tried twice and is not in this design).
+- The line's delays at one gate length: range_short and range_long are met with 1.7% and 2.0% margin, but the
+  design budgets under them (250 / 390 ps) are missed.
+- A deskew step or the line's carry can shorten one period below T - 1 LSB (row codestep_period).
+- The whole transistor decks are slow: CI takes about 90 minutes on 8 cores against the specification's 30-minute
+  aim, while the whole loop runs in transistors at every corner.
+- Not built yet: the logic's flow, the noise estimate (random jitter), the planted faults.
+- The doubled-wire table (doc/wire-doubling.md, run W-2) and the corner crossings (design notes) are of the cells
+  before the 21 nm redesign and were not rerun on them; the `*_doubled` rows above are.
+
+Every row of `signoff/pending` (what is not met or not built yet, with its reason), as the list stands:
+
+<!-- results_table: pending -->
+- `logic_mean_frac0_up`: a noiseless bang-bang sampler judging whole codes lets the locked mean settle within LSB/2 of its threshold, not LSB/4 (listed miss of the logic bench: 0.44 LSB)
+- `logic_mean_frac1_dn`: a noiseless bang-bang sampler judging whole codes lets the locked mean settle within LSB/2 of its threshold, not LSB/4 (listed miss of the logic bench: 0.31 LSB)
+- `logic_mean_frac6_up`: a noiseless bang-bang sampler judging whole codes lets the locked mean settle within LSB/2 of its threshold, not LSB/4 (listed miss of the logic bench: 0.31 LSB)
+- `logic_mean_frac7_dn`: a noiseless bang-bang sampler judging whole codes lets the locked mean settle within LSB/2 of its threshold, not LSB/4 (listed miss of the logic bench: 0.44 LSB)
+- `logic_mean_carry_up`: a noiseless bang-bang sampler judging whole codes lets the locked mean settle within LSB/2 of its threshold, not LSB/4 (listed miss of the logic bench: 0.38 LSB)
+- `hesper:spec:flow_setup`: the OpenROAD flow of the logic is not built yet
+- `hesper:spec:flow_hold`: the OpenROAD flow of the logic is not built yet
+- `hesper:spec:flow_violations`: the OpenROAD flow of the logic is not built yet
+- `hesper:spec:min_pulse`: events deck at ss, run CI-14: deck B1's reference never stopped (the bench's master stops it only at a clk_dll cycle whose code is the preset code, (1,2) on the 21 nm cell at ss, after lock; B1 ran 4311 s to its end without that cycle), so the events measure printed no figure at ss; at tt and ff the same run met every events row (min_pulse 154.04 / 154.69 ps, min_period 311.50 / 311.90 ps, relock 171.09 / 171.06 ns); the same stop condition stopped the doubled-wire events bench at ff in run W-2; the cure is a stop that accepts the locked code, with B2 preset to it (not made)
+- `hesper:spec:min_period`: not measured at ss in run CI-14: see min_pulse (the events deck's B1 stop condition)
+- `hesper:spec:events_shift`: see min_pulse (events deck at ss, run CI-14)
+- `hesper:spec:events_lock`: see min_pulse (events deck at ss, run CI-14)
+- `hesper:spec:events_phase`: see min_pulse (events deck at ss, run CI-14)
+- `hesper:spec:events_out_en`: see min_pulse (events deck at ss, run CI-14)
+- `hesper:spec:ripple_dc_sensitivity`: 0.835 ps/mV at ss against 0.8 (ripple bench, run CI-14 on the 21 nm cells; tt 0.623, ff 0.466; in run CI-12 0.50 / 0.71 / 0.34 at tt / ss / ff with the 30-63 nm cell): the line's delay on the 21 nm cell moves more with the supply; no supply filter tried yet
+- `hesper:spec:power`: 627.47 uW at tt against 600 (loop bench, deck A's locked window, run CI-14 on the 21 nm delay cell; 441.6 uW at ss, 933.8 at ff): the cell's inverters are 15 n + 10 p slvt fins a stage at 21 nm against 4 + 4 at 30 nm before (run CI-13 read 229.26 uW at tt), and their banks switch more gate capacitance; one attempt so far (the 21 nm cell sized for the range rows and the duty, design notes, kit-legal devices); the cure, narrower inverters with the banks scaled alike or a higher-Vt inverter against the range rows' 1.7-2.0% margins, is not tried yet
+- `hesper:spec:line_budget_short`: 273.04 ps at ss 125 C against the 250 ps budget under range_short (line bench, run kc2.line.ss125 on the 21 nm cell, 2026-12-24; range_short itself met, 1.7% margin): with the LSB held to the budget's 3 ps at tt, no cell of this kind reaches both budgets at one gate length, since the span from (0,0) to (7,15) is 99 fine LSBs and the fixed delay at (0,0) must be about 70 LSBs for the locked rows; a bank that switches more (coarse bits as an nmos switch and a MOS capacitor) met both budgets with 30% margin but with an LSB of 4.87 ps at ss 125 C against 4.5 (attempt 3, design notes, kit-legal devices)
+- `hesper:spec:line_budget_long`: 364.19 ps at ff -40 C against the 390 ps budget over range_long (line bench, run kc2.line.ffm40 on the 21 nm cell, 2026-12-24; range_long itself met, 2.0% margin): the cause of line_budget_short
+- `hesper:spec:codestep_period`: 303.60 ps at tt, 300.97 ps at ss, 308.64 ps at ff against 309.5 (codestep bench, run CI-14 on the 21 nm cells; runs F2.codestep.tt/ss/ff on the deskew line alone at 21 nm: 302.61 / 300.36 / 308.23; before it, with the 112 nm loads, 306.4 / 306.2 / 306.8 in run CI-9), at deskew 15 <-> 16, and the line's carry at ss 308.98 ps (310.0 in CI-12 with the code drivers' old keepers): a load switching off is fully on, so its line's motion pushes an edge in flight at once, while a load switching on couples only late in its line's edge; the switching-on line would have to lead by about one line edge in both directions and at every release instant (four recorded attempts, A2-A5, design notes, kit-legal devices, deskew attempt 2); at the crossings (outside CI, the old deskew line): 306.98 ps xs_cold, 305.55 xf_hot, 305.27 xs_light, 307.42 xf_heavy
+- `hesper:spec:st_rcavg`: 0.060% at ss against 0.05% (stblocks bench, runs CI-3 and CI-9; tt 0.003%, ff 0.029%): since the bench drives rcavg from an inverter pair of hesper_obuf's last stage into 15 fF, the waveform's mean differs from its mid-crossing duty by the shape of its unequal rise and fall; met with ideal edges before (CI-2); the cure is in the output buffer's edges, not in rcavg, and has not been tried yet
+- `model`: built (model bench: relock and cold_lock met at tt, ss, ff; loop bench: model_step); not yet: the line's pulse threshold in the cell model (a cell drops pulses under its own delay, 38-39 ps, the line none under 50-56 ps, so the stop-phase sweep's shortest pulse reads low), deskew moves and the self-test sweep in the model; the logic's Verilator bench still closes its loop through its own behavioural line and sampler, not the model's shared blocks (model/blocks.hpp); step_diff_pct jumps by about one LSB's share (ss: 0.10% to 24.2% with the model's line 0.3 LSB longer; with the deck's own crossings, loop bench at tt on commit 76663f7: 1.31%, and 1.31% / 19.5% with the model's line 0.3 LSB shorter / longer; run CI-12: 1.34 / 19.5% at tt, 0.53 / 24.0% at ss, 0.38 / 12.7% at ff) whenever the threshold crosses a code, because each trajectory is taken from its own settled mean: for the specification's owner
+- `noise_bench`: not built: .noise at the crossing bias points with a charge-kick ISF (stretch row random_jitter)
+- `flow`: not built: the logic's OpenROAD flow on asap7, slow and fast corners
+- `review2_case2`: hesper_cdrv (in hesper_top) releases every code bit at clk_dll's fall beside the loads; the codestep bench (logic skew 40 ps, both orders): the line's carry meets T - 1 LSB, deskew 15 <-> 16 gives 305.8 ps at tt against 309.5 ps (row codestep_period); the flow's bound on the code outputs' skew comes with the flow
+- `duty_shares`: the duty bench meets duty_low and duty_high (runs F2.duty.tt/ss/ff on the 21 nm deskew line, 2026-12-24: 49.278-49.890% at tt, 46.747-48.827% at ss, 49.142-50.400% at ff), but the deskew line's duty shift after two stages at code 31 is 1.85% at ss against its 0.4% share (pd to o2 rises 29.0 ps, falls 24.6 ps): the block's balance at code 31 moves about 4.6 ps with the shape of its input edge, and its split of n and p loads was set in the deskew bench, which drives it from an inverter pair, not from hesper_ogate (design notes, deskew attempt 2); before it (runs D-tt/ss/ff, the same in CI-9) the phase selector + output gate took 1.10% at ss against 0.8%, the line 0.57% at ff against 0.5% (row line_duty); the receiver's input buffer (clock to ph0) takes 1.60% at ff and has no budget line yet
+- `wire_doubling`: built and run once whole: run W-2 (make doubled on commit d9fd9df after its CI-9, 2026-12-23, then the sampler bench at ss and ff and the mismatch bench at tt and ss alone for the rows whose other corner failed; doc/wire-doubling.md): 19 of 290 row-corners miss with doubled wires (one new, line_ratio_high at ff 125 C, 13.0029), 24 have no doubled figure for three bench runs that stopped: the events bench at ff (the loop locked at (4,14)/(4,15), the band below the preset (5,2), and B1 stops the reference only on the preset code), the sampler bench at tt (a resolve cycle at code (7,15) stays on its side: the longest line's pattern-dependent delay) and the mismatch bench at ff (seed 14: the sweeps disagree on the side of the flip, not analysed); none mended yet
+- `hesper:spec:mismatch_aperture`: |mean| + 3 sigma of the sampler's aperture offset over 30 seeds with every device drawn: 1.81 ps (tt), 2.26 (ss), 1.71 (ff) against 1.0 (mismatch bench, run CI-14 on the 21 nm cell, the aperture deck's code bits through their drivers' output resistance; 1.75 / 2.11 / 1.87 ps in runs CI-9 to CI-13 with the 30-63 nm cell); about half comes from the pin drivers' mismatch (the input buffer's and cell 8's edge shapes at the sampler's pins), half from the sampler's own; the cure (parallel instances in those drivers, or a sampler less sensitive to edge rate) is not made yet; hesper_dcell has 19 instances against its 18-instance budget
+- `review2_case3`: answered by the mismatch bench: the receiver's offset over 30 seeds, mean - 3 sigma = 20.8 mV (tt), 34.8 (ss), 13.5 (ff), every seed a steady low, no chatter edge on a 10 mV 100 MHz supply with the smallest-offset seed; the offset (43-65 mV mean) is above the first aim of 20-40 mV, for the specification's owner
+- `crossings_rx_duty`: rx_duty 3.545% at the crossing xs_cold (ss, -40 C, 0.665 V, R and C 1.2; signoff/crossings.toml, outside CI) against 1%: o1's fall through its three-NMOS stack and the NAND's single p rise are the slow edges there (design notes, Corner crossings); not mended yet
+- `crossings_not_run`: at the crossings: the loop and the events, mismatch, duty, ripple and self-test benches were not run (each block's shortest bench was)
+- `loop_bench_cost`: run CI-14 (clean clone of 3ebfcc4, the 21 nm cells, 2026-12-24 20:45-22:21): 5779 s (96 minutes), 42,698 CPU-seconds against the 38,000 budget (events 3534 / 4821 / 3598, loop 2517 / 2581 / 2564, selftest 2530 / 2349 / 2781 ngspice CPU-s at tt / ss / ff, the fault reruns included; design notes, Run CI-14); run CI-13 (clean clone of 9514f46, 2026-12-24 14:35-16:05): 5434 s (90 minutes), 41,320 CPU-seconds against the 38,000 budget (loop 2457 / 2323 / 2502, events 3561 / 3364 / 3732, selftest 2686 / 2513 / 2914 at tt / ss / ff; README and closing note); before it, run CI-12 (.ci/run on a clean clone of ecfdeab, 2026-12-24 03:23-04:46, every bench side by side on 8 cores): the whole of CI took 4987 s (83 minutes; CI-11 98) against the 60-minute aim, 37857 CPU-seconds, 36385 of them ngspice (design notes, "Where CI's time goes"); by bench, CPU s at tt / ss / ff: events 3324 / 3160 / 3580, loop 2171 / 2057 / 2326, selftest 2456 / 2269 / 2637, ripple 890 / 832 / 887, line 373-400 a run (6 runs), mismatch 481 / 447 / 512, duty 430 / 417 / 460, model 340 / 319 / 341, sampler 326 / 291 / 330, codestep 294 / 260 / 304, select 208 / 202 / 206, the rest under 140 a corner; under 60 minutes needs under about 28000 CPU-seconds, and the three whole-DLL decks (deck A, B1, B2) are 46% of it: their step is pinned (2.5 ps for B, 3 ps for A) and larger steps where no figure reads the run did not converge at ff (5 ps: runs EV-c5-ff and LS-win-ff; 4 ps: runs EV-c4-ff and LS-win4-ff, design notes) or moved a figure (3.5 ps; 5 ps through the acquisition moved step_diff to 6.87%); the cuts taken (per-code holds in the line bench, four self-test decks, a shorter codestep cycle, one lock-code search for the duty, mismatch and ripple benches, the mismatch sweeps' ends) save about 15% of the CPU; the specification's 30-minute aim for all of CI is missed while the whole loop runs in transistors at every corner
+- `watchdog_freeze_sync`: built: the freeze and the lock clear pass a two-flop clk_dll synchroniser, out_en alone is cleared at once (logic bench, run LG-1 on commit ef1a881: the 34 freeze cases, lost at 16 phases of a running clk_dll cycle, pass); not yet: the flow's report of the crossings (the flow is not built), and the loop and events decks, whose logic runs in d_cosim, not rerun on this logic
+- `ref_stopped_high`: not built: two recorded attempts. Attempt 1 (the watchdog drops rx_en one clk_reg cycle after lost for two cycles): clk_smp low 10.2 ns after lost at tt / ss / ff in a stophigh deck, but in the logic bench a reference that returns within about 1.5 periods before the cut has a running clk_smp pulse cut short. Attempt 2 (the receiver acts on rx_en only at out's falling edge, through a flop, with a long-high detector, an RC from out, for a reference stopped high; the logic bench models it): stophigh deck met at tt / ss / ff (clk_smp low 10.21-10.34 ns after lost, shortest pulse 149.20 ps), logic bench 248 cases with 0 failures, the events bench at ss met; not merged: with the delay cell's new 15 n + 10 p input inverter as ck's load, the receiver's DC sweep in the mismatch bench stopped ("timestep too small" at 27-38 mV, tt seed 3 and ff seed 1), and nodesets for the flop's nodes did not cure it in the time left (design notes, kit-legal devices, stopped high: attempt 2)
+- `rx_sine_duty`: built in the rx bench (printed figures duty_sine_pct and the 40/60/80 ps edges beside the 20 ps run): a sine gives 46.46 / 45.00 / 47.17% at tt / ss / ff; the receiver's 1% share needs a differential slope at the crossing of at least 0.032 V/ps at ss (interpolated between the edge runs); the datasheet's pin table states it (run CI-13); not yet: a row that bounds the duty with a stated input slope
+- `datasheet_limits`: not done: the datasheet's figures are not yet printed with the decimals each limit needs everywhere, and its Known limits do not list every row of this file; netlists and bench heads still carry run histories and review numbers
+- `bench_ideal_drivers`: partly built: the mismatch bench's spacing deck clocks the input buffer through the receiver from the reference's 50 ohm legs (run M1-tt, design notes, The short benches' cost); the self-test deck's clk_smp comes from hesper_obuf into 15 fF (run ST4-tt: selftest_read 0.160% at tt, band_ok 1); the duty bench drives the DLL through the logic's port buffers (the kit's BUFx2) and loads clk_dll and early with the synthesised logic's flops (187 CLK pins, 1 D pin; run DT-tt-2 at tt: 49.419-49.762%); not built: the whole-DLL decks (loop deck A, events B1/B2, built by benches/dll_deck.sh) keep their 0-ohm bridges and unloaded clk_dll (the cells cost about a quarter more CPU in a 120 ns slice of deck A and the decks have not been run whole with them), the ripple bench ties the codes to the rails and drives step_req from a source with clk_dll and early unloaded, the select bench drives req from a source into the toggle flop, and the codestep, deskew and ogate benches drive codes, en and clr from bench inverters, not the kit's cells
+<!-- results_table: end -->

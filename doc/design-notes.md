@@ -1419,7 +1419,14 @@ DU-fix-ff: `signoff sim signoff/hesper.toml duty --corner ff` on the tree of com
 the same tree met every row (rx sine duty 46.46 / 45.00 / 47.17% as in CI-13). The cure is the deskew line's own: a code change must not leave its output near mid-rail, at
 any landing time (open; row codestep_period and the attempt below).
 
-### Delay cell at 21 nm: attempt 1 (not merged)
+Found later (deskew attempt 2, below: runs K2A and K2B): the runt was not an edge but a kick on a held node, and
+the code drivers' keepers alone made it; the divider's keepers play no part. At 20.000 ns the duty bench moves the
+deskew code 0 -> 31 while pg and pd are held low; the old pmos loads turning on with the rising lines lift pd by
+their channel charge, to 0.361 V with the old keepers (6.5 mV under mid-rail at ff) and to 0.371 V with the sram
+ones, whose latch flips faster at the release (not confirmed: the duty deck does not write the code lines). The
+cure went in with deskew attempt 2: code lines driven at one fan-out, each bit's n and p lines moving together.
+
+### Delay cell at 21 nm: attempt 1 (not merged; attempt 2 below is)
 Branch kl-line. Commits: c687786 (cell, line, bench driver copies), 05614b7 (cdrv output inverters), 6b0708c (dline head).
 
 #### Design notes (Delay line)
@@ -1552,7 +1559,372 @@ Not run: the crossings (no time), every other bench (loop, events, duty, mismatc
 - The ss carry B>A (309.02 ps) was 310.0 ps before: the sram keepers or the extra load on the latch node x
   (the complement inverter) delay the release; not looked into.
 
-### Ring and toggle-flop keepers at 21 nm (merged); the ring's lost states (not built)
+### Delay cell at 21 nm: attempts 2 (merged) and 3 (not merged)
+Branch kl-cell2 (from main b6045bf). Commits: 8c58646, cf73910, 7545c8d (attempt 1 of kl-line, cherry-picked:
+c687786, 05614b7, 6b0708c), d54f6c0 (attempt 2, kept), d6a23cb and 2691d56 (sampler and mismatch benches: code-bit resistances). Scratch decks: /tmp/kc2/gen.py (kl-line's /tmp/klsc/gen.py
+pointed at this worktree: the line bench's deck, a driver cell, hesper_dline, pleg loads, the sampler, codes held
+steady, the 4th ph0 rise to ph8 rise and the 4th fall to fall; 1 ps step, uic). Scratch figures are "rise/fall" ps
+of the whole line, 2026-12-24 18:05-18:50, worktree kl-cell2 at 7545c8d plus the candidate cell. The scratch deck
+repeats the bench: attempt 1's cell I gave ss 125 C (0,0) 279.0 and ff -40 C (7,15) 365.7 against the line
+bench's 279.08 and 365.74.
+
+#### Design notes (Delay line)
+
+##### Attempt 2 (kept): n-heavy inverters alike in both stages, and a tap-load dummy on node a
+
+- **The p devices drive the banks' edges, the n devices the fixed load's.** A bank fin (pmos, gate on the node,
+  source and drain on the bit) holds its channel while the node is below vdd - |Vt|: a node rising from low, pulled
+  by a p device, sees the whole bank; a node falling, pulled by an n device, sees it only below vdd - |Vt|. The
+  cell's rise is a falling (N1) then out rising (P2); its fall is a rising (P1) then out falling (N2). Scratch
+  sensitivities about attempt 1's cell I (11/11 in, 12/12 out; one fin more, whole line, ss 125 C (0,0) and
+  ff -40 C (7,15), rise/fall in ps): N1 -10.7/+1.3 and -12.9/+0.9 (run M); P2 -10.7/+1.6 and -16.0/+1.1 (run P);
+  P1 +1.6/-12.0 and +1.2/-18.1 (run K); N2 +1.4/-9.7 and +1.0/-11.7 (run L). One fin moves one edge by about 4%,
+  twice the 2% window between the locked rows, so no single-fin step of attempt 1 lands inside it; but a fin of
+  N1 moves the short code more than the long one (-3.8% / -3.5%) and a fin of P2 the long one more (-3.8% /
+  -4.4%): n-heavy and p-light inverters raise delay(7,15 at ff -40 C) over delay(0,0 at ss 125 C), the figure the
+  range rows need at 1.2855 or more (cell I: 1.311).
+- **The fall was slow because the input inverter was the weaker.** fall - rise = C_full,a (1/P1 - 1/P2) +
+  C_part,out/N2 - C_part,a/N1 + (tap loads); with P1 = 11 < P2 = 12 the whole bank on node a's rise, pulled by the
+  weaker p, made the fall of each cell slower by a share that grows with the code (attempt 1's duty, 1.77-2.42%).
+  With N1 = N2 and P1 = P2 the bank terms cancel and only the taps' fixed load on out (next cell, selector,
+  sampler dummy) is left.
+- Scratch runs (rise/fall ps; ss 125 C (0,0), (7,15); ff -40 C (0,0), (7,15)), sizes N1/P1/N2/P2, banks 4/50:
+  - U 13/11/13/11: 272.4/272.0, 553.3/552.3; 154.2/154.9, 360.7/360.5. Locked margins 2.0% / 1.0%.
+  - Y 13/10/13/10: 285.1/284.3, 583.2/582.1; 160.8/161.3, 380.9/380.4 (short code fails).
+  - Z 14/10/14/10: 277.9/276.8, 568.4/566.8; 156.7/156.9, 371.5/370.8 (0.1 ps over 277.8).
+  - AA 14/11/14/11: 265.3/264.6; ff (7,15) 351.5 (fails 357.1).
+  - AB 13/11/13/11, coarse 51 fins a unit: 276.1/275.7; ff (7,15) 366.2: a coarse fin more a unit lifts the
+    shortest code 1.4% (the bank's off load is most of the fixed load), no gain.
+  - AC 15/10/15/10: 271.6/270.2, 555.2/553.4; 153.0/153.0, 363.3/362.4. Margins 2.3% / 1.7%, but the fall
+    1.4-1.8 ps faster than the rise at ss 125 C (0.58% of the period against 0.5%).
+  - AD 15/10/14/10: fall 7.5 ps slower than rise at (0,0) ss 125 C: one fin of N2 is far too coarse for duty.
+  - AE 16/9/16/9: 280.9 (fails); AF 17/9/17/9: 275.9/273.6, ff (7,15) 372.9 (margin 0.7%, fall 2.3 ps faster).
+  - AH = AC with the coarse bank split 52/48 fins a unit between a and out: (7,15) fall 7 ps slower: the split
+    moves only the coarse codes' duty, and 4% of it too much.
+  - AG (AC + a pmos_slvt MOS capacitor on a, gate on a, source and drain on vdd), 2 / 3 / 4 fins:
+    ss 125 C (0,0) 272.5/271.7, 273.0/272.5, 273.4/273.2; (7,15) 556.1/554.9, 556.5/555.7, 556.9/556.4;
+    ff -40 C (0,0) 153.7/154.0, 154.0/154.5, 154.3/155.0; (7,15) 363.9/363.4, 364.2/363.9, 364.4/364.5.
+    tt 25 C (4 fins): (0,0) 203.5, (0,15) 237.8, (1,0) 232.1, (7,15) 437.3 (LSB 2.29, ratio 12.5).
+  Kept: AC with 3 fins (commit d54f6c0): 19 devices a cell (the dummy costs 8 instances in the whole-DLL decks,
+  548 to 556; the cell's stated budget was 18).
+
+##### Attempt 3 (recorded, not kept): coarse bits as an nmos switch in series with a MOS capacitor
+
+- Cell: fine bank as in attempt 2 (pmos_slvt, gate on the node, source and drain on the bit); each coarse bit and
+  node an nmos_slvt switch (gate on the bit, drain on the node) and behind it a MOS capacitor on the switch's
+  source x (pmos_slvt gate on x, source and drain on vdd; or nmos_slvt gate on vdd, source and drain on x, which
+  leaves x a junction to vss instead of a floating gate). Off, the node sees only the switch's drain; 24 devices a
+  cell (+48 instances in the whole-DLL decks, 548 to 596 with attempt 1's 18).
+- Scratch runs (tt 25 C unless named; (0,0) / (0,15) / (1,0) / (7,15) rise ps), inverters n/p both stages, fine
+  unit, switch fins s and capacitor fins k a unit:
+  - S1 13/11, fine 4, s 16, k 40 (pmos cap): 89.2 / 123.1 / 131.5 / 446.5: the shortest code falls from 203.5
+    (attempt 2) to 89: the coarse bank's off load was most of the fixed load. Coarse/fine 18.7 (tt), 19.5
+    (ss 125 C: 118.3 / 159.7 / 172.2 / 568.6), 17.5 (ff -40 C: 69.4 / 99.8 / 105.0 / 375.0).
+  - S2 s 24: unit 49.9 against S1's 42.3 (the switch's own channel is a good part of the unit); S3 k 80: unit 69.1.
+  - S4 s 16, k 20: 89.2 / - / 116.9 / 326.2, ratio about 12.3 at tt; ss 125 C 118.3 / 159.8 / 153.3 / 415.8.
+  - S5 = S4 with the nmos capacitor (gate on vdd): 89.3 / 123.2 / 116.5 / 322.6 (1.25 ps step).
+  - X2 7/6, fine 2, s 8, k 10: 92.7 / 124.1 / 118.0 / 308.4 (LSB 2.09, ratio 12.1).
+  - X4 4/3, fine 1, s 4, k 5: 104.4 / 134.8 / 129.0 / 311.8 (LSB 2.03, ratio 12.1).
+  - X6 4/3, fine 2, s 8, k 10: tt 144.0 / 203.9 / 193.6 / 558.9 (LSB 3.99, ratio 12.4); ss 125 C 193.9 / 267.0 /
+    255.3 / 697.8 (LSB 4.87, ratio 12.6); ff -40 C 109.5 / 163.4 / 153.2 / 474.5 (LSB 3.59, ratio 12.2). Every
+    range row and both budgets met with 30% margin, rise and fall within 4.4 ps; but the LSB breaks line_lsb
+    (4.87 against 4.5 at ss 125 C) and the budget's 3 ps at tt.
+- **Failure (attempt 3): the LSB, not the overlap, bounds the range once the coarse overlap is gone.** The span
+  from (0,0) to (7,15) is 99 fine LSBs (7 units of 12 and 15). With the scratch corner factors (ss 125 C: shortest
+  code 1.35 x tt 25 C; ff -40 C: 0.76 x, LSB 0.90 x) range_long needs 0.76 d00 + 89 LSB >= 357.1 ps and
+  range_short 1.35 d00 <= 277.8 ps (d00, LSB at tt 25 C); with LSB <= 2.55 ps at 25 C (3 ps at 125 C) d00 must
+  lie in 171-206 ps, LSB/d00 about 0.014. The switched bank gives 0.019 (fine unit 1 fin, the least) to 0.028: the
+  fixed load is too small for the LSB the budget allows, so the range rows come back only with an LSB over 3 ps
+  (X6). Fix (not made, time): a hybrid, c2 alone switched and c0, c1 pmos banks (20 devices), whose bank off load
+  puts back part of the fixed load; its risk is the binary weight of the switched c2 against the pmos c1 over the
+  corners (the switched unit's ratio moved 12.2-12.6 over the corners, the pmos unit's 12.47-12.51).
+- The scratch deck stopped at the start ("timestep too small" at about 65 ps, uic) at code (0,15) with 1-fin fine
+  units (X4, and X4c: the same cell with pmos coarse banks, so not the switch), and with S4/S5 at 1 ps but not at
+  1.25 ps: small fine units make the uic start fragile.
+- Hybrid H1 (scratch, tt 25 C; attempt 2's cell with c2 alone switched: nmos_slvt switch 64 fins and nmos_slvt
+  capacitor 80 fins, gate on vdd, a node; 20 devices): (0,0) 139.0, (0,15) 173.2, (1,0) 167.5, (3,15) 258.8,
+  (4,0) 253.4, (7,15) 374.4: LSB 2.28, c0 unit 28.5 (12.5 LSB), c2 = 4.01 units, rise and fall within 0.9 ps.
+  Its LSB/d00 is 0.0164 against the 0.014 the range rows want at LSB 2.55: weaker inverters to bring d00 to about
+  185 ps would lift the LSB to about 3 ps (the tt budget's edge, more at 125 C). Not carried further (time): the
+  corners of H1 were not run.
+
+##### Budgets (line_budget_short 250, line_budget_long 390): unmet, cause
+
+With 99 LSBs from (0,0) to (7,15) and the corner factors above, the budgets need 1.35 d00 <= 250 and
+0.76 d00 + 89 LSB >= 390 (tt 25 C figures): LSB >= 2.9 ps at tt 25 C even at the largest d00 (185 ps), more than
+the 3 ps budget allows once 125 C (about 1.15 x) is counted. No cell of this topology with the LSB budget kept meets
+them; attempt 2 misses them by 23 ps (ss 125 C) and 26 ps (ff -40 C).
+
+#### Bench runs (under /usr/bin/time; `signoff sim signoff/hesper.toml BENCH --corner C [--at temp=T] -j 1 --out build/signoff/NAME`), 2026-12-24
+
+Line bench, commit d54f6c0 (attempt 2):
+
+| run | corner / temp | time | delay_min | delay_max | overlap % | LSB max | ratio min-max | mono | duty % | CPU s (user) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| kc2.line.ttm40 | tt -40 | 18:51-18:57 | 188.42 | 398.49 | 16.61 | 2.0696 | 12.494-12.509 | 1 | 0.185 | 342.0 |
+| kc2.line.tt125 | tt 125 | 18:59-19:06 | 220.36 | 483.59 | 16.617 | 2.5924 | 12.496-12.508 | 1 | 0.307 | 391.5 |
+| kc2.line.ssm40 | ss -40 | 18:59-19:06 | 233.10 | 454.52 | 16.609 | 2.1792 | 12.499-12.509 | 1 | 0.316 | 398.9 |
+| kc2.line.ss125 | ss 125 | 18:51-18:58 | 273.04 | 556.53 | 16.627 | 2.8091 | 12.473-12.506 | 1 | 0.430 | 391.0 |
+| kc2.line.ffm40 | ff -40 | 18:51-18:57 | 154.01 | 364.19 | 16.645 | 2.0982 | 12.485-12.503 | 1 | 0.199 | 332.4 |
+| kc2.line.ff125 | ff 125 | 18:59-19:06 | 179.62 | 437.36 | 16.623 | 2.5351 | 12.491-12.507 | 1 | 0.160 | 399.9 |
+
+Met at every corner and temperature: range_short (worst ss 125 C 273.04 against 277.8: 4.8 ps, 1.7%), range_long
+(worst ff -40 C 364.19 against 357.1: 7.1 ps, 2.0%), band_overlap, line_lsb, line_ratio_low/high, line_monotonic,
+line_duty (worst ss 125 C 0.430%: code (5,8), fall 1.34 ps faster than rise). Missed: line_budget_short at ss 125 C
+(273.04 against 250), line_budget_long at ff -40 C (364.19 against 390). Spacing max error 0.27-0.40 ps; lock codes
+tt (4,11) / (2,11), ss (2,12) / (1,2), ff (5,15) / (4,3) at -40 / 125 C.
+
+line_doubled, commit d54f6c0, 19:07-19:10, every row met:
+
+| run | corner | band | band low-high ps | lock fine | lock delay | LSB max | ratio | mono | spacing | duty % | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| kc2.ld.tt | tt | 3 | 291.19-325.37 | 9 | 311.68 | 2.2902 | 12.496 | 1 | 0.145 | 0.017 | 105.0 |
+| kc2.ld.ss | ss | 0 | 277.26-318.78 | 13 | 313.24 | 2.7847 | 12.501 | 1 | 0.338 | 0.152 | 139.0 |
+| kc2.ld.ff | ff | 6 | 309.08-339.90 | 2 | 313.16 | 2.064 | 12.496 | 1 | 0.302 | 0.105 | 129.0 |
+
+Sampler bench:
+
+- **Failure: the sampler bench's sweeps at (7,15) read no flip at tt and ff** (runs kc2.smp.tt, 19:11-19:15,
+  225.2 CPU s: "coarse sweep at (7,15) failed: 0 changes of decision"; kc2.smp.ff, 19:11-19:16, 304.4 CPU s: "fine
+  sweep at (7,15): resolve cycle did not change early"; kc2.smp.ss passed, 19:11-19:18, 372.8 CPU s, aperture
+  offset 0.0451 ps). Commit d54f6c0. Cause: the bench fed every code bit through 1 kohm; the 21 nm slvt banks move
+  about 2.1 times the old banks' channel charge through their bits at each edge, and the coarse bits rippled by
+  30-50 mV an edge (cal_long deck rerun with the bits written out, tt: c2 0.670-0.726 V after 1.5 ns), so each
+  cycle's line delay followed the previous edges: in the coarse sweep the skew at the pins moved from 0.6 to 6.3 ps
+  where the schedule moved -2 to +2 ps (the calibration's chain offset 3.3 ps off), and never crossed zero. The same
+  cell's line in the line bench (ideal bits) is steady. Fix (commit d6a23cb): each bit through about its code
+  driver's output resistance (8 kohm over the output's p fins in hesper_cdrv: c0 96, c1 48, c2 24, f0 1k, f1 727,
+  f2 320, f3 157 ohm); the mismatch bench's aperture deck (same 1 kohm, "as the sampler bench has them") likewise
+  (commit 2691d56), where seed 14 of run kc2.mm.tt (19:32-19:40, commit d6a23cb) had stopped with "the sweeps
+  disagree on the side of the flip".
+- Runs after the fix, commit d6a23cb, every row met:
+
+| run | corner | time | aperture short / long / lock ps | offset ps | lock code | line short / long / lock ps | resolve ps | power uW | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| kc2.smp2.tt | tt | 19:32-19:39 | -0.1505 / 0.0762 / -0.0551 | 0.1505 | (3,10) | 202.83 / 436.44 / 311.36 | 49.87 | 3.818 | 372.3 |
+| kc2.smp2.ss | ss | 19:39-19:45 | -0.1327 / 0.0322 / -0.0443 | 0.1327 | (1,2) | 272.43 / 555.96 / 313.02 | 77.51 | 3.967 | 338.9 |
+| kc2.smp2.ff | ff | 19:32-19:39 | -0.0711 / 0.0236 / -0.0142 | 0.0711 | (6,3) | 153.58 / 362.90 / 313.61 | 35.08 | 4.173 | 360.3 |
+
+#### Files changed on kl-cell2 (beyond attempt 1's three cherry-picked commits)
+
+- spice/hesper_dcell.sp: inverters 15 n / 10 p fins slvt in both stages, Nda (pmos_slvt 3 fins, gate on a, source
+  and drain on vdd); banks as attempt 1 (slvt 4-8-16-32, 50-100-200 fins). 19 devices, all l=21n.
+- spice/hesper_dline.sp: the ph8 next-cell dummy 15 n / 10 p.
+- benches/mismatch/run.sh, benches/sampler/run.sh, benches/lib.sh: the copies of the cell's input inverter 15 / 10
+  at 21 nm. benches/lib.sh (rx chatter circuit, `idle_inv Lc ph0 l1`) and two `idle_inv` lines of the mismatch
+  bench still drew it 4 / 4 at 30 nm: tools/gate_length.py does not see devices written through the idle_inv
+  function (its l is an argument), so the check listed none of the three.
+- tests/gate_length_listed.txt: hesper_dcell, hesper_dline, the mismatch and sampler benches removed (no miss left;
+  `make gatelength` passes: 725 devices read, 0 unlisted off 21 nm).
+- benches/sampler/run.sh, benches/mismatch/run.sh: code bits through the drivers' output resistance (above).
+- spice/hesper_cdrv.sp: only attempt 1's rescale of the line bits' output inverters (cf73910); attempt 2 keeps the
+  banks, so their gate load per bit is attempt 1's. codestep not run.
+
+#### Found in other files
+
+- signoff/pending, row mismatch_aperture, ends "hesper_dcell is at its 18-instance budget": attempt 2's cell has 19
+  (the duty dummy, 8 instances in the whole-DLL decks).
+- The figures of signoff/pending's mismatch rows were made with the aperture deck's 1 kohm bits.
+
+#### Not run (time)
+
+loop at ss (needs two processes for its model fit beside its deck, and about 40 minutes: no room before 20:25),
+codestep (sees the cdrv rescale), the hybrid's corners.
+
+Mismatch bench, tt (30 seeds): not measured.
+
+- kc2.mm.tt (commit d6a23cb, 19:32-19:40): stopped at seed 14, "the sweeps disagree on the side of the flip"
+  (aperture deck, bits through 1 kohm; see the sampler failure above).
+- kc2.mm2.tt (commit 2691d56, 19:46-19:56, 599.4 CPU s): stopped at seed 21, "rx_dc_up.txt: v(out) outside the
+  supply: the sweep diverged" (the receiver's DC deck, whose load is the input buffer's first inverter, now 15 / 10
+  fins; not investigated, time). Seeds 1-20 (printed by the bench, not its figures): spacing error up to 3.51 ps
+  (limit 6); sampler flip mean -0.152 ps, sd 0.615 ps, |mean| + 3 sd 2.00 ps over 20 seeds (the row's limit 1.0;
+  signoff/pending has 1.75 ps at tt for main's cell); nominal line at the lock code (3,10) 311.52 ps.
+
+### Deskew line at 21 nm with complements from the code drivers: attempt 2 (merged); the code drivers' and divider's keepers at 21 nm (merged)
+Branch kl-dskew2, from main b6045bf. Runs: `/usr/bin/time -f "%U user %S sys %e wall" signoff sim [-j 1]
+signoff/hesper.toml BENCH --corner C --out build/signoff/NAME` (CPU = user + sys). Scratch trees were plain copies
+of the work tree in /tmp with one file changed (named with each run). At most two ngspice of mine at once.
+
+#### Task 2 first: which keeper change made CI-13's runt at pd (duty bench, ff)
+
+Runs (18:13-18:21 UTC, two scratch copies of b6045bf, `signoff sim ... duty --corner ff`):
+- K2A: b6045bf with hesper_cdrv's keepers as in 9514f46 (sram, 1 fin, 21 nm), the divider's as on main (rvt 42 nm):
+  duty 49.005-49.977%, **min_pulse 0.264 ps at pd** (row duty_pulse missed), 472.8 + 0.9 s CPU.
+- K2B: b6045bf with hesper_div8's keepers as in 9514f46, the code drivers' as on main (lvt 63 nm): duty
+  49.005-49.978%, min_pulse 150.81 ps (met), 490.8 + 0.9 s CPU.
+So the code drivers' keepers made the runt; the divider's keepers change nothing in this bench (every figure within
+0.001% or 0.01 ps of K2A's and of DU-fix-ff).
+
+Why (read from both runs' waveforms, duty.txt, ff -40 C, vdd 0.735 V, mid 0.3675 V): the runt is not an edge of the
+clock at all. At 20.000 ns case 8 starts and the deskew code goes 0 -> 31 (all five bits rise) while pg and pd sit
+low (pg = 0 from 19.97 to 20.055 ns). The p loads of the 112 nm block turn on with the rising lines and lift the
+static low output node pd by channel charge: to 0.361 V in K2B (6.5 mV under vdd/2) and to 0.371 V in K2A (3.5 mV
+over it), for about 2 ps, before the 3-fin n driver pulls it back (the complements b2..b4 come late through the
+block's 1-fin inverters, so their n loads do not cancel the kick at once). The sram keepers let the latch node flip
+faster at the release, so the d lines rose a little more sharply and together: the same kick, 10 mV higher. The
+margin was already 6.5 mV with the old keepers: the cause is the deskew line's kick on a static node, and a keeper
+change (or a corner) tips it either way. Not confirmed by saving the code lines (the duty deck does not write them).
+
+Cure (done with task 1 below): a load turning on kicks its node toward mid-rail by its channel charge over the
+node's capacitance, as fast as its code line moves; the code lines are now driven by output inverters of one
+fan-out (about 13 load fins a driver fin), slower than the node's restore, and each bit's n and p lines move
+together. Kick test (scratch deck: hesper_dskew + hesper_obuf + 15 fF, input held, code 0 -> 31 -> 0 -> 31 through
+inverters, ff and ss at -40 C, /tmp/kd2/op/k_*): the static low output rose to 0.232 V (ff) and 0.187 V (ss) with
+attempt 1's driver sizes, 0.173 V and 0.118 V with the new ones; the static high one fell to 0.554/0.584 V (ff,
+old/new) and 0.551/0.571 V (ss), against mid-rail 0.3675 and 0.3325 V.
+
+#### Task 1: the deskew line at 21 nm, attempt 2
+
+Start: attempt 1 (commit 738bfae of kl-dskew) cherry-picked onto b6045bf (its cdrv conflict taken from 738bfae:
+complements d0n..d4n from inverters off each bit's latch node x, keepers sram 1 fin at 21 nm; hesper_top, benches
+codestep, deskew, mismatch, ogate with the new ports).
+
+##### Why attempt 1's duty rose (read from its own runs dk3_tt/ss/ff, command.log per code)
+The error after two stages (o2 fall delay - rise delay) grows linearly with the code at every corner and
+temperature, with one sign: code 0 -0.6..-1.0 ps, code 31 -2.6..-4.4 ps (tt -40 C: -0.92 -> -3.62; ff 125 C:
+-1.00 -> -4.41). So it is no slope or threshold effect of one corner: it is the split of each bit's load between
+the pair's nodes, the same on a and out (pmos 5/10/20/45/95, nmos 5/10/20/35/65 on both). With 112 nm loads the
+complements' 1-fin inverters kept the n loads soft (their lines followed the nodes), which hid most of it. A pmos
+load holds back the lower part of a node's swing: before mid-rail on a rising node, after it on a falling one; an
+nmos load the reverse. Loads the same on a and out cancel only the first order.
+
+Lever (scratch, deskew bench at tt, tree of the cherry-pick, attempt 1's driver sizes in the bench):
+- V1 (a 75% pmos, out 25%, 10/20/40/80/160 fins a node and bit): code-31 error +13.20 ps (-40 C), +6.55 (125 C)
+  (run V1.deskew.tt, 18:27, 61.2 + 1.4 s).
+- V2 (a 25% pmos, out 75%): -19.23 / -14.56 ps (V2.deskew.tt, 52.9 + 1.4 s).
+- CV1 (a 73%, out 57%): duty_err_pct 0.299 / 0.250% at tt (CV1.deskew.tt, 18:30, 59.8 + 1.7 s), 0.304 / 0.437% at ss,
+  0.293 / 0.320% at ff (CV1.deskew.ss 58.0 + 1.6 s, CV1.deskew.ff 56.7 + 1.5 s). ss -40 C still stalled an edge
+  (min pulse 2.91 ps, one output edge missing).
+- F (a 61%, out 51%; with the new code-driver sizes below): ss 0.341 / 0.173% (F.deskew.ss, 18:42, 52.4 + 1.5 s).
+The split sets the growth with the code; the pmos share of both (61 against 51%) sets how it moves with temperature
+(a larger n share lifts -40 C against 125 C).
+
+##### The stall at ss -40 C (attempt 1 and CV1, deskew bench)
+CV1.deskew.ss, -40 C: code 15 -> 16 at 16.2875 ns while out falls through mid-rail (0.378 V at the change); out
+turns back up by 40 mV within 3 ps (0.315 -> 0.354 V) and crosses mid twice: a 3 ps runt. The bench's drivers were
+attempt 1's cdrv sizes: d4 from n9/p24 (fast rise), d0..d3 from n-weak inverters (n2/3/4/8, slow falls): bit 4's
+pmos loads turned on (line rising, charge up into the node) before bits 0..3 turned off, on a node already slowed by
+the loads. Fix: every deskew output inverter sized to one fan-out (about 12-13 load fins a driver fin), so the bits
+that change together move alike, and slower than the node (run A2.deskew.ss, 18:40, 64.6 + 1.8 s: min pulse 154.66
+ps at -40 C, no edge missing; 150.21 ps at 125 C).
+
+##### Codestep (deskew 15 <-> 16 and the carry): attempts 2 to 5, all missed
+Period of each event read from codestep.dat (/tmp/kd2/cs.py: per event the shortest rise-to-rise or fall-to-fall
+period of clk_smp from one period before the release to four after, and each code line's mid-rail crossing after
+the release; the bench now writes d0n..d4n too). Worst by kind: deskew 15>16 / 16>15, and the carry B>A.
+- A2 (balanced output inverters, d n/p 1/1 1/1 2/2 4/4 8/8, complements 1/1 1/1 1/1 2/2 4/4; loads a 71/out 59%
+  pmos): tt 302.57 / 305.84, carry B>A 309.72 (A2.codestep.tt, 18:40, 271.1 + 1.0 s). The bits of one direction
+  crossed together within 5-8 ps, the falling ones first (43-47 against 50-55 ps).
+- A3 (p-strong d, n-strong dn: d 1/1 1/2 1/3 2/6 3/12, dn n/p 1/1 1/1 2/1 4/1 8/3; loads a 61/out 51%): tt 305.54 /
+  305.77 (A3.codestep.tt, 18:47, 260.4 + 0.7 s). Event 19 (16 -> 15) turned from early to late (317.18 then 305.77):
+  the loads turning on led by up to 30 ps.
+- A4 (ratio about 2: d 1/1 1/2 1/2 3/5 5/10, dn 1/1 1/1 2/1 4/2 7/4): tt 304.47 / 308.84, ss 302.66 / 307.26, carry
+  B>A ss 308.99 (A4.codestep.tt 253.8 + 0.9 s, A4.codestep.ss 221.8 + 1.0 s, 18:52).
+- A5 (d 1/1 1/2 1/3 2/6 4/12, dn 1/1 1/1 2/1 4/1 8/2): tt 305.48 / 306.51, ss 304.12 / 304.21, carry B>A tt 309.73,
+  ss 308.99 (A5.codestep.tt 296.8 + 0.9 s, A5.codestep.ss 261.8 + 0.9 s, 18:59).
+Cause (from the events' edges): the worst event at tt is the same in every attempt (event 21, 15 -> 16, released
+76 ps after a clk_smp rise): the clk_smp fall in flight comes 7-12 ps early, then the next period is as long. Its
+falling edge is in out's lower half while the lines move: there the pmos loads of bits 0..3 are on (code 15), and
+their falling lines pull the node down through the whole channel from the start of their fall; bit 4's pmos load
+only couples once d4 is |Vtp| above the node, in the last part of its rise. The same holds for the nmos loads on a
+rising node in its upper half. So a load turning off pushes an edge in flight forward at once, one turning on pulls
+it back only later: the rising line must lead by about one line edge (15-20 ps), the same for every bit, in both
+directions, at every release instant. Skewing the output inverters moves the crossings by phase-dependent amounts
+(a slow turn-off line is pulled by the node's own kicks: d4's fall spread over 58-88 ps with n4 for 180 fins), and
+no sizing tried met both directions. Next: a fixed delay of the turn-off edge (a rise-fast/fall-delayed pre-driver
+from the latch, the same for every bit), or a retimed release in the deskew line's quiet window.
+
+##### Deskew duty and the code drivers' sizes (attempts 6 and 7)
+The code drivers' sizes move the code-0 error: lines held softly at code 0 (d held low by the output inverter's n,
+dn held high by the complement's p) follow the nodes through the off loads' overlap. With attempt 1's sizes code 0
+read -0.85..-1.0 ps after two stages; with A5's (d4 n4, d4n p2) -1.24 ps at tt and ss, -40 C.
+- A5 sizes, loads a 61/out 51% (A5.deskew.tt/ss, 19:05, 70.0 + 1.7 s, 72.7 + 1.7 s): tt 0.395 / 0.509%, ss 0.387 /
+  0.159%: tt 125 C missed at code 31 (-1.59 ps).
+- A6: loads a 63/out 49% (a 6/13/25/50/101 p, 4/7/15/30/59 n; out 5/10/20/39/78 p, 5/10/20/41/82 n), A5 sizes
+  (A6.deskew.tt/ss, 19:08, 69.4 + 1.7 s, 65.4 + 1.4 s): tt 0.404 / 0.281%, ss 0.400 / 0.320%: code 0 at -40 C
+  (-1.26 ps) over by 0.004%.
+- A7 = commit d66d085: A6's loads, the hold side of the deskew inverters one step stronger (d n/p 1/1 1/2 2/3 3/6
+  6/12, dn n/p 1/1 1/1 2/1 4/2 8/4) (A7.deskew.tt/ss, 19:10, 56.5 + 1.6 s, 53.3 + 1.6 s, tree of d66d085 before its
+  comment edits): tt 0.360 / 0.279%, ss 0.360 / 0.305%; span 49.74 / 56.51 (tt), 49.90 / 54.21 (ss); LSB <= 2.11 ps;
+  monotonic; min pulse >= 150.73 ps. Final runs below.
+
+#### Task 2: the keepers at 21 nm
+- hesper_div8: the 15 keepers sram nfin=1 l=21n (the devices of 9514f46, taken back in 04813b6), no other change.
+- hesper_cdrv: every keeper sram nfin=1 l=21n (as in 9514f46 and in attempt 1).
+- Keeper currents (scratch op deck, vgs = vds = 0.7 V, 27 C, tt / ss / ff models, /tmp/kd2/op/kop_*): nmos_sram 21n
+  26.1 / 20.2 / 33.8 uA against nmos_lvt 63n 28.4 / 22.1 / 36.9 uA (0.92); pmos_sram 21n 25.3 uA against pmos_lvt
+  63n 19.4 uA at tt (1.30); two pmos_sram in series 12.1 uA; the TG's 3-fin lvt n 128 uA.
+- Attempt (commit d66d085): the p keepers of hesper_cdrv two sram fins in series (the p keeper holds x high against
+  every falling release, and the single sram fin is 1.3 times the 63 nm lvt one it replaces; the carry B>A at ss read
+  308.99 ps in A4/A5 with single fins, 310.0 ps in CI-12 with the 63 nm keepers). Result: the codestep bench's
+  operating point failed at tt and ff ("Transient op failed, timestep too small" after gmin and source stepping, runs
+  F1.codestep.tt/ff, 19:11, 6.9 and 3.3 s), the series node km floating with b high; the same deck with single p
+  keepers found its operating point (scratch /tmp/kd2/optest). At ss it ran (F1.codestep.ss, 237.3 + 0.7 s): carry
+  B>A 309.19 ps (single fins, A5 drivers: 308.99), deskew 299.88 / 306.47 ps. Fix: single sram p keepers again
+  (commit 8f532b3); 0.2 ps of carry is not worth a floating node in every deck that takes an operating point.
+
+#### Final figures (commit 8f532b3; hesper_dskew.sp, the deskew bench and hesper_div8.sp identical in d66d085)
+Runs `/usr/bin/time ... signoff sim -j 1 signoff/hesper.toml BENCH --corner C --out build/signoff/NAME` in the
+work tree, 2026-12-24. F1.* ran on d66d085 (its cdrv had the series p keepers; only the benches with hesper_cdrv
+differ, and those were rerun as F2.* on 8f532b3).
+
+deskew (rows span >= 45, lsb <= 3, monotonic, duty <= 0.4%): all met at every corner and temperature.
+| run | corner | -40 C span / lsb / duty / min pulse | 125 C span / lsb / duty / min pulse | CPU s |
+| F1.deskew.tt (19:13) | tt | 49.74 / 1.67 / 0.360% / 154.51 | 56.51 / 2.02 / 0.279% / 153.54 | 70.0 + 1.4 |
+| F1.deskew.ss (19:14) | ss | 49.90 / 1.72 / 0.360% / 155.01 | 54.21 / 2.11 / 0.305% / 150.73 | 64.2 + 1.6 |
+| F1.deskew.ff (19:12) | ff | 50.94 / 1.70 / 0.351% / 154.82 | 58.30 / 2.02 / 0.363% / 154.33 | 61.6 + 1.0 |
+Monotonic 1 and no missing output edge in all six. The code-0 error (-1.10..-1.14 ps at -40 C) is now the
+largest term: the split cannot move it.
+
+codestep (row codestep_period >= 309.5 ps, missed; codestep_pulse >= 125 ps, met):
+| run | corner | min period | deskew 15>16 / 16>15 | carry A>B / B>A | max period | min pulse | bit skew | CPU s |
+| F2.codestep.tt (19:21-19:25) | tt | 302.61 | 302.61 / 309.19 | 311.29 / 309.74 | 324.44 | 144.08 | 17.69 | 279.0 + 0.9 |
+| F2.codestep.ss (19:26-19:30) | ss | 300.36 | 300.36 / 306.81 | 310.56 / 308.98 | 326.53 | 137.75 | 21.54 | 249.9 + 0.8 |
+| F2.codestep.ff (19:24-19:29) | ff | 308.23 | 311.04 / 308.22 | 311.36 / 309.79 | 315.93 | 151.91 | 15.83 | 289.9 + 0.8 |
+Before (main, 112 nm loads, CI-12): 305.8 (tt) / 306.3 (ss); attempt 1: 305.20 / 302.69 / 306.38. The carry B>A at
+ss (308.98) also misses: 310.0 in CI-12 with the 63 nm lvt keepers; the sram p keeper is 1.3 times stronger.
+
+ogate (every row met): F2.ogate.tt min pulse 157.76, errors 0, clr 1, clr_in_high 1, clr delay 32.22, duty 0.292%
+(37.0 + 0.3 s); ss 157.84, 0, 1, 1, 47.36, 0.377% (38.4 + 0.3 s); ff 157.71, 0, 1, 1, 22.92, 0.231% (36.0 + 0.3 s).
+
+duty at ff: F2.duty.ff (19:29-19:35, 395.8 + 0.8 s): duty 49.142-50.400%, min pulse 152.55 ps (at pd 152.55),
+deskew share 0.544% (after two stages 0.411%), lock code 5/3. All three rows met. F1.duty.ff (d66d085, series p
+keepers, 19:12-19:19, 431.8 + 0.7 s) gave the same figures.
+
+div8 (every row met, 3.2 GHz bench): F1.div8.tt (19:15, 85.8 + 0.5 s): ratio 1, period 2500, glitches 0, droop
+4.2e-8 / 2.3e-7 V, resume 1, reset 1, 4.11 / 4.44 uW; F2.div8.ss (19:30, 64.9 + 0.7 s): 1, 2500, 0, 8.4e-8 / 4.5e-7,
+1, 1, 3.55 / 3.92 uW; F1.div8.ff (19:17, 67.3 + 0.6 s): 1, 2500, 0, 2.2e-8 / 1.3e-7, 1, 1, 4.83 / 5.21 uW. The
+3.6 GHz run of kl-front was not taken up (no time).
+
+Gate lengths: hesper_dskew.sp, hesper_cdrv.sp, hesper_div8.sp wholly at 21 nm, removed from
+tests/gate_length_listed.txt; `python3 tools/gate_length.py --listed tests/gate_length_listed.txt spice benches`:
+744 devices (d66d085; 732 in 8f532b3), 0 not at 21 nm, 24 listed misses in 4 other files.
+Device counts: hesper_dskew 24 (was 26), hesper_cdrv 110 (was 100: the complements' inverters).
+
+#### Found outside these blocks
+- doc/design-notes.md ("Run CI-13 and the keepers taken back") says the keepers "set when the codes reach the loads
+  against the phases" and that a code change landed on an edge: the runt was a kick on a held low node (pg low), and
+  the divider's keepers change nothing in the duty bench (K2B).
+- attempt 1's cdrv comment said the nmos loads turn on early in a falling line: they turn on late (a channel forms
+  only when the node is above the line by Vtn); corrected in hesper_cdrv.
+- The duty bench's deskew share after two stages reads 0.411% at ff (F2.duty.ff) where the deskew bench reads
+  0.351-0.363%: the duty bench takes the largest change of duty across the block between cases, with the real
+  selector and gate edges; not looked into.
+
+duty at tt and ss (commit 8f532b3): F2.duty.tt (19:40-19:46, 341.8 + 0.6 s): duty 49.278-49.890%, min pulse 152.84 ps,
+deskew share 0.315% (after two stages 0.350%), lock code 3/8: met. F2.duty.ss (125 C, 19:40-19:46, 315.1 + 0.6 s):
+duty **46.747**-48.827%, min pulse 137.55 ps, rows met, but the deskew share after two stages is **1.852%** (0.487%
+at pd) and clk_smp's duty falls from 48.40-48.83% at code 0 to 46.75-47.56% at code 31 (main's figures at ss:
+48.58-49.12%). Per edge (duty.txt, cases 9, 12, 15, code 31): pg -> pd rise 115.6 / fall 115.2 ps, but pd -> o2 rise
+29.0 / fall 24.6 ps; at code 0 (case 7) pg -> o2 82.6 / 81.9 ps. In the deskew bench at ss 125 C the same block has
+its out node 4.6 ps off (duty_err_out 1.48%) and o2 within 0.95 ps: the block's rise/fall balance at code 31 moves by
+about 4.6 ps with the shape of its input edges (the bench drives it from an n2/p3 inverter pair, the product from
+hesper_ogate), and the split was tuned to the bench. **Open**: the deskew bench's input should be hesper_ogate's
+output stage (or the split tuned against the duty bench at every corner); the deskew share in the system at ss
+misses its 0.4% although the deskew bench meets it. Found at 19:50, not mended (no time).
+
+### Ring and toggle-flop keepers at 21 nm (merged); the ring's lost states (attempt 1 not merged, attempt 2 merged: below)
 #### Keepers and gate lengths
 - hesper_ring's eight keepers and hesper_tflop's M1/M2 keepers: pmos/nmos_rvt nfin=1 l=42n -> pmos/nmos_sram
   nfin=1 l=21n (the highest-Vt flavour instead of the longer gate; no added device). Every device line of both
@@ -1611,6 +1983,113 @@ Not run: the crossings (no time), every other bench (loop, events, duty, mismatc
 Every select and select_doubled row met at tt, ss, ff. Not run: the TG-overwrite and hold check beyond the bench
 (overwrite at ss shows as steps_ok = 1 in every state; hold: q stopped for three periods between steps only).
 
+#### The ring's lost states, attempt 2 (merged): clears that keep the highest one, and the reset gate
+Branch kl-ring2 (from main b6045bf). Commits: 8b31310 (circuit, bench, measurement), 5cdaeef (measurement tests).
+Every figure below is from `signoff sim signoff/hesper.toml BENCH --corner C --out build/signoff/NAME` on
+2026-12-24, in the worktree /work/wt/kl-ring2, under /usr/bin/time (CPU = user + sys of the whole bench). The
+machine ran 5-7 other ngspice runs at the time, so the CPU seconds carry that load.
+
+##### What was done
+- spice/hesper_ring.sp (98 -> 122 devices, +24; 7 more wire-load capacitors):
+  - 14 clears. The latches that hold (odd ones while q = 0, even ones while q = 1) keep only their highest one:
+    odd 7 > 5 > 3 > 1, even 6 > 4 > 2 > 0. Each clear is one device on the lower latch's x that overpowers only
+    its keeper, gated by the *other* half's copy of the higher latch (the odd half reads y of the even latches,
+    y = L; the even half reads y of the odd latches, y = NOT L, or x of an even latch where that latch can
+    never be 1 beside the cleared one). Reading the copies, no clear is ever on in a state or a step, except at
+    the wrap (L1 with L0, the copy of L7; L0 with L7, the copy of L6): those two clears are 2-device stacks that
+    also need the cleared latch's own copy (L2; L1), which a step never has at 1 then.
+    Odd clears: n sram nfin=1 (the odd keeper's p is two sram in series); the odd wrap stack n lvt nfin=1.
+    Even clears: p lvt nfin=1 (the reset's device, against the even keeper's sram n); the even wrap stack p slvt
+    nfin=2 (lvt nfin=1 stopped at x0 = 0.17 V, tt).
+  - The reset gate: rst = NOT(rstb AND (L0 OR L2 OR L4 OR L6)) (AOI from y of the even latches, 10 devices) and
+    rsti = NOT rst (2) for the four reset pull-ups (which were on rstb), replacing the rst inverter (2). No state
+    has all even latches at 0, so the reset acts only on a lost "none" pattern: with q = 0 it gives state 0, with
+    q = 1 the even latches take L0 alone and the odd ones copy it (state 1), the reset ending as y0 rises. At a
+    step the new even latch's y rises (strong p) before the old one's falls (weak n): rst stays low.
+  - Comments: reset paragraph, a lost-state paragraph in the head and over the clears, instance count.
+- benches/select/run.sh: the circuit factored into a function; three more decks at 3.6 GHz from a lost state,
+  reset never asserted, supplies on from t = 0, .ic on every ring latch (x, y), qn, qr, rst, rsti and the toggle
+  flop (q = req): zero (q = 0, L1 L3 L5 L7 = 0000), full (q = 1, L0 L2 L4 L6 = 1111), pair (q = 0, L7 and L1,
+  i.e. s0 s1 s2 on, 75 % duty). The gate's opening is taken at 2T, req changes once at 2.37T, run to 6.87T.
+- meas/select.cpp: `--lost NAME WAVES T_PS T_OPEN_PS ...` after the reset runs; new figures (no rows asked):
+  - `lost_onehot_ps`: worst time from the start after which the selects are one-hot (step overlap left out);
+  - `lost_min_pulse_ps`: shortest pa pulse after the opening, over the starts;
+  - `lost_restored`: 1 when every start is one-hot by the end of its one step, makes exactly one q edge, steps
+    k -> k+1 with one T + T/8 period, then pa on ph k+1, pb on ph k+2 at every settled rise, periods T (3 ps);
+    0 otherwise, and the program (so the bench) exits non-zero after printing the figures.
+  So select.* and select_doubled.* each print these three (names: select.lost_onehot_ps,
+  select.lost_min_pulse_ps, select.lost_restored, and the same under select_doubled).
+- tests/cases/gen.py, tests/meas/run.sh: four cases for --lost (restored: onehot 297.5 +- 2.5 ps, pulse
+  156.25 ps; a select held high; a step of two states; no reset run at the start's period). tests/meas/run.sh
+  whole: 389 passed, 0 failed.
+
+##### Final figures (circuit commit 8b31310; runs 2026-12-24 UTC, start times)
+| run (bench, corner, temp) | spacing | switch | spread | ring | mbb | min_pulse | min_period | short | step_err | steps_ok | uW | lost_onehot | lost_min_pulse | lost_restored | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| SEL2-F-select-tt (select, tt 25 C, 18:59) | 2.30 | 31.3 | 1.13 | 54.1 | 2.81 | 137.5 | 277.58 | 0.21 | 1.62 | 1 | 12.80 | 80.9 | 137.5 | 1 | 162.6 |
+| SEL2-F-select-ss (select, ss 125 C, 19:02) | 3.10 | 44.9 | 1.73 | 73.7 | 2.23 | 135.7 | 277.52 | 0.26 | 2.19 | 1 | 12.18 | 124.9 | 135.7 | 1 | 139.7 |
+| SEL2-F-select-ff (select, ff -40 C, 19:04) | 1.84 | 23.1 | 0.82 | 41.6 | 2.87 | 138.3 | 277.58 | 0.20 | 1.25 | 1 | 14.61 | 55.0 | 138.5 | 1 | 171.0 |
+| SEL2-F-select_doubled-tt (tt 25 C, 19:07) | 2.28 | 38.8 | 1.73 | 65.0 | 4.33 | 136.6 | 277.57 | 0.20 | 1.59 | 1 | 16.99 | 118.7 | 136.6 | 1 | 155.2 |
+| SEL2-F-select_doubled-ss (ss 125 C, 18:57) | 3.09 | 58.2 | 3.11 | 91.5 | 3.84 | 133.7 | 277.43 | 0.35 | 2.82 | 1 | 16.79 | 192.1 | 133.7 | 1 | 147.0 |
+| SEL2-F-select_doubled-ff (ff -40 C, 19:09) | 1.85 | 27.4 | 1.16 | 47.8 | 3.51 | 138.0 | 277.59 | 0.19 | 1.26 | 1 | 18.32 | 74.9 | 138.0 | 1 | 164.3 |
+
+Every select and select_doubled row met at tt, ss, ff; every lost start restored at every corner (one-hot
+before the gate's opening at 2T = 556 ps, before any step; lost_min_pulse not below the reset runs' min_pulse).
+States reached: zero -> 0, full -> 7, pair -> 0 (then one step each: 0->1, 7->0, 0->1).
+Select_doubled ss per step (3.6 GHz): ring 89.5 / 85.6 / 91.5 / 78.4 / 88.1 / 79.2 / 87.9 / 79.3 ps, overlap
+5.5 / 19.2 / 7.9 / 11.9 / 5.0 / 12.6 / 3.9 / 12.8 ps (steps 0->1 .. 7->0).
+Against main's ring (controls, same day): SEL2-base-tt (select tt, b6045bf ring, 18:06): ring 51.1, mbb 3.19,
+step_err 1.62, CPU 125.2 s; SEL2-base-dss (select_doubled ss, b6045bf, 18:21, from a copy of the tree in
+/tmp/kl2/base): ring 87.17, mbb 4.42, spread 3.10, step_err 2.77, CPU 97.8 s; per step: q rising 87.1 ps / 4.5 ps,
+q falling 77.2 / 11.4. Cost of the change at doubled ss: ring +4.3 ps, mbb -0.6 ps, step_err +0.05 ps; select ss
+mbb 2.79 -> 2.23 ps (kl-ring's final). CPU: the three lost decks are 3 x 6.87 T against 2 x 32.87 T of the reset
+decks (+24 % simulated time); the bench CPU rose about 30 % (load-dependent).
+
+Ring alone (not a bench; a scratch deck /tmp/kl2/exh.sh: hesper_ring with q a DC source, the latches preset,
+400 ps): all 16 patterns of the holding half x q = 0, 1 end one-hot at tt, ss, ff, settled (every s within 10 %
+of a rail) by 130.5 ps (tt), 192.5 ps (ss), 94.5 ps (ff); the slowest is "none" with q = 1 (the reset through the
+AOI's four-high p).
+
+##### Attempts (select_doubled at ss, 3.6 GHz figures; runs on 2026-12-24, uncommitted over b6045bf)
+1. SEL2-a1-dss (18:11): priority clears reading the same half's x (ungated, the wrap clear stacked with L2), and a
+   set of the highest latch when none holds (3-high stacks on x7 and x6 reading x1 x3 x5 / x0 x2 x4).
+   steps_ok 0: step_err 4.24 ps (the period after 0->1 308.26 ps), ring 102.0 ps at 0->1, mbb 2.0 ps, spread 5.19.
+   Cause: the odd set pulled x7 up at step 0->1 while L1 was still low (it fights the break of L7), the clears
+   read the latch being made (speeding the break of the one below: overlap 2.0 at 6->7), and their gates loaded
+   the odd latches' x (a 3-fin slvt gate on x1). Fix: the sets got a fourth input (L0 / L7) that is 1 at those
+   steps; the ring-alone check showed the 4-high odd set too weak at ff (x7 0.27 V) -> slvt nfin=3.
+2. SEL2-a2-dss (18:19; the bench script was edited while it ran, so the reset decks were measured by hand):
+   0->1 ring 103.9 ps, overlap 12.3 ps, period 308.24 ps; 6->7 overlap 0.7 ps. Cause: the gate loads on the odd
+   x nodes. Fix: the odd half reads the even latches' y (the copies; y of an even latch drives only the next odd
+   TG, which is closed while it moves), so no clear or set is on in operation.
+3. SEL2-a3-dss (18:26): 0->1 ring 115.4 ps, overlap 26.5 ps; 6->7 overlap -9.6 ps; step_err 10.3 ps; lost starts
+   not restored (the same step faults). Cause: the odd set's 4-high p stack (slvt nfin=3) hung its internal nodes
+   (junctions and a wire load each) on x7 while its first devices were on, at both of x7's steps. Fix: each
+   stack ordered so that its device at the latch is off at one of the latch's two steps; the even clears that
+   read the latch being made read y of the odd copy instead.
+4. SEL2-a4-dss (18:31): 0->1 ring 98.8 ps, overlap 14.3 ps, period 308.06 ps (step_err 4.45 ps); lost zero and
+   pair failed on that step's period. Cause: one set-stack node still on x7 at the break of s0 (0->1): s0 fell
+   after ph1 had begun to rise, through two enabled selects. Fix: the odd set moved to L5.
+5. SEL2-a5-dss (18:43): lost starts restored (onehot 93.9 ps), but 4->5 overlap -3.0 ps with a 317.5 / 272.8 ps
+   period pair, mbb -3.21 ps, step_err 5.00 ps; 0->1 overlap 0.1 ps. Cause: a stack node on an odd latch's x at
+   the step that makes its select (the set on x5 at 4->5; the wrap clear's node on x1 at 0->1) delays the make
+   past the break. Stack nodes on the odd x cost about 5-10 ps whichever step carries them.
+   Fix: the sets were removed (8 devices) and the reset gate does their work (12 devices for 2): the reset
+   devices on every x already exist, and they agree along the chain, so the "none" pattern needs no new device
+   on any x; the wrap clear's node goes to the break (first device off at the make).
+6. SEL2-a6-dss (18:52) = the final circuit: steps_ok 1, step_err 2.82, ring 91.5, mbb 3.84, spread 3.11; lost
+   restored. Its lost decks left the ring's rst/rsti at 0 by uic (the pull-ups on for the first picoseconds);
+   the committed bench presets them to the reset port's values, and the final runs above use it.
+
+##### Not done, or left open
+- No TG-overwrite or hold check beyond the bench; the lost decks cover three of the 32 patterns per corner (the
+  other 29 only in the ring-alone scratch deck, without the selector and flop).
+- The lost starts run at 3.6 GHz only, with the gate's opening taken at 2T after the supplies; the whole-DLL decks
+  were not run (their instance count rises by 24: 548 -> 572).
+- The even half's clears read y of the odd latches (decode inputs): y7 carries 3 more gate fins (Npc4 1, Npc0d 2),
+  y1 2 (Npc0c), y3 and y5 1 each; x6 and x4 one 1-fin p gate each (Npc2a, Npc0a). The odd half's clears and the
+  reset gate load only y of the even latches.
+
 ### Divider keepers at 21 nm and the receiver with slow edges (merged, but the divider bench's 3.6 GHz run)
 Runs: `signoff sim [-j 1] signoff/hesper.toml BENCH --corner C --out build/signoff/NAME.BENCH.C` in
 2026-12-24. Run names below are NAME.BENCH.C.
@@ -1657,7 +2136,168 @@ Runs: `signoff sim [-j 1] signoff/hesper.toml BENCH --corner C --out build/signo
 - Bench failure (run r1.rx.tt): "reference edges not found": the sine from SIN(0 1 3.2G 0.1n) sat at exactly 0
   before 0.1 ns, so its first rising crossing was not a crossing. Fix: phase -115.2 degrees from t = 0.
 
-#### Figures moved out of the netlists' comments
+#### A reference stopped high: attempt 2 in the receiver (not merged)
+Not merged: merged beside the 21 nm delay cell (whose 15 n + 10 p input inverter is ck's load), the receiver's DC
+sweep in the mismatch bench stopped with "timestep too small" at 27-38 mV (tt seed 3, ff seed 1; runs smk.mismatch.tt
+and smk.mismatch.ff, 2026-12-24 20:38) with either load size, and with nodesets on the flop's nodes; the stophigh
+bench's deck also still named the deskew line's old ports. The receiver, the logic and the bench were taken back
+before run CI-14; the branch keeps them. What follows is the attempt as run on its own branch.
+Branch kl-stophigh2, from main b6045bf. Commits: f52fb57 and b2dbd08 (attempt 1's a964c59 and b708c1a, cherry-picked
+unchanged), 66fe17d (the receiver, the logic bench's model, the rx bench), 0d3bf85 (the rx bench's DC sweep),
+3c08d67 and 065a8d8 (return decks in the stophigh bench: failed at ff, see below), e48b7cc (the stophigh bench and
+hesper.toml back to b2dbd08's: the final tree; the logic bench's comment on RX_LONG_PS from 3c08d67 stays).
+
+#### The receiver: rx_en acts on whole pulses (hesper_rx)
+- **Attempt 1's open failure (a reference back just before the cut had a clk_smp pulse cut short).** Cause: rx_en
+  went straight to the receiver's NAND and bias, so a cut inside a high phase ended it early, and the gate is still
+  open for about 1.5 reference periods after a return (out_en reaches its output at the second falling edge of its
+  input). The logic cannot see a return within a period. Fix, in the receiver: q, the enable that the bias and the
+  NAND see, is en taken through a flop on out's falling edge (master transparent while out is high, slave while
+  out is low, both clocked static latches with no ratio). A fall of en lands at out's next falling edge after a
+  high phase that saw it, so the pulse in flight stays whole (at most one more whole pulse passes); a rise of en
+  reaches q at once (out is low while q is low). A reference stopped high gives no falling edge: a long-high
+  detector (node hl, charged through 200 kOhm x rscale into 10 fF x cscale from out, reset by one N device while
+  out is low) lets the slave take the master's 0 once out has been high for about 0.7 ns (ff) to 1.15 ns (tt),
+  against a longest running high phase of 0.2 ns in which hl stays under 0.09 V. 19 devices added (26 -> 45), one
+  R and one C; every device at l = 21n. The logic is unchanged from attempt 1 (the cut w_cut from lost + 1 to
+  lost + 3 clk_reg cycles).
+- **Attempt 2a (scratch deck, not a bench): the first netlist failed the operating point.** The rx bench's tran
+  deck stopped at tt ("timestep too small", gmin and source stepping failed; the singular nodes named were the
+  input buffer's bank nodes, which the old netlist also hits but passes). Cause: the new stacks left inner nodes
+  floating at DC (the master's shared P node with en = 1, the detector's stack node with out low) and a MOS
+  capacitor (gate on the detector's node) added its own singular inner node. Fix: each stack has its clock or en
+  device on the supply side; no MOS capacitor (see 2b). The op then converged at tt, ss and ff in the scratch
+  deck; the old receiver itself needed the transient-op fallback at ss in the same deck.
+- **Attempt 2b (scratch deck): the long-high detector was 10 times too fast.** A stack of 2 to 4 nmos_sram
+  (nfin=1) into 8 to 32 fins of MOS gate crossed the P threshold 50 ps after out rose; at tt a cut 20 ps before a
+  rise of the reference ended that pulse at 90 ps. A 160-fin MOS capacitor failed the operating point at tt. Fix:
+  the RC of ideal passives above (RC 2 ns, 1.3 to 2.9 ns over the corners' passives): the delay rests on the
+  passives and one N threshold. Scratch deck at tt and ff: every pulse whole (177.6-180.6 ps at 2.8 GHz), en's
+  fall in a high phase or 10 ps before a rise both ending on the pulse's own fall, the stopped-high output low
+  58-72 ps after en's fall (hl long charged).
+- **Attempt 2c (run rx_ff on the tree of 66fe17d, 2026-12-24 18:58 UTC): the rx bench's DC sweep failed at ff**
+  ("timestep too small" at vd = 37 mV, where out crosses vdd/2). Fix: `.option itl2=400` in that deck (ngspice's
+  default is 50 Newton iterations a DC point); the nodesets alone did not help.
+- **The rx bench's en-off figures** read out from 0.2 ns after en's fall; the receiver now stops after the pulse
+  in flight, so off_out_v read 0.70 V (run rx_try2, tt). Fix: the window starts one reference period later
+  (t_off + T + 0.2 ns), the deck runs to 7 ns, and off_pulse_ps (the shortest pulse of out ending after en's
+  fall: whole) is printed. These three figures have no row.
+- Open: at rx_en's return with the reference running, q rises at once, so out can start inside a high phase of the
+  reference: a short first pulse at ck (11 ps in the scratch deck at ff). The gate is cleared then, so it never
+  reaches clk_smp; the divider may count it (attempt 1 had the same). The logic bench resumes clk_dll with a whole
+  low phase, as before. Also: CTRL.RX_EN = 0 with a reference stopped low keeps the bias on until the reference's
+  next pulse (no edge to land the cut on); stopped high, it lands after the long high.
+
+#### The logic bench (tb/hesper_tb.cpp)
+- The behavioural receiver models the rule: a fall of rx_en lands at the running reference's next falling edge
+  (the gate's input falls there, a whole pulse), with the reference stopped high after RX_LONG_PS = 2000 ps of high
+  (the slow end of the detector), with the reference stopped low at the falling edge of its first pulse after the
+  return; clk_dll pauses from the landing; a rise of rx_en ends the cut at once. Each outage records where its cut
+  landed and checks that it landed on a whole pulse within the cut, and clk_smp low from the landing until out_en
+  rises. rx_en_cut_behind_closed_gate becomes rx_en_cut_whole_pulses.
+- The relock bound's t0 (the later of the return and the cut's end) stays justified: a reference back before the
+  cut is stopped at its next falling edge after the cut starts and clk_dll resumes only at rx_en's return.
+- Run LG (`signoff sim signoff/hesper.toml logic --out build/signoff/lg`, commit 0d3bf85, 2026-12-24 19:02 UTC,
+  20.0 + 3.3 CPU-s): 248 cases, failures 0, 5 listed misses (the mean_* cases, as before); watchdog 66 and
+  sequencer 40 with 0 failures, detection 69.6 ns; self-test 41, counter 15 and reset 23 cases with 0. Rows
+  logic_failures, logic_cases, logic_lock, logic_watchdog, logic_detect, logic_sequencer met.
+  rx_en_cut_whole_pulses: 0 cuts off a whole pulse, 55 stopped-high cuts after the long high, 17 cuts met a
+  reference back before them with the gate still open, each landed at a falling edge 140-180 ps after the return
+  (attempt 1: 4 of these cut a pulse short). relock_time: 80 relocks, 168.8 ns at most (bound 172.5 ns), from the
+  return 148.8-228.6 ns, out_en by 231.1 ns. stophigh_*: clk_smp low 10.0 ns after lost in every case.
+- Run LG2 (same command, commit e48b7cc, 2026-12-24 20:05 UTC, 8.3 + 1.2 CPU-s): the same figures (248 cases,
+  0 failures, 5 listed misses, detection 69.6 ns; the six logic rows met).
+
+#### Benches on the final design (CPU from /usr/bin/time; the tree's hesper_rx.sp and benches as in e48b7cc)
+- stophigh (`signoff sim signoff/hesper.toml stophigh --corner C --out build/signoff/sh5_C`, commit e48b7cc,
+  2026-12-24 20:02-20:04 UTC, tt and ss side by side): tt 25 C: high_at_lost 1, low_ns 10.259, min_pulse_ps 151.51,
+  ok 1 (62.3 + 0.4 CPU-s); ss 125 C: 1, 10.339, 149.20, 1 (90.7 + 0.5); ff -40 C: 1, 10.213, 152.01, 1
+  (57.3 + 0.3). Rows stophigh_low, stophigh_min_pulse, stophigh_ok met at every corner.
+- rx (`... rx --corner C --out build/signoff/rx_C`): tt 25 C (tree of 66fe17d, 18:59 UTC, 33.2 + 0.2 CPU-s): duty_err
+  0.542 %, delay 26.7 ps, offset 49.10 mV, idle_out 2.9e-6 V, idle_edges 0, power 6.56 uW, off_out_v 0.38 mV,
+  off_pulse_ps 157.8, off_power 0.72 uW; ss 125 C (tree of 66fe17d, 18:58 UTC, 35.8 + 0.3): duty_err 0.108 %,
+  delay 36.0 ps, offset 63.33 mV, idle_out 4.7e-5 V, idle_edges 0, power 5.82 uW, off_pulse_ps 155.7; ff -40 C
+  (commit 0d3bf85, 19:00 UTC, 46.3 + 0.3): duty_err 0.686 %, delay 20.1 ps, offset 41.50 mV, idle_out 1.3e-6 V,
+  idle_edges 0, power 8.04 uW, off_pulse_ps 158.2. Rows rx_duty, rx_idle, rx_idle_edges, rx_offset met at every
+  corner. Against the datasheet's receiver figures (duty 0.65 / 0.05 / 0.77 %, offset 49.1 / 63.3 / 41.5 mV): the
+  offset is unchanged, the duty moves by -0.11 / +0.06 / -0.08 points; power rises by about 1.5-2 uW (the flop's
+  clocking and the RC), against the receiver's 100 uW share. The slew runs (sine, 40-80 ps edges) print as before
+  (sine duty 46.27 / 44.79 / 46.98 %).
+- ogate (`... ogate --corner tt --out build/signoff/og_tt`, commit 0d3bf85, 19:00 UTC, 42.2 + 0.3 CPU-s; the gate
+  unchanged): min_pulse 157.77 ps, gate_errors 0, clr_ok 1, clr_in_high_ok 1, duty_err 0.294 %: its four rows met.
+- events (`... events --corner ss --out build/signoff/ev_ss`, commit 0d3bf85 (the design as final), 2026-12-24
+  19:01-19:31 UTC, 3176.6 + 4.6 CPU-s, 1820 s wall, decks B1 and B2 side by side): min_pulse 150.95 ps, min_period
+  310.98 ps, shift_ok 1, lock_ok 1, phase_ok 1 (phase diff 0.13 ps), out_en_ok 1; loss latency 55.85 ns, clear
+  latency 75.85 ns, relock 170.83 ns, re-enable 173.33 ns. Rows min_pulse, min_period, events_shift, events_lock,
+  events_phase, events_out_en met at ss. tt and ff not run.
+
+#### The stophigh bench: return decks (attempt, not kept)
+- Wanted a transistor-level check of attempt 1's failing case: two decks (ret_a, ret_b) with the reference back
+  just before the cut, the gate still open (rx_en's fall 60 ps into the first high phase after the return, or
+  15 ps before its rise), rows stophigh_ret_min_pulse (>= 125 ps) and stophigh_ret_ok.
+- Attempt A (commit 3c08d67, runs sh3_tt and sh3_ss, 19:39-19:44 UTC): ret_a stopped with "timestep too small" at
+  21.3 ns (tt), 2.3 ns after the return, and at ss too. Cause: with the receiver cut and the reference running, its
+  unbiased inner nodes (tails, o1) float; the step collapsed (the code sources named). Fix tried: a 1 Tohm shunt
+  on every node, the decks ending 1 ns after rx_en's return.
+- Attempt B (commit 065a8d8, runs sh4_tt and sh4_ff, 19:51-19:54 UTC): tt met every row: high_at_lost 1, low_ns
+  10.259, min_pulse_ps 151.51, ok 1, ret_min_pulse_ps 151.45, ret_ok 1 (176.5 CPU-s for the three decks): the pulse
+  in flight ended whole and clk_smp stayed low after the cut and after rx_en's return. ff: the stopped-high deck's
+  operating point failed with the shunt (it passes without). A scratch copy of ret_a at ff without the shunt, with
+  and without KLU, stopped at 29.4 and 26.3 ns. Not solved in time; the bench went back to b2dbd08's deck
+  (commit e48b7cc). Open: the return decks need a start that converges at ff with the shunt (a nodeset of the
+  receiver's new nodes, or the shunt on the receiver's floating nodes alone), or the receiver's tails given a
+  defined level when cut; ss was not run on attempt B.
+
+#### Found in other files
+- doc/architecture's receiver row (hesper_rx: "en=0 cuts its bias") and its watchdog paragraph now need: en acts
+  on whole pulses (a flop on out's falling edge; a long-high detector for a reference stopped high).
+- spice/hesper_dcell.sp draws its inverters at l = 30n and its capacitor banks at 39 nm and 63 nm (the same note as
+  attempt 1's; not touched here).
+- The receiver's operating point is fragile in op-based decks (the input buffer's bank nodes go singular): the old
+  receiver needed the transient-op fallback at ss in a scratch copy of the rx bench's deck. Decks that start from an
+  op with hesper_rx (rx, stophigh, mismatch's op decks) were run here only for rx and stophigh.
+
+### Run CI-14 (the 21 nm cells)
+`.ci/run` on a clean clone of commit 3ebfcc4 (the ring's clears, the 21 nm deskew line, code drivers' and divider's
+keepers, the 21 nm delay cell; the receiver of "stopped high" attempt 2 taken back), empty HOME, CI=true, 8 cores,
+2026-12-24 20:45-22:21: 5779 s, 42,580 user + 117 sys CPU-seconds, last line `SIGNOFF FAIL`, 72 of 91 spec items
+and 1 of 2 faults. Not on its pending list then: power at tt (627.47 uW; 229.26 in CI-13), the events deck at ss
+(B1's stop waits for the preset code (1,2) at a clk_dll cycle after lock, and never saw it in 4311 s), ripple
+DC sensitivity at ss (0.835 ps/mV), the divider bench at ss -40 C (ngspice stopped: its bench's clock load had been
+resized to the cell's new 15 n + 10 p input inverter before the run; with the 4 + 4 inverter again, run
+fix.div8.ss met both temperatures) and the fault pb_two_ahead (the select bench exited non-zero when the fault's
+lost-pattern start was not restored, so select_spacing had no figure to fail; meas/select now prints
+lost_restored = 0 and exits 0, and the row select_lost judges it; with the fault's patch applied to a copy of commit 1c63715, the select bench at tt
+read select_spacing 34.36 ps against 6, so the fault is caught; the whole faults group was not rerun). Met on the new cells: range_short 273.04 ps and
+range_long 364.19 ps at their worst corners, ratio, LSB, line duty (0.43% worst), deskew duty (0.36% worst),
+lock_error 0.55 ps worst, spacing 4.15 ps, duty 46.23-50.40% (ss's 46.23% is 0.23% from the limit), relock, model
+step, self-test. ngspice CPU-seconds by bench and corner, the faults' reruns included (a 5 s sampler of /proc, which misses short runs):
+
+```
+events           ff 3598  ss 4821  tt 3534
+loop             ff 2564  ss 2581  tt 2517
+selftest         ff 2781  ss 2349  tt 2530
+line             ff_temp_-40 421  ff_temp_125 428  ss_temp_-40 452  ss_temp_125 469  tt_temp_-40 423  tt_temp_125 437
+ripple           ff 795  ss 753  tt 844
+mismatch         ff 673  ss 596  tt 612
+duty             ff 462  ss 393  tt 407
+sampler          ff 376  ss 393  tt 395
+codestep         ff 343  ss 332  tt 344
+model            ff 357  ss 327  tt 333
+select           ff 338  ss 288  tt 292
+select_doubled   ff 156  ss 139  tt 154
+stblocks         ff 120  ss 126  tt 122
+line_doubled     ff 98  ss 109  tt 119
+div8             ff_temp_-40 38  ff_temp_125 36  ss_temp_-40 18  ss_temp_125 35  tt_temp_-40 39  tt_temp_125 32
+deskew           ff_temp_-40 25  ff_temp_125 24  ss_temp_-40 23  ss_temp_125 21  tt_temp_-40 23  tt_temp_125 22
+ogate            ff 46  ss 38  tt 37
+rx               ff 20  ss 25  tt 29
+obuf             ss 0
+other            /tmp/ci14/build/cosim 0  /tmp/ci14/build/cosim/st 0
+ngspice total 41227 s
+```
+
+### Figures moved out of the netlists' comments
 - hesper_rx (earlier runs, as the old comments gave them): DC sweep offset 49.1 / 63.3 / 41.5 mV (tt/ss/ff); with
   ratios 3 and 2: 36.5 / 46.9 / 31.1 mV, seeded check at ff gave mean - 3 sigma < 0. First seeded script (DELVTRAND
   on every instance, seeds 1..20, ff): mean 44.0 mV, sigma 11.7 mV, mean - 3 sigma 8.9 mV, least seed 21.3 mV.
@@ -1728,9 +2368,30 @@ above refn; lost 3 ns after the stop (the wait of 40-70 ns is cut short: nothing
   counter 15 cases with 0 failures, watchdog 66 and sequencer 40 with 0, detection 69.6 ns. Row logic_failures
   misses (1 against 0) on that one new case.
 
-#### Found in files outside this task
+#### Found in other files
 - spice/hesper_dcell.sp draws its inverters at l = 30n and its capacitor banks at 39 nm and 63 nm, against the
   one-gate-length rule (l = 21n, a longer device a stack).
+
+### Figures moved out of the netlists' comments (2026-12-24, second session)
+The comments of five netlists quoted measured figures without the run that made them; the comments now give only
+the reason for each size, and the figures stand here as the comments gave them (runs before CI-9, not named
+there, not rerun for this move):
+- hesper_ladder: stblocks bench (10 ns a code, 2 fF load), worst |tap - ideal| 0.044% of vdd at tt, 0.065% at ss,
+  0.047% at ff.
+- hesper_obuf: the last stage's 20-80% edge into 15 fF at the slow corner about 12.9 ps (run CI-12's obuf bench
+  reads 12.88 ps at ss).
+- hesper_psel: a single NAND4 stack made the delay grow with the stack position, 5.8 ps over the eight states at
+  tt; with the mirrored stacks the select bench read 1.2 ps over the states at tt, 1.7 ps at ss, 3.2 ps at ss with
+  the wire loads doubled; with one hold pair a phase instead of two mirrored ones, pb - pa - T/8 reached 6.6 ps at
+  ss with the wire loads doubled.
+- hesper_sampler: one nfin=2 latch N device a side carried 70% of the aperture's mismatch variance (0.19 and 0.23
+  ps for 15 mV, sampler bench); the clock dummy's sizing at tt with ph0 and ph8 from their real drivers: with the d
+  dummy alone the flip sat at -0.5 ps at (0,0) and (7,15) (d had to lead), d 1/3 with clk 2/2 put it at 0.00 ps at
+  (0,0) (d 1/1 with clk 1/1: -0.20 ps; d 1/1 alone: -0.33 ps), and within 0.07 ps at (0,0), (7,15) and the lock
+  code at tt, ss and ff; the SR latch's state-dependent load gave a 0.4 ps memory of the last decision before the
+  buffers.
+- hesper_stcmp: one scratch mismatch draw at tt gave 4.5 mV input-referred offset from the cross-coupled NMOS,
+  22.5 mV from the input pair and -0.5 mV from all the rest.
 
 ## Earlier runs, as the README gave them up to run CI-12
 
