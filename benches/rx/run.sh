@@ -38,8 +38,9 @@ awk 'BEGIN {
 # The slew runs: ten cycles of the same unit wave from 0.1 ns (a sine, or trapezoids with edge e), running on to
 # 3.4 ns; the duty is read over cycles 2..8 as in the main run.
 SLEW="sine e40 e60 e80"
-# the sine's phase puts its rising crossings at 0.1 ns + n T, as the trapezoids'
-echo "Vwav wav 0 SIN(0 1 3.2G 0 0 -115.2)" > "$D/rx_wave_sine.inc"
+# the sine rests at its trough until T/4 before 0.1 ns, so its rising crossings fall at 0.1 ns + n T, as the
+# trapezoids'; a start with the wave already moving stopped the first time point at the crossing xs_cold
+echo "Vwav wav 0 SIN(0 1 3.2G 21.875p 0 -90)" > "$D/rx_wave_sine.inc"
 for e in 40 60 80; do
     awk -v e="${e}e-12" 'BEGIN {
         T = 312.5e-12; t0 = 0.1e-9;
