@@ -5,16 +5,44 @@
 * is low, and the slave, transparent then, passes it on. A clr that arrives in a high phase waits for the fall
 * (the pulse in flight stays whole); with in stopped (low) it clears both flops at once. The flops are static
 * (transmission-gate latches, NOR feedback in the master), so a stopped input holds them.
+* An input stopped high (a reference held with refp above refn keeps every phase high) gives no fall for the clear
+* to wait for. A long-high detector gives it one: node hl charges from in through an RC of ideal passives while
+* out is high (in high, gate open), and one N device resets it whenever gb is high (in low, or the gate closed).
+* Once in has been high far longer than any running high phase, hl AND clr takes the flops' clock low as a fall
+* of in would: the masters hold and take clr's 0, the slaves pass it, e2 falls and out falls. The pulse so ended
+* has lasted the detector's delay (about 0.7 RC, several running periods), so it is no runt. The detector acts
+* only with clr high, so it can only close the gate (a flop clocked by it under clr takes 0), never open it; with
+* the gate already closed gb is high, hl stays reset and nothing changes.
 *
 * Flop (D -> Q on the falling edge of in, Q = 0 after a low phase under clr):
 *   master: m = D while in is high; mb = not m; in hold (in low), m <- NOR(mb, clr), so clr writes m = 0
 *   slave:  s = mb while in is low; Q = not s; in hold (in high), s <- not Q, so clr cannot reach Q then
 .subckt hesper_ogate in en clr out vdd vss
-* local clock: ckb = not in, ck = in, so that in itself sees one small gate (plus the NAND below)
+* local clock: ckb = NAND(in, x), ck = not ckb, so that in itself sees one small gate (plus the NAND below), as
+* an inverter of in did; x = NOT(hl AND clr) is high but for a long high under clr (below)
 Nckbp ckb in vdd vdd pmos_lvt nfin=2 l=21n
-Nckbn ckb in vss vss nmos_lvt nfin=2 l=21n
+Nckbx ckb x vdd vdd pmos_lvt nfin=1 l=21n    $ pulls ckb up only on the detector's slow edge
+Nckbn ckb in cks vss nmos_lvt nfin=2 l=21n    $ in at the output side of the stack: its rise starts at once
+Nckbs cks x vss vss nmos_lvt nfin=4 l=21n     $ x (high but for a long high) on the supply side, twice in's fins,
+*                                               so that ckb falls about as fast as from the inverter it replaces
 Nckp ck ckb vdd vdd pmos_lvt nfin=2 l=21n
 Nckn ck ckb vss vss nmos_lvt nfin=2 l=21n
+* ---- long-high detector: hl = in through R into C while gb is low, reset to 0 while gb is high
+* RC 2 ns x rscale x cscale (1.3 to 2.9 ns over the corners): in a running high phase (180 ps at most, 2.8 GHz)
+* hl stays under a seventh of vdd; x falls once hl passes about half of vdd, near 0.7 RC after in rose
+Rhl in hl {200k*rscale}
+Chl hl vss {10f*cscale}
+Nhlr hl gb vss vss nmos_sram nfin=1 l=21n     $ reset: one fin empties 10 fF within a low phase; sram: little
+*                                               leakage against R's 3.5 uA while the gate is open and in high
+* x = NOT(hl AND clr) with no stack: the n device gated by hl pulls x down to clrb = not clr, so that no node
+* between two devices floats at DC. hl low: x high through the p device on hl. hl high, clr low: clrb and the p
+* device on clr hold x high. hl and clr high: x low. Minimum size, lvt (a slow level): its switching point in hl,
+* about half of vdd, is over three times what a running high phase leaves on hl.
+Nclbp clrb clr vdd vdd pmos_lvt nfin=1 l=21n
+Nclbn clrb clr vss vss nmos_lvt nfin=1 l=21n
+Nxp1 x hl vdd vdd pmos_lvt nfin=1 l=21n
+Nxp2 x clr vdd vdd pmos_lvt nfin=1 l=21n
+Nxn x hl clrb vss nmos_lvt nfin=1 l=21n
 * ---- flop 1 (en -> e1), minimum size: it only retimes a slow level
 * master input gate, on while in is high
 Na1n en ck m1 vss nmos_lvt nfin=1 l=21n
@@ -86,4 +114,8 @@ Cw17 e2 vss {wire*cscale}
 Cw18 sf2 vss {wire*cscale}
 Cw19 gb vss {wire*cscale}
 Cw20 gs vss {wire*cscale}
+Cw21 cks vss {wire*cscale}
+Cw22 hl vss {wire*cscale}
+Cw23 x vss {wire*cscale}
+Cw24 clrb vss {wire*cscale}
 .ends hesper_ogate

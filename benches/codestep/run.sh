@@ -116,9 +116,9 @@ Cwpg pg vss {wire*cscale}
 Cwpd pd vss {wire*cscale}
 Cload clk_smp vss 15f
 .option klu
-* start point: the gate enabled (its latches are bistable), the deskew's node a
+* start point: the gate enabled (its latches are bistable), its long-high detector reset, the deskew's node a
 .nodeset v(xgate.m1)={vdd} v(xgate.mb1)=0 v(xgate.s1)=0 v(xgate.e1)={vdd} v(xgate.m2)={vdd} v(xgate.mb2)=0
-+ v(xgate.s2)=0 v(xgate.e2)={vdd} v(xdsk.a)={vdd}
++ v(xgate.s2)=0 v(xgate.e2)={vdd} v(xgate.hl)=0 v(xgate.x)={vdd} v(xgate.clrb)={vdd} v(xdsk.a)={vdd}
 .tran 1.5p $TSTOP
 .control
 run

@@ -699,6 +699,60 @@ def gen_ogates(d):
     garble(os.path.join(d, "og_ok.txt"), os.path.join(d, "og"), drop="v(xdut.e2)")
 
 
+# ---- stophigh.cpp ---------------------------------------------------------------------------------------------
+
+def stophigh_times():
+    """A shortened stophigh timeline: TSTOP TLOST TCLR TRET TEN TEND."""
+    ts = 0.1e-9 + 12 * T
+    tl = ts + 10e-9
+    tc = tl + 5e-9
+    tr = tl + 8e-9
+    te = tr + 2e-9
+    return ts, tl, tc, tr, te, te + 3e-9
+
+
+def gen_stophigh(d, name, d_out=60e-12, fall_after_clr=0.2e-9, never_low=False, low_before_lost=False,
+                 leak_at=None, no_resume=False):
+    """clk_smp: 12 pulses of T/2 from 0.1 ns + d_out, then the stop's rise at TSTOP + d_out, high until
+    TCLR + fall_after_clr (never_low: to the end; low_before_lost: falls at TSTOP + 3 ns); after the return
+    (the reference falls at TRET, rises at TRET + T/2 + k T) pulses of T/2 from the first rise 2 T after TEN
+    (no_resume: none). leak_at: a 60 ps pulse at that time."""
+    ts, tl, tc, tr, te, tend = stophigh_times()
+    s = Sig(0.0)
+    for k in range(12):
+        r = 0.1e-9 + k * T + d_out
+        s.ramp(r, VDD).ramp(r + T / 2, 0.0)
+    s.ramp(ts + d_out, VDD)
+    oen = steps(VDD, [(tl, 0.0), (te, VDD)])
+    if never_low:
+        write(os.path.join(d, name + ".txt"), tend, [("v(clk_smp)", s), ("v(out_en)", oen)])
+        return
+    s.ramp(ts + 3e-9 if low_before_lost else tc + fall_after_clr, 0.0)
+    if leak_at is not None:
+        s.ramp(leak_at, VDD).ramp(leak_at + 60e-12, 0.0)
+    if not no_resume:
+        r = tr + T / 2 + d_out
+        while r + T / 2 < tend:
+            if r > te + 2 * T:
+                s.ramp(r, VDD).ramp(r + T / 2, 0.0)
+            r += T
+    write(os.path.join(d, name + ".txt"), tend, [("v(clk_smp)", s), ("v(out_en)", oen)])
+
+
+def gen_stophighs(d):
+    ts, tl, tc, tr, te, tend = stophigh_times()
+    with open(os.path.join(d, "stophigh_args.txt"), "w") as f:
+        f.write(" ".join("%.6e" % x for x in stophigh_times()) + "\n")
+    gen_stophigh(d, "sh_ok")
+    gen_stophigh(d, "sh_late", fall_after_clr=2.5e-9)
+    gen_stophigh(d, "sh_slow_path", d_out=700e-12)
+    gen_stophigh(d, "sh_never_low", never_low=True)
+    gen_stophigh(d, "sh_low_before_lost", low_before_lost=True)
+    gen_stophigh(d, "sh_leak", leak_at=tr + 0.5e-9)
+    gen_stophigh(d, "sh_no_resume", no_resume=True)
+    garble(os.path.join(d, "sh_ok.txt"), os.path.join(d, "sh"), drop="v(clk_smp)")
+
+
 # ---- obuf.cpp -------------------------------------------------------------------------------------------------
 
 def gen_obuf(d, name, slow_rise=(2, 25e-12), slow_fall=(8, 30e-12), late_fall=(5, 20e-12), i_in=40e-6, i_out=80e-6):
@@ -1505,6 +1559,7 @@ def main():
     gen_lines(d)
     gen_selects(d)
     gen_ogates(d)
+    gen_stophighs(d)
     gen_obufs(d)
     gen_stblocks(d)
     gen_selftest(d)

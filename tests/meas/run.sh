@@ -339,6 +339,32 @@ og ogate_missing_column fail "$C/og_nocol.txt"
 t ogate_bad_period fail "$OG" "$C/og_ok.txt" 0.7 abc "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2" "$OTEND"
 t ogate_usage fail "$OG" "$C/og_ok.txt" 0.7 312.5e-12 "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2"
 
+# ---- meas/stophigh.cpp: stophigh WAVES VDD T TSTOP TLOST TCLR TRET TEN TEND ----
+# A shortened timeline (gen.py writes its times): lost 10 ns after the stop, gate_clr 5 ns after lost, the return
+# 8 ns after it, out_en 2 ns later. sh_ok: clk_smp falls 0.2 ns after gate_clr (5.2 ns after lost), every pulse
+# T/2, back 2 T after out_en, 60 ps after the reference; sh_slow_path: 700 ps after it; sh_late: the fall 2.5 ns
+# after gate_clr; sh_never_low: high to the end;
+# sh_low_before_lost: low 3 ns after the stop; sh_leak: a 60 ps pulse under the clear after the return;
+# sh_no_resume: no pulse after out_en.
+SH=$BIN/stophigh
+read -r STS STL STC STR STE STEND < "$C/stophigh_args.txt"
+sh() { local n=$1 e=$2 f=$3; t "$n" "$e" "$SH" "$f" 0.7 312.5e-12 "$STS" "$STL" "$STC" "$STR" "$STE" "$STEND"; }
+sh stophigh_ok "high_at_lost=1~0 low_ns=5.2~1e-6 min_pulse_ps=156.25~1e-3 resumed=1~0 ok=1~0" "$C/sh_ok.txt"
+sh stophigh_late "low_ns=7.5~1e-6 ok=1~0" "$C/sh_late.txt"
+sh stophigh_slow_path "high_at_lost=1~0 low_ns=5.2~1e-6 min_pulse_ps=156.25~1e-3 ok=1~0" "$C/sh_slow_path.txt"
+sh stophigh_never_low "high_at_lost=1~0 low_ns=1000~0 resumed=0~0 ok=0~0" "$C/sh_never_low.txt"
+sh stophigh_low_before_lost "high_at_lost=0~0 low_ns=1000~0 ok=0~0" "$C/sh_low_before_lost.txt"
+sh stophigh_leak_under_clr "low_ns=5.2~1e-6 min_pulse_ps=60~1e-3 ok=0~0" "$C/sh_leak.txt"
+sh stophigh_no_resume "low_ns=5.2~1e-6 resumed=0~0 ok=0~0" "$C/sh_no_resume.txt"
+sh stophigh_no_file fail "$C/no_such_file.txt"
+sh stophigh_empty fail "$C/sh_empty.txt"
+sh stophigh_header_only fail "$C/sh_header.txt"
+sh stophigh_nonnumeric fail "$C/sh_nonnum.txt"
+sh stophigh_missing_column fail:"no waveform" "$C/sh_nocol.txt"
+t stophigh_times_out_of_order fail:"order" "$SH" "$C/sh_ok.txt" 0.7 312.5e-12 "$STS" "$STC" "$STL" "$STR" "$STE" "$STEND"
+t stophigh_bad_vdd fail "$SH" "$C/sh_ok.txt" abc 312.5e-12 "$STS" "$STL" "$STC" "$STR" "$STE" "$STEND"
+t stophigh_usage fail "$SH" "$C/sh_ok.txt" 0.7 312.5e-12 "$STS" "$STL" "$STC" "$STR" "$STE"
+
 # ---- meas/obuf.cpp: obuf WAVES VDD T T0 N ----
 # 10 periods from the first input rise after 1 ns: out 15 ps after the rise, 17 ps after the fall, 12 ps 20-80%
 # edges; one rise of 15 ps and one fall of 18 ps (20-80%), one fall 20 ps late; -40 uA in the window, -80 outside.
