@@ -33,6 +33,7 @@ test: all
 	$(MAKE) --no-print-directory gatelength
 	./build/tb/hesper_tb | tail -n 3
 	$(MAKE) --no-print-directory meastest
+	$(MAKE) --no-print-directory settlecheck
 	python3 tools/results_table.py --self-test
 	signoff run signoff/hesper.toml; status=$$?; \
 	    echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
@@ -106,11 +107,24 @@ $(BUILD)/tests/meas/wave_test: tests/meas/wave_test.cpp meas/wave.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+# ---- The events bench's stop-code prediction (meas/settle) against the logic itself (tests/settle): the logic
+# bench's behavioural loop started from the bench's preset at 360 lock points through every band overlap.
+.PHONY: settlecheck
+settlecheck: $(BUILD)/tests/settle/settle_check $(BUILD)/meas/settle
+	$(BUILD)/tests/settle/settle_check $(BUILD)/meas/settle $(BUILD)/tests/settle
+
+$(BUILD)/tests/settle/settle_check: $(RTL) tb/hesper_tb.cpp tests/settle/settle_check.cpp
+	@mkdir -p $(BUILD)/tests/settle
+	$(VERILATOR) --cc --exe --build -j 2 -Wall -Wno-fatal --public-flat-rw --top-module hesper_logic --prefix Vhesper_logic \
+	    --Mdir $(BUILD)/tests/settle/obj -CFLAGS -std=c++17 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	    -o ../settle_check $(RTL) $(abspath tests/settle/settle_check.cpp) > $(BUILD)/tests/settle/build.log 2>&1 \
+	    || { tail -30 $(BUILD)/tests/settle/build.log; exit 1; }
+
 # ---- The self-test controller and the frequency counter (submodules of the logic: every build of the logic
 # takes their files), their Verilator unit benches, and the logic's reset test in Icarus (`make reset-test`).
 RTL_SUB := rtl/hesper_selftest.sv rtl/hesper_freq.sv
 RTL     += $(RTL_SUB)
-$(BUILD)/tb/hesper_tb $(BUILD)/cosim/hesper_cosim.so $(BUILD)/model/hesper_model: $(RTL_SUB)
+$(BUILD)/tb/hesper_tb $(BUILD)/cosim/hesper_cosim.so $(BUILD)/model/hesper_model $(BUILD)/tests/settle/settle_check: $(RTL_SUB)
 .PHONY: unit reset-test
 unit: $(BUILD)/tb/hesper_st_tb $(BUILD)/tb/hesper_freq_tb
 

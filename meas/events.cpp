@@ -2,13 +2,17 @@
 // period through a two-step shift, the reference's loss and return, and the checks of the events' order.
 //
 //   events WAVES_B1 WAVES_B2 VDD T_REF LSB PRE_COARSE PRE_FINE
+//   events --held WAVES_B1 VDD
+// PRE_COARSE PRE_FINE is B2's preset. The second form prints the code that B1 held through its stop, as
+// "coarse fine", after checking that the reference stopped after lock and that the code at the loads held from 1 ns
+// after the stop to the deck's end (the bench presets B2 to it when it differs from B2's first preset).
 // Each WAVES holds time, refp, clk_smp, lock, out_en, gate_clr, gs, gr, clk_dll, pa, q, step_req, s0..s7,
 // lc0..lc2, lf0..lf3 (the codes at the line's loads) and e2 (the output gate's enable), by these names.
 // LSB is the line end's fine step (ps) from the run's own fit.
 //
 // Events, each required (a missing one is an error, no figure is printed):
 //   B1: lock rises and stays up until the stop; out_en rises after it; clk_smp shows the shift (long periods
-//       between lock and the stop); the reference stops (gs) holding the preset code, the selector off state 0;
+//       between lock and the stop); the reference stops (gs) holding one code, B2's preset, the selector off state 0;
 //       lock falls after the stop within 80 ns (the watchdog's bound is 70 ns, plus the retiming), gate_clr rises
 //       after it, and from then to the deck's end clk_smp makes no edge, clk_dll none, the gate's enable is low
 //       and the code stays held.
@@ -100,9 +104,28 @@ void need(bool ok, const std::string& what) {
 
 }  // namespace
 
+// B1's held code (coarse * 16 + fine): the code at the loads from 1 ns after the reference's stop to the deck's end.
+int held_code(const Waves& b1, double vdd) {
+    const auto gs1 = crossings(b1, "gs", 0.5, +1);
+    need(!gs1.empty(), "B1: the reference never stopped (the stop waits for lock)");
+    const double t_stop1 = gs1.front();
+    const auto lk1 = crossings(b1, "lock", vdd / 2, +1);
+    need(!lk1.empty() && lk1.front() < t_stop1, "B1: lock never rose before the stop");
+    const int code1 = code_at(b1, b1.t.back(), vdd), code1s = code_at(b1, t_stop1 + 1e-9, vdd);
+    need(code1 >= 0 && code1 == code1s, "B1: the code at the loads did not hold one code through the stop");
+    return code1;
+}
+
 int main(int argc, char** argv) {
     try {
-        if (argc != 8) throw std::runtime_error("usage: events WAVES_B1 WAVES_B2 VDD T_REF LSB PRE_COARSE PRE_FINE");
+        if (argc == 4 && std::string(argv[1]) == "--held") {
+            const double vdd = std::atof(argv[3]);
+            if (!(vdd > 0.5 && vdd < 1.0)) throw std::runtime_error("bad VDD");
+            const int code = held_code(read_wrdata(argv[2]), vdd);
+            std::printf("%d %d\n", code / 16, code % 16);
+            return 0;
+        }
+        if (argc != 8) throw std::runtime_error("usage: events WAVES_B1 WAVES_B2 VDD T_REF LSB PRE_COARSE PRE_FINE | events --held WAVES_B1 VDD");
         const Waves b1 = read_wrdata(argv[1]), b2 = read_wrdata(argv[2]);
         const double vdd = std::atof(argv[3]), T = std::atof(argv[4]), lsb = std::atof(argv[5]) * 1e-12;
         const int pre = std::atoi(argv[6]) * 16 + std::atoi(argv[7]);
@@ -113,7 +136,7 @@ int main(int argc, char** argv) {
         // ---------------- B1: lock, shift, stop, loss, clear.
         const double e1 = b1.t.back();
         const auto gs1 = crossings(b1, "gs", 0.5, +1);
-        need(!gs1.empty(), "B1: the reference never stopped (the stop waits for lock and the preset code)");
+        need(!gs1.empty(), "B1: the reference never stopped (the stop waits for lock)");
         const double t_stop1 = gs1.front();
         const auto lk1 = crossings(b1, "lock", half, +1);
         need(!lk1.empty() && lk1.front() < t_stop1, "B1: lock never rose before the stop");
@@ -133,8 +156,9 @@ int main(int argc, char** argv) {
         need(crossings(b1, "clk_dll", half, 0, t_stop1 + 1e-9).empty(), "B1: clk_dll made an edge during the stop");
         need(crossings(b1, "clk_smp", half, 0, t_stop1 + 1e-9).empty(), "B1: clk_smp made an edge during the stop");
         need(at(b1, "e2", e1) < 0.2 * vdd, "B1: the output gate's enable is not cleared at the end");
-        const int code1 = code_at(b1, e1, vdd), code1s = code_at(b1, t_stop1 + 1e-9, vdd);
-        need(code1 == pre && code1s == pre, "B1: the code at the loads through the stop is not the preset");
+        const int code1 = held_code(b1, vdd);
+        need(code1 == pre, "B1: its held code (" + std::to_string(code1) + ") is not B2's preset (" +
+                               std::to_string(pre) + ")");
         const int sel1 = sel_at(b1, e1, vdd), sel1s = sel_at(b1, t_stop1 + 1e-9, vdd);
         need(sel1 >= 0 && sel1 == sel1s, "B1: the selector did not hold one state through the stop");
         const bool q1 = at(b1, "q", e1) > half;

@@ -9,17 +9,27 @@
 #       flags the loss, lock and out_en fall and gate_clr clears the output. The deck ends 2 ns after gate_clr.
 #   B2  the held state, then the return: the reference at an arbitrary phase with a whole high phase, relock from
 #       the held codes, re-enable, 20 to 30 ns more.
-# How B2 starts in the state B1 ends in. B1's bench master stops the reference only at a clk_dll cycle whose code
-# is the preset code, so B1 holds the preset code through its stop. B2 comes out of reset with the watchdog in
-# "lost" (its reset state, as after a loss), the reference running from 30 ns: the register bus loads the same
-# preset (PRELOAD, CTRL = RX_EN | LOAD | RUN), and once the code is in, the bench's master makes the selector's
-# two steps by toggling step_req twice (the logic's pacer steps only when locked), then stops the reference after
-# a falling crossing, before the heartbeat's third change could end "lost". So in both decks the stopped DLL holds
-# the preset code at the line's loads, the selector in state 2 (q = 0, step_req = 0), the ring released (a loss
-# never resets it), lock and out_en low, gate_clr high and the divider stopped mid-count. The measure checks this:
-# the codes at the loads, the selector's state and q at B1's end equal B2's before its return. What differs is
-# inside the logic: B2's filter resumes through a slew from X = the code (B1's from its held X with fraction, in
-# fine mode), so B2's relock time is the longer one. B2 holds its own stop for about 111 ns before the
+# How B2 starts in the state B1 ends in. B2 comes out of reset with the watchdog in "lost" (its reset state, as
+# after a loss), the reference running from 30 ns: the register bus loads a preset (PRELOAD, CTRL = RX_EN | LOAD |
+# RUN), and once the code is in, the bench's master makes the selector's two steps by toggling step_req twice (the
+# logic's pacer steps only when locked), then stops the reference after a falling crossing, before the heartbeat's
+# third change could end "lost". B2's preset must be the code that B1 holds through its stop, which is the loop's:
+# the loop dithers between two codes about its threshold, and which two, in which band's fine codes where the bands
+# overlap, depends on the path of the slew from B1's preset (the slew overshoots the threshold by the loop delay,
+# two codes; one that runs below a band's fine 0 borrows into the band below and dithers there, one above fine 15
+# carries into the band above). So the stop code is predicted: benches/events/settle.py runs the logic's filter on
+# this run's line fit from B1's preset (a code reads early where its delay is under T) and gives the code nearest T
+# among those the loop holds 12-40 clk_dll cycles after lock. B1's bench master stops the reference at the first
+# clk_dll cycle after lock (armed 30-40 ns after it) whose code is the stop code, or, if none comes within 12
+# clk_dll cycles (two dither periods), at the next cycle whatever its code. B2 runs beside B1 preset to the stop
+# code; if B1 ends holding another code (the sampler's offset or the fit's error put a code on the other side of
+# the threshold), B2 is stopped and run again, after B1, from B1's held code (a whole B2's wall time more). So in
+# both decks the stopped DLL holds the same code at the line's loads, the selector in state 2 (q = 0, step_req =
+# 0), the ring released (a loss never resets it), lock and out_en low, gate_clr high and the divider stopped
+# mid-count. The measure checks this: the codes at the loads, the selector's state and q at B1's end equal B2's
+# before its return, and B1's held code is B2's preset. What differs is inside the logic: B2's filter resumes
+# through a slew from X = the code (B1's from its held X with fraction, in fine mode), so B2's relock time is the
+# longer one. B2 holds its own stop for about 111 ns before the
 # return, a whole outage of the held DLL; the measure refuses one under 100 ns.
 #
 # Where the time goes: every device at every Newton iteration of every time point (BSIM-CMG), and the devices give
@@ -47,6 +57,11 @@ dll_transistors_only events
 # 1. This run's own line fit: the code nearest T and the line end's fine LSB.
 dll_line_fit 312.5 events
 echo "events: preset code coarse $PRE_C fine $PRE_F, line delay $PRE_D ps, fine LSB $LSB ps" >&2
+# The code B1's loop is predicted to hold at its stop (B1's master waits for it, B2 starts from it).
+read -r STOP_C STOP_F < <(python3 "$ROOT/benches/events/settle.py" 312.5 "$PRE_C" "$PRE_F" \
+    "$SIGNOFF_DIR/events_line_coarse.txt" "$SIGNOFF_DIR/events_line_fit.txt" 2> "$SIGNOFF_DIR/settle.log") \
+    || die "no stop code from benches/events/settle.py (see settle.log)"
+echo "events: stop code predicted ($STOP_C, $STOP_F): $(cut -c1-160 "$SIGNOFF_DIR/settle.log")" >&2
 
 # 2. The logic for d_cosim, built by `make` before signoff runs.
 dll_cosim
@@ -59,23 +74,23 @@ openvaf "$ROOT/benches/events/stepbound.va" -o "$SIGNOFF_DIR/stepbound.osdi" > "
 # 3. Register writes on clk_reg: one vector file a deck, the preset and the start at the first edges the register
 #    block accepts; B1 also writes SHIFT = 2 at edge 4 (the three cross together and the shift waits for lock).
 dll_regs "$SIGNOFF_DIR/regs_b1.txt" "$PRE_C" "$PRE_F" 4:0x4:2
-dll_regs "$SIGNOFF_DIR/regs_b2.txt" "$PRE_C" "$PRE_F"
 
-# The preset code as a 7-input AND of the logic's code outputs (an inverter on each 0 bit), for the masters.
-match_in=""
-match_inv=""
-i=0
-for bit in "dc2 $(( PRE_C >> 2 & 1 ))" "dc1 $(( PRE_C >> 1 & 1 ))" "dc0 $(( PRE_C & 1 ))" \
-           "df3 $(( PRE_F >> 3 & 1 ))" "df2 $(( PRE_F >> 2 & 1 ))" "df1 $(( PRE_F >> 1 & 1 ))" \
-           "df0 $(( PRE_F & 1 ))"; do
-    read -r node val <<< "$bit"
-    if [ "$val" = 1 ]; then match_in="$match_in $node"
-    else match_inv="${match_inv}Amn$i $node mn$i inv"$'\n'; match_in="$match_in mn$i"; fi
-    i=$((i + 1))
-done
+# code_match C F: the code (C, F) as a 7-input AND of the logic's code outputs (an inverter on each 0 bit), for the
+# masters: the cards that drive the digital node match.
+code_match() {
+    local ins="" i=0 bit node val
+    for bit in "dc2 $(( $1 >> 2 & 1 ))" "dc1 $(( $1 >> 1 & 1 ))" "dc0 $(( $1 & 1 ))" \
+               "df3 $(( $2 >> 3 & 1 ))" "df2 $(( $2 >> 2 & 1 ))" "df1 $(( $2 >> 1 & 1 ))" "df0 $(( $2 & 1 ))"; do
+        read -r node val <<< "$bit"
+        if [ "$val" = 1 ]; then ins="$ins $node"
+        else echo "Amn$i $node mn$i inv"; ins="$ins mn$i"; fi
+        i=$((i + 1))
+    done
+    echo "Amatch [$ins] match and2"
+}
 
-# 4. The decks. Common part: supply, reference, the DLL, the logic, the bridges, the preset-code match.
-#    deck_common REF_T0 REGFILE
+# 4. The decks. Common part: supply, reference, the DLL, the logic, the bridges, the code match.
+#    deck_common REF_T0 REGFILE MATCH_C MATCH_F
 deck_common() {
     cat <<DECK
 .option klu
@@ -115,8 +130,8 @@ Rgs gs 0 1meg
 .model or2 d_or(rise_delay=10p fall_delay=10p)
 .model xor2 d_xor(rise_delay=10p fall_delay=10p)
 .model inv d_inverter(rise_delay=10p fall_delay=10p)
-* match: the logic's code is the preset ($PRE_C, $PRE_F)
-${match_inv}Amatch [$match_in] match and2
+* match: the logic's code is ($3, $4)
+$(code_match "$3" "$4")
 Aclkn dclk_dll dclk_dlln inv
 Am1n dm1 dm1n inv
 
@@ -164,17 +179,20 @@ TMAX1=${HESPER_EVENTS_TSTOP:-420n}   # the decks stop themselves; HESPER_EVENTS_
 TMAX2=${HESPER_EVENTS_TSTOP:-430n}
 
 {
-    deck_common 0 "$SIGNOFF_DIR/regs_b1.txt"
-    cat <<'DECK'
+    deck_common 0 "$SIGNOFF_DIR/regs_b1.txt" "$STOP_C" "$STOP_F"
+    cat <<DECK
 * B1's master. Lock retimed by clk_reg flops; from the 4th (30-40 ns after lock; the pacer makes the second step 8
 * clk_dll cycles, 20 ns, after lock) the stop is armed; it is requested at the first fall of clk_dll whose code is
-* the preset (held then until the next rise, 4 periods on), and made at the next falling crossing of the reference.
+* the stop code ($STOP_C, $STOP_F), or at the 13th fall after the arming whatever the code (twelve falls, two dither
+* periods of 6 cycles, have not shown it), and made at the next falling crossing of the reference; the code seen at
+* that fall holds until the next rise, 4 periods on.
 Al1 dlock dclk_reg null null l1 l1b ff
 Al2 l1 dclk_reg null null l2 l2b ff
 Al3 l2 dclk_reg null null l3 l3b ff
 Al4 l3 dclk_reg null null l4 l4b ff
 Aarm [l4 match] am and2
-Areqo [am req] reqd or2
+$(prev=l4; for k in $(seq 1 12); do echo "Ato$k $prev dclk_dlln null null to$k to${k}b ff"; prev=to$k; done)
+Areqo [am to12 req] reqd or2
 Areq reqd dclk_dlln null null req reqb ff
 Astp req dm1n null null stp stpb ff
 Abst dzero bstep dzcopy
@@ -191,8 +209,11 @@ DECK
     deck_control deckB1 "$TMAX1"
 } > "$SIGNOFF_DIR/deckB1.body"
 
-{
-    deck_common 30e-9 "$SIGNOFF_DIR/regs_b2.txt"
+# make_b2 C F: deck B2 with the preset (C, F) (its register file and deck).
+make_b2() {
+    dll_regs "$SIGNOFF_DIR/regs_b2.txt" "$1" "$2"
+    {
+    deck_common 30e-9 "$SIGNOFF_DIR/regs_b2.txt" "$1" "$2"
     cat <<DECK
 * B2's master. Once the code is the preset (LOAD done), at clk_dll falls: mA, then two step_req toggles (at mA
 * and mC, two clk_dll cycles apart), then at mE the stop, at the next falling crossing of the reference.
@@ -219,31 +240,59 @@ Aend [o3] [done] dac
 Rdone done 0 1meg
 DECK
     deck_control deckB2 "$TMAX2"
-} > "$SIGNOFF_DIR/deckB2.body"
+    } > "$SIGNOFF_DIR/deckB2.body"
+    hesper_deck "$SIGNOFF_DIR/deckB2.sp" "$SIGNOFF_DIR/deckB2.body" spice/hesper_dline.sp spice/hesper_top.sp
+}
 hesper_deck "$SIGNOFF_DIR/deckB1.sp" "$SIGNOFF_DIR/deckB1.body" spice/hesper_dline.sp spice/hesper_top.sp
-hesper_deck "$SIGNOFF_DIR/deckB2.sp" "$SIGNOFF_DIR/deckB2.body" spice/hesper_dline.sp spice/hesper_top.sp
+make_b2 "$STOP_C" "$STOP_F"
 
-# 5. B1 and B2 side by side, one ngspice each; both logs are checked and both must end at their own stop.
+# 5. B1 and B2 side by side, one ngspice each; both logs are checked and both must end at their own stop. B1 ends
+#    first as a rule (its deck is 80 ns shorter); if its held code is not B2's preset, B2 is stopped (the ngspice below it, by
+#    process id) and run again from B1's held code.
 run_deck() {   # run_deck NAME: prints the seconds it took
     local start; start=$(date +%s)
     hesper_run "$SIGNOFF_DIR/$1.sp" stop-ok
     echo $(( $(date +%s) - start )) > "$SIGNOFF_DIR/$1.seconds"
 }
+kill_tree() {   # kill_tree PID: the process and every process below it
+    local c
+    for c in $(pgrep -P "$1" || true); do kill_tree "$c"; done
+    kill "$1" 2> /dev/null || true
+}
+waves() {   # waves NAME: the deck's waveform file, its header renamed for the measure
+    [ -s "$SIGNOFF_DIR/$1.txt" ] || die "$1 wrote no waveforms"
+    sed -i "1s/.*/$HEADER/" "$SIGNOFF_DIR/$1.txt"
+}
 run_deck deckB1 & P1=$!
 run_deck deckB2 & P2=$!
-ok=1
-wait $P1 || { echo "bench error: deck B1 failed" >&2; ok=0; }
-wait $P2 || { echo "bench error: deck B2 failed" >&2; ok=0; }
-[ $ok = 1 ] || die "a deck of the events bench failed (see deckB1.log, deckB2.log)"
+T2START=$(date +%s)
+wait $P1 || { kill_tree $P2; wait $P2 || true; die "deck B1 failed (see deckB1.log)"; }
+waves deckB1
+read -r HELD_C HELD_F < <("$(hesper_tool events)" --held "$SIGNOFF_DIR/deckB1.txt" "$SIGNOFF_VDD") \
+    || { kill_tree $P2; wait $P2 || true; die "deck B1 held no code through its stop"; }
+echo "events: deck B1 held ($HELD_C, $HELD_F) through its stop (predicted ($STOP_C, $STOP_F))" >&2
+S2A=0
+if [ "$HELD_C $HELD_F" = "$STOP_C $STOP_F" ]; then
+    B2_RERUN=0
+    wait $P2 || die "deck B2 failed (see deckB2.log)"
+else
+    B2_RERUN=1
+    kill_tree $P2; wait $P2 || true
+    for f in sp body log txt; do [ -f "$SIGNOFF_DIR/deckB2.$f" ] && mv "$SIGNOFF_DIR/deckB2.$f" "$SIGNOFF_DIR/deckB2_preset.$f"; done
+    S2A=$(( $(date +%s) - T2START ))
+    echo "events: deck B2 stopped after $S2A s and run again from B1's held code" >&2
+    make_b2 "$HELD_C" "$HELD_F"
+    run_deck deckB2 || die "deck B2 failed (see deckB2.log)"
+fi
 S1=$(cat "$SIGNOFF_DIR/deckB1.seconds"); S2=$(cat "$SIGNOFF_DIR/deckB2.seconds")
 echo "events: deck B1 ran to its stop in $S1 s, deck B2 in $S2 s" >&2
 
 # 6. Figures.
-for d in deckB1 deckB2; do
-    [ -s "$SIGNOFF_DIR/$d.txt" ] || die "$d wrote no waveforms"
-    sed -i "1s/.*/$HEADER/" "$SIGNOFF_DIR/$d.txt"
-done
+waves deckB2
 "$(hesper_tool events)" "$SIGNOFF_DIR/deckB1.txt" "$SIGNOFF_DIR/deckB2.txt" "$SIGNOFF_VDD" "$T" "$LSB" \
-    "$PRE_C" "$PRE_F" || die "the events measure failed"
+    "$HELD_C" "$HELD_F" || die "the events measure failed"
 echo "events.deck_b1_s = $S1"
 echo "events.deck_b2_s = $S2"
+echo "events.b1_held_predicted = $(( 1 - B2_RERUN ))"
+echo "events.b2_rerun = $B2_RERUN"
+echo "events.b2_first_s = $S2A"

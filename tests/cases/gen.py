@@ -1467,7 +1467,7 @@ EV_CODE = "0111000"        # lc2 lc1 lc0 lf3 lf2 lf1 lf0: the preset (3, 8)
 
 def gen_events(d, name, b1_pulse=130e-12, b1_early=7.5e-12, b2_pulse=145e-12, b2_early=2.5e-12, dphi=1e-12,
                t_ret=150e-9, long2=T / 8, lock_fall=100e-9, code_b2=EV_CODE, first_high=T / 2, stop_b1=True,
-               e1=110e-9):
+               e1=110e-9, b1_code_moves=False):
     """B1 and B2 of the events deck (NAME_b1.txt, NAME_b2.txt). B1: refp rises at 0.1 ns + k T until the stop
     (gs at 60.05 ns); clk_dll every 2.5 ns from 1 ns until then; lock 10 ns to lock_fall, out_en 15 ns to
     lock_fall + 0.5 ns, gate_clr up at lock_fall + 1 ns, e2 high from 15 ns to lock_fall + 1.1 ns, end e1. clk_smp from 20 ns, 100 ps after
@@ -1512,7 +1512,8 @@ def gen_events(d, name, b1_pulse=130e-12, b1_early=7.5e-12, b2_pulse=145e-12, b2
           ("gate_clr", steps(0.0, [(lock_fall + 1e-9, VDD)])),
           ("gs", steps(0.0, [(ts1, 1.0)] if stop_b1 else [])), ("gr", flat()), ("clk_dll", dll1), ("pa", flat()),
           ("q", flat()), ("step_req", flat())] + [("s%d" % j, sel[j]) for j in range(8)] + \
-        [(n, sg) for n, sg in sorted(code(EV_CODE))] + [("e2", steps(0.0, [(15e-9, VDD), (lock_fall + 1.1e-9, 0.0)]))]
+        [(n, steps(0.0, [(80e-9, VDD)]) if b1_code_moves and n == "lf0" else sg) for n, sg in sorted(code(EV_CODE))] + \
+        [("e2", steps(0.0, [(15e-9, VDD), (lock_fall + 1.1e-9, 0.0)]))]
     write(os.path.join(d, name + "_b1.txt"), e1, b1)
 
     ts2, e2 = 40.05e-9, t_ret + 70e-9
@@ -1545,8 +1546,28 @@ def gen_eventss(d):
     gen_events(d, "ev_late_loss", lock_fall=141e-9, e1=150e-9)
     gen_events(d, "ev_code_moved", code_b2="0111001")
     gen_events(d, "ev_no_stop", stop_b1=False)
+    gen_events(d, "ev_b1_code_moves", b1_code_moves=True)
     garble(os.path.join(d, "ev_ok_b1.txt"), os.path.join(d, "ev_b1"), drop="gs")
     garble(os.path.join(d, "ev_ok_b2.txt"), os.path.join(d, "ev_b2"), drop="gr")
+
+
+# The events bench's line fit at ss on the 21 nm cell (run ev_ss of 2026-12-25): every band at fine 0 and 8, then
+# band 1 at every fine code; the stop-code prediction (meas/settle) reads them.
+SETTLE_COARSE = [273.006, 295.146, 307.598, 329.785, 342.351, 364.611, 377.101, 399.261, 411.728, 433.892, 446.357,
+                 468.509, 480.813, 502.86, 515.172, 537.327]
+SETTLE_FIT = [307.636, 310.37, 313.147, 315.916, 318.686, 321.461, 324.238, 327.023, 329.813, 332.602, 335.393,
+              338.187, 340.981, 343.77, 346.559, 349.347]
+
+
+def gen_settle(d):
+    with open(os.path.join(d, "settle_coarse.txt"), "w") as fh:
+        for i, v in enumerate(SETTLE_COARSE):
+            fh.write("%d %d %.3f\n" % (i // 2, 8 * (i % 2), v))
+    with open(os.path.join(d, "settle_fit.txt"), "w") as fh:
+        for f, v in enumerate(SETTLE_FIT):
+            fh.write("1 %d %.3f\n" % (f, v))
+    with open(os.path.join(d, "settle_fit_bad.txt"), "w") as fh:
+        fh.write("1 0 abc\n")
 
 
 def main():
@@ -1572,6 +1593,7 @@ def main():
     gen_duties(d)
     gen_mm_stats(d)
     gen_eventss(d)
+    gen_settle(d)
 
 
 if __name__ == "__main__":

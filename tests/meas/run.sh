@@ -661,7 +661,7 @@ t mismatch_stats_no_file fail "$MS" stats "$C/no_such_file.txt" 3
 t mismatch_stats_one_seed fail:"seed count" "$MS" stats "$C/mm_stats_a.txt" 1
 t mismatch_stats_bad_count fail:"seed count" "$MS" stats "$C/mm_stats_a.txt" abc
 t mismatch_stats_usage fail "$MS" stats "$C/mm_stats_a.txt"
-# ---- meas/events.cpp: events WAVES_B1 WAVES_B2 VDD T_REF LSB PRE_COARSE PRE_FINE ----
+# ---- meas/events.cpp: events WAVES_B1 WAVES_B2 VDD T_REF LSB PRE_COARSE PRE_FINE; events --held WAVES_B1 VDD ----
 # B1: lock at 10 ns, the stop at 60.05 ns, the loss 39.95 ns later; clk_smp 100 ps after refp, then two long
 # periods T + T/8 (the shift), one 130 ps high phase and one rise 7.5 ps early before it, a 154 ps high phase after
 # it. B2: its stop at 40.05 ns, the return at 150 ns (109.95 ns), lock 20 ns and out_en 25 ns later, clk_smp 1 ps
@@ -682,7 +682,17 @@ ev events_loss_late fail:"more than 80 ns" ev_late_loss
 ev events_code_moved fail:"not B1's final code" ev_code_moved
 ev events_no_stop fail:"never stopped" ev_no_stop
 t events_decks_swapped fail:"lock never rose" "$EV" "$C/ev_ok_b2.txt" "$C/ev_ok_b1.txt" 0.7 312.5e-12 3.5 3 8
-t events_wrong_preset fail:"not the preset" "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 3.5 3 9
+t events_wrong_preset fail:"not B2's preset" "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 3.5 3 9
+# B1's code at the loads moves in its stop (lf0 rises at 80 ns): no held code, in either form
+t events_b1_code_moves fail:"did not hold one code" "$EV" "$C/ev_b1_code_moves_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 \
+    3.5 3 8
+# --held: B1's held code as "coarse fine", for the bench to preset B2 with
+t events_held_ok "cols:3~0 8~0" "$EV" --held "$C/ev_ok_b1.txt" 0.7
+t events_held_no_stop fail:"never stopped" "$EV" --held "$C/ev_no_stop_b1.txt" 0.7
+t events_held_code_moves fail:"did not hold one code" "$EV" --held "$C/ev_b1_code_moves_b1.txt" 0.7
+t events_held_b2_file fail:"lock never rose" "$EV" --held "$C/ev_ok_b2.txt" 0.7
+t events_held_bad_vdd fail:"bad VDD" "$EV" --held "$C/ev_ok_b1.txt" abc
+t events_held_no_file fail:"cannot open" "$EV" --held "$C/no_such_file.txt" 0.7
 # garbled input, each for its own reason (nocol drops gs from B1, gr from B2)
 declare -A EV_WHY=([empty]="is empty" [header]="fewer than two" [nonnum]="unparsed" [nocol_b1]="named gs"
                    [nocol_b2]="named gr")
@@ -700,6 +710,25 @@ t events_no_file fail:"cannot open" "$EV" "$C/ev_ok_b1.txt" "$C/no_such_file.txt
 t events_bad_lsb fail:"bad LSB" "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 abc 3 8
 t events_bad_vdd fail:"bad VDD" "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" abc 312.5e-12 3.5 3 8
 t events_usage fail:usage "$EV" "$C/ev_ok_b1.txt" "$C/ev_ok_b2.txt" 0.7 312.5e-12 3.5 3
+
+# ---- meas/settle.cpp: settle T_PS PRE_COARSE PRE_FINE COARSE_FILE FIT_FILE ----
+# The ss line fit of the 21 nm cell (gen.py): from the preset (1,2), 0.65 ps over T = 312.5 ps, the slew runs down,
+# borrows at (1,0) into band 0 and the loop dithers on (0,14)/(0,15); from (0,14), under T, it climbs, carries
+# into band 1 and dithers on (1,1)/(1,2). Mid-band thresholds end at the code nearest T whatever the start.
+ST=$BIN/settle
+st() { local n=$1 e=$2; shift 2; t "$n" "$e" "$ST" "$@" "$C/settle_coarse.txt" "$C/settle_fit.txt"; }
+st settle_borrow "cols:0~0 14~0" 312.5 1 2
+st settle_carry "cols:1~0 2~0" 312.5 0 14
+st settle_mid_from_preset "cols:1~0 8~0" 329.0 1 8
+st settle_mid_from_below "cols:1~0 8~0" 329.0 1 0
+st settle_mid_from_above "cols:1~0 4~0" 320.0 1 12
+st settle_band_top "cols:1~0 12~0" 340.5 1 12
+st settle_bad_t fail:"bad T_PS" 31.25 1 2
+st settle_bad_preset fail:"bad preset" 312.5 8 2
+t settle_no_band fail:"no delay for band" "$ST" 312.5 1 2 "$C/settle_fit.txt" "$C/settle_fit.txt"
+t settle_bad_file fail:"bad line" "$ST" 312.5 1 2 "$C/settle_coarse.txt" "$C/settle_fit_bad.txt"
+t settle_no_file fail:"cannot open" "$ST" 312.5 1 2 "$C/settle_coarse.txt" "$C/no_such_file.txt"
+t settle_usage fail:usage "$ST" 312.5 1 2 "$C/settle_coarse.txt"
 
 echo "$missed listed misses"
 echo "$passed passed, $failed failed"
