@@ -141,7 +141,7 @@ int bench(const Fit& fit) {
         need(r.relock > 0, "relock run: no relock");
         relock_worst = (r.relock - r.t_return) / NS;
     }
-    // R7: the stop phase over one period (16 phases; phase 4 is mid-high), with the output at ph0 (ring state 0)
+    // The stop phase over one period (16 phases; phase 4 is mid-high), with the output at ph0 (ring state 0)
     // and at ph5 (a shift of 5 before the stop: the pulse crosses five cells)
     double min_stop = 1e300;
     for (int shift : {0, 5})
@@ -154,7 +154,7 @@ int bench(const Fit& fit) {
         min_stop = std::min(min_stop, r.pulses.min_pulse);
         relock_worst = std::max(relock_worst, (r.relock - r.t_return) / NS);
     }
-    // R20: the return time in 25 ps steps over the ns before the gate's clear
+    // The return time in 25 ps steps over the ns before the gate's clear
     double min_ret = 1e300;
     {
         const LossRun base = loss_run(fit, T, 0.75 * T, 400 * NS);

@@ -124,7 +124,7 @@ void windows_case(const std::string& name, double f_ref_mhz, double ppm, int n, 
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
 
-    // R22: the ends of the reference range with clk_reg 100 ppm against them.
+    // The ends of the reference range with clk_reg 100 ppm against them.
     windows_case("freq_2800_p100", 2800.0, +100.0, 50, true, false);
     windows_case("freq_3600_m100", 3600.0, -100.0, 50, true, false);
     windows_case("freq_2800_exact", 2800.0, 0.0, 10, true, true);

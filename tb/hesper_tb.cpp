@@ -754,7 +754,7 @@ int main(int argc, char** argv) {
                    fmt(", busy at end %.0f", busy_end));
     }
 
-    // Second review, case 4: a shift written while busy is ignored; busy clears after the last step; a later one runs.
+    // A shift written while busy is ignored; busy clears after the last step; a later one runs.
     {
         Bench b;
         b.lock_point = base + 0.2;
@@ -905,7 +905,7 @@ int main(int argc, char** argv) {
                fmt("back %.1f ns after rst_n rises (limit 100)", ns));
     }
 
-    // ---- Watchdog. R1: the heartbeat at 2.8, 3.2 and 3.6 GHz, clk_reg at the exact ratio and at +-100 ppm,
+    // ---- Watchdog. The heartbeat at 2.8, 3.2 and 3.6 GHz, clk_reg at the exact ratio and at +-100 ppm,
     // 20 us each: no false loss.
     for (double ghz : GHZ)
         for (int ppm : {0, 100, -100}) {
@@ -921,7 +921,7 @@ int main(int argc, char** argv) {
                    fmt("locked %.0f, 20 us with no loss, no gate_clr, lock and out_en held: %.0f", locked, clean));
         }
 
-    // R21: stops at 8 phases of the heartbeat (k cycles after a toggle, clk_reg's phase moved by k x 1.25 ns),
+    // Stops at 8 phases of the heartbeat (k cycles after a toggle, clk_reg's phase moved by k x 1.25 ns),
     // at each frequency. A long (150 ns) stop gives the detection latency after the last toggle (<= 70 ns); a
     // 60 ns stop is either ridden through or a whole loss.
     for (double ghz : GHZ) {
@@ -1198,7 +1198,7 @@ int main(int argc, char** argv) {
                    fmt("%.0f) (want band %.0f fine 0), lock %.0f", hf, want, n > 0));
     }
 
-    // A loss at each sequencer band (R8): the sequencer starts again from band 0 and then locks.
+    // A loss at each sequencer band: the sequencer starts again from band 0 and then locks.
     for (int k = 0; k < 8; ++k) {
         Bench b;
         b.half_point = 0.5 * (Bench::vtrue(6, 0) + Bench::vtrue(7, 0));   // every band is visited
