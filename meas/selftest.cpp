@@ -10,8 +10,7 @@
 //       - the reading: stread sampled 5 ns after the step request that leaves phase k (stph must show k then),
 //         in half ladder steps r -> 40% + r/2 * 20%/31 of vdd; the pass bit pass_bits[k] at the deck's end;
 //       - the duty presented: v(smp) (the rcavg input) at its vdd/2 crossings, whole periods from 100 ns before
-//         the phase's first compare (st_clk rising) to its last compare; clk_smp must run through that window
-//         (no period over 1.5 times the window's mean);
+//         the phase's first compare (st_clk rising) to its last compare;
 //       - the settling: the mean of v(avg) over the 10 ns before the first compare and over the 10 ns before the
 //         step that ends the phase, in % of vdd (stderr).
 //       duty_read_error_pct = max over the phases of 46% to 54% of |reading - duty|; band_ok = 1 when the pass bit
@@ -237,11 +236,6 @@ void measure_deck(const std::string& phases_arg, const std::string& main_vcd, co
         const auto up = crossings(w, "v(smp)", vdd / 2, +1, a, b);
         const auto dn = crossings(w, "v(smp)", vdd / 2, -1, a, b);
         if (up.size() < 1000) throw std::runtime_error("too few clk_smp edges in phase " + std::to_string(k));
-        // clk_smp runs through the whole window: no period longer than 1.5 times the window's mean
-        const double period = (up.back() - up.front()) / double(up.size() - 1);
-        for (size_t j = 0; j + 1 < up.size(); ++j)
-            if (up[j + 1] - up[j] > 1.5 * period)
-                throw std::runtime_error("clk_smp stops inside the reading window of phase " + std::to_string(k));
         double high = 0;
         for (size_t j = 0; j + 1 < up.size(); ++j) high += next_crossing(dn, up[j], "falling edge of clk_smp") - up[j];
         const double duty = high / (up.back() - up.front()) * 100;

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # selftest: the self-test reading known duties at one corner. hesper_rcavg, hesper_ladder and hesper_stcmp in
 # transistors, around the self-test controller (rtl/hesper_selftest.sv, in d_cosim through
-# benches/selftest/hesper_selftest_cosim.sv) on clk_reg (100 MHz through the compares).
+# benches/selftest/hesper_selftest_cosim.sv) on a 100 MHz clk_reg.
 #   The controller sweeps as on the chip: a step request, the wait, two binary searches. A selector stand-in of
 #   flops answers each step request (busy for 8 clk_reg cycles, the phase moving 6 cycles after the request) and
 #   phase k presents its own duty on clk_smp: 1: 46%, 2: 48%, 3: 50%, 4: 53%, 5: 54%, 6: 45%, 7: 55% (0 and 8:
@@ -15,26 +15,12 @@
 #   inverter pair (the second about the size of the deskew line's output stage, as the output buffer's bench has
 #   it), driven by a source whose width at mid-swing is the duty times the period, 15 ps edges. The buffer moves
 #   the duty by its own error (a few tenths of a %), so every duty used in a figure is the one measured at clk_smp,
-#   after hesper_obuf (the rcavg input).
-#   clk_smp runs only in each phase's read window: from 120 ns before the phase's first compare (the measure's
-#   window opens 100 ns before it) to 2 ns after the step request that ends the read; outside the windows the
-#   source is low and nothing analog moves. One source serves every window (one set of breakpoints a period), so
-#   it is written from a digital-only run of the same controller and stand-in (the controller's timing does not
-#   depend on the comparator); the measure checks that the full run changed phase at the same times, and that
-#   clk_smp ran through each window.
-#   rcavg from a known state: outside the windows avg is held (a 1 S conductance to a source) at the mean of
-#   clk_smp at the next phase's duty, from a short run of the same source, pair, buffer and rcavg at this corner
-#   (step 2 below). The hold lets go 100 ns before the first compare, 20 ns after clk_smp started (mid settles
-#   with avg held in that time, 7 of its time constants at ss), so rcavg settles from within a few hundredths of
-#   a % of vdd over more than 3 of its time constants at ss (4.5 at tt, 7 at ff), where the chip settles from the
-#   previous phase through the controller's 32-cycle wait; the measure prints rcavg's output before the first and
-#   after the last compare of each phase.
-#   clk_reg is 100 MHz wherever clk_smp runs (12 cycles before a read's first compare to the cycle after its step
-#   request; each compare then keeps 10 ns from the ladder's change to st_clk's rise, 10 ns for the decision and
-#   10 ns with st_clk low, as on the chip, checked on the digital run) and 1 ns a period where clk_smp is stopped:
-#   the controller counts the same cycles, and in the fast stretches no controller output that reaches the
-#   blocks changes but st_en (at go and at the end). The fast stretch before a read still leaves the phase change
-#   more than 120 ns before its first compare (checked).
+#   after hesper_obuf (the rcavg input). The source's duty changes at the first period after each phase change.
+#   One source serves every phase (one set of breakpoints a period), so it is written from the phase changes of a
+#   first, digital-only run of the same controller and stand-in (the controller's timing does not depend on the
+#   comparator); the measure checks that the full run changed phase at the same times.
+#   rcavg starts at 50% of vdd (.ic); every phase read settles through the controller's own wait (32 clk_reg
+#   cycles), and the measure prints rcavg's output before the first and after the last compare of each phase.
 #   The transient (largest step 10 ps, second-order Gear, from an operating point, xtrtol = 7): the control lines
 #   come from plain dac_bridges (0 to vdd, 15 ps edges) behind XSPICE inverters, into bench inverters (a dac_bridge
 #   ramps only from out_low up to out_high). A step-control source (vstep, on a resistor of its own) has a corner
@@ -49,9 +35,8 @@
 #   Where the time goes: clk_smp's 3.2 GHz, about 55 time points a period at 2.8-3.3 Newton iterations a point:
 #   some 20 at the 10 ps largest step between edges and the rest at the edges, where the source's corners restart
 #   the step near 1 ps and the truncation control holds it small through the buffer's transition. A deck costs
-#   the time clk_smp runs: 422 ns a phase read (120 ns before the first compare, 270 ns of compares, 32 ns to
-#   2 ns after the step request), against 730 ns a phase when clk_smp ran throughout; the stretches with clk_smp
-#   stopped (about 110 ns a deck, 1 ns clk_reg cycles) add about 5%. The bench takes as long as its longest deck.
+#   its simulated time (105 ns from reset to the first step, 730 ns a phase); the four decks together simulate
+#   about 5% more than two (each deck's own start), and the bench takes as long as its longest deck.
 # Prints duty_read_error_pct (worst |reading - duty measured at clk_smp| over the phases of 46 to 54%; clk_smp is
 # hesper_obuf's output and the rcavg input)
 # and band_ok (1 when the pass bit is 1 at 48, 50 and 53% and 0 at 45 and 55%; 46 and 54% are the band's ends,
@@ -86,41 +71,27 @@ grep -qi '^\.subckt hesper_obuf ' "$SIGNOFF_NETLIST" || {
 
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 STEP=10p                         # largest transient step (the step check is in the header)
-PFAST=1                          # ns: clk_reg's period while clk_smp is stopped
-RUN_NS=120                       # clk_smp runs from this long before a phase's first compare ..
-HOLD_NS=100                      # .. and rcavg is held at its pre-charge until this long before it
-TAIL_NS=2                        # clk_smp runs on this long after the step request that ends the read
 # The decks: name, start phase, end phase, the phases read with their duties (%).
 DECKS="a:0:3:1:46,2:48 b:2:5:3:50,4:53 c:4:7:5:54,6:45 d:6:8:7:55"
 DUTY_OF_PHASE="0:50,1:46,2:48,3:50,4:53,5:54,6:45,7:55"
 
-# clkreg_file OUT SLOW: clk_reg and the static inputs as a d_source vector file. Columns: clk_reg rst_n go ready
-# stph_we preset. Rising edge k comes 10 ns after edge k - 1 when k is listed in SLOW ("all": every edge), else
-# PFAST ns after it; each cycle is high for the second half of its period, and the other columns change at its
-# falling edge. Reset is released at cycle 1, go is high for edge 3; preset (the stand-in's start phase) is high
-# while reset is held. With every edge slow this is a plain 100 MHz clock, rising at 5 + 10k ns. Writes the rising
-# edges' times to OUT.edges ("k time_s").
-clkreg_file() {
-    awk -v slow="$2" -v pf="$PFAST" -v edges="$1.edges" 'BEGIN {
-        n = split(slow, s, " "); for (i = 1; i <= n; i++) is_slow[s[i]] = 1
-        for (k = 0; k < 600; k++) {
-            p = (slow == "all" || (k in is_slow)) ? 10 : pf
-            if (k == 0) r = -p / 2
-            rst = (k >= 1); go = (k == 3); pre = (k == 0)
-            printf "%.3fns 0s %ds %ds 1s 1s %ds\n", r + p / 2, rst, go, pre
-            r += p
-            printf "%.3fns 1s %ds %ds 1s 1s %ds\n", r, rst, go, pre
-            printf "%d %.6e\n", k, r * 1e-9 > edges
-        }
-    }' > "$1"
-}
+# clk_reg and the static inputs: a d_source vector file. Columns: clk_reg rst_n go ready stph_we preset. Rising
+# edges at 5 + 10k ns; the others change at 10k ns (clock low). Reset is released at 10 ns, go is high for the edge
+# at 35 ns; preset (the stand-in's start phase) is high while reset is held.
+awk 'BEGIN {
+    for (k = 0; k < 600; k++) {
+        rst = (k >= 1); go = (k == 3); pre = (k == 0)
+        printf "%.3fns 0s %ds %ds 1s 1s %ds\n", 10 * k, rst, go, pre
+        printf "%.3fns 1s %ds %ds 1s 1s %ds\n", 10 * k + 5, rst, go, pre
+    }
+}' > "$D/clkreg.txt"
 
-# digital_inc NAME START END CLKFILE: the digital part of deck NAME: the controller, its inputs (clk_reg from
-# CLKFILE), and the selector stand-in starting at phase START and lowering run at phase END. Every delay is set (10 ps for the flops and gates, 1 ps
+# digital_inc NAME START END: the digital part of deck NAME: the controller, its inputs, and the selector stand-in
+# starting at phase START and lowering run at phase END. Every delay is set (10 ps for the flops and gates, 1 ps
 # in the controller). stph follows the phase (stph_we = 1), so stread shows the reading of the phase being read;
 # pass_bits keep every phase's result.
 digital_inc() {
-    local name=$1 start=$2 end=$3 clk=$4 b
+    local name=$1 start=$2 end=$3 b
     [ "$start" -ge 0 ] && [ "$start" -lt 8 ] && [ "$end" -gt "$start" ] && [ "$end" -le 8 ] \
         || die "deck $name: bad start or end phase"
     # the flops preset to the start phase; the end phase as a 4-input AND of the phase bits or their complements
@@ -129,7 +100,7 @@ digital_inc() {
     for b in 3 2 1 0; do if (( (end >> b) & 1 )); then endin+=" dph$b"; else endin+=" dph${b}b"; fi; done
     cat <<DIG
 Asrc [dclk drst_n dgo dready dwe dpre] clkreg
-.model clkreg d_source(input_file="$clk")
+.model clkreg d_source(input_file="$D/clkreg.txt")
 Ast [dclk drst_n dgo drun dready dbusy_in dph2 dph1 dph0 dcmp dwe dph2 dph1 dph0]
 + [dstep dst_en dst_swap dst_clk dl4 dl3 dl2 dl1 dl0 dbusy ddone dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 +  dstph2 dstph1 dstph0 dr5 dr4 dr3 dr2 dr1 dr0] selftest
@@ -161,184 +132,64 @@ Rend endv 0 1meg
 DIG
 }
 
-# ---- 1. The digital runs: the same controller and stand-in, the comparator input held at 0 (timing only). A
-# first run on a plain 100 MHz clk_reg finds the compares; the second, on the deck's own clk_reg (10 ns periods
-# from 12 cycles before each read's first compare to the cycle after its step request, PFAST ns elsewhere), gives
-# the schedule of the deck's phase changes, compares and read windows, which the full run must follow.
-# digital_run NAME START END CLKFILE VCD: one digital-only run.
-digital_run() {
-    local name=$1 start=$2 end=$3 clk=$4 vcd=$5 tag; tag=$(basename "$vcd" .vcd)
-    digital_inc "$name" "$start" "$end" "$clk" > "$D/digital_$tag.inc"
-    cat > "$D/${tag}_body.sp" <<DECK
-.include $D/digital_$tag.inc
+# ---- 1. The digital runs: the same controller and stand-in, the comparator input held at 0 (timing only); the
+# schedule of each deck's phase changes.
+for deck in $DECKS; do
+    IFS=: read -r name start end _ <<< "$deck"
+    digital_inc "$name" "$start" "$end" > "$D/digital_$name.inc"
+    cat > "$D/sched_${name}_body.sp" <<DECK
+.include $D/digital_$name.inc
 Vz z 0 0
 Acmp [z] [dcmp] adc
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 .control
 stop when v(endv) > 0.3
 tran 1n 8u 0 1n
-eprvcd dph2 dph1 dph0 drun dstep dst_en dst_swap dst_clk dl4 dl3 dl2 dl1 dl0 > $vcd
+eprvcd dph2 dph1 dph0 drun dstep dst_en dst_swap dst_clk dl4 dl3 dl2 dl1 dl0 > $D/sched_$name.vcd
 echo hesper_done
 .endc
 .end
 DECK
-    hesper_deck "$D/$tag.sp" "$D/${tag}_body.sp"
-    hesper_run "$D/$tag.sp" stop-ok
-}
-clkreg_file "$D/clkreg_100m.txt" all
-for deck in $DECKS; do
-    IFS=: read -r name start end _ <<< "$deck"
-    digital_run "$name" "$start" "$end" "$D/clkreg_100m.txt" "$D/plain_$name.vcd"
-    # the slow edges (10 ns before each): each read's, from 12 edges before its first compare (st_clk's rise at
-    # edge e1, 5 + 10 e1 ns) to the edge after the step request that ends it (e10 + 3, e10 the last compare's)
-    slow=$(awk '$1 == "$var" { name[$4] = $5; next }
-        /^#[0-9]/ { t = substr($1, 2) + 0; next }
-        /^1/ && name[substr($1, 2)] == "dst_clk" { k = int((t - 5000) / 10000 + 0.5)
-            if (!g || k - lastk > 5) first[++g] = k; lastk = k; last[g] = k; n++ }
-        END { if (n < 10) exit 1; for (i = 1; i <= g; i++) for (j = first[i] - 11; j <= last[i] + 4; j++) printf "%d ", j }' \
-        "$D/plain_$name.vcd") || die "deck $name: no compares in its plain digital run"
-    clkreg_file "$D/clkreg_$name.txt" "$slow"
-    digital_run "$name" "$start" "$end" "$D/clkreg_$name.txt" "$D/sched_$name.vcd"
+    hesper_deck "$D/sched_$name.sp" "$D/sched_${name}_body.sp"
+    hesper_run "$D/sched_$name.sp" stop-ok
     "$TOOL" schedule "$D/sched_$name.vcd" > "$D/sched_$name.txt" || die "no schedule from the digital run of deck $name"
-    # the read windows: each phase's ten compares (st_clk rises) and the step request after them, as
-    # "window FIRST_COMPARE STEP PHASE PHASE_CHANGE EDGE" (times in s; EDGE: the clk_reg rise of the first
-    # compare); every compare must sit on 10 ns clk_reg periods: the one before its rise
-    # (ladder to st_clk) and the two after (the decision; st_clk low before the next)
-    awk -v sched="$D/sched_$name.txt" '
-        FNR == NR { if (NF == 2) { e[$1] = $2; ne = $1 + 1 } ; next }
-        FNR == 1 { while ((getline l < sched) > 0) { split(l, f, " "); if (f[1] == "phase") { np++; tp[np] = f[2]; pp[np] = f[3] } } }
-        $1 == "$timescale" && !($2 == "1" && $3 == "ps") { print "timescale is not 1 ps" > "/dev/stderr"; bad = 1 }
-        $1 == "$var" { name[$4] = $5; next }
-        /^#[0-9]/ { t = substr($1, 2) * 1e-12; next }
-        /^1/ && t > 0 {
-            n = name[substr($1, 2)]
-            if (n == "dst_clk") {
-                if (!g || t - last > 50e-9) { g++; c1[g] = t; cnt[g] = 0 }
-                cnt[g]++; last = t
-                for (j = 0; j + 1 < ne && e[j + 1] <= t; j++) ;
-                if (e[j] > t || t - e[j] > 1e-9 || e[j] - e[j - 1] < 9.99e-9 || e[j + 1] - e[j] < 9.99e-9 \
-                    || e[j + 2] - e[j + 1] < 9.99e-9) { printf "compare at %.4g s off the 10 ns clk_reg\n", t > "/dev/stderr"; bad = 1 }
-                ref[g] = (cnt[g] == 1) ? e[j] : ref[g]
-            }
-            if (n == "dstep") st[++ns] = t
-        }
-        END {
-            if (bad || !g) exit 1
-            for (i = 1; i <= g; i++) {
-                if (cnt[i] != 10) { print "a read of " cnt[i] " compares" > "/dev/stderr"; exit 1 }
-                ts = -1; for (j = 1; j <= ns; j++) if (st[j] > c1[i]) { ts = st[j]; break }
-                if (ts < 0) { print "no step after a read" > "/dev/stderr"; exit 1 }
-                ph = -1; for (j = 1; j <= np; j++) if (tp[j] <= c1[i]) { ph = pp[j]; tph = tp[j] }
-                printf "window %.12e %.12e %d %.12e %.12e\n", c1[i], ts, ph, tph, ref[i]
-            }
-        }' "$D/clkreg_$name.txt.edges" "$D/sched_$name.vcd" > "$D/windows_$name.txt" \
-        || die "deck $name: cannot find its read windows"
 done
-
-# ---- 2. rcavg's pre-charge: the mean of clk_smp at each phase's duty, from the source, the inverter pair and
-# hesper_obuf into the converter's 15 fF and rcavg, as in the full decks (40 periods a duty, the mean over the last
-# 32, whole periods of the source); rcavg settles to this mean.
-NPRE=40
-awk -v T=312.5e-12 -v t0=80e-12 -v vdd="$VDD" -v map="$DUTY_OF_PHASE" -v np="$NPRE" '
-    BEGIN {
-        n = split(map, m, ","); printf "vsmp s 0 pwl(\n+ 0 0\n"
-        for (i = 1; i <= n; i++) {
-            split(m[i], kv, ":"); d = kv[2] / 100
-            for (p = 0; p < np; p++) {
-                t = t0 + ((i - 1) * np + p) * T
-                printf "+ %.12e 0 %.12e %s %.12e %s %.12e 0\n", t, t + 15e-12, vdd, t + d * T, vdd, t + d * T + 15e-12
-            }
-            printf "MEAS %s %.12e %.12e\n", kv[1], t0 + ((i - 1) * np + np - 32) * T, t0 + i * np * T > "/dev/stderr"
-        }
-        printf "+ )\n"
-    }' > "$D/pre_src.inc" 2> "$D/pre_meas.txt"
-{
-    cat <<DECK
-vdd vdd 0 {vdd}
-vdb vdb 0 {vdd}
-.include $D/pre_src.inc
-xda s sb vdb 0 bench_inv n=2 p=3
-xdb sb pd vdb 0 bench_inv n=3 p=4
-cwpd pd 0 {wire*cscale}
-xobuf pd smp vdd 0 hesper_obuf
-csmp smp 0 15f
-xavg smp avg vdd 0 hesper_rcavg
-cwavg avg 0 {wire*cscale}
-.options method=gear
-.control
-tran 2p $(awk '{ t = $4 } END { printf "%.12e", t + 1e-9 }' "$D/pre_meas.txt") 0 $STEP
-DECK
-    awk '{ printf "meas tran pre%s avg v(smp) from=%s to=%s\n", $2, $3, $4 }' "$D/pre_meas.txt"
-    echo "echo hesper_done"
-    printf '.endc\n.end\n'
-} > "$D/pre_body.sp"
-hesper_deck "$D/pre.sp" "$D/pre_body.sp" benches/bench_inv.inc "${OBUF[@]}"
-hesper_run "$D/pre.sp"
-awk -v vdd="$VDD" '$1 ~ /^pre[0-7]$/ && $2 == "=" { v = $3 + 0; if (v > 0.3 * vdd && v < 0.7 * vdd) printf "%s %.9e\n", substr($1, 4), v }' \
-    "$D/pre.log" > "$D/pre_mean.txt"
-[ "$(wc -l < "$D/pre_mean.txt")" = "$(wc -l < "$D/pre_meas.txt")" ] || die "the pre-charge run lost a mean (see pre.log)"
-awk -v vdd="$VDD" '{ printf "selftest: phase %d: clk_smp mean %.4f%% of vdd (pre-charge)\n", $1, $2 / vdd * 100 }' \
-    "$D/pre_mean.txt" >&2
 
 # main_body NAME: the full run of deck NAME, to its schedule's end plus 40 ns.
 main_body() {
     local name=$1 tend
     tend=$(awk '$1 == "end" { printf "%.12e", $2 + 40e-9 }' "$D/sched_$name.txt")
     [ -n "$tend" ] || die "the schedule of deck $name has no end"
-    # clk_smp's source in each read window, from RUN_NS before the first compare to TAIL_NS after the step request
-    # that ends the read: a PWL, four points a period (rise from t0 + nT, 15 ps; fall from t0 + nT + D*T, 15 ps),
-    # the duty of the phase read. t0 is 80 ps after a clk_reg rise of the window's 10 ns stretch, and clk_reg's
-    # period there is 32 of clk_smp's, so the two clocks keep one phase through the compares and clk_smp's edges
-    # stay clear of the controller's output edges (1-40 ps after a clk_reg edge). Outside the windows the source
-    # is low.
-    awk -v T=312.5e-12 -v off=80e-12 -v vdd="$VDD" -v map="$DUTY_OF_PHASE" -v run="${RUN_NS}e-9" -v tail="${TAIL_NS}e-9" '
+    # clk_smp's source from the schedule: a PWL, four points a period (rise from t0 + nT, 15 ps; fall from
+    # t0 + nT + D*T, 15 ps), the duty of the phase that holds at the period's start. clk_reg's period is 32 of
+    # clk_smp's, so the two clocks keep one phase: t0 = 80 ps keeps clk_smp's edges clear of the controller's output
+    # edges (1-40 ps after a clk_reg edge).
+    awk -v T=312.5e-12 -v t0=80e-12 -v tend="$tend" -v vdd="$VDD" -v map="$DUTY_OF_PHASE" '
         BEGIN { n = split(map, m, ","); for (i = 1; i <= n; i++) { split(m[i], kv, ":"); duty[kv[1]] = kv[2] / 100 } }
-        $1 == "window" {
-            c1 = $2; ts = $3; ph = $4; tph = $5; ref = $6
-            if (!(ph in duty)) { print "no duty for phase " ph > "/dev/stderr"; exit 1 }
-            if (c1 - run < tph + T) { print "phase " ph " changes within the window before its compares" > "/dev/stderr"; exit 1 }
-            d = duty[ph]
-            p0 = int((c1 - run - ref - off) / T) ; p1 = int((ts + tail - ref - off) / T) - 1
-            if (!nw++) printf "vsmp s 0 pwl(\n+ 0 0\n"
-            for (p = p0; p <= p1; p++) {
-                t = ref + off + p * T
+        $1 == "phase" { nc++; tc[nc] = $2; pc[nc] = $3 }
+        END {
+            j = 1
+            printf "vsmp s 0 pwl(\n+ 0 0\n"
+            for (p = 0; t0 + p * T < tend; p++) {
+                t = t0 + p * T
+                while (j <= nc && tc[j] <= t) { ph = pc[j]; j++ }
+                if (!(ph in duty)) { print "no duty for phase " ph > "/dev/stderr"; exit 1 }
+                d = duty[ph]
                 printf "+ %.12e 0 %.12e %s %.12e %s %.12e 0\n", t, t + 15e-12, vdd, t + d * T, vdd, t + d * T + 15e-12
             }
-        }
-        END { if (!nw) exit 1; printf "+ )\n" }' "$D/windows_$name.txt" > "$D/clksmp_$name.inc" \
-        || die "cannot write clk_smp's source for deck $name"
-    # rcavg's hold: outside the windows a 1 S conductance holds avg at the pre-charge of the next phase read (mid
-    # sits halfway to the stopped clk_smp); it lets go HOLD_NS before the first compare, RUN_NS - HOLD_NS after clk_smp started (mid
-    # has settled on clk_smp by then with avg held, 7 of its time constants at ss), and takes hold again when
-    # clk_smp stops. The pre-charge moves to the next phase's mean 1-2 ns after that.
-    awk -v hold="${HOLD_NS}e-9" -v tail="${TAIL_NS}e-9" -v means="$D/pre_mean.txt" '
-        BEGIN { while ((getline l < means) > 0) { split(l, f, " "); mean[f[1]] = f[2] } }
-        $1 == "window" {
-            n++; r[n] = $2 - hold; w[n] = $3 + tail
-            if (!($4 in mean)) { print "no pre-charge for phase " $4 > "/dev/stderr"; exit 1 }
-            v[n] = mean[$4]
-        }
-        END {
-            if (!n) exit 1
-            printf "vpre pre 0 pwl(\n+ 0 %.9e\n", v[1] > "/dev/stdout"
-            for (i = 2; i <= n; i++) printf "+ %.12e %.9e %.12e %.9e\n", w[i - 1] + 1e-9, v[i - 1], w[i - 1] + 2e-9, v[i]
-            printf "+ )\nvgh gh 0 pwl(\n+ 0 1\n"
-            for (i = 1; i <= n; i++) printf "+ %.12e 1 %.12e 0 %.12e 0 %.12e 1\n", r[i] - 100e-12, r[i], w[i], w[i] + 100e-12
             printf "+ )\n"
-        }' "$D/windows_$name.txt" > "$D/hold_$name.inc" || die "cannot write rcavg's hold for deck $name"
-    # the step-control source: a corner every 5 ps over the 150 ps after each clk_reg rising edge at which a
-    # controller output that reaches the blocks changes, from the digital run: st_en, st_swap, st_clk and the
-    # ladder bits. The ladder's later bits follow the comparator, so each st_clk rise also marks the edge before
-    # it and the edge two after it (the ladder moves only there); every edge from run's fall on is marked (st_en
-    # falls, the end's bridge ramps). No other edge changes anything analog (the settling wait, the step).
+        }' "$D/sched_$name.txt" > "$D/clksmp_$name.inc" || die "cannot write clk_smp's source for deck $name"
+    # the step-control source: a corner every 5 ps over the 150 ps after each clk_reg rising edge (5 + 10k ns) at
+    # which a controller output that reaches the blocks changes, from the digital run: st_en, st_swap, st_clk and
+    # the ladder bits. The ladder's later bits follow the comparator, so each st_clk rise also marks the edge
+    # before it and the edge two after it (the ladder moves only there); every edge from run's fall on is marked
+    # (st_en falls, the end's bridge ramps). No other edge changes anything analog (the settling wait, the step).
     awk -v tend="$tend" '
-        FNR == NR { e[$1] = $2 * 1e12; ne = $1 + 1; next }
         $1 == "$timescale" && !($2 == "1" && $3 == "ps") { print "timescale is not 1 ps" > "/dev/stderr"; bad = 1 }
         $1 == "$var" { name[$4] = $5; next }
         /^#[0-9]/ { t = substr($1, 2) + 0; next }
         /^[01xz]/ && t > 0 {
-            n = name[substr($1, 2)]; v = substr($1, 1, 1)
-            for (k = 0; k + 1 < ne && e[k + 1] <= t; k++) ;
+            n = name[substr($1, 2)]; v = substr($1, 1, 1); k = int((t - 5000) / 10000)
             if (n == "drun" && v == "0") for (j = 0; j <= 4; j++) mark[k + j] = 1
             else if (n ~ /^d(st_en|st_swap|st_clk|l[0-4])$/) {
                 mark[k] = 1
@@ -349,13 +200,12 @@ main_body() {
             for (k in mark) any = 1
             if (bad || !any) exit 1
             printf "vstep stepctl 0 pwl(\n+ 0 0\n"
-            for (k = 0; k < ne && e[k] * 1e-12 < tend; k++) if (k in mark)
-                for (j = 0; j <= 30; j++) printf "+ %.6e %s\n", e[k] * 1e-12 + j * 5e-12, (j % 2 ? "1m" : "0")
+            for (k = 0; 5e-9 + k * 10e-9 < tend; k++) if (k in mark)
+                for (j = 0; j <= 30; j++) printf "+ %.6e %s\n", 5e-9 + k * 10e-9 + j * 5e-12, (j % 2 ? "1m" : "0")
             printf "+ )\n"
-        }' "$D/clkreg_$name.txt.edges" "$D/sched_$name.vcd" > "$D/stepctl_$name.inc" \
-        || die "cannot write the step control of deck $name"
+        }' "$D/sched_$name.vcd" > "$D/stepctl_$name.inc" || die "cannot write the step control of deck $name"
     cat <<DECK
-.include $D/digital_sched_$name.inc
+.include $D/digital_$name.inc
 vdd vdd 0 {vdd}
 vdg vdg 0 {vdd}
 vdb vdb 0 {vdd}
@@ -374,11 +224,7 @@ xcmp avg tap swap clk cmp vdd 0 hesper_stcmp
 cwavg avg 0 {wire*cscale}
 cwtap tap 0 {wire*cscale}
 ccmp cmp 0 {1f*cscale}                 $ a logic input and its wire
-* rcavg's hold and pre-charge (no other connection; zero current while v(gh) is 0)
-.include $D/hold_$name.inc
-rgh gh 0 1meg
-rpre pre 0 1meg
-Bhold avg 0 I = v(gh) * (v(avg) - v(pre))
+.ic v(avg)={0.5*vdd} v(xavg.mid)={0.5*vdd}
 * the controller's outputs drive the blocks through bench inverters on the logic's supply, each from a dac_bridge
 * (0 to vdd) behind an XSPICE inverter
 .model dinv d_inverter(rise_delay=10p fall_delay=10p)
@@ -410,7 +256,7 @@ echo hesper_done
 DECK
 }
 
-# ---- 3. The full runs, side by side (one ngspice each, all four at once; SELFTEST_DECKS_AT_ONCE, when set, caps
+# ---- 2. The full runs, side by side (one ngspice each, all four at once; SELFTEST_DECKS_AT_ONCE, when set, caps
 # how many run at once, for a run beside other work on a shared machine); every log is checked and every deck must
 # end at its stop.
 run_deck() {   # run_deck NAME: writes the seconds it took

@@ -1018,9 +1018,6 @@ def gen_selftest(d):
             st_vcd(os.path.join(d, "self_a_sched_norun.vcd"), e, sched_names, scale_fs=1000)
             # clk_smp stops for 150 ns inside phase 2's reading window
             st_dat(os.path.join(d, "self_a_gap.txt"), changes, tend + 40e-9, duty_of, gap=(cmps2[2], cmps2[2] + 150e-9))
-            # clk_smp starts 5 ns late in phase 2's reading window (three periods missing after its first)
-            st_dat(os.path.join(d, "self_a_late_start.txt"), changes, tend + 40e-9, duty_of,
-                   gap=(cmps2[0] - 99e-9, cmps2[0] - 99e-9 + 3 * T))
             garble(os.path.join(d, "self_a.txt"), os.path.join(d, "self_a"), drop="v(smp)")
             lines = open(os.path.join(d, "self_a_main.vcd")).read().splitlines(True)
             body = lines.index("$enddefinitions $end\n")

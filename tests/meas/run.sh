@@ -452,8 +452,6 @@ st selftest_stph_stuck fail:"stph shows" "$C/self_a_stph.vcd"
 st selftest_reading_undecided fail:"not 0 or 1" "$C/self_a_xread.vcd"
 st selftest_no_step_request fail:"no step request" "$C/self_a_no_step.vcd"
 st selftest_clk_smp_stops fail:"too few clk_smp edges" "$C/self_a_main.vcd" "$C/self_a_gap.txt"
-st selftest_clk_smp_starts_late fail:"clk_smp stops inside the reading window of phase 2" "$C/self_a_main.vcd" \
-    "$C/self_a_late_start.txt"
 for g in unparsed:"unparsed line" no_timescale:"no timescale" wide_var:"unread \$var" unknown_id:"unknown id" \
     backwards:"time runs backwards" no_enddefs:"no \$enddefinitions" empty:"no \$enddefinitions"; do
     st "selftest_vcd_${g%%:*}" fail:"${g#*:}" "$C/self_a_vcd_${g%%:*}.vcd"
