@@ -91,12 +91,13 @@ gatelength:
 
 # ---- The results tables of the datasheet and the README, from a whole sign-off run's figures (its spec/values.csv):
 # make results-table RUN=build/signoff/hesper-base NAME=CI-14 rewrites their generated blocks (every row, the
-# locked rows, and every row of signoff/pending).
+# locked rows, and every row of signoff/pending). BENCHES="--bench line=DIR ..." takes a bench rerun alone (see
+# tools/results_table.py).
 .PHONY: results-table
 results-table:
 	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "give RUN=<run folder> NAME=<run name>"; exit 1; }
-	python3 tools/results_table.py --write doc/datasheet.md $(RUN) $(NAME)
-	python3 tools/results_table.py --write README.md $(RUN) $(NAME)
+	python3 tools/results_table.py $(BENCHES) --write doc/datasheet.md $(RUN) $(NAME)
+	python3 tools/results_table.py $(BENCHES) --write README.md $(RUN) $(NAME)
 
 # ---- The measurement programs' tests: synthetic inputs with known answers, one line a case and a count.
 .PHONY: meastest

@@ -368,7 +368,7 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        at tt, ss, ff and both temperature ends (runs kc2.line.*): range_short 273.04 ps worst (ss 125 C),
        range_long 364.19 ps worst (ff -40 C), ratio 12.473-12.509, line duty 0.43% worst, met; the budgets 250 /
        390 ps missed (pending). Deskew loads, code drivers' and divider's keepers at 21 nm (deskew attempt 2).
-       Every row at every corner on these cells: run CI-14 (README).
+       Every row at every corner on these cells: runs CI-14 and CI-15 (README).
    * - R33
      - A deskew step shortens a period by two LSBs.
      - high: deskew 15 to 16 gives 306.2-306.8 ps against T - 1 LSB = 309.5 ps (codestep bench, CI-9).
@@ -393,10 +393,14 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
      - high: the gate's clear acts only while its input is low; every phase stays high.
      - At "lost" the watchdog drops rx_en for a clk_reg cycle or two.
      - A short deck with the reference stopped high at every corner; a logic-bench case for the rx_en pulse.
-     - Not yet, two recorded attempts: the rx_en cut in the logic alone cut a running pulse short (attempt 1);
-       the receiver acting on rx_en only at out's falling edge, with a long-high detector (attempt 2), met the
-       stophigh deck at tt, ss, ff and the logic bench, but its DC sweep stopped in the mismatch bench beside
-       the 21 nm cell's loads and it was taken back before run CI-14 (design notes, kit-legal devices).
+     - Fixed in the output gate (attempt 3): a long-high detector (an RC from the gate's input, reset while the
+       gate is closed or its input low) lets the watchdog's clear land on an input held high after about 0.7 RC
+       (1.3-2.9 ns over the corners), and can only close the gate. The stophigh bench (receiver to clk_smp, the
+       reference stopped high, out_en and gate_clr as the logic moves them) at tt, ss and ff: clk_smp low 20.20 /
+       20.27 / 20.16 ns after lost (at most 30), shortest pulse 155.17 / 150.68 / 152.97 ps, run CI-15. Attempts 1
+       (the rx_en cut in the logic: a running pulse cut short) and 2 (in the receiver: its DC sweep stopped beside
+       the 21 nm loads) not kept (design notes). The detector costs 0.38 points of duty at ss (row duty_low,
+       45.854% against 46, pending).
    * - R36
      - The receiver's built-in offset turns input slew into duty error.
      - medium: a sine of the same amplitude gives 46.5% at tt and 45.1% at ss.

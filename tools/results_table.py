@@ -16,6 +16,10 @@ the figure itself (a coarse ratio of 13.004 against at most 13 prints as 13.004,
     python3 tools/results_table.py --write FILE RUN_DIR RUN_NAME
         rewrites FILE's generated blocks, each between a line "<!-- results_table: KIND -->" and a line
         "<!-- results_table: end -->": KIND table (every row), binding (the locked file's rows) or pending
+    --bench BENCH=DIR (before the other arguments, repeatable)
+        takes the rows of bench BENCH (those whose figure is BENCH.something) from DIR's spec/values.csv, a
+        `signoff sim ... BENCH --corner C --out DIR` folder, instead of from the run, for a bench rerun alone on
+        the same netlists; give one folder a corner, and name them in the text beside the table
 A missing file, an unknown row, an unparsed value or a row without a figure at any corner is an error (exit 1).
 """
 import csv
@@ -136,11 +140,37 @@ def temp_key(extra):
     return extra
 
 
+BENCH_RUNS = []      # (bench, folder) from --bench
+
+
+def run_values(run_dir, every):
+    """The run's values, with each --bench bench's rows taken from its own folders."""
+    vals = read_values(run_dir)
+    for bench in {b for b, _ in BENCH_RUNS}:
+        names = {r["name"] for r in every if str(r.get("figure", "")).split(".")[0] == bench}
+        if not names:
+            die(f"--bench {bench}: no row's figure is of bench {bench}")
+        for name in names:
+            vals.pop(name, None)
+        for b, folder in BENCH_RUNS:
+            if b != bench:
+                continue
+            for name, corners in read_values(folder).items():
+                if name not in names:
+                    continue
+                for corner, got in corners.items():
+                    have = vals.setdefault(name, {})
+                    if corner in have:
+                        die(f"--bench {bench}: row {name} at {corner} is in more than one folder")
+                    have[corner] = got
+    return vals
+
+
 def table(run_dir, run_name, binding=False, out=None):
     out = out if out is not None else []
     every = load_rows()
     rows = load_rows(("hesper.limits.toml",)) if binding else every
-    vals = read_values(run_dir)
+    vals = run_values(run_dir, every)
     pend = {k for k, _ in load_pending()}
     known = {r["name"] for r in every}
     for name in vals:
@@ -236,6 +266,12 @@ def self_test():
 
 
 if __name__ == "__main__":
+    while len(sys.argv) > 2 and sys.argv[1] == "--bench":
+        bench, eq, folder = sys.argv[2].partition("=")
+        if not eq or not bench or not folder:
+            die(f"--bench wants BENCH=DIR, not {sys.argv[2]!r}")
+        BENCH_RUNS.append((bench, folder))
+        del sys.argv[1:3]
     if sys.argv[1:] == ["--pending"]:
         print("\n".join(pending()))
     elif len(sys.argv) == 5 and sys.argv[1] == "--write":

@@ -232,8 +232,10 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
 
 - The locked mean lies within LSB/2 of the sampler's threshold, not LSB/4: five logic-bench cases that ask for
   LSB/4 stay listed misses.
-- A reference cut off in mid-high passes one short pulse (above); a reference that stops high leaves clk_smp
-  high (the receiver's repair was tried twice and is not in this design).
+- A reference cut off in mid-high passes one short pulse (above). A reference that stops high leaves clk_smp
+  high until the watchdog's clear: the output gate's long-high detector then ends the high phase, about 20 ns after
+  lost (stophigh bench, run CI-15: 20.16-20.27 ns, shortest pulse 150.7 ps); the detector costs 0.38 points of duty
+  at ss (duty_low 45.854% against 46, pending).
 - The line's delays at one gate length: range_short and range_long are met with 1.7% and 2.0% margin, but the
   design budgets under them (250 / 390 ps) are missed.
 - A deskew step or the line's carry can shorten one period below T - 1 LSB (row codestep_period).

@@ -2393,6 +2393,153 @@ there, not rerun for this move):
 - hesper_stcmp: one scratch mismatch draw at tt gave 4.5 mV input-referred offset from the cross-coupled NMOS,
   22.5 mV from the input pair and -0.5 mV from all the rest.
 
+### A reference stopped high: attempt 3 in the output gate (merged)
+The gate itself ends a high phase that has lasted far longer than any running one, and only while the watchdog's
+clear is high; the logic, the receiver and the watchdog's timing are unchanged (gate_clr rises 2 clk_reg cycles
+after lost, as before).
+- **The block (hesper_ogate).** The flops' local clock was an inverter of in; it is now ckb = NAND(in, x), with
+  x = NOT(hl AND clr). Node hl charges from in through 200 kOhm x rscale into 10 fF x cscale (RC 2 ns, 1.3 to
+  2.9 ns over the corners' passives) and one nmos_sram fin resets it whenever gb is high (in low, or the gate
+  already closed). In a running high phase (at most 180 ps, 2.8 GHz) hl stays under a seventh of vdd; once in has
+  been high for about 0.7 RC under clr, x falls, ckb rises as at a fall of in, the masters hold and take clr's 0,
+  the slaves pass it and out falls: the pulse so ended has lasted several running periods, so it is no runt. With
+  clr low the detector cannot act, so it can only close the gate, never open it. 8 devices and one R and one C
+  added (46 to 54 devices). The passives are ideal, as every resistor and capacitor of the project is (the kit
+  draws none): on silicon the RC would be a poly resistor and a MOS or metal capacitor, whose spread the corners'
+  rscale and cscale (0.8 to 1.2) stand for.
+- **Why not in the receiver or the logic.** Attempt 1 (the watchdog cutting rx_en) cut a running pulse short when
+  the reference came back just before the cut; attempt 2 (the receiver acting on rx_en at out's falling edge, with
+  a long-high detector of its own) made the receiver's DC sweep stop in the mismatch bench beside the 21 nm cell's
+  loads. In the gate, the detector sits where the clear already acts, behind the phases, and the receiver is as
+  before.
+- **The stophigh bench** (benches/stophigh/run.sh, meas/stophigh.cpp) runs the receiver from the reference's legs,
+  the input buffer, the line at a held code, the selector in state 7, the gate, the deskew line at code 15 and the
+  output buffer into 15 fF, with out_en and gate_clr from the logic's flops through the port buffers, as the
+  watchdog moves them: the reference runs 12 periods at 3.2 GHz and stops high, lost 40 ns later (the earliest
+  the watchdog flags it), gate_clr 20 ns after lost, the reference back 30 ns after lost, gate_clr low 2 ns later
+  and out_en high 1 ns after that. Rows stophigh_low (lost to clk_smp's last fall, at most 30 ns: three clk_reg
+  cycles), stophigh_min_pulse (at least 125 ps) and stophigh_ok (high at lost, low from its fall to out_en's rise,
+  whole pulses after). The deck starts from zero state with a 200 ps supply ramp and a 1 Tohm shunt on every node,
+  2 ps steps wherever an edge can run (a step bound on a window node, benches/events/stepbound.va).
+- Run CI-15 (below): clk_smp low 20.20 / 20.27 / 20.16 ns after lost at tt / ss / ff (at most 30), shortest pulse
+  155.17 / 150.68 / 152.97 ps, ok 1; stophigh 187 / 271 / 197 ngspice CPU-seconds. clk_smp falls about 20 ns after
+  lost: a few ns after gate_clr's rise, once hl passes x's switching point.
+- **The detector costs duty at ss** (run CI-15: duty_low 45.854% against 46; run CI-14 46.23%). The duty bench at ss
+  on the same tree with the gate of run CI-14 (run DC-ss, 2026-12-25 04:03 UTC, 414 CPU-seconds) reads 46.230%, the
+  selector-and-gate share 1.56% against 1.75% and the deskew line's 0.43% against 0.65%: the clock NAND (in at the
+  output side of a two-device stack) and the reset device's gate on gb load in and gb unevenly. Not mended (row
+  duty_low on the pending list); the next trial takes the detector off in's and gb's edges.
+- The codestep bench's start named the gate's inner nodes; it names the new ones (x, hl) too.
+- **The ogate bench's operating point at the crossing xs_cold** (ss, -40 C, 0.665 V) failed with the new gate
+  ("timestep too small; initial timepoint", singular nodes between two off devices and inside the deskew line's
+  load banks). Nodesets on the detector's nodes (hl 0, x vdd, clrb 0) made it fail at ff as well (runs on scratch
+  copies of the deck, 2026-12-25 02:20 UTC, first 0.3 ns); a 1 Tohm shunt on every node (rshunt, as the divider,
+  loop and events decks have) converged at both, as did an `uic` start from the same values. Kept: the shunt.
+  Runs OG-* (`signoff sim signoff/{hesper,crossings}.toml ogate --corner C`, commit 7238e1f's tree, 2026-12-25
+  02:27-02:31 UTC, about 42 CPU-s each): tt 157.38 ps shortest pulse, duty error 0.258%, clr delay 32.75 ps (the
+  same to the last digit as without the shunt, run before it); ss 157.28 ps, 0.336%; ff 157.44 ps, 0.207%;
+  xs_cold 157.63 ps, 0.290%; every ogate row met at the four.
+
+### The events deck's stop code (merged)
+In run CI-14, B1's master stopped the reference only at a clk_dll cycle whose code was the preset, the code nearest
+T by the run's own line fit; at ss the preset was (1,2), the loop dithered on other codes after lock, and B1 ran
+4311 s to its end without that cycle, so the events rows had no figure at ss (the same stop condition had stopped
+the doubled-wire deck at ff in run W-2). Fix (commit 9cfc677): benches/events/settle.py runs the logic's filter
+(slew, reversal, settle walk, fine updates with their modulator, carry and borrow, lock detector) on the run's line
+fit from B1's preset, with an ideal sampler, and gives the code nearest T among those the loop holds 12 to 40
+clk_dll cycles after lock; B1's master stops the reference on it, or after 12 clk_dll cycles (two dither periods)
+on whatever code is held; B2 is preset to it and runs beside B1, and runs again after B1 from B1's held code if
+they differ (the measure checks that they match). `make settlecheck` (in `make test`) runs the prediction against
+the logic's own filter (meas/settle.cpp, built with the logic) at 360 lock points: 360 agree (run CI-15's make
+test).
+- Run CI-15: tt preset (3,10), predicted and held (3,10), B1 2422 s, B2 2896 s wall; ss preset (1,2), the slew
+  borrowed into band 0 and the loop held (0,14)/(0,15): predicted (0,14), held (0,14), B1 2812 s, B2 3359 s;
+  every events row met at both (min_pulse 153.68 / 150.51 ps, min_period 311.50 / 311.35 ps, relock 171.09 ns at
+  tt). ngspice CPU at ss 3991 s against 4821 in run CI-14.
+- **ff: deck B1 stopped at 292.0 ns** (preset, predicted and held (6,2); 5274 s of transient): "timestep too small"
+  with the singular-matrix warning at an inner node of a coarse-bank device of line cell 2 (x2.ncb2), at gate_clr's
+  rise 20 ns after lost (lock fell at 272.0 ns), with the reference stopped and the step bound moving from 20 ps
+  back to 2.5 ps. Run CI-14's B1 at ff (stop code (5,2), the old stop condition) ran through the same events. The
+  held DLL's inner nodes of the banks have no DC path but the devices' own (the 1 Tohm shunt reaches only the
+  netlist's nodes); not mended in this landing (on the pending list, row min_pulse).
+### The self-test deck's idle stretches (tried in run CI-15, not kept)
+The self-test decks run clk_smp at 3.2 GHz for 730 ns a phase, most of it in the controller's waits, where no
+figure reads anything (7660 CPU-seconds over the three corners in run CI-14). Trial (commit 3ce1e5b): clk_smp ran
+only in each phase's read window (from 120 ns before its first compare to 2 ns after the step request that ends
+it), rcavg's output was held outside the windows at the mean of the next phase's duty (a 1 S conductance to a
+source, from a short run at the corner) and let go 100 ns before the first compare, and clk_reg ran 1 ns a period
+where clk_smp was stopped (the controller counts the same cycles); the measure checked that clk_smp ran through
+each window. Run CI-15: tt and ss met (selftest_read 0.159% / 0.223%, band_ok 1) at 1298 / 1208 CPU-seconds
+(2530 / 2349 with clk_smp running throughout), but at ff (-40 C) decks a, c and d stopped 0.35-0.40 ns in,
+"timestep too small" with no node named, while nothing switches yet (clk_smp stopped, clk_reg's first edge at
+0.5 ns). Scratch copies of deck a at ff, first 2 ns (2026-12-25 03:55 UTC): the hold source removed, a 1 Tohm
+shunt on every node, trap, or xtrtol 1 still stopped (0.31-0.35 ns); a 5 ps or a 20 ps largest step, KLU,
+first-order Gear, reltol 1e-4 or `uic` ran the 2 ns, but KLU in the whole bench then stopped decks b and d at
+0.39-0.42 ns instead (run ST-klu-ff). The stop moves with any change of the deck: the quiet start at ff sits on an
+edge of the integrator that clk_smp's edges kept the old decks away from. Not kept: the bench is back to clk_smp
+running throughout (commit 1c058b3), which met every self-test row at ff in run CI-14; rerun on this tree (runs ST-ff, ST-tt, ST-ss: `signoff sim
+signoff/hesper.toml selftest --corner C`, 2026-12-25 from 04:03 UTC): ff selftest_read 0.321%, band_ok 1, 2666
+CPU-seconds ⟨STTTSS⟩. A start that
+converges by construction (clk_smp running from the start of each deck up to the first window, or a step bound
+in the quiet stretches) is the next trial.
+### The delay cell at three quarters: power attempt 2 (not merged)
+The line's cells take 468 of deck A's 627 uW at tt (run CI-14). Branch kl-power (commits 80365bc, 6bb3699, from
+29a12bd): the cell's inverters 19 n + 6 p slvt fins (15 n + 10 p before), fine banks 3-6-12-24 and coarse
+37-74-148 fins (4-8-16-32 and 50-100-200), the tap-load dummy 6 fins. ⟨PW⟩
+
+### The supply's DC sensitivity, block by block (analysis, nothing changed)
+ripple_dc_sensitivity reads 0.835 ps/mV at ss (run CI-14, rd0.ripple.ss). Split by block, the change of each
+block's delay per mV of vdd at ss (rise / fall, ps/mV): receiver to ck 0.048 / 0.144, input buffer (ck to ph0)
+0.041 / 0.050, the line to ph7 0.358 / 0.346, selector 0.083 / 0.082, gate 0.022 / 0.015, deskew line at code 31
+0.011 / 0.122, output buffer 0.087 / 0.076. The line is over 40% of it, and it is the delay the loop holds: a DC
+step of the supply moves the line until the loop corrects it, so the figure the row reads at a held code is the
+line's open-loop sensitivity. Higher-threshold or faster devices in the selector and the output buffer (slvt)
+would take about 0.1 ps/mV off; tried on branch kl-rippledc as netlists only, not measured. The row stays missed.
+
+### Run CI-15 (the stopped-high gate, the events deck's stop code, the windowed self-test decks)
+`.ci/run` on a clean clone of commit 9cfc677, empty HOME, CI=true, 8 cores, 2026-12-25 02:03-03:59 UTC:
+6938 s wall, 32,683 user + 108 sys CPU-seconds, last line `SIGNOFF FAIL` (67 of 94 spec items, both faults
+caught). The machine was shared: for its first 35 minutes every other run on it (a doubled-wire run, crossings, a
+helper's decks) had the same share of the processors as the whole of CI (the kernel groups processes by session),
+so CI's processes ran at about a quarter of a core each and the line bench's six runs hit their 30-minute time-out
+(about 310 CPU-seconds each); from then on CI had the machine's first share. Not on its pending list then:
+- the line bench's rows (range_short, range_long, band_overlap, line_lsb, ratios, monotonic, duty, budgets): no
+  figure, the time-out above; the line bench of the same netlists, rerun alone (runs LN-tt/ss/ff below), gives them;
+- selftest_read and selftest_band at ff: three of the windowed self-test decks stopped 0.35-0.40 ns in (below,
+  "The self-test deck's idle stretches": not kept);
+- the events rows at ff: deck B1 stopped at 292.0 ns (below; now on the pending list);
+- duty_low at ss: 45.854% against 46 (run CI-14: 46.23%): the output gate's long-high detector (above, run DC-ss).
+Met on the new circuits: stophigh_low 20.20 / 20.27 / 20.16 ns, stophigh_min_pulse 155.17 / 150.68 / 152.97 ps,
+stophigh_ok 1 at tt / ss / ff; the events rows at tt and ss (min_pulse 153.68 / 150.51 ps, min_period 311.50 /
+311.35 ps); lock_error 0.083 / 0.551 / 0.101 ps; model_step 1.03 / 0.62 / 1.34%. ngspice CPU-seconds by bench and
+corner (a 5 s sampler of /proc, which misses runs under 5 s; the faults' reruns included):
+
+```
+events           ff 3237 (B1 stopped at 292 ns)  ss 3991  tt 3538
+loop             ff 2596  ss 2525  tt 2472
+selftest         ff 422 (stopped)  ss 1208  tt 1298   (windowed decks; run CI-14's bench: 2781 / 2349 / 2530)
+ripple           ff 897  ss 789  tt 756
+mismatch         ff 660  ss 619  tt 616
+duty             ff 415  ss 382  tt 400
+model            ff 382  ss 356  tt 364
+line             ff_temp_-40 310  ff_temp_125 317  ss_temp_-40 319  ss_temp_125 315  tt_temp_-40 311  tt_temp_125 315 (timed out)
+codestep         ff 289  ss 274  tt 286
+stophigh         ff 197  ss 271  tt 187
+sampler          ff 180  ss 172  tt 183
+select           ff 155  ss 140  tt 150
+stblocks         ff 124  ss 123  tt 117
+select_doubled   ff 79  ss 100  tt 99
+div8             ff_temp_-40 33  ff_temp_125 35  ss_temp_-40 29  ss_temp_125 35  tt_temp_-40 37  tt_temp_125 33
+deskew           ff_temp_-40 22  ff_temp_125 24  ss_temp_-40 25  ss_temp_125 22  tt_temp_-40 31  tt_temp_125 23
+ogate            ff 39  ss 38  tt 37
+line_doubled     ss 46  tt 66
+rx               ff 16  ss 17  tt 14
+ngspice total 33560 s
+```
+With run CI-14's self-test bench back (7660 CPU-seconds over the three corners against 2928 here) the sign-off is
+about 37,500 CPU-seconds, under the 38,000 budget and over the 28,000 aim. The events deck's stop code saved
+830 CPU-seconds at ss (3991 against 4821: B1 no longer runs to its end).
+
 ## Earlier runs, as the README gave them up to run CI-12
 
 The README's results before run CI-13, moved here unchanged so that the README opens with its table.
@@ -2529,6 +2676,40 @@ Second round (22-23 December 2026, 23:26-00:22 UTC, commits 6189cfe to ed5ce4b, 
 - **Mended: ladder_off_ua at xs_cold (4.93e-5 uA, 49 pA) was not judged**: signoff takes a figure under about
   1e-3 of its limit for one lacking its unit's prefix (printing it in nA keeps the ratio). The figure is right;
   the stblocks bench entry lists it in `as_printed`, and at xs_cold the row is now judged and met.
+
+### Corner crossings on the 21 nm cells (third round, outside CI)
+Each block's shortest bench at the four crossings of signoff/crossings.toml on commit 9cfc677 (the 21 nm cells,
+the ring's clears, the gate's long-high detector), `signoff sim signoff/crossings.toml BENCH --corner X -j 1
+--out build/signoff/crossings.BENCH.X` in a clone of its own, two or three at a time beside other runs,
+2026-12-25 until 04:20 UTC (runs crossings.BENCH.X); the ogate bench at xs_cold on commit 7238e1f (run OG-xs_cold,
+above). Rows with both temperature ends ran at both.
+
+| bench | xs_cold | xf_hot | xs_light | xf_heavy |
+|---|---|---|---|---|
+| line | delay (0,0) 233.1 / 273.04 ps at -40 / 125 C, (7,15) 454.5 / 556.5, ratio 12.50-12.51, duty 0.32%; line_budget_short 273.04 | (0,0) 168.3 / 194.5, (7,15) 384.1 / 462.7, duty 0.17%; line_budget_long 384.11 | (0,0) 231.9 / 271.7, duty 0.34%; line_budget_short 271.67 | (0,0) 154.7 / 180.4, (7,15) 364.8 / 438.1, ratio 12.48-12.51, duty 0.21%; line_budget_long 364.84 |
+| codestep | **306.78 ps** | **304.17** | **304.42** | **308.62** (pulse 152.1) |
+| deskew (-40 / 125 C) | met (span 49.9 / 54.2 ps, duty 0.360 / 0.305%) | **deskew_duty 0.438%** at -40 C (0.328 at 125) | met (0.352 / 0.320%) | met (0.352 / 0.371%) |
+| rx | **rx_duty 3.595%** (offset 35.1 mV, sine 48.1%) | met (0.184%) | met (0.029%) | met (0.879%) |
+| sampler | met (aperture 0.206 ps, resolve 64.4 ps) | met (0.076, 45.3) | met (0.149, 64.9) | met (0.052, 41.0) |
+| select | met (spacing 2.36 ps, ring 65.3 ps, lost start one-hot 102.9 ps, pulse 137.1) | met (2.48, 51.2, 72.9, 138.0) | met (3.10, 67.5, 102.9, 136.3) | met (1.86, 44.7, 65.2, 138.3) |
+| ogate | met (157.63 ps, run OG-xs_cold) | met (156.99) | met (156.93) | met (157.59) |
+| stophigh | met (low 20.23 ns, pulse 146.97 ps) | met (20.19, 152.40) | met (20.25, 151.41) | met (20.17, 153.02) |
+| obuf | met (edge 10.94 ps, duty 0.141%) | met (8.55, 0.100) | met (12.88, 0.168) | met (6.70, 0.059) |
+| stblocks | met (ladder 0.040%, rcavg 0.013%) | met (0.055, 0.017) | **st_rcavg 0.059%** (ladder 0.096%) | met (0.031, 0.028) |
+| div8 (-40 / 125 C) | met | met | **-40 C: ngspice stopped** at 20.24 us ("timestep too small" at ckm, a singular matrix at an n-stack node of the divider); 125 C met | met |
+| model | met (relock 154.8 ns, cold lock 334.9) | met (157.3, 349.2) | met (162.0, 254.9) | met (162.0, 443.5) |
+
+- The first runs of codestep at xf_heavy (40 minutes) and of the model bench at xs_light (15 minutes) hit their
+  time-outs on the loaded machine (about a quarter of a core each, the sessions' shares above); run again with a
+  full share: 276 and 352 CPU-seconds.
+- The ogate bench at xs_cold failed its operating point on commit 9cfc677; mended with the node shunt (above).
+- New against the second round: the divider at xs_light -40 C (ss devices, 0.665 V, RC 0.8) stops in its 10 us
+  stop ("timestep too small", trouble with node ckm, a singular matrix at an inner node of the
+  divider's n stack, nn2_3); deskew_duty at xf_hot -40 C (0.438%, 0.4 at the signoff
+  corners' worst 0.36%). Neither is mended; both stand on the pending list (crossings_misses).
+- CPU by run (/usr/bin/time of signoff sim, user seconds, children included): line 722-870, sampler 346-406, model
+  352-406, codestep 276-341, stophigh 169-316, select 143-173, stblocks 117-143, div8 69-89, deskew 52-69, ogate
+  38-42, rx 32-36, obuf 1-2.
 
 ## Wire doubling (make doubled)
 
