@@ -17,17 +17,21 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
  self-test: clk_smp ─[rcavg]─[stcmp]◄─[ladder]     clk_reg (100 MHz, the chip's) ─► registers, watchdog, self-test
 ```
 
-## Results (run CI-14)
+## Results (run CI-15)
 
-Run **CI-14**: `.ci/run` on a clean clone of commit 3ebfcc4 with an empty HOME, 8 cores, 2026-12-24, on the
-circuits with every device at the kit's one gate length (21 nm). The table gives the specification's rows (the
-locked limits file) at tt, ss and ff, written by `tools/results_table.py` from that run's figures, each with the
-decimals its limit needs; rows with both temperature ends give -40 C / 125 C. The project's own rows (block budgets,
-the doubled wires, the self-test blocks and more) are in the datasheet's table, and every row not met or not built
+Run **CI-15**: `.ci/run` on a clean clone of commit 9cfc677 with an empty HOME, 8 cores, 2026-12-25, on the
+circuits with every device at the kit's one gate length (21 nm) and the output gate's long-high detector. The table
+gives the specification's rows (the locked limits file) at tt, ss and ff, written by `tools/results_table.py` from
+that run's figures, each with the decimals its limit needs; rows with both temperature ends give -40 C / 125 C. Two
+benches' rows come from runs of the landed tree (the same netlists) instead: the line bench (runs LN-tt, LN-ss,
+LN-ff, `signoff sim signoff/hesper.toml line --corner C`, whose runs in CI-15 hit their 30-minute time-out on a
+machine shared with other runs) and the self-test bench (runs ST-tt, ST-ss, ST-ff, the bench as landed; CI-15 ran a
+variant with idle stretches that stopped at ff and was taken back). The project's own rows (block budgets, the
+doubled wires, the self-test blocks and more) are in the datasheet's table, and every row not met or not built
 stands in `signoff/pending` with its reason.
 
 <!-- results_table: binding -->
-| row | limit | unit | tt | ss | ff | status (run CI-14) |
+| row | limit | unit | tt | ss | ff | status (run CI-15) |
 |---|---|---|---|---|---|---|
 | range_short (-40 / 125 C) | <= 277.8 | ps | 188.4 / 220.4 | 233.1 / 273.0 | 154.0 / 179.6 | met |
 | range_long (-40 / 125 C) | >= 357.1 | ps | 398.5 / 483.6 | 454.5 / 556.5 | 364.2 / 437.4 | met |
@@ -37,10 +41,10 @@ stands in `signoff/pending` with its reason.
 | spacing | <= 6 | ps | 3.86 | 4.15 | 3.48 | met |
 | min_pulse | >= 125 | ps | | | | no figure in this run (on signoff/pending) |
 | min_period | >= 297 | ps | | | | no figure in this run (on signoff/pending) |
-| duty_low | >= 46 | % | 49.5 | 46.2 | 49.6 | met |
-| duty_high | <= 54 | % | 50.0 | 48.7 | 50.4 | met |
-| ripple_jitter | <= 12 | ps | 6.01 | 7.98 | 4.36 | met |
-| power | <= 600 | uW | 627 |  |  | missed, on signoff/pending |
+| duty_low | >= 46 | % | 49.4 | 45.9 | 49.5 | missed, on signoff/pending |
+| duty_high | <= 54 | % | 49.9 | 48.5 | 50.3 | met |
+| ripple_jitter | <= 12 | ps | 6.01 | 7.96 | 4.39 | met |
+| power | <= 600 | uW | 629 |  |  | missed, on signoff/pending |
 | relock | <= 400 | ns | 155 | 165 | 155 | met |
 | deskew_span (-40 / 125 C) | >= 45 | ps | 49.7 / 56.5 | 49.9 / 54.2 | 50.9 / 58.3 | met |
 | model_step | <= 20 | % | 1.03 | 0.616 | 1.34 | met |
@@ -54,15 +58,14 @@ stands in `signoff/pending` with its reason.
 | cold_lock | <= 1500 | ns | 366 | 255 | 443 | met |
 <!-- results_table: end -->
 
-Run CI-14 took 5779 s (96 minutes) and 42,698 CPU-seconds (over the 38,000 budget) and ended `SIGNOFF FAIL`: besides
-the rows then on the pending list, it failed power at tt (627.47 uW: the 21 nm cell's larger inverters), the
-events deck at ss (deck B1 never reached its stop condition, so min_pulse, min_period and the events rows have no
-figure at ss; at tt and ff the deck read 154.04 / 154.69 ps and 311.50 / 311.90 ps), ripple_dc_sensitivity at ss
-(0.835 ps/mV against 0.8), the divider bench at ss -40 C (ngspice stopped; its clock's load had been resized with
-the cell) and the planted fault pb_two_ahead (the select bench stopped on the fault's lost-state start instead of
-printing its figures). The rows are now on `signoff/pending` with these figures; the divider bench's load and the
-select measurement were mended after the run (design notes, "Run CI-14"). Earlier runs and their history: design
-notes, "Earlier runs" and "Kit-legal devices".
+Run CI-15 took 6938 s on a machine shared with other runs and 32,791 CPU-seconds, and ended `SIGNOFF FAIL`:
+besides the rows then on the pending list, it failed the line bench's rows (the time-out above), the self-test at ff
+(taken back), the events deck at ff (deck B1 stopped at 292.0 ns, at gate_clr's rise, with the DLL held; tt and ss
+met every events row, 153.68 / 150.51 ps shortest pulse) and duty_low at ss (45.854% against 46: the output gate's
+long-high detector costs 0.38 points there). The last two are now on `signoff/pending`. With the landed self-test
+bench (run CI-14's, 7660 CPU-seconds over the three corners) the sign-off costs about 37,500 CPU-seconds, under the
+38,000 budget. Earlier runs and their history: design notes, "Run CI-15", "Run CI-14", "Earlier runs" and
+"Kit-legal devices".
 
 ![lock transient](doc/img/lock_transient.png)
 

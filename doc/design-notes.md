@@ -2478,14 +2478,22 @@ first-order Gear, reltol 1e-4 or `uic` ran the 2 ns, but KLU in the whole bench 
 0.39-0.42 ns instead (run ST-klu-ff). The stop moves with any change of the deck: the quiet start at ff sits on an
 edge of the integrator that clk_smp's edges kept the old decks away from. Not kept: the bench is back to clk_smp
 running throughout (commit 1c058b3), which met every self-test row at ff in run CI-14; rerun on this tree (runs ST-ff, ST-tt, ST-ss: `signoff sim
-signoff/hesper.toml selftest --corner C`, 2026-12-25 from 04:03 UTC): ff selftest_read 0.321%, band_ok 1, 2666
-CPU-seconds ⟨STTTSS⟩. A start that
+signoff/hesper.toml selftest --corner C` on commit 1c058b3, 2026-12-25 from 04:03 and 04:09 UTC): ff selftest_read 0.321%, band_ok 1, 2666
+CPU-seconds; tt 0.195%, band_ok 1, 2181 CPU-seconds; ss 0.283%, band_ok 1, 2349 CPU-seconds (the four decks of a corner
+side by side). A start that
 converges by construction (clk_smp running from the start of each deck up to the first window, or a step bound
 in the quiet stretches) is the next trial.
 ### The delay cell at three quarters: power attempt 2 (not merged)
 The line's cells take 468 of deck A's 627 uW at tt (run CI-14). Branch kl-power (commits 80365bc, 6bb3699, from
 29a12bd): the cell's inverters 19 n + 6 p slvt fins (15 n + 10 p before), fine banks 3-6-12-24 and coarse
-37-74-148 fins (4-8-16-32 and 50-100-200), the tap-load dummy 6 fins. ⟨PW⟩
+37-74-148 fins (4-8-16-32 and 50-100-200), the tap-load dummy 6 fins: the banks' switched gate capacitance at three
+quarters, the inverters' n:p ratio moved to keep the range ends. Line bench on that tree (runs pw2.line.ss125 and
+pw2.line.ff-40, `signoff sim ... line` at one temperature end each, 2026-12-25 before 02:00 UTC): shortest delay at
+ss 125 C 271.48 ps (range_short <= 277.8 met; 273.04 with the present cell), duty shift 0.439%, coarse ratio
+12.23-12.35; longest delay at ff -40 C 362.94 ps (range_long >= 357.1 met; 364.19 with the present cell). Deck A's
+power, the row's own figure, was not measured: its two runs at tt (2026-12-25 from 02:10 and from 04:03 UTC) ran out
+of their 90 minutes on the loaded machine. The remaining corners of the line (ss -40 C, tt both ends, ff 125 C)
+were not run. Not merged: every bench's figures move with the cell, and the power it buys is not known yet.
 
 ### The supply's DC sensitivity, block by block (analysis, nothing changed)
 ripple_dc_sensitivity reads 0.835 ps/mV at ss (run CI-14, rd0.ripple.ss). Split by block, the change of each
