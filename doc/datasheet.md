@@ -255,8 +255,10 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
   self-test bench), about 80 minutes on 8 cores, against the specification's 30-minute aim, while the whole loop
   runs in transistors at every corner.
 - Not built yet: the logic's flow, the noise estimate (random jitter), the planted faults.
-- The doubled-wire table (doc/wire-doubling.md, run W-2) and the corner crossings (design notes) are of the cells
-  before the 21 nm redesign and were not rerun on them; the `*_doubled` rows above are.
+- The doubled-wire table (doc/wire-doubling.md, run W-3 on commit 9cfc677) and the corner crossings (design notes,
+  on the same commit) are of the 21 nm cells: with doubled wires range_short at ss 125 C keeps 0.5 ps (277.3 ps) and
+  duty_low at ss falls to 44.74%; at the crossings rx_duty (3.595% at xs_cold), codestep_period, the line's budgets,
+  st_rcavg, deskew_duty at xf_hot -40 C and the divider at xs_light -40 C miss or stop (pending).
 
 Every row of `signoff/pending` (what is not met or not built yet, with its reason), as the list stands:
 
@@ -287,7 +289,7 @@ Every row of `signoff/pending` (what is not met or not built yet, with its reaso
 - `flow`: not built: the logic's OpenROAD flow on asap7, slow and fast corners
 - `review2_case2`: hesper_cdrv (in hesper_top) releases every code bit at clk_dll's fall beside the loads; the codestep bench (logic skew 40 ps, both orders): the line's carry meets T - 1 LSB, deskew 15 <-> 16 gives 305.8 ps at tt against 309.5 ps (row codestep_period); the flow's bound on the code outputs' skew comes with the flow
 - `duty_shares`: the duty bench's shares at ss in run CI-15: selector and gate 1.75% against 0.8% (1.56% with the gate of run CI-14, run DC-ss), the deskew line after two stages at code 31 2.01% against its 0.4% (pd to o2; 1.79% with the old gate), obuf_share_pct 1.80% (1.82% with the old gate; the budget gives the output buffer 0.3%); duty 45.854-48.502% at ss, 49.389-49.867% at tt, 49.539-50.313% at ff (row duty_low missed at ss: its own row); the deskew line's balance at code 31 moves with the shape of its input edge, and its split of n and p loads was set in the deskew bench, which drives it from an inverter pair, not from hesper_ogate (design notes, deskew attempt 2); the receiver's input buffer (clock to ph0) takes 1.60% at ff and has no budget line yet
-- `wire_doubling`: built and run once whole: run W-2 (make doubled on commit d9fd9df after its CI-9, 2026-12-23, then the sampler bench at ss and ff and the mismatch bench at tt and ss alone for the rows whose other corner failed; doc/wire-doubling.md): 19 of 290 row-corners miss with doubled wires (one new, line_ratio_high at ff 125 C, 13.0029), 24 have no doubled figure for three bench runs that stopped: the events bench at ff (the loop locked at (4,14)/(4,15), the band below the preset (5,2), and B1 stops the reference only on the preset code), the sampler bench at tt (a resolve cycle at code (7,15) stays on its side: the longest line's pattern-dependent delay) and the mismatch bench at ff (seed 14: the sweeps disagree on the side of the flip, not analysed); none mended yet
+- `wire_doubling`: built; run W-3 (make doubled on commit 9cfc677 against run CI-15's base, 2026-12-25; doc/wire-doubling.md): 12 of 299 row-corners miss with doubled wires, each missing with base wires too; 12 have no doubled figure: the events rows (the doubled events bench at ff was stopped by hand for time; at tt and ss it met every events row, min_pulse 152.78 / 148.00 ps) and the self-test rows (the windowed self-test decks, since taken back, stopped at ff); the line rows have no base figure in the table (run CI-15's line runs timed out; runs LN-* give them); range_short at ss 125 C reads 277.3 ps with doubled wires against 277.8 (0.5 ps margin); not rerun on the landed tree (the self-test bench and the ogate bench's shunt differ from 9cfc677)
 - `hesper:spec:mismatch_aperture`: |mean| + 3 sigma of the sampler's aperture offset over 30 seeds with every device drawn: 1.81 ps (tt), 2.26 (ss), 1.71 (ff) against 1.0 (mismatch bench, run CI-15, the same as run CI-14 on the 21 nm cell, the aperture deck's code bits through their drivers' output resistance; 1.75 / 2.11 / 1.87 ps in runs CI-9 to CI-13 with the 30-63 nm cell); about half comes from the pin drivers' mismatch (the input buffer's and cell 8's edge shapes at the sampler's pins), half from the sampler's own; the cure (parallel instances in those drivers, or a sampler less sensitive to edge rate) is not made yet; hesper_dcell has 19 instances against its 18-instance budget
 - `review2_case3`: answered by the mismatch bench: the receiver's offset over 30 seeds, mean - 3 sigma = 20.8 mV (tt), 34.8 (ss), 13.5 (ff), every seed a steady low, no chatter edge on a 10 mV 100 MHz supply with the smallest-offset seed; the offset (43-65 mV mean) is above the first aim of 20-40 mV, for the specification's owner
 - `crossings_rx_duty`: rx_duty 3.595% at the crossing xs_cold (ss, -40 C, 0.665 V, R and C 1.2; signoff/crossings.toml, outside CI; run crossings.rx.xs_cold on commit 9cfc677, 2026-12-25; 3.545% in the second round) against 1%: o1's fall through its three-NMOS stack and the NAND's single p rise are the slow edges there (design notes, Corner crossings); not mended yet

@@ -2763,6 +2763,23 @@ base run of the same commit.
   flip" (a second sampler sweep, moved 1.6 ps further to the side the first pointed to, pointed back). Seeds 1-13 had given spacing up to 2.77 ps and flips from -1.58 to +0.89 ps. Not analysed yet. At tt and
   ss: spacing 3.61 / 4.15 ps, aperture 1.75 / 2.13 ps (base 1.75 / 2.11), the receiver's offset margin unchanged.
 
+- **Run W-3** (`make doubled` in a clean clone of commit 9cfc677, 2026-12-25 04:05-05:44 UTC, 32,813 user + 93 sys
+  CPU-seconds, 5944 s; the base is run CI-15 of the same commit, its report copied into that clone; doc/wire-doubling.md
+  and doc/img/margins.png were written there by tools/doubled_table.py and tools/plot_margins.py and copied as
+  they are): 299 row-corners, 12 missed with doubled wires, each missed with base wires too (codestep_period,
+  st_rcavg, line_budget_short and _long, mismatch_aperture, ripple_dc_sensitivity, duty_low, power); 12 without a
+  doubled figure. The events bench at ff was stopped by hand after 5 minutes (its base run had stopped at 292 ns
+  and the landing's time was short), so the events rows have no doubled figure at any corner in the table (a row
+  is written only when every corner gave one); the doubled events decks at tt and ss completed: min_pulse 152.78 /
+  148.00 ps, every event flag 1, stop codes predicted and held ((3,9) at tt, (1,0) at ss; B1 2761 / 2582 s, B2 3162
+  / 3267 s wall). The self-test rows have none for the windowed decks' stop at ff (the bench since taken back). The
+  line rows have no base figure: run CI-15's line runs hit their time-out (LN-* give them on the landed tree).
+  The margins that move most: range_short at ss 125 C 277.3 ps against 277.8 with doubled wires (0.5 ps left; LN-ss
+  273.04 with base wires); duty_low at ss from 45.85 to 44.74% and duty_pulse at ss from 136.6 to 131.5 ps; the
+  selector's switch at ss from 44.9 to 58.2 ps (<= 70) and its ring from 73.7 to 91.5 ps (<= 120); lock_error at ff
+  from 0.10 to 0.47 ps; codestep_period at tt from 303.6 to 307.4 ps (still missed); stophigh_min_pulse at ss from
+  150.7 to 147.7 ps; power at tt from 628.6 to 635.1 uW.
+
 ## The model (model/, benches/model/)
 
 `build/model/hesper_model` is an event queue of edges (reference, ck, ph0..ph8, sampler decisions, clk_dll,
