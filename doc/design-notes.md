@@ -2447,8 +2447,11 @@ after lost, as before).
   (run CI-15: 6.01 / 7.96 / 4.39); ogate every row met (shortest pulse 157.72 / 157.84 / 157.66 ps, 158.05 at xs_cold; duty error
   0.281 / 0.376 / 0.217%; the bench's own power figure 5.41 uW at tt against 4.31: R's 3.5 uA from ck while the gate
   is closed with in high). CPU (user seconds): duty 367 / 345 / 401, ripple 730 / 699 / 757, codestep 238 / 238 /
-  250, stophigh 155 / 223 / 160. The loop and events benches, whose decks hold the gate, were not rerun with it in this
-  landing's time, so the mend stays on branch gate-ck and the landed gate is run CI-15's (row duty_low pending).
+  250, stophigh 155 / 223 / 160. The loop bench with the mend (runs G5-loop-tt/ss/ff, 2026-12-25 from 06:16 UTC): deck A at ff
+  stopped 3.06 ns in, "timestep too small" with the singular-matrix warning at line cell 3's Nda inner node: the
+  start's fragility of the whole-DLL deck (deck A converged at ff in run CI-15 with the gate as landed; one netlist
+  change moves where it fails). So the mend stays on branch gate-ck, behind a deck A start that converges by
+  construction, and the landed gate is run CI-15's (row duty_low pending). The events decks were not rerun with it.
 - **The ogate bench's start with R on ck.** Its operating point (with nodesets and the node shunt) then failed at ff
   (run G5-ogate-ff, first try); in scratch copies of the deck (first 0.3 ns) the shunt alone failed, the nodesets
   with the detector's nodes failed, and no shunt, or a start from the same values as `.ic` with `uic`, ran. With R on
