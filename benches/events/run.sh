@@ -139,17 +139,23 @@ Am1n dm1 dm1n inv
 * runs and $TAIL past the master's stop (stp), and for $ANSWER after any change of a logic output that reaches the
 * circuit (x xor x delayed), so lock, out_en and gate_clr falling or rising in the stop and their bridges' ramps
 * are taken at $STEP. An unknown level counts as running (out_undef = 1). B2 adds its return window.
+* The window's own gates and bridge take 1 ps each, so it is up about 2.5 ps after a logic output changes, while
+* that output's bridge (15 ps ramp) has barely left its rail; with 10 ps gates it came 25 ps late, and the step,
+* doubling from the change's breakpoint, had reached 4 ps within the ramp (at ff a step above 2.5 ps through an
+* edge leaves Newton without a solution).
 Atail stp stpt tail
 .model tail d_buffer(rise_delay=$TAIL fall_delay=$TAIL)
 Arun stpt runs inv
 $(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en drst_n dlock; do
-    printf 'Aw_%s %s w_%s answer\nAx_%s [%s w_%s] x_%s xor2\n' $n $n $n $n $n $n $n
+    printf 'Aw_%s %s w_%s answer\nAx_%s [%s w_%s] x_%s xorw\n' $n $n $n $n $n $n $n
 done)
 .model answer d_buffer(rise_delay=$ANSWER fall_delay=$ANSWER)
+.model xorw d_xor(rise_delay=1p fall_delay=1p)
+.model orw d_or(rise_delay=1p fall_delay=1p)
 Afine [runs$(for n in dc2 dc1 dc0 df3 df2 df1 df0 dstep2 dout_en dgate_clr drst_ring dd4 dd3 dd2 dd1 dd0 drx_en \
-    drst_n dlock; do printf ' x_%s' $n; done)] dfine or2
+    drst_n dlock; do printf ' x_%s' $n; done)] dfine orw
 Afinea [dfine] [fine] dacw
-.model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=10p t_fall=10p)
+.model dacw dac_bridge(out_low=0 out_high=1 out_undef=1 t_rise=1p t_fall=1p)
 Rfine fine 0 1meg
 Nfine fine stepbound_m
 .model stepbound_m stepbound hmax=$STEP
