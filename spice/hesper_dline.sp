@@ -23,10 +23,11 @@ Nsd4 vss ph4 vss vss nmos_lvt nfin=12 l=21n
 Nsd5 vss ph5 vss vss nmos_lvt nfin=12 l=21n
 Nsd6 vss ph6 vss vss nmos_lvt nfin=12 l=21n
 Nsd7 vss ph7 vss vss nmos_lvt nfin=12 l=21n
-* ph8: dummy next-cell input (a cell's first inverter, 15 n + 10 p fins slvt), drawn as an inverter with its own
-* output so that its gate sees the same Miller charge as a real cell's (a gate with source and drain tied does not)
-Nd8n xc8 ph8 vss vss nmos_slvt nfin=15 l=21n
-Nd8p xc8 ph8 vdd vdd pmos_slvt nfin=10 l=21n
+* ph8: dummy next cell, a whole hesper_dcell on the codes, its output xc8 on a tap's wire. Its first inverter
+* drives a node a with a's banks, as in every real cell, so ph8 sees a real cell's Miller charge, and in time: the
+* inverter alone into a wire (as drawn before) switched in about 2 ps at ff, half of vdd in one 3 ps step of the
+* whole-DLL deck, its fastest node, where that deck's Newton failed (design notes, deck A's start).
+X9 ph8 xc8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
 * ph8: dummy selector input (the selector's phase devices, nfin=2 n and p)
 Nd8sn xp8 ph8 vss vss nmos_lvt nfin=2 l=21n
 Nd8sp xp8 ph8 vdd vdd pmos_lvt nfin=2 l=21n
@@ -38,7 +39,7 @@ Cw5 ph5 vss {wline*cscale}
 Cw6 ph6 vss {wline*cscale}
 Cw7 ph7 vss {wline*cscale}
 Cw8 ph8 vss {wline*cscale}
-* the dummies' own outputs
+* the dummies' own outputs (xc8: the dummy cell's, a tap's wire)
 Cwc8 xc8 vss {wline*cscale}
 Cwp8 xp8 vss {wline*cscale}
 .ends hesper_dline

@@ -186,13 +186,13 @@ DECK
     idle_inv q1c q1 xq1 15 10 slvt 21n
     idle_inv q1s q1 xq1 6 2 lvt 21n
     # p6, p7: a selector input, hesper_dline's sampler-input dummy and the wire; ph8: hesper_dline's dummies of a
-    # next cell's and a selector's input
+    # next cell (a whole cell on the codes) and a selector's input
     for j in 6 7; do
         echo "XP$j p$j vdd 0 hesper_pleg"
         echo "Nsd$j 0 p$j 0 0 nmos_lvt nfin=12 l=21n"
         echo "Cw$j p$j 0 {wline*cscale}"
     done
-    idle_inv d8 ph8 xc8 15 10 slvt 21n
+    echo "X9 ph8 xc8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell"
     idle_inv d8s ph8 xp8 2 2 lvt 21n
     deck_end "tran 2p @TSTOP@ uic" "@DIR@/@NAME@.txt v(ph0) v(ph8) v(early)"
 } > "$D/aperture.body"
