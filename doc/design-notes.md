@@ -470,6 +470,10 @@ MC-ss (the aperture cuts) and, for the spacing deck, CI-11's ss waveforms cut at
 - **"Warning: singular matrix" in every operating point with the line:** the MOS capacitors (source, drain and
   bulk on one net) make gmin stepping report it, and recover. Fix: decks start with `uic`; the benches' shared
   error check does not count this recovered warning as a failure.
+- **ph8's dummy next-cell input switched within one step of the whole-DLL deck** (2026-12-25): an inverter alone
+  into a wire, it was that deck's fastest node (half of vdd in one 3 ps step at ff) and sat where its Newton
+  failed at some reference periods. Fix: a whole cell on the codes as the dummy (hesper_dline, X9), whose node a
+  carries a's banks, as ph1..ph7's next cells do. Runs and figures: the closed loop in transistors, deck A's start.
 
 - **The coarse/fine ratio passed 13 at ff/-40 C** (13.004, run CI-3) once the line bench carried the taps' real
   loads. Attempt 1: coarse devices 62.5 nm instead of 63 nm. Line bench (`signoff sim` at ff and ss, clean clone
@@ -1144,6 +1148,106 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   the first edges through the line at ff, at a pinned step that Newton cannot follow; with 3 ps kept to 151.7 ns
   (LS-win-ff-3, commit 6a2a0f9) the settling failed in the same way at 160.69 ns. Fix: the whole deck runs at
   3 ps, as before.
+
+### Deck A's start at any period: the first 5 ns at ff (runs ST-B and ST-A, 2026-12-25)
+
+A start that converged at 3.2 GHz could stop at another period of the range ("timestep too small" 2.165 ns in at
+T = 277.8 ps on an earlier commit). The check: the first 5 ns of deck A (the supply's ramp, the chip's reset to
+1 ns, the receiver enabled at 2 ns, the divider's and the code drivers' first clk_dll edges, the line at the reset
+code (0,0)) at ff, at periods across 2.8 to 3.6 GHz, the deck otherwise as landed (3 ps, trap, uic, the 1 Tohm
+shunt). The preset is written at 22 and 32 ns, past the slice, so the slice does not depend on it.
+
+- **What was seen (run ST-B, commit fe26212, 02:08-02:28 UTC: for each period a scratch copy of deck A's cards
+  with T changed and a 5 ns stop, `/usr/bin/time nice -n 10 ngspice -b deckA.sp` in the ff environment).** 5 of 20
+  periods stopped, all between 3.28 and 3.61 ns; 277.8 ps itself now ran (table). Each stop is at a rise of ph8, and, where the run kept every node
+  (D-280, D-2795, D-305), on the second ph8 rise after clk_dll's first fall (0.39 / 0.39 / 0.42 ns after it). The
+  node that moved most in the last accepted step is in every one of them xline.xc8, the output of ph8's dummy
+  next-cell input: a 15 n + 10 p fin slvt inverter into one wire (0.12 fF at ff), which took 0.46 / 0.40 / 0.51 V
+  in that one 3 ps step; it is the fastest node of the whole deck (0.53 V in a step elsewhere in D-280; the next
+  are the sampler's d dummy xsamp.xd, 0.45 V, and pb, 0.42 V). A real cell's node a carries its banks (at code 0
+  some 400 fins of overlap) and moves about ten times slower. The ring's decode node s5, named in the earlier
+  stop, sat at 0 V, driven, at every stop here. (D-280, D-2795, D-305: ST-B's decks of those periods rerun with
+  every node saved, 02:13-02:29 UTC, 19 / 15 / 20 CPU s.)
+- **What ngspice names is not the cause.** Every stop is 14 rejected steps, cut by 8 each from 3 ps to
+  3.75e-24 s, with "singular matrix" at the internal drain node (#di) of a MOS capacitor of the line, source and
+  drain on one net: the tap-load dummy Nda of cell 3, 4 or 6, the ph5 or ph3 sampler dummy nsd, a bank device
+  (ncb0, nfb1), a different one in each variant below. ngspice restarts each cut from the failed Newton iterate
+  (its BSIM-CMG devices have no limiting), so once the 3 ps step fails none of the cuts recovers. Trials on the
+  T = 280 ps deck (runs E1-E10, copies of D-280's deck with one change each, 02:29-03:18 UTC; CPU s): Gear integration, stopped at 3.0485 ns (nsd5#di, 14.7); no node
+  shunt, 3.2835 ns (ph4, 19.8); the Sparse solver in place of KLU, 3.2835 ns (ibuf.nda, 20.1); reltol 1e-4,
+  3.2835 ns (x2.ncb0#di, 18.4); itl4 = 50, 3.2835 ns (x4.nda#di, 23.6): the same step fails whatever the solver or
+  the tolerance. A 2.5 ps step ran (30.1; not a fix: the step moves the figures, design notes above). The
+  cells without Nda (the node ngspice named in four of five stops; runs E2, 02:30-03:15 UTC, 17-30 CPU s each) ran
+  at 279.5, 280 and 340 ps but stopped at 280.5 (3.0508 ns, x4.nfb1#di) and 305 ps (3.2960 ns, nsd3#di): the
+  failures move, they do not go.
+- **Cause.** A node whose own time constant is far below the step (a large inverter into a wire) swings across
+  half the supply within one 3 ps step on the line's fastest edges (ff, code (0,0), held from the reset until
+  the preset loads at about 35 ns); with the sampler's inputs moving in the same step, Newton at times does not
+  converge there, and ngspice does not recover from it. Why the stops gather on the second ph8 rise after clk_dll's
+  first fall, and not on the twenty before or the hundred after (runs L20-281 and L20-290, ST-B's deck for 20 ns
+  at ff, 02:33-02:37 UTC, 107 / 137 CPU s, ran), is not explained.
+- **Fix (hesper_dline).** ph8's dummy next-cell input is a whole hesper_dcell on the codes (X9, its output xc8 on
+  a tap's wire) in place of the inverter alone: its first inverter drives a node a with a's banks, as in every
+  real cell, so ph8 sees a real cell's Miller charge and in time (with the inverter alone into a wire, that charge
+  came within 2 ps of ph8's crossing), and the fastest node of the deck is gone. The mismatch bench's copy of the
+  ph8 dummies follows (benches/mismatch/run.sh). Cost: 23 devices more in every deck with the line (deck A:
+  748 BSIM-CMG instances, now 771), and each code line drives 10 cells' banks in place of 9 (ibuf, 8 cells, the dummy).
+- **Start check (benches/loop/start.sh).** Deck A's cards are now one function (benches/loop/deckA.sh,
+  loopA_body), used by the loop bench (its deck is byte for byte as before: the body was compared) and by the
+  start check, which runs the first TSTOP (5 ns) of the deck at each period given, in signoff's environment of one
+  corner: `bash benches/loop/start.sh base 277.8 290 312.5 ...` with SIGNOFF_DIR, SIGNOFF_HEADER (the corner's
+  header, as signoff writes it: model file, .temp, vdd, rscale, cscale), SIGNOFF_NETLIST (the loop bench's cells)
+  and SIGNOFF_CORNER, _VDD, ... set. Here the header was copied from signoff's own ff run of the obuf bench
+  (`signoff sim signoff/hesper.toml obuf --corner ff`), with the tt and ss rows of the limits file for those
+  corners, and the netlist was the loop bench's eleven cells in its order. It is not a sign-off bench.
+- **After (run ST-A, commit b9a30c5).** Every period run at ff went past 5 ns, the five that stopped among them,
+  and every period run at tt and ss (second table). ST-A's first five (03:20-03:54 UTC: 280.5, 305, 280, 340,
+  279.5 ps) ran from a scratch copy of deck A's cards as ST-B did (the cards of the deck, its comments and the
+  codes' wrdata left out; `/usr/bin/time ngspice -b deckA.sp`), the rest from the committed check
+  (`bash benches/loop/start.sh base T` in the corner's environment). A cell is the result, its start (UTC) and
+  the deck's CPU seconds (user + sys, one ngspice at a time under nice 10 on a machine loaded 20-33 on 8 cores).
+
+| T (ps) | f (GHz) | ST-B, before: commit fe26212 | ST-A, after: commit b9a30c5 |
+|---|---|---|---|
+| 277.8 | 3.600 | ran past 5 ns (02:08, 25.4 s) | ran past 5 ns (03:54, 30.5 s) |
+| 277.9 | 3.598 | ran past 5 ns (02:08, 29.1 s) | not run |
+| 278.5 | 3.591 | ran past 5 ns (02:09, 26.7 s) | not run |
+| 279 | 3.584 | ran past 5 ns (02:23, 30.2 s) | not run |
+| 279.5 | 3.578 | stopped at 3.2778 ns (x3.nda#di) (02:24, 17.8 s) | ran past 5 ns (03:50, 32.2 s) |
+| 280 | 3.571 | stopped at 3.2835 ns (x4.nda#di) (02:09, 18.1 s) | ran past 5 ns (03:33, 31.9 s) |
+| 280.5 | 3.565 | stopped at 3.5698 ns (x6.nda#di) (02:24, 18.5 s) | ran past 5 ns (03:20, 29.1 s) |
+| 281 | 3.559 | ran past 5 ns (02:24, 27.0 s) | not run |
+| 282.5 | 3.540 | ran past 5 ns (02:25, 25.6 s) | not run |
+| 285 | 3.509 | ran past 5 ns (02:25, 26.1 s) | not run |
+| 290 | 3.448 | ran past 5 ns (02:10, 24.4 s) | ran past 5 ns (04:04, 35.5 s) |
+| 295 | 3.390 | ran past 5 ns (02:26, 24.3 s) | not run |
+| 300 | 3.333 | ran past 5 ns (02:10, 26.8 s) | ran past 5 ns (04:05, 31.7 s) |
+| 305 | 3.279 | stopped at 3.5590 ns (x4.nda#di) (02:26, 17.0 s) | ran past 5 ns (03:26, 31.2 s) |
+| 312.5 | 3.200 | ran past 5 ns (02:11, 32.6 s) | ran past 5 ns (04:02, 31.7 s) |
+| 320 | 3.125 | ran past 5 ns (02:26, 24.0 s) | ran past 5 ns (04:05, 31.4 s) |
+| 330 | 3.030 | ran past 5 ns (02:11, 27.3 s) | ran past 5 ns (04:03, 31.3 s) |
+| 340 | 2.941 | stopped at 3.6035 ns (x3.nda#di) (02:27, 16.7 s) | ran past 5 ns (03:41, 32.0 s) |
+| 350 | 2.857 | ran past 5 ns (02:27, 27.0 s) | ran past 5 ns (04:23, 30.5 s) |
+| 357.1 | 2.800 | ran past 5 ns (02:12, 29.2 s) | ran past 5 ns (04:00, 29.1 s) |
+
+| corner (after, ST-A) | 277.8 ps | 357.1 ps |
+|---|---|---|
+| tt (0.70 V, 25 C, passives x1.0) | ran past 5 ns (03:58, 30.7 s) | ran past 5 ns (04:04, 26.3 s) |
+| ss (0.665 V, 125 C, x1.2) | ran past 5 ns (03:55, 28.6 s) | ran past 5 ns (04:03, 23.0 s) |
+
+- **What the fix may move, not rerun.** Every bench whose deck holds hesper_dline: line (every code's delay, so
+  the range, overlap, ratio and LSB rows), codestep, mismatch (aperture and spacing: its ph8 copy follows), model
+  (its fit of the line), stophigh, sampler (its d side is a hesper_dline), loop, events, duty and ripple, with
+  `make doubled` and the corner crossings. The code lines carry one cell's banks more (each about 11 % more load):
+  hesper_cdrv's output inverters were sized to the old load, and hesper_top's code wires still count ibuf and the
+  eight cells (0.15 fF a wire against the banks' hundreds of fF).
+- **Seen while the resets are held, not mended.** Nodes that float then hold steady voltages and were in no stop:
+  the ring's decode p-stack middles pd2-pd7 (0.36-0.42 V) and odd keepers' pk1/3/5 (0.11 V), the output gate's
+  master-feedback stack nodes nb1 (0.783 V, above vdd: 0.735 V) and na1 (0.18 V) under clr, and the receiver's o1
+  (0.815 V) while rx_en is low (run D-280 at 0.5-3.28 ns). At a 3 ps step a floating node's row keeps its
+  capacitance, and none of them was in a stop. Not tried: a start from an operating point with the resets held
+  (the stops came 1.3-1.6 ns after the receiver's enable, past the ramp and the resets), and the first 5 ns before
+  the fix at tt and ss. CPU in all (ST-B 493 s, ST-A 516 s, the diagnostic runs about 600 s): some 1600 s.
 
 ## The logic's cells at the DLL's ports (design review R38)
 
