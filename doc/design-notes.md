@@ -1149,7 +1149,7 @@ The wall time is about that of the longer lane plus the rest; the CPU (user) is 
   (LS-win-ff-3, commit 6a2a0f9) the settling failed in the same way at 160.69 ns. Fix: the whole deck runs at
   3 ps, as before.
 
-### Deck A's start at any period: the first 5 ns at ff (runs ST-B and ST-A, 2026-12-25)
+### Deck A's start at any period: the first 5 ns at ff (design review R44; runs ST-B and ST-A, 2026-12-25)
 
 A start that converged at 3.2 GHz could stop at another period of the range ("timestep too small" 2.165 ns in at
 T = 277.8 ps on an earlier commit). The check: the first 5 ns of deck A (the supply's ramp, the chip's reset to
@@ -1218,7 +1218,7 @@ shunt). The preset is written at 22 and 32 ns, past the slice, so the slice does
 | 280.5 | 3.565 | stopped at 3.5698 ns (x6.nda#di) (02:24, 18.5 s) | ran past 5 ns (03:20, 29.1 s) |
 | 281 | 3.559 | ran past 5 ns (02:24, 27.0 s) | not run |
 | 282.5 | 3.540 | ran past 5 ns (02:25, 25.6 s) | not run |
-| 285 | 3.509 | ran past 5 ns (02:25, 26.1 s) | not run |
+| 285 | 3.509 | ran past 5 ns (02:25, 26.1 s) | ran past 5 ns (04:31, 30.2 s) |
 | 290 | 3.448 | ran past 5 ns (02:10, 24.4 s) | ran past 5 ns (04:04, 35.5 s) |
 | 295 | 3.390 | ran past 5 ns (02:26, 24.3 s) | not run |
 | 300 | 3.333 | ran past 5 ns (02:10, 26.8 s) | ran past 5 ns (04:05, 31.7 s) |
@@ -1247,7 +1247,7 @@ shunt). The preset is written at 22 and 32 ns, past the slice, so the slice does
   (0.815 V) while rx_en is low (run D-280 at 0.5-3.28 ns). At a 3 ps step a floating node's row keeps its
   capacitance, and none of them was in a stop. Not tried: a start from an operating point with the resets held
   (the stops came 1.3-1.6 ns after the receiver's enable, past the ramp and the resets), and the first 5 ns before
-  the fix at tt and ss. CPU in all (ST-B 493 s, ST-A 516 s, the diagnostic runs about 600 s): some 1600 s.
+  the fix at tt and ss. CPU in all (ST-B 493 s, ST-A 546 s, the diagnostic runs about 600 s): some 1600 s.
 
 ## The logic's cells at the DLL's ports (design review R38)
 
