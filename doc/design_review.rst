@@ -399,8 +399,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        reference stopped high, out_en and gate_clr as the logic moves them) at tt, ss and ff: clk_smp low 20.20 /
        20.27 / 20.16 ns after lost (at most 30), shortest pulse 155.17 / 150.68 / 152.97 ps, run CI-15. Attempts 1
        (the rx_en cut in the logic: a running pulse cut short) and 2 (in the receiver: its DC sweep stopped beside
-       the 21 nm loads) not kept (design notes). The detector costs 0.38 points of duty at ss (row duty_low,
-       45.854% against 46, pending).
+       the 21 nm loads) not kept (design notes). With its R on the gate's input the detector cost 0.38 points of
+       duty at ss (run CI-15: 45.854%); with R on the gate's clock node duty_low reads 46.215% at ss and the
+       stophigh rows 20.16-20.27 ns, 151.2 ps shortest pulse (runs G5-*).
    * - R36
      - The receiver's built-in offset turns input slew into duty error.
      - medium: a sine of the same amplitude gives 46.5% at tt and 45.1% at ss.

@@ -6,8 +6,8 @@
 * (the pulse in flight stays whole); with in stopped (low) it clears both flops at once. The flops are static
 * (transmission-gate latches, NOR feedback in the master), so a stopped input holds them.
 * An input stopped high (a reference held with refp above refn keeps every phase high) gives no fall for the clear
-* to wait for. A long-high detector gives it one: node hl charges from in through an RC of ideal passives while
-* out is high (in high, gate open), and one N device resets it whenever gb is high (in low, or the gate closed).
+* to wait for. A long-high detector gives it one: node hl charges from ck (in's copy) through an RC of ideal passives
+* while out is high (in high, gate open), and one N device resets it whenever gb is high (in low, or the gate closed).
 * Once in has been high far longer than any running high phase, hl AND clr takes the flops' clock low as a fall
 * of in would: the masters hold and take clr's 0, the slaves pass it, e2 falls and out falls. The pulse so ended
 * has lasted the detector's delay (about 0.7 RC, several running periods), so it is no runt. The detector acts
@@ -27,10 +27,13 @@ Nckbs cks x vss vss nmos_lvt nfin=4 l=21n     $ x (high but for a long high) on 
 *                                               so that ckb falls about as fast as from the inverter it replaces
 Nckp ck ckb vdd vdd pmos_lvt nfin=2 l=21n
 Nckn ck ckb vss vss nmos_lvt nfin=2 l=21n
-* ---- long-high detector: hl = in through R into C while gb is low, reset to 0 while gb is high
+* ---- long-high detector: hl = ck (in's copy inside the gate) through R into C while gb is low, reset to 0 while gb
+* is high. R hangs on ck, not on in: on in, its current slowed in's rise against its fall and moved the output's
+* duty (design notes); ck drives only the flops' gates. Once x falls, ck falls and the flops clear; gb then rises and
+* holds hl reset, so x returns high with the gate closed
 * RC 2 ns x rscale x cscale (1.3 to 2.9 ns over the corners): in a running high phase (180 ps at most, 2.8 GHz)
 * hl stays under a seventh of vdd; x falls once hl passes about half of vdd, near 0.7 RC after in rose
-Rhl in hl {200k*rscale}
+Rhl ck hl {200k*rscale}
 Chl hl vss {10f*cscale}
 Nhlr hl gb vss vss nmos_sram nfin=1 l=21n     $ reset: one fin empties 10 fF within a low phase; sram: little
 *                                               leakage against R's 3.5 uA while the gate is open and in high

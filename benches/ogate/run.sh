@@ -61,17 +61,17 @@ Col2 ol2 vss 1f
 Cwol ol vss {wire*cscale}
 Cwi in vss {wire*cscale}
 Cwo out vss {wire*cscale}
-* rshunt: 1 Tohm from every node to ground (0.7 pA at most, far under the devices' own leakage) gives the
-* nodes that no device holds at DC (between two off devices, inside the deskew line's load banks) a DC path;
-* without it the operating point failed at a slow, cold corner (ss devices, -40 C, 0.665 V) once the gate had its
-* long-high detector
+* rshunt: 1 Tohm from every node to ground (0.7 pA at most, far under the devices' own leakage): a DC path for the
+* nodes that no device holds (between two off devices, inside the deskew line's load banks)
 .option klu rshunt=1e12
-* a start point for the operating point: clock low, clr high, both flops cleared (the latches are bistable)
-.nodeset v(ckb)={vdd} v(in)=0 v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.m1)=0 v(xdut.mb1)={vdd} v(xdut.mf1)=0
+* the start, with no operating point (uic): clock low, clr high, both flops cleared (the latches are bistable). From
+* an operating point, with these values as nodesets, the start failed at one corner or another with each variant of
+* the gate's long-high detector (design notes)
+.ic v(ckb)={vdd} v(in)=0 v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.m1)=0 v(xdut.mb1)={vdd} v(xdut.mf1)=0
 + v(xdut.s1)={vdd} v(xdut.e1)=0 v(xdut.sf1)={vdd} v(xdut.m2)=0 v(xdut.mb2)={vdd} v(xdut.mf2)=0
 + v(xdut.s2)={vdd} v(xdut.e2)=0 v(xdut.sf2)={vdd} v(xdut.gb)={vdd} v(out)=0 v(ol)=0 v(ol2)={vdd} v(en)=0 v(clr)={vdd}
 + v(xl.a)={vdd}
-.tran 1p $TEND
+.tran 1p $TEND uic
 .control
 run
 set wr_singlescale

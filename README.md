@@ -22,11 +22,13 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
 Run **CI-15**: `.ci/run` on a clean clone of commit 9cfc677 with an empty HOME, 8 cores, 2026-12-25, on the
 circuits with every device at the kit's one gate length (21 nm) and the output gate's long-high detector. The table
 gives the specification's rows (the locked limits file) at tt, ss and ff, written by `tools/results_table.py` from
-that run's figures, each with the decimals its limit needs; rows with both temperature ends give -40 C / 125 C. Two
-benches' rows come from runs of the landed tree (the same netlists) instead: the line bench (runs LN-tt, LN-ss,
-LN-ff, `signoff sim signoff/hesper.toml line --corner C`, whose runs in CI-15 hit their 30-minute time-out on a
-machine shared with other runs) and the self-test bench (runs ST-tt, ST-ss, ST-ff, the bench as landed; CI-15 ran a
-variant with idle stretches that stopped at ff and was taken back). The project's own rows (block budgets, the
+that run's figures, each with the decimals its limit needs; rows with both temperature ends give -40 C / 125 C.
+Seven benches' rows come from runs of the landed tree instead (design notes, "Run CI-15" and the stopped-high
+gate): the line bench (runs LN-tt/ss/ff; its runs in CI-15 hit their 30-minute time-out on a machine shared with
+other runs), the self-test bench (runs ST-*; CI-15 ran a variant with idle stretches that stopped at ff and was
+taken back), and the output gate, stophigh, duty, codestep and ripple benches (runs G5-*: the gate's long-high
+detector now charges from the gate's own clock node, which gave back the 0.38 points of duty that CI-15 lost at
+ss). The project's own rows (block budgets, the
 doubled wires, the self-test blocks and more) are in the datasheet's table, and every row not met or not built
 stands in `signoff/pending` with its reason.
 
@@ -41,9 +43,9 @@ stands in `signoff/pending` with its reason.
 | spacing | <= 6 | ps | 3.86 | 4.15 | 3.48 | met |
 | min_pulse | >= 125 | ps | | | | no figure in this run (on signoff/pending) |
 | min_period | >= 297 | ps | | | | no figure in this run (on signoff/pending) |
-| duty_low | >= 46 | % | 49.4 | 45.9 | 49.5 | missed, on signoff/pending |
-| duty_high | <= 54 | % | 49.9 | 48.5 | 50.3 | met |
-| ripple_jitter | <= 12 | ps | 6.01 | 7.96 | 4.39 | met |
+| duty_low | >= 46 | % | 49.5 | 46.2 | 49.6 | met |
+| duty_high | <= 54 | % | 50.0 | 48.7 | 50.4 | met |
+| ripple_jitter | <= 12 | ps | 6.02 | 7.97 | 4.32 | met |
 | power | <= 600 | uW | 629 |  |  | missed, on signoff/pending |
 | relock | <= 400 | ns | 155 | 165 | 155 | met |
 | deskew_span (-40 / 125 C) | >= 45 | ps | 49.7 / 56.5 | 49.9 / 54.2 | 50.9 / 58.3 | met |
@@ -61,11 +63,11 @@ stands in `signoff/pending` with its reason.
 Run CI-15 took 6938 s on a machine shared with other runs and 32,791 CPU-seconds, and ended `SIGNOFF FAIL`:
 besides the rows then on the pending list, it failed the line bench's rows (the time-out above), the self-test at ff
 (taken back), the events deck at ff (deck B1 stopped at 292.0 ns, at gate_clr's rise, with the DLL held; tt and ss
-met every events row, 153.68 / 150.51 ps shortest pulse) and duty_low at ss (45.854% against 46: the output gate's
-long-high detector costs 0.38 points there). The last two are now on `signoff/pending`. With the landed self-test
-bench (run CI-14's, 7660 CPU-seconds over the three corners) the sign-off costs about 37,500 CPU-seconds, under the
-38,000 budget. Earlier runs and their history: design notes, "Run CI-15", "Run CI-14", "Earlier runs" and
-"Kit-legal devices".
+met every events row, 153.68 / 150.51 ps shortest pulse; now on `signoff/pending`) and duty_low at ss (45.854%
+against 46, mended since: 46.215% in run G5-duty-ss). The loop and events decks were not rerun with the gate's
+mend. With the landed self-test bench (run CI-14's, 7660 CPU-seconds over the three corners) the sign-off costs
+about 37,500 CPU-seconds, under the 38,000 budget. Earlier runs and their history: design notes, "Run CI-15",
+"Run CI-14", "Earlier runs" and "Kit-legal devices".
 
 ![lock transient](doc/img/lock_transient.png)
 

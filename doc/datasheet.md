@@ -118,9 +118,10 @@ corner unless said.
 ## Measured
 
 Every figure below is from run **CI-15** (`.ci/run` on a clean clone of commit 9cfc677 with an empty HOME,
-2026-12-25; `build/signoff/hesper-base/spec/values.csv` in that clone) but the line bench's and the self-test bench's
-rows, which are from runs LN-tt/ss/ff and ST-tt/ss/ff of the landed tree (the same netlists; design notes, "Run
-CI-15"), written into this table by `tools/results_table.py` (`make results-table`), which prints each figure with
+2026-12-25; `build/signoff/hesper-base/spec/values.csv` in that clone) but the rows of seven benches, which are from
+runs of the landed tree: the line (runs LN-tt/ss/ff), the self-test (ST-*), and the output gate, stophigh, duty,
+codestep and ripple benches (G5-*, with the gate's detector on its clock node; design notes, "Run CI-15" and the
+stopped-high gate), written into this table by `tools/results_table.py` (`make results-table`), which prints each figure with
 as many decimals as its comparison
 with the limit needs. Rows with both temperature ends give -40 C / 125 C at each corner. Deck A is the whole
 transistor DLL with the logic in d_cosim, from codes preset about 15 ps long to the end of the locked window;
@@ -138,9 +139,9 @@ deck B (the events bench) takes the same DLL through a two-step shift, the refer
 | spacing | <= 6 | ps | 3.86 | 4.15 | 3.48 | met |
 | min_pulse | >= 125 | ps | | | | no figure in this run (on signoff/pending) |
 | min_period | >= 297 | ps | | | | no figure in this run (on signoff/pending) |
-| duty_low | >= 46 | % | 49.4 | 45.9 | 49.5 | missed, on signoff/pending |
-| duty_high | <= 54 | % | 49.9 | 48.5 | 50.3 | met |
-| ripple_jitter | <= 12 | ps | 6.01 | 7.96 | 4.39 | met |
+| duty_low | >= 46 | % | 49.5 | 46.2 | 49.6 | met |
+| duty_high | <= 54 | % | 50.0 | 48.7 | 50.4 | met |
+| ripple_jitter | <= 12 | ps | 6.02 | 7.97 | 4.32 | met |
 | power | <= 600 | uW | 629 |  |  | missed, on signoff/pending |
 | relock | <= 400 | ns | 155 | 165 | 155 | met |
 | deskew_span (-40 / 125 C) | >= 45 | ps | 49.7 / 56.5 | 49.9 / 54.2 | 50.9 / 58.3 | met |
@@ -168,14 +169,14 @@ deck B (the events bench) takes the same DLL through a two-step shift, the refer
 | deskew_lsb (-40 / 125 C) | <= 3 | ps | 1.67 / 2.02 | 1.72 / 2.11 | 1.70 / 2.02 | met |
 | deskew_monotonic (-40 / 125 C) | >= 1 |  | 1 / 1 | 1 / 1 | 1 / 1 | met |
 | deskew_duty (-40 / 125 C) | <= 0.4 | % | 0.360 / 0.279 | 0.360 / 0.305 | 0.351 / 0.363 | met |
-| ogate_pulse | >= 125 | ps | 157 | 157 | 157 | met |
+| ogate_pulse | >= 125 | ps | 158 | 158 | 158 | met |
 | ogate_errors | <= 0 |  | 0 | 0 | 0 | met |
 | ogate_clr | >= 1 |  | 1 | 1 | 1 | met |
 | ogate_clr_in_high | >= 1 |  | 1 | 1 | 1 | met |
 | stophigh_low | <= 30 | ns | 20.2 | 20.3 | 20.2 | met |
 | stophigh_min_pulse | >= 125 | ps | 155 | 151 | 153 | met |
 | stophigh_ok | >= 1 |  | 1 | 1 | 1 | met |
-| codestep_period | >= 309.5 | ps | 303.6 | 301.0 | 308.6 | missed, on signoff/pending |
+| codestep_period | >= 309.5 | ps | 303.5 | 300.9 | 308.6 | missed, on signoff/pending |
 | codestep_pulse | >= 125 | ps | 147 | 141 | 152 | met |
 | obuf_edge | <= 15 | ps | 9.17 | 12.9 | 6.69 | met |
 | obuf_duty | <= 0.3 | % | 0.108 | 0.153 | 0.0702 | met |
@@ -208,8 +209,8 @@ deck B (the events bench) takes the same DLL through a two-step shift, the refer
 | mismatch_rx_offset | >= 5 | mV | 20.9 | 34.8 | 13.4 | met |
 | mismatch_rx_low | <= 0 |  | 0 | 0 | 0 | met |
 | mismatch_rx_chatter | <= 0 |  | 0 | 0 | 0 | met |
-| duty_pulse | >= 125 | ps | 153 | 137 | 154 | met |
-| ripple_dc_sensitivity | <= 0.8 | ps/mV | 0.623 | 0.828 | 0.461 | missed, on signoff/pending |
+| duty_pulse | >= 125 | ps | 154 | 138 | 154 | met |
+| ripple_dc_sensitivity | <= 0.8 | ps/mV | 0.623 | 0.835 | 0.465 | missed, on signoff/pending |
 | ripple_rx_chatter | <= 0 |  | 0 | 0 | 0 | met |
 | selftest_band | >= 1 |  | 1 | 1 | 1 | met |
 | select_doubled_spacing | <= 6 | ps | 2.27 | 3.09 | 1.85 | met |
@@ -244,8 +245,7 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
   LSB/4 stay listed misses.
 - A reference cut off in mid-high passes one short pulse (above). A reference that stops high leaves clk_smp
   high until the watchdog's clear: the output gate's long-high detector then ends the high phase, about 20 ns after
-  lost (stophigh bench, run CI-15: 20.16-20.27 ns, shortest pulse 150.7 ps); the detector costs 0.38 points of duty
-  at ss (duty_low 45.854% against 46, pending).
+  lost (stophigh bench, runs G5-stophigh: 20.16-20.27 ns, shortest pulse 151.2 ps).
 - The line's delays at one gate length: range_short and range_long are met with 1.7% and 2.0% margin, but the
   design budgets under them (250 / 390 ps) are missed.
 - A deskew step or the line's carry can shorten one period below T - 1 LSB (row codestep_period).
@@ -257,7 +257,7 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
 - Not built yet: the logic's flow, the noise estimate (random jitter), the planted faults.
 - The doubled-wire table (doc/wire-doubling.md, run W-3 on commit 9cfc677) and the corner crossings (design notes,
   on the same commit) are of the 21 nm cells: with doubled wires range_short at ss 125 C keeps 0.5 ps (277.3 ps) and
-  duty_low at ss falls to 44.74%; at the crossings rx_duty (3.595% at xs_cold), codestep_period, the line's budgets,
+  duty_low at ss falls to 44.74% (with the detector's R on the gate's input, before its mend); at the crossings rx_duty (3.595% at xs_cold), codestep_period, the line's budgets,
   st_rcavg, deskew_duty at xf_hot -40 C and the divider at xs_light -40 C miss or stop (pending).
 
 Every row of `signoff/pending` (what is not met or not built yet, with its reason), as the list stands:
@@ -277,18 +277,17 @@ Every row of `signoff/pending` (what is not met or not built yet, with its reaso
 - `hesper:spec:events_lock`: not measured at ff in run CI-15: see min_pulse (events deck B1 stopped at gate_clr's rise)
 - `hesper:spec:events_phase`: not measured at ff in run CI-15: see min_pulse (events deck B1 stopped at gate_clr's rise)
 - `hesper:spec:events_out_en`: not measured at ff in run CI-15: see min_pulse (events deck B1 stopped at gate_clr's rise)
-- `hesper:spec:ripple_dc_sensitivity`: 0.828 ps/mV at ss against 0.8 (ripple bench, run CI-15; tt 0.623, ff 0.461; 0.835 at ss in run CI-14, 0.71 in run CI-12 with the 30-63 nm cell): by block at ss (run rd0.ripple.ss on the 21 nm cells, rise / fall ps/mV): receiver 0.048 / 0.144, input buffer 0.041 / 0.050, the line to ph7 0.358 / 0.346, selector 0.083 / 0.082, gate 0.022 / 0.015, deskew line at code 31 0.011 / 0.122, output buffer 0.087 / 0.076: the line is over 40% (design notes, supply's DC sensitivity by block); the 21 nm cell's line moves more with the supply than the 30 nm one did; faster devices in the selector and the output buffer would take about 0.1 ps/mV off (netlists only, not measured); no supply filter tried yet
+- `hesper:spec:ripple_dc_sensitivity`: 0.835 ps/mV at ss against 0.8 (ripple bench, runs G5-ripple-tt/ss/ff on the landed tree: tt 0.623, ff 0.465; run CI-15 0.828 at ss, tt 0.623, ff 0.461; 0.835 at ss in run CI-14, 0.71 in run CI-12 with the 30-63 nm cell): by block at ss (run rd0.ripple.ss on the 21 nm cells, rise / fall ps/mV): receiver 0.048 / 0.144, input buffer 0.041 / 0.050, the line to ph7 0.358 / 0.346, selector 0.083 / 0.082, gate 0.022 / 0.015, deskew line at code 31 0.011 / 0.122, output buffer 0.087 / 0.076: the line is over 40% (design notes, supply's DC sensitivity by block); the 21 nm cell's line moves more with the supply than the 30 nm one did; faster devices in the selector and the output buffer would take about 0.1 ps/mV off (netlists only, not measured); no supply filter tried yet
 - `hesper:spec:power`: 628.62 uW at tt against 600 (loop bench, deck A's locked window, run CI-15 on the 21 nm delay cell; 627.47 in run CI-14, 229.26 in run CI-13 with the 30 nm cell): the cell's inverters are 15 n + 10 p slvt fins a stage at 21 nm against 4 + 4 at 30 nm before, and their banks switch more gate capacitance; the line's cells are 468 uW of it (run CI-14); two attempts: the 21 nm cell sized for the range rows and the duty (attempt 1), and the cell at three quarters (attempt 2, branch kl-power: inverters 19 n + 6 p, banks 3-6-12-24 / 37-74-148 fins), which met range_short at ss 125 C (271.48 ps) and range_long at ff -40 C (362.94 ps) but whose deck A power was not measured (both runs timed out on a loaded machine; design notes, power attempt 2); a higher-Vt inverter against the range rows' 1.7-2.0% margins is not tried yet
 - `hesper:spec:line_budget_short`: 273.04 ps at ss 125 C against the 250 ps budget under range_short (line bench, run LN-ss on the landed tree, 2026-12-25, as run kc2.line.ss125 on the 21 nm cell; range_short itself met, 1.7% margin; 273.04 at the crossing xs_cold, 271.67 at xs_light): with the LSB held to the budget's 3 ps at tt, no cell of this kind reaches both budgets at one gate length, since the span from (0,0) to (7,15) is 99 fine LSBs and the fixed delay at (0,0) must be about 70 LSBs for the locked rows; a bank that switches more (coarse bits as an nmos switch and a MOS capacitor) met both budgets with 30% margin but with an LSB of 4.87 ps at ss 125 C against 4.5 (attempt 3, design notes, kit-legal devices)
 - `hesper:spec:line_budget_long`: 364.19 ps at ff -40 C against the 390 ps budget over range_long (line bench, run LN-ff on the landed tree, 2026-12-25, as run kc2.line.ffm40 on the 21 nm cell; range_long itself met, 2.0% margin; 364.84 at the crossing xf_heavy, 384.11 at xf_hot): the cause of line_budget_short
-- `hesper:spec:codestep_period`: 303.61 ps at tt, 301.03 ps at ss, 308.57 ps at ff against 309.5 (codestep bench, run CI-15; run CI-14 303.60 / 300.97 / 308.64; runs F2.codestep.tt/ss/ff on the deskew line alone at 21 nm: 302.61 / 300.36 / 308.23; before it, with the 112 nm loads, 306.4 / 306.2 / 306.8 in run CI-9), at deskew 15 <-> 16, and the line's carry at ss 308.98 ps (310.0 in CI-12 with the code drivers' old keepers): a load switching off is fully on, so its line's motion pushes an edge in flight at once, while a load switching on couples only late in its line's edge; the switching-on line would have to lead by about one line edge in both directions and at every release instant (four recorded attempts, A2-A5, design notes, kit-legal devices, deskew attempt 2); at the crossings (outside CI, commit 9cfc677, 2026-12-25): 306.78 ps xs_cold, 304.17 xf_hot, 304.42 xs_light, 308.62 xf_heavy
+- `hesper:spec:codestep_period`: 303.52 ps at tt, 300.89 ps at ss, 308.58 ps at ff against 309.5 (codestep bench, runs G5-codestep-tt/ss/ff on the landed tree; run CI-15 303.61 / 301.03 / 308.57; run CI-14 303.60 / 300.97 / 308.64; runs F2.codestep.tt/ss/ff on the deskew line alone at 21 nm: 302.61 / 300.36 / 308.23; before it, with the 112 nm loads, 306.4 / 306.2 / 306.8 in run CI-9), at deskew 15 <-> 16, and the line's carry at ss 308.98 ps (310.0 in CI-12 with the code drivers' old keepers): a load switching off is fully on, so its line's motion pushes an edge in flight at once, while a load switching on couples only late in its line's edge; the switching-on line would have to lead by about one line edge in both directions and at every release instant (four recorded attempts, A2-A5, design notes, kit-legal devices, deskew attempt 2); at the crossings (outside CI, commit 9cfc677, 2026-12-25): 306.78 ps xs_cold, 304.17 xf_hot, 304.42 xs_light, 308.62 xf_heavy
 - `hesper:spec:st_rcavg`: 0.060% at ss against 0.05% (stblocks bench, run CI-15: tt 0.003%, ss 0.0597%, ff 0.029%; the same in runs CI-3 to CI-14): since the bench drives rcavg from an inverter pair of hesper_obuf's last stage into 15 fF, the waveform's mean differs from its mid-crossing duty by the shape of its unequal rise and fall; met with ideal edges before (CI-2); the cure is in the output buffer's edges, not in rcavg, and has not been tried yet; at the crossing xs_light 0.059%
-- `hesper:spec:duty_low`: 45.854% at ss against 46 (duty bench, run CI-15; tt 49.389%, ff 49.539%): the output gate's long-high detector (the reference stopped high) costs 0.38 points at ss: the same bench on the same tree with the gate of run CI-14 (run DC-ss: commit 7238e1f's tree with hesper_ogate.sp of 29a12bd, signoff sim duty --corner ss, 2026-12-25 04:03 UTC, 414 CPU-s) read 46.230% (run CI-14: 46.23%), the selector-and-gate share 1.56% against 1.75% and the deskew line's 0.43% against 0.65% with the detector: the gate's clock NAND (in at the output side of a two-device stack) and the reset device's gate on gb load in and gb unevenly; not mended yet (one recorded figure; the cure is a detector off in's and gb's edges, e.g. the clock NAND's x device alone in the stack's supply side and the reset driven from the flops' clock instead of gb)
 - `model`: built (model bench: relock and cold_lock met at tt, ss, ff; loop bench: model_step); not yet: the line's pulse threshold in the cell model (a cell drops pulses under its own delay, 38-39 ps, the line none under 50-56 ps, so the stop-phase sweep's shortest pulse reads low), deskew moves and the self-test sweep in the model; the logic's Verilator bench still closes its loop through its own behavioural line and sampler, not the model's shared blocks (model/blocks.hpp); step_diff_pct jumps by about one LSB's share (ss: 0.10% to 24.2% with the model's line 0.3 LSB longer; with the deck's own crossings, loop bench at tt on commit 76663f7: 1.31%, and 1.31% / 19.5% with the model's line 0.3 LSB shorter / longer; run CI-12: 1.34 / 19.5% at tt, 0.53 / 24.0% at ss, 0.38 / 12.7% at ff) whenever the threshold crosses a code, because each trajectory is taken from its own settled mean: for the specification's owner
 - `noise_bench`: not built: .noise at the crossing bias points with a charge-kick ISF (stretch row random_jitter)
 - `flow`: not built: the logic's OpenROAD flow on asap7, slow and fast corners
 - `review2_case2`: hesper_cdrv (in hesper_top) releases every code bit at clk_dll's fall beside the loads; the codestep bench (logic skew 40 ps, both orders): the line's carry meets T - 1 LSB, deskew 15 <-> 16 gives 305.8 ps at tt against 309.5 ps (row codestep_period); the flow's bound on the code outputs' skew comes with the flow
-- `duty_shares`: the duty bench's shares at ss in run CI-15: selector and gate 1.75% against 0.8% (1.56% with the gate of run CI-14, run DC-ss), the deskew line after two stages at code 31 2.01% against its 0.4% (pd to o2; 1.79% with the old gate), obuf_share_pct 1.80% (1.82% with the old gate; the budget gives the output buffer 0.3%); duty 45.854-48.502% at ss, 49.389-49.867% at tt, 49.539-50.313% at ff (row duty_low missed at ss: its own row); the deskew line's balance at code 31 moves with the shape of its input edge, and its split of n and p loads was set in the deskew bench, which drives it from an inverter pair, not from hesper_ogate (design notes, deskew attempt 2); the receiver's input buffer (clock to ph0) takes 1.60% at ff and has no budget line yet
+- `duty_shares`: the duty bench meets duty_low and duty_high (runs G5-duty-tt/ss/ff on the landed tree, 2026-12-25: 49.485-49.992% at tt, 46.215-48.685% at ss, 49.588-50.388% at ff), but its shares miss their budget lines at ss: selector and gate 1.57% against 0.8%, the deskew line after two stages at code 31 (pd to o2) about 1.8% against 0.4%, obuf_share_pct about 1.8% against the output buffer's 0.3%: the deskew line's balance at code 31 moves with the shape of its input edge, and its split of n and p loads was set in the deskew bench, which drives it from an inverter pair, not from hesper_ogate (design notes, deskew attempt 2); the receiver's input buffer (clock to ph0) takes 1.60% at ff and has no budget line yet
 - `wire_doubling`: built; run W-3 (make doubled on commit 9cfc677 against run CI-15's base, 2026-12-25; doc/wire-doubling.md): 12 of 299 row-corners miss with doubled wires, each missing with base wires too; 12 have no doubled figure: the events rows (the doubled events bench at ff was stopped by hand for time; at tt and ss it met every events row, min_pulse 152.78 / 148.00 ps) and the self-test rows (the windowed self-test decks, since taken back, stopped at ff); the line rows have no base figure in the table (run CI-15's line runs timed out; runs LN-* give them); range_short at ss 125 C reads 277.3 ps with doubled wires against 277.8 (0.5 ps margin); not rerun on the landed tree (the self-test bench and the ogate bench's shunt differ from 9cfc677)
 - `hesper:spec:mismatch_aperture`: |mean| + 3 sigma of the sampler's aperture offset over 30 seeds with every device drawn: 1.81 ps (tt), 2.26 (ss), 1.71 (ff) against 1.0 (mismatch bench, run CI-15, the same as run CI-14 on the 21 nm cell, the aperture deck's code bits through their drivers' output resistance; 1.75 / 2.11 / 1.87 ps in runs CI-9 to CI-13 with the 30-63 nm cell); about half comes from the pin drivers' mismatch (the input buffer's and cell 8's edge shapes at the sampler's pins), half from the sampler's own; the cure (parallel instances in those drivers, or a sampler less sensitive to edge rate) is not made yet; hesper_dcell has 19 instances against its 18-instance budget
 - `review2_case3`: answered by the mismatch bench: the receiver's offset over 30 seeds, mean - 3 sigma = 20.8 mV (tt), 34.8 (ss), 13.5 (ff), every seed a steady low, no chatter edge on a 10 mV 100 MHz supply with the smallest-offset seed; the offset (43-65 mV mean) is above the first aim of 20-40 mV, for the specification's owner

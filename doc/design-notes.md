@@ -2424,11 +2424,35 @@ after lost, as before).
 - Run CI-15 (below): clk_smp low 20.20 / 20.27 / 20.16 ns after lost at tt / ss / ff (at most 30), shortest pulse
   155.17 / 150.68 / 152.97 ps, ok 1; stophigh 187 / 271 / 197 ngspice CPU-seconds. clk_smp falls about 20 ns after
   lost: a few ns after gate_clr's rise, once hl passes x's switching point.
-- **The detector costs duty at ss** (run CI-15: duty_low 45.854% against 46; run CI-14 46.23%). The duty bench at ss
-  on the same tree with the gate of run CI-14 (run DC-ss, 2026-12-25 04:03 UTC, 414 CPU-seconds) reads 46.230%, the
-  selector-and-gate share 1.56% against 1.75% and the deskew line's 0.43% against 0.65%: the clock NAND (in at the
-  output side of a two-device stack) and the reset device's gate on gb load in and gb unevenly. Not mended (row
-  duty_low on the pending list); the next trial takes the detector off in's and gb's edges.
+- **The detector cost duty at ss; mended** (run CI-15: duty_low 45.854% against 46; run CI-14 46.23%). The duty
+  bench at ss (`signoff sim signoff/hesper.toml duty --corner ss`, 2026-12-25, each on a scratch tree of main with
+  one change to hesper_ogate.sp, 290-415 CPU-seconds a run):
+  | run | the gate | duty_low at ss | selector + gate share | deskew share |
+  |---|---|---|---|---|
+  | DC-ss | run CI-14's (no detector) | 46.230% | 1.56% | 0.43% |
+  | CI-15 | the detector, R from in | 45.854% | 1.75% | 0.65% |
+  | DV1-ss | reset device's gate on vdd, not gb (gb unloaded) | 45.898% | 1.73% | 0.63% |
+  | DV2-ss | the clock NAND made an inverter again (x unused) | 45.810% | 1.77% | 0.67% |
+  | DV3-ss | R's far end on vss (in unloaded) | 46.218% | 1.57% | 0.43% |
+  | DV4-ss | R from ck, in's copy inside the gate | 46.215% | 1.57% | 0.44% |
+  Cause: R, hung on in, draws its few uA from in only while in is high, which slows in's rise against its fall (in
+  is the selector's output, pa). Fix (DV4, kept): R from ck, which the flops' gates alone load. Once x falls, ck
+  falls, the flops take clr's 0, gb rises and holds hl reset, so x returns high with the gate closed; the stophigh
+  bench at ss on that tree (run DV4-sh-ss) read low 20.266 ns, shortest pulse 151.24 ps, ok 1. Runs G5-* on main with the fix (`signoff sim
+  signoff/hesper.toml BENCH --corner C --out build/signoff/g5.BENCH.C`, 2026-12-25 06:03-06:14 UTC, fifteen side by
+  side): duty_low 49.485 / 46.215 / 49.588% at tt / ss / ff (met), duty_high 49.992 / 48.685 / 50.388%, duty_pulse
+  153.6 / 137.6 / 153.5 ps; stophigh low 20.199 / 20.266 / 20.157 ns, shortest pulse 154.87 / 151.24 / 152.76 ps, ok
+  1; codestep_period 303.52 / 300.89 / 308.58 ps (missed as before), pulse 146.9 / 141.5 / 151.7 ps;
+  ripple_dc_sensitivity 0.623 / 0.835 / 0.465 ps/mV (missed at ss as before), ripple_jitter 6.02 / 7.97 / 4.32 ps
+  (run CI-15: 6.01 / 7.96 / 4.39); ogate every row met (shortest pulse 157.72 / 157.84 / 157.66 ps, 158.05 at xs_cold; duty error
+  0.281 / 0.376 / 0.217%; the bench's own power figure 5.41 uW at tt against 4.31: R's 3.5 uA from ck while the gate
+  is closed with in high). CPU (user seconds): duty 367 / 345 / 401, ripple 730 / 699 / 757, codestep 238 / 238 /
+  250, stophigh 155 / 223 / 160. The loop and events benches, whose decks hold the gate, were not rerun with it.
+- **The ogate bench's start with R on ck.** Its operating point (with nodesets and the node shunt) then failed at ff
+  (run G5-ogate-ff, first try); in scratch copies of the deck (first 0.3 ns) the shunt alone failed, the nodesets
+  with the detector's nodes failed, and no shunt, or a start from the same values as `.ic` with `uic`, ran. With R on
+  in, the shunt had been needed at xs_cold and nodesets on the detector broke ff: each variant of the gate moved the
+  failing corner. Kept: `uic` from the stated values (no operating point), with the shunt; the four corners above.
 - The codestep bench's start named the gate's inner nodes; it names the new ones (x, hl) too.
 - **The ogate bench's operating point at the crossing xs_cold** (ss, -40 C, 0.665 V) failed with the new gate
   ("timestep too small; initial timepoint", singular nodes between two off devices and inside the deskew line's
@@ -2516,7 +2540,8 @@ so CI's processes ran at about a quarter of a core each and the line bench's six
 - selftest_read and selftest_band at ff: three of the windowed self-test decks stopped 0.35-0.40 ns in (below,
   "The self-test deck's idle stretches": not kept);
 - the events rows at ff: deck B1 stopped at 292.0 ns (below; now on the pending list);
-- duty_low at ss: 45.854% against 46 (run CI-14: 46.23%): the output gate's long-high detector (above, run DC-ss).
+- duty_low at ss: 45.854% against 46 (run CI-14: 46.23%): the output gate's long-high detector's R on the gate's
+  input; mended (R on the gate's clock node: 46.215%, runs DV4-ss and G5-duty-ss, above).
 Met on the new circuits: stophigh_low 20.20 / 20.27 / 20.16 ns, stophigh_min_pulse 155.17 / 150.68 / 152.97 ps,
 stophigh_ok 1 at tt / ss / ff; the events rows at tt and ss (min_pulse 153.68 / 150.51 ps, min_period 311.50 /
 311.35 ps); lock_error 0.083 / 0.551 / 0.101 ps; model_step 1.03 / 0.62 / 1.34%. ngspice CPU-seconds by bench and
