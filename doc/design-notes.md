@@ -2514,10 +2514,12 @@ The line's cells take 468 of deck A's 627 uW at tt (run CI-14). Branch kl-power 
 quarters, the inverters' n:p ratio moved to keep the range ends. Line bench on that tree (runs pw2.line.ss125 and
 pw2.line.ff-40, `signoff sim ... line` at one temperature end each, 2026-12-25 before 02:00 UTC): shortest delay at
 ss 125 C 271.48 ps (range_short <= 277.8 met; 273.04 with the present cell), duty shift 0.439%, coarse ratio
-12.23-12.35; longest delay at ff -40 C 362.94 ps (range_long >= 357.1 met; 364.19 with the present cell). Deck A's
-power, the row's own figure, was not measured: its two runs at tt (2026-12-25 from 02:10 and from 04:03 UTC) ran out
-of their 90 minutes on the loaded machine. The remaining corners of the line (ss -40 C, tt both ends, ff 125 C)
-were not run. Not merged: every bench's figures move with the cell, and the power it buys is not known yet.
+12.23-12.35; longest delay at ff -40 C 362.94 ps (range_long >= 357.1 met; 364.19 with the present cell). Deck A
+at tt (run pw2.loop.tt: `signoff sim signoff/hesper.toml loop --corner tt` on that tree, 2026-12-25 05:22-06:14 UTC,
+2124 CPU-seconds; two earlier runs ran out of their 90 minutes on the loaded machine): power 521.42 uW (<= 600 met;
+628.62 with the present cell, run CI-15), lock_error 0.845 ps (0.083), model_step 3.18% (1.03), lock at 196.7 ns.
+The remaining corners of the line (ss -40 C, tt both ends, ff 125 C) and every other bench were not run on it. Not
+merged in this landing: every bench's figures move with the cell; it is the candidate for the power row.
 
 ### The supply's DC sensitivity, block by block (analysis, nothing changed)
 ripple_dc_sensitivity reads 0.835 ps/mV at ss (run CI-14, rd0.ripple.ss). Split by block, the change of each
