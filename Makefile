@@ -168,8 +168,9 @@ $(BUILD)/model/compare_test: model/compare_test.cpp model/compare.hpp model/bloc
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-model-test: $(BUILD)/model/compare_test
-	$(BUILD)/model/compare_test
+model-test: $(BUILD)/model/compare_test $(BUILD)/model/hesper_model
+	@mkdir -p $(BUILD)/model/compare_test_runs
+	$(BUILD)/model/compare_test $(BUILD)/model/hesper_model model/fits $(BUILD)/model/compare_test_runs
 
 model-run: model plot-deps
 	$(BUILD)/model/hesper_model demo model/fits/tt.txt $(BUILD)/model/demo_tt.txt

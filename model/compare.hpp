@@ -1,22 +1,38 @@
 // HESPER model against transistors on the loop's answer to a phase step. Each run's trajectory is the line-end
 // error in ps at each code change, from the same preset code: the model's from its own line equations at the
 // corner's fit (hesper_model step), the transistors' from the deck's own ph0 and ph8 crossings (read_transistor);
-// each is taken relative to its own settled mean (the mean over its locked window). Time runs from one update interval before
-// each run's first code change after the preset was loaded (the filter's start); the trajectory is linear from
-// the preset at that time through the error at each code change.
-//   half time : when the trajectory first reaches half its step (the preset error less the settled mean)
+// each is taken relative to its own settled mean (the mean over its locked window). Time runs from one update
+// interval before each run's first code change after the preset was loaded (the filter's start); the trajectory is
+// linear from the preset at that time through the error at each code change.
+//   step      : the preset error less the settled mean
+//   half time : when the trajectory first reaches half its step
 //   slew      : from the start to the later of the two first reversals
-//   step_diff_pct = max(|half-time difference| x the transistor's mean slew rate to its half point,
-//                       rms difference over the slew) / 15 ps x 100
+//   figure of one model run = max(|half-time difference| x the transistor's mean slew rate to its half point,
+//                                 rms difference over the slew,
+//                                 |step difference|) / 15 ps x 100
 // A model whose step is under 1 ps, or goes the other way, never reaches the transistors' half point: the
 // half-time term is then the transistors' whole step.
-// Printed apart: the settled means (threshold) and the dither's period and peak-to-peak amplitude.
+//
+// The model's line is placed only to within a share of an LSB: a noiseless bang-bang loop settles at the midpoint
+// of the two codes around its threshold, so where that threshold falls inside one LSB decides which codes the
+// slew ends on, and a shift of the line that carries the threshold across a code moves each run's settled mean,
+// and so its step and the rms over its slew, by a whole LSB (about a fifth of the 15 ps step) with the slew rate,
+// the loop delay, the turn and the dither unchanged. The fit does not place the line that well (its check codes
+// miss by up to about 0.9 ps, and the deck's line in the whole DLL sits about a ps from the fit's). So the model
+// runs with its line moved by k/20 of its LSB, k = -10..10 (half an LSB either way), and
+//   step_diff_pct = the least figure over those runs, printed with its offset.
+// The same model with its line anywhere within half an LSB then scores near zero, and a line with every code
+// weight 15% off scores over 20% at every offset (compare_test).
+// Printed apart: the figure at the fit's own line, the largest over the offsets, the settled means (threshold) and
+// the dither's period and peak-to-peak amplitude.
 #pragma once
 
 #include "blocks.hpp"
 #include "../meas/wave.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -200,6 +216,7 @@ struct Compare {
     double step_m = 0, step_t = 0;           // each run's step (ps)
     double half_m = 0, half_t = 0;           // time to half the step (ns)
     double half_diff_ps = 0, rms_ps = 0, slew_ns = 0;
+    double step_size_diff_ps = 0;            // |step_m - step_t|
     bool model_steps = true;                 // the model's step is 1 ps or more, the transistors' way
     double step_diff_pct = 0;
     Settled set_m, set_t;
@@ -252,8 +269,82 @@ inline Compare compare(const Traj& m, const Traj& tr) {
         acc += d * d;
     }
     c.rms_ps = std::sqrt(acc / std::max(n, 1));
-    c.step_diff_pct = std::max(c.half_diff_ps, c.rms_ps) / STEP_REF_PS * 100;
+    c.step_size_diff_ps = std::fabs(c.step_m - c.step_t);
+    c.step_diff_pct = std::max({c.half_diff_ps, c.rms_ps, c.step_size_diff_ps}) / STEP_REF_PS * 100;
     return c;
+}
+
+// ---- The model's line over the fit's resolution. The model's line is moved by k/20 of its LSB, k = -10..10
+// (hesper_model step's LINE_OFFSET_PS: the start and every code's error with it), and the comparison takes the
+// least figure over these runs against the one transistor run.
+constexpr double OFFSET_SPAN_LSB = 0.5;     // either way
+constexpr int OFFSET_STEPS = 10;            // a side: 0.05 LSB apart
+
+inline std::vector<double> line_offsets_ps(double lsb) {
+    if (!(lsb > 0)) throw std::runtime_error("no line LSB");
+    std::vector<double> v;
+    for (int k = -OFFSET_STEPS; k <= OFFSET_STEPS; ++k) v.push_back(k * OFFSET_SPAN_LSB / OFFSET_STEPS * lsb);
+    return v;
+}
+
+struct ModelRun {
+    double offset_ps = 0;                    // the model's line moved by this (ps)
+    Traj traj;
+};
+struct CompareOffsets {
+    Compare best;                            // the least figure's comparison
+    double offset_ps = 0, offset_lsb = 0;    // its line offset
+    double pct_zero = 0;                     // the figure with the model's line where the fit puts it
+    double pct_most = 0, most_lsb = 0;       // the largest figure over the offsets, and its offset
+    int runs = 0;
+};
+
+// Every offset of line_offsets_ps(lsb) must have its run (to 1e-3 ps), and no other offset may be given. Ties go
+// to the offset nearest zero.
+inline CompareOffsets compare_over_offsets(const std::vector<ModelRun>& runs, const Traj& tr, double lsb) {
+    const std::vector<double> grid = line_offsets_ps(lsb);
+    std::vector<int> seen(grid.size(), 0);
+    for (const auto& r : runs) {
+        size_t k = 0;
+        while (k < grid.size() && std::fabs(r.offset_ps - grid[k]) > 1e-3) ++k;
+        if (k == grid.size())
+            throw std::runtime_error("a model run at line offset " + std::to_string(r.offset_ps) +
+                                     " ps, off the comparison's offsets");
+        if (seen[k]++) throw std::runtime_error("two model runs at line offset " + std::to_string(grid[k]) + " ps");
+    }
+    for (size_t k = 0; k < grid.size(); ++k)
+        if (!seen[k]) throw std::runtime_error("no model run at line offset " + std::to_string(grid[k]) + " ps");
+    CompareOffsets o;
+    bool first = true;
+    for (const auto& r : runs) {
+        const Compare c = compare(r.traj, tr);
+        const double off = std::fabs(r.offset_ps) < 1e-3 ? 0 : r.offset_ps;
+        if (off == 0) o.pct_zero = c.step_diff_pct;
+        if (first || c.step_diff_pct < o.best.step_diff_pct ||
+            (c.step_diff_pct == o.best.step_diff_pct && std::fabs(off) < std::fabs(o.offset_ps))) {
+            o.best = c; o.offset_ps = off;
+        }
+        if (first || c.step_diff_pct > o.pct_most) { o.pct_most = c.step_diff_pct; o.most_lsb = off / lsb; }
+        first = false;
+    }
+    o.offset_lsb = o.offset_ps / lsb;
+    o.runs = int(runs.size());
+    return o;
+}
+
+// The line offset (ps) that hesper_model step names in its file's first line: "... line +0.2 ps)".
+inline double model_line_offset(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open " + path);
+    std::string head;
+    std::getline(in, head);
+    const auto at = head.rfind(", line ");
+    double v = 0;
+    char unit[3] = {};
+    if (head.empty() || head[0] != '#' || at == std::string::npos ||
+        std::sscanf(head.c_str() + at + 7, "%lf %2s", &v, unit) != 2 || std::string(unit) != "ps")
+        throw std::runtime_error(path + " names no line offset in its first line");
+    return v;
 }
 
 }  // namespace hesper

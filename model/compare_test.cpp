@@ -1,7 +1,12 @@
-// Tests of the model-transistor comparison (compare.hpp) on synthetic trajectories with known answers.
+// Tests of the model-transistor comparison (compare.hpp) on synthetic trajectories with known answers, and on the
+// model's own step runs at the committed fits.
+//   compare_test HESPER_MODEL FITS_DIR WORK_DIR
+// HESPER_MODEL: the model (hesper_model step); FITS_DIR: the committed fits (tt.txt, ss.txt, ff.txt); WORK_DIR:
+// where the runs' files go.
 #include "compare.hpp"
 
 #include <cstdio>
+#include <cstdlib>
 #include <algorithm>
 #include <functional>
 
@@ -111,9 +116,86 @@ void deck(const Fit& fit, int preset, const char* model, const char* waves, cons
         std::fclose(fp);
     }
 }
+
+// ---- The model's step runs.
+std::string model_bin, work_dir;
+
+// The committed fit with every code's load term (its delay less the code (0,0)'s) times scale: the bit weights
+// and the check codes' delays from (0,0) alike, so that the interaction q fitted on them is the same line's.
+std::string scaled_fit(const std::string& fit, double scale, const std::string& out) {
+    std::ifstream in(fit);
+    if (!in) throw std::runtime_error("cannot open " + fit);
+    const Fit f = Fit::read(fit);
+    std::ofstream o(out);
+    char buf[200];
+    for (std::string line; std::getline(in, line);) {
+        double v, r, fl; int c, fc;
+        const auto eq = line.find(" = ");
+        const std::string k = eq == std::string::npos ? "" : line.substr(0, eq);
+        if ((k.rfind("line_wc", 0) == 0 || k.rfind("line_wf", 0) == 0) &&
+            std::sscanf(line.c_str() + eq + 3, "%lf", &v) == 1) {
+            std::snprintf(buf, sizeof buf, "%s = %.6f", k.c_str(), v * scale);
+            line = buf;
+        } else if (k == "line_check" && std::sscanf(line.c_str() + eq + 3, "%d %d %lf %lf", &c, &fc, &r, &fl) == 4) {
+            std::snprintf(buf, sizeof buf, "line_check = %d %d %.6f %.6f", c, fc, f.d0_rise + scale * (r - f.d0_rise),
+                          f.d0_fall + scale * (fl - f.d0_fall));
+            line = buf;
+        }
+        o << line << "\n";
+    }
+    if (!o) throw std::runtime_error("cannot write " + out);
+    return out;
+}
+
+// hesper_model step FIT C F OFFSET into a file of WORK_DIR; its trajectory.
+Traj model_step(const std::string& fit, int c, int f, double off_ps, const std::string& name) {
+    const std::string out = work_dir + "/" + name + ".txt";
+    char off[40];
+    std::snprintf(off, sizeof off, "%.6f", off_ps);
+    const std::string cmd = "'" + model_bin + "' step '" + fit + "' " + std::to_string(c) + " " + std::to_string(f) +
+                            " " + off + " > '" + out + "'";
+    if (std::system(cmd.c_str()) != 0) throw std::runtime_error("failed: " + cmd);
+    if (std::fabs(model_line_offset(out) - off_ps) > 1e-3) throw std::runtime_error(out + " names another offset");
+    return read_model(out);
+}
+
+// The code whose rising delay, on the line moved by off_ps, is nearest T + 15 ps: the loop bench's preset.
+std::pair<int, int> preset_code(const Fit& fit, double off_ps) {
+    const Line line(fit);
+    std::pair<int, int> best{0, 0};
+    double bd = 1e300;
+    for (int c = 0; c < 8; ++c)
+        for (int f = 0; f < 16; ++f) {
+            const double d = std::fabs(line.delay(true, c, f) + off_ps - (312.5 + STEP_REF_PS));
+            if (d < bd) { bd = d; best = {c, f}; }
+        }
+    return best;
+}
+
+// The model at fit MODEL_FIT over the comparison's offsets against the stand-in for the transistors: the model at
+// fit REF_FIT with its line moved by ref_off_ps, both from the reference line's preset.
+CompareOffsets against(const std::string& model_fit, const std::string& ref_fit, double ref_off_ps, double lsb,
+                       const std::string& tag) {
+    const Fit rf = Fit::read(ref_fit);
+    const auto code = preset_code(rf, ref_off_ps);
+    const Traj ref = model_step(ref_fit, code.first, code.second, ref_off_ps, tag + "_ref");
+    std::vector<ModelRun> runs;
+    int k = 0;
+    for (double off : line_offsets_ps(lsb))
+        runs.push_back({off, model_step(model_fit, code.first, code.second, off, tag + "_m" + std::to_string(k++))});
+    return compare_over_offsets(runs, ref, lsb);
+}
+
 }  // namespace
 
-int main() {
+int main(int argc, char** argv) {
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: compare_test HESPER_MODEL FITS_DIR WORK_DIR\n");
+        return 2;
+    }
+    model_bin = argv[1];
+    work_dir = argv[3];
+    const std::string fits_dir = argv[2];
     // 1. identical runs: nothing differs
     {
         auto f = [](int k) { return k < 15 ? slew(k, 1) : (k % 3 == 0 ? 1.0 : 0.0); };
@@ -171,9 +253,9 @@ int main() {
     //    whether the model's start at that code is short of the transistors' (both slew down) or on the other side
     {
         const Fit fit = uniform_fit(1.0), fat = uniform_fit(1.15);
-        const char* md = "/tmp/hesper_compare_test_model.txt";
-        const char* wv = "/tmp/hesper_compare_test_waves.txt";
-        const char* cd = "/tmp/hesper_compare_test_codes.txt";
+        const std::string mds = work_dir + "/deck_model.txt", wvs = work_dir + "/deck_waves.txt",
+                          cds = work_dir + "/deck_codes.txt";
+        const char *md = mds.c_str(), *wv = wvs.c_str(), *cd = cds.c_str();
         deck(fit, 42, md, nullptr, nullptr, false);
         deck(fit, 42, nullptr, wv, cd, true);
         TranHolds h;
@@ -201,6 +283,64 @@ int main() {
         check(!g.model_steps, "deck: weights 15% larger, the model starts on the other side", g.model_steps, 0);
         check(g.step_diff_pct > 20, "deck: weights 15% larger, model on the other side, step_diff_pct > 20",
               g.step_diff_pct, 20);
+    }
+    // 7. The set of offsets: line_offsets_ps spans half an LSB either way in twentieths; a set with one run
+    //    missing, or one run off the offsets, cannot be compared
+    {
+        const auto g = line_offsets_ps(2.0);
+        check(g.size() == 21, "offsets: 21 runs", g.size(), 21);
+        near("offsets: the first (ps, LSB 2 ps)", g.front(), -1.0, 1e-12);
+        near("offsets: the last", g.back(), 1.0, 1e-12);
+        near("offsets: the middle", g[10], 0.0, 1e-12);
+        auto f = [](int k) { return k < 15 ? slew(k, 1) : (k % 3 == 0 ? 1.0 : 0.0); };
+        const Traj t = make(f);
+        std::vector<ModelRun> runs;
+        for (double off : g) runs.push_back({off, make([&](int k) { return f(k) + off; }, 160, 60, 15 + off)});
+        const CompareOffsets o = compare_over_offsets(runs, t, 2.0);
+        near("offsets: a constant shift, the least figure", o.best.step_diff_pct, 0, 1e-9);
+        near("offsets: ties go to offset zero (LSB)", o.offset_lsb, 0, 1e-12);
+        bool threw = false;
+        try { compare_over_offsets(std::vector<ModelRun>(runs.begin(), runs.end() - 1), t, 2.0); }
+        catch (const std::exception&) { threw = true; }
+        check(threw, "offsets: a run missing is refused", threw, 1);
+        threw = false;
+        runs.back().offset_ps = 1.05;
+        try { compare_over_offsets(runs, t, 2.0); }
+        catch (const std::exception&) { threw = true; }
+        check(threw, "offsets: a run off the offsets is refused", threw, 1);
+    }
+    // 8. The model against itself at each committed fit, the stand-in's line moved by -0.5 to +0.5 LSB in eighths
+    //    (most of them between the comparison's offsets): the least figure over the comparison's offsets is a few
+    //    percent. Printed beside it: the figure with the model's line where the fit puts it (offset zero), which
+    //    jumps by one LSB's share of 15 ps where the stand-in's threshold crosses a code.
+    // 9. A model line 15% off in its code weights (every code's delay from code (0,0) times 1.15 or 0.85) against
+    //    the committed fit's line at the same offsets: over 20% at every one.
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        const std::string fit = fits_dir + "/" + corner + ".txt";
+        try {
+            const double lsb = Line(Fit::read(fit)).lsb();
+            const std::string fat = scaled_fit(fit, 1.15, work_dir + "/" + corner + "_w115.txt");
+            const std::string thin = scaled_fit(fit, 0.85, work_dir + "/" + corner + "_w085.txt");
+            for (int e = -4; e <= 4; ++e) {
+                const double off = e / 8.0 * lsb;
+                char what[160];
+                const CompareOffsets o = against(fit, fit, off, lsb, std::string(corner) + "_self");
+                std::printf("info %s line moved %+.3f LSB: least %.3g%% at %+.2f LSB, offset zero %.3g%%, most %.3g%% "
+                            "at %+.2f LSB\n", corner, e / 8.0, o.best.step_diff_pct, o.offset_lsb, o.pct_zero,
+                            o.pct_most, o.most_lsb);
+                std::snprintf(what, sizeof what, "%s same line moved %+.3f LSB: step_diff_pct <= 5", corner, e / 8.0);
+                check(o.best.step_diff_pct <= 5, what, o.best.step_diff_pct, 5);
+                for (const auto& w : {std::make_pair(fat, "1.15"), std::make_pair(thin, "0.85")}) {
+                    const CompareOffsets b = against(w.first, fit, off, lsb, std::string(corner) + "_w");
+                    std::snprintf(what, sizeof what, "%s weights x%s against the line moved %+.3f LSB: step_diff_pct "
+                                  "> 20 (least at %+.2f LSB)", corner, w.second, e / 8.0, b.offset_lsb);
+                    check(b.best.step_diff_pct > 20, what, b.best.step_diff_pct, 20);
+                }
+            }
+        } catch (const std::exception& ex) {
+            std::printf("FAIL %s model runs: %s\n", corner, ex.what());
+            ++failures;
+        }
     }
     std::printf("failures = %d\n", failures);
     return failures ? 1 : 0;

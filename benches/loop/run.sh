@@ -4,7 +4,7 @@
 # events bench's deck B). Prints lock_error_ps and analog_power_uw only if every event happened, then
 # step_diff_pct: the deck's own line-end error (ph8 rise less the next ph0 rise) over each code's hold against the
 # model's line equations at this run's fit (benches/model/fit.sh, run beside deck A), both from the same preset
-# code; then the same with the model's line moved by -0.3 and +0.3 LSB.
+# code, the least figure over the model's line moved by up to half an LSB either way, printed with its offset.
 #
 # Where the time goes. Deck A is some 330 ns of the whole DLL (about 700 BSIM-CMG devices, the logic in d_cosim)
 # at tt: the chip's reset and the preset's load (to 50 ns), the preset's hold until the filter starts (to 110 ns),
@@ -102,24 +102,22 @@ sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd/' "$SIGNOFF_DIR/loopA.txt"
 
 # 6. The model against the transistors on the 15 ps start: the transistor trajectory is the deck's own line-end
 #    error (each ph8 rise less the next ph0 rise) over each code's hold, the model's its own line equations at this
-#    corner's fit, both from the same preset code (model/compare.hpp). Then the same with the model's line moved by
-#    -0.3 and +0.3 of its LSB (its start and threshold with it): figures step_diff_pct_start_minus/_plus.
+#    corner's fit, both from the same preset code (model/compare.hpp). The model runs with its line moved by k/20
+#    of its LSB, k = -10..10 (the offsets that model_compare names; its start and threshold move with it), and
+#    step_diff_pct is the least figure over them, printed with its offset (step_diff_offset_lsb), beside the
+#    figure at the fit's own line (step_diff_pct_line_zero) and the largest (step_diff_pct_most). The figure at
+#    each offset goes to compare_offsets.txt.
 wait $FIT_PID || { tail -20 "$SIGNOFF_DIR/model_fit.log" >&2; die "the model fit failed (see model_fit.log)"; }
-"$MODEL" step "$SIGNOFF_DIR/model_fit.txt" "$PRE_C" "$PRE_F" > "$SIGNOFF_DIR/model_step.txt" \
-    || die "the model's step run failed"
-compare() {
-    "$COMPARE" "$1" "$SIGNOFF_DIR/loopA.txt" "$SIGNOFF_DIR/loopA_codes.txt" "$SIGNOFF_DIR/model_fit.txt" "$SIGNOFF_VDD"
-}
-compare "$SIGNOFF_DIR/model_step.txt" > "$SIGNOFF_DIR/compare.txt" || die "the model comparison failed"
-cat "$SIGNOFF_DIR/compare.txt"
-LSB=$(awk '$1 == "line_lsb_ps" {print $3}' "$SIGNOFF_DIR/compare.txt")
-[ -n "$LSB" ] || die "the comparison printed no line_lsb_ps"
-for side in minus plus; do
-    off=$(awk -v l="$LSB" -v s="$side" 'BEGIN {printf "%.4f", (s == "plus" ? 0.3 : -0.3) * l}')
-    "$MODEL" step "$SIGNOFF_DIR/model_fit.txt" "$PRE_C" "$PRE_F" "$off" > "$SIGNOFF_DIR/model_step_$side.txt" \
+"$COMPARE" offsets "$SIGNOFF_DIR/model_fit.txt" > "$SIGNOFF_DIR/model_offsets.txt" \
+    || die "the comparison gave no line offsets"
+STEPS=()
+while read -r k off; do
+    "$MODEL" step "$SIGNOFF_DIR/model_fit.txt" "$PRE_C" "$PRE_F" "$off" > "$SIGNOFF_DIR/model_step_$k.txt" \
         || die "the model's step run with its line moved by $off ps failed"
-    compare "$SIGNOFF_DIR/model_step_$side.txt" > "$SIGNOFF_DIR/compare_$side.txt" \
-        || die "the model comparison with the model's line moved by $off ps failed"
-    awk -v s="$side" '$1 == "step_diff_pct" {print "step_diff_pct_start_" s " = " $3; n++} END {exit n != 1}' \
-        "$SIGNOFF_DIR/compare_$side.txt" || die "no step_diff_pct with the model's line moved by $off ps"
-done
+    STEPS+=("$SIGNOFF_DIR/model_step_$k.txt")
+done < "$SIGNOFF_DIR/model_offsets.txt"
+[ "${#STEPS[@]}" -gt 0 ] || die "no model step runs"
+"$COMPARE" "$SIGNOFF_DIR/loopA.txt" "$SIGNOFF_DIR/loopA_codes.txt" "$SIGNOFF_DIR/model_fit.txt" \
+    "$SIGNOFF_VDD" "${STEPS[@]}" > "$SIGNOFF_DIR/compare.txt" 2> "$SIGNOFF_DIR/compare_offsets.txt" \
+    || { cat "$SIGNOFF_DIR/compare_offsets.txt" >&2; die "the model comparison failed"; }
+cat "$SIGNOFF_DIR/compare.txt"
