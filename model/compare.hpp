@@ -20,7 +20,7 @@
 // the loop delay, the turn and the dither unchanged. The fit does not place the line that well (its check codes
 // miss by up to about 0.9 ps, and the deck's line in the whole DLL sits about a ps from the fit's). So the model
 // runs with its line moved by k/20 of its LSB, k = -10..10 (half an LSB either way), and
-//   step_diff_pct = the least figure over those runs, printed with its offset.
+//   step_diff_pct = the least figure over those runs (to 0.01 point), printed with its offset.
 // The same model with its line anywhere within half an LSB then scores near zero, and a line with every code
 // weight 15% off scores over 20% at every offset (compare_test).
 // Printed apart: the figure at the fit's own line, the largest over the offsets, the settled means (threshold) and
@@ -299,8 +299,10 @@ struct CompareOffsets {
     int runs = 0;
 };
 
-// Every offset of line_offsets_ps(lsb) must have its run (to 1e-3 ps), and no other offset may be given. Ties go
-// to the offset nearest zero.
+// Every offset of line_offsets_ps(lsb) must have its run (to 1e-3 ps), and no other offset may be given. Runs whose
+// figures are within TIE_PCT of the least count as equal, and the one nearest the fit's own line is taken (the same
+// codes at neighbouring offsets differ only in the fourth digit).
+constexpr double TIE_PCT = 0.01;
 inline CompareOffsets compare_over_offsets(const std::vector<ModelRun>& runs, const Traj& tr, double lsb) {
     const std::vector<double> grid = line_offsets_ps(lsb);
     std::vector<int> seen(grid.size(), 0);
@@ -315,14 +317,19 @@ inline CompareOffsets compare_over_offsets(const std::vector<ModelRun>& runs, co
     for (size_t k = 0; k < grid.size(); ++k)
         if (!seen[k]) throw std::runtime_error("no model run at line offset " + std::to_string(grid[k]) + " ps");
     CompareOffsets o;
-    bool first = true;
+    std::vector<Compare> cs;
+    double least = 1e300;
     for (const auto& r : runs) {
-        const Compare c = compare(r.traj, tr);
-        const double off = std::fabs(r.offset_ps) < 1e-3 ? 0 : r.offset_ps;
+        cs.push_back(compare(r.traj, tr));
+        least = std::min(least, cs.back().step_diff_pct);
+    }
+    bool first = true, taken = false;
+    for (size_t i = 0; i < runs.size(); ++i) {
+        const Compare& c = cs[i];
+        const double off = std::fabs(runs[i].offset_ps) < 1e-3 ? 0 : runs[i].offset_ps;
         if (off == 0) o.pct_zero = c.step_diff_pct;
-        if (first || c.step_diff_pct < o.best.step_diff_pct ||
-            (c.step_diff_pct == o.best.step_diff_pct && std::fabs(off) < std::fabs(o.offset_ps))) {
-            o.best = c; o.offset_ps = off;
+        if (c.step_diff_pct <= least + TIE_PCT && (!taken || std::fabs(off) < std::fabs(o.offset_ps))) {
+            o.best = c; o.offset_ps = off; taken = true;
         }
         if (first || c.step_diff_pct > o.pct_most) { o.pct_most = c.step_diff_pct; o.most_lsb = off / lsb; }
         first = false;

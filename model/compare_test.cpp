@@ -299,6 +299,17 @@ int main(int argc, char** argv) {
         const CompareOffsets o = compare_over_offsets(runs, t, 2.0);
         near("offsets: a constant shift, the least figure", o.best.step_diff_pct, 0, 1e-9);
         near("offsets: ties go to offset zero (LSB)", o.offset_lsb, 0, 1e-12);
+        // the least at +0.1 LSB, the fit's own line 0.001 ps (0.0067 point) above it: taken, as within 0.01
+        // point; 0.003 ps (0.02 point) above it: not
+        std::vector<ModelRun> tie;
+        for (size_t k = 0; k < g.size(); ++k)
+            tie.push_back({g[k], make(f, 160, 60, k == 12 ? 15 : k == 10 ? 15.001 : 15.1)});
+        near("offsets: within 0.01 point of the least, the fit's own line is taken (LSB)",
+             compare_over_offsets(tie, t, 2.0).offset_lsb, 0, 1e-12);
+        tie[10].traj = make(f, 160, 60, 15.003);
+        const CompareOffsets o2 = compare_over_offsets(tie, t, 2.0);
+        near("offsets: 0.02 point above the least, the least is taken (LSB)", o2.offset_lsb, 0.1, 1e-12);
+        near("offsets: the least figure", o2.best.step_diff_pct, 0, 1e-9);
         bool threw = false;
         try { compare_over_offsets(std::vector<ModelRun>(runs.begin(), runs.end() - 1), t, 2.0); }
         catch (const std::exception&) { threw = true; }
