@@ -2605,7 +2605,8 @@ about 4 minutes a corner at tt, nearly all of it ngspice.
   deck). The stop-phase sweep's shortest pulse (39.5 ps at tt, 38.6 ps at ss, model runs of 03:11) is therefore one
   that the transistors would most likely not deliver; the sweep's statement for the datasheet is the pulse width
   against the stop time, not that figure.
-- **Open: step_diff_pct jumps with the threshold's place between codes.** Model against model (tt fit of the run of
+- **step_diff_pct jumped with the threshold's place between codes** (closed: the least figure over the line's place,
+  below). Model against model (tt fit of the run of
   02:58, preset (3,13), the line moved by -1.6 to +1.6 ps): 0.11% from -1.6 to +0.8 ps, 15.6% at +1.2 ps and 19.5%
   at +1.6 ps. Each trajectory is taken relative to its own settled mean, and a noiseless bang-bang loop settles at
   the midpoint of the two codes that straddle its threshold, so a threshold that crosses a code moves that mean by
@@ -2618,6 +2619,48 @@ about 4 minutes a corner at tt, nearly all of it ngspice.
   threshold's place stays: R6's rerun in the loop bench (tt, commit 76663f7) gives 1.31% with the model's line
   0.3 LSB shorter and 19.5% with it 0.3 LSB longer, where the model's settled mean crosses a code. ss and ff were
   not run with this comparison.
+
+### model_step over the line's place inside an LSB
+
+The comparison took each run about its own settled mean, and a noiseless bang-bang loop settles at the midpoint of
+the two codes around its threshold, so a shift of the model's line that carried the threshold across a code moved
+that mean, the step and the rms over the slew by a whole LSB (about a fifth of the 15 ps step) with the slew rate,
+the loop delay, the turn and the dither unchanged. Where the threshold falls inside one LSB is not something the
+fit resolves: its check codes miss by up to 0.86 ps, and the deck's line in the whole DLL sat 1.2 ps from the
+fit's at tt (run at 76663f7 above). The same line moved by a share of an LSB scored anything from 0% to 18.5% (ss
+fit, model against model).
+
+- **The figure is now the least over the line's place.** The loop bench runs `hesper_model step` with the model's
+  line moved by k/20 of its LSB, k = -10..10 (`model_compare offsets FIT` names them), and `model_compare` prints
+  step_diff_pct as the least figure over the 21 runs (runs within 0.01 point of it count as equal; the one nearest
+  the fit's own line is taken), with its offset (step_diff_offset_lsb), the figure at the fit's own line
+  (step_diff_pct_line_zero) and the largest (step_diff_pct_most); the figure at each offset goes to
+  compare_offsets.txt. The ±0.3 LSB reruns are gone.
+- **A third term: the step itself.** The half time is taken to each run's own half point and the rms over the slew
+  shrinks to zero along the slew, so a model whose step from the preset code is 30% short scored 19.7% (ss fit,
+  every code weight times 0.85, the stand-in's line 0.25 LSB short, least over the offsets). The figure of one run
+  is now max(half-time term, rms over the slew, |step difference|) / 15 ps.
+- **Tests** (`make model-test`, compare_test on the model itself at the committed fits, the stand-in for the
+  transistors being the model at the same fit with its line moved by -0.5 to +0.5 LSB in eighths, from its own
+  preset): the same line scores at most 0.0007% at every offset and fit (the figure at the fit's own line reaches
+  15.1% at tt, 18.5% at ss, 8.2% at ff); a model whose every code weight is 15% larger or smaller scores 28.2% (ss,
+  times 0.85) to 166% at every offset. Not caught, by design of the row: a line whose slope is 15% off but whose
+  delay at the preset code is right (d0 moved to keep it) scores 6.3-13.1% (scratch runs at the committed fits,
+  2026-12-25): the slew rate then differs by 15%, within the row's 20%.
+- **On transistors** (CI-15 loop data, commit 9cfc677: `.ci/run` on a clean clone, started 2026-12-25 02:03 UTC,
+  the loop bench's files at tt / ss / ff by 03:22 / 03:24 / 03:34 UTC; the new comparison, commit a3f3064, run on
+  copies of its loopA.txt, loopA_codes.txt and model_fit.txt, the model at the 21 offsets from the run's presets
+  (4,4), (1,7) and (6,10), under 1 CPU-s a corner):
+
+  | corner | new step_diff_pct (offset) | old rule at the fit's line | old rule -0.3 / +0.3 LSB | old rule over -0.5..+0.5 LSB | new, largest over the offsets |
+  |---|---|---|---|---|---|
+  | tt | 1.298% (0) | 1.033% | 1.033 / 1.033% | 1.03-14.1% | 14.1% (+0.5 LSB) |
+  | ss | 0.616% (0) | 0.616% | 10.92 / 0.616% | 0.62-18.7% | 19.0% (+0.4 LSB) |
+  | ff | 1.424% (0) | 1.338% | 1.338 / 7.345% | 1.34-7.35% | 7.35% (+0.4 LSB) |
+
+  The new figure is above the old at tt and ff by the step term (the steps differ by 0.19 and 0.21 ps); the
+  threshold differences are 0.27 / 0.22 / 0.35 ps and the dither periods 5.99 / 6.05, 5.98 / 5.92, 5.94 / 6.05 ns
+  (model / deck).
 
 ## Tests of the measurement programs (tests/meas)
 
