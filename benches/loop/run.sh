@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # loop bench: deck A, the whole transistor DLL with the logic in d_cosim, from codes preset 15 ps long to the end of
 # the locked window, 48 clk_dll cycles from 8 after lock (the shift and the reference's loss and return are the
-# events bench's deck B). Prints lock_error_ps and analog_power_uw only if every event happened, then
+# events bench's deck B). Prints lock_error_ps and analog_power_uw only if every event happened, the dither at
+# the worst phase (ph7's time-interval error against the reference over the locked window, its strongest tone and
+# that tone's sideband on a 1.6 GHz input: meas/loop.cpp), then
 # step_diff_pct: the deck's own line-end error (ph8 rise less the next ph0 rise) over each code's hold against the
 # model's line equations at this run's fit (benches/model/fit.sh, run beside deck A), both from the same preset
 # code, the least figure over the model's line moved by up to half an LSB either way, printed with its offset.
@@ -59,7 +61,7 @@ hesper_run "$SIGNOFF_DIR/deckA.sp" stop-ok
 echo "loop: deck A ran to its stop (at most $TMAX) in $(( $(date +%s) - START )) s" >&2
 
 # 5. Figures. The wrdata header names the columns; the measure reads them by these names.
-sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd/' "$SIGNOFF_DIR/loopA.txt"
+sed -i '1s/.*/time ph0 ph8 clk_smp lock out_en ivdd ph7/' "$SIGNOFF_DIR/loopA.txt"
 "$(hesper_tool loop)" "$SIGNOFF_DIR/loopA.txt" "$SIGNOFF_VDD" "$T"
 
 # 6. The model against the transistors on the 15 ps start: the transistor trajectory is the deck's own line-end

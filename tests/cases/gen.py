@@ -155,12 +155,13 @@ LOOP_PH8_HIGH = T / 2 + 3.5e-12   # ph8 high 3.5 ps longer than ph0: its fall is
 
 def gen_loop(d, name, err_in=1.5e-12, err_late=None, err_out=None, i_in=300e-6, i_out=None, t_lock=3.05e-9, lock_fall=None,
              out_en=True, step_cycles=(), extra_steps=(), run_cycles=None, ph0_gap=None,
-             lock=True, ph8_gap=None, smp_gap=None):
+             lock=True, ph8_gap=None, smp_gap=None, ph7_tie=(0.5e-12, 166e6, "sine"), ph7_gap=None):
     """The loop deck's waveforms. Times relative to the window: w0 = t_lock + 8 TCLK, w1 = w0 + 48 TCLK.
     err_in: ph8 - (next ph0) inside [w0, w1] (the rises; the falls 3.5 ps more; err_late instead in its second
     half), err_out outside; i_in, i_out: supply current likewise (ivdd is negative: current drawn). step_cycles:
     clk_dll cycles after w0 at which clk_smp takes a period of T + T/8 (none in deck A); extra_steps: (absolute
-    time, change of period) of further steps. run_cycles: the run's end in clk_dll cycles after w0."""
+    time, change of period) of further steps. run_cycles: the run's end in clk_dll cycles after w0. ph7_tie:
+    (amplitude, frequency, "sine" or "square") of ph7's time-interval error against the reference period grid."""
     err_out = err_in if err_out is None else err_out
     err_late = err_in if err_late is None else err_late
     i_out = i_in if i_out is None else i_out
@@ -182,6 +183,14 @@ def gen_loop(d, name, err_in=1.5e-12, err_late=None, err_out=None, i_in=300e-6, 
     while t < tend:
         smp.append(t)
         t += T + sum(dt for s, dt in step_times if smp[-1] < s <= smp[-1] + T)
+    amp, fq, kind = ph7_tie
+    r7 = []
+    for k in range(n):
+        t = t_first + 0.2e-9 + k * T
+        x = math.sin(2 * math.pi * fq * t)
+        r7.append(t + amp * (x if kind == "sine" else (1.0 if x >= 0 else -1.0)))
+    if ph7_gap:
+        r7 = [r for r in r7 if not (ph7_gap[0] <= r <= ph7_gap[1])]
     if ph8_gap:
         r8 = [r for r in r8 if not (ph8_gap[0] <= r <= ph8_gap[1])]
     if smp_gap:
@@ -191,7 +200,7 @@ def gen_loop(d, name, err_in=1.5e-12, err_late=None, err_out=None, i_in=300e-6, 
     # the current changes 0.2 ns outside the window, so the window's mean is i_in alone
     iv = steps(-i_out, [(w0 - 0.2e-9, -i_in), (w1 + 0.2e-9, -i_out)], tr=20e-12)
     sigs = [("ph0", clock(r0, T / 2)), ("ph8", clock(r8, LOOP_PH8_HIGH)), ("clk_smp", clock(smp, T / 2)),
-            ("lock", lock_sig), ("out_en", en_sig), ("ivdd", iv)]
+            ("lock", lock_sig), ("out_en", en_sig), ("ivdd", iv), ("ph7", clock(r7, T / 2))]
     write(os.path.join(d, name + ".txt"), tend, sigs)
     return w0, w1
 
@@ -218,6 +227,11 @@ def gen_loops(d):
     gen_loop(d, "loop_ph8_gap", ph8_gap=gap)
     gen_loop(d, "loop_smp_gap", smp_gap=gap)
     gen_loop(d, "loop_ivdd_sign", i_in=-300e-6, i_out=-300e-6)
+    # ph7's dither: a 1.5 ps sine at 150 MHz, a +-1 ps square wave of 6 ns (its fundamental 4/pi ps at 166.7 MHz),
+    # and ph7 stopped for 20 reference cycles in the window
+    gen_loop(d, "loop_dither_sine", ph7_tie=(1.5e-12, 150e6, "sine"))
+    gen_loop(d, "loop_dither_square", ph7_tie=(1.0e-12, 1 / 6e-9, "square"))
+    gen_loop(d, "loop_ph7_gap", ph7_gap=gap)
     garble(os.path.join(d, "loop_pos.txt"), os.path.join(d, "loop"))
 
 

@@ -140,6 +140,11 @@ t loop_three_steps fail:"3 clk_smp periods in the window are not T" "$L" "$C/loo
 t loop_shortened_period fail:"1 clk_smp periods in the window are not T" "$L" "$C/loop_short_period.txt" 0.7 312.5e-12
 t loop_ph0_stops fail "$L" "$C/loop_ph0_gap.txt" 0.7 312.5e-12
 t loop_ph8_stops fail:"ph8 edges" "$L" "$C/loop_ph8_gap.txt" 0.7 312.5e-12
+t loop_ph7_stops fail:"ph7 edges" "$L" "$C/loop_ph7_gap.txt" 0.7 312.5e-12
+t loop_dither_sine "dither_tie_pp_ps=3~0.01 dither_tone_mhz=150~0.5 dither_tone_ps=1.5~0.02 dither_spur_dbc=-42.45~0.1" \
+    "$L" "$C/loop_dither_sine.txt" 0.7 312.5e-12
+t loop_dither_square "dither_tie_pp_ps=2~0.001 dither_tone_mhz=166.7~0.5 dither_tone_ps=1.273~0.03" \
+    "$L" "$C/loop_dither_square.txt" 0.7 312.5e-12
 t loop_clk_smp_stops fail "$L" "$C/loop_smp_gap.txt" 0.7 312.5e-12
 t loop_current_sourced fail:power "$L" "$C/loop_ivdd_sign.txt" 0.7 312.5e-12
 t loop_no_file fail "$L" "$C/no_such_file.txt" 0.7 312.5e-12
