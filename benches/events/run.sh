@@ -3,7 +3,7 @@
 # reference's loss and return, relock and re-enable. Prints min_pulse_ps, min_period_ps, shift_ok, lock_ok,
 # phase_ok and out_en_ok only if every event happened; otherwise it exits non-zero with the reason.
 #
-# Deck B runs as two decks side by side, split at the return:
+# Deck B runs as two decks, one after the other, split at the return:
 #   B1  codes preset at this run's code nearest T, lock, a two-step shift (SHIFT = 2, written with the start; a
 #       shift written while unlocked waits for lock), the reference stops after a falling crossing, the watchdog
 #       flags the loss, lock and out_en fall and gate_clr clears the output. The deck ends 2 ns after gate_clr.
@@ -21,9 +21,10 @@
 # this run's line fit from B1's preset (a code reads early where its delay is under T) and gives the code nearest T
 # among those the loop holds 12-40 clk_dll cycles after lock. B1's bench master stops the reference at the first
 # clk_dll cycle after lock (armed 30-40 ns after it) whose code is the stop code, or, if none comes within 12
-# clk_dll cycles (two dither periods), at the next cycle whatever its code. B2 runs beside B1 preset to the stop
-# code; if B1 ends holding another code (the sampler's offset or the fit's error put a code on the other side of
-# the threshold), B2 is stopped and run again, after B1, from B1's held code (a whole B2's wall time more). So in
+# clk_dll cycles (two dither periods), at the next cycle whatever its code. B2 runs after B1, preset to the code
+# B1 held through its stop (the prediction only chooses B1's stop; the sampler's offset or the fit's error can put
+# a code on the other side of the threshold, as at ss on the line with its whole dummy cell, where B1 held (1,3)
+# against (0,14) predicted, and a B2 started beside B1 from the prediction was thrown away). So in
 # both decks the stopped DLL holds the same code at the line's loads, the selector in state 2 (q = 0, step_req =
 # 0), the ring released (a loss never resets it), lock and out_en low, gate_clr high and the divider stopped
 # mid-count. The measure checks this: the codes at the loads, the selector's state and q at B1's end equal B2's
@@ -250,46 +251,26 @@ DECK
     hesper_deck "$SIGNOFF_DIR/deckB2.sp" "$SIGNOFF_DIR/deckB2.body" spice/hesper_dline.sp spice/hesper_top.sp
 }
 hesper_deck "$SIGNOFF_DIR/deckB1.sp" "$SIGNOFF_DIR/deckB1.body" spice/hesper_dline.sp spice/hesper_top.sp
-make_b2 "$STOP_C" "$STOP_F"
 
-# 5. B1 and B2 side by side, one ngspice each; both logs are checked and both must end at their own stop. B1 ends
-#    first as a rule (its deck is 80 ns shorter); if its held code is not B2's preset, B2 is stopped (the ngspice below it, by
-#    process id) and run again from B1's held code.
+# 5. B1, then B2 from B1's held code, one ngspice each; both logs are checked and both must end at their own stop.
 run_deck() {   # run_deck NAME: prints the seconds it took
     local start; start=$(date +%s)
     hesper_run "$SIGNOFF_DIR/$1.sp" stop-ok
     echo $(( $(date +%s) - start )) > "$SIGNOFF_DIR/$1.seconds"
 }
-kill_tree() {   # kill_tree PID: the process and every process below it
-    local c
-    for c in $(pgrep -P "$1" || true); do kill_tree "$c"; done
-    kill "$1" 2> /dev/null || true
-}
 waves() {   # waves NAME: the deck's waveform file, its header renamed for the measure
     [ -s "$SIGNOFF_DIR/$1.txt" ] || die "$1 wrote no waveforms"
     sed -i "1s/.*/$HEADER/" "$SIGNOFF_DIR/$1.txt"
 }
-run_deck deckB1 & P1=$!
-run_deck deckB2 & P2=$!
-T2START=$(date +%s)
-wait $P1 || { kill_tree $P2; wait $P2 || true; die "deck B1 failed (see deckB1.log)"; }
+run_deck deckB1 || die "deck B1 failed (see deckB1.log)"
 waves deckB1
 read -r HELD_C HELD_F < <("$(hesper_tool events)" --held "$SIGNOFF_DIR/deckB1.txt" "$SIGNOFF_VDD") \
-    || { kill_tree $P2; wait $P2 || true; die "deck B1 held no code through its stop"; }
+    || die "deck B1 held no code through its stop"
 echo "events: deck B1 held ($HELD_C, $HELD_F) through its stop (predicted ($STOP_C, $STOP_F))" >&2
-S2A=0
-if [ "$HELD_C $HELD_F" = "$STOP_C $STOP_F" ]; then
-    B2_RERUN=0
-    wait $P2 || die "deck B2 failed (see deckB2.log)"
-else
-    B2_RERUN=1
-    kill_tree $P2; wait $P2 || true
-    for f in sp body log txt; do [ -f "$SIGNOFF_DIR/deckB2.$f" ] && mv "$SIGNOFF_DIR/deckB2.$f" "$SIGNOFF_DIR/deckB2_preset.$f"; done
-    S2A=$(( $(date +%s) - T2START ))
-    echo "events: deck B2 stopped after $S2A s and run again from B1's held code" >&2
-    make_b2 "$HELD_C" "$HELD_F"
-    run_deck deckB2 || die "deck B2 failed (see deckB2.log)"
-fi
+PREDICTED=0
+[ "$HELD_C $HELD_F" = "$STOP_C $STOP_F" ] && PREDICTED=1
+make_b2 "$HELD_C" "$HELD_F"
+run_deck deckB2 || die "deck B2 failed (see deckB2.log)"
 S1=$(cat "$SIGNOFF_DIR/deckB1.seconds"); S2=$(cat "$SIGNOFF_DIR/deckB2.seconds")
 echo "events: deck B1 ran to its stop in $S1 s, deck B2 in $S2 s" >&2
 
@@ -299,6 +280,4 @@ waves deckB2
     "$HELD_C" "$HELD_F" || die "the events measure failed"
 echo "events.deck_b1_s = $S1"
 echo "events.deck_b2_s = $S2"
-echo "events.b1_held_predicted = $(( 1 - B2_RERUN ))"
-echo "events.b2_rerun = $B2_RERUN"
-echo "events.b2_first_s = $S2A"
+echo "events.b1_held_predicted = $PREDICTED"
