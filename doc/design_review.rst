@@ -3,7 +3,8 @@ HESPER review table
 
 Every finding of the design reviews ("HESPER design review": R1 to R14 from the review held on the design before any
 circuit existed, R15 to R18 from the review of the first landing, R19 to R23 from a reading of the updated design,
-R24 to R39 from the review of the logic, model and corner landings) and the four cases of a second review ("Cases
+R24 to R39 from the review of the logic, model and corner landings, R40 to R45 from the review of the three landings
+after them) and the four cases of a second review ("Cases
 from a second review"; 2nd-1 to 2nd-4, restated below the table), with its severity, its fix, the test or run that
 covers it and its status.
 
@@ -441,6 +442,70 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
        clean clone before the tests.
      - ``.ci/run``.
      - Fixed: ``make model-run`` installs python3-matplotlib when it is missing; ``.ci/run`` runs it first.
+   * - R40
+     - model_step passes or fails with where the threshold falls inside one LSB.
+     - medium: the ss model against itself with its line 0.3 LSB longer scored 18.5%, 0.4-1.0 LSB longer 24.2%,
+       while the loop's dynamics were the same; the comparison's test moved trajectory and dither together.
+     - A comparison that a loop designer accepts on the response to a phase step: a few percent for the same loop
+       with its line moved by up to half an LSB either way; a line 15% off in its weights fails at every offset.
+     - compare_test (``make model-test``) at each committed fit; the loop bench's model_step at every corner.
+     - Fixed: model_step is the least figure over the model's line moved by k/20 LSB, k = -10..10 (ties within
+       0.01 point to the offset nearest the fit's own line), with a step-size term, printed with its offset.
+       compare_test: the same loop at sub-LSB offsets at most 0.0007%; weights x1.15 and x0.85 28-166% at every
+       offset. Loop bench: model_step 1.877 / 0.649 / 1.783 % at tt / ss / ff, at offsets 0 / -0.05 / 0 LSB (run CI-16).
+   * - R41
+     - A stop of 25 to 60 ns pulses the lock pin and opens clk_smp before the relock.
+     - high: 29 of 68 probes pulsed lock for 0.8 to 30.8 ns, most with out_en opening clk_smp for up to 28 ns.
+     - The lock pin from a clk_reg flop; lock and out_en rise only once the heartbeat has run after lock_q.
+     - Logic bench: 35 ns stops while the lock window counts, at several stop phases (16 short_stop cases).
+     - Open: built on branch r41, not landed. The pin is a clk_reg flop that rises at the first heartbeat change
+       evaluated one clk_reg edge after lock_q is seen (any stop before lock_q has then ended or been flagged),
+       cleared at lost; out_en and a pending shift wait for it. It waits for one heartbeat change, not for the
+       watchdog's whole bound (7 clk_reg cycles), which the branch's design notes argue is enough. The 16
+       short-stop cases fail on the landed logic (pin pulses of 9.4-30.6 ns) and pass on the branch's (run LG-R41:
+       253 cases, 0 failures); relock to the pin at most 207.4 ns (168.8 before; row relock 400 ns). Not landed:
+       the pin lags lock_q by 3-6 clk_reg cycles, which lengthens deck A's run to its locked window and the events
+       decks by 30-60 ns each, some 2,500 CPU-seconds over the three corners that the sign-off's budget does not
+       have (design notes, the lock pin).
+   * - R42
+     - The check "lock not cleared at the first frozen edge" cannot fail.
+     - medium: it read the pin, whose fall equals lost's rise whatever lock_q does.
+     - Check lock_q itself.
+     - Logic bench; planted fault late_lock_clear (lock_q cleared at the 5th frozen edge).
+     - Open: on branch r41 with R41: the outage and freeze cases ask lock_q to fall at the first frozen edge and
+       the pin at lost; the planted fault makes 50 of 82 watchdog cases fail (run on a patched copy of the
+       branch).
+   * - R43
+     - The sign-off's CPU is the project's landing risk on a two-core machine.
+     - medium: run CI-12 used 37,857 CPU-seconds, over five hours on two cores against CI's 120 minutes.
+     - Each closing note gives the total and each bench's CPU at each corner; at most 38,000, aiming at 28,000.
+     - /usr/bin/time of ``.ci/run``; a sampler of the ngspice processes by bench and corner.
+     - Open: run CI-16 took 44,264 CPU-seconds, over the budget, on a machine shared in part with other runs (its
+       benches' CPU at each corner in the design notes, Run CI-16); no whole sign-off was run alone. Levers tried and recorded in the design notes (larger steps where no figure reads the run,
+       windowed self-test decks: neither converged at ff); kept: the events deck's stop code and its step window
+       that leads the logic's outputs.
+   * - R44
+     - The whole-DLL deck's start converges by chance.
+     - medium: deck A at ff with T = 277.8 ps stopped 2.165 ns in; 277.9 and 278.5 ps ran.
+     - Find the stiff or floating node and mend the circuit or the deck's start.
+     - The first 5 ns of deck A at ff at periods across 2.8 to 3.6 GHz (benches/loop/start.sh).
+     - Fixed in the delay line: ph8's dummy next-cell input is a whole cell on the codes (its inverter alone into
+       a wire was the deck's fastest node, where the stops gathered). Before: 5 of 20 periods stopped at ff (run
+       ST-B); after: 14 periods at ff, 277.8 ps among them, and 277.8 / 357.1 ps at tt and ss ran (run ST-A). The
+       events deck's stop at ff (run CI-15, at gate_clr's rise) had another cause: its step window came 25 ps
+       after a logic output's change; the window now leads (run EVL-ff: every events row met at ff).
+   * - R45
+     - The locked loop's own dither moves the sampling clock and no figure counts it.
+     - medium: the line end's error spans 3.1-3.9 ps p-p in lock, a tone near 166 MHz at -43 to -41 dBc on a
+       1.6 GHz input.
+     - The time-interval error of clk_smp against the reference in lock at the worst phase, a project row at every
+       corner with its tone; a reduction weighed against lock_error.
+     - Loop bench: ph7's time-interval error over deck A's locked window (row dither_tie, at most 4 ps p-p).
+     - Measured, not reduced: dither_tie 2.29 / 2.80 / 2.10 ps p-p at tt / ss / ff, the tone at 166.5 MHz with
+       1.06 / 1.29 / 0.96 ps amplitude, -45.5 / -43.7 / -46.4 dBc on a 1.6 GHz input (run CI-16). ph7, the selector's
+       last input, moves by the line's whole step; deck A keeps the selector at ph0, so the figure is read at ph7
+       itself, and the path after the selector adds a constant delay there (ideal supply). The reduction (holding
+       one code once the alternation is seen, or a finer step in lock) is not made yet.
    * - 2nd-1
      - The watchdog's asynchronous clear can cut a clock that has already returned.
      - high: a pulse far under 125 ps at clk_smp after a short outage.

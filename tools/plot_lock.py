@@ -63,7 +63,7 @@ def main():
     ax.plot(t * 1e9, lock, color="tab:red", lw=0.8, label="lock")
     ax.set_ylabel("lock")
     ax.set_ylim(-0.1, 1.5)
-    a1.set_title("HESPER deck A at tt: 15 ps long start, lock, two-step shift")
+    a1.set_title("HESPER deck A at tt: 15 ps long start, slew, lock and the locked dither")
     a2.plot(r8 * 1e9, err * 1e12, ".", ms=1.5)
     a2.axhline(0, color="k", lw=0.5)
     a2.set_ylim(-25, 25)

@@ -17,39 +17,33 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
  self-test: clk_smp ─[rcavg]─[stcmp]◄─[ladder]     clk_reg (100 MHz, the chip's) ─► registers, watchdog, self-test
 ```
 
-## Results (run CI-15)
+## Results (run CI-16)
 
-Run **CI-15**: `.ci/run` on a clean clone of commit 9cfc677 with an empty HOME, 8 cores, 2026-12-25, on the
-circuits with every device at the kit's one gate length (21 nm) and the output gate's long-high detector. The table
-gives the specification's rows (the locked limits file) at tt, ss and ff, written by `tools/results_table.py` from
-that run's figures, each with the decimals its limit needs; rows with both temperature ends give -40 C / 125 C.
-Seven benches' rows come from runs of the landed tree instead (design notes, "Run CI-15" and the stopped-high
-gate): the line bench (runs LN-tt/ss/ff; its runs in CI-15 hit their 30-minute time-out on a machine shared with
-other runs), the self-test bench (runs ST-*; CI-15 ran a variant with idle stretches that stopped at ff and was
-taken back), and the output gate, stophigh, duty, codestep and ripple benches (runs G5-*: the gate's long-high
-detector now charges from the gate's own clock node, which gave back the 0.38 points of duty that CI-15 lost at
-ss). The project's own rows (block budgets, the
-doubled wires, the self-test blocks and more) are in the datasheet's table, and every row not met or not built
-stands in `signoff/pending` with its reason.
+Run **CI-16**: `.ci/run` on a clean clone of commit c94fdc6 with an empty HOME, 8 cores, 2026-12-25 09:09-11:03
+UTC; its last line `SIGNOFF OPEN` (every item that failed stands on the pending list: not a sign-off). The table
+gives the specification's rows (the locked limits file) at tt, ss and ff from that run's figures, written by
+`tools/results_table.py` with the decimals each limit needs; rows with both temperature ends give -40 C / 125 C.
+The project's own rows are in the datasheet's table, and every row not met or not built stands in
+`signoff/pending` with its reason.
 
 <!-- results_table: binding -->
-| row | limit | unit | tt | ss | ff | status (run CI-15) |
+| row | limit | unit | tt | ss | ff | status (run CI-16) |
 |---|---|---|---|---|---|---|
-| range_short (-40 / 125 C) | <= 277.8 | ps | 188.4 / 220.4 | 233.1 / 273.0 | 154.0 / 179.6 | met |
-| range_long (-40 / 125 C) | >= 357.1 | ps | 398.5 / 483.6 | 454.5 / 556.5 | 364.2 / 437.4 | met |
+| range_short (-40 / 125 C) | <= 277.8 | ps | 188.2 / 220.0 | 232.9 / 272.6 | 153.8 / 179.3 | met |
+| range_long (-40 / 125 C) | >= 357.1 | ps | 398.1 / 483.1 | 454.2 / 555.9 | 363.9 / 437.0 | met |
 | band_overlap (-40 / 125 C) | >= 10 | % | 16.6 / 16.6 | 16.6 / 16.6 | 16.6 / 16.6 | met |
-| lock_error | <= 4 | ps | 0.0826 | 0.551 | 0.101 | met |
-| lock_tt | <= 4 | ps | 0.0826 |  |  | met |
-| spacing | <= 6 | ps | 3.86 | 4.15 | 3.48 | met |
-| min_pulse | >= 125 | ps | | | | no figure in this run (on signoff/pending) |
-| min_period | >= 297 | ps | | | | no figure in this run (on signoff/pending) |
+| lock_error | <= 4 | ps | 0.476 | 1.51 | 0.215 | met |
+| lock_tt | <= 4 | ps | 0.476 |  |  | met |
+| spacing | <= 6 | ps | 3.99 | 4.31 | 3.43 | met |
+| min_pulse | >= 125 | ps | 154 | 151 | 155 | met |
+| min_period | >= 297 | ps | 311 | 311 | 312 | met |
 | duty_low | >= 46 | % | 49.5 | 46.2 | 49.6 | met |
 | duty_high | <= 54 | % | 50.0 | 48.7 | 50.4 | met |
-| ripple_jitter | <= 12 | ps | 6.02 | 7.97 | 4.32 | met |
-| power | <= 600 | uW | 629 |  |  | missed, on signoff/pending |
+| ripple_jitter | <= 12 | ps | 6.04 | 7.97 | 4.34 | met |
+| power | <= 600 | uW | 679 |  |  | missed, on signoff/pending |
 | relock | <= 400 | ns | 155 | 165 | 155 | met |
 | deskew_span (-40 / 125 C) | >= 45 | ps | 49.7 / 56.5 | 49.9 / 54.2 | 50.9 / 58.3 | met |
-| model_step | <= 20 | % | 1.03 | 0.616 | 1.34 | met |
+| model_step | <= 20 | % | 1.88 | 0.649 | 1.78 | met |
 | selftest_read | <= 1.5 | % | 0.195 | 0.283 | 0.321 | met |
 | logic_failures | <= 0 |  | 0 |  |  | met |
 | logic_cases | >= 10 |  | 237 |  |  | met |
@@ -60,20 +54,20 @@ stands in `signoff/pending` with its reason.
 | cold_lock | <= 1500 | ns | 366 | 255 | 443 | met |
 <!-- results_table: end -->
 
-Run CI-15 took 6938 s on a machine shared with other runs and 32,791 CPU-seconds, and ended `SIGNOFF FAIL`:
-besides the rows then on the pending list, it failed the line bench's rows (the time-out above), the self-test at ff
-(taken back), the events deck at ff (deck B1 stopped at 292.0 ns, at gate_clr's rise, with the DLL held; tt and ss
-met every events row, 153.68 / 150.51 ps shortest pulse; now on `signoff/pending`) and duty_low at ss (45.854%
-against 46, mended since: 46.215% in run G5-duty-ss). The loop and events decks were not rerun with the gate's
-mend. With the landed self-test bench (run CI-14's, 7660 CPU-seconds over the three corners) the sign-off costs
-about 37,500 CPU-seconds, under the 38,000 budget. Earlier runs and their history: design notes, "Run CI-15",
-"Run CI-14", "Earlier runs" and "Kit-legal devices".
+Run CI-16 took 6828 s and 44,264 CPU-seconds (44,129 user + 136 sys, /usr/bin/time of `.ci/run`), against the
+sign-off's budget of 38,000: over it. Other runs shared the machine for part of it (design notes, "Run CI-16"), so
+its CPU figures are high against the same benches run alone, but no run of the whole sign-off alone was made.
+Earlier runs and their history: design notes, "Run CI-15", "Run CI-14", "Earlier runs".
 
 ![lock transient](doc/img/lock_transient.png)
+
+Deck A at tt in run CI-16 (tools/plot_lock.py on that run's loop folder).
 
 ![line tuning](doc/img/line_tuning.png)
 
 ![events: the shift, the loss and the return](doc/img/events.png)
+
+Decks B1 and B2 at tt in run CI-16 (tools/plot_events.py on that run's events folder).
 
 ## Tools the project needs
 

@@ -2594,6 +2594,75 @@ test).
   back to 2.5 ps. Run CI-14's B1 at ff (stop code (5,2), the old stop condition) ran through the same events. The
   held DLL's inner nodes of the banks have no DC path but the devices' own (the 1 Tohm shunt reaches only the
   netlist's nodes); not mended in this landing (on the pending list, row min_pulse).
+### The events deck at ff: the step window leads the logic's outputs (merged)
+Run CI-15's deck B1 at ff stopped at 292.0 ns, at gate_clr's rise 20 ns after lost, with the reference stopped.
+Its waveforms (build/signoff/hesper-base/spec/events/ff of that run) show the steps around the stop: 20 ps while
+the DLL held, then, from gate_clr's breakpoint at 292.001 ns, 0.27, 0.53, 1.07, 2.13 and 4.27 ps, each doubling,
+while gate_clr's bridge ramped (15 ps); the next step failed down to 2.5e-23 s. The step window that should have
+held the step at 2.5 ps from that change came about 25 ps late: the change passed a 10 ps XOR and a 10 ps OR of
+the bench's master and a 10 ps bridge ramp before the window crossed its half level, so the first steps of the
+ramp were taken free. At ff a step above 2.5 ps through an edge leaves Newton without a solution (the start trials,
+runs EV-c4-ff and EV-c5-ff), so the deck stopped wherever a logic output changed with the step grown; at tt and ss,
+and at ff with run CI-14's stop code, the same lag had passed.
+- Fix (commit 776bf3f, benches/events/run.sh): the window's own XOR, OR and bridge take 1 ps each, so the window
+  is up about 2.5 ps after a logic output changes, while the output's bridge has barely left its rail. No circuit,
+  no logic output and no figure's window changes; the steps outside the windows are as before.
+- Run EVL-ff: `signoff sim signoff/hesper.toml events --corner ff` on commit 776bf3f (main d40ab0c with the fix),
+  2026-12-25 07:52-08:20 UTC, 27.5 min wall, 2686 user + 4 sys CPU-seconds: every events row met: min_pulse
+  154.41 ps, min_period 311.85 ps, shift, lock, phase and out_en flags 1, held (6, 2) as predicted, relock 171.06
+  ns, B1 1254 s (run CI-15's B1 ran 5274 s to its stop at 292 ns), B2 1524 s, 2 and 1 rejected time points.
+- Run I-events-ff: the same on commit d50485d (the fix, the delay line's whole dummy cell and the gate's detector
+  from ck), 07:54-08:22 UTC, 2747 user CPU-seconds: min_pulse 154.65 ps, min_period 311.88 ps, every flag 1.
+
+### Deck B2 after B1 (merged)
+With the delay line's whole dummy cell (below) the events bench at ss (run I3-events-ss: `signoff sim
+signoff/hesper.toml events --corner ss` on a scratch merge of that tree with the lock-pin branch, 2026-12-25 from
+08:29 UTC) predicted (0, 14), from the preset (1, 2) whose fitted delay is 312.707 ps, 0.21 ps over T; the deck's
+sampler read (1, 2) early, the slew went up to (1, 5), and the loop dithered on (1, 2) / (1, 3): B1 held (1, 3).
+The B2 started beside it from the predicted code was stopped after 1695 s and run again: a whole B2 of CPU thrown
+away, and at ss B2 is the bench's longest deck. The prediction cannot be sure where the preset or a code of the
+path sits within the sampler's offset of T. Fix (commit 2837ee1): B2 always runs after B1, from the code B1 held;
+the prediction still sets B1's stop (its master waits for the code nearest T), and events.b1_held_predicted says
+whether B1 held it. The bench's CPU is then B1 + B2 at every corner, and its wall time the same sum (about 75
+minutes at ss alone on the machine); its time-out is 120 minutes (90 before).
+
+### Deck A with the delay line's whole dummy cell and the gate's detector on ck (runs I-loop-ff, I-loop-ss, I2-loop-tt)
+The loop bench on a scratch merge of the two mends with the events bench's window (commit d50485d; `signoff sim
+signoff/hesper.toml loop --corner C --out build/signoff/i.loop.C`, 2026-12-25 07:53-08:20 UTC) and at tt on
+commit b9ba59c (that tree with the new model comparison and the dither figures, 08:20-08:49 UTC, 2018 user
+CPU-seconds): deck A ran at every corner, ff included (run G5-loop-ff, the gate's mend alone, had stopped 3.06 ns
+in). lock_error 0.476 / 1.510 / 0.215 ps at tt / ss / ff (run CI-15: 0.083 / 0.551 / 0.101), lock at 196.73 /
+189.27 / 196.69 ns; power at tt 678.94 uW (628.62 in run CI-15): the dummy cell on ph8 switches its node a, its
+second inverter and its output banks every cycle, about 50 uW at tt. Its first inverter and node a's banks are what
+ph8's load and the deck's start need; a dummy without the second inverter and the output banks would save about
+half of it (not tried: the start check and every bench with the line would need rerunning). Power stays on the
+pending list. model_step by the comparison of run CI-15 (the loop bench before the new comparison): 10.54% at ss,
+1.407% at ff; by the new comparison at tt 1.877% at the fit's own line (the least figure; 17% at -0.45 LSB).
+
+### The locked loop's dither at the worst phase (row dither_tie)
+In lock the filter's modulator moves the line between two adjacent codes about every 6 ns (the model's dither
+period 5.98 ns at ss and 5.94 at ff, the deck's 6.05, runs I-loop-ss/ff), and every phase moves with it against the
+reference, phase k by about (k + 1)/8 of the line's step (ph0 is the input buffer, a cell at the same codes). The
+selector's last input, ph7, moves by the whole step. Deck A keeps the selector at ph0, so the loop bench reads ph7
+at the tap: its rises over the locked window against the reference's period grid, less their mean; peak to peak
+(row dither_tie, at most 4 ps, the locked error's own bound), and the strongest tone of that sequence (a DFT on a
+0.25 MHz grid from two cycles of the window to 1.6 GHz) with its sideband on a full-scale 1.6 GHz input sampled by
+clk_smp, 20 log10(pi f_in A) dBc (meas/loop.cpp; measure cases loop_dither_sine and loop_dither_square). The path
+after the selector holds its codes in deck A and its supply is ideal, so it adds a constant delay to ph7's motion;
+the supply's share is the ripple bench's (ripple_jitter), and the datasheet gives the two side by side.
+- On run CI-15's records (the line end ph8, nine cells, in place of ph7; the measure run by hand on copies of
+  loopA.txt with ph8 as ph7): 2.60 / 3.17 / 2.39 ps p-p at tt / ss / ff, tone 166.5 / 167.0 / 166.5 MHz at 1.21 /
+  1.47 / 1.09 ps, -44.3 / -42.6 / -45.2 dBc; ph7 moves by eight ninths of that.
+- Run I2-loop-tt (commit b9ba59c, ph7 itself): 2.29 ps p-p, 166.46 MHz at 1.06 ps, -45.45 dBc.
+- Reduction: not made in this landing. A noiseless bang-bang detector has no point of balance, so the code
+  alternates between the two that straddle the threshold whatever the filter does; a slower alternation moves the
+  tone down, not its size. What would shrink it: a finer step in lock (a fine LSB of half the size halves the
+  sixteen fine codes' span, so the coarse unit would have to halve too, or the fine code gain a bit, for the bands
+  to keep their overlap), or holding one of the two
+  codes once the alternation is seen (the tone gone, at a static error of up to one LSB plus the sampler's offset:
+  about 3.9 ps at ss against lock_error's 4 ps). Both weigh against lock_error and the model; the figures above meet
+  dither_tie at every corner on run CI-15's data.
+
 ### The self-test deck's idle stretches (tried in run CI-15, not kept)
 The self-test decks run clk_smp at 3.2 GHz for 730 ns a phase, most of it in the controller's waits, where no
 figure reads anything (7660 CPU-seconds over the three corners in run CI-14). Trial (commit 3ce1e5b): clk_smp ran
@@ -2682,6 +2751,52 @@ ngspice total 33560 s
 With run CI-14's self-test bench back (7660 CPU-seconds over the three corners against 2928 here) the sign-off is
 about 37,500 CPU-seconds, under the 38,000 budget and over the 28,000 aim. The events deck's stop code saved
 830 CPU-seconds at ss (3991 against 4821: B1 no longer runs to its end).
+
+### The lock pin after a short stop: built on branch r41, not landed
+The logic's mend for a stop of 25 to 60 ns that completes a lock window after the return (the pin a clk_reg flop
+that rises at the first heartbeat change evaluated after lock_q is seen; out_en and a pending shift wait for it; the
+freeze check reads lock_q; a planted fault late_lock_clear) is on branch r41 (commits 24d87da, 6422be0; its own
+notes there, run LG-R41: 253 logic-bench cases, 0 failures, relock to the pin at most 207.4 ns). Merged on a scratch
+branch with this landing's tree (commit 72f9c3d, deck A's end retimed through 57 flops) and run at the two corners
+that cost most: deck A at ff (run I3-loop-ff, 2026-12-25 08:29-09:06 UTC, 2561 user CPU-seconds against 1967 for
+the same tree without it, run I-loop-ff): every loop row as before (lock_error 0.215 ps, model_step 2.03%,
+dither_tie 2.10 ps), lock at 232.01 ns against 196.69; the events bench at ss (run I3-events-ss, 08:29-09:42 UTC,
+3882 user CPU-seconds with a B2 thrown away after 1695 s: B1 held (1, 3) against (0, 14) predicted): every events
+row met (min_pulse 151.20 ps, min_period 311.44 ps). Not landed: the pin's lag of 3-6 clk_reg cycles after lock_q
+lengthens deck A by about 35 ns (600 CPU-seconds at ff) and the events decks likewise, some 3,000 CPU-seconds over
+the three corners, and the sign-off is already over its budget (run CI-16). On the pending list (lock_pin_short_stop).
+
+### Run CI-16 (the events deck's window and B2 after B1, the line's whole ph8 dummy, the gate's detector on ck, the new model comparison, the dither row)
+`.ci/run` on a clean clone of commit c94fdc6, empty HOME, CI=true, 8 processors, 2026-12-25 09:09-11:03 UTC:
+6828 s wall, 44,129 user + 136 sys = 44,264 CPU-seconds, last line of the sign-off `SIGNOFF OPEN` (every item that
+failed is on the pending list; exit 0), both faults caught. Every row of the specification has a figure at every
+corner but the flow's three and random_jitter (not built). Met now that were not in run CI-15: the events rows at
+ff (min_pulse 154.65 ps, min_period 311.88 ps, every flag 1; B1 held (6, 2) as predicted), duty_low at ss 46.20%.
+New: dither_tie 2.29 / 2.80 / 2.10 ps (tone 166.46 MHz, 1.06 / 1.29 / 0.96 ps, -45.5 / -43.7 / -46.4 dBc),
+model_step by the new comparison 1.877 / 0.649 / 1.783% (offsets 0 / -0.05 / 0 LSB). Moved: lock_error 0.476 /
+1.510 / 0.215 ps (0.083 / 0.551 / 0.101 in CI-15; the line's ph8 load), power 678.94 uW (628.62), range_short at ss
+125 C 272.63 ps (273.04), range_long at ff -40 C 363.86 ps (364.19), mismatch_aperture 1.70 / 2.20 / 1.72 ps (1.81 /
+2.26 / 1.71), stophigh shortest pulse at ss 149.56 ps (150.68). Events: B1 held its predicted code at tt and ff and
+(1, 2) against (0, 14) at ss, where B2 then ran once, from B1's code (wall B1 / B2: tt 1829 / 2904 s, ss 2140 /
+2811 s, ff 2321 / 2439 s).
+The machine was shared: two decks of scratch runs (I3-events-ss, I3-loop-ff) to about 10:02 and the doubled-wire
+run (W-4, below) from 10:30, with the load up to 17 on 8 processors while CI's twelve self-test decks ran; CI's
+own processes had the first share (its session's nice -10). The CPU figures are high against the same benches run
+alone: deck A at tt 2641 ngspice CPU-seconds here against 2018 user CPU-seconds for the whole loop bench in run
+I2-loop-tt; the events bench at ff 3996 against 2686 in run EVL-ff. No whole sign-off was run alone, so the
+budget is not shown met. ngspice CPU-seconds by bench at tt / ss / ff (a 5 s sampler of /proc, which undercounts
+decks under a few tens of seconds; the faults' reruns of the select bench 154 / 147 / 153 apart):
+```
+events     3818  3959  3996      loop      2641  2460  2860      selftest  2500  2314  2712
+ripple      898   990  1015      mismatch   611   633   684      duty       438   411   521
+sampler     414   404   470      model      400   398   404      codestep   320   297   323
+stophigh    316   243   258      select     154   155   166      select_doubled 124 126 157
+stblocks    134   130   134      line_doubled 101 107  109      ogate       38    45    42
+rx           26    24    21      line (-40 / 125 C)  379 / 387, 401 / 422, 355 / 385
+div8 (-40 / 125 C) 36 / 39, 42 / 45, 40 / 30       deskew (-40 / 125 C) 26 / 22, 23 / 21, 24 / 26
+```
+The sum of the sampler's figures is 42,658 ngspice CPU-seconds; the rest is the builds, the logic bench, the model
+and the measures.
 
 ## Earlier runs, as the README gave them up to run CI-12
 
