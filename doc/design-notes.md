@@ -2797,6 +2797,9 @@ div8 (-40 / 125 C) 36 / 39, 42 / 45, 40 / 30       deskew (-40 / 125 C) 26 / 22,
 ```
 The sum of the sampler's figures is 42,658 ngspice CPU-seconds; the rest is the builds, the logic bench, the model
 and the measures.
+The model's committed fits (model/fits/tt.txt, ss.txt, ff.txt) are copies of this run's model-bench fits (on the line
+with its whole ph8 dummy; run CI-14's before); `make model-test` passes on them (compare_test: 0 failures) and
+`make model-run` prints cold_lock_ns 268.1, relock_ns 149.5, min_pulse_ps 157.6 at tt and wrote doc/img/model_lock.png.
 
 ## Earlier runs, as the README gave them up to run CI-12
 
