@@ -2972,6 +2972,16 @@ above). Rows with both temperature ends ran at both.
   352-406, codestep 276-341, stophigh 169-316, select 143-173, stblocks 117-143, div8 69-89, deskew 52-69, ogate
   38-42, rx 32-36, obuf 1-2.
 
+### The changed blocks at the crossings, on commit c94fdc6 (outside CI)
+After the line's whole ph8 dummy and the output gate's detector on ck, the shortest benches of those two blocks
+(`signoff sim signoff/crossings.toml BENCH --corner C -j 1 --out build/signoff/crossings.BENCH.C` on that tree,
+2026-12-25 11:05-11:22 UTC): the ogate bench at xf_hot, xs_light and xf_heavy met every row (shortest pulse 157.37 /
+157.65 / 157.77 ps; 39-43 CPU-seconds each; at xs_cold run G5-ogate-xs_cold had met, 158.05 ps); the line bench at
+xs_cold, which differs from ss only in its temperature, and the line bench sweeps both ends at every corner, so its
+figures are ss's to the last digit (range_short 272.63 ps at 125 C, 913 CPU-seconds), and at xf_heavy (range_short
+180.08 ps, range_long 364.52 ps at -40 C, 1.96% margin, line_budget_long missed as at ff; ratios 12.48-12.51, duty
+0.273%; 1003 CPU-seconds). The other benches were not rerun at the crossings on this tree.
+
 ## Wire doubling (make doubled)
 
 On ASAP7 nothing analog is drawn, so the wire loads stand where a layout would: every local net carries 0.15 fF
