@@ -2979,7 +2979,7 @@ After the line's whole ph8 dummy and the output gate's detector on ck, the short
 157.65 / 157.77 ps; 39-43 CPU-seconds each; at xs_cold run G5-ogate-xs_cold had met, 158.05 ps); the line bench at
 xs_cold, which differs from ss only in its temperature, and the line bench sweeps both ends at every corner, so its
 figures are ss's to the last digit (range_short 272.63 ps at 125 C, 913 CPU-seconds), and at xf_heavy (range_short
-180.08 ps, range_long 364.52 ps at -40 C, 1.96% margin, line_budget_long missed as at ff; ratios 12.48-12.51, duty
+180.08 ps, range_long 364.52 ps at -40 C, 2.08% margin, line_budget_long missed as at ff; ratios 12.48-12.51, duty
 0.273%; 1003 CPU-seconds). The other benches were not rerun at the crossings on this tree.
 
 ## Wire doubling (make doubled)
