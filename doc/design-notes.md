@@ -2780,7 +2780,9 @@ model_step by the new comparison 1.877 / 0.649 / 1.783% (offsets 0 / -0.05 / 0 L
 (1, 2) against (0, 14) at ss, where B2 then ran once, from B1's code (wall B1 / B2: tt 1829 / 2904 s, ss 2140 /
 2811 s, ff 2321 / 2439 s).
 The machine was shared: two decks of scratch runs (I3-events-ss, I3-loop-ff) to about 10:02 and the doubled-wire
-run (W-4, below) from 10:30, with the load up to 17 on 8 processors while CI's twelve self-test decks ran; CI's
+run on the same commit (run W-4: `signoff run signoff/hesper.toml -D wires=doubled` in a second clean clone,
+from 10:30 UTC; its events decks, now B1 then B2 at each corner, had not ended when this landing closed at
+11:55, so it gave no table), with the load up to 17 on 8 processors while CI's twelve self-test decks ran; CI's
 own processes had the first share (its session's nice -10). The CPU figures are high against the same benches run
 alone: deck A at tt 2641 ngspice CPU-seconds here against 2018 user CPU-seconds for the whole loop bench in run
 I2-loop-tt; the events bench at ff 3996 against 2686 in run EVL-ff. No whole sign-off was run alone, so the
