@@ -287,7 +287,7 @@ Every row of `signoff/pending` (what is not met or not built yet, with its reaso
 - `flow`: not built: the logic's OpenROAD flow on asap7, slow and fast corners
 - `review2_case2`: hesper_cdrv (in hesper_top) releases every code bit at clk_dll's fall beside the loads; the codestep bench (logic skew 40 ps, both orders): the line's carry meets T - 1 LSB, deskew 15 <-> 16 gives 305.8 ps at tt against 309.5 ps (row codestep_period); the flow's bound on the code outputs' skew comes with the flow
 - `duty_shares`: the duty bench meets duty_low and duty_high (run CI-16: 49.48-50.02% at tt, 46.20-48.69% at ss, 49.59-50.36% at ff; duty_low at ss 46.20% since the output gate's detector charges from ck, 45.854% in run CI-15), but its shares miss their budget lines at ss: selector and gate 1.57% against 0.8%, the deskew line after two stages at code 31 (pd to o2) 1.81% against 0.4%, obuf_share_pct 1.82% against the output buffer's 0.3%: the deskew line's balance at code 31 moves with the shape of its input edge, and its split of n and p loads was set in the deskew bench, which drives it from an inverter pair, not from hesper_ogate (design notes, deskew attempt 2); the receiver's input buffer (clock to ph0) takes 1.60% at ff and has no budget line yet
-- `wire_doubling`: built; run W-3 (make doubled on commit 9cfc677 against run CI-15's base, 2026-12-25; doc/wire-doubling.md): 12 of 299 row-corners miss with doubled wires, each missing with base wires too; 12 have no doubled figure: the events rows (the doubled events bench at ff was stopped by hand for time; at tt and ss it met every events row, min_pulse 152.78 / 148.00 ps) and the self-test rows (the windowed self-test decks, since taken back, stopped at ff); the line rows have no base figure in the table (run CI-15's line runs timed out; runs LN-* give them); range_short at ss 125 C reads 277.3 ps with doubled wires against 277.8 (0.5 ps margin); not rerun on the landed tree (the self-test bench and the ogate bench's shunt differ from 9cfc677); a rerun on the landed tree (run W-4: the doubled sign-off on a clean clone of commit c94fdc6, from 2026-12-25 10:30 UTC, beside and after run CI-16) had not ended by 11:55 UTC (its events decks, B1 then B2 at each corner, run last) and gave no table, so the table is still run W-3's, before the line's whole ph8 dummy and the gate's detector on ck
+- `wire_doubling`: built; run W-3 (make doubled on commit 9cfc677 against run CI-15's base, 2026-12-25; doc/wire-doubling.md): 12 of 299 row-corners miss with doubled wires, each missing with base wires too; 12 have no doubled figure: the events rows (the doubled events bench at ff was stopped by hand for time; at tt and ss it met every events row, min_pulse 152.78 / 148.00 ps) and the self-test rows (the windowed self-test decks, since taken back, stopped at ff); the line rows have no base figure in the table (run CI-15's line runs timed out; runs LN-* give them); range_short at ss 125 C reads 277.3 ps with doubled wires against 277.8 (0.5 ps margin); not rerun on the landed tree (the self-test bench and the ogate bench's shunt differ from 9cfc677); a rerun on the landed tree (run W-4: the doubled sign-off on a clean clone of commit c94fdc6, from 2026-12-25 10:30 UTC, beside and after run CI-16) was stopped unfinished at 11:53 UTC, its events decks (B1 then B2 at each corner, run last) some 50 minutes from their end, and gave no table, so the table is still run W-3's, before the line's whole ph8 dummy and the gate's detector on ck
 - `hesper:spec:mismatch_aperture`: |mean| + 3 sigma of the sampler's aperture offset over 30 seeds with every device drawn: 1.70 ps (tt), 2.20 (ss), 1.72 (ff) against 1.0 (mismatch bench, run CI-16; 1.81 / 2.26 / 1.71 in runs CI-14 and CI-15 on the 21 nm cell, the aperture deck's code bits through their drivers' output resistance; 1.75 / 2.11 / 1.87 ps in runs CI-9 to CI-13 with the 30-63 nm cell); about half comes from the pin drivers' mismatch (the input buffer's and cell 8's edge shapes at the sampler's pins), half from the sampler's own; the cure (parallel instances in those drivers, or a sampler less sensitive to edge rate) is not made yet; hesper_dcell has 19 instances against its 18-instance budget
 - `review2_case3`: answered by the mismatch bench: the receiver's offset over 30 seeds, mean - 3 sigma = 20.8 mV (tt), 34.8 (ss), 13.5 (ff), every seed a steady low, no chatter edge on a 10 mV 100 MHz supply with the smallest-offset seed; the offset (43-65 mV mean) is above the first aim of 20-40 mV, for the specification's owner
 - `crossings_rx_duty`: rx_duty 3.595% at the crossing xs_cold (ss, -40 C, 0.665 V, R and C 1.2; signoff/crossings.toml, outside CI; run crossings.rx.xs_cold on commit 9cfc677, 2026-12-25; 3.545% in the second round) against 1%: o1's fall through its three-NMOS stack and the NAND's single p rise are the slow edges there (design notes, Corner crossings); not mended yet

@@ -2781,8 +2781,8 @@ model_step by the new comparison 1.877 / 0.649 / 1.783% (offsets 0 / -0.05 / 0 L
 2811 s, ff 2321 / 2439 s).
 The machine was shared: two decks of scratch runs (I3-events-ss, I3-loop-ff) to about 10:02 and the doubled-wire
 run on the same commit (run W-4: `signoff run signoff/hesper.toml -D wires=doubled` in a second clean clone,
-from 10:30 UTC; its events decks, now B1 then B2 at each corner, had not ended when this landing closed at
-11:55, so it gave no table), with the load up to 17 on 8 processors while CI's twelve self-test decks ran; CI's
+from 10:30 UTC; its events decks, now B1 then B2 at each corner, were some 50 minutes from their end when it
+was stopped at 11:53, so it gave no table), with the load up to 17 on 8 processors while CI's twelve self-test decks ran; CI's
 own processes had the first share (its session's nice -10). The CPU figures are high against the same benches run
 alone: deck A at tt 2641 ngspice CPU-seconds here against 2018 user CPU-seconds for the whole loop bench in run
 I2-loop-tt; the events bench at ff 3996 against 2686 in run EVL-ff. No whole sign-off was run alone, so the
