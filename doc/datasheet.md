@@ -277,7 +277,7 @@ Every row of `signoff/pending` (what is not met or not built yet, with its reaso
 - `hesper:spec:flow_hold`: the OpenROAD flow of the logic is not built yet
 - `hesper:spec:flow_violations`: the OpenROAD flow of the logic is not built yet
 - `hesper:spec:ripple_dc_sensitivity`: 0.835 ps/mV at ss against 0.8 (ripple bench, run CI-16: tt 0.628, ff 0.464; run CI-15 0.828 at ss, tt 0.623, ff 0.461; 0.835 at ss in run CI-14, 0.71 in run CI-12 with the 30-63 nm cell): by block at ss (run rd0.ripple.ss on the 21 nm cells, rise / fall ps/mV): receiver 0.048 / 0.144, input buffer 0.041 / 0.050, the line to ph7 0.358 / 0.346, selector 0.083 / 0.082, gate 0.022 / 0.015, deskew line at code 31 0.011 / 0.122, output buffer 0.087 / 0.076: the line is over 40% (design notes, supply's DC sensitivity by block); the 21 nm cell's line moves more with the supply than the 30 nm one did; faster devices in the selector and the output buffer would take about 0.1 ps/mV off (netlists only, not measured); no supply filter tried yet
-- `hesper:spec:power`: 678.94 uW at tt against 600 (loop bench, deck A's locked window, run CI-16; 628.62 in run CI-15 before the delay line's ph8 dummy became a whole cell, which switches every cycle: about 50 uW; 229.26 in run CI-13 with the 30 nm cell): the cell's inverters are 15 n + 10 p slvt fins a stage at 21 nm against 4 + 4 at 30 nm before, and their banks switch more gate capacitance; the line's cells are 468 uW of it (run CI-14); two attempts: the 21 nm cell sized for the range rows and the duty (attempt 1), and the cell at three quarters (attempt 2, branch kl-power: inverters 19 n + 6 p, banks 3-6-12-24 / 37-74-148 fins), which met range_short at ss 125 C (271.48 ps), range_long at ff -40 C (362.94 ps) and power at tt (521.42 uW, run pw2.loop.tt, lock_error 0.845 ps, with the old dummy) but is not merged: the other corners and benches were not run on it (design notes, power attempt 2); a ph8 dummy of the cell's first inverter and node a's banks only would take about half of the 50 uW back (not tried)
+- `hesper:spec:power`: 678.94 uW at tt against 600 (loop bench, deck A's locked window, run CI-16; 628.62 in run CI-15 before the delay line's ph8 dummy became a whole cell, which switches every cycle: about 50 uW; 229.26 in run CI-13 with the 30 nm cell): the cell's inverters are 15 n + 10 p slvt fins a stage at 21 nm against 4 + 4 at 30 nm before, and their banks switch more gate capacitance; the line's cells are 468 uW of it (run CI-14); two attempts: the 21 nm cell sized for the range rows and the duty (attempt 1), and the cell at three quarters (attempt 2, branch kl-power: inverters 19 n + 6 p, banks 3-6-12-24 / 37-74-148 fins), which met range_short at ss 125 C (271.48 ps), range_long at ff -40 C (362.94 ps) and power at tt (521.42 uW, run pw2.loop.tt, lock_error 0.845 ps, with the old dummy) but is not merged: the other corners and benches were not run on it (design notes, power attempt 2); a ph8 dummy of the cell's first inverter and node a's banks only gave 650.35 uW at tt (branch ph8-half, loop bench at tt and ff only, deck A at ff ran; not merged: the start check and the other benches not run on it)
 - `hesper:spec:line_budget_short`: 272.63 ps at ss 125 C against the 250 ps budget under range_short (line bench, run CI-16; 273.04 in run LN-ss before ph8's whole dummy cell; range_short itself met, 1.7% margin; 273.04 at the crossing xs_cold, 271.67 at xs_light): with the LSB held to the budget's 3 ps at tt, no cell of this kind reaches both budgets at one gate length, since the span from (0,0) to (7,15) is 99 fine LSBs and the fixed delay at (0,0) must be about 70 LSBs for the locked rows; a bank that switches more (coarse bits as an nmos switch and a MOS capacitor) met both budgets with 30% margin but with an LSB of 4.87 ps at ss 125 C against 4.5 (attempt 3, design notes, kit-legal devices)
 - `hesper:spec:line_budget_long`: 363.86 ps at ff -40 C against the 390 ps budget over range_long (line bench, run CI-16; 364.19 in run LN-ff before ph8's whole dummy cell; range_long itself met, 2.0% margin; 364.84 at the crossing xf_heavy, 384.11 at xf_hot): the cause of line_budget_short
 - `hesper:spec:codestep_period`: 303.51 ps at tt, 300.87 ps at ss, 308.71 ps at ff against 309.5 (codestep bench, run CI-16; run CI-15 303.61 / 301.03 / 308.57; run CI-14 303.60 / 300.97 / 308.64; runs F2.codestep.tt/ss/ff on the deskew line alone at 21 nm: 302.61 / 300.36 / 308.23; before it, with the 112 nm loads, 306.4 / 306.2 / 306.8 in run CI-9), at deskew 15 <-> 16, and the line's carry at ss 308.98 ps (310.0 in CI-12 with the code drivers' old keepers): a load switching off is fully on, so its line's motion pushes an edge in flight at once, while a load switching on couples only late in its line's edge; the switching-on line would have to lead by about one line edge in both directions and at every release instant (four recorded attempts, A2-A5, design notes, kit-legal devices, deskew attempt 2); at the crossings (outside CI, commit 9cfc677, 2026-12-25): 306.78 ps xs_cold, 304.17 xf_hot, 304.42 xs_light, 308.62 xf_heavy

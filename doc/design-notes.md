@@ -2639,6 +2639,14 @@ half of it (not tried: the start check and every bench with the line would need 
 pending list. model_step by the comparison of run CI-15 (the loop bench before the new comparison): 10.54% at ss,
 1.407% at ff; by the new comparison at tt 1.877% at the fit's own line (the least figure; 17% at -0.45 LSB).
 
+### The ph8 dummy without its second inverter: a power trial (branch ph8-half, not merged)
+Branch ph8-half (from main 2ab63ba): ph8's dummy next cell as a cell's first inverter (15 n + 10 p) driving a node
+xa8 with node a's banks and wire only. The loop bench (`signoff sim signoff/hesper.toml loop --corner C` on that
+branch, 2026-12-25 11:54-12:33 UTC, tt and ff side by side; 2691 / 2758 user CPU-seconds): power at tt 650.35 uW
+(678.94 with the whole dummy cell, run CI-16; 628.62 with the inverter alone, run CI-15), lock_error 0.494 / 0.227
+ps, model_step 2.226 / 2.105%, dither_tie 2.30 / 2.11 ps at tt / ff; deck A at ff ran at 3.2 GHz. Not merged: the
+start check at other periods (benches/loop/start.sh) and every other bench with the line were not run on it.
+
 ### The locked loop's dither at the worst phase (row dither_tie)
 In lock the filter's modulator moves the line between two adjacent codes about every 6 ns (the model's dither
 period 5.98 ns at ss and 5.94 at ff, the deck's 6.05, runs I-loop-ss/ff), and every phase moves with it against the
