@@ -22,10 +22,9 @@
 # among those the loop holds 12-40 clk_dll cycles after lock. B1's bench master stops the reference at the first
 # clk_dll cycle after lock (armed 30-40 ns after it) whose code is the stop code, or, if none comes within 12
 # clk_dll cycles (two dither periods), at the next cycle whatever its code. B2 runs after B1, preset to the code
-# B1 held through its stop (the prediction only chooses B1's stop; the sampler's offset or the fit's error can put
-# a code on the other side of the threshold, as at ss on the line with its whole dummy cell, where B1 held (1,3)
-# against (0,14) predicted, and a B2 started beside B1 from the prediction was thrown away). So in
-# both decks the stopped DLL holds the same code at the line's loads, the selector in state 2 (q = 0, step_req =
+# B1 held through its stop (the prediction only chooses B1's stop: the sampler's offset or the fit's error can put
+# a code on the other side of the threshold, so a B2 started from the prediction could not be kept). So in both
+# decks the stopped DLL holds the same code at the line's loads, the selector in state 2 (q = 0, step_req =
 # 0), the ring released (a loss never resets it), lock and out_en low, gate_clr high and the divider stopped
 # mid-count. The measure checks this: the codes at the loads, the selector's state and q at B1's end equal B2's
 # before its return, and B1's held code is B2's preset. What differs is inside the logic: B2's filter resumes

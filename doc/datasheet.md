@@ -247,7 +247,7 @@ relock after a loss takes at most 168.8 ns from the later of the return and lost
   high until the watchdog's clear: the output gate's long-high detector then ends the high phase, about 20 ns after
   lost (stophigh bench, run CI-16: 20.16-20.27 ns, shortest pulse 149.6 ps).
 - The line's delays at one gate length: range_short and range_long are met with 1.9% and 1.9% margin (272.6 ps at ss
-  125 C, 363.9 ps at ff -40 C), but the design budgets under them (250 / 390 ps) are missed.
+  125 C, 363.9 ps at ff -40 C, run CI-16), but the design budgets under them (250 / 390 ps) are missed.
 - A deskew step or the line's carry can shorten one period below T - 1 LSB (row codestep_period).
 - Analog power at tt is 678.9 uW against 600 (run CI-16), 50 uW of it the line's ph8 dummy cell, which keeps the
   whole-DLL deck's start converging.
