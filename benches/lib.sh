@@ -127,7 +127,8 @@ Rsp refp_s refp {50*rscale}
 Rsn refn_s refn {50*rscale}
 Cpp refp 0 {2f*cscale}
 Cpn refn 0 {2f*cscale}
-XRX refp refn vdd ck vdd 0 hesper_rx
+* the receiver's hold released (rel on vdd): no line here to release it
+XRX refp refn vdd vdd ck vdd 0 hesper_rx
 Cwck ck 0 {wline*cscale}
 XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell
 Cwp0 ph0 0 {wline*cscale}

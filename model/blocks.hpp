@@ -34,6 +34,7 @@ struct Fit {
     double sampler_meta = 0.05;     // metastable window: a ph8 edge this close to the instant decides at random
     double sampler_resolve = 30;    // clk crossing to early crossing
     double rx_rise = 0, rx_fall = 0;        // reference crossing to ck (ibuf, a cell, takes ck to ph0)
+    double rx_release = 0;                  // ph2's rise to ck's fall when the receiver's hold ends a high phase
     double div8_rise = 0, div8_fall = 0;    // ck's rising crossing to clk_dll's edges
     double sel_switch = 0;          // pb's fall to pa switching to the new half (tflop + 2:1)
     double sel_ring = 0;            // pb's fall to the ring's last select settling
@@ -113,6 +114,7 @@ struct Fit {
         f.sampler_resolve = num("sampler_resolve_ps");
         f.rx_rise = num("rx_delay_rise_ps");
         f.rx_fall = num("rx_delay_fall_ps");
+        f.rx_release = num("rx_release_ps");
         f.div8_rise = num("div8_delay_rise_ps");
         f.div8_fall = num("div8_delay_fall_ps");
         f.sel_switch = num("sel_switch_ps");

@@ -130,9 +130,19 @@ private:
     }
 
     // ---- ck (the receiver's output): the divider's clock and ibuf's input; ibuf is a cell like the line's.
+    // CK events: b = 0 the receiver's own output (a = its level), b = 1 the hold's release. The receiver holds ck
+    // high from its rise until ph2 has risen and the release has run (rx_release after ph2's rise): ck falls at the
+    // later of the receiver's own fall and the release, so a reference cut early in a high phase still sends the
+    // line a high phase of 3T/8 plus the release.
     void on_ck(const Ev& e) {
-        if (ck_ == e.a) return;
-        ck_ = e.a;
+        if (e.b == 0) rx_ = e.a;
+        if (ck_ && !rx_) {                     // a fall is due: now, or at the release
+            if (!ph2_up_) { held_ = true; return; }
+            if (t_ < release_at_) { push(release_at_, CK, 0, 1); return; }
+        }
+        if (ck_ == rx_) return;
+        ck_ = rx_;
+        if (ck_) { ph2_up_ = false; held_ = false; }
         if (ck_ && !div_reset_) {
             const int d = div_.clock();
             if (d) push(t_ + (d > 0 ? fit_.div8_rise : fit_.div8_fall), DLL, d > 0 ? 1 : 0, 0);
@@ -158,6 +168,11 @@ private:
         if (e.seq == last_seq_[j]) last_seq_[j] = 0;   // delivered
         if (ph_[j] == v) return;
         ph_[j] = v;
+        if (j == 2 && v && ck_ && !ph2_up_) {  // the receiver's hold: released rx_release after ph2's rise
+            ph2_up_ = true;
+            release_at_ = t_ + fit_.rx_release;
+            if (held_) { held_ = false; push(release_at_, CK, 0, 1); }
+        }
         if (j < 8) pass_cell(j + 1, v);
         if (j == 8) {
             ph8_edges_.push_back({t_, v});
@@ -245,7 +260,9 @@ private:
     double t_ = 0;
     int ref_gen_ = 0, ref_level_ = 0;
     bool ref_on_ = true, div_reset_ = true;
-    int ck_ = 0;
+    int ck_ = 0, rx_ = 0;
+    bool ph2_up_ = false, held_ = false;    // ph2 has risen since ck rose; a fall of the receiver waits for it
+    double release_at_ = 0;                 // ph2's rise plus the release: ck may fall from then on
     int ph_[9] = {};
     uint64_t last_seq_[9];
     std::set<uint64_t> cancelled_;

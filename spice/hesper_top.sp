@@ -14,7 +14,7 @@
 + c0 c1 c2 f0 f1 f2 f3 step_req rstb_ring out_en gate_clr d0 d1 d2 d3 d4 vdd vss
 Xcdrv  clk_dll c0 c1 c2 f0 f1 f2 f3 d0 d1 d2 d3 d4 lc0 lc1 lc2 lf0 lf1 lf2 lf3 ld0 ld1 ld2 ld3 ld4
 +      ld0n ld1n ld2n ld3n ld4n vdd vss hesper_cdrv
-Xrx    refp refn rx_en ck vdd vss hesper_rx
+Xrx    refp refn rx_en ph2 ck vdd vss hesper_rx
 Xibuf  ck ph0 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd vss hesper_dcell
 Xline  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 lc0 lc1 lc2 lf0 lf1 lf2 lf3 vdd vss hesper_dline
 Xsamp  ph0 ph8 early vdd vss hesper_sampler
@@ -26,7 +26,9 @@ Xgate  pa out_en gate_clr pg vdd vss hesper_ogate
 Xdsk   pg pd ld0 ld1 ld2 ld3 ld4 ld0n ld1n ld2n ld3n ld4n vdd vss hesper_dskew
 Xobuf  pd clk_smp vdd vss hesper_obuf
 * Tap loads: ph0 sees cell 1, the selector's ph0 and the sampler's clk; ph1..ph7 a cell and a selector input and
-* ph8 the sampler's d, each with hesper_dline's dummies for the rest, so ibuf and every cell drive the same load.
+* ph8 the sampler's d, each with hesper_dline's dummies for the rest, so ibuf and every cell drive the same load;
+* ph2 also carries the receiver's release input rel (one n and one p fin, 1 to 2% of the tap's gate load; the line
+* bench loads its ph2 alike): the receiver holds ck high from its rise until ph2 has risen, three cells later.
 * Wire loads of the nets between blocks (ph1..ph8 are loaded inside hesper_dline).
 Cw_ck  ck vss {wline*cscale}
 * The line's code lines run past ibuf and the eight cells: a wire a cell. The deskew code lines and their

@@ -6,7 +6,8 @@
 # code, as the input buffer does in hesper_top (an ideal edge into the first cell made it 6 ps slower on rising
 # than on falling edges at the longest code, against 0.1 ps in each following cell); hesper_dline with the loads
 # of hesper_top on its taps: a selector input (benches/line/taps.inc) on ph0..ph7, the sampler (hesper_sampler)
-# with clk on ph0 and d on ph8; each code held a whole number of periods (its own, or LINE_HOLD), changed a
+# with clk on ph0 and d on ph8, the receiver's release input on ph2 (one n and one p fin, as an idle inverter); each
+# code held a whole number of periods (its own, or LINE_HOLD), changed a
 # quarter period before a ph0 rise, the first edge after it measured. Every change so falls at the same phase of
 # the reference, and the edges ahead of the measured one (the previous code's last period) are those of a steady
 # clock whatever that code's hold: a hold only has to cover the code's own falling edge to ph8.
@@ -67,6 +68,7 @@ line_deck() {
         printf "Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dline\n"
         for (j = 0; j <= 7; j++) printf "Xpl%d ph%d vdd 0 hesper_pleg\n", j, j
         printf "XS ph0 ph8 early vdd 0 hesper_sampler\nCwe early 0 {0.5f*cscale}\n"
+        printf "Nrln xrl ph2 0 0 nmos_lvt nfin=1 l=21n\nNrlp xrl ph2 vdd vdd pmos_lvt nfin=1 l=21n\nCwrl xrl 0 {wire*cscale}\n"
         printf ".tran %s %gp uic\n", step, st[n] * T + TD
         printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\nrusage totiter traniter tranpoints accept rejected trantime\n"
         printf "wrdata %s.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)\n", name

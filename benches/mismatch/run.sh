@@ -76,16 +76,19 @@ Rsp sp refp {50*rscale}
 Rsn sn refn {50*rscale}
 Cpp refp 0 {2f*cscale}
 Cpn refn 0 {2f*cscale}
-XRX refp refn vdd out vdd 0 hesper_rx
+* rel on vdd: the receiver's hold released, so its DC transfer has no hysteresis
+XRX refp refn vdd vdd out vdd 0 hesper_rx
 * the input buffer's first inverter and ck's wire
 NLin l0 out 0 0 nmos_slvt nfin=15 l=21n
 NLip l0 out vdd vdd pmos_slvt nfin=10 l=21n
 Cwl0 l0 0 {wline*cscale}
 Cwck out 0 {wline*cscale}
 * (the rx bench's DC deck: a start point near the op and a 1 Tohm shunt on every node, for gmin stepping). Two
-* sweeps from 0, where the operating point is found: one from -0.15 V went to a solution of -3.6e14 V at ss (seed 6)
+* sweeps from 0, where the operating point is found: one from -0.15 V went to a solution of -3.6e14 V at ss (seed 6).
+* 2000 Newton iterations a DC point (ngspice's default is 50): where out crosses, the hold's NOR (its P stack node
+* floats while rel is high and out low) stopped the sweep at ff with 50 or 400 (design notes)
 .nodeset v(xrx.o1)=0 v(xrx.nb)=0.55 v(xrx.sn)=0.05 v(xrx.sp)=0.6
-.option rshunt=1e12
+.option rshunt=1e12 itl2=2000
 .control
 dc Vd 0 0.2 0.00025
 set wr_singlescale
@@ -119,7 +122,7 @@ BODY
     echo "Rsn refn_s refn 50"
     echo "Cpp refp 0 2f"
     echo "Cpn refn 0 2f"
-    echo "XRX refp refn vdd ck vdd 0 hesper_rx"
+    echo "XRX refp refn vdd ph2 ck vdd 0 hesper_rx"
     echo "Cwck ck 0 {wline*cscale}"
     echo "XDIV ck vdd dll vdd 0 hesper_div8"
     echo "Cwdl dll 0 {wire*cscale}"
@@ -160,7 +163,8 @@ Rsp sp refp 50
 Rsn sn refn 50
 Cpp refp 0 2f
 Cpn refn 0 2f
-XRX refp refn vdd ck vdd 0 hesper_rx
+* rel on vdd: the receiver's hold released (no ph2 here; it only lengthens a high phase cut short)
+XRX refp refn vdd vdd ck vdd 0 hesper_rx
 XDIV ck vdd dll vdd 0 hesper_div8
 Cwdl dll 0 {wire*cscale}
 Cwck ck 0 {wline*cscale}

@@ -169,8 +169,11 @@ echo "fit: sampler flip $SMP_OFF ps, resolve $SMP_RES ps, non-monotonic $SMP_BAD
 
 # ---- front end: the receiver on the reference (differential, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges,
 # 50 Ohm and 2 fF a leg) driving ck, which clocks hesper_div8 and drives ibuf (a delay cell at the code nearest a
-# period) into ph0 with a tap's load; the divider's reset is released after 1 ns. Delays: the reference's
-# crossing to ck's, rise and fall; ck's rise to clk_dll's edges.
+# period) into ph0, then two cells to ph2, each tap with a tap's load; ph2 releases the receiver's hold, as in
+# hesper_top; the divider's reset is released after 1 ns. The reference runs 30 whole periods from 0.5 ns, then
+# rises once more and is cut to the common mode 20 ps after that crossing (the receiver reads it low), so ck's
+# high phase ends on the hold's release. Delays: the reference's crossing to ck's, rise and fall, over periods 3
+# to 29; ck's rise to clk_dll's edges; ph2's rise to ck's fall in the cut period (the release).
 mkdir -p "$TOP/fit_fe"
 awk -v lc="$LC" -v lf="$LF" 'BEGIN {
     printf "* front end at code (%d,%d); supply and code bits ramp up in 200 ps (uic)\n", lc, lf
@@ -180,32 +183,39 @@ awk -v lc="$LC" -v lf="$LF" 'BEGIN {
         v = (b <= 3) ? int(lc / 2^(b-1)) % 2 : int(lf / 2^(b-4)) % 2
         printf "V%s %ss 0 %s\nR%s %ss %s 1k\n", bn[b], bn[b], v ? "pwl(0 0 200p {vdd})" : "0", bn[b], bn[b], bn[b]
     }
-    printf "Vsp sp 0 pulse({vdd/2-0.25} {vdd/2+0.25} 500p 20p 20p 136.25p 312.5p)\n"
-    printf "Vsn sn 0 pulse({vdd/2+0.25} {vdd/2-0.25} 500p 20p 20p 136.25p 312.5p)\n"
+    # the legs as a +-1 unit wave w (each leg = vdd/2 +- 0.25 V * w): 30 whole periods, a 31st rise, the cut
+    T = 312.5e-12; e = 20e-12; w = sprintf("0 -1")
+    for (k = 0; k < 30; k++) { r = 500e-12 + k * T; w = w sprintf(" %.5e -1 %.5e 1 %.5e 1 %.5e -1", r, r + e, r + T/2, r + T/2 + e) }
+    r = 500e-12 + 30 * T; w = w sprintf(" %.5e -1 %.5e 1 %.5e 1 %.5e 0", r, r + e, r + e/2 + 20e-12, r + e/2 + 20e-12 + e)
+    printf "Vwav wav 0 pwl(%s)\nVcm cm 0 {vdd/2}\nEp sp cm wav 0 0.25\nEn sn cm wav 0 -0.25\n", w
     printf "Rsp sp refp 50\nRsn sn refn 50\nCpp refp 0 2f\nCpn refn 0 2f\n"
     printf "Vrb rstb 0 pwl(0 0 1n 0 1.02n {vdd})\n"
-    printf "XRX refp refn vdd ck vdd 0 hesper_rx\nCwck ck 0 {wline*cscale}\n"
+    printf "XRX refp refn vdd ph2 ck vdd 0 hesper_rx\nCwck ck 0 {wline*cscale}\n"
     printf "XDIV ck rstb dll vdd 0 hesper_div8\nCwdl dll 0 {wire*cscale}\n"
     printf "Nlo 0 dll 0 0 nmos_lvt nfin=2 l=21n\nNlp vdd dll vdd vdd pmos_lvt nfin=2 l=21n\n"
     printf "XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell\nCw0 ph0 0 {wline*cscale}\n"
     printf "XN ph0 ph1 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell\nCw1 ph1 0 {wline*cscale}\n"
     printf "Nl0n 0 ph0 0 0 nmos_lvt nfin=2 l=21n\nNl0p vdd ph0 vdd vdd pmos_lvt nfin=2 l=21n\n"
     printf "Nl1n 0 ph1 0 0 nmos_lvt nfin=2 l=21n\nNl1p vdd ph1 vdd vdd pmos_lvt nfin=2 l=21n\n"
+    printf "XN2 ph1 ph2 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell\nCw2 ph2 0 {wline*cscale}\n"
+    printf "Nl2n 0 ph2 0 0 nmos_lvt nfin=2 l=21n\nNl2p vdd ph2 vdd vdd pmos_lvt nfin=2 l=21n\n"
+    printf "XL3 ph2 ph3 c0 c1 c2 f0 f1 f2 f3 vdd 0 hesper_dcell\nCw3 ph3 0 {wline*cscale}\n"
     printf ".tran 1p 12n uic\n"
-    printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fe_fit.dat v(ck) v(dll)\necho hesper_done\n.endc\n.end\n"
+    printf ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata fe_fit.dat v(ck) v(dll) v(ph2)\necho hesper_done\n.endc\n.end\n"
 }' > "$TOP/fit_fe/fe.body"
 (
     SIGNOFF_DIR="$TOP/fit_fe"; hesper_init
     hesper_deck "$TOP/fit_fe/fe.sp" "$TOP/fit_fe/fe.body"
     hesper_run "$TOP/fit_fe/fe.sp"
 ) || die "the front-end run of the fit failed"
-# receiver: the reference's crossings are at 510 ps + k T (rising) and + T/2 (falling); from the fourth cycle on
+# receiver: the reference's crossings are at 510 ps + k T (rising) and + T/2 (falling); from the fourth cycle to the
+# cut period's rise at 9885 ps (its fall is the hold's)
 read -r RX_R RX_F < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" '
     NR == 1 { next }
     { t = $1 * 1e12
       if (NR > 2) {
-          if (p < h && $2 >= h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 510) / 312.5); if (k >= 3) { sr += x - (510 + 312.5 * k); nr++ } }
-          if (p >= h && $2 < h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 666.25) / 312.5); if (k >= 3) { sf += x - (666.25 + 312.5 * k); nf++ } }
+          if (p < h && $2 >= h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 510) / 312.5); if (k >= 3 && x < 9885) { sr += x - (510 + 312.5 * k); nr++ } }
+          if (p >= h && $2 < h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 666.25) / 312.5); if (k >= 3 && x < 9885) { sf += x - (666.25 + 312.5 * k); nf++ } }
       }
       p = $2; pt = t }
     END { if (nr < 10 || nf < 10) exit 1; printf "%.4f %.4f\n", sr / nr, sf / nf }' "$TOP/fit_fe/fe_fit.dat") \
@@ -224,7 +234,19 @@ read -r DIV_R DIV_F NDIV < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/
       pt = t; pc = c; po = o; n++ }
     END { if (nr < 2 || nf < 2) exit 1; printf "%.4f %.4f %d\n", sr / nr * 1e12, sf / nf * 1e12, nr + nf }' \
     "$TOP/fit_fe/fe_fit.dat") || die "the front-end run gave no clk_dll edges"
-echo "fit: receiver $RX_R / $RX_F ps, divider $DIV_R / $DIV_F ps" >&2
+# the hold's release: in the cut period (its rise at 510 ps + 30 T), ph2's rise, then ck's fall after it; ck must
+# still be high at ph2's rise (the hold acted: the cut's own fall came 55 to 80 ps after the crossing)
+RX_REL=$(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" -v t0=9885 '
+    NR == 1 { next }
+    { t = $1 * 1e12
+      if (NR > 2 && t > t0) {
+          if (!r2 && p2 < h && $4 >= h) { r2 = pt + (h - p2) / ($4 - p2) * (t - pt); hi = pc >= h }
+          if (r2 && !fc && pc >= h && $2 < h) fc = pt + (h - pc) / ($2 - pc) * (t - pt)
+      }
+      pc = $2; p2 = $4; pt = t }
+    END { if (!r2 || !fc || !hi) exit 1; printf "%.4f\n", fc - r2 }' "$TOP/fit_fe/fe_fit.dat") \
+    || die "the front-end run's cut: ck was not held high until ph2 rose"
+echo "fit: receiver $RX_R / $RX_F ps, release $RX_REL ps, divider $DIV_R / $DIV_F ps" >&2
 
 # ---- select, deskew: the blocks' own benches, each in its folder
 sub_bench select benches/select/run.sh
@@ -263,6 +285,7 @@ read -r D0R D0F < <(row 0 0)
     echo "sampler_meta_ps = $([ "$SMP_BAD" = 0 ] && echo 0.1 || echo 0.3)"
     echo "rx_delay_rise_ps = $RX_R"
     echo "rx_delay_fall_ps = $RX_F"
+    echo "rx_release_ps = $RX_REL"
     echo "div8_delay_rise_ps = $DIV_R"
     echo "div8_delay_fall_ps = $DIV_F"
     echo "sel_switch_ps = $(fig select switch_delay_ps)"

@@ -94,7 +94,9 @@ Cpp refp 0 {2f*cscale}
 Cpn refn 0 {2f*cscale}'
 
 # The receiver on its supplies, its input wave (an include that defines wav) through the legs, and its loads;
-# en's source as given.
+# en's source as given. Its release input rel on vdd: the receiver alone, its minimum-high hold released, as it is
+# at every running fall of the reference in hesper_top (the line's ph2, rel there, rises earlier); the cut bench
+# takes the hold with the line.
 rx_circuit() {
     cat <<CKT
 Vdd vdd 0 {vdd}
@@ -105,7 +107,7 @@ Vcm cm 0 {vdd/2}
 Ep sp cm wav 0 0.25
 En sn cm wav 0 -0.25
 $SRC
-XRX refp refn en out vdd 0 hesper_rx
+XRX refp refn en vdd out vdd 0 hesper_rx
 $LOAD
 $DIV
 CKT
@@ -142,7 +144,8 @@ BODY
 done
 
 cat > "$D/rx_dc.body" <<BODY
-* rx DC: differential input swept about the common mode vdd/2; out crosses vdd/2 at the built-in offset
+* rx DC: differential input swept about the common mode vdd/2; out crosses vdd/2 at the built-in offset (rel on
+* vdd: the hold released, so out follows the input both ways)
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 Ven en 0 {vdd}
@@ -151,12 +154,13 @@ Vcm cm 0 {vdd/2}
 Ep sp cm dd 0 0.5
 En sn cm dd 0 -0.5
 $SRC
-XRX refp refn en out vdd 0 hesper_rx
+XRX refp refn en vdd out vdd 0 hesper_rx
 $DCLOAD
 * a start point near the op and a 1 Tohm shunt on every node (0.7 pA at most): without them, gmin stepping
-* passes through a singular matrix (o1 floats at first) and the run's log reports it
+* passes through a singular matrix (o1 floats at first) and the run's log reports it; 2000 Newton iterations a DC
+* point, as the mismatch bench's receiver deck needs them (ngspice's default is 50)
 .nodeset v(xrx.o1)=0 v(xrx.nb)=0.55 v(xrx.sn)=0.05 v(xrx.sp)=0.6
-.option rshunt=1e12
+.option rshunt=1e12 itl2=2000
 .control
 dc Vd -0.1 0.1 0.0002
 set wr_singlescale

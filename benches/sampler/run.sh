@@ -78,8 +78,9 @@ Rsp sp refp 50
 Rsn sn refn 50
 Cpp refp 0 2f
 Cpn refn 0 2f
-* clk side as in hesper_top
-XRX refp refn vdd ck vdd 0 hesper_rx
+* clk side as in hesper_top (the receiver's hold released: rel on vdd; it only lengthens a high phase cut short,
+* and the sampler takes ph0's rise)
+XRX refp refn vdd vdd ck vdd 0 hesper_rx
 XDIV ck vdd dll vdd 0 hesper_div8
 Cwdl dll 0 {wire*cscale}
 Cwck ck 0 {wline*cscale}

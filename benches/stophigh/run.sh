@@ -3,8 +3,9 @@
 # and the pin's 2 fF a leg), the input buffer, the line (hesper_dline, its taps loaded as in hesper_top: the
 # selector's inputs, the sampler's clk on ph0 and d on ph8, the divider on ck), the selector held in state 7
 # (pa = ph7), the output gate, the deskew line at code 15 and the output buffer into the converter's 15 fF; the
-# line's code held at (3,9) (any code serves: with the reference stopped high every phase is high), code bits
-# through 1 kOhm on the code lines' wires. out_en and gate_clr come from the logic's flops through the port buffers
+# line's code held at this run's lock code (line_lock_code, benches/lib.sh: the receiver's minimum high phase is
+# released by the line's ph2, so the running pulses before the stop and after the return are the product's only
+# at the lock code), code bits through 1 kOhm on the code lines' wires. out_en and gate_clr come from the logic's flops through the port buffers
 # that drive the DLL (benches/dll_deck.sh), as the logic's watchdog moves them at lost: out_en falls at once
 # (asynchronous clear), gate_clr rises 2 clk_reg cycles (20 ns) later.
 # The reference runs NRUN periods (3.2 GHz, 20 ps edges, common mode vdd/2, 0.5 V p-p a leg), then stops after a
@@ -38,10 +39,12 @@ T=312.5e-12
 NRUN=12                      # running periods before the stop: the supply, the receiver and the line settle and
                              # the gate opens within 2 ns
 WAIT=40e-9                   # stop to lost
-LC=3; LF=9                   # the line's code, held
 command -v openvaf > /dev/null || die "no openvaf to compile the step bound"
 openvaf "$ROOT/benches/events/stepbound.va" -o "$D/stepbound.osdi" > "$D/stepbound.log" 2>&1 \
     || die "openvaf failed on benches/events/stepbound.va (see stepbound.log)"
+# the line's code, held: the code whose nominal line delay (ph0 to ph8, rising) lies nearest T
+line_lock_code 312.5 stophigh_lock
+echo "stophigh: lock code coarse $LC fine $LF, line delay $LD ps" >&2
 
 # the timeline (s): TSTOP the last rise of refp (it stays high), TLOST, TCLR, TRET (refp falls: the return),
 # TCOFF (gate_clr falls), TEN (out_en rises), TEND
@@ -88,7 +91,7 @@ Rsp refp_s refp {50*rscale}
 Rsn refn_s refn {50*rscale}
 Cpp refp vss {2f*cscale}
 Cpn refn vss {2f*cscale}
-XRX refp refn vdd ck vdd vss hesper_rx
+XRX refp refn vdd ph2 ck vdd vss hesper_rx
 Cwck ck vss {wline*cscale}
 XDIV ck vdd dll vdd vss hesper_div8
 Cwdl dll vss {wire*cscale}

@@ -767,6 +767,77 @@ def gen_stophighs(d):
     garble(os.path.join(d, "sh_ok.txt"), os.path.join(d, "sh"), drop="v(clk_smp)")
 
 
+# ---- cut.cpp --------------------------------------------------------------------------------------------------
+
+CUT_W = (20e-12, 78e-12, 120e-12)      # the cases' cut points after the rising crossing
+CUT_GAP = 1.2e-9
+CUT_NRES = 2
+
+
+def cut_cases():
+    """The shortened cut timeline: 6 running periods from 0.1 ns, then the cases as the bench schedules them;
+    a list of (rise, cut, resume, set, W in ps) and TEND."""
+    cases, t = [], 0.1e-9 + 6 * T
+    for i, w in enumerate(CUT_W):
+        c = t + 10e-12 + w
+        cases.append((t, c, c + CUT_GAP, 1 if i < 2 else 2, w * 1e12))
+        t = c + CUT_GAP + T / 2 + CUT_NRES * T
+    return cases, cases[-1][2] + T / 2 + CUT_NRES * T + 1.2e-9
+
+
+def gen_cut(d, name, widths=(140e-12, 140e-12, 145e-12), d_out=60e-12, spur=None, stuck=None, no_resume=False):
+    """refp and refn as the bench drives them (each rising crossing 10 ps into its 20 ps edge, the cut's move to
+    the common mode, the resume's fall), and clk_smp: a T/2 pulse d_out after every whole rise, and after each
+    case's rise a pulse of widths[k] (None: swallowed). spur: (t, width) of an extra pulse; stuck: the case whose
+    pulse stays high through its gap to the resume's first rise; no_resume: no pulse after the last resume."""
+    cases, tend = cut_cases()
+    lo, hi, cm = VDD / 2 - 0.25, VDD / 2 + 0.25, VDD / 2
+    rp, out, e = Sig(lo), Sig(0.0), 20e-12
+    for k in range(6):
+        r = 0.1e-9 + k * T
+        rp.ramp(r + 10e-12, hi, e).ramp(r + T / 2 + 10e-12, lo, e)
+        out.ramp(r + 10e-12 + d_out, VDD).ramp(r + T / 2 + 10e-12 + d_out, 0.0)
+    for k, (r, c, res, _, _) in enumerate(cases):
+        rp.ramp(r + 10e-12, hi, e).ramp(c + 10e-12, cm, e).ramp(res + 10e-12, lo, e)
+        x = r + 10e-12 + d_out
+        if stuck == k:
+            out.ramp(x, VDD).ramp(res + T / 2 + 10e-12 + d_out - 40e-12, 0.0)
+        elif widths[k] is not None:
+            out.ramp(x, VDD).ramp(x + widths[k], 0.0)
+        if spur is not None and r < spur[0] < res:
+            out.ramp(spur[0], VDD).ramp(spur[0] + spur[1], 0.0)
+        for j in range(CUT_NRES):
+            y = res + T / 2 + j * T + 10e-12
+            rp.ramp(y, hi, e).ramp(y + T / 2, lo, e)
+            if not (no_resume and k == len(cases) - 1):
+                out.ramp(y + d_out, VDD).ramp(y + T / 2 + d_out, 0.0)
+    rn = Sig(VDD - lo)
+    rn.pts = [(t, VDD - v) for t, v in rp.pts]
+    write(os.path.join(d, name + ".txt"), tend, [("v(clk_smp)", out), ("v(refp)", rp), ("v(refn)", rn)])
+
+
+def gen_cuts(d):
+    cases, tend = cut_cases()
+    with open(os.path.join(d, "cut_cases.txt"), "w") as f:
+        f.writelines("%.6e %.6e %.6e %d %g\n" % c for c in cases)
+    with open(os.path.join(d, "cut_tend.txt"), "w") as f:
+        f.write("%.6e\n" % tend)
+    bad = list(cases)
+    bad[1] = (bad[1][0], bad[1][1], bad[1][1] + 0.5e-9, bad[1][3], bad[1][4])
+    with open(os.path.join(d, "cut_cases_order.txt"), "w") as f:
+        f.writelines("%.6e %.6e %.6e %d %g\n" % c for c in bad)
+    with open(os.path.join(d, "cut_cases_garbled.txt"), "w") as f:
+        f.write("%.6e %.6e %.6e 1 20x\n" % cases[0][:3])
+    gen_cut(d, "cut_ok")
+    gen_cut(d, "cut_short", widths=(140e-12, 60e-12, 145e-12))
+    gen_cut(d, "cut_swallowed", widths=(None, 140e-12, 145e-12))
+    gen_cut(d, "cut_slow_path", d_out=700e-12)
+    gen_cut(d, "cut_spur", spur=(cases[1][1] + 1.05e-9, 160e-12))
+    gen_cut(d, "cut_stuck", stuck=0)
+    gen_cut(d, "cut_no_resume", no_resume=True)
+    garble(os.path.join(d, "cut_ok.txt"), os.path.join(d, "cut"), drop="v(refn)")
+
+
 # ---- obuf.cpp -------------------------------------------------------------------------------------------------
 
 def gen_obuf(d, name, slow_rise=(2, 25e-12), slow_fall=(8, 30e-12), late_fall=(5, 20e-12), i_in=40e-6, i_out=80e-6):
@@ -1595,6 +1666,7 @@ def main():
     gen_selects(d)
     gen_ogates(d)
     gen_stophighs(d)
+    gen_cuts(d)
     gen_obufs(d)
     gen_stblocks(d)
     gen_selftest(d)

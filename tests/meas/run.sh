@@ -344,6 +344,34 @@ og ogate_missing_column fail "$C/og_nocol.txt"
 t ogate_bad_period fail "$OG" "$C/og_ok.txt" 0.7 abc "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2" "$OTEND"
 t ogate_usage fail "$OG" "$C/og_ok.txt" 0.7 312.5e-12 "$OTA" "$OTB" "$OTS" "$OTC1" "$OTR" "$OTC2"
 
+# ---- meas/cut.cpp: cut WAVES VDD T CASES TEND ----
+# A shortened schedule (gen.py writes its cases and TEND): 6 running periods, then three cuts 20, 78 and 120 ps after
+# a rising crossing, each 1.2 ns at the common mode, 2 whole periods after each resume. clk_smp follows the
+# reference 60 ps later with T/2 pulses; each cut's pulse is 140, 140, 145 ps (cut_ok); cut_short: the second 60 ps;
+# cut_swallowed: the first none; cut_slow_path: the path 700 ps; cut_spur: a 160 ps pulse 1.05 ns after the second
+# cut; cut_stuck: the first cut's pulse high to the resume; cut_no_resume: no pulse after the last resume.
+CU=$BIN/cut
+read -r CUTEND < "$C/cut_tend.txt"
+cu() { local n=$1 e=$2 f=$3; t "$n" "$e" "$CU" "$f" 0.7 312.5e-12 "$C/cut_cases.txt" "$CUTEND"; }
+cu cut_ok "min_high_ps=140~1e-3 min_low_ps=156.25~1e-3 min_period_ps=312.5~1e-3 cases_ok=1~0" "$C/cut_ok.txt"
+cu cut_short "min_high_ps=60~1e-3 cases_ok=1~0" "$C/cut_short.txt"
+cu cut_swallowed "min_high_ps=140~1e-3 min_low_ps=156.25~1e-3 cases_ok=1~0" "$C/cut_swallowed.txt"
+cu cut_slow_path "min_high_ps=140~1e-3 min_period_ps=312.5~1e-3 cases_ok=1~0" "$C/cut_slow_path.txt"
+cu cut_spur "min_high_ps=140~1e-3 cases_ok=0~0" "$C/cut_spur.txt"
+cu cut_stuck "min_low_ps=40~1e-3 cases_ok=0~0" "$C/cut_stuck.txt"
+cu cut_no_resume "min_high_ps=140~1e-3 cases_ok=0~0" "$C/cut_no_resume.txt"
+cu cut_no_file fail "$C/no_such_file.txt"
+cu cut_empty fail "$C/cut_empty.txt"
+cu cut_header_only fail "$C/cut_header.txt"
+cu cut_nonnumeric fail "$C/cut_nonnum.txt"
+cu cut_missing_column fail:"no waveform" "$C/cut_nocol.txt"
+t cut_cases_out_of_order fail:"out of order" "$CU" "$C/cut_ok.txt" 0.7 312.5e-12 "$C/cut_cases_order.txt" "$CUTEND"
+t cut_cases_garbled fail:"unparsed case line" "$CU" "$C/cut_ok.txt" 0.7 312.5e-12 "$C/cut_cases_garbled.txt" "$CUTEND"
+t cut_no_cases_file fail "$CU" "$C/cut_ok.txt" 0.7 312.5e-12 "$C/no_such_cases.txt" "$CUTEND"
+t cut_end_too_early fail:"TEND" "$CU" "$C/cut_ok.txt" 0.7 312.5e-12 "$C/cut_cases.txt" 5e-9
+t cut_bad_vdd fail "$CU" "$C/cut_ok.txt" abc 312.5e-12 "$C/cut_cases.txt" "$CUTEND"
+t cut_usage fail "$CU" "$C/cut_ok.txt" 0.7 312.5e-12 "$C/cut_cases.txt"
+
 # ---- meas/stophigh.cpp: stophigh WAVES VDD T TSTOP TLOST TCLR TRET TEN TEND ----
 # A shortened timeline (gen.py writes its times): lost 10 ns after the stop, gate_clr 5 ns after lost, the return
 # 8 ns after it, out_en 2 ns later. sh_ok: clk_smp falls 0.2 ns after gate_clr (5.2 ns after lost), every pulse

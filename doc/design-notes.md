@@ -2811,6 +2811,84 @@ The model's committed fits (model/fits/tt.txt, ss.txt, ff.txt) are copies of thi
 with its whole ph8 dummy; run CI-14's before); `make model-test` passes on them (compare_test: 0 failures) and
 `make model-run` prints cold_lock_ns 268.1, relock_ns 149.5, min_pulse_ps 157.6 at tt and wrote doc/img/model_lock.png.
 
+### A reference cut off inside its high phase: the receiver's minimum high phase (cut bench)
+The locked rows min_pulse and min_period hold for every way of losing the reference. The events bench stops it
+only after a falling crossing, so a reference whose legs go to the common mode part-way through a high phase was
+answered by a sentence in the datasheet, not by the circuit.
+- **The fault shown (cut bench, before the mend).** benches/cut/run.sh: the output path from the reference's legs
+  (receiver, divider, input buffer, line at this run's lock code with hesper_top's tap loads, selector held, gate
+  open through the port buffers, deskew line, output buffer into 15 fF); the legs go to the common mode 20, 40,
+  78, 100 and 120 ps after a rising crossing, sit there 1.2 ns and resume with whole periods; set 1 in state 7 at
+  deskew 31, set 2 in state 0 at deskew 0. Rows cut_min_high, cut_min_low (125 ps), cut_min_period (297 ps),
+  cut_ok. On the receiver as landed before (runs CUT0-tt, CUT0-ss, CUT0-ff, 2026-12-25 22:28-23:00 UTC;
+  CUT0-tt with the two sets in one deck): shortest high 57.41 / 77.78 / 34.15 ps at tt / ss / ff (tt: W 40 ps in
+  state 0; ss: W 100 ps in state 7; ff: W 20 ps in state 0), shortest low 154.94 / 161.04 / 152.83 ps, shortest
+  period 310.27 / 305.19 / 309.86 ps. A cut 20-40 ps in was swallowed by the line in some cases (no pulse), as
+  the failing case that raised this said.
+- **Cause.** The receiver's built-in offset reads equal legs as low, so ck fell at the cut and the truncated high
+  phase ran down the line and through every block to clk_smp; nothing held a high phase once begun.
+- **Mend (hesper_rx).** The receiver's gain stage becomes x = NOT(en AND (o1 OR k)) with k = NOR(x, rel): once ck
+  (out) has risen, k holds x low until rel rises; rel is the line's ph2, three cells (ibuf, cells 1 and 2: 3T/8 at
+  lock, tracking the corner) after ck. The release then takes three gates (k falls, x rises through o1's and k's
+  P devices in series, ck falls). A cut therefore sends the line a high phase of 3T/8 plus the release, which
+  every block passes whole. 6 devices (26 to 32 instances) and ph2's extra load of one n and one p fin (the line
+  bench loads its ph2 alike). en = 0 still forces ck low at once. Benches of the receiver alone (the rx bench, the mismatch bench's
+  receiver and aperture decks, the sampler, the ripple bench's chatter deck) tie rel to vdd: the hold released, as
+  it is at every running fall at tt and ff.
+- **After (runs CUT-tt, CUT-ss, CUT-ff, commit of this change's tree, 2026-12-25 23:00-23:04 UTC):** shortest high
+  140.00 / 138.13 / 131.85 ps (the cut cases 140.00 / 143.59 / 131.85; at ss the 138.13 ps is the first whole
+  pulse after a resume in state 7 at deskew 31, 11 ps under the running 149 ps, as the circuit did before the
+  mend), shortest low 155.10 / 159.27 / 152.97 ps, shortest period 310.07 / 304.42 / 310.00 ps, cut_ok 1 at every
+  corner. CPU (/usr/bin/time, user + sys, lock-code search included): 185.1 / 148.5 / 163.5 s.
+- **The release's length, attempts.** The release is three gates, whose delay is 2.2 to 2.8 times longer at ss
+  (0.665 V, 125 C) than at ff (0.735 V, -40 C), while the line's three cells are 3T/8 at every corner: a release
+  long enough for a clear margin at ff reaches past the reference's own fall at ss, where the hold then ends the
+  running high phase. Variants of hesper_rx on the cut bench at ss and ff (runs RV1-RV8, 2026-12-25 23:05-23:33;
+  ss: the cut cases' shortest high; running: clk_smp's running high in state 7 at deskew 31, 145.94 ps before the
+  mend):
+
+| variant | ss | ff | running at ss |
+|---|---|---|---|
+| landed: the hold lvt, rel's N one fin | 143.59 | 131.85 | 149.22 |
+| RV1: the hold's NOR and x's two P slvt | 130.02 | 127.94 | 140.0 (o1's P slvt moved the receiver's own duty) |
+| RV2: RV1 with rel's N a stack of two | 136.70 | 133.71 | 147.0 |
+| RV3: RV2 with o1's P back to lvt | 139.79 | 134.11 | 151.56 |
+| RV5: RV1 with o1's P back to lvt | 134.87 | 128.35 | 146.17 |
+| RV6: landed, rel's N two fins | 133.22 | 127.51 | 145.85 |
+| RV7: RV6 with k's P at five fins | 131.37 | 127.24 | 144.37 |
+| RV8: landed, rel's N slvt | 136.59 | 128.30 | 146.98 |
+
+  The landed sizing keeps the widest margin at ff (6.9 ps) and lengthens the running high phase at ss by 3.3 ps
+  (the hold's release, not the reference's fall, ends it there; 1.6 ps in state 0 at deskew 0). At 3.6 GHz the
+  release ends every high phase at ss (3T/8 = 104 ps). What that moves, from this change's runs at ss: duty_low
+  47.23% (46.20% in run CI-16; duty bench, run DT-ss), ripple_jitter 8.72 ps, its worst on the falling edges (rises
+  6.32 ps; 7.97 in run CI-16), and ripple_dc_sensitivity 0.918 ps/mV (0.835; ripple bench, run RP-ss): the falling
+  edge at ss follows ph2 and the release's gates, not the reference.
+- **Bench failures on the way.** (1) One deck for both sets, the selects and the deskew code changed in a gap:
+  set 2 (state 0, deskew 0) ran at a fifth of the step, 15.6 Newton iterations a point, 718 s for the deck
+  (run CUT0-tt). Cause: the node shunt (`.option rshunt`, taken from the stophigh deck) in that set: a 5.6 ns
+  slice of set 2 took 111 CPU-s with the shunt and the step bound, 37 with the shunt alone, 19-20 without it. Fix: one deck a set, side
+  by side, no shunt and no step bound (60-90 s a deck). (2) The stophigh bench held the line at (3,9), "any
+  code", which at ss is far above the lock code (cells of about 48 ps): with the hold, ck's high there lasted
+  3 x 48 ps plus the release, and clk_smp's running low phases fell to 126.4 ps (run SH-ss). Fix: the bench takes
+  this run's lock code (run SH2-ss: min_pulse 151.83 ps). (3) The mismatch bench's receiver DC sweep stopped at ff
+  seed 14 at 41 mV, where out crosses ("timestep too small", a singular matrix at the internal drain node of the
+  hold's NOR, whose P stack node floats while rel is high and out low; run MM-ff). Tried: `.option itl2=400` (400
+  Newton iterations a DC point, as an earlier receiver needed): seed 14 passed, seed 27 stopped at 36 mV (run
+  MM2-ff); a nodeset of the stack's nodes: seed 27 passed, seed 1 stopped (run MM3-ff); rel on out (the hold
+  released by the receiver's own output, no floating node): seed 8 stopped (run MM4-ff), also with 2000
+  iterations. Fix: rel on vdd and `.option itl2=2000` in that deck and the rx bench's DC deck: seeds 1, 8, 14 and
+  27 at ff passed in a scratch run of their decks (DCX), and the whole bench at every corner (runs MM5-tt/ss/ff
+  below). (4) The model fit's receiver fall delay at ff read 34.4 ps: the cut
+  period's held fall (10.04 ns) fell inside the window of the fourth to thirtieth falls. Fix: the window ends at
+  the cut period's rise.
+- **The model.** The fit's front-end deck runs the receiver with its hold (ibuf and two cells to ph2, rel on ph2)
+  and cuts the reference 20 ps after its 31st rise: rx_release_ps, ph2's rise to ck's fall, is 30.82 / 41.13 /
+  23.61 ps at tt / ss / ff (runs MD-tt, MD-ss, MD-ff). The model holds ck high from its rise until ph2 has risen
+  and the release has run; its stop-phase sweep now gives a shortest pulse of 147.6 / 157.8 / 140.5 ps
+  (min_pulse_stop_ps; 39.1 ps before at tt), against the transistors' 140.0 / 143.6 / 131.9 ps: the model's
+  cells pass the held pulse whole, and it has no duty error downstream.
+
 ## Earlier runs, as the README gave them up to run CI-12
 
 The README's results before run CI-13, moved here unchanged so that the README opens with its table.
