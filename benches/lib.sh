@@ -170,3 +170,39 @@ line_lock_code() {
     done
     die "the code nearest $target ps stays at the end of the swept codes"
 }
+
+# held_line_path C F: the clock path's front with the line's code held, for decks that stop or cut the reference
+# (the stophigh and cut benches): the reference's legs (the caller's sources on refp_s and refn_s) through 50 Ohm
+# and the pin's 2 fF, the receiver (its minimum high phase released by ph2, as in hesper_top) driving ck with its
+# wire and the divider's clock, the code bits of (C,F) held (0, or vdd once the supply is up) through 1 kOhm on the
+# code lines' wires, the input buffer and hesper_dline, ph0 with its wire and the sampler's clk (its input devices
+# as an idle inverter), ph8 with the sampler's d (an n MOS capacitor of its 12 fins, as hesper_dline's dummy of it
+# on the other taps). Nodes on vss; nets ck, dll, ph0 .. ph8. Needs spice/hesper_dline.sp.
+held_line_path() {
+    local c=$1 f=$2 b n
+    cat <<'DECK'
+Rsp refp_s refp {50*rscale}
+Rsn refn_s refn {50*rscale}
+Cpp refp vss {2f*cscale}
+Cpn refn vss {2f*cscale}
+XRX refp refn vdd ph2 ck vdd vss hesper_rx
+Cwck ck vss {wline*cscale}
+XDIV ck vdd dll vdd vss hesper_div8
+Cwdl dll vss {wire*cscale}
+DECK
+    for b in 0 1 2; do echo "Vc$b c${b}i 0 $( (( (c >> b) & 1 )) && echo 'pwl(0 0 200p {vdd})' || echo 0)"; done
+    for b in 0 1 2 3; do echo "Vf$b f${b}i 0 $( (( (f >> b) & 1 )) && echo 'pwl(0 0 200p {vdd})' || echo 0)"; done
+    for n in c0 c1 c2 f0 f1 f2 f3; do echo "R$n ${n}i $n 1k"; echo "Cw$n $n vss {9*wline*cscale}"; done
+    cat <<'DECK'
+XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
+Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dline
+Cwph0 ph0 vss {wline*cscale}
+* the sampler's clk on ph0 (its input devices, drawn as an inverter with its own output, as benches/lib.sh has it)
+* and its d on ph8 (an n MOS capacitor of its 12 fins, as hesper_dline's dummy of it on the other taps)
+DECK
+    idle_inv Ls ph0 l1 10 6 lvt 21n
+    cat <<'DECK'
+Cwl1 l1 vss {wline*cscale}
+Nsd8 vss ph8 vss vss nmos_lvt nfin=12 l=21n
+DECK
+}

@@ -87,28 +87,7 @@ cat <<DECK
 Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0
 $REFS
-Rsp refp_s refp {50*rscale}
-Rsn refn_s refn {50*rscale}
-Cpp refp vss {2f*cscale}
-Cpn refn vss {2f*cscale}
-XRX refp refn vdd ph2 ck vdd vss hesper_rx
-Cwck ck vss {wline*cscale}
-XDIV ck vdd dll vdd vss hesper_div8
-Cwdl dll vss {wire*cscale}
-DECK
-# the code bits, held: 0, or vdd once the supply is up
-for b in 0 1 2; do echo "Vc$b c${b}i 0 $( (( (LC >> b) & 1 )) && echo 'pwl(0 0 200p {vdd})' || echo 0)"; done
-for b in 0 1 2 3; do echo "Vf$b f${b}i 0 $( (( (LF >> b) & 1 )) && echo 'pwl(0 0 200p {vdd})' || echo 0)"; done
-for n in c0 c1 c2 f0 f1 f2 f3; do echo "R$n ${n}i $n 1k"; echo "Cw$n $n vss {9*wline*cscale}"; done
-cat <<DECK
-XIB ck ph0 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dcell
-Xline ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 c0 c1 c2 f0 f1 f2 f3 vdd vss hesper_dline
-Cwph0 ph0 vss {wline*cscale}
-* the sampler's clk on ph0 (its input devices, drawn as an inverter with its own output, as benches/lib.sh has it)
-* and its d on ph8 (an n MOS capacitor of its 12 fins, as hesper_dline's dummy of it on the other taps)
-$(idle_inv Ls ph0 l1 10 6 lvt 21n)
-Cwl1 l1 vss {wline*cscale}
-Nsd8 vss ph8 vss vss nmos_lvt nfin=12 l=21n
+$(held_line_path "$LC" "$LF")
 * the selector held in state 7 (pa = ph7, pb = ph0; q = 1), pb loaded by the toggle flop's input
 Xsel ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss vss vss vss vss vss vss vdd vdd vss pa pb vdd vss hesper_psel
 Cpb pb vss 0.3f
