@@ -96,14 +96,9 @@ answers (`make meastest`, `tests/meas/run.sh`); these were not part of CI-1 or C
    * - R7
      - A reference cut off mid-high passes a short pulse.
      - high: a 70-80 ps pulse reaches clk_smp before the watchdog clears the gate (min_pulse).
-     - The loop run's reference stops after a falling crossing and returns with a whole high phase; the
-       datasheet states the mid-high case from a model sweep of the stop phase.
-     - Deck B as defined; the model's sweep of the stop phase over a period (model bench, figure
-       min_pulse_stop_ps).
-     - Model bench, CI-3: a cut 39 to 137 ps after a rise passes one pulse about as wide as the cut time
-       (shortest 39.1 ps, the datasheet states it). Deck B (stop after a falling crossing, return with a whole high
-       phase): shortest pulse 154.1 / 151.7 / 154.0 ps at tt / ss / ff (row min_pulse), the first high phase after
-       the re-enable whole (153-155 ps).
+     - The receiver holds each high phase it begins until ph2 has risen (3T/8 plus three gates).
+     - Cut bench (rows cut_min_high, cut_min_low, cut_min_period, cut_ok).
+     - Run CI-17: shortest high 140.0 / 138.1 / 131.9 ps at tt / ss / ff (before: 57.4 / 77.8 / 34.1).
    * - R8
      - Below T/2 the filter has no way out.
      - high: a loss during the sequencer, a handover near T/2 or a borrow past band 0 reads late for ever: no

@@ -15,11 +15,12 @@ design on predictive models. The datasheet is `doc/datasheet.md`.
  ph0..ph7 ─[psel: even 4:1, odd 4:1, 2:1 by q → pa, 2:1 by qb → pb]── pa ─[ogate]─[dskew]─[obuf]── clk_smp (15 fF)
  logic step_req ─[tflop: retime on pa rise, load on pb fall]─ q, qb ─► psel's 2:1s, and ─[ring]─ s[7:0] ─► psel
  self-test: clk_smp ─[rcavg]─[stcmp]◄─[ladder]     clk_reg (100 MHz, the chip's) ─► registers, watchdog, self-test
+ ph2 ─► rx (rel): the receiver holds each high phase of ck until ph2 has risen (3T/8 and its release)
 ```
 
-## Results (run CI-16)
+## Results (run CI-17)
 
-Run **CI-16**: `.ci/run` on a clean clone of commit c94fdc6 with an empty HOME, 8 cores, 2026-12-25 09:09-11:03
+Run **CI-17**: `.ci/run` on a clean clone of commit c76c81b with an empty HOME, 8 cores, 2026-12-26 00:43-02:22
 UTC; its last line `SIGNOFF OPEN` (every item that failed stands on the pending list: not a sign-off). The table
 gives the specification's rows (the locked limits file) at tt, ss and ff from that run's figures, written by
 `tools/results_table.py` with the decimals each limit needs; rows with both temperature ends give -40 C / 125 C.
@@ -27,23 +28,23 @@ The project's own rows are in the datasheet's table, and every row not met or no
 `signoff/pending` with its reason.
 
 <!-- results_table: binding -->
-| row | limit | unit | tt | ss | ff | status (run CI-16) |
+| row | limit | unit | tt | ss | ff | status (run CI-17) |
 |---|---|---|---|---|---|---|
-| range_short (-40 / 125 C) | <= 277.8 | ps | 188.2 / 220.0 | 232.9 / 272.6 | 153.8 / 179.3 | met |
-| range_long (-40 / 125 C) | >= 357.1 | ps | 398.1 / 483.1 | 454.2 / 555.9 | 363.9 / 437.0 | met |
+| range_short (-40 / 125 C) | <= 277.8 | ps | 188.3 / 220.1 | 233.0 / 272.8 | 153.9 / 179.4 | met |
+| range_long (-40 / 125 C) | >= 357.1 | ps | 398.3 / 483.2 | 454.3 / 556.1 | 364.0 / 437.1 | met |
 | band_overlap (-40 / 125 C) | >= 10 | % | 16.6 / 16.6 | 16.6 / 16.6 | 16.6 / 16.6 | met |
-| lock_error | <= 4 | ps | 0.476 | 1.51 | 0.215 | met |
-| lock_tt | <= 4 | ps | 0.476 |  |  | met |
-| spacing | <= 6 | ps | 3.99 | 4.31 | 3.43 | met |
-| min_pulse | >= 125 | ps | 154 | 151 | 155 | met |
-| min_period | >= 297 | ps | 311 | 311 | 312 | met |
-| duty_low | >= 46 | % | 49.5 | 46.2 | 49.6 | met |
-| duty_high | <= 54 | % | 50.0 | 48.7 | 50.4 | met |
-| ripple_jitter | <= 12 | ps | 6.04 | 7.97 | 4.34 | met |
-| power | <= 600 | uW | 679 |  |  | missed, on signoff/pending |
+| lock_error | <= 4 | ps | 0.326 | 0.163 | 0.0893 | met |
+| lock_tt | <= 4 | ps | 0.326 |  |  | met |
+| spacing | <= 6 | ps | 4.08 | 4.42 | 3.42 | met |
+| min_pulse | >= 125 | ps | 154 | 153 | 154 | met |
+| min_period | >= 297 | ps | 312 | 311 | 312 | met |
+| duty_low | >= 46 | % | 49.4 | 47.2 | 49.5 | met |
+| duty_high | <= 54 | % | 50.0 | 49.2 | 50.3 | met |
+| ripple_jitter | <= 12 | ps | 6.14 | 8.72 | 4.15 | met |
+| power | <= 600 | uW | 681 |  |  | missed, on signoff/pending |
 | relock | <= 400 | ns | 155 | 165 | 155 | met |
 | deskew_span (-40 / 125 C) | >= 45 | ps | 49.7 / 56.5 | 49.9 / 54.2 | 50.9 / 58.3 | met |
-| model_step | <= 20 | % | 1.88 | 0.649 | 1.78 | met |
+| model_step | <= 20 | % | 1.68 | 0.684 | 1.72 | met |
 | selftest_read | <= 1.5 | % | 0.195 | 0.283 | 0.321 | met |
 | logic_failures | <= 0 |  | 0 |  |  | met |
 | logic_cases | >= 10 |  | 237 |  |  | met |
@@ -54,20 +55,19 @@ The project's own rows are in the datasheet's table, and every row not met or no
 | cold_lock | <= 1500 | ns | 366 | 255 | 443 | met |
 <!-- results_table: end -->
 
-Run CI-16 took 6828 s and 44,264 CPU-seconds (44,129 user + 136 sys, /usr/bin/time of `.ci/run`), against the
-sign-off's budget of 38,000: over it. Other runs shared the machine for part of it (design notes, "Run CI-16"), so
-its CPU figures are high against the same benches run alone, but no run of the whole sign-off alone was made.
-Earlier runs and their history: design notes, "Run CI-15", "Run CI-14", "Earlier runs".
+Run CI-17 took 5936 s and 41,341 CPU-seconds (41,209 user + 132 sys, /usr/bin/time of `.ci/run`, the machine
+otherwise idle), against the sign-off's budget of 38,000: over it (pending: loop_bench_cost). Earlier runs and
+their history: design notes, "Run CI-17", "Run CI-16", "Earlier runs".
 
 ![lock transient](doc/img/lock_transient.png)
 
-Deck A at tt in run CI-16 (tools/plot_lock.py on that run's loop folder).
+Deck A at tt in run CI-17 (tools/plot_lock.py on that run's loop folder).
 
 ![line tuning](doc/img/line_tuning.png)
 
 ![events: the shift, the loss and the return](doc/img/events.png)
 
-Decks B1 and B2 at tt in run CI-16 (tools/plot_events.py on that run's events folder).
+Decks B1 and B2 at tt in run CI-17 (tools/plot_events.py on that run's events folder).
 
 ## Tools the project needs
 

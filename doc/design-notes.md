@@ -2823,8 +2823,7 @@ answered by a sentence in the datasheet, not by the circuit.
   cut_ok. On the receiver as landed before (runs CUT0-tt, CUT0-ss, CUT0-ff, 2026-12-25 22:28-23:00 UTC;
   CUT0-tt with the two sets in one deck): shortest high 57.41 / 77.78 / 34.15 ps at tt / ss / ff (tt: W 40 ps in
   state 0; ss: W 100 ps in state 7; ff: W 20 ps in state 0), shortest low 154.94 / 161.04 / 152.83 ps, shortest
-  period 310.27 / 305.19 / 309.86 ps. A cut 20-40 ps in was swallowed by the line in some cases (no pulse), as
-  the failing case that raised this said.
+  period 310.27 / 305.19 / 309.86 ps. A cut 20-40 ps in was swallowed by the line in some cases (no pulse).
 - **Cause.** The receiver's built-in offset reads equal legs as low, so ck fell at the cut and the truncated high
   phase ran down the line and through every block to clk_smp; nothing held a high phase once begun.
 - **Mend (hesper_rx).** The receiver's gain stage becomes x = NOT(en AND (o1 OR k)) with k = NOR(x, rel): once ck
@@ -2888,6 +2887,29 @@ answered by a sentence in the datasheet, not by the circuit.
   and the release has run; its stop-phase sweep now gives a shortest pulse of 147.6 / 157.8 / 140.5 ps
   (min_pulse_stop_ps; 39.1 ps before at tt), against the transistors' 140.0 / 143.6 / 131.9 ps: the model's
   cells pass the held pulse whole, and it has no duty error downstream.
+
+### Run CI-17 (the receiver's minimum high phase, the cut bench)
+`.ci/run` on a clean clone of commit c76c81b, empty HOME, CI=true, 8 processors, 2026-12-26 00:43-02:22 UTC, the
+machine otherwise idle but for a 5 s /proc sampler of ngspice's CPU: 5936 s wall, 41,209 user + 132 sys = 41,341
+CPU-seconds (over the 38,000 budget), last line `SIGNOFF OPEN` (89 of 99 items passed, every failed one on the
+pending list; exit 0), both faults caught, 444 measurement cases passed. New rows: cut_min_high 140.00 / 138.13 /
+131.85 ps, cut_min_low 155.11 / 159.27 / 152.98 ps, cut_min_period 310.07 / 304.42 / 310.00 ps, cut_ok 1 at tt /
+ss / ff. Moved against run CI-16: duty_low at ss 47.23% (46.20), ripple_jitter 6.14 / 8.72 / 4.15 ps (6.04 / 7.97 /
+4.34), ripple_dc_sensitivity 0.639 / 0.918 / 0.453 ps/mV (0.628 / 0.835 / 0.464), lock_error 0.326 / 0.163 /
+0.089 ps (0.476 / 1.510 / 0.215; the line's ph2 load moves the threshold against the codes), power 680.54 uW
+(678.94), stophigh shortest pulse at ss 151.83 ps (149.56, now at the lock code), mismatch_aperture 1.68 / 2.20 /
+1.73 ps (1.70 / 2.20 / 1.72), min_pulse 153.92 / 153.18 / 154.28 ps, min_period 311.52 / 311.44 / 311.91 ps.
+ngspice CPU-seconds by bench at tt / ss / ff (the sampler; it undercounts decks under a few tens of seconds):
+```
+events     3443  3481  3326      loop      2465  2507  2629      selftest  2264  2107  2461
+ripple      908   900  1004      mismatch   655   632   750      duty       424   400   495
+model       408   412   404      sampler    303   292   335      select     277   284   302 (with the faults)
+codestep    229   217   239      stophigh   574   178   132      cut        176   139   139
+select_doubled 98 94  97         stblocks   103    92    94      line_doubled 72   76    80
+ogate        34    34    36      rx          19    16    24      line (-40 / 125 C) 377 / 394, 395 / 411, 382 / 381
+div8 (-40 / 125 C) 30 / 26, 28 / 26, 25 / 24        deskew (-40 / 125 C) 24 / 25, 23 / 22, 24 / 25
+```
+The sum is 39,505 ngspice CPU-seconds. The model's committed fits are copies of this run's model-bench fits.
 
 ## Earlier runs, as the README gave them up to run CI-12
 
