@@ -61,11 +61,13 @@ int main(int argc, char** argv) {
             throw std::runtime_error("the run does not cover the cases' window");
 
         const double mid = vdd / 2, t0 = cases.front().rise - 4 * T;
+        const auto& clk = w["v(clk_smp)"];
         // the reference's rising crossings (refp - refn through 0)
+        const auto &refp = w["v(refp)"], &refn = w["v(refn)"];
         std::vector<double> diff(w.t.size());
-        for (size_t i = 0; i < w.t.size(); ++i) diff[i] = w["v(refp)"][i] - w["v(refn)"][i];
+        for (size_t i = 0; i < w.t.size(); ++i) diff[i] = refp[i] - refn[i];
         const auto ref_r = crossings(w.t, diff, 0.0, +1, t0, tend);
-        const auto r = crossings(w, "v(clk_smp)", mid, +1, t0, tend), f = crossings(w, "v(clk_smp)", mid, -1, t0, tend);
+        const auto r = crossings(w.t, clk, mid, +1, t0, tend), f = crossings(w.t, clk, mid, -1, t0, tend);
         // whole phases: the crossings in time order, rises and falls alternating
         std::vector<std::pair<double, int>> all;
         for (double x : r) all.push_back({x, +1});
@@ -99,7 +101,7 @@ int main(int argc, char** argv) {
             for (const auto& x : all)
                 if (x.first >= c.cut + PATH && x.first < back) quiet = false;
             for (size_t i = 0; i < w.t.size(); ++i)
-                if (w.t[i] >= c.cut + PATH && w.t[i] < back && w["v(clk_smp)"][i] > 0.1 * vdd) quiet = false;
+                if (w.t[i] >= c.cut + PATH && w.t[i] < back && clk[i] > 0.1 * vdd) quiet = false;
             // back: as many clk_smp rises from the first rise back as the reference gives before the next case
             int want = 0, got = 0;
             for (double x : ref_r)
@@ -108,12 +110,10 @@ int main(int argc, char** argv) {
                 if (x >= back && x < next + PATH) ++got;
             const bool resumed = got >= want && want >= 1;
             if (!quiet || !resumed) ok = 0;
-            if (hk < 0)
-                std::fprintf(stderr, "cut: case %zu (set %d, W %g ps): no pulse at clk_smp%s%s\n", k + 1, c.set, c.w,
-                             quiet ? "" : ", not quiet in the gap", resumed ? "" : ", not resumed");
-            else
-                std::fprintf(stderr, "cut: case %zu (set %d, W %g ps): shortest high %.2f ps%s%s\n", k + 1, c.set,
-                             c.w, hk * 1e12, quiet ? "" : ", not quiet in the gap", resumed ? "" : ", not resumed");
+            char high[64] = "no pulse at clk_smp";
+            if (hk >= 0) std::snprintf(high, sizeof high, "shortest high %.2f ps", hk * 1e12);
+            std::fprintf(stderr, "cut: case %zu (set %d, W %g ps): %s%s%s\n", k + 1, c.set, c.w, high,
+                         quiet ? "" : ", not quiet in the gap", resumed ? "" : ", not resumed");
         }
         print_figure("min_high_ps", min_high * 1e12);
         print_figure("min_low_ps", min_low * 1e12);

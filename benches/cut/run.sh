@@ -1,12 +1,11 @@
 #!/usr/bin/env bash
 # cut bench: the output path with the reference cut off inside its high phase. The receiver from the reference's
 # legs (50 Ohm and the pin's 2 fF a leg), its minimum high phase released by the line's ph2 as in hesper_top, the
-# divider on ck, the input buffer, the line (hesper_dline) at this run's
-# lock code, its taps loaded as in hesper_top (the selector's inputs, the sampler's clk on ph0 and d on ph8), the
-# selector, the output gate held open, the deskew line and the output buffer into the converter's 15 fF. out_en and
-# gate_clr come from the logic's flops through the port buffers that drive the DLL (benches/dll_deck.sh), held as the
-# logic holds them for the first 40 ns of a stop (out_en high, gate_clr low): a cut is over long before the watchdog
-# could flag it.
+# divider on ck, the input buffer, the line (hesper_dline) at this run's lock code, its taps loaded as in
+# hesper_top (the selector's inputs, the sampler's clk on ph0 and d on ph8), the selector, the output gate held
+# open, the deskew line and the output buffer into the converter's 15 fF. out_en and gate_clr come from the
+# logic's flops through the port buffers that drive the DLL (benches/dll_deck.sh), held as the logic holds them for
+# the first 40 ns of a stop (out_en high, gate_clr low): a cut is over long before the watchdog could flag it.
 # The reference (3.2 GHz, 20 ps edges, common mode vdd/2, 0.5 V p-p a leg) runs NRUN periods; then each case takes
 # one rise of refp and, W ps after its crossing, moves both legs to the common mode in 20 ps (the source switched
 # off: the receiver reads equal legs as low), holds them there GAP, and resumes with whole periods (a fall to the

@@ -167,6 +167,8 @@ read -r SMP_OFF SMP_RES SMP_BAD < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{p
 [ "$SMP_RES" != "0.00" ] || die "the sampler run never changed its decision"
 echo "fit: sampler flip $SMP_OFF ps, resolve $SMP_RES ps, non-monotonic $SMP_BAD" >&2
 
+# the cut period's rising crossing in the front-end deck (ps): 500 ps + 30 T, plus half its 20 ps edge
+FE_CUT_PS=9885
 # ---- front end: the receiver on the reference (differential, common mode vdd/2, 0.5 V p-p a leg, 20 ps edges,
 # 50 Ohm and 2 fF a leg) driving ck, which clocks hesper_div8 and drives ibuf (a delay cell at the code nearest a
 # period) into ph0, then two cells to ph2, each tap with a tap's load; ph2 releases the receiver's hold, as in
@@ -209,13 +211,13 @@ awk -v lc="$LC" -v lf="$LF" 'BEGIN {
     hesper_run "$TOP/fit_fe/fe.sp"
 ) || die "the front-end run of the fit failed"
 # receiver: the reference's crossings are at 510 ps + k T (rising) and + T/2 (falling); from the fourth cycle to the
-# cut period's rise at 9885 ps (its fall is the hold's)
-read -r RX_R RX_F < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" '
+# cut period's rising crossing, FE_CUT_PS (its fall is the hold's)
+read -r RX_R RX_F < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" -v cut=$FE_CUT_PS '
     NR == 1 { next }
     { t = $1 * 1e12
       if (NR > 2) {
-          if (p < h && $2 >= h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 510) / 312.5); if (k >= 3 && x < 9885) { sr += x - (510 + 312.5 * k); nr++ } }
-          if (p >= h && $2 < h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 666.25) / 312.5); if (k >= 3 && x < 9885) { sf += x - (666.25 + 312.5 * k); nf++ } }
+          if (p < h && $2 >= h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 510) / 312.5); if (k >= 3 && x < cut) { sr += x - (510 + 312.5 * k); nr++ } }
+          if (p >= h && $2 < h) { x = pt + (h - p) / ($2 - p) * (t - pt); k = int((x - 666.25) / 312.5); if (k >= 3 && x < cut) { sf += x - (666.25 + 312.5 * k); nf++ } }
       }
       p = $2; pt = t }
     END { if (nr < 10 || nf < 10) exit 1; printf "%.4f %.4f\n", sr / nr, sf / nf }' "$TOP/fit_fe/fe_fit.dat") \
@@ -236,7 +238,7 @@ read -r DIV_R DIV_F NDIV < <(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/
     "$TOP/fit_fe/fe_fit.dat") || die "the front-end run gave no clk_dll edges"
 # the hold's release: in the cut period (its rise at 510 ps + 30 T), ph2's rise, then ck's fall after it; ck must
 # still be high at ph2's rise (the hold acted: the cut's own fall came 55 to 80 ps after the crossing)
-RX_REL=$(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" -v t0=9885 '
+RX_REL=$(awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')" -v t0=$FE_CUT_PS '
     NR == 1 { next }
     { t = $1 * 1e12
       if (NR > 2 && t > t0) {

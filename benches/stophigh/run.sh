@@ -5,9 +5,9 @@
 # (pa = ph7), the output gate, the deskew line at code 15 and the output buffer into the converter's 15 fF; the
 # line's code held at this run's lock code (line_lock_code, benches/lib.sh: the receiver's minimum high phase is
 # released by the line's ph2, so the running pulses before the stop and after the return are the product's only
-# at the lock code), code bits through 1 kOhm on the code lines' wires. out_en and gate_clr come from the logic's flops through the port buffers
-# that drive the DLL (benches/dll_deck.sh), as the logic's watchdog moves them at lost: out_en falls at once
-# (asynchronous clear), gate_clr rises 2 clk_reg cycles (20 ns) later.
+# at the lock code), code bits through 1 kOhm on the code lines' wires. out_en and gate_clr come from the logic's
+# flops through the port buffers that drive the DLL (benches/dll_deck.sh), as the logic's watchdog moves them at
+# lost: out_en falls at once (asynchronous clear), gate_clr rises 2 clk_reg cycles (20 ns) later.
 # The reference runs NRUN periods (3.2 GHz, 20 ps edges, common mode vdd/2, 0.5 V p-p a leg), then stops after a
 # rise with refp held above refn: every phase, and so the gate's input, stays high and clk_smp is high. Lost is
 # flagged WAIT after the stop: 40 ns, the earliest the watchdog can flag it (the heartbeat toggles every 8 clk_dll
